@@ -1,0 +1,14 @@
+pub mod cells;
+pub mod check;
+pub mod deck;
+pub mod estimate;
+pub mod kit;
+pub mod liberty;
+pub mod ngspice;
+pub mod paths;
+pub mod plan;
+pub mod pool;
+pub mod sample;
+pub mod state;
+pub mod table;
+pub mod units;
