@@ -1,0 +1,233 @@
+use anyhow::{bail, Context, Result};
+use minijinja::{context, Environment};
+
+use crate::cells::{Cell, Sense};
+use crate::kit::LibertyHeader;
+use crate::plan::Job;
+use crate::state::State;
+use crate::units::NS;
+
+pub const ARC_TEMPLATE: &str = include_str!("../templates/arc.sp");
+
+/// Start of the first input edge, seconds.
+pub const START: f64 = 20e-12;
+
+/// Measurement thresholds of the kit header, as fractions of the swing.
+#[derive(Clone, Copy, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    pub slew_derate: f64,
+}
+
+impl Thresholds {
+    pub fn from_header(header: &LibertyHeader) -> Result<Thresholds> {
+        let get = |name: &str| -> Result<f64> {
+            let (_, value) = header
+                .attributes
+                .iter()
+                .find(|(key, _)| key == name)
+                .with_context(|| format!("kit header {} has no {}", header.library, name))?;
+            value
+                .trim()
+                .trim_matches('"')
+                .parse::<f64>()
+                .with_context(|| format!("kit header {}: {} = '{}' is not a number", header.library, name, value))
+        };
+        let pct = |name: &str| -> Result<f64> {
+            let value = get(name)?;
+            if !(0.0..=100.0).contains(&value) {
+                bail!("kit header {}: {} = {} is not a percentage", header.library, name, value);
+            }
+            Ok(value / 100.0)
+        };
+        let thresholds = Thresholds {
+            input_rise: pct("input_threshold_pct_rise")?,
+            input_fall: pct("input_threshold_pct_fall")?,
+            output_rise: pct("output_threshold_pct_rise")?,
+            output_fall: pct("output_threshold_pct_fall")?,
+            slew_lower_rise: pct("slew_lower_threshold_pct_rise")?,
+            slew_upper_rise: pct("slew_upper_threshold_pct_rise")?,
+            slew_lower_fall: pct("slew_lower_threshold_pct_fall")?,
+            slew_upper_fall: pct("slew_upper_threshold_pct_fall")?,
+            slew_derate: get("slew_derate_from_library")?,
+        };
+        if thresholds.slew_upper_rise <= thresholds.slew_lower_rise || thresholds.slew_upper_fall <= thresholds.slew_lower_fall {
+            bail!("kit header {}: slew thresholds are not ordered", header.library);
+        }
+        if (thresholds.slew_upper_rise - thresholds.slew_lower_rise - (thresholds.slew_upper_fall - thresholds.slew_lower_fall)).abs() > 1e-12 {
+            bail!("kit header {}: rise and fall slew thresholds span different shares of the swing", header.library);
+        }
+        if !(thresholds.slew_derate > 0.0) {
+            bail!("kit header {}: slew_derate_from_library must be positive", header.library);
+        }
+        Ok(thresholds)
+    }
+
+    /// Full 0% to 100% time of the straight input ramp for a table slew, seconds.
+    pub fn full_ramp(&self, slew_ns: f64) -> f64 {
+        let measured = slew_ns / self.slew_derate;
+        measured / (self.slew_upper_rise - self.slew_lower_rise) * NS
+    }
+}
+
+/// The largest transient step: a tenth of the input's full ramp, between 3 ps and 50 ps.
+/// Coarser steps move a fast delay by more than the 0.3 ps sigma floor.
+pub fn largest_step(full_ramp: f64) -> f64 {
+    (full_ramp / 10.0).clamp(3e-12, 50e-12)
+}
+
+/// Rest after each input edge, seconds: long enough for the output to settle within
+/// 2% of its rail, which every run checks.
+pub fn rest_time(full_ramp: f64, load_pf: f64, largest_kit_load_pf: f64) -> f64 {
+    0.5 * full_ramp + 0.3 * NS + 6.0 * NS * load_pf / largest_kit_load_pf
+}
+
+fn join(values: impl Iterator<Item = f64>) -> String {
+    values.map(|v| format!("{:e}", v)).collect::<Vec<_>>().join(" ")
+}
+
+/// Ports of the `.subckt` line, in order.
+pub fn subckt_ports(netlist: &str) -> Result<Vec<String>> {
+    let line = netlist
+        .lines()
+        .find(|line| line.trim_start().to_ascii_lowercase().starts_with(".subckt"))
+        .context("netlist has no .subckt line")?;
+    Ok(line.split_whitespace().skip(2).map(str::to_string).collect())
+}
+
+pub fn node(port: &str) -> String {
+    port.to_ascii_lowercase()
+}
+
+/// Renders the deck and control program of one job.
+pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thresholds) -> Result<String> {
+    let arc = cell.arcs.get(job.arc).with_context(|| format!("{} has no arc {}", cell.name, job.arc))?;
+    let vdd = state.vdd;
+    let largest_kit_load = cell.kit_loads.iter().cloned().fold(f64::MIN, f64::max);
+    if !(largest_kit_load > 0.0) {
+        bail!("{} has no kit load index", cell.name);
+    }
+
+    // sources
+    let mut sources = Vec::new();
+    for pin in &cell.inputs {
+        if *pin == arc.input {
+            sources.push(format!("v_{0} {0} 0 pulse(0 {1} {2:e} 1e-11 1e-11 1e-9 1e-8)", node(pin), vdd, START));
+        } else {
+            let level = arc
+                .side
+                .iter()
+                .find(|(name, _)| name == pin)
+                .with_context(|| format!("{} arc {} gives no side level for {}", cell.name, job.arc, pin))?
+                .1;
+            sources.push(format!("v_{0} {0} 0 dc {1}", node(pin), if level { vdd } else { 0.0 }));
+        }
+    }
+    let ports: Vec<String> = subckt_ports(&cell.bench_netlist)?.iter().map(|p| node(p)).collect();
+
+    // edges
+    let rising_output_first = match arc.sense {
+        Sense::PositiveUnate => true,
+        Sense::NegativeUnate => false,
+        Sense::NonUnate => bail!("{} arc {} has no single sense", cell.name, job.arc),
+    };
+    let (first_delay, first_edge, v_out_first, second_delay, second_edge, v_out_second) = if rising_output_first {
+        ("cell_rise", "rise", thresholds.output_rise, "cell_fall", "fall", thresholds.output_fall)
+    } else {
+        ("cell_fall", "fall", thresholds.output_fall, "cell_rise", "rise", thresholds.output_rise)
+    };
+
+    // run vectors
+    let runs = &job.runs;
+    if runs.is_empty() {
+        bail!("job {} has no runs", job.id);
+    }
+    let ramps: Vec<f64> = runs.iter().map(|run| thresholds.full_ramp(run.slew)).collect();
+    let rests: Vec<f64> = runs
+        .iter()
+        .zip(&ramps)
+        .map(|(run, ramp)| rest_time(*ramp, run.load, largest_kit_load))
+        .collect();
+    let devices: Vec<String> = cell.devices.iter().map(|d| d.name.to_ascii_lowercase()).collect();
+    let mut shifts = Vec::new();
+    for (index, device) in cell.devices.iter().enumerate() {
+        if runs.iter().any(|run| run.shifts.len() != cell.devices.len()) {
+            bail!("job {}: a run does not give one shift per device", job.id);
+        }
+        let _ = device;
+        shifts.push(join(runs.iter().map(|run| run.shifts[index])));
+    }
+    let side = arc
+        .side
+        .iter()
+        .map(|(pin, level)| format!("{}={}", pin, if *level { 1 } else { 0 }))
+        .collect::<Vec<_>>()
+        .join(" ");
+    let options = state
+        .options
+        .iter()
+        .map(|(key, value)| format!("{}={}", key, value))
+        .collect::<Vec<_>>()
+        .join(" ");
+
+    let mut environment = Environment::new();
+    environment.set_trim_blocks(false);
+    environment.add_template("arc", ARC_TEMPLATE)?;
+    let text = environment.get_template("arc")?.render(context! {
+        cell => cell.name,
+        input => arc.input,
+        output => arc.output,
+        side => side,
+        runs => runs.len(),
+        corner => state.corner,
+        netlist => cell.bench_netlist.trim_end(),
+        temperature => state.temperature,
+        options => options,
+        vdd => vdd,
+        sources => sources,
+        ports => ports.join(" "),
+        run_id => runs.iter().map(|r| r.id.to_string()).collect::<Vec<_>>().join(" "),
+        run_ramp => join(ramps.iter().cloned()),
+        run_rest => join(rests.iter().cloned()),
+        run_load => join(runs.iter().map(|r| r.load * 1e-12)),
+        run_tmax => join(ramps.iter().map(|r| largest_step(*r))),
+        devices => devices,
+        shifts => shifts,
+        start => format!("{:e}", START),
+        first_delay => first_delay,
+        first_edge => first_edge,
+        second_delay => second_delay,
+        second_edge => second_edge,
+        v_in_rise => thresholds.input_rise * vdd,
+        v_in_fall => thresholds.input_fall * vdd,
+        v_out_first => v_out_first * vdd,
+        v_out_second => v_out_second * vdd,
+        v_slew_low_rise => thresholds.slew_lower_rise * vdd,
+        v_slew_high_rise => thresholds.slew_upper_rise * vdd,
+        v_slew_low_fall => thresholds.slew_lower_fall * vdd,
+        v_slew_high_fall => thresholds.slew_upper_fall * vdd,
+    })?;
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn largest_step_limits() {
+        assert_eq!(largest_step(31e-12), 3.1e-12f64.max(3e-12));
+        assert_eq!(largest_step(20e-12), 3e-12);
+        assert!((largest_step(100e-12) - 10e-12).abs() < 1e-20);
+        assert_eq!(largest_step(4.179e-9), 50e-12);
+        assert_eq!(largest_step(501e-12), 50e-12);
+        assert!(largest_step(499e-12) < 50e-12);
+    }
+}

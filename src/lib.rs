@@ -1,4 +1,5 @@
 pub mod cells;
+pub mod characterize;
 pub mod check;
 pub mod deck;
 pub mod estimate;

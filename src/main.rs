@@ -1,3 +1,79 @@
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+
+use lavfwatch::characterize::{characterize, verdict, Options};
+use lavfwatch::state::State;
+
+#[derive(Parser)]
+#[command(name = "lavfwatch", about = "LVF characterisation bench for the IHP SG13G2 standard cells")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Characterise the state's cells, write LVF Liberty and check every sigma against Monte Carlo.
+    Characterize {
+        state: PathBuf,
+        /// cells to characterise instead of the state's sample
+        #[arg(long, num_args = 1..)]
+        cells: Vec<String>,
+        /// worker count, one ngspice process each (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// runs a job at most
+        #[arg(long, default_value_t = lavfwatch::plan::MAX_RUNS_PER_JOB)]
+        job_size: usize,
+        /// build folder
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// leave out the timed path and the mapping
+        #[arg(long)]
+        no_paths: bool,
+    },
+    /// Time the chain in OpenSTA against ngspice, and map a design with Yosys, on a characterised state.
+    Paths {
+        state: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+}
+
 fn main() {
-    println!("lavfwatch");
+    if let Err(error) = run() {
+        eprintln!("lavfwatch: error: {:#}", error);
+        std::process::exit(1);
+    }
+}
+
+fn run() -> Result<()> {
+    match Cli::parse().command {
+        Command::Characterize { state, cells, jobs, job_size, build, no_paths } => {
+            let state = State::load(&state)?;
+            let mut options = Options::new(build);
+            options.cells = cells;
+            if let Some(jobs) = jobs {
+                options.jobs = jobs;
+            }
+            options.max_runs = job_size;
+            options.skip_paths = no_paths;
+            let report = characterize(&state, &options)?;
+            verdict(&report, &options.pending)
+        }
+        Command::Paths { state, build } => {
+            let state = State::load(&state)?;
+            let run_dir = state.run_dir(&build);
+            let merged = run_dir.join("lib").join(format!("{}.lib", state.liberty_corner));
+            let path = lavfwatch::paths::timed_path(&state, &merged, &run_dir.join("report/path"))?;
+            let mapping = lavfwatch::paths::mapping(&merged, &run_dir.join("report/map"))?;
+            println!("{}", path.summary());
+            println!("{}", mapping.summary());
+            if !path.pass() || !mapping.pass() {
+                anyhow::bail!("paths check failed");
+            }
+            Ok(())
+        }
+    }
 }

@@ -84,6 +84,9 @@ fn is_known_message(line: &str) -> bool {
     if line.starts_with("Circuit: ") {
         return true;
     }
+    if let Some(rest) = line.strip_prefix("Reference value :") {
+        return rest.trim().parse::<f64>().is_ok();
+    }
     if let Some(rest) = line.strip_prefix("No. of Data Rows :") {
         return rest.trim().parse::<u64>().is_ok();
     }

@@ -1,0 +1,241 @@
+use anyhow::{bail, Context, Result};
+use indicatif::{ProgressBar, ProgressDrawTarget, ProgressStyle};
+use std::collections::{BTreeMap, VecDeque};
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicBool, Ordering};
+use std::sync::Mutex;
+
+use crate::cells::{Cell, Sense};
+use crate::deck::{render_arc_deck, Thresholds};
+use crate::ngspice;
+use crate::plan::{Job, JobResult};
+use crate::state::State;
+
+/// Names every run of an arc deck must print.
+pub const MEASURED: [&str; 8] = [
+    "cell_rise",
+    "cell_fall",
+    "rise_transition",
+    "fall_transition",
+    "rise_current",
+    "fall_current",
+    "settle_first",
+    "settle_second",
+];
+
+/// Share of the supply within which the output must have reached its rail before
+/// the next edge and before the stop time.
+pub const SETTLE: f64 = 0.02;
+
+pub struct Pool<'a> {
+    pub state: &'a State,
+    pub cells: &'a BTreeMap<String, Cell>,
+    pub thresholds: Thresholds,
+    pub run_dir: PathBuf,
+    pub workers: usize,
+}
+
+impl<'a> Pool<'a> {
+    /// Runs every job, one ngspice process a worker, each worker in its own folder,
+    /// and writes results/JOB.json atomically. Stops taking jobs at the first failure.
+    pub fn run(&self, jobs: &[Job]) -> Result<BTreeMap<String, JobResult>> {
+        let results_dir = self.run_dir.join("results");
+        std::fs::create_dir_all(&results_dir)?;
+        let total: u64 = jobs.iter().map(|job| job.runs.len() as u64).sum();
+        let bar = ProgressBar::with_draw_target(Some(total), ProgressDrawTarget::stderr());
+        bar.set_style(
+            ProgressStyle::with_template("{prefix} [{bar:40}] {pos}/{len} runs {elapsed_precise}")
+                .expect("progress template")
+                .progress_chars("=> "),
+        );
+        bar.set_prefix(self.state.name.clone());
+        let queue = Mutex::new(jobs.iter().collect::<VecDeque<_>>());
+        let failed = AtomicBool::new(false);
+        let errors = Mutex::new(Vec::new());
+        let results = Mutex::new(BTreeMap::new());
+        std::thread::scope(|scope| {
+            for worker in 0..self.workers.max(1) {
+                let (queue, failed, errors, results, bar, results_dir) = (&queue, &failed, &errors, &results, &bar, &results_dir);
+                scope.spawn(move || {
+                    let folder = self.run_dir.join("jobs").join(format!("worker{}", worker));
+                    loop {
+                        if failed.load(Ordering::SeqCst) {
+                            break;
+                        }
+                        let Some(job) = queue.lock().unwrap().pop_front() else { break };
+                        match self.run_job(job, &folder, results_dir, || bar.inc(1)) {
+                            Ok(result) => {
+                                results.lock().unwrap().insert(job.id.clone(), result);
+                            }
+                            Err(error) => {
+                                failed.store(true, Ordering::SeqCst);
+                                errors.lock().unwrap().push(error);
+                            }
+                        }
+                    }
+                });
+            }
+        });
+        bar.finish_and_clear();
+        if let Some(error) = errors.into_inner().unwrap().into_iter().next() {
+            return Err(error);
+        }
+        Ok(results.into_inner().unwrap())
+    }
+
+    fn run_job(&self, job: &Job, folder: &Path, results_dir: &Path, on_run: impl FnMut()) -> Result<JobResult> {
+        let cell = self.cells.get(&job.cell).with_context(|| format!("job {} names unknown cell {}", job.id, job.cell))?;
+        let arc = &cell.arcs[job.arc];
+        let label = format!("{} {}->{} ({})", cell.name, arc.input, arc.output, side_label(&arc.side));
+        let deck = render_arc_deck(self.state, cell, job, &self.thresholds)?;
+        let job_dir = self.run_dir.join("jobs").join(&job.id);
+        std::fs::create_dir_all(&job_dir)?;
+        std::fs::write(job_dir.join("deck.sp"), &deck)?;
+        ngspice::prepare_dir(folder, self.state)?;
+        std::fs::write(folder.join("deck.sp"), &deck)?;
+        let context = || format!("job {} of {} failed in run folder {}", job.id, label, folder.display());
+        let (stdout, stderr, status) = ngspice::run_deck(folder, "deck.sp", self.state, on_run).with_context(context)?;
+        let parsed = ngspice::parse(&stdout, &stderr, status).with_context(context)?;
+        ngspice::check_options(&parsed.options, &self.state.options).with_context(context)?;
+        ngspice::check_temperature(&parsed, self.state.temperature).with_context(context)?;
+        let starts_high = match arc.sense {
+            Sense::NegativeUnate => true,
+            Sense::PositiveUnate => false,
+            Sense::NonUnate => bail!("{}: a simulated arc must have one sense", label),
+        };
+        let result = collect(job, &parsed.runs, self.state.vdd, starts_high).with_context(context)?;
+        write_atomic(&results_dir.join(format!("{}.json", job.id)), &serde_json::to_string(&result)?)?;
+        Ok(result)
+    }
+}
+
+pub fn side_label(side: &[(String, bool)]) -> String {
+    if side.is_empty() {
+        return "no side inputs".to_string();
+    }
+    side.iter().map(|(pin, level)| format!("{}={}", pin, *level as u8)).collect::<Vec<_>>().join(" ")
+}
+
+/// Checks every run of a job and keeps its measured values: delays and transitions
+/// in seconds, and the charge into the input pin over each ramp in coulombs.
+pub fn collect(job: &Job, runs: &BTreeMap<usize, ngspice::RunValues>, vdd: f64, starts_high: bool) -> Result<JobResult> {
+    let mut result = JobResult { job: job.id.clone(), runs: BTreeMap::new() };
+    for run in &job.runs {
+        let place = || format!("run {} ({})", run.id, run.purpose.describe(run.slew, run.load));
+        let values = runs.get(&run.id).with_context(|| format!("{} is missing from the ngspice output", place()))?;
+        for name in MEASURED {
+            if !values.contains_key(name) {
+                bail!("{} printed no {}", place(), name);
+            }
+        }
+        let (after_first, after_second) = if starts_high { (0.0, vdd) } else { (vdd, 0.0) };
+        for (name, rail) in [("settle_first", after_first), ("settle_second", after_second)] {
+            let level = values[name];
+            if (level - rail).abs() > SETTLE * vdd {
+                bail!("{}: output at {} V is not within 2% of the {} V rail before the next edge ({})", place(), level, rail, name);
+            }
+        }
+        for name in ["rise_transition", "fall_transition"] {
+            if !(values[name] > 0.0) {
+                bail!("{}: {} = {} is not positive", place(), name, values[name]);
+            }
+        }
+        let rise_charge = -values["rise_current"];
+        let fall_charge = values["fall_current"];
+        if !(rise_charge > 0.0 && fall_charge > 0.0) {
+            bail!("{}: input charge rise {} C, fall {} C is not positive", place(), rise_charge, fall_charge);
+        }
+        let mut kept = BTreeMap::new();
+        for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+            kept.insert(name.to_string(), values[name]);
+        }
+        kept.insert("rise_charge".to_string(), rise_charge);
+        kept.insert("fall_charge".to_string(), fall_charge);
+        result.runs.insert(run.id, kept);
+    }
+    if let Some(extra) = runs.keys().find(|id| !job.runs.iter().any(|run| run.id == **id)) {
+        bail!("ngspice printed run {} that job {} does not hold", extra, job.id);
+    }
+    Ok(result)
+}
+
+/// Writes under a temporary name in the same folder, then renames.
+pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    let name = path.file_name().context("no file name")?.to_string_lossy().to_string();
+    let temporary = path.with_file_name(format!(".{}.partial", name));
+    std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
+    std::fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::plan::{Purpose, Run};
+
+    fn job() -> Job {
+        Job {
+            id: "unit.arc0.grid0".into(),
+            cell: "unit".into(),
+            arc: 0,
+            runs: vec![Run { id: 0, purpose: Purpose::Nominal { slew: 0, load: 0 }, slew: 0.1, load: 0.01, shifts: vec![0.0] }],
+        }
+    }
+
+    fn values(settle_first: f64, settle_second: f64) -> BTreeMap<usize, ngspice::RunValues> {
+        let mut v = ngspice::RunValues::new();
+        for (name, value) in [
+            ("cell_rise", 2e-11),
+            ("cell_fall", 1.8e-11),
+            ("rise_transition", 1e-11),
+            ("fall_transition", 9e-12),
+            ("rise_current", -2e-15),
+            ("fall_current", 2e-15),
+            ("settle_first", settle_first),
+            ("settle_second", settle_second),
+        ] {
+            v.insert(name.into(), value);
+        }
+        BTreeMap::from([(0, v)])
+    }
+
+    #[test]
+    fn settled_run_is_kept() {
+        let result = collect(&job(), &values(0.0, 1.2), 1.2, true).unwrap();
+        assert_eq!(result.runs[&0]["rise_charge"], 2e-15);
+        assert_eq!(result.runs[&0]["fall_charge"], 2e-15);
+    }
+
+    #[test]
+    fn settle_limit_two_percent() {
+        // 2% of 1.2 V is 24 mV
+        collect(&job(), &values(0.0239, 1.2), 1.2, true).unwrap();
+        assert!(collect(&job(), &values(0.0241, 1.2), 1.2, true).is_err());
+        collect(&job(), &values(0.0, 1.1761), 1.2, true).unwrap();
+        assert!(collect(&job(), &values(0.0, 1.1759), 1.2, true).is_err());
+        assert!(collect(&job(), &values(0.0, 1.2), 1.2, false).is_err());
+    }
+
+    #[test]
+    fn missing_run_fails() {
+        let mut runs = values(0.0, 1.2);
+        runs.clear();
+        assert!(collect(&job(), &runs, 1.2, true).is_err());
+    }
+
+    #[test]
+    fn missing_value_fails() {
+        let mut runs = values(0.0, 1.2);
+        runs.get_mut(&0).unwrap().remove("fall_transition");
+        let error = collect(&job(), &runs, 1.2, true).unwrap_err().to_string();
+        assert!(error.contains("fall_transition"), "{}", error);
+    }
+
+    #[test]
+    fn extra_run_fails() {
+        let mut runs = values(0.0, 1.2);
+        let first = runs[&0].clone();
+        runs.insert(7, first);
+        assert!(collect(&job(), &runs, 1.2, true).is_err());
+    }
+}

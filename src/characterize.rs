@@ -1,0 +1,290 @@
+use anyhow::{bail, Context, Result};
+use serde::Serialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use crate::cells::{self, Cell};
+use crate::check::{self, SigmaItem};
+use crate::deck::Thresholds;
+use crate::estimate::{self, CellEstimates};
+use crate::kit::{self, LibertyHeader, Mismatch};
+use crate::liberty;
+use crate::paths;
+use crate::plan::{self, Job, MAX_RUNS_PER_JOB, SAMPLES};
+use crate::pool::{write_atomic, Pool};
+use crate::sample;
+use crate::state::State;
+
+pub struct Options {
+    pub cells: Vec<String>,
+    pub jobs: usize,
+    pub build: PathBuf,
+    pub max_runs: usize,
+    pub pending: PathBuf,
+    pub skip_paths: bool,
+}
+
+impl Options {
+    pub fn new(build: PathBuf) -> Options {
+        Options {
+            cells: Vec::new(),
+            jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+            build,
+            max_runs: MAX_RUNS_PER_JOB,
+            pending: PathBuf::from("signoff/pending"),
+            skip_paths: false,
+        }
+    }
+}
+
+#[derive(Serialize)]
+struct StateRecord<'a> {
+    state: &'a State,
+    mismatch: &'a Mismatch,
+    ngspice: String,
+}
+
+#[derive(Serialize)]
+pub struct CellCheck {
+    pub cell: String,
+    pub devices: Vec<(String, f64)>,
+    pub population_hash: String,
+    pub samples: usize,
+    pub points: Vec<(f64, f64)>,
+    pub sigma: Vec<SigmaItem>,
+    pub pass: bool,
+}
+
+#[derive(Serialize)]
+pub struct CheckReport {
+    pub state: String,
+    pub corner: String,
+    pub cells: Vec<CellCheck>,
+    pub written: Vec<String>,
+    pub left_out: Vec<String>,
+    pub paths: Option<paths::PathReport>,
+    pub mapping: Option<paths::MapReport>,
+}
+
+pub fn ngspice_version() -> Result<String> {
+    let output = std::process::Command::new("ngspice")
+        .arg("--version")
+        .output()
+        .context("cannot run ngspice --version (is ngspice on PATH?)")?;
+    let text = String::from_utf8_lossy(&output.stdout);
+    let line = text
+        .lines()
+        .find(|line| line.contains("ngspice-"))
+        .context("ngspice --version printed no version line")?;
+    Ok(line.trim_matches(|c: char| c == '*' || c.is_whitespace()).to_string())
+}
+
+/// Cells of the pending list, from rows of the form NAME:liberty:CELL/CORNER/present.
+pub fn listed_cells(pending: &Path) -> Result<Vec<String>> {
+    if !pending.exists() {
+        return Ok(Vec::new());
+    }
+    let text = std::fs::read_to_string(pending).with_context(|| format!("cannot read {}", pending.display()))?;
+    let mut cells = Vec::new();
+    for line in text.lines() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let key = line.split_whitespace().next().unwrap_or("");
+        let parts: Vec<&str> = key.split(':').collect();
+        if parts.len() == 3 && parts[1] == "liberty" && parts[2].ends_with("/present") {
+            if let Some(cell) = parts[2].split('/').next() {
+                cells.push(cell.to_string());
+            }
+        }
+    }
+    Ok(cells)
+}
+
+pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
+    let run_dir = state.run_dir(&options.build);
+    std::fs::create_dir_all(&run_dir).with_context(|| format!("cannot create {}", run_dir.display()))?;
+
+    // state
+    let mismatch = kit::read_mismatch(&state.models_dir())?;
+    let version = ngspice_version()?;
+    write_atomic(
+        &run_dir.join("state.json"),
+        &serde_json::to_string_pretty(&StateRecord { state, mismatch: &mismatch, ngspice: version })?,
+    )?;
+    eprintln!(
+        "lavfwatch: device sigma from {}:{} '{}' and {}:{} '{}'",
+        mismatch.nmos.file.display(),
+        mismatch.nmos.line,
+        mismatch.nmos.text.trim(),
+        mismatch.pmos.file.display(),
+        mismatch.pmos.line,
+        mismatch.pmos.text.trim()
+    );
+
+    // cells
+    let names = if options.cells.is_empty() { state.cells.clone() } else { options.cells.clone() };
+    let mut cells = BTreeMap::new();
+    for name in &names {
+        let cell = cells::build_cell(state, name, &run_dir.join("cells").join(name))
+            .with_context(|| format!("cell {} of state {}", name, state.name))?;
+        cells.insert(name.clone(), cell);
+    }
+    write_atomic(&run_dir.join("cells.json"), &serde_json::to_string_pretty(&cells)?)?;
+
+    // plan
+    let header = kit::read_liberty_header(&state.header_liberty())?;
+    let thresholds = Thresholds::from_header(&header)?;
+    let mut jobs: Vec<Job> = Vec::new();
+    let mut populations = BTreeMap::new();
+    let mut points = BTreeMap::new();
+    for cell in cells.values() {
+        let tested = estimate::tested_points(cell)?;
+        let devices: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
+        let population = sample::population(&cell.name, &devices, SAMPLES)?;
+        jobs.extend(plan::grid_jobs(cell, options.max_runs)?);
+        jobs.extend(plan::monte_carlo_jobs(cell, &tested, &population, options.max_runs)?);
+        points.insert(cell.name.clone(), tested);
+        populations.insert(cell.name.clone(), population);
+    }
+    std::fs::create_dir_all(run_dir.join("jobs"))?;
+    write_atomic(&run_dir.join("jobs").join("plan.json"), &serde_json::to_string(&jobs)?)?;
+    let total: usize = jobs.iter().map(|job| job.runs.len()).sum();
+    eprintln!("lavfwatch: {} jobs, {} transients, {} workers", jobs.len(), total, options.jobs);
+
+    // simulate
+    let pool = Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs };
+    let results = pool.run(&jobs)?;
+
+    // estimate and check
+    let mut estimates: BTreeMap<String, CellEstimates> = BTreeMap::new();
+    let mut report = CheckReport {
+        state: state.name.clone(),
+        corner: state.liberty_corner.clone(),
+        cells: Vec::new(),
+        written: Vec::new(),
+        left_out: Vec::new(),
+        paths: None,
+        mapping: None,
+    };
+    for cell in cells.values() {
+        let cell_jobs: Vec<Job> = jobs.iter().filter(|job| job.cell == cell.name).cloned().collect();
+        let estimate = estimate::estimate_cell(cell, &cell_jobs, &results, state.vdd)?;
+        let items = check::sigma_check(cell, &estimate)?;
+        let pass = items.iter().all(|item| item.pass);
+        report.cells.push(CellCheck {
+            cell: cell.name.clone(),
+            devices: cell.devices.iter().map(|d| (d.name.clone(), d.sigma)).collect(),
+            population_hash: sample::population_hash(&populations[&cell.name]),
+            samples: SAMPLES,
+            points: points[&cell.name].clone(),
+            sigma: items,
+            pass,
+        });
+        estimates.insert(cell.name.clone(), estimate);
+    }
+
+    // write
+    let lib_dir = run_dir.join("lib");
+    let corner_dir = lib_dir.join(&state.liberty_corner);
+    std::fs::create_dir_all(&corner_dir)?;
+    let mut written: Vec<(&Cell, &CellEstimates)> = Vec::new();
+    for check in &report.cells {
+        let cell = &cells[&check.cell];
+        let path = corner_dir.join(format!("{}.lib", cell.name));
+        if check.pass {
+            let estimate = &estimates[&cell.name];
+            let name = liberty::library_name_for_cell(&cell.name, &state.liberty_corner);
+            write_atomic(&path, &liberty::write_library(&header, state, &name, &[(cell, estimate)])?)?;
+            written.push((cell, estimate));
+            report.written.push(cell.name.clone());
+        } else {
+            if path.exists() {
+                std::fs::remove_file(&path)?;
+            }
+            report.left_out.push(cell.name.clone());
+        }
+    }
+    let merged = lib_dir.join(format!("{}.lib", state.liberty_corner));
+    if written.is_empty() {
+        if merged.exists() {
+            std::fs::remove_file(&merged)?;
+        }
+    } else {
+        let name = format!("lavfwatch_{}_{}", state.name, state.liberty_corner);
+        write_atomic(&merged, &liberty::write_library(&header, state, &name, &written)?)?;
+    }
+    write_sens_csv(&corner_dir, &cells, &estimates)?;
+
+    // timed path and mapping
+    if !options.skip_paths && !written.is_empty() {
+        let report_dir = run_dir.join("report");
+        report.paths = Some(paths::timed_path(state, &merged, &report_dir.join("path"))?);
+        report.mapping = Some(paths::mapping(&merged, &report_dir.join("map"))?);
+    }
+    write_atomic(&run_dir.join("check.json"), &serde_json::to_string_pretty(&report)?)?;
+    Ok(report)
+}
+
+/// Sensitivity tables a cell: the local sigma of every entry of every default arc.
+fn write_sens_csv(dir: &Path, cells: &BTreeMap<String, Cell>, estimates: &BTreeMap<String, CellEstimates>) -> Result<()> {
+    for (name, estimate) in estimates {
+        let cell = &cells[name];
+        let mut text = String::from("related_pin,pin,table,slew_ns,load_pf,nominal_ns,local_sigma_ns\n");
+        for (default, tables) in cell.default_arcs.iter().zip(&estimate.defaults) {
+            for (k, kind) in estimate::KINDS.iter().enumerate() {
+                let nominal = &tables.nominal[k];
+                let sigma = &tables.sigma[k];
+                for (i, slew) in nominal.index_1.iter().enumerate() {
+                    for (j, load) in nominal.index_2.iter().enumerate() {
+                        text.push_str(&format!(
+                            "{},{},{},{},{},{:.6e},{:.6e}\n",
+                            default.input, default.output, kind, slew, load, nominal.values[i][j], sigma.values[i][j]
+                        ));
+                    }
+                }
+            }
+        }
+        write_atomic(&dir.join(format!("{}.sens.csv", name)), &text)?;
+    }
+    Ok(())
+}
+
+/// Prints the outcome and decides the exit: a missed gate fails unless its cell
+/// stands on the pending list.
+pub fn verdict(report: &CheckReport, pending: &Path) -> Result<()> {
+    let listed = listed_cells(pending)?;
+    let mut failures = Vec::new();
+    for cell in &report.cells {
+        let misses: Vec<&SigmaItem> = cell.sigma.iter().filter(|item| !item.pass).collect();
+        println!(
+            "sigma check {}: {} of {} points pass",
+            cell.cell,
+            cell.sigma.len() - misses.len(),
+            cell.sigma.len()
+        );
+        for item in &misses {
+            println!("  miss: {}", item.describe());
+        }
+        if !misses.is_empty() && !listed.contains(&cell.cell) {
+            failures.push(format!("sigma check failed on {} ({} points missed)", cell.cell, misses.len()));
+        }
+    }
+    if let Some(path) = &report.paths {
+        println!("{}", path.summary());
+        if !path.pass() {
+            failures.push("timed path check failed".to_string());
+        }
+    }
+    if let Some(mapping) = &report.mapping {
+        println!("{}", mapping.summary());
+        if !mapping.pass() {
+            failures.push("mapping check failed".to_string());
+        }
+    }
+    if !failures.is_empty() {
+        bail!("{}", failures.join("; "));
+    }
+    Ok(())
+}
