@@ -7,7 +7,7 @@ use crate::cells::{self, Cell};
 use crate::check::{self, SigmaItem};
 use crate::deck::Thresholds;
 use crate::estimate::{self, CellEstimates};
-use crate::kit::{self, LibertyHeader, Mismatch};
+use crate::kit::{self, Mismatch};
 use crate::liberty;
 use crate::paths;
 use crate::plan::{self, Job, MAX_RUNS_PER_JOB, SAMPLES};
@@ -155,9 +155,11 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
 
     // simulate
     let pool = Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs };
-    let results = pool.run(&jobs)?;
+    let begun = std::time::Instant::now();
+    let (results, times) = pool.run(&jobs)?;
+    write_benchmark(&run_dir, &times, begun.elapsed().as_secs_f64(), options.jobs)?;
 
-    // estimate and check
+    // estimate, write and check
     let mut estimates: BTreeMap<String, CellEstimates> = BTreeMap::new();
     let mut report = CheckReport {
         state: state.name.clone(),
@@ -168,11 +170,24 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         paths: None,
         mapping: None,
     };
+    let lib_dir = run_dir.join("lib");
+    let corner_dir = lib_dir.join(&state.liberty_corner);
+    std::fs::create_dir_all(&corner_dir)?;
     for cell in cells.values() {
         let cell_jobs: Vec<Job> = jobs.iter().filter(|job| job.cell == cell.name).cloned().collect();
         let estimate = estimate::estimate_cell(cell, &cell_jobs, &results, state.vdd)?;
-        let items = check::sigma_check(cell, &estimate)?;
+        let path = corner_dir.join(format!("{}.lib", cell.name));
+        let name = liberty::library_name_for_cell(&cell.name, &state.liberty_corner);
+        write_atomic(&path, &liberty::write_library(&header, state, &name, &[(cell, &estimate)])?)?;
+        let written = as_written(cell, &estimate, &path)?;
+        let items = check::sigma_check(cell, &written)?;
         let pass = items.iter().all(|item| item.pass);
+        if pass {
+            report.written.push(cell.name.clone());
+        } else {
+            std::fs::remove_file(&path)?;
+            report.left_out.push(cell.name.clone());
+        }
         report.cells.push(CellCheck {
             cell: cell.name.clone(),
             devices: cell.devices.iter().map(|d| (d.name.clone(), d.sigma)).collect(),
@@ -184,28 +199,8 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         });
         estimates.insert(cell.name.clone(), estimate);
     }
-
-    // write
-    let lib_dir = run_dir.join("lib");
-    let corner_dir = lib_dir.join(&state.liberty_corner);
-    std::fs::create_dir_all(&corner_dir)?;
-    let mut written: Vec<(&Cell, &CellEstimates)> = Vec::new();
-    for check in &report.cells {
-        let cell = &cells[&check.cell];
-        let path = corner_dir.join(format!("{}.lib", cell.name));
-        if check.pass {
-            let estimate = &estimates[&cell.name];
-            let name = liberty::library_name_for_cell(&cell.name, &state.liberty_corner);
-            write_atomic(&path, &liberty::write_library(&header, state, &name, &[(cell, estimate)])?)?;
-            written.push((cell, estimate));
-            report.written.push(cell.name.clone());
-        } else {
-            if path.exists() {
-                std::fs::remove_file(&path)?;
-            }
-            report.left_out.push(cell.name.clone());
-        }
-    }
+    let written: Vec<(&Cell, &CellEstimates)> =
+        report.written.iter().map(|name| (&cells[name], &estimates[name])).collect();
     let merged = lib_dir.join(format!("{}.lib", state.liberty_corner));
     if written.is_empty() {
         if merged.exists() {
@@ -225,6 +220,31 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     }
     write_atomic(&run_dir.join("check.json"), &serde_json::to_string_pretty(&report)?)?;
     Ok(report)
+}
+
+/// The estimates with every default arc's sigma tables replaced by those read back
+/// from the written library, so that the sigma check judges the file as OpenSTA reads it.
+fn as_written(cell: &Cell, estimate: &CellEstimates, library: &Path) -> Result<CellEstimates> {
+    let groups = kit::read_timing_groups(library, &cell.name)?;
+    let mut written = estimate.clone();
+    for (default, tables) in cell.default_arcs.iter().zip(written.defaults.iter_mut()) {
+        let mut found = groups.iter().filter(|g| g.pin == default.output && g.related_pin == default.input);
+        let group = found
+            .next()
+            .with_context(|| format!("{}: no timing group {} to {}", library.display(), default.input, default.output))?;
+        if found.next().is_some() {
+            bail!("{}: more than one timing group {} to {}", library.display(), default.input, default.output);
+        }
+        for (k, kind) in estimate::KINDS.iter().enumerate() {
+            let name = format!("ocv_sigma_{}", kind);
+            tables.sigma[k] = group
+                .tables
+                .get(&name)
+                .with_context(|| format!("{}: {} to {} has no {}", library.display(), default.input, default.output, name))?
+                .clone();
+        }
+    }
+    Ok(written)
 }
 
 /// Sensitivity tables a cell: the local sigma of every entry of every default arc.
@@ -272,14 +292,14 @@ pub fn verdict(report: &CheckReport, pending: &Path) -> Result<()> {
         }
     }
     if let Some(path) = &report.paths {
-        println!("{}", path.summary());
-        if !path.pass() {
+        println!("{}", path_summary(path));
+        if !path.pass {
             failures.push("timed path check failed".to_string());
         }
     }
     if let Some(mapping) = &report.mapping {
-        println!("{}", mapping.summary());
-        if !mapping.pass() {
+        println!("{}", mapping_summary(mapping));
+        if !mapping.pass {
             failures.push("mapping check failed".to_string());
         }
     }
@@ -287,4 +307,86 @@ pub fn verdict(report: &CheckReport, pending: &Path) -> Result<()> {
         bail!("{}", failures.join("; "));
     }
     Ok(())
+}
+
+#[derive(Serialize)]
+struct CellBenchmark {
+    cell: String,
+    jobs: usize,
+    transients: usize,
+    core_seconds: f64,
+    core_seconds_per_transient: f64,
+}
+
+#[derive(Serialize)]
+struct Benchmark {
+    workers: usize,
+    cores: usize,
+    wall_seconds: f64,
+    transients: usize,
+    cells: Vec<CellBenchmark>,
+}
+
+/// Transients and core time per cell, with the simulation's wall time.
+fn write_benchmark(run_dir: &Path, times: &[crate::pool::JobTime], wall: f64, workers: usize) -> Result<()> {
+    let mut cells: BTreeMap<String, CellBenchmark> = BTreeMap::new();
+    for time in times {
+        let entry = cells.entry(time.cell.clone()).or_insert(CellBenchmark {
+            cell: time.cell.clone(),
+            jobs: 0,
+            transients: 0,
+            core_seconds: 0.0,
+            core_seconds_per_transient: 0.0,
+        });
+        entry.jobs += 1;
+        entry.transients += time.runs;
+        entry.core_seconds += time.seconds;
+    }
+    for entry in cells.values_mut() {
+        entry.core_seconds_per_transient = entry.core_seconds / entry.transients.max(1) as f64;
+    }
+    let benchmark = Benchmark {
+        workers,
+        cores: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+        wall_seconds: wall,
+        transients: times.iter().map(|t| t.runs).sum(),
+        cells: cells.into_values().collect(),
+    };
+    for cell in &benchmark.cells {
+        eprintln!(
+            "lavfwatch: {}: {} transients, {:.4} core-seconds a transient",
+            cell.cell, cell.transients, cell.core_seconds_per_transient
+        );
+    }
+    eprintln!(
+        "lavfwatch: {} transients in {:.1} s wall time on {} workers, {} cores",
+        benchmark.transients, benchmark.wall_seconds, benchmark.workers, benchmark.cores
+    );
+    let dir = run_dir.join("report");
+    std::fs::create_dir_all(&dir)?;
+    write_atomic(&dir.join("benchmark.json"), &serde_json::to_string_pretty(&benchmark)?)
+}
+
+pub fn path_summary(path: &paths::PathReport) -> String {
+    let edge = |name: &str, edge: &paths::EdgeComparison| {
+        format!(
+            "{} path: OpenSTA {:.4} ns, ngspice {:.4} ns, {:+.2}% ({})",
+            name,
+            edge.sta,
+            edge.spice,
+            edge.error_percent,
+            if edge.pass { "pass" } else { "MISS" }
+        )
+    };
+    format!("timed path {}\n  {}\n  {}", path.stages.join(" -> "), edge("rising", &path.rise), edge("falling", &path.fall))
+}
+
+pub fn mapping_summary(mapping: &paths::MapReport) -> String {
+    let cells = mapping.cells.iter().map(|(cell, count)| format!("{} {}", count, cell)).collect::<Vec<_>>().join(", ");
+    format!(
+        "mapping: {}; worst path {:.4} ns; {}",
+        cells,
+        mapping.worst,
+        if mapping.pass { "pass" } else { "FAIL" }
+    )
 }

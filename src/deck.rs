@@ -5,7 +5,7 @@ use crate::cells::{Cell, Sense};
 use crate::kit::LibertyHeader;
 use crate::plan::Job;
 use crate::state::State;
-use crate::units::NS;
+use crate::units::{NS, PF};
 
 pub const ARC_TEMPLATE: &str = include_str!("../templates/arc.sp");
 
@@ -77,10 +77,12 @@ impl Thresholds {
     }
 }
 
-/// The largest transient step: a tenth of the input's full ramp, between 3 ps and 50 ps.
-/// Coarser steps move a fast delay by more than the 0.3 ps sigma floor.
+/// The largest transient step: a tenth of the input's full ramp, between 3 ps and 10 ps.
+/// Coarser steps move a fast delay by more than the 0.3 ps sigma floor, and above
+/// 10 ps a one-sigma sensitivity of a slow output transition carries about 0.5 ps
+/// of step noise (inv_8 at 2.11 ns and 2.11 pF).
 pub fn largest_step(full_ramp: f64) -> f64 {
-    (full_ramp / 10.0).clamp(3e-12, 50e-12)
+    (full_ramp / 10.0).clamp(3e-12, 10e-12)
 }
 
 /// Rest after each input edge, seconds: long enough for the output to settle within
@@ -89,8 +91,14 @@ pub fn rest_time(full_ramp: f64, load_pf: f64, largest_kit_load_pf: f64) -> f64 
     0.5 * full_ramp + 0.3 * NS + 6.0 * NS * load_pf / largest_kit_load_pf
 }
 
-fn join(values: impl Iterator<Item = f64>) -> String {
-    values.map(|v| format!("{:e}", v)).collect::<Vec<_>>().join(" ")
+/// One vector of run values, an element a line: ngspice cuts a long `compose` line
+/// short without a word.
+fn vector(out: &mut String, name: &str, values: impl Iterator<Item = f64>) {
+    let values: Vec<f64> = values.collect();
+    out.push_str(&format!("let {} = vector({})\n", name, values.len()));
+    for (index, value) in values.iter().enumerate() {
+        out.push_str(&format!("let {}[{}] = {:e}\n", name, index, value));
+    }
 }
 
 /// Ports of the `.subckt` line, in order.
@@ -155,14 +163,18 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
         .zip(&ramps)
         .map(|(run, ramp)| rest_time(*ramp, run.load, largest_kit_load))
         .collect();
+    if runs.iter().any(|run| run.shifts.len() != cell.devices.len()) {
+        bail!("job {}: a run does not give one shift per device", job.id);
+    }
+    let mut vectors = String::new();
+    vector(&mut vectors, "run_id", runs.iter().map(|run| run.id as f64));
+    vector(&mut vectors, "run_ramp", ramps.iter().cloned());
+    vector(&mut vectors, "run_rest", rests.iter().cloned());
+    vector(&mut vectors, "run_load", runs.iter().map(|run| run.load * PF));
+    vector(&mut vectors, "run_tmax", ramps.iter().map(|ramp| largest_step(*ramp)));
     let devices: Vec<String> = cell.devices.iter().map(|d| d.name.to_ascii_lowercase()).collect();
-    let mut shifts = Vec::new();
-    for (index, device) in cell.devices.iter().enumerate() {
-        if runs.iter().any(|run| run.shifts.len() != cell.devices.len()) {
-            bail!("job {}: a run does not give one shift per device", job.id);
-        }
-        let _ = device;
-        shifts.push(join(runs.iter().map(|run| run.shifts[index])));
+    for (index, device) in devices.iter().enumerate() {
+        vector(&mut vectors, &format!("shift_{}", device), runs.iter().map(|run| run.shifts[index]));
     }
     let side = arc
         .side
@@ -193,13 +205,8 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
         vdd => vdd,
         sources => sources,
         ports => ports.join(" "),
-        run_id => runs.iter().map(|r| r.id.to_string()).collect::<Vec<_>>().join(" "),
-        run_ramp => join(ramps.iter().cloned()),
-        run_rest => join(rests.iter().cloned()),
-        run_load => join(runs.iter().map(|r| r.load * 1e-12)),
-        run_tmax => join(ramps.iter().map(|r| largest_step(*r))),
+        vectors => vectors.trim_end(),
         devices => devices,
-        shifts => shifts,
         start => format!("{:e}", START),
         first_delay => first_delay,
         first_edge => first_edge,
@@ -226,8 +233,8 @@ mod tests {
         assert_eq!(largest_step(31e-12), 3.1e-12f64.max(3e-12));
         assert_eq!(largest_step(20e-12), 3e-12);
         assert!((largest_step(100e-12) - 10e-12).abs() < 1e-20);
-        assert_eq!(largest_step(4.179e-9), 50e-12);
-        assert_eq!(largest_step(501e-12), 50e-12);
-        assert!(largest_step(499e-12) < 50e-12);
+        assert_eq!(largest_step(4.179e-9), 10e-12);
+        assert_eq!(largest_step(101e-12), 10e-12);
+        assert!(largest_step(99e-12) < 10e-12);
     }
 }

@@ -68,9 +68,9 @@ fn run() -> Result<()> {
             let merged = run_dir.join("lib").join(format!("{}.lib", state.liberty_corner));
             let path = lavfwatch::paths::timed_path(&state, &merged, &run_dir.join("report/path"))?;
             let mapping = lavfwatch::paths::mapping(&merged, &run_dir.join("report/map"))?;
-            println!("{}", path.summary());
-            println!("{}", mapping.summary());
-            if !path.pass() || !mapping.pass() {
+            println!("{}", lavfwatch::characterize::path_summary(&path));
+            println!("{}", lavfwatch::characterize::mapping_summary(&mapping));
+            if !path.pass || !mapping.pass {
                 anyhow::bail!("paths check failed");
             }
             Ok(())

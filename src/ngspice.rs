@@ -67,6 +67,10 @@ pub fn run_deck(dir: &Path, deck: &str, state: &State, mut on_tag: impl FnMut())
     Ok((stdout, stderr, status.code().unwrap_or(-1)))
 }
 
+/// Notes ngspice 45 writes to standard error when an operating point converges
+/// only through gmin stepping; a failed stepping prints other lines and fails.
+const KNOWN_STDERR: [&str; 2] = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"];
+
 /// Lines ngspice 45 prints in normal operation that carry no result.
 fn is_known_message(line: &str) -> bool {
     const EXACT: [&str; 6] = [
@@ -147,7 +151,8 @@ fn parse_option_line(line: &str, options: &mut BTreeMap<String, String>) -> bool
 pub fn parse(stdout: &str, stderr: &str, status: i32) -> Result<Parsed> {
     let mut parsed = Parsed::default();
     let mut in_options = false;
-    for (number, raw) in stdout.lines().enumerate() {
+    // progress lines are sometimes separated by a bare carriage return
+    for (number, raw) in stdout.split(['\n', '\r']).enumerate() {
         let line = raw.trim();
         if line == "* Current simulation options *" {
             in_options = true;
@@ -189,8 +194,8 @@ pub fn parse(stdout: &str, stderr: &str, status: i32) -> Result<Parsed> {
         }
         bail!("unparsed ngspice line {}: '{}'", number + 1, raw);
     }
-    for (number, raw) in stderr.lines().enumerate() {
-        if raw.trim().is_empty() {
+    for (number, raw) in stderr.split(['\n', '\r']).enumerate() {
+        if raw.trim().is_empty() || KNOWN_STDERR.contains(&raw.trim()) {
             continue;
         }
         bail!("ngspice error output line {}: '{}'", number + 1, raw);
@@ -305,6 +310,20 @@ mod tests {
             "lavf 0",
             "Error: measure  bogus  trig(TRIG) : out of interval\n meas tran bogus trig v(a) val=5 rise=1 targ v(y) val=0.6 rise=1 failed!\nlavf 0",
         );
+        assert!(parse(&text, "", 0).is_err());
+    }
+
+    #[test]
+    fn gmin_stepping_notes_pass_and_other_notes_fail() {
+        parse(GOOD, "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", 0).unwrap();
+        assert!(parse(GOOD, "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n", 0).is_err());
+    }
+
+    #[test]
+    fn progress_lines_split_by_carriage_return_pass() {
+        let text = GOOD.replace("No. of Data Rows : 620", " Reference value :  0.00000e+00\r Reference value :  8.93795e-09\nNo. of Data Rows : 620");
+        parse(&text, "", 0).unwrap();
+        let text = GOOD.replace("No. of Data Rows : 620", " Reference value :  0.00000e+00\r Reference value :  8.9x795e-09\nNo. of Data Rows : 620");
         assert!(parse(&text, "", 0).is_err());
     }
 

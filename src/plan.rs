@@ -38,7 +38,7 @@ pub const MAX_RUNS_PER_JOB: usize = 400;
 
 /// Measured values of a finished job, by run id, in SI units as ngspice printed them:
 /// cell_rise, cell_fall, rise_transition and fall_transition in seconds,
-/// rise_charge and fall_charge (charge into the switching input pin over its full ramp) in coulombs.
+/// rise_charge and fall_charge (charge into the switching input pin over its full ramp, negative on the falling ramp) in coulombs.
 #[derive(Serialize, Deserialize, Clone, Debug, Default)]
 pub struct JobResult {
     pub job: String,

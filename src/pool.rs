@@ -1,9 +1,11 @@
 use anyhow::{bail, Context, Result};
+use serde::Serialize;
 use indicatif::{ProgressBar, ProgressDrawTarget, ProgressStyle};
 use std::collections::{BTreeMap, VecDeque};
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicBool, Ordering};
 use std::sync::Mutex;
+use std::time::Instant;
 
 use crate::cells::{Cell, Sense};
 use crate::deck::{render_arc_deck, Thresholds};
@@ -27,6 +29,16 @@ pub const MEASURED: [&str; 8] = [
 /// the next edge and before the stop time.
 pub const SETTLE: f64 = 0.02;
 
+/// Wall time of one job, deck load included; an ngspice process runs on one thread,
+/// so this is also its core time.
+#[derive(Serialize, Clone, Debug)]
+pub struct JobTime {
+    pub job: String,
+    pub cell: String,
+    pub runs: usize,
+    pub seconds: f64,
+}
+
 pub struct Pool<'a> {
     pub state: &'a State,
     pub cells: &'a BTreeMap<String, Cell>,
@@ -38,7 +50,7 @@ pub struct Pool<'a> {
 impl<'a> Pool<'a> {
     /// Runs every job, one ngspice process a worker, each worker in its own folder,
     /// and writes results/JOB.json atomically. Stops taking jobs at the first failure.
-    pub fn run(&self, jobs: &[Job]) -> Result<BTreeMap<String, JobResult>> {
+    pub fn run(&self, jobs: &[Job]) -> Result<(BTreeMap<String, JobResult>, Vec<JobTime>)> {
         let results_dir = self.run_dir.join("results");
         std::fs::create_dir_all(&results_dir)?;
         let total: u64 = jobs.iter().map(|job| job.runs.len() as u64).sum();
@@ -53,9 +65,11 @@ impl<'a> Pool<'a> {
         let failed = AtomicBool::new(false);
         let errors = Mutex::new(Vec::new());
         let results = Mutex::new(BTreeMap::new());
+        let times = Mutex::new(Vec::new());
         std::thread::scope(|scope| {
             for worker in 0..self.workers.max(1) {
-                let (queue, failed, errors, results, bar, results_dir) = (&queue, &failed, &errors, &results, &bar, &results_dir);
+                let (queue, failed, errors, results, bar, results_dir, times) =
+                    (&queue, &failed, &errors, &results, &bar, &results_dir, &times);
                 scope.spawn(move || {
                     let folder = self.run_dir.join("jobs").join(format!("worker{}", worker));
                     loop {
@@ -63,8 +77,15 @@ impl<'a> Pool<'a> {
                             break;
                         }
                         let Some(job) = queue.lock().unwrap().pop_front() else { break };
+                        let begun = Instant::now();
                         match self.run_job(job, &folder, results_dir, || bar.inc(1)) {
                             Ok(result) => {
+                                times.lock().unwrap().push(JobTime {
+                                    job: job.id.clone(),
+                                    cell: job.cell.clone(),
+                                    runs: job.runs.len(),
+                                    seconds: begun.elapsed().as_secs_f64(),
+                                });
                                 results.lock().unwrap().insert(job.id.clone(), result);
                             }
                             Err(error) => {
@@ -80,7 +101,7 @@ impl<'a> Pool<'a> {
         if let Some(error) = errors.into_inner().unwrap().into_iter().next() {
             return Err(error);
         }
-        Ok(results.into_inner().unwrap())
+        Ok((results.into_inner().unwrap(), times.into_inner().unwrap()))
     }
 
     fn run_job(&self, job: &Job, folder: &Path, results_dir: &Path, on_run: impl FnMut()) -> Result<JobResult> {
@@ -140,10 +161,11 @@ pub fn collect(job: &Job, runs: &BTreeMap<usize, ngspice::RunValues>, vdd: f64, 
                 bail!("{}: {} = {} is not positive", place(), name, values[name]);
             }
         }
+        // i(v_pin) flows into the source's positive terminal, so the charge into the pin is its negative
         let rise_charge = -values["rise_current"];
-        let fall_charge = values["fall_current"];
-        if !(rise_charge > 0.0 && fall_charge > 0.0) {
-            bail!("{}: input charge rise {} C, fall {} C is not positive", place(), rise_charge, fall_charge);
+        let fall_charge = -values["fall_current"];
+        if !(rise_charge > 0.0 && fall_charge < 0.0) {
+            bail!("{}: input charge {} C on the rising ramp and {} C on the falling ramp have the wrong sign", place(), rise_charge, fall_charge);
         }
         let mut kept = BTreeMap::new();
         for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
@@ -203,7 +225,7 @@ mod tests {
     fn settled_run_is_kept() {
         let result = collect(&job(), &values(0.0, 1.2), 1.2, true).unwrap();
         assert_eq!(result.runs[&0]["rise_charge"], 2e-15);
-        assert_eq!(result.runs[&0]["fall_charge"], 2e-15);
+        assert_eq!(result.runs[&0]["fall_charge"], -2e-15);
     }
 
     #[test]

@@ -8,9 +8,6 @@ use sha2::{Digest, Sha256};
 /// Seed of every Monte Carlo population. Changing it changes every reference sigma.
 pub const SEED: u64 = 0x1a5f_0c2d_93e7_4b61;
 
-/// Monte Carlo samples at each tested point.
-pub const SAMPLES: usize = 200;
-
 /// One standard normal draw for sample `sample` of device `device` of cell `cell`.
 /// The stream is keyed by a hash of all four, so a draw never depends on which
 /// other draws were made before it.
@@ -84,6 +81,7 @@ pub fn population_hash(population: &[Vec<f64>]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::plan::SAMPLES;
 
     fn names(list: &[&str]) -> Vec<String> {
         list.iter().map(|name| name.to_string()).collect()

@@ -16,7 +16,7 @@ fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
     if let Some(value) = axis.iter().find(|value| !value.is_finite()) {
         bail!("table {} holds {}", name, value);
     }
-    if let Some(pair) = axis.windows(2).find(|pair| !(pair[0] < pair[1])) {
+    if let Some(pair) = axis.windows(2).find(|pair| pair[0] >= pair[1]) {
         bail!("table {} is not strictly increasing ({} then {})", name, pair[0], pair[1]);
     }
     Ok(())

@@ -14,15 +14,11 @@ cload {{ output | lower }} 0 1f
 
 .control
 set num_threads=1
+op
 option
+destroy all
 
-compose run_id values {{ run_id }}
-compose run_ramp values {{ run_ramp }}
-compose run_rest values {{ run_rest }}
-compose run_load values {{ run_load }}
-compose run_tmax values {{ run_tmax }}
-{% for device in devices %}compose shift_{{ device }} values {{ shifts[loop.index0] }}
-{% endfor %}
+{{ vectors }}
 let td = {{ start }}
 let run = 0
 while run < {{ runs }}

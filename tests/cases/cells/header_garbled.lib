@@ -1,0 +1,7 @@
+library (unit_typ) {
+  time_unit : "1ns";
+  slew_derate_from_library 1;
+  cell (unit_inv_1) {
+    area : 1;
+  }
+}

@@ -1,0 +1,29 @@
+# usage: LAVF_LIBERTY=lib/tt.lib LAVF_OUT=mapped yosys -c tests/cases/map/map.tcl
+# maps cmp4.v, beside this script, to the cells of LAVF_LIBERTY alone and writes mapped.v and
+# stat.json into the folder LAVF_OUT.
+
+foreach name {LAVF_LIBERTY LAVF_OUT} {
+  if {![info exists ::env($name)]} {
+    error "$name is not set"
+  }
+}
+set liberty $::env(LAVF_LIBERTY)
+set out $::env(LAVF_OUT)
+file mkdir $out
+
+yosys read_liberty -lib $liberty
+yosys read_verilog [file join [file dirname [info script]] cmp4.v]
+yosys synth -top cmp4 -flatten
+
+# ABC's default script for a Liberty library maps with &nf, which crashed on a library without a
+# buffer cell, so the classic mapper is used. ABC still refuses a library of fewer than three cell
+# functions.
+yosys abc -liberty $liberty -script {+strash;dch,-f;map;topo}
+yosys opt_clean
+
+# no internal cell may remain
+yosys select -assert-none {t:$*}
+yosys check -assert
+
+yosys tee -q -o [file join $out stat.json] stat -json
+yosys write_verilog -noattr -noexpr [file join $out mapped.v]
