@@ -84,9 +84,12 @@ pub struct Cell {
     /// kit index values of the cell's own delay tables, ns and pF
     pub kit_slews: Vec<f64>,
     pub kit_loads: Vec<f64>,
-    /// written grid, ns and pF
+    /// grid of the nominal tables, ns and pF
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
+    /// grid of the sigma tables and of the simulation, a superset of the nominal grid
+    pub sigma_slews: Vec<f64>,
+    pub sigma_loads: Vec<f64>,
     /// kit subcircuit text, as read
     pub netlist: String,
     /// the bench's copy with one gate shift source per device
@@ -450,23 +453,33 @@ pub fn find_arcs(inputs: &[String], output: &str, table: &[bool]) -> (Vec<Arc>, 
     (arcs, defaults)
 }
 
-/// The kit slews, and the kit loads with one value added at the geometric mean of
-/// the first two, because the first load interval is too wide to interpolate.
+/// The grid of the nominal tables: the kit slews, and the kit loads with one value
+/// added at the geometric mean of the first two, because the first load interval
+/// misses the between-point bound of the delay.
 pub fn written_grid(index: &CellIndex) -> (Vec<f64>, Vec<f64>) {
     assert!(index.loads.len() >= 2 && index.slews.len() >= 2, "an index needs two values");
-    let middle = |values: &[f64], at: usize| (values[at] * values[at + 1]).sqrt();
-
-    // first load interval: the delay misses the between-point bound there
     let mut loads = index.loads.clone();
-    loads.insert(1, middle(&index.loads, 0));
+    loads.insert(1, (index.loads[0] * index.loads[1]).sqrt());
+    (index.slews.clone(), loads)
+}
 
-    // last interval of both axes: the transition sigma of a slow input falls steeply
-    let last = loads.len() - 2;
-    loads.insert(last + 1, middle(&loads, last));
-    let mut slews = index.slews.clone();
-    let last = slews.len() - 2;
-    slews.insert(last + 1, middle(&index.slews, last));
-    (slews, loads)
+/// The grid of the sigma tables: every interval of the nominal grid split in three,
+/// evenly on a log scale. The transition sigma has narrow valleys where one device's
+/// sensitivity passes through zero (nor2_2 fall transition near 0.52 ns and 0.084 pF),
+/// which bilinear interpolation on the nominal grid misses.
+pub fn sigma_grid(slews: &[f64], loads: &[f64]) -> (Vec<f64>, Vec<f64>) {
+    (thirds(slews), thirds(loads))
+}
+
+fn thirds(values: &[f64]) -> Vec<f64> {
+    let mut out = Vec::new();
+    for pair in values.windows(2) {
+        out.push(pair[0]);
+        out.push(pair[0] * (pair[1] / pair[0]).powf(1.0 / 3.0));
+        out.push(pair[0] * (pair[1] / pair[0]).powf(2.0 / 3.0));
+    }
+    out.extend(values.last());
+    out
 }
 
 const TRUTH_TEMPLATE: &str = include_str!("../templates/truth.sp");
@@ -657,6 +670,7 @@ pub fn build_cell(state: &State, name: &str, dir: &Path) -> Result<Cell> {
 
     let index = kit::read_cell_index(&state.header_liberty(), name)?;
     let (slews, loads) = written_grid(&index);
+    let (sigma_slews, sigma_loads) = sigma_grid(&slews, &loads);
     Ok(Cell {
         name: name.to_string(),
         inputs,
@@ -671,6 +685,8 @@ pub fn build_cell(state: &State, name: &str, dir: &Path) -> Result<Cell> {
         kit_loads: index.loads,
         slews,
         loads,
+        sigma_slews,
+        sigma_loads,
         netlist: subckt.lines.join("\n") + "\n",
         bench_netlist: bench,
     })
@@ -1027,16 +1043,22 @@ mod tests {
         let liberty = kit().join("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
         let index = read_cell_index(&liberty, "sg13g2_inv_8").unwrap();
         let (slews, loads) = written_grid(&index);
-        assert_eq!(slews.len(), 8);
-        assert_eq!(&slews[..6], &index.slews[..6]);
-        assert_eq!(slews[6], (1.263f64 * 2.5074).sqrt());
-        assert_eq!(slews[7], 2.5074);
-        assert_eq!(loads.len(), 9);
+        assert_eq!(slews, index.slews);
+        assert_eq!(loads.len(), 8);
         assert_eq!(loads[0], 0.001);
         assert_eq!(loads[1], (0.001f64 * 0.1872).sqrt());
-        assert_eq!(&loads[2..7], &index.loads[1..6]);
-        assert_eq!(loads[7], (1.44f64 * 2.4).sqrt());
-        assert_eq!(loads[8], 2.4);
+        assert_eq!(&loads[2..], &index.loads[1..]);
+
+        let (sigma_slews, sigma_loads) = sigma_grid(&slews, &loads);
+        assert_eq!((sigma_slews.len(), sigma_loads.len()), (19, 22));
+        for (k, slew) in slews.iter().enumerate() {
+            assert_eq!(sigma_slews[3 * k], *slew);
+        }
+        for (k, load) in loads.iter().enumerate() {
+            assert_eq!(sigma_loads[3 * k], *load);
+        }
+        assert!((sigma_slews[10] - 0.3294 * (0.6408f64 / 0.3294).powf(1.0 / 3.0)).abs() < 1e-12);
+        assert!((sigma_slews[11] - 0.3294 * (0.6408f64 / 0.3294).powf(2.0 / 3.0)).abs() < 1e-12);
     }
 
     #[test]
@@ -1097,7 +1119,7 @@ mod tests {
         for line in &subckt.lines {
             assert!(deck.lines().any(|l| l == line), "missing '{}' in\n{}", line, deck);
         }
-        assert_eq!(deck.matches("\nop\n").count(), 4);
+        assert_eq!(deck.matches("\nop\n").count(), 5);
     }
 
     #[test]
@@ -1125,6 +1147,7 @@ mod tests {
         assert_eq!((inverter.devices.len(), inverter.arcs.len(), inverter.default_arcs.len()), (2, 1, 1));
         assert_eq!(inverter.kit_loads.last(), Some(&2.4));
         assert_eq!((inverter.slews.len(), inverter.loads.len()), (7, 8));
+        assert_eq!((inverter.sigma_slews.len(), inverter.sigma_loads.len()), (19, 22));
         assert!(inverter.bench_netlist.contains("VSH_XP0 g_XP0 A dc 0\n"));
         assert!(inverter.netlist.starts_with(".subckt sg13g2_inv_8 Y A VDD VSS\n"));
 

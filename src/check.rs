@@ -128,6 +128,7 @@ pub fn sigma_check(cell: &Cell, estimates: &CellEstimates) -> Result<Vec<SigmaIt
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::estimate::TESTED_POINTS;
     use crate::estimate::{testing, ArcTables};
     use crate::table::Table;
 
@@ -153,7 +154,7 @@ mod tests {
             arcs: vec![tables(lib_ps), tables(lib_ps), tables(lib_ps)],
             defaults: vec![tables(lib_ps), tables(lib_ps)],
             points: tested_points(&cell).unwrap(),
-            monte_carlo: mc_ps.iter().map(|mc| vec![[mc * PS_IN_NS; 4]; 2]).collect(),
+            monte_carlo: mc_ps.iter().map(|mc| vec![[mc * PS_IN_NS; 4]; TESTED_POINTS]).collect(),
             capacitance: Vec::new(),
         };
         (cell, estimates)
@@ -162,7 +163,7 @@ mod tests {
     fn passes(lib_ps: f64, mc_ps: f64) -> bool {
         let (cell, estimates) = estimates(lib_ps, [mc_ps, mc_ps, mc_ps]);
         let items = sigma_check(&cell, &estimates).unwrap();
-        assert_eq!(items.len(), 2 * 2 * 4);
+        assert_eq!(items.len(), 2 * TESTED_POINTS * 4);
         let verdict = items[0].pass;
         assert!(items.iter().all(|item| item.pass == verdict));
         verdict
@@ -232,7 +233,7 @@ mod tests {
         }
         let items = sigma_check(&cell, &estimates).unwrap();
         let b_items: Vec<&SigmaItem> = items.iter().filter(|item| item.arc == "B->Y").collect();
-        assert_eq!(b_items.len(), 8);
+        assert_eq!(b_items.len(), TESTED_POINTS * 4);
         for item in b_items {
             let expected_ps = (2e-3 + 4e-3 * item.point.0 + 50e-3 * item.point.1) / PS_IN_NS;
             assert!((item.sigma_lib_ps - expected_ps).abs() < 1e-9, "{:?}", item);

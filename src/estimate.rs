@@ -56,11 +56,18 @@ pub fn default_label(arc: &DefaultArc) -> String {
     format!("{}->{}", arc.input, arc.output)
 }
 
-/// The two tested points (slew ns, load pF): inside first, then the last interval.
+/// The tested points (slew ns, load pF): inside, the last interval of the sigma grid, and the grid
+/// entries of the fastest and the slowest slew at the smallest load, where a fast
+/// output edge meets the step rule.
+pub const TESTED_POINTS: usize = 4;
+
 pub fn tested_points(cell: &Cell) -> Result<Vec<(f64, f64)>> {
-    let (slew_inside, slew_last) = axis_points(cell, "slew", "ns", &cell.kit_slews, &cell.slews)?;
-    let (load_inside, load_last) = axis_points(cell, "load", "pF", &cell.kit_loads, &cell.loads)?;
-    Ok(vec![(slew_inside, load_inside), (slew_last, load_last)])
+    let (slew_inside, slew_last) = axis_points(cell, "slew", "ns", &cell.kit_slews, &cell.sigma_slews)?;
+    let (load_inside, load_last) = axis_points(cell, "load", "pF", &cell.kit_loads, &cell.sigma_loads)?;
+    let fastest = cell.sigma_slews[0];
+    let slowest = cell.sigma_slews[cell.sigma_slews.len() - 1];
+    let smallest = cell.sigma_loads[0];
+    Ok(vec![(slew_inside, load_inside), (slew_last, load_last), (fastest, smallest), (slowest, smallest)])
 }
 
 fn check_index(cell: &Cell, what: &str, values: &[f64]) -> Result<()> {
@@ -181,9 +188,21 @@ impl<'a> Scope<'a> {
     }
 }
 
+/// Where each value of the nominal grid stands in the sigma grid.
+fn positions(cell: &Cell, axis: &str, nominal: &[f64], sigma: &[f64]) -> Result<Vec<usize>> {
+    nominal
+        .iter()
+        .map(|value| {
+            sigma.iter().position(|v| v == value).with_context(|| {
+                format!("{}: nominal {} {} is not on the sigma grid", cell.name, axis, value)
+            })
+        })
+        .collect()
+}
+
 fn index_runs<'a>(cell: &Cell, jobs: &'a [Job], results: &'a BTreeMap<String, JobResult>) -> Result<Vec<ArcRuns<'a>>> {
     let mut arcs: Vec<ArcRuns> = (0..cell.arcs.len()).map(|_| ArcRuns::default()).collect();
-    let (grid_slews, grid_loads, n) = (cell.slews.len(), cell.loads.len(), cell.devices.len());
+    let (grid_slews, grid_loads, n) = (cell.sigma_slews.len(), cell.sigma_loads.len(), cell.devices.len());
     for job in jobs.iter().filter(|job| job.cell == cell.name) {
         let arc = arcs
             .get_mut(job.arc)
@@ -224,8 +243,8 @@ fn index_runs<'a>(cell: &Cell, jobs: &'a [Job], results: &'a BTreeMap<String, Jo
                     arc.sensitivity.insert((slew, load, device), found).is_some()
                 }
                 Purpose::MonteCarlo { point, sample } => {
-                    if point >= 2 || sample >= SAMPLES {
-                        bail!("{}: there are 2 tested points and {} samples", place(), SAMPLES);
+                    if point >= TESTED_POINTS || sample >= SAMPLES {
+                        bail!("{}: there are {} tested points and {} samples", place(), TESTED_POINTS, SAMPLES);
                     }
                     arc.monte_carlo.insert((point, sample), found).is_some()
                 }
@@ -259,6 +278,8 @@ pub fn estimate_cell(cell: &Cell, jobs: &[Job], results: &BTreeMap<String, JobRe
     let n = cell.devices.len();
     let zero = vec![0.0; n];
 
+    let slew_rows = positions(cell, "slew", &cell.slews, &cell.sigma_slews)?;
+    let load_columns = positions(cell, "load", &cell.loads, &cell.sigma_loads)?;
     let mut arcs = Vec::new();
     let mut monte_carlo = Vec::new();
     for (index, arc) in cell.arcs.iter().enumerate() {
@@ -266,11 +287,11 @@ pub fn estimate_cell(cell: &Cell, jobs: &[Job], results: &BTreeMap<String, JobRe
         let found = &runs[index];
         let searched = if found.jobs.is_empty() { "none".to_string() } else { found.jobs.join(", ") };
 
-        // nominal and sensitivity on the written grid
-        let mut nominal = vec![vec![vec![0.0; cell.loads.len()]; cell.slews.len()]; 4];
+        // nominal and sensitivity on the sigma grid
+        let mut nominal = vec![vec![vec![0.0; cell.sigma_loads.len()]; cell.sigma_slews.len()]; 4];
         let mut sigma = nominal.clone();
-        for (i, slew) in cell.slews.iter().enumerate() {
-            for (j, load) in cell.loads.iter().enumerate() {
+        for (i, slew) in cell.sigma_slews.iter().enumerate() {
+            for (j, load) in cell.sigma_loads.iter().enumerate() {
                 let centre = found.nominal.get(&(i, j)).with_context(|| {
                     format!("{} arc {}: no nominal run at {} ns, {} pF in jobs {}", cell.name, scope.label, slew, load, searched)
                 })?;
@@ -311,9 +332,18 @@ pub fn estimate_cell(cell: &Cell, jobs: &[Job], results: &BTreeMap<String, JobRe
                 }
             }
         }
-        let table = |values: Vec<Vec<f64>>| Table::new(cell.slews.clone(), cell.loads.clone(), values);
-        let nominal = nominal.into_iter().map(table).collect::<Result<Vec<_>>>()?;
-        let sigma = sigma.into_iter().map(table).collect::<Result<Vec<_>>>()?;
+        // the nominal tables take the entries of the nominal grid
+        let nominal = nominal
+            .into_iter()
+            .map(|values| {
+                let rows = slew_rows.iter().map(|&i| load_columns.iter().map(|&j| values[i][j]).collect()).collect();
+                Table::new(cell.slews.clone(), cell.loads.clone(), rows)
+            })
+            .collect::<Result<Vec<_>>>()?;
+        let sigma = sigma
+            .into_iter()
+            .map(|values| Table::new(cell.sigma_slews.clone(), cell.sigma_loads.clone(), values))
+            .collect::<Result<Vec<_>>>()?;
         arcs.push(ArcTables { nominal, sigma });
 
         // Monte Carlo at the tested points
@@ -378,7 +408,7 @@ pub fn estimate_cell(cell: &Cell, jobs: &[Job], results: &BTreeMap<String, JobRe
     // pin capacitance
     let middle = cell.kit_slews[(cell.kit_slews.len() - 1) / 2];
     let slew_index = cell
-        .slews
+        .sigma_slews
         .iter()
         .position(|slew| agrees(*slew, middle))
         .with_context(|| format!("{}: kit slew {} ns is not on the written grid", cell.name, middle))?;
@@ -464,6 +494,8 @@ pub(crate) mod testing {
             kit_loads: vec![0.01, 0.09],
             slews: vec![0.1, 0.4],
             loads: vec![0.01, 0.09],
+            sigma_slews: vec![0.1, 0.4],
+            sigma_loads: vec![0.01, 0.09],
             netlist: String::new(),
             bench_netlist: String::new(),
         }
@@ -487,9 +519,11 @@ mod tests {
         cell.slews = cell.kit_slews.clone();
         cell.loads = cell.kit_loads.clone();
         cell.loads.insert(1, (0.001f64 * 0.0234).sqrt());
+        cell.sigma_slews = cell.slews.clone();
+        cell.sigma_loads = cell.loads.clone();
         let points = tested_points(&cell).unwrap();
-        assert_eq!(points.len(), 2);
-        let expected = [(0.4594, 0.0837), (1.7796, 0.2324)];
+        assert_eq!(points.len(), TESTED_POINTS);
+        let expected = [(0.4594, 0.0837), (1.7796, 0.2324), (0.0186, 0.001), (2.5074, 0.001)];
         for ((slew, load), (want_slew, want_load)) in points.iter().zip(expected) {
             assert!((slew - want_slew).abs() < 5e-5, "slew {} against {}", slew, want_slew);
             assert!((load - want_load).abs() < 5e-5, "load {} against {}", load, want_load);
@@ -498,10 +532,10 @@ mod tests {
 
     #[test]
     fn tested_points_follow_the_written_grid() {
-        // an added last value moves the last point, the inside point stays on the kit index
+        // an added last value of the sigma grid moves the last point, the inside point stays on the kit index
         let mut cell = testing::cell();
         cell.kit_slews = vec![0.1, 0.4, 1.6];
-        cell.slews = vec![0.1, 0.4, 1.6, 3.2];
+        cell.sigma_slews = vec![0.1, 0.4, 1.6, 3.2];
         let points = tested_points(&cell).unwrap();
         assert!(close(points[0].0, 0.8, 1e-12));
         assert!(close(points[1].0, (1.6f64 * 3.2).sqrt(), 1e-12));
@@ -514,19 +548,19 @@ mod tests {
         cell.kit_slews = vec![0.1];
         assert!(tested_points(&cell).is_err());
         let mut cell = base.clone();
-        cell.loads = vec![0.01];
+        cell.sigma_loads = vec![0.01];
         assert!(tested_points(&cell).is_err());
         let mut cell = base.clone();
-        cell.loads = vec![0.01, 0.01];
+        cell.sigma_loads = vec![0.01, 0.01];
         assert!(tested_points(&cell).is_err());
         let mut cell = base.clone();
-        cell.slews = vec![0.4, 0.1];
+        cell.sigma_slews = vec![0.4, 0.1];
         assert!(tested_points(&cell).is_err());
         let mut cell = base.clone();
         cell.kit_loads = vec![0.0, 0.09];
         assert!(tested_points(&cell).is_err());
         let mut cell = base;
-        cell.slews = vec![0.1, f64::NAN];
+        cell.sigma_slews = vec![0.1, f64::NAN];
         assert!(tested_points(&cell).is_err());
     }
 

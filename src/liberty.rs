@@ -66,6 +66,7 @@ pub fn write_library(
     let mut plan = HeaderPlan::new(header, state)?;
     for (cell, _) in cells {
         plan.add_grid(&cell.slews, &cell.loads)?;
+        plan.add_grid(&cell.sigma_slews, &cell.sigma_loads)?;
     }
 
     let mut out = String::new();
@@ -615,14 +616,18 @@ fn same_index(a: &[f64], b: &[f64]) -> bool {
 }
 
 fn check_tables(cell: &Cell, tables: &ArcTables) -> Result<()> {
-    for (set, list) in [("nominal", &tables.nominal), ("sigma", &tables.sigma)] {
+    let grids = [
+        ("nominal", &tables.nominal, &cell.slews, &cell.loads),
+        ("sigma", &tables.sigma, &cell.sigma_slews, &cell.sigma_loads),
+    ];
+    for (set, list, slews, loads) in grids {
         if list.len() != KINDS.len() {
             bail!("{} {} tables where {} are needed", list.len(), set, KINDS.len());
         }
         for (kind, table) in KINDS.iter().zip(list.iter()) {
             let name = format!("{} {}", set, kind);
-            if !same_index(&table.index_1, &cell.slews) || !same_index(&table.index_2, &cell.loads) {
-                bail!("{} table is not on the cell's grid of slews and loads", name);
+            if !same_index(&table.index_1, slews) || !same_index(&table.index_2, loads) {
+                bail!("{} table is not on the cell's {} grid of slews and loads", name, set);
             }
             if table.values.len() != table.index_1.len()
                 || table.values.iter().any(|row| row.len() != table.index_2.len())
@@ -819,6 +824,8 @@ mod tests {
             kit_loads: loads.to_vec(),
             slews: slews.to_vec(),
             loads: loads.to_vec(),
+            sigma_slews: slews.to_vec(),
+            sigma_loads: loads.to_vec(),
             netlist: String::new(),
             bench_netlist: String::new(),
         }
@@ -1396,7 +1403,7 @@ mod tests {
 
         let mut off_grid = good.clone();
         off_grid.defaults[1].sigma[2].index_2[3] = 0.31;
-        assert!(cell_error(&cell, &off_grid).contains("not on the cell's grid"));
+        assert!(cell_error(&cell, &off_grid).contains("not on the cell's sigma grid"));
 
         let mut short = good.clone();
         short.defaults[0].nominal[1].values[2].pop();

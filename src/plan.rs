@@ -3,9 +3,9 @@ use serde::{Deserialize, Serialize};
 /// What a run contributes to.
 #[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Purpose {
-    /// nominal run at grid entry (slew index, load index)
+    /// nominal run at entry (slew index, load index) of the sigma grid
     Nominal { slew: usize, load: usize },
-    /// device `device` stepped by one sigma at grid entry
+    /// device `device` stepped by one sigma at an entry of the sigma grid
     Sensitivity { slew: usize, load: usize, device: usize },
     /// Monte Carlo sample at tested point `point` (0 inside, 1 last interval)
     MonteCarlo { point: usize, sample: usize },
@@ -67,15 +67,16 @@ fn chunk(cell: &str, arc: usize, tag: &str, runs: Vec<(Purpose, f64, f64, Vec<f6
     }
 }
 
-/// Nominal and sensitivity runs on the whole written grid: n + 1 runs an entry.
+/// Nominal and sensitivity runs on the whole sigma grid, which holds the nominal
+/// grid: n + 1 runs an entry.
 pub fn grid_jobs(cell: &Cell, max_runs: usize) -> Result<Vec<Job>> {
     check_max_runs(max_runs)?;
     let n = cell.devices.len();
     let mut jobs = Vec::new();
     for arc in 0..cell.arcs.len() {
         let mut runs = Vec::new();
-        for (i, slew) in cell.slews.iter().enumerate() {
-            for (j, load) in cell.loads.iter().enumerate() {
+        for (i, slew) in cell.sigma_slews.iter().enumerate() {
+            for (j, load) in cell.sigma_loads.iter().enumerate() {
                 runs.push((Purpose::Nominal { slew: i, load: j }, *slew, *load, vec![0.0; n]));
                 for (d, device) in cell.devices.iter().enumerate() {
                     if !(device.sigma > 0.0) {
