@@ -247,26 +247,35 @@ fn as_written(cell: &Cell, estimate: &CellEstimates, library: &Path) -> Result<C
     Ok(written)
 }
 
-/// Sensitivity tables a cell: the local sigma of every entry of every default arc.
-fn write_sens_csv(dir: &Path, cells: &BTreeMap<String, Cell>, estimates: &BTreeMap<String, CellEstimates>) -> Result<()> {
-    for (name, estimate) in estimates {
-        let cell = &cells[name];
-        let mut text = String::from("related_pin,pin,table,slew_ns,load_pf,nominal_ns,local_sigma_ns\n");
-        for (default, tables) in cell.default_arcs.iter().zip(&estimate.defaults) {
-            for (k, kind) in estimate::KINDS.iter().enumerate() {
-                let nominal = &tables.nominal[k];
-                let sigma = &tables.sigma[k];
-                for (i, slew) in nominal.index_1.iter().enumerate() {
-                    for (j, load) in nominal.index_2.iter().enumerate() {
-                        text.push_str(&format!(
-                            "{},{},{},{},{},{:.6e},{:.6e}\n",
-                            default.input, default.output, kind, slew, load, nominal.values[i][j], sigma.values[i][j]
-                        ));
-                    }
+/// One row an entry of every nominal table of every default arc, with the local
+/// sigma beside it, taken from the sigma table at that entry.
+pub fn sens_csv(cell: &Cell, estimate: &CellEstimates) -> Result<String> {
+    let mut text = String::from("related_pin,pin,table,slew_ns,load_pf,nominal_ns,local_sigma_ns\n");
+    for (default, tables) in cell.default_arcs.iter().zip(&estimate.defaults) {
+        for (k, kind) in estimate::KINDS.iter().enumerate() {
+            let nominal = &tables.nominal[k];
+            let sigma = &tables.sigma[k];
+            for (i, slew) in nominal.index_1.iter().enumerate() {
+                for (j, load) in nominal.index_2.iter().enumerate() {
+                    let row = sigma.index_1.iter().position(|v| v == slew);
+                    let column = sigma.index_2.iter().position(|v| v == load);
+                    let (Some(row), Some(column)) = (row, column) else {
+                        bail!("{}: nominal entry {} ns, {} pF is not on the sigma grid", cell.name, slew, load);
+                    };
+                    text.push_str(&format!(
+                        "{},{},{},{},{},{:.6e},{:.6e}\n",
+                        default.input, default.output, kind, slew, load, nominal.values[i][j], sigma.values[row][column]
+                    ));
                 }
             }
         }
-        write_atomic(&dir.join(format!("{}.sens.csv", name)), &text)?;
+    }
+    Ok(text)
+}
+
+fn write_sens_csv(dir: &Path, cells: &BTreeMap<String, Cell>, estimates: &BTreeMap<String, CellEstimates>) -> Result<()> {
+    for (name, estimate) in estimates {
+        write_atomic(&dir.join(format!("{}.sens.csv", name)), &sens_csv(&cells[name], estimate)?)?;
     }
     Ok(())
 }
@@ -384,9 +393,47 @@ pub fn path_summary(path: &paths::PathReport) -> String {
 pub fn mapping_summary(mapping: &paths::MapReport) -> String {
     let cells = mapping.cells.iter().map(|(cell, count)| format!("{} {}", count, cell)).collect::<Vec<_>>().join(", ");
     format!(
-        "mapping: {}; worst path {:.4} ns; {}",
+        "mapping by {}: {}; worst path {:.4} ns; {}",
+        mapping.route,
         cells,
         mapping.worst,
         if mapping.pass { "pass" } else { "FAIL" }
     )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::{DefaultArc, Sense};
+    use crate::estimate::ArcTables;
+    use crate::table::Table;
+
+    #[test]
+    fn sens_csv_takes_sigma_at_the_nominal_entry() {
+        // nominal grid 2 by 2 inside a 4 by 3 sigma grid; every sigma entry differs
+        let nominal = Table::new(vec![0.1, 0.4], vec![0.01, 0.04], vec![vec![1.0, 2.0], vec![3.0, 4.0]]).unwrap();
+        let sigma_values: Vec<Vec<f64>> = (0..4).map(|i| (0..3).map(|j| 0.001 * (10 * i + j + 1) as f64).collect()).collect();
+        let sigma = Table::new(vec![0.1, 0.2, 0.3, 0.4], vec![0.01, 0.02, 0.04], sigma_values).unwrap();
+        let mut cell: Cell = serde_json::from_str(include_str!("../tests/cases/characterize/cell.json")).unwrap();
+        cell.default_arcs = vec![DefaultArc { input: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, arcs: vec![0] }];
+        let estimate = CellEstimates {
+            cell: cell.name.clone(),
+            arcs: vec![],
+            defaults: vec![ArcTables { nominal: vec![nominal.clone(); 4], sigma: vec![sigma.clone(); 4] }],
+            points: vec![],
+            monte_carlo: vec![],
+            capacitance: vec![],
+        };
+        let text = sens_csv(&cell, &estimate).unwrap();
+        let first: Vec<&str> = text.lines().nth(1).unwrap().split(',').collect();
+        assert_eq!(first[..5], ["A", "Y", "cell_rise", "0.1", "0.01"]);
+        assert_eq!(first[6], "1.000000e-3");
+        // slew 0.4 is sigma row 3, load 0.04 sigma column 2
+        let last: Vec<&str> = text.lines().nth(4).unwrap().split(',').collect();
+        assert_eq!(last[3..], ["0.4", "0.04", "4.000000e0", "3.300000e-2"]);
+
+        let mut off = estimate.clone();
+        off.defaults[0].sigma[0].index_2[2] = 0.05;
+        assert!(sens_csv(&cell, &off).is_err());
+    }
 }

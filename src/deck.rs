@@ -29,21 +29,21 @@ pub struct Thresholds {
 impl Thresholds {
     pub fn from_header(header: &LibertyHeader) -> Result<Thresholds> {
         let get = |name: &str| -> Result<f64> {
-            let (_, value) = header
-                .attributes
-                .iter()
-                .find(|(key, _)| key == name)
-                .with_context(|| format!("kit header {} has no {}", header.library, name))?;
+            let mut found = header.attributes.iter().filter(|(key, _)| key == name);
+            let (_, value) = found.next().with_context(|| format!("library {} has no {}", header.library, name))?;
+            if found.next().is_some() {
+                bail!("library {} gives {} twice", header.library, name);
+            }
             value
                 .trim()
                 .trim_matches('"')
                 .parse::<f64>()
-                .with_context(|| format!("kit header {}: {} = '{}' is not a number", header.library, name, value))
+                .with_context(|| format!("library {}: {} = '{}' is not a number", header.library, name, value))
         };
         let pct = |name: &str| -> Result<f64> {
             let value = get(name)?;
-            if !(0.0..=100.0).contains(&value) {
-                bail!("kit header {}: {} = {} is not a percentage", header.library, name, value);
+            if !(value > 0.0 && value < 100.0) {
+                bail!("library {}: {} = {} is not a percentage between 0 and 100", header.library, name, value);
             }
             Ok(value / 100.0)
         };
@@ -59,21 +59,20 @@ impl Thresholds {
             slew_derate: get("slew_derate_from_library")?,
         };
         if thresholds.slew_upper_rise <= thresholds.slew_lower_rise || thresholds.slew_upper_fall <= thresholds.slew_lower_fall {
-            bail!("kit header {}: slew thresholds are not ordered", header.library);
+            bail!("library {}: a lower slew threshold is not below its upper one", header.library);
         }
-        if (thresholds.slew_upper_rise - thresholds.slew_lower_rise - (thresholds.slew_upper_fall - thresholds.slew_lower_fall)).abs() > 1e-12 {
-            bail!("kit header {}: rise and fall slew thresholds span different shares of the swing", header.library);
-        }
-        if !(thresholds.slew_derate > 0.0) {
-            bail!("kit header {}: slew_derate_from_library must be positive", header.library);
+        if !(thresholds.slew_derate > 0.0 && thresholds.slew_derate.is_finite()) {
+            bail!("library {}: slew_derate_from_library must be positive", header.library);
         }
         Ok(thresholds)
     }
 
-    /// Full 0% to 100% time of the straight input ramp for a table slew, seconds.
-    pub fn full_ramp(&self, slew_ns: f64) -> f64 {
-        let measured = slew_ns / self.slew_derate;
-        measured / (self.slew_upper_rise - self.slew_lower_rise) * NS
+    /// Full 0% to 100% time of a straight input ramp, seconds, for a table slew in ns.
+    /// The time between the slew thresholds is the table slew times slew_derate_from_library.
+    pub fn full_ramp(&self, slew_ns: f64, rising: bool) -> f64 {
+        let (lower, upper) =
+            if rising { (self.slew_lower_rise, self.slew_upper_rise) } else { (self.slew_lower_fall, self.slew_upper_fall) };
+        slew_ns * self.slew_derate / (upper - lower) * NS
     }
 }
 
@@ -92,10 +91,11 @@ pub fn rest_time(full_ramp: f64, load_pf: f64, largest_kit_load_pf: f64) -> f64 
 }
 
 /// One vector of run values, an element a line: ngspice cuts a long `compose` line
-/// short without a word.
+/// short. A vector of one element is taken for a scalar and cannot be indexed, so
+/// every vector holds at least two; the spare one is never read.
 fn vector(out: &mut String, name: &str, values: impl Iterator<Item = f64>) {
     let values: Vec<f64> = values.collect();
-    out.push_str(&format!("let {} = vector({})\n", name, values.len()));
+    out.push_str(&format!("let {} = vector({})\n", name, values.len().max(2)));
     for (index, value) in values.iter().enumerate() {
         out.push_str(&format!("let {}[{}] = {:e}\n", name, index, value));
     }
@@ -118,9 +118,10 @@ pub fn node(port: &str) -> String {
 pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thresholds) -> Result<String> {
     let arc = cell.arcs.get(job.arc).with_context(|| format!("{} has no arc {}", cell.name, job.arc))?;
     let vdd = state.vdd;
-    let largest_kit_load = cell.kit_loads.iter().cloned().fold(f64::MIN, f64::max);
+    // the kit index is increasing, as the kit reader checks
+    let largest_kit_load = *cell.kit_loads.last().with_context(|| format!("{} has no kit load index", cell.name))?;
     if !(largest_kit_load > 0.0) {
-        bail!("{} has no kit load index", cell.name);
+        bail!("{} has no positive kit load index", cell.name);
     }
 
     // sources
@@ -157,21 +158,24 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
     if runs.is_empty() {
         bail!("job {} has no runs", job.id);
     }
-    let ramps: Vec<f64> = runs.iter().map(|run| thresholds.full_ramp(run.slew)).collect();
+    let rises: Vec<f64> = runs.iter().map(|run| thresholds.full_ramp(run.slew, true)).collect();
+    let falls: Vec<f64> = runs.iter().map(|run| thresholds.full_ramp(run.slew, false)).collect();
+    let shorter: Vec<f64> = rises.iter().zip(&falls).map(|(rise, fall)| rise.min(*fall)).collect();
     let rests: Vec<f64> = runs
         .iter()
-        .zip(&ramps)
-        .map(|(run, ramp)| rest_time(*ramp, run.load, largest_kit_load))
+        .zip(rises.iter().zip(&falls))
+        .map(|(run, (rise, fall))| rest_time(rise.max(*fall), run.load, largest_kit_load))
         .collect();
     if runs.iter().any(|run| run.shifts.len() != cell.devices.len()) {
         bail!("job {}: a run does not give one shift per device", job.id);
     }
     let mut vectors = String::new();
     vector(&mut vectors, "run_id", runs.iter().map(|run| run.id as f64));
-    vector(&mut vectors, "run_ramp", ramps.iter().cloned());
+    vector(&mut vectors, "run_rise", rises.iter().cloned());
+    vector(&mut vectors, "run_fall", falls.iter().cloned());
     vector(&mut vectors, "run_rest", rests.iter().cloned());
     vector(&mut vectors, "run_load", runs.iter().map(|run| run.load * PF));
-    vector(&mut vectors, "run_tmax", ramps.iter().map(|ramp| largest_step(*ramp)));
+    vector(&mut vectors, "run_tmax", shorter.iter().map(|ramp| largest_step(*ramp)));
     let devices: Vec<String> = cell.devices.iter().map(|d| d.name.to_ascii_lowercase()).collect();
     for (index, device) in devices.iter().enumerate() {
         vector(&mut vectors, &format!("shift_{}", device), runs.iter().map(|run| run.shifts[index]));
@@ -227,6 +231,55 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn header(lower_fall: &str, upper_fall: &str, derate: &str) -> LibertyHeader {
+        let mut attributes: Vec<(String, String)> = [
+            ("input_threshold_pct_rise", "50"),
+            ("input_threshold_pct_fall", "50"),
+            ("output_threshold_pct_rise", "50"),
+            ("output_threshold_pct_fall", "50"),
+            ("slew_lower_threshold_pct_rise", "20"),
+            ("slew_upper_threshold_pct_rise", "80"),
+            ("slew_lower_threshold_pct_fall", lower_fall),
+            ("slew_upper_threshold_pct_fall", upper_fall),
+        ]
+        .iter()
+        .map(|(k, v)| (k.to_string(), v.to_string()))
+        .collect();
+        attributes.push(("slew_derate_from_library".into(), derate.into()));
+        LibertyHeader { library: "unit".into(), attributes, groups: vec![] }
+    }
+
+    #[test]
+    fn full_ramp_of_the_kit_thresholds() {
+        // 20% to 80% is 0.6 of the swing: a 0.1 ns slew is a 1/6 ns ramp
+        let thresholds = Thresholds::from_header(&header("20", "80", "1")).unwrap();
+        assert!((thresholds.full_ramp(0.1, true) - 0.1e-9 / 0.6).abs() < 1e-21);
+        assert!((thresholds.full_ramp(0.1, false) - 0.1e-9 / 0.6).abs() < 1e-21);
+    }
+
+    #[test]
+    fn full_ramp_with_derate_and_other_fall_thresholds() {
+        // tables holding 0% to 100% times for 10% to 90% thresholds carry a derate of 0.8
+        let thresholds = Thresholds::from_header(&header("10", "90", "0.8")).unwrap();
+        assert!((thresholds.full_ramp(1.0, false) - 1e-9).abs() < 1e-21);
+        assert!((thresholds.full_ramp(1.0, true) - 0.8e-9 / 0.6).abs() < 1e-21);
+    }
+
+    #[test]
+    fn bad_thresholds_fail() {
+        assert!(Thresholds::from_header(&header("80", "20", "1")).is_err());
+        assert!(Thresholds::from_header(&header("20", "80", "0")).is_err());
+        assert!(Thresholds::from_header(&header("20", "8O", "1")).is_err());
+        assert!(Thresholds::from_header(&header("20", "100", "1")).is_err());
+        let mut twice = header("20", "80", "1");
+        twice.attributes.push(("input_threshold_pct_rise".into(), "50".into()));
+        assert!(Thresholds::from_header(&twice).is_err());
+        let mut missing = header("20", "80", "1");
+        missing.attributes.remove(2);
+        let error = Thresholds::from_header(&missing).unwrap_err().to_string();
+        assert!(error.contains("output_threshold_pct_rise"), "{}", error);
+    }
 
     #[test]
     fn largest_step_limits() {

@@ -556,7 +556,12 @@ fn read_liberty_text(path: &Path) -> Result<String> {
 /// group text is copied from the file, comments included.
 pub fn read_liberty_header(path: &Path) -> Result<LibertyHeader> {
     let raw = std::fs::read_to_string(path).with_context(|| format!("cannot read Liberty file {}", path.display()))?;
-    let text = clean_liberty(&raw);
+    parse_liberty_header(path, &raw)
+}
+
+/// The header of Liberty text already read; `path` names it in messages.
+pub fn parse_liberty_header(path: &Path, raw: &str) -> Result<LibertyHeader> {
+    let text = clean_liberty(raw);
     let liberty = parse_liberty(path, &text)?;
     let mut header = LibertyHeader { library: liberty.library.to_string(), attributes: Vec::new(), groups: Vec::new() };
     let mut saw_cell = false;

@@ -456,7 +456,7 @@ fn write_cell(out: &mut String, plan: &HeaderPlan, cell: &Cell, estimates: &Cell
     writeln!(out, "    }}")?;
 
     // inputs
-    let max_slew = cell.slews.iter().cloned().fold(f64::MIN, f64::max) * plan.time_scale;
+    let max_slew = cell.slews.last().copied().unwrap_or_default() * plan.time_scale;
     for (input, capacitance) in cell.inputs.iter().zip(&estimates.capacitance) {
         let rise = capacitance.rise * plan.load_scale;
         let fall = capacitance.fall * plan.load_scale;
@@ -472,7 +472,7 @@ fn write_cell(out: &mut String, plan: &HeaderPlan, cell: &Cell, estimates: &Cell
     }
 
     // outputs and their arcs
-    let max_load = cell.loads.iter().cloned().fold(f64::MIN, f64::max) * plan.load_scale;
+    let max_load = cell.loads.last().copied().unwrap_or_default() * plan.load_scale;
     for output in &cell.outputs {
         let function = cell
             .functions

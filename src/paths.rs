@@ -4,6 +4,8 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
+use crate::deck::{largest_step, Thresholds};
+use crate::kit;
 use crate::ngspice;
 use crate::state::State;
 
@@ -39,8 +41,6 @@ pub const SETTLE_TOLERANCE: f64 = 0.02;
 /// settle measurements fail the run if it did not.
 const REST: f64 = 5e-9;
 const RAMP_START: f64 = 0.1e-9;
-const MIN_STEP: f64 = 3e-12;
-const MAX_STEP: f64 = 50e-12;
 
 const TIMED_PATH_TCL: &str = include_str!("../tcl/timed_path.tcl");
 const MAPPED_TCL: &str = include_str!("../tcl/mapped.tcl");
@@ -48,6 +48,7 @@ const MAP_SCRIPT: &str = include_str!("../tests/cases/map/map.tcl");
 const MAP_DESIGN: &str = include_str!("../tests/cases/map/cmp4.v");
 const CHAIN_TEMPLATE: &str = include_str!("../templates/chain.sp");
 const MAP_TOP: &str = "cmp4";
+const TECHMAP_FILE: &str = "techmap.v";
 
 /// One input edge of the timed path, delays in ns.
 #[derive(Serialize, Debug, Clone, PartialEq)]
@@ -79,6 +80,8 @@ pub struct PathReport {
 #[derive(Serialize, Debug, Clone, PartialEq)]
 pub struct MapReport {
     pub library: PathBuf,
+    /// how Yosys reached the library cells, from MapRoute::describe
+    pub route: String,
     /// mapped cells by type
     pub cells: BTreeMap<String, u64>,
     /// cell types that are not cells of the library
@@ -88,39 +91,13 @@ pub struct MapReport {
     pub pass: bool,
 }
 
-/// Delay and slew thresholds of a Liberty header, as fractions.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Thresholds {
-    pub input_rise: f64,
-    pub input_fall: f64,
-    pub output_rise: f64,
-    pub output_fall: f64,
-    pub slew_lower_rise: f64,
-    pub slew_upper_rise: f64,
-    pub slew_lower_fall: f64,
-    pub slew_upper_fall: f64,
-    pub slew_derate: f64,
-}
-
-impl Thresholds {
-    /// Full 0 to 100% time of a straight input ramp whose Liberty slew is `slew`, both in seconds.
-    pub fn full_ramp(&self, slew: f64, rising: bool) -> f64 {
-        let (lower, upper) = if rising {
-            (self.slew_lower_rise, self.slew_upper_rise)
-        } else {
-            (self.slew_lower_fall, self.slew_upper_fall)
-        };
-        slew * self.slew_derate / (upper - lower)
-    }
-}
-
 /// OpenSTA against one ngspice run of the same chain of kit netlists, for both input edges.
 pub fn timed_path(state: &State, merged_lib: &Path, dir: &Path) -> Result<PathReport> {
     let library = std::fs::canonicalize(merged_lib)
         .with_context(|| format!("merged library {} cannot be read", merged_lib.display()))?;
     let text = std::fs::read_to_string(&library)
         .with_context(|| format!("cannot read merged library {}", library.display()))?;
-    let thresholds = read_thresholds(&text).with_context(|| format!("in {}", library.display()))?;
+    let thresholds = read_thresholds(&library, &text)?;
 
     // opensta
     let sta_dir = dir.join("sta");
@@ -175,7 +152,8 @@ pub fn timed_path(state: &State, merged_lib: &Path, dir: &Path) -> Result<PathRe
     })
 }
 
-/// Yosys maps tests/cases/map/ with the merged library alone, and OpenSTA times the result.
+/// Yosys maps tests/cases/map/ onto the cells of the merged library alone, and OpenSTA times
+/// the result.
 pub fn mapping(merged_lib: &Path, dir: &Path) -> Result<MapReport> {
     let library = std::fs::canonicalize(merged_lib)
         .with_context(|| format!("merged library {} cannot be read", merged_lib.display()))?;
@@ -185,16 +163,26 @@ pub fn mapping(merged_lib: &Path, dir: &Path) -> Result<MapReport> {
     if library_cells.is_empty() {
         bail!("merged library {} holds no cell", library.display());
     }
+    let logic = logic_cells(&text).with_context(|| format!("in {}", library.display()))?;
+    let route = choose_route(&logic).with_context(|| format!("no mapping onto {}", library.display()))?;
 
     // yosys
     let yosys_dir = dir.join("yosys");
     std::fs::create_dir_all(&yosys_dir).with_context(|| format!("cannot create {}", yosys_dir.display()))?;
     std::fs::write(yosys_dir.join("map.tcl"), MAP_SCRIPT)?;
     std::fs::write(yosys_dir.join("cmp4.v"), MAP_DESIGN)?;
-    for stale in ["stat.json", "mapped.v"] {
+    for stale in ["stat.json", "mapped.v", TECHMAP_FILE] {
         remove_if_present(&yosys_dir.join(stale))?;
     }
-    let env = vec![("LAVF_LIBERTY", library.display().to_string()), ("LAVF_OUT", ".".to_string())];
+    let mut env = vec![("LAVF_LIBERTY", library.display().to_string()), ("LAVF_OUT", ".".to_string())];
+    match &route {
+        MapRoute::Liberty => env.push(("LAVF_ROUTE", "liberty".to_string())),
+        MapRoute::Gates { inverter, nor } => {
+            std::fs::write(yosys_dir.join(TECHMAP_FILE), gate_techmap(inverter, nor)?)?;
+            env.push(("LAVF_ROUTE", "gates".to_string()));
+            env.push(("LAVF_TECHMAP", TECHMAP_FILE.to_string()));
+        }
+    }
     let (stdout, stderr, status) = run_tool("yosys", &["-q", "-l", "yosys.log", "-c", "map.tcl"], &yosys_dir, &env)?;
     check_yosys(&stdout, &stderr, status).with_context(|| format!("Yosys mapping in {}", yosys_dir.display()))?;
     let stat_path = yosys_dir.join("stat.json");
@@ -223,6 +211,7 @@ pub fn mapping(merged_lib: &Path, dir: &Path) -> Result<MapReport> {
     let foreign = foreign_cells(&cells, &library_cells);
     Ok(MapReport {
         library,
+        route: route.describe().to_string(),
         pass: !cells.is_empty() && foreign.is_empty(),
         cells,
         foreign,
@@ -362,9 +351,8 @@ pub fn chain_deck(state: &State, ports: &BTreeMap<String, Vec<String>>, threshol
     }
 
     // input ramp up, rest, ramp down, rest
-    let slew = CHAIN_SLEW * 1e-9;
-    let ramp_rise = thresholds.full_ramp(slew, true);
-    let ramp_fall = thresholds.full_ramp(slew, false);
+    let ramp_rise = thresholds.full_ramp(CHAIN_SLEW, true);
+    let ramp_fall = thresholds.full_ramp(CHAIN_SLEW, false);
     let rise_end = RAMP_START + ramp_rise;
     let fall_start = rise_end + REST;
     let fall_end = fall_start + ramp_fall;
@@ -375,7 +363,7 @@ pub fn chain_deck(state: &State, ports: &BTreeMap<String, Vec<String>>, threshol
         .map(|(time, volts)| format!("{} {}", scientific(*time), number(*volts)))
         .collect::<Vec<_>>()
         .join(" ");
-    let step = (ramp_rise.min(ramp_fall) / 10.0).clamp(MIN_STEP, MAX_STEP);
+    let step = largest_step(ramp_rise.min(ramp_fall));
 
     let inverts = chain_inverts();
     let rise = DeckEdge {
@@ -447,60 +435,9 @@ pub fn spice_delays(parsed: &ngspice::Parsed, vdd: f64, inverts: bool) -> Result
     Ok((rise * 1e9, fall * 1e9))
 }
 
-/// Reads the delay and slew thresholds from the library level of a Liberty file.
-pub fn read_thresholds(liberty: &str) -> Result<Thresholds> {
-    let mut header = BTreeMap::new();
-    let mut depth = 0i64;
-    for line in liberty.lines() {
-        let line = line.trim();
-        if line.starts_with("cell (") || line.starts_with("cell(") {
-            break;
-        }
-        let level = depth;
-        depth += line.matches('{').count() as i64 - line.matches('}').count() as i64;
-        if level != 1 {
-            continue;
-        }
-        let Some((name, value)) = line.split_once(':') else { continue };
-        let name = name.trim();
-        if name.contains(|c: char| !(c.is_ascii_alphanumeric() || c == '_')) {
-            continue;
-        }
-        let value = value.trim().trim_end_matches(';').trim().trim_matches('"').to_string();
-        if header.insert(name.to_string(), value).is_some() {
-            bail!("library attribute {} is given twice", name);
-        }
-    }
-    let number = |name: &str| -> Result<f64> {
-        let text = header.get(name).with_context(|| format!("library attribute {} is missing", name))?;
-        let value: f64 = text.parse().with_context(|| format!("library attribute {} : {} is not a number", name, text))?;
-        if !(value.is_finite() && value > 0.0) {
-            bail!("library attribute {} : {} is not positive", name, text);
-        }
-        Ok(value)
-    };
-    let percent = |name: &str| -> Result<f64> {
-        let value = number(name)?;
-        if value >= 100.0 {
-            bail!("library attribute {} : {} is not below 100", name, value);
-        }
-        Ok(value / 100.0)
-    };
-    let thresholds = Thresholds {
-        input_rise: percent("input_threshold_pct_rise")?,
-        input_fall: percent("input_threshold_pct_fall")?,
-        output_rise: percent("output_threshold_pct_rise")?,
-        output_fall: percent("output_threshold_pct_fall")?,
-        slew_lower_rise: percent("slew_lower_threshold_pct_rise")?,
-        slew_upper_rise: percent("slew_upper_threshold_pct_rise")?,
-        slew_lower_fall: percent("slew_lower_threshold_pct_fall")?,
-        slew_upper_fall: percent("slew_upper_threshold_pct_fall")?,
-        slew_derate: number("slew_derate_from_library")?,
-    };
-    if thresholds.slew_lower_rise >= thresholds.slew_upper_rise || thresholds.slew_lower_fall >= thresholds.slew_upper_fall {
-        bail!("a lower slew threshold is not below its upper one");
-    }
-    Ok(thresholds)
+/// Delay and slew thresholds from the library level of Liberty text.
+pub fn read_thresholds(path: &Path, liberty: &str) -> Result<Thresholds> {
+    Thresholds::from_header(&kit::parse_liberty_header(path, liberty)?)
 }
 
 /// Names of the cells of a Liberty file.
@@ -520,6 +457,508 @@ pub fn library_cells(liberty: &str) -> BTreeSet<String> {
 /// Mapped cell types that the library does not hold, Yosys internal cells among them.
 pub fn foreign_cells(cells: &BTreeMap<String, u64>, library: &BTreeSet<String>) -> Vec<String> {
     cells.keys().filter(|cell| !library.contains(*cell)).cloned().collect()
+}
+
+/// ABC's read_lib refuses a Liberty library with fewer cell functions than this.
+pub const ABC_LEAST_FUNCTIONS: usize = 3;
+
+const NOT_TABLE: [bool; 2] = [true, false];
+const NOR_TABLE: [bool; 4] = [true, false, false, false];
+
+/// Cells holding one of these groups are not combinational, and ABC passes them over.
+const SKIPPED_GROUPS: [&str; 5] = ["ff", "latch", "statetable", "bus", "bundle"];
+
+/// How Yosys reaches the cells of the library.
+#[derive(Debug, Clone, PartialEq)]
+pub enum MapRoute {
+    /// ABC maps onto the Liberty cells itself
+    Liberty,
+    /// ABC maps onto $_NOR_ and $_NOT_, which a techmap then replaces by these cells
+    Gates { inverter: Box<LogicCell>, nor: Box<LogicCell> },
+}
+
+impl MapRoute {
+    pub fn describe(&self) -> &'static str {
+        match self {
+            MapRoute::Liberty => "abc -liberty",
+            MapRoute::Gates { .. } => "abc -g NOR,NOT with a techmap onto the library cells",
+        }
+    }
+}
+
+/// A combinational cell with one output, read as ABC reads it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LogicCell {
+    pub name: String,
+    pub area: f64,
+    pub inputs: Vec<String>,
+    pub output: String,
+    /// output for each input combination; bit k of the index is input k
+    pub table: Vec<bool>,
+}
+
+/// `abc -liberty` when the library has enough cell functions for ABC, else the gate route
+/// onto the library's least-area inverter and two-input nor.
+pub fn choose_route(cells: &[LogicCell]) -> Result<MapRoute> {
+    let functions: BTreeSet<&Vec<bool>> = cells.iter().map(|cell| &cell.table).collect();
+    if functions.len() >= ABC_LEAST_FUNCTIONS {
+        return Ok(MapRoute::Liberty);
+    }
+    let few = format!(
+        "the library holds {} cell function(s), fewer than the {} that abc -liberty accepts",
+        functions.len(),
+        ABC_LEAST_FUNCTIONS
+    );
+    let inverter = least_area(cells, &NOT_TABLE)
+        .with_context(|| format!("{}, and no inverter (function \"!A\") for the gate route", few))?;
+    let nor = least_area(cells, &NOR_TABLE)
+        .with_context(|| format!("{}, and no two-input nor (function \"!A&!B\") for the gate route", few))?;
+    Ok(MapRoute::Gates { inverter: Box::new(inverter.clone()), nor: Box::new(nor.clone()) })
+}
+
+fn least_area<'a>(cells: &'a [LogicCell], table: &[bool]) -> Option<&'a LogicCell> {
+    cells
+        .iter()
+        .filter(|cell| cell.table == table)
+        .min_by(|first, second| first.area.total_cmp(&second.area).then_with(|| first.name.cmp(&second.name)))
+}
+
+/// Techmap that puts the inverter and nor cells in place of Yosys $_NOT_ and $_NOR_.
+pub fn gate_techmap(inverter: &LogicCell, nor: &LogicCell) -> Result<String> {
+    if inverter.table != NOT_TABLE || inverter.inputs.len() != 1 {
+        bail!("{} is not an inverter", inverter.name);
+    }
+    if nor.table != NOR_TABLE || nor.inputs.len() != 2 {
+        bail!("{} is not a two-input nor", nor.name);
+    }
+    let mut text = String::from("module \\$_NOT_ (A, Y);\n  input A;\n  output Y;\n");
+    text.push_str(&format!(
+        "  {} _TECHMAP_REPLACE_ (.{}(A), .{}(Y));\nendmodule\n\n",
+        verilog_name(&inverter.name)?,
+        verilog_name(&inverter.inputs[0])?,
+        verilog_name(&inverter.output)?
+    ));
+    text.push_str("module \\$_NOR_ (A, B, Y);\n  input A, B;\n  output Y;\n");
+    text.push_str(&format!(
+        "  {} _TECHMAP_REPLACE_ (.{}(A), .{}(B), .{}(Y));\nendmodule\n",
+        verilog_name(&nor.name)?,
+        verilog_name(&nor.inputs[0])?,
+        verilog_name(&nor.inputs[1])?,
+        verilog_name(&nor.output)?
+    ));
+    Ok(text)
+}
+
+/// A Verilog identifier, escaped when the Liberty name is not a plain one.
+fn verilog_name(name: &str) -> Result<String> {
+    let mut chars = name.chars();
+    let plain = chars.next().is_some_and(|first| first.is_ascii_alphabetic() || first == '_')
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '$');
+    if plain {
+        Ok(name.to_string())
+    } else if name.is_empty() || name.chars().any(|c| c.is_whitespace() || c.is_control()) {
+        bail!("'{}' cannot be written as a Verilog name", name)
+    } else {
+        Ok(format!("\\{} ", name))
+    }
+}
+
+/// The combinational one-output cells of a Liberty file. Sequential, three-state, dont_use and
+/// constant cells are left out as ABC leaves them out, and so are cells with an inout or with
+/// more than one output.
+pub fn logic_cells(liberty: &str) -> Result<Vec<LogicCell>> {
+    let root = parse_liberty(liberty)?;
+    let mut cells = Vec::new();
+    for cell in root.groups.iter().filter(|group| group.kind == "cell") {
+        let [name] = cell.names.as_slice() else {
+            bail!("line {}: a cell group takes one name", cell.line);
+        };
+        if let Some(found) = logic_cell(cell, name).with_context(|| format!("cell {}", name))? {
+            cells.push(found);
+        }
+    }
+    Ok(cells)
+}
+
+fn logic_cell(cell: &Group, name: &str) -> Result<Option<LogicCell>> {
+    if cell.groups.iter().any(|group| SKIPPED_GROUPS.contains(&group.kind.as_str())) {
+        return Ok(None);
+    }
+    if cell.attribute("dont_use")?.is_some_and(|value| value.eq_ignore_ascii_case("true")) {
+        return Ok(None);
+    }
+    let mut inputs = Vec::new();
+    let mut outputs = Vec::new();
+    for pin in cell.groups.iter().filter(|group| group.kind == "pin") {
+        if pin.attribute("three_state")?.is_some() {
+            return Ok(None);
+        }
+        let function = pin.attribute("function")?;
+        for pin_name in &pin.names {
+            match pin.attribute("direction")? {
+                Some("input") => inputs.push(pin_name.clone()),
+                Some("output") => outputs.push((pin_name.clone(), function)),
+                Some("inout") | Some("internal") => return Ok(None),
+                Some(other) => bail!("pin {} has direction {}", pin_name, other),
+                None => bail!("pin {} has no direction", pin_name),
+            }
+        }
+    }
+    let [(output, Some(function))] = outputs.as_slice() else {
+        return Ok(None);
+    };
+    let table = truth_table(function, &inputs).with_context(|| format!("function \"{}\" of pin {}", function, output))?;
+    if inputs.is_empty() {
+        return Ok(None);
+    }
+    let area_text = cell.attribute("area")?.context("no area")?;
+    let area: f64 = area_text.parse().with_context(|| format!("area {} is not a number", area_text))?;
+    if !(area.is_finite() && area >= 0.0) {
+        bail!("area {} is not a size", area_text);
+    }
+    Ok(Some(LogicCell { name: name.to_string(), area, inputs, output: output.clone(), table }))
+}
+
+/// Output of a Liberty `function` for every combination of `inputs`; bit k of the index is input k.
+pub fn truth_table(function: &str, inputs: &[String]) -> Result<Vec<bool>> {
+    if inputs.len() > 16 {
+        bail!("{} inputs are more than a truth table is built for", inputs.len());
+    }
+    for (index, input) in inputs.iter().enumerate() {
+        if inputs[..index].contains(input) {
+            bail!("input {} is named twice", input);
+        }
+    }
+    let mut parser = FunctionParser { tokens: function_tokens(function)?, position: 0, inputs };
+    let expression = parser.or()?;
+    if let Some(token) = parser.tokens.get(parser.position) {
+        bail!("unexpected '{}'", token);
+    }
+    Ok((0..1usize << inputs.len()).map(|bits| expression.value(bits)).collect())
+}
+
+#[derive(Debug)]
+enum Expression {
+    Input(usize),
+    Constant(bool),
+    Not(Box<Expression>),
+    And(Box<Expression>, Box<Expression>),
+    Or(Box<Expression>, Box<Expression>),
+    Xor(Box<Expression>, Box<Expression>),
+}
+
+impl Expression {
+    fn value(&self, bits: usize) -> bool {
+        match self {
+            Expression::Input(index) => bits >> index & 1 == 1,
+            Expression::Constant(value) => *value,
+            Expression::Not(inner) => !inner.value(bits),
+            Expression::And(left, right) => left.value(bits) && right.value(bits),
+            Expression::Or(left, right) => left.value(bits) || right.value(bits),
+            Expression::Xor(left, right) => left.value(bits) != right.value(bits),
+        }
+    }
+}
+
+fn function_tokens(function: &str) -> Result<Vec<String>> {
+    let mut tokens = Vec::new();
+    let mut name = String::new();
+    for c in function.chars() {
+        if c.is_ascii_alphanumeric() || "_[]".contains(c) {
+            name.push(c);
+            continue;
+        }
+        if !name.is_empty() {
+            tokens.push(std::mem::take(&mut name));
+        }
+        if "!'&*|+^()".contains(c) {
+            tokens.push(c.to_string());
+        } else if !c.is_whitespace() {
+            bail!("'{}' is not a Liberty operator", c);
+        }
+    }
+    if !name.is_empty() {
+        tokens.push(name);
+    }
+    if tokens.is_empty() {
+        bail!("the function is empty");
+    }
+    Ok(tokens)
+}
+
+/// Liberty precedence, tightest first: negation, xor, and (also by juxtaposition), or.
+struct FunctionParser<'a> {
+    tokens: Vec<String>,
+    position: usize,
+    inputs: &'a [String],
+}
+
+impl FunctionParser<'_> {
+    fn peek(&self) -> Option<&str> {
+        self.tokens.get(self.position).map(String::as_str)
+    }
+
+    fn or(&mut self) -> Result<Expression> {
+        let mut left = self.and()?;
+        while matches!(self.peek(), Some("|") | Some("+")) {
+            self.position += 1;
+            left = Expression::Or(Box::new(left), Box::new(self.and()?));
+        }
+        Ok(left)
+    }
+
+    fn and(&mut self) -> Result<Expression> {
+        let mut left = self.xor()?;
+        loop {
+            match self.peek() {
+                Some("&") | Some("*") => self.position += 1,
+                // juxtaposed operands
+                Some(token) if !"'&*|+^)".contains(token) => {}
+                _ => return Ok(left),
+            }
+            left = Expression::And(Box::new(left), Box::new(self.xor()?));
+        }
+    }
+
+    fn xor(&mut self) -> Result<Expression> {
+        let mut left = self.unary()?;
+        while self.peek() == Some("^") {
+            self.position += 1;
+            left = Expression::Xor(Box::new(left), Box::new(self.unary()?));
+        }
+        Ok(left)
+    }
+
+    fn unary(&mut self) -> Result<Expression> {
+        if self.peek() == Some("!") {
+            self.position += 1;
+            return Ok(Expression::Not(Box::new(self.unary()?)));
+        }
+        let mut operand = self.operand()?;
+        while self.peek() == Some("'") {
+            self.position += 1;
+            operand = Expression::Not(Box::new(operand));
+        }
+        Ok(operand)
+    }
+
+    fn operand(&mut self) -> Result<Expression> {
+        let token = self.peek().context("the function ends where an operand is due")?.to_string();
+        self.position += 1;
+        match token.as_str() {
+            "(" => {
+                let inner = self.or()?;
+                if self.peek() != Some(")") {
+                    bail!("a parenthesis is not closed");
+                }
+                self.position += 1;
+                Ok(inner)
+            }
+            "0" => Ok(Expression::Constant(false)),
+            "1" => Ok(Expression::Constant(true)),
+            _ => match self.inputs.iter().position(|input| *input == token) {
+                Some(index) => Ok(Expression::Input(index)),
+                None if token.len() == 1 && "'&*|+^)".contains(token.as_str()) => bail!("'{}' where an operand is due", token),
+                None => bail!("{} is not an input pin", token),
+            },
+        }
+    }
+}
+
+/// One group of a Liberty file with its simple attributes; complex attributes are dropped.
+#[derive(Debug, Default)]
+struct Group {
+    kind: String,
+    names: Vec<String>,
+    line: usize,
+    attributes: Vec<(String, String)>,
+    groups: Vec<Group>,
+}
+
+impl Group {
+    fn attribute(&self, name: &str) -> Result<Option<&str>> {
+        let mut found = None;
+        for (key, value) in &self.attributes {
+            if key == name {
+                if found.is_some() {
+                    bail!("line {}: {} ({}) gives {} twice", self.line, self.kind, self.names.join(", "), name);
+                }
+                found = Some(value.as_str());
+            }
+        }
+        Ok(found)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+enum Token {
+    Word(String),
+    Quoted(String),
+    Mark(char),
+}
+
+impl std::fmt::Display for Token {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            Token::Word(word) => write!(formatter, "{}", word),
+            Token::Quoted(text) => write!(formatter, "\"{}\"", text),
+            Token::Mark(mark) => write!(formatter, "{}", mark),
+        }
+    }
+}
+
+const MARKS: &str = "(){}:;,";
+
+fn liberty_tokens(text: &str) -> Result<Vec<(Token, usize)>> {
+    let chars: Vec<char> = text.chars().collect();
+    let mut tokens = Vec::new();
+    let mut line = 1;
+    let mut index = 0;
+    while let Some(&c) = chars.get(index) {
+        let next = chars.get(index + 1).copied();
+        if c == '\n' {
+            line += 1;
+            index += 1;
+        } else if c.is_whitespace() {
+            index += 1;
+        } else if c == '\\' {
+            // line continuation
+            let mut end = index + 1;
+            while chars.get(end).is_some_and(|c| *c == ' ' || *c == '\t' || *c == '\r') {
+                end += 1;
+            }
+            if chars.get(end) != Some(&'\n') {
+                bail!("line {}: a backslash that does not end the line", line);
+            }
+            index = end;
+        } else if c == '/' && next == Some('*') {
+            let start = line;
+            index += 2;
+            loop {
+                match (chars.get(index), chars.get(index + 1)) {
+                    (Some('*'), Some('/')) => break,
+                    (Some(c), _) => {
+                        if *c == '\n' {
+                            line += 1;
+                        }
+                        index += 1;
+                    }
+                    (None, _) => bail!("line {}: the comment is not closed", start),
+                }
+            }
+            index += 2;
+        } else if c == '"' {
+            let start = line;
+            let mut value = String::new();
+            index += 1;
+            loop {
+                let Some(&inner) = chars.get(index) else {
+                    bail!("line {}: the string is not closed", start);
+                };
+                index += 1;
+                if inner == '"' {
+                    break;
+                }
+                if inner == '\n' {
+                    line += 1;
+                }
+                value.push(inner);
+            }
+            tokens.push((Token::Quoted(value), start));
+        } else if MARKS.contains(c) {
+            tokens.push((Token::Mark(c), line));
+            index += 1;
+        } else {
+            let start = index;
+            while chars.get(index).is_some_and(|c| !c.is_whitespace() && !MARKS.contains(*c) && *c != '"' && *c != '\\') {
+                if chars[index] == '/' && chars.get(index + 1) == Some(&'*') {
+                    break;
+                }
+                index += 1;
+            }
+            tokens.push((Token::Word(chars[start..index].iter().collect()), line));
+        }
+    }
+    Ok(tokens)
+}
+
+/// The library group of a Liberty file.
+fn parse_liberty(text: &str) -> Result<Group> {
+    let mut parser = LibertyParser { tokens: liberty_tokens(text)?, position: 0 };
+    let mut top = Group::default();
+    while parser.position < parser.tokens.len() {
+        parser.statement(&mut top)?;
+    }
+    match top.groups.as_slice() {
+        [library] if library.kind == "library" && top.attributes.is_empty() => Ok(top.groups.remove(0)),
+        _ => bail!("the file is not one library group"),
+    }
+}
+
+struct LibertyParser {
+    tokens: Vec<(Token, usize)>,
+    position: usize,
+}
+
+impl LibertyParser {
+    fn next(&mut self) -> Option<(Token, usize)> {
+        let token = self.tokens.get(self.position).cloned();
+        self.position += 1;
+        token
+    }
+
+    fn skip_mark(&mut self, mark: char) -> bool {
+        let found = matches!(self.tokens.get(self.position), Some((Token::Mark(c), _)) if *c == mark);
+        if found {
+            self.position += 1;
+        }
+        found
+    }
+
+    fn statement(&mut self, parent: &mut Group) -> Result<()> {
+        let (name, line) = match self.next() {
+            Some((Token::Word(name), line)) => (name, line),
+            Some((token, line)) => bail!("line {}: '{}' where an attribute or group is due", line, token),
+            None => bail!("the file ends inside {} ({})", parent.kind, parent.names.join(", ")),
+        };
+        if self.skip_mark(':') {
+            let mut words = Vec::new();
+            loop {
+                match self.next() {
+                    Some((Token::Mark(';'), _)) => break,
+                    Some((Token::Word(word) | Token::Quoted(word), _)) => words.push(word),
+                    _ => bail!("line {}: attribute {} does not end with ';'", line, name),
+                }
+            }
+            if words.is_empty() {
+                bail!("line {}: attribute {} has no value", line, name);
+            }
+            parent.attributes.push((name, words.join(" ")));
+            return Ok(());
+        }
+        if !self.skip_mark('(') {
+            bail!("line {}: {} is neither an attribute nor a group", line, name);
+        }
+        let mut names = Vec::new();
+        loop {
+            match self.next() {
+                Some((Token::Mark(')'), _)) => break,
+                Some((Token::Mark(','), _)) => {}
+                Some((Token::Word(word) | Token::Quoted(word), _)) => names.push(word),
+                _ => bail!("line {}: the parenthesis after {} is not closed", line, name),
+            }
+        }
+        if self.skip_mark('{') {
+            let mut group = Group { kind: name, names, line, ..Group::default() };
+            while !self.skip_mark('}') {
+                self.statement(&mut group)?;
+            }
+            parent.groups.push(group);
+        } else {
+            self.skip_mark(';');
+        }
+        Ok(())
+    }
 }
 
 /// Cell counts by type of module `top` from the output of Yosys `stat -json`.
@@ -778,13 +1217,13 @@ mod tests {
 
     #[test]
     fn thresholds_read_from_header() {
-        let thresholds = read_thresholds(HEADER).unwrap();
+        let thresholds = read_thresholds(Path::new("header.lib"), HEADER).unwrap();
         assert_eq!(thresholds.input_rise, 0.5);
         assert_eq!(thresholds.output_fall, 0.5);
         assert_eq!(thresholds.slew_lower_rise, 0.2);
         assert_eq!(thresholds.slew_upper_fall, 0.8);
         assert_eq!(thresholds.slew_derate, 1.0);
-        assert!((thresholds.full_ramp(0.1e-9, true) - 0.1e-9 / 0.6).abs() < 1e-18);
+        assert!((thresholds.full_ramp(0.1, true) - 0.1e-9 / 0.6).abs() < 1e-18);
     }
 
     #[test]
@@ -793,27 +1232,27 @@ mod tests {
             .replace("slew_lower_threshold_pct_fall : 20;", "slew_lower_threshold_pct_fall : 10;")
             .replace("slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : 90;")
             .replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0.8;");
-        let thresholds = read_thresholds(&text).unwrap();
-        assert!((thresholds.full_ramp(1e-9, false) - 1e-9).abs() < 1e-18);
-        assert!((thresholds.full_ramp(1e-9, true) - 0.8e-9 / 0.6).abs() < 1e-18);
+        let thresholds = read_thresholds(Path::new("header.lib"), &text).unwrap();
+        assert!((thresholds.full_ramp(1.0, false) - 1e-9).abs() < 1e-18);
+        assert!((thresholds.full_ramp(1.0, true) - 0.8e-9 / 0.6).abs() < 1e-18);
     }
 
     #[test]
     fn missing_or_garbled_threshold_fails() {
         let missing = HEADER.replace("output_threshold_pct_rise : 50;", "");
-        let error = read_thresholds(&missing).unwrap_err().to_string();
+        let error = read_thresholds(Path::new("header.lib"), &missing).unwrap_err().to_string();
         assert!(error.contains("output_threshold_pct_rise"), "{}", error);
-        assert!(read_thresholds(&HEADER.replace("input_threshold_pct_fall : 50;", "input_threshold_pct_fall : 5O;")).is_err());
-        assert!(read_thresholds(&HEADER.replace("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 10;")).is_err());
-        assert!(read_thresholds(&HEADER.replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0;")).is_err());
-        assert!(read_thresholds(&HEADER.replace("  time_unit", "  input_threshold_pct_rise : 50;\n  time_unit")).is_err());
+        assert!(read_thresholds(Path::new("header.lib"), &HEADER.replace("input_threshold_pct_fall : 50;", "input_threshold_pct_fall : 5O;")).is_err());
+        assert!(read_thresholds(Path::new("header.lib"), &HEADER.replace("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 10;")).is_err());
+        assert!(read_thresholds(Path::new("header.lib"), &HEADER.replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0;")).is_err());
+        assert!(read_thresholds(Path::new("header.lib"), &HEADER.replace("  time_unit", "  input_threshold_pct_rise : 50;\n  time_unit")).is_err());
     }
 
     #[test]
     fn thresholds_inside_cells_are_not_header() {
         let (head, cells) = HEADER.split_at(HEADER.find("  cell (").unwrap());
         let moved = format!("{}{}", head.replace("  input_threshold_pct_rise : 50;\n", ""), cells.replacen("    area", "    input_threshold_pct_rise : 50;\n    area", 1));
-        assert!(read_thresholds(&moved).is_err());
+        assert!(read_thresholds(Path::new("header.lib"), &moved).is_err());
     }
 
     #[test]
@@ -830,7 +1269,7 @@ mod tests {
 
     #[test]
     fn deck_wires_kit_port_order() {
-        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(HEADER).unwrap()).unwrap();
+        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
         assert_eq!(words_after(&deck, "xstage1 "), ["xstage1", "n1", "in", "vdd", "vss", "sg13g2_inv_8"]);
         assert_eq!(words_after(&deck, "xstage2 "), ["xstage2", "n2", "n1", "vss", "vdd", "vss", "sg13g2_nor2_2"]);
         assert_eq!(words_after(&deck, "xstage4 "), ["xstage4", "out", "vss", "n3", "vdd", "vss", "sg13g2_nor2_2"]);
@@ -839,7 +1278,7 @@ mod tests {
 
     #[test]
     fn deck_carries_state() {
-        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(HEADER).unwrap()).unwrap();
+        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
         assert!(deck.starts_with("* lavfwatch timed path, 4 stages"), "{}", deck);
         assert!(deck.contains("\n.lib cornerMOSlv.lib mos_tt\n"), "{}", deck);
         assert!(deck.contains("\n.include sg13g2_stdcell.spice\n"), "{}", deck);
@@ -850,13 +1289,13 @@ mod tests {
         assert!(deck.ends_with(".end\n"), "{}", deck);
         let mut state = unit_state();
         state.options.clear();
-        let deck = chain_deck(&state, &unit_ports(), &read_thresholds(HEADER).unwrap()).unwrap();
+        let deck = chain_deck(&state, &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
         assert!(!deck.contains(".options"), "{}", deck);
     }
 
     #[test]
     fn deck_ramp_slew_and_step() {
-        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(HEADER).unwrap()).unwrap();
+        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
         let line = deck.lines().find(|line| line.starts_with("vin ")).unwrap();
         let inner = line.split_once("pwl(").unwrap().1.trim_end_matches(')');
         let numbers: Vec<f64> = inner.split_whitespace().map(|word| word.parse().unwrap()).collect();
@@ -869,7 +1308,8 @@ mod tests {
         assert!(((fall_end - fall_start) * 0.6 - 0.1e-9).abs() < 1e-18, "{}", line);
         let tran = words_after(&deck, "tran ");
         let step: f64 = tran[1].parse().unwrap();
-        assert!((step - 0.1e-9 / 0.6 / 10.0).abs() < 1e-18, "{:?}", tran);
+        // a tenth of the 167 ps ramp is above the 10 ps cap of the arc decks' rule
+        assert!((step - 10e-12).abs() < 1e-18, "{:?}", tran);
         assert_eq!(tran[4], tran[1]);
         let stop: f64 = tran[2].parse().unwrap();
         assert!(stop > fall_end + 1e-9, "{:?}", tran);
@@ -879,18 +1319,18 @@ mod tests {
 
     #[test]
     fn step_is_clamped() {
-        let thresholds = read_thresholds(HEADER).unwrap();
+        let thresholds = read_thresholds(Path::new("header.lib"), HEADER).unwrap();
         let short = Thresholds { slew_derate: 0.001, ..thresholds.clone() };
         let deck = chain_deck(&unit_state(), &unit_ports(), &short).unwrap();
         assert_eq!(words_after(&deck, "tran ")[1], "3e-12");
         let long = Thresholds { slew_derate: 100.0, ..thresholds };
         let deck = chain_deck(&unit_state(), &unit_ports(), &long).unwrap();
-        assert_eq!(words_after(&deck, "tran ")[1], "5e-11");
+        assert_eq!(words_after(&deck, "tran ")[1], "1e-11");
     }
 
     #[test]
     fn deck_measures_both_edges() {
-        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(HEADER).unwrap()).unwrap();
+        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
         assert!(deck.contains("meas tran delay_rise trig v(in) val=0.6 rise=1 targ v(out) val=0.6 rise=1\n"), "{}", deck);
         assert!(deck.contains("meas tran delay_fall trig v(in) val=0.6 fall=1 targ v(out) val=0.6 fall=1\n"), "{}", deck);
         assert!(deck.contains("echo \"lavf 0 rise=$&delay_rise fall=$&delay_fall "), "{}", deck);
@@ -900,12 +1340,12 @@ mod tests {
     fn unwired_port_fails() {
         let mut ports = unit_ports();
         ports.insert("sg13g2_nor2_2".into(), vec!["Y".into(), "A".into(), "B".into(), "VDD".into(), "VSS".into(), "VNW".into()]);
-        let error = chain_deck(&unit_state(), &ports, &read_thresholds(HEADER).unwrap()).unwrap_err().to_string();
+        let error = chain_deck(&unit_state(), &ports, &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap_err().to_string();
         assert!(error.contains("VNW"), "{}", error);
         ports.insert("sg13g2_nor2_2".into(), vec!["Y".into(), "A".into(), "VDD".into(), "VSS".into()]);
-        assert!(chain_deck(&unit_state(), &ports, &read_thresholds(HEADER).unwrap()).is_err());
+        assert!(chain_deck(&unit_state(), &ports, &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).is_err());
         ports.remove("sg13g2_inv_8");
-        assert!(chain_deck(&unit_state(), &ports, &read_thresholds(HEADER).unwrap()).is_err());
+        assert!(chain_deck(&unit_state(), &ports, &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).is_err());
     }
 
     #[test]
@@ -980,6 +1420,240 @@ mod tests {
         assert_eq!(foreign_cells(&cells, &library), ["$_AND_", "sg13g2_nand2_1"]);
     }
 
+    const GATES: &str = include_str!("../tests/cases/map/gates.lib");
+
+    const NAND2: &str = "  cell (sg13g2_nand2_1) {\n    area : 7.5;\n    pin (A) { direction : input; }\n    pin (B) { direction : input; }\n    pin (Y) { direction : output; function : \"!(A&B)\"; }\n  }\n";
+
+    /// GATES with `cells` added after its own
+    fn gates_with(cells: &str) -> String {
+        let end = GATES.rfind('}').unwrap();
+        format!("{}{}{}", &GATES[..end], cells, &GATES[end..])
+    }
+
+    fn inverter(name: &str, area: f64) -> String {
+        format!("  cell ({}) {{\n    area : {};\n    pin (A) {{ direction : input; }}\n    pin (Y) {{ direction : output; function : \"A'\"; }}\n  }}\n", name, area)
+    }
+
+    fn table(function: &str, inputs: &[&str]) -> Result<Vec<bool>> {
+        let inputs: Vec<String> = inputs.iter().map(|input| input.to_string()).collect();
+        truth_table(function, &inputs)
+    }
+
+    fn gate_cells(route: &MapRoute) -> (String, String) {
+        match route {
+            MapRoute::Gates { inverter, nor } => (inverter.name.clone(), nor.name.clone()),
+            MapRoute::Liberty => panic!("liberty route"),
+        }
+    }
+
+    #[test]
+    fn logic_cells_read() {
+        let cells = logic_cells(GATES).unwrap();
+        assert_eq!(cells.len(), 2);
+        assert_eq!(cells[0].name, "sg13g2_inv_8");
+        assert_eq!(cells[0].area, 18.5);
+        assert_eq!((cells[0].inputs.as_slice(), cells[0].output.as_str()), (&["A".to_string()][..], "Y"));
+        assert_eq!(cells[0].table, NOT_TABLE);
+        assert_eq!(cells[1].name, "sg13g2_nor2_2");
+        assert_eq!(cells[1].inputs, ["A", "B"]);
+        assert_eq!(cells[1].table, NOR_TABLE);
+    }
+
+    #[test]
+    fn quoted_directions_are_read() {
+        // header.lib declares no input pins, so its functions name unknown pins
+        let error = format!("{:#}", logic_cells(HEADER).unwrap_err());
+        assert!(error.contains("sg13g2_inv_8") && error.contains("A is not an input pin"), "{}", error);
+        let with_pins = HEADER
+            .replace("    pin (Y) {\n      direction : \"output\";\n      function : \"!(A)\";", "    pin (A) {\n      direction : \"input\";\n    }\n    pin (Y) {\n      direction : \"output\";\n      function : \"!(A)\";")
+            .replace("    cell_footprint : \"nor2\";\n", "    cell_footprint : \"nor2\";\n    pin (A) { direction : input; }\n    pin (B) { direction : input; }\n");
+        let cells = logic_cells(&with_pins).unwrap();
+        assert_eq!(cells.iter().map(|cell| cell.table.clone()).collect::<Vec<_>>(), [NOT_TABLE.to_vec(), NOR_TABLE.to_vec()]);
+    }
+
+    #[test]
+    fn nor_forms_match() {
+        for function in ["!A&!B", "!(A+B)", "!(A|B)", "(A' B')", "!A*!B", "(!A)&(!B)", "!(B|A)", "(A+B)'", "!A !B", " ! A & ! B "] {
+            assert_eq!(table(function, &["A", "B"]).unwrap(), NOR_TABLE, "{}", function);
+        }
+        for function in ["!A|!B", "!(A&B)", "!A&B", "A&!B", "!A", "!(A^B)"] {
+            assert_ne!(table(function, &["A", "B"]).unwrap(), NOR_TABLE, "{}", function);
+        }
+        assert_eq!(table("!A", &["A"]).unwrap(), NOT_TABLE);
+        assert_eq!(table("A''", &["A"]).unwrap(), [false, true]);
+        assert_eq!(table("!!A", &["A"]).unwrap(), [false, true]);
+    }
+
+    #[test]
+    fn function_precedence() {
+        // input A is bit 0 of the index, C bit 2
+        assert_eq!(table("A+B*C", &["A", "B", "C"]).unwrap(), [false, true, false, true, false, true, true, true]);
+        assert_eq!(table("(A+B)*C", &["A", "B", "C"]).unwrap(), [false, false, false, false, false, true, true, true]);
+        // xor binds tighter than and
+        assert_eq!(table("A B^C", &["A", "B", "C"]).unwrap(), [false, false, false, true, false, true, false, false]);
+        assert_eq!(table("A&B^C", &["A", "B", "C"]).unwrap(), table("A&(B^C)", &["A", "B", "C"]).unwrap());
+        assert_eq!(table("!A+B", &["A", "B"]).unwrap(), [true, false, true, true]);
+        assert_eq!(table("A*1+0", &["A"]).unwrap(), [false, true]);
+    }
+
+    #[test]
+    fn garbled_function_fails() {
+        for function in ["", "  ", "!(A+B", "A+", "A&&B", "A+)B", "!A&!C", "A#B", "2", "A+B)", "()", "'A"] {
+            assert!(table(function, &["A", "B"]).is_err(), "{}", function);
+        }
+        let error = table("!A&!C", &["A", "B"]).unwrap_err().to_string();
+        assert!(error.contains("C is not an input pin"), "{}", error);
+        assert!(table("!A", &["A", "A"]).is_err());
+    }
+
+    #[test]
+    fn garbled_library_fails() {
+        for (from, to) in [
+            ("  cell (sg13g2_nor2_2) {", "  cell (sg13g2_nor2_2) {{"),
+            ("      direction : input;\n      capacitance", "      direction : input\n      capacitance"),
+            ("function : \"!A\";", "function : \"!A;"),
+            ("    area : 12.5;\n", ""),
+            ("    area : 12.5;\n", "    area : 12.5;\n    area : 12.5;\n"),
+            ("    area : 12.5;\n", "    area : twelve;\n"),
+            ("    area : 12.5;\n", "    area : inf;\n"),
+            ("      direction : input;\n    }\n    pin (B)", "    }\n    pin (B)"),
+            ("      direction : input;\n    }\n    pin (B)", "      direction : sideways;\n    }\n    pin (B)"),
+            ("function : \"!A&!B\";", "function : \"!A&!B\";\n      function : \"!A&!B\";"),
+            ("function : \"!A&!B\";", "function : \"!A&!D\";"),
+            ("areas only */", "areas only"),
+            ("  cell (sg13g2_nor2_2) {", "  cell (sg13g2_nor2_2, extra) {"),
+            ("  cell (sg13g2_nor2_2) {", "  cell sg13g2_nor2_2 {"),
+            ("  time_unit : \"1ns\";", "  time_unit : ;"),
+            ("  time_unit : \"1ns\";", "  time_unit : \"1ns\"; \\ more"),
+        ] {
+            let text = GATES.replacen(from, to, 1);
+            assert_ne!(text, GATES, "{}", from);
+            assert!(logic_cells(&text).is_err(), "{} -> {}", from, to);
+        }
+        let end = GATES.rfind('}').unwrap();
+        assert!(logic_cells(&GATES[..end]).is_err());
+        assert!(logic_cells(&format!("{}library (second) {{\n}}\n", GATES)).is_err());
+        assert!(logic_cells("").is_err());
+        let error = logic_cells(&GATES.replace("function : \"!A&!B\";", "function : \"!A&!D\";")).unwrap_err();
+        assert!(format!("{:#}", error).contains("sg13g2_nor2_2"), "{:#}", error);
+    }
+
+    #[test]
+    fn continued_lines_and_comments_are_read() {
+        let text = GATES
+            .replace("function : \"!A&!B\";", "function : \\\n        \"!A&!B\"; /* nor */")
+            .replace("    area : 12.5;", "    area : /* smaller */ 12.5;");
+        let cells = logic_cells(&text).unwrap();
+        assert_eq!(cells[1].table, NOR_TABLE);
+        assert_eq!(cells[1].area, 12.5);
+    }
+
+    #[test]
+    fn two_functions_take_gate_route() {
+        let route = choose_route(&logic_cells(GATES).unwrap()).unwrap();
+        assert_eq!(gate_cells(&route), ("sg13g2_inv_8".to_string(), "sg13g2_nor2_2".to_string()));
+        assert_eq!(route.describe(), "abc -g NOR,NOT with a techmap onto the library cells");
+        assert_eq!(MapRoute::Liberty.describe(), "abc -liberty");
+    }
+
+    #[test]
+    fn library_without_nor_fails() {
+        let nand = GATES.replace("function : \"!A&!B\";", "function : \"!A|!B\";");
+        let error = choose_route(&logic_cells(&nand).unwrap()).unwrap_err().to_string();
+        assert!(error.contains("holds 2 cell function(s)") && error.contains("no two-input nor"), "{}", error);
+        let start = GATES.find("  cell (sg13g2_nor2_2)").unwrap();
+        let end = GATES.rfind('}').unwrap();
+        let alone = format!("{}{}", &GATES[..start], &GATES[end..]);
+        let error = choose_route(&logic_cells(&alone).unwrap()).unwrap_err().to_string();
+        assert!(error.contains("holds 1 cell function(s)") && error.contains("no two-input nor"), "{}", error);
+        let buffer = GATES.replace("function : \"!A\";", "function : \"A\";");
+        let error = choose_route(&logic_cells(&buffer).unwrap()).unwrap_err().to_string();
+        assert!(error.contains("no inverter"), "{}", error);
+        assert!(choose_route(&[]).is_err());
+    }
+
+    #[test]
+    fn route_by_function_count() {
+        // three cells, two functions
+        let route = choose_route(&logic_cells(&gates_with(&inverter("sg13g2_inv_1", 5.0))).unwrap()).unwrap();
+        assert_eq!(gate_cells(&route).0, "sg13g2_inv_1");
+        assert_eq!(choose_route(&logic_cells(&gates_with(NAND2)).unwrap()).unwrap(), MapRoute::Liberty);
+        // three functions need no nor
+        let no_nor = gates_with(NAND2).replace("function : \"!A&!B\";", "function : \"A&B\";");
+        assert_eq!(choose_route(&logic_cells(&no_nor).unwrap()).unwrap(), MapRoute::Liberty);
+    }
+
+    #[test]
+    fn least_area_cell_is_picked() {
+        let small = inverter("sg13g2_inv_2", 3.0);
+        let large = inverter("sg13g2_inv_4", 5.0);
+        for cells in [format!("{}{}", small, large), format!("{}{}", large, small)] {
+            let route = choose_route(&logic_cells(&gates_with(&cells)).unwrap()).unwrap();
+            assert_eq!(gate_cells(&route).0, "sg13g2_inv_2", "{}", cells);
+        }
+        let first = inverter("sg13g2_inv_a", 3.0);
+        let second = inverter("sg13g2_inv_b", 3.0);
+        for cells in [format!("{}{}", first, second), format!("{}{}", second, first)] {
+            let route = choose_route(&logic_cells(&gates_with(&cells)).unwrap()).unwrap();
+            assert_eq!(gate_cells(&route).0, "sg13g2_inv_a", "{}", cells);
+        }
+    }
+
+    #[test]
+    fn cells_abc_passes_over() {
+        let others = concat!(
+            "  cell (flop) {\n    area : 1;\n    ff (IQ, IQN) { next_state : \"D\"; clocked_on : \"CLK\"; }\n",
+            "    pin (D) { direction : input; }\n    pin (CLK) { direction : input; }\n",
+            "    pin (Q) { direction : output; function : \"IQ\"; }\n  }\n",
+            "  cell (unused_nand) {\n    area : 1;\n    dont_use : true;\n    pin (A) { direction : input; }\n",
+            "    pin (B) { direction : input; }\n    pin (Y) { direction : output; function : \"!(A&B)\"; }\n  }\n",
+            "  cell (tristate) {\n    area : 1;\n    pin (A) { direction : input; }\n    pin (EN) { direction : input; }\n",
+            "    pin (Y) { direction : output; function : \"A\"; three_state : \"!EN\"; }\n  }\n",
+            "  cell (tie) {\n    area : 1;\n    pin (H) { direction : output; function : \"1\"; }\n  }\n",
+            "  cell (half_adder) {\n    area : 1;\n    pin (A) { direction : input; }\n    pin (B) { direction : input; }\n",
+            "    pin (S) { direction : output; function : \"A^B\"; }\n    pin (C) { direction : output; function : \"A&B\"; }\n  }\n",
+            "  cell (fill) {\n    area : 1;\n  }\n",
+        );
+        let cells = logic_cells(&gates_with(others)).unwrap();
+        assert_eq!(cells.iter().map(|cell| cell.name.as_str()).collect::<Vec<_>>(), ["sg13g2_inv_8", "sg13g2_nor2_2"]);
+        assert!(matches!(choose_route(&cells).unwrap(), MapRoute::Gates { .. }));
+        let used = gates_with(others).replace("    dont_use : true;\n", "    dont_use : false;\n");
+        assert_eq!(choose_route(&logic_cells(&used).unwrap()).unwrap(), MapRoute::Liberty);
+    }
+
+    #[test]
+    fn mapping_without_nor_fails_before_yosys() {
+        let dir = std::env::temp_dir().join(format!("lavfwatch-no-nor-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let library = dir.join("no_nor.lib");
+        std::fs::write(&library, GATES.replace("function : \"!A&!B\";", "function : \"!A|!B\";")).unwrap();
+        let error = format!("{:#}", mapping(&library, &dir.join("map")).unwrap_err());
+        assert!(error.contains("no mapping onto") && error.contains("no two-input nor"), "{}", error);
+        assert!(!dir.join("map").exists());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn techmap_names_library_cells() {
+        let MapRoute::Gates { inverter, nor } = choose_route(&logic_cells(GATES).unwrap()).unwrap() else { panic!() };
+        let text = gate_techmap(&inverter, &nor).unwrap();
+        assert_eq!(
+            text,
+            "module \\$_NOT_ (A, Y);\n  input A;\n  output Y;\n  sg13g2_inv_8 _TECHMAP_REPLACE_ (.A(A), .Y(Y));\nendmodule\n\n\
+             module \\$_NOR_ (A, B, Y);\n  input A, B;\n  output Y;\n  sg13g2_nor2_2 _TECHMAP_REPLACE_ (.A(A), .B(B), .Y(Y));\nendmodule\n"
+        );
+        let renamed = GATES
+            .replace("pin (A) {\n      direction : input;\n      capacitance", "pin (I) {\n      direction : input;\n      capacitance")
+            .replace("pin (Y) {\n      direction : output;\n      function : \"!A\";", "pin (ZN) {\n      direction : output;\n      function : \"!I\";")
+            .replace("sg13g2_nor2_2", "nor2.x2");
+        let MapRoute::Gates { inverter, nor } = choose_route(&logic_cells(&renamed).unwrap()).unwrap() else { panic!() };
+        let text = gate_techmap(&inverter, &nor).unwrap();
+        assert!(text.contains("  sg13g2_inv_8 _TECHMAP_REPLACE_ (.I(A), .ZN(Y));\n"), "{}", text);
+        assert!(text.contains("  \\nor2.x2  _TECHMAP_REPLACE_ (.A(A), .B(B), .Y(Y));\n"), "{}", text);
+        assert!(gate_techmap(&nor, &inverter).is_err());
+        assert!(gate_techmap(&inverter, &inverter).is_err());
+    }
+
     #[test]
     fn yosys_output_fails() {
         check_yosys("", "\n", 0).unwrap();
@@ -1027,6 +1701,17 @@ mod tests {
         let dir = std::env::temp_dir().join(format!("lavfwatch-mapping-{}", std::process::id()));
         let report = mapping(&product_library(&state), &dir).unwrap();
         eprintln!("{}", serde_json::to_string_pretty(&report).unwrap());
+        assert!(report.pass, "{:?}", report);
+    }
+
+    #[test]
+    #[ignore = "maps onto the kit's own Liberty, which is not the product, to run the abc -liberty route; prints the report"]
+    fn mapping_on_kit_liberty() {
+        let state = repository_state();
+        let dir = std::env::temp_dir().join(format!("lavfwatch-kit-mapping-{}", std::process::id()));
+        let report = mapping(&state.header_liberty(), &dir).unwrap();
+        eprintln!("{}", serde_json::to_string_pretty(&report).unwrap());
+        assert_eq!(report.route, MapRoute::Liberty.describe());
         assert!(report.pass, "{:?}", report);
     }
 

@@ -134,3 +134,100 @@ impl Purpose {
         }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::{Arc, Device, DeviceKind, Sense};
+
+    fn cell(slews: usize, loads: usize) -> Cell {
+        let device = |name: &str, kind, sigma| Device {
+            name: name.into(),
+            kind,
+            drain: "Y".into(),
+            gate: "A".into(),
+            source: "VSS".into(),
+            bulk: "VSS".into(),
+            w: 1e-6,
+            l: 1.3e-7,
+            m: 1.0,
+            sigma,
+        };
+        let axis = |count: usize, first: f64| (0..count).map(|k| first * 2f64.powi(k as i32)).collect::<Vec<_>>();
+        Cell {
+            name: "unit_inv".into(),
+            inputs: vec!["A".into()],
+            outputs: vec!["Y".into()],
+            area: 1.0,
+            functions: vec![("Y".into(), "!A".into())],
+            truth: vec![("Y".into(), vec![true, false])],
+            devices: vec![device("XN0", DeviceKind::Nmos, 0.004), device("XP0", DeviceKind::Pmos, 0.002)],
+            arcs: vec![Arc { input: "A".into(), output: "Y".into(), side: vec![], sense: Sense::NegativeUnate }],
+            default_arcs: vec![],
+            kit_slews: axis(slews, 0.01),
+            kit_loads: axis(loads, 0.001),
+            slews: axis(slews, 0.01),
+            loads: axis(loads, 0.001),
+            sigma_slews: axis(slews, 0.01),
+            sigma_loads: axis(loads, 0.001),
+            netlist: String::new(),
+            bench_netlist: String::new(),
+        }
+    }
+
+    #[test]
+    fn job_size_limit() {
+        let cell = cell(2, 2);
+        assert!(grid_jobs(&cell, MAX_RUNS_PER_JOB).is_ok());
+        assert!(grid_jobs(&cell, MAX_RUNS_PER_JOB + 1).is_err());
+        assert!(grid_jobs(&cell, 0).is_err());
+    }
+
+    #[test]
+    fn grid_splits_at_the_job_size() {
+        // 10 by 14 entries, 3 runs each: 420 runs make a job of 400 and one of 20
+        let cell = cell(10, 14);
+        let jobs = grid_jobs(&cell, MAX_RUNS_PER_JOB).unwrap();
+        assert_eq!(jobs.iter().map(|job| job.runs.len()).collect::<Vec<_>>(), [400, 20]);
+        let jobs = grid_jobs(&cell, 97).unwrap();
+        assert_eq!(jobs.len(), 5);
+        assert!(jobs.iter().all(|job| job.runs.len() <= 97));
+    }
+
+    #[test]
+    fn job_split_leaves_every_run_unchanged() {
+        let cell = cell(4, 5);
+        let population: Vec<Vec<f64>> = (0..SAMPLES).map(|s| vec![s as f64 * 0.01 - 1.0, 1.0 - s as f64 * 0.005]).collect();
+        let points = [(0.02, 0.002), (0.05, 0.009)];
+        let flatten = |jobs: Vec<Job>| {
+            jobs.into_iter()
+                .flat_map(|job| job.runs.into_iter().map(|run| (format!("{:?}", run.purpose), run.slew, run.load, run.shifts)))
+                .collect::<Vec<_>>()
+        };
+        let whole = flatten(monte_carlo_jobs(&cell, &points, &population, MAX_RUNS_PER_JOB).unwrap());
+        let split = flatten(monte_carlo_jobs(&cell, &points, &population, 97).unwrap());
+        assert_eq!(whole, split);
+        assert_eq!(whole.len(), 2 * SAMPLES);
+        let whole = flatten(grid_jobs(&cell, MAX_RUNS_PER_JOB).unwrap());
+        let split = flatten(grid_jobs(&cell, 7).unwrap());
+        assert_eq!(whole, split);
+    }
+
+    #[test]
+    fn sensitivity_runs_step_one_device_by_its_sigma() {
+        let jobs = grid_jobs(&cell(2, 2), MAX_RUNS_PER_JOB).unwrap();
+        let runs = &jobs[0].runs;
+        assert_eq!(runs[0].shifts, [0.0, 0.0]);
+        assert_eq!(runs[1].shifts, [0.004, 0.0]);
+        assert_eq!(runs[2].shifts, [0.0, 0.002]);
+    }
+
+    #[test]
+    fn monte_carlo_shifts_are_the_population_times_sigma() {
+        let cell = cell(2, 2);
+        let population: Vec<Vec<f64>> = (0..SAMPLES).map(|s| vec![1.5, -0.5 + s as f64 * 1e-3]).collect();
+        let jobs = monte_carlo_jobs(&cell, &[(0.02, 0.002)], &population, MAX_RUNS_PER_JOB).unwrap();
+        assert_eq!(jobs[0].runs[3].shifts, [1.5 * 0.004, (-0.5 + 3e-3) * 0.002]);
+        assert!(monte_carlo_jobs(&cell, &[(0.02, 0.002)], &population[..SAMPLES - 1], MAX_RUNS_PER_JOB).is_err());
+    }
+}

@@ -23,17 +23,18 @@ let td = {{ start }}
 let run = 0
 while run < {{ runs }}
   let id = run_id[run]
-  let ramp = run_ramp[run]
+  let rise = run_rise[run]
+  let fall = run_fall[run]
   let rest = run_rest[run]
   let load = run_load[run]
   let tmax = run_tmax[run]
-  let t1 = td + ramp
+  let t1 = td + rise
   let t2 = t1 + rest
-  let t3 = t2 + ramp
+  let t3 = t2 + fall
   let tstop = t3 + rest
   let tend = tstop - tmax
   let period = 2 * tstop
-  alter @v_{{ input | lower }}[pulse] = [ 0 {{ vdd }} $&td $&ramp $&ramp $&rest $&period ]
+  alter @v_{{ input | lower }}[pulse] = [ 0 {{ vdd }} $&td $&rise $&fall $&rest $&period ]
   alter cload = $&load
 {% for device in devices %}  let shift = shift_{{ device }}[run]
   alter v.xdut.vsh_{{ device }} dc = $&shift
