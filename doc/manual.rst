@@ -317,10 +317,11 @@ is always written, because ngspice otherwise runs at 27 C.
 Each job runs in one ngspice session, so its deck is loaded once. The control
 program sets ``num_threads=1``, runs one operating point and then prints the option
 block with ``option``, because the deck's options are in force only once an
-analysis has run. The run values are set up as vectors (``run_id``, ``run_ramp``,
-``run_rest``, ``run_load``, ``run_tmax`` and one ``shift_DEVICE`` for each device),
-one element to a line, because ngspice cuts a long ``compose`` line short without a
-message. A loop then takes the runs in turn. It sets the input pulse, the load and
+analysis has run. The run values are set up as vectors (``run_id``, ``run_rise``,
+``run_fall``, ``run_rest``, ``run_load``, ``run_tmax`` and one ``shift_DEVICE`` for
+each device), one element to a line, because ngspice cuts a long ``compose`` line
+short. Every vector holds at least two elements, because ngspice takes a vector of
+one element for a scalar. A loop then takes the runs in turn. It sets the input pulse, the load and
 every shift source with ``alter``, runs ``tran``, takes the measurements with
 ``meas``, prints one tagged line and destroys the run's vectors::
 
@@ -337,7 +338,7 @@ sensitivity of a slow output transition carries about 0.5 ps of step noise
 (sg13g2_inv_8 at 2.11 ns and 2.11 pF).
 
 The first input edge starts at 20 ps. After each ramp the input rests for half the
-full ramp, plus 0.3 ns, plus 6 ns scaled by the run's load over the largest kit
+longer of its two ramps, plus 0.3 ns, plus 6 ns scaled by the run's load over the largest kit
 load of the cell. The stop time follows the second rest.
 
 The worker count is ``--jobs``, by default the number of cores. Each worker has its
@@ -370,12 +371,12 @@ Measurements
 The thresholds are read from the header of the state's kit Liberty. These are
 ``input_threshold_pct_rise`` and ``_fall``, ``output_threshold_pct_rise`` and
 ``_fall``, the four slew thresholds and ``slew_derate_from_library``. A missing or
-garbled attribute fails the run, and the rise and fall slew thresholds must span
-the same share of the swing.
+garbled attribute, or one given twice, fails the run.
 
-The input ramp is straight. Its full 0% to 100% time is the table slew divided by
-``slew_derate_from_library`` and by the share of the swing between the slew
-thresholds, so the measured input slew equals the table's slew index. One
+The input ramp is straight. The time between the slew thresholds is the table slew
+times ``slew_derate_from_library``, so the full 0% to 100% time of the ramp is that
+time divided by the share of the swing between the thresholds, for the rising and
+the falling ramp separately. The largest step follows the shorter of the two. One
 transient gives both output edges. The input ramps up, rests, ramps down and rests
 again, and a negative_unate arc sees its output fall first.
 
@@ -595,9 +596,8 @@ low. It is driven by a 0.1 ns input transition and loaded with 0.05 pF. OpenSTA
 times it from the merged library with ``tcl/timed_path.tcl``, once for each input
 edge. One ngspice run of the same chain of kit netlists, rendered from
 ``templates/chain.sp``, gives both edges from a straight ramp up and down with 5 ns
-rests. Its largest step is a tenth of the full ramp, with the same lower limit as
-the arc decks and an upper limit of 50 ps, and its output must pass the same settle
-check. The path passes when each OpenSTA delay lies within 10% of the ngspice
+rests. Its largest step follows the rule of the arc decks, and its output must pass the
+same settle check. The path passes when each OpenSTA delay lies within 10% of the ngspice
 delay.
 
 Mapping
