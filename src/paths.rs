@@ -117,13 +117,9 @@ pub fn timed_path(state: &State, merged_lib: &Path, dir: &Path) -> Result<PathRe
 
     // ngspice
     let spice_dir = dir.join("spice");
-    let netlist_path = state.netlist();
-    let netlist = std::fs::read_to_string(&netlist_path)
-        .with_context(|| format!("cannot read kit netlist {}", netlist_path.display()))?;
     let mut ports = BTreeMap::new();
     for stage in CHAIN.iter() {
-        let found = subckt_ports(&netlist, stage.cell).with_context(|| format!("in {}", netlist_path.display()))?;
-        ports.insert(stage.cell.to_string(), found);
+        ports.insert(stage.cell.to_string(), kit::read_subckt(&state.netlist(), stage.cell)?.ports);
     }
     let deck = chain_deck(state, &ports, &thresholds)?;
     ngspice::prepare_dir(&spice_dir, state)?;
@@ -267,42 +263,6 @@ pub fn chain_verilog() -> String {
     text
 }
 
-/// Port list of a subcircuit of a SPICE netlist, in order.
-pub fn subckt_ports(netlist: &str, cell: &str) -> Result<Vec<String>> {
-    let mut lines: Vec<String> = Vec::new();
-    for raw in netlist.lines() {
-        if let Some(rest) = raw.strip_prefix('+') {
-            if let Some(last) = lines.last_mut() {
-                last.push(' ');
-                last.push_str(rest);
-                continue;
-            }
-        }
-        lines.push(raw.to_string());
-    }
-    let mut found: Option<Vec<String>> = None;
-    for line in &lines {
-        let mut words = line.split_whitespace();
-        if !words.next().is_some_and(|word| word.eq_ignore_ascii_case(".subckt")) {
-            continue;
-        }
-        if !words.next().is_some_and(|name| name.eq_ignore_ascii_case(cell)) {
-            continue;
-        }
-        if found.is_some() {
-            bail!("subcircuit {} is defined twice", cell);
-        }
-        let ports: Vec<String> = words
-            .take_while(|word| !word.contains('=') && !word.ends_with(':'))
-            .map(str::to_string)
-            .collect();
-        if ports.is_empty() {
-            bail!("subcircuit {} has no ports", cell);
-        }
-        found = Some(ports);
-    }
-    found.with_context(|| format!("no subcircuit {}", cell))
-}
 
 #[derive(Serialize)]
 struct DeckStage {
@@ -1118,10 +1078,10 @@ mod tests {
     }
 
     fn unit_ports() -> BTreeMap<String, Vec<String>> {
-        let netlist = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/chain/ports.spice")).unwrap();
+        let netlist = Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/chain/ports.spice"));
         let mut ports = BTreeMap::new();
         for cell in ["sg13g2_inv_8", "sg13g2_nor2_2"] {
-            ports.insert(cell.to_string(), subckt_ports(&netlist, cell).unwrap());
+            ports.insert(cell.to_string(), kit::read_subckt(netlist, cell).unwrap().ports);
         }
         ports
     }
@@ -1346,17 +1306,6 @@ mod tests {
         assert!(chain_deck(&unit_state(), &ports, &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).is_err());
         ports.remove("sg13g2_inv_8");
         assert!(chain_deck(&unit_state(), &ports, &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).is_err());
-    }
-
-    #[test]
-    fn subckt_ports_read() {
-        let netlist = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/chain/ports.spice")).unwrap();
-        assert_eq!(subckt_ports(&netlist, "sg13g2_nor2_2").unwrap(), ["Y", "A", "B", "VDD", "VSS"]);
-        assert_eq!(subckt_ports(&netlist, "cont_cell").unwrap(), ["Y", "A", "B", "VDD", "VSS"]);
-        let error = subckt_ports(&netlist, "nokit_inv_1").unwrap_err().to_string();
-        assert!(error.contains("nokit_inv_1"), "{}", error);
-        let twice = format!("{}\n.subckt sg13g2_inv_8 Y A VDD VSS\n.ends\n", netlist);
-        assert!(subckt_ports(&twice, "sg13g2_inv_8").is_err());
     }
 
     fn parsed(line: &str) -> ngspice::Parsed {

@@ -7,7 +7,3 @@ XP0 Y A VDD VDD sg13_lv_pmos w=1u l=130.00n
 .SUBCKT sg13g2_nor2_2 Y A B VDD VSS
 XN0 Y A VSS VSS sg13_lv_nmos w=1u l=130.00n
 .ends
-
-.subckt cont_cell Y A
-+ B VDD VSS params: w=1u
-.ends
