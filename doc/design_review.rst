@@ -2,8 +2,9 @@ Design review
 =============
 
 The review of the architecture found fifteen failing cases (R1 to R15). Building
-the first release found nine more against the plan (N1 to N9), and a second review
-of the plan raised five cases (C1 to C5). Each row gives the failing case, its
+the first release found nine more against the plan (N1 to N9), a second review of
+the plan raised five cases (C1 to C5), and a review of the first release's changes
+to the architecture found five more (D1 to D5). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A
 case whose part is not built yet has its row in signoff/pending, named in the last
 column.
@@ -177,10 +178,9 @@ Findings of the first release
      - The sigma tables carry their own index: every interval of the nominal
        grid split in three, evenly on a log scale (19 by 22 for both cells). The
        nominal tables keep the nominal grid. Off the tested points the sigma is
-       not checked against Monte Carlo, and a midpoint probe of the finer grid
-       has not been run.
-     - the baseline run (inside point 0.308 ps and 0.244 ps against 0.155 ps and
-       0.108 ps), pending row ``plan:check:monte_carlo_every_entry``
+       not checked against Monte Carlo, and D2 found a miss there.
+     - the baseline run (inside point 0.308 ps and 0.244 ps against 0.151 ps and
+       0.111 ps), pending row ``plan:check:monte_carlo_every_entry``; see D2
    * - N4
      - A ``compose`` line of 400 run values is cut short (the vector ended at 196
        values) and ngspice only warns.
@@ -275,3 +275,64 @@ Cases of the second review
      - Not built yet. Each run folder must record its estimator and the diff
        must refuse folders whose estimators differ.
      - pending row ``plan:diff:report``
+
+Review of the first release's changes
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - D1
+     - The sigma grid (418 entries against 56), the 10 ps step and four tested
+       points put the six-cell baseline and four regression states at about
+       272,000 transients, 130 to 230 core-minutes, against the 65 planned. The
+       50 ps step is no way back: it left 162 of 418 fall-transition sigma
+       entries of nor2_2 A to Y outside the check's bound against a finer step.
+     - high
+     - Not fixed in this release, whose CI fits. The budget must be worked out
+       again from measured figures before the other four cells are added.
+     - ``.ci/run``, pending row ``plan:budget:later_releases``
+   * - D2
+     - Between the entries of the sigma grid the transition valleys still miss:
+       nor2_2 A to Y fall transition at 1.4159 ns and 0.2755 pF reads 1.062 ps
+       against a Monte Carlo sigma of 0.625 ps, one of 396 midpoints probed by
+       the reviewer. The miss is pessimistic.
+     - medium
+     - Not fixed. No tested point lies there, so the sigma check does not see
+       it. Monte Carlo at every written entry, and a probe of the cells whose
+       corners differ in the sign of a sensitivity, are not built.
+     - pending row ``plan:check:monte_carlo_every_entry``
+   * - D3
+     - The step followed the input ramp alone, so above 0.06 ns slew a 25 ps
+       output edge at 1 fF was integrated in 10 ps steps. nor2_2 A to Y fall
+       transition sigma at 0.0966 ns and 1 fF read 0.362 ps against 0.065 ps at a
+       quarter of the step, and Monte Carlo at the same step carried the same
+       noise, so the check passed.
+     - medium
+     - A probe run at every entry measures the output edges, and the step is a
+       tenth of the shortest input ramp or output edge, between 3 ps and 10 ps.
+       Monte Carlo runs at half the step of the table runs, so the check sees a
+       step error. The same entry now reads 0.070 ps.
+     - ``deck::tests::step_follows_the_shortest_edge``,
+       ``plan::tests::monte_carlo_runs_at_half_the_step_of_the_table_runs``,
+       the baseline run
+   * - D4
+     - Input ramps applied ``slew_derate_from_library`` while the measured output
+       transitions were written without it, which matters for a derate other
+       than 1.
+     - low
+     - Transitions are divided by the derate as they are collected.
+     - ``pool::tests::transitions_are_divided_by_the_slew_derate``
+   * - D5
+     - The README said every sigma is checked against Monte Carlo, and the
+       manual gave the timed path a 50 ps step and required equal rise and fall
+       slew spans.
+     - low
+     - Both documents now say what the code does.
+     - README.md, doc/manual.rst

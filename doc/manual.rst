@@ -106,9 +106,13 @@ so every run simulates every job.
    * - cells
      - reads each cell from the kit and simulates its truth table
      - ``cells.json``, ``cells/CELL/``
+   * - probe
+     - reads the header thresholds and runs one nominal transient at every entry
+       of the sigma grid and every tested point, whose output edges set the step
+       of that entry
+     - ``results/CELL.arcK.probeN.json``
    * - plan
-     - reads the header thresholds, draws the Monte Carlo populations and splits
-       the runs into jobs
+     - draws the Monte Carlo populations and splits the runs into jobs
      - ``jobs/plan.json``
    * - simulate
      - runs every job in the worker pool
@@ -330,12 +334,18 @@ every shift source with ``alter``, runs ``tran``, takes the measurements with
 A run does not use ``reset`` or ``alterparam``, which reload the circuit and
 silently undo earlier ``alter`` commands.
 
-The largest transient step of a run is a tenth of the input's full ramp, limited
-to between 3 ps and 10 ps. A coarser step moves a fast delay by more than the sigma
-check's floor. On sg13g2_a22oi_1 at 18.6 ps slew and 1 fF the delay was off by
-0.05 ps at a 3 ps step and by 0.60 ps at a 10 ps step. Above 10 ps, a one-sigma
-sensitivity of a slow output transition carries about 0.5 ps of step noise
-(sg13g2_inv_8 at 2.11 ns and 2.11 pF).
+Every run carries its largest transient step. A probe run at each entry uses a
+tenth of the shorter full input ramp. The table runs of that entry use a tenth of
+the shortest of the full input ramps and the full output edges that the probe
+measured, and both steps lie between 3 ps and 10 ps. Monte Carlo runs take half
+the step of the table runs at the same point, so that the sigma check also sees an
+error of the step. A coarser step moves a fast delay by more than the sigma check's
+floor. On sg13g2_a22oi_1 at 18.6 ps slew and 1 fF the delay was off by 0.05 ps at a
+3 ps step and by 0.60 ps at a 10 ps step. Above 10 ps, a one-sigma sensitivity of a
+slow output transition carries about 0.5 ps of step noise (sg13g2_inv_8 at 2.11 ns
+and 2.11 pF), and a step that follows the input ramp alone integrates a fast output
+edge after a slow input too coarsely (sg13g2_nor2_2 fall transition sigma at
+0.0966 ns and 1 fF read 0.362 ps at 10 ps against 0.065 ps at 2.5 ps).
 
 The first input edge starts at 20 ps. After each ramp the input rests for half the
 longer of its two ramps, plus 0.3 ns, plus 6 ns scaled by the run's load over the largest kit
@@ -376,8 +386,7 @@ garbled attribute, or one given twice, fails the run.
 The input ramp is straight. The time between the slew thresholds is the table slew
 times ``slew_derate_from_library``, so the full 0% to 100% time of the ramp is that
 time divided by the share of the swing between the thresholds, for the rising and
-the falling ramp separately. The largest step follows the shorter of the two. One
-transient gives both output edges. The input ramps up, rests, ramps down and rests
+the falling ramp separately. One transient gives both output edges. The input ramps up, rests, ramps down and rests
 again, and a negative_unate arc sees its output fall first.
 
 .. list-table::
@@ -390,7 +399,8 @@ again, and a negative_unate arc sees its output fall first.
      - from the input crossing its input threshold to the output crossing its
        output threshold
    * - ``rise_transition``, ``fall_transition``
-     - the output between its lower and upper slew thresholds
+     - the output between its lower and upper slew thresholds, divided by
+       ``slew_derate_from_library`` as the Liberty table holds it
    * - ``rise_current``, ``fall_current``
      - the integral of the input source's current over the rising and over the
        falling ramp
@@ -461,17 +471,17 @@ At the default job size an arc needs the following runs.
    :header-rows: 1
 
    * - cell
+     - probe runs an arc
      - grid runs an arc
      - Monte Carlo runs an arc
-     - jobs an arc
    * - sg13g2_inv_8
+     - 422
      - 1254
      - 800
-     - 4 grid, 2 Monte Carlo
    * - sg13g2_nor2_2
+     - 422
      - 2090
      - 800
-     - 6 grid, 2 Monte Carlo
 
 
 Tested points
@@ -503,7 +513,8 @@ values v_0 to v_k, m is the integer part of k / 2.
 
 The check asserts that the last-interval point lies inside the last interval of
 the sigma grid on both axes. The fastest and slowest points are grid entries at the
-smallest load, where a fast output edge meets the step rule.
+smallest load, where the output edge is shortest for the fastest and the slowest
+input.
 
 .. list-table::
    :header-rows: 1
@@ -596,7 +607,7 @@ low. It is driven by a 0.1 ns input transition and loaded with 0.05 pF. OpenSTA
 times it from the merged library with ``tcl/timed_path.tcl``, once for each input
 edge. One ngspice run of the same chain of kit netlists, rendered from
 ``templates/chain.sp``, gives both edges from a straight ramp up and down with 5 ns
-rests. Its largest step follows the rule of the arc decks, and its output must pass the
+rests. Its largest step is that of a probe run, and its output must pass the
 same settle check. The path passes when each OpenSTA delay lies within 10% of the ngspice
 delay.
 

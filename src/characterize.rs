@@ -66,6 +66,10 @@ pub struct CheckReport {
     pub mapping: Option<paths::MapReport>,
 }
 
+fn count(jobs: &[Job]) -> usize {
+    jobs.iter().map(|job| job.runs.len()).sum()
+}
+
 pub fn ngspice_version() -> Result<String> {
     let output = std::process::Command::new("ngspice")
         .arg("--version")
@@ -133,30 +137,39 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     }
     write_atomic(&run_dir.join("cells.json"), &serde_json::to_string_pretty(&cells)?)?;
 
-    // plan
+    // probe
     let header = kit::read_liberty_header(&state.header_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
-    let mut jobs: Vec<Job> = Vec::new();
-    let mut populations = BTreeMap::new();
+    let pool = Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs };
     let mut points = BTreeMap::new();
+    let mut probes: Vec<Job> = Vec::new();
     for cell in cells.values() {
         let tested = estimate::tested_points(cell)?;
+        probes.extend(plan::probe_jobs(cell, &plan::probe_entries(cell, &tested), &thresholds, options.max_runs)?);
+        points.insert(cell.name.clone(), tested);
+    }
+    eprintln!("lavfwatch: {} probe jobs, {} transients, {} workers", probes.len(), count(&probes), options.jobs);
+    let begun = std::time::Instant::now();
+    let (probe_results, mut times) = pool.run(&probes)?;
+
+    // plan
+    let mut jobs: Vec<Job> = Vec::new();
+    let mut populations = BTreeMap::new();
+    for cell in cells.values() {
+        let steps = plan::steps_from_probes(cell, &probes, &probe_results, &thresholds)?;
         let devices: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
         let population = sample::population(&cell.name, &devices, SAMPLES)?;
-        jobs.extend(plan::grid_jobs(cell, options.max_runs)?);
-        jobs.extend(plan::monte_carlo_jobs(cell, &tested, &population, options.max_runs)?);
-        points.insert(cell.name.clone(), tested);
+        jobs.extend(plan::grid_jobs(cell, &steps, options.max_runs)?);
+        jobs.extend(plan::monte_carlo_jobs(cell, &points[&cell.name], &population, &steps, options.max_runs)?);
         populations.insert(cell.name.clone(), population);
     }
     std::fs::create_dir_all(run_dir.join("jobs"))?;
     write_atomic(&run_dir.join("jobs").join("plan.json"), &serde_json::to_string(&jobs)?)?;
-    let total: usize = jobs.iter().map(|job| job.runs.len()).sum();
-    eprintln!("lavfwatch: {} jobs, {} transients, {} workers", jobs.len(), total, options.jobs);
+    eprintln!("lavfwatch: {} jobs, {} transients, {} workers", jobs.len(), count(&jobs), options.jobs);
 
     // simulate
-    let pool = Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs };
-    let begun = std::time::Instant::now();
-    let (results, times) = pool.run(&jobs)?;
+    let (results, more) = pool.run(&jobs)?;
+    times.extend(more);
     write_benchmark(&run_dir, &times, begun.elapsed().as_secs_f64(), options.jobs)?;
 
     // estimate, write and check

@@ -84,6 +84,13 @@ pub fn largest_step(full_ramp: f64) -> f64 {
     (full_ramp / 10.0).clamp(3e-12, 10e-12)
 }
 
+/// The largest step of a run whose output edges are known: a tenth of the shortest of
+/// the full input ramps and the full output edges, between 3 ps and 10 ps.
+pub fn step_for_edges(input_rise: f64, input_fall: f64, output_rise: f64, output_fall: f64) -> f64 {
+    let shortest = input_rise.min(input_fall).min(output_rise).min(output_fall);
+    (shortest / 10.0).clamp(3e-12, 10e-12)
+}
+
 /// Rest after each input edge, seconds: long enough for the output to settle within
 /// 2% of its rail, which every run checks.
 pub fn rest_time(full_ramp: f64, load_pf: f64, largest_kit_load_pf: f64) -> f64 {
@@ -160,7 +167,6 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
     }
     let rises: Vec<f64> = runs.iter().map(|run| thresholds.full_ramp(run.slew, true)).collect();
     let falls: Vec<f64> = runs.iter().map(|run| thresholds.full_ramp(run.slew, false)).collect();
-    let shorter: Vec<f64> = rises.iter().zip(&falls).map(|(rise, fall)| rise.min(*fall)).collect();
     let rests: Vec<f64> = runs
         .iter()
         .zip(rises.iter().zip(&falls))
@@ -175,7 +181,10 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
     vector(&mut vectors, "run_fall", falls.iter().cloned());
     vector(&mut vectors, "run_rest", rests.iter().cloned());
     vector(&mut vectors, "run_load", runs.iter().map(|run| run.load * PF));
-    vector(&mut vectors, "run_tmax", shorter.iter().map(|ramp| largest_step(*ramp)));
+    if let Some(run) = runs.iter().find(|run| !(run.step >= 1e-12 && run.step <= 10e-12)) {
+        bail!("job {} run {}: step {} s is outside 1 ps to 10 ps", job.id, run.id, run.step);
+    }
+    vector(&mut vectors, "run_tmax", runs.iter().map(|run| run.step));
     let devices: Vec<String> = cell.devices.iter().map(|d| d.name.to_ascii_lowercase()).collect();
     for (index, device) in devices.iter().enumerate() {
         vector(&mut vectors, &format!("shift_{}", device), runs.iter().map(|run| run.shifts[index]));
@@ -279,6 +288,17 @@ mod tests {
         missing.attributes.remove(2);
         let error = Thresholds::from_header(&missing).unwrap_err().to_string();
         assert!(error.contains("output_threshold_pct_rise"), "{}", error);
+    }
+
+    #[test]
+    fn step_follows_the_shortest_edge() {
+        // a slow input ramp with a 25 ps output edge (42 ps from rail to rail)
+        assert!((step_for_edges(1e-9, 1e-9, 42e-12, 80e-12) - 4.2e-12).abs() < 1e-24);
+        assert!((step_for_edges(80e-12, 1e-9, 1e-9, 42e-12) - 4.2e-12).abs() < 1e-24);
+        assert_eq!(step_for_edges(1e-9, 1e-9, 1e-9, 1e-9), 10e-12);
+        assert_eq!(step_for_edges(1e-9, 1e-9, 5e-12, 1e-9), 3e-12);
+        assert!(step_for_edges(1e-9, 1e-9, 99e-12, 1e-9) < 10e-12);
+        assert_eq!(step_for_edges(1e-9, 1e-9, 101e-12, 1e-9), 10e-12);
     }
 
     #[test]

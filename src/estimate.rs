@@ -230,6 +230,7 @@ fn index_runs<'a>(cell: &Cell, jobs: &'a [Job], results: &'a BTreeMap<String, Jo
             let values = result.runs.get(&run.id).with_context(|| format!("{}: the run has no result", place()))?;
             let found = Found { job, run, values };
             let duplicate = match run.purpose {
+                Purpose::Probe { .. } => bail!("{}: a probe run sets a step and is no estimate", place()),
                 Purpose::Nominal { slew, load } => {
                     if slew >= grid_slews || load >= grid_loads {
                         bail!("{}: grid entry ({}, {}) lies outside the {} by {} grid", place(), slew, load, grid_slews, grid_loads);
@@ -641,8 +642,9 @@ mod tests {
         let names: Vec<String> = cell.devices.iter().map(|device| device.name.clone()).collect();
         let population = sample::population(&cell.name, &names, SAMPLES).unwrap();
         let points = tested_points(cell).unwrap();
-        let mut jobs = crate::plan::grid_jobs(cell, 97).unwrap();
-        jobs.extend(crate::plan::monte_carlo_jobs(cell, &points, &population, 97).unwrap());
+        let steps = crate::plan::Steps::fixed(cell, &points, 8e-12);
+        let mut jobs = crate::plan::grid_jobs(cell, &steps, 97).unwrap();
+        jobs.extend(crate::plan::monte_carlo_jobs(cell, &points, &population, &steps, 97).unwrap());
         let results = jobs
             .iter()
             .map(|job| {

@@ -124,7 +124,7 @@ impl<'a> Pool<'a> {
             Sense::PositiveUnate => false,
             Sense::NonUnate => bail!("{}: a simulated arc must have one sense", label),
         };
-        let result = collect(job, &parsed.runs, self.state.vdd, starts_high).with_context(context)?;
+        let result = collect(job, &parsed.runs, self.state.vdd, starts_high, self.thresholds.slew_derate).with_context(context)?;
         write_atomic(&results_dir.join(format!("{}.json", job.id)), &serde_json::to_string(&result)?)?;
         Ok(result)
     }
@@ -138,8 +138,19 @@ pub fn side_label(side: &[(String, bool)]) -> String {
 }
 
 /// Checks every run of a job and keeps its measured values: delays and transitions
-/// in seconds, and the charge into the input pin over each ramp in coulombs.
-pub fn collect(job: &Job, runs: &BTreeMap<usize, ngspice::RunValues>, vdd: f64, starts_high: bool) -> Result<JobResult> {
+/// in seconds, and the charge into the input pin over each ramp in coulombs. A
+/// transition is kept as a Liberty table holds it, the time between the slew
+/// thresholds divided by slew_derate_from_library.
+pub fn collect(
+    job: &Job,
+    runs: &BTreeMap<usize, ngspice::RunValues>,
+    vdd: f64,
+    starts_high: bool,
+    slew_derate: f64,
+) -> Result<JobResult> {
+    if !(slew_derate > 0.0 && slew_derate.is_finite()) {
+        bail!("slew derate {} is not positive", slew_derate);
+    }
     let mut result = JobResult { job: job.id.clone(), runs: BTreeMap::new() };
     for run in &job.runs {
         let place = || format!("run {} ({})", run.id, run.purpose.describe(run.slew, run.load));
@@ -168,8 +179,11 @@ pub fn collect(job: &Job, runs: &BTreeMap<usize, ngspice::RunValues>, vdd: f64, 
             bail!("{}: input charge {} C on the rising ramp and {} C on the falling ramp have the wrong sign", place(), rise_charge, fall_charge);
         }
         let mut kept = BTreeMap::new();
-        for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+        for name in ["cell_rise", "cell_fall"] {
             kept.insert(name.to_string(), values[name]);
+        }
+        for name in ["rise_transition", "fall_transition"] {
+            kept.insert(name.to_string(), values[name] / slew_derate);
         }
         kept.insert("rise_charge".to_string(), rise_charge);
         kept.insert("fall_charge".to_string(), fall_charge);
@@ -200,7 +214,7 @@ mod tests {
             id: "unit.arc0.grid0".into(),
             cell: "unit".into(),
             arc: 0,
-            runs: vec![Run { id: 0, purpose: Purpose::Nominal { slew: 0, load: 0 }, slew: 0.1, load: 0.01, shifts: vec![0.0] }],
+            runs: vec![Run { id: 0, purpose: Purpose::Nominal { slew: 0, load: 0 }, slew: 0.1, load: 0.01, shifts: vec![0.0], step: 8e-12 }],
         }
     }
 
@@ -223,7 +237,7 @@ mod tests {
 
     #[test]
     fn settled_run_is_kept() {
-        let result = collect(&job(), &values(0.0, 1.2), 1.2, true).unwrap();
+        let result = collect(&job(), &values(0.0, 1.2), 1.2, true, 1.0).unwrap();
         assert_eq!(result.runs[&0]["rise_charge"], 2e-15);
         assert_eq!(result.runs[&0]["fall_charge"], -2e-15);
     }
@@ -231,25 +245,35 @@ mod tests {
     #[test]
     fn settle_limit_two_percent() {
         // 2% of 1.2 V is 24 mV
-        collect(&job(), &values(0.0239, 1.2), 1.2, true).unwrap();
-        assert!(collect(&job(), &values(0.0241, 1.2), 1.2, true).is_err());
-        collect(&job(), &values(0.0, 1.1761), 1.2, true).unwrap();
-        assert!(collect(&job(), &values(0.0, 1.1759), 1.2, true).is_err());
-        assert!(collect(&job(), &values(0.0, 1.2), 1.2, false).is_err());
+        collect(&job(), &values(0.0239, 1.2), 1.2, true, 1.0).unwrap();
+        assert!(collect(&job(), &values(0.0241, 1.2), 1.2, true, 1.0).is_err());
+        collect(&job(), &values(0.0, 1.1761), 1.2, true, 1.0).unwrap();
+        assert!(collect(&job(), &values(0.0, 1.1759), 1.2, true, 1.0).is_err());
+        assert!(collect(&job(), &values(0.0, 1.2), 1.2, false, 1.0).is_err());
+    }
+
+    #[test]
+    fn transitions_are_divided_by_the_slew_derate() {
+        // a 10 ps time between the thresholds is a 12.5 ps table slew at a derate of 0.8
+        let result = collect(&job(), &values(0.0, 1.2), 1.2, true, 0.8).unwrap();
+        assert!((result.runs[&0]["rise_transition"] - 12.5e-12).abs() < 1e-24);
+        assert!((result.runs[&0]["fall_transition"] - 9e-12 / 0.8).abs() < 1e-24);
+        assert_eq!(result.runs[&0]["cell_rise"], 2e-11);
+        assert!(collect(&job(), &values(0.0, 1.2), 1.2, true, 0.0).is_err());
     }
 
     #[test]
     fn missing_run_fails() {
         let mut runs = values(0.0, 1.2);
         runs.clear();
-        assert!(collect(&job(), &runs, 1.2, true).is_err());
+        assert!(collect(&job(), &runs, 1.2, true, 1.0).is_err());
     }
 
     #[test]
     fn missing_value_fails() {
         let mut runs = values(0.0, 1.2);
         runs.get_mut(&0).unwrap().remove("fall_transition");
-        let error = collect(&job(), &runs, 1.2, true).unwrap_err().to_string();
+        let error = collect(&job(), &runs, 1.2, true, 1.0).unwrap_err().to_string();
         assert!(error.contains("fall_transition"), "{}", error);
     }
 
@@ -258,6 +282,6 @@ mod tests {
         let mut runs = values(0.0, 1.2);
         let first = runs[&0].clone();
         runs.insert(7, first);
-        assert!(collect(&job(), &runs, 1.2, true).is_err());
+        assert!(collect(&job(), &runs, 1.2, true, 1.0).is_err());
     }
 }

@@ -7,7 +7,7 @@ use lavfwatch::deck::{largest_step, render_arc_deck, rest_time, Thresholds, STAR
 use lavfwatch::estimate::{estimate_cell, tested_points};
 use lavfwatch::kit::read_liberty_header;
 use lavfwatch::ngspice;
-use lavfwatch::plan::{grid_jobs, monte_carlo_jobs, Job, JobResult, Purpose, Run, SAMPLES};
+use lavfwatch::plan::{grid_jobs, monte_carlo_jobs, probe_jobs, steps_from_probes, Job, JobResult, Purpose, Run, Steps, SAMPLES};
 use lavfwatch::pool::{collect, Pool};
 use lavfwatch::sample::population;
 use lavfwatch::state::{State, StateFile};
@@ -57,14 +57,20 @@ fn device(cell: &Cell, kind: DeviceKind) -> usize {
     found[0]
 }
 
+/// The step of the input ramp alone, as a probe run takes it.
+fn input_step(slew: f64) -> f64 {
+    let thresholds = thresholds(&baseline());
+    largest_step(thresholds.full_ramp(slew, true).min(thresholds.full_ramp(slew, false)))
+}
+
 fn nominal(id: usize, slew: f64, load: f64, n: usize) -> Run {
-    Run { id, purpose: Purpose::Nominal { slew: 0, load: 0 }, slew, load, shifts: vec![0.0; n] }
+    Run { id, purpose: Purpose::Nominal { slew: 0, load: 0 }, slew, load, shifts: vec![0.0; n], step: input_step(slew) }
 }
 
 fn stepped(id: usize, cell: &Cell, device: usize, slew: f64, load: f64) -> Run {
     let mut shifts = vec![0.0; cell.devices.len()];
     shifts[device] = cell.devices[device].sigma;
-    Run { id, purpose: Purpose::Sensitivity { slew: 0, load: 0, device }, slew, load, shifts }
+    Run { id, purpose: Purpose::Sensitivity { slew: 0, load: 0, device }, slew, load, shifts, step: input_step(slew) }
 }
 
 fn job(cell: &Cell, tag: &str, runs: Vec<Run>) -> Job {
@@ -200,7 +206,8 @@ fn monte_carlo_sigma_matches_sensitivity_on_inv_8() {
     let sensitivity = job(&cell, "sensitivity", runs);
     let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
     let population = population(&cell.name, &names, SAMPLES).unwrap();
-    let mut jobs = monte_carlo_jobs(&cell, &[(slew, load)], &population, SAMPLES / 2).unwrap();
+    let steps = Steps::fixed(&cell, &[(slew, load)], input_step(slew));
+    let mut jobs = monte_carlo_jobs(&cell, &[(slew, load)], &population, &steps, SAMPLES / 2).unwrap();
     assert_eq!(jobs.len(), 2);
     jobs.push(sensitivity.clone());
     let results = run_pool(&state, &cell, &jobs, &dir.join("runs"), 2).unwrap();
@@ -262,11 +269,18 @@ fn largest_step_rule_against_half_picosecond_step() {
     let cell = inverter(&state, &dir);
     let (slew, load) = tested_points(&cell).unwrap()[2];
     assert_eq!((slew, load), (0.0186, 0.001));
-    let step = largest_step(thresholds.full_ramp(slew, true).min(thresholds.full_ramp(slew, false)));
+
+    // the step as the product sets it, from a probe run of the point
+    let probes = probe_jobs(&cell, &[(slew, load)], &thresholds, 400).unwrap();
+    let probed = run_pool(&state, &cell, &probes, &dir.join("probe"), 1).unwrap();
+    let step = steps_from_probes(&cell, &probes, &probed, &thresholds).unwrap().get(&cell, 0, slew, load).unwrap();
 
     // nominal and each device stepped, at the rule's step and at 0.5 ps
     let mut runs = vec![nominal(0, slew, load, cell.devices.len())];
     runs.extend((0..cell.devices.len()).map(|d| stepped(d + 1, &cell, d, slew, load)));
+    for run in runs.iter_mut() {
+        run.step = step;
+    }
     let product = job(&cell, "step", runs);
     let results = run_pool(&state, &cell, std::slice::from_ref(&product), &dir.join("product"), 1).unwrap();
     let coarse = &results[&product.id];
@@ -281,7 +295,7 @@ fn largest_step_rule_against_half_picosecond_step() {
         fine_deck = fine_deck.replace(&rule_line, &format!("let run_tmax[{}] = 0.5e-12", run.id));
     }
     let parsed = run_text(&state, &dir.join("fine"), &fine_deck);
-    let fine = collect(&product, &parsed.runs, state.vdd, true).unwrap();
+    let fine = collect(&product, &parsed.runs, state.vdd, true, thresholds.slew_derate).unwrap();
 
     for run in &product.runs {
         let label = match run.purpose {
@@ -313,8 +327,10 @@ fn largest_step_rule_against_half_picosecond_step() {
 fn estimate_small_grid(state: &State, cell: &Cell, dir: &Path) -> anyhow::Result<()> {
     let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
     let population = population(&cell.name, &names, SAMPLES)?;
-    let mut jobs = grid_jobs(cell, 400)?;
-    jobs.extend(monte_carlo_jobs(cell, &tested_points(cell)?, &population, 400)?);
+    let points = tested_points(cell)?;
+    let steps = Steps::fixed(cell, &points, 10e-12);
+    let mut jobs = grid_jobs(cell, &steps, 400)?;
+    jobs.extend(monte_carlo_jobs(cell, &points, &population, &steps, 400)?);
     let results = run_pool(state, cell, &jobs, dir, 2)?;
     estimate_cell(cell, &jobs, &results, state.vdd)?;
     Ok(())
@@ -385,7 +401,7 @@ fn deck_runs_at_the_state_temperature() {
     assert!(parsed.temperatures.iter().all(|t| *t == 40.0), "{:?}", parsed.temperatures);
     ngspice::check_temperature(&parsed, 40.0).unwrap();
     assert!(ngspice::check_temperature(&parsed, 25.0).is_err());
-    collect(&short, &parsed.runs, state.vdd, true).unwrap();
+    collect(&short, &parsed.runs, state.vdd, true, thresholds.slew_derate).unwrap();
     std::fs::remove_dir_all(&dir).ok();
 }
 

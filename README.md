@@ -1,6 +1,6 @@
 # lavfwatch
 
-lavfwatch is a characterisation bench for the maintainers of the IHP SG13G2 open PDK. It tells them whether a change to the device models, the ngspice options or a corner moved the timing and the local variation of standard cells, and by how much. Each cell of a sample is simulated in ngspice with the kit's own netlist and models, and an LVF Liberty file is written for every cell and corner. Every sigma of the written tables is checked against a fixed-seed Monte Carlo reference.
+lavfwatch is a characterisation bench for the maintainers of the IHP SG13G2 open PDK. It tells them whether a change to the device models, the ngspice options or a corner moved the timing and the local variation of standard cells, and by how much. Each cell of a sample is simulated in ngspice with the kit's own netlist and models, and an LVF Liberty file is written for every cell and corner. The written sigma tables are checked against a fixed-seed Monte Carlo reference at four tested points of every arc.
 
 This release characterises sg13g2_inv_8 and sg13g2_nor2_2 at mos_tt, 1.2 V and 25 C with the sensitivity estimator. What is not built yet is listed in signoff/pending.
 
