@@ -199,6 +199,10 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
             report.written.push(cell.name.clone());
         } else {
             std::fs::remove_file(&path)?;
+            let table = corner_dir.join(format!("{}.sens.csv", cell.name));
+            if table.exists() {
+                std::fs::remove_file(&table)?;
+            }
             report.left_out.push(cell.name.clone());
         }
         report.cells.push(CellCheck {
@@ -223,7 +227,9 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         let name = format!("lavfwatch_{}_{}", state.name, state.liberty_corner);
         write_atomic(&merged, &liberty::write_library(&header, state, &name, &written)?)?;
     }
-    write_sens_csv(&corner_dir, &cells, &estimates)?;
+    for (cell, estimate) in &written {
+        write_atomic(&corner_dir.join(format!("{}.sens.csv", cell.name)), &sens_csv(cell, estimate)?)?;
+    }
 
     // timed path and mapping
     if !options.skip_paths && !written.is_empty() {
@@ -284,13 +290,6 @@ pub fn sens_csv(cell: &Cell, estimate: &CellEstimates) -> Result<String> {
         }
     }
     Ok(text)
-}
-
-fn write_sens_csv(dir: &Path, cells: &BTreeMap<String, Cell>, estimates: &BTreeMap<String, CellEstimates>) -> Result<()> {
-    for (name, estimate) in estimates {
-        write_atomic(&dir.join(format!("{}.sens.csv", name)), &sens_csv(&cells[name], estimate)?)?;
-    }
-    Ok(())
 }
 
 /// Prints the outcome and decides the exit: a missed gate fails unless its cell
