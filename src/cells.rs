@@ -72,6 +72,8 @@ pub struct Cell {
     pub name: String,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
+    /// ports of the kit subcircuit, in its order
+    pub ports: Vec<String>,
     /// square micrometres, from the kit LEF
     pub area: f64,
     /// output name and its Liberty function
@@ -675,6 +677,7 @@ pub fn build_cell(state: &State, name: &str, dir: &Path) -> Result<Cell> {
         name: name.to_string(),
         inputs,
         outputs,
+        ports: subckt.ports.clone(),
         area,
         functions,
         truth,
@@ -690,6 +693,47 @@ pub fn build_cell(state: &State, name: &str, dir: &Path) -> Result<Cell> {
         netlist: subckt.lines.join("\n") + "\n",
         bench_netlist: bench,
     })
+}
+
+/// A made-up inverter for unit tests, with every grid on the given axes.
+#[cfg(test)]
+pub(crate) mod testing {
+    use super::*;
+
+    pub fn inverter(slews: Vec<f64>, loads: Vec<f64>) -> Cell {
+        let device = |name: &str, kind, sigma| Device {
+            name: name.into(),
+            kind,
+            drain: "Y".into(),
+            gate: "A".into(),
+            source: "VSS".into(),
+            bulk: "VSS".into(),
+            w: 1e-6,
+            l: 1.3e-7,
+            m: 1.0,
+            sigma,
+        };
+        Cell {
+            name: "unit_inv".into(),
+            inputs: vec!["A".into()],
+            outputs: vec!["Y".into()],
+            ports: vec!["Y".into(), "A".into(), "VDD".into(), "VSS".into()],
+            area: 1.0,
+            functions: vec![("Y".into(), "!A".into())],
+            truth: vec![("Y".into(), vec![true, false])],
+            devices: vec![device("XN0", DeviceKind::Nmos, 0.004), device("XP0", DeviceKind::Pmos, 0.002)],
+            arcs: vec![Arc { input: "A".into(), output: "Y".into(), side: vec![], sense: Sense::NegativeUnate }],
+            default_arcs: vec![DefaultArc { input: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, arcs: vec![0] }],
+            kit_slews: slews.clone(),
+            kit_loads: loads.clone(),
+            slews: slews.clone(),
+            loads: loads.clone(),
+            sigma_slews: slews,
+            sigma_loads: loads,
+            netlist: String::new(),
+            bench_netlist: String::new(),
+        }
+    }
 }
 
 #[cfg(test)]
@@ -1141,6 +1185,7 @@ mod tests {
         let inverter = build_cell(&state, "sg13g2_inv_8", &dir.join("inv")).unwrap();
         assert_eq!(inverter.inputs, ["A"]);
         assert_eq!(inverter.outputs, ["Y"]);
+        assert_eq!(inverter.ports, ["Y", "A", "VDD", "VSS"]);
         assert_eq!(inverter.functions, [("Y".to_string(), "!A".to_string())]);
         assert_eq!(inverter.truth, [("Y".to_string(), inv())]);
         assert!((inverter.area - 18.144).abs() < 1e-9);

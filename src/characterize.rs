@@ -416,7 +416,6 @@ pub fn mapping_summary(mapping: &paths::MapReport) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::{Arc, DefaultArc, Sense};
     use crate::estimate::ArcTables;
     use crate::table::Table;
 
@@ -426,25 +425,9 @@ mod tests {
         let nominal = Table::new(vec![0.1, 0.4], vec![0.01, 0.04], vec![vec![1.0, 2.0], vec![3.0, 4.0]]).unwrap();
         let sigma_values: Vec<Vec<f64>> = (0..4).map(|i| (0..3).map(|j| 0.001 * (10 * i + j + 1) as f64).collect()).collect();
         let sigma = Table::new(vec![0.1, 0.2, 0.3, 0.4], vec![0.01, 0.02, 0.04], sigma_values).unwrap();
-        let cell = Cell {
-            name: "unit_inv".into(),
-            inputs: vec!["A".into()],
-            outputs: vec!["Y".into()],
-            area: 1.0,
-            functions: vec![("Y".into(), "!A".into())],
-            truth: vec![("Y".into(), vec![true, false])],
-            devices: vec![],
-            arcs: vec![Arc { input: "A".into(), output: "Y".into(), side: vec![], sense: Sense::NegativeUnate }],
-            default_arcs: vec![DefaultArc { input: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, arcs: vec![0] }],
-            kit_slews: vec![0.1, 0.4],
-            kit_loads: vec![0.01, 0.04],
-            slews: vec![0.1, 0.4],
-            loads: vec![0.01, 0.04],
-            sigma_slews: vec![0.1, 0.2, 0.3, 0.4],
-            sigma_loads: vec![0.01, 0.02, 0.04],
-            netlist: String::new(),
-            bench_netlist: String::new(),
-        };
+        let mut cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
+        cell.sigma_slews = vec![0.1, 0.2, 0.3, 0.4];
+        cell.sigma_loads = vec![0.01, 0.02, 0.04];
         let estimate = CellEstimates {
             cell: cell.name.clone(),
             arcs: vec![],

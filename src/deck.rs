@@ -108,15 +108,6 @@ fn vector(out: &mut String, name: &str, values: impl Iterator<Item = f64>) {
     }
 }
 
-/// Ports of the `.subckt` line, in order.
-pub fn subckt_ports(netlist: &str) -> Result<Vec<String>> {
-    let line = netlist
-        .lines()
-        .find(|line| line.trim_start().to_ascii_lowercase().starts_with(".subckt"))
-        .context("netlist has no .subckt line")?;
-    Ok(line.split_whitespace().skip(2).map(str::to_string).collect())
-}
-
 pub fn node(port: &str) -> String {
     port.to_ascii_lowercase()
 }
@@ -146,7 +137,7 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
             sources.push(format!("v_{0} {0} 0 dc {1}", node(pin), if level { vdd } else { 0.0 }));
         }
     }
-    let ports: Vec<String> = subckt_ports(&cell.bench_netlist)?.iter().map(|p| node(p)).collect();
+    let ports: Vec<String> = cell.ports.iter().map(|port| node(port)).collect();
 
     // edges
     let rising_output_first = match arc.sense {

@@ -478,6 +478,7 @@ pub(crate) mod testing {
             name: "test_cell".to_string(),
             inputs: vec!["A".to_string(), "B".to_string()],
             outputs: vec!["Y".to_string()],
+            ports: ["Y", "A", "B", "VDD", "VSS"].iter().map(|p| p.to_string()).collect(),
             area: 1.0,
             functions: vec![("Y".to_string(), "(A^B)".to_string())],
             truth: vec![("Y".to_string(), vec![false, true, true, false])],

@@ -814,6 +814,7 @@ mod tests {
             name: name.into(),
             inputs: inputs.iter().map(|p| p.to_string()).collect(),
             outputs: vec!["Y".into()],
+            ports: ["Y"].iter().chain(inputs).chain(&["VDD", "VSS"]).map(|p| p.to_string()).collect(),
             area: 5.4432,
             functions: vec![("Y".into(), function.into())],
             truth: Vec::new(),

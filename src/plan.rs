@@ -250,41 +250,10 @@ impl Purpose {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::{Arc, Device, DeviceKind, Sense};
 
     fn cell(slews: usize, loads: usize) -> Cell {
-        let device = |name: &str, kind, sigma| Device {
-            name: name.into(),
-            kind,
-            drain: "Y".into(),
-            gate: "A".into(),
-            source: "VSS".into(),
-            bulk: "VSS".into(),
-            w: 1e-6,
-            l: 1.3e-7,
-            m: 1.0,
-            sigma,
-        };
         let axis = |count: usize, first: f64| (0..count).map(|k| first * 2f64.powi(k as i32)).collect::<Vec<_>>();
-        Cell {
-            name: "unit_inv".into(),
-            inputs: vec!["A".into()],
-            outputs: vec!["Y".into()],
-            area: 1.0,
-            functions: vec![("Y".into(), "!A".into())],
-            truth: vec![("Y".into(), vec![true, false])],
-            devices: vec![device("XN0", DeviceKind::Nmos, 0.004), device("XP0", DeviceKind::Pmos, 0.002)],
-            arcs: vec![Arc { input: "A".into(), output: "Y".into(), side: vec![], sense: Sense::NegativeUnate }],
-            default_arcs: vec![],
-            kit_slews: axis(slews, 0.01),
-            kit_loads: axis(loads, 0.001),
-            slews: axis(slews, 0.01),
-            loads: axis(loads, 0.001),
-            sigma_slews: axis(slews, 0.01),
-            sigma_loads: axis(loads, 0.001),
-            netlist: String::new(),
-            bench_netlist: String::new(),
-        }
+        crate::cells::testing::inverter(axis(slews, 0.01), axis(loads, 0.001))
     }
 
     fn steps(cell: &Cell) -> Steps {
