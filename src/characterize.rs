@@ -4,15 +4,17 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::cells::{self, Cell};
-use crate::check::{self, SigmaItem};
-use crate::deck::Thresholds;
+use crate::estimate::check::{self, SigmaItem};
+use crate::simulate::thresholds::Thresholds;
 use crate::estimate::{self, CellEstimates};
 use crate::kit::{self, Mismatch};
 use crate::liberty;
 use crate::paths;
-use crate::plan::{self, Job, MAX_RUNS_PER_JOB, SAMPLES};
-use crate::pool::{write_atomic, Pool};
-use crate::sample;
+use crate::simulate::job::{Job, MAX_RUNS_PER_JOB};
+use crate::simulate::plan::{self, SAMPLES};
+use crate::files::write_atomic;
+use crate::simulate::pool::Pool;
+use crate::estimate::sample;
 use crate::state::State;
 
 pub struct Options {
@@ -349,7 +351,7 @@ struct Benchmark {
 }
 
 /// Transients and core time per cell, with the simulation's wall time.
-fn write_benchmark(run_dir: &Path, times: &[crate::pool::JobTime], wall: f64, workers: usize) -> Result<()> {
+fn write_benchmark(run_dir: &Path, times: &[crate::simulate::pool::JobTime], wall: f64, workers: usize) -> Result<()> {
     let mut cells: BTreeMap<String, CellBenchmark> = BTreeMap::new();
     for time in times {
         let entry = cells.entry(time.cell.clone()).or_insert(CellBenchmark {

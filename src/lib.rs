@@ -1,15 +1,11 @@
 pub mod cells;
 pub mod characterize;
-pub mod check;
-pub mod deck;
 pub mod estimate;
+pub mod files;
 pub mod kit;
 pub mod liberty;
-pub mod ngspice;
 pub mod paths;
-pub mod plan;
-pub mod pool;
-pub mod sample;
+pub mod simulate;
 pub mod state;
 pub mod table;
 pub mod units;

@@ -24,7 +24,7 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
         /// runs a job at most
-        #[arg(long, default_value_t = lavfwatch::plan::MAX_RUNS_PER_JOB)]
+        #[arg(long, default_value_t = lavfwatch::simulate::job::MAX_RUNS_PER_JOB)]
         job_size: usize,
         /// build folder
         #[arg(long, default_value = "build")]

@@ -3,13 +3,15 @@ use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard};
 
 use lavfwatch::cells::{build_cell, Cell, DeviceKind};
-use lavfwatch::deck::{largest_step, render_arc_deck, rest_time, Thresholds, START};
+use lavfwatch::simulate::deck::render_arc_deck;
+use lavfwatch::simulate::thresholds::{largest_step, rest_time, Thresholds, START};
 use lavfwatch::estimate::{estimate_cell, tested_points};
 use lavfwatch::kit::read_liberty_header;
-use lavfwatch::ngspice;
-use lavfwatch::plan::{grid_jobs, monte_carlo_jobs, probe_jobs, steps_from_probes, Job, JobResult, Purpose, Run, Steps, SAMPLES};
-use lavfwatch::pool::{collect, Pool};
-use lavfwatch::sample::population;
+use lavfwatch::simulate::ngspice;
+use lavfwatch::simulate::job::{Job, JobResult, Purpose, Run};
+use lavfwatch::simulate::plan::{grid_jobs, monte_carlo_jobs, probe_jobs, steps_from_probes, Steps, SAMPLES};
+use lavfwatch::simulate::pool::{collect, Pool};
+use lavfwatch::estimate::sample::population;
 use lavfwatch::state::{State, StateFile};
 use lavfwatch::units::PF;
 

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::kit::{self, device_sigma, CellIndex, Mismatch, Subckt};
-use crate::ngspice;
+use crate::simulate::ngspice;
 use crate::state::{format_number, State};
 
 #[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq)]
@@ -484,7 +484,7 @@ fn thirds(values: &[f64]) -> Vec<f64> {
     out
 }
 
-const TRUTH_TEMPLATE: &str = include_str!("../templates/truth.sp");
+const TRUTH_TEMPLATE: &str = include_str!("../../templates/truth.sp");
 
 /// Output level read from a DC operating point: above 90% of vdd is 1, below 10% is 0.
 pub fn logic_level(volts: f64, vdd: f64) -> Option<bool> {

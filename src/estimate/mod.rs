@@ -1,11 +1,15 @@
+pub mod check;
+pub mod sample;
+
 use std::collections::{BTreeMap, BTreeSet};
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::cells::{Arc, Cell, DefaultArc};
-use crate::plan::{Job, JobResult, Purpose, Run, SAMPLES};
-use crate::sample;
+use crate::simulate::job::{Job, JobResult, Purpose, Run};
+use crate::simulate::plan::SAMPLES;
+
 use crate::table::Table;
 use crate::units::{NS, PF};
 
@@ -643,9 +647,9 @@ mod tests {
         let names: Vec<String> = cell.devices.iter().map(|device| device.name.clone()).collect();
         let population = sample::population(&cell.name, &names, SAMPLES).unwrap();
         let points = tested_points(cell).unwrap();
-        let steps = crate::plan::Steps::fixed(cell, &points, 8e-12);
-        let mut jobs = crate::plan::grid_jobs(cell, &steps, 97).unwrap();
-        jobs.extend(crate::plan::monte_carlo_jobs(cell, &points, &population, &steps, 97).unwrap());
+        let steps = crate::simulate::plan::Steps::fixed(cell, &points, 8e-12);
+        let mut jobs = crate::simulate::plan::grid_jobs(cell, &steps, 97).unwrap();
+        jobs.extend(crate::simulate::plan::monte_carlo_jobs(cell, &points, &population, &steps, 97).unwrap());
         let results = jobs
             .iter()
             .map(|job| {

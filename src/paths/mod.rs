@@ -4,9 +4,10 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
-use crate::deck::{largest_step, Thresholds};
+use crate::files::remove_if_present;
+use crate::simulate::thresholds::{largest_step, Thresholds};
 use crate::kit;
-use crate::ngspice;
+use crate::simulate::ngspice;
 use crate::state::State;
 
 /// One cell of the timed path, entered at `input`, with every pin of `tied` held low.
@@ -42,11 +43,11 @@ pub const SETTLE_TOLERANCE: f64 = 0.02;
 const REST: f64 = 5e-9;
 const RAMP_START: f64 = 0.1e-9;
 
-const TIMED_PATH_TCL: &str = include_str!("../tcl/timed_path.tcl");
-const MAPPED_TCL: &str = include_str!("../tcl/mapped.tcl");
-const MAP_SCRIPT: &str = include_str!("../tests/cases/map/map.tcl");
-const MAP_DESIGN: &str = include_str!("../tests/cases/map/cmp4.v");
-const CHAIN_TEMPLATE: &str = include_str!("../templates/chain.sp");
+const TIMED_PATH_TCL: &str = include_str!("../../tcl/timed_path.tcl");
+const MAPPED_TCL: &str = include_str!("../../tcl/mapped.tcl");
+const MAP_SCRIPT: &str = include_str!("../../tests/cases/map/map.tcl");
+const MAP_DESIGN: &str = include_str!("../../tests/cases/map/cmp4.v");
+const CHAIN_TEMPLATE: &str = include_str!("../../templates/chain.sp");
 const MAP_TOP: &str = "cmp4";
 const TECHMAP_FILE: &str = "techmap.v";
 
@@ -961,14 +962,6 @@ pub fn check_yosys(stdout: &str, stderr: &str, status: i32) -> Result<()> {
     bail!(message)
 }
 
-fn remove_if_present(path: &Path) -> Result<()> {
-    match std::fs::remove_file(path) {
-        Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
-            Err(error).with_context(|| format!("cannot remove {}", path.display()))
-        }
-        _ => Ok(()),
-    }
-}
 
 /// Runs an OpenSTA or Yosys command in `dir` and keeps its output there.
 fn run_tool(program: &str, args: &[&str], dir: &Path, env: &[(&str, String)]) -> Result<(String, String, i32)> {
@@ -1060,7 +1053,7 @@ fn parse_values(text: &str, keys: &[&str]) -> Result<BTreeMap<String, f64>> {
 mod tests {
     use super::*;
 
-    const HEADER: &str = include_str!("../tests/cases/chain/header.lib");
+    const HEADER: &str = include_str!("../../tests/cases/chain/header.lib");
 
     fn unit_state() -> State {
         State {
@@ -1369,7 +1362,7 @@ mod tests {
         assert_eq!(foreign_cells(&cells, &library), ["$_AND_", "sg13g2_nand2_1"]);
     }
 
-    const GATES: &str = include_str!("../tests/cases/map/gates.lib");
+    const GATES: &str = include_str!("../../tests/cases/map/gates.lib");
 
     const NAND2: &str = "  cell (sg13g2_nand2_1) {\n    area : 7.5;\n    pin (A) { direction : input; }\n    pin (B) { direction : input; }\n    pin (Y) { direction : output; function : \"!(A&B)\"; }\n  }\n";
 

@@ -8,9 +8,11 @@ use std::sync::Mutex;
 use std::time::Instant;
 
 use crate::cells::{Cell, Sense};
-use crate::deck::{render_arc_deck, Thresholds};
-use crate::ngspice;
-use crate::plan::{Job, JobResult};
+use crate::simulate::deck::render_arc_deck;
+use crate::simulate::thresholds::Thresholds;
+use crate::files::write_atomic;
+use crate::simulate::ngspice;
+use crate::simulate::job::{Job, JobResult};
 use crate::state::State;
 
 /// Names every run of an arc deck must print.
@@ -195,19 +197,10 @@ pub fn collect(
     Ok(result)
 }
 
-/// Writes under a temporary name in the same folder, then renames.
-pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    let name = path.file_name().context("no file name")?.to_string_lossy().to_string();
-    let temporary = path.with_file_name(format!(".{}.partial", name));
-    std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
-    std::fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))?;
-    Ok(())
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::plan::{Purpose, Run};
+    use crate::simulate::job::{Purpose, Run};
 
     fn job() -> Job {
         Job {

@@ -659,7 +659,7 @@ mod tests {
     use super::*;
     use crate::cells::{Arc, DefaultArc, Sense};
     use crate::estimate::PinCapacitance;
-    use crate::pool::write_atomic;
+    use crate::files::write_atomic;
     use crate::units::PS_IN_NS;
     use std::path::{Path, PathBuf};
     use std::process::Command;

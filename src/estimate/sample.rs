@@ -81,7 +81,7 @@ pub fn population_hash(population: &[Vec<f64>]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::plan::SAMPLES;
+    use crate::simulate::plan::SAMPLES;
 
     fn names(list: &[&str]) -> Vec<String> {
         list.iter().map(|name| name.to_string()).collect()

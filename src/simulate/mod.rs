@@ -1,0 +1,6 @@
+pub mod deck;
+pub mod job;
+pub mod ngspice;
+pub mod plan;
+pub mod pool;
+pub mod thresholds;
