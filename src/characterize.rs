@@ -1,20 +1,20 @@
 use anyhow::{bail, Context, Result};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::cells::{self, Cell};
-use crate::estimate::check::{self, SigmaItem};
-use crate::simulate::thresholds::Thresholds;
-use crate::estimate::{self, CellEstimates};
+use crate::estimate::check::{self, Check, References, SigmaItem};
+use crate::estimate::grid::{centre_miss, inside_point, Grid, GridCell, Refinement, ROUNDS};
+use crate::estimate::{self, arc_label, default_label, sample, ArcTables, CellEstimates, KINDS};
+use crate::files::{remove_if_present, write_atomic};
 use crate::kit::{self, Mismatch};
 use crate::liberty;
 use crate::paths;
 use crate::simulate::job::{Job, MAX_RUNS_PER_JOB};
-use crate::simulate::plan::{self, SAMPLES};
-use crate::files::write_atomic;
-use crate::simulate::pool::Pool;
-use crate::estimate::sample;
+use crate::simulate::plan::{Planner, Point, Store, What, SAMPLES};
+use crate::simulate::pool::{JobTime, Pool};
+use crate::simulate::thresholds::Thresholds;
 use crate::state::State;
 
 pub struct Options {
@@ -24,6 +24,8 @@ pub struct Options {
     pub max_runs: usize,
     pub pending: PathBuf,
     pub skip_paths: bool,
+    /// sigma grids to take as they are instead of refining them
+    pub sigma_grid: Option<PathBuf>,
 }
 
 impl Options {
@@ -35,6 +37,7 @@ impl Options {
             max_runs: MAX_RUNS_PER_JOB,
             pending: PathBuf::from("signoff/pending"),
             skip_paths: false,
+            sigma_grid: None,
         }
     }
 }
@@ -46,14 +49,31 @@ struct StateRecord<'a> {
     ngspice: String,
 }
 
+/// Sigma grid of every input of every cell, by cell and input.
+pub type Grids = BTreeMap<String, BTreeMap<String, Grid>>;
+
+/// How one input's grid was decided.
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct GridRecord {
+    pub grid: Grid,
+    /// refinement rounds run; zero for a grid taken as it was given
+    pub rounds: usize,
+    pub added_slews: usize,
+    pub added_loads: usize,
+    /// centres looked at, and how many of them missed
+    pub centres: usize,
+    pub split: usize,
+}
+
 #[derive(Serialize)]
 pub struct CellCheck {
     pub cell: String,
     pub devices: Vec<(String, f64)>,
     pub population_hash: String,
     pub samples: usize,
-    pub points: Vec<(f64, f64)>,
-    pub sigma: Vec<SigmaItem>,
+    /// tested points (slew ns, load pF) of each simulated arc
+    pub tested: Vec<(String, Vec<(f64, f64)>)>,
+    pub items: Vec<SigmaItem>,
     pub pass: bool,
 }
 
@@ -108,6 +128,94 @@ pub fn listed_cells(pending: &Path) -> Result<Vec<String>> {
     Ok(cells)
 }
 
+/// The pool and the store of one characterisation: each call simulates what its
+/// needs ask for and the store does not hold yet, probes first.
+struct Bench<'a> {
+    pool: Pool<'a>,
+    planner: Planner<'a>,
+    store: Store,
+    pass: usize,
+    times: Vec<JobTime>,
+}
+
+impl Bench<'_> {
+    fn ensure(&mut self, stage: &str, needs: &[(Point, What)]) -> Result<()> {
+        self.pass += 1;
+        let probes = self.planner.probe_jobs(needs, &self.store, &format!("probe{}", self.pass))?;
+        self.simulate(stage, "probe", probes)?;
+        let jobs = self.planner.run_jobs(needs, &self.store, &format!("runs{}", self.pass))?;
+        self.simulate(stage, "table", jobs)
+    }
+
+    fn simulate(&mut self, stage: &str, what: &str, jobs: Vec<Job>) -> Result<()> {
+        if jobs.is_empty() {
+            return Ok(());
+        }
+        eprintln!("lavfwatch: {}: {} {} jobs, {} runs of two transients", stage, jobs.len(), what, count(&jobs));
+        let (results, times) = self.pool.run(&jobs)?;
+        self.store.absorb(&self.planner, &jobs, &results)?;
+        self.times.extend(times);
+        Ok(())
+    }
+}
+
+fn needs_on(cell: &Cell, grids: &BTreeMap<String, Grid>, points: impl Fn(&Grid) -> Vec<(f64, f64)>) -> Result<Vec<(Point, What)>> {
+    let mut needs = Vec::new();
+    for (index, arc) in cell.arcs.iter().enumerate() {
+        let grid = grids.get(&arc.input).with_context(|| format!("{}: input {} has no sigma grid", cell.name, arc.input))?;
+        for (slew, load) in points(grid) {
+            needs.push((Point::new(&cell.name, index, slew, load), What::Sensitivity));
+        }
+    }
+    Ok(needs)
+}
+
+/// Largest miss ratio of a grid cell's centre over the arcs of one input and every kind.
+fn centre_ratio(store: &Store, cell: &Cell, input: &str, grid_cell: &GridCell) -> Result<f64> {
+    let mut worst: f64 = 0.0;
+    for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
+        let sigma = |(slew, load): (f64, f64)| -> Result<[f64; 4]> {
+            Ok(estimate::sensitivity(store, cell, &Point::new(&cell.name, index, slew, load), false)?.sigma)
+        };
+        let [s0, s1] = grid_cell.slews;
+        let [l0, l1] = grid_cell.loads;
+        let corners = [[sigma((s0, l0))?, sigma((s0, l1))?], [sigma((s1, l0))?, sigma((s1, l1))?]];
+        let centre = sigma(grid_cell.centre())?;
+        for k in 0..KINDS.len() {
+            let at = [[corners[0][0][k], corners[0][1][k]], [corners[1][0][k], corners[1][1][k]]];
+            let ratio = centre_miss(grid_cell, at, centre[k], check::bound_ns);
+            if ratio > 1.0 && std::env::var("LAVF_DEBUG").is_ok() {
+                eprintln!("DEBUG {} {} arc {} {:?} {:?} centre {:.4} corners {:?} ratio {:.2}", cell.name, KINDS[k], index, grid_cell.slews, grid_cell.loads, centre[k] * 1e3, at.map(|r| r.map(|v| (v * 1e4).round() / 10.0)), ratio);
+            }
+            worst = worst.max(ratio);
+        }
+    }
+    Ok(worst)
+}
+
+/// Reads sigma grids written by an earlier characterisation, for the given cells.
+pub fn read_grids(path: &Path, cells: &BTreeMap<String, Cell>) -> Result<Grids> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read sigma grids {}", path.display()))?;
+    let records: BTreeMap<String, BTreeMap<String, GridRecord>> =
+        serde_json::from_str(&text).with_context(|| format!("{} is not a grid file of lavfwatch", path.display()))?;
+    let mut grids = Grids::new();
+    for cell in cells.values() {
+        let inputs = records.get(&cell.name).with_context(|| format!("{} holds no sigma grid for {}", path.display(), cell.name))?;
+        let nominal = Grid { slews: cell.slews.clone(), loads: cell.loads.clone() };
+        let mut taken = BTreeMap::new();
+        for input in &cell.inputs {
+            let record = inputs.get(input).with_context(|| format!("{} holds no sigma grid for {} input {}", path.display(), cell.name, input))?;
+            record.grid.validate().with_context(|| format!("{}: grid of {} input {}", path.display(), cell.name, input))?;
+            if !record.grid.holds(&nominal) {
+                bail!("{}: the grid of {} input {} does not hold the cell's nominal grid", path.display(), cell.name, input);
+            }
+            taken.insert(input.clone(), record.grid.clone());
+        }
+        grids.insert(cell.name.clone(), taken);
+    }
+    Ok(grids)
+}
+
 pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     let run_dir = state.run_dir(&options.build);
     std::fs::create_dir_all(&run_dir).with_context(|| format!("cannot create {}", run_dir.display()))?;
@@ -138,44 +246,185 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         cells.insert(name.clone(), cell);
     }
     write_atomic(&run_dir.join("cells.json"), &serde_json::to_string_pretty(&cells)?)?;
-
-    // probe
-    let header = kit::read_liberty_header(&state.header_liberty())?;
-    let thresholds = Thresholds::from_header(&header)?;
-    let pool = Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs };
-    let mut points = BTreeMap::new();
-    let mut probes: Vec<Job> = Vec::new();
-    for cell in cells.values() {
-        let tested = estimate::tested_points(cell)?;
-        probes.extend(plan::probe_jobs(cell, &plan::probe_entries(cell, &tested), &thresholds, options.max_runs)?);
-        points.insert(cell.name.clone(), tested);
-    }
-    eprintln!("lavfwatch: {} probe jobs, {} transients, {} workers", probes.len(), count(&probes), options.jobs);
-    let begun = std::time::Instant::now();
-    let (probe_results, mut times) = pool.run(&probes)?;
-
-    // plan
-    let mut jobs: Vec<Job> = Vec::new();
     let mut populations = BTreeMap::new();
     for cell in cells.values() {
-        let steps = plan::steps_from_probes(cell, &probes, &probe_results, &thresholds)?;
         let devices: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
-        let population = sample::population(&cell.name, &devices, SAMPLES)?;
-        jobs.extend(plan::grid_jobs(cell, &steps, options.max_runs)?);
-        jobs.extend(plan::monte_carlo_jobs(cell, &points[&cell.name], &population, &steps, options.max_runs)?);
-        populations.insert(cell.name.clone(), population);
+        populations.insert(cell.name.clone(), sample::population(&cell.name, &devices, SAMPLES)?);
     }
+
+    let header = kit::read_liberty_header(&state.header_liberty())?;
+    let thresholds = Thresholds::from_header(&header)?;
+    let given = match &options.sigma_grid {
+        Some(path) => Some(read_grids(path, &cells)?),
+        None => None,
+    };
     std::fs::create_dir_all(run_dir.join("jobs"))?;
-    write_atomic(&run_dir.join("jobs").join("plan.json"), &serde_json::to_string(&jobs)?)?;
-    eprintln!("lavfwatch: {} jobs, {} transients, {} workers", jobs.len(), count(&jobs), options.jobs);
+    let mut bench = Bench {
+        pool: Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs },
+        planner: Planner { cells: &cells, populations: &populations, thresholds, max_runs: options.max_runs },
+        store: Store::default(),
+        pass: 0,
+        times: Vec::new(),
+    };
+    let begun = std::time::Instant::now();
 
-    // simulate
-    let (results, more) = pool.run(&jobs)?;
-    times.extend(more);
-    write_benchmark(&run_dir, &times, begun.elapsed().as_secs_f64(), options.jobs)?;
+    // sigma grids: the nominal grid refined at cell centres, or the grids given
+    let mut refinements: BTreeMap<(String, String), Refinement> = BTreeMap::new();
+    for cell in cells.values() {
+        for input in &cell.inputs {
+            let grid = match &given {
+                Some(grids) => grids[&cell.name][input].clone(),
+                None => Grid { slews: cell.slews.clone(), loads: cell.loads.clone() },
+            };
+            refinements.insert((cell.name.clone(), input.clone()), Refinement::new(grid)?);
+        }
+    }
+    let grids_of = |refinements: &BTreeMap<(String, String), Refinement>| {
+        let mut grids = Grids::new();
+        for ((cell, input), refinement) in refinements {
+            grids.entry(cell.clone()).or_default().insert(input.clone(), refinement.grid.clone());
+        }
+        grids
+    };
+    let mut stage = "sigma grid".to_string();
+    loop {
+        let grids = grids_of(&refinements);
+        let mut needs = Vec::new();
+        for cell in cells.values() {
+            needs.extend(needs_on(cell, &grids[&cell.name], Grid::entries)?);
+        }
+        bench.ensure(&stage, &needs)?;
+        if given.is_some() || refinements.values().all(|refinement| refinement.rounds >= ROUNDS) {
+            break;
+        }
 
-    // estimate, write and check
+        // a direct sensitivity run at every centre not looked at yet
+        let mut needs = Vec::new();
+        for ((name, input), refinement) in &refinements {
+            for grid_cell in refinement.cells_to_check() {
+                let (slew, load) = grid_cell.centre();
+                for (index, _) in cells[name].arcs.iter().enumerate().filter(|(_, arc)| &arc.input == input) {
+                    needs.push((Point::new(name, index, slew, load), What::Sensitivity));
+                }
+            }
+        }
+        bench.ensure(&format!("centres of round {}", refinements.values().map(|r| r.rounds).max().unwrap_or(0) + 1), &needs)?;
+        let mut changed = false;
+        for ((name, input), refinement) in refinements.iter_mut() {
+            let cell = &cells[name];
+            changed |= refinement.round(|grid_cell| centre_ratio(&bench.store, cell, input, grid_cell))?;
+        }
+        if !changed {
+            break;
+        }
+        stage = format!("refinement round {}", refinements.values().map(|r| r.rounds).max().unwrap_or(0));
+    }
+    let grids = grids_of(&refinements);
+    let mut records: BTreeMap<String, BTreeMap<String, GridRecord>> = BTreeMap::new();
+    for ((cell, input), refinement) in &refinements {
+        records.entry(cell.clone()).or_default().insert(
+            input.clone(),
+            GridRecord {
+                grid: refinement.grid.clone(),
+                rounds: refinement.rounds,
+                added_slews: refinement.added_slews,
+                added_loads: refinement.added_loads,
+                centres: refinement.centres.len(),
+                split: refinement.centres.iter().filter(|(_, ratio)| *ratio > 1.0).count(),
+            },
+        );
+        eprintln!(
+            "lavfwatch: {} input {}: sigma grid {} by {}, {} slews and {} loads added in {} rounds",
+            cell,
+            input,
+            refinement.grid.slews.len(),
+            refinement.grid.loads.len(),
+            refinement.added_slews,
+            refinement.added_loads,
+            refinement.rounds
+        );
+    }
+    write_atomic(&run_dir.join("grid.json"), &serde_json::to_string_pretty(&records)?)?;
+
+    // unseen points and the inside point
+    let mut insides = BTreeMap::new();
+    let mut needs = Vec::new();
+    for cell in cells.values() {
+        let inside = inside_point(&cell.kit_slews, &cell.kit_loads).with_context(|| cell.name.clone())?;
+        needs.extend(needs_on(cell, &grids[&cell.name], |grid| {
+            let mut points = grid.unseen_points();
+            points.push(inside);
+            points
+        })?);
+        insides.insert(cell.name.clone(), inside);
+    }
+    bench.ensure("unseen points", &needs)?;
+
+    // tables, written and read back, and the unseen-point gate
+    let lib_dir = run_dir.join("lib");
+    let corner_dir = lib_dir.join(&state.liberty_corner);
+    std::fs::create_dir_all(&corner_dir)?;
     let mut estimates: BTreeMap<String, CellEstimates> = BTreeMap::new();
+    let mut items: BTreeMap<String, Vec<SigmaItem>> = BTreeMap::new();
+    let mut tested: BTreeMap<String, Vec<Vec<(f64, f64)>>> = BTreeMap::new();
+    let mut read: BTreeMap<String, Vec<ArcTables>> = BTreeMap::new();
+    let mut needs = Vec::new();
+    for cell in cells.values() {
+        let estimate = estimate::estimate_cell(&bench.store, cell, &grids[&cell.name], state.vdd)?;
+        let path = corner_dir.join(format!("{}.lib", cell.name));
+        let name = liberty::library_name_for_cell(&cell.name, &state.liberty_corner);
+        write_atomic(&path, &liberty::write_library(&header, state, &name, &[(cell, &estimate)])?)?;
+        let written = read_back(cell, &path)?;
+        let mut cell_items = Vec::new();
+        let mut points = vec![Vec::new(); cell.arcs.len()];
+        for (default, tables) in cell.default_arcs.iter().zip(&written) {
+            let unseen: Vec<((f64, f64), References)> = grids[&cell.name][&default.input]
+                .unseen_points()
+                .into_iter()
+                .map(|point| Ok((point, direct(&bench.store, cell, &default.arcs, point)?)))
+                .collect::<Result<_>>()?;
+            let gate = check::table_items(Check::Unseen, cell, default, tables, &unseen)?;
+
+            // tested points: five on the worst side state, the inside point on the others
+            let inside = insides[&cell.name];
+            let worst = check::worst_side_state(default, |arc| {
+                let at = estimate::sensitivity(&bench.store, cell, &Point::new(&cell.name, arc, inside.0, inside.1), false)?;
+                Ok([at.nominal[0], at.nominal[1]])
+            })?;
+            let grid = &grids[&cell.name][&default.input];
+            let worst_unseen = check::worst_unseen(&gate, &default_label(default))?;
+            for arc in &default.arcs {
+                points[*arc] = if *arc == worst {
+                    vec![
+                        inside,
+                        grid.last_interval().with_context(|| format!("{} input {}", cell.name, default.input))?,
+                        (grid.slews[0], grid.loads[0]),
+                        (grid.slews[grid.slews.len() - 1], grid.loads[0]),
+                        worst_unseen,
+                    ]
+                } else {
+                    vec![inside]
+                };
+            }
+            cell_items.extend(gate);
+        }
+        for (arc, at) in points.iter().enumerate() {
+            for point in at {
+                for what in [What::Sensitivity, What::HalfStep, What::MonteCarlo] {
+                    needs.push((Point::new(&cell.name, arc, point.0, point.1), what));
+                }
+            }
+        }
+        items.insert(cell.name.clone(), cell_items);
+        tested.insert(cell.name.clone(), points);
+        estimates.insert(cell.name.clone(), estimate);
+        read.insert(cell.name.clone(), written);
+    }
+
+    // Monte Carlo and half-step runs at the tested points
+    bench.ensure("tested points", &needs)?;
+    write_benchmark(&run_dir, &bench.store, &bench.times, begun.elapsed().as_secs_f64(), options.jobs)?;
+
     let mut report = CheckReport {
         state: state.name.clone(),
         corner: state.liberty_corner.clone(),
@@ -185,26 +434,47 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         paths: None,
         mapping: None,
     };
-    let lib_dir = run_dir.join("lib");
-    let corner_dir = lib_dir.join(&state.liberty_corner);
-    std::fs::create_dir_all(&corner_dir)?;
     for cell in cells.values() {
-        let cell_jobs: Vec<Job> = jobs.iter().filter(|job| job.cell == cell.name).cloned().collect();
-        let estimate = estimate::estimate_cell(cell, &cell_jobs, &results, state.vdd)?;
-        let path = corner_dir.join(format!("{}.lib", cell.name));
-        let name = liberty::library_name_for_cell(&cell.name, &state.liberty_corner);
-        write_atomic(&path, &liberty::write_library(&header, state, &name, &[(cell, &estimate)])?)?;
-        let written = as_written(cell, &estimate, &path)?;
-        let items = check::sigma_check(cell, &written)?;
-        let pass = items.iter().all(|item| item.pass);
+        let points = &tested[&cell.name];
+        let mut cell_items = items.remove(&cell.name).unwrap_or_default();
+        for (default, tables) in cell.default_arcs.iter().zip(&read[&cell.name]) {
+            let mut at: Vec<((f64, f64), References)> = Vec::new();
+            for arc in &default.arcs {
+                for point in &points[*arc] {
+                    let sigma = estimate::monte_carlo(&bench.store, cell, &Point::new(&cell.name, *arc, point.0, point.1))?;
+                    match at.iter_mut().find(|(p, _)| p == point) {
+                        Some((_, found)) => found.push((*arc, sigma)),
+                        None => at.push((*point, vec![(*arc, sigma)])),
+                    }
+                }
+            }
+            cell_items.extend(check::table_items(Check::MonteCarlo, cell, default, tables, &at)?);
+            for arc in &default.arcs {
+                for point in &points[*arc] {
+                    let place = Point::new(&cell.name, *arc, point.0, point.1);
+                    let full = estimate::sensitivity(&bench.store, cell, &place, false)?;
+                    let half = estimate::sensitivity(&bench.store, cell, &place, true)?;
+                    for (k, kind) in KINDS.iter().enumerate() {
+                        cell_items.push(check::judge(
+                            Check::HalfStep,
+                            &cell.name,
+                            &default_label(default),
+                            &arc_label(&cell.arcs[*arc]),
+                            kind,
+                            *point,
+                            full.sigma[k],
+                            half.sigma[k],
+                        )?);
+                    }
+                }
+            }
+        }
+        let pass = cell_items.iter().all(|item| item.pass);
         if pass {
             report.written.push(cell.name.clone());
         } else {
-            std::fs::remove_file(&path)?;
-            let table = corner_dir.join(format!("{}.sens.csv", cell.name));
-            if table.exists() {
-                std::fs::remove_file(&table)?;
-            }
+            remove_if_present(&corner_dir.join(format!("{}.lib", cell.name)))?;
+            remove_if_present(&corner_dir.join(format!("{}.sens.csv", cell.name)))?;
             report.left_out.push(cell.name.clone());
         }
         report.cells.push(CellCheck {
@@ -212,19 +482,17 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
             devices: cell.devices.iter().map(|d| (d.name.clone(), d.sigma)).collect(),
             population_hash: sample::population_hash(&populations[&cell.name]),
             samples: SAMPLES,
-            points: points[&cell.name].clone(),
-            sigma: items,
+            tested: cell.arcs.iter().zip(points).map(|(arc, at)| (arc_label(arc), at.clone())).collect(),
+            items: cell_items,
             pass,
         });
-        estimates.insert(cell.name.clone(), estimate);
     }
-    let written: Vec<(&Cell, &CellEstimates)> =
-        report.written.iter().map(|name| (&cells[name], &estimates[name])).collect();
+
+    // merged library and sensitivity tables
+    let written: Vec<(&Cell, &CellEstimates)> = report.written.iter().map(|name| (&cells[name], &estimates[name])).collect();
     let merged = lib_dir.join(format!("{}.lib", state.liberty_corner));
     if written.is_empty() {
-        if merged.exists() {
-            std::fs::remove_file(&merged)?;
-        }
+        remove_if_present(&merged)?;
     } else {
         let name = format!("lavfwatch_{}_{}", state.name, state.liberty_corner);
         write_atomic(&merged, &liberty::write_library(&header, state, &name, &written)?)?;
@@ -232,23 +500,31 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     for (cell, estimate) in &written {
         write_atomic(&corner_dir.join(format!("{}.sens.csv", cell.name)), &sens_csv(cell, estimate)?)?;
     }
+    write_atomic(&run_dir.join("check.json"), &serde_json::to_string_pretty(&report)?)?;
 
     // timed path and mapping
     if !options.skip_paths && !written.is_empty() {
         let report_dir = run_dir.join("report");
         report.paths = Some(paths::timed_path(state, &merged, &report_dir.join("path"))?);
         report.mapping = Some(paths::mapping(&merged, &report_dir.join("map"))?);
+        write_atomic(&run_dir.join("check.json"), &serde_json::to_string_pretty(&report)?)?;
     }
-    write_atomic(&run_dir.join("check.json"), &serde_json::to_string_pretty(&report)?)?;
     Ok(report)
 }
 
-/// The estimates with every default arc's sigma tables replaced by those read back
-/// from the written library, so that the sigma check judges the file as OpenSTA reads it.
-fn as_written(cell: &Cell, estimate: &CellEstimates, library: &Path) -> Result<CellEstimates> {
+/// Direct sensitivity sigma of each side state at a point.
+fn direct(store: &Store, cell: &Cell, arcs: &[usize], point: (f64, f64)) -> Result<References> {
+    arcs.iter()
+        .map(|arc| Ok((*arc, estimate::sensitivity(store, cell, &Point::new(&cell.name, *arc, point.0, point.1), false)?.sigma)))
+        .collect()
+}
+
+/// The default arcs' tables as read back from the written library, so that every
+/// check judges the file as OpenSTA reads it.
+fn read_back(cell: &Cell, library: &Path) -> Result<Vec<ArcTables>> {
     let groups = kit::read_timing_groups(library, &cell.name)?;
-    let mut written = estimate.clone();
-    for (default, tables) in cell.default_arcs.iter().zip(written.defaults.iter_mut()) {
+    let mut written = Vec::new();
+    for default in &cell.default_arcs {
         let mut found = groups.iter().filter(|g| g.pin == default.output && g.related_pin == default.input);
         let group = found
             .next()
@@ -256,36 +532,31 @@ fn as_written(cell: &Cell, estimate: &CellEstimates, library: &Path) -> Result<C
         if found.next().is_some() {
             bail!("{}: more than one timing group {} to {}", library.display(), default.input, default.output);
         }
-        for (k, kind) in estimate::KINDS.iter().enumerate() {
-            let name = format!("ocv_sigma_{}", kind);
-            tables.sigma[k] = group
-                .tables
-                .get(&name)
-                .with_context(|| format!("{}: {} to {} has no {}", library.display(), default.input, default.output, name))?
-                .clone();
-        }
+        let table = |name: String| {
+            group.tables.get(&name).cloned().with_context(|| format!("{}: {} to {} has no {}", library.display(), default.input, default.output, name))
+        };
+        written.push(ArcTables {
+            nominal: KINDS.iter().map(|kind| table(kind.to_string())).collect::<Result<_>>()?,
+            sigma: KINDS.iter().map(|kind| table(format!("ocv_sigma_{}", kind))).collect::<Result<_>>()?,
+        });
     }
     Ok(written)
 }
 
-/// One row an entry of every nominal table of every default arc, with the local
-/// sigma beside it, taken from the sigma table at that entry.
+/// One row an entry of every default arc, with the nominal value and the local sigma.
 pub fn sens_csv(cell: &Cell, estimate: &CellEstimates) -> Result<String> {
     let mut text = String::from("related_pin,pin,table,slew_ns,load_pf,nominal_ns,local_sigma_ns\n");
     for (default, tables) in cell.default_arcs.iter().zip(&estimate.defaults) {
-        for (k, kind) in estimate::KINDS.iter().enumerate() {
-            let nominal = &tables.nominal[k];
-            let sigma = &tables.sigma[k];
+        for (k, kind) in KINDS.iter().enumerate() {
+            let (nominal, sigma) = (&tables.nominal[k], &tables.sigma[k]);
+            if !nominal.same_axes(sigma) {
+                bail!("{} {}->{} {}: the nominal and sigma tables are on different indices", cell.name, default.input, default.output, kind);
+            }
             for (i, slew) in nominal.index_1.iter().enumerate() {
                 for (j, load) in nominal.index_2.iter().enumerate() {
-                    let row = sigma.index_1.iter().position(|v| v == slew);
-                    let column = sigma.index_2.iter().position(|v| v == load);
-                    let (Some(row), Some(column)) = (row, column) else {
-                        bail!("{}: nominal entry {} ns, {} pF is not on the sigma grid", cell.name, slew, load);
-                    };
                     text.push_str(&format!(
                         "{},{},{},{},{},{:.6e},{:.6e}\n",
-                        default.input, default.output, kind, slew, load, nominal.values[i][j], sigma.values[row][column]
+                        default.input, default.output, kind, slew, load, nominal.values[i][j], sigma.values[i][j]
                     ));
                 }
             }
@@ -300,18 +571,18 @@ pub fn verdict(report: &CheckReport, pending: &Path) -> Result<()> {
     let listed = listed_cells(pending)?;
     let mut failures = Vec::new();
     for cell in &report.cells {
-        let misses: Vec<&SigmaItem> = cell.sigma.iter().filter(|item| !item.pass).collect();
-        println!(
-            "sigma check {}: {} of {} points pass",
-            cell.cell,
-            cell.sigma.len() - misses.len(),
-            cell.sigma.len()
-        );
+        for (check, name) in [(Check::MonteCarlo, "against Monte Carlo"), (Check::Unseen, "at unseen points"), (Check::HalfStep, "at half step")] {
+            let judged: Vec<&SigmaItem> = cell.items.iter().filter(|item| item.check == check).collect();
+            let passed = judged.iter().filter(|item| item.pass).count();
+            let worst = judged.iter().map(|item| item.ratio()).fold(0.0, f64::max);
+            println!("sigma {} {}: {} of {} pass, worst error {:.2} of its limit", name, cell.cell, passed, judged.len(), worst);
+        }
+        let misses: Vec<&SigmaItem> = cell.items.iter().filter(|item| !item.pass).collect();
         for item in &misses {
             println!("  miss: {}", item.describe());
         }
         if !misses.is_empty() && !listed.contains(&cell.cell) {
-            failures.push(format!("sigma check failed on {} ({} points missed)", cell.cell, misses.len()));
+            failures.push(format!("sigma check failed on {} ({} items missed)", cell.cell, misses.len()));
         }
     }
     if let Some(path) = &report.paths {
@@ -350,19 +621,19 @@ struct Benchmark {
     cells: Vec<CellBenchmark>,
 }
 
-/// Transients and core time per cell, with the simulation's wall time.
-fn write_benchmark(run_dir: &Path, times: &[crate::simulate::pool::JobTime], wall: f64, workers: usize) -> Result<()> {
+/// Transients and core time per cell, with the simulation's wall time. A run is two
+/// transients, each from its own operating point.
+fn write_benchmark(run_dir: &Path, store: &Store, times: &[JobTime], wall: f64, workers: usize) -> Result<()> {
     let mut cells: BTreeMap<String, CellBenchmark> = BTreeMap::new();
     for time in times {
         let entry = cells.entry(time.cell.clone()).or_insert(CellBenchmark {
             cell: time.cell.clone(),
             jobs: 0,
-            transients: 0,
+            transients: store.transients.get(&time.cell).copied().unwrap_or(0),
             core_seconds: 0.0,
             core_seconds_per_transient: 0.0,
         });
         entry.jobs += 1;
-        entry.transients += time.runs;
         entry.core_seconds += time.seconds;
     }
     for entry in cells.values_mut() {
@@ -372,13 +643,13 @@ fn write_benchmark(run_dir: &Path, times: &[crate::simulate::pool::JobTime], wal
         workers,
         cores: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
         wall_seconds: wall,
-        transients: times.iter().map(|t| t.runs).sum(),
+        transients: cells.values().map(|cell| cell.transients).sum(),
         cells: cells.into_values().collect(),
     };
     for cell in &benchmark.cells {
         eprintln!(
-            "lavfwatch: {}: {} transients, {:.4} core-seconds a transient",
-            cell.cell, cell.transients, cell.core_seconds_per_transient
+            "lavfwatch: {}: {} transients, {:.1} core-seconds, {:.4} core-seconds a transient",
+            cell.cell, cell.transients, cell.core_seconds, cell.core_seconds_per_transient
         );
     }
     eprintln!(
@@ -418,36 +689,55 @@ pub fn mapping_summary(mapping: &paths::MapReport) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::estimate::ArcTables;
     use crate::table::Table;
 
     #[test]
-    fn sens_csv_takes_sigma_at_the_nominal_entry() {
-        // nominal grid 2 by 2 inside a 4 by 3 sigma grid; every sigma entry differs
+    fn sens_csv_pairs_each_entry_with_its_sigma() {
         let nominal = Table::new(vec![0.1, 0.4], vec![0.01, 0.04], vec![vec![1.0, 2.0], vec![3.0, 4.0]]).unwrap();
-        let sigma_values: Vec<Vec<f64>> = (0..4).map(|i| (0..3).map(|j| 0.001 * (10 * i + j + 1) as f64).collect()).collect();
-        let sigma = Table::new(vec![0.1, 0.2, 0.3, 0.4], vec![0.01, 0.02, 0.04], sigma_values).unwrap();
-        let mut cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
-        cell.sigma_slews = vec![0.1, 0.2, 0.3, 0.4];
-        cell.sigma_loads = vec![0.01, 0.02, 0.04];
+        let sigma = Table::new(vec![0.1, 0.4], vec![0.01, 0.04], vec![vec![0.001, 0.002], vec![0.003, 0.033]]).unwrap();
+        let cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
         let estimate = CellEstimates {
             cell: cell.name.clone(),
             arcs: vec![],
             defaults: vec![ArcTables { nominal: vec![nominal.clone(); 4], sigma: vec![sigma.clone(); 4] }],
-            points: vec![],
-            monte_carlo: vec![],
             capacitance: vec![],
         };
         let text = sens_csv(&cell, &estimate).unwrap();
         let first: Vec<&str> = text.lines().nth(1).unwrap().split(',').collect();
         assert_eq!(first[..5], ["A", "Y", "cell_rise", "0.1", "0.01"]);
         assert_eq!(first[6], "1.000000e-3");
-        // slew 0.4 is sigma row 3, load 0.04 sigma column 2
         let last: Vec<&str> = text.lines().nth(4).unwrap().split(',').collect();
         assert_eq!(last[3..], ["0.4", "0.04", "4.000000e0", "3.300000e-2"]);
 
         let mut off = estimate.clone();
-        off.defaults[0].sigma[0].index_2[2] = 0.05;
+        off.defaults[0].sigma[0].index_2[1] = 0.05;
         assert!(sens_csv(&cell, &off).is_err());
+    }
+
+    #[test]
+    fn grid_file_must_hold_every_input_and_the_nominal_grid() {
+        let dir = std::env::temp_dir().join(format!("lavfwatch-grids-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
+        let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
+        let record = |slews: Vec<f64>| GridRecord { grid: Grid { slews, loads: vec![0.01, 0.02, 0.04] }, rounds: 1, added_slews: 1, added_loads: 1, centres: 1, split: 1 };
+        let write = |records: &BTreeMap<String, BTreeMap<String, GridRecord>>| {
+            let path = dir.join("grid.json");
+            std::fs::write(&path, serde_json::to_string(records).unwrap()).unwrap();
+            path
+        };
+        let good = BTreeMap::from([(cell.name.clone(), BTreeMap::from([("A".to_string(), record(vec![0.1, 0.2, 0.4]))]))]);
+        let grids = read_grids(&write(&good), &cells).unwrap();
+        assert_eq!(grids[&cell.name]["A"].slews, [0.1, 0.2, 0.4]);
+
+        let short = BTreeMap::from([(cell.name.clone(), BTreeMap::from([("A".to_string(), record(vec![0.1, 0.2]))]))]);
+        assert!(format!("{:#}", read_grids(&write(&short), &cells).unwrap_err()).contains("nominal grid"));
+        let other = BTreeMap::from([(cell.name.clone(), BTreeMap::from([("B".to_string(), record(vec![0.1, 0.4]))]))]);
+        assert!(format!("{:#}", read_grids(&write(&other), &cells).unwrap_err()).contains("input A"));
+        let path = dir.join("garbled.json");
+        std::fs::write(&path, "{ not json").unwrap();
+        assert!(read_grids(&path, &cells).is_err());
+        assert!(read_grids(&dir.join("missing.json"), &cells).is_err());
+        std::fs::remove_dir_all(&dir).ok();
     }
 }

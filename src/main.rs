@@ -32,6 +32,9 @@ enum Command {
         /// leave out the timed path and the mapping
         #[arg(long)]
         no_paths: bool,
+        /// take the sigma grids of this grid.json as they are instead of refining them
+        #[arg(long)]
+        sigma_grid: Option<PathBuf>,
     },
     /// Time the chain in OpenSTA against ngspice, and map a design with Yosys, on a characterised state.
     Paths {
@@ -50,7 +53,7 @@ fn main() {
 
 fn run() -> Result<()> {
     match Cli::parse().command {
-        Command::Characterize { state, cells, jobs, job_size, build, no_paths } => {
+        Command::Characterize { state, cells, jobs, job_size, build, no_paths, sigma_grid } => {
             let state = State::load(&state)?;
             let mut options = Options::new(build);
             options.cells = cells;
@@ -59,6 +62,7 @@ fn run() -> Result<()> {
             }
             options.max_runs = job_size;
             options.skip_paths = no_paths;
+            options.sigma_grid = sigma_grid;
             let report = characterize(&state, &options)?;
             verdict(&report, &options.pending)
         }

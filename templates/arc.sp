@@ -1,4 +1,4 @@
-* lavfwatch {{ cell }} {{ input }} to {{ output }}{% if side %} with {{ side }}{% endif %}, {{ runs }} runs
+* lavfwatch {{ cell }} {{ input }} to {{ output }}{% if side %} with {{ side }}{% endif %}, {{ runs }} runs, each edge from its operating point
 .lib cornerMOSlv.lib {{ corner }}
 
 {{ netlist }}
@@ -10,7 +10,7 @@ vdd vdd 0 {{ vdd }}
 vss vss 0 0
 {% for source in sources %}{{ source }}
 {% endfor %}xdut {{ ports }} {{ cell }}
-cload {{ output | lower }} 0 1f
+cload {{ output }} 0 1f
 
 .control
 set num_threads=1
@@ -23,31 +23,41 @@ let td = {{ start }}
 let run = 0
 while run < {{ runs }}
   let id = run_id[run]
-  let rise = run_rise[run]
-  let fall = run_fall[run]
-  let rest = run_rest[run]
   let load = run_load[run]
-  let tmax = run_tmax[run]
-  let t1 = td + rise
-  let t2 = t1 + rest
-  let t3 = t2 + fall
-  let tstop = t3 + rest
-  let tend = tstop - tmax
-  let period = 2 * tstop
-  alter @v_{{ input | lower }}[pulse] = [ 0 {{ vdd }} $&td $&rise $&fall $&rest $&period ]
   alter cload = $&load
 {% for device in devices %}  let shift = shift_{{ device }}[run]
   alter v.xdut.vsh_{{ device }} dc = $&shift
-{% endfor %}  tran $&tmax $&tstop 0 $&tmax
-  meas tran {{ first_delay }} trig v({{ input | lower }}) val={{ v_in_rise }} rise=1 targ v({{ output | lower }}) val={{ v_out_first }} {{ first_edge }}=1
-  meas tran {{ second_delay }} trig v({{ input | lower }}) val={{ v_in_fall }} fall=1 targ v({{ output | lower }}) val={{ v_out_second }} {{ second_edge }}=1
-  meas tran rise_transition trig v({{ output | lower }}) val={{ v_slew_low_rise }} rise=1 targ v({{ output | lower }}) val={{ v_slew_high_rise }} rise=1
-  meas tran fall_transition trig v({{ output | lower }}) val={{ v_slew_high_fall }} fall=1 targ v({{ output | lower }}) val={{ v_slew_low_fall }} fall=1
-  meas tran rise_current integ i(v_{{ input | lower }}) from=$&td to=$&t1
-  meas tran fall_current integ i(v_{{ input | lower }}) from=$&t2 to=$&t3
-  meas tran settle_first find v({{ output | lower }}) at=$&t2
-  meas tran settle_second find v({{ output | lower }}) at=$&tend
-  echo lavf $&id cell_rise=$&cell_rise cell_fall=$&cell_fall rise_transition=$&rise_transition fall_transition=$&fall_transition rise_current=$&rise_current fall_current=$&fall_current settle_first=$&settle_first settle_second=$&settle_second
+{% endfor %}
+  * input rises
+  let ramp = run_rise[run]
+  let tmax = run_step_rise[run]
+  let tstop = run_stop_rise[run]
+  let tend = tstop - tmax
+  let tramp = td + ramp
+  alter @v_{{ input }}[pulse] = [ 0 {{ vdd }} $&td $&ramp $&ramp 1 2 ]
+  tran $&tmax $&tstop 0 $&tmax
+  meas tran {{ first.delay }} trig v({{ input }}) val={{ v_in_rise }} rise=1 targ v({{ output }}) val={{ first.v_out }} {{ first.edge }}=1
+  meas tran {{ first.edge }}_transition trig v({{ output }}) val={{ first.v_from }} {{ first.edge }}=1 targ v({{ output }}) val={{ first.v_to }} {{ first.edge }}=1
+  meas tran rise_current integ i(v_{{ input }}) from=$&td to=$&tramp
+  meas tran {{ first.edge }}_settle when v({{ output }})={{ first.v_settle }} cross=last
+  meas tran {{ first.edge }}_level find v({{ output }}) at=$&tend
+  set first = "{{ first.delay }}=$&{{ first.delay }} {{ first.edge }}_transition=$&{{ first.edge }}_transition rise_current=$&rise_current {{ first.edge }}_settle=$&{{ first.edge }}_settle {{ first.edge }}_level=$&{{ first.edge }}_level"
+  destroy all
+
+  * input falls
+  let ramp = run_fall[run]
+  let tmax = run_step_fall[run]
+  let tstop = run_stop_fall[run]
+  let tend = tstop - tmax
+  let tramp = td + ramp
+  alter @v_{{ input }}[pulse] = [ {{ vdd }} 0 $&td $&ramp $&ramp 1 2 ]
+  tran $&tmax $&tstop 0 $&tmax
+  meas tran {{ second.delay }} trig v({{ input }}) val={{ v_in_fall }} fall=1 targ v({{ output }}) val={{ second.v_out }} {{ second.edge }}=1
+  meas tran {{ second.edge }}_transition trig v({{ output }}) val={{ second.v_from }} {{ second.edge }}=1 targ v({{ output }}) val={{ second.v_to }} {{ second.edge }}=1
+  meas tran fall_current integ i(v_{{ input }}) from=$&td to=$&tramp
+  meas tran {{ second.edge }}_settle when v({{ output }})={{ second.v_settle }} cross=last
+  meas tran {{ second.edge }}_level find v({{ output }}) at=$&tend
+  echo lavf $&id $first {{ second.delay }}=$&{{ second.delay }} {{ second.edge }}_transition=$&{{ second.edge }}_transition fall_current=$&fall_current {{ second.edge }}_settle=$&{{ second.edge }}_settle {{ second.edge }}_level=$&{{ second.edge }}_level
   destroy all
   let run = run + 1
 end

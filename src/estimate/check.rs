@@ -1,28 +1,61 @@
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::cells::Cell;
-use crate::estimate::{arc_label, default_label, tested_points, CellEstimates, KINDS};
+use crate::cells::{Cell, DefaultArc};
+use crate::estimate::{arc_label, default_label, ArcTables, KINDS};
 use crate::units::PS_IN_NS;
 
-/// Share of the Monte Carlo sigma allowed as error.
+/// Share of the reference sigma allowed as error.
 pub const RELATIVE_LIMIT: f64 = 0.15;
 /// Smallest allowed error, ps.
 pub const FLOOR_PS: f64 = 0.3;
+/// The half-step sensitivity must agree with the table runs within this share of the bound.
+pub const HALF_STEP_SHARE: f64 = 0.25;
 
-/// One written default arc, kind and tested point against Monte Carlo.
+pub fn limit_ps(sigma_ps: f64) -> f64 {
+    (RELATIVE_LIMIT * sigma_ps).max(FLOOR_PS)
+}
+
+/// The sigma bound in ns of a sigma in ns.
+pub fn bound_ns(sigma_ns: f64) -> f64 {
+    limit_ps(sigma_ns / PS_IN_NS) * PS_IN_NS
+}
+
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq)]
+#[serde(rename_all = "snake_case")]
+pub enum Check {
+    /// the written sigma table at a tested point against Monte Carlo
+    MonteCarlo,
+    /// the written sigma table at an unseen point against a direct sensitivity run
+    Unseen,
+    /// the sensitivity sigma of the table runs' step against half that step
+    HalfStep,
+}
+
+impl Check {
+    fn reference(self) -> &'static str {
+        match self {
+            Check::MonteCarlo => "Monte Carlo",
+            Check::Unseen => "direct sensitivity",
+            Check::HalfStep => "half step",
+        }
+    }
+}
+
+/// One judged sigma: a written table or the table runs' sensitivity, against its reference.
 #[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
 pub struct SigmaItem {
+    pub check: Check,
     pub cell: String,
     /// default arc, input->output
     pub arc: String,
-    /// the simulated arc whose Monte Carlo sigma is largest, with its side state
+    /// the simulated arc that gave the reference, with its side state
     pub state: String,
     pub kind: String,
     /// slew ns, load pF
     pub point: (f64, f64),
-    pub sigma_lib_ps: f64,
-    pub sigma_mc_ps: f64,
+    pub sigma_ps: f64,
+    pub reference_ps: f64,
     pub limit_ps: f64,
     pub error_ps: f64,
     pub pass: bool,
@@ -32,104 +65,122 @@ impl SigmaItem {
     /// One line for the console.
     pub fn describe(&self) -> String {
         format!(
-            "{} {} at {}, {} at {} ns, {} pF: library {:.3} ps, Monte Carlo {:.3} ps, error {:.3} ps against {:.3} ps{}",
+            "{} {} at {}, {} at {} ns, {} pF: {:.3} ps against {} {:.3} ps, error {:.3} ps, limit {:.3} ps{}",
             self.cell,
             self.arc,
             self.state,
             self.kind,
             self.point.0,
             self.point.1,
-            self.sigma_lib_ps,
-            self.sigma_mc_ps,
+            self.sigma_ps,
+            self.check.reference(),
+            self.reference_ps,
             self.error_ps,
             self.limit_ps,
             if self.pass { "" } else { ", fails" }
         )
     }
+
+    /// Error as a share of the limit.
+    pub fn ratio(&self) -> f64 {
+        self.error_ps / self.limit_ps
+    }
 }
 
-pub fn limit_ps(sigma_mc_ps: f64) -> f64 {
-    (RELATIVE_LIMIT * sigma_mc_ps).max(FLOOR_PS)
+/// Judges one sigma against its reference, both in ns. A zero on either side fails,
+/// because it means the shift sources did not act.
+#[allow(clippy::too_many_arguments)]
+pub fn judge(check: Check, cell: &str, arc: &str, state: &str, kind: &str, point: (f64, f64), sigma_ns: f64, reference_ns: f64) -> Result<SigmaItem> {
+    if !sigma_ns.is_finite() || !reference_ns.is_finite() {
+        bail!("{} {} at {}, {} at {:?}: sigma {} ns against {} {} ns is not a number", cell, arc, state, kind, point, sigma_ns, check.reference(), reference_ns);
+    }
+    let sigma_ps = sigma_ns / PS_IN_NS;
+    let reference_ps = reference_ns / PS_IN_NS;
+    let share = if check == Check::HalfStep { HALF_STEP_SHARE } else { 1.0 };
+    let limit = share * limit_ps(reference_ps);
+    let error_ps = (sigma_ps - reference_ps).abs();
+    Ok(SigmaItem {
+        check,
+        cell: cell.to_string(),
+        arc: arc.to_string(),
+        state: state.to_string(),
+        kind: kind.to_string(),
+        point,
+        sigma_ps,
+        reference_ps,
+        limit_ps: limit,
+        error_ps,
+        pass: sigma_ps != 0.0 && reference_ps != 0.0 && error_ps <= limit,
+    })
 }
 
-/// Checks the sigma tables of every written default arc at every tested point and kind
-/// against the largest Monte Carlo sigma of its side states.
-pub fn sigma_check(cell: &Cell, estimates: &CellEstimates) -> Result<Vec<SigmaItem>> {
-    if estimates.cell != cell.name {
-        bail!("estimates of {} given for cell {}", estimates.cell, cell.name);
-    }
-    if estimates.defaults.len() != cell.default_arcs.len() {
-        bail!("{}: {} default arcs estimated for {}", cell.name, estimates.defaults.len(), cell.default_arcs.len());
-    }
-    if estimates.monte_carlo.len() != cell.arcs.len() {
-        bail!("{}: Monte Carlo sigma of {} arcs for {}", cell.name, estimates.monte_carlo.len(), cell.arcs.len());
-    }
-    let points = tested_points(cell)?;
-    if estimates.points != points {
-        bail!("{}: estimated at points {:?}, the tested points are {:?}", cell.name, estimates.points, points);
-    }
-    if let Some(index) = estimates.monte_carlo.iter().position(|at_points| at_points.len() != points.len()) {
-        bail!("{} arc {}: Monte Carlo sigma at {} of {} tested points", cell.name, arc_label(&cell.arcs[index]), estimates.monte_carlo[index].len(), points.len());
-    }
+/// Reference sigma of the side states that were simulated at one point, ns, in KINDS order.
+pub type References = Vec<(usize, [f64; 4])>;
 
+/// Checks the written sigma tables of a default arc at each point against the largest
+/// reference sigma, kind by kind, among the side states simulated there. A point
+/// with no reference fails.
+pub fn table_items(check: Check, cell: &Cell, default: &DefaultArc, written: &ArcTables, points: &[((f64, f64), References)]) -> Result<Vec<SigmaItem>> {
+    let label = default_label(default);
+    if written.sigma.len() != KINDS.len() {
+        bail!("{} default arc {} has {} sigma tables", cell.name, label, written.sigma.len());
+    }
     let mut items = Vec::new();
-    for (default, tables) in cell.default_arcs.iter().zip(&estimates.defaults) {
-        let label = default_label(default);
-        if default.arcs.is_empty() {
-            bail!("{} default arc {} has no simulated arcs", cell.name, label);
+    for (point, found) in points {
+        if found.is_empty() {
+            bail!("{} default arc {}: no {} sigma at {} ns, {} pF", cell.name, label, check.reference(), point.0, point.1);
         }
-        if let Some(index) = default.arcs.iter().find(|index| **index >= cell.arcs.len()) {
-            bail!("{} default arc {} names arc {}", cell.name, label, index);
+        if let Some((arc, _)) = found.iter().find(|(arc, _)| !default.arcs.contains(arc)) {
+            bail!("{} default arc {}: arc {} is not one of its side states", cell.name, label, arc);
         }
-        if tables.sigma.len() != KINDS.len() {
-            bail!("{} default arc {} has {} sigma tables", cell.name, label, tables.sigma.len());
-        }
-        for (p, (slew, load)) in points.iter().enumerate() {
-            for (k, kind) in KINDS.iter().enumerate() {
-                // the side state with the largest Monte Carlo sigma
-                let mut chosen = default.arcs[0];
-                for index in &default.arcs {
-                    let sigma = estimates.monte_carlo[*index][p][k];
-                    if !sigma.is_finite() {
-                        bail!("{} arc {}: Monte Carlo {} sigma is {}", cell.name, arc_label(&cell.arcs[*index]), kind, sigma);
-                    }
-                    if sigma > estimates.monte_carlo[chosen][p][k] {
-                        chosen = *index;
-                    }
-                }
-
-                let table = &tables.sigma[k];
-                table.validate().with_context(|| format!("{} default arc {} sigma {}", cell.name, label, kind))?;
-                let sigma_lib_ps = table.lookup(*slew, *load) / PS_IN_NS;
-                let sigma_mc_ps = estimates.monte_carlo[chosen][p][k] / PS_IN_NS;
-                let limit_ps = limit_ps(sigma_mc_ps);
-                let error_ps = (sigma_lib_ps - sigma_mc_ps).abs();
-
-                // a zero on either side means the shift sources did not act
-                let pass = sigma_lib_ps != 0.0 && sigma_mc_ps != 0.0 && error_ps <= limit_ps;
-                items.push(SigmaItem {
-                    cell: cell.name.clone(),
-                    arc: label.clone(),
-                    state: arc_label(&cell.arcs[chosen]),
-                    kind: kind.to_string(),
-                    point: (*slew, *load),
-                    sigma_lib_ps,
-                    sigma_mc_ps,
-                    limit_ps,
-                    error_ps,
-                    pass,
-                });
-            }
+        for (k, kind) in KINDS.iter().enumerate() {
+            let (arc, sigma) = found
+                .iter()
+                .map(|(arc, sigma)| (*arc, sigma[k]))
+                .reduce(|best, next| if next.1 > best.1 { next } else { best })
+                .context("no side state")?;
+            let table = &written.sigma[k];
+            table.validate().with_context(|| format!("{} default arc {} sigma {}", cell.name, label, kind))?;
+            let state = cell.arcs.get(arc).map(arc_label).with_context(|| format!("{} has no arc {}", cell.name, arc))?;
+            items.push(judge(check, &cell.name, &label, &state, kind, *point, table.lookup(point.0, point.1), sigma)?);
         }
     }
     Ok(items)
 }
 
+/// The unseen point of a default arc with the largest error against its limit, over
+/// every kind. Ties keep the first.
+pub fn worst_unseen(items: &[SigmaItem], arc: &str) -> Result<(f64, f64)> {
+    items
+        .iter()
+        .filter(|item| item.check == Check::Unseen && item.arc == arc)
+        .reduce(|worst, next| if next.ratio() > worst.ratio() { next } else { worst })
+        .map(|item| item.point)
+        .with_context(|| format!("no unseen-point item of arc {}", arc))
+}
+
+/// The side state of a default arc whose nominal delay at the inside point is the
+/// largest, over both output edges. `delays` gives a simulated arc's cell_rise and
+/// cell_fall in ns. Ties keep the first.
+pub fn worst_side_state(default: &DefaultArc, delays: impl Fn(usize) -> Result<[f64; 2]>) -> Result<usize> {
+    let mut worst: Option<(usize, f64)> = None;
+    for arc in &default.arcs {
+        let [rise, fall] = delays(*arc)?;
+        if !(rise.is_finite() && fall.is_finite()) {
+            bail!("arc {} has delays of {} and {} ns at the inside point", arc, rise, fall);
+        }
+        let delay = rise.max(fall);
+        if worst.map_or(true, |(_, largest)| delay > largest) {
+            worst = Some((*arc, delay));
+        }
+    }
+    worst.map(|(arc, _)| arc).with_context(|| format!("default arc {} has no side states", default_label(default)))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::estimate::TESTED_POINTS;
-    use crate::estimate::{testing, ArcTables};
+    use crate::estimate::testing;
     use crate::table::Table;
 
     /// A plane in slew and load, ns, so a bilinear lookup is exact anywhere.
@@ -140,30 +191,23 @@ mod tests {
         Table::new(slews, loads, values).unwrap()
     }
 
-    fn flat(value_ps: f64) -> Table {
-        plane(value_ps * PS_IN_NS, 0.0, 0.0)
+    fn flat(value_ps: f64) -> ArcTables {
+        ArcTables { nominal: vec![plane(0.02, 0.0, 0.0); 4], sigma: vec![plane(value_ps * PS_IN_NS, 0.0, 0.0); 4] }
     }
 
-    /// Estimates of the made-up cell with every written sigma `lib_ps` and Monte Carlo
-    /// sigma `mc_ps` on the A->Y states (B=0, B=1) and on B->Y.
-    fn estimates(lib_ps: f64, mc_ps: [f64; 3]) -> (Cell, CellEstimates) {
+    const POINTS: [(f64, f64); 2] = [(0.2, 0.03), (0.35, 0.08)];
+
+    /// Items of default arc A->Y (side states 0 and 1) with written sigma `lib_ps`
+    /// and reference sigma `reference_ps` for each side state.
+    fn items(check: Check, lib_ps: f64, reference_ps: [f64; 2]) -> Vec<SigmaItem> {
         let cell = testing::cell();
-        let tables = |value: f64| ArcTables { nominal: vec![flat(20.0); 4], sigma: vec![flat(value); 4] };
-        let estimates = CellEstimates {
-            cell: cell.name.clone(),
-            arcs: vec![tables(lib_ps), tables(lib_ps), tables(lib_ps)],
-            defaults: vec![tables(lib_ps), tables(lib_ps)],
-            points: tested_points(&cell).unwrap(),
-            monte_carlo: mc_ps.iter().map(|mc| vec![[mc * PS_IN_NS; 4]; TESTED_POINTS]).collect(),
-            capacitance: Vec::new(),
-        };
-        (cell, estimates)
+        let points: Vec<_> = POINTS.iter().map(|point| (*point, (0..2).map(|arc| (arc, [reference_ps[arc] * PS_IN_NS; 4])).collect())).collect();
+        table_items(check, &cell, &cell.default_arcs[0], &flat(lib_ps), &points).unwrap()
     }
 
-    fn passes(lib_ps: f64, mc_ps: f64) -> bool {
-        let (cell, estimates) = estimates(lib_ps, [mc_ps, mc_ps, mc_ps]);
-        let items = sigma_check(&cell, &estimates).unwrap();
-        assert_eq!(items.len(), 2 * TESTED_POINTS * 4);
+    fn passes(check: Check, lib_ps: f64, reference_ps: f64) -> bool {
+        let items = items(check, lib_ps, [reference_ps, reference_ps]);
+        assert_eq!(items.len(), POINTS.len() * 4);
         let verdict = items[0].pass;
         assert!(items.iter().all(|item| item.pass == verdict));
         verdict
@@ -172,103 +216,149 @@ mod tests {
     #[test]
     fn relative_limit_on_a_large_sigma() {
         // 15% of 10 ps is 1.5 ps
-        assert!(passes(11.49, 10.0));
-        assert!(!passes(11.51, 10.0));
-        assert!(passes(8.51, 10.0));
-        assert!(!passes(8.49, 10.0));
+        for check in [Check::MonteCarlo, Check::Unseen] {
+            assert!(passes(check, 11.49, 10.0));
+            assert!(!passes(check, 11.51, 10.0));
+            assert!(passes(check, 8.51, 10.0));
+            assert!(!passes(check, 8.49, 10.0));
+        }
     }
 
     #[test]
     fn floor_on_a_small_sigma() {
         // 15% of 1 ps is below the 0.3 ps floor
-        assert!(passes(1.29, 1.0));
-        assert!(!passes(1.31, 1.0));
-        assert!(passes(0.71, 1.0));
-        assert!(!passes(0.69, 1.0));
+        for check in [Check::MonteCarlo, Check::Unseen] {
+            assert!(passes(check, 1.29, 1.0));
+            assert!(!passes(check, 1.31, 1.0));
+            assert!(passes(check, 0.71, 1.0));
+            assert!(!passes(check, 0.69, 1.0));
+        }
+    }
+
+    #[test]
+    fn unseen_gate_just_past_its_bound_fails() {
+        // the D2 figures: a table reading 1.062 ps against a direct 0.625 ps
+        assert!(!passes(Check::Unseen, 1.062, 0.625));
+        assert!(passes(Check::Unseen, 0.924, 0.625));
+        assert!(!passes(Check::Unseen, 0.926, 0.625));
     }
 
     #[test]
     fn zero_sigma_fails_the_item() {
-        assert!(!passes(0.0, 0.1));
-        assert!(!passes(0.1, 0.0));
-        assert!(!passes(0.0, 0.0));
+        for check in [Check::MonteCarlo, Check::Unseen, Check::HalfStep] {
+            assert!(!passes(check, 0.0, 0.1));
+            assert!(!passes(check, 0.1, 0.0));
+            assert!(!passes(check, 0.0, 0.0));
+        }
+    }
+
+    #[test]
+    fn missing_reference_fails() {
+        let cell = testing::cell();
+        let points: Vec<_> = POINTS.iter().map(|point| (*point, Vec::new())).collect();
+        let error = table_items(Check::Unseen, &cell, &cell.default_arcs[0], &flat(1.0), &points).unwrap_err().to_string();
+        assert!(error.contains("A->Y") && error.contains("direct sensitivity"), "{}", error);
+        // a point where one side state has Monte Carlo takes that one
+        let points: Vec<_> = POINTS.iter().map(|point| (*point, vec![(1, [1e-3; 4])])).collect();
+        let items = table_items(Check::MonteCarlo, &cell, &cell.default_arcs[0], &flat(1.0), &points).unwrap();
+        assert!(items.iter().all(|item| item.state == "A->Y (B=1)"));
+        // a reference from another input's arc is refused
+        let points: Vec<_> = POINTS.iter().map(|point| (*point, vec![(2, [1e-3; 4])])).collect();
+        assert!(table_items(Check::MonteCarlo, &cell, &cell.default_arcs[0], &flat(1.0), &points).is_err());
+        assert!(judge(Check::Unseen, "c", "A->Y", "A->Y", "cell_rise", (0.1, 0.01), 1e-3, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn half_step_just_past_a_quarter_of_the_bound_fails() {
+        // a quarter of the 0.3 ps floor is 0.075 ps; a quarter of 15% of 4 ps is 0.15 ps
+        let at = |full: f64, half: f64| judge(Check::HalfStep, "c", "A->Y", "A->Y", "fall_transition", (0.3294, 0.008), full * PS_IN_NS, half * PS_IN_NS).unwrap().pass;
+        assert!(at(0.2985, 0.2236));
+        assert!(!at(0.2987, 0.2236));
+        assert!(at(0.1487, 0.2236));
+        assert!(!at(0.1485, 0.2236));
+        assert!(at(4.149, 4.0));
+        assert!(!at(4.151, 4.0));
+    }
+
+    #[test]
+    fn largest_reference_state_is_checked_in_either_order() {
+        for (reference, state) in [([10.0, 12.0], "A->Y (B=1)"), ([12.0, 10.0], "A->Y (B=0)")] {
+            let items = items(Check::MonteCarlo, 12.0, reference);
+            assert_eq!(items[0].arc, "A->Y");
+            assert_eq!(items[0].state, state);
+            assert!((items[0].reference_ps - 12.0).abs() < 1e-9);
+            assert!(items.iter().all(|item| item.pass));
+        }
+        // against the smaller state 11.6 ps would fail
+        assert!(items(Check::MonteCarlo, 11.6, [10.0, 11.6]).iter().all(|item| item.pass));
+    }
+
+    #[test]
+    fn lookup_is_at_the_point() {
+        let cell = testing::cell();
+        let mut tables = flat(1.0);
+        tables.sigma = vec![plane(2e-3, 4e-3, 50e-3); 4];
+        let expected = |point: (f64, f64)| 2e-3 + 4e-3 * point.0 + 50e-3 * point.1;
+        let points: Vec<_> = POINTS.iter().map(|point| (*point, vec![(2, [expected(*point); 4])])).collect();
+        let items = table_items(Check::MonteCarlo, &cell, &cell.default_arcs[1], &tables, &points).unwrap();
+        assert_eq!(items.len(), POINTS.len() * 4);
+        for item in items {
+            assert!((item.sigma_ps - expected(item.point) / PS_IN_NS).abs() < 1e-9, "{:?}", item);
+            assert!(item.error_ps < 1e-9 && item.pass);
+            assert_eq!(item.limit_ps, FLOOR_PS.max(RELATIVE_LIMIT * item.reference_ps));
+        }
     }
 
     #[test]
     fn description_names_the_item() {
-        let (cell, estimates) = estimates(0.0, [1.0, 2.0, 1.0]);
-        let text = sigma_check(&cell, &estimates).unwrap()[0].describe();
-        assert!(text.contains("test_cell A->Y at A->Y (B=1), cell_rise") && text.contains("fails"), "{}", text);
+        let text = items(Check::Unseen, 0.0, [1.0, 2.0])[0].describe();
+        assert!(text.contains("test_cell A->Y at A->Y (B=1), cell_rise") && text.contains("direct sensitivity") && text.contains("fails"), "{}", text);
     }
 
     #[test]
-    fn largest_monte_carlo_state_is_checked_in_either_order() {
-        // A->Y: the B=1 state is larger, then the B=0 state
-        for (mc, state) in [([10.0, 12.0, 12.0], "A->Y (B=1)"), ([12.0, 10.0, 12.0], "A->Y (B=0)")] {
-            let (cell, estimates) = estimates(12.0, mc);
-            let items = sigma_check(&cell, &estimates).unwrap();
-            let first = &items[0];
-            assert_eq!(first.arc, "A->Y");
-            assert_eq!(first.state, state);
-            assert!((first.sigma_mc_ps - 12.0).abs() < 1e-9);
-            assert!(first.pass);
-        }
-
-        // with the smaller state 11.6 ps would fail against 10 ps
-        let (cell, estimates) = estimates(11.6, [10.0, 12.0, 11.6]);
-        assert!(sigma_check(&cell, &estimates).unwrap().iter().all(|item| item.pass));
+    fn worst_unseen_point_in_either_order() {
+        let unseen = |point: (f64, f64), error: f64, limit: f64| SigmaItem {
+            check: Check::Unseen,
+            cell: "c".into(),
+            arc: "A->Y".into(),
+            state: "A->Y".into(),
+            kind: "cell_rise".into(),
+            point,
+            sigma_ps: 1.0,
+            reference_ps: 1.0,
+            limit_ps: limit,
+            error_ps: error,
+            pass: true,
+        };
+        // the larger error is not the larger share of its limit
+        let first = unseen((0.1, 0.01), 0.2, 0.3);
+        let second = unseen((0.2, 0.02), 0.25, 0.6);
+        assert_eq!(worst_unseen(&[first.clone(), second.clone()], "A->Y").unwrap(), (0.1, 0.01));
+        assert_eq!(worst_unseen(&[second.clone(), first.clone()], "A->Y").unwrap(), (0.1, 0.01));
+        let third = unseen((0.3, 0.03), 0.29, 0.3);
+        assert_eq!(worst_unseen(&[first.clone(), third.clone()], "A->Y").unwrap(), (0.3, 0.03));
+        assert_eq!(worst_unseen(&[third, first.clone()], "A->Y").unwrap(), (0.3, 0.03));
+        // Monte Carlo items and other arcs do not count
+        let mut other = second.clone();
+        other.check = Check::MonteCarlo;
+        other.error_ps = 10.0;
+        assert_eq!(worst_unseen(&[first.clone(), other], "A->Y").unwrap(), (0.1, 0.01));
+        assert!(worst_unseen(&[first], "B->Y").is_err());
     }
 
     #[test]
-    fn lookup_is_at_the_tested_point() {
-        let (cell, mut estimates) = estimates(1.0, [1.0, 1.0, 1.0]);
-        let sigma = plane(2e-3, 4e-3, 50e-3);
-        estimates.defaults[1].sigma = vec![sigma.clone(); 4];
-        let points = estimates.points.clone();
-        for (p, (slew, load)) in points.iter().enumerate() {
-            let expected_ps = (2e-3 + 4e-3 * slew + 50e-3 * load) / PS_IN_NS;
-            for k in 0..4 {
-                estimates.monte_carlo[2][p][k] = expected_ps * PS_IN_NS;
-            }
-        }
-        let items = sigma_check(&cell, &estimates).unwrap();
-        let b_items: Vec<&SigmaItem> = items.iter().filter(|item| item.arc == "B->Y").collect();
-        assert_eq!(b_items.len(), TESTED_POINTS * 4);
-        for item in b_items {
-            let expected_ps = (2e-3 + 4e-3 * item.point.0 + 50e-3 * item.point.1) / PS_IN_NS;
-            assert!((item.sigma_lib_ps - expected_ps).abs() < 1e-9, "{:?}", item);
-            assert!(item.error_ps < 1e-9 && item.pass);
-            assert_eq!(item.limit_ps, FLOOR_PS.max(RELATIVE_LIMIT * item.sigma_mc_ps));
-        }
-    }
-
-    #[test]
-    fn inconsistent_estimates_fail() {
-        let (cell, good) = estimates(1.0, [1.0, 1.0, 1.0]);
-        assert!(sigma_check(&cell, &good).is_ok());
-
-        let mut broken = good.clone();
-        broken.defaults.pop();
-        assert!(sigma_check(&cell, &broken).is_err());
-
-        let mut broken = good.clone();
-        broken.monte_carlo[1].pop();
-        assert!(sigma_check(&cell, &broken).is_err());
-
-        let mut broken = good.clone();
-        broken.points[1].0 *= 1.01;
-        assert!(sigma_check(&cell, &broken).is_err());
-
-        let mut broken = good.clone();
-        broken.monte_carlo[0][0][2] = f64::NAN;
-        assert!(sigma_check(&cell, &broken).is_err());
-
-        let mut broken = good.clone();
-        broken.defaults[0].sigma[3].values[0][0] = f64::INFINITY;
-        assert!(sigma_check(&cell, &broken).is_err());
-
-        let mut broken = good;
-        broken.cell = "other".to_string();
-        assert!(sigma_check(&cell, &broken).is_err());
+    fn worst_side_state_in_either_order() {
+        let cell = testing::cell();
+        let default = &cell.default_arcs[0];
+        // arc 0 has the larger fall delay, arc 1 the larger rise delay
+        let delays = |a: [f64; 2], b: [f64; 2]| move |arc: usize| Ok(if arc == 0 { a } else { b });
+        assert_eq!(worst_side_state(default, delays([0.030, 0.041], [0.040, 0.020])).unwrap(), 0);
+        assert_eq!(worst_side_state(default, delays([0.040, 0.020], [0.030, 0.041])).unwrap(), 1);
+        let mut reversed = default.clone();
+        reversed.arcs.reverse();
+        assert_eq!(worst_side_state(&reversed, delays([0.030, 0.041], [0.040, 0.020])).unwrap(), 0);
+        assert_eq!(worst_side_state(&reversed, delays([0.040, 0.020], [0.030, 0.041])).unwrap(), 1);
+        assert!(worst_side_state(default, delays([f64::NAN, 0.02], [0.03, 0.04])).is_err());
+        assert!(worst_side_state(default, |_| anyhow::bail!("no run")).is_err());
     }
 }

@@ -64,9 +64,12 @@ pub fn write_library(
         check_cell(cell, estimates).with_context(|| format!("library {}: cell {}", library, cell.name))?;
     }
     let mut plan = HeaderPlan::new(header, state)?;
-    for (cell, _) in cells {
-        plan.add_grid(&cell.slews, &cell.loads)?;
-        plan.add_grid(&cell.sigma_slews, &cell.sigma_loads)?;
+    for (_, estimates) in cells {
+        for tables in &estimates.defaults {
+            for table in tables.nominal.iter().chain(&tables.sigma) {
+                plan.add_grid(&table.index_1, &table.index_2)?;
+            }
+        }
     }
 
     let mut out = String::new();
@@ -615,20 +618,25 @@ fn same_index(a: &[f64], b: &[f64]) -> bool {
     a.len() == b.len() && a.iter().zip(b).all(|(x, y)| same(*x, *y))
 }
 
+/// The eight tables of an arc share one index, because consumers pair each nominal
+/// table with its sigma table, and that index holds every value of the nominal grid.
 fn check_tables(cell: &Cell, tables: &ArcTables) -> Result<()> {
-    let grids = [
-        ("nominal", &tables.nominal, &cell.slews, &cell.loads),
-        ("sigma", &tables.sigma, &cell.sigma_slews, &cell.sigma_loads),
-    ];
-    for (set, list, slews, loads) in grids {
+    let first = tables.nominal.first().context("no nominal tables")?;
+    let (slews, loads) = (&first.index_1, &first.index_2);
+    if !cell.slews.iter().all(|v| slews.iter().any(|w| same(*v, *w))) || !cell.loads.iter().all(|v| loads.iter().any(|w| same(*v, *w))) {
+        bail!("the tables' index does not hold the cell's nominal grid of slews and loads");
+    }
+    for (set, list) in [("nominal", &tables.nominal), ("sigma", &tables.sigma)] {
         if list.len() != KINDS.len() {
             bail!("{} {} tables where {} are needed", list.len(), set, KINDS.len());
         }
         for (kind, table) in KINDS.iter().zip(list.iter()) {
             let name = format!("{} {}", set, kind);
             if !same_index(&table.index_1, slews) || !same_index(&table.index_2, loads) {
-                bail!("{} table is not on the cell's {} grid of slews and loads", name, set);
+                bail!("{} table is not on the index of the arc's other tables", name);
             }
+            check_index("slew", &table.index_1)?;
+            check_index("load", &table.index_2)?;
             if table.values.len() != table.index_1.len()
                 || table.values.iter().any(|row| row.len() != table.index_2.len())
             {
@@ -839,8 +847,6 @@ mod tests {
             cell: cell.name.clone(),
             arcs: defaults.clone(),
             defaults,
-            points: Vec::new(),
-            monte_carlo: Vec::new(),
             capacitance: cell
                 .inputs
                 .iter()
@@ -1404,7 +1410,14 @@ mod tests {
 
         let mut off_grid = good.clone();
         off_grid.defaults[1].sigma[2].index_2[3] = 0.31;
-        assert!(cell_error(&cell, &off_grid).contains("not on the cell's sigma grid"));
+        assert!(cell_error(&cell, &off_grid).contains("not on the index of the arc's other tables"));
+
+        let mut without_kit_value = good.clone();
+        let tables = &mut without_kit_value.defaults[0];
+        for table in tables.nominal.iter_mut().chain(tables.sigma.iter_mut()) {
+            table.index_1[0] *= 1.5;
+        }
+        assert!(cell_error(&cell, &without_kit_value).contains("does not hold the cell's nominal grid"));
 
         let mut short = good.clone();
         short.defaults[0].nominal[1].values[2].pop();

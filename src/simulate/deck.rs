@@ -1,10 +1,11 @@
 use anyhow::{bail, Context, Result};
 use minijinja::{context, Environment};
+use serde::Serialize;
 
 use crate::cells::{Cell, Sense};
 
 use crate::simulate::job::Job;
-use crate::simulate::thresholds::{rest_time, Thresholds, START};
+use crate::simulate::thresholds::{Thresholds, SETTLE, START, STEP_CAP};
 use crate::state::State;
 use crate::units::PF;
 
@@ -25,21 +26,51 @@ pub fn node(port: &str) -> String {
     port.to_ascii_lowercase()
 }
 
+#[derive(Serialize)]
+struct EdgeNames {
+    delay: &'static str,
+    edge: &'static str,
+    v_out: f64,
+    v_from: f64,
+    v_to: f64,
+    v_settle: f64,
+}
+
+fn edge_names(rising: bool, thresholds: &Thresholds, vdd: f64) -> EdgeNames {
+    if rising {
+        EdgeNames {
+            delay: "cell_rise",
+            edge: "rise",
+            v_out: thresholds.output_rise * vdd,
+            v_from: thresholds.slew_lower_rise * vdd,
+            v_to: thresholds.slew_upper_rise * vdd,
+            v_settle: (1.0 - SETTLE) * vdd,
+        }
+    } else {
+        EdgeNames {
+            delay: "cell_fall",
+            edge: "fall",
+            v_out: thresholds.output_fall * vdd,
+            v_from: thresholds.slew_upper_fall * vdd,
+            v_to: thresholds.slew_lower_fall * vdd,
+            v_settle: SETTLE * vdd,
+        }
+    }
+}
+
+/// Smallest step a deck takes, seconds; a smaller one means a broken probe.
+pub const SMALLEST_STEP: f64 = 0.1e-12;
+
 /// Renders the deck and control program of one job.
 pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thresholds) -> Result<String> {
     let arc = cell.arcs.get(job.arc).with_context(|| format!("{} has no arc {}", cell.name, job.arc))?;
     let vdd = state.vdd;
-    // the kit index is increasing, as the kit reader checks
-    let largest_kit_load = *cell.kit_loads.last().with_context(|| format!("{} has no kit load index", cell.name))?;
-    if !(largest_kit_load > 0.0) {
-        bail!("{} has no positive kit load index", cell.name);
-    }
 
     // sources
     let mut sources = Vec::new();
     for pin in &cell.inputs {
         if *pin == arc.input {
-            sources.push(format!("v_{0} {0} 0 pulse(0 {1} {2:e} 1e-11 1e-11 1e-9 1e-8)", node(pin), vdd, START));
+            sources.push(format!("v_{0} {0} 0 pulse(0 {1} {2:e} 1e-11 1e-11 1 2)", node(pin), vdd, START));
         } else {
             let level = arc
                 .side
@@ -52,16 +83,11 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
     }
     let ports: Vec<String> = cell.ports.iter().map(|port| node(port)).collect();
 
-    // edges
-    let rising_output_first = match arc.sense {
+    // output edge of each transient
+    let output_rises_first = match arc.sense {
         Sense::PositiveUnate => true,
         Sense::NegativeUnate => false,
         Sense::NonUnate => bail!("{} arc {} has no single sense", cell.name, job.arc),
-    };
-    let (first_delay, first_edge, v_out_first, second_delay, second_edge, v_out_second) = if rising_output_first {
-        ("cell_rise", "rise", thresholds.output_rise, "cell_fall", "fall", thresholds.output_fall)
-    } else {
-        ("cell_fall", "fall", thresholds.output_fall, "cell_rise", "rise", thresholds.output_rise)
     };
 
     // run vectors
@@ -69,26 +95,25 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
     if runs.is_empty() {
         bail!("job {} has no runs", job.id);
     }
-    let rises: Vec<f64> = runs.iter().map(|run| thresholds.full_ramp(run.slew, true)).collect();
-    let falls: Vec<f64> = runs.iter().map(|run| thresholds.full_ramp(run.slew, false)).collect();
-    let rests: Vec<f64> = runs
-        .iter()
-        .zip(rises.iter().zip(&falls))
-        .map(|(run, (rise, fall))| rest_time(rise.max(*fall), run.load, largest_kit_load))
-        .collect();
     if runs.iter().any(|run| run.shifts.len() != cell.devices.len()) {
         bail!("job {}: a run does not give one shift per device", job.id);
     }
+    for run in runs {
+        for edge in &run.edges {
+            if !(edge.step >= SMALLEST_STEP && edge.step <= STEP_CAP) || !(edge.stop > START + edge.step) {
+                bail!("job {} run {}: step {:e} s or stop {:e} s is out of range", job.id, run.id, edge.step, edge.stop);
+            }
+        }
+    }
     let mut vectors = String::new();
     vector(&mut vectors, "run_id", runs.iter().map(|run| run.id as f64));
-    vector(&mut vectors, "run_rise", rises.iter().cloned());
-    vector(&mut vectors, "run_fall", falls.iter().cloned());
-    vector(&mut vectors, "run_rest", rests.iter().cloned());
     vector(&mut vectors, "run_load", runs.iter().map(|run| run.load * PF));
-    if let Some(run) = runs.iter().find(|run| !(run.step >= 1e-12 && run.step <= 10e-12)) {
-        bail!("job {} run {}: step {} s is outside 1 ps to 10 ps", job.id, run.id, run.step);
-    }
-    vector(&mut vectors, "run_tmax", runs.iter().map(|run| run.step));
+    vector(&mut vectors, "run_rise", runs.iter().map(|run| thresholds.full_ramp(run.slew, true)));
+    vector(&mut vectors, "run_fall", runs.iter().map(|run| thresholds.full_ramp(run.slew, false)));
+    vector(&mut vectors, "run_step_rise", runs.iter().map(|run| run.edges[0].step));
+    vector(&mut vectors, "run_stop_rise", runs.iter().map(|run| run.edges[0].stop));
+    vector(&mut vectors, "run_step_fall", runs.iter().map(|run| run.edges[1].step));
+    vector(&mut vectors, "run_stop_fall", runs.iter().map(|run| run.edges[1].stop));
     let devices: Vec<String> = cell.devices.iter().map(|d| d.name.to_ascii_lowercase()).collect();
     for (index, device) in devices.iter().enumerate() {
         vector(&mut vectors, &format!("shift_{}", device), runs.iter().map(|run| run.shifts[index]));
@@ -111,8 +136,8 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
     environment.add_template("arc", ARC_TEMPLATE)?;
     let text = environment.get_template("arc")?.render(context! {
         cell => cell.name,
-        input => arc.input,
-        output => arc.output,
+        input => node(&arc.input),
+        output => node(&arc.output),
         side => side,
         runs => runs.len(),
         corner => state.corner,
@@ -125,18 +150,10 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
         vectors => vectors.trim_end(),
         devices => devices,
         start => format!("{:e}", START),
-        first_delay => first_delay,
-        first_edge => first_edge,
-        second_delay => second_delay,
-        second_edge => second_edge,
         v_in_rise => thresholds.input_rise * vdd,
         v_in_fall => thresholds.input_fall * vdd,
-        v_out_first => v_out_first * vdd,
-        v_out_second => v_out_second * vdd,
-        v_slew_low_rise => thresholds.slew_lower_rise * vdd,
-        v_slew_high_rise => thresholds.slew_upper_rise * vdd,
-        v_slew_low_fall => thresholds.slew_lower_fall * vdd,
-        v_slew_high_fall => thresholds.slew_upper_fall * vdd,
+        first => edge_names(output_rises_first, thresholds, vdd),
+        second => edge_names(!output_rises_first, thresholds, vdd),
     })?;
     Ok(text)
 }

@@ -1,20 +1,43 @@
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 
-/// What a run contributes to.
-#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq)]
+/// What a run contributes to. Every run of one arc at one point has its own purpose,
+/// so (cell, arc, slew, load, purpose) names a run.
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Purpose {
-    /// nominal run at entry (slew index, load index) of the sigma grid
-    Nominal { slew: usize, load: usize },
-    /// device `device` stepped by one sigma at an entry of the sigma grid
-    Sensitivity { slew: usize, load: usize, device: usize },
-    /// Monte Carlo sample at tested point `point` (0 inside, 1 last interval)
-    MonteCarlo { point: usize, sample: usize },
-    /// nominal run whose output edges set the step of one entry of the plan
-    Probe { entry: usize },
+    /// nominal run whose output edges set the step and stop time of the point
+    Probe,
+    Nominal { half_step: bool },
+    /// device stepped by one sigma
+    Sensitivity { device: usize, half_step: bool },
+    /// sample of the cell's whitened population, always at half the step
+    MonteCarlo { sample: usize },
 }
 
-/// One two-edge transient.
-#[derive(Serialize, Deserialize, Clone, Debug)]
+impl Purpose {
+    pub fn describe(&self, slew: f64, load: f64) -> String {
+        let half = |half_step: bool| if half_step { " at half step" } else { "" };
+        match self {
+            Purpose::Probe => format!("probe at {} ns, {} pF", slew, load),
+            Purpose::Nominal { half_step } => format!("nominal{} at {} ns, {} pF", half(*half_step), slew, load),
+            Purpose::Sensitivity { device, half_step } => {
+                format!("device {} stepped{} at {} ns, {} pF", device, half(*half_step), slew, load)
+            }
+            Purpose::MonteCarlo { sample } => format!("Monte Carlo sample {} at {} ns, {} pF", sample, slew, load),
+        }
+    }
+}
+
+/// Largest step and stop time of one transient, seconds.
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq)]
+pub struct Edge {
+    pub step: f64,
+    pub stop: f64,
+}
+
+/// Two transients, each from its own operating point: the input rises in the first
+/// and falls in the second.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
 pub struct Run {
     pub id: usize,
     pub purpose: Purpose,
@@ -24,8 +47,8 @@ pub struct Run {
     pub load: f64,
     /// gate shift of each device, volts, in Cell::devices order
     pub shifts: Vec<f64>,
-    /// largest transient step, seconds
-    pub step: f64,
+    /// input rising, input falling
+    pub edges: [Edge; 2],
 }
 
 /// One deck and one control program for one simulated arc of one cell.
@@ -41,10 +64,12 @@ pub struct Job {
 pub const MAX_RUNS_PER_JOB: usize = 400;
 
 /// Measured values of a finished job, by run id, in SI units: cell_rise, cell_fall,
-/// rise_transition and fall_transition in seconds, transitions divided by the slew derate,
-/// rise_charge and fall_charge (charge into the switching input pin over its full ramp, negative on the falling ramp) in coulombs.
-#[derive(Serialize, Deserialize, Clone, Debug, Default)]
+/// rise_transition and fall_transition in seconds (transitions divided by the slew
+/// derate), rise_charge and fall_charge in coulombs (charge into the switching input
+/// over its ramp, negative on the falling ramp), and rise_settle and fall_settle, the
+/// time at which the rising or falling output last crossed 98% or 2% of the supply.
+#[derive(Serialize, Deserialize, Clone, Debug, Default, PartialEq)]
 pub struct JobResult {
     pub job: String,
-    pub runs: std::collections::BTreeMap<usize, std::collections::BTreeMap<String, f64>>,
+    pub runs: BTreeMap<usize, BTreeMap<String, f64>>,
 }

@@ -7,29 +7,28 @@ use std::sync::atomic::{AtomicBool, Ordering};
 use std::sync::Mutex;
 use std::time::Instant;
 
-use crate::cells::{Cell, Sense};
+use crate::cells::Cell;
 use crate::simulate::deck::render_arc_deck;
 use crate::simulate::thresholds::Thresholds;
 use crate::files::write_atomic;
 use crate::simulate::ngspice;
+use crate::simulate::thresholds::SETTLE;
 use crate::simulate::job::{Job, JobResult};
 use crate::state::State;
 
 /// Names every run of an arc deck must print.
-pub const MEASURED: [&str; 8] = [
+pub const MEASURED: [&str; 10] = [
     "cell_rise",
     "cell_fall",
     "rise_transition",
     "fall_transition",
     "rise_current",
     "fall_current",
-    "settle_first",
-    "settle_second",
+    "rise_settle",
+    "fall_settle",
+    "rise_level",
+    "fall_level",
 ];
-
-/// Share of the supply within which the output must have reached its rail before
-/// the next edge and before the stop time.
-pub const SETTLE: f64 = 0.02;
 
 /// Wall time of one job, deck load included; an ngspice process runs on one thread,
 /// so this is also its core time.
@@ -121,12 +120,7 @@ impl<'a> Pool<'a> {
         let parsed = ngspice::parse(&stdout, &stderr, status).with_context(context)?;
         ngspice::check_options(&parsed.options, &self.state.options).with_context(context)?;
         ngspice::check_temperature(&parsed, self.state.temperature).with_context(context)?;
-        let starts_high = match arc.sense {
-            Sense::NegativeUnate => true,
-            Sense::PositiveUnate => false,
-            Sense::NonUnate => bail!("{}: a simulated arc must have one sense", label),
-        };
-        let result = collect(job, &parsed.runs, self.state.vdd, starts_high, self.thresholds.slew_derate).with_context(context)?;
+        let result = collect(job, &parsed.runs, self.state.vdd, self.thresholds.slew_derate).with_context(context)?;
         write_atomic(&results_dir.join(format!("{}.json", job.id)), &serde_json::to_string(&result)?)?;
         Ok(result)
     }
@@ -140,16 +134,10 @@ pub fn side_label(side: &[(String, bool)]) -> String {
 }
 
 /// Checks every run of a job and keeps its measured values: delays and transitions
-/// in seconds, and the charge into the input pin over each ramp in coulombs. A
-/// transition is kept as a Liberty table holds it, the time between the slew
-/// thresholds divided by slew_derate_from_library.
-pub fn collect(
-    job: &Job,
-    runs: &BTreeMap<usize, ngspice::RunValues>,
-    vdd: f64,
-    starts_high: bool,
-    slew_derate: f64,
-) -> Result<JobResult> {
+/// in seconds, the charge into the input pin over each ramp in coulombs, and the time
+/// at which each output edge settled. A transition is kept as a Liberty table holds
+/// it, the time between the slew thresholds divided by slew_derate_from_library.
+pub fn collect(job: &Job, runs: &BTreeMap<usize, ngspice::RunValues>, vdd: f64, slew_derate: f64) -> Result<JobResult> {
     if !(slew_derate > 0.0 && slew_derate.is_finite()) {
         bail!("slew derate {} is not positive", slew_derate);
     }
@@ -162,11 +150,16 @@ pub fn collect(
                 bail!("{} printed no {}", place(), name);
             }
         }
-        let (after_first, after_second) = if starts_high { (0.0, vdd) } else { (vdd, 0.0) };
-        for (name, rail) in [("settle_first", after_first), ("settle_second", after_second)] {
+        for (name, rail) in [("rise_level", vdd), ("fall_level", 0.0)] {
             let level = values[name];
             if (level - rail).abs() > SETTLE * vdd {
-                bail!("{}: output at {} V is not within 2% of the {} V rail before the next edge ({})", place(), level, rail, name);
+                bail!(
+                    "{}: output at {} V is not within 2% of the {} V rail at the stop time ({}), so the edge has not settled",
+                    place(),
+                    level,
+                    rail,
+                    name
+                );
             }
         }
         for name in ["rise_transition", "fall_transition"] {
@@ -181,7 +174,7 @@ pub fn collect(
             bail!("{}: input charge {} C on the rising ramp and {} C on the falling ramp have the wrong sign", place(), rise_charge, fall_charge);
         }
         let mut kept = BTreeMap::new();
-        for name in ["cell_rise", "cell_fall"] {
+        for name in ["cell_rise", "cell_fall", "rise_settle", "fall_settle"] {
             kept.insert(name.to_string(), values[name]);
         }
         for name in ["rise_transition", "fall_transition"] {
@@ -200,18 +193,25 @@ pub fn collect(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::simulate::job::{Purpose, Run};
+    use crate::simulate::job::{Edge, Purpose, Run};
 
     fn job() -> Job {
         Job {
             id: "unit.arc0.grid0".into(),
             cell: "unit".into(),
             arc: 0,
-            runs: vec![Run { id: 0, purpose: Purpose::Nominal { slew: 0, load: 0 }, slew: 0.1, load: 0.01, shifts: vec![0.0], step: 8e-12 }],
+            runs: vec![Run {
+                id: 0,
+                purpose: Purpose::Nominal { half_step: false },
+                slew: 0.1,
+                load: 0.01,
+                shifts: vec![0.0],
+                edges: [Edge { step: 8e-12, stop: 1e-9 }; 2],
+            }],
         }
     }
 
-    fn values(settle_first: f64, settle_second: f64) -> BTreeMap<usize, ngspice::RunValues> {
+    fn values(fall_level: f64, rise_level: f64) -> BTreeMap<usize, ngspice::RunValues> {
         let mut v = ngspice::RunValues::new();
         for (name, value) in [
             ("cell_rise", 2e-11),
@@ -220,8 +220,10 @@ mod tests {
             ("fall_transition", 9e-12),
             ("rise_current", -2e-15),
             ("fall_current", 2e-15),
-            ("settle_first", settle_first),
-            ("settle_second", settle_second),
+            ("rise_settle", 2.1e-10),
+            ("fall_settle", 1.9e-10),
+            ("rise_level", rise_level),
+            ("fall_level", fall_level),
         ] {
             v.insert(name.into(), value);
         }
@@ -230,43 +232,52 @@ mod tests {
 
     #[test]
     fn settled_run_is_kept() {
-        let result = collect(&job(), &values(0.0, 1.2), 1.2, true, 1.0).unwrap();
+        let result = collect(&job(), &values(0.0, 1.2), 1.2, 1.0).unwrap();
         assert_eq!(result.runs[&0]["rise_charge"], 2e-15);
         assert_eq!(result.runs[&0]["fall_charge"], -2e-15);
+        assert_eq!(result.runs[&0]["rise_settle"], 2.1e-10);
+    }
+
+    #[test]
+    fn unsettled_output_at_the_stop_time_fails() {
+        // the falling output still 30 mV above ground
+        let error = collect(&job(), &values(0.03, 1.2), 1.2, 1.0).unwrap_err().to_string();
+        assert!(error.contains("fall_level") && error.contains("not settled"), "{}", error);
     }
 
     #[test]
     fn settle_limit_two_percent() {
         // 2% of 1.2 V is 24 mV
-        collect(&job(), &values(0.0239, 1.2), 1.2, true, 1.0).unwrap();
-        assert!(collect(&job(), &values(0.0241, 1.2), 1.2, true, 1.0).is_err());
-        collect(&job(), &values(0.0, 1.1761), 1.2, true, 1.0).unwrap();
-        assert!(collect(&job(), &values(0.0, 1.1759), 1.2, true, 1.0).is_err());
-        assert!(collect(&job(), &values(0.0, 1.2), 1.2, false, 1.0).is_err());
+        collect(&job(), &values(0.0239, 1.2), 1.2, 1.0).unwrap();
+        assert!(collect(&job(), &values(0.0241, 1.2), 1.2, 1.0).is_err());
+        collect(&job(), &values(0.0, 1.1761), 1.2, 1.0).unwrap();
+        assert!(collect(&job(), &values(0.0, 1.1759), 1.2, 1.0).is_err());
+        // an output that never switched reads the other rail
+        assert!(collect(&job(), &values(1.2, 0.0), 1.2, 1.0).is_err());
     }
 
     #[test]
     fn transitions_are_divided_by_the_slew_derate() {
         // a 10 ps time between the thresholds is a 12.5 ps table slew at a derate of 0.8
-        let result = collect(&job(), &values(0.0, 1.2), 1.2, true, 0.8).unwrap();
+        let result = collect(&job(), &values(0.0, 1.2), 1.2, 0.8).unwrap();
         assert!((result.runs[&0]["rise_transition"] - 12.5e-12).abs() < 1e-24);
         assert!((result.runs[&0]["fall_transition"] - 9e-12 / 0.8).abs() < 1e-24);
         assert_eq!(result.runs[&0]["cell_rise"], 2e-11);
-        assert!(collect(&job(), &values(0.0, 1.2), 1.2, true, 0.0).is_err());
+        assert!(collect(&job(), &values(0.0, 1.2), 1.2, 0.0).is_err());
     }
 
     #[test]
     fn missing_run_fails() {
         let mut runs = values(0.0, 1.2);
         runs.clear();
-        assert!(collect(&job(), &runs, 1.2, true, 1.0).is_err());
+        assert!(collect(&job(), &runs, 1.2, 1.0).is_err());
     }
 
     #[test]
     fn missing_value_fails() {
         let mut runs = values(0.0, 1.2);
         runs.get_mut(&0).unwrap().remove("fall_transition");
-        let error = collect(&job(), &runs, 1.2, true, 1.0).unwrap_err().to_string();
+        let error = collect(&job(), &runs, 1.2, 1.0).unwrap_err().to_string();
         assert!(error.contains("fall_transition"), "{}", error);
     }
 
@@ -275,6 +286,6 @@ mod tests {
         let mut runs = values(0.0, 1.2);
         let first = runs[&0].clone();
         runs.insert(7, first);
-        assert!(collect(&job(), &runs, 1.2, true, 1.0).is_err());
+        assert!(collect(&job(), &runs, 1.2, 1.0).is_err());
     }
 }

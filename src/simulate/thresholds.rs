@@ -1,9 +1,14 @@
 use anyhow::{bail, Context, Result};
 
 use crate::kit::LibertyHeader;
+use crate::simulate::job::Edge;
 use crate::units::NS;
 
-/// Start of the first input edge, seconds.
+/// Share of the supply within which the output must have reached its rail at the
+/// stop time.
+pub const SETTLE: f64 = 0.02;
+
+/// Start of the input edge, seconds.
 pub const START: f64 = 20e-12;
 
 /// Measurement thresholds of the kit header, as fractions of the swing.
@@ -70,25 +75,59 @@ impl Thresholds {
     }
 }
 
-/// The largest transient step: a tenth of the input's full ramp, between 3 ps and 10 ps.
-/// Coarser steps move a fast delay by more than the 0.3 ps sigma floor, and above
-/// 10 ps a one-sigma sensitivity of a slow output transition carries about 0.5 ps
-/// of step noise (inv_8 at 2.11 ns and 2.11 pF).
+/// The largest step of the timed path's ramp: a tenth of the input's full ramp,
+/// between 3 ps and 10 ps.
 pub fn largest_step(full_ramp: f64) -> f64 {
     (full_ramp / 10.0).clamp(3e-12, 10e-12)
 }
 
-/// The largest step of a run whose output edges are known: a tenth of the shortest of
-/// the full input ramps and the full output edges, between 3 ps and 10 ps.
-pub fn step_for_edges(input_rise: f64, input_fall: f64, output_rise: f64, output_fall: f64) -> f64 {
-    let shortest = input_rise.min(input_fall).min(output_rise).min(output_fall);
-    (shortest / 10.0).clamp(3e-12, 10e-12)
+/// Largest step of any arc transient, seconds. At 10 ps the sensitivity sigma of the
+/// inv_8 rise transition at 2.5074 ns and 1 fF read 0.158 ps and at 5 ps 0.055 ps,
+/// against 0.074 ps at 0.6 ps, so the half-step check missed at 10 ps.
+pub const STEP_CAP: f64 = 5e-12;
+/// The step is at most this share of the full input ramp.
+pub const RAMP_PARTS: f64 = 10.0;
+/// The step is at most this share of the output's time between its slew thresholds.
+/// A twelfth left 0.08 ps of step error in the sensitivity sigma of the nor2_2 fall
+/// transition at 0.3294 ns and 8 fF, more than a quarter of the 0.3 ps floor; a
+/// twentieth left none that the half-step runs resolved.
+pub const OUTPUT_PARTS: f64 = 20.0;
+/// A table transient runs this many times as long as its probe took to settle.
+pub const SETTLE_MARGIN: f64 = 1.5;
+
+/// The stop time at or after `stop`, 0.37 of a step past a whole number of steps
+/// after the input ramp ends. Once the output has settled ngspice takes equal steps
+/// from the ramp's end, and a stop time on that grid left a last step of 6e-24 s that
+/// failed with "Timestep too small" (inv_8 at 1.263 ns and 0.864 pF, 5 ps step). The
+/// fraction stays clear of the grid at half and a quarter of the step too.
+fn clear_stop(full_ramp: f64, stop: f64, step: f64) -> f64 {
+    let ramp_end = START + full_ramp;
+    ramp_end + (((stop - ramp_end) / step).ceil() + 0.37) * step
 }
 
-/// Rest after each input edge, seconds: long enough for the output to settle within
-/// 2% of its rail, which every run checks.
-pub fn rest_time(full_ramp: f64, load_pf: f64, largest_kit_load_pf: f64) -> f64 {
-    0.5 * full_ramp + 0.3 * NS + 6.0 * NS * load_pf / largest_kit_load_pf
+/// Step and stop time of a probe run: the step follows the input ramp alone, and the
+/// stop leaves the output time to settle at any load of the kit index.
+pub fn probe_edge(full_ramp: f64, load_pf: f64, largest_kit_load_pf: f64) -> Edge {
+    let step = (full_ramp / RAMP_PARTS).min(STEP_CAP);
+    let stop = START + 1.5 * full_ramp + 0.3 * NS + 6.0 * NS * load_pf / largest_kit_load_pf;
+    Edge { step, stop: clear_stop(full_ramp, stop, step) }
+}
+
+/// Step and stop time of the table runs at a point, from its probe: the output's time
+/// between its slew thresholds (`output_transition`, before any derate) and the time
+/// at which the output last crossed 98% of its swing.
+pub fn table_edge(full_ramp: f64, output_transition: f64, settled: f64) -> Result<Edge> {
+    if !(full_ramp > 0.0 && output_transition > 0.0 && settled > START) || !settled.is_finite() {
+        bail!(
+            "probe gives ramp {:e} s, output transition {:e} s and settle time {:e} s: none may be zero and the output must settle after the input starts",
+            full_ramp,
+            output_transition,
+            settled
+        );
+    }
+    let step = (full_ramp / RAMP_PARTS).min(output_transition / OUTPUT_PARTS).min(STEP_CAP);
+    let stop = START + full_ramp.max(SETTLE_MARGIN * (settled - START));
+    Ok(Edge { step, stop: clear_stop(full_ramp, stop, step) })
 }
 
 #[cfg(test)]
@@ -144,15 +183,68 @@ mod tests {
         assert!(error.contains("output_threshold_pct_rise"), "{}", error);
     }
 
+    /// Steps from the ramp's end to the stop time, as a whole and a fraction.
+    fn steps_after_ramp(full_ramp: f64, edge: &Edge) -> f64 {
+        (edge.stop - START - full_ramp) / edge.step
+    }
+
     #[test]
-    fn step_follows_the_shortest_edge() {
-        // a slow input ramp with a 25 ps output edge (42 ps from rail to rail)
-        assert!((step_for_edges(1e-9, 1e-9, 42e-12, 80e-12) - 4.2e-12).abs() < 1e-24);
-        assert!((step_for_edges(80e-12, 1e-9, 1e-9, 42e-12) - 4.2e-12).abs() < 1e-24);
-        assert_eq!(step_for_edges(1e-9, 1e-9, 1e-9, 1e-9), 10e-12);
-        assert_eq!(step_for_edges(1e-9, 1e-9, 5e-12, 1e-9), 3e-12);
-        assert!(step_for_edges(1e-9, 1e-9, 99e-12, 1e-9) < 10e-12);
-        assert_eq!(step_for_edges(1e-9, 1e-9, 101e-12, 1e-9), 10e-12);
+    fn table_step_follows_the_shortest_of_ramp_output_and_cap() {
+        // a slow input ramp with a 25 ps output transition
+        assert!((table_edge(0.2e-9, 25e-12, 400e-12).unwrap().step - 1.25e-12).abs() < 1e-24);
+        // a fast ramp with a slow output
+        assert!((table_edge(31e-12, 300e-12, 900e-12).unwrap().step - 3.1e-12).abs() < 1e-24);
+        // both slow: the cap, just past and just inside each share
+        assert_eq!(table_edge(2e-9, 1e-9, 3e-9).unwrap().step, STEP_CAP);
+        assert!(table_edge(2e-9, 99e-12, 3e-9).unwrap().step < STEP_CAP);
+        assert_eq!(table_edge(2e-9, 101e-12, 3e-9).unwrap().step, STEP_CAP);
+        assert!(table_edge(49e-12, 1e-9, 3e-9).unwrap().step < STEP_CAP);
+        assert_eq!(table_edge(51e-12, 1e-9, 3e-9).unwrap().step, STEP_CAP);
+    }
+
+    #[test]
+    fn table_stop_covers_the_ramp_and_the_settling() {
+        // settled at 400 ps: 1.5 times 380 ps after the start, then to the next 0.37 of a step
+        let edge = table_edge(0.2e-9, 25e-12, 400e-12).unwrap();
+        assert!(edge.stop >= START + 570e-12 && edge.stop <= START + 570e-12 + 1.37 * edge.step);
+        // an output that settles before the slow ramp ends still runs to the ramp's end
+        let edge = table_edge(4e-9, 50e-12, START + 1e-9).unwrap();
+        assert!(edge.stop > START + 4e-9 && edge.stop <= START + 4e-9 + 1.37 * edge.step);
+        let edge = table_edge(4e-9, 50e-12, START + 3e-9).unwrap();
+        assert!(edge.stop >= START + 4.5e-9 && edge.stop <= START + 4.5e-9 + 1.37 * edge.step);
+    }
+
+    #[test]
+    fn stop_lies_off_the_step_grid_after_the_ramp() {
+        // the failing probe: 1.263 ns slew, 0.864 pF, 5 ps step, stop 5.6375 ns
+        let ramp = 2.105e-9;
+        let cases = [(ramp, probe_edge(ramp, 0.864, 2.4)), (ramp, table_edge(ramp, 0.5e-9, 2.3e-9).unwrap()), (31e-12, table_edge(31e-12, 8e-12, 90e-12).unwrap())];
+        for (ramp, edge) in cases {
+            let steps = steps_after_ramp(ramp, &edge);
+            for scale in [1.0, 2.0, 4.0] {
+                let fraction = (steps * scale).fract();
+                assert!(fraction > 0.3 && fraction < 0.97, "{:?} at 1/{} step: {}", edge, scale, fraction);
+            }
+        }
+    }
+
+    #[test]
+    fn table_edge_refuses_a_probe_that_did_not_settle_or_switch() {
+        assert!(table_edge(1e-10, 2e-11, START).is_err());
+        assert!(table_edge(1e-10, 0.0, 1e-9).is_err());
+        assert!(table_edge(0.0, 2e-11, 1e-9).is_err());
+        assert!(table_edge(1e-10, 2e-11, f64::NAN).is_err());
+        assert!(table_edge(1e-10, 2e-11, f64::INFINITY).is_err());
+    }
+
+    #[test]
+    fn probe_edge_of_the_largest_kit_load() {
+        let edge = probe_edge(1e-9, 0.3, 0.3);
+        assert!((edge.step - STEP_CAP).abs() < 1e-24);
+        let least = START + 1.5e-9 + 0.3e-9 + 6e-9;
+        assert!(edge.stop >= least && edge.stop <= least + 1.37 * edge.step);
+        let edge = probe_edge(31e-12, 0.001, 0.3);
+        assert!((edge.step - 3.1e-12).abs() < 1e-24);
     }
 
     #[test]

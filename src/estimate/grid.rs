@@ -1,0 +1,365 @@
+use anyhow::{bail, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeSet;
+
+/// Refinement rounds at most.
+pub const ROUNDS: usize = 3;
+/// Values added to each axis at most, over all rounds.
+pub const ADDED_PER_AXIS: usize = 12;
+/// A centre splits its cell when its sigma differs from the bilinear value of the
+/// cell's corners by more than this share of the sigma bound.
+pub const SPLIT_SHARE: f64 = 0.5;
+
+/// Slew (ns) and load (pF) axes of one input's sigma and nominal tables.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct Grid {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+pub fn geometric_mean(a: f64, b: f64) -> f64 {
+    (a * b).sqrt()
+}
+
+/// One third of the way from `low` to `high` in log coordinates.
+pub fn log_third(low: f64, high: f64) -> f64 {
+    (low.ln() + (high.ln() - low.ln()) / 3.0).exp()
+}
+
+fn check_axis(name: &str, values: &[f64]) -> Result<()> {
+    if values.len() < 2 {
+        bail!("the {} axis holds {} values, at least 2 are needed", name, values.len());
+    }
+    if let Some(value) = values.iter().find(|value| !(value.is_finite() && **value > 0.0)) {
+        bail!("the {} axis holds {}, every value must be positive", name, value);
+    }
+    if let Some(pair) = values.windows(2).find(|pair| pair[0] >= pair[1]) {
+        bail!("the {} axis is not strictly increasing ({} then {})", name, pair[0], pair[1]);
+    }
+    Ok(())
+}
+
+/// Corners of one grid cell: slews s0 < s1 and loads l0 < l1.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct GridCell {
+    pub slews: [f64; 2],
+    pub loads: [f64; 2],
+}
+
+impl GridCell {
+    pub fn centre(&self) -> (f64, f64) {
+        (geometric_mean(self.slews[0], self.slews[1]), geometric_mean(self.loads[0], self.loads[1]))
+    }
+
+    /// The point the refinement never looks at: a third of the cell on both axes in log coordinates.
+    pub fn unseen(&self) -> (f64, f64) {
+        (log_third(self.slews[0], self.slews[1]), log_third(self.loads[0], self.loads[1]))
+    }
+
+    fn key(&self) -> [u64; 4] {
+        [self.slews[0].to_bits(), self.slews[1].to_bits(), self.loads[0].to_bits(), self.loads[1].to_bits()]
+    }
+
+    /// Bilinear interpolation of corner values [[s0l0, s0l1], [s1l0, s1l1]] at (slew, load),
+    /// linear in the index values as a Liberty reader interpolates.
+    pub fn bilinear(&self, corners: [[f64; 2]; 2], slew: f64, load: f64) -> f64 {
+        let x = (slew - self.slews[0]) / (self.slews[1] - self.slews[0]);
+        let y = (load - self.loads[0]) / (self.loads[1] - self.loads[0]);
+        let low = corners[0][0] + (corners[1][0] - corners[0][0]) * x;
+        let high = corners[0][1] + (corners[1][1] - corners[0][1]) * x;
+        low + (high - low) * y
+    }
+}
+
+impl Grid {
+    pub fn validate(&self) -> Result<()> {
+        check_axis("slew", &self.slews)?;
+        check_axis("load", &self.loads)
+    }
+
+    pub fn entries(&self) -> Vec<(f64, f64)> {
+        self.slews.iter().flat_map(|slew| self.loads.iter().map(move |load| (*slew, *load))).collect()
+    }
+
+    pub fn cells(&self) -> Vec<GridCell> {
+        let mut cells = Vec::new();
+        for slews in self.slews.windows(2) {
+            for loads in self.loads.windows(2) {
+                cells.push(GridCell { slews: [slews[0], slews[1]], loads: [loads[0], loads[1]] });
+            }
+        }
+        cells
+    }
+
+    /// One unseen point in every cell.
+    pub fn unseen_points(&self) -> Vec<(f64, f64)> {
+        self.cells().iter().map(GridCell::unseen).collect()
+    }
+
+    /// The last-interval tested point: a third of the last interval on both axes.
+    pub fn last_interval(&self) -> Result<(f64, f64)> {
+        self.validate()?;
+        let (s, l) = (&self.slews, &self.loads);
+        let point = (log_third(s[s.len() - 2], s[s.len() - 1]), log_third(l[l.len() - 2], l[l.len() - 1]));
+        if !(point.0 > s[s.len() - 2] && point.0 < s[s.len() - 1] && point.1 > l[l.len() - 2] && point.1 < l[l.len() - 1]) {
+            bail!("the last-interval point {:?} does not lie inside the last interval of the sigma grid", point);
+        }
+        Ok(point)
+    }
+
+    /// True when the grid holds every value of `other` on both axes.
+    pub fn holds(&self, other: &Grid) -> bool {
+        other.slews.iter().all(|v| self.slews.contains(v)) && other.loads.iter().all(|v| self.loads.contains(v))
+    }
+}
+
+/// The inside tested point: a third of the way from kit value m to m + 1 on each
+/// axis in log coordinates, m = floor(k / 2) for k values.
+pub fn inside_point(kit_slews: &[f64], kit_loads: &[f64]) -> Result<(f64, f64)> {
+    check_axis("kit slew", kit_slews)?;
+    check_axis("kit load", kit_loads)?;
+    let third = |values: &[f64]| {
+        let m = (values.len() / 2).min(values.len() - 2);
+        log_third(values[m], values[m + 1])
+    };
+    Ok((third(kit_slews), third(kit_loads)))
+}
+
+/// Miss ratio of one centre for one arc and kind: the centre's sigma from a direct
+/// sensitivity run against the bilinear sigma of the cell's corners
+/// [[s0l0, s0l1], [s1l0, s1l1]], as a share of SPLIT_SHARE times the bound of the
+/// centre's sigma. `bound` maps a sigma in ns to its bound in ns.
+pub fn centre_miss(cell: &GridCell, corners: [[f64; 2]; 2], centre: f64, bound: impl Fn(f64) -> f64) -> f64 {
+    let (slew, load) = cell.centre();
+    (centre - cell.bilinear(corners, slew, load)).abs() / (SPLIT_SHARE * bound(centre))
+}
+
+/// The refinement of one input's sigma grid, round by round.
+#[derive(Clone, Debug)]
+pub struct Refinement {
+    pub grid: Grid,
+    pub rounds: usize,
+    pub added_slews: usize,
+    pub added_loads: usize,
+    /// every centre looked at, with its largest miss ratio
+    pub centres: Vec<((f64, f64), f64)>,
+    checked: BTreeSet<[u64; 4]>,
+}
+
+impl Refinement {
+    pub fn new(grid: Grid) -> Result<Refinement> {
+        grid.validate()?;
+        Ok(Refinement { grid, rounds: 0, added_slews: 0, added_loads: 0, centres: Vec::new(), checked: BTreeSet::new() })
+    }
+
+    /// The cells a round would look at: those whose centre has not been looked at.
+    pub fn cells_to_check(&self) -> Vec<GridCell> {
+        self.grid.cells().into_iter().filter(|cell| !self.checked.contains(&cell.key())).collect()
+    }
+
+    /// One round. `miss` gives the largest miss ratio of a cell's centre over the arcs
+    /// and kinds of the input. Cells miss above a ratio of one and are split at their
+    /// centre on both axes, worst first, until an axis has its added values. Returns
+    /// whether the grid changed; after ROUNDS rounds it never does.
+    pub fn round(&mut self, mut miss: impl FnMut(&GridCell) -> Result<f64>) -> Result<bool> {
+        if self.rounds >= ROUNDS {
+            return Ok(false);
+        }
+        self.rounds += 1;
+        let mut misses = Vec::new();
+        for cell in self.cells_to_check() {
+            let ratio = miss(&cell)?;
+            if !ratio.is_finite() {
+                bail!("the centre of cell {:?} gives a miss ratio of {}", cell, ratio);
+            }
+            self.checked.insert(cell.key());
+            self.centres.push((cell.centre(), ratio));
+            if ratio > 1.0 {
+                misses.push((ratio, cell));
+            }
+        }
+        misses.sort_by(|a, b| b.0.total_cmp(&a.0));
+        let mut changed = false;
+        for (_, cell) in misses {
+            let (slew, load) = cell.centre();
+            if self.added_slews < ADDED_PER_AXIS && !self.grid.slews.contains(&slew) {
+                self.grid.slews.push(slew);
+                self.added_slews += 1;
+                changed = true;
+            }
+            if self.added_loads < ADDED_PER_AXIS && !self.grid.loads.contains(&load) {
+                self.grid.loads.push(load);
+                self.added_loads += 1;
+                changed = true;
+            }
+        }
+        self.grid.slews.sort_by(f64::total_cmp);
+        self.grid.loads.sort_by(f64::total_cmp);
+        Ok(changed)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn bound(sigma: f64) -> f64 {
+        (0.15 * sigma).max(0.3e-3)
+    }
+
+    fn grid(slews: usize, loads: usize) -> Grid {
+        Grid {
+            slews: (0..slews).map(|k| 0.02 * 2f64.powi(k as i32)).collect(),
+            loads: (0..loads).map(|k| 0.001 * 3f64.powi(k as i32)).collect(),
+        }
+    }
+
+    #[test]
+    fn points_of_the_x1_kit_index() {
+        let slews = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074];
+        let loads = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3];
+        let (slew, load) = inside_point(&slews, &loads).unwrap();
+        // 0.3294 * (0.6408 / 0.3294)^(1/3) and 0.0648 * (0.108 / 0.0648)^(1/3)
+        assert!((slew - 0.41120).abs() < 5e-5, "{}", slew);
+        assert!((load - 0.076826).abs() < 5e-6, "{}", load);
+        let mut written = Grid { slews: slews.to_vec(), loads: loads.to_vec() };
+        written.loads.insert(1, geometric_mean(0.001, 0.0234));
+        let (slew, load) = written.last_interval().unwrap();
+        assert!((slew - 1.58736).abs() < 5e-5, "{}", slew);
+        assert!((load - 0.21340).abs() < 5e-5, "{}", load);
+    }
+
+    #[test]
+    fn inside_point_of_a_two_value_axis() {
+        let (slew, _) = inside_point(&[0.1, 0.8], &[0.01, 0.02, 0.04]).unwrap();
+        assert!((slew - 0.2).abs() < 1e-12);
+        assert!(inside_point(&[0.1], &[0.01, 0.02]).is_err());
+        assert!(inside_point(&[0.1, 0.1], &[0.01, 0.02]).is_err());
+        assert!(inside_point(&[0.1, 0.2], &[0.0, 0.02]).is_err());
+    }
+
+    #[test]
+    fn bilinear_of_a_cell_whose_corners_all_differ() {
+        let cell = GridCell { slews: [1.0, 3.0], loads: [10.0, 20.0] };
+        let corners = [[1.0, 2.0], [5.0, 11.0]];
+        assert_eq!(cell.bilinear(corners, 1.0, 10.0), 1.0);
+        assert_eq!(cell.bilinear(corners, 3.0, 20.0), 11.0);
+        // x = 0.25, y = 0.7: low 2.0, high 4.25
+        assert!((cell.bilinear(corners, 1.5, 17.0) - (2.0 + 2.25 * 0.7)).abs() < 1e-12);
+    }
+
+    /// A cell whose corners read a at 0.1 ns and 2a at 0.4 ns on both loads, with a
+    /// valley at the centre. The centre slew, 0.2 ns, lies a third of the way, so the
+    /// bilinear sigma there is a + (2a - a) / 3 = 4a / 3.
+    fn valley(a: f64, centre: f64) -> f64 {
+        let cell = GridCell { slews: [0.1, 0.4], loads: [0.01, 0.04] };
+        centre_miss(&cell, [[a, a], [2.0 * a, 2.0 * a]], centre, bound)
+    }
+
+    #[test]
+    fn valley_just_past_half_the_bound_splits_and_just_inside_does_not() {
+        // centre 0.02 ps: the bound is the 0.3 ps floor and half of it 0.15 ps, so
+        // 4a / 3 - 0.02 ps = 0.15 ps at a = 0.1275 ps
+        assert!(valley(0.12752e-3, 0.02e-3) > 1.0);
+        assert!(valley(0.12748e-3, 0.02e-3) < 1.0);
+        // centre 4 ps: half the bound is 0.3 ps, so 4a / 3 = 4.3 ps at a = 3.225 ps
+        assert!(valley(3.2252e-3, 4e-3) > 1.0);
+        assert!(valley(3.2248e-3, 4e-3) < 1.0);
+        let split = |a: f64| {
+            let mut refinement = Refinement::new(Grid { slews: vec![0.1, 0.4], loads: vec![0.01, 0.04] }).unwrap();
+            refinement.round(|_| Ok(valley(a, 0.02e-3))).unwrap();
+            refinement.grid
+        };
+        let grid = split(0.12752e-3);
+        assert_eq!(grid.slews, [0.1, 0.2, 0.4]);
+        assert_eq!(grid.loads, [0.01, 0.02, 0.04]);
+        assert_eq!(split(0.12748e-3), Grid { slews: vec![0.1, 0.4], loads: vec![0.01, 0.04] });
+    }
+
+    #[test]
+    fn a_centre_on_the_bilinear_value_gives_no_miss() {
+        let cell = GridCell { slews: [0.1, 0.4], loads: [0.01, 0.04] };
+        let corners = [[1.0e-3, 1.2e-3], [1.4e-3, 1.9e-3]];
+        let (slew, load) = cell.centre();
+        assert!(centre_miss(&cell, corners, cell.bilinear(corners, slew, load), bound) < 1e-9);
+    }
+
+    #[test]
+    fn rounds_stop_a_table_that_keeps_missing() {
+        let mut refinement = Refinement::new(grid(3, 3)).unwrap();
+        let mut rounds = 0;
+        while refinement.round(|_| Ok(2.0)).unwrap() {
+            rounds += 1;
+        }
+        assert_eq!(rounds, ROUNDS);
+        assert_eq!(refinement.rounds, ROUNDS);
+        // 2, then 4, then 8 cells an axis: 2 + 4 + 6 added, the last round cut at 12
+        assert_eq!(refinement.added_slews, ADDED_PER_AXIS);
+        assert_eq!(refinement.grid.slews.len(), 3 + ADDED_PER_AXIS);
+        assert!(!refinement.round(|_| Ok(2.0)).unwrap());
+    }
+
+    #[test]
+    fn values_an_axis_stop_at_twelve_worst_first() {
+        // 20 by 2 cells, all missing: only the 12 worst slew intervals are split
+        let mut refinement = Refinement::new(grid(21, 3)).unwrap();
+        let worst: Vec<f64> = refinement.grid.slews.clone();
+        refinement.round(|cell| Ok(1.0 + cell.slews[0])).unwrap();
+        assert_eq!(refinement.added_slews, ADDED_PER_AXIS);
+        assert_eq!(refinement.added_loads, 2);
+        // the added slews are the centres of the 12 highest slew intervals
+        let added: Vec<f64> = refinement.grid.slews.iter().filter(|v| !worst.contains(v)).cloned().collect();
+        let expected: Vec<f64> = worst.windows(2).skip(8).map(|pair| geometric_mean(pair[0], pair[1])).collect();
+        assert_eq!(added, expected);
+    }
+
+    #[test]
+    fn only_new_cells_are_looked_at_again() {
+        let mut refinement = Refinement::new(grid(3, 3)).unwrap();
+        // first round: only the cell at the smallest slew and load misses
+        refinement.round(|cell| Ok(if cell.slews[0] == 0.02 && cell.loads[0] == 0.001 { 3.0 } else { 0.5 })).unwrap();
+        assert_eq!(refinement.grid.slews.len(), 4);
+        // the split cuts every cell of the first slew and load intervals: of the 3 by 3
+        // cells, only the one at the largest slew and load was looked at before
+        assert_eq!(refinement.cells_to_check().len(), 8);
+        let mut looked = 0;
+        refinement.round(|_| {
+            looked += 1;
+            Ok(0.5)
+        })
+        .unwrap();
+        assert_eq!(looked, 8);
+    }
+
+    #[test]
+    fn unseen_points_lie_off_every_grid_value_and_every_centre() {
+        let mut refinement = Refinement::new(grid(5, 6)).unwrap();
+        refinement.round(|cell| Ok(if cell.slews[0] > 0.05 { 1.5 } else { 0.2 })).unwrap();
+        refinement.round(|cell| Ok(if cell.loads[0] < 0.01 { 1.5 } else { 0.2 })).unwrap();
+        let grid = &refinement.grid;
+        let unseen = grid.unseen_points();
+        assert_eq!(unseen.len(), (grid.slews.len() - 1) * (grid.loads.len() - 1));
+        let near = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs());
+        for (slew, load) in &unseen {
+            assert!(grid.slews.iter().all(|v| !near(*v, *slew)), "slew {} is a grid value", slew);
+            assert!(grid.loads.iter().all(|v| !near(*v, *load)), "load {} is a grid value", load);
+            let final_cells = grid.cells();
+            let centres = refinement.centres.iter().map(|(centre, _)| *centre).chain(final_cells.iter().map(GridCell::centre));
+            for (centre_slew, centre_load) in centres {
+                assert!(!(near(centre_slew, *slew) && near(centre_load, *load)), "({}, {}) is a centre", slew, load);
+                assert!(!near(centre_slew, *slew), "slew {} is a centre's slew", slew);
+                assert!(!near(centre_load, *load), "load {} is a centre's load", load);
+            }
+        }
+    }
+
+    #[test]
+    fn bad_grids_and_ratios_fail() {
+        assert!(Refinement::new(Grid { slews: vec![0.1], loads: vec![0.01, 0.02] }).is_err());
+        assert!(Refinement::new(Grid { slews: vec![0.2, 0.1], loads: vec![0.01, 0.02] }).is_err());
+        let mut refinement = Refinement::new(grid(2, 2)).unwrap();
+        assert!(refinement.round(|_| Ok(f64::NAN)).is_err());
+        let mut refinement = Refinement::new(grid(2, 2)).unwrap();
+        assert!(refinement.round(|_| anyhow::bail!("no run")).is_err());
+    }
+}
