@@ -87,7 +87,7 @@ Findings of the architecture review
      - Each cell takes the index of its own kit tables, and the nominal grid
        gains the geometric mean of the first two loads. signoff's check between
        points passes on this grid, so no other value was added.
-     - ``kit::tests::index_of_inv_8_scales_with_drive``,
+     - ``kit::liberty::tests::index_of_inv_8_scales_with_drive``,
        ``cells::tests::written_grid_of_inv_8``, signoff (arcs, between points)
    * - R9
      - All-nmos and all-pmos clusters dilute the switching devices, so the
@@ -134,7 +134,7 @@ Findings of the architecture review
      - A test pinned to 12.63 mV for an a22oi_1 nmos would fail correct code.
      - low
      - The value is 0.0039 / sqrt(0.74 * 0.13) = 12.57 mV.
-     - ``kit::tests::sigma_of_an_a22oi_1_nmos``
+     - ``mismatch::tests::sigma_of_an_a22oi_1_nmos``
 
 Findings of the first release
 -----------------------------

@@ -3,6 +3,7 @@ use std::fmt::Write as _;
 
 use crate::cells::Cell;
 use crate::estimate::{ArcTables, CellEstimates, KINDS};
+use crate::kit::liberty::{parse_index, parse_load_unit, parse_number, parse_unit, strip_parentheses, unquote};
 use crate::kit::{HeaderGroup, LibertyHeader};
 use crate::state::State;
 use crate::table::Table;
@@ -312,102 +313,15 @@ fn same(a: f64, b: f64) -> bool {
     (a - b).abs() <= MATCH_TOLERANCE * a.abs().max(b.abs()).max(1.0)
 }
 
-fn unquote(text: &str) -> &str {
-    let text = text.trim();
-    text.strip_prefix('"').and_then(|t| t.strip_suffix('"')).unwrap_or(text)
-}
-
-fn strip_parentheses(text: &str) -> &str {
-    let text = text.trim();
-    text.strip_prefix('(').and_then(|t| t.strip_suffix(')')).unwrap_or(text).trim()
-}
-
-fn parse_number(text: &str) -> Result<f64> {
-    let value: f64 = unquote(text)
-        .parse()
-        .with_context(|| format!("'{}' is not a number", text))?;
-    if !value.is_finite() {
-        bail!("'{}' is not a finite number", text);
-    }
-    Ok(value)
-}
-
-fn prefix_factor(prefix: &str) -> Option<f64> {
-    Some(match prefix {
-        "" => 1.0,
-        "k" => 1e3,
-        "m" => 1e-3,
-        "u" => 1e-6,
-        "n" => 1e-9,
-        "p" => 1e-12,
-        "f" => 1e-15,
-        _ => return None,
-    })
-}
-
-/// A unit such as "1ns" or "1V" in the base unit.
-fn parse_unit(text: &str, base: &str) -> Result<f64> {
-    let body = unquote(text);
-    let split = body
-        .find(|c: char| !(c.is_ascii_digit() || c == '.'))
-        .with_context(|| format!("'{}' names no unit", text))?;
-    let (number, unit) = body.split_at(split);
-    let prefix = unit
-        .strip_suffix(base)
-        .with_context(|| format!("'{}' is not a unit of {}", text, base))?;
-    let factor = prefix_factor(prefix).with_context(|| format!("'{}' has an unknown prefix", text))?;
-    let count: f64 = number.parse().with_context(|| format!("'{}' has no number", text))?;
-    if !(count > 0.0) {
-        bail!("'{}' is not a positive unit", text);
-    }
-    Ok(count * factor)
-}
-
-/// capacitive_load_unit such as "(1,pf)", in farads.
-fn parse_load_unit(text: &str) -> Result<f64> {
-    let inner = strip_parentheses(text);
-    let (number, unit) = inner
-        .split_once(',')
-        .with_context(|| format!("'{}' is not of the form (1,pf)", text))?;
-    let count: f64 = number.trim().parse().with_context(|| format!("'{}' has no number", text))?;
-    let unit = unit.trim().to_ascii_lowercase();
-    let prefix = unit
-        .strip_suffix('f')
-        .with_context(|| format!("'{}' is not a unit of capacitance", text))?;
-    let factor = prefix_factor(prefix).with_context(|| format!("'{}' has an unknown prefix", text))?;
-    if !(count > 0.0) {
-        bail!("'{}' is not a positive unit", text);
-    }
-    Ok(count * factor)
-}
-
-/// The value of a simple attribute inside a header group.
+/// The value of a simple attribute of a header group, unquoted.
 fn group_value<'a>(group: &'a HeaderGroup, name: &str) -> Option<&'a str> {
-    group.text.lines().find_map(|line| {
-        let (key, value) = line.split_once(':')?;
-        if key.trim() == name {
-            Some(unquote(value.trim().trim_end_matches(';').trim()))
-        } else {
-            None
-        }
-    })
+    group.attributes.iter().find(|(key, _)| key == name).map(|(_, value)| unquote(value))
 }
 
 fn index_length(group: &HeaderGroup, name: &str) -> Result<usize> {
-    let line = group
-        .text
-        .lines()
-        .map(str::trim)
-        .find(|line| line.starts_with(name) && line[name.len()..].trim_start().starts_with('('))
-        .with_context(|| format!("{} {} has no {}", group.kind, group.name, name))?;
-    let values = line
-        .split('"')
-        .nth(1)
-        .with_context(|| format!("{} {}: {} is not quoted", group.kind, group.name, name))?;
-    for value in values.split(',') {
-        parse_number(value.trim()).with_context(|| format!("{} {}: {}", group.kind, group.name, name))?;
-    }
-    Ok(values.split(',').count())
+    let value = group_value(group, name).with_context(|| format!("{} {} has no {}", group.kind, group.name, name))?;
+    let values = parse_index(strip_parentheses(value)).with_context(|| format!("{} {}: {}", group.kind, group.name, name))?;
+    Ok(values.len())
 }
 
 fn group_number(group: &HeaderGroup, name: &str) -> Result<f64> {
@@ -660,6 +574,7 @@ mod tests {
     use crate::cells::{Arc, DefaultArc, Sense};
     use crate::estimate::PinCapacitance;
     use crate::files::write_atomic;
+    use crate::kit::parse_liberty_header;
     use crate::units::PS_IN_NS;
     use std::path::{Path, PathBuf};
     use std::process::Command;
@@ -675,7 +590,8 @@ mod tests {
             text.push_str(&format!("    {}\n", line));
         }
         text.push_str("  }");
-        HeaderGroup { kind: kind.into(), name: name.into(), text }
+        let library = format!("library (unit) {{\n{}\n  cell (unit) {{\n  }}\n}}\n", text);
+        parse_liberty_header(Path::new("unit.lib"), &library).unwrap().groups.remove(0)
     }
 
     fn header() -> LibertyHeader {
