@@ -88,7 +88,7 @@ Findings of the architecture review
        gains the geometric mean of the first two loads. signoff's check between
        points passes on this grid, so no other value was added.
      - ``kit::liberty::tests::index_of_inv_8_scales_with_drive``,
-       ``cells::tests::written_grid_of_inv_8``, signoff (arcs, between points)
+       ``grids::tests::written_grid_of_inv_8``, signoff (arcs, between points)
    * - R9
      - All-nmos and all-pmos clusters dilute the switching devices, so the
        cluster sigma is low by construction.
@@ -217,7 +217,7 @@ Findings of the first release
      - The two gmin stepping notes are known messages; a failed stepping prints
        other lines and fails.
      - ``ngspice::tests::gmin_stepping_notes_pass_and_other_notes_fail``,
-       ``cells::tests::simulated_truth_of_mux2_1``
+       ``truth::tests::simulated_truth_of_mux2_1``
    * - N9
      - The arc deck divided the table slew by ``slew_derate_from_library``
        instead of multiplying, which matters only for a derate other than 1.

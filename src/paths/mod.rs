@@ -4,6 +4,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
+use crate::cells::truth_table;
 use crate::files::remove_if_present;
 use crate::simulate::thresholds::{largest_step, Thresholds};
 use crate::kit;
@@ -578,152 +579,6 @@ fn logic_cell(cell: &Group, name: &str) -> Result<Option<LogicCell>> {
         bail!("area {} is not a size", area_text);
     }
     Ok(Some(LogicCell { name: name.to_string(), area, inputs, output: output.clone(), table }))
-}
-
-/// Output of a Liberty `function` for every combination of `inputs`; bit k of the index is input k.
-pub fn truth_table(function: &str, inputs: &[String]) -> Result<Vec<bool>> {
-    if inputs.len() > 16 {
-        bail!("{} inputs are more than a truth table is built for", inputs.len());
-    }
-    for (index, input) in inputs.iter().enumerate() {
-        if inputs[..index].contains(input) {
-            bail!("input {} is named twice", input);
-        }
-    }
-    let mut parser = FunctionParser { tokens: function_tokens(function)?, position: 0, inputs };
-    let expression = parser.or()?;
-    if let Some(token) = parser.tokens.get(parser.position) {
-        bail!("unexpected '{}'", token);
-    }
-    Ok((0..1usize << inputs.len()).map(|bits| expression.value(bits)).collect())
-}
-
-#[derive(Debug)]
-enum Expression {
-    Input(usize),
-    Constant(bool),
-    Not(Box<Expression>),
-    And(Box<Expression>, Box<Expression>),
-    Or(Box<Expression>, Box<Expression>),
-    Xor(Box<Expression>, Box<Expression>),
-}
-
-impl Expression {
-    fn value(&self, bits: usize) -> bool {
-        match self {
-            Expression::Input(index) => bits >> index & 1 == 1,
-            Expression::Constant(value) => *value,
-            Expression::Not(inner) => !inner.value(bits),
-            Expression::And(left, right) => left.value(bits) && right.value(bits),
-            Expression::Or(left, right) => left.value(bits) || right.value(bits),
-            Expression::Xor(left, right) => left.value(bits) != right.value(bits),
-        }
-    }
-}
-
-fn function_tokens(function: &str) -> Result<Vec<String>> {
-    let mut tokens = Vec::new();
-    let mut name = String::new();
-    for c in function.chars() {
-        if c.is_ascii_alphanumeric() || "_[]".contains(c) {
-            name.push(c);
-            continue;
-        }
-        if !name.is_empty() {
-            tokens.push(std::mem::take(&mut name));
-        }
-        if "!'&*|+^()".contains(c) {
-            tokens.push(c.to_string());
-        } else if !c.is_whitespace() {
-            bail!("'{}' is not a Liberty operator", c);
-        }
-    }
-    if !name.is_empty() {
-        tokens.push(name);
-    }
-    if tokens.is_empty() {
-        bail!("the function is empty");
-    }
-    Ok(tokens)
-}
-
-/// Liberty precedence, tightest first: negation, xor, and (also by juxtaposition), or.
-struct FunctionParser<'a> {
-    tokens: Vec<String>,
-    position: usize,
-    inputs: &'a [String],
-}
-
-impl FunctionParser<'_> {
-    fn peek(&self) -> Option<&str> {
-        self.tokens.get(self.position).map(String::as_str)
-    }
-
-    fn or(&mut self) -> Result<Expression> {
-        let mut left = self.and()?;
-        while matches!(self.peek(), Some("|") | Some("+")) {
-            self.position += 1;
-            left = Expression::Or(Box::new(left), Box::new(self.and()?));
-        }
-        Ok(left)
-    }
-
-    fn and(&mut self) -> Result<Expression> {
-        let mut left = self.xor()?;
-        loop {
-            match self.peek() {
-                Some("&") | Some("*") => self.position += 1,
-                // juxtaposed operands
-                Some(token) if !"'&*|+^)".contains(token) => {}
-                _ => return Ok(left),
-            }
-            left = Expression::And(Box::new(left), Box::new(self.xor()?));
-        }
-    }
-
-    fn xor(&mut self) -> Result<Expression> {
-        let mut left = self.unary()?;
-        while self.peek() == Some("^") {
-            self.position += 1;
-            left = Expression::Xor(Box::new(left), Box::new(self.unary()?));
-        }
-        Ok(left)
-    }
-
-    fn unary(&mut self) -> Result<Expression> {
-        if self.peek() == Some("!") {
-            self.position += 1;
-            return Ok(Expression::Not(Box::new(self.unary()?)));
-        }
-        let mut operand = self.operand()?;
-        while self.peek() == Some("'") {
-            self.position += 1;
-            operand = Expression::Not(Box::new(operand));
-        }
-        Ok(operand)
-    }
-
-    fn operand(&mut self) -> Result<Expression> {
-        let token = self.peek().context("the function ends where an operand is due")?.to_string();
-        self.position += 1;
-        match token.as_str() {
-            "(" => {
-                let inner = self.or()?;
-                if self.peek() != Some(")") {
-                    bail!("a parenthesis is not closed");
-                }
-                self.position += 1;
-                Ok(inner)
-            }
-            "0" => Ok(Expression::Constant(false)),
-            "1" => Ok(Expression::Constant(true)),
-            _ => match self.inputs.iter().position(|input| *input == token) {
-                Some(index) => Ok(Expression::Input(index)),
-                None if token.len() == 1 && "'&*|+^)".contains(token.as_str()) => bail!("'{}' where an operand is due", token),
-                None => bail!("{} is not an input pin", token),
-            },
-        }
-    }
 }
 
 /// One group of a Liberty file with its simple attributes; complex attributes are dropped.
@@ -1376,11 +1231,6 @@ mod tests {
         format!("  cell ({}) {{\n    area : {};\n    pin (A) {{ direction : input; }}\n    pin (Y) {{ direction : output; function : \"A'\"; }}\n  }}\n", name, area)
     }
 
-    fn table(function: &str, inputs: &[&str]) -> Result<Vec<bool>> {
-        let inputs: Vec<String> = inputs.iter().map(|input| input.to_string()).collect();
-        truth_table(function, &inputs)
-    }
-
     fn gate_cells(route: &MapRoute) -> (String, String) {
         match route {
             MapRoute::Gates { inverter, nor } => (inverter.name.clone(), nor.name.clone()),
@@ -1413,40 +1263,6 @@ mod tests {
         assert_eq!(cells.iter().map(|cell| cell.table.clone()).collect::<Vec<_>>(), [NOT_TABLE.to_vec(), NOR_TABLE.to_vec()]);
     }
 
-    #[test]
-    fn nor_forms_match() {
-        for function in ["!A&!B", "!(A+B)", "!(A|B)", "(A' B')", "!A*!B", "(!A)&(!B)", "!(B|A)", "(A+B)'", "!A !B", " ! A & ! B "] {
-            assert_eq!(table(function, &["A", "B"]).unwrap(), NOR_TABLE, "{}", function);
-        }
-        for function in ["!A|!B", "!(A&B)", "!A&B", "A&!B", "!A", "!(A^B)"] {
-            assert_ne!(table(function, &["A", "B"]).unwrap(), NOR_TABLE, "{}", function);
-        }
-        assert_eq!(table("!A", &["A"]).unwrap(), NOT_TABLE);
-        assert_eq!(table("A''", &["A"]).unwrap(), [false, true]);
-        assert_eq!(table("!!A", &["A"]).unwrap(), [false, true]);
-    }
-
-    #[test]
-    fn function_precedence() {
-        // input A is bit 0 of the index, C bit 2
-        assert_eq!(table("A+B*C", &["A", "B", "C"]).unwrap(), [false, true, false, true, false, true, true, true]);
-        assert_eq!(table("(A+B)*C", &["A", "B", "C"]).unwrap(), [false, false, false, false, false, true, true, true]);
-        // xor binds tighter than and
-        assert_eq!(table("A B^C", &["A", "B", "C"]).unwrap(), [false, false, false, true, false, true, false, false]);
-        assert_eq!(table("A&B^C", &["A", "B", "C"]).unwrap(), table("A&(B^C)", &["A", "B", "C"]).unwrap());
-        assert_eq!(table("!A+B", &["A", "B"]).unwrap(), [true, false, true, true]);
-        assert_eq!(table("A*1+0", &["A"]).unwrap(), [false, true]);
-    }
-
-    #[test]
-    fn garbled_function_fails() {
-        for function in ["", "  ", "!(A+B", "A+", "A&&B", "A+)B", "!A&!C", "A#B", "2", "A+B)", "()", "'A"] {
-            assert!(table(function, &["A", "B"]).is_err(), "{}", function);
-        }
-        let error = table("!A&!C", &["A", "B"]).unwrap_err().to_string();
-        assert!(error.contains("C is not an input pin"), "{}", error);
-        assert!(table("!A", &["A", "A"]).is_err());
-    }
 
     #[test]
     fn garbled_library_fails() {
