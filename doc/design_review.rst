@@ -207,9 +207,9 @@ Findings of the first release
      - Such a library is mapped with ``abc -g NOR`` and a techmap, generated from
        the library's own functions, onto its inverter and nor2. Three or more
        functions take ``abc -liberty``.
-     - ``paths::tests::two_functions_take_gate_route``,
-       ``paths::tests::library_without_nor_fails``,
-       ``paths::tests::route_by_function_count``, the baseline run (mapping)
+     - ``mapping::tests::two_functions_take_gate_route``,
+       ``mapping::tests::library_without_nor_fails``,
+       ``mapping::tests::route_by_function_count``, the baseline run (mapping)
    * - N8
      - The operating point of sg13g2_mux2_1 at A0=1 A1=0 S=1 converges only
        through gmin stepping, whose notes the strict parser refused.
