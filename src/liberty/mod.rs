@@ -904,52 +904,40 @@ mod tests {
             .collect()
     }
 
+    /// Writes the library in a scratch folder and has OpenSTA and Yosys read it.
+    fn tools_read(library: &str, cells: &[(&Cell, &CellEstimates)]) -> String {
+        let folder = scratch(library);
+        let text = write_library(&header(), &state(1.2, 25.0), library, cells).unwrap();
+        let path = folder.join(format!("{}.lib", library));
+        write_atomic(&path, &text).unwrap();
+        let names: Vec<&str> = cells.iter().map(|(cell, _)| cell.name.as_str()).collect();
+        sta_reads(&path, library, &names);
+        yosys_reads(&path, cells.len());
+        std::fs::remove_dir_all(&folder).unwrap();
+        text
+    }
+
     #[test]
     fn inverter_library_reads_in_sta_and_yosys() {
-        let folder = scratch("inv");
         let (cell, estimates) = inverter();
         let library = library_name_for_cell(&cell.name, "tt");
         assert_eq!(library, "unit_inv_tt");
-        let text = write_library(&header(), &state(1.2, 25.0), &library, &[(&cell, &estimates)]).unwrap();
-        let path = folder.join("unit_inv.lib");
-        write_atomic(&path, &text).unwrap();
-        sta_reads(&path, &library, &["unit_inv"]);
-        yosys_reads(&path, 1);
-        std::fs::remove_dir_all(&folder).unwrap();
+        tools_read(&library, &[(&cell, &estimates)]);
     }
 
     #[test]
     fn nor2_library_reads_in_sta_and_yosys() {
-        let folder = scratch("nor2");
         let (cell, estimates) = nor2();
-        let library = library_name_for_cell(&cell.name, "tt");
-        let text = write_library(&header(), &state(1.2, 25.0), &library, &[(&cell, &estimates)]).unwrap();
+        let text = tools_read(&library_name_for_cell(&cell.name, "tt"), &[(&cell, &estimates)]);
         assert_eq!(text.matches("timing () {").count(), 2);
         assert!(text.contains("related_pin : \"A\";") && text.contains("related_pin : \"B\";"));
-        let path = folder.join("unit_nor2.lib");
-        write_atomic(&path, &text).unwrap();
-        sta_reads(&path, &library, &["unit_nor2"]);
-        yosys_reads(&path, 1);
-        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
     fn merged_library_reads_in_sta_and_yosys() {
-        let folder = scratch("merged");
         let (inv, inv_estimates) = inverter();
         let (nor, nor_estimates) = nor2();
-        let text = write_library(
-            &header(),
-            &state(1.2, 25.0),
-            "tt",
-            &[(&inv, &inv_estimates), (&nor, &nor_estimates)],
-        )
-        .unwrap();
-        let path = folder.join("tt.lib");
-        write_atomic(&path, &text).unwrap();
-        sta_reads(&path, "tt", &["unit_inv", "unit_nor2"]);
-        yosys_reads(&path, 2);
-        std::fs::remove_dir_all(&folder).unwrap();
+        tools_read("tt", &[(&inv, &inv_estimates), (&nor, &nor_estimates)]);
     }
 
     #[test]
