@@ -87,8 +87,8 @@ Findings of the architecture review
      - Each cell takes the index of its own kit tables, and the nominal grid
        gains the geometric mean of the first two loads. signoff's check between
        points passes on this grid, so no other value was added.
-     - ``kit::tests::index_of_inv_8_scales_with_drive``,
-       ``cells::tests::written_grid_of_inv_8``, signoff (arcs, between points)
+     - ``kit::liberty::tests::index_of_inv_8_scales_with_drive``,
+       ``grids::tests::written_grid_of_inv_8``, signoff (arcs, between points)
    * - R9
      - All-nmos and all-pmos clusters dilute the switching devices, so the
        cluster sigma is low by construction.
@@ -134,7 +134,7 @@ Findings of the architecture review
      - A test pinned to 12.63 mV for an a22oi_1 nmos would fail correct code.
      - low
      - The value is 0.0039 / sqrt(0.74 * 0.13) = 12.57 mV.
-     - ``kit::tests::sigma_of_an_a22oi_1_nmos``
+     - ``mismatch::tests::sigma_of_an_a22oi_1_nmos``
 
 Findings of the first release
 -----------------------------
@@ -207,9 +207,9 @@ Findings of the first release
      - Such a library is mapped with ``abc -g NOR`` and a techmap, generated from
        the library's own functions, onto its inverter and nor2. Three or more
        functions take ``abc -liberty``.
-     - ``paths::tests::two_functions_take_gate_route``,
-       ``paths::tests::library_without_nor_fails``,
-       ``paths::tests::route_by_function_count``, the baseline run (mapping)
+     - ``mapping::tests::two_functions_take_gate_route``,
+       ``mapping::tests::library_without_nor_fails``,
+       ``mapping::tests::route_by_function_count``, the baseline run (mapping)
    * - N8
      - The operating point of sg13g2_mux2_1 at A0=1 A1=0 S=1 converges only
        through gmin stepping, whose notes the strict parser refused.
@@ -217,7 +217,7 @@ Findings of the first release
      - The two gmin stepping notes are known messages; a failed stepping prints
        other lines and fails.
      - ``ngspice::tests::gmin_stepping_notes_pass_and_other_notes_fail``,
-       ``cells::tests::simulated_truth_of_mux2_1``
+       ``truth::tests::simulated_truth_of_mux2_1``
    * - N9
      - The arc deck divided the table slew by ``slew_derate_from_library``
        instead of multiplying, which matters only for a derate other than 1.
