@@ -11,7 +11,8 @@ use crate::files::{remove_if_present, write_atomic};
 use crate::kit::{self, Mismatch};
 use crate::liberty;
 use crate::paths;
-use crate::simulate::job::{Job, MAX_RUNS_PER_JOB};
+use crate::simulate::job::MAX_RUNS_PER_JOB;
+use crate::simulate::bench::Bench;
 use crate::simulate::plan::{Planner, Point, Store, What, SAMPLES};
 use crate::simulate::pool::{JobTime, Pool};
 use crate::simulate::thresholds::Thresholds;
@@ -88,10 +89,6 @@ pub struct CheckReport {
     pub mapping: Option<paths::MapReport>,
 }
 
-fn count(jobs: &[Job]) -> usize {
-    jobs.iter().map(|job| job.runs.len()).sum()
-}
-
 pub fn ngspice_version() -> Result<String> {
     let output = std::process::Command::new("ngspice")
         .arg("--version")
@@ -126,37 +123,6 @@ pub fn listed_cells(pending: &Path) -> Result<Vec<String>> {
         }
     }
     Ok(cells)
-}
-
-/// The pool and the store of one characterisation: each call simulates what its
-/// needs ask for and the store does not hold yet, probes first.
-struct Bench<'a> {
-    pool: Pool<'a>,
-    planner: Planner<'a>,
-    store: Store,
-    pass: usize,
-    times: Vec<JobTime>,
-}
-
-impl Bench<'_> {
-    fn ensure(&mut self, stage: &str, needs: &[(Point, What)]) -> Result<()> {
-        self.pass += 1;
-        let probes = self.planner.probe_jobs(needs, &self.store, &format!("probe{}", self.pass))?;
-        self.simulate(stage, "probe", probes)?;
-        let jobs = self.planner.run_jobs(needs, &self.store, &format!("runs{}", self.pass))?;
-        self.simulate(stage, "table", jobs)
-    }
-
-    fn simulate(&mut self, stage: &str, what: &str, jobs: Vec<Job>) -> Result<()> {
-        if jobs.is_empty() {
-            return Ok(());
-        }
-        eprintln!("lavfwatch: {}: {} {} jobs, {} runs of two transients", stage, jobs.len(), what, count(&jobs));
-        let (results, times) = self.pool.run(&jobs)?;
-        self.store.absorb(&self.planner, &jobs, &results)?;
-        self.times.extend(times);
-        Ok(())
-    }
 }
 
 fn needs_on(cell: &Cell, grids: &BTreeMap<String, Grid>, points: impl Fn(&Grid) -> Vec<(f64, f64)>) -> Result<Vec<(Point, What)>> {
@@ -259,13 +225,10 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         None => None,
     };
     std::fs::create_dir_all(run_dir.join("jobs"))?;
-    let mut bench = Bench {
-        pool: Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs },
-        planner: Planner { cells: &cells, populations: &populations, thresholds, max_runs: options.max_runs },
-        store: Store::default(),
-        pass: 0,
-        times: Vec::new(),
-    };
+    let mut bench = Bench::new(
+        Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs },
+        Planner { cells: &cells, populations: &populations, thresholds, max_runs: options.max_runs, workers: options.jobs },
+    );
     let begun = std::time::Instant::now();
 
     // sigma grids: the nominal grid refined at cell centres, or the grids given

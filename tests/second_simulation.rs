@@ -3,19 +3,22 @@ use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard};
 
 use lavfwatch::cells::{build_cell, Cell, DeviceKind};
-use lavfwatch::simulate::deck::render_arc_deck;
-use lavfwatch::simulate::thresholds::{largest_step, rest_time, Thresholds, START};
-use lavfwatch::estimate::{estimate_cell, tested_points};
-use lavfwatch::kit::read_liberty_header;
-use lavfwatch::simulate::ngspice;
-use lavfwatch::simulate::job::{Job, JobResult, Purpose, Run};
-use lavfwatch::simulate::plan::{grid_jobs, monte_carlo_jobs, probe_jobs, steps_from_probes, Steps, SAMPLES};
-use lavfwatch::simulate::pool::{collect, Pool};
+use lavfwatch::estimate::grid::inside_point;
 use lavfwatch::estimate::sample::population;
+use lavfwatch::estimate::{monte_carlo, sensitivity};
+use lavfwatch::kit::read_liberty_header;
+use lavfwatch::simulate::bench::Bench;
+use lavfwatch::simulate::deck::render_arc_deck;
+use lavfwatch::simulate::job::{Edge, Job, JobResult, Purpose, Run};
+use lavfwatch::simulate::ngspice;
+use lavfwatch::simulate::plan::{Planner, Point, What, SAMPLES};
+use lavfwatch::simulate::pool::{collect, Pool};
+use lavfwatch::simulate::thresholds::{probe_edge, Thresholds, START};
 use lavfwatch::state::{State, StateFile};
 use lavfwatch::units::PF;
 
-const CELL: &str = "sg13g2_inv_8";
+const INV: &str = "sg13g2_inv_8";
+const NOR: &str = "sg13g2_nor2_2";
 const PS: f64 = 1e-12;
 
 /// Holds the tests of this file to one at a time, so that no more than two ngspice
@@ -49,8 +52,8 @@ fn thresholds(state: &State) -> Thresholds {
     Thresholds::from_header(&read_liberty_header(&state.header_liberty()).unwrap()).unwrap()
 }
 
-fn inverter(state: &State, dir: &Path) -> Cell {
-    build_cell(state, CELL, &dir.join("cell")).unwrap()
+fn cell(state: &State, name: &str, dir: &Path) -> Cell {
+    build_cell(state, name, &dir.join(name)).unwrap()
 }
 
 fn device(cell: &Cell, kind: DeviceKind) -> usize {
@@ -59,20 +62,34 @@ fn device(cell: &Cell, kind: DeviceKind) -> usize {
     found[0]
 }
 
-/// The step of the input ramp alone, as a probe run takes it.
-fn input_step(slew: f64) -> f64 {
-    let thresholds = thresholds(&baseline());
-    largest_step(thresholds.full_ramp(slew, true).min(thresholds.full_ramp(slew, false)))
+/// The cell, its population and the kit thresholds, as characterize sets them up.
+struct Setup {
+    state: State,
+    thresholds: Thresholds,
+    cells: BTreeMap<String, Cell>,
+    populations: BTreeMap<String, Vec<Vec<f64>>>,
 }
 
-fn nominal(id: usize, slew: f64, load: f64, n: usize) -> Run {
-    Run { id, purpose: Purpose::Nominal { slew: 0, load: 0 }, slew, load, shifts: vec![0.0; n], step: input_step(slew) }
+impl Setup {
+    fn new(state: State, cell: Cell) -> Setup {
+        let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
+        let populations = BTreeMap::from([(cell.name.clone(), population(&cell.name, &names, SAMPLES).unwrap())]);
+        Setup { thresholds: thresholds(&state), state, cells: BTreeMap::from([(cell.name.clone(), cell)]), populations }
+    }
+
+    fn bench(&self, dir: &Path, workers: usize) -> Bench<'_> {
+        Bench::new(
+            Pool { state: &self.state, cells: &self.cells, thresholds: self.thresholds, run_dir: dir.to_path_buf(), workers },
+            Planner { cells: &self.cells, populations: &self.populations, thresholds: self.thresholds, max_runs: 400, workers },
+        )
+    }
 }
 
-fn stepped(id: usize, cell: &Cell, device: usize, slew: f64, load: f64) -> Run {
-    let mut shifts = vec![0.0; cell.devices.len()];
-    shifts[device] = cell.devices[device].sigma;
-    Run { id, purpose: Purpose::Sensitivity { slew: 0, load: 0, device }, slew, load, shifts, step: input_step(slew) }
+/// A nominal run on the probe's generous step and stop.
+fn probe_run(id: usize, cell: &Cell, thresholds: &Thresholds, slew: f64, load: f64) -> Run {
+    let largest = *cell.kit_loads.last().unwrap();
+    let edge = |rising| probe_edge(thresholds.full_ramp(slew, rising), load, largest);
+    Run { id, purpose: Purpose::Nominal { half_step: false }, slew, load, shifts: vec![0.0; cell.devices.len()], edges: [edge(true), edge(false)] }
 }
 
 fn job(cell: &Cell, tag: &str, runs: Vec<Run>) -> Job {
@@ -104,10 +121,8 @@ fn fill(template: &str, values: &[(&str, String)]) -> String {
     text
 }
 
-fn standard_deviation(values: &[f64]) -> f64 {
-    let mean = values.iter().sum::<f64>() / values.len() as f64;
-    let squares: f64 = values.iter().map(|v| (v - mean) * (v - mean)).sum();
-    (squares / (values.len() as f64 - 1.0)).sqrt()
+fn options(state: &State) -> String {
+    state.options.iter().map(|(key, value)| format!("{}={}", key, value)).collect::<Vec<_>>().join(" ")
 }
 
 #[test]
@@ -115,66 +130,51 @@ fn threshold_shift_through_source_matches_psp_delvto() {
     let _one = one_at_a_time();
     let dir = scratch("delvto");
     let state = baseline();
-    let thresholds = thresholds(&state);
-    let cell = inverter(&state, &dir);
-    let xn0 = cell.devices.iter().position(|d| d.name == "XN0").unwrap();
-    assert_eq!(cell.devices[xn0].kind, DeviceKind::Nmos);
-    let sigma = cell.devices[xn0].sigma;
+    let inverter = cell(&state, INV, &dir);
+    let xn0 = inverter.devices.iter().position(|d| d.name == "XN0").unwrap();
+    assert_eq!(inverter.devices[xn0].kind, DeviceKind::Nmos);
+    let sigma = inverter.devices[xn0].sigma;
+    let setup = Setup::new(state, inverter);
+    let thresholds = setup.thresholds;
 
-    // 100 ps full ramp, 0.1 pF, 10 ps step
+    // through the bench's gate source, 100 ps full ramp, 0.1 pF
     let (slew, load) = (0.06, 0.1);
-    let (rise, fall) = (thresholds.full_ramp(slew, true), thresholds.full_ramp(slew, false));
-    for ramp in [rise, fall] {
-        assert!((ramp - 100.0 * PS).abs() < 1e-6 * PS, "full ramp {} s", ramp);
-    }
-    let tmax = largest_step(rise.min(fall));
-    assert!((tmax - 10.0 * PS).abs() < 1e-6 * PS, "largest step {} s", tmax);
+    let ramp = thresholds.full_ramp(slew, true);
+    assert!((ramp - 100.0 * PS).abs() < 1e-6 * PS, "full ramp {} s", ramp);
+    let point = Point::new(INV, 0, slew, load);
+    let mut bench = setup.bench(&dir.join("product"), 1);
+    bench.ensure("delvto", &[(point.clone(), What::Sensitivity)]).unwrap();
+    let source_nominal = bench.store.values(&point, Purpose::Nominal { half_step: false }).unwrap()["cell_fall"];
+    let through_source = bench.store.values(&point, Purpose::Sensitivity { device: xn0, half_step: false }).unwrap()["cell_fall"] - source_nominal;
+    let edge = bench.store.edges(&point).unwrap()[0];
 
-    // through the bench's gate source
-    let product = job(&cell, "source", vec![nominal(0, slew, load, cell.devices.len()), stepped(1, &cell, xn0, slew, load)]);
-    let results = run_pool(&state, &cell, std::slice::from_ref(&product), &dir.join("product"), 1).unwrap();
-    let runs = &results[&product.id].runs;
-    let source_nominal = runs[&0]["cell_fall"];
-    let through_source = runs[&1]["cell_fall"] - source_nominal;
-
-    // through delvto in the kit netlist
-    let largest_kit_load = cell.kit_loads.iter().cloned().fold(f64::MIN, f64::max);
-    let rest = rest_time(rise.max(fall), load, largest_kit_load);
-    let tstop = START + rise + fall + 2.0 * rest;
-    let product_deck = std::fs::read_to_string(dir.join("product/jobs").join(&product.id).join("deck.sp")).unwrap();
-    for (name, value) in [("run_rise", rise), ("run_fall", fall), ("run_rest", rest), ("run_load", load * PF), ("run_tmax", tmax)] {
-        let line = format!("let {}[0] = {:e}", name, value);
-        assert!(product_deck.lines().any(|l| l == line), "no '{}' in the product deck", line);
-    }
-    let options: Vec<String> = state.options.iter().map(|(key, value)| format!("{}={}", key, value)).collect();
+    // through delvto in the kit netlist, on the step and stop of the bench's first edge
+    let state = &setup.state;
     let template = std::fs::read_to_string("tests/cases/second_simulation/inv_8_delvto.sp").unwrap();
     let deck = fill(
         &template,
         &[
             ("corner", state.corner.clone()),
             ("temperature", state.temperature.to_string()),
-            ("options", options.join(" ")),
+            ("options", options(state)),
             ("vdd", state.vdd.to_string()),
             ("start", format!("{:e}", START)),
-            ("rise", format!("{:e}", rise)),
-            ("fall", format!("{:e}", fall)),
-            ("rest", format!("{:e}", rest)),
-            ("period", format!("{:e}", 2.0 * tstop)),
+            ("ramp", format!("{:e}", ramp)),
             ("load", format!("{:e}", load * PF)),
-            ("tmax", format!("{:e}", tmax)),
-            ("tstop", format!("{:e}", tstop)),
+            ("step", format!("{:e}", edge.step)),
+            ("stop", format!("{:e}", edge.stop)),
             ("v_in_rise", (thresholds.input_rise * state.vdd).to_string()),
             ("v_out_fall", (thresholds.output_fall * state.vdd).to_string()),
             ("sigma", format!("{:e}", sigma)),
         ],
     );
-    let parsed = run_text(&state, &dir.join("delvto"), &deck);
+    let parsed = run_text(state, &dir.join("delvto"), &deck);
     let delvto_nominal = parsed.runs[&0]["cell_fall"];
     let through_delvto = parsed.runs[&1]["cell_fall"] - delvto_nominal;
 
     eprintln!(
         "{} XN0 +1 sigma ({:.3} mV) at {} ns, {} pF: cell_fall {:+.4} ps through the source, {:+.4} ps through delvto; nominal {:.4} ps and {:.4} ps",
-        CELL,
+        INV,
         sigma * 1e3,
         slew,
         load,
@@ -194,148 +194,149 @@ fn threshold_shift_through_source_matches_psp_delvto() {
 }
 
 #[test]
+fn nor2_2_rise_delay_from_the_operating_point() {
+    let _one = one_at_a_time();
+    let dir = scratch("operating-point");
+    let state = baseline();
+    let nor = cell(&state, NOR, &dir);
+    let arc = nor.arcs.iter().position(|arc| arc.input == "A").unwrap();
+    assert_eq!(nor.arcs[arc].side, [("B".to_string(), false)]);
+    let setup = Setup::new(state, nor);
+    let thresholds = setup.thresholds;
+
+    // the bench's rise delay: the second transient, where the input falls
+    let (slew, load) = (0.0186, 0.001);
+    let point = Point::new(NOR, arc, slew, load);
+    let mut bench = setup.bench(&dir.join("product"), 1);
+    bench.ensure("rise delay", &[(point.clone(), What::Sensitivity)]).unwrap();
+    let product = bench.store.values(&point, Purpose::Nominal { half_step: false }).unwrap()["cell_rise"];
+    let edge = bench.store.edges(&point).unwrap()[1];
+
+    // one falling edge of the kit netlist from its operating point
+    let state = &setup.state;
+    let template = std::fs::read_to_string("tests/cases/second_simulation/nor2_2_rise_from_op.sp").unwrap();
+    let deck = fill(
+        &template,
+        &[
+            ("corner", state.corner.clone()),
+            ("temperature", state.temperature.to_string()),
+            ("options", options(state)),
+            ("vdd", state.vdd.to_string()),
+            ("start", format!("{:e}", START)),
+            ("ramp", format!("{:e}", thresholds.full_ramp(slew, false))),
+            ("load", format!("{:e}", load * PF)),
+            ("step", format!("{:e}", edge.step)),
+            ("stop", format!("{:e}", edge.stop)),
+            ("v_in_fall", (thresholds.input_fall * state.vdd).to_string()),
+            ("v_out_rise", (thresholds.output_rise * state.vdd).to_string()),
+        ],
+    );
+    let direct = run_text(state, &dir.join("direct"), &deck).runs[&0]["cell_rise"];
+    eprintln!("{} A->Y (B=0) cell_rise at {} ns, {} pF: bench {:.4} ps, direct run from the operating point {:.4} ps", NOR, slew, load, product / PS, direct / PS);
+
+    // a rest of 5 ns before the edge read 34.19 ps, a rest of 0.3 ns 33.57 ps
+    assert!((product - direct).abs() < 0.02 * PS, "bench {} s against direct {} s", product, direct);
+    assert!((direct - 35.16 * PS).abs() < 0.3 * PS, "direct {} s", direct);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
 fn monte_carlo_sigma_matches_sensitivity_on_inv_8() {
     let _one = one_at_a_time();
     let dir = scratch("monte-carlo");
     let state = baseline();
-    let cell = inverter(&state, &dir);
-    let n = cell.devices.len();
-    let (nmos, pmos) = (device(&cell, DeviceKind::Nmos), device(&cell, DeviceKind::Pmos));
-    let (slew, load) = tested_points(&cell).unwrap()[0];
+    let inverter = cell(&state, INV, &dir);
+    let (nmos, pmos) = (device(&inverter, DeviceKind::Nmos), device(&inverter, DeviceKind::Pmos));
+    let (slew, load) = inside_point(&inverter.kit_slews, &inverter.kit_loads).unwrap();
+    let setup = Setup::new(state, inverter);
+    let inverter = &setup.cells[INV];
 
-    let mut runs = vec![nominal(0, slew, load, n)];
-    runs.extend((0..n).map(|d| stepped(d + 1, &cell, d, slew, load)));
-    let sensitivity = job(&cell, "sensitivity", runs);
-    let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
-    let population = population(&cell.name, &names, SAMPLES).unwrap();
-    let steps = Steps::fixed(&cell, &[(slew, load)], input_step(slew));
-    let mut jobs = monte_carlo_jobs(&cell, &[(slew, load)], &population, &steps, SAMPLES / 2).unwrap();
-    assert_eq!(jobs.len(), 2);
-    jobs.push(sensitivity.clone());
-    let results = run_pool(&state, &cell, &jobs, &dir.join("runs"), 2).unwrap();
+    let point = Point::new(INV, 0, slew, load);
+    let mut bench = setup.bench(&dir.join("runs"), 2);
+    bench.ensure("monte carlo", &[(point.clone(), What::Sensitivity), (point.clone(), What::MonteCarlo)]).unwrap();
+    let by_sensitivity = sensitivity(&bench.store, inverter, &point, false).unwrap();
+    let by_monte_carlo = monte_carlo(&bench.store, inverter, &point).unwrap();
 
-    for kind in ["cell_rise", "cell_fall"] {
-        let runs = &results[&sensitivity.id].runs;
-        let steps: Vec<f64> = (0..n).map(|d| runs[&(d + 1)][kind] - runs[&0][kind]).collect();
-        let by_sensitivity = steps.iter().map(|g| g * g).sum::<f64>().sqrt();
-        let samples: Vec<f64> = jobs
-            .iter()
-            .filter(|job| job.id != sensitivity.id)
-            .flat_map(|job| results[&job.id].runs.values().map(|values| values[kind]))
-            .collect();
-        assert_eq!(samples.len(), SAMPLES);
-        let by_monte_carlo = standard_deviation(&samples);
+    for (k, kind) in ["cell_rise", "cell_fall"].iter().enumerate() {
+        let g = |d: usize| by_sensitivity.g[d][k];
         eprintln!(
             "{} {} at {:.4} ns, {:.4} pF: sensitivity sigma {:.4} ps (nmos {:+.4} ps, pmos {:+.4} ps), Monte Carlo sigma {:.4} ps over {} samples",
-            CELL,
+            INV,
             kind,
             slew,
             load,
-            by_sensitivity / PS,
-            steps[nmos] / PS,
-            steps[pmos] / PS,
-            by_monte_carlo / PS,
+            by_sensitivity.sigma[k] * 1e3,
+            g(nmos) * 1e3,
+            g(pmos) * 1e3,
+            by_monte_carlo[k] * 1e3,
             SAMPLES
         );
-        let bound = (0.15 * by_monte_carlo).max(0.3 * PS);
-        assert!(
-            (by_sensitivity - by_monte_carlo).abs() <= bound,
-            "{}: sensitivity sigma {} s against Monte Carlo {} s",
-            kind,
-            by_sensitivity,
-            by_monte_carlo
-        );
+        let bound = (0.15 * by_monte_carlo[k]).max(0.3e-3);
+        assert!((by_sensitivity.sigma[k] - by_monte_carlo[k]).abs() <= bound, "{}: sensitivity {} ns against Monte Carlo {} ns", kind, by_sensitivity.sigma[k], by_monte_carlo[k]);
 
         // the falling output is pulled down by the nmos, the rising one up by the pmos
-        let (leading, other) = if kind == "cell_fall" { (nmos, pmos) } else { (pmos, nmos) };
-        assert!(
-            steps[leading].abs() > steps[other].abs(),
-            "{}: {} moves it by {} s and {} by {} s",
-            kind,
-            cell.devices[leading].name,
-            steps[leading],
-            cell.devices[other].name,
-            steps[other]
-        );
-        assert!(steps[leading] > 0.0, "{}: weakening {} must slow it", kind, cell.devices[leading].name);
+        let (leading, other) = if *kind == "cell_fall" { (nmos, pmos) } else { (pmos, nmos) };
+        assert!(g(leading).abs() > g(other).abs(), "{}: {} moves it by {} ns and {} by {} ns", kind, inverter.devices[leading].name, g(leading), inverter.devices[other].name, g(other));
+        assert!(g(leading) > 0.0, "{}: weakening {} must slow it", kind, inverter.devices[leading].name);
     }
     std::fs::remove_dir_all(&dir).ok();
 }
 
 #[test]
-fn largest_step_rule_against_half_picosecond_step() {
+fn step_rule_against_a_fine_step() {
     let _one = one_at_a_time();
     let dir = scratch("step");
     let state = baseline();
-    let thresholds = thresholds(&state);
-    let cell = inverter(&state, &dir);
-    let (slew, load) = tested_points(&cell).unwrap()[2];
-    assert_eq!((slew, load), (0.0186, 0.001));
+    let inverter = cell(&state, INV, &dir);
+    let setup = Setup::new(state, inverter);
+    let inverter = &setup.cells[INV];
 
-    // the step as the product sets it, from a probe run of the point
-    let probes = probe_jobs(&cell, &[(slew, load)], &thresholds, 400).unwrap();
-    let probed = run_pool(&state, &cell, &probes, &dir.join("probe"), 1).unwrap();
-    let step = steps_from_probes(&cell, &probes, &probed, &thresholds).unwrap().get(&cell, 0, slew, load).unwrap();
+    // the fastest tested point: the step follows the 1 fF output edge
+    let (slew, load) = (inverter.kit_slews[0], inverter.kit_loads[0]);
+    let point = Point::new(INV, 0, slew, load);
+    let mut bench = setup.bench(&dir.join("product"), 1);
+    bench.ensure("rule", &[(point.clone(), What::Sensitivity)]).unwrap();
+    let edges = *bench.store.edges(&point).unwrap();
+    let at_rule = sensitivity(&bench.store, inverter, &point, false).unwrap();
 
-    // nominal and each device stepped, at the rule's step and at 0.5 ps
-    let mut runs = vec![nominal(0, slew, load, cell.devices.len())];
-    runs.extend((0..cell.devices.len()).map(|d| stepped(d + 1, &cell, d, slew, load)));
-    for run in runs.iter_mut() {
-        run.step = step;
-    }
-    let product = job(&cell, "step", runs);
-    let results = run_pool(&state, &cell, std::slice::from_ref(&product), &dir.join("product"), 1).unwrap();
-    let coarse = &results[&product.id];
-
-    let rendered = render_arc_deck(&state, &cell, &product, &thresholds).unwrap();
-    let written = std::fs::read_to_string(dir.join("product/jobs").join(&product.id).join("deck.sp")).unwrap();
-    assert_eq!(rendered, written);
-    let mut fine_deck = rendered.clone();
-    for run in &product.runs {
-        let rule_line = format!("let run_tmax[{}] = {:e}", run.id, step);
-        assert_eq!(rendered.matches(&rule_line).count(), 1, "no '{}' in\n{}", rule_line, rendered);
-        fine_deck = fine_deck.replace(&rule_line, &format!("let run_tmax[{}] = 0.5e-12", run.id));
-    }
-    let parsed = run_text(&state, &dir.join("fine"), &fine_deck);
-    let fine = collect(&product, &parsed.runs, state.vdd, true, thresholds.slew_derate).unwrap();
-
-    for run in &product.runs {
-        let label = match run.purpose {
-            Purpose::Sensitivity { device, .. } => format!("{} stepped", cell.devices[device].name),
-            _ => "nominal".to_string(),
-        };
-        for kind in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
-            let (at_rule, at_fine) = (coarse.runs[&run.id][kind], fine.runs[&run.id][kind]);
-            let difference = at_rule - at_fine;
-            eprintln!(
-                "{} {} {} at {} ns, {} pF: {:.4} ps at the {:.2} ps step, {:.4} ps at 0.5 ps, difference {:+.4} ps",
-                CELL,
-                label,
-                kind,
-                slew,
-                load,
-                at_rule / PS,
-                step / PS,
-                at_fine / PS,
-                difference / PS
-            );
-            assert!(difference.abs() < 0.3 * PS, "{} {} moves by {} s between the steps", label, kind, difference);
-        }
+    // the same runs at 0.1 ps
+    let n = inverter.devices.len();
+    let runs: Vec<Run> = (0..=n)
+        .map(|id| {
+            let mut shifts = vec![0.0; n];
+            let purpose = if id == 0 {
+                Purpose::Nominal { half_step: false }
+            } else {
+                shifts[id - 1] = inverter.devices[id - 1].sigma;
+                Purpose::Sensitivity { device: id - 1, half_step: false }
+            };
+            Run { id, purpose, slew, load, shifts, edges: edges.map(|edge| Edge { step: 0.1 * PS, stop: edge.stop }) }
+        })
+        .collect();
+    let fine = job(inverter, "fine", runs);
+    let results = run_pool(&setup.state, inverter, std::slice::from_ref(&fine), &dir.join("fine"), 1).unwrap();
+    let values = &results[&fine.id].runs;
+    for (k, kind) in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().enumerate() {
+        let sigma_fine = ((1..=n).map(|id| (values[&id][*kind] - values[&0][*kind]).powi(2)).sum::<f64>()).sqrt() / 1e-9;
+        let nominal_fine = values[&0][*kind] / 1e-9;
+        eprintln!(
+            "{} {} at {} ns, {} pF: steps {:.3} and {:.3} ps; nominal {:.4} ps against {:.4} ps at 0.1 ps, sigma {:.4} ps against {:.4} ps",
+            INV,
+            kind,
+            slew,
+            load,
+            edges[0].step / PS,
+            edges[1].step / PS,
+            at_rule.nominal[k] * 1e3,
+            nominal_fine * 1e3,
+            at_rule.sigma[k] * 1e3,
+            sigma_fine * 1e3
+        );
+        assert!((at_rule.nominal[k] - nominal_fine).abs() < 0.3e-3, "{} moves by more than 0.3 ps", kind);
+        // a quarter of the 0.3 ps floor
+        assert!((at_rule.sigma[k] - sigma_fine).abs() < 0.075e-3, "{} sigma moves by more than 0.075 ps", kind);
     }
     std::fs::remove_dir_all(&dir).ok();
-}
-
-/// Grid and Monte Carlo jobs of the cell as the product plans them, run and estimated.
-fn estimate_small_grid(state: &State, cell: &Cell, dir: &Path) -> anyhow::Result<()> {
-    let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
-    let population = population(&cell.name, &names, SAMPLES)?;
-    let points = tested_points(cell)?;
-    let steps = Steps::fixed(cell, &points, 10e-12);
-    let mut jobs = grid_jobs(cell, &steps, 400)?;
-    jobs.extend(monte_carlo_jobs(cell, &points, &population, &steps, 400)?);
-    let results = run_pool(state, cell, &jobs, dir, 2)?;
-    estimate_cell(cell, &jobs, &results, state.vdd)?;
-    Ok(())
 }
 
 #[test]
@@ -343,45 +344,72 @@ fn dead_shift_sources_fail_the_zero_sigma_rule() {
     let _one = one_at_a_time();
     let dir = scratch("dead");
     let state = baseline();
-    let mut cell = inverter(&state, &dir);
-
-    // 2 by 2 grid holding the middle kit slew, where the pin capacitance is taken
-    let middle = (cell.kit_slews.len() - 1) / 2;
-    cell.slews = vec![cell.kit_slews[0], cell.kit_slews[middle]];
-    cell.loads = cell.kit_loads[..2].to_vec();
-    cell.sigma_slews = cell.slews.clone();
-    cell.sigma_loads = cell.loads.clone();
-
-    // the same grid with live sources estimates
-    estimate_small_grid(&state, &cell, &dir.join("live")).unwrap();
+    let live = cell(&state, INV, &dir);
+    let point = Point::new(INV, 0, live.kit_slews[1], live.kit_loads[1]);
 
     // kit subcircuit, each shift source driving a node of its own
+    let mut dead = live.clone();
     let mut netlist = String::new();
-    for line in cell.netlist.lines() {
+    for line in dead.netlist.lines() {
         if line.trim().eq_ignore_ascii_case(".ends") {
-            for device in &cell.devices {
+            for device in &dead.devices {
                 netlist.push_str(&format!("VSH_{0} dead_{0} VSS dc 0\n", device.name));
             }
         }
         netlist.push_str(line);
         netlist.push('\n');
     }
-    assert_eq!(netlist.matches("VSH_").count(), cell.devices.len());
+    assert_eq!(netlist.matches("VSH_").count(), dead.devices.len());
     assert!(!netlist.contains("g_X"), "{}", netlist);
-    cell.bench_netlist = netlist;
+    dead.bench_netlist = netlist;
 
-    let error = format!("{:#}", estimate_small_grid(&state, &cell, &dir.join("dead")).unwrap_err());
-    eprintln!("{} with dead shift sources: {}", CELL, error);
-    assert!(error.contains("exactly zero"), "{}", error);
+    for (name, cell, works) in [("live", live, true), ("dead", dead, false)] {
+        let setup = Setup::new(state.clone(), cell);
+        let mut bench = setup.bench(&dir.join(name), 2);
+        bench.ensure(name, &[(point.clone(), What::Sensitivity)]).unwrap();
+        let result = sensitivity(&bench.store, &setup.cells[INV], &point, false);
+        match (works, result) {
+            (true, result) => assert!(result.is_ok(), "{:#}", result.unwrap_err()),
+            (false, Ok(found)) => panic!("dead sources gave sigma {:?}", found.sigma),
+            (false, Err(error)) => {
+                let error = format!("{:#}", error);
+                eprintln!("{} with dead shift sources: {}", INV, error);
+                assert!(error.contains("exactly zero"), "{}", error);
+            }
+        }
+    }
     std::fs::remove_dir_all(&dir).ok();
 }
 
-/// Nominal runs at the first two grid slews. ngspice takes `vector(1)` for a scalar
-/// and cannot index it, so a one-run deck fails (see one_run_job_runs) and these
-/// jobs hold two runs.
-fn short_job(cell: &Cell, tag: &str) -> Job {
-    let n = cell.devices.len();
-    job(cell, tag, vec![nominal(0, cell.slews[0], cell.loads[0], n), nominal(1, cell.slews[1], cell.loads[0], n)])
+#[test]
+fn one_copy_of_the_cell_a_deck_and_a_run_alone_matches_it_in_a_job() {
+    let _one = one_at_a_time();
+    let dir = scratch("one-copy");
+    let state = baseline();
+    let nor = cell(&state, NOR, &dir);
+    let thresholds = thresholds(&state);
+    let runs: Vec<Run> = [(0.0186, 0.001), (0.3294, 0.0234), (2.5074, 0.3)]
+        .iter()
+        .enumerate()
+        .map(|(id, (slew, load))| probe_run(id, &nor, &thresholds, *slew, *load))
+        .collect();
+    let together = job(&nor, "together", runs.clone());
+    let deck = render_arc_deck(&state, &nor, &together, &thresholds).unwrap();
+    assert_eq!(deck.lines().filter(|line| line.starts_with("xdut ")).count(), 1, "{}", deck);
+    assert_eq!(deck.lines().filter(|line| line.to_ascii_lowercase().starts_with(".subckt ")).count(), 1, "{}", deck);
+
+    let alone = job(&nor, "alone", vec![Run { id: 0, ..runs[1].clone() }]);
+    let results = run_pool(&state, &nor, &[together.clone(), alone.clone()], &dir.join("runs"), 2).unwrap();
+    let (in_job, by_itself) = (&results[&together.id].runs[&1], &results[&alone.id].runs[&0]);
+    eprintln!("{} run at 0.3294 ns, 0.0234 pF: {:?} in a job of three, {:?} alone", NOR, in_job, by_itself);
+    assert_eq!(in_job, by_itself);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+/// Nominal runs at the first two kit slews. ngspice takes `vector(1)` for a scalar
+/// and cannot index it, so the deck pads every vector to two values.
+fn short_job(cell: &Cell, thresholds: &Thresholds, tag: &str) -> Job {
+    job(cell, tag, vec![probe_run(0, cell, thresholds, cell.slews[0], cell.loads[0]), probe_run(1, cell, thresholds, cell.slews[1], cell.loads[0])])
 }
 
 #[test]
@@ -390,20 +418,20 @@ fn deck_runs_at_the_state_temperature() {
     let dir = scratch("temperature");
     let state = edited_state(&dir, |file| file.temperature = 40.0);
     let thresholds = thresholds(&state);
-    let cell = inverter(&state, &dir);
-    let short = short_job(&cell, "temperature");
+    let cell = cell(&state, INV, &dir);
+    let short = short_job(&cell, &thresholds, "temperature");
 
     let deck = render_arc_deck(&state, &cell, &short, &thresholds).unwrap();
     let temp: Vec<&str> = deck.lines().filter(|line| line.starts_with(".temp ")).collect();
     assert_eq!(temp.len(), 1, "{}", deck);
     assert_eq!(temp[0][".temp ".len()..].trim().parse::<f64>().unwrap(), 40.0, "{}", temp[0]);
     let parsed = run_text(&state, &dir.join("run"), &deck);
-    eprintln!("{} at 40 C: deck line '{}', ngspice analysis temperatures {:?}", CELL, temp[0], parsed.temperatures);
+    eprintln!("{} at 40 C: deck line '{}', ngspice analysis temperatures {:?}", INV, temp[0], parsed.temperatures);
     assert!(!parsed.temperatures.is_empty());
     assert!(parsed.temperatures.iter().all(|t| *t == 40.0), "{:?}", parsed.temperatures);
     ngspice::check_temperature(&parsed, 40.0).unwrap();
     assert!(ngspice::check_temperature(&parsed, 25.0).is_err());
-    collect(&short, &parsed.runs, state.vdd, true, thresholds.slew_derate).unwrap();
+    collect(&short, &parsed.runs, state.vdd, thresholds.slew_derate).unwrap();
     std::fs::remove_dir_all(&dir).ok();
 }
 
@@ -415,8 +443,8 @@ fn option_in_force_after_the_first_analysis() {
         file.options.insert("reltol".to_string(), toml::Value::Float(1e-4));
     });
     let thresholds = thresholds(&tight);
-    let cell = inverter(&tight, &dir);
-    let short = short_job(&cell, "options");
+    let cell = cell(&tight, INV, &dir);
+    let short = short_job(&cell, &thresholds, "options");
 
     // the option block is printed after an op, when the deck's options are in force
     let deck = render_arc_deck(&tight, &cell, &short, &thresholds).unwrap();
@@ -445,9 +473,9 @@ fn one_run_job_runs() {
     let _one = one_at_a_time();
     let dir = scratch("one-run");
     let state = baseline();
-    let cell = inverter(&state, &dir);
-    let one = job(&cell, "one", vec![nominal(0, cell.slews[0], cell.loads[0], cell.devices.len())]);
-    let results = run_pool(&state, &cell, std::slice::from_ref(&one), &dir.join("runs"), 1).unwrap_or_else(|error| panic!("{:#}", error));
+    let inverter = cell(&state, INV, &dir);
+    let one = job(&inverter, "one", vec![probe_run(0, &inverter, &thresholds(&state), inverter.slews[0], inverter.loads[0])]);
+    let results = run_pool(&state, &inverter, std::slice::from_ref(&one), &dir.join("runs"), 1).unwrap_or_else(|error| panic!("{:#}", error));
     assert!(results[&one.id].runs[&0]["cell_fall"] > 0.0);
     std::fs::remove_dir_all(&dir).ok();
 }

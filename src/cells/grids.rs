@@ -1,32 +1,15 @@
 use crate::kit::CellIndex;
+use crate::units::significant;
 
 /// The grid of the nominal tables: the kit slews, and the kit loads with one value
 /// added at the geometric mean of the first two, because the first load interval
-/// misses the between-point bound of the delay.
+/// misses the between-point bound of the delay. The added value has five significant
+/// digits, so that a Liberty file holds it exactly.
 pub fn written_grid(index: &CellIndex) -> (Vec<f64>, Vec<f64>) {
     assert!(index.loads.len() >= 2 && index.slews.len() >= 2, "an index needs two values");
     let mut loads = index.loads.clone();
-    loads.insert(1, (index.loads[0] * index.loads[1]).sqrt());
+    loads.insert(1, significant((index.loads[0] * index.loads[1]).sqrt(), 5));
     (index.slews.clone(), loads)
-}
-
-/// The grid of the sigma tables: every interval of the nominal grid split in three,
-/// evenly on a log scale. The transition sigma has narrow valleys where one device's
-/// sensitivity passes through zero (nor2_2 fall transition near 0.52 ns and 0.084 pF),
-/// which bilinear interpolation on the nominal grid misses.
-pub fn sigma_grid(slews: &[f64], loads: &[f64]) -> (Vec<f64>, Vec<f64>) {
-    (thirds(slews), thirds(loads))
-}
-
-fn thirds(values: &[f64]) -> Vec<f64> {
-    let mut out = Vec::new();
-    for pair in values.windows(2) {
-        out.push(pair[0]);
-        out.push(pair[0] * (pair[1] / pair[0]).powf(1.0 / 3.0));
-        out.push(pair[0] * (pair[1] / pair[0]).powf(2.0 / 3.0));
-    }
-    out.extend(values.last());
-    out
 }
 
 #[cfg(test)]
@@ -43,18 +26,7 @@ mod tests {
         assert_eq!(slews, index.slews);
         assert_eq!(loads.len(), 8);
         assert_eq!(loads[0], 0.001);
-        assert_eq!(loads[1], (0.001f64 * 0.1872).sqrt());
+        assert_eq!(loads[1], 0.013682);
         assert_eq!(&loads[2..], &index.loads[1..]);
-
-        let (sigma_slews, sigma_loads) = sigma_grid(&slews, &loads);
-        assert_eq!((sigma_slews.len(), sigma_loads.len()), (19, 22));
-        for (k, slew) in slews.iter().enumerate() {
-            assert_eq!(sigma_slews[3 * k], *slew);
-        }
-        for (k, load) in loads.iter().enumerate() {
-            assert_eq!(sigma_loads[3 * k], *load);
-        }
-        assert!((sigma_slews[10] - 0.3294 * (0.6408f64 / 0.3294).powf(1.0 / 3.0)).abs() < 1e-12);
-        assert!((sigma_slews[11] - 0.3294 * (0.6408f64 / 0.3294).powf(2.0 / 3.0)).abs() < 1e-12);
     }
 }

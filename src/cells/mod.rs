@@ -15,7 +15,7 @@ pub mod truth;
 pub use logic::truth_table;
 
 use devices::{bench_netlist, parse_devices};
-use grids::{sigma_grid, written_grid};
+use grids::written_grid;
 use logic::{find_arcs, minimal_sop};
 use truth::simulate_truth;
 
@@ -101,9 +101,6 @@ pub struct Cell {
     /// grid of the nominal tables, ns and pF
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
-    /// grid of the sigma tables and of the simulation, a superset of the nominal grid
-    pub sigma_slews: Vec<f64>,
-    pub sigma_loads: Vec<f64>,
     /// kit subcircuit text, as read
     pub netlist: String,
     /// the bench's copy with one gate shift source per device
@@ -171,7 +168,6 @@ pub fn build_cell(state: &State, name: &str, dir: &Path) -> Result<Cell> {
 
     let index = kit::read_cell_index(&state.header_liberty(), name)?;
     let (slews, loads) = written_grid(&index);
-    let (sigma_slews, sigma_loads) = sigma_grid(&slews, &loads);
     Ok(Cell {
         name: name.to_string(),
         inputs,
@@ -187,8 +183,6 @@ pub fn build_cell(state: &State, name: &str, dir: &Path) -> Result<Cell> {
         kit_loads: index.loads,
         slews,
         loads,
-        sigma_slews,
-        sigma_loads,
         netlist: subckt.lines.join("\n") + "\n",
         bench_netlist: bench,
     })
@@ -214,7 +208,6 @@ mod tests {
         assert_eq!((inverter.devices.len(), inverter.arcs.len(), inverter.default_arcs.len()), (2, 1, 1));
         assert_eq!(inverter.kit_loads.last(), Some(&2.4));
         assert_eq!((inverter.slews.len(), inverter.loads.len()), (7, 8));
-        assert_eq!((inverter.sigma_slews.len(), inverter.sigma_loads.len()), (19, 22));
         assert!(inverter.bench_netlist.contains("VSH_XP0 g_XP0 A dc 0\n"));
         assert!(inverter.netlist.starts_with(".subckt sg13g2_inv_8 Y A VDD VSS\n"));
 

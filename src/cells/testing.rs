@@ -36,10 +36,8 @@ pub fn inverter(slews: Vec<f64>, loads: Vec<f64>) -> Cell {
         default_arcs: vec![DefaultArc { input: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, arcs: vec![0] }],
         kit_slews: slews.clone(),
         kit_loads: loads.clone(),
-        slews: slews.clone(),
-        loads: loads.clone(),
-        sigma_slews: slews,
-        sigma_loads: loads,
+        slews,
+        loads,
         netlist: String::new(),
         bench_netlist: String::new(),
     }

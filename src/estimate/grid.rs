@@ -2,6 +2,8 @@ use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeSet;
 
+use crate::units::significant;
+
 /// Refinement rounds at most.
 pub const ROUNDS: usize = 3;
 /// Values added to each axis at most, over all rounds.
@@ -47,8 +49,10 @@ pub struct GridCell {
 }
 
 impl GridCell {
+    /// The geometric mean of the corners on each axis, to five significant digits so
+    /// that a Liberty index holds it exactly once it becomes a grid value.
     pub fn centre(&self) -> (f64, f64) {
-        (geometric_mean(self.slews[0], self.slews[1]), geometric_mean(self.loads[0], self.loads[1]))
+        (significant(geometric_mean(self.slews[0], self.slews[1]), 5), significant(geometric_mean(self.loads[0], self.loads[1]), 5))
     }
 
     /// The point the refinement never looks at: a third of the cell on both axes in log coordinates.
@@ -182,12 +186,14 @@ impl Refinement {
         let mut changed = false;
         for (_, cell) in misses {
             let (slew, load) = cell.centre();
-            if self.added_slews < ADDED_PER_AXIS && !self.grid.slews.contains(&slew) {
+            // a centre rounded onto a corner leaves its interval whole
+            let inside = |value: f64, ends: [f64; 2]| value > ends[0] && value < ends[1];
+            if self.added_slews < ADDED_PER_AXIS && inside(slew, cell.slews) && !self.grid.slews.contains(&slew) {
                 self.grid.slews.push(slew);
                 self.added_slews += 1;
                 changed = true;
             }
-            if self.added_loads < ADDED_PER_AXIS && !self.grid.loads.contains(&load) {
+            if self.added_loads < ADDED_PER_AXIS && inside(load, cell.loads) && !self.grid.loads.contains(&load) {
                 self.grid.loads.push(load);
                 self.added_loads += 1;
                 changed = true;
@@ -223,7 +229,7 @@ mod tests {
         assert!((slew - 0.41120).abs() < 5e-5, "{}", slew);
         assert!((load - 0.076826).abs() < 5e-6, "{}", load);
         let mut written = Grid { slews: slews.to_vec(), loads: loads.to_vec() };
-        written.loads.insert(1, geometric_mean(0.001, 0.0234));
+        written.loads.insert(1, 0.0048374);
         let (slew, load) = written.last_interval().unwrap();
         assert!((slew - 1.58736).abs() < 5e-5, "{}", slew);
         assert!((load - 0.21340).abs() < 5e-5, "{}", load);
@@ -309,7 +315,7 @@ mod tests {
         assert_eq!(refinement.added_loads, 2);
         // the added slews are the centres of the 12 highest slew intervals
         let added: Vec<f64> = refinement.grid.slews.iter().filter(|v| !worst.contains(v)).cloned().collect();
-        let expected: Vec<f64> = worst.windows(2).skip(8).map(|pair| geometric_mean(pair[0], pair[1])).collect();
+        let expected: Vec<f64> = worst.windows(2).skip(8).map(|pair| significant(geometric_mean(pair[0], pair[1]), 5)).collect();
         assert_eq!(added, expected);
     }
 

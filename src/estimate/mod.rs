@@ -299,8 +299,6 @@ pub(crate) mod testing {
             kit_loads: vec![0.01, 0.09],
             slews: vec![0.1, 0.4],
             loads: vec![0.01, 0.09],
-            sigma_slews: vec![0.1, 0.4],
-            sigma_loads: vec![0.01, 0.09],
             netlist: String::new(),
             bench_netlist: String::new(),
         }

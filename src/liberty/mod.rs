@@ -749,8 +749,6 @@ mod tests {
             kit_loads: loads.to_vec(),
             slews: slews.to_vec(),
             loads: loads.to_vec(),
-            sigma_slews: slews.to_vec(),
-            sigma_loads: loads.to_vec(),
             netlist: String::new(),
             bench_netlist: String::new(),
         }

@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod deck;
 pub mod job;
 pub mod ngspice;

@@ -75,6 +75,8 @@ pub struct Planner<'a> {
     pub populations: &'a BTreeMap<String, Vec<Vec<f64>>>,
     pub thresholds: Thresholds,
     pub max_runs: usize,
+    /// workers the jobs are shared among
+    pub workers: usize,
 }
 
 impl Store {
@@ -240,9 +242,12 @@ impl Planner<'_> {
         if self.max_runs == 0 || self.max_runs > MAX_RUNS_PER_JOB {
             bail!("a job holds 1 to {} runs, not {}", MAX_RUNS_PER_JOB, self.max_runs);
         }
+        // two jobs a worker at least, so that no worker waits on one long job
+        let total: usize = runs.values().map(Vec::len).sum();
+        let size = total.div_ceil(2 * self.workers.max(1)).clamp(1, self.max_runs);
         let mut jobs = Vec::new();
         for ((cell, arc), runs) in runs {
-            for (part, block) in runs.chunks(self.max_runs).enumerate() {
+            for (part, block) in runs.chunks(size).enumerate() {
                 jobs.push(Job {
                     id: format!("{}.arc{}.{}.{}", cell, arc, tag, part),
                     cell: cell.clone(),
@@ -262,4 +267,151 @@ pub fn ns(values: &Values, name: &str) -> Result<f64> {
         bail!("{} = {} is not finite", name, value);
     }
     Ok(value / NS)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::simulate::thresholds::START;
+
+    fn setup() -> (BTreeMap<String, Cell>, BTreeMap<String, Vec<Vec<f64>>>, Thresholds) {
+        let cell = crate::cells::testing::inverter(vec![0.01, 0.02, 0.04], vec![0.001, 0.002]);
+        let population: Vec<Vec<f64>> = (0..SAMPLES).map(|s| vec![1.0 - s as f64 * 0.01, 0.5]).collect();
+        let thresholds = Thresholds {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        };
+        (BTreeMap::from([(cell.name.clone(), cell.clone())]), BTreeMap::from([(cell.name.clone(), population)]), thresholds)
+    }
+
+    fn probed(store: &mut Store, point: &Point, step: f64) {
+        store.edges.insert(point.key(), [Edge { step, stop: 1e-9 }, Edge { step: step * 2.0, stop: 2e-9 }]);
+    }
+
+    fn runs(jobs: &[Job]) -> Vec<(Purpose, f64, f64, Vec<f64>, [Edge; 2])> {
+        jobs.iter().flat_map(|job| job.runs.iter().map(|run| (run.purpose, run.slew, run.load, run.shifts.clone(), run.edges))).collect()
+    }
+
+    #[test]
+    fn half_step_and_monte_carlo_runs_take_half_the_step() {
+        let (cells, populations, thresholds) = setup();
+        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let mut store = Store::default();
+        let point = Point::new("unit_inv", 0, 0.02, 0.001);
+        assert_eq!(cells.keys().next().unwrap(), "unit_inv");
+        probed(&mut store, &point, 8e-12);
+        let needs = [(point.clone(), What::Sensitivity), (point.clone(), What::HalfStep), (point.clone(), What::MonteCarlo)];
+        let jobs = planner.run_jobs(&needs, &store, "t").unwrap();
+        let all = runs(&jobs);
+        assert_eq!(all.len(), 3 + 3 + SAMPLES);
+        for (purpose, _, _, shifts, edges) in &all {
+            let half = matches!(purpose, Purpose::MonteCarlo { .. } | Purpose::Nominal { half_step: true } | Purpose::Sensitivity { half_step: true, .. });
+            let scale = if half { 0.5 } else { 1.0 };
+            assert_eq!(edges[0], Edge { step: 8e-12 * scale, stop: 1e-9 }, "{:?}", purpose);
+            assert_eq!(edges[1], Edge { step: 16e-12 * scale, stop: 2e-9 }, "{:?}", purpose);
+            if let Purpose::Sensitivity { device, .. } = purpose {
+                let expected: Vec<f64> = (0..2).map(|d| if d == *device { cells["unit_inv"].devices[d].sigma } else { 0.0 }).collect();
+                assert_eq!(shifts, &expected);
+            }
+            if let Purpose::MonteCarlo { sample } = purpose {
+                let cell = &cells["unit_inv"];
+                assert_eq!(shifts, &vec![(1.0 - *sample as f64 * 0.01) * cell.devices[0].sigma, 0.5 * cell.devices[1].sigma]);
+            }
+        }
+    }
+
+    #[test]
+    fn runs_without_a_probe_fail_and_probes_are_planned_once() {
+        let (cells, populations, thresholds) = setup();
+        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let mut store = Store::default();
+        let point = Point::new("unit_inv", 0, 0.02, 0.001);
+        let needs = [(point.clone(), What::Sensitivity), (point.clone(), What::MonteCarlo)];
+        assert!(planner.run_jobs(&needs, &store, "t").is_err());
+        let probes = planner.probe_jobs(&needs, &store, "p").unwrap();
+        assert_eq!(runs(&probes).len(), 1);
+        assert_eq!(probes[0].runs[0].purpose, Purpose::Probe);
+        // the probe steps follow the input ramp: 0.02 ns is a 33.3 ps ramp
+        assert!((probes[0].runs[0].edges[0].step - 0.02e-9 / 0.6 / 10.0).abs() < 1e-24);
+        assert!(probes[0].runs[0].edges[0].stop > START);
+        probed(&mut store, &point, 8e-12);
+        assert!(planner.probe_jobs(&needs, &store, "p").unwrap().is_empty());
+    }
+
+    #[test]
+    fn held_runs_are_not_planned_again() {
+        let (cells, populations, thresholds) = setup();
+        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let mut store = Store::default();
+        let point = Point::new("unit_inv", 0, 0.02, 0.001);
+        probed(&mut store, &point, 8e-12);
+        store.insert(&point, Purpose::Nominal { half_step: false }, Values::new());
+        let jobs = planner.run_jobs(&[(point.clone(), What::Sensitivity), (point.clone(), What::Sensitivity)], &store, "t").unwrap();
+        assert_eq!(runs(&jobs).iter().map(|run| run.0).collect::<Vec<_>>(), [Purpose::Sensitivity { device: 0, half_step: false }, Purpose::Sensitivity { device: 1, half_step: false }]);
+    }
+
+    #[test]
+    fn job_split_leaves_every_run_unchanged() {
+        let (cells, populations, thresholds) = setup();
+        let mut store = Store::default();
+        let mut needs = Vec::new();
+        for slew in [0.01, 0.02, 0.04] {
+            for load in [0.001, 0.002] {
+                let point = Point::new("unit_inv", 0, slew, load);
+                probed(&mut store, &point, slew * 1e-9 / 10.0);
+                needs.push((point.clone(), What::Sensitivity));
+                needs.push((point, What::MonteCarlo));
+            }
+        }
+        let plan = |max_runs: usize, workers: usize| {
+            Planner { cells: &cells, populations: &populations, thresholds, max_runs, workers }.run_jobs(&needs, &store, "t").unwrap()
+        };
+        let whole = plan(MAX_RUNS_PER_JOB, 1);
+        assert_eq!(whole.len(), 4);
+        assert!(whole.iter().all(|job| job.runs.len() <= MAX_RUNS_PER_JOB));
+        assert_eq!(runs(&whole).len(), 6 * (3 + SAMPLES));
+        let split = plan(97, 1);
+        assert!(split.iter().all(|job| job.runs.len() <= 97));
+        assert_eq!(runs(&whole), runs(&split));
+        // 1218 runs over 4 workers: jobs of at most 153 runs
+        let shared = plan(MAX_RUNS_PER_JOB, 4);
+        assert!(shared.len() >= 8 && shared.iter().all(|job| job.runs.len() <= 153));
+        assert_eq!(runs(&whole), runs(&shared));
+    }
+
+    #[test]
+    fn job_size_limit() {
+        let (cells, populations, thresholds) = setup();
+        let store = Store::default();
+        for max_runs in [0, MAX_RUNS_PER_JOB + 1] {
+            let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs, workers: 1 };
+            assert!(planner.probe_jobs(&[(Point::new("unit_inv", 0, 0.02, 0.001), What::Sensitivity)], &store, "p").is_err());
+        }
+    }
+
+    #[test]
+    fn probe_sets_each_edge_from_its_own_output() {
+        let (cells, _, thresholds) = setup();
+        let cell = &cells["unit_inv"];
+        assert_eq!(cell.arcs[0].sense, Sense::NegativeUnate);
+        let values = Values::from([
+            ("rise_transition".to_string(), 40e-12),
+            ("fall_transition".to_string(), 20e-12),
+            ("rise_settle".to_string(), 300e-12),
+            ("fall_settle".to_string(), 200e-12),
+        ]);
+        // 0.6 ns slew, 1 ns ramp: the input rise makes the output fall
+        let edges = edges_from_probe(cell, 0, 0.6, &values, &thresholds).unwrap();
+        assert!((edges[0].step - 1e-12).abs() < 1e-24 && (edges[1].step - 2e-12).abs() < 1e-24, "{:?}", edges);
+        let mut missing = values.clone();
+        missing.remove("fall_settle");
+        assert!(edges_from_probe(cell, 0, 0.6, &missing, &thresholds).is_err());
+    }
 }

@@ -8,22 +8,22 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-v_a a 0 pulse(0 {vdd} {start} {rise} {fall} {rest} {period})
+v_a a 0 pulse(0 {vdd} {start} {ramp} {ramp} 1 2)
 xdut y a vdd vss sg13g2_inv_8
 cload y 0 {load}
 
 .control
 set num_threads=1
 
-* nominal
-tran {tmax} {tstop} 0 {tmax}
+* nominal, from the operating point
+tran {step} {stop} 0 {step}
 meas tran cell_fall trig v(a) val={v_in_rise} rise=1 targ v(y) val={v_out_fall} fall=1
 echo lavf 0 cell_fall=$&cell_fall
 destroy all
 
 * XN0 weakened by one sigma
 alter @n.xdut.xn0.nsg13_lv_nmos[delvto] = {sigma}
-tran {tmax} {tstop} 0 {tmax}
+tran {step} {stop} 0 {step}
 meas tran cell_fall trig v(a) val={v_in_rise} rise=1 targ v(y) val={v_out_fall} fall=1
 echo lavf 1 cell_fall=$&cell_fall
 .endc

@@ -1,0 +1,45 @@
+use anyhow::Result;
+
+use crate::simulate::job::Job;
+use crate::simulate::plan::{Planner, Point, Store, What};
+use crate::simulate::pool::{JobTime, Pool};
+
+fn count(jobs: &[Job]) -> usize {
+    jobs.iter().map(|job| job.runs.len()).sum()
+}
+
+/// The pool and the store of one characterisation: each call simulates what its
+/// needs ask for and the store does not hold yet, probes first.
+pub struct Bench<'a> {
+    pub pool: Pool<'a>,
+    pub planner: Planner<'a>,
+    pub store: Store,
+    pub pass: usize,
+    pub times: Vec<JobTime>,
+}
+
+impl<'a> Bench<'a> {
+    pub fn new(pool: Pool<'a>, planner: Planner<'a>) -> Bench<'a> {
+        Bench { pool, planner, store: Store::default(), pass: 0, times: Vec::new() }
+    }
+
+    pub fn ensure(&mut self, stage: &str, needs: &[(Point, What)]) -> Result<()> {
+        self.pass += 1;
+        let probes = self.planner.probe_jobs(needs, &self.store, &format!("probe{}", self.pass))?;
+        self.simulate(stage, "probe", probes)?;
+        let jobs = self.planner.run_jobs(needs, &self.store, &format!("runs{}", self.pass))?;
+        self.simulate(stage, "table", jobs)
+    }
+
+    fn simulate(&mut self, stage: &str, what: &str, jobs: Vec<Job>) -> Result<()> {
+        if jobs.is_empty() {
+            return Ok(());
+        }
+        eprintln!("lavfwatch: {}: {} {} jobs, {} runs of two transients", stage, jobs.len(), what, count(&jobs));
+        let (results, times) = self.pool.run(&jobs)?;
+        self.store.absorb(&self.planner, &jobs, &results)?;
+        self.times.extend(times);
+        Ok(())
+    }
+}
+
