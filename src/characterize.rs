@@ -484,7 +484,7 @@ fn direct(store: &Store, cell: &Cell, arcs: &[usize], point: (f64, f64)) -> Resu
 
 /// The default arcs' tables as read back from the written library, so that every
 /// check judges the file as OpenSTA reads it.
-fn read_back(cell: &Cell, library: &Path) -> Result<Vec<ArcTables>> {
+pub fn read_back(cell: &Cell, library: &Path) -> Result<Vec<ArcTables>> {
     let groups = kit::read_timing_groups(library, &cell.name)?;
     let mut written = Vec::new();
     for default in &cell.default_arcs {

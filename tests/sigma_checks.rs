@@ -1,0 +1,90 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use lavfwatch::cells::build_cell;
+use lavfwatch::characterize::read_back;
+use lavfwatch::estimate::check::{table_items, Check, References};
+use lavfwatch::estimate::grid::{inside_point, Grid};
+use lavfwatch::estimate::sample::population;
+use lavfwatch::estimate::{estimate_cell, monte_carlo};
+use lavfwatch::kit::read_liberty_header;
+use lavfwatch::liberty::write_library;
+use lavfwatch::simulate::bench::Bench;
+use lavfwatch::simulate::plan::{Planner, Point, What, SAMPLES};
+use lavfwatch::simulate::pool::Pool;
+use lavfwatch::simulate::thresholds::Thresholds;
+use lavfwatch::state::State;
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("lavfwatch-sigma-{}-{}", name, std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// The product's sigma check against Monte Carlo at the inside point, on tables
+/// written and read back over the kit interval around it, split at the point. The
+/// planted faults of the estimator and the writer run this test instead of a whole
+/// characterisation; the interpolation between entries is the unseen-point gate's.
+fn sigma_against_monte_carlo_at_the_inside_point(name: &str) {
+    let dir = scratch(name);
+    let state = State::load(Path::new("states/baseline.toml")).unwrap();
+    let header = read_liberty_header(&state.header_liberty()).unwrap();
+    let thresholds = Thresholds::from_header(&header).unwrap();
+    let mut cell = build_cell(&state, name, &dir.join("cell")).unwrap();
+    let inside = inside_point(&cell.kit_slews, &cell.kit_loads).unwrap();
+
+    // the kit interval that holds the inside point, split there; its first slew is
+    // the middle kit slew, where the pin capacitance is taken
+    let m = cell.kit_slews.len() / 2;
+    let k = cell.kit_loads.len() / 2;
+    let grid = Grid { slews: vec![cell.kit_slews[m], inside.0, cell.kit_slews[m + 1]], loads: vec![cell.kit_loads[k], inside.1, cell.kit_loads[k + 1]] };
+    grid.validate().unwrap();
+    cell.slews = grid.slews.clone();
+    cell.loads = grid.loads.clone();
+    let grids = BTreeMap::from([(cell.name.clone(), cell.inputs.iter().map(|input| (input.clone(), grid.clone())).collect::<BTreeMap<_, _>>())]);
+
+    let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
+    let populations = BTreeMap::from([(cell.name.clone(), population(&cell.name, &names, SAMPLES).unwrap())]);
+    let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
+    let mut bench = Bench::new(
+        Pool { state: &state, cells: &cells, thresholds, run_dir: dir.join("run"), workers: 2 },
+        Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 2 },
+    );
+    let mut needs = Vec::new();
+    for arc in 0..cell.arcs.len() {
+        for (slew, load) in grid.entries() {
+            needs.push((Point::new(name, arc, slew, load), What::Sensitivity));
+        }
+        needs.push((Point::new(name, arc, inside.0, inside.1), What::MonteCarlo));
+    }
+    bench.ensure("inside point", &needs).unwrap();
+
+    let estimates = estimate_cell(&bench.store, &cell, &grids[name], state.vdd).unwrap();
+    let path = dir.join(format!("{}.lib", name));
+    std::fs::write(&path, write_library(&header, &state, &format!("{}_check", name), &[(&cell, &estimates)]).unwrap()).unwrap();
+    let written = read_back(&cell, &path).unwrap();
+    let mut items = Vec::new();
+    for (default, tables) in cell.default_arcs.iter().zip(&written) {
+        let references: References = default.arcs.iter().map(|arc| (*arc, monte_carlo(&bench.store, &cell, &Point::new(name, *arc, inside.0, inside.1)).unwrap())).collect();
+        items.extend(table_items(Check::MonteCarlo, &cell, default, tables, &[(inside, references)]).unwrap());
+    }
+    for item in &items {
+        eprintln!("{}", item.describe());
+    }
+    let misses = items.iter().filter(|item| !item.pass).count();
+    if misses > 0 {
+        panic!("sigma check failed on {} ({} of {} items missed)", name, misses, items.len());
+    }
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn inv_8_sigma_against_monte_carlo() {
+    sigma_against_monte_carlo_at_the_inside_point("sg13g2_inv_8");
+}
+
+#[test]
+fn nor2_2_sigma_against_monte_carlo() {
+    sigma_against_monte_carlo_at_the_inside_point("sg13g2_nor2_2");
+}
