@@ -149,11 +149,7 @@ fn centre_ratio(store: &Store, cell: &Cell, input: &str, grid_cell: &GridCell) -
         let centre = sigma(grid_cell.centre())?;
         for k in 0..KINDS.len() {
             let at = [[corners[0][0][k], corners[0][1][k]], [corners[1][0][k], corners[1][1][k]]];
-            let ratio = centre_miss(grid_cell, at, centre[k], check::bound_ns);
-            if ratio > 1.0 && std::env::var("LAVF_DEBUG").is_ok() {
-                eprintln!("DEBUG {} {} arc {} {:?} {:?} centre {:.4} corners {:?} ratio {:.2}", cell.name, KINDS[k], index, grid_cell.slews, grid_cell.loads, centre[k] * 1e3, at.map(|r| r.map(|v| (v * 1e4).round() / 10.0)), ratio);
-            }
-            worst = worst.max(ratio);
+            worst = worst.max(centre_miss(grid_cell, at, centre[k], check::bound_ns));
         }
     }
     Ok(worst)
@@ -230,6 +226,11 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         Planner { cells: &cells, populations: &populations, thresholds, max_runs: options.max_runs, workers: options.jobs },
     );
     let begun = std::time::Instant::now();
+    let progress_dir = run_dir.clone();
+    let workers = options.jobs;
+    bench.progress = Some(Box::new(move |stage: &str, store: &Store, times: &[JobTime]| {
+        write_benchmark(&progress_dir, stage, store, times, begun.elapsed().as_secs_f64(), workers)
+    }));
 
     // sigma grids: the nominal grid refined at cell centres, or the grids given
     let mut refinements: BTreeMap<(String, String), Refinement> = BTreeMap::new();
@@ -386,7 +387,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
 
     // Monte Carlo and half-step runs at the tested points
     bench.ensure("tested points", &needs)?;
-    write_benchmark(&run_dir, &bench.store, &bench.times, begun.elapsed().as_secs_f64(), options.jobs)?;
+    write_benchmark(&run_dir, "done", &bench.store, &bench.times, begun.elapsed().as_secs_f64(), options.jobs)?;
 
     let mut report = CheckReport {
         state: state.name.clone(),
@@ -577,6 +578,8 @@ struct CellBenchmark {
 
 #[derive(Serialize)]
 struct Benchmark {
+    /// the last stage simulated; "done" once every stage has run
+    stage: String,
     workers: usize,
     cores: usize,
     wall_seconds: f64,
@@ -586,7 +589,7 @@ struct Benchmark {
 
 /// Transients and core time per cell, with the simulation's wall time. A run is two
 /// transients, each from its own operating point.
-fn write_benchmark(run_dir: &Path, store: &Store, times: &[JobTime], wall: f64, workers: usize) -> Result<()> {
+pub fn write_benchmark(run_dir: &Path, stage: &str, store: &Store, times: &[JobTime], wall: f64, workers: usize) -> Result<()> {
     let mut cells: BTreeMap<String, CellBenchmark> = BTreeMap::new();
     for time in times {
         let entry = cells.entry(time.cell.clone()).or_insert(CellBenchmark {
@@ -603,12 +606,19 @@ fn write_benchmark(run_dir: &Path, store: &Store, times: &[JobTime], wall: f64, 
         entry.core_seconds_per_transient = entry.core_seconds / entry.transients.max(1) as f64;
     }
     let benchmark = Benchmark {
+        stage: stage.to_string(),
         workers,
         cores: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
         wall_seconds: wall,
         transients: cells.values().map(|cell| cell.transients).sum(),
         cells: cells.into_values().collect(),
     };
+    let dir = run_dir.join("report");
+    std::fs::create_dir_all(&dir)?;
+    write_atomic(&dir.join("benchmark.json"), &serde_json::to_string_pretty(&benchmark)?)?;
+    if stage != "done" {
+        return Ok(());
+    }
     for cell in &benchmark.cells {
         eprintln!(
             "lavfwatch: {}: {} transients, {:.1} core-seconds, {:.4} core-seconds a transient",
@@ -619,9 +629,7 @@ fn write_benchmark(run_dir: &Path, store: &Store, times: &[JobTime], wall: f64, 
         "lavfwatch: {} transients in {:.1} s wall time on {} workers, {} cores",
         benchmark.transients, benchmark.wall_seconds, benchmark.workers, benchmark.cores
     );
-    let dir = run_dir.join("report");
-    std::fs::create_dir_all(&dir)?;
-    write_atomic(&dir.join("benchmark.json"), &serde_json::to_string_pretty(&benchmark)?)
+    Ok(())
 }
 
 pub fn path_summary(path: &paths::PathReport) -> String {

@@ -88,3 +88,32 @@ fn inv_8_sigma_against_monte_carlo() {
 fn nor2_2_sigma_against_monte_carlo() {
     sigma_against_monte_carlo_at_the_inside_point("sg13g2_nor2_2");
 }
+
+/// The point between entries where the first release's table read 1.062 ps against a
+/// Monte Carlo 0.625 ps (sg13g2_nor2_2 A to Y fall transition at 1.4159 ns and
+/// 0.2755 pF). The direct sensitivity sigma there must meet Monte Carlo, as the
+/// unseen-point gate assumes of every point it checks.
+#[test]
+fn d2_point_of_nor2_2_against_monte_carlo() {
+    let name = "sg13g2_nor2_2";
+    let dir = scratch("d2");
+    let state = State::load(Path::new("states/baseline.toml")).unwrap();
+    let thresholds = Thresholds::from_header(&read_liberty_header(&state.header_liberty()).unwrap()).unwrap();
+    let cell = build_cell(&state, name, &dir.join("cell")).unwrap();
+    let arc = cell.arcs.iter().position(|arc| arc.input == "A").unwrap();
+    let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
+    let populations = BTreeMap::from([(cell.name.clone(), population(&cell.name, &names, SAMPLES).unwrap())]);
+    let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
+    let mut bench = Bench::new(
+        Pool { state: &state, cells: &cells, thresholds, run_dir: dir.join("run"), workers: 2 },
+        Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 2 },
+    );
+    let point = Point::new(name, arc, 1.4159, 0.2755);
+    bench.ensure("D2", &[(point.clone(), What::Sensitivity), (point.clone(), What::MonteCarlo)]).unwrap();
+    let direct = lavfwatch::estimate::sensitivity(&bench.store, &cell, &point, false).unwrap().sigma[3];
+    let reference = monte_carlo(&bench.store, &cell, &point).unwrap()[3];
+    let item = lavfwatch::estimate::check::judge(Check::MonteCarlo, name, "A->Y", "A->Y (B=0)", "fall_transition", (point.slew, point.load), direct, reference).unwrap();
+    eprintln!("{}", item.describe());
+    assert!(item.pass, "{}", item.describe());
+    std::fs::remove_dir_all(&dir).ok();
+}

@@ -16,11 +16,13 @@ pub struct Bench<'a> {
     pub store: Store,
     pub pass: usize,
     pub times: Vec<JobTime>,
+    /// called after every pass, with the stage, the store and the job times
+    pub progress: Option<Box<dyn Fn(&str, &Store, &[JobTime]) -> Result<()> + 'a>>,
 }
 
 impl<'a> Bench<'a> {
     pub fn new(pool: Pool<'a>, planner: Planner<'a>) -> Bench<'a> {
-        Bench { pool, planner, store: Store::default(), pass: 0, times: Vec::new() }
+        Bench { pool, planner, store: Store::default(), pass: 0, times: Vec::new(), progress: None }
     }
 
     pub fn ensure(&mut self, stage: &str, needs: &[(Point, What)]) -> Result<()> {
@@ -28,7 +30,11 @@ impl<'a> Bench<'a> {
         let probes = self.planner.probe_jobs(needs, &self.store, &format!("probe{}", self.pass))?;
         self.simulate(stage, "probe", probes)?;
         let jobs = self.planner.run_jobs(needs, &self.store, &format!("runs{}", self.pass))?;
-        self.simulate(stage, "table", jobs)
+        self.simulate(stage, "table", jobs)?;
+        if let Some(progress) = &self.progress {
+            progress(stage, &self.store, &self.times)?;
+        }
+        Ok(())
     }
 
     fn simulate(&mut self, stage: &str, what: &str, jobs: Vec<Job>) -> Result<()> {

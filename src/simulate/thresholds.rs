@@ -105,11 +105,16 @@ fn clear_stop(full_ramp: f64, stop: f64, step: f64) -> f64 {
     ramp_end + (((stop - ramp_end) / step).ceil() + 0.37) * step
 }
 
+/// Settling time a probe allows at the largest kit load, seconds.
+pub const PROBE_SETTLE: f64 = 15.0 * NS;
+
 /// Step and stop time of a probe run: the step follows the input ramp alone, and the
-/// stop leaves the output time to settle at any load of the kit index.
+/// stop leaves the output time to settle at any load of the kit index. With 6 ns at
+/// the largest load, the rising output of sg13g2_o21ai_1 through its two series pmos
+/// was still 2.05% short of its rail at 0.18 pF.
 pub fn probe_edge(full_ramp: f64, load_pf: f64, largest_kit_load_pf: f64) -> Edge {
     let step = (full_ramp / RAMP_PARTS).min(STEP_CAP);
-    let stop = START + 1.5 * full_ramp + 0.3 * NS + 6.0 * NS * load_pf / largest_kit_load_pf;
+    let stop = START + 1.5 * full_ramp + 0.3 * NS + PROBE_SETTLE * load_pf / largest_kit_load_pf;
     Edge { step, stop: clear_stop(full_ramp, stop, step) }
 }
 
@@ -241,7 +246,7 @@ mod tests {
     fn probe_edge_of_the_largest_kit_load() {
         let edge = probe_edge(1e-9, 0.3, 0.3);
         assert!((edge.step - STEP_CAP).abs() < 1e-24);
-        let least = START + 1.5e-9 + 0.3e-9 + 6e-9;
+        let least = START + 1.5e-9 + 0.3e-9 + 15e-9;
         assert!(edge.stop >= least && edge.stop <= least + 1.37 * edge.step);
         let edge = probe_edge(31e-12, 0.001, 0.3);
         assert!((edge.step - 3.1e-12).abs() < 1e-24);
