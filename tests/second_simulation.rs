@@ -121,8 +121,23 @@ fn fill(template: &str, values: &[(&str, String)]) -> String {
     text
 }
 
-fn options(state: &State) -> String {
-    state.options.iter().map(|(key, value)| format!("{}={}", key, value)).collect::<Vec<_>>().join(" ")
+/// A hand deck of tests/cases/second_simulation/ with the state's corner, temperature,
+/// options and supply, and one edge of the bench: its ramp, load, step and stop.
+fn hand_deck(file: &str, state: &State, ramp: f64, load: f64, edge: Edge, more: &[(&str, String)]) -> String {
+    let options: Vec<String> = state.options.iter().map(|(key, value)| format!("{}={}", key, value)).collect();
+    let mut values = vec![
+        ("corner", state.corner.clone()),
+        ("temperature", state.temperature.to_string()),
+        ("options", options.join(" ")),
+        ("vdd", state.vdd.to_string()),
+        ("start", format!("{:e}", START)),
+        ("ramp", format!("{:e}", ramp)),
+        ("load", format!("{:e}", load * PF)),
+        ("step", format!("{:e}", edge.step)),
+        ("stop", format!("{:e}", edge.stop)),
+    ];
+    values.extend(more.iter().cloned());
+    fill(&std::fs::read_to_string(format!("tests/cases/second_simulation/{}", file)).unwrap(), &values)
 }
 
 #[test]
@@ -150,19 +165,13 @@ fn threshold_shift_through_source_matches_psp_delvto() {
 
     // through delvto in the kit netlist, on the step and stop of the bench's first edge
     let state = &setup.state;
-    let template = std::fs::read_to_string("tests/cases/second_simulation/inv_8_delvto.sp").unwrap();
-    let deck = fill(
-        &template,
+    let deck = hand_deck(
+        "inv_8_delvto.sp",
+        state,
+        ramp,
+        load,
+        edge,
         &[
-            ("corner", state.corner.clone()),
-            ("temperature", state.temperature.to_string()),
-            ("options", options(state)),
-            ("vdd", state.vdd.to_string()),
-            ("start", format!("{:e}", START)),
-            ("ramp", format!("{:e}", ramp)),
-            ("load", format!("{:e}", load * PF)),
-            ("step", format!("{:e}", edge.step)),
-            ("stop", format!("{:e}", edge.stop)),
             ("v_in_rise", (thresholds.input_rise * state.vdd).to_string()),
             ("v_out_fall", (thresholds.output_fall * state.vdd).to_string()),
             ("sigma", format!("{:e}", sigma)),
@@ -214,22 +223,13 @@ fn nor2_2_rise_delay_from_the_operating_point() {
 
     // one falling edge of the kit netlist from its operating point
     let state = &setup.state;
-    let template = std::fs::read_to_string("tests/cases/second_simulation/nor2_2_rise_from_op.sp").unwrap();
-    let deck = fill(
-        &template,
-        &[
-            ("corner", state.corner.clone()),
-            ("temperature", state.temperature.to_string()),
-            ("options", options(state)),
-            ("vdd", state.vdd.to_string()),
-            ("start", format!("{:e}", START)),
-            ("ramp", format!("{:e}", thresholds.full_ramp(slew, false))),
-            ("load", format!("{:e}", load * PF)),
-            ("step", format!("{:e}", edge.step)),
-            ("stop", format!("{:e}", edge.stop)),
-            ("v_in_fall", (thresholds.input_fall * state.vdd).to_string()),
-            ("v_out_rise", (thresholds.output_rise * state.vdd).to_string()),
-        ],
+    let deck = hand_deck(
+        "nor2_2_rise_from_op.sp",
+        state,
+        thresholds.full_ramp(slew, false),
+        load,
+        edge,
+        &[("v_in_fall", (thresholds.input_fall * state.vdd).to_string()), ("v_out_rise", (thresholds.output_rise * state.vdd).to_string())],
     );
     let direct = run_text(state, &dir.join("direct"), &deck).runs[&0]["cell_rise"];
     eprintln!("{} A->Y (B=0) cell_rise at {} ns, {} pF: bench {:.4} ps, direct run from the operating point {:.4} ps", NOR, slew, load, product / PS, direct / PS);

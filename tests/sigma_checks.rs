@@ -15,6 +15,19 @@ use lavfwatch::simulate::pool::Pool;
 use lavfwatch::simulate::thresholds::Thresholds;
 use lavfwatch::state::State;
 
+/// A bench of one cell with its population, as characterize sets it up.
+fn bench<'a>(state: &'a State, cells: &'a BTreeMap<String, lavfwatch::cells::Cell>, populations: &'a BTreeMap<String, Vec<Vec<f64>>>, thresholds: Thresholds, dir: &Path) -> Bench<'a> {
+    Bench::new(
+        Pool { state, cells, thresholds, run_dir: dir.join("run"), workers: 2 },
+        Planner { cells, populations, thresholds, max_runs: 400, workers: 2 },
+    )
+}
+
+fn populations(cell: &lavfwatch::cells::Cell) -> BTreeMap<String, Vec<Vec<f64>>> {
+    let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
+    BTreeMap::from([(cell.name.clone(), population(&cell.name, &names, SAMPLES).unwrap())])
+}
+
 fn scratch(name: &str) -> PathBuf {
     let dir = std::env::temp_dir().join(format!("lavfwatch-sigma-{}-{}", name, std::process::id()));
     let _ = std::fs::remove_dir_all(&dir);
@@ -44,13 +57,9 @@ fn sigma_against_monte_carlo_at_the_inside_point(name: &str) {
     cell.loads = grid.loads.clone();
     let grids = BTreeMap::from([(cell.name.clone(), cell.inputs.iter().map(|input| (input.clone(), grid.clone())).collect::<BTreeMap<_, _>>())]);
 
-    let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
-    let populations = BTreeMap::from([(cell.name.clone(), population(&cell.name, &names, SAMPLES).unwrap())]);
+    let populations = populations(&cell);
     let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
-    let mut bench = Bench::new(
-        Pool { state: &state, cells: &cells, thresholds, run_dir: dir.join("run"), workers: 2 },
-        Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 2 },
-    );
+    let mut bench = bench(&state, &cells, &populations, thresholds, &dir);
     let mut needs = Vec::new();
     for arc in 0..cell.arcs.len() {
         for (slew, load) in grid.entries() {
@@ -101,13 +110,9 @@ fn d2_point_of_nor2_2_against_monte_carlo() {
     let thresholds = Thresholds::from_header(&read_liberty_header(&state.header_liberty()).unwrap()).unwrap();
     let cell = build_cell(&state, name, &dir.join("cell")).unwrap();
     let arc = cell.arcs.iter().position(|arc| arc.input == "A").unwrap();
-    let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
-    let populations = BTreeMap::from([(cell.name.clone(), population(&cell.name, &names, SAMPLES).unwrap())]);
+    let populations = populations(&cell);
     let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
-    let mut bench = Bench::new(
-        Pool { state: &state, cells: &cells, thresholds, run_dir: dir.join("run"), workers: 2 },
-        Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 2 },
-    );
+    let mut bench = bench(&state, &cells, &populations, thresholds, &dir);
     let point = Point::new(name, arc, 1.4159, 0.2755);
     bench.ensure("D2", &[(point.clone(), What::Sensitivity), (point.clone(), What::MonteCarlo)]).unwrap();
     let direct = lavfwatch::estimate::sensitivity(&bench.store, &cell, &point, false).unwrap().sigma[3];
