@@ -102,8 +102,8 @@ pub fn ngspice_version() -> Result<String> {
     Ok(line.trim_matches(|c: char| c == '*' || c.is_whitespace()).to_string())
 }
 
-/// Cells of the pending list, from rows of the form NAME:liberty:CELL/CORNER/present.
-pub fn listed_cells(pending: &Path) -> Result<Vec<String>> {
+/// Cells and corners of the pending list, from rows of the form NAME:liberty:CELL/CORNER/present.
+pub fn listed_cells(pending: &Path) -> Result<Vec<(String, String)>> {
     if !pending.exists() {
         return Ok(Vec::new());
     }
@@ -116,10 +116,9 @@ pub fn listed_cells(pending: &Path) -> Result<Vec<String>> {
         }
         let key = line.split_whitespace().next().unwrap_or("");
         let parts: Vec<&str> = key.split(':').collect();
-        if parts.len() == 3 && parts[1] == "liberty" && parts[2].ends_with("/present") {
-            if let Some(cell) = parts[2].split('/').next() {
-                cells.push(cell.to_string());
-            }
+        let place: Vec<&str> = parts.get(2).map(|item| item.split('/').collect()).unwrap_or_default();
+        if parts.len() == 3 && parts[1] == "liberty" && place.len() == 3 && place[2] == "present" {
+            cells.push((place[0].to_string(), place[1].to_string()));
         }
     }
     Ok(cells)
@@ -356,16 +355,11 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
                 Ok([at.nominal[0], at.nominal[1]])
             })?;
             let grid = &grids[&cell.name][&default.input];
-            let worst_unseen = check::worst_unseen(&gate, &default_label(default))?;
+            let last = grid.last_interval().with_context(|| format!("{} input {}", cell.name, default.input))?;
+            let worst_unseen = check::worst_unseen(&gate, &default_label(default), &[last])?;
             for arc in &default.arcs {
                 points[*arc] = if *arc == worst {
-                    vec![
-                        inside,
-                        grid.last_interval().with_context(|| format!("{} input {}", cell.name, default.input))?,
-                        (grid.slews[0], grid.loads[0]),
-                        (grid.slews[grid.slews.len() - 1], grid.loads[0]),
-                        worst_unseen,
-                    ]
+                    vec![inside, last, (grid.slews[0], grid.loads[0]), (grid.slews[grid.slews.len() - 1], grid.loads[0]), worst_unseen]
                 } else {
                     vec![inside]
                 };
@@ -433,7 +427,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
                 }
             }
         }
-        let pass = cell_items.iter().all(|item| item.pass);
+        let pass = cell_passes(&cell_items);
         if pass {
             report.written.push(cell.name.clone());
         } else {
@@ -529,13 +523,25 @@ pub fn sens_csv(cell: &Cell, estimate: &CellEstimates) -> Result<String> {
     Ok(text)
 }
 
+const CHECKS: [(Check, &str); 3] = [(Check::MonteCarlo, "against Monte Carlo"), (Check::Unseen, "at unseen points"), (Check::HalfStep, "at half step")];
+
+/// The checks that judged no item of a cell: such a check did not run.
+fn missing_checks(items: &[SigmaItem]) -> Vec<&'static str> {
+    CHECKS.iter().filter(|(check, _)| !items.iter().any(|item| item.check == *check)).map(|(_, name)| *name).collect()
+}
+
+/// A cell passes when every check judged it and every item passed.
+fn cell_passes(items: &[SigmaItem]) -> bool {
+    missing_checks(items).is_empty() && items.iter().all(|item| item.pass)
+}
+
 /// Prints the outcome and decides the exit: a missed gate fails unless its cell
 /// stands on the pending list.
 pub fn verdict(report: &CheckReport, pending: &Path) -> Result<()> {
     let listed = listed_cells(pending)?;
     let mut failures = Vec::new();
     for cell in &report.cells {
-        for (check, name) in [(Check::MonteCarlo, "against Monte Carlo"), (Check::Unseen, "at unseen points"), (Check::HalfStep, "at half step")] {
+        for (check, name) in CHECKS {
             let judged: Vec<&SigmaItem> = cell.items.iter().filter(|item| item.check == check).collect();
             let passed = judged.iter().filter(|item| item.pass).count();
             let worst = judged.iter().map(|item| item.ratio()).fold(0.0, f64::max);
@@ -545,7 +551,10 @@ pub fn verdict(report: &CheckReport, pending: &Path) -> Result<()> {
         for item in &misses {
             println!("  miss: {}", item.describe());
         }
-        if !misses.is_empty() && !listed.contains(&cell.cell) {
+        for name in missing_checks(&cell.items) {
+            failures.push(format!("the sigma check {} judged no item of {}", name, cell.cell));
+        }
+        if !misses.is_empty() && !listed.contains(&(cell.cell.clone(), report.corner.clone())) {
             failures.push(format!("sigma check failed on {} ({} items missed)", cell.cell, misses.len()));
         }
     }
@@ -683,6 +692,81 @@ mod tests {
         let mut off = estimate.clone();
         off.defaults[0].sigma[0].index_2[1] = 0.05;
         assert!(sens_csv(&cell, &off).is_err());
+    }
+
+    fn item(check: Check, pass: bool) -> SigmaItem {
+        SigmaItem {
+            check,
+            cell: "unit_inv".into(),
+            arc: "A->Y".into(),
+            state: "A->Y".into(),
+            kind: "cell_rise".into(),
+            point: (0.1, 0.01),
+            sigma_ps: 1.0,
+            reference_ps: if pass { 1.0 } else { 2.0 },
+            limit_ps: 0.3,
+            error_ps: if pass { 0.0 } else { 1.0 },
+            pass,
+        }
+    }
+
+    fn report(items: Vec<SigmaItem>) -> CheckReport {
+        CheckReport {
+            state: "baseline".into(),
+            corner: "tt".into(),
+            cells: vec![CellCheck {
+                cell: "unit_inv".into(),
+                devices: vec![],
+                population_hash: String::new(),
+                samples: SAMPLES,
+                tested: vec![],
+                pass: cell_passes(&items),
+                items,
+            }],
+            written: vec![],
+            left_out: vec![],
+            paths: None,
+            mapping: None,
+        }
+    }
+
+    fn pending(dir: &Path, rows: &str) -> PathBuf {
+        std::fs::create_dir_all(dir).unwrap();
+        let path = dir.join("pending");
+        std::fs::write(&path, rows).unwrap();
+        path
+    }
+
+    #[test]
+    fn a_miss_fails_the_run_unless_its_cell_and_corner_are_listed() {
+        let dir = std::env::temp_dir().join(format!("lavfwatch-verdict-{}", std::process::id()));
+        let all = |pass: bool| vec![item(Check::MonteCarlo, true), item(Check::Unseen, pass), item(Check::HalfStep, true)];
+        let none = pending(&dir, "# nothing\n");
+        assert!(verdict(&report(all(true)), &none).is_ok());
+        let result = verdict(&report(all(false)), &none);
+        assert!(result.is_err(), "verdict passed a cell with a missed item");
+        assert!(format!("{:#}", result.unwrap_err()).contains("sigma check failed on unit_inv"));
+        assert!(!report(all(false)).cells[0].pass);
+
+        let listed = pending(&dir, "lavfwatch:liberty:unit_inv/tt/present  misses the unseen-point gate by 0.2 ps\n");
+        assert!(verdict(&report(all(false)), &listed).is_ok());
+        let other_corner = pending(&dir, "lavfwatch:liberty:unit_inv/ss/present  misses at the slow corner\n");
+        assert!(verdict(&report(all(false)), &other_corner).is_err());
+        let other_cell = pending(&dir, "lavfwatch:liberty:unit_nand/tt/present  misses\n");
+        assert!(verdict(&report(all(false)), &other_cell).is_err());
+        std::fs::remove_dir_all(&dir).ok();
+    }
+
+    #[test]
+    fn a_check_that_judged_nothing_fails_even_when_listed() {
+        let dir = std::env::temp_dir().join(format!("lavfwatch-verdict-empty-{}", std::process::id()));
+        let listed = pending(&dir, "lavfwatch:liberty:unit_inv/tt/present  misses\n");
+        let without_half_step = report(vec![item(Check::MonteCarlo, true), item(Check::Unseen, true)]);
+        assert!(!without_half_step.cells[0].pass);
+        let error = format!("{:#}", verdict(&without_half_step, &listed).unwrap_err());
+        assert!(error.contains("at half step judged no item of unit_inv"), "{}", error);
+        assert!(verdict(&report(vec![]), &listed).is_err());
+        std::fs::remove_dir_all(&dir).ok();
     }
 
     #[test]

@@ -36,8 +36,10 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 /// The product's sigma check against Monte Carlo at the inside point, on tables
-/// written and read back over the kit interval around it, split at the point. The
-/// planted faults of the estimator and the writer run this test instead of a whole
+/// written and read back over kit values around it, with the point added on both
+/// axes. The grid is 4 slews by 3 loads with the point at entry (2, 1), so a table
+/// written transposed or in reverse order reads another entry there. The planted
+/// faults of the estimator and the writer run this test instead of a whole
 /// characterisation; the interpolation between entries is the unseen-point gate's.
 fn sigma_against_monte_carlo_at_the_inside_point(name: &str) {
     let dir = scratch(name);
@@ -47,12 +49,15 @@ fn sigma_against_monte_carlo_at_the_inside_point(name: &str) {
     let mut cell = build_cell(&state, name, &dir.join("cell")).unwrap();
     let inside = inside_point(&cell.kit_slews, &cell.kit_loads).unwrap();
 
-    // the kit interval that holds the inside point, split there; its first slew is
-    // the middle kit slew, where the pin capacitance is taken
+    // kit values around the inside point, which hold the middle kit slew of the pin capacitance
     let m = cell.kit_slews.len() / 2;
     let k = cell.kit_loads.len() / 2;
-    let grid = Grid { slews: vec![cell.kit_slews[m], inside.0, cell.kit_slews[m + 1]], loads: vec![cell.kit_loads[k], inside.1, cell.kit_loads[k + 1]] };
+    let grid = Grid {
+        slews: vec![cell.kit_slews[m - 1], cell.kit_slews[m], inside.0, cell.kit_slews[m + 1]],
+        loads: vec![cell.kit_loads[k], inside.1, cell.kit_loads[k + 1]],
+    };
     grid.validate().unwrap();
+    assert!(grid.slews.contains(&cell.kit_slews[(cell.kit_slews.len() - 1) / 2]));
     cell.slews = grid.slews.clone();
     cell.loads = grid.loads.clone();
     let grids = BTreeMap::from([(cell.name.clone(), cell.inputs.iter().map(|input| (input.clone(), grid.clone())).collect::<BTreeMap<_, _>>())]);

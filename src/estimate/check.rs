@@ -149,11 +149,12 @@ pub fn table_items(check: Check, cell: &Cell, default: &DefaultArc, written: &Ar
 }
 
 /// The unseen point of a default arc with the largest error against its limit, over
-/// every kind. Ties keep the first.
-pub fn worst_unseen(items: &[SigmaItem], arc: &str) -> Result<(f64, f64)> {
+/// every kind, other than the points given (the last-interval point is the unseen
+/// point of the last cell). Ties keep the first.
+pub fn worst_unseen(items: &[SigmaItem], arc: &str, tested: &[(f64, f64)]) -> Result<(f64, f64)> {
     items
         .iter()
-        .filter(|item| item.check == Check::Unseen && item.arc == arc)
+        .filter(|item| item.check == Check::Unseen && item.arc == arc && !tested.contains(&item.point))
         .reduce(|worst, next| if next.ratio() > worst.ratio() { next } else { worst })
         .map(|item| item.point)
         .with_context(|| format!("no unseen-point item of arc {}", arc))
@@ -333,17 +334,20 @@ mod tests {
         // the larger error is not the larger share of its limit
         let first = unseen((0.1, 0.01), 0.2, 0.3);
         let second = unseen((0.2, 0.02), 0.25, 0.6);
-        assert_eq!(worst_unseen(&[first.clone(), second.clone()], "A->Y").unwrap(), (0.1, 0.01));
-        assert_eq!(worst_unseen(&[second.clone(), first.clone()], "A->Y").unwrap(), (0.1, 0.01));
+        assert_eq!(worst_unseen(&[first.clone(), second.clone()], "A->Y", &[]).unwrap(), (0.1, 0.01));
+        assert_eq!(worst_unseen(&[second.clone(), first.clone()], "A->Y", &[]).unwrap(), (0.1, 0.01));
         let third = unseen((0.3, 0.03), 0.29, 0.3);
-        assert_eq!(worst_unseen(&[first.clone(), third.clone()], "A->Y").unwrap(), (0.3, 0.03));
-        assert_eq!(worst_unseen(&[third, first.clone()], "A->Y").unwrap(), (0.3, 0.03));
+        assert_eq!(worst_unseen(&[first.clone(), third.clone()], "A->Y", &[]).unwrap(), (0.3, 0.03));
+        assert_eq!(worst_unseen(&[third.clone(), first.clone()], "A->Y", &[]).unwrap(), (0.3, 0.03));
         // Monte Carlo items and other arcs do not count
         let mut other = second.clone();
         other.check = Check::MonteCarlo;
         other.error_ps = 10.0;
-        assert_eq!(worst_unseen(&[first.clone(), other], "A->Y").unwrap(), (0.1, 0.01));
-        assert!(worst_unseen(&[first], "B->Y").is_err());
+        assert_eq!(worst_unseen(&[first.clone(), other], "A->Y", &[]).unwrap(), (0.1, 0.01));
+        // a point already tested gives way to the next worst
+        assert_eq!(worst_unseen(&[first.clone(), third.clone()], "A->Y", &[(0.3, 0.03)]).unwrap(), (0.1, 0.01));
+        assert!(worst_unseen(&[third], "A->Y", &[(0.3, 0.03)]).is_err());
+        assert!(worst_unseen(&[first], "B->Y", &[]).is_err());
     }
 
     #[test]
