@@ -135,6 +135,24 @@ fn needs_on(cell: &Cell, grids: &BTreeMap<String, Grid>, points: impl Fn(&Grid) 
     Ok(needs)
 }
 
+/// Gives every needed point off its grid the edges of its grid cell's corners, which
+/// must have been probed, so that only grid entries take a probe run.
+fn edges_inside(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids: &Grids, needs: &[(Point, What)]) -> Result<()> {
+    for (point, _) in needs {
+        let input = &cells[&point.cell].arcs[point.arc].input;
+        let grid = &grids[&point.cell][input];
+        if grid.slews.contains(&point.slew) && grid.loads.contains(&point.load) {
+            continue;
+        }
+        let cell = grid.cell_of(point.slew, point.load).with_context(|| format!("{} input {}", point.cell, input))?;
+        let corners = [(cell.slews[0], cell.loads[0]), (cell.slews[0], cell.loads[1]), (cell.slews[1], cell.loads[0]), (cell.slews[1], cell.loads[1])];
+        if !bench.planner.edges_from_corners(&mut bench.store, point, &corners)? {
+            bail!("{} arc {}: a corner of the cell around {} ns, {} pF has no probe", point.cell, point.arc, point.slew, point.load);
+        }
+    }
+    Ok(())
+}
+
 /// Largest miss ratio of a grid cell's centre over the arcs of one input and every kind.
 fn centre_ratio(store: &Store, cell: &Cell, input: &str, grid_cell: &GridCell) -> Result<f64> {
     let mut worst: f64 = 0.0;
@@ -271,6 +289,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
                 }
             }
         }
+        edges_inside(&mut bench, &cells, &grids, &needs)?;
         bench.ensure(&format!("centres of round {}", refinements.values().map(|r| r.rounds).max().unwrap_or(0) + 1), &needs)?;
         let mut changed = false;
         for ((name, input), refinement) in refinements.iter_mut() {
@@ -321,6 +340,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         })?);
         insides.insert(cell.name.clone(), inside);
     }
+    edges_inside(&mut bench, &cells, &grids, &needs)?;
     bench.ensure("unseen points", &needs)?;
 
     // tables, written and read back, and the unseen-point gate
@@ -380,6 +400,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     }
 
     // Monte Carlo and half-step runs at the tested points
+    edges_inside(&mut bench, &cells, &grids, &needs)?;
     bench.ensure("tested points", &needs)?;
     write_benchmark(&run_dir, "done", &bench.store, &bench.times, begun.elapsed().as_secs_f64(), options.jobs)?;
 

@@ -95,6 +95,15 @@ impl Grid {
         cells
     }
 
+    /// The cell that holds a point, corners included.
+    pub fn cell_of(&self, slew: f64, load: f64) -> Result<GridCell> {
+        let interval = |axis: &[f64], value: f64| axis.windows(2).position(|pair| pair[0] <= value && value <= pair[1]);
+        match (interval(&self.slews, slew), interval(&self.loads, load)) {
+            (Some(i), Some(j)) => Ok(GridCell { slews: [self.slews[i], self.slews[i + 1]], loads: [self.loads[j], self.loads[j + 1]] }),
+            _ => bail!("{} ns, {} pF lies outside the grid", slew, load),
+        }
+    }
+
     /// One unseen point in every cell.
     pub fn unseen_points(&self) -> Vec<(f64, f64)> {
         self.cells().iter().map(GridCell::unseen).collect()
@@ -357,6 +366,15 @@ mod tests {
                 assert!(!near(centre_load, *load), "load {} is a centre's load", load);
             }
         }
+    }
+
+    #[test]
+    fn cell_of_a_point() {
+        let grid = grid(3, 3);
+        assert_eq!(grid.cell_of(0.03, 0.005).unwrap(), GridCell { slews: [0.02, 0.04], loads: [0.003, 0.009] });
+        assert_eq!(grid.cell_of(0.08, 0.001).unwrap(), GridCell { slews: [0.04, 0.08], loads: [0.001, 0.003] });
+        assert!(grid.cell_of(0.081, 0.002).is_err());
+        assert!(grid.cell_of(0.03, 0.0009).is_err());
     }
 
     #[test]

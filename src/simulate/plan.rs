@@ -3,7 +3,7 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use crate::cells::{Cell, Sense};
 use crate::simulate::job::{Edge, Job, JobResult, Purpose, Run, MAX_RUNS_PER_JOB};
-use crate::simulate::thresholds::{probe_edge, table_edge, Thresholds};
+use crate::simulate::thresholds::{clear_stop, probe_edge, table_edge, Thresholds};
 use crate::units::NS;
 
 /// Monte Carlo samples at each tested point.
@@ -148,6 +148,35 @@ pub fn edges_from_probe(cell: &Cell, arc: usize, slew: f64, values: &Values, thr
 impl Planner<'_> {
     fn cell(&self, name: &str) -> Result<&Cell> {
         self.cells.get(name).with_context(|| format!("no cell {} in the plan", name))
+    }
+
+    /// Edges of a point inside a grid cell from the probes of the cell's four corners:
+    /// the shortest step and the latest stop of each edge. The output's transition and
+    /// settling time grow with slew and load, so the corners bound the point. Returns
+    /// false when a corner has no probe yet.
+    pub fn edges_from_corners(&self, store: &mut Store, point: &Point, corners: &[(f64, f64); 4]) -> Result<bool> {
+        if store.edges(point).is_some() {
+            return Ok(true);
+        }
+        let mut found = Vec::new();
+        for (slew, load) in corners {
+            match store.edges(&Point::new(&point.cell, point.arc, *slew, *load)) {
+                Some(edges) => found.push(*edges),
+                None => return Ok(false),
+            }
+        }
+        let mut edges = [Edge { step: f64::INFINITY, stop: 0.0 }; 2];
+        for (index, edge) in edges.iter_mut().enumerate() {
+            let step = found.iter().map(|corner| corner[index].step).fold(f64::INFINITY, f64::min);
+            let stop = found.iter().map(|corner| corner[index].stop).fold(0.0, f64::max);
+            let ramp = self.thresholds.full_ramp(point.slew, index == 0);
+            if !(step > 0.0 && step.is_finite() && stop > 0.0) {
+                bail!("{} arc {}: the corners of {} ns, {} pF give no step", point.cell, point.arc, point.slew, point.load);
+            }
+            *edge = Edge { step, stop: clear_stop(ramp, stop, step) };
+        }
+        store.edges.insert(point.key(), edges);
+        Ok(true)
     }
 
     /// A probe run at every point that has none yet.
@@ -384,6 +413,29 @@ mod tests {
         let shared = plan(MAX_RUNS_PER_JOB, 4);
         assert!(shared.len() >= 8 && shared.iter().all(|job| job.runs.len() <= 153));
         assert_eq!(runs(&whole), runs(&shared));
+    }
+
+    #[test]
+    fn edges_inside_a_cell_take_the_shortest_step_and_latest_stop_of_its_corners() {
+        let (cells, populations, thresholds) = setup();
+        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let mut store = Store::default();
+        let corners = [(0.01, 0.001), (0.01, 0.002), (0.02, 0.001), (0.02, 0.002)];
+        let inside = Point::new("unit_inv", 0, 0.015, 0.0015);
+        // steps 1 to 4 ps and stops 0.4 to 1.0 ns, different for every corner and edge
+        for (k, (slew, load)) in corners.iter().enumerate() {
+            if k == 3 {
+                assert!(!planner.edges_from_corners(&mut store, &inside, &corners).unwrap());
+            }
+            let corner = Point::new("unit_inv", 0, *slew, *load);
+            let k = k as f64;
+            store.edges.insert(corner.key(), [Edge { step: (4.0 - k) * 1e-12, stop: (0.4 + 0.1 * k) * 1e-9 }, Edge { step: (1.5 + k) * 1e-12, stop: (1.0 - 0.1 * k) * 1e-9 }]);
+        }
+        assert!(planner.edges_from_corners(&mut store, &inside, &corners).unwrap());
+        let edges = store.edges(&inside).unwrap();
+        assert_eq!((edges[0].step, edges[1].step), (1e-12, 1.5e-12));
+        assert!(edges[0].stop >= 0.7e-9 && edges[0].stop <= 0.7e-9 + 1.37e-12, "{:?}", edges);
+        assert!(edges[1].stop >= 1.0e-9 && edges[1].stop <= 1.0e-9 + 1.37 * 1.5e-12, "{:?}", edges);
     }
 
     #[test]

@@ -92,15 +92,16 @@ pub const RAMP_PARTS: f64 = 10.0;
 /// transition at 0.3294 ns and 8 fF, more than a quarter of the 0.3 ps floor; a
 /// twentieth left none that the half-step runs resolved.
 pub const OUTPUT_PARTS: f64 = 20.0;
-/// A table transient runs this many times as long as its probe took to settle.
-pub const SETTLE_MARGIN: f64 = 1.5;
+/// A table transient runs this many times as long as its probe took to settle. The
+/// level check of every run holds a run that settles later than its probe.
+pub const SETTLE_MARGIN: f64 = 1.25;
 
 /// The stop time at or after `stop`, 0.37 of a step past a whole number of steps
 /// after the input ramp ends. Once the output has settled ngspice takes equal steps
 /// from the ramp's end, and a stop time on that grid left a last step of 6e-24 s that
 /// failed with "Timestep too small" (inv_8 at 1.263 ns and 0.864 pF, 5 ps step). The
 /// fraction stays clear of the grid at half and a quarter of the step too.
-fn clear_stop(full_ramp: f64, stop: f64, step: f64) -> f64 {
+pub fn clear_stop(full_ramp: f64, stop: f64, step: f64) -> f64 {
     let ramp_end = START + full_ramp;
     ramp_end + (((stop - ramp_end) / step).ceil() + 0.37) * step
 }
@@ -209,13 +210,13 @@ mod tests {
 
     #[test]
     fn table_stop_covers_the_ramp_and_the_settling() {
-        // settled at 400 ps: 1.5 times 380 ps after the start, then to the next 0.37 of a step
+        // settled at 400 ps: 1.25 times 380 ps after the start, then to the next 0.37 of a step
         let edge = table_edge(0.2e-9, 25e-12, 400e-12).unwrap();
-        assert!(edge.stop >= START + 570e-12 && edge.stop <= START + 570e-12 + 1.37 * edge.step);
+        assert!(edge.stop >= START + 475e-12 && edge.stop <= START + 475e-12 + 1.37 * edge.step);
         // an output that settles before the slow ramp ends still runs to the ramp's end
         let edge = table_edge(4e-9, 50e-12, START + 1e-9).unwrap();
         assert!(edge.stop > START + 4e-9 && edge.stop <= START + 4e-9 + 1.37 * edge.step);
-        let edge = table_edge(4e-9, 50e-12, START + 3e-9).unwrap();
+        let edge = table_edge(4e-9, 50e-12, START + 3.6e-9).unwrap();
         assert!(edge.stop >= START + 4.5e-9 && edge.stop <= START + 4.5e-9 + 1.37 * edge.step);
     }
 
