@@ -370,7 +370,7 @@ mod tests {
 
     #[test]
     fn cell_of_a_point() {
-        let grid = grid(3, 3);
+        let grid = Grid { slews: vec![0.02, 0.04, 0.08], loads: vec![0.001, 0.003, 0.009] };
         assert_eq!(grid.cell_of(0.03, 0.005).unwrap(), GridCell { slews: [0.02, 0.04], loads: [0.003, 0.009] });
         assert_eq!(grid.cell_of(0.08, 0.001).unwrap(), GridCell { slews: [0.04, 0.08], loads: [0.001, 0.003] });
         assert!(grid.cell_of(0.081, 0.002).is_err());
