@@ -3,16 +3,20 @@ Design review
 
 The review of the architecture found fifteen failing cases (R1 to R15). Building
 the first release found nine more against the plan (N1 to N9), a second review of
-the plan raised five cases (C1 to C5), and a review of the first release's changes
-to the architecture found five more (D1 to D5). Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. A
-case whose part is not built yet has its row in signoff/pending, named in the last
-column.
+the plan raised five cases (C1 to C5), a review of the first release's changes to
+the architecture found five more (D1 to D5), and a review of the architecture's
+first revision found six (V1 to V6). Each row gives the failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. A case whose
+part is not built yet has its row in signoff/pending, named in the last column.
 
-Tests are named as ``module::tests::name`` for unit tests in src/ and
-``second_simulation::name`` for tests/second_simulation.rs. "The baseline run" is
+Unit tests are named as ``module::tests::name`` with the module path under src/,
+and the tests in tests/second_simulation.rs and tests/sigma_checks.rs as
+``second_simulation::name`` and ``sigma_checks::name``. "The baseline run" is
 ``lavfwatch characterize states/baseline.toml`` with its check.json, and "signoff"
-is ``signoff run signoff/sg13g2.toml``.
+is ``signoff run signoff/sg13g2.toml``. "The runs of 2026-12-20" are
+``lavfwatch characterize states/baseline.toml --cells CELL --no-paths`` for
+sg13g2_inv_8 and for sg13g2_nor2_2, made from a development build on an 8-core
+machine, with their check.json, grid.json and report/benchmark.json.
 
 Findings of the architecture review
 -----------------------------------
@@ -39,8 +43,8 @@ Findings of the architecture review
      - high
      - Each cell's population is centred and whitened, so its sample mean is
        zero and its sample covariance the identity.
-     - ``sample::tests::mean_zero_and_covariance_identity``, the baseline run
-       (every tested point passes)
+     - ``estimate::sample::tests::mean_zero_and_covariance_identity``, the runs
+       of 2026-12-20 (every Monte Carlo item passes)
    * - R3
      - The diff stops with "edit did not reach the simulator" on a mismatch edit
        or a junction capacitance edit that moves no reference current.
@@ -53,8 +57,8 @@ Findings of the architecture review
      - high
      - The control program prints ngspice's option block and every option of the
        state must appear there at its value. See also N1.
-     - ``ngspice::tests::misspelt_option_fails``,
-       ``ngspice::tests::option_not_in_force_fails``,
+     - ``simulate::ngspice::tests::misspelt_option_fails``,
+       ``simulate::ngspice::tests::option_not_in_force_fails``,
        ``second_simulation::option_in_force_after_the_first_analysis``
    * - R5
      - A generator seeded by the job index passes the self-compare, and the
@@ -63,32 +67,35 @@ Findings of the architecture review
      - The draw depends only on seed, cell, device and sample, and check.json
        holds each cell's population hash. The checks across states and job
        splits are not built yet.
-     - ``sample::tests::draw_order_and_job_split_do_not_matter``,
-       ``plan::tests::job_split_leaves_every_run_unchanged``, pending row
+     - ``estimate::sample::tests::draw_order_and_job_split_do_not_matter``,
+       ``simulate::plan::tests::job_split_leaves_every_run_unchanged``, pending row
        ``plan:crn:checks``
    * - R6
      - CI needs 94 minutes of transients on two cores.
      - high
-     - One-sided sensitivities on the grid and a fixed number of tested points.
-       The measured CI time is given in the closing note of each release.
+     - One-sided sensitivities on the grid and Monte Carlo at a fixed set of
+       tested points. The budget is taken up again under D1 and V4.
      - ``.ci/run``
    * - R7
      - The time step decides accuracy and cost: a 10 ps step errs 0.60 ps on a
        fast delay.
      - high
-     - The largest step is a tenth of the input's full ramp, between 3 ps and
-       10 ps. See N2 for the upper bound.
-     - ``deck::tests::largest_step_limits``,
-       ``second_simulation::largest_step_rule_against_half_picosecond_step``
+     - The largest step of a table run is the smallest of a tenth of the input's
+       full ramp, a twentieth of the output's transition in the probe run and
+       5 ps. See N2, D3 and V1 for the other two bounds.
+     - ``simulate::thresholds::tests::table_step_follows_the_shortest_of_ramp_output_and_cap``,
+       ``second_simulation::step_rule_against_a_fine_step``
    * - R8
      - The 7 by 7 template misses the between-point bound, and inv_8 has its own
        load index to 2.4 pF.
      - high
      - Each cell takes the index of its own kit tables, and the nominal grid
-       gains the geometric mean of the first two loads. signoff's check between
-       points passes on this grid, so no other value was added.
+       gains the geometric mean of the first two loads. The tables are written on
+       each input's sigma grid, which holds the nominal grid (see N3), and
+       signoff's check between points judges them.
      - ``kit::liberty::tests::index_of_inv_8_scales_with_drive``,
-       ``grids::tests::written_grid_of_inv_8``, signoff (arcs, between points)
+       ``cells::grids::tests::written_grid_of_inv_8``, signoff (arcs, between
+       points)
    * - R9
      - All-nmos and all-pmos clusters dilute the switching devices, so the
        cluster sigma is low by construction.
@@ -99,11 +106,11 @@ Findings of the architecture review
      - Tested points defined by index no longer bound the last interval once the
        grid gains a value.
      - medium
-     - Points are defined by value. The last point lies in the last interval of
-       the sigma grid, which is asserted.
-     - ``estimate::tests::tested_points_of_the_x1_index``,
-       ``estimate::tests::tested_points_follow_the_written_grid``,
-       ``estimate::tests::bad_indices_fail``
+     - Points are defined by value. The inside point lies one third of the way
+       through a kit interval, and the last-interval point one third of the way
+       through the sigma grid's last interval, which is asserted.
+     - ``estimate::grid::tests::points_of_the_x1_kit_index``,
+       ``estimate::grid::tests::inside_point_of_a_two_value_axis``
    * - R11
      - The survey's tail claim lies below the numerical floor at 200 samples.
      - medium
@@ -122,7 +129,7 @@ Findings of the architecture review
      - No deck uses ``reset`` or ``alterparam``, and a sigma of exactly zero fails
        the estimate and the check.
      - ``estimate::tests::zero_sensitivity_sigma_fails``,
-       ``check::tests::zero_sigma_fails_the_item``,
+       ``estimate::check::tests::zero_sigma_fails_the_item``,
        ``second_simulation::dead_shift_sources_fail_the_zero_sigma_rule``
    * - R14
      - ``mos_tt_mismatch`` as a corner draws the kit's own mismatch into every
@@ -134,7 +141,7 @@ Findings of the architecture review
      - A test pinned to 12.63 mV for an a22oi_1 nmos would fail correct code.
      - low
      - The value is 0.0039 / sqrt(0.74 * 0.13) = 12.57 mV.
-     - ``mismatch::tests::sigma_of_an_a22oi_1_nmos``
+     - ``kit::mismatch::tests::sigma_of_an_a22oi_1_nmos``
 
 Findings of the first release
 -----------------------------
@@ -164,8 +171,10 @@ Findings of the first release
        2.31 ps and 3.36 ps along the slew axis. reltol 1e-4 changed nothing, and
        a 10 ps step gave a smooth 3.28 ps to 2.23 ps.
      - high
-     - The largest step is capped at 10 ps.
-     - ``deck::tests::largest_step_limits``, the baseline run
+     - The largest step is capped, now at 5 ps (see V1).
+     - ``simulate::thresholds::tests::table_step_follows_the_shortest_of_ramp_output_and_cap``,
+       ``simulate::thresholds::tests::probe_edge_of_the_largest_kit_load``, the
+       runs of 2026-12-20 (half-step items)
    * - N3
      - The transition sigma has narrow valleys where one device's sensitivity
        passes through a minimum. For nor2_2 fall transition the nmos sensitivity
@@ -175,12 +184,14 @@ Findings of the first release
        5.2 times the bound with the kit spacing and 2.1 times with the slew
        intervals split in three.
      - high
-     - The sigma tables carry their own index: every interval of the nominal
-       grid split in three, evenly on a log scale (19 by 22 for both cells). The
-       nominal tables keep the nominal grid. Off the tested points the sigma is
-       not checked against Monte Carlo, and D2 found a miss there.
-     - the baseline run (inside point 0.308 ps and 0.244 ps against 0.151 ps and
-       0.111 ps), pending row ``plan:check:monte_carlo_every_entry``; see D2
+     - Each input's sigma grid starts as the nominal grid and is split at the
+       centre of every grid cell whose centre sigma misses the bilinear value of
+       its corners by more than half the bound, in up to three rounds. Both the
+       nominal and the sigma tables are written on it. See D2 for the gate
+       between its entries.
+     - ``estimate::grid::tests::valley_just_past_half_the_bound_splits_and_just_inside_does_not``,
+       ``estimate::grid::tests::rounds_stop_a_table_that_keeps_missing``, the
+       runs of 2026-12-20 (sigma grids of 17 by 20 and 19 by 20)
    * - N4
      - A ``compose`` line of 400 run values is cut short (the vector ended at 196
        values) and ngspice only warns.
@@ -199,7 +210,7 @@ Findings of the first release
        carriage return, which the parser read as one unknown line.
      - low
      - The parser splits lines at carriage returns too.
-     - ``ngspice::tests::progress_lines_split_by_carriage_return_pass``
+     - ``simulate::ngspice::tests::progress_lines_split_by_carriage_return_pass``
    * - N7
      - ABC refuses a Liberty library with fewer than three cell functions, so
        ``abc -liberty`` cannot map onto inv_8 and nor2_2 alone.
@@ -207,24 +218,25 @@ Findings of the first release
      - Such a library is mapped with ``abc -g NOR`` and a techmap, generated from
        the library's own functions, onto its inverter and nor2. Three or more
        functions take ``abc -liberty``.
-     - ``mapping::tests::two_functions_take_gate_route``,
-       ``mapping::tests::library_without_nor_fails``,
-       ``mapping::tests::route_by_function_count``, the baseline run (mapping)
+     - ``paths::mapping::tests::two_functions_take_gate_route``,
+       ``paths::mapping::tests::library_without_nor_fails``,
+       ``paths::mapping::tests::route_by_function_count``, the baseline run
+       (mapping)
    * - N8
      - The operating point of sg13g2_mux2_1 at A0=1 A1=0 S=1 converges only
        through gmin stepping, whose notes the strict parser refused.
      - low
      - The two gmin stepping notes are known messages; a failed stepping prints
        other lines and fails.
-     - ``ngspice::tests::gmin_stepping_notes_pass_and_other_notes_fail``,
-       ``truth::tests::simulated_truth_of_mux2_1``
+     - ``simulate::ngspice::tests::gmin_stepping_notes_pass_and_other_notes_fail``,
+       ``cells::truth::tests::simulated_truth_of_mux2_1``
    * - N9
      - The arc deck divided the table slew by ``slew_derate_from_library``
        instead of multiplying, which matters only for a derate other than 1.
      - low
      - One threshold reader serves the arc and chain decks, with the time
        between the slew thresholds equal to the table slew times the derate.
-     - ``deck::tests::full_ramp_with_derate_and_other_fall_thresholds``
+     - ``simulate::thresholds::tests::full_ramp_with_derate_and_other_fall_thresholds``
 
 Cases of the second review
 --------------------------
@@ -263,11 +275,13 @@ Cases of the second review
      - The Monte Carlo check touches a few table entries only, none at a fast
        slew or a small load.
      - high
-     - Monte Carlo also runs at the fastest and the slowest slew at the smallest
-       load, two grid entries. N3 confirms that entries between the tested
-       points can miss. Monte Carlo at every written entry is not built.
-     - ``estimate::tests::tested_points_of_the_x1_index``, the baseline run,
-       pending row ``plan:check:monte_carlo_every_entry``
+     - Monte Carlo runs at up to five tested points of each input, among them
+       the fastest and the slowest slew at the smallest load and the worst
+       unseen point. Between the tested points the unseen-point gate checks every
+       grid cell against a direct sensitivity run (see D2).
+     - ``estimate::grid::tests::points_of_the_x1_kit_index``,
+       ``estimate::check::tests::worst_unseen_point_in_either_order``, the runs
+       of 2026-12-20 (Monte Carlo and unseen-point items)
    * - C5
      - The diff accepts two run folders made with different sigma estimators
        and reports the estimator's error as a kit change.
@@ -295,19 +309,27 @@ Review of the first release's changes
        50 ps step is no way back: it left 162 of 418 fall-transition sigma
        entries of nor2_2 A to Y outside the check's bound against a finer step.
      - high
-     - Not fixed in this release, whose CI fits. The budget must be worked out
-       again from measured figures before the other four cells are added.
-     - ``.ci/run``, pending row ``plan:budget:later_releases``
+     - The uniform grid of 418 entries is replaced by the refined sigma grid
+       (see N3), and only the worst side state of each input has Monte Carlo at
+       all five tested points. The step is capped at 5 ps (see V1). The budget
+       is worked out again from measured figures under V4.
+     - report/benchmark.json of the runs of 2026-12-20, doc/manual.rst, Budget,
+       the 2-core run of ``.ci/run``
    * - D2
      - Between the entries of the sigma grid the transition valleys still miss:
        nor2_2 A to Y fall transition at 1.4159 ns and 0.2755 pF reads 1.062 ps
        against a Monte Carlo sigma of 0.625 ps, one of 396 midpoints probed by
        the reviewer. The miss is pessimistic.
      - medium
-     - Not fixed. No tested point lies there, so the sigma check does not see
-       it. Monte Carlo at every written entry, and a probe of the cells whose
-       corners differ in the sign of a sensitivity, are not built.
-     - pending row ``plan:check:monte_carlo_every_entry``
+     - The sigma grid is refined at the centres of its cells (see N3), and the
+       unseen-point gate checks every sigma table of every written arc at one
+       point in every final grid cell, one third of the way across on both axes,
+       against a direct sensitivity run with the sigma bound. A miss leaves the
+       cell out of the library. The gate takes the direct sensitivity sigma as
+       its reference, and at the D2 point that sigma is held against Monte Carlo.
+     - ``estimate::check::tests::unseen_gate_just_past_its_bound_fails``,
+       ``sigma_checks::d2_point_of_nor2_2_against_monte_carlo``, the runs of
+       2026-12-20 (every unseen-point item passes)
    * - D3
      - The step followed the input ramp alone, so above 0.06 ns slew a 25 ps
        output edge at 1 fF was integrated in 10 ps steps. nor2_2 A to Y fall
@@ -315,20 +337,23 @@ Review of the first release's changes
        quarter of the step, and Monte Carlo at the same step carried the same
        noise, so the check passed.
      - medium
-     - A probe run at every entry measures the output edges, and the step is a
-       tenth of the shortest input ramp or output edge, between 3 ps and 10 ps.
-       Monte Carlo runs at half the step of the table runs, so the check sees a
-       step error. The same entry now reads 0.070 ps.
-     - ``deck::tests::step_follows_the_shortest_edge``,
-       ``plan::tests::monte_carlo_runs_at_half_the_step_of_the_table_runs``,
-       the baseline run
+     - A probe run at every point measures the output edges. The table runs take
+       the smallest of a tenth of the input's full ramp, a twentieth of the
+       output's transition and 5 ps, each transient its own. Monte Carlo runs at
+       half that step, and at every tested point the sensitivity sigma is
+       simulated again at half the step and must agree within a quarter of the
+       bound.
+     - ``simulate::thresholds::tests::table_step_follows_the_shortest_of_ramp_output_and_cap``,
+       ``simulate::plan::tests::half_step_and_monte_carlo_runs_take_half_the_step``,
+       ``estimate::check::tests::half_step_just_past_a_quarter_of_the_bound_fails``,
+       ``second_simulation::step_rule_against_a_fine_step``
    * - D4
      - Input ramps applied ``slew_derate_from_library`` while the measured output
        transitions were written without it, which matters for a derate other
        than 1.
      - low
      - Transitions are divided by the derate as they are collected.
-     - ``pool::tests::transitions_are_divided_by_the_slew_derate``
+     - ``simulate::pool::tests::transitions_are_divided_by_the_slew_derate``
    * - D5
      - The README said every sigma is checked against Monte Carlo, and the
        manual gave the timed path a 50 ps step and required equal rise and fall
@@ -336,3 +361,190 @@ Review of the first release's changes
      - low
      - Both documents now say what the code does.
      - README.md, doc/manual.rst
+
+Review of the first revision
+----------------------------
+
+After the first release the architecture was revised: a sigma grid refined at cell
+centres with an unseen-point gate, rests set by the probe, copies of the cell in
+one deck, a smaller regression sample and a new budget. A review of that revision
+found six cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - V1
+     - The refinement threshold lies below the step noise of a sensitivity.
+       nor2_2 A to Y fall transition at 0.3294 ns and 1 to 8 fF, at the 9.5 to
+       10 ps step that the rule then gave, read a sigma of 0.472, 0.210, 0.320,
+       0.124 and 0.277 ps against 0.23 ps at every load with a 1 ps step. The
+       noise of about 0.24 ps exceeds half the bound at the floor (0.15 ps), so
+       the refinement would split on noise and the gate then fail on it.
+     - high
+     - The table step is at most a twentieth of the output's transition and at
+       most 5 ps. A twelfth left 0.08 ps of step error at 0.3294 ns and 8 fF,
+       more than a quarter of the floor. At every tested point the sensitivity
+       sigma is simulated again at half the step and must agree within a quarter
+       of the bound.
+     - ``simulate::thresholds::tests::table_step_follows_the_shortest_of_ramp_output_and_cap``,
+       ``estimate::check::tests::half_step_just_past_a_quarter_of_the_bound_fails``,
+       ``second_simulation::step_rule_against_a_fine_step``, the runs of
+       2026-12-20 (half-step items, worst 0.35 and 0.28 of the limit)
+   * - V2
+     - The unseen-point gate re-tests the refinement's own points. Refinement
+       stops only when every last-round centre lies within half the bound of the
+       bilinear value, and the gate checked the same centres against the full
+       bound, so it passed by construction. The inside Monte Carlo point
+       (0.4594 ns, 0.0837 pF) was itself a round-one centre.
+     - high
+     - The unseen points lie one third of the way across every final grid cell
+       on both axes in log coordinates, where the refinement never simulates.
+       The inside and last-interval tested points lie one third of the way
+       through their intervals.
+     - ``estimate::grid::tests::unseen_points_lie_off_every_grid_value_and_every_centre``,
+       ``estimate::grid::tests::points_of_the_x1_kit_index``, the runs of
+       2026-12-20 (1216 and 2736 unseen-point items)
+   * - V3
+     - Each state refines its own grid, so the diff refuses every pair. The
+       mismatch edit scales every nmos sensitivity by 1.154 and mos_ss moves
+       every sigma by tens of percent, so the centres that cross the threshold
+       differ between the before and after states.
+     - high
+     - Every characterisation writes its sigma grids to grid.json, and
+       ``--sigma-grid`` takes the grids of such a file as they are, so a second
+       state can be characterised on the grids of the first. The diff, which
+       must compare sigma at the entries both folders hold and refuse only
+       folders whose nominal grids differ, and the ``watch`` command that passes
+       the grid on are not built.
+     - ``characterize::tests::grid_file_must_hold_every_input_and_the_nominal_grid``,
+       pending row ``plan:diff:report``
+   * - V4
+     - The budget priced every transient at the cheapest cell's cost. One
+       transient at the inside point costs 25 ms (inv_8), 48 ms (nor2_2), 72 ms
+       (o21ai_1), 87 ms (a22oi_1), 110 ms (xor2_1) and 152 ms (mux2_1), and 95%
+       of the sensitivity runs fall on the last four. The six-cell baseline came
+       to about 115 core-minutes instead of 55, and CI to about 78 minutes on
+       2 cores.
+     - high
+     - Side states other than the worst of each input have Monte Carlo at the
+       inside point only. report/benchmark.json records the jobs, transients and
+       core-seconds of every cell after every pass. The budget's figures are
+       kept in the manual. The CI sample's third cell, sg13g2_o21ai_1, is not
+       built.
+     - doc/manual.rst, Budget, the 2-core run of ``.ci/run``, pending row
+       ``plan:cell:sg13g2_o21ai_1``
+   * - V5
+     - A rest from the output's settling leaves stack nodes unsettled. In
+       sg13g2_nor2_2 A to Y at 18.6 ps and 1 fF the output is within 2% of its
+       rail after a 0.03 ns rest, but the pmos stack node net1 is still at
+       0.607 V against 0.189 V at the operating point. The rise delay read
+       32.47 ps after 0.03 ns, 33.57 ps after 0.3 ns and 34.19 ps after 5 ns,
+       against 35.16 ps from the operating point.
+     - high
+     - Every measured edge starts from its own DC operating point, so a run is
+       two transients, as signoff simulates the arc.
+     - ``second_simulation::nor2_2_rise_delay_from_the_operating_point`` (bench
+       35.1574 ps against 35.1571 ps from a hand deck of one edge from the
+       operating point)
+   * - V6
+     - Copies of the cell in one deck are not bit-identical to single runs. A
+       copy's rise transition read 60.4301 ps against 60.4262 ps from a
+       single-copy run, and copies grouped by job would break the check that
+       different job splits give bit-identical results.
+     - medium
+     - A deck holds one copy of the cell.
+     - ``second_simulation::one_copy_of_the_cell_a_deck_and_a_run_alone_matches_it_in_a_job``,
+       ``simulate::plan::tests::job_split_leaves_every_run_unchanged``
+
+Review of the revised engine
+----------------------------
+
+The engine that carries the revision departs from the architecture in a few
+places: a step of at most a twentieth of the output transition and 5 ps, probe and
+stop rules of its own, direct sensitivity runs at the refinement centres, grid
+values of five significant digits, and planted faults caught by a short test. One
+fresh reviewer read the code against the requirements, with the run data of
+2026-12-20 and short ngspice probes of its own, and found six cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - E1
+     - The cost breaks the CI budget. Both sigma grids stopped at the refinement
+       limit (17 by 20 for sg13g2_inv_8, 19 by 20 for each input of
+       sg13g2_nor2_2), against the plan's 90 entries an arc. The nor2_2 run took
+       30,020 transients and 2,949 core-seconds, the inv_8 run 9,096 transients
+       and 649 core-seconds, against about 30 core-minutes planned for three
+       cells. Centres that never became grid entries took 29% of the nor2_2
+       runs, and probes 19% of its integration steps.
+     - high
+     - Points off the grid take the step and stop of their cell's probed
+       corners instead of a probe of their own, and a table run stops at 1.25
+       times its probe's settling time instead of 1.5. The refinement's limits
+       and every gate stand as they were. The figures after the change and the
+       projection for the CI sample and the regression states are in the
+       reference manual, section Budget. What does not fit stands in
+       signoff/pending.
+     - ``simulate::plan::tests::edges_inside_a_cell_take_the_shortest_step_and_latest_stop_of_its_corners``,
+       report/benchmark.json of each run, the 2-core run of ``.ci/run``
+   * - E2
+     - The planted estimator and writer faults were caught on a 3 by 3 grid with
+       the inside point at its middle entry, which a transposed or reversed
+       table leaves in place. The verdict that decides the exit had no test, and
+       a check that judged no item passed.
+     - medium
+     - The fault test's grid is 4 slews by 3 loads with the point at entry
+       (2, 1). The verdict fails a cell when any of the three checks judged no
+       item, even when the pending list names the cell, and a planted fault
+       reverses the verdict's rule.
+     - ``sigma_checks::inv_8_sigma_against_monte_carlo``,
+       ``characterize::tests::a_miss_fails_the_run_unless_its_cell_and_corner_are_listed``,
+       ``characterize::tests::a_check_that_judged_nothing_fails_even_when_listed``,
+       planted fault ``verdict_lets_misses_pass``
+   * - E3
+     - The last-interval point is the unseen point of the last cell, so the worst
+       unseen point could coincide with it and an arc had four Monte Carlo
+       points instead of five (sg13g2_inv_8, both at 2.36813 ns and 2.02424 pF).
+     - low
+     - The worst unseen point is taken among the unseen points other than the
+       last-interval point.
+     - ``estimate::check::tests::worst_unseen_point_in_either_order``
+   * - E4
+     - At four of the five tested points only the worst side state by delay has
+       Monte Carlo, while the default table holds the largest sigma of all side
+       states. For sg13g2_o21ai_1 input B1 at 2.5074 ns and 0.13943 pF the rise
+       transition sigma of the three side states is 2.364, 2.362 and 2.496 ps,
+       and the state chosen by delay is the first. No failing case was found.
+     - low
+     - None in this release. The CI cells have one side state an input, so the
+       rule never runs on them. The check of each side state's own table
+       against its own Monte Carlo comes with the conditional arcs.
+     - pending row ``plan:arcs:conditional``
+   * - E5
+     - The probe's settling allowance was set at mos_tt. sg13g2_nor4_1 with A
+       falling at 18.6 ps, 0.3 pF, mos_ss, 1.08 V and 125 C is still at 1.037 V
+       against 1.0584 V at the probe's last step, so the probe fails. The six
+       sample cells settle in time at the slow corner.
+     - low
+     - None in this release, because the slow corners are not built. A probe
+       that has not settled must be run again with a longer allowance before
+       the slow corners come in.
+     - pending row ``plan:corner:slow``
+   * - E6
+     - A pending row ``NAME:liberty:CELL/CORNER/present`` excused a sigma miss of
+       the cell at every corner.
+     - low
+     - The pending row is matched by cell and corner.
+     - ``characterize::tests::a_miss_fails_the_run_unless_its_cell_and_corner_are_listed``

@@ -11,11 +11,12 @@ For each cell of its sample the bench reads the kit's subcircuit, simulates the
 truth table and the timing arcs with the kit's models, and writes nominal delay and
 transition tables together with their local sigma. Local variation is modelled as a
 threshold shift on every transistor, sized by the kit's mismatch data. The written
-sigma comes from per-device sensitivities, and each sigma is checked against a
-fixed-seed Monte Carlo reference at the tested points. Every table value comes from
-the bench's ngspice runs. Only the header (units, thresholds, slew derate,
-operating conditions and table templates) and the index values of each cell's
-tables are read from the kit's Liberty.
+sigma comes from per-device sensitivities on a grid that is refined where the sigma
+bends. It is checked against a fixed-seed Monte Carlo reference at the tested points
+and against direct sensitivity runs between the grid entries. Every table value
+comes from the bench's ngspice runs. Only the header (units, thresholds, slew
+derate, operating conditions and table templates) and the index values of each
+cell's tables are read from the kit's Liberty.
 
 The statistical method follows the survey *Statistical Characterization of
 Standard Cells for Variation Aware Delay Modeling*. This release characterises
@@ -90,12 +91,12 @@ Stages and run folder
 ``lavfwatch characterize`` runs the stages below in one process. The run folder is
 ``build/runs/STATE/``, where ``build`` is the ``--build`` folder. Nothing under
 ``build/`` is committed. Result, record and library files are written under a
-temporary name and renamed when complete. No result is reused from an earlier run,
-so every run simulates every job.
+temporary name and renamed when complete. No result is reused from an earlier
+characterisation, so every characterisation simulates every run it needs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 56 30
+   :widths: 16 54 30
 
    * - stage
      - does
@@ -104,25 +105,37 @@ so every run simulates every job.
      - resolves the state, reads the mismatch lines, asks ngspice for its version
      - ``state.json``
    * - cells
-     - reads each cell from the kit and simulates its truth table
+     - reads each cell from the kit, simulates its truth table and draws its Monte
+       Carlo population
      - ``cells.json``, ``cells/CELL/``
-   * - probe
-     - reads the header thresholds and runs one nominal transient at every entry
-       of the sigma grid and every tested point, whose output edges set the step
-       of that entry
-     - ``results/CELL.arcK.probeN.json``
-   * - plan
-     - draws the Monte Carlo populations and splits the runs into jobs
-     - ``jobs/plan.json``
-   * - simulate
-     - runs every job in the worker pool
-     - ``jobs/``, ``results/``, ``report/benchmark.json``
-   * - estimate and write
-     - builds the nominal and sigma tables and writes the Liberty
-     - ``lib/``
+   * - sigma grid
+     - simulates every entry of each input's sigma grid and refines the grid at
+       the centres of its cells, or takes the grids given with ``--sigma-grid``
+     - ``grid.json``
+   * - unseen points
+     - runs a direct sensitivity simulation at every unseen point and at the
+       inside point
+     - ``jobs/``, ``results/``
+   * - write
+     - builds the nominal and sigma tables, writes each cell's library, reads it
+       back, judges the unseen-point gate and places the tested points
+     - ``lib/CORNER/CELL.lib``
+   * - tested points
+     - runs the full-step and half-step sensitivity simulations and the Monte
+       Carlo samples at every tested point
+     - ``jobs/``, ``results/``
    * - check
-     - sigma check, then the timed path and the mapping
-     - ``check.json``, ``report/path/``, ``report/map/``
+     - judges the Monte Carlo and half-step checks, removes the files of a cell
+       that missed, and writes the merged library and the sensitivity tables
+     - ``check.json``, ``lib/CORNER.lib``, ``lib/CORNER/CELL.sens.csv``
+   * - paths
+     - the timed path and the mapping, left out with ``--no-paths``
+     - ``report/path/``, ``report/map/``, ``check.json`` again
+
+Every stage that simulates does so in one or more passes. A pass writes its jobs
+to ``jobs/`` and their results to ``results/``, and then rewrites
+``report/benchmark.json``, so a characterisation that is stopped leaves the figures
+of its finished passes.
 
 .. list-table::
    :header-rows: 1
@@ -135,14 +148,15 @@ so every run simulates every job.
        number and text each was read from, and the ngspice version
    * - ``cells.json``
      - for each cell its pins, area, truth table, function, devices with their
-       sigma, simulated and default arcs, kit index, nominal and sigma grids, and
-       the kit and bench netlists
+       sigma, simulated and default arcs, kit index and nominal grid, and the kit
+       and bench netlists
    * - ``cells/CELL/``
      - the truth-table deck ``truth.sp`` with its ``.spiceinit``, and
        ``ngspice.out`` and ``ngspice.err`` of its session
-   * - ``jobs/plan.json``
-     - every job with its runs, each run with its purpose, slew, load and device
-       shifts
+   * - ``grid.json``
+     - for each cell and input the sigma grid, the refinement rounds run, the
+       number of slews and loads added, the number of centres looked at and the
+       number of those that split their cell
    * - ``jobs/JOB/deck.sp``
      - the deck and control program of one job
    * - ``jobs/workerN/``
@@ -151,18 +165,21 @@ so every run simulates every job.
    * - ``results/JOB.json``
      - measured values of every run of one job, in SI units
    * - ``lib/CORNER/CELL.lib``
-     - the library of one cell, written only when the cell passes the sigma check
+     - the library of one cell, written before the checks and removed when the
+       cell misses one
    * - ``lib/CORNER.lib``
      - the merged library of every cell that passed, for Yosys and OpenSTA
    * - ``lib/CORNER/CELL.sens.csv``
-     - one row for each default arc, table kind and nominal grid entry, with the
-       nominal value and the local sigma in ns
+     - for a cell that passed, one row for each default arc, table kind and
+       table entry, with the nominal value and the local sigma in ns
    * - ``check.json``
-     - the sigma check of each cell with its device sigma and population hash, the
-       cells written and left out, and the timed path and mapping reports
+     - for each cell its device sigma, population hash and sample count, the
+       tested points of every simulated arc and every check item, then the cells
+       written and left out, and the timed path and mapping reports
    * - ``report/benchmark.json``
-     - workers, cores, wall time, and for each cell its jobs, transients and core
-       seconds
+     - the last stage simulated (``done`` once every stage has run), workers,
+       cores, wall time and transients, and for each cell its jobs, transients,
+       core-seconds and core-seconds a transient
    * - ``report/path/``
      - ``sta/`` with the chain netlist, the Tcl script, its path report and
        output, and ``spice/`` with the chain deck and its ngspice output
@@ -170,6 +187,11 @@ so every run simulates every job.
      - ``yosys/`` with the design, the script, the techmap when one is used, the
        log, ``stat.json`` and ``mapped.v``, and ``sta/`` with the Tcl script and
        the path report
+
+A run is two transients in ``report/benchmark.json``. The core time of a job is
+its wall time with the deck load included, because ngspice runs on one thread.
+``check.json`` is written before the timed path and the mapping and again after
+them.
 
 The deck templates, the Tcl scripts and the mapping case in ``tests/cases/map/``
 are compiled into the binary, so an edit to one of them takes effect after the
@@ -249,23 +271,82 @@ simulated arc.
 Index grids
 ~~~~~~~~~~~
 
-The nominal tables are written on the nominal grid. Its slews and loads are the
-index values of the cell's delay tables in the state's header Liberty, and the four
-delay tables of the cell must agree on them. The kit scales the load index with the
-cell, so sg13g2_inv_8 reaches 2.4 pF and sg13g2_nor2_2 reaches 0.3 pF. The nominal
-grid adds one load at the geometric mean of the first two, because the first load
-interval of the kit index is too wide for signoff's between-point bound. On
-sg13g2_a22oi_1 at 2.5074 ns and 12.2 fF, the simulated rise delay was 442.8 ps
-against 405.0 ps interpolated from the kit index. The nominal grid is 7 slews by 8
-loads.
+The kit index of a cell is the slew and load index of its delay tables in the
+state's header Liberty, and the four delay tables of the cell must agree on it. The
+kit scales the load index with the cell, so sg13g2_inv_8 reaches 2.4 pF and
+sg13g2_nor2_2 reaches 0.3 pF.
 
-The simulation and the sigma tables use the sigma grid, which splits every
-interval of the nominal grid in three, evenly on a log scale. It is 19 slews by 22
-loads and contains every value of the nominal grid, from which the nominal tables
-take their entries. The transition sigma has narrow valleys where one device's
-sensitivity passes through zero, such as the sg13g2_nor2_2 fall transition near
-0.52 ns and 0.084 pF. Bilinear interpolation on the nominal grid misses them, which
-is why the sigma tables need the finer grid.
+The nominal grid holds every kit value and one more load at the geometric mean of
+the first two, rounded to five significant digits so that a Liberty file holds it
+exactly (0.013682 pF for sg13g2_inv_8 and 0.0048374 pF for sg13g2_nor2_2). The added
+load is needed because the first load interval of the kit index is too wide for
+signoff's between-point bound. In the architecture review's run of sg13g2_a22oi_1 at
+2.5074 ns and 12.2 fF, the simulated rise delay was 442.8 ps against 405.0 ps
+interpolated from the kit index (Design review, R8). The nominal grid is 7 slews by
+8 loads.
+
+Each input has a sigma grid, which every arc of that input shares. The nominal and
+the sigma tables of those arcs are both written on it, so the default arc takes its
+entry-by-entry largest without interpolation. The sigma grid starts as the nominal
+grid and is refined where the sigma bends. The transition sigma has narrow valleys
+where the sensitivity of one device changes sign, and bilinear interpolation between
+the entries of the nominal grid misses them.
+
+A refinement round looks at every grid cell whose centre has not been looked at
+before. The centre is the geometric mean of the cell's two slews and of its two
+loads, each rounded to five significant digits in the same way. Every arc of the
+input gets a direct sensitivity run there. A grid cell misses when, for any arc of
+the input and any of the four table kinds, the sigma at the centre differs from the
+bilinear value of the cell's four corners by more than half the sigma bound of the
+centre's sigma (see Checks). Every missing grid cell is split on both axes at its
+centre, worst first, and each axis gains 12 values at most over all rounds. The
+rows and columns added are then simulated at every entry. Refinement stops after a
+round that adds no value, and after three rounds at most.
+
+Each cell of the final grid has one unseen point, one third of the way across the
+cell on both axes in log coordinates. The refinement never simulates there, and the
+unseen-point gate checks every sigma table at these points.
+
+``--sigma-grid FILE`` takes the grid of every input from a ``grid.json`` written by
+an earlier characterisation, as it is, and runs no refinement round. The file must
+hold a grid for every input of every cell characterised, and each grid must hold
+the cell's nominal grid.
+
+sg13g2_inv_8 and sg13g2_nor2_2 were each characterised on an 8-core machine on
+2026-12-20 from a development build, the two runs at once on 3 and 5 workers, with
+
+::
+
+   lavfwatch characterize states/baseline.toml --cells CELL --no-paths
+
+These runs are called the runs of 2026-12-20 below. They refined the sigma grids as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - input
+     - sigma grid
+     - slews added
+     - loads added
+     - rounds
+   * - sg13g2_inv_8
+     - A
+     - 17 by 20
+     - 10
+     - 12
+     - 3
+   * - sg13g2_nor2_2
+     - A, B
+     - 19 by 20 each
+     - 12 each
+     - 12 each
+     - 3
+
+The grid cells that missed lay on the transition sigma at slews above 0.6 ns and
+loads above a third of the kit range, along a diagonal crease where the sensitivity
+of one device changes sign.
 
 
 Local variation model
@@ -306,50 +387,129 @@ Simulation engine
 -----------------
 
 A job is one deck and one control program for one simulated arc of one cell. A run
-is one two-edge transient at one slew, load and set of device shifts, and a job
-holds at most 400 runs. The plan puts the nominal and sensitivity runs of an arc
-into grid jobs named ``CELL.arcK.gridN`` and its Monte Carlo runs into jobs named
-``CELL.arcK.mcN``, where K indexes the cell's simulated arcs in ``cells.json``.
+is one slew, load and set of device shifts of that arc. It is simulated as two
+transients, each from its own DC operating point. In the first transient the input
+rises and in the second it falls, and each transient has its own largest step and
+stop time.
 
 The deck is rendered from ``templates/arc.sp``. It contains the title line,
 ``.lib cornerMOSlv.lib CORNER``, the bench copy of the subcircuit, ``.temp`` with
 the state's temperature, ``.options`` with the state's options and ``noinit``, the
 supplies, a pulse source on the switching input, DC sources at the side levels on
-the other inputs, the cell instance and a load capacitor on the output. ``.temp``
-is always written, because ngspice otherwise runs at 27 C.
+the other inputs, one instance of the cell and a load capacitor on the output.
+``.temp`` is always written, because ngspice otherwise runs at 27 C. A deck holds
+one copy of the cell, because copies sharing one transient differed from a
+single-copy run in the fifth digit (Design review, V6), and a run must give the
+same values in any job.
 
 Each job runs in one ngspice session, so its deck is loaded once. The control
 program sets ``num_threads=1``, runs one operating point and then prints the option
 block with ``option``, because the deck's options are in force only once an
-analysis has run. The run values are set up as vectors (``run_id``, ``run_rise``,
-``run_fall``, ``run_rest``, ``run_load``, ``run_tmax`` and one ``shift_DEVICE`` for
-each device), one element to a line, because ngspice cuts a long ``compose`` line
-short. Every vector holds at least two elements, because ngspice takes a vector of
-one element for a scalar. A loop then takes the runs in turn. It sets the input pulse, the load and
-every shift source with ``alter``, runs ``tran``, takes the measurements with
-``meas``, prints one tagged line and destroys the run's vectors::
+analysis has run. The run values are set up as vectors (``run_id``, ``run_load``,
+``run_rise`` and ``run_fall`` for the two full ramps, ``run_step_rise``,
+``run_stop_rise``, ``run_step_fall`` and ``run_stop_fall``, and one
+``shift_DEVICE`` for each device), one element to a line, because ngspice cuts a
+long ``compose`` line short. Every vector holds at least two elements, because
+ngspice takes a vector of one element for a scalar.
 
-   lavf RUN_ID cell_rise=V cell_fall=V rise_transition=V fall_transition=V rise_current=V fall_current=V settle_first=V settle_second=V
+A loop then takes the runs in turn. It sets the load and every shift source with
+``alter``. For each transient it sets the input pulse, which starts its ramp at
+20 ps, runs ``tran`` with the transient's largest step as print step and largest
+step, takes the measurements with ``meas`` and destroys the transient's vectors.
+Every ``tran`` computes its own operating point with the input at its starting
+level. After the second transient the run prints one tagged line with the ten
+measured values, for a negative_unate arc::
 
-A run does not use ``reset`` or ``alterparam``, which reload the circuit and
-silently undo earlier ``alter`` commands.
+   lavf RUN_ID cell_fall=V fall_transition=V rise_current=V fall_settle=V fall_level=V cell_rise=V rise_transition=V fall_current=V rise_settle=V rise_level=V
 
-Every run carries its largest transient step. A probe run at each entry uses a
-tenth of the shorter full input ramp. The table runs of that entry use a tenth of
-the shortest of the full input ramps and the full output edges that the probe
-measured, and both steps lie between 3 ps and 10 ps. Monte Carlo runs take half
-the step of the table runs at the same point, so that the sigma check also sees an
-error of the step. A coarser step moves a fast delay by more than the sigma check's
-floor. On sg13g2_a22oi_1 at 18.6 ps slew and 1 fF the delay was off by 0.05 ps at a
-3 ps step and by 0.60 ps at a 10 ps step. Above 10 ps, a one-sigma sensitivity of a
-slow output transition carries about 0.5 ps of step noise (sg13g2_inv_8 at 2.11 ns
-and 2.11 pF), and a step that follows the input ramp alone integrates a fast output
-edge after a slow input too coarsely (sg13g2_nor2_2 fall transition sigma at
-0.0966 ns and 1 fF read 0.362 ps at 10 ps against 0.065 ps at 2.5 ps).
+A rest between the two edges is no substitute for the second operating point. In
+sg13g2_nor2_2 the pmos stack node settles over nanoseconds, long after the output,
+and the rise delay at 18.6 ps and 1 fF read 34.19 ps after a 5 ns rest against
+35.16 ps from the operating point (Design review, V5). A run does not use ``reset``
+or ``alterparam``, which reload the circuit and silently undo earlier ``alter``
+commands.
 
-The first input edge starts at 20 ps. After each ramp the input rests for half the
-longer of its two ramps, plus 0.3 ns, plus 6 ns scaled by the run's load over the largest kit
-load of the cell. The stop time follows the second rest.
+Passes and jobs
+~~~~~~~~~~~~~~~
+
+The bench simulates in passes. A pass is given the points it needs and what each
+point needs: the sensitivity runs (the nominal run and one run for each device
+stepped by its sigma), the same at half the step, or the 200 Monte Carlo samples.
+It first runs a probe at every grid entry that has none, and then every run that
+the characterisation does not hold yet, so a point that two stages need is
+simulated once.
+
+The runs of a pass are cut into jobs of one simulated arc each. The job size is the
+pass's run count divided by twice the worker count, rounded up, and at most
+``--job-size``, whose default and largest value is 400 runs. Jobs are named
+``CELL.arcK.probeN.P`` and ``CELL.arcK.runsN.P``, where K indexes the cell's
+simulated arcs in ``cells.json``, N counts the passes and P the jobs of the arc in
+the pass.
+
+Step and stop time
+~~~~~~~~~~~~~~~~~~
+
+The probe of a grid entry is a nominal run whose step follows the input ramp alone
+and whose stop leaves the output time to settle at any load of the kit index. Its
+output edges set the step and stop time of every other run at that entry, for each
+transient separately. A point off the grid (a centre, an unseen point or a tested
+point between entries) takes no probe. It takes the shortest step and the latest
+stop of the four corners of its grid cell, edge by edge, because the output
+transition and the settling time grow with slew and load. The level check of every
+run holds a point that settles later than its corners. Probes at every point cost
+19% of the integration steps of the nor2_2 run of 2026-12-20, most of them at
+centres and unseen points. In the table below, the ramp is the transient's full input
+ramp, the output transition is the time between the output's slew thresholds in the
+probe, and the settle time is the probe's last crossing of 98% or 2% of the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - runs
+     - largest step
+     - stop time
+   * - probe
+     - the smaller of ramp / 10 and 5 ps
+     - 20 ps + 1.5 ramp + 0.3 ns + 15 ns times the load over the largest kit load
+   * - nominal and sensitivity
+     - the smallest of ramp / 10, output transition / 20 and 5 ps
+     - 20 ps + the larger of the ramp and 1.25 (settle time - 20 ps)
+   * - half-step and Monte Carlo
+     - half the step of the sensitivity runs
+     - the stop of the sensitivity runs
+
+Every stop time is then moved forward to 0.37 of a step past a whole number of
+steps after the end of the input ramp. Once the output has settled, ngspice takes
+equal steps from the ramp's end, and a stop on that grid left a last step of
+6e-24 s that failed with "Timestep too small" (a probe of sg13g2_inv_8 at 1.263 ns
+and 0.864 pF with a 5 ps step). The fraction of 0.37 stays clear of the grid at half
+and a quarter of the step too. A deck is refused when a step lies outside 0.1 ps to
+5 ps.
+
+The limits come from the following runs.
+
+* With 6 ns in place of the 15 ns of the probe stop, a probe of sg13g2_o21ai_1 at
+  18.6 ps and 0.18 pF ended with its rising output, pulled up through two series
+  pmos, still 2.05% short of its rail.
+* The 5 ps cap was set at sg13g2_inv_8 2.5074 ns and 1 fF. With a 10 ps cap, the
+  bench's step there was 9.3 ps and the half-step check missed, with a rise
+  transition sigma of 0.267 ps against 0.038 ps at 4.65 ps. A deck of the same
+  nominal and stepped runs at fixed steps (2026-12-20) read 0.158 ps at 10 ps,
+  0.055 ps at 5 ps, 0.081 ps at 2.5 ps, 0.073 ps at 1.25 ps and 0.074 ps at
+  0.625 ps, so the sigma moves by up to 0.1 ps at 10 ps and by about 0.02 ps at
+  5 ps.
+* A step of a twelfth of the output transition left 0.08 ps of step error in the
+  fall transition sigma of sg13g2_nor2_2 at 0.3294 ns and 8 fF, more than a quarter
+  of the 0.3 ps floor, so the step is at most a twentieth.
+
+A sensitivity is the difference of two runs, so it is more sensitive to the step
+than the value itself. The half-step check of every tested point (see Checks)
+measures what the step leaves, and the Monte Carlo runs take half the step so that
+the Monte Carlo check sees a step error too.
+
+Workers and output
+~~~~~~~~~~~~~~~~~~
 
 The worker count is ``--jobs``, by default the number of cores. Each worker has its
 own run folder ``jobs/workerN`` and runs one ngspice process at a time. After the
@@ -381,13 +541,16 @@ Measurements
 The thresholds are read from the header of the state's kit Liberty. These are
 ``input_threshold_pct_rise`` and ``_fall``, ``output_threshold_pct_rise`` and
 ``_fall``, the four slew thresholds and ``slew_derate_from_library``. A missing or
-garbled attribute, or one given twice, fails the run.
+garbled attribute, or one given twice, fails the characterisation.
 
-The input ramp is straight. The time between the slew thresholds is the table slew
-times ``slew_derate_from_library``, so the full 0% to 100% time of the ramp is that
-time divided by the share of the swing between the thresholds, for the rising and
-the falling ramp separately. One transient gives both output edges. The input ramps up, rests, ramps down and rests
-again, and a negative_unate arc sees its output fall first.
+The input ramp is straight and starts at 20 ps in both transients. The time between
+the slew thresholds is the table slew times ``slew_derate_from_library``, so the
+full 0% to 100% time of the ramp is that time divided by the share of the swing
+between the thresholds, for the rising and the falling ramp separately. The input
+rises from 0 to vdd in the first transient and falls in the second, so a
+negative_unate arc sees its output fall in the first.
+
+Each transient gives the measurements of its output edge.
 
 .. list-table::
    :header-rows: 1
@@ -402,15 +565,18 @@ again, and a negative_unate arc sees its output fall first.
      - the output between its lower and upper slew thresholds, divided by
        ``slew_derate_from_library`` as the Liberty table holds it
    * - ``rise_current``, ``fall_current``
-     - the integral of the input source's current over the rising and over the
-       falling ramp
-   * - ``settle_first``, ``settle_second``
-     - the output level at the start of the falling ramp and one largest step
-       before the stop time
+     - the integral of the input source's current over the rising or the falling
+       ramp, which is the charge into the switching input with its sign reversed
+   * - ``rise_settle``, ``fall_settle``
+     - the last time the output crosses 98% of vdd when it rises, or 2% of vdd
+       when it falls
+   * - ``rise_level``, ``fall_level``
+     - the output level one largest step before the stop time
 
-A run fails when the output is not within 2% of vdd of its rail at either settle
-time, when a transition is not positive, or when the input charge has the wrong
-sign on either ramp.
+A run fails when the output level one step before the stop is not within 2% of vdd
+of its final rail, when a transition is not positive, or when the input charge has
+the wrong sign on either ramp. A failed run is never patched. The settle times of
+the probe set the stop times of the other runs at its point.
 
 Input pin capacitance is the charge into the pin over its full ramp divided by
 vdd, for the rising and the falling ramp separately. It is taken from the nominal
@@ -435,7 +601,8 @@ one output edge, and e_i is the unit vector of device i.
      - runs a point
      - sigma
    * - sensitivity
-     - every entry of the sigma grid
+     - every entry of the sigma grids, every centre that the refinement looks at,
+       every unseen point and every tested point
      - n + 1
      - sqrt of the sum over i of g_i squared, with g_i = D(e_i) - D(0)
    * - Monte Carlo
@@ -447,49 +614,49 @@ The Liberty sigma is the sensitivity estimate. Each device is stepped by one sig
 in a run of its own, and the devices are taken as independent, as in Section III
 (Sensitivity Characterization) of the survey. Section V (Methods to Reduce SA
 Simulations) names the method's weakness, which is a response assumed linear in
-every parameter. The sigma check against Monte Carlo measures how much that costs at
-the tested points. A sensitivity sigma of exactly zero fails, because it means that
-no shift source acted.
+every parameter. The Monte Carlo check measures how much that costs at the tested
+points. A sensitivity sigma of exactly zero fails, because it means that no shift
+source acted.
 
 Monte Carlo is the reference, as in Section IV (Monte Carlo Simulation) of the
 survey. Each cell has one population, which holds one row of z for each sample. The
 value for sample s of device d of cell c is a standard normal draw from a ChaCha20
 stream keyed by the SHA-256 of the seed, c, d and s, and the seed is a constant in
-``src/sample.rs``. The population is then centred and whitened through the Cholesky
-factor of its sample covariance, so its sample mean is zero and its sample
+``src/estimate/sample.rs``. The population is then centred and whitened through the
+Cholesky factor of its sample covariance, so its sample mean is zero and its sample
 covariance is the identity. Without whitening, the 5% standard error of a sigma from
-this many samples made a correct build fail the sigma check on one seed in six, and
-with a fixed seed such a failure repeats on every run. The population depends only
-on the seed, the cell name, its device names and the sample count, so every job
-split and run order sees the same samples. Its SHA-256 is written to ``check.json``.
-The Monte Carlo sigma uses the sample count less one as divisor, and a value of
-exactly zero fails.
+this many samples made a correct build fail the Monte Carlo check on one seed in six
+in the architecture review's draws (Design review, R2), and with a fixed seed such a
+failure repeats on every run. The population depends only on the seed, the cell
+name, its device names and the sample count, so every job split and run order sees
+the same samples. Its SHA-256 is written to ``check.json``. The Monte Carlo sigma
+uses the sample count less one as divisor, and a value of exactly zero fails.
 
-At the default job size an arc needs the following runs.
+Each point costs the following runs, each of two transients.
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 60
 
-   * - cell
-     - probe runs an arc
-     - grid runs an arc
-     - Monte Carlo runs an arc
-   * - sg13g2_inv_8
-     - 422
-     - 1254
-     - 800
-   * - sg13g2_nor2_2
-     - 422
-     - 2090
-     - 800
+   * - point
+     - runs
+   * - grid entry, centre looked at, unseen point
+     - a probe and n + 1 sensitivity runs
+   * - tested point
+     - a probe and n + 1 sensitivity runs, n + 1 sensitivity runs at half the
+       step and 200 Monte Carlo samples at half the step
+
+A tested point on a grid entry shares the entry's probe and sensitivity runs.
 
 
 Tested points
 -------------
 
-Monte Carlo runs at four tested points for every simulated arc, and gives both
-output edges at each. The points are defined by value. On an axis with kit index
-values v_0 to v_k, m is the integer part of k / 2.
+Monte Carlo runs at the tested points of each input. The worst side state of the
+input, the one whose nominal delay (the larger of ``cell_rise`` and ``cell_fall``)
+is largest at the inside point, gets all five points below. Every other side state
+gets the inside point only. The points are defined by value. On an axis of the kit
+index with k values v_0 to v_k-1, m is the integer part of k / 2.
 
 .. list-table::
    :header-rows: 1
@@ -499,39 +666,51 @@ values v_0 to v_k, m is the integer part of k / 2.
      - slew
      - load
    * - inside
-     - geometric mean of the kit slews v_m and v_m+1
-     - geometric mean of the kit loads v_m and v_m+1
+     - one third of the way from kit slew v_m to v_m+1, in log coordinates
+     - one third of the way from kit load v_m to v_m+1, in log coordinates
    * - last interval
-     - geometric mean of the sigma grid's last two slews
-     - geometric mean of the sigma grid's last two loads
+     - one third of the way between the sigma grid's last two slews, in log
+       coordinates
+     - one third of the way between the sigma grid's last two loads, in log
+       coordinates
    * - fastest
-     - smallest slew of the grid
+     - smallest slew
      - smallest load
    * - slowest
-     - largest slew of the grid
+     - largest slew
      - smallest load
+   * - worst unseen
+     - the slew of the unseen point of the input's default arc with the largest
+       error against its limit, over the four kinds
+     - the load of the same point
 
-The check asserts that the last-interval point lies inside the last interval of
-the sigma grid on both axes. The fastest and slowest points are grid entries at the
-smallest load, where the output edge is shortest for the fastest and the slowest
-input.
+The last-interval point is also the unseen point of the sigma grid's last cell. The
+characterisation fails unless it lies inside the last interval on both axes. The
+fastest and slowest points are grid entries at the smallest load, where the output
+edge is shortest for the fastest and the slowest input. A point that appears twice
+in the list, such as a worst unseen point in the last cell, is kept once.
+
+Every tested point gets a full-step sensitivity simulation, the same at half the
+step, and the 200 samples of the cell's population at half the step. Each run gives
+both output edges, so every sample serves all four kinds.
+
+The inside, fastest and slowest points follow from the kit index alone. The
+last-interval and worst unseen points follow from the sigma grid and the gate, and
+``check.json`` lists every tested point of every simulated arc.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - inside
-     - last interval
      - fastest
      - slowest
    * - sg13g2_inv_8
-     - 0.4594 ns, 0.6693 pF
-     - 2.2366 ns, 2.2041 pF
+     - 0.4112 ns, 0.6146 pF
      - 0.0186 ns, 0.001 pF
      - 2.5074 ns, 0.001 pF
    * - sg13g2_nor2_2
-     - 0.4594 ns, 0.0837 pF
-     - 2.2366 ns, 0.2755 pF
+     - 0.4112 ns, 0.07683 pF
      - 0.0186 ns, 0.001 pF
      - 2.5074 ns, 0.001 pF
 
@@ -542,16 +721,17 @@ Liberty output
 Each cell is written as a whole library, ``lib/CORNER/CELL.lib`` named
 ``CELL_CORNER``, so that OpenSTA and signoff can read it alone. The merged library
 ``lib/CORNER.lib``, named ``lavfwatch_STATE_CORNER``, holds every cell that passed
-the sigma check.
+its checks.
 
 The header is taken from the state's kit Liberty. It holds ``delay_model``, the
 units, the delay and slew thresholds, ``slew_derate_from_library`` and the nominal
 process, temperature and voltage in the kit's order. After these come
 ``voltage_map`` lines for VDD and VSS, the default ``operating_conditions`` group,
-and every ``lu_table_template`` of the kit. A template is added for each grid size
+and every ``lu_table_template`` of the kit. A template is added for each table size
 that the kit lacks, named after the kit's delay template with the size replaced
-(``TIMING_DELAY_7x8ds1`` and ``TIMING_DELAY_19x22ds1``), because ABC stops on an
-assertion when a table's index length differs from that of its template.
+(``TIMING_DELAY_17x20ds1`` for the sigma grid of sg13g2_inv_8 in the runs of
+2026-12-20), because ABC stops on an assertion when a table's index length differs
+from that of its template.
 
 Each cell contains the following:
 
@@ -566,37 +746,87 @@ Each cell contains the following:
   ``timing_sense`` and ``timing_type : combinational``
 
 A timing group holds ``cell_rise``, ``cell_fall``, ``rise_transition`` and
-``fall_transition`` on the nominal grid. It also holds ``ocv_sigma_cell_rise``,
-``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and
-``ocv_sigma_fall_transition`` with ``sigma_type : early_and_late`` on the sigma
-grid. Every table carries its own ``index_1`` and ``index_2``. Values are in the
-header's units, sigma too, with six significant digits. No power, leakage or
-conditional arc is written.
+``fall_transition``, and ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``,
+``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` with
+``sigma_type : early_and_late``. All eight tables are written on the sigma grid of
+the arc's input, because some consumers pair each nominal table with its sigma
+table. Every table carries its own ``index_1`` and ``index_2``, and the writer
+refuses an arc whose eight tables do not share one index that holds the nominal
+grid. Values are in the header's units, sigma too, with six significant digits. No
+power, leakage or conditional arc is written.
 
 
 Checks
 ------
 
-Sigma check
-~~~~~~~~~~~
+Sigma checks
+~~~~~~~~~~~~
 
-The sigma check judges each default arc, each of the four table kinds and each
-tested point. The written sigma tables are read back from the cell's Liberty file
-and interpolated bilinearly at the tested point, as OpenSTA reads them. The result
-is compared with the Monte Carlo sigma of the side state whose Monte Carlo sigma is
-largest at that point and kind. An item passes when
+Three checks judge the sigma. Each compares a sigma with a reference sigma, and the
+sigma bound is taken from the reference::
 
-::
+   |sigma - sigma_ref| <= max(0.15 * sigma_ref, 0.3 ps)
 
-   |sigma_lib - sigma_MC| <= max(0.15 * sigma_MC, 0.3 ps)
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 30 28
 
-and neither sigma is zero. Each item in ``check.json`` holds the arc, the side
-state, the kind, the point, both sigmas, the limit, the error and the verdict.
+   * - check
+     - judged
+     - reference
+     - where
+   * - ``monte_carlo``
+     - the written sigma table of the default arc
+     - the largest Monte Carlo sigma among the side states simulated at the point
+     - every tested point
+   * - ``unseen``
+     - every sigma table of every written arc
+     - the largest direct sensitivity sigma of the arc's side states at the point
+     - every unseen point of the input's sigma grid
+   * - ``half_step``
+     - the sensitivity sigma of the table runs' step
+     - the sensitivity sigma at half that step, within a quarter of the bound
+     - every tested point of every side state
 
-A cell with a failed item is left out. Its Liberty file is removed, it is missing
-from the merged library, and ``check.json`` lists it under ``left_out``. The run
-then fails unless ``signoff/pending`` holds a row
-``NAME:liberty:CELL/CORNER/present`` for the cell.
+The written tables are read back from the cell's Liberty file and interpolated
+bilinearly at the point, as OpenSTA reads them. Every check covers the four kinds
+``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. An item
+with a sigma of exactly zero on either side fails, because it means that no shift
+source acted. A point without a reference fails the characterisation.
+
+The Monte Carlo check measures the error of the sensitivity estimator and of the
+interpolation at the tested points. The unseen-point gate holds the tables against
+a direct simulation between their entries, where the transition valleys lie, and
+it reaches every grid cell that Monte Carlo does not. The half-step
+check measures the error that the step leaves in a sensitivity.
+
+``check.json`` holds one list of items for each cell. Each item holds the check,
+the default arc, the side state that gave the reference, the kind, the point, both
+sigmas in ps, the limit, the error and the verdict.
+
+A cell with a failed item of any check is left out. Its ``CELL.lib`` and
+``CELL.sens.csv`` are removed, it is missing from the merged library, and
+``check.json`` lists it under ``left_out``. The characterisation then fails unless
+``signoff/pending`` holds a row ``NAME:liberty:CELL/CORNER/present`` for the cell.
+
+In the runs of 2026-12-20 (see Index grids) every item passed. The worst error is
+given as a share of its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Monte Carlo items
+     - unseen-point items
+     - half-step items
+   * - sg13g2_inv_8
+     - 16 of 16, worst 0.60
+     - 1216 of 1216, worst 0.38
+     - 20 of 20, worst 0.35
+   * - sg13g2_nor2_2
+     - 40 of 40, worst 0.53
+     - 2736 of 2736, worst 0.64
+     - 40 of 40, worst 0.28
 
 Timed path
 ~~~~~~~~~~
@@ -607,9 +837,10 @@ low. It is driven by a 0.1 ns input transition and loaded with 0.05 pF. OpenSTA
 times it from the merged library with ``tcl/timed_path.tcl``, once for each input
 edge. One ngspice run of the same chain of kit netlists, rendered from
 ``templates/chain.sp``, gives both edges from a straight ramp up and down with 5 ns
-rests. Its largest step is that of a probe run, and its output must pass the
-same settle check. The path passes when each OpenSTA delay lies within 10% of the ngspice
-delay.
+rests. Its largest step is a tenth of the shorter full input ramp, between 3 ps and
+10 ps, and its output must lie within 2% of vdd of its rail before the falling ramp
+and at the stop time. The path passes when each OpenSTA delay lies within 10% of
+the ngspice delay.
 
 Mapping
 ~~~~~~~
@@ -656,8 +887,20 @@ Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that
 every failing item stands in ``signoff/pending`` with its reason.
 
 Each planted fault is a patch in ``tests/faults/`` that opens with a note saying it
-is a deliberate test bug. signoff applies it to a copy of the project, runs the
-entry's command and expects the named failure.
+is a deliberate test bug. signoff applies it to a copy of the project and its
+build, runs the entry's command and expects the named failure.
+
+The estimator and writer faults do not run a whole characterisation. They run
+``cargo test --release --quiet --test sigma_checks inv_8_sigma_against_monte_carlo``
+or the same for ``nor2_2``. These tests of ``tests/sigma_checks.rs`` apply the
+product's Monte Carlo check at the inside point. Each simulates a 3 by 3 grid made
+of the kit interval around the inside point on both axes, split at the point,
+writes the tables, reads them back and judges them against Monte Carlo there. A
+miss fails the test with "sigma check failed on CELL".
+
+The length fault characterises sg13g2_inv_8 with ``--no-paths`` on the sigma grid
+of the baseline run, given as ``--sigma-grid build/runs/baseline/grid.json``, and
+signoff's arcs check must fail on the library written.
 
 .. list-table::
    :header-rows: 1
@@ -668,13 +911,13 @@ entry's command and expects the named failure.
      - must fail
    * - sensitivity_half_step
      - the first device of each cell has its sensitivity divided by twice its step
-     - sigma check on sg13g2_inv_8
+     - the sigma check test of sg13g2_inv_8
    * - rise_fall_sigma_swapped
      - the writer swaps the rise and fall sigma tables
-     - sigma check on sg13g2_nor2_2
+     - the sigma check test of sg13g2_nor2_2
    * - sigma_in_picoseconds
      - every sigma is written 1000 times too large
-     - sigma check on sg13g2_inv_8
+     - the sigma check test of sg13g2_inv_8
    * - inv_8_length_doubled
      - the bench copy of sg13g2_inv_8 doubles the length of its nmos XN0
      - signoff's arcs check
@@ -686,7 +929,7 @@ Command line
 ::
 
    lavfwatch characterize STATE [--cells CELL ...] [--jobs N] [--job-size N]
-                                [--build DIR] [--no-paths]
+                                [--build DIR] [--no-paths] [--sigma-grid FILE]
    lavfwatch paths STATE [--build DIR]
 
 .. list-table::
@@ -704,21 +947,28 @@ Command line
      - worker count, one ngspice process each
      - the number of cores
    * - ``--job-size N``
-     - runs a job at most, no more than the engine's limit
-     - the limit
+     - runs a job at most, from 1 to 400
+     - 400
    * - ``--build DIR``
      - build folder that holds ``runs/STATE/``
      - ``build``
    * - ``--no-paths``
      - leaves out the timed path and the mapping
      - off
+   * - ``--sigma-grid FILE``
+     - takes the sigma grids of a ``grid.json`` as they are, with no refinement
+       round (see Index grids)
+     - refined grids
 
-``characterize`` prints one line for each cell with the number of sigma items that
-passed, a line for each miss, and the timed path and mapping summaries. It exits
-with an error when a stage fails, when a cell misses the sigma check and is not on
-the pending list, or when the timed path or the mapping fails. The pending list is
-read from ``signoff/pending`` in the working folder, so the command is run from the
-project root.
+``characterize`` prints, for each cell and each of the three sigma checks, the
+number of items that passed and the worst error as a share of its limit. A line
+follows for each miss, and then the timed path and mapping summaries. On standard
+error it reports the mismatch lines, the progress of every pass, the size of each
+sigma grid, and the transients and core-seconds of each cell. It exits with an
+error when a stage fails, when a cell misses a check and is not on the pending
+list, or when the timed path or the mapping fails. The pending list is read from
+``signoff/pending`` in the working folder, so the command is run from the project
+root.
 
 ``paths`` runs the timed path and the mapping on the merged library of a state
 that has already been characterised, writes ``report/path/`` and ``report/map/``,
@@ -730,12 +980,13 @@ Not built in this release
 
 ``signoff/pending`` lists every part of the design that is not built yet, one row
 each with its reason. In this release the bench does not characterise
-sg13g2_a22oi_1, sg13g2_mux2_1, sg13g2_xor2_1 or sg13g2_o21ai_1, writes no
-conditional arc with ``when`` and ``sdf_cond``, and has neither the cluster
-estimator nor the design of experiments. It runs no estimator study and takes no
-supply, temperature or corner sensitivity. The baseline is the only state, on the
-installed kit at mos_tt, and no slow or fast corner is characterised. There is no
-state fingerprint, no result cache, no diff report, no check of
-common random numbers across states and job splits, and no regression state. The
-commands ``study``, ``diff``, ``watch`` and ``run-job`` and the options
-``--estimator``, ``--no-cache`` and ``--plan-only`` do not exist yet.
+sg13g2_a22oi_1, sg13g2_mux2_1, sg13g2_xor2_1 or sg13g2_o21ai_1, and writes no
+conditional arc with ``when`` and ``sdf_cond``. It has neither the cluster
+estimator with its additivity check and planted fault nor the design of
+experiments, runs no estimator study, and takes no supply, temperature or corner
+sensitivity. The baseline on the installed kit at mos_tt is the only state, and no
+slow or fast corner is characterised. There is no state fingerprint, no result
+cache, no diff report, no check of common random numbers across states and job
+splits, and no regression state. The commands ``study``, ``diff``, ``watch`` and
+``run-job`` and the options ``--estimator``, ``--no-cache`` and ``--plan-only`` do
+not exist yet.
