@@ -313,8 +313,8 @@ Review of the first release's changes
        (see N3), and only the worst side state of each input has Monte Carlo at
        all five tested points. The step is capped at 5 ps (see V1). The budget
        is worked out again from measured figures under V4.
-     - report/benchmark.json of the runs of 2026-12-20, doc/manual.rst, Budget,
-       the 2-core run of ``.ci/run``
+     - report/benchmark.json of the runs of 2026-12-20, the reference manual's
+       section Budget, the 2-core run of ``.ci/run``
    * - D2
      - Between the entries of the sigma grid the transition valleys still miss:
        nor2_2 A to Y fall transition at 1.4159 ns and 0.2755 pF reads 1.062 ps
@@ -436,9 +436,10 @@ found six cases.
        inside point only. report/benchmark.json records the jobs, transients and
        core-seconds of every cell after every pass. The budget's figures are
        kept in the manual. The CI sample's third cell, sg13g2_o21ai_1, is not
-       built.
-     - doc/manual.rst, Budget, the 2-core run of ``.ci/run``, pending row
-       ``plan:cell:sg13g2_o21ai_1``
+       built, and the measured figures put the CI sample and the regression
+       states well past 60 minutes on 2 cores.
+     - the reference manual's section Budget, the 2-core run of ``.ci/run``,
+       pending rows ``plan:cell:sg13g2_o21ai_1`` and ``plan:budget:ci_sample``
    * - V5
      - A rest from the output's settling leaves stack nodes unsettled. In
        sg13g2_nor2_2 A to Y at 18.6 ps and 1 fF the output is within 2% of its

@@ -923,6 +923,106 @@ signoff's arcs check must fail on the library written.
      - signoff's arcs check
 
 
+Budget
+------
+
+The cost of a characterisation is its number of transients times the core time of
+one transient. Every run writes both, cell by cell, to report/benchmark.json, and
+rewrites the file after every pass, so that a stopped run leaves its figures. A run
+is two transients, and one ngspice process runs on one core, so a job's wall time
+is its core time.
+
+The refinement reaches its limits on every input of the two CI cells, so the grid
+entries, the centres and the unseen points of a 17 by 20 or 19 by 20 grid set the
+cost, and the Monte Carlo runs add about 10%. A full run took 18 to 20 times the
+transients of its first pass over the nominal grid.
+
+.. list-table:: Measured runs
+   :header-rows: 1
+   :widths: 16 40 14 10 10 10
+
+   * - cell
+     - run
+     - stage reached
+     - transients
+     - core-seconds
+     - seconds a transient
+   * - sg13g2_inv_8
+     - ``.ci/run`` of commit 9ccdb6d on a fresh clone, 2 cores, 2026-12-20
+     - done
+     - 8,232
+     - 494
+     - 0.060
+   * - sg13g2_nor2_2
+     - the same run
+     - done
+     - 26,948
+     - 2,318
+     - 0.086
+   * - sg13g2_o21ai_1
+     - ``--cells sg13g2_o21ai_1 --no-paths --jobs 2`` with the build of commit
+       3199f94, which probes every point and stops at 1.5 times the settling,
+       2026-12-20
+     - refinement round 2
+     - 35,120
+     - 4,775
+     - 0.136
+   * - sg13g2_a22oi_1
+     - the same build, ``--jobs 2``
+     - centres of round 1
+     - 23,520
+     - 4,475
+     - 0.190
+   * - sg13g2_xor2_1
+     - the same build, ``--jobs 1``, stopped during the centres of round 1
+     - first pass
+     - 5,376
+     - 1,316
+     - 0.245
+   * - sg13g2_mux2_1
+     - the same build, ``--jobs 1``, stopped after the first pass
+     - first pass
+     - 9,408
+     - 2,439
+     - 0.259
+
+The CI run of commit 9ccdb6d characterised the baseline of sg13g2_inv_8 and
+sg13g2_nor2_2 in 1,533 s of wall time on 2 workers, and its whole ``.ci/run`` took
+2,393 s, of which signoff's five planted faults took 514 s. The same run with
+probes at every point (commit 3199f94) took 2,121 s and 3,217 s. No cell gave an error. The four release
+cells ran on the other cores of the same 8-core machine at the same time, so their
+figures include the sharing of those cores.
+
+The projection below scales each cell's first pass by 20, the ratio of the two CI
+cells, at the core time a transient of its own run. A regression state takes the
+baseline's sigma grid and so runs no centres, which is taken as three quarters of a
+baseline run.
+
+.. list-table:: Projection against 60 minutes on 2 cores (120 core-minutes)
+   :header-rows: 1
+   :widths: 60 20
+
+   * - part
+     - core-minutes
+   * - baseline of sg13g2_inv_8 and sg13g2_nor2_2, measured
+     - 47
+   * - baseline of sg13g2_o21ai_1, projected
+     - 200
+   * - four regression states on sg13g2_inv_8 and sg13g2_nor2_2, projected
+     - 140
+   * - build, unit tests, signoff and its planted faults, measured
+     - 29
+   * - CI as the architecture plans it
+     - 420
+   * - release run of the six cells, projected (sg13g2_a22oi_1 about 850,
+       sg13g2_xor2_1 about 440, sg13g2_mux2_1 about 810)
+     - 2,350
+
+The CI of this release (baseline of the two cells, signoff and its faults) fits in
+40 minutes. The CI sample with sg13g2_o21ai_1 and the regression states does not,
+by a factor of about 3.5, and stands in signoff/pending as
+``plan:budget:ci_sample``.
+
 Command line
 ------------
 
@@ -989,4 +1089,5 @@ slow or fast corner is characterised. There is no state fingerprint, no result
 cache, no diff report, no check of common random numbers across states and job
 splits, and no regression state. The commands ``study``, ``diff``, ``watch`` and
 ``run-job`` and the options ``--estimator``, ``--no-cache`` and ``--plan-only`` do
-not exist yet.
+not exist yet. The measured cost puts the CI sample with sg13g2_o21ai_1 and the
+regression states well past CI's 60 minutes on 2 cores (see Budget).
