@@ -963,16 +963,16 @@ transients of its first pass over the nominal grid.
      - ``--cells sg13g2_o21ai_1 --no-paths --jobs 2`` with the build of commit
        3199f94, which probes every point and stops at 1.5 times the settling,
        2026-12-20
-     - refinement round 2
-     - 35,120
-     - 4,775
-     - 0.136
+     - done
+     - 81,614
+     - 10,833
+     - 0.133
    * - sg13g2_a22oi_1
-     - the same build, ``--jobs 2``
-     - centres of round 1
-     - 23,520
-     - 4,475
-     - 0.190
+     - the same build, ``--jobs 2``, stopped during refinement round 2
+     - centres of round 2
+     - 69,900
+     - 10,999
+     - 0.157
    * - sg13g2_xor2_1
      - the same build, ``--jobs 1``, stopped during the centres of round 1
      - first pass
@@ -991,10 +991,13 @@ sg13g2_nor2_2 in 1,533 s of wall time on 2 workers, and its whole ``.ci/run`` to
 2,393 s, of which signoff's five planted faults took 514 s. The same run with
 probes at every point (commit 3199f94) took 2,121 s and 3,217 s. No cell gave an error. The four release
 cells ran on the other cores of the same 8-core machine at the same time, so their
-figures include the sharing of those cores.
+figures include the sharing of those cores. The sg13g2_o21ai_1 run passed every
+check: Monte Carlo 60 of 60 items (worst 0.63 of its limit), unseen points 2,772
+of 2,772 (0.58) and half step 68 of 68 (0.36). Its sigma grids came to 9 by 13
+(A1), 16 by 18 (A2) and 19 by 20 (B1), in 5,760 s of wall time on 2 workers.
 
-The projection below scales each cell's first pass by 20, the ratio of the two CI
-cells, at the core time a transient of its own run. A regression state takes the
+The projection below scales the first pass of each unfinished cell by 20, the
+ratio of the two CI cells, at the core time a transient of its own run. A regression state takes the
 baseline's sigma grid and so runs no centres, which is taken as three quarters of a
 baseline run.
 
@@ -1006,21 +1009,21 @@ baseline run.
      - core-minutes
    * - baseline of sg13g2_inv_8 and sg13g2_nor2_2, measured
      - 47
-   * - baseline of sg13g2_o21ai_1, projected
-     - 200
+   * - baseline of sg13g2_o21ai_1, measured with probes at every point
+     - 181
    * - four regression states on sg13g2_inv_8 and sg13g2_nor2_2, projected
      - 140
    * - build, unit tests, signoff and its planted faults, measured
      - 29
    * - CI as the architecture plans it
-     - 420
-   * - release run of the six cells, projected (sg13g2_a22oi_1 about 850,
+     - 400
+   * - release run of the six cells, projected (sg13g2_a22oi_1 about 700,
        sg13g2_xor2_1 about 440, sg13g2_mux2_1 about 810)
-     - 2,350
+     - 2,200
 
 The CI of this release (baseline of the two cells, signoff and its faults) fits in
 40 minutes. The CI sample with sg13g2_o21ai_1 and the regression states does not,
-by a factor of about 3.5, and stands in signoff/pending as
+by a factor of about 3.3, and stands in signoff/pending as
 ``plan:budget:ci_sample``.
 
 Command line
