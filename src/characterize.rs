@@ -17,6 +17,7 @@ use crate::simulate::plan::{Planner, Point, Store, What, SAMPLES};
 use crate::simulate::pool::{JobTime, Pool};
 use crate::simulate::thresholds::Thresholds;
 use crate::state::State;
+use crate::units::PS_IN_NS;
 
 pub struct Options {
     pub cells: Vec<String>,
@@ -61,12 +62,27 @@ pub struct GridRecord {
     pub rounds: usize,
     pub added_slews: usize,
     pub added_loads: usize,
-    /// centres looked at, and how many of them missed
-    pub centres: usize,
+    /// every centre looked at, with its worst arc and kind
+    pub centres: Vec<CentreRecord>,
+    /// centres that missed
     pub split: usize,
 }
 
-#[derive(Serialize)]
+/// One centre of a refinement round: where its sigma missed the bilinear value of
+/// its cell's corners by the largest share of half the bound.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct CentreRecord {
+    pub round: usize,
+    pub slew: f64,
+    pub load: f64,
+    pub ratio: f64,
+    pub arc: String,
+    pub kind: String,
+    pub sigma_ps: f64,
+    pub bilinear_ps: f64,
+}
+
+#[derive(Serialize, Deserialize)]
 pub struct CellCheck {
     pub cell: String,
     pub devices: Vec<(String, f64)>,
@@ -78,14 +94,50 @@ pub struct CellCheck {
     pub pass: bool,
 }
 
-#[derive(Serialize)]
+#[derive(Serialize, Deserialize)]
+pub struct PlannedPath {
+    pub chain: String,
+    pub cells: Vec<String>,
+    pub report: Option<paths::PathReport>,
+}
+
+/// The timed paths and the mapping route of a run, decided from its cells before any
+/// simulation: a run whose cells make up no chain, or give Yosys no route, fails here.
+pub fn plan_paths(cells: &BTreeMap<String, Cell>) -> Result<(Vec<&'static paths::Chain>, paths::MapRoute)> {
+    let names: Vec<String> = cells.keys().cloned().collect();
+    let chains = paths::chains_of(&names);
+    if chains.is_empty() {
+        let needs: Vec<String> = paths::CHAINS.iter().map(|chain| format!("{} ({})", chain.name, chain.cells().join(", "))).collect();
+        bail!(
+            "no timed path can be built from {}: each chain needs all of its cells, {}; characterise those cells too, or pass --no-paths",
+            names.join(", "),
+            needs.join("; ")
+        );
+    }
+    let logic: Vec<paths::LogicCell> = cells
+        .values()
+        .filter(|cell| cell.outputs.len() == 1)
+        .map(|cell| paths::LogicCell {
+            name: cell.name.clone(),
+            area: cell.area,
+            inputs: cell.inputs.clone(),
+            output: cell.outputs[0].clone(),
+            table: cell.truth[0].1.clone(),
+        })
+        .collect();
+    let route = paths::choose_route(&logic).with_context(|| format!("Yosys cannot map onto {}; characterise more cells, or pass --no-paths", names.join(", ")))?;
+    Ok((chains, route))
+}
+
+#[derive(Serialize, Deserialize)]
 pub struct CheckReport {
     pub state: String,
     pub corner: String,
     pub cells: Vec<CellCheck>,
     pub written: Vec<String>,
     pub left_out: Vec<String>,
-    pub paths: Option<paths::PathReport>,
+    /// every chain planned for the run; one whose cells were not all written has no report
+    pub paths: Vec<PlannedPath>,
     pub mapping: Option<paths::MapReport>,
 }
 
@@ -154,9 +206,10 @@ fn edges_inside(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids: &Grids
 }
 
 /// Largest miss ratio of a grid cell's centre over the arcs of one input and every kind.
-fn centre_ratio(store: &Store, cell: &Cell, input: &str, grid_cell: &GridCell) -> Result<f64> {
-    let mut worst: f64 = 0.0;
-    for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
+fn centre_ratio(store: &Store, cell: &Cell, input: &str, grid_cell: &GridCell, round: usize) -> Result<CentreRecord> {
+    let (slew, load) = grid_cell.centre();
+    let mut worst = CentreRecord { round, slew, load, ratio: -1.0, arc: String::new(), kind: String::new(), sigma_ps: 0.0, bilinear_ps: 0.0 };
+    for (index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
         let sigma = |(slew, load): (f64, f64)| -> Result<[f64; 4]> {
             Ok(estimate::sensitivity(store, cell, &Point::new(&cell.name, index, slew, load), false)?.sigma)
         };
@@ -166,7 +219,17 @@ fn centre_ratio(store: &Store, cell: &Cell, input: &str, grid_cell: &GridCell) -
         let centre = sigma(grid_cell.centre())?;
         for k in 0..KINDS.len() {
             let at = [[corners[0][0][k], corners[0][1][k]], [corners[1][0][k], corners[1][1][k]]];
-            worst = worst.max(centre_miss(grid_cell, at, centre[k], check::bound_ns));
+            let ratio = centre_miss(grid_cell, at, centre[k], check::bound_ns);
+            if ratio > worst.ratio {
+                worst = CentreRecord {
+                    ratio,
+                    arc: arc_label(arc),
+                    kind: KINDS[k].to_string(),
+                    sigma_ps: centre[k] / PS_IN_NS,
+                    bilinear_ps: grid_cell.bilinear(at, slew, load) / PS_IN_NS,
+                    ..worst
+                };
+            }
         }
     }
     Ok(worst)
@@ -225,6 +288,10 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         cells.insert(name.clone(), cell);
     }
     write_atomic(&run_dir.join("cells.json"), &serde_json::to_string_pretty(&cells)?)?;
+    let planned = if options.skip_paths { Vec::new() } else { plan_paths(&cells)?.0 };
+    for chain in &planned {
+        eprintln!("lavfwatch: timed path {} through {}", chain.name, chain.cells().join(", "));
+    }
     let mut populations = BTreeMap::new();
     for cell in cells.values() {
         let devices: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
@@ -267,6 +334,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         }
         grids
     };
+    let mut centres: BTreeMap<(String, String), Vec<CentreRecord>> = BTreeMap::new();
     let mut stage = "sigma grid".to_string();
     loop {
         let grids = grids_of(&refinements);
@@ -294,7 +362,14 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         let mut changed = false;
         for ((name, input), refinement) in refinements.iter_mut() {
             let cell = &cells[name];
-            changed |= refinement.round(|grid_cell| centre_ratio(&bench.store, cell, input, grid_cell))?;
+            let round = refinement.rounds + 1;
+            let looked = centres.entry((name.clone(), input.clone())).or_default();
+            changed |= refinement.round(|grid_cell| {
+                let record = centre_ratio(&bench.store, cell, input, grid_cell, round)?;
+                let ratio = record.ratio;
+                looked.push(record);
+                Ok(ratio)
+            })?;
         }
         if !changed {
             break;
@@ -311,7 +386,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
                 rounds: refinement.rounds,
                 added_slews: refinement.added_slews,
                 added_loads: refinement.added_loads,
-                centres: refinement.centres.len(),
+                centres: centres.remove(&(cell.clone(), input.clone())).unwrap_or_default(),
                 split: refinement.centres.iter().filter(|(_, ratio)| *ratio > 1.0).count(),
             },
         );
@@ -360,23 +435,28 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         let written = read_back(cell, &path)?;
         let mut cell_items = Vec::new();
         let mut points = vec![Vec::new(); cell.arcs.len()];
-        for (default, tables) in cell.default_arcs.iter().zip(&written) {
-            let unseen: Vec<((f64, f64), References)> = grids[&cell.name][&default.input]
+        let written_arcs = cell.written_arcs();
+        for (arc, tables) in written_arcs.iter().zip(&written) {
+            let unseen: Vec<((f64, f64), References)> = grids[&cell.name][&arc.input]
                 .unseen_points()
                 .into_iter()
-                .map(|point| Ok((point, direct(&bench.store, cell, &default.arcs, point)?)))
+                .map(|point| Ok((point, direct(&bench.store, cell, &arc.arcs, point)?)))
                 .collect::<Result<_>>()?;
-            let gate = check::table_items(Check::Unseen, cell, default, tables, &unseen)?;
+            cell_items.extend(check::table_items(Check::Unseen, cell, &cell.written_label(arc), &arc.arcs, tables, &unseen)?);
+        }
 
-            // tested points: five on the worst side state, the inside point on the others
-            let inside = insides[&cell.name];
+        // tested points: five on the worst side state of each input, the inside point on the others
+        let inside = insides[&cell.name];
+        for default in &cell.default_arcs {
             let worst = check::worst_side_state(default, |arc| {
                 let at = estimate::sensitivity(&bench.store, cell, &Point::new(&cell.name, arc, inside.0, inside.1), false)?;
                 Ok([at.nominal[0], at.nominal[1]])
             })?;
             let grid = &grids[&cell.name][&default.input];
             let last = grid.last_interval().with_context(|| format!("{} input {}", cell.name, default.input))?;
-            let worst_unseen = check::worst_unseen(&gate, &default_label(default), &[last])?;
+            let labels: Vec<String> =
+                written_arcs.iter().filter(|arc| arc.input == default.input && arc.output == default.output).map(|arc| cell.written_label(arc)).collect();
+            let worst_unseen = check::worst_unseen(&cell_items, &labels, &[last])?;
             for arc in &default.arcs {
                 points[*arc] = if *arc == worst {
                     vec![inside, last, (grid.slews[0], grid.loads[0]), (grid.slews[grid.slews.len() - 1], grid.loads[0]), worst_unseen]
@@ -384,7 +464,6 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
                     vec![inside]
                 };
             }
-            cell_items.extend(gate);
         }
         for (arc, at) in points.iter().enumerate() {
             for point in at {
@@ -410,41 +489,36 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         cells: Vec::new(),
         written: Vec::new(),
         left_out: Vec::new(),
-        paths: None,
+        paths: planned
+            .iter()
+            .map(|chain| PlannedPath { chain: chain.name.to_string(), cells: chain.cells().iter().map(|c| c.to_string()).collect(), report: None })
+            .collect(),
         mapping: None,
     };
     for cell in cells.values() {
         let points = &tested[&cell.name];
         let mut cell_items = items.remove(&cell.name).unwrap_or_default();
-        for (default, tables) in cell.default_arcs.iter().zip(&read[&cell.name]) {
+        for (arc, tables) in cell.written_arcs().iter().zip(&read[&cell.name]) {
             let mut at: Vec<((f64, f64), References)> = Vec::new();
-            for arc in &default.arcs {
-                for point in &points[*arc] {
-                    let sigma = estimate::monte_carlo(&bench.store, cell, &Point::new(&cell.name, *arc, point.0, point.1))?;
+            for member in &arc.arcs {
+                for point in &points[*member] {
+                    let sigma = estimate::monte_carlo(&bench.store, cell, &Point::new(&cell.name, *member, point.0, point.1))?;
                     match at.iter_mut().find(|(p, _)| p == point) {
-                        Some((_, found)) => found.push((*arc, sigma)),
-                        None => at.push((*point, vec![(*arc, sigma)])),
+                        Some((_, found)) => found.push((*member, sigma)),
+                        None => at.push((*point, vec![(*member, sigma)])),
                     }
                 }
             }
-            cell_items.extend(check::table_items(Check::MonteCarlo, cell, default, tables, &at)?);
-            for arc in &default.arcs {
-                for point in &points[*arc] {
-                    let place = Point::new(&cell.name, *arc, point.0, point.1);
-                    let full = estimate::sensitivity(&bench.store, cell, &place, false)?;
-                    let half = estimate::sensitivity(&bench.store, cell, &place, true)?;
-                    for (k, kind) in KINDS.iter().enumerate() {
-                        cell_items.push(check::judge(
-                            Check::HalfStep,
-                            &cell.name,
-                            &default_label(default),
-                            &arc_label(&cell.arcs[*arc]),
-                            kind,
-                            *point,
-                            full.sigma[k],
-                            half.sigma[k],
-                        )?);
-                    }
+            cell_items.extend(check::table_items(Check::MonteCarlo, cell, &cell.written_label(arc), &arc.arcs, tables, &at)?);
+        }
+        for (index, arc) in cell.arcs.iter().enumerate() {
+            let default = cell.default_arcs.iter().find(|default| default.arcs.contains(&index)).with_context(|| format!("{} arc {} has no default arc", cell.name, index))?;
+            for point in &points[index] {
+                let place = Point::new(&cell.name, index, point.0, point.1);
+                let full = estimate::sensitivity(&bench.store, cell, &place, false)?;
+                let half = estimate::sensitivity(&bench.store, cell, &place, true)?;
+                for (k, kind) in KINDS.iter().enumerate() {
+                    cell_items.push(check::judge(Check::HalfStep, &cell.name, &default_label(default), &arc_label(arc), kind, *point, full.sigma[k], half.sigma[k])?);
                 }
             }
         }
@@ -483,10 +557,46 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
 
     // timed path and mapping
     if !options.skip_paths && !written.is_empty() {
-        let report_dir = run_dir.join("report");
-        report.paths = Some(paths::timed_path(state, &merged, &report_dir.join("path"))?);
-        report.mapping = Some(paths::mapping(&merged, &report_dir.join("map"))?);
-        write_atomic(&run_dir.join("check.json"), &serde_json::to_string_pretty(&report)?)?;
+        time_paths(state, &mut report, &merged, &run_dir)?;
+    }
+    Ok(report)
+}
+
+/// Times every planned chain whose cells were all written, and maps the merged library,
+/// writing check.json after each so that a failure loses nothing before it.
+pub fn time_paths(state: &State, report: &mut CheckReport, merged: &Path, run_dir: &Path) -> Result<()> {
+    let report_dir = run_dir.join("report");
+    for planned in report.paths.iter_mut() {
+        if !planned.cells.iter().all(|cell| report.written.contains(cell)) {
+            continue;
+        }
+        let chain = paths::CHAINS.iter().find(|chain| chain.name == planned.chain).with_context(|| format!("no chain {}", planned.chain))?;
+        planned.report = Some(paths::timed_path(state, chain, merged, &report_dir.join("path").join(chain.name))?);
+    }
+    write_atomic(&run_dir.join("check.json"), &serde_json::to_string_pretty(&report)?)?;
+    report.mapping = Some(paths::mapping(merged, &report_dir.join("map"))?);
+    write_atomic(&run_dir.join("check.json"), &serde_json::to_string_pretty(&report)?)?;
+    Ok(())
+}
+
+/// The timed paths and the mapping of a finished characterisation, for a run made with
+/// --no-paths: the chains are planned from its cells.json and check.json takes the results.
+pub fn paths_on_run(state: &State, run_dir: &Path) -> Result<CheckReport> {
+    let read = |name: &str| {
+        let path = run_dir.join(name);
+        std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; characterise the state first", path.display()))
+    };
+    let cells: BTreeMap<String, Cell> = serde_json::from_str(&read("cells.json")?).with_context(|| format!("{} is garbled", run_dir.join("cells.json").display()))?;
+    let mut report: CheckReport = serde_json::from_str(&read("check.json")?).with_context(|| format!("{} is garbled", run_dir.join("check.json").display()))?;
+    let (planned, _) = plan_paths(&cells)?;
+    report.paths = planned
+        .iter()
+        .map(|chain| PlannedPath { chain: chain.name.to_string(), cells: chain.cells().iter().map(|c| c.to_string()).collect(), report: None })
+        .collect();
+    report.mapping = None;
+    let merged = run_dir.join("lib").join(format!("{}.lib", state.liberty_corner));
+    if !report.written.is_empty() {
+        time_paths(state, &mut report, &merged, run_dir)?;
     }
     Ok(report)
 }
@@ -498,44 +608,53 @@ fn direct(store: &Store, cell: &Cell, arcs: &[usize], point: (f64, f64)) -> Resu
         .collect()
 }
 
-/// The default arcs' tables as read back from the written library, so that every
-/// check judges the file as OpenSTA reads it.
+/// The tables of every written arc, in Cell::written_arcs order, as read back from
+/// the written library, so that every check judges the file as OpenSTA reads it.
 pub fn read_back(cell: &Cell, library: &Path) -> Result<Vec<ArcTables>> {
     let groups = kit::read_timing_groups(library, &cell.name)?;
     let mut written = Vec::new();
-    for default in &cell.default_arcs {
-        let mut found = groups.iter().filter(|g| g.pin == default.output && g.related_pin == default.input);
-        let group = found
-            .next()
-            .with_context(|| format!("{}: no timing group {} to {}", library.display(), default.input, default.output))?;
+    for arc in cell.written_arcs() {
+        let label = cell.written_label(&arc);
+        let when = arc.condition.map(|index| cell.arcs[index].when());
+        let mut found = groups.iter().filter(|g| g.pin == arc.output && g.related_pin == arc.input && g.when == when);
+        let group = found.next().with_context(|| format!("{}: no timing group {}", library.display(), label))?;
         if found.next().is_some() {
-            bail!("{}: more than one timing group {} to {}", library.display(), default.input, default.output);
+            bail!("{}: more than one timing group {}", library.display(), label);
         }
-        let table = |name: String| {
-            group.tables.get(&name).cloned().with_context(|| format!("{}: {} to {} has no {}", library.display(), default.input, default.output, name))
-        };
+        let table = |name: String| group.tables.get(&name).cloned().with_context(|| format!("{}: {} has no {}", library.display(), label, name));
         written.push(ArcTables {
             nominal: KINDS.iter().map(|kind| table(kind.to_string())).collect::<Result<_>>()?,
             sigma: KINDS.iter().map(|kind| table(format!("ocv_sigma_{}", kind))).collect::<Result<_>>()?,
         });
     }
+    let expected = cell.written_arcs().len();
+    let present = groups.iter().filter(|g| cell.outputs.contains(&g.pin)).count();
+    if present != expected {
+        bail!("{}: {} holds {} timing groups where {} are written", library.display(), cell.name, present, expected);
+    }
     Ok(written)
 }
 
-/// One row an entry of every default arc, with the nominal value and the local sigma.
+/// One row an entry of every written arc, with the nominal value and the local sigma.
+/// The `when` column is empty for a default arc.
 pub fn sens_csv(cell: &Cell, estimate: &CellEstimates) -> Result<String> {
-    let mut text = String::from("related_pin,pin,table,slew_ns,load_pf,nominal_ns,local_sigma_ns\n");
-    for (default, tables) in cell.default_arcs.iter().zip(&estimate.defaults) {
+    let mut text = String::from("related_pin,pin,when,table,slew_ns,load_pf,nominal_ns,local_sigma_ns\n");
+    for arc in cell.written_arcs() {
+        let (tables, when) = match arc.condition {
+            Some(index) => (estimate.arcs.get(index), cell.arcs[index].when()),
+            None => (estimate.defaults.get(arc.default), String::new()),
+        };
+        let tables = tables.with_context(|| format!("{}: no tables for {}", cell.name, cell.written_label(&arc)))?;
         for (k, kind) in KINDS.iter().enumerate() {
             let (nominal, sigma) = (&tables.nominal[k], &tables.sigma[k]);
             if !nominal.same_axes(sigma) {
-                bail!("{} {}->{} {}: the nominal and sigma tables are on different indices", cell.name, default.input, default.output, kind);
+                bail!("{} {} {}: the nominal and sigma tables are on different indices", cell.name, cell.written_label(&arc), kind);
             }
             for (i, slew) in nominal.index_1.iter().enumerate() {
                 for (j, load) in nominal.index_2.iter().enumerate() {
                     text.push_str(&format!(
-                        "{},{},{},{},{},{:.6e},{:.6e}\n",
-                        default.input, default.output, kind, slew, load, nominal.values[i][j], sigma.values[i][j]
+                        "{},{},{},{},{},{},{:.6e},{:.6e}\n",
+                        arc.input, arc.output, when, kind, slew, load, nominal.values[i][j], sigma.values[i][j]
                     ));
                 }
             }
@@ -579,10 +698,22 @@ pub fn verdict(report: &CheckReport, pending: &Path) -> Result<()> {
             failures.push(format!("sigma check failed on {} ({} items missed)", cell.cell, misses.len()));
         }
     }
-    if let Some(path) = &report.paths {
-        println!("{}", path_summary(path));
-        if !path.pass {
-            failures.push("timed path check failed".to_string());
+    for planned in &report.paths {
+        match &planned.report {
+            Some(path) => {
+                println!("{}", path_summary(path));
+                if !path.pass {
+                    failures.push(format!("timed path {} check failed", planned.chain));
+                }
+            }
+            None => {
+                let out: Vec<&String> = planned.cells.iter().filter(|cell| !report.written.contains(cell)).collect();
+                let explained = !out.is_empty() && out.iter().all(|cell| listed.contains(&((*cell).clone(), report.corner.clone())));
+                println!("timed path {} not timed: {} not written", planned.chain, if out.is_empty() { "the run left out paths, or".to_string() } else { out.iter().map(|c| c.as_str()).collect::<Vec<_>>().join(", ") });
+                if !explained {
+                    failures.push(format!("timed path {} was not timed", planned.chain));
+                }
+            }
         }
     }
     if let Some(mapping) = &report.mapping {
@@ -604,6 +735,28 @@ struct CellBenchmark {
     transients: usize,
     core_seconds: f64,
     core_seconds_per_transient: f64,
+    /// time during which at least one job of the cell ran; cells share the workers,
+    /// so these overlap and add up to more than the run's wall time
+    wall_seconds: f64,
+}
+
+/// Length of the union of the intervals (start, length), seconds.
+pub fn busy_seconds(intervals: &[(f64, f64)]) -> f64 {
+    let mut sorted: Vec<(f64, f64)> = intervals.iter().map(|(start, length)| (*start, start + length)).collect();
+    sorted.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let mut total = 0.0;
+    let mut open: Option<(f64, f64)> = None;
+    for (start, end) in sorted {
+        open = match open {
+            Some((from, to)) if start <= to => Some((from, to.max(end))),
+            Some((from, to)) => {
+                total += to - from;
+                Some((start, end))
+            }
+            None => Some((start, end)),
+        };
+    }
+    total + open.map_or(0.0, |(from, to)| to - from)
 }
 
 #[derive(Serialize)]
@@ -628,12 +781,15 @@ pub fn write_benchmark(run_dir: &Path, stage: &str, store: &Store, times: &[JobT
             transients: store.transients.get(&time.cell).copied().unwrap_or(0),
             core_seconds: 0.0,
             core_seconds_per_transient: 0.0,
+            wall_seconds: 0.0,
         });
         entry.jobs += 1;
         entry.core_seconds += time.seconds;
     }
     for entry in cells.values_mut() {
         entry.core_seconds_per_transient = entry.core_seconds / entry.transients.max(1) as f64;
+        let spans: Vec<(f64, f64)> = times.iter().filter(|time| time.cell == entry.cell).map(|time| (time.started, time.seconds)).collect();
+        entry.wall_seconds = busy_seconds(&spans);
     }
     let benchmark = Benchmark {
         stage: stage.to_string(),
@@ -651,8 +807,8 @@ pub fn write_benchmark(run_dir: &Path, stage: &str, store: &Store, times: &[JobT
     }
     for cell in &benchmark.cells {
         eprintln!(
-            "lavfwatch: {}: {} transients, {:.1} core-seconds, {:.4} core-seconds a transient",
-            cell.cell, cell.transients, cell.core_seconds, cell.core_seconds_per_transient
+            "lavfwatch: {}: {} transients, {:.1} core-seconds, {:.4} core-seconds a transient, {:.1} s wall",
+            cell.cell, cell.transients, cell.core_seconds, cell.core_seconds_per_transient, cell.wall_seconds
         );
     }
     eprintln!(
@@ -673,7 +829,7 @@ pub fn path_summary(path: &paths::PathReport) -> String {
             if edge.pass { "pass" } else { "MISS" }
         )
     };
-    format!("timed path {}\n  {}\n  {}", path.stages.join(" -> "), edge("rising", &path.rise), edge("falling", &path.fall))
+    format!("timed path {}: {}\n  {}\n  {}", path.chain, path.stages.join(" -> "), edge("rising", &path.rise), edge("falling", &path.fall))
 }
 
 pub fn mapping_summary(mapping: &paths::MapReport) -> String {
@@ -693,6 +849,19 @@ mod tests {
     use crate::table::Table;
 
     #[test]
+    fn busy_time_counts_overlaps_once_in_any_order() {
+        // 0-3 and 2-5 overlap into 0-5, 7-8 stands alone, 8-9 touches it
+        let spans = [(0.0, 3.0), (2.0, 3.0), (7.0, 1.0), (8.0, 1.0)];
+        assert_eq!(busy_seconds(&spans), 7.0);
+        let mut reversed = spans;
+        reversed.reverse();
+        assert_eq!(busy_seconds(&reversed), 7.0);
+        // one span inside another
+        assert_eq!(busy_seconds(&[(1.0, 0.5), (0.0, 4.0)]), 4.0);
+        assert_eq!(busy_seconds(&[]), 0.0);
+    }
+
+    #[test]
     fn sens_csv_pairs_each_entry_with_its_sigma() {
         let nominal = Table::new(vec![0.1, 0.4], vec![0.01, 0.04], vec![vec![1.0, 2.0], vec![3.0, 4.0]]).unwrap();
         let sigma = Table::new(vec![0.1, 0.4], vec![0.01, 0.04], vec![vec![0.001, 0.002], vec![0.003, 0.033]]).unwrap();
@@ -705,10 +874,10 @@ mod tests {
         };
         let text = sens_csv(&cell, &estimate).unwrap();
         let first: Vec<&str> = text.lines().nth(1).unwrap().split(',').collect();
-        assert_eq!(first[..5], ["A", "Y", "cell_rise", "0.1", "0.01"]);
-        assert_eq!(first[6], "1.000000e-3");
+        assert_eq!(first[..6], ["A", "Y", "", "cell_rise", "0.1", "0.01"]);
+        assert_eq!(first[7], "1.000000e-3");
         let last: Vec<&str> = text.lines().nth(4).unwrap().split(',').collect();
-        assert_eq!(last[3..], ["0.4", "0.04", "4.000000e0", "3.300000e-2"]);
+        assert_eq!(last[4..], ["0.4", "0.04", "4.000000e0", "3.300000e-2"]);
 
         let mut off = estimate.clone();
         off.defaults[0].sigma[0].index_2[1] = 0.05;
@@ -746,7 +915,7 @@ mod tests {
             }],
             written: vec![],
             left_out: vec![],
-            paths: None,
+            paths: vec![],
             mapping: None,
         }
     }
@@ -796,7 +965,7 @@ mod tests {
         std::fs::create_dir_all(&dir).unwrap();
         let cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
         let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
-        let record = |slews: Vec<f64>| GridRecord { grid: Grid { slews, loads: vec![0.01, 0.02, 0.04] }, rounds: 1, added_slews: 1, added_loads: 1, centres: 1, split: 1 };
+        let record = |slews: Vec<f64>| GridRecord { grid: Grid { slews, loads: vec![0.01, 0.02, 0.04] }, rounds: 1, added_slews: 1, added_loads: 1, centres: vec![], split: 1 };
         let write = |records: &BTreeMap<String, BTreeMap<String, GridRecord>>| {
             let path = dir.join("grid.json");
             std::fs::write(&path, serde_json::to_string(records).unwrap()).unwrap();

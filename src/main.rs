@@ -36,7 +36,7 @@ enum Command {
         #[arg(long)]
         sigma_grid: Option<PathBuf>,
     },
-    /// Time the chain in OpenSTA against ngspice, and map a design with Yosys, on a characterised state.
+    /// Time the chains in OpenSTA against ngspice, and map a design with Yosys, on a characterised state.
     Paths {
         state: PathBuf,
         #[arg(long, default_value = "build")]
@@ -69,15 +69,8 @@ fn run() -> Result<()> {
         Command::Paths { state, build } => {
             let state = State::load(&state)?;
             let run_dir = state.run_dir(&build);
-            let merged = run_dir.join("lib").join(format!("{}.lib", state.liberty_corner));
-            let path = lavfwatch::paths::timed_path(&state, &merged, &run_dir.join("report/path"))?;
-            let mapping = lavfwatch::paths::mapping(&merged, &run_dir.join("report/map"))?;
-            println!("{}", lavfwatch::characterize::path_summary(&path));
-            println!("{}", lavfwatch::characterize::mapping_summary(&mapping));
-            if !path.pass || !mapping.pass {
-                anyhow::bail!("paths check failed");
-            }
-            Ok(())
+            let report = lavfwatch::characterize::paths_on_run(&state, &run_dir)?;
+            verdict(&report, std::path::Path::new("signoff/pending"))
         }
     }
 }

@@ -1,4 +1,4 @@
-# usage: LAVF_LIBERTY=lib/tt.lib LAVF_NETLIST=tests/cases/chain/chain.v LAVF_SLEW=0.1 LAVF_LOAD=0.05 sta -no_init -no_splash -exit tcl/timed_path.tcl
+# usage: LAVF_LIBERTY=lib/tt.lib LAVF_NETLIST=tests/cases/chain/inv_nor.v LAVF_SLEW=0.1 LAVF_LOAD=0.05 sta -no_init -no_splash -exit tcl/timed_path.tcl
 # LAVF_SLEW is the input transition in ns, LAVF_LOAD the load on out in pF, and LAVF_REPORT, if set,
 # names a file that takes the path reports instead of standard output.
 

@@ -19,6 +19,7 @@ use lavfwatch::units::PF;
 
 const INV: &str = "sg13g2_inv_8";
 const NOR: &str = "sg13g2_nor2_2";
+const O21AI: &str = "sg13g2_o21ai_1";
 const PS: f64 = 1e-12;
 
 /// Holds the tests of this file to one at a time, so that no more than two ngspice
@@ -237,6 +238,85 @@ fn nor2_2_rise_delay_from_the_operating_point() {
     // a rest of 5 ns before the edge read 34.19 ps, a rest of 0.3 ns 33.57 ps
     assert!((product - direct).abs() < 0.02 * PS, "bench {} s against direct {} s", product, direct);
     assert!((direct - 35.16 * PS).abs() < 0.3 * PS, "direct {} s", direct);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn o21ai_1_b1_arc_when_a1_and_not_a2_matches_that_side_state_alone() {
+    let _one = one_at_a_time();
+    let dir = scratch("side-state");
+    let state = baseline();
+    let o21ai = cell(&state, O21AI, &dir);
+    let arc = 2;
+    assert_eq!(o21ai.arcs[arc].input, "B1");
+    assert_eq!(o21ai.arcs[arc].when(), "A1&!A2");
+    let setup = Setup::new(state, o21ai);
+    let thresholds = setup.thresholds;
+
+    // the bench's nominal delays
+    let (slew, load) = (0.0966, 0.0234);
+    let point = Point::new(O21AI, arc, slew, load);
+    let mut bench = setup.bench(&dir.join("product"), 1);
+    bench.ensure("side state", &[(point.clone(), What::Sensitivity)]).unwrap();
+    let product = bench.store.values(&point, Purpose::Nominal { half_step: false }).unwrap().clone();
+    let edges = *bench.store.edges(&point).unwrap();
+
+    // one B1 edge of the kit netlist for each side state
+    let state = &setup.state;
+    let vdd = state.vdd;
+    let level = |high: bool| (if high { vdd } else { 0.0 }).to_string();
+    let sides = [("A1&!A2", true, false), ("!A1&A2", false, true), ("A1&A2", true, true)];
+    let mut direct = BTreeMap::new();
+    for (delay, rising, edge) in [("cell_fall", true, edges[0]), ("cell_rise", false, edges[1])] {
+        let (input_edge, output_edge) = if rising { ("rise", "fall") } else { ("fall", "rise") };
+        let (v_in, v_out) = if rising { (thresholds.input_rise, thresholds.output_fall) } else { (thresholds.input_fall, thresholds.output_rise) };
+        for (when, a1, a2) in sides {
+            let deck = hand_deck(
+                "o21ai_1_b1.sp",
+                state,
+                thresholds.full_ramp(slew, rising),
+                load,
+                edge,
+                &[
+                    ("a1", level(a1)),
+                    ("a2", level(a2)),
+                    ("b1_from", level(!rising)),
+                    ("b1_to", level(rising)),
+                    ("delay", delay.to_string()),
+                    ("input_edge", input_edge.to_string()),
+                    ("output_edge", output_edge.to_string()),
+                    ("v_in", (v_in * vdd).to_string()),
+                    ("v_out", (v_out * vdd).to_string()),
+                ],
+            );
+            let folder = dir.join(format!("{}-{}{}", delay, u8::from(a1), u8::from(a2)));
+            direct.insert((delay, when), run_text(state, &folder, &deck).runs[&0][delay]);
+        }
+        eprintln!(
+            "{} B1->Y {} at {} ns, {} pF: bench A1&!A2 {:.4} ps; direct A1&!A2 {:.4} ps, !A1&A2 {:.4} ps, A1&A2 {:.4} ps, bench less direct {:+.6} ps",
+            O21AI,
+            delay,
+            slew,
+            load,
+            product[delay] / PS,
+            direct[&(delay, "A1&!A2")] / PS,
+            direct[&(delay, "!A1&A2")] / PS,
+            direct[&(delay, "A1&A2")] / PS,
+            (product[delay] - direct[&(delay, "A1&!A2")]) / PS
+        );
+    }
+
+    // bench and direct runs printed the same six digits on both edges; the nearest
+    // other side state lay 0.76 ps off on the rise and 10.8 ps off on the fall
+    let tolerance = 0.02 * PS;
+    for delay in ["cell_fall", "cell_rise"] {
+        let own = direct[&(delay, "A1&!A2")];
+        assert!((product[delay] - own).abs() < tolerance, "{}: bench {} s against direct {} s", delay, product[delay], own);
+        for other in ["!A1&A2", "A1&A2"] {
+            let swapped = direct[&(delay, other)];
+            assert!((product[delay] - swapped).abs() > tolerance, "{}: bench {} s cannot be told from {} at {} s", delay, product[delay], other, swapped);
+        }
+    }
     std::fs::remove_dir_all(&dir).ok();
 }
 

@@ -79,9 +79,9 @@ fn sigma_against_monte_carlo_at_the_inside_point(name: &str) {
     std::fs::write(&path, write_library(&header, &state, &format!("{}_check", name), &[(&cell, &estimates)]).unwrap()).unwrap();
     let written = read_back(&cell, &path).unwrap();
     let mut items = Vec::new();
-    for (default, tables) in cell.default_arcs.iter().zip(&written) {
-        let references: References = default.arcs.iter().map(|arc| (*arc, monte_carlo(&bench.store, &cell, &Point::new(name, *arc, inside.0, inside.1)).unwrap())).collect();
-        items.extend(table_items(Check::MonteCarlo, &cell, default, tables, &[(inside, references)]).unwrap());
+    for (arc, tables) in cell.written_arcs().iter().zip(&written) {
+        let references: References = arc.arcs.iter().map(|member| (*member, monte_carlo(&bench.store, &cell, &Point::new(name, *member, inside.0, inside.1)).unwrap())).collect();
+        items.extend(table_items(Check::MonteCarlo, &cell, &cell.written_label(arc), &arc.arcs, tables, &[(inside, references)]).unwrap());
     }
     for item in &items {
         eprintln!("{}", item.describe());

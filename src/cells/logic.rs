@@ -170,6 +170,65 @@ pub fn find_arcs(inputs: &[String], output: &str, table: &[bool]) -> (Vec<Arc>, 
     (arcs, defaults)
 }
 
+/// Checks that toggling the arc's input at its side state toggles its output in the
+/// truth table, in the arc's sense.
+pub fn check_arc(inputs: &[String], table: &[bool], arc: &Arc) -> Result<()> {
+    if table.len() != 1 << inputs.len() {
+        bail!("the truth table of {} has {} rows for {} inputs", arc.output, table.len(), inputs.len());
+    }
+    let k = inputs.iter().position(|name| *name == arc.input).with_context(|| format!("{} is not an input", arc.input))?;
+    if arc.side.len() + 1 != inputs.len() {
+        bail!("arc {}->{}: the side state names {} of the {} other inputs", arc.input, arc.output, arc.side.len(), inputs.len() - 1);
+    }
+    let mut row = 0;
+    for (pin, level) in &arc.side {
+        let j = inputs.iter().position(|name| name == pin).with_context(|| format!("side state names {}, not an input", pin))?;
+        if j == k {
+            bail!("arc {}->{}: the side state holds the switching input", arc.input, arc.output);
+        }
+        if *level {
+            row |= 1 << j;
+        }
+    }
+    let (low, high) = (table[row], table[row | 1 << k]);
+    if low == high {
+        bail!("arc {}->{} when {}: toggling {} leaves {} at {}", arc.input, arc.output, arc.when(), arc.input, arc.output, u8::from(low));
+    }
+    let sense = if high { Sense::PositiveUnate } else { Sense::NegativeUnate };
+    if sense != arc.sense {
+        bail!("arc {}->{} when {} is {}, the truth table gives {}", arc.input, arc.output, arc.when(), arc.sense.liberty(), sense.liberty());
+    }
+    Ok(())
+}
+
+/// Simulated and default arcs of every output, each arc checked against its table.
+/// An input that toggles no output fails: the cell's function leaves it unused.
+pub fn cell_arcs(inputs: &[String], truth: &[(String, Vec<bool>)]) -> Result<(Vec<Arc>, Vec<DefaultArc>)> {
+    let mut arcs = Vec::new();
+    let mut default_arcs = Vec::new();
+    for (output, table) in truth {
+        if table.len() != 1 << inputs.len() {
+            bail!("the truth table of {} has {} rows for {} inputs", output, table.len(), inputs.len());
+        }
+        let (found, defaults) = find_arcs(inputs, output, table);
+        for arc in &found {
+            check_arc(inputs, table, arc)?;
+        }
+        let offset = arcs.len();
+        arcs.extend(found);
+        default_arcs.extend(defaults.into_iter().map(|mut default| {
+            default.arcs.iter_mut().for_each(|i| *i += offset);
+            default
+        }));
+    }
+    for input in inputs {
+        if !arcs.iter().any(|arc| &arc.input == input) {
+            bail!("input {} changes no output in the simulated truth table", input);
+        }
+    }
+    Ok((arcs, default_arcs))
+}
+
 /// Output of a Liberty `function` for every combination of `inputs`; bit k of the index is input k.
 pub fn truth_table(function: &str, inputs: &[String]) -> Result<Vec<bool>> {
     if inputs.len() > 16 {
@@ -454,6 +513,83 @@ mod tests {
         assert_eq!(arcs.len(), 2);
         assert_eq!(defaults.len(), 1);
         assert_eq!(defaults[0].input, "A");
+    }
+
+    fn conditions(inputs: &[&str], table: &[bool], input: &str) -> Vec<(String, String)> {
+        let (arcs, _) = find_arcs(&names(inputs), "Y", table);
+        arcs.iter().filter(|arc| arc.input == input).map(|arc| (arc.when(), arc.sdf_cond())).collect()
+    }
+
+    #[test]
+    fn when_and_sdf_cond_of_o21ai_1() {
+        // Y = !((A1 | A2) & B1): B1 switches Y whenever A1 | A2
+        assert_eq!(
+            conditions(&["A1", "A2", "B1"], &o21ai(), "B1"),
+            [
+                ("A1&!A2".to_string(), "(A1 == 1'b1 && A2 == 1'b0)".to_string()),
+                ("!A1&A2".to_string(), "(A1 == 1'b0 && A2 == 1'b1)".to_string()),
+                ("A1&A2".to_string(), "(A1 == 1'b1 && A2 == 1'b1)".to_string()),
+            ]
+        );
+        // A1 switches Y only with A2 low and B1 high
+        assert_eq!(conditions(&["A1", "A2", "B1"], &o21ai(), "A1"), [("!A2&B1".to_string(), "(A2 == 1'b0 && B1 == 1'b1)".to_string())]);
+    }
+
+    #[test]
+    fn when_and_sdf_cond_of_a22oi_1() {
+        // Y = !(A1 & A2 | B1 & B2): A1 switches Y with A2 high and B1 & B2 low
+        assert_eq!(
+            conditions(&["A1", "A2", "B1", "B2"], &a22oi(), "A1"),
+            [
+                ("A2&!B1&!B2".to_string(), "(A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0)".to_string()),
+                ("A2&B1&!B2".to_string(), "(A2 == 1'b1 && B1 == 1'b1 && B2 == 1'b0)".to_string()),
+                ("A2&!B1&B2".to_string(), "(A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1)".to_string()),
+            ]
+        );
+        assert_eq!(
+            conditions(&["A1", "A2", "B1", "B2"], &a22oi(), "B2"),
+            [
+                ("!A1&!A2&B1".to_string(), "(A1 == 1'b0 && A2 == 1'b0 && B1 == 1'b1)".to_string()),
+                ("A1&!A2&B1".to_string(), "(A1 == 1'b1 && A2 == 1'b0 && B1 == 1'b1)".to_string()),
+                ("!A1&A2&B1".to_string(), "(A1 == 1'b0 && A2 == 1'b1 && B1 == 1'b1)".to_string()),
+            ]
+        );
+    }
+
+    #[test]
+    fn a_side_state_that_does_not_toggle_the_output_fails() {
+        let inputs = names(&["A1", "A2", "B1"]);
+        let (arcs, _) = find_arcs(&inputs, "Y", &o21ai());
+        for arc in &arcs {
+            check_arc(&inputs, &o21ai(), arc).unwrap();
+        }
+        // B1 with A1 and A2 both low leaves Y high
+        let mut idle = arcs.iter().find(|arc| arc.input == "B1").unwrap().clone();
+        idle.side = vec![("A1".to_string(), false), ("A2".to_string(), false)];
+        let error = check_arc(&inputs, &o21ai(), &idle).unwrap_err().to_string();
+        assert!(error.contains("leaves Y at 1"), "{}", error);
+        // the right state with the wrong sense
+        let mut sense = arcs[0].clone();
+        sense.sense = Sense::PositiveUnate;
+        assert!(check_arc(&inputs, &o21ai(), &sense).is_err());
+        // a side state that names the switching input, or misses one
+        let mut own = arcs[0].clone();
+        own.side[0].0 = "A1".to_string();
+        assert!(check_arc(&inputs, &o21ai(), &own).is_err());
+        let mut short = arcs[0].clone();
+        short.side.pop();
+        assert!(check_arc(&inputs, &o21ai(), &short).is_err());
+        assert!(check_arc(&inputs, &o21ai()[..4], &arcs[0]).is_err());
+    }
+
+    #[test]
+    fn a_function_that_leaves_an_input_unused_fails() {
+        let inputs = names(&["A", "B"]);
+        let error = cell_arcs(&inputs, &[("Y".to_string(), table(2, |x| !x[0]))]).unwrap_err().to_string();
+        assert!(error.contains("input B changes no output"), "{}", error);
+        let (arcs, defaults) = cell_arcs(&inputs, &[("Y".to_string(), nor2())]).unwrap();
+        assert_eq!((arcs.len(), defaults.len()), (2, 2));
+        assert!(cell_arcs(&inputs, &[("Y".to_string(), vec![true, false])]).is_err());
     }
 
     #[test]

@@ -16,7 +16,7 @@ pub use logic::truth_table;
 
 use devices::{bench_netlist, parse_devices};
 use grids::written_grid;
-use logic::{find_arcs, minimal_sop};
+use logic::{cell_arcs, minimal_sop};
 use truth::simulate_truth;
 
 #[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq)]
@@ -69,6 +69,20 @@ pub struct Arc {
     pub sense: Sense,
 }
 
+impl Arc {
+    /// The side state as a Liberty `when` expression, such as `A1&!A2`.
+    pub fn when(&self) -> String {
+        let literals: Vec<String> = self.side.iter().map(|(pin, level)| if *level { pin.clone() } else { format!("!{}", pin) }).collect();
+        literals.join("&")
+    }
+
+    /// The side state as an SDF condition in the kit's form, such as `(A1 == 1'b1 && A2 == 1'b0)`.
+    pub fn sdf_cond(&self) -> String {
+        let terms: Vec<String> = self.side.iter().map(|(pin, level)| format!("{} == 1'b{}", pin, u8::from(*level))).collect();
+        format!("({})", terms.join(" && "))
+    }
+}
+
 /// The arc written without `when`: the largest of its side states, entry by entry.
 #[derive(Serialize, Deserialize, Clone, Debug)]
 pub struct DefaultArc {
@@ -77,6 +91,21 @@ pub struct DefaultArc {
     pub sense: Sense,
     /// indices into Cell::arcs
     pub arcs: Vec<usize>,
+}
+
+/// A timing group of the written library: a default arc over its side states, or the
+/// conditional arc of one side state of an input that has two or more.
+#[derive(Clone, Debug, PartialEq)]
+pub struct WrittenArc {
+    pub input: String,
+    pub output: String,
+    pub sense: Sense,
+    /// index into Cell::arcs of a conditional arc; None for a default arc
+    pub condition: Option<usize>,
+    /// the simulated arcs it stands for, indices into Cell::arcs
+    pub arcs: Vec<usize>,
+    /// index into Cell::default_arcs of the default arc it belongs to
+    pub default: usize,
 }
 
 #[derive(Serialize, Deserialize, Clone, Debug)]
@@ -105,6 +134,45 @@ pub struct Cell {
     pub netlist: String,
     /// the bench's copy with one gate shift source per device
     pub bench_netlist: String,
+}
+
+impl Cell {
+    /// Every timing group to write, in file order: for each default arc, the
+    /// conditional arcs of its side states when it has two or more, then the default.
+    pub fn written_arcs(&self) -> Vec<WrittenArc> {
+        let mut written = Vec::new();
+        for (index, default) in self.default_arcs.iter().enumerate() {
+            if default.arcs.len() > 1 {
+                for arc in &default.arcs {
+                    written.push(WrittenArc {
+                        input: default.input.clone(),
+                        output: default.output.clone(),
+                        sense: self.arcs[*arc].sense,
+                        condition: Some(*arc),
+                        arcs: vec![*arc],
+                        default: index,
+                    });
+                }
+            }
+            written.push(WrittenArc {
+                input: default.input.clone(),
+                output: default.output.clone(),
+                sense: default.sense,
+                condition: None,
+                arcs: default.arcs.clone(),
+                default: index,
+            });
+        }
+        written
+    }
+
+    /// An arc as reports name it: `B1->Y` for a default arc, `B1->Y when A1&!A2` for a conditional one.
+    pub fn written_label(&self, arc: &WrittenArc) -> String {
+        match arc.condition {
+            Some(index) => format!("{}->{} when {}", arc.input, arc.output, self.arcs[index].when()),
+            None => format!("{}->{}", arc.input, arc.output),
+        }
+    }
 }
 
 pub const SUPPLY_PORTS: [&str; 2] = ["VDD", "VSS"];
@@ -145,26 +213,13 @@ pub fn build_cell(state: &State, name: &str, dir: &Path) -> Result<Cell> {
 
     let truth = simulate_truth(state, &subckt, &inputs, &outputs, dir)?;
     let mut functions = Vec::new();
-    let mut arcs = Vec::new();
-    let mut default_arcs = Vec::new();
     for (output, table) in &truth {
         functions.push((
             output.clone(),
             minimal_sop(&inputs, table).with_context(|| format!("cell {} output {}", name, output))?,
         ));
-        let (found, defaults) = find_arcs(&inputs, output, table);
-        let offset = arcs.len();
-        arcs.extend(found);
-        default_arcs.extend(defaults.into_iter().map(|mut d| {
-            d.arcs.iter_mut().for_each(|i| *i += offset);
-            d
-        }));
     }
-    for input in &inputs {
-        if !arcs.iter().any(|arc| &arc.input == input) {
-            bail!("cell {}: input {} changes no output in the simulated truth table", name, input);
-        }
-    }
+    let (arcs, default_arcs) = cell_arcs(&inputs, &truth).with_context(|| format!("cell {}", name))?;
 
     let index = kit::read_cell_index(&state.header_liberty(), name)?;
     let (slews, loads) = written_grid(&index);

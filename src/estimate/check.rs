@@ -117,11 +117,11 @@ pub fn judge(check: Check, cell: &str, arc: &str, state: &str, kind: &str, point
 /// Reference sigma of the side states that were simulated at one point, ns, in KINDS order.
 pub type References = Vec<(usize, [f64; 4])>;
 
-/// Checks the written sigma tables of a default arc at each point against the largest
-/// reference sigma, kind by kind, among the side states simulated there. A point
-/// with no reference fails.
-pub fn table_items(check: Check, cell: &Cell, default: &DefaultArc, written: &ArcTables, points: &[((f64, f64), References)]) -> Result<Vec<SigmaItem>> {
-    let label = default_label(default);
+/// Checks the written sigma tables of an arc at each point against the largest
+/// reference sigma, kind by kind, among its side states `members` simulated there:
+/// all side states of a default arc, the one side state of a conditional arc. A
+/// point with no reference fails, as does a reference from another side state.
+pub fn table_items(check: Check, cell: &Cell, label: &str, members: &[usize], written: &ArcTables, points: &[((f64, f64), References)]) -> Result<Vec<SigmaItem>> {
     if written.sigma.len() != KINDS.len() {
         bail!("{} default arc {} has {} sigma tables", cell.name, label, written.sigma.len());
     }
@@ -130,7 +130,7 @@ pub fn table_items(check: Check, cell: &Cell, default: &DefaultArc, written: &Ar
         if found.is_empty() {
             bail!("{} default arc {}: no {} sigma at {} ns, {} pF", cell.name, label, check.reference(), point.0, point.1);
         }
-        if let Some((arc, _)) = found.iter().find(|(arc, _)| !default.arcs.contains(arc)) {
+        if let Some((arc, _)) = found.iter().find(|(arc, _)| !members.contains(arc)) {
             bail!("{} default arc {}: arc {} is not one of its side states", cell.name, label, arc);
         }
         for (k, kind) in KINDS.iter().enumerate() {
@@ -142,22 +142,22 @@ pub fn table_items(check: Check, cell: &Cell, default: &DefaultArc, written: &Ar
             let table = &written.sigma[k];
             table.validate().with_context(|| format!("{} default arc {} sigma {}", cell.name, label, kind))?;
             let state = cell.arcs.get(arc).map(arc_label).with_context(|| format!("{} has no arc {}", cell.name, arc))?;
-            items.push(judge(check, &cell.name, &label, &state, kind, *point, table.lookup(point.0, point.1), sigma)?);
+            items.push(judge(check, &cell.name, label, &state, kind, *point, table.lookup(point.0, point.1), sigma)?);
         }
     }
     Ok(items)
 }
 
-/// The unseen point of a default arc with the largest error against its limit, over
-/// every kind, other than the points given (the last-interval point is the unseen
-/// point of the last cell). Ties keep the first.
-pub fn worst_unseen(items: &[SigmaItem], arc: &str, tested: &[(f64, f64)]) -> Result<(f64, f64)> {
+/// The unseen point with the largest error against its limit over the given written
+/// arcs of one input and every kind, other than the points given (the last-interval
+/// point is the unseen point of the last cell). Ties keep the first.
+pub fn worst_unseen(items: &[SigmaItem], arcs: &[String], tested: &[(f64, f64)]) -> Result<(f64, f64)> {
     items
         .iter()
-        .filter(|item| item.check == Check::Unseen && item.arc == arc && !tested.contains(&item.point))
+        .filter(|item| item.check == Check::Unseen && arcs.contains(&item.arc) && !tested.contains(&item.point))
         .reduce(|worst, next| if next.ratio() > worst.ratio() { next } else { worst })
         .map(|item| item.point)
-        .with_context(|| format!("no unseen-point item of arc {}", arc))
+        .with_context(|| format!("no unseen-point item of arc {}", arcs.join(", ")))
 }
 
 /// The side state of a default arc whose nominal delay at the inside point is the
@@ -203,7 +203,7 @@ mod tests {
     fn items(check: Check, lib_ps: f64, reference_ps: [f64; 2]) -> Vec<SigmaItem> {
         let cell = testing::cell();
         let points: Vec<_> = POINTS.iter().map(|point| (*point, (0..2).map(|arc| (arc, [reference_ps[arc] * PS_IN_NS; 4])).collect())).collect();
-        table_items(check, &cell, &cell.default_arcs[0], &flat(lib_ps), &points).unwrap()
+        table_items(check, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(lib_ps), &points).unwrap()
     }
 
     fn passes(check: Check, lib_ps: f64, reference_ps: f64) -> bool {
@@ -257,15 +257,15 @@ mod tests {
     fn missing_reference_fails() {
         let cell = testing::cell();
         let points: Vec<_> = POINTS.iter().map(|point| (*point, Vec::new())).collect();
-        let error = table_items(Check::Unseen, &cell, &cell.default_arcs[0], &flat(1.0), &points).unwrap_err().to_string();
+        let error = table_items(Check::Unseen, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(1.0), &points).unwrap_err().to_string();
         assert!(error.contains("A->Y") && error.contains("direct sensitivity"), "{}", error);
         // a point where one side state has Monte Carlo takes that one
         let points: Vec<_> = POINTS.iter().map(|point| (*point, vec![(1, [1e-3; 4])])).collect();
-        let items = table_items(Check::MonteCarlo, &cell, &cell.default_arcs[0], &flat(1.0), &points).unwrap();
+        let items = table_items(Check::MonteCarlo, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(1.0), &points).unwrap();
         assert!(items.iter().all(|item| item.state == "A->Y (B=1)"));
         // a reference from another input's arc is refused
         let points: Vec<_> = POINTS.iter().map(|point| (*point, vec![(2, [1e-3; 4])])).collect();
-        assert!(table_items(Check::MonteCarlo, &cell, &cell.default_arcs[0], &flat(1.0), &points).is_err());
+        assert!(table_items(Check::MonteCarlo, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(1.0), &points).is_err());
         assert!(judge(Check::Unseen, "c", "A->Y", "A->Y", "cell_rise", (0.1, 0.01), 1e-3, f64::NAN).is_err());
     }
 
@@ -301,7 +301,7 @@ mod tests {
         tables.sigma = vec![plane(2e-3, 4e-3, 50e-3); 4];
         let expected = |point: (f64, f64)| 2e-3 + 4e-3 * point.0 + 50e-3 * point.1;
         let points: Vec<_> = POINTS.iter().map(|point| (*point, vec![(2, [expected(*point); 4])])).collect();
-        let items = table_items(Check::MonteCarlo, &cell, &cell.default_arcs[1], &tables, &points).unwrap();
+        let items = table_items(Check::MonteCarlo, &cell, "B->Y", &cell.default_arcs[1].arcs, &tables, &points).unwrap();
         assert_eq!(items.len(), POINTS.len() * 4);
         for item in items {
             assert!((item.sigma_ps - expected(item.point) / PS_IN_NS).abs() < 1e-9, "{:?}", item);
@@ -334,20 +334,20 @@ mod tests {
         // the larger error is not the larger share of its limit
         let first = unseen((0.1, 0.01), 0.2, 0.3);
         let second = unseen((0.2, 0.02), 0.25, 0.6);
-        assert_eq!(worst_unseen(&[first.clone(), second.clone()], "A->Y", &[]).unwrap(), (0.1, 0.01));
-        assert_eq!(worst_unseen(&[second.clone(), first.clone()], "A->Y", &[]).unwrap(), (0.1, 0.01));
+        assert_eq!(worst_unseen(&[first.clone(), second.clone()], &["A->Y".to_string()], &[]).unwrap(), (0.1, 0.01));
+        assert_eq!(worst_unseen(&[second.clone(), first.clone()], &["A->Y".to_string()], &[]).unwrap(), (0.1, 0.01));
         let third = unseen((0.3, 0.03), 0.29, 0.3);
-        assert_eq!(worst_unseen(&[first.clone(), third.clone()], "A->Y", &[]).unwrap(), (0.3, 0.03));
-        assert_eq!(worst_unseen(&[third.clone(), first.clone()], "A->Y", &[]).unwrap(), (0.3, 0.03));
+        assert_eq!(worst_unseen(&[first.clone(), third.clone()], &["A->Y".to_string()], &[]).unwrap(), (0.3, 0.03));
+        assert_eq!(worst_unseen(&[third.clone(), first.clone()], &["A->Y".to_string()], &[]).unwrap(), (0.3, 0.03));
         // Monte Carlo items and other arcs do not count
         let mut other = second.clone();
         other.check = Check::MonteCarlo;
         other.error_ps = 10.0;
-        assert_eq!(worst_unseen(&[first.clone(), other], "A->Y", &[]).unwrap(), (0.1, 0.01));
+        assert_eq!(worst_unseen(&[first.clone(), other], &["A->Y".to_string()], &[]).unwrap(), (0.1, 0.01));
         // a point already tested gives way to the next worst
-        assert_eq!(worst_unseen(&[first.clone(), third.clone()], "A->Y", &[(0.3, 0.03)]).unwrap(), (0.1, 0.01));
-        assert!(worst_unseen(&[third], "A->Y", &[(0.3, 0.03)]).is_err());
-        assert!(worst_unseen(&[first], "B->Y", &[]).is_err());
+        assert_eq!(worst_unseen(&[first.clone(), third.clone()], &["A->Y".to_string()], &[(0.3, 0.03)]).unwrap(), (0.1, 0.01));
+        assert!(worst_unseen(&[third], &["A->Y".to_string()], &[(0.3, 0.03)]).is_err());
+        assert!(worst_unseen(&[first], &["B->Y".to_string()], &[]).is_err());
     }
 
     #[test]

@@ -60,6 +60,11 @@ impl GridCell {
         (log_third(self.slews[0], self.slews[1]), log_third(self.loads[0], self.loads[1]))
     }
 
+    /// True when `other` lies within this cell, edges included.
+    pub fn holds(&self, other: &GridCell) -> bool {
+        self.slews[0] <= other.slews[0] && other.slews[1] <= self.slews[1] && self.loads[0] <= other.loads[0] && other.loads[1] <= self.loads[1]
+    }
+
     fn key(&self) -> [u64; 4] {
         [self.slews[0].to_bits(), self.slews[1].to_bits(), self.loads[0].to_bits(), self.loads[1].to_bits()]
     }
@@ -157,17 +162,27 @@ pub struct Refinement {
     /// every centre looked at, with its largest miss ratio
     pub centres: Vec<((f64, f64), f64)>,
     checked: BTreeSet<[u64; 4]>,
+    /// cells whose centre missed in the last round
+    missed: Vec<GridCell>,
 }
 
 impl Refinement {
     pub fn new(grid: Grid) -> Result<Refinement> {
         grid.validate()?;
-        Ok(Refinement { grid, rounds: 0, added_slews: 0, added_loads: 0, centres: Vec::new(), checked: BTreeSet::new() })
+        Ok(Refinement { grid, rounds: 0, added_slews: 0, added_loads: 0, centres: Vec::new(), checked: BTreeSet::new(), missed: Vec::new() })
     }
 
-    /// The cells a round would look at: those whose centre has not been looked at.
+    /// The cells a round would look at: every cell in the first round, and after it the
+    /// cells that a split made out of a cell whose centre missed. A cell that a split
+    /// elsewhere cuts in two is not looked at again, because its parent's centre passed
+    /// and the interpolation error of a smooth table falls as a cell shrinks.
     pub fn cells_to_check(&self) -> Vec<GridCell> {
-        self.grid.cells().into_iter().filter(|cell| !self.checked.contains(&cell.key())).collect()
+        self.grid
+            .cells()
+            .into_iter()
+            .filter(|cell| !self.checked.contains(&cell.key()))
+            .filter(|cell| self.checked.is_empty() || self.missed.iter().any(|parent| parent.holds(cell)))
+            .collect()
     }
 
     /// One round. `miss` gives the largest miss ratio of a cell's centre over the arcs
@@ -192,6 +207,7 @@ impl Refinement {
             }
         }
         misses.sort_by(|a, b| b.0.total_cmp(&a.0));
+        self.missed = misses.iter().map(|(_, cell)| *cell).collect();
         let mut changed = false;
         for (_, cell) in misses {
             let (slew, load) = cell.centre();
@@ -329,21 +345,30 @@ mod tests {
     }
 
     #[test]
-    fn only_new_cells_are_looked_at_again() {
+    fn only_the_quarters_of_a_missed_cell_are_looked_at_again() {
         let mut refinement = Refinement::new(grid(3, 3)).unwrap();
         // first round: only the cell at the smallest slew and load misses
         refinement.round(|cell| Ok(if cell.slews[0] == 0.02 && cell.loads[0] == 0.001 { 3.0 } else { 0.5 })).unwrap();
         assert_eq!(refinement.grid.slews.len(), 4);
-        // the split cuts every cell of the first slew and load intervals: of the 3 by 3
-        // cells, only the one at the largest slew and load was looked at before
-        assert_eq!(refinement.cells_to_check().len(), 8);
+        // the split cuts every cell of the first slew and load intervals into 8 new
+        // cells, of which the missed cell's four quarters are looked at
+        let quarters = refinement.cells_to_check();
+        assert_eq!(quarters.len(), 4);
+        assert!(quarters.iter().all(|cell| cell.slews[1] <= 0.04 && cell.loads[1] <= 0.003));
         let mut looked = 0;
-        refinement.round(|_| {
+        refinement.round(|cell| {
             looked += 1;
-            Ok(0.5)
+            // one quarter misses again, at the largest slew and load of the four
+            Ok(if cell.slews[1] == 0.04 && cell.loads[1] == 0.003 { 2.0 } else { 0.5 })
         })
         .unwrap();
-        assert_eq!(looked, 8);
+        assert_eq!(looked, 4);
+        let again = refinement.cells_to_check();
+        assert_eq!(again.len(), 4);
+        assert!(again.iter().all(|cell| cell.slews[0] >= 0.028284 && cell.loads[0] >= 0.0017320));
+        // a round in which nothing misses leaves nothing to look at
+        refinement.round(|_| Ok(0.5)).unwrap();
+        assert!(refinement.cells_to_check().is_empty());
     }
 
     #[test]

@@ -77,6 +77,21 @@ pub fn largest(tables: &[&Table]) -> Result<Table> {
     Ok(result)
 }
 
+/// Tables of a default arc from those of its side states: each nominal and each sigma
+/// entry is the largest of the states' entries, taken on its own, so one entry's
+/// delay and sigma may come from different side states.
+pub fn default_tables(members: &[&ArcTables]) -> Result<ArcTables> {
+    let mut tables = ArcTables { nominal: Vec::new(), sigma: Vec::new() };
+    for (k, kind) in KINDS.iter().enumerate() {
+        let nominal = members.iter().map(|member| member.nominal.get(k)).collect::<Option<Vec<&Table>>>();
+        let sigma = members.iter().map(|member| member.sigma.get(k)).collect::<Option<Vec<&Table>>>();
+        let (nominal, sigma) = (nominal.with_context(|| format!("no {} table", kind))?, sigma.with_context(|| format!("no {} sigma table", kind))?);
+        tables.nominal.push(largest(&nominal).with_context(|| kind.to_string())?);
+        tables.sigma.push(largest(&sigma).with_context(|| format!("sigma {}", kind))?);
+    }
+    Ok(tables)
+}
+
 /// Nominal values, signed one-sigma sensitivities and sensitivity sigma of one
 /// simulated arc at one point, ns, in KINDS order.
 #[derive(Clone, Debug, PartialEq)]
@@ -194,14 +209,7 @@ pub fn estimate_cell(store: &Store, cell: &Cell, grids: &BTreeMap<String, Grid>,
             .iter()
             .map(|index| arcs.get(*index).with_context(|| format!("{} default arc {} names arc {}", cell.name, label, index)))
             .collect::<Result<Vec<_>>>()?;
-        let mut tables = ArcTables { nominal: Vec::new(), sigma: Vec::new() };
-        for (k, kind) in KINDS.iter().enumerate() {
-            let nominal: Vec<&Table> = members.iter().map(|member| &member.nominal[k]).collect();
-            let sigma: Vec<&Table> = members.iter().map(|member| &member.sigma[k]).collect();
-            tables.nominal.push(largest(&nominal).with_context(|| format!("{} default arc {} {}", cell.name, label, kind))?);
-            tables.sigma.push(largest(&sigma).with_context(|| format!("{} default arc {} sigma {}", cell.name, label, kind))?);
-        }
-        defaults.push(tables);
+        defaults.push(default_tables(&members).with_context(|| format!("{} default arc {}", cell.name, label))?);
     }
 
     // pin capacitance, at the middle kit slew and the smallest load
@@ -329,6 +337,28 @@ mod tests {
         assert_eq!(largest(&[&first, &second]).unwrap(), expected);
         assert_eq!(largest(&[&second, &first]).unwrap(), expected);
         assert_eq!(largest(&[&first]).unwrap(), first);
+    }
+
+    #[test]
+    fn default_tables_take_delay_and_sigma_from_either_state_in_either_order() {
+        // every entry differs between the states; where one state has the larger
+        // delay, the other has the larger sigma
+        let state = |nominal: Vec<Vec<f64>>, sigma: Vec<Vec<f64>>| ArcTables { nominal: vec![table(nominal); 4], sigma: vec![table(sigma); 4] };
+        let slow = state(vec![vec![0.050, 0.081], vec![0.120, 0.163]], vec![vec![0.0021, 0.0030], vec![0.0052, 0.0061]]);
+        let wide = state(vec![vec![0.048, 0.085], vec![0.117, 0.170]], vec![vec![0.0024, 0.0027], vec![0.0055, 0.0058]]);
+        let expected_nominal = table(vec![vec![0.050, 0.085], vec![0.120, 0.170]]);
+        let expected_sigma = table(vec![vec![0.0024, 0.0030], vec![0.0055, 0.0061]]);
+        for members in [[&slow, &wide], [&wide, &slow]] {
+            let default = default_tables(&members).unwrap();
+            assert!(default.nominal.iter().all(|t| *t == expected_nominal));
+            assert!(default.sigma.iter().all(|t| *t == expected_sigma));
+        }
+        // at entry (0, 0) the delay comes from one state and the sigma from the other
+        assert!(slow.nominal[0].values[0][0] > wide.nominal[0].values[0][0]);
+        assert!(slow.sigma[0].values[0][0] < wide.sigma[0].values[0][0]);
+        let short = ArcTables { nominal: slow.nominal.clone(), sigma: vec![] };
+        assert!(default_tables(&[&slow, &short]).is_err());
+        assert!(default_tables(&[]).is_err());
     }
 
     #[test]

@@ -39,6 +39,8 @@ pub struct CellIndex {
 pub struct TimingGroup {
     pub pin: String,
     pub related_pin: String,
+    /// the `when` condition, unquoted, of a conditional arc
+    pub when: Option<String>,
     /// table kind (cell_rise, ocv_sigma_cell_rise, ...) and its table
     pub tables: BTreeMap<String, Table>,
 }
@@ -659,7 +661,8 @@ pub fn read_timing_groups(path: &Path, cell: &str) -> Result<Vec<TimingGroup>> {
                     bail!("{} is given twice", where_());
                 }
             }
-            groups.push(TimingGroup { pin: unquote(pin).to_string(), related_pin, tables });
+            let when = simple(timing_body, "when").map(|value| unquote(value).to_string());
+            groups.push(TimingGroup { pin: unquote(pin).to_string(), related_pin, when, tables });
         }
     }
     Ok(groups)

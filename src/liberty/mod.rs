@@ -403,12 +403,20 @@ fn write_cell(out: &mut String, plan: &HeaderPlan, cell: &Cell, estimates: &Cell
         writeln!(out, "      related_ground_pin : \"VSS\";")?;
         writeln!(out, "      max_capacitance : {};", format_value(max_load))?;
         writeln!(out, "      function : \"{}\";", function)?;
-        for (arc, tables) in cell.default_arcs.iter().zip(&estimates.defaults) {
+        for arc in cell.written_arcs() {
             if &arc.output != output {
                 continue;
             }
+            let tables = match arc.condition {
+                Some(index) => &estimates.arcs[index],
+                None => &estimates.defaults[arc.default],
+            };
             writeln!(out, "      timing () {{")?;
             writeln!(out, "        related_pin : \"{}\";", arc.input)?;
+            if let Some(index) = arc.condition {
+                writeln!(out, "        when : \"{}\";", cell.arcs[index].when())?;
+                writeln!(out, "        sdf_cond : \"{}\";", cell.arcs[index].sdf_cond())?;
+            }
             writeln!(out, "        timing_sense : {};", arc.sense.liberty())?;
             writeln!(out, "        timing_type : combinational;")?;
             for (kind, table) in KINDS.iter().zip(&tables.nominal) {
@@ -511,6 +519,17 @@ fn check_cell(cell: &Cell, estimates: &CellEstimates) -> Result<()> {
             bail!("{} is given twice", name);
         }
         check_tables(cell, tables).with_context(|| name.clone())?;
+    }
+    if estimates.arcs.len() != cell.arcs.len() {
+        bail!("{} arc tables for {} simulated arcs", estimates.arcs.len(), cell.arcs.len());
+    }
+    for arc in cell.written_arcs().iter().filter(|arc| arc.condition.is_some()) {
+        let index = arc.condition.unwrap_or_default();
+        let name = format!("arc {} -> {} when {}", arc.input, arc.output, cell.arcs[index].when());
+        let table = cell.truth.iter().find(|(pin, _)| *pin == arc.output).map(|(_, table)| table);
+        let table = table.with_context(|| format!("{}: output {} has no truth table", name, arc.output))?;
+        crate::cells::logic::check_arc(&cell.inputs, table, &cell.arcs[index]).with_context(|| name.clone())?;
+        check_tables(cell, &estimates.arcs[index]).with_context(|| name.clone())?;
     }
     Ok(())
 }
@@ -935,6 +954,75 @@ mod tests {
         let text = tools_read(&library_name_for_cell(&cell.name, "tt"), &[(&cell, &estimates)]);
         assert_eq!(text.matches("timing () {").count(), 2);
         assert!(text.contains("related_pin : \"A\";") && text.contains("related_pin : \"B\";"));
+    }
+
+    /// sg13g2_o21ai_1's function with its arcs as the cells stage finds them: B1 has
+    /// three side states, A1 and A2 one each.
+    fn o21ai() -> (Cell, CellEstimates) {
+        let mut cell = cell("unit_o21ai", &["A1", "A2", "B1"], "!(A1&B1)&!(A2&B1)", Sense::NegativeUnate, &NOR2_SLEWS, &NOR2_LOADS);
+        let table = crate::cells::testing::o21ai();
+        let (arcs, defaults) = crate::cells::logic::find_arcs(&cell.inputs, "Y", &table);
+        cell.truth = vec![("Y".into(), table)];
+        cell.arcs = arcs;
+        cell.default_arcs = defaults;
+        let mut estimates = estimates(&cell, &[(0.0023, 0.0017), (0.0024, 0.0018), (0.0021, 0.0019)]);
+        estimates.arcs = (0..cell.arcs.len()).map(|a| fake_arc(&cell.slews, &cell.loads, a)).collect();
+        estimates.defaults = cell
+            .default_arcs
+            .iter()
+            .map(|default| crate::estimate::default_tables(&default.arcs.iter().map(|a| &estimates.arcs[*a]).collect::<Vec<_>>()).unwrap())
+            .collect();
+        (cell, estimates)
+    }
+
+    #[test]
+    fn conditional_arcs_read_in_sta_and_yosys_and_back() {
+        let (cell, estimates) = o21ai();
+        let text = tools_read("unit_o21ai_tt", &[(&cell, &estimates)]);
+        assert_eq!(text.matches("timing () {").count(), 6);
+        assert_eq!(text.matches("when : ").count(), 3);
+        for (when, sdf) in [("A1&!A2", "(A1 == 1'b1 && A2 == 1'b0)"), ("!A1&A2", "(A1 == 1'b0 && A2 == 1'b1)"), ("A1&A2", "(A1 == 1'b1 && A2 == 1'b1)")] {
+            let group = group_text(&text[text.find(&format!("when : \"{}\";", when)).unwrap() - 80..], "timing () {");
+            assert!(group.contains(&format!("sdf_cond : \"{}\";", sdf)), "{}", group);
+            assert!(group.contains("related_pin : \"B1\";") && group.contains("timing_sense : negative_unate;"));
+        }
+
+        // read back, each group holds its own side state's tables or the largest of them
+        let folder = scratch("o21ai-back");
+        let path = folder.join("unit_o21ai_tt.lib");
+        write_atomic(&path, &write_library(&header(), &state(1.2, 25.0), "unit_o21ai_tt", &[(&cell, &estimates)]).unwrap()).unwrap();
+        let back = crate::characterize::read_back(&cell, &path).unwrap();
+        let written = cell.written_arcs();
+        assert_eq!(back.len(), 6);
+        for (arc, tables) in written.iter().zip(&back) {
+            let expected = match arc.condition {
+                Some(index) => &estimates.arcs[index],
+                None => &estimates.defaults[arc.default],
+            };
+            for k in 0..4 {
+                assert_eq!(tables.nominal[k].values, rounded(&expected.nominal[k]), "{}", cell.written_label(arc));
+                assert_eq!(tables.sigma[k].values, rounded(&expected.sigma[k]), "{}", cell.written_label(arc));
+            }
+        }
+        // the B1 default is the largest of its three states, arc 4 in every entry here
+        let b1 = written.iter().find(|arc| arc.input == "B1" && arc.condition.is_none()).unwrap();
+        assert_eq!(b1.arcs, [2, 3, 4]);
+        assert_eq!(estimates.defaults[b1.default].sigma, estimates.arcs[4].sigma);
+
+        // a library without one of the conditional groups is refused
+        let dropped = std::fs::read_to_string(&path).unwrap().replace("when : \"A1&A2\";", "");
+        std::fs::write(&path, dropped).unwrap();
+        assert!(crate::characterize::read_back(&cell, &path).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_conditional_arc_whose_state_does_not_switch_the_output_is_refused() {
+        let (mut cell, estimates) = o21ai();
+        let index = cell.default_arcs[2].arcs[0];
+        cell.arcs[index].side = vec![("A1".into(), false), ("A2".into(), false)];
+        let error = format!("{:#}", write_library(&header(), &state(1.2, 25.0), "unit_o21ai_tt", &[(&cell, &estimates)]).unwrap_err());
+        assert!(error.contains("leaves Y at 1"), "{}", error);
     }
 
     #[test]

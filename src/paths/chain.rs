@@ -1,5 +1,5 @@
 use anyhow::{bail, Context, Result};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -9,23 +9,86 @@ use crate::simulate::ngspice;
 use crate::simulate::thresholds::{largest_step, Thresholds};
 use crate::state::State;
 
-/// One cell of the timed path, entered at `input`, with every pin of `tied` held low.
+/// One cell of a timed path, entered at `input`, with each pin of `tied` held at its
+/// level. `inverts` is the sense of the input to the output at that side state.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Stage {
     pub cell: &'static str,
     pub input: &'static str,
-    pub tied: &'static [&'static str],
+    pub tied: &'static [(&'static str, bool)],
     pub output: &'static str,
+    pub inverts: bool,
 }
 
-/// The timed path from in to out. Both inputs of sg13g2_nor2_2 are on it, and with the
-/// side inputs low every stage inverts.
-pub const CHAIN: [Stage; 4] = [
-    Stage { cell: "sg13g2_inv_8", input: "A", tied: &[], output: "Y" },
-    Stage { cell: "sg13g2_nor2_2", input: "A", tied: &["B"], output: "Y" },
-    Stage { cell: "sg13g2_inv_8", input: "A", tied: &[], output: "Y" },
-    Stage { cell: "sg13g2_nor2_2", input: "B", tied: &["A"], output: "Y" },
+/// A chain of sample cells from in to out.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Chain {
+    pub name: &'static str,
+    pub stages: &'static [Stage],
+}
+
+const fn stage(cell: &'static str, input: &'static str, tied: &'static [(&'static str, bool)], output: &'static str, inverts: bool) -> Stage {
+    Stage { cell, input, tied, output, inverts }
+}
+
+/// The timed paths. A characterisation times each chain whose cells it characterises.
+/// The first runs through both inputs of sg13g2_nor2_2 with its other input low. The
+/// second enters sg13g2_o21ai_1 at B1 and at A1, and the third runs through
+/// sg13g2_a22oi_1, both inputs of sg13g2_mux2_1 and both inputs of sg13g2_xor2_1,
+/// whose side inputs are tied so that every stage switches.
+pub const CHAINS: [Chain; 3] = [
+    Chain {
+        name: "inv_nor",
+        stages: &[
+            stage("sg13g2_inv_8", "A", &[], "Y", true),
+            stage("sg13g2_nor2_2", "A", &[("B", false)], "Y", true),
+            stage("sg13g2_inv_8", "A", &[], "Y", true),
+            stage("sg13g2_nor2_2", "B", &[("A", false)], "Y", true),
+        ],
+    },
+    Chain {
+        name: "o21ai",
+        stages: &[
+            stage("sg13g2_inv_8", "A", &[], "Y", true),
+            stage("sg13g2_o21ai_1", "B1", &[("A1", true), ("A2", false)], "Y", true),
+            stage("sg13g2_nor2_2", "A", &[("B", false)], "Y", true),
+            stage("sg13g2_o21ai_1", "A1", &[("A2", false), ("B1", true)], "Y", true),
+        ],
+    },
+    Chain {
+        name: "complex",
+        stages: &[
+            stage("sg13g2_a22oi_1", "A1", &[("A2", true), ("B1", false), ("B2", false)], "Y", true),
+            stage("sg13g2_mux2_1", "A0", &[("A1", false), ("S", false)], "X", false),
+            stage("sg13g2_xor2_1", "A", &[("B", false)], "X", false),
+            stage("sg13g2_mux2_1", "S", &[("A0", false), ("A1", true)], "X", false),
+            stage("sg13g2_xor2_1", "B", &[("A", true)], "X", true),
+        ],
+    },
 ];
+
+impl Chain {
+    /// The cells of the chain, each once, in order of first use.
+    pub fn cells(&self) -> Vec<&'static str> {
+        let mut cells: Vec<&'static str> = Vec::new();
+        for stage in self.stages {
+            if !cells.contains(&stage.cell) {
+                cells.push(stage.cell);
+            }
+        }
+        cells
+    }
+
+    /// True when the output of the chain moves against its input.
+    pub fn inverts(&self) -> bool {
+        self.stages.iter().filter(|stage| stage.inverts).count() % 2 == 1
+    }
+}
+
+/// The chains whose cells are all among `cells`.
+pub fn chains_of(cells: &[String]) -> Vec<&'static Chain> {
+    CHAINS.iter().filter(|chain| chain.cells().iter().all(|cell| cells.iter().any(|name| name == cell))).collect()
+}
 
 /// Input transition of the timed path (ns) and its load at out (pF).
 pub const CHAIN_SLEW: f64 = 0.1;
@@ -46,7 +109,7 @@ const TIMED_PATH_TCL: &str = include_str!("../../tcl/timed_path.tcl");
 const CHAIN_TEMPLATE: &str = include_str!("../../templates/chain.sp");
 
 /// One input edge of the timed path, delays in ns.
-#[derive(Serialize, Debug, Clone, PartialEq)]
+#[derive(Serialize, Deserialize, Debug, Clone, PartialEq)]
 pub struct EdgeComparison {
     pub sta: f64,
     pub spice: f64,
@@ -55,8 +118,9 @@ pub struct EdgeComparison {
     pub pass: bool,
 }
 
-#[derive(Serialize, Debug, Clone, PartialEq)]
+#[derive(Serialize, Deserialize, Debug, Clone, PartialEq)]
 pub struct PathReport {
+    pub chain: String,
     pub state: String,
     pub library: PathBuf,
     /// cell and entered pin of each stage, from in to out
@@ -73,7 +137,7 @@ pub struct PathReport {
 }
 
 /// OpenSTA against one ngspice run of the same chain of kit netlists, for both input edges.
-pub fn timed_path(state: &State, merged_lib: &Path, dir: &Path) -> Result<PathReport> {
+pub fn timed_path(state: &State, chain: &Chain, merged_lib: &Path, dir: &Path) -> Result<PathReport> {
     let library = std::fs::canonicalize(merged_lib)
         .with_context(|| format!("merged library {} cannot be read", merged_lib.display()))?;
     let text = std::fs::read_to_string(&library)
@@ -83,7 +147,7 @@ pub fn timed_path(state: &State, merged_lib: &Path, dir: &Path) -> Result<PathRe
     // opensta
     let sta_dir = dir.join("sta");
     std::fs::create_dir_all(&sta_dir).with_context(|| format!("cannot create {}", sta_dir.display()))?;
-    std::fs::write(sta_dir.join("chain.v"), chain_verilog())?;
+    std::fs::write(sta_dir.join("chain.v"), chain_verilog(chain))?;
     std::fs::write(sta_dir.join("timed_path.tcl"), TIMED_PATH_TCL)?;
     let env = vec![
         ("LAVF_LIBERTY", library.display().to_string()),
@@ -99,10 +163,10 @@ pub fn timed_path(state: &State, merged_lib: &Path, dir: &Path) -> Result<PathRe
     // ngspice
     let spice_dir = dir.join("spice");
     let mut ports = BTreeMap::new();
-    for stage in CHAIN.iter() {
-        ports.insert(stage.cell.to_string(), kit::read_subckt(&state.netlist(), stage.cell)?.ports);
+    for cell in chain.cells() {
+        ports.insert(cell.to_string(), kit::read_subckt(&state.netlist(), cell)?.ports);
     }
-    let deck = chain_deck(state, &ports, &thresholds)?;
+    let deck = chain_deck(state, chain, &ports, &thresholds)?;
     ngspice::prepare_dir(&spice_dir, state)?;
     std::fs::write(spice_dir.join("chain.sp"), &deck)?;
     let (stdout, stderr, status) = ngspice::run_deck(&spice_dir, "chain.sp", state, || {})?;
@@ -112,15 +176,16 @@ pub fn timed_path(state: &State, merged_lib: &Path, dir: &Path) -> Result<PathRe
         .with_context(|| format!("ngspice on the timed path in {}", spice_dir.display()))?;
     ngspice::check_temperature(&parsed, state.temperature)
         .with_context(|| format!("ngspice on the timed path in {}", spice_dir.display()))?;
-    let (spice_rise, spice_fall) = spice_delays(&parsed, state.vdd, chain_inverts())
+    let (spice_rise, spice_fall) = spice_delays(&parsed, state.vdd, chain.inverts())
         .with_context(|| format!("ngspice on the timed path in {}", spice_dir.display()))?;
 
     let rise = compare(sta_rise, spice_rise)?;
     let fall = compare(sta_fall, spice_fall)?;
     Ok(PathReport {
+        chain: chain.name.to_string(),
         state: state.name.clone(),
         library,
-        stages: CHAIN.iter().map(|stage| format!("{} {}", stage.cell, stage.input)).collect(),
+        stages: chain.stages.iter().map(|stage| format!("{} {}", stage.cell, stage.input)).collect(),
         slew: CHAIN_SLEW,
         load: CHAIN_LOAD,
         pass: rise.pass && fall.pass,
@@ -145,30 +210,26 @@ pub fn compare(sta: f64, spice: f64) -> Result<EdgeComparison> {
     })
 }
 
-/// True when the output of the chain moves against its input.
-pub fn chain_inverts() -> bool {
-    CHAIN.len() % 2 == 1
-}
-
 /// Net names of the chain: in, n1 .. n(k-1), out.
-fn chain_nets() -> Vec<String> {
+fn chain_nets(chain: &Chain) -> Vec<String> {
     let mut nets = vec!["in".to_string()];
-    for index in 1..CHAIN.len() {
+    for index in 1..chain.stages.len() {
         nets.push(format!("n{}", index));
     }
     nets.push("out".to_string());
     nets
 }
 
-/// Verilog netlist of the timed path, module `chain` with ports in and out.
-pub fn chain_verilog() -> String {
-    let nets = chain_nets();
-    let mut text = String::from("module chain (in, out);\n  input in;\n  output out;\n");
+/// Verilog netlist of a timed path, module `chain` with ports in and out.
+pub fn chain_verilog(chain: &Chain) -> String {
+    let nets = chain_nets(chain);
+    let mut text = format!("// timed path {}, written by lavfwatch from the stages of its chain\n", chain.name);
+    text.push_str("module chain (in, out);\n  input in;\n  output out;\n");
     text.push_str(&format!("  wire {};\n\n", nets[1..nets.len() - 1].join(", ")));
-    for (index, stage) in CHAIN.iter().enumerate() {
+    for (index, stage) in chain.stages.iter().enumerate() {
         let mut pins = vec![format!(".{}({})", stage.input, nets[index])];
-        for tied in stage.tied {
-            pins.push(format!(".{}(1'b0)", tied));
+        for (pin, level) in stage.tied {
+            pins.push(format!(".{}(1'b{})", pin, u8::from(*level)));
         }
         pins.push(format!(".{}({})", stage.output, nets[index + 1]));
         text.push_str(&format!("  {} stage{} ({});\n", stage.cell, index + 1, pins.join(", ")));
@@ -191,16 +252,16 @@ struct DeckEdge {
     edge: &'static str,
 }
 
-/// The ngspice deck of the timed path: the kit netlists of CHAIN, the same ramp and load as
-/// the OpenSTA script, and one tagged line with both delays and the two settle values.
-pub fn chain_deck(state: &State, ports: &BTreeMap<String, Vec<String>>, thresholds: &Thresholds) -> Result<String> {
-    let nets = chain_nets();
+/// The ngspice deck of a timed path: the kit netlists of its stages, the same ramp and load
+/// as the OpenSTA script, and one tagged line with both delays and the two settle values.
+pub fn chain_deck(state: &State, chain: &Chain, ports: &BTreeMap<String, Vec<String>>, thresholds: &Thresholds) -> Result<String> {
+    let nets = chain_nets(chain);
     let mut stages = Vec::new();
-    for (index, stage) in CHAIN.iter().enumerate() {
+    for (index, stage) in chain.stages.iter().enumerate() {
         let order = ports
             .get(stage.cell)
             .with_context(|| format!("no port list for {}", stage.cell))?;
-        for pin in std::iter::once(&stage.input).chain(stage.tied.iter()).chain(std::iter::once(&stage.output)) {
+        for pin in std::iter::once(&stage.input).chain(stage.tied.iter().map(|(pin, _)| pin)).chain(std::iter::once(&stage.output)) {
             if !order.iter().any(|port| port == pin) {
                 bail!("{} has no port {}", stage.cell, pin);
             }
@@ -211,7 +272,9 @@ pub fn chain_deck(state: &State, ports: &BTreeMap<String, Vec<String>>, threshol
                 nets[index].clone()
             } else if port == stage.output {
                 nets[index + 1].clone()
-            } else if stage.tied.contains(&port.as_str()) || port.eq_ignore_ascii_case("VSS") {
+            } else if let Some((_, level)) = stage.tied.iter().find(|(pin, _)| pin == port) {
+                if *level { "vdd" } else { "vss" }.to_string()
+            } else if port.eq_ignore_ascii_case("VSS") {
                 "vss".to_string()
             } else if port.eq_ignore_ascii_case("VDD") {
                 "vdd".to_string()
@@ -238,7 +301,7 @@ pub fn chain_deck(state: &State, ports: &BTreeMap<String, Vec<String>>, threshol
         .join(" ");
     let step = largest_step(ramp_rise.min(ramp_fall));
 
-    let inverts = chain_inverts();
+    let inverts = chain.inverts();
     let rise = DeckEdge {
         trig: number(vdd * thresholds.input_rise),
         targ: number(vdd * if inverts { thresholds.output_fall } else { thresholds.output_rise }),
@@ -421,20 +484,68 @@ mod tests {
     }
 
     #[test]
-    fn chain_netlist_file_matches_stages() {
-        let file = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/chain/chain.v")).unwrap();
-        assert_eq!(file, chain_verilog());
+    fn chain_netlist_files_match_stages() {
+        for chain in &CHAINS {
+            let path = format!("{}/tests/cases/chain/{}.v", env!("CARGO_MANIFEST_DIR"), chain.name);
+            let file = std::fs::read_to_string(&path).unwrap_or_else(|_| panic!("no {}", path));
+            assert_eq!(file, chain_verilog(chain), "{}", path);
+        }
     }
 
     #[test]
-    fn chain_is_non_inverting() {
-        assert!(!chain_inverts());
-        assert!(chain_verilog().contains("sg13g2_nor2_2 stage4 (.B(n3), .A(1'b0), .Y(out));"));
+    fn chain_senses() {
+        assert!(!CHAINS[0].inverts());
+        assert!(chain_verilog(&CHAINS[0]).contains("sg13g2_nor2_2 stage4 (.B(n3), .A(1'b0), .Y(out));"));
+        assert!(!CHAINS[1].inverts());
+        assert!(chain_verilog(&CHAINS[1]).contains("sg13g2_o21ai_1 stage2 (.B1(n1), .A1(1'b1), .A2(1'b0), .Y(n2));"));
+        // a22oi_1 and the second xor2_1 stage invert
+        assert!(!CHAINS[2].inverts());
+    }
+
+    /// Each stage's side inputs sensitise it, and its sense is the truth table's, on
+    /// the sample cells' functions.
+    #[test]
+    fn every_stage_switches_in_its_own_sense() {
+        use crate::cells::testing::{a22oi, inv, mux2, nor2, o21ai, xor2};
+        let tables: BTreeMap<&str, (Vec<&str>, Vec<bool>)> = BTreeMap::from([
+            ("sg13g2_inv_8", (vec!["A"], inv())),
+            ("sg13g2_nor2_2", (vec!["A", "B"], nor2())),
+            ("sg13g2_o21ai_1", (vec!["A1", "A2", "B1"], o21ai())),
+            ("sg13g2_a22oi_1", (vec!["A1", "A2", "B1", "B2"], a22oi())),
+            ("sg13g2_mux2_1", (vec!["A0", "A1", "S"], mux2())),
+            ("sg13g2_xor2_1", (vec!["A", "B"], xor2())),
+        ]);
+        for chain in &CHAINS {
+            for stage in chain.stages {
+                let (inputs, table) = &tables[stage.cell];
+                assert_eq!(stage.tied.len() + 1, inputs.len(), "{} {}", chain.name, stage.cell);
+                let mut row = 0;
+                for (pin, level) in stage.tied {
+                    let k = inputs.iter().position(|name| name == pin).unwrap();
+                    row |= usize::from(*level) << k;
+                }
+                let bit = 1 << inputs.iter().position(|name| *name == stage.input).unwrap();
+                let (low, high) = (table[row], table[row | bit]);
+                assert_ne!(low, high, "{} {} {} does not switch", chain.name, stage.cell, stage.input);
+                assert_eq!(stage.inverts, low, "{} {} {}", chain.name, stage.cell, stage.input);
+            }
+        }
+    }
+
+    #[test]
+    fn chains_of_a_run_need_all_their_cells() {
+        let names = |list: &[&str]| list.iter().map(|name| name.to_string()).collect::<Vec<_>>();
+        let found = |list: &[&str]| chains_of(&names(list)).iter().map(|chain| chain.name).collect::<Vec<_>>();
+        assert_eq!(found(&["sg13g2_nor2_2", "sg13g2_inv_8"]), ["inv_nor"]);
+        assert_eq!(found(&["sg13g2_inv_8", "sg13g2_nor2_2", "sg13g2_o21ai_1"]), ["inv_nor", "o21ai"]);
+        assert_eq!(found(&["sg13g2_a22oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1"]), ["complex"]);
+        assert!(found(&["sg13g2_inv_8", "sg13g2_o21ai_1"]).is_empty());
+        assert!(found(&[]).is_empty());
     }
 
     #[test]
     fn deck_wires_kit_port_order() {
-        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
+        let deck = chain_deck(&unit_state(), &CHAINS[0], &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
         assert_eq!(words_after(&deck, "xstage1 "), ["xstage1", "n1", "in", "vdd", "vss", "sg13g2_inv_8"]);
         assert_eq!(words_after(&deck, "xstage2 "), ["xstage2", "n2", "n1", "vss", "vdd", "vss", "sg13g2_nor2_2"]);
         assert_eq!(words_after(&deck, "xstage4 "), ["xstage4", "out", "vss", "n3", "vdd", "vss", "sg13g2_nor2_2"]);
@@ -443,7 +554,7 @@ mod tests {
 
     #[test]
     fn deck_carries_state() {
-        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
+        let deck = chain_deck(&unit_state(), &CHAINS[0], &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
         assert!(deck.starts_with("* lavfwatch timed path, 4 stages"), "{}", deck);
         assert!(deck.contains("\n.lib cornerMOSlv.lib mos_tt\n"), "{}", deck);
         assert!(deck.contains("\n.include sg13g2_stdcell.spice\n"), "{}", deck);
@@ -454,13 +565,13 @@ mod tests {
         assert!(deck.ends_with(".end\n"), "{}", deck);
         let mut state = unit_state();
         state.options.clear();
-        let deck = chain_deck(&state, &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
+        let deck = chain_deck(&state, &CHAINS[0], &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
         assert!(!deck.contains(".options"), "{}", deck);
     }
 
     #[test]
     fn deck_ramp_slew_and_step() {
-        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
+        let deck = chain_deck(&unit_state(), &CHAINS[0], &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
         let line = deck.lines().find(|line| line.starts_with("vin ")).unwrap();
         let inner = line.split_once("pwl(").unwrap().1.trim_end_matches(')');
         let numbers: Vec<f64> = inner.split_whitespace().map(|word| word.parse().unwrap()).collect();
@@ -486,16 +597,16 @@ mod tests {
     fn step_is_clamped() {
         let thresholds = read_thresholds(Path::new("header.lib"), HEADER).unwrap();
         let short = Thresholds { slew_derate: 0.001, ..thresholds.clone() };
-        let deck = chain_deck(&unit_state(), &unit_ports(), &short).unwrap();
+        let deck = chain_deck(&unit_state(), &CHAINS[0], &unit_ports(), &short).unwrap();
         assert_eq!(words_after(&deck, "tran ")[1], "3e-12");
         let long = Thresholds { slew_derate: 100.0, ..thresholds };
-        let deck = chain_deck(&unit_state(), &unit_ports(), &long).unwrap();
+        let deck = chain_deck(&unit_state(), &CHAINS[0], &unit_ports(), &long).unwrap();
         assert_eq!(words_after(&deck, "tran ")[1], "1e-11");
     }
 
     #[test]
     fn deck_measures_both_edges() {
-        let deck = chain_deck(&unit_state(), &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
+        let deck = chain_deck(&unit_state(), &CHAINS[0], &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
         assert!(deck.contains("meas tran delay_rise trig v(in) val=0.6 rise=1 targ v(out) val=0.6 rise=1\n"), "{}", deck);
         assert!(deck.contains("meas tran delay_fall trig v(in) val=0.6 fall=1 targ v(out) val=0.6 fall=1\n"), "{}", deck);
         assert!(deck.contains("echo \"lavf 0 rise=$&delay_rise fall=$&delay_fall "), "{}", deck);
@@ -505,12 +616,12 @@ mod tests {
     fn unwired_port_fails() {
         let mut ports = unit_ports();
         ports.insert("sg13g2_nor2_2".into(), vec!["Y".into(), "A".into(), "B".into(), "VDD".into(), "VSS".into(), "VNW".into()]);
-        let error = chain_deck(&unit_state(), &ports, &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap_err().to_string();
+        let error = chain_deck(&unit_state(), &CHAINS[0], &ports, &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap_err().to_string();
         assert!(error.contains("VNW"), "{}", error);
         ports.insert("sg13g2_nor2_2".into(), vec!["Y".into(), "A".into(), "VDD".into(), "VSS".into()]);
-        assert!(chain_deck(&unit_state(), &ports, &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).is_err());
+        assert!(chain_deck(&unit_state(), &CHAINS[0], &ports, &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).is_err());
         ports.remove("sg13g2_inv_8");
-        assert!(chain_deck(&unit_state(), &ports, &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).is_err());
+        assert!(chain_deck(&unit_state(), &CHAINS[0], &ports, &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).is_err());
     }
 
     fn parsed(line: &str) -> ngspice::Parsed {
@@ -550,9 +661,11 @@ mod tests {
     fn timed_path_on_product_library() {
         let state = repository_state();
         let dir = std::env::temp_dir().join(format!("lavfwatch-timed-path-{}", std::process::id()));
-        let report = timed_path(&state, &product_library(&state), &dir).unwrap();
-        eprintln!("{}", serde_json::to_string_pretty(&report).unwrap());
-        assert!(report.pass, "{:?}", report);
+        for chain in &CHAINS {
+            let report = timed_path(&state, chain, &product_library(&state), &dir.join(chain.name)).unwrap();
+            eprintln!("{}", serde_json::to_string_pretty(&report).unwrap());
+            assert!(report.pass, "{:?}", report);
+        }
     }
 
     #[test]
@@ -560,7 +673,9 @@ mod tests {
     fn timed_path_on_kit_liberty() {
         let state = repository_state();
         let dir = std::env::temp_dir().join(format!("lavfwatch-kit-path-{}", std::process::id()));
-        let report = timed_path(&state, &state.header_liberty(), &dir).unwrap();
-        eprintln!("{}", serde_json::to_string_pretty(&report).unwrap());
+        for chain in &CHAINS {
+            let report = timed_path(&state, chain, &state.header_liberty(), &dir.join(chain.name)).unwrap();
+            eprintln!("{}", serde_json::to_string_pretty(&report).unwrap());
+        }
     }
 }

@@ -1,5 +1,5 @@
 use anyhow::{bail, Context, Result};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
@@ -14,7 +14,7 @@ const MAP_DESIGN: &str = include_str!("../../tests/cases/map/cmp4.v");
 const MAP_TOP: &str = "cmp4";
 const TECHMAP_FILE: &str = "techmap.v";
 
-#[derive(Serialize, Debug, Clone, PartialEq)]
+#[derive(Serialize, Deserialize, Debug, Clone, PartialEq)]
 pub struct MapReport {
     pub library: PathBuf,
     /// how Yosys reached the library cells, from MapRoute::describe

@@ -4,5 +4,5 @@ pub mod mapping;
 mod testing;
 pub mod tools;
 
-pub use chain::{timed_path, EdgeComparison, PathReport};
-pub use mapping::{mapping, MapReport};
+pub use chain::{chains_of, timed_path, Chain, EdgeComparison, PathReport, CHAINS};
+pub use mapping::{choose_route, mapping, LogicCell, MapReport, MapRoute};

@@ -37,8 +37,13 @@ pub struct JobTime {
     pub job: String,
     pub cell: String,
     pub runs: usize,
+    /// start, seconds after the first job of the process started
+    pub started: f64,
     pub seconds: f64,
 }
+
+/// Start of the first job of this process; job start times count from it.
+static FIRST_JOB: std::sync::OnceLock<Instant> = std::sync::OnceLock::new();
 
 pub struct Pool<'a> {
     pub state: &'a State,
@@ -79,12 +84,14 @@ impl<'a> Pool<'a> {
                         }
                         let Some(job) = queue.lock().unwrap().pop_front() else { break };
                         let begun = Instant::now();
+                        let started = begun.duration_since(*FIRST_JOB.get_or_init(Instant::now)).as_secs_f64();
                         match self.run_job(job, &folder, results_dir, || bar.inc(1)) {
                             Ok(result) => {
                                 times.lock().unwrap().push(JobTime {
                                     job: job.id.clone(),
                                     cell: job.cell.clone(),
                                     runs: job.runs.len(),
+                                    started,
                                     seconds: begun.elapsed().as_secs_f64(),
                                 });
                                 results.lock().unwrap().insert(job.id.clone(), result);

@@ -1,3 +1,4 @@
+// timed path inv_nor, written by lavfwatch from the stages of its chain
 module chain (in, out);
   input in;
   output out;
