@@ -9,19 +9,23 @@ cells, and by how much.
 
 For each cell of its sample the bench reads the kit's subcircuit, simulates the
 truth table and the timing arcs with the kit's models, and writes nominal delay and
-transition tables together with their local sigma. Local variation is modelled as a
-threshold shift on every transistor, sized by the kit's mismatch data. The written
-sigma comes from per-device sensitivities on a grid that is refined where the sigma
-bends. It is checked against a fixed-seed Monte Carlo reference at the tested points
+transition tables together with their local sigma. These are written for a default
+arc of every input and for a conditional arc of every side state of an input that
+has more than one. Local variation is modelled as a threshold shift on every
+transistor, sized by the kit's mismatch data. The written sigma comes from
+per-device sensitivities on a grid that is refined where the sigma bends. It is
+checked against a fixed-seed Monte Carlo reference at the tested points
 and against direct sensitivity runs between the grid entries. Every table value
 comes from the bench's ngspice runs. Only the header (units, thresholds, slew
 derate, operating conditions and table templates) and the index values of each
 cell's tables are read from the kit's Liberty.
 
 The statistical method follows the survey *Statistical Characterization of
-Standard Cells for Variation Aware Delay Modeling*. This release characterises
-sg13g2_inv_8 and sg13g2_nor2_2 in the baseline state with the sensitivity
-estimator. The parts of the design that are not built yet are listed at the end of
+Standard Cells for Variation Aware Delay Modeling*. The baseline state holds six
+cells, which are characterised with the sensitivity estimator: sg13g2_inv_8,
+sg13g2_nor2_2, sg13g2_o21ai_1, sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_mux2_1. CI
+characterises sg13g2_inv_8 and sg13g2_nor2_2, and the release run all six (see
+Budget). The parts of the design that are not built yet are listed at the end of
 this manual.
 
 
@@ -66,7 +70,8 @@ is an error.
      - ``tt``
    * - ``cells``
      - the cell sample, at least one cell
-     - sg13g2_inv_8, sg13g2_nor2_2
+     - sg13g2_inv_8, sg13g2_nor2_2, sg13g2_o21ai_1, sg13g2_xor2_1,
+       sg13g2_a22oi_1, sg13g2_mux2_1
    * - ``[options]``
      - ngspice options written to ``.options`` of every deck, as numbers or words
      - ``reltol = 1e-3``
@@ -105,8 +110,8 @@ characterisation, so every characterisation simulates every run it needs.
      - resolves the state, reads the mismatch lines, asks ngspice for its version
      - ``state.json``
    * - cells
-     - reads each cell from the kit, simulates its truth table and draws its Monte
-       Carlo population
+     - reads each cell from the kit, simulates its truth table, plans the timed
+       paths and the mapping route, and draws its Monte Carlo population
      - ``cells.json``, ``cells/CELL/``
    * - sigma grid
      - simulates every entry of each input's sigma grid and refines the grid at
@@ -129,7 +134,8 @@ characterisation, so every characterisation simulates every run it needs.
        that missed, and writes the merged library and the sensitivity tables
      - ``check.json``, ``lib/CORNER.lib``, ``lib/CORNER/CELL.sens.csv``
    * - paths
-     - the timed path and the mapping, left out with ``--no-paths``
+     - times every planned chain whose cells were all written, then maps the
+       merged library, left out with ``--no-paths``
      - ``report/path/``, ``report/map/``, ``check.json`` again
 
 Every stage that simulates does so in one or more passes. A pass writes its jobs
@@ -155,8 +161,8 @@ of its finished passes.
        ``ngspice.out`` and ``ngspice.err`` of its session
    * - ``grid.json``
      - for each cell and input the sigma grid, the refinement rounds run, the
-       number of slews and loads added, the number of centres looked at and the
-       number of those that split their cell
+       number of slews and loads added, every centre looked at and the number of
+       centres that missed (see Index grids)
    * - ``jobs/JOB/deck.sp``
      - the deck and control program of one job
    * - ``jobs/workerN/``
@@ -170,19 +176,22 @@ of its finished passes.
    * - ``lib/CORNER.lib``
      - the merged library of every cell that passed, for Yosys and OpenSTA
    * - ``lib/CORNER/CELL.sens.csv``
-     - for a cell that passed, one row for each default arc, table kind and
-       table entry, with the nominal value and the local sigma in ns
+     - for a cell that passed, one row for each written arc, table kind and table
+       entry, with the arc's ``when`` (empty for a default arc), the nominal value
+       and the local sigma in ns
    * - ``check.json``
      - for each cell its device sigma, population hash and sample count, the
        tested points of every simulated arc and every check item, then the cells
-       written and left out, and the timed path and mapping reports
+       written and left out, every planned chain with its cells and its timed
+       path report, and the mapping report
    * - ``report/benchmark.json``
      - the last stage simulated (``done`` once every stage has run), workers,
        cores, wall time and transients, and for each cell its jobs, transients,
-       core-seconds and core-seconds a transient
-   * - ``report/path/``
-     - ``sta/`` with the chain netlist, the Tcl script, its path report and
-       output, and ``spice/`` with the chain deck and its ngspice output
+       core-seconds, core-seconds a transient and wall time (see Budget)
+   * - ``report/path/CHAIN/``
+     - for each chain timed, ``sta/`` with the chain netlist, the Tcl script, its
+       path report and output, and ``spice/`` with the chain deck and its ngspice
+       output
    * - ``report/map/``
      - ``yosys/`` with the design, the script, the techmap when one is used, the
        log, ``stat.json`` and ``mapped.v``, and ``sta/`` with the Tcl script and
@@ -190,8 +199,8 @@ of its finished passes.
 
 A run is two transients in ``report/benchmark.json``. The core time of a job is
 its wall time with the deck load included, because ngspice runs on one thread.
-``check.json`` is written before the timed path and the mapping and again after
-them.
+``check.json`` is written before the timed paths and the mapping, again after the
+timed paths and again after the mapping.
 
 The deck templates, the Tcl scripts and the mapping case in ``tests/cases/map/``
 are compiled into the binary, so an edit to one of them takes effect after the
@@ -238,13 +247,31 @@ which toggling the input toggles the output. Each side state gives one simulated
 arc. Its sense is positive_unate when the output follows the input and
 negative_unate otherwise.
 
-Each input also has one default arc, which is written without ``when``. Its sense
-is the common sense of its side states, or non_unate when they disagree. Its
-nominal and sigma tables are, entry by entry, the largest of its side states'
-tables. One function takes the largest for both kinds of table.
+Each input has one default arc, which is written without ``when``. Its sense is the
+common sense of its side states, or non_unate when they disagree. Its nominal and
+sigma tables are, entry by entry, the largest of its side states' tables. The
+nominal and the sigma tables are taken separately (``default_tables`` in
+``src/estimate/mod.rs``), so the delay and the sigma of one entry may come from
+different side states.
+
+An input with two or more side states also gets one conditional arc for each side
+state, which holds that side state's own tables. Each is written as a timing group
+of its own with ``when`` and ``sdf_cond``, and the conditional arcs of an input are
+placed before its default arc. ``when`` is the side state in Liberty syntax, its
+levels joined with ``&`` in the order of the cell's inputs (``A1&!A2``).
+``sdf_cond`` is the same state in the kit's form (``(A1 == 1'b1 && A2 == 1'b0)``).
+An input with one side state gets its default arc only.
+
+Every simulated arc is checked against the simulated truth table when the cell is
+built, and the Liberty writer checks every conditional arc against it again. An arc
+fails when toggling its input at its side state leaves the output unchanged, or
+when its sense differs from the one that the truth table gives. An input that
+toggles no output fails the cell (``check_arc`` and ``cell_arcs`` in
+``src/cells/logic.rs``).
 
 .. list-table::
    :header-rows: 1
+   :widths: 17 13 28 10 11 10 11
 
    * - cell
      - inputs
@@ -252,38 +279,78 @@ tables. One function takes the largest for both kinds of table.
      - devices
      - simulated arcs
      - default arcs
+     - conditional arcs
    * - sg13g2_inv_8
      - A
      - ``!A``
      - 2
      - 1
      - 1
+     - 0
    * - sg13g2_nor2_2
      - A, B
      - ``!A&!B``
      - 4
      - 2
      - 2
+     - 0
+   * - sg13g2_o21ai_1
+     - A1, A2, B1
+     - ``!A1&!A2|!B1``
+     - 6
+     - 5
+     - 3
+     - 3
+   * - sg13g2_xor2_1
+     - A, B
+     - ``A&!B|!A&B``
+     - 10
+     - 4
+     - 2
+     - 4
+   * - sg13g2_a22oi_1
+     - A1, A2, B1, B2
+     - ``!A1&!B1|!A1&!B2|!A2&!B1|!A2&!B2``
+     - 8
+     - 12
+     - 4
+     - 12
+   * - sg13g2_mux2_1
+     - A0, A1, S
+     - ``A0&!S|A1&S``
+     - 12
+     - 6
+     - 3
+     - 6
+   * - total
+     -
+     -
+     - 42
+     - 30
+     - 15
+     - 25
 
-Both cells have one side state for each input, so every default arc is its
-simulated arc.
+sg13g2_inv_8 and sg13g2_nor2_2 have one side state for each input, so they have no
+conditional arc. In sg13g2_o21ai_1, B1 has three side states and A1 and A2 one
+each. The default arcs of sg13g2_xor2_1 and the S arc of sg13g2_mux2_1 are
+non_unate, and their conditional arcs are positive_unate and negative_unate.
 
 Index grids
 ~~~~~~~~~~~
 
 The kit index of a cell is the slew and load index of its delay tables in the
 state's header Liberty, and the four delay tables of the cell must agree on it. The
-kit scales the load index with the cell, so sg13g2_inv_8 reaches 2.4 pF and
-sg13g2_nor2_2 reaches 0.3 pF.
+kit scales the load index with the cell, so sg13g2_inv_8 reaches 2.4 pF and the
+other five cells of the sample reach 0.3 pF.
 
 The nominal grid holds every kit value and one more load at the geometric mean of
 the first two, rounded to five significant digits so that a Liberty file holds it
-exactly (0.013682 pF for sg13g2_inv_8 and 0.0048374 pF for sg13g2_nor2_2). The added
-load is needed because the first load interval of the kit index is too wide for
-signoff's between-point bound. In the architecture review's run of sg13g2_a22oi_1 at
-2.5074 ns and 12.2 fF, the simulated rise delay was 442.8 ps against 405.0 ps
-interpolated from the kit index (Design review, R8). The nominal grid is 7 slews by
-8 loads.
+exactly (0.013682 pF for sg13g2_inv_8 and 0.0048374 pF for the other five). The
+added load is needed because the first load interval of the kit index is too wide
+for signoff's between-point bound. In the architecture review's run of
+sg13g2_a22oi_1 at 2.5074 ns and 12.2 fF, the simulated rise delay was 442.8 ps
+against 405.0 ps interpolated from the kit index (Design review, R8). The nominal
+grid is 7 slews by 8 loads.
 
 Each input has a sigma grid, which every arc of that input shares. The nominal and
 the sigma tables of those arcs are both written on it, so the default arc takes its
@@ -292,20 +359,30 @@ grid and is refined where the sigma bends. The transition sigma has narrow valle
 where the sensitivity of one device changes sign, and bilinear interpolation between
 the entries of the nominal grid misses them.
 
-A refinement round looks at every grid cell whose centre has not been looked at
-before. The centre is the geometric mean of the cell's two slews and of its two
-loads, each rounded to five significant digits in the same way. Every arc of the
-input gets a direct sensitivity run there. A grid cell misses when, for any arc of
-the input and any of the four table kinds, the sigma at the centre differs from the
-bilinear value of the cell's four corners by more than half the sigma bound of the
-centre's sigma (see Checks). Every missing grid cell is split on both axes at its
-centre, worst first, and each axis gains 12 values at most over all rounds. The
-rows and columns added are then simulated at every entry. Refinement stops after a
-round that adds no value, and after three rounds at most.
+The first refinement round looks at the centre of every cell of the nominal grid. A
+later round looks only at the cells that the last round's splits made out of cells
+whose centre missed. A cell that a split elsewhere cuts in two is not looked at
+again, because its parent's centre passed and the interpolation error of a smooth
+table falls as its cell shrinks. The centre is the geometric mean of the cell's two
+slews and of its two loads, each rounded to five significant digits in the same
+way. Every arc of the input gets a direct sensitivity run there. A grid cell misses
+when, for any arc of the input and any of the four table kinds, the sigma at the
+centre differs from the bilinear value of the cell's four corners by more than half
+the sigma bound of the centre's sigma (see Checks). Every missing grid cell is split
+on both axes at its centre, worst first, and each axis gains 12 values at most over
+all rounds. The rows and columns added are then simulated at every entry.
+Refinement stops after a round that adds no value, and after three rounds at most.
 
 Each cell of the final grid has one unseen point, one third of the way across the
 cell on both axes in log coordinates. The refinement never simulates there, and the
-unseen-point gate checks every sigma table at these points.
+unseen-point gate checks every sigma table at these points, so it holds every cell
+of the final grid, including those that no round looked at.
+
+``grid.json`` lists every centre looked at with its round, slew and load, and its
+miss ratio. The miss ratio is the difference between the centre's sigma and the
+bilinear value as a share of half the bound, the largest over the arcs and kinds of
+the input. The simulated arc and the kind that gave it are listed with it, together
+with that sigma and bilinear value in ps.
 
 ``--sigma-grid FILE`` takes the grid of every input from a ``grid.json`` written by
 an earlier characterisation, as it is, and runs no refinement round. The file must
@@ -319,8 +396,9 @@ sg13g2_inv_8 and sg13g2_nor2_2 were each characterised on an 8-core machine on
 
    lavfwatch characterize states/baseline.toml --cells CELL --no-paths
 
-These runs are called the runs of 2026-12-20 below. They refined the sigma grids as
-follows.
+These runs are called the runs of 2026-12-20 below. They used the earlier
+refinement rule, under which every round looked at every grid cell whose centre had
+not been looked at before, and refined the sigma grids as follows.
 
 .. list-table::
    :header-rows: 1
@@ -344,9 +422,25 @@ follows.
      - 12 each
      - 3
 
-The grid cells that missed lay on the transition sigma at slews above 0.6 ns and
-loads above a third of the kit range, along a diagonal crease where the sensitivity
-of one device changes sign.
+The two rules were compared on sg13g2_nor2_2 alone on the same machine on
+2026-12-20, one run with a development build of each, with
+
+::
+
+   lavfwatch characterize states/baseline.toml --cells sg13g2_nor2_2 --no-paths --jobs 7
+
+These runs are called the nor2_2 comparison runs below. Both rules gave the same 19
+by 20 grids on both inputs, and the checks gave the same results (see Checks). The
+earlier rule looked at 398 centres of input A and 422 of input B, the present rule
+at 110 and 118. In both runs the same 22 centres of input A and 24 of input B
+missed. Of the 22 in input A, 16 lay on the fall_transition sigma along a diagonal
+valley that runs from about 0.24 ns and 0.05 pF to slews of 1.4 ns to 1.8 ns at
+loads of 0.23 pF to 0.28 pF. At its worst centre (1.78 ns and 0.232 pF) that sigma
+read 0.78 ps against 1.43 ps interpolated from the cell's corners. Five misses lay
+on the rise_transition sigma at 0.90 ns and 1.78 ns, and one on cell_fall. A split
+along a diagonal valley adds a slew and a load at once, so the grid reaches its 12
+added values on both axes. This manual records no run of the present rule on the
+other five cells.
 
 
 Local variation model
@@ -680,8 +774,8 @@ index with k values v_0 to v_k-1, m is the integer part of k / 2.
      - largest slew
      - smallest load
    * - worst unseen
-     - the slew of the unseen point of the input's default arc with the largest
-       error against its limit, over the four kinds
+     - the slew of the unseen point with the largest error against its limit,
+       over every written arc of the input and the four kinds
      - the load of the same point
 
 The last-interval point is also the unseen point of the sigma grid's last cell. The
@@ -709,7 +803,7 @@ last-interval and worst unseen points follow from the sigma grid and the gate, a
      - 0.4112 ns, 0.6146 pF
      - 0.0186 ns, 0.001 pF
      - 2.5074 ns, 0.001 pF
-   * - sg13g2_nor2_2
+   * - the other five cells
      - 0.4112 ns, 0.07683 pF
      - 0.0186 ns, 0.001 pF
      - 2.5074 ns, 0.001 pF
@@ -742,8 +836,10 @@ Each cell contains the following:
   and ``fall_capacitance``
 * each output pin with ``related_power_pin``, ``related_ground_pin``,
   ``max_capacitance`` at the largest load and ``function``
-* one ``timing`` group for each default arc, with ``related_pin``,
-  ``timing_sense`` and ``timing_type : combinational``
+* one ``timing`` group for each written arc, default or conditional, with
+  ``related_pin``, then ``when`` and ``sdf_cond`` on a conditional arc, then
+  ``timing_sense`` and ``timing_type : combinational``. The conditional arcs of an
+  input come before its default arc.
 
 A timing group holds ``cell_rise``, ``cell_fall``, ``rise_transition`` and
 ``fall_transition``, and ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``,
@@ -753,7 +849,11 @@ the arc's input, because some consumers pair each nominal table with its sigma
 table. Every table carries its own ``index_1`` and ``index_2``, and the writer
 refuses an arc whose eight tables do not share one index that holds the nominal
 grid. Values are in the header's units, sigma too, with six significant digits. No
-power, leakage or conditional arc is written.
+power or leakage is written.
+
+The characterisation reads each cell's library back and finds the timing group of
+every written arc by its pin, related pin and ``when``. A library with a group
+missing or given twice, or with a group of no written arc, is refused.
 
 
 Checks
@@ -776,85 +876,185 @@ sigma bound is taken from the reference::
      - reference
      - where
    * - ``monte_carlo``
-     - the written sigma table of the default arc
-     - the largest Monte Carlo sigma among the side states simulated at the point
-     - every tested point
+     - every sigma table of every written arc
+     - the Monte Carlo sigma of the arc's side states simulated at the point
+     - every tested point of the arc's side states
    * - ``unseen``
      - every sigma table of every written arc
-     - the largest direct sensitivity sigma of the arc's side states at the point
+     - the direct sensitivity sigma of the arc's side states at the point
      - every unseen point of the input's sigma grid
    * - ``half_step``
      - the sensitivity sigma of the table runs' step
      - the sensitivity sigma at half that step, within a quarter of the bound
      - every tested point of every side state
 
-The written tables are read back from the cell's Liberty file and interpolated
-bilinearly at the point, as OpenSTA reads them. Every check covers the four kinds
-``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. An item
-with a sigma of exactly zero on either side fails, because it means that no shift
-source acted. A point without a reference fails the characterisation.
+A conditional arc is judged against the reference of its own side state. A default
+arc is judged against the largest reference, kind by kind, among its side states
+simulated at the point. The written tables are read back from the cell's Liberty
+file and interpolated bilinearly at the point, as OpenSTA reads them. Every check
+covers the four kinds ``cell_rise``, ``cell_fall``, ``rise_transition`` and
+``fall_transition``. An item with a sigma of exactly zero on either side fails,
+because it means that no shift source acted. A point without a reference fails the
+characterisation.
 
 The Monte Carlo check measures the error of the sensitivity estimator and of the
-interpolation at the tested points. The unseen-point gate holds the tables against
-a direct simulation between their entries, where the transition valleys lie, and
-it reaches every grid cell that Monte Carlo does not. The half-step
-check measures the error that the step leaves in a sensitivity.
+interpolation at the tested points. The unseen-point gate holds the tables against a
+direct simulation between their entries, where the transition valleys lie, and it
+reaches every grid cell that Monte Carlo does not. The half-step check measures the
+error that the step leaves in a sensitivity.
 
 ``check.json`` holds one list of items for each cell. Each item holds the check,
-the default arc, the side state that gave the reference, the kind, the point, both
-sigmas in ps, the limit, the error and the verdict.
+the arc, the side state that gave the reference, the kind, the point, both sigmas
+in ps, the limit, the error and the verdict. A Monte Carlo or unseen-point item
+names the written arc it judges, ``B1->Y when A1&!A2`` for a conditional arc and
+``B1->Y`` for a default arc. A half-step item names the default arc of its side
+state.
 
 A cell with a failed item of any check is left out. Its ``CELL.lib`` and
 ``CELL.sens.csv`` are removed, it is missing from the merged library, and
 ``check.json`` lists it under ``left_out``. The characterisation then fails unless
 ``signoff/pending`` holds a row ``NAME:liberty:CELL/CORNER/present`` for the cell.
 
-In the runs of 2026-12-20 (see Index grids) every item passed. The worst error is
-given as a share of its limit.
+In the runs of 2026-12-20 and in both nor2_2 comparison runs (see Index grids)
+every item passed. The worst error is given as a share of its limit.
 
 .. list-table::
    :header-rows: 1
+   :widths: 34 22 22 22
 
-   * - cell
+   * - cell and run
      - Monte Carlo items
      - unseen-point items
      - half-step items
-   * - sg13g2_inv_8
+   * - sg13g2_inv_8, runs of 2026-12-20
      - 16 of 16, worst 0.60
      - 1216 of 1216, worst 0.38
      - 20 of 20, worst 0.35
-   * - sg13g2_nor2_2
+   * - sg13g2_nor2_2, runs of 2026-12-20
      - 40 of 40, worst 0.53
      - 2736 of 2736, worst 0.64
      - 40 of 40, worst 0.28
+   * - sg13g2_nor2_2, each nor2_2 comparison run
+     - 40 of 40, worst 0.52
+     - 2736 of 2736, worst 0.64
+     - 40 of 40, worst 0.28
 
-Timed path
-~~~~~~~~~~
+Conditional arcs
+~~~~~~~~~~~~~~~~
 
-The timed path is a chain of sample cells from ``in`` to ``out``: sg13g2_inv_8 at
-A, sg13g2_nor2_2 at A with B low, sg13g2_inv_8 at A, and sg13g2_nor2_2 at B with A
-low. It is driven by a 0.1 ns input transition and loaded with 0.05 pF. OpenSTA
-times it from the merged library with ``tcl/timed_path.tcl``, once for each input
-edge. One ngspice run of the same chain of kit netlists, rendered from
-``templates/chain.sp``, gives both edges from a straight ramp up and down with 5 ns
-rests. Its largest step is a tenth of the shorter full input ramp, between 3 ps and
-10 ps, and its output must lie within 2% of vdd of its rail before the falling ramp
-and at the stop time. The path passes when each OpenSTA delay lies within 10% of
-the ngspice delay.
+The test ``o21ai_1_b1_arc_when_a1_and_not_a2_matches_that_side_state_alone`` in
+``tests/second_simulation.rs`` checks that a conditional arc holds its own side
+state. It builds sg13g2_o21ai_1 and has the bench simulate the B1 arc whose ``when``
+is ``A1&!A2`` at 0.0966 ns and 0.0234 pF. It then runs the hand deck
+``tests/cases/second_simulation/o21ai_1_b1.sp``, one B1 edge of the kit netlist from
+its operating point with the bench's step and stop time, once for each of the three
+side states of B1. The bench's delays must lie within 0.02 ps of the hand deck of
+their own side state and further than that from both others, so a swapped condition
+fails the test. When the test was added (commit c10c864) it printed the following
+delays in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - delay
+     - bench, ``A1&!A2``
+     - hand deck, A1=1, A2=0
+     - hand deck, A1=0, A2=1
+     - hand deck, A1=1, A2=1
+   * - ``cell_fall``
+     - 162.736
+     - 162.736
+     - 151.945
+     - 126.925
+   * - ``cell_rise``
+     - 136.399
+     - 136.399
+     - 135.637
+     - 135.258
+
+Timed paths
+~~~~~~~~~~~
+
+A timed path is a chain of sample cells from ``in`` to ``out``. The three chains
+are defined in ``src/paths/chain.rs``, and the side inputs of every stage are tied
+so that the stage switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - chain
+     - stages, from ``in`` to ``out``
+   * - ``inv_nor``
+     - sg13g2_inv_8 A, sg13g2_nor2_2 A with B=0, sg13g2_inv_8 A, sg13g2_nor2_2 B
+       with A=0
+   * - ``o21ai``
+     - sg13g2_inv_8 A, sg13g2_o21ai_1 B1 with A1=1 and A2=0, sg13g2_nor2_2 A with
+       B=0, sg13g2_o21ai_1 A1 with A2=0 and B1=1
+   * - ``complex``
+     - sg13g2_a22oi_1 A1 with A2=1, B1=0 and B2=0, sg13g2_mux2_1 A0 with A1=0 and
+       S=0, sg13g2_xor2_1 A with B=0, sg13g2_mux2_1 S with A0=0 and A1=1,
+       sg13g2_xor2_1 B with A=1
+
+Each chain is driven by a 0.1 ns input transition and loaded with 0.05 pF. The
+bench writes its Verilog netlist from the stages, and a unit test compares it with
+``tests/cases/chain/CHAIN.v``. OpenSTA times the chain from the merged library with
+``tcl/timed_path.tcl``, once for each input edge. One ngspice run of the same chain
+of kit netlists, rendered from ``templates/chain.sp``, gives both edges from a
+straight ramp up and down with 5 ns rests. Its largest step is a tenth of the
+shorter full input ramp, between 3 ps and 10 ps, and its output must lie within 2%
+of vdd of its rail before the falling ramp and at the stop time. The chain passes
+when each OpenSTA delay lies within 10% of the ngspice delay.
+
+A characterisation plans its chains and the mapping route once its cells are read
+and their truth tables simulated, before the first transient. It plans every chain
+whose cells are all among the cells it characterises. When no chain can be built
+from its cells, it stops at once with a message that names each chain and its
+cells, and it stops in the same way when Yosys has no route onto its cells. Such
+cells can be characterised with ``--no-paths``. A chain is timed after the checks
+when every one of its cells was written. A chain with a cell left out is reported
+as not timed, and it fails the run unless every cell left out of it stands on the
+pending list (see Sigma checks).
+
+The ignored test ``timed_path_on_kit_liberty`` in ``src/paths/chain.rs`` times the
+three chains on the kit's own Liberty, as a probe of OpenSTA's handling of
+conditional arcs. It is not run by ``cargo test``. Its run of 2026-12-20 gave the
+following errors of OpenSTA against ngspice, as a share of the ngspice delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - chain
+     - rising input
+     - falling input
+   * - ``inv_nor``
+     - +8.84%
+     - +10.45%
+   * - ``o21ai``
+     - -1.06%
+     - +0.67%
+   * - ``complex``
+     - +1.47%
+     - +4.15%
+
+The kit's own tables miss the 10% bound on the falling edge of ``inv_nor``.
 
 Mapping
 ~~~~~~~
 
 Yosys maps ``tests/cases/map/cmp4.v`` onto the cells of the merged library alone
 with ``tests/cases/map/map.tcl``. ABC refuses a Liberty library with fewer than
-three cell functions. A library with enough functions is mapped by
-``abc -liberty``. A smaller one, such as this release's two-cell library, is
-mapped by ABC onto NOR and NOT gates, and a techmap then puts the library's
-least-area two-input nor and inverter in their place. No internal cell may remain,
-and Yosys runs quiet, so any message fails the step. OpenSTA then times the mapped
-design with ``tcl/mapped.tcl``. Any line beside its result line, such as a
-warning, a setup problem or a limit violation, fails the step. The mapping passes
-when every mapped cell is a cell of the library and the worst path is positive.
+three cell functions. A library of three or more functions, such as that of the
+release run, is mapped by ``abc -liberty``. A smaller one, such as the two-cell
+library of the CI sample, is mapped by ABC onto NOR and NOT gates, and a techmap
+then puts the library's least-area two-input nor and inverter in their place. No
+internal cell may remain, and Yosys runs quiet, so any message fails the step.
+OpenSTA then times the mapped design with ``tcl/mapped.tcl``. Any line beside its
+result line, such as a warning, a setup problem or a limit violation, fails the
+step. The mapping passes when every mapped cell is a cell of the library and the
+worst path is positive.
 
 Sign-off
 ~~~~~~~~
@@ -862,8 +1062,10 @@ Sign-off
 signoff judges the written libraries against its own ngspice runs, OpenSTA and
 Yosys, and the project writes no check of its own for what signoff judges. The
 configuration ``signoff/sg13g2.toml`` has kind ``models`` and kit ``ihp-sg13g2``,
-includes the locked ``signoff/sg13g2.limits.toml``, and names the two per-cell
-libraries of the baseline at corner tt.
+includes the locked ``signoff/sg13g2.limits.toml``, names the per-cell libraries of
+the CI sample (sg13g2_inv_8 and sg13g2_nor2_2) at corner tt, and holds the planted
+faults. ``signoff/sg13g2-release.toml`` includes the same limits and names the six
+per-cell libraries of the release run (see Budget). It plants no fault.
 
 .. list-table::
    :header-rows: 1
@@ -898,6 +1100,11 @@ of the kit interval around the inside point on both axes, split at the point,
 writes the tables, reads them back and judges them against Monte Carlo there. A
 miss fails the test with "sigma check failed on CELL".
 
+The verdict fault runs the unit test
+``a_miss_fails_the_run_unless_its_cell_and_corner_are_listed`` of
+``src/characterize.rs``, which must fail with "verdict passed a cell with a missed
+item".
+
 The length fault characterises sg13g2_inv_8 with ``--no-paths`` on the sigma grid
 of the baseline run, given as ``--sigma-grid build/runs/baseline/grid.json``, and
 signoff's arcs check must fail on the library written.
@@ -921,6 +1128,10 @@ signoff's arcs check must fail on the library written.
    * - inv_8_length_doubled
      - the bench copy of sg13g2_inv_8 doubles the length of its nmos XN0
      - signoff's arcs check
+   * - verdict_lets_misses_pass
+     - the verdict lets a sigma miss pass unless the pending list names its
+       cell, the reverse of the rule
+     - the verdict unit test
 
 
 Budget
@@ -929,13 +1140,19 @@ Budget
 The cost of a characterisation is its number of transients times the core time of
 one transient. Every run writes both, cell by cell, to report/benchmark.json, and
 rewrites the file after every pass, so that a stopped run leaves its figures. A run
-is two transients, and one ngspice process runs on one core, so a job's wall time
-is its core time.
+is two transients, and one ngspice process runs on one core, so a job's wall time is
+its core time. The file also gives the wall time of the whole run, counted from the
+start of the sigma grid stage, and the wall time of each cell, during which at least
+one job of that cell ran. Cells share the workers, so the wall times of the cells
+overlap and add up to more than that of the run.
 
-The refinement reaches its limits on every input of the two CI cells, so the grid
-entries, the centres and the unseen points of a 17 by 20 or 19 by 20 grid set the
-cost, and the Monte Carlo runs add about 10%. A full run took 18 to 20 times the
-transients of its first pass over the nominal grid.
+With the earlier refinement rule, the refinement reached its limits on every input
+of the two CI cells, so the grid entries, the centres and the unseen points of a 17
+by 20 or 19 by 20 grid set the cost, and the Monte Carlo runs added about 10%. A
+full run took 18 to 20 times the transients of its first pass over the nominal
+grid. The present rule looks at fewer centres. In the nor2_2 comparison runs (see
+Index grids) it took 21% fewer transients and 18% fewer core-seconds than the
+earlier rule, and 461 s of simulation wall time against 584 s.
 
 .. list-table:: Measured runs
    :header-rows: 1
@@ -959,6 +1176,20 @@ transients of its first pass over the nominal grid.
      - 26,948
      - 2,318
      - 0.086
+   * - sg13g2_nor2_2
+     - nor2_2 comparison run with the earlier refinement rule, ``--jobs 7`` on 8
+       cores, 2026-12-20
+     - done
+     - 26,948
+     - 2,946
+     - 0.109
+   * - sg13g2_nor2_2
+     - nor2_2 comparison run with the present refinement rule, ``--jobs 7`` on 8
+       cores, 2026-12-20
+     - done
+     - 21,208
+     - 2,412
+     - 0.114
    * - sg13g2_o21ai_1
      - ``--cells sg13g2_o21ai_1 --no-paths --jobs 2`` with the build of commit
        3199f94, which probes every point and stops at 1.5 times the settling,
@@ -989,17 +1220,19 @@ transients of its first pass over the nominal grid.
 The CI run of commit 9ccdb6d characterised the baseline of sg13g2_inv_8 and
 sg13g2_nor2_2 in 1,533 s of wall time on 2 workers, and its whole ``.ci/run`` took
 2,393 s, of which signoff's five planted faults took 514 s. The same run with
-probes at every point (commit 3199f94) took 2,121 s and 3,217 s. No cell gave an error. The four release
-cells ran on the other cores of the same 8-core machine at the same time, so their
-figures include the sharing of those cores. The sg13g2_o21ai_1 run passed every
-check: Monte Carlo 60 of 60 items (worst 0.63 of its limit), unseen points 2,772
-of 2,772 (0.58) and half step 68 of 68 (0.36). Its sigma grids came to 9 by 13
-(A1), 16 by 18 (A2) and 19 by 20 (B1), in 5,760 s of wall time on 2 workers.
+probes at every point (commit 3199f94) took 2,121 s and 3,217 s. No cell gave an
+error. The runs of the other four cells ran on the other cores of the same 8-core
+machine at the same time, so their figures include the sharing of those cores. The
+sg13g2_o21ai_1 run passed every check: Monte Carlo 60 of 60 items (worst 0.63 of
+its limit), unseen points 2,772 of 2,772 (0.58) and half step 68 of 68 (0.36). Its
+sigma grids came to 9 by 13 (A1), 16 by 18 (A2) and 19 by 20 (B1), in 5,760 s of
+wall time on 2 workers. That build wrote no conditional arc.
 
-The projection below scales the first pass of each unfinished cell by 20, the
-ratio of the two CI cells, at the core time a transient of its own run. A regression state takes the
-baseline's sigma grid and so runs no centres, which is taken as three quarters of a
-baseline run.
+The projection below scales the first pass of each unfinished cell by 20, the ratio
+of the two CI cells, at the core time a transient of its own run. A regression
+state takes the baseline's sigma grid and so runs no centres, which is taken as
+three quarters of a baseline run. Every figure of the projection comes from runs
+with the earlier refinement rule.
 
 .. list-table:: Projection against 60 minutes on 2 cores (120 core-minutes)
    :header-rows: 1
@@ -1021,10 +1254,31 @@ baseline run.
        sg13g2_xor2_1 about 440, sg13g2_mux2_1 about 810)
      - 2,200
 
-The CI of this release (baseline of the two cells, signoff and its faults) fits in
-40 minutes. The CI sample with sg13g2_o21ai_1 and the regression states does not,
-by a factor of about 3.3, and stands in signoff/pending as
-``plan:budget:ci_sample``.
+CI characterises sg13g2_inv_8 and sg13g2_nor2_2 alone (``.ci/run`` passes
+``--cells sg13g2_inv_8 sg13g2_nor2_2``). Its run of commit 9ccdb6d took 40 minutes
+in all, with signoff and its faults. sg13g2_o21ai_1 is not in the CI sample,
+because its measured cost alone exceeds the 120 core-minutes that CI has in 60
+minutes on 2 cores. The present refinement rule has not been measured on
+sg13g2_o21ai_1, and a quarter less than the 181 core-minutes measured would still
+leave about 135 core-minutes. The CI sample with sg13g2_o21ai_1 and the regression
+states stands in signoff/pending as ``plan:budget:ci_sample``.
+
+Release run
+~~~~~~~~~~~
+
+The release run characterises the whole sample of the baseline state, the six
+cells, with the timed paths and the mapping, and signoff then judges its libraries.
+Both are run before every release, from the project root::
+
+   lavfwatch characterize states/baseline.toml
+   signoff run signoff/sg13g2-release.toml
+
+The run writes ``build/runs/baseline/`` as every characterisation does (see Stages
+and run folder). It holds the per-cell libraries and sensitivity tables of the
+cells that passed, the merged library, ``grid.json``, ``check.json`` with the three
+chains and the mapping, and ``report/benchmark.json`` with the transients,
+core-seconds and wall time of every cell. ``signoff/sg13g2-release.toml`` names the
+per-cell libraries of all six cells.
 
 Command line
 ------------
@@ -1044,7 +1298,7 @@ Command line
      - default
    * - ``--cells CELL ...``
      - cells to characterise instead of the state's sample. The merged library
-       then holds only these.
+       then holds only these, and only the chains made of them are timed.
      - the sample
    * - ``--jobs N``
      - worker count, one ngspice process each
@@ -1056,7 +1310,7 @@ Command line
      - build folder that holds ``runs/STATE/``
      - ``build``
    * - ``--no-paths``
-     - leaves out the timed path and the mapping
+     - leaves out the timed paths and the mapping, and their planning
      - off
    * - ``--sigma-grid FILE``
      - takes the sigma grids of a ``grid.json`` as they are, with no refinement
@@ -1065,32 +1319,34 @@ Command line
 
 ``characterize`` prints, for each cell and each of the three sigma checks, the
 number of items that passed and the worst error as a share of its limit. A line
-follows for each miss, and then the timed path and mapping summaries. On standard
-error it reports the mismatch lines, the progress of every pass, the size of each
-sigma grid, and the transients and core-seconds of each cell. It exits with an
-error when a stage fails, when a cell misses a check and is not on the pending
-list, or when the timed path or the mapping fails. The pending list is read from
-``signoff/pending`` in the working folder, so the command is run from the project
-root.
+follows for each miss, then the summary of each planned chain and of the mapping.
+On standard error it reports the mismatch lines, the chains planned, the progress
+of every pass, the size of each sigma grid, and the transients, core-seconds and
+wall time of each cell. It exits with an error when a stage fails, when a cell
+misses a check and is not on the pending list, when a timed path or the mapping
+fails, or when a chain was not timed and not every cell left out of it is on the
+pending list. The pending list is read from ``signoff/pending`` in the working
+folder, so the command is run from the project root.
 
-``paths`` runs the timed path and the mapping on the merged library of a state
-that has already been characterised, writes ``report/path/`` and ``report/map/``,
-and exits with an error when either fails. It does not rewrite ``check.json``.
+``paths`` times the chains and maps the merged library of a state that has already
+been characterised, such as a run made with ``--no-paths``. It plans the chains
+from the run's ``cells.json`` as ``characterize`` does, times every chain whose
+cells were all written, writes ``report/path/`` and ``report/map/``, and rewrites
+``check.json`` with the results. It then prints the same summary as
+``characterize`` and exits with an error on the same conditions.
 
 
 Not built in this release
 -------------------------
 
 ``signoff/pending`` lists every part of the design that is not built yet, one row
-each with its reason. In this release the bench does not characterise
-sg13g2_a22oi_1, sg13g2_mux2_1, sg13g2_xor2_1 or sg13g2_o21ai_1, and writes no
-conditional arc with ``when`` and ``sdf_cond``. It has neither the cluster
-estimator with its additivity check and planted fault nor the design of
-experiments, runs no estimator study, and takes no supply, temperature or corner
-sensitivity. The baseline on the installed kit at mos_tt is the only state, and no
-slow or fast corner is characterised. There is no state fingerprint, no result
-cache, no diff report, no check of common random numbers across states and job
-splits, and no regression state. The commands ``study``, ``diff``, ``watch`` and
-``run-job`` and the options ``--estimator``, ``--no-cache`` and ``--plan-only`` do
-not exist yet. The measured cost puts the CI sample with sg13g2_o21ai_1 and the
-regression states well past CI's 60 minutes on 2 cores (see Budget).
+each with its reason. The bench has neither the cluster estimator with its
+additivity check and planted fault nor the design of experiments, runs no estimator
+study, and takes no supply, temperature or corner sensitivity. The baseline on the
+installed kit at mos_tt is the only state, and no slow or fast corner is
+characterised. There is no state fingerprint, no result cache, no diff report, no
+check of common random numbers across states and job splits, and no regression
+state. The commands ``study``, ``diff``, ``watch`` and ``run-job`` and the options
+``--estimator``, ``--no-cache`` and ``--plan-only`` do not exist yet. CI
+characterises sg13g2_inv_8 and sg13g2_nor2_2 only, because the measured cost of
+sg13g2_o21ai_1 alone exceeds CI's 60 minutes on 2 cores (see Budget).

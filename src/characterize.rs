@@ -114,6 +114,26 @@ pub fn plan_paths(cells: &BTreeMap<String, Cell>) -> Result<(Vec<&'static paths:
             needs.join("; ")
         );
     }
+    for cell in cells.values() {
+        if !chains.iter().any(|chain| chain.cells().contains(&cell.name.as_str())) {
+            bail!("{} lies on no timed path; characterise it with the cells of a chain through it, or pass --no-paths", cell.name);
+        }
+    }
+    for chain in &chains {
+        for stage in chain.stages {
+            let cell = &cells[stage.cell];
+            let table = cell.truth.iter().find(|(pin, _)| pin == stage.output).map(|(_, table)| table);
+            let table = table.with_context(|| format!("timed path {}: {} has no output {}", chain.name, stage.cell, stage.output))?;
+            let mut side = Vec::new();
+            for input in cell.inputs.iter().filter(|input| *input != stage.input) {
+                let (_, level) = stage.tied.iter().find(|(pin, _)| pin == input).with_context(|| format!("timed path {}: {} input {} is not tied", chain.name, stage.cell, input))?;
+                side.push((input.clone(), *level));
+            }
+            let sense = if stage.inverts { crate::cells::Sense::NegativeUnate } else { crate::cells::Sense::PositiveUnate };
+            let arc = crate::cells::Arc { input: stage.input.to_string(), output: stage.output.to_string(), side, sense };
+            crate::cells::logic::check_arc(&cell.inputs, table, &arc).with_context(|| format!("timed path {} at {}", chain.name, stage.cell))?;
+        }
+    }
     let logic: Vec<paths::LogicCell> = cells
         .values()
         .filter(|cell| cell.outputs.len() == 1)
@@ -445,7 +465,9 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
             cell_items.extend(check::table_items(Check::Unseen, cell, &cell.written_label(arc), &arc.arcs, tables, &unseen)?);
         }
 
-        // tested points: five on the worst side state of each input, the inside point on the others
+        // tested points: five on the worst side state of each input and the inside point
+        // on the others, and at each of the five the states that set the default's
+        // largest sigma and the state of the worst unseen item
         let inside = insides[&cell.name];
         for default in &cell.default_arcs {
             let worst = check::worst_side_state(default, |arc| {
@@ -456,14 +478,31 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
             let last = grid.last_interval().with_context(|| format!("{} input {}", cell.name, default.input))?;
             let labels: Vec<String> =
                 written_arcs.iter().filter(|arc| arc.input == default.input && arc.output == default.output).map(|arc| cell.written_label(arc)).collect();
-            let worst_unseen = check::worst_unseen(&cell_items, &labels, &[last])?;
+            let worst_item = check::worst_unseen(&cell_items, &labels, &[last])?;
+            let worst_unseen = worst_item.point;
+            let unseen_state = cell
+                .arcs
+                .iter()
+                .position(|arc| arc_label(arc) == worst_item.state)
+                .with_context(|| format!("{}: the worst unseen item names state {}, not an arc", cell.name, worst_item.state))?;
+            let mut add = |arc: usize, point: (f64, f64)| {
+                if !points[arc].contains(&point) {
+                    points[arc].push(point);
+                }
+            };
+            add(worst, inside);
             for arc in &default.arcs {
-                points[*arc] = if *arc == worst {
-                    vec![inside, last, (grid.slews[0], grid.loads[0]), (grid.slews[grid.slews.len() - 1], grid.loads[0]), worst_unseen]
-                } else {
-                    vec![inside]
-                };
+                add(*arc, inside);
             }
+            for point in [last, (grid.slews[0], grid.loads[0]), (grid.slews[grid.slews.len() - 1], grid.loads[0]), worst_unseen] {
+                add(worst, point);
+                if default.arcs.len() > 1 {
+                    for arc in check::largest_sigma_states(&direct(&bench.store, cell, &default.arcs, point)?)? {
+                        add(arc, point);
+                    }
+                }
+            }
+            add(unseen_state, worst_unseen);
         }
         for (arc, at) in points.iter().enumerate() {
             for point in at {
@@ -707,13 +746,25 @@ pub fn verdict(report: &CheckReport, pending: &Path) -> Result<()> {
                 }
             }
             None => {
-                let out: Vec<&String> = planned.cells.iter().filter(|cell| !report.written.contains(cell)).collect();
-                let explained = !out.is_empty() && out.iter().all(|cell| listed.contains(&((*cell).clone(), report.corner.clone())));
-                println!("timed path {} not timed: {} not written", planned.chain, if out.is_empty() { "the run left out paths, or".to_string() } else { out.iter().map(|c| c.as_str()).collect::<Vec<_>>().join(", ") });
-                if !explained {
-                    failures.push(format!("timed path {} was not timed", planned.chain));
+                let out: Vec<&str> = planned.cells.iter().filter(|cell| !report.written.contains(cell)).map(|cell| cell.as_str()).collect();
+                println!("timed path {} not timed: {} left out", planned.chain, out.join(", "));
+                if out.is_empty() {
+                    failures.push(format!("timed path {} was not timed although its cells were written", planned.chain));
                 }
             }
+        }
+    }
+    if !report.paths.is_empty() {
+        for cell in &report.written {
+            let timed = report.paths.iter().any(|planned| planned.report.is_some() && planned.cells.contains(cell));
+            if !timed {
+                failures.push(format!("{} was written but no timed path through it was timed", cell));
+            }
+        }
+        if report.written.is_empty() {
+            failures.push("no cell was written, so no timed path and no mapping ran".to_string());
+        } else if report.mapping.is_none() {
+            failures.push("the mapping did not run".to_string());
         }
     }
     if let Some(mapping) = &report.mapping {
@@ -768,6 +819,29 @@ struct Benchmark {
     wall_seconds: f64,
     transients: usize,
     cells: Vec<CellBenchmark>,
+}
+
+/// The committed benchmark: the report/benchmark.json of each named run folder, as
+/// the runs wrote it, under the name given, with the command that gathered them.
+pub fn gather_benchmarks(runs: &[(String, PathBuf)], command: &str) -> Result<String> {
+    let mut gathered = serde_json::Map::new();
+    gathered.insert("generated_by".to_string(), serde_json::Value::String(command.to_string()));
+    for (name, run_dir) in runs {
+        let path = run_dir.join("report").join("benchmark.json");
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        let mut value: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{} is garbled", path.display()))?;
+        let stage = value.get("stage").and_then(|stage| stage.as_str()).with_context(|| format!("{} has no stage", path.display()))?;
+        if stage != "done" {
+            bail!("{} is the benchmark of a run stopped at stage '{}'", path.display(), stage);
+        }
+        if let Some(object) = value.as_object_mut() {
+            object.insert("run_folder".to_string(), serde_json::Value::String(run_dir.display().to_string()));
+        }
+        if gathered.insert(name.clone(), value).is_some() || name == "generated_by" {
+            bail!("run name {} is given twice", name);
+        }
+    }
+    Ok(serde_json::to_string_pretty(&serde_json::Value::Object(gathered))? + "\n")
 }
 
 /// Transients and core time per cell, with the simulation's wall time. A run is two
@@ -847,6 +921,29 @@ pub fn mapping_summary(mapping: &paths::MapReport) -> String {
 mod tests {
     use super::*;
     use crate::table::Table;
+
+    #[test]
+    fn benchmarks_gather_only_finished_runs() {
+        let dir = std::env::temp_dir().join(format!("lavfwatch-gather-{}", std::process::id()));
+        let write = |name: &str, text: &str| {
+            let folder = dir.join(name);
+            std::fs::create_dir_all(folder.join("report")).unwrap();
+            std::fs::write(folder.join("report/benchmark.json"), text).unwrap();
+            folder
+        };
+        let done = write("ci", r#"{"stage": "done", "transients": 42}"#);
+        let stopped = write("stopped", r#"{"stage": "unseen points", "transients": 7}"#);
+        let garbled = write("garbled", "{ stage");
+        let text = gather_benchmarks(&[("ci".to_string(), done.clone())], "lavfwatch benchmark ci=X").unwrap();
+        let value: serde_json::Value = serde_json::from_str(&text).unwrap();
+        assert_eq!(value["ci"]["transients"], 42);
+        assert_eq!(value["generated_by"], "lavfwatch benchmark ci=X");
+        assert!(gather_benchmarks(&[("ci".to_string(), stopped)], "").is_err());
+        assert!(gather_benchmarks(&[("ci".to_string(), garbled)], "").is_err());
+        assert!(gather_benchmarks(&[("ci".to_string(), dir.join("missing"))], "").is_err());
+        assert!(gather_benchmarks(&[("ci".to_string(), done.clone()), ("ci".to_string(), done)], "").is_err());
+        std::fs::remove_dir_all(&dir).ok();
+    }
 
     #[test]
     fn busy_time_counts_overlaps_once_in_any_order() {
@@ -945,6 +1042,108 @@ mod tests {
         let other_cell = pending(&dir, "lavfwatch:liberty:unit_nand/tt/present  misses\n");
         assert!(verdict(&report(all(false)), &other_cell).is_err());
         std::fs::remove_dir_all(&dir).ok();
+    }
+
+    fn planned(chain: &str, cells: &[&str], timed: bool) -> PlannedPath {
+        let edge = paths::EdgeComparison { sta: 0.1, spice: 0.1, error_percent: 0.0, pass: true };
+        PlannedPath {
+            chain: chain.into(),
+            cells: cells.iter().map(|cell| cell.to_string()).collect(),
+            report: timed.then(|| paths::PathReport {
+                chain: chain.into(),
+                state: "baseline".into(),
+                library: PathBuf::from("tt.lib"),
+                stages: vec![],
+                slew: 0.1,
+                load: 0.05,
+                rise: edge.clone(),
+                fall: edge.clone(),
+                pass: true,
+            }),
+        }
+    }
+
+    fn mapped() -> paths::MapReport {
+        paths::MapReport { library: PathBuf::from("tt.lib"), route: "abc -liberty".into(), cells: BTreeMap::new(), foreign: vec![], worst: 0.2, pass: true }
+    }
+
+    #[test]
+    fn a_written_cell_on_no_timed_path_fails_the_run() {
+        let dir = std::env::temp_dir().join(format!("lavfwatch-verdict-paths-{}", std::process::id()));
+        let none = pending(&dir, "# nothing\n");
+        let passing = || report(vec![item(Check::MonteCarlo, true), item(Check::Unseen, true), item(Check::HalfStep, true)]);
+
+        let mut timed = passing();
+        timed.written = vec!["unit_inv".into()];
+        timed.paths = vec![planned("inv", &["unit_inv"], true)];
+        timed.mapping = Some(mapped());
+        assert!(verdict(&timed, &none).is_ok());
+
+        // the chain through the cell was planned and not timed
+        let mut untimed = passing();
+        untimed.written = vec!["unit_inv".into()];
+        untimed.paths = vec![planned("inv", &["unit_inv"], false)];
+        untimed.mapping = Some(mapped());
+        let error = format!("{:#}", verdict(&untimed, &none).unwrap_err());
+        assert!(error.contains("unit_inv was written but no timed path") && error.contains("was not timed although"), "{}", error);
+
+        // a listed cell left out takes the only chain with it, and the written one has none
+        let mut left = passing();
+        left.written = vec!["unit_inv".into()];
+        left.left_out = vec!["unit_nor".into()];
+        left.paths = vec![planned("inv_nor", &["unit_inv", "unit_nor"], false)];
+        left.mapping = Some(mapped());
+        let listed = pending(&dir, "lavfwatch:liberty:unit_nor/tt/present  misses\n");
+        assert!(format!("{:#}", verdict(&left, &listed).unwrap_err()).contains("unit_inv was written but no timed path"));
+
+        // nothing written: no path and no mapping ran
+        let mut nothing = passing();
+        nothing.left_out = vec!["unit_inv".into()];
+        nothing.paths = vec![planned("inv", &["unit_inv"], false)];
+        assert!(format!("{:#}", verdict(&nothing, &none).unwrap_err()).contains("no cell was written"));
+
+        // paths left out on the command line plan nothing and judge nothing
+        let mut skipped = passing();
+        skipped.written = vec!["unit_inv".into()];
+        assert!(verdict(&skipped, &none).is_ok());
+        let mut unmapped = timed;
+        unmapped.mapping = None;
+        assert!(format!("{:#}", verdict(&unmapped, &none).unwrap_err()).contains("the mapping did not run"));
+        std::fs::remove_dir_all(&dir).ok();
+    }
+
+    fn sample_cell(name: &str, inputs: &[&str], truth: Vec<bool>) -> Cell {
+        let mut cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
+        cell.name = name.into();
+        cell.inputs = inputs.iter().map(|input| input.to_string()).collect();
+        cell.truth = vec![("Y".into(), truth)];
+        cell
+    }
+
+    #[test]
+    fn paths_are_planned_from_the_cells_and_their_truth_tables() {
+        use crate::cells::testing::{inv, nor2, table};
+        let cells = |nor: Vec<bool>| {
+            BTreeMap::from([
+                ("sg13g2_inv_8".to_string(), sample_cell("sg13g2_inv_8", &["A"], inv())),
+                ("sg13g2_nor2_2".to_string(), sample_cell("sg13g2_nor2_2", &["A", "B"], nor)),
+            ])
+        };
+        let (chains, route) = plan_paths(&cells(nor2())).unwrap();
+        assert_eq!(chains.iter().map(|chain| chain.name).collect::<Vec<_>>(), ["inv_nor"]);
+        assert!(matches!(route, paths::MapRoute::Gates { .. }));
+
+        // a nand in place of the nor: with B low, A no longer switches Y
+        let error = format!("{:#}", plan_paths(&cells(table(2, |x| !(x[0] && x[1])))).unwrap_err());
+        assert!(error.contains("timed path inv_nor at sg13g2_nor2_2") && error.contains("toggling A leaves Y at 1"), "{}", error);
+
+        // a cell on no chain of the run, and a run that makes up no chain
+        let mut extra = cells(nor2());
+        extra.insert("sg13g2_a22oi_1".into(), sample_cell("sg13g2_a22oi_1", &["A1", "A2", "B1", "B2"], crate::cells::testing::a22oi()));
+        assert!(format!("{:#}", plan_paths(&extra).unwrap_err()).contains("sg13g2_a22oi_1 lies on no timed path"));
+        let alone = BTreeMap::from([("sg13g2_inv_8".to_string(), sample_cell("sg13g2_inv_8", &["A"], inv()))]);
+        let error = format!("{:#}", plan_paths(&alone).unwrap_err());
+        assert!(error.contains("no timed path can be built from sg13g2_inv_8") && error.contains("--no-paths"), "{}", error);
     }
 
     #[test]

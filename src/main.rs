@@ -36,6 +36,13 @@ enum Command {
         #[arg(long)]
         sigma_grid: Option<PathBuf>,
     },
+    /// Gather the benchmarks of finished runs, given as NAME=RUN_FOLDER, into one file.
+    Benchmark {
+        #[arg(required = true)]
+        runs: Vec<String>,
+        #[arg(long, default_value = "report/benchmark.json")]
+        out: PathBuf,
+    },
     /// Time the chains in OpenSTA against ngspice, and map a design with Yosys, on a characterised state.
     Paths {
         state: PathBuf,
@@ -65,6 +72,19 @@ fn run() -> Result<()> {
             options.sigma_grid = sigma_grid;
             let report = characterize(&state, &options)?;
             verdict(&report, &options.pending)
+        }
+        Command::Benchmark { runs, out } => {
+            let mut named = Vec::new();
+            for run in &runs {
+                let (name, folder) = run.split_once('=').ok_or_else(|| anyhow::anyhow!("'{}' is not NAME=RUN_FOLDER", run))?;
+                named.push((name.to_string(), PathBuf::from(folder)));
+            }
+            let command = format!("lavfwatch benchmark {} --out {}", runs.join(" "), out.display());
+            let text = lavfwatch::characterize::gather_benchmarks(&named, &command)?;
+            if let Some(parent) = out.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+                std::fs::create_dir_all(parent)?;
+            }
+            lavfwatch::files::write_atomic(&out, &text)
         }
         Command::Paths { state, build } => {
             let state = State::load(&state)?;

@@ -148,16 +148,40 @@ pub fn table_items(check: Check, cell: &Cell, label: &str, members: &[usize], wr
     Ok(items)
 }
 
-/// The unseen point with the largest error against its limit over the given written
-/// arcs of one input and every kind, other than the points given (the last-interval
-/// point is the unseen point of the last cell). Ties keep the first.
-pub fn worst_unseen(items: &[SigmaItem], arcs: &[String], tested: &[(f64, f64)]) -> Result<(f64, f64)> {
+/// The unseen-point item with the largest error against its limit over the given
+/// written arcs of one input and every kind, at a point other than those given (the
+/// last-interval point is the unseen point of the last cell). Its point is a tested
+/// point, and its state, the side state that gave the reference, gets Monte Carlo
+/// there. Ties keep the first.
+pub fn worst_unseen<'a>(items: &'a [SigmaItem], arcs: &[String], tested: &[(f64, f64)]) -> Result<&'a SigmaItem> {
     items
         .iter()
         .filter(|item| item.check == Check::Unseen && arcs.contains(&item.arc) && !tested.contains(&item.point))
         .reduce(|worst, next| if next.ratio() > worst.ratio() { next } else { worst })
-        .map(|item| item.point)
         .with_context(|| format!("no unseen-point item of arc {}", arcs.join(", ")))
+}
+
+/// The side states whose sigma at a point is the largest of the input's states for at
+/// least one kind, in the order of `references`. A default table takes its value from
+/// these states, so they get Monte Carlo wherever the default arc is tested. Ties keep
+/// the first.
+pub fn largest_sigma_states(references: &References) -> Result<Vec<usize>> {
+    let mut states = Vec::new();
+    for k in 0..KINDS.len() {
+        let (arc, sigma) = references
+            .iter()
+            .map(|(arc, sigma)| (*arc, sigma[k]))
+            .reduce(|best, next| if next.1 > best.1 { next } else { best })
+            .context("no side state to take the largest sigma of")?;
+        if !sigma.is_finite() {
+            bail!("arc {} has a {} sigma of {}", arc, KINDS[k], sigma);
+        }
+        if !states.contains(&arc) {
+            states.push(arc);
+        }
+    }
+    states.sort_by_key(|arc| references.iter().position(|(other, _)| other == arc));
+    Ok(states)
 }
 
 /// The side state of a default arc whose nominal delay at the inside point is the
@@ -334,20 +358,34 @@ mod tests {
         // the larger error is not the larger share of its limit
         let first = unseen((0.1, 0.01), 0.2, 0.3);
         let second = unseen((0.2, 0.02), 0.25, 0.6);
-        assert_eq!(worst_unseen(&[first.clone(), second.clone()], &["A->Y".to_string()], &[]).unwrap(), (0.1, 0.01));
-        assert_eq!(worst_unseen(&[second.clone(), first.clone()], &["A->Y".to_string()], &[]).unwrap(), (0.1, 0.01));
+        assert_eq!(worst_unseen(&[first.clone(), second.clone()], &["A->Y".to_string()], &[]).unwrap().point, (0.1, 0.01));
+        assert_eq!(worst_unseen(&[second.clone(), first.clone()], &["A->Y".to_string()], &[]).unwrap().point, (0.1, 0.01));
         let third = unseen((0.3, 0.03), 0.29, 0.3);
-        assert_eq!(worst_unseen(&[first.clone(), third.clone()], &["A->Y".to_string()], &[]).unwrap(), (0.3, 0.03));
-        assert_eq!(worst_unseen(&[third.clone(), first.clone()], &["A->Y".to_string()], &[]).unwrap(), (0.3, 0.03));
+        assert_eq!(worst_unseen(&[first.clone(), third.clone()], &["A->Y".to_string()], &[]).unwrap().point, (0.3, 0.03));
+        assert_eq!(worst_unseen(&[third.clone(), first.clone()], &["A->Y".to_string()], &[]).unwrap().point, (0.3, 0.03));
         // Monte Carlo items and other arcs do not count
         let mut other = second.clone();
         other.check = Check::MonteCarlo;
         other.error_ps = 10.0;
-        assert_eq!(worst_unseen(&[first.clone(), other], &["A->Y".to_string()], &[]).unwrap(), (0.1, 0.01));
+        assert_eq!(worst_unseen(&[first.clone(), other], &["A->Y".to_string()], &[]).unwrap().point, (0.1, 0.01));
         // a point already tested gives way to the next worst
-        assert_eq!(worst_unseen(&[first.clone(), third.clone()], &["A->Y".to_string()], &[(0.3, 0.03)]).unwrap(), (0.1, 0.01));
+        assert_eq!(worst_unseen(&[first.clone(), third.clone()], &["A->Y".to_string()], &[(0.3, 0.03)]).unwrap().point, (0.1, 0.01));
         assert!(worst_unseen(&[third], &["A->Y".to_string()], &[(0.3, 0.03)]).is_err());
         assert!(worst_unseen(&[first], &["B->Y".to_string()], &[]).is_err());
+    }
+
+    #[test]
+    fn largest_sigma_states_in_either_order() {
+        // state 0 sets cell_rise and rise_transition, state 2 cell_fall and fall_transition
+        let references: References = vec![(0, [3.0, 1.0, 2.0, 0.5]), (1, [2.0, 1.5, 1.0, 0.7]), (2, [2.5, 2.0, 1.5, 0.9])];
+        assert_eq!(largest_sigma_states(&references).unwrap(), [0, 2]);
+        let mut reversed = references.clone();
+        reversed.reverse();
+        assert_eq!(largest_sigma_states(&reversed).unwrap(), [2, 0]);
+        // one state largest everywhere
+        assert_eq!(largest_sigma_states(&vec![(4, [1.0; 4]), (3, [2.0; 4])]).unwrap(), [3]);
+        assert!(largest_sigma_states(&vec![]).is_err());
+        assert!(largest_sigma_states(&vec![(0, [f64::NAN; 4])]).is_err());
     }
 
     #[test]

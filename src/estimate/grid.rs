@@ -11,6 +11,9 @@ pub const ADDED_PER_AXIS: usize = 12;
 /// A centre splits its cell when its sigma differs from the bilinear value of the
 /// cell's corners by more than this share of the sigma bound.
 pub const SPLIT_SHARE: f64 = 0.5;
+/// A cell whose centre used more than this share of the split threshold has the cells
+/// that later splits cut out of it looked at again.
+pub const NEAR_SHARE: f64 = 0.5;
 
 /// Slew (ns) and load (pF) axes of one input's sigma and nominal tables.
 #[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
@@ -162,26 +165,28 @@ pub struct Refinement {
     /// every centre looked at, with its largest miss ratio
     pub centres: Vec<((f64, f64), f64)>,
     checked: BTreeSet<[u64; 4]>,
-    /// cells whose centre missed in the last round
-    missed: Vec<GridCell>,
+    /// cells whose centre missed, or came near, in the last round
+    near: Vec<GridCell>,
 }
 
 impl Refinement {
     pub fn new(grid: Grid) -> Result<Refinement> {
         grid.validate()?;
-        Ok(Refinement { grid, rounds: 0, added_slews: 0, added_loads: 0, centres: Vec::new(), checked: BTreeSet::new(), missed: Vec::new() })
+        Ok(Refinement { grid, rounds: 0, added_slews: 0, added_loads: 0, centres: Vec::new(), checked: BTreeSet::new(), near: Vec::new() })
     }
 
-    /// The cells a round would look at: every cell in the first round, and after it the
-    /// cells that a split made out of a cell whose centre missed. A cell that a split
-    /// elsewhere cuts in two is not looked at again, because its parent's centre passed
-    /// and the interpolation error of a smooth table falls as a cell shrinks.
+    /// The cells a round would look at: every cell in the first round, and after it
+    /// the cells that splits made out of a cell whose centre missed or used more than
+    /// NEAR_SHARE of the split threshold. A cell whose centre passed with room to spare
+    /// is not looked at again when a split elsewhere cuts it in two. A centre that
+    /// passed only because a valley and a rise cancelled there is not caught here,
+    /// and the unseen-point gate, one point in every final cell, is what holds it.
     pub fn cells_to_check(&self) -> Vec<GridCell> {
         self.grid
             .cells()
             .into_iter()
             .filter(|cell| !self.checked.contains(&cell.key()))
-            .filter(|cell| self.checked.is_empty() || self.missed.iter().any(|parent| parent.holds(cell)))
+            .filter(|cell| self.checked.is_empty() || self.near.iter().any(|parent| parent.holds(cell)))
             .collect()
     }
 
@@ -195,6 +200,7 @@ impl Refinement {
         }
         self.rounds += 1;
         let mut misses = Vec::new();
+        let mut near = Vec::new();
         for cell in self.cells_to_check() {
             let ratio = miss(&cell)?;
             if !ratio.is_finite() {
@@ -202,12 +208,15 @@ impl Refinement {
             }
             self.checked.insert(cell.key());
             self.centres.push((cell.centre(), ratio));
+            if ratio > NEAR_SHARE {
+                near.push(cell);
+            }
             if ratio > 1.0 {
                 misses.push((ratio, cell));
             }
         }
         misses.sort_by(|a, b| b.0.total_cmp(&a.0));
-        self.missed = misses.iter().map(|(_, cell)| *cell).collect();
+        self.near = near;
         let mut changed = false;
         for (_, cell) in misses {
             let (slew, load) = cell.centre();
@@ -342,6 +351,30 @@ mod tests {
         let added: Vec<f64> = refinement.grid.slews.iter().filter(|v| !worst.contains(v)).cloned().collect();
         let expected: Vec<f64> = worst.windows(2).skip(8).map(|pair| significant(geometric_mean(pair[0], pair[1]), 5)).collect();
         assert_eq!(added, expected);
+    }
+
+    #[test]
+    fn cells_cut_out_of_a_near_miss_are_looked_at_again() {
+        let mut refinement = Refinement::new(grid(3, 3)).unwrap();
+        // the cell at the smallest slew and load misses; the one above it in slew came
+        // just past half the threshold, the one beside it in load just inside
+        refinement
+            .round(|cell| {
+                Ok(match (cell.slews[0] == 0.02, cell.loads[0] == 0.001) {
+                    (true, true) => 3.0,
+                    (false, true) => 0.5001,
+                    (true, false) => 0.4999,
+                    (false, false) => 0.1,
+                })
+            })
+            .unwrap();
+        // the split at slew 0.028284 and load 0.0017321 cuts the near cell (0.04 to 0.08,
+        // 0.001 to 0.003) in two, and both halves are looked at; the cell just inside the
+        // share is cut in two as well and neither half is looked at
+        let cells = refinement.cells_to_check();
+        assert_eq!(cells.len(), 6);
+        assert_eq!(cells.iter().filter(|cell| cell.slews[0] == 0.04 && cell.loads[1] <= 0.003).count(), 2);
+        assert!(cells.iter().all(|cell| cell.loads[1] <= 0.003));
     }
 
     #[test]

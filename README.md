@@ -6,35 +6,43 @@ The sigma tables come from per-device sensitivities on a grid that is refined wh
 
 | check | judged | reference | where |
 |---|---|---|---|
-| Monte Carlo | written sigma table | fixed-seed Monte Carlo, 200 samples | up to five tested points of each input |
-| unseen point | written sigma table | direct sensitivity simulation | one point inside every cell of the sigma grid |
+| Monte Carlo | sigma tables of every written arc | fixed-seed Monte Carlo, 200 samples | up to five tested points of each input |
+| unseen point | sigma tables of every written arc | direct sensitivity simulation | one point inside every cell of the sigma grid |
 | half step | sensitivity sigma | the same at half the time step | every tested point |
 
-This release characterises sg13g2_inv_8 and sg13g2_nor2_2 at mos_tt, 1.2 V and 25 C with the sensitivity estimator. What is not built yet is listed in signoff/pending.
+The baseline state holds six cells at mos_tt, 1.2 V and 25 C: sg13g2_inv_8, sg13g2_nor2_2, sg13g2_o21ai_1, sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_mux2_1. They are characterised with the sensitivity estimator. An input with two or more side states gets one conditional arc with `when` and `sdf_cond` for each side state, beside its default arc. What is not built yet is listed in signoff/pending.
 
 ## Set-up
 
 The machine must have ngspice 45, OpenSTA (`sta`), Yosys, a Rust toolchain, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off tool.
 
-Characterise the default state:
+Characterise the default state, which is the release run of all six cells and takes several hours on 8 cores:
 
     cargo run --release -- characterize states/baseline.toml
+
+CI characterises sg13g2_inv_8 and sg13g2_nor2_2 alone:
+
+    cargo run --release -- characterize states/baseline.toml --cells sg13g2_inv_8 sg13g2_nor2_2
 
 Run the tests:
 
     cargo test --release
 
-The run folder is build/runs/baseline/. It holds the libraries lib/tt/CELL.lib and the merged lib/tt.lib, the sensitivity tables lib/tt/CELL.sens.csv, grid.json with the sigma grid of every input, check.json with the three sigma checks, the timed path and the mapping, and report/benchmark.json with the transients and core-seconds of every cell.
+The run folder is build/runs/baseline/. It holds the libraries lib/tt/CELL.lib and the merged lib/tt.lib, the sensitivity tables lib/tt/CELL.sens.csv, grid.json with the sigma grid of every input, check.json with the three sigma checks, the timed paths and the mapping, and report/benchmark.json with the transients, core-seconds and wall time of every cell.
 
-`lavfwatch characterize STATE --sigma-grid FILE` takes the sigma grids of an earlier run's grid.json as they are, instead of refining its own.
+`lavfwatch characterize STATE --sigma-grid FILE` takes the sigma grids of an earlier run's grid.json as they are, instead of refining its own. `lavfwatch paths STATE` times the paths and the mapping of a finished run, such as one made with `--no-paths`.
 
 ## Sign-off
 
-signoff judges the written libraries against fresh ngspice runs, OpenSTA and Yosys:
+signoff judges the written libraries against fresh ngspice runs, OpenSTA and Yosys. The CI sample is signed off with
 
     signoff run signoff/sg13g2.toml
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the baseline and runs signoff whole.
+and the release run, before every release, with
+
+    signoff run signoff/sg13g2-release.toml
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the CI sample and runs signoff whole with its planted faults.
 
 ## Documents
 
