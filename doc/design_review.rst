@@ -529,10 +529,12 @@ fresh reviewer read the code against the requirements, with the run data of
        transition sigma of the three side states is 2.364, 2.362 and 2.496 ps,
        and the state chosen by delay is the first. No failing case was found.
      - low
-     - None in this release. The CI cells have one side state an input, so the
-       rule never runs on them. The check of each side state's own table
-       against its own Monte Carlo comes with the conditional arcs.
-     - pending row ``plan:arcs:conditional``
+     - Each conditional arc's own table is judged against its own side state's
+       Monte Carlo at every point where that state has it. At each of the five
+       tested points the states that set the default's largest sigma there also
+       get Monte Carlo (review of the conditional arcs, F1).
+     - ``estimate::check::tests::largest_sigma_states_in_either_order``,
+       check.json of the release run
    * - E5
      - The probe's settling allowance was set at mos_tt. sg13g2_nor4_1 with A
        falling at 18.6 ps, 0.3 pF, mos_ss, 1.08 V and 125 C is still at 1.037 V
@@ -549,3 +551,103 @@ fresh reviewer read the code against the requirements, with the run data of
      - low
      - The pending row is matched by cell and corner.
      - ``characterize::tests::a_miss_fails_the_run_unless_its_cell_and_corner_are_listed``
+
+Review of the conditional arcs
+------------------------------
+
+The second release writes a conditional arc for every side state of an input that
+has two or more, checks every written arc, looks at fewer refinement centres,
+plans three timed paths before the first transient and leaves sg13g2_o21ai_1 out
+of the CI sample. One fresh reviewer read the change against the architecture,
+with the run records of 2026-12-20, and found seven cases. The rows give what was
+done in the same release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - F1
+     - A default table can be too small and pass. At four of the five tested
+       points only the worst side state by delay had Monte Carlo, while the
+       default takes its largest sigma from any state. For sg13g2_o21ai_1 B1 at
+       2.5074 ns and 0.13943 pF the rise transition sigma is largest for A1&A2,
+       which had no Monte Carlo there, so an estimate of that state reading 15%
+       low would pass every gate.
+     - high
+     - At each of the five tested points, the states whose direct sigma is the
+       largest for some kind also get Monte Carlo, and the default is judged
+       against the largest Monte Carlo among the states that have it.
+     - ``estimate::check::tests::largest_sigma_states_in_either_order``,
+       check.json of the release run
+   * - F2
+     - The worst unseen point is taken over every written arc of the input, but
+       Monte Carlo there ran on the worst state by delay. On the unrefined
+       o21ai_1 grid the worst item was ``B1->Y when A1&A2`` at 1.5874 ns and
+       0.12805 pF, and Monte Carlo there ran on A1&!A2 only.
+     - medium
+     - The worst unseen item names its side state, and that state gets Monte
+       Carlo at the point.
+     - ``estimate::check::tests::worst_unseen_point_in_either_order``, check.json
+       of the release run
+   * - F3
+     - Looking again only at the quarters of a missed cell leaves a cell whose
+       centre passed because a valley and a rise cancelled there. A later split
+       elsewhere can turn its centre into a grid entry, so no point inside it is
+       looked at before the unseen-point gate.
+     - medium
+     - Cells cut out of a cell whose centre used more than half of the split
+       threshold are looked at again too. A centre that passed by cancellation
+       with room to spare is still held only by the unseen-point gate, which a
+       miss fails. On sg13g2_nor2_2 the rule gave the same 19 by 20 grids and
+       gate results as looking at every new cell, with 21% fewer transients.
+     - ``estimate::grid::tests::cells_cut_out_of_a_near_miss_are_looked_at_again``,
+       the unseen-point gate of every run
+   * - F4
+     - The verdict passed a run whose only chain was not timed because a listed
+       cell was left out, and a run with every cell left out, in which neither a
+       path nor the mapping ran.
+     - medium
+     - A written cell must lie on a timed chain, and a run that plans paths fails
+       when no cell was written or the mapping did not run. A characterisation
+       refuses a cell that lies on no chain of its run before the first
+       transient.
+     - ``characterize::tests::a_written_cell_on_no_timed_path_fails_the_run``,
+       ``characterize::tests::paths_are_planned_from_the_cells_and_their_truth_tables``
+   * - F5
+     - Without sg13g2_o21ai_1, CI writes no conditional arc and no default over
+       several states, and no planted fault touches either.
+     - medium
+     - CI judges the conditional arcs and the default arc of sg13g2_o21ai_1 B1
+       against Monte Carlo at the inside point on written and read-back tables,
+       and two planted faults must fail it: the tables of an input's first and
+       last side states swapped under their ``when``, and a default that takes
+       the smallest of its states. The whole cell is characterised by the release
+       run alone, because its cost exceeds CI's 120 core-minutes (reference
+       manual, Budget).
+     - ``sigma_checks::o21ai_1_b1_conditional_arcs_against_monte_carlo``, planted
+       faults ``conditional_tables_swapped`` and
+       ``default_takes_the_smallest_state``, pending row
+       ``plan:budget:ci_sample``
+   * - F6
+     - The manual, the README and the pending list described the first release.
+     - medium
+     - Brought up to date in the same release.
+     - the reference manual, README.md, signoff/pending
+   * - F7
+     - The chains' side inputs were checked only against hand-written truth
+       tables. With every side input tied, OpenSTA enables the conditional arc
+       whose ``when`` holds and disables the default, so the chains time one
+       conditional arc of each input with several states and never its default.
+     - low
+     - Each stage is held against the simulated truth table of its cell when the
+       paths are planned. The default arcs are judged by the sigma gates and by
+       signoff's arcs check, which takes the slowest side state that no
+       ``when`` excludes. No chain with untied side inputs is added.
+     - ``characterize::tests::paths_are_planned_from_the_cells_and_their_truth_tables``,
+       ``paths::chain::tests::every_stage_switches_in_its_own_sense``
+

@@ -361,9 +361,10 @@ the entries of the nominal grid misses them.
 
 The first refinement round looks at the centre of every cell of the nominal grid. A
 later round looks only at the cells that the last round's splits made out of cells
-whose centre missed. A cell that a split elsewhere cuts in two is not looked at
-again, because its parent's centre passed and the interpolation error of a smooth
-table falls as its cell shrinks. The centre is the geometric mean of the cell's two
+whose centre missed or used more than half of the split threshold. A cell whose
+centre passed with room to spare is not looked at again when a split elsewhere cuts
+it in two. A centre that passed only because a valley and a rise cancelled there is
+therefore held by the unseen-point gate alone (Design review, F3). The centre is the geometric mean of the cell's two
 slews and of its two loads, each rounded to five significant digits in the same
 way. Every arc of the input gets a direct sensitivity run there. A grid cell misses
 when, for any arc of the input and any of the four table kinds, the sigma at the
@@ -749,7 +750,11 @@ Tested points
 Monte Carlo runs at the tested points of each input. The worst side state of the
 input, the one whose nominal delay (the larger of ``cell_rise`` and ``cell_fall``)
 is largest at the inside point, gets all five points below. Every other side state
-gets the inside point only. The points are defined by value. On an axis of the kit
+gets the inside point, and also each of the other four points where its direct
+sensitivity sigma is the largest of the input's states for at least one kind,
+because the default table takes its value there from that state (Design review,
+F1). The side state of the worst unseen item gets Monte Carlo at that point as well
+(F2). The points are defined by value. On an axis of the kit
 index with k values v_0 to v_k-1, m is the integer part of k / 2.
 
 .. list-table::
@@ -1010,12 +1015,15 @@ when each OpenSTA delay lies within 10% of the ngspice delay.
 A characterisation plans its chains and the mapping route once its cells are read
 and their truth tables simulated, before the first transient. It plans every chain
 whose cells are all among the cells it characterises. When no chain can be built
-from its cells, it stops at once with a message that names each chain and its
-cells, and it stops in the same way when Yosys has no route onto its cells. Such
-cells can be characterised with ``--no-paths``. A chain is timed after the checks
-when every one of its cells was written. A chain with a cell left out is reported
-as not timed, and it fails the run unless every cell left out of it stands on the
-pending list (see Sigma checks).
+from its cells, when one of its cells lies on no chain of the run, or when Yosys
+has no route onto its cells, it stops at once with a message that names each chain
+and its cells. Such cells can be characterised with ``--no-paths``. Each stage is
+held against the simulated truth table of its cell, so a side input that does not
+sensitise its stage, or a sense that the table contradicts, also stops the run. A
+chain is timed after the checks when every one of its cells was written, and a
+chain with a cell left out is reported as not timed. The run fails when a written
+cell lies on no timed chain, and when no cell was written or the mapping did not
+run, because then no path was judged.
 
 The ignored test ``timed_path_on_kit_liberty`` in ``src/paths/chain.rs`` times the
 three chains on the kit's own Liberty, as a probe of OpenSTA's handling of
@@ -1094,11 +1102,15 @@ build, runs the entry's command and expects the named failure.
 
 The estimator and writer faults do not run a whole characterisation. They run
 ``cargo test --release --quiet --test sigma_checks inv_8_sigma_against_monte_carlo``
-or the same for ``nor2_2``. These tests of ``tests/sigma_checks.rs`` apply the
-product's Monte Carlo check at the inside point. Each simulates a 3 by 3 grid made
-of the kit interval around the inside point on both axes, split at the point,
-writes the tables, reads them back and judges them against Monte Carlo there. A
-miss fails the test with "sigma check failed on CELL".
+or the same for ``nor2_2`` or ``o21ai_1_b1_conditional_arcs``. These tests of
+``tests/sigma_checks.rs`` apply the product's Monte Carlo check at the inside point.
+Each simulates a 4 by 3 grid made of the kit values around the inside point, with
+the point added on both axes, writes the tables, reads them back and judges every
+written arc of the chosen inputs against Monte Carlo there. The sg13g2_o21ai_1 test
+takes input B1, whose three conditional arcs and default arc are written, so CI
+judges conditional arcs although its sample has none. It took 248 s on 2 cores on
+2026-12-20, with a CI run sharing those cores. A miss fails the test with "sigma
+check failed on CELL".
 
 The verdict fault runs the unit test
 ``a_miss_fails_the_run_unless_its_cell_and_corner_are_listed`` of
@@ -1128,6 +1140,13 @@ signoff's arcs check must fail on the library written.
    * - inv_8_length_doubled
      - the bench copy of sg13g2_inv_8 doubles the length of its nmos XN0
      - signoff's arcs check
+   * - conditional_tables_swapped
+     - the writer puts the tables of an input's last side state under the
+       ``when`` of its first, and the other way round
+     - the sigma check test of sg13g2_o21ai_1 B1
+   * - default_takes_the_smallest_state
+     - a default arc takes the smallest of its side states' tables
+     - the sigma check test of sg13g2_o21ai_1 B1
    * - verdict_lets_misses_pass
      - the verdict lets a sigma miss pass unless the pending list names its
        cell, the reverse of the rule
@@ -1324,8 +1343,7 @@ On standard error it reports the mismatch lines, the chains planned, the progres
 of every pass, the size of each sigma grid, and the transients, core-seconds and
 wall time of each cell. It exits with an error when a stage fails, when a cell
 misses a check and is not on the pending list, when a timed path or the mapping
-fails, or when a chain was not timed and not every cell left out of it is on the
-pending list. The pending list is read from ``signoff/pending`` in the working
+fails, or when a written cell lies on no timed chain. The pending list is read from ``signoff/pending`` in the working
 folder, so the command is run from the project root.
 
 ``paths`` times the chains and maps the merged library of a state that has already

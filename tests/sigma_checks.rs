@@ -41,7 +41,9 @@ fn scratch(name: &str) -> PathBuf {
 /// written transposed or in reverse order reads another entry there. The planted
 /// faults of the estimator and the writer run this test instead of a whole
 /// characterisation; the interpolation between entries is the unseen-point gate's.
-fn sigma_against_monte_carlo_at_the_inside_point(name: &str) {
+/// Monte Carlo runs on the arcs of `inputs` alone, and every written arc of those
+/// inputs is judged, conditional arcs against their own side state.
+fn sigma_against_monte_carlo_at_the_inside_point(name: &str, inputs: &[&str]) {
     let dir = scratch(name);
     let state = State::load(Path::new("states/baseline.toml")).unwrap();
     let header = read_liberty_header(&state.header_liberty()).unwrap();
@@ -70,7 +72,9 @@ fn sigma_against_monte_carlo_at_the_inside_point(name: &str) {
         for (slew, load) in grid.entries() {
             needs.push((Point::new(name, arc, slew, load), What::Sensitivity));
         }
-        needs.push((Point::new(name, arc, inside.0, inside.1), What::MonteCarlo));
+        if inputs.contains(&cell.arcs[arc].input.as_str()) {
+            needs.push((Point::new(name, arc, inside.0, inside.1), What::MonteCarlo));
+        }
     }
     bench.ensure("inside point", &needs).unwrap();
 
@@ -79,13 +83,15 @@ fn sigma_against_monte_carlo_at_the_inside_point(name: &str) {
     std::fs::write(&path, write_library(&header, &state, &format!("{}_check", name), &[(&cell, &estimates)]).unwrap()).unwrap();
     let written = read_back(&cell, &path).unwrap();
     let mut items = Vec::new();
-    for (arc, tables) in cell.written_arcs().iter().zip(&written) {
+    for (arc, tables) in cell.written_arcs().iter().zip(&written).filter(|(arc, _)| inputs.contains(&arc.input.as_str())) {
         let references: References = arc.arcs.iter().map(|member| (*member, monte_carlo(&bench.store, &cell, &Point::new(name, *member, inside.0, inside.1)).unwrap())).collect();
         items.extend(table_items(Check::MonteCarlo, &cell, &cell.written_label(arc), &arc.arcs, tables, &[(inside, references)]).unwrap());
     }
     for item in &items {
         eprintln!("{}", item.describe());
     }
+    let judged = cell.written_arcs().iter().filter(|arc| inputs.contains(&arc.input.as_str())).count();
+    assert_eq!(items.len(), judged * 4, "{} written arcs of {:?} give four items each", judged, inputs);
     let misses = items.iter().filter(|item| !item.pass).count();
     if misses > 0 {
         panic!("sigma check failed on {} ({} of {} items missed)", name, misses, items.len());
@@ -95,12 +101,19 @@ fn sigma_against_monte_carlo_at_the_inside_point(name: &str) {
 
 #[test]
 fn inv_8_sigma_against_monte_carlo() {
-    sigma_against_monte_carlo_at_the_inside_point("sg13g2_inv_8");
+    sigma_against_monte_carlo_at_the_inside_point("sg13g2_inv_8", &["A"]);
 }
 
 #[test]
 fn nor2_2_sigma_against_monte_carlo() {
-    sigma_against_monte_carlo_at_the_inside_point("sg13g2_nor2_2");
+    sigma_against_monte_carlo_at_the_inside_point("sg13g2_nor2_2", &["A", "B"]);
+}
+
+/// Input B1 of sg13g2_o21ai_1 has three side states, so its three conditional arcs
+/// and its default arc are written and each is judged here.
+#[test]
+fn o21ai_1_b1_conditional_arcs_against_monte_carlo() {
+    sigma_against_monte_carlo_at_the_inside_point("sg13g2_o21ai_1", &["B1"]);
 }
 
 /// The point between entries where the first release's table read 1.062 ps against a
