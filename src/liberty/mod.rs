@@ -1239,6 +1239,47 @@ mod tests {
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
+    /// The functions of the six sample cells as the cells stage writes them map the
+    /// case of tests/cases/map/ through abc -liberty, and OpenSTA times the result.
+    #[test]
+    fn the_six_sample_functions_map_through_abc_liberty() {
+        let sample: [(&str, &[&str], &str, &str, f64); 6] = [
+            ("sg13g2_inv_8", &["A"], "Y", "!A", 18.144),
+            ("sg13g2_nor2_2", &["A", "B"], "Y", "!A&!B", 10.8864),
+            ("sg13g2_o21ai_1", &["A1", "A2", "B1"], "Y", "!A1&!A2|!B1", 9.072),
+            ("sg13g2_xor2_1", &["A", "B"], "X", "A&!B|!A&B", 14.5152),
+            ("sg13g2_a22oi_1", &["A1", "A2", "B1", "B2"], "Y", "!A1&!B1|!A1&!B2|!A2&!B1|!A2&!B2", 10.8864),
+            ("sg13g2_mux2_1", &["A0", "A1", "S"], "X", "A0&!S|A1&S", 18.144),
+        ];
+        let cells: Vec<(Cell, CellEstimates)> = sample
+            .iter()
+            .map(|(name, inputs, output, function, area)| {
+                let mut cell = cell(name, inputs, function, Sense::NonUnate, &NOR2_SLEWS, &NOR2_LOADS);
+                cell.outputs = vec![output.to_string()];
+                cell.functions = vec![(output.to_string(), function.to_string())];
+                cell.ports = std::iter::once(output).chain(inputs.iter()).chain(&["VDD", "VSS"]).map(|p| p.to_string()).collect();
+                cell.area = *area;
+                for arc in cell.arcs.iter_mut() {
+                    arc.output = output.to_string();
+                }
+                for arc in cell.default_arcs.iter_mut() {
+                    arc.output = output.to_string();
+                }
+                let capacitance = vec![(0.002, 0.0021); inputs.len()];
+                let estimates = estimates(&cell, &capacitance);
+                (cell, estimates)
+            })
+            .collect();
+        let folder = scratch("six");
+        let path = folder.join("tt.lib");
+        let pairs: Vec<(&Cell, &CellEstimates)> = cells.iter().map(|(cell, estimates)| (cell, estimates)).collect();
+        write_atomic(&path, &write_library(&header(), &state(1.2, 25.0), "six_tt", &pairs).unwrap()).unwrap();
+        let report = crate::paths::mapping(&path, &folder.join("map")).unwrap();
+        assert_eq!(report.route, "abc -liberty");
+        assert!(report.pass && report.foreign.is_empty(), "{:?}", report);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
     /// The delay and slew of the u1/Y line of an OpenSTA path report.
     fn report_line(report: &str) -> (f64, f64) {
         let line = report
