@@ -823,19 +823,17 @@ struct Benchmark {
 
 /// The committed benchmark: the report/benchmark.json of each named run folder, as
 /// the runs wrote it, under the name given, with the command that gathered them.
+/// The name says which run it was, because run folders lie outside the repository.
 pub fn gather_benchmarks(runs: &[(String, PathBuf)], command: &str) -> Result<String> {
     let mut gathered = serde_json::Map::new();
     gathered.insert("generated_by".to_string(), serde_json::Value::String(command.to_string()));
     for (name, run_dir) in runs {
         let path = run_dir.join("report").join("benchmark.json");
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        let mut value: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{} is garbled", path.display()))?;
+        let value: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{} is garbled", path.display()))?;
         let stage = value.get("stage").and_then(|stage| stage.as_str()).with_context(|| format!("{} has no stage", path.display()))?;
         if stage != "done" {
             bail!("{} is the benchmark of a run stopped at stage '{}'", path.display(), stage);
-        }
-        if let Some(object) = value.as_object_mut() {
-            object.insert("run_folder".to_string(), serde_json::Value::String(run_dir.display().to_string()));
         }
         if gathered.insert(name.clone(), value).is_some() || name == "generated_by" {
             bail!("run name {} is given twice", name);
