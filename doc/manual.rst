@@ -1274,13 +1274,17 @@ with the earlier refinement rule.
      - 2,200
 
 CI characterises sg13g2_inv_8 and sg13g2_nor2_2 alone (``.ci/run`` passes
-``--cells sg13g2_inv_8 sg13g2_nor2_2``). Its run of commit 9ccdb6d took 40 minutes
-in all, with signoff and its faults. sg13g2_o21ai_1 is not in the CI sample,
-because its measured cost alone exceeds the 120 core-minutes that CI has in 60
-minutes on 2 cores. The present refinement rule has not been measured on
-sg13g2_o21ai_1, and a quarter less than the 181 core-minutes measured would still
-leave about 135 core-minutes. The CI sample with sg13g2_o21ai_1 and the regression
-states stands in signoff/pending as ``plan:budget:ci_sample``.
+``--cells sg13g2_inv_8 sg13g2_nor2_2``). Its run of commit b6c5b02 on a fresh clone,
+restricted to 2 cores with ``taskset -c 0,1`` on 2026-12-20, took 3,347 s in all,
+1,633 s of it to characterise the two cells (7,088 and 22,576 transients, 518 and
+2,447 core-seconds) and 1,158 s for signoff's seven planted faults, and ended with
+``SIGNOFF PASS``. The run of commit 85bd0ea took 3,262 s. That leaves about 4
+minutes of the 60, so the regression states of the architecture do not fit beside
+it. sg13g2_o21ai_1 is not in the CI sample,
+because its own run below took 152 core-minutes, more than the 120 core-minutes
+that CI has in 60 minutes on 2 cores. CI judges the conditional arcs of its input B1
+at the inside point instead (see Sign-off). The CI sample with sg13g2_o21ai_1 and
+the regression states stands in signoff/pending as ``plan:budget:ci_sample``.
 
 Release run
 ~~~~~~~~~~~
@@ -1298,6 +1302,96 @@ cells that passed, the merged library, ``grid.json``, ``check.json`` with the th
 chains and the mapping, and ``report/benchmark.json`` with the transients,
 core-seconds and wall time of every cell. ``signoff/sg13g2-release.toml`` names the
 per-cell libraries of all six cells.
+
+The release run has not been completed. Its first attempt, with the build of
+commit 6c05f6a and ``--jobs 6`` on 6 of the 8 cores of this machine on
+2026-12-20, was stopped after its first pass over the nominal grids, which took
+34,496 transients, 6,337 core-seconds and 1,147 s. The full runs of sg13g2_o21ai_1
+and sg13g2_a22oi_1 below took 16 and 15 times the core-seconds of their first
+passes, so the release run comes to about 1,600 core-minutes, some four and a half
+hours on 6 workers. The cells were then run in
+smaller groups with the same build and the same gates, each in a run folder of its
+own, to learn each cell's verdict. These are not the release run, and signoff did
+not judge their libraries.
+
+.. list-table:: Runs of the sample cells, build of commit 6c05f6a, 2026-12-20
+   :header-rows: 1
+   :widths: 16 30 14 10 10 10 10
+
+   * - cell
+     - run
+     - stage reached
+     - transients
+     - core-seconds
+     - wall seconds of the cell
+     - seconds a transient
+   * - sg13g2_inv_8
+     - ``--cells sg13g2_inv_8 sg13g2_nor2_2 sg13g2_o21ai_1 --jobs 6``,
+       2,399 s of simulation wall time
+     - done
+     - 7,088
+     - 539
+     - 318
+     - 0.076
+   * - sg13g2_nor2_2
+     - the same run
+     - done
+     - 22,576
+     - 2,408
+     - 738
+     - 0.107
+   * - sg13g2_o21ai_1
+     - the same run
+     - done
+     - 61,224
+     - 9,105
+     - 2,143
+     - 0.149
+   * - sg13g2_xor2_1
+     - ``--cells sg13g2_xor2_1 --no-paths --jobs 2``, stopped, because it would
+       not have ended on this day
+     - refinement round 1
+     - 15,120
+     - 3,301
+     - 1,779
+     - 0.218
+   * - sg13g2_a22oi_1
+     - ``--cells sg13g2_a22oi_1 --no-paths --jobs 6``
+     - done
+     - 186,436
+     - 37,831
+     - 7,017
+     - 0.203
+   * - sg13g2_mux2_1
+     - not run on its own; the figures are those of its first pass in the
+       release attempt
+     - first pass
+     - 9,408
+     - 2,067
+     - 491
+     - 0.220
+
+The sigma grids of sg13g2_o21ai_1 came to 10 by 13 (A1), 16 by 18 (A2) and 19 by 20
+(B1). sg13g2_inv_8 and sg13g2_nor2_2 passed every check, with the figures of the CI
+run, and the chain ``inv_nor`` read +2.79% rising and +0.41% falling.
+sg13g2_o21ai_1 passed its half-step check (80 of 80 items, worst 0.36 of the
+limit) but missed two of its 6,924 unseen-point items and one of its 100 Monte
+Carlo items, all on the fall_transition sigma of B1 when A1&A2. At 1.8843 ns and
+0.14549 pF the table read 2.334 ps against 1.982 ps from a direct sensitivity run
+and 1.934 ps from Monte Carlo, 0.352 ps and 0.399 ps off against a 0.300 ps limit,
+and at 2.2366 ns and 0.16531 pF it was 0.345 ps off against 0.315 ps. Both points
+lie in cells whose centres missed in the third round (2.7 and 2.4 times the split
+threshold) after the B1 grid had used its 12 added values on both axes, so they
+were left unsplit. The cell is left out, the chain ``o21ai`` was not timed, and
+the cell stands in signoff/pending with these figures.
+
+sg13g2_a22oi_1 passed every check: Monte Carlo 240 of 240 items (worst 0.50 of its
+limit), unseen points 18,144 of 18,144 (0.53) and half step 160 of 160 (0.28), on
+sigma grids of 18 by 20 (A1), 12 by 16 (A2), 17 by 20 (B1) and 19 by 20 (B2). Its
+library, with 12 conditional arcs and 4 default arcs, was then judged by signoff
+with a configuration of this library alone and the locked limits: liberty 7 of 7
+items, logic 1 of 1, reference 1 of 1 and arcs 132 of 132, ending with
+``SIGNOFF PASS``. No chain through it was timed, because its run held no chain.
 
 Command line
 ------------
