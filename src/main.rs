@@ -79,7 +79,9 @@ fn run() -> Result<()> {
                 let (name, folder) = run.split_once('=').ok_or_else(|| anyhow::anyhow!("'{}' is not NAME=RUN_FOLDER", run))?;
                 named.push((name.to_string(), PathBuf::from(folder)));
             }
-            let command = format!("lavfwatch benchmark {} --out {}", runs.join(" "), out.display());
+            // run folders lie outside the repository, so the record names the runs only
+            let names: Vec<String> = named.iter().map(|(name, _)| format!("{}=RUN_FOLDER", name)).collect();
+            let command = format!("lavfwatch benchmark {} --out {}", names.join(" "), out.display());
             let text = lavfwatch::characterize::gather_benchmarks(&named, &command)?;
             if let Some(parent) = out.parent().filter(|parent| !parent.as_os_str().is_empty()) {
                 std::fs::create_dir_all(parent)?;
