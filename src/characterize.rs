@@ -13,6 +13,7 @@ use crate::liberty;
 use crate::paths;
 use crate::simulate::job::MAX_RUNS_PER_JOB;
 use crate::simulate::bench::Bench;
+use crate::simulate::cache::Cache;
 use crate::simulate::plan::{Planner, Point, Store, What, SAMPLES};
 use crate::simulate::pool::{JobTime, Pool};
 use crate::simulate::thresholds::Thresholds;
@@ -28,6 +29,8 @@ pub struct Options {
     pub skip_paths: bool,
     /// sigma grids to take as they are instead of refining them
     pub sigma_grid: Option<PathBuf>,
+    /// simulate every run again instead of taking cached results
+    pub no_cache: bool,
 }
 
 impl Options {
@@ -40,6 +43,7 @@ impl Options {
             pending: PathBuf::from("signoff/pending"),
             skip_paths: false,
             sigma_grid: None,
+            no_cache: false,
         }
     }
 }
@@ -285,6 +289,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     // state
     let mismatch = kit::read_mismatch(&state.models_dir())?;
     let version = ngspice_version()?;
+    let cache = Cache::open(&options.build, state, &version, !options.no_cache)?;
     write_atomic(
         &run_dir.join("state.json"),
         &serde_json::to_string_pretty(&StateRecord { state, mismatch: &mismatch, ngspice: version })?,
@@ -326,7 +331,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     };
     std::fs::create_dir_all(run_dir.join("jobs"))?;
     let mut bench = Bench::new(
-        Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs },
+        Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs, cache: Some(&cache) },
         Planner { cells: &cells, populations: &populations, thresholds, max_runs: options.max_runs, workers: options.jobs },
     );
     let begun = std::time::Instant::now();

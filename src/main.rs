@@ -35,6 +35,9 @@ enum Command {
         /// take the sigma grids of this grid.json as they are instead of refining them
         #[arg(long)]
         sigma_grid: Option<PathBuf>,
+        /// simulate every run again; old results in BUILD/cache are not read
+        #[arg(long)]
+        no_cache: bool,
     },
     /// Gather the benchmarks of finished runs, given as NAME=RUN_FOLDER, into one file.
     Benchmark {
@@ -60,7 +63,7 @@ fn main() {
 
 fn run() -> Result<()> {
     match Cli::parse().command {
-        Command::Characterize { state, cells, jobs, job_size, build, no_paths, sigma_grid } => {
+        Command::Characterize { state, cells, jobs, job_size, build, no_paths, sigma_grid, no_cache } => {
             let state = State::load(&state)?;
             let mut options = Options::new(build);
             options.cells = cells;
@@ -70,6 +73,7 @@ fn run() -> Result<()> {
             options.max_runs = job_size;
             options.skip_paths = no_paths;
             options.sigma_grid = sigma_grid;
+            options.no_cache = no_cache;
             let report = characterize(&state, &options)?;
             verdict(&report, &options.pending)
         }

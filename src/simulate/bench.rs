@@ -16,13 +16,15 @@ pub struct Bench<'a> {
     pub store: Store,
     pub pass: usize,
     pub times: Vec<JobTime>,
+    /// runs answered by the cache
+    pub cached: usize,
     /// called after every pass, with the stage, the store and the job times
     pub progress: Option<Box<dyn Fn(&str, &Store, &[JobTime]) -> Result<()> + 'a>>,
 }
 
 impl<'a> Bench<'a> {
     pub fn new(pool: Pool<'a>, planner: Planner<'a>) -> Bench<'a> {
-        Bench { pool, planner, store: Store::default(), pass: 0, times: Vec::new(), progress: None }
+        Bench { pool, planner, store: Store::default(), pass: 0, times: Vec::new(), cached: 0, progress: None }
     }
 
     pub fn ensure(&mut self, stage: &str, needs: &[(Point, What)]) -> Result<()> {
@@ -41,9 +43,21 @@ impl<'a> Bench<'a> {
         if jobs.is_empty() {
             return Ok(());
         }
-        eprintln!("lavfwatch: {}: {} {} jobs, {} runs of two transients", stage, jobs.len(), what, count(&jobs));
         let (results, times) = self.pool.run(&jobs)?;
         self.store.absorb(&self.planner, &jobs, &results)?;
+        let simulated: usize = times.iter().map(|time| time.runs).sum();
+        for time in &times {
+            *self.store.transients.entry(time.cell.clone()).or_default() += 2 * time.runs;
+        }
+        self.cached += count(&jobs) - simulated;
+        eprintln!(
+            "lavfwatch: {}: {} {} jobs, {} runs of two transients, {} of them from the cache",
+            stage,
+            jobs.len(),
+            what,
+            count(&jobs),
+            count(&jobs) - simulated
+        );
         self.times.extend(times);
         Ok(())
     }

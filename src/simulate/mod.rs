@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod cache;
 pub mod deck;
 pub mod job;
 pub mod ngspice;

@@ -65,7 +65,7 @@ pub type Values = BTreeMap<String, f64>;
 pub struct Store {
     edges: BTreeMap<PointKey, [Edge; 2]>,
     runs: BTreeMap<(PointKey, Purpose), Values>,
-    /// transients run, by cell
+    /// transients simulated, by cell; runs answered by the cache are not counted
     pub transients: BTreeMap<String, usize>,
 }
 
@@ -120,7 +120,6 @@ impl Store {
                     bail!("job {} run {}: {} was simulated twice", job.id, run.id, run.purpose.describe(run.slew, run.load));
                 }
             }
-            *self.transients.entry(job.cell.clone()).or_default() += 2 * job.runs.len();
         }
         Ok(())
     }

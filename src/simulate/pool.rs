@@ -8,12 +8,14 @@ use std::sync::Mutex;
 use std::time::Instant;
 
 use crate::cells::Cell;
+use crate::simulate::cache::Cache;
 use crate::simulate::deck::render_arc_deck;
 use crate::simulate::thresholds::Thresholds;
 use crate::files::write_atomic;
 use crate::simulate::ngspice;
 use crate::simulate::thresholds::SETTLE;
 use crate::simulate::job::{Job, JobResult};
+use crate::simulate::ngspice::RunValues;
 use crate::state::State;
 
 /// Names every run of an arc deck must print.
@@ -51,6 +53,17 @@ pub struct Pool<'a> {
     pub thresholds: Thresholds,
     pub run_dir: PathBuf,
     pub workers: usize,
+    /// results of single runs kept between characterisations; None keeps nothing
+    pub cache: Option<&'a Cache>,
+}
+
+/// A planned job with the runs that the cache answered and the key of every run.
+struct Lookup<'j> {
+    job: &'j Job,
+    keys: BTreeMap<usize, String>,
+    cached: BTreeMap<usize, RunValues>,
+    /// the runs left to simulate, under the job's own id
+    rest: Option<Job>,
 }
 
 impl<'a> Pool<'a> {
@@ -59,7 +72,19 @@ impl<'a> Pool<'a> {
     pub fn run(&self, jobs: &[Job]) -> Result<(BTreeMap<String, JobResult>, Vec<JobTime>)> {
         let results_dir = self.run_dir.join("results");
         std::fs::create_dir_all(&results_dir)?;
-        let total: u64 = jobs.iter().map(|job| job.runs.len() as u64).sum();
+
+        // runs answered by the cache; a job they answer whole is never started
+        let mut lookups = Vec::new();
+        let mut results = BTreeMap::new();
+        for job in jobs {
+            let lookup = self.look_up(job)?;
+            if lookup.rest.is_none() {
+                results.insert(job.id.clone(), self.finish(&lookup, BTreeMap::new(), &results_dir)?);
+            } else {
+                lookups.push(lookup);
+            }
+        }
+        let total: u64 = lookups.iter().filter_map(|lookup| lookup.rest.as_ref()).map(|job| job.runs.len() as u64).sum();
         let bar = ProgressBar::with_draw_target(Some(total), ProgressDrawTarget::stderr());
         bar.set_style(
             ProgressStyle::with_template("{prefix} [{bar:40}] {pos}/{len} runs {elapsed_precise}")
@@ -67,10 +92,10 @@ impl<'a> Pool<'a> {
                 .progress_chars("=> "),
         );
         bar.set_prefix(self.state.name.clone());
-        let queue = Mutex::new(jobs.iter().collect::<VecDeque<_>>());
+        let queue = Mutex::new(lookups.iter().collect::<VecDeque<_>>());
         let failed = AtomicBool::new(false);
         let errors = Mutex::new(Vec::new());
-        let results = Mutex::new(BTreeMap::new());
+        let results = Mutex::new(results);
         let times = Mutex::new(Vec::new());
         std::thread::scope(|scope| {
             for worker in 0..self.workers.max(1) {
@@ -82,15 +107,17 @@ impl<'a> Pool<'a> {
                         if failed.load(Ordering::SeqCst) {
                             break;
                         }
-                        let Some(job) = queue.lock().unwrap().pop_front() else { break };
+                        let Some(lookup) = queue.lock().unwrap().pop_front() else { break };
+                        let job = lookup.job;
+                        let simulated = lookup.rest.as_ref().map_or(0, |rest| rest.runs.len());
                         let begun = Instant::now();
                         let started = begun.duration_since(*FIRST_JOB.get_or_init(Instant::now)).as_secs_f64();
-                        match self.run_job(job, &folder, results_dir, || bar.inc(1)) {
+                        match self.run_job(lookup, &folder, results_dir, || bar.inc(1)) {
                             Ok(result) => {
                                 times.lock().unwrap().push(JobTime {
                                     job: job.id.clone(),
                                     cell: job.cell.clone(),
-                                    runs: job.runs.len(),
+                                    runs: simulated,
                                     started,
                                     seconds: begun.elapsed().as_secs_f64(),
                                 });
@@ -112,7 +139,53 @@ impl<'a> Pool<'a> {
         Ok((results.into_inner().unwrap(), times.into_inner().unwrap()))
     }
 
-    fn run_job(&self, job: &Job, folder: &Path, results_dir: &Path, on_run: impl FnMut()) -> Result<JobResult> {
+    /// The key of every run of a job, from the deck of that run alone, and the runs
+    /// that the cache holds.
+    fn look_up<'j>(&self, job: &'j Job) -> Result<Lookup<'j>> {
+        let Some(cache) = self.cache else {
+            return Ok(Lookup { job, keys: BTreeMap::new(), cached: BTreeMap::new(), rest: Some(job.clone()) });
+        };
+        let cell = self.cells.get(&job.cell).with_context(|| format!("job {} names unknown cell {}", job.id, job.cell))?;
+        let mut keys = BTreeMap::new();
+        let mut cached = BTreeMap::new();
+        let mut rest = Vec::new();
+        for run in &job.runs {
+            let alone = Job { id: "one".to_string(), cell: job.cell.clone(), arc: job.arc, runs: vec![crate::simulate::job::Run { id: 0, ..run.clone() }] };
+            let key = cache.key(&render_arc_deck(self.state, cell, &alone, &self.thresholds)?);
+            match cache.get(&key)? {
+                Some(values) => {
+                    cached.insert(run.id, values);
+                }
+                None => rest.push(run.clone()),
+            }
+            keys.insert(run.id, key);
+        }
+        let rest = (!rest.is_empty()).then(|| Job { runs: rest, ..job.clone() });
+        Ok(Lookup { job, keys, cached, rest })
+    }
+
+    /// Files the values of the runs just simulated in the cache, then checks the whole
+    /// job, cached runs and simulated runs alike, and writes its result file.
+    fn finish(&self, lookup: &Lookup, simulated: BTreeMap<usize, RunValues>, results_dir: &Path) -> Result<JobResult> {
+        if let Some(cache) = self.cache {
+            for (id, values) in &simulated {
+                let key = lookup.keys.get(id).with_context(|| format!("job {} run {} has no key", lookup.job.id, id))?;
+                cache.put(key, values)?;
+            }
+        }
+        let mut runs = lookup.cached.clone();
+        for (id, values) in simulated {
+            if runs.insert(id, values).is_some() {
+                bail!("job {} run {} was both cached and simulated", lookup.job.id, id);
+            }
+        }
+        let result = collect(lookup.job, &runs, self.state.vdd, self.thresholds.slew_derate)?;
+        write_atomic(&results_dir.join(format!("{}.json", lookup.job.id)), &serde_json::to_string(&result)?)?;
+        Ok(result)
+    }
+
+    fn run_job(&self, lookup: &Lookup, folder: &Path, results_dir: &Path, on_run: impl FnMut()) -> Result<JobResult> {
+        let job = lookup.rest.as_ref().context("a job with nothing to simulate reached a worker")?;
         let cell = self.cells.get(&job.cell).with_context(|| format!("job {} names unknown cell {}", job.id, job.cell))?;
         let arc = &cell.arcs[job.arc];
         let label = format!("{} {}->{} ({})", cell.name, arc.input, arc.output, side_label(&arc.side));
@@ -127,9 +200,10 @@ impl<'a> Pool<'a> {
         let parsed = ngspice::parse(&stdout, &stderr, status).with_context(context)?;
         ngspice::check_options(&parsed.options, &self.state.options).with_context(context)?;
         ngspice::check_temperature(&parsed, self.state.temperature).with_context(context)?;
-        let result = collect(job, &parsed.runs, self.state.vdd, self.thresholds.slew_derate).with_context(context)?;
-        write_atomic(&results_dir.join(format!("{}.json", job.id)), &serde_json::to_string(&result)?)?;
-        Ok(result)
+
+        // the runs of this deck pass every check before any of them is cached
+        collect(job, &parsed.runs, self.state.vdd, self.thresholds.slew_derate).with_context(context)?;
+        self.finish(lookup, parsed.runs, results_dir).with_context(context)
     }
 }
 
