@@ -20,6 +20,7 @@ use crate::simulate::thresholds::Thresholds;
 use crate::state::State;
 use crate::units::PS_IN_NS;
 
+#[derive(Clone)]
 pub struct Options {
     pub cells: Vec<String>,
     pub jobs: usize,
@@ -606,6 +607,52 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     Ok(report)
 }
 
+/// Characterises the before state, then the after state on the before state's sigma
+/// grids as they are, so that both folders hold the same sigma entries and the after
+/// state's own unseen-point gate judges its tables on them. Either verdict failing
+/// stops the watch.
+pub fn watch(before: &State, after: &State, options: &Options) -> Result<(PathBuf, PathBuf)> {
+    if before.name == after.name {
+        bail!("the before and after states are both named {}, so they would share one run folder", before.name);
+    }
+    if options.sigma_grid.is_some() {
+        bail!("a watch takes its sigma grids from the before state, so --sigma-grid cannot be given");
+    }
+    let report = characterize(before, options)?;
+    verdict(&report, &options.pending).with_context(|| format!("before state {}", before.name))?;
+    let before_dir = before.run_dir(&options.build);
+    let after_options = Options { sigma_grid: Some(before_dir.join("grid.json")), ..options.clone() };
+    let report = characterize(after, &after_options)?;
+    verdict(&report, &options.pending).with_context(|| format!("after state {}", after.name))?;
+    let after_dir = after.run_dir(&options.build);
+    same_sigma_grids(&before_dir.join("grid.json"), &after_dir.join("grid.json"))?;
+    Ok((before_dir, after_dir))
+}
+
+/// The sigma grids of two grid.json files must be the same, cell by cell and input by input.
+pub fn same_sigma_grids(before: &Path, after: &Path) -> Result<()> {
+    let read = |path: &Path| -> Result<BTreeMap<String, BTreeMap<String, GridRecord>>> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read sigma grids {}", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("{} is not a grid file of lavfwatch", path.display()))
+    };
+    let (first, second) = (read(before)?, read(after)?);
+    let grids = |records: &BTreeMap<String, BTreeMap<String, GridRecord>>| -> BTreeMap<(String, String), Grid> {
+        records.iter().flat_map(|(cell, inputs)| inputs.iter().map(move |(input, record)| ((cell.clone(), input.clone()), record.grid.clone()))).collect()
+    };
+    let (first, second) = (grids(&first), grids(&second));
+    for (key, grid) in &first {
+        match second.get(key) {
+            Some(other) if other == grid => {}
+            Some(_) => bail!("the sigma grid of {} input {} in {} differs from {}", key.0, key.1, after.display(), before.display()),
+            None => bail!("{} holds no sigma grid for {} input {}", after.display(), key.0, key.1),
+        }
+    }
+    if let Some(key) = second.keys().find(|key| !first.contains_key(*key)) {
+        bail!("{} holds no sigma grid for {} input {}", before.display(), key.0, key.1);
+    }
+    Ok(())
+}
+
 /// Times every planned chain whose cells were all written, and maps the merged library,
 /// writing check.json after each so that a failure loses nothing before it.
 pub fn time_paths(state: &State, report: &mut CheckReport, merged: &Path, run_dir: &Path) -> Result<()> {
@@ -924,6 +971,48 @@ pub fn mapping_summary(mapping: &paths::MapReport) -> String {
 mod tests {
     use super::*;
     use crate::table::Table;
+
+    fn grid_file(dir: &Path, name: &str, inputs: &[(&str, Vec<f64>)]) -> PathBuf {
+        let records: BTreeMap<String, BTreeMap<String, GridRecord>> = BTreeMap::from([(
+            "sg13g2_nor2_2".to_string(),
+            inputs
+                .iter()
+                .map(|(input, slews)| {
+                    let grid = Grid { slews: slews.clone(), loads: vec![0.001, 0.01, 0.1] };
+                    (input.to_string(), GridRecord { grid, rounds: 0, added_slews: 0, added_loads: 0, centres: Vec::new(), split: 0 })
+                })
+                .collect(),
+        )]);
+        std::fs::create_dir_all(dir).unwrap();
+        let path = dir.join(name);
+        std::fs::write(&path, serde_json::to_string(&records).unwrap()).unwrap();
+        path
+    }
+
+    #[test]
+    fn watch_states_must_hold_the_same_sigma_grids() {
+        let dir = std::env::temp_dir().join(format!("lavfwatch-same-grids-{}", std::process::id()));
+        let base = vec![0.0186, 0.0966, 0.3294];
+        let before = grid_file(&dir, "before.json", &[("A", base.clone()), ("B", base.clone())]);
+        let same = grid_file(&dir, "same.json", &[("A", base.clone()), ("B", base.clone())]);
+        same_sigma_grids(&before, &same).unwrap();
+
+        // one slew added on B, in either file
+        let finer = grid_file(&dir, "finer.json", &[("A", base.clone()), ("B", vec![0.0186, 0.0424, 0.0966, 0.3294])]);
+        assert!(same_sigma_grids(&before, &finer).unwrap_err().to_string().contains("input B"));
+        assert!(same_sigma_grids(&finer, &before).unwrap_err().to_string().contains("input B"));
+
+        // an input missing from either file
+        let fewer = grid_file(&dir, "fewer.json", &[("A", base.clone())]);
+        assert!(same_sigma_grids(&before, &fewer).unwrap_err().to_string().contains("no sigma grid"));
+        assert!(same_sigma_grids(&fewer, &before).unwrap_err().to_string().contains("no sigma grid"));
+
+        // missing and garbled files
+        assert!(same_sigma_grids(&before, &dir.join("none.json")).is_err());
+        std::fs::write(dir.join("garbled.json"), "{\"sg13g2_nor2_2\": ").unwrap();
+        assert!(same_sigma_grids(&dir.join("garbled.json"), &before).unwrap_err().to_string().contains("not a grid file"));
+        std::fs::remove_dir_all(&dir).ok();
+    }
 
     #[test]
     fn benchmarks_gather_only_finished_runs() {

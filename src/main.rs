@@ -39,6 +39,29 @@ enum Command {
         #[arg(long)]
         no_cache: bool,
     },
+    /// Characterise two states with common random numbers, the after state on the before state's sigma grids.
+    Watch {
+        before: PathBuf,
+        after: PathBuf,
+        /// cells to characterise instead of the before state's sample
+        #[arg(long, num_args = 1..)]
+        cells: Vec<String>,
+        /// worker count, one ngspice process each (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// runs a job at most
+        #[arg(long, default_value_t = lavfwatch::simulate::job::MAX_RUNS_PER_JOB)]
+        job_size: usize,
+        /// build folder
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// leave out the timed path and the mapping
+        #[arg(long)]
+        no_paths: bool,
+        /// simulate every run again; old results in BUILD/cache are not read
+        #[arg(long)]
+        no_cache: bool,
+    },
     /// Gather the benchmarks of finished runs, given as NAME=RUN_FOLDER, into one file.
     Benchmark {
         #[arg(required = true)]
@@ -76,6 +99,21 @@ fn run() -> Result<()> {
             options.no_cache = no_cache;
             let report = characterize(&state, &options)?;
             verdict(&report, &options.pending)
+        }
+        Command::Watch { before, after, cells, jobs, job_size, build, no_paths, no_cache } => {
+            let before = State::load(&before)?;
+            let after = State::load(&after)?;
+            let mut options = Options::new(build);
+            options.cells = cells;
+            if let Some(jobs) = jobs {
+                options.jobs = jobs;
+            }
+            options.max_runs = job_size;
+            options.skip_paths = no_paths;
+            options.no_cache = no_cache;
+            let (before_dir, after_dir) = lavfwatch::characterize::watch(&before, &after, &options)?;
+            println!("watch: {} and {} characterised on the same sigma grids", before_dir.display(), after_dir.display());
+            Ok(())
         }
         Command::Benchmark { runs, out } => {
             let mut named = Vec::new();
