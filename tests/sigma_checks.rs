@@ -6,7 +6,7 @@ use lavfwatch::characterize::read_back;
 use lavfwatch::estimate::check::{table_items, Check, References};
 use lavfwatch::estimate::grid::{inside_point, Grid};
 use lavfwatch::estimate::sample::population;
-use lavfwatch::estimate::{estimate_cell, monte_carlo};
+use lavfwatch::estimate::{estimate_cell, monte_carlo, sensitivity};
 use lavfwatch::kit::read_liberty_header;
 use lavfwatch::liberty::write_library;
 use lavfwatch::simulate::bench::Bench;
@@ -18,7 +18,7 @@ use lavfwatch::state::State;
 /// A bench of one cell with its population, as characterize sets it up.
 fn bench<'a>(state: &'a State, cells: &'a BTreeMap<String, lavfwatch::cells::Cell>, populations: &'a BTreeMap<String, Vec<Vec<f64>>>, thresholds: Thresholds, dir: &Path) -> Bench<'a> {
     Bench::new(
-        Pool { state, cells, thresholds, run_dir: dir.join("run"), workers: 2 },
+        Pool { state, cells, thresholds, run_dir: dir.join("run"), workers: 2, cache: None },
         Planner { cells, populations, thresholds, max_runs: 400, workers: 2 },
     )
 }
@@ -35,15 +35,21 @@ fn scratch(name: &str) -> PathBuf {
     dir
 }
 
-/// The product's sigma check against Monte Carlo at the inside point, on tables
-/// written and read back over kit values around it, with the point added on both
-/// axes. The grid is 4 slews by 3 loads with the point at entry (2, 1), so a table
-/// written transposed or in reverse order reads another entry there. The planted
-/// faults of the estimator and the writer run this test instead of a whole
-/// characterisation; the interpolation between entries is the unseen-point gate's.
-/// Monte Carlo runs on the arcs of `inputs` alone, and every written arc of those
-/// inputs is judged, conditional arcs against their own side state.
-fn sigma_against_monte_carlo_at_the_inside_point(name: &str, inputs: &[&str]) {
+/// A cell whose inputs all take one small grid of kit values around the inside point,
+/// with the point added on both axes. The grid is 4 slews by 3 loads with the point at
+/// entry (2, 1), so a table written transposed or in reverse order reads another entry
+/// there.
+struct Small {
+    dir: PathBuf,
+    state: State,
+    header: lavfwatch::kit::LibertyHeader,
+    thresholds: Thresholds,
+    cell: lavfwatch::cells::Cell,
+    grid: Grid,
+    inside: (f64, f64),
+}
+
+fn small(name: &str) -> Small {
     let dir = scratch(name);
     let state = State::load(Path::new("states/baseline.toml")).unwrap();
     let header = read_liberty_header(&state.header_liberty()).unwrap();
@@ -62,41 +68,118 @@ fn sigma_against_monte_carlo_at_the_inside_point(name: &str, inputs: &[&str]) {
     assert!(grid.slews.contains(&cell.kit_slews[(cell.kit_slews.len() - 1) / 2]));
     cell.slews = grid.slews.clone();
     cell.loads = grid.loads.clone();
-    let grids = BTreeMap::from([(cell.name.clone(), cell.inputs.iter().map(|input| (input.clone(), grid.clone())).collect::<BTreeMap<_, _>>())]);
+    Small { dir, state, header, thresholds, cell, grid, inside }
+}
 
-    let populations = populations(&cell);
+impl Small {
+    /// Sensitivity runs at every grid entry of every arc, and `more` besides, then the
+    /// library written and read back.
+    fn written(&self, bench: &mut Bench, more: Vec<(Point, What)>) -> Vec<lavfwatch::estimate::ArcTables> {
+        let name = &self.cell.name;
+        let mut needs = Vec::new();
+        for arc in 0..self.cell.arcs.len() {
+            for (slew, load) in self.grid.entries() {
+                needs.push((Point::new(name, arc, slew, load), What::Sensitivity));
+            }
+        }
+        needs.extend(more);
+        bench.ensure("small grid", &needs).unwrap();
+        let grids = self.cell.inputs.iter().map(|input| (input.clone(), self.grid.clone())).collect::<BTreeMap<_, _>>();
+        let estimates = estimate_cell(&bench.store, &self.cell, &grids, self.state.vdd).unwrap();
+        let path = self.dir.join(format!("{}.lib", name));
+        std::fs::write(&path, write_library(&self.header, &self.state, &format!("{}_check", name), &[(&self.cell, &estimates)]).unwrap()).unwrap();
+        read_back(&self.cell, &path).unwrap()
+    }
+
+    fn judge(&self, items: Vec<lavfwatch::estimate::check::SigmaItem>, judged: usize) {
+        for item in &items {
+            eprintln!("{}", item.describe());
+        }
+        assert_eq!(items.len(), judged * 4, "{} judged points give four items each", judged);
+        let misses = items.iter().filter(|item| !item.pass).count();
+        if misses > 0 {
+            panic!("sigma check failed on {} ({} of {} items missed)", self.cell.name, misses, items.len());
+        }
+        std::fs::remove_dir_all(&self.dir).ok();
+    }
+}
+
+/// The product's sigma check against Monte Carlo at the inside point, on tables
+/// written and read back from the small grid. The planted faults of the estimator and
+/// the writer run this test instead of a whole characterisation. Monte Carlo runs on
+/// the arcs of `inputs` alone, and every written arc of those inputs is judged,
+/// conditional arcs against their own side state.
+fn sigma_against_monte_carlo_at_the_inside_point(name: &str, inputs: &[&str]) {
+    let small = small(name);
+    let (cell, inside) = (&small.cell, small.inside);
+    let populations = populations(cell);
     let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
-    let mut bench = bench(&state, &cells, &populations, thresholds, &dir);
-    let mut needs = Vec::new();
-    for arc in 0..cell.arcs.len() {
-        for (slew, load) in grid.entries() {
-            needs.push((Point::new(name, arc, slew, load), What::Sensitivity));
-        }
-        if inputs.contains(&cell.arcs[arc].input.as_str()) {
-            needs.push((Point::new(name, arc, inside.0, inside.1), What::MonteCarlo));
-        }
-    }
-    bench.ensure("inside point", &needs).unwrap();
+    let mut bench = bench(&small.state, &cells, &populations, small.thresholds, &small.dir);
+    let more = (0..cell.arcs.len())
+        .filter(|arc| inputs.contains(&cell.arcs[*arc].input.as_str()))
+        .map(|arc| (Point::new(name, arc, inside.0, inside.1), What::MonteCarlo))
+        .collect();
+    let written = small.written(&mut bench, more);
 
-    let estimates = estimate_cell(&bench.store, &cell, &grids[name], state.vdd).unwrap();
-    let path = dir.join(format!("{}.lib", name));
-    std::fs::write(&path, write_library(&header, &state, &format!("{}_check", name), &[(&cell, &estimates)]).unwrap()).unwrap();
-    let written = read_back(&cell, &path).unwrap();
     let mut items = Vec::new();
+    let mut judged = 0;
     for (arc, tables) in cell.written_arcs().iter().zip(&written).filter(|(arc, _)| inputs.contains(&arc.input.as_str())) {
-        let references: References = arc.arcs.iter().map(|member| (*member, monte_carlo(&bench.store, &cell, &Point::new(name, *member, inside.0, inside.1)).unwrap())).collect();
-        items.extend(table_items(Check::MonteCarlo, &cell, &cell.written_label(arc), &arc.arcs, tables, &[(inside, references)]).unwrap());
+        let references: References = arc.arcs.iter().map(|member| (*member, monte_carlo(&bench.store, cell, &Point::new(name, *member, inside.0, inside.1)).unwrap())).collect();
+        items.extend(table_items(Check::MonteCarlo, cell, &cell.written_label(arc), &arc.arcs, tables, &[(inside, references)]).unwrap());
+        judged += 1;
     }
-    for item in &items {
-        eprintln!("{}", item.describe());
+    small.judge(items, judged);
+}
+
+/// The unseen-point gate on the small grid: every written arc of `inputs` against a
+/// direct sensitivity run of each of its side states at the unseen point of every grid
+/// cell, conditional arcs against their own state and default arcs against the largest.
+/// It needs no Monte Carlo, so the planted faults of the conditional arcs run it.
+fn sigma_against_sensitivity_at_unseen_points(name: &str, inputs: &[&str]) {
+    let small = small(name);
+    let cell = &small.cell;
+    let populations = populations(cell);
+    let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
+    let mut bench = bench(&small.state, &cells, &populations, small.thresholds, &small.dir);
+    let unseen = small.grid.unseen_points();
+    assert_eq!(unseen.len(), 6);
+    let arcs: Vec<usize> = (0..cell.arcs.len()).filter(|arc| inputs.contains(&cell.arcs[*arc].input.as_str())).collect();
+
+    // grid entries first, so that every unseen point takes the edges of its cell's corners
+    small.written(&mut bench, Vec::new());
+    let mut more = Vec::new();
+    for arc in &arcs {
+        for point in &unseen {
+            let place = Point::new(name, *arc, point.0, point.1);
+            let grid_cell = small.grid.cell_of(point.0, point.1).unwrap();
+            let corners = [
+                (grid_cell.slews[0], grid_cell.loads[0]),
+                (grid_cell.slews[0], grid_cell.loads[1]),
+                (grid_cell.slews[1], grid_cell.loads[0]),
+                (grid_cell.slews[1], grid_cell.loads[1]),
+            ];
+            assert!(bench.planner.edges_from_corners(&mut bench.store, &place, &corners).unwrap());
+            more.push((place, What::Sensitivity));
+        }
     }
-    let judged = cell.written_arcs().iter().filter(|arc| inputs.contains(&arc.input.as_str())).count();
-    assert_eq!(items.len(), judged * 4, "{} written arcs of {:?} give four items each", judged, inputs);
-    let misses = items.iter().filter(|item| !item.pass).count();
-    if misses > 0 {
-        panic!("sigma check failed on {} ({} of {} items missed)", name, misses, items.len());
+    let written = small.written(&mut bench, more);
+
+    let mut items = Vec::new();
+    let mut judged = 0;
+    for (arc, tables) in cell.written_arcs().iter().zip(&written).filter(|(arc, _)| inputs.contains(&arc.input.as_str())) {
+        let mut points = Vec::new();
+        for point in &unseen {
+            let references: References = arc
+                .arcs
+                .iter()
+                .map(|member| (*member, sensitivity(&bench.store, cell, &Point::new(name, *member, point.0, point.1), false).unwrap().sigma))
+                .collect();
+            points.push((*point, references));
+        }
+        items.extend(table_items(Check::Unseen, cell, &cell.written_label(arc), &arc.arcs, tables, &points).unwrap());
+        judged += unseen.len();
     }
-    std::fs::remove_dir_all(&dir).ok();
+    small.judge(items, judged);
 }
 
 #[test]
@@ -114,6 +197,11 @@ fn nor2_2_sigma_against_monte_carlo() {
 #[test]
 fn o21ai_1_b1_conditional_arcs_against_monte_carlo() {
     sigma_against_monte_carlo_at_the_inside_point("sg13g2_o21ai_1", &["B1"]);
+}
+
+#[test]
+fn o21ai_1_b1_conditional_arcs_at_unseen_points() {
+    sigma_against_sensitivity_at_unseen_points("sg13g2_o21ai_1", &["B1"]);
 }
 
 /// The point between entries where the first release's table read 1.062 ps against a
