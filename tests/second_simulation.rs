@@ -80,7 +80,7 @@ impl Setup {
 
     fn bench(&self, dir: &Path, workers: usize) -> Bench<'_> {
         Bench::new(
-            Pool { state: &self.state, cells: &self.cells, thresholds: self.thresholds, run_dir: dir.to_path_buf(), workers },
+            Pool { state: &self.state, cells: &self.cells, thresholds: self.thresholds, run_dir: dir.to_path_buf(), workers, cache: None },
             Planner { cells: &self.cells, populations: &self.populations, thresholds: self.thresholds, max_runs: 400, workers },
         )
     }
@@ -99,7 +99,7 @@ fn job(cell: &Cell, tag: &str, runs: Vec<Run>) -> Job {
 
 fn run_pool(state: &State, cell: &Cell, jobs: &[Job], dir: &Path, workers: usize) -> anyhow::Result<BTreeMap<String, JobResult>> {
     let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
-    let pool = Pool { state, cells: &cells, thresholds: thresholds(state), run_dir: dir.to_path_buf(), workers };
+    let pool = Pool { state, cells: &cells, thresholds: thresholds(state), run_dir: dir.to_path_buf(), workers, cache: None };
     Ok(pool.run(jobs)?.0)
 }
 
@@ -557,5 +557,81 @@ fn one_run_job_runs() {
     let one = job(&inverter, "one", vec![probe_run(0, &inverter, &thresholds(&state), inverter.slews[0], inverter.loads[0])]);
     let results = run_pool(&state, &inverter, std::slice::from_ref(&one), &dir.join("runs"), 1).unwrap_or_else(|error| panic!("{:#}", error));
     assert!(results[&one.id].runs[&0]["cell_fall"] > 0.0);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+/// The change that a watch from the baseline to mos_ss reports for an inv_8 delay entry,
+/// against one direct run of the kit netlist in each state. Both edges are compared, so
+/// a swapped edge or a change read in the wrong sense shows.
+#[test]
+fn mos_ss_change_of_inv_8_delays_matches_direct_runs_of_both_states() {
+    let _one = one_at_a_time();
+    let dir = scratch("mos-ss");
+    let slow = edited_state(&dir, |file| {
+        file.name = "mos_ss".to_string();
+        file.corner = "mos_ss".to_string();
+    });
+    let mut bench_delays = BTreeMap::new();
+    let mut direct = BTreeMap::new();
+    for state in [baseline(), slow] {
+        let inverter = cell(&state, INV, &dir.join(&state.name));
+        let (slew, load) = (inverter.kit_slews[2], inverter.kit_loads[2]);
+        let setup = Setup::new(state, inverter);
+        let thresholds = setup.thresholds;
+        let state = &setup.state;
+        let point = Point::new(INV, 0, slew, load);
+        let mut bench = setup.bench(&dir.join(format!("{}-bench", state.name)), 1);
+        bench.ensure("watch entry", &[(point.clone(), What::Sensitivity)]).unwrap();
+        let nominal = bench.store.values(&point, Purpose::Nominal { half_step: false }).unwrap().clone();
+        let edges = *bench.store.edges(&point).unwrap();
+        let vdd = state.vdd;
+        for (delay, rising, edge) in [("cell_fall", true, edges[0]), ("cell_rise", false, edges[1])] {
+            let (input_edge, output_edge) = if rising { ("rise", "fall") } else { ("fall", "rise") };
+            let (v_in, v_out) = if rising { (thresholds.input_rise, thresholds.output_fall) } else { (thresholds.input_fall, thresholds.output_rise) };
+            let level = |high: bool| (if high { vdd } else { 0.0 }).to_string();
+            let deck = hand_deck(
+                "inv_8.sp",
+                state,
+                thresholds.full_ramp(slew, rising),
+                load,
+                edge,
+                &[
+                    ("a_from", level(!rising)),
+                    ("a_to", level(rising)),
+                    ("delay", delay.to_string()),
+                    ("input_edge", input_edge.to_string()),
+                    ("output_edge", output_edge.to_string()),
+                    ("v_in", (v_in * vdd).to_string()),
+                    ("v_out", (v_out * vdd).to_string()),
+                ],
+            );
+            let folder = dir.join(format!("{}-{}", state.name, delay));
+            direct.insert((state.name.clone(), delay), run_text(state, &folder, &deck).runs[&0][delay]);
+            bench_delays.insert((state.name.clone(), delay), nominal[delay]);
+        }
+        eprintln!("{} at {} ns, {} pF in {}", INV, slew, load, state.name);
+    }
+
+    // the diff's moved limit for delays is max(1%, 0.5 ps); mos_ss must pass it on both edges
+    let tolerance = 0.02 * PS;
+    for delay in ["cell_fall", "cell_rise"] {
+        let bench_change = bench_delays[&("mos_ss".to_string(), delay)] - bench_delays[&("baseline".to_string(), delay)];
+        let direct_change = direct[&("mos_ss".to_string(), delay)] - direct[&("baseline".to_string(), delay)];
+        let before = bench_delays[&("baseline".to_string(), delay)];
+        eprintln!(
+            "{}: baseline {:.4} ps, mos_ss {:.4} ps, bench change {:+.4} ps, direct change {:+.4} ps",
+            delay,
+            before / PS,
+            bench_delays[&("mos_ss".to_string(), delay)] / PS,
+            bench_change / PS,
+            direct_change / PS
+        );
+        for name in ["baseline", "mos_ss"] {
+            let key = (name.to_string(), delay);
+            assert!((bench_delays[&key] - direct[&key]).abs() < tolerance, "{} {}: bench {} s against direct {} s", name, delay, bench_delays[&key], direct[&key]);
+        }
+        assert!((bench_change - direct_change).abs() < 2.0 * tolerance);
+        assert!(bench_change > (0.01 * before).max(0.5 * PS), "{} moved by only {} s", delay, bench_change);
+    }
     std::fs::remove_dir_all(&dir).ok();
 }
