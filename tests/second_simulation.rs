@@ -100,7 +100,7 @@ fn job(cell: &Cell, tag: &str, runs: Vec<Run>) -> Job {
 fn run_pool(state: &State, cell: &Cell, jobs: &[Job], dir: &Path, workers: usize) -> anyhow::Result<BTreeMap<String, JobResult>> {
     let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
     let pool = Pool { state, cells: &cells, thresholds: thresholds(state), run_dir: dir.to_path_buf(), workers, cache: None };
-    Ok(pool.run(jobs)?.0)
+    Ok(pool.run(jobs, "")?.0)
 }
 
 /// Runs one deck text in `folder` and returns the strict parse.

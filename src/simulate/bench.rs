@@ -43,21 +43,14 @@ impl<'a> Bench<'a> {
         if jobs.is_empty() {
             return Ok(());
         }
-        let (results, times) = self.pool.run(&jobs)?;
+        let label = format!("{}: {} {} jobs", stage, jobs.len(), what);
+        let (results, times) = self.pool.run(&jobs, &label)?;
         self.store.absorb(&self.planner, &jobs, &results)?;
         let simulated: usize = times.iter().map(|time| time.runs).sum();
         for time in &times {
             *self.store.transients.entry(time.cell.clone()).or_default() += 2 * time.runs;
         }
         self.cached += count(&jobs) - simulated;
-        eprintln!(
-            "lavfwatch: {}: {} {} jobs, {} runs of two transients, {} of them from the cache",
-            stage,
-            jobs.len(),
-            what,
-            count(&jobs),
-            count(&jobs) - simulated
-        );
         self.times.extend(times);
         Ok(())
     }

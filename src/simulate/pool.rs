@@ -69,7 +69,8 @@ struct Lookup<'j> {
 impl<'a> Pool<'a> {
     /// Runs every job, one ngspice process a worker, each worker in its own folder,
     /// and writes results/JOB.json atomically. Stops taking jobs at the first failure.
-    pub fn run(&self, jobs: &[Job]) -> Result<(BTreeMap<String, JobResult>, Vec<JobTime>)> {
+    /// `label` names the work on standard error; an empty label prints nothing.
+    pub fn run(&self, jobs: &[Job], label: &str) -> Result<(BTreeMap<String, JobResult>, Vec<JobTime>)> {
         let results_dir = self.run_dir.join("results");
         std::fs::create_dir_all(&results_dir)?;
 
@@ -85,6 +86,10 @@ impl<'a> Pool<'a> {
             }
         }
         let total: u64 = lookups.iter().filter_map(|lookup| lookup.rest.as_ref()).map(|job| job.runs.len() as u64).sum();
+        if !label.is_empty() {
+            let planned: usize = jobs.iter().map(|job| job.runs.len()).sum();
+            eprintln!("lavfwatch: {}, {} runs of two transients, {} of them from the cache", label, planned, planned - total as usize);
+        }
         let bar = ProgressBar::with_draw_target(Some(total), ProgressDrawTarget::stderr());
         bar.set_style(
             ProgressStyle::with_template("{prefix} [{bar:40}] {pos}/{len} runs {elapsed_precise}")
