@@ -279,6 +279,8 @@ pub fn read_grids(path: &Path, cells: &BTreeMap<String, Cell>) -> Result<Grids> 
 }
 
 pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
+    // every later stage runs on the state's own kit tree
+    let state = &kit::tree::prepare_kit(state, &options.build)?;
     let run_dir = state.run_dir(&options.build);
     std::fs::create_dir_all(&run_dir).with_context(|| format!("cannot create {}", run_dir.display()))?;
 

@@ -20,6 +20,22 @@ pub struct StateFile {
     pub header: String,
     pub liberty_corner: String,
     pub cells: Vec<String>,
+    #[serde(default, rename = "edit")]
+    pub edits: Vec<Edit>,
+}
+
+/// A replacement of whole lines of one file of the kit's models folder, applied in
+/// the state's own kit tree.
+#[derive(Serialize, Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Edit {
+    /// file name in libs.tech/ngspice/models
+    pub file: String,
+    /// exact text of the line; trailing whitespace is ignored
+    pub line: String,
+    pub replacement: String,
+    /// number of lines of the file equal to `line`, every one of them replaced
+    pub matches: usize,
 }
 
 /// A state with its kit tree resolved.
@@ -27,8 +43,10 @@ pub struct StateFile {
 pub struct State {
     pub name: String,
     pub source: PathBuf,
-    /// folder that holds ihp-sg13g2
+    /// folder that holds ihp-sg13g2, the state's own kit tree once the edits are applied
     pub pdk_root: PathBuf,
+    /// kit tree named by the state file
+    pub named_root: PathBuf,
     pub corner: String,
     pub vdd: f64,
     pub temperature: f64,
@@ -37,6 +55,7 @@ pub struct State {
     pub header: String,
     pub liberty_corner: String,
     pub cells: Vec<String>,
+    pub edits: Vec<Edit>,
 }
 
 impl State {
@@ -80,6 +99,7 @@ impl State {
         Ok(State {
             name: file.name,
             source: source.to_path_buf(),
+            named_root: pdk_root.clone(),
             pdk_root,
             corner: file.corner,
             vdd: file.vdd,
@@ -88,6 +108,7 @@ impl State {
             header: file.header,
             liberty_corner: file.liberty_corner,
             cells: file.cells,
+            edits: file.edits,
         })
     }
 
@@ -209,6 +230,7 @@ mod tests {
             header: "sg13g2_stdcell_typ_1p20V_25C".into(),
             liberty_corner: "tt".into(),
             cells: vec!["sg13g2_inv_8".into()],
+            edits: Vec::new(),
         }
     }
 
@@ -233,6 +255,38 @@ mod tests {
             .unwrap_err()
             .to_string();
         assert!(error.contains("nokit"), "{}", error);
+    }
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/states").join(name)
+    }
+
+    #[test]
+    fn kit_root_named_nokit_is_refused() {
+        let error = format!("{:#}", State::load(&case("nokit.toml")).unwrap_err());
+        assert!(error.contains("kit root nokit holds no ihp-sg13g2"), "{}", error);
+    }
+
+    #[test]
+    fn edits_are_read_in_order() {
+        let state = State::load(&case("two_edits.toml")).unwrap();
+        assert_eq!(state.edits.len(), 2);
+        assert_eq!(state.edits[0].file, "sg13g2_moslv_parm.lib");
+        assert_eq!(state.edits[1].line, "  .param sg13g2_lv_nmos_vfbo   = 1.0");
+        assert_eq!(state.edits[1].matches, 11);
+        assert_eq!(state.named_root, state.pdk_root);
+    }
+
+    #[test]
+    fn unknown_or_missing_keys_of_a_state_file_fail() {
+        let error = format!("{:#}", State::load(&case("unknown_key.toml")).unwrap_err());
+        assert!(error.contains("unknown field `reltol`"), "{}", error);
+        let error = format!("{:#}", State::load(&case("edit_unknown_key.toml")).unwrap_err());
+        assert!(error.contains("unknown field `comment`"), "{}", error);
+        let error = format!("{:#}", State::load(&case("edit_without_replacement.toml")).unwrap_err());
+        assert!(error.contains("missing field `replacement`"), "{}", error);
+        let error = format!("{:#}", State::load(&case("edit_without_matches.toml")).unwrap_err());
+        assert!(error.contains("missing field `matches`"), "{}", error);
     }
 
     #[test]

@@ -64,6 +64,7 @@ pub fn state() -> State {
         header: "sg13g2_stdcell_typ_1p20V_25C".into(),
         liberty_corner: "tt".into(),
         cells: vec!["sg13g2_inv_8".into()],
+        edits: Vec::new(),
     };
     State::resolve(file, Path::new("unit.toml")).unwrap()
 }

@@ -4,6 +4,7 @@ pub mod mismatch;
 pub mod netlist;
 #[cfg(test)]
 pub(crate) mod testing;
+pub mod tree;
 pub mod verilog;
 
 pub use lef::read_area;

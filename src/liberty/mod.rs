@@ -704,6 +704,7 @@ mod tests {
             name: "unit".into(),
             source: PathBuf::from("states/unit.toml"),
             pdk_root: PathBuf::from("nokit"),
+            named_root: PathBuf::from("nokit"),
             corner: "mos_tt".into(),
             vdd,
             temperature,
@@ -711,6 +712,7 @@ mod tests {
             header: "unit_header".into(),
             liberty_corner: "tt".into(),
             cells: Vec::new(),
+            edits: Vec::new(),
         }
     }
 

@@ -388,6 +388,7 @@ mod tests {
             name: "unit".into(),
             source: PathBuf::from("states/unit.toml"),
             pdk_root: PathBuf::from("nokit"),
+            named_root: PathBuf::from("nokit"),
             corner: "mos_tt".into(),
             vdd: 1.2,
             temperature: 25.0,
@@ -395,6 +396,7 @@ mod tests {
             header: "sg13g2_stdcell_typ_1p20V_25C".into(),
             liberty_corner: "tt".into(),
             cells: vec!["sg13g2_inv_8".into(), "sg13g2_nor2_2".into()],
+            edits: Vec::new(),
         }
     }
 

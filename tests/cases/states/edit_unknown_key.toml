@@ -1,0 +1,15 @@
+name = "edited"
+pdk_root = "$PDK_ROOT"
+corner = "mos_tt"
+vdd = 1.2
+temperature = 25
+header = "sg13g2_stdcell_typ_1p20V_25C"
+liberty_corner = "tt"
+cells = ["sg13g2_inv_8"]
+
+[[edit]]
+file = "sg13g2_moslv_parm.lib"
+line = "+ vfbo = 1"
+replacement = "+ vfbo = 2"
+matches = 1
+comment = "x"
