@@ -49,6 +49,7 @@ struct StateRecord<'a> {
     state: &'a State,
     mismatch: &'a Mismatch,
     ngspice: String,
+    fingerprint: &'a kit::fingerprint::Fingerprint,
 }
 
 /// Sigma grid of every input of every cell, by cell and input.
@@ -287,9 +288,10 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     // state
     let mismatch = kit::read_mismatch(&state.models_dir())?;
     let version = ngspice_version()?;
+    let fingerprint = kit::fingerprint::fingerprint(state, &run_dir.join("fingerprint"))?;
     write_atomic(
         &run_dir.join("state.json"),
-        &serde_json::to_string_pretty(&StateRecord { state, mismatch: &mismatch, ngspice: version })?,
+        &serde_json::to_string_pretty(&StateRecord { state, mismatch: &mismatch, ngspice: version, fingerprint: &fingerprint })?,
     )?;
     eprintln!(
         "lavfwatch: device sigma from {}:{} '{}' and {}:{} '{}'",

@@ -1,3 +1,4 @@
+pub mod fingerprint;
 pub mod lef;
 pub mod liberty;
 pub mod mismatch;

@@ -1,0 +1,2 @@
+* model card
+.model made_up_nmos nmos level=1

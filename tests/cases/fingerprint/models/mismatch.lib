@@ -1,0 +1,2 @@
+* mismatch parameters
+.param vth_sigma = 0.004

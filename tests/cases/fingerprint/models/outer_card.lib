@@ -1,0 +1,2 @@
+* never loaded at mos_tt or mos_ss
+.param outer_card = 1

@@ -1,0 +1,3 @@
+* a corner section without its end
+.LIB mos_tt
+  .param corner_shift = 0
