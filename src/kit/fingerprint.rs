@@ -27,8 +27,12 @@ const TRAN_STEP: f64 = 0.2e-12;
 const TRAN_STOP: f64 = 600e-12;
 const AC_FREQUENCY: f64 = 1e6;
 
-/// Include line put into a file to learn whether ngspice reads that part of it.
-const PROBE_FILE: &str = "lavfwatch_refused_probe.lib";
+/// Parameter line put into a file to learn whether ngspice takes that part of it into
+/// the circuit. ngspice reads the include lines of every section of a library file, so
+/// a missing include would be refused in sections the corner never calls; an undefined
+/// parameter is refused only where the text is used.
+const PROBE_LINE: &str = ".param lavfwatch_probe = lavfwatch_probe_undefined";
+const PROBE_REFUSAL: &str = "Undefined parameter [lavfwatch_probe_undefined]";
 
 #[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -327,20 +331,19 @@ fn models_file_name(file: &str) -> Result<&str> {
 }
 
 /// Whether a change to `file` reaches ngspice under the state. The state's kit tree is
-/// copied to `scratch`, an include of a file that does not exist is put into the part
-/// of `file` that the corner reads (after the header of its first loaded section, or
-/// at the top of a file read whole or not read at all), and a small deck is loaded
-/// there. True when ngspice refuses the deck for that include, false when the deck
-/// loads and runs; anything else is an error.
+/// copied to `scratch`, an undefined parameter is put into the part of `file` that the
+/// corner reads (after the header of its first loaded section, or at the top of a file
+/// read whole or not read at all), and a deck with one lv nmos and one lv pmos is
+/// loaded there. True when ngspice refuses the deck for that parameter, false when the
+/// deck loads and runs; anything else is an error. Text of subcircuits that the deck
+/// does not place, as of the bench's cells, is not taken into the circuit and reads
+/// as not reaching ngspice.
 pub fn edit_reaches_simulator(state: &State, file: &str, scratch: &Path) -> Result<bool> {
     let name = models_file_name(file)?;
     let parts = loaded_parts(&state.models_dir(), &state.corner)?;
     let tree = scratch.join("kit");
     build_tree(&state.kit_root(), &tree).with_context(|| format!("cannot copy the kit tree of state {} to {}", state.name, tree.display()))?;
     let models = tree.join(KIT).join(MODELS_DIR);
-    if models.join(PROBE_FILE).exists() {
-        bail!("{} already holds {}", models.display(), PROBE_FILE);
-    }
 
     // the probe line
     let target = models.join(name);
@@ -354,7 +357,7 @@ pub fn edit_reaches_simulator(state: &State, file: &str, scratch: &Path) -> Resu
         _ => 0,
     };
     let mut probed: Vec<String> = lines.iter().map(|line| line.to_string()).collect();
-    probed.insert(at, format!(".include {}", PROBE_FILE));
+    probed.insert(at, PROBE_LINE.to_string());
     std::fs::write(&target, probed.join("\n") + "\n").with_context(|| format!("cannot write {}", target.display()))?;
 
     // load a deck on the probed tree
@@ -372,8 +375,7 @@ pub fn edit_reaches_simulator(state: &State, file: &str, scratch: &Path) -> Resu
     ngspice::prepare_dir(&dir, &probing)?;
     std::fs::write(dir.join("deck.sp"), &deck)?;
     let (stdout, stderr, status) = ngspice::run_deck(&dir, "deck.sp", &probing, || {})?;
-    let refusal = format!("Could not find include file {}", PROBE_FILE);
-    if status != 0 && (stdout.contains(&refusal) || stderr.contains(&refusal)) {
+    if status != 0 && (stdout.contains(PROBE_REFUSAL) || stderr.contains(PROBE_REFUSAL)) {
         return Ok(true);
     }
     let parsed = ngspice::parse(&stdout, &stderr, status)
