@@ -75,6 +75,10 @@ is an error.
    * - ``[options]``
      - ngspice options written to ``.options`` of every deck, as numbers or words
      - ``reltol = 1e-3``
+   * - ``[[edit]]``
+     - a replacement of lines of one model file, applied in the state's own kit
+       tree (see Model edits)
+     - none
 
 Corner sections whose names contain ``_mismatch`` or ``_stat`` are refused, because
 they draw the kit's random mismatch into every deck. The header's ``nom_voltage``
@@ -88,6 +92,115 @@ of the kit's ``libs.tech/ngspice/.spiceinit`` is placed beside each deck.
 through the source path that ``.spiceinit`` builds from ``PDK_ROOT``. A kit tree
 other than the one ``PDK_ROOT`` names must therefore be given as the state's
 ``pdk_root``, not by an absolute ``.lib`` path.
+
+Model edits
+~~~~~~~~~~~
+
+A state can change the device models without a hand-made kit tree. Each
+``[[edit]]`` table replaces lines of one file of ``libs.tech/ngspice/models``:
+
+.. code-block:: toml
+
+   [[edit]]
+   file = "sg13g2_moslv_parm.lib"
+   line = "+ vfbo          = '-0.94312*sg13g2_lv_nmos_vfbo'             vfbl          =  0.013965                    vfbw          = -0.027122"
+   replacement = "+ vfbo          = '-0.89312*sg13g2_lv_nmos_vfbo'             vfbl          =  0.013965                    vfbw          = -0.027122"
+   matches = 2
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - key
+     - meaning
+   * - ``file``
+     - bare name of a file of the models folder; a name with ``/`` or ``..`` is
+       refused
+   * - ``line``
+     - the whole text of the line, compared with trailing whitespace ignored and
+       leading whitespace kept
+   * - ``replacement``
+     - the new line
+   * - ``matches``
+     - the number of lines of the file equal to ``line``, every one of which is
+       replaced
+
+All four keys are required. A count other than ``matches`` is an error that names
+the state, the file and the lines found. The count is part of the edit because the
+model cards repeat lines: the nmos ``vfbo`` line above is the same in the
+``sg13g2_lv_nmos_psp`` and ``sg13g2_lv_nmos_psp_rf`` cards. Edits are applied in
+the order given.
+
+A state with edits runs on a kit tree of its own, ``build/kits/STATE/``. Its
+``ihp-sg13g2/libs.tech/ngspice/models`` is a real copy of the named tree's models
+folder with the edits applied, and every other entry of ``ihp-sg13g2``,
+``libs.tech`` and ``libs.tech/ngspice`` is a link into the named tree. The tree is
+removed and built again at the start of every characterisation, so a changed edit
+always lands, and two characterisations of one state must not run at once.
+``PDK_ROOT`` of every ngspice process of the state names this tree, and every kit
+file the bench reads is read through it. ``state.json`` records the tree as
+``pdk_root``, the named tree as ``named_root`` and the edits.
+
+Fingerprint
+~~~~~~~~~~~
+
+The fingerprint in ``state.json`` records the files that the state's decks load and
+a few device figures that move when a model change reaches the simulator.
+
+``files`` holds the SHA-256 of every file of the models folder, keyed by its path
+below ``ihp-sg13g2``, and of ``libs.tech/ngspice/.spiceinit`` and every
+``libs.tech/ngspice/osdi/*.osdi``. A model file is marked ``loaded`` when the corner
+section of ``cornerMOSlv.lib`` reads it. The section is followed through its
+``.include FILE`` lines, which read a file whole, and its ``.lib FILE SECTION``
+lines, which read one section of a file. Dot commands are matched without regard to
+case, file names must be bare names of the models folder, and a file that cannot be
+read is an error. At mos_tt and mos_ss the loaded files are ``cornerMOSlv.lib``,
+``sg13g2_moslv_mod.lib`` and ``sg13g2_moslv_parm.lib``. The ``.spiceinit`` and the
+OSDI binaries are always marked loaded.
+
+``reference`` holds the figures of one deck rendered from
+``templates/fingerprint.sp`` and run with the state's ``PDK_ROOT``, corner,
+temperature, options and supply. The devices are the kit's ``sg13_lv_nmos`` and
+``sg13_lv_pmos`` with w = 1 um and l = 0.13 um. Every figure must be finite and
+positive, and is printed with six significant digits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - figure
+     - condition
+     - installed kit, mos_tt, 25 C, 1.2 V
+   * - ``nmos_drain_current_a``, ``pmos_drain_current_a``
+     - \|Vgs\| = \|Vds\| = vdd, current into the nmos drain and out of the pmos
+       drain
+     - 401.136 uA, 211.696 uA
+   * - ``nmos_gate_capacitance_off_f``, ``pmos_gate_capacitance_off_f``
+     - Vgs = 0 with drain, source and bulk on the source rail, from an AC run at
+       1 MHz as -Im(I)/(2 pi f)
+     - 1.31241 fF, 1.08423 fF
+   * - ``nmos_gate_capacitance_on_f``, ``pmos_gate_capacitance_on_f``
+     - \|Vgs\| = vdd, otherwise as above
+     - 2.00271 fF, 1.64193 fF
+   * - ``inv_1_rise_delay_s``, ``inv_1_fall_delay_s``
+     - sg13g2_inv_1 as the bench builds it, driven by a 50 ps ramp from 0 to vdd
+       into 10 fF, 50% to 50%, each edge from its operating point, named by the
+       output edge
+     - 50.0881 ps, 43.8402 ps
+
+``ngspice`` holds the version line of ``ngspice --version``.
+
+A loaded file can change with no figure moving. Whether such a change reaches
+ngspice is decided by a probe. The state's kit tree is copied to a scratch folder as
+for an edit, and the line ``.param lavfwatch_probe = lavfwatch_probe_undefined`` is
+put into the part of the file that the corner reads: after the header of the first
+section read, or at the top of a file read whole or not read at all. A deck with one
+lv nmos and one lv pmos is then loaded there. The change reaches ngspice when
+ngspice refuses this deck for the undefined parameter, and does not when the deck
+runs. Any other outcome is an error. An include of a missing file cannot serve as
+the probe, because ngspice reads the include lines of every section of a library
+file, also of sections the corner never calls. Such an include in
+``sg13g2_moslv_mismatch.lib`` was refused at mos_tt.
 
 
 Stages and run folder
@@ -107,8 +220,9 @@ characterisation, so every characterisation simulates every run it needs.
      - does
      - writes
    * - state
-     - resolves the state, reads the mismatch lines, asks ngspice for its version
-     - ``state.json``
+     - resolves the state, builds its kit tree when it has edits, reads the
+       mismatch lines and takes the fingerprint
+     - ``state.json``, ``fingerprint/``
    * - cells
      - reads each cell from the kit, simulates its truth table, plans the timed
        paths and the mapping route, and draws its Monte Carlo population
@@ -150,8 +264,12 @@ of its finished passes.
    * - file
      - holds
    * - ``state.json``
-     - the resolved state, the two mismatch coefficients with the file, line
-       number and text each was read from, and the ngspice version
+     - the resolved state (``state``), the two mismatch coefficients with the
+       file, line number and text each was read from (``mismatch``), the ngspice
+       version (``ngspice``) and the fingerprint (``fingerprint``)
+   * - ``fingerprint/``
+     - the fingerprint deck ``deck.sp`` with its ``.spiceinit``, and
+       ``ngspice.out`` and ``ngspice.err`` of its session
    * - ``cells.json``
      - for each cell its pins, area, truth table, function, devices with their
        sigma, simulated and default arcs, kit index and nominal grid, and the kit
@@ -1456,7 +1574,7 @@ each with its reason. The bench has neither the cluster estimator with its
 additivity check and planted fault nor the design of experiments, runs no estimator
 study, and takes no supply, temperature or corner sensitivity. The baseline on the
 installed kit at mos_tt is the only state, and no slow or fast corner is
-characterised. There is no state fingerprint, no result cache, no diff report, no
+characterised. There is no result cache, no diff report, no
 check of common random numbers across states and job splits, and no regression
 state. The commands ``study``, ``diff``, ``watch`` and ``run-job`` and the options
 ``--estimator``, ``--no-cache`` and ``--plan-only`` do not exist yet. CI

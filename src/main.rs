@@ -89,7 +89,7 @@ fn run() -> Result<()> {
             lavfwatch::files::write_atomic(&out, &text)
         }
         Command::Paths { state, build } => {
-            let state = State::load(&state)?;
+            let state = lavfwatch::kit::tree::prepare_kit(&State::load(&state)?, &build)?;
             let run_dir = state.run_dir(&build);
             let report = lavfwatch::characterize::paths_on_run(&state, &run_dir)?;
             verdict(&report, std::path::Path::new("signoff/pending"))

@@ -58,7 +58,9 @@ fn inv_8_fall_delay(state: &State, dir: &Path) -> f64 {
     let cells = BTreeMap::from([(cell.name.clone(), cell)]);
     let pool = Pool { state, cells: &cells, thresholds, run_dir: dir.join("runs"), workers: 1 };
     let (results, _) = pool.run(std::slice::from_ref(&job)).unwrap_or_else(|error| panic!("{:#}", error));
-    results[&job.id].runs[&0]["cell_fall"]
+    let delay = results[&job.id].runs[&0]["cell_fall"];
+    eprintln!("sg13g2_inv_8 cell_fall at {} ns, {} pF under {}: {:.4} ps", slew, load, state.pdk_root.display(), delay / PS);
+    delay
 }
 
 #[test]
@@ -71,7 +73,7 @@ fn nmos_vfbo_edit_moves_the_inv_8_fall_delay() {
     let state = edited("vfbo", VFBO, &VFBO.replace("-0.94312", "-0.89312"), 2, &dir.join("build"));
     assert_eq!(state.pdk_root, dir.join("build/kits/vfbo"));
     let after = inv_8_fall_delay(&state, &dir.join("edited"));
-    eprintln!("sg13g2_inv_8 cell_fall at the first kit slew and load: {:.4} ps on the installed kit, {:.4} ps with nmos vfbo -0.89312", before / PS, after / PS);
+    eprintln!("nmos vfbo -0.94312 to -0.89312 moved cell_fall by {:+.4} ps", (after - before) / PS);
     assert!((after - before).abs() > 1.0 * PS, "the edit moved cell_fall by {} s only", after - before);
 
     // the edit stays out of the installed kit

@@ -447,6 +447,19 @@ mod tests {
     }
 
     #[test]
+    fn fingerprint_deck_of_the_baseline() {
+        let state = crate::cells::testing::state();
+        let deck = render_fingerprint_deck(&state).unwrap();
+        assert!(deck.starts_with("* lavfwatch fingerprint"), "{}", deck);
+        for line in [".lib cornerMOSlv.lib mos_tt", ".temp 25.0", ".options reltol=0.001 noinit", "xinv y a vdd vss sg13g2_inv_1", "cload y 0 1e-14", "set num_threads=1"] {
+            assert_eq!(deck.lines().filter(|text| *text == line).count(), 1, "{} in\n{}", line, deck);
+        }
+        assert!(deck.contains("VSH_XN0 A g_XN0 dc 0") && deck.contains("VSH_XP0 g_XP0 A dc 0"), "{}", deck);
+        assert_eq!(deck.lines().filter(|text| text.starts_with("echo lavf 0 ")).count(), 1);
+        assert!(!deck.contains("{{") && !deck.contains("{%"));
+    }
+
+    #[test]
     fn reference_figures_are_named_with_units() {
         let values = BTreeMap::from([
             ("nmos_drain_current_a", 4.0e-4),
