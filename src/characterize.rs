@@ -54,6 +54,7 @@ struct StateRecord<'a> {
     state: &'a State,
     mismatch: &'a Mismatch,
     ngspice: String,
+    fingerprint: &'a kit::fingerprint::Fingerprint,
 }
 
 /// Sigma grid of every input of every cell, by cell and input.
@@ -284,16 +285,19 @@ pub fn read_grids(path: &Path, cells: &BTreeMap<String, Cell>) -> Result<Grids> 
 }
 
 pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
+    // every later stage runs on the state's own kit tree
+    let state = &kit::tree::prepare_kit(state, &options.build)?;
     let run_dir = state.run_dir(&options.build);
     std::fs::create_dir_all(&run_dir).with_context(|| format!("cannot create {}", run_dir.display()))?;
 
     // state
     let mismatch = kit::read_mismatch(&state.models_dir())?;
     let version = ngspice_version()?;
-    let cache = Cache::open(&options.build, state, &version, !options.no_cache)?;
+    let fingerprint = kit::fingerprint::fingerprint(state, &run_dir.join("fingerprint"))?;
+    let cache = Cache::open(&options.build, state, &fingerprint, !options.no_cache)?;
     write_atomic(
         &run_dir.join("state.json"),
-        &serde_json::to_string_pretty(&StateRecord { state, mismatch: &mismatch, ngspice: version })?,
+        &serde_json::to_string_pretty(&StateRecord { state, mismatch: &mismatch, ngspice: version, fingerprint: &fingerprint })?,
     )?;
     eprintln!(
         "lavfwatch: device sigma from {}:{} '{}' and {}:{} '{}'",

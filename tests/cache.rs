@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use lavfwatch::cells::{build_cell, Cell};
-use lavfwatch::characterize::ngspice_version;
+use lavfwatch::kit::fingerprint::{fingerprint, Fingerprint};
 use lavfwatch::estimate::sample::population;
 use lavfwatch::kit::read_liberty_header;
 use lavfwatch::simulate::bench::Bench;
@@ -51,6 +51,10 @@ impl Setup {
     }
 }
 
+fn fingerprint_of(state: &State, dir: &Path) -> Fingerprint {
+    fingerprint(state, &dir.join("fingerprint")).unwrap()
+}
+
 fn sensitivity(points: &[Point]) -> Vec<(Point, What)> {
     points.iter().map(|point| (point.clone(), What::Sensitivity)).collect()
 }
@@ -84,8 +88,7 @@ fn a_rerun_simulates_only_the_runs_without_a_result() {
     let setup = Setup::new(State::load(Path::new("states/baseline.toml")).unwrap(), &dir);
     let devices = setup.cells[INV].devices.len();
     let per_point = 1 + devices + 1;
-    let version = ngspice_version().unwrap();
-    let cache = Cache::open(&dir.join("build"), &setup.state, &version, true).unwrap();
+    let cache = Cache::open(&dir.join("build"), &setup.state, &fingerprint_of(&setup.state, &dir), true).unwrap();
     let two = setup.points(2);
     let three = setup.points(3);
 
@@ -105,7 +108,7 @@ fn a_rerun_simulates_only_the_runs_without_a_result() {
     assert_eq!(simulated(&more), per_point);
     assert_eq!(more.cached, 2 * per_point);
 
-    let fresh = Cache::open(&dir.join("build"), &setup.state, &version, false).unwrap();
+    let fresh = Cache::open(&dir.join("build"), &setup.state, &fingerprint_of(&setup.state, &dir), false).unwrap();
     let mut split = setup.bench(&dir.join("split"), &fresh, 1, 3);
     split.ensure("split", &sensitivity(&three)).unwrap();
     assert_eq!(simulated(&split), 3 * per_point);
@@ -152,10 +155,9 @@ fn edited_corner_parameter_is_simulated_again() {
     file.pdk_root = root.display().to_string();
     let state = State::resolve(file, &dir.join("state.toml")).unwrap();
     let setup = Setup::new(state, &dir);
-    let version = ngspice_version().unwrap();
     let point = setup.points(1);
 
-    let cache = Cache::open(&dir.join("build"), &setup.state, &version, true).unwrap();
+    let cache = Cache::open(&dir.join("build"), &setup.state, &fingerprint_of(&setup.state, &dir), true).unwrap();
     let mut before = setup.bench(&dir.join("before"), &cache, 2, 400);
     before.ensure("before", &sensitivity(&point)).unwrap();
     assert!(simulated(&before) > 0);
@@ -169,7 +171,7 @@ fn edited_corner_parameter_is_simulated_again() {
     let edited = format!("{}{}{}", &text[..at], ".param sg13g2_lv_nmos_vfbo   = 1.02\n", &text[at + line.len()..]);
     std::fs::write(&corner, edited).unwrap();
 
-    let cache = Cache::open(&dir.join("build"), &setup.state, &version, true).unwrap();
+    let cache = Cache::open(&dir.join("build"), &setup.state, &fingerprint_of(&setup.state, &dir), true).unwrap();
     let mut after = setup.bench(&dir.join("after"), &cache, 2, 400);
     after.ensure("after", &sensitivity(&point)).unwrap();
     assert_eq!(after.cached, 0, "a run of the edited kit was answered from the cache");

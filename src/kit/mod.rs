@@ -1,9 +1,11 @@
+pub mod fingerprint;
 pub mod lef;
 pub mod liberty;
 pub mod mismatch;
 pub mod netlist;
 #[cfg(test)]
 pub(crate) mod testing;
+pub mod tree;
 pub mod verilog;
 
 pub use lef::read_area;

@@ -1,9 +1,9 @@
 use anyhow::{bail, Context, Result};
 use sha2::{Digest, Sha256};
-use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::files::write_atomic;
+use crate::kit::fingerprint::Fingerprint;
 use crate::simulate::ngspice::RunValues;
 use crate::state::{State, KIT};
 
@@ -23,10 +23,10 @@ pub struct Cache {
 const KEY_VERSION: &str = "lavfwatch run key 1";
 
 impl Cache {
-    pub fn open(build: &Path, state: &State, ngspice_version: &str, read: bool) -> Result<Cache> {
+    pub fn open(build: &Path, state: &State, fingerprint: &Fingerprint, read: bool) -> Result<Cache> {
         let dir = build.join("cache");
         std::fs::create_dir_all(&dir).with_context(|| format!("cannot create cache folder {}", dir.display()))?;
-        Ok(Cache { dir, salt: salt(state, ngspice_version)?, read })
+        Ok(Cache { dir, salt: salt(state, fingerprint)?, read })
     }
 
     pub fn key(&self, deck: &str) -> String {
@@ -72,37 +72,20 @@ fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|byte| format!("{:02x}", byte)).collect()
 }
 
-pub fn file_sha256(path: &Path) -> Result<String> {
-    let bytes = std::fs::read(path).with_context(|| format!("cannot read {} to hash it", path.display()))?;
-    Ok(hex(&Sha256::digest(&bytes)))
-}
-
 /// Everything outside a deck that can change a run's numbers: the ngspice version,
-/// PDK_ROOT and PDK, every file of the models folder (a superset of the files that the
-/// corner section loads, cornerMOSlv.lib included), the .spiceinit and every OSDI binary.
-pub fn salt(state: &State, ngspice_version: &str) -> Result<String> {
-    let mut text = format!("ngspice {}\nPDK_ROOT {}\nPDK {}\n", ngspice_version, state.pdk_root.display(), KIT);
-    let mut files: BTreeMap<String, PathBuf> = BTreeMap::new();
-    for (folder, extension) in [(state.models_dir(), None), (state.osdi_dir(), Some("osdi"))] {
-        let entries = std::fs::read_dir(&folder).with_context(|| format!("cannot list {}", folder.display()))?;
-        for entry in entries {
-            let path = entry?.path();
-            if !path.is_file() || extension.is_some_and(|wanted| path.extension().and_then(|e| e.to_str()) != Some(wanted)) {
-                continue;
-            }
-            let name = path.strip_prefix(state.kit_root()).unwrap_or(&path).display().to_string();
-            files.insert(name, path);
-        }
+/// PDK_ROOT and PDK, and the fingerprint's hash of every file of the models folder (a
+/// superset of the files that the corner section loads, cornerMOSlv.lib included), the
+/// .spiceinit and every OSDI binary.
+pub fn salt(state: &State, fingerprint: &Fingerprint) -> Result<String> {
+    let mut text = format!("ngspice {}\nPDK_ROOT {}\nPDK {}\n", fingerprint.ngspice, state.pdk_root.display(), KIT);
+    if !fingerprint.files.keys().any(|name| name.ends_with("/cornerMOSlv.lib")) {
+        bail!("the fingerprint of state {} holds no cornerMOSlv.lib", state.name);
     }
-    if !files.keys().any(|name| name.ends_with("cornerMOSlv.lib")) {
-        bail!("{} holds no cornerMOSlv.lib", state.models_dir().display());
+    if !fingerprint.files.keys().any(|name| name.ends_with(".spiceinit")) || !fingerprint.files.keys().any(|name| name.ends_with(".osdi")) {
+        bail!("the fingerprint of state {} lacks the .spiceinit or the OSDI binaries", state.name);
     }
-    if !files.keys().any(|name| name.ends_with(".osdi")) {
-        bail!("{} holds no OSDI binary", state.osdi_dir().display());
-    }
-    files.insert(".spiceinit".to_string(), state.spiceinit());
-    for (name, path) in &files {
-        text.push_str(&format!("{} {}\n", name, file_sha256(path)?));
+    for (name, record) in &fingerprint.files {
+        text.push_str(&format!("{} {}\n", name, record.sha256));
     }
     Ok(hex(&Sha256::digest(text.as_bytes())))
 }
