@@ -747,6 +747,35 @@ stepping. The job fails on any of the following:
 
 No failed run gets a default value.
 
+Result cache
+~~~~~~~~~~~~
+
+Every run that passes its job's checks is kept in ``BUILD/cache``, one file a run
+holding the values that ngspice printed for it. The file is named by the run's key,
+the SHA-256 of the deck and control program that would simulate that run alone and
+of everything outside the deck that can change its numbers:
+
+* the ngspice version, ``PDK_ROOT`` and ``PDK``
+* the fingerprint's hash of every file of the models folder, cornerMOSlv.lib
+  included, of the .spiceinit and of every OSDI binary
+
+Before a job starts, each of its runs is looked up by key. A job whose runs are all
+held is not simulated, and the rest of a job is simulated as one deck. Cached values
+go through the same checks and unit conversions as fresh ones, and the job's result
+file is written as if every run had been simulated. The step rule is part of the
+deck, so a changed step misses the cache. A model file edited in place under the
+same ``PDK_ROOT`` misses it too (``tests/cache.rs`` edits a ``.param`` of the mos_tt
+section of a copied cornerMOSlv.lib and finds every run simulated again).
+
+Keys are per run and not per job, so a rerun with another worker count, job size
+or cell selection finds the runs it shares with an earlier run. This relies on a
+run giving the same values in any job, which CI checks on sg13g2_inv_8 (see Common
+random numbers). A characterisation that was stopped part way and started again
+simulates only the runs without a result, because each job's runs are filed as the
+job ends. ``--no-cache`` reads no cached run and still files the new ones. The
+benchmark counts only the transients simulated, and each pass reports how many of
+its runs came from the cache.
+
 
 Measurements
 ------------
