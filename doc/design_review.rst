@@ -10,8 +10,7 @@ the fix or the reason for none, and the test or run that covers it. A case whose
 part is not built yet has its row in signoff/pending, named in the last column.
 
 Unit tests are named as ``module::tests::name`` with the module path under src/,
-and the tests in tests/second_simulation.rs and tests/sigma_checks.rs as
-``second_simulation::name`` and ``sigma_checks::name``. "The baseline run" is
+and the tests in tests/FILE.rs as ``FILE::name``. "The baseline run" is
 ``lavfwatch characterize states/baseline.toml`` with its check.json, and "signoff"
 is ``signoff run signoff/sg13g2.toml``. "The runs of 2026-12-20" are
 ``lavfwatch characterize states/baseline.toml --cells CELL --no-paths`` for
@@ -34,9 +33,12 @@ Findings of the architecture review
      - An edited model file is answered from the result cache, because the deck
        names the corner library by path and the key misses the file contents.
      - high
-     - Not built yet. This release has no result cache, so every
-       characterisation simulates every job and no old result is reused.
-     - pending row ``plan:state:result_cache``
+     - Each run is cached under the SHA-256 of its one-run deck and control
+       program, the ngspice version, ``PDK_ROOT``, ``PDK`` and the fingerprint's
+       hash of every model file, the .spiceinit and every OSDI binary.
+     - ``cache::edited_corner_parameter_is_simulated_again``,
+       ``cache::a_rerun_simulates_only_the_runs_without_a_result``,
+       ``simulate::cache::tests::key_changes_with_the_deck_and_the_salt``
    * - R2
      - The 5% standard error of a 200-sample sigma fails a correct build against
        the 15% bound on some seeds, and a fixed seed fails on every run.
@@ -261,9 +263,11 @@ Cases of the second review
      - The job key leaves out cornerMOSlv.lib itself, so an edited corner
        ``.param`` is answered from the cache.
      - high
-     - Not built yet. The fingerprint and the key must hash cornerMOSlv.lib and
-       every generated section file.
-     - pending rows ``plan:state:fingerprint``, ``plan:state:result_cache``
+     - The fingerprint hashes every file of the models folder, cornerMOSlv.lib
+       included, and the cache key holds those hashes. The bench generates no
+       section file in this release.
+     - ``cache::edited_corner_parameter_is_simulated_again`` (a ``.param`` of the
+       mos_tt section edited in place under the same ``PDK_ROOT``)
    * - C3
      - The diff stops with an error on a model edit that truly moves nothing.
      - medium
