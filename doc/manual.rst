@@ -1211,6 +1211,32 @@ result line, such as a warning, a setup problem or a limit violation, fails the
 step. The mapping passes when every mapped cell is a cell of the library and the
 worst path is positive.
 
+Common random numbers
+~~~~~~~~~~~~~~~~~~~~~
+
+A before and an after state are compared with common random numbers: each cell's
+Monte Carlo population depends only on the fixed seed, the cell name, its device
+names and the sample count, and a run's values depend only on its own deck. Three
+checks hold this.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - check
+     - where
+   * - the population hash of each cell is the same in both states
+     - the diff refuses two folders whose hashes differ (see Diff report)
+   * - a run gives the same values in any job split
+     - ``tests/cache.rs`` runs three points of sg13g2_inv_8 on two workers with
+       400-run jobs and again on one worker with 3-run jobs, and compares every
+       value bit for bit. CI characterises sg13g2_inv_8 a second time with
+       ``--no-cache --jobs 1 --job-size 97`` on the baseline's sigma grid into
+       ``build/crn`` and compares its library and sensitivity table byte for byte
+       with the baseline run's, which ran on two workers with 400-run jobs
+   * - a state compared with itself flags nothing
+     - the diff's own test, and CI's diff of the baseline run folder with itself
+
 Sign-off
 ~~~~~~~~
 
