@@ -153,6 +153,8 @@ pub fn plan_paths(cells: &BTreeMap<String, Cell>) -> Result<(Vec<&'static paths:
 pub struct CheckReport {
     pub state: String,
     pub corner: String,
+    /// the estimator of the Liberty sigma tables
+    pub estimator: String,
     pub cells: Vec<CellCheck>,
     pub written: Vec<String>,
     pub left_out: Vec<String>,
@@ -525,6 +527,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     let mut report = CheckReport {
         state: state.name.clone(),
         corner: state.liberty_corner.clone(),
+        estimator: "sensitivity".to_string(),
         cells: Vec::new(),
         written: Vec::new(),
         left_out: Vec::new(),
@@ -999,6 +1002,7 @@ mod tests {
         CheckReport {
             state: "baseline".into(),
             corner: "tt".into(),
+            estimator: "sensitivity".into(),
             cells: vec![CellCheck {
                 cell: "unit_inv".into(),
                 devices: vec![],
