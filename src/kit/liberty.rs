@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::table::Table;
-use crate::units::{prefix_factor, NS};
+use crate::units::{prefix_factor, NS, PF};
 
 /// One group of the Liberty header, kept as text.
 #[derive(Serialize, Deserialize, Clone, Debug)]
@@ -668,6 +668,46 @@ pub fn read_timing_groups(path: &Path, cell: &str) -> Result<Vec<TimingGroup>> {
     Ok(groups)
 }
 
+/// Capacitance of one input pin as a Liberty file gives it, pF.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LibertyCapacitance {
+    pub pin: String,
+    pub rise: f64,
+    pub fall: f64,
+    /// the `capacitance` attribute
+    pub mean: f64,
+}
+
+/// rise_capacitance, fall_capacitance and capacitance of every input pin of a cell,
+/// scaled from the library's capacitive_load_unit to pF. A missing attribute fails.
+pub fn read_pin_capacitances(path: &Path, cell: &str) -> Result<Vec<LibertyCapacitance>> {
+    let raw = read_text(path)?;
+    let text = clean_liberty(path, &raw)?;
+    let liberty = parse_liberty(path, &raw, &text)?;
+    let unit = complex(&liberty.body, "capacitive_load_unit").with_context(|| format!("{} has no capacitive_load_unit", path.display()))?;
+    let scale = parse_load_unit(unit).with_context(|| format!("{}: capacitive_load_unit", path.display()))? / PF;
+    let mut pins = Vec::new();
+    for item in liberty.cell(cell)?.body {
+        let Item::Group { kind: "pin", args, start, body, .. } = item else { continue };
+        let names = names(args);
+        let group = format!("pin ({}) of cell {}", names.join(", "), cell);
+        if liberty.attribute(body, "direction", &group, *start)? != Some("input") {
+            continue;
+        }
+        let number = |name: &str| -> Result<f64> {
+            let value = liberty
+                .attribute(body, name, &group, *start)?
+                .with_context(|| format!("{} line {}: {} has no {}", path.display(), liberty.line(*start), group, name))?;
+            Ok(parse_number(value).with_context(|| format!("{} line {}: {} of {}", path.display(), liberty.line(*start), name, group))? * scale)
+        };
+        let (rise, fall, mean) = (number("rise_capacitance")?, number("fall_capacitance")?, number("capacitance")?);
+        for name in names {
+            pins.push(LibertyCapacitance { pin: name.to_string(), rise, fall, mean });
+        }
+    }
+    Ok(pins)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -850,6 +890,26 @@ mod tests {
         }
         let outside = format!("{}delay_model : table_lookup;\n", text);
         assert!(parse_liberty_cells(&path, &outside).unwrap_err().to_string().contains("outside the library"));
+    }
+
+    #[test]
+    fn pin_capacitances_in_the_library_unit() {
+        let dir = std::env::temp_dir().join(format!("lavfwatch-pin-capacitance-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("unit.lib");
+        let pin = "    pin (A, B) {\n      direction : \"input\";\n      capacitance : 2.5;\n      rise_capacitance : 3;\n      fall_capacitance : 2;\n    }\n";
+        let text = format!("library (unit) {{\n  capacitive_load_unit (1,ff);\n  cell (unit_nand2) {{\n{}    pin (Y) {{ direction : output; }}\n  }}\n}}\n", pin);
+        std::fs::write(&path, &text).unwrap();
+        let pins = read_pin_capacitances(&path, "unit_nand2").unwrap();
+        assert_eq!(pins.iter().map(|pin| pin.pin.as_str()).collect::<Vec<_>>(), ["A", "B"]);
+        assert_eq!((pins[1].rise, pins[1].fall, pins[1].mean), (3e-3, 2e-3, 2.5e-3));
+
+        std::fs::write(&path, text.replace("      fall_capacitance : 2;\n", "")).unwrap();
+        let error = read_pin_capacitances(&path, "unit_nand2").unwrap_err().to_string();
+        assert!(error.contains("line 4") && error.contains("pin (A, B) of cell unit_nand2 has no fall_capacitance"), "{}", error);
+        std::fs::write(&path, text.replace("rise_capacitance : 3;", "rise_capacitance : high;")).unwrap();
+        assert!(format!("{:#}", read_pin_capacitances(&path, "unit_nand2").unwrap_err()).contains("'high' is not a number"));
+        std::fs::remove_dir_all(&dir).ok();
     }
 
     #[test]
