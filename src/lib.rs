@@ -1,5 +1,6 @@
 pub mod cells;
 pub mod characterize;
+pub mod diff;
 pub mod estimate;
 pub mod files;
 pub mod kit;

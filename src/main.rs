@@ -43,6 +43,14 @@ enum Command {
         #[arg(long, default_value = "report/benchmark.json")]
         out: PathBuf,
     },
+    /// Compare two characterised run folders entry by entry and write the diff report.
+    Diff {
+        before: PathBuf,
+        after: PathBuf,
+        /// report folder (default: build/diffs/BEFORE_STATE-AFTER_STATE)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
     /// Time the chains in OpenSTA against ngspice, and map a design with Yosys, on a characterised state.
     Paths {
         state: PathBuf,
@@ -87,6 +95,25 @@ fn run() -> Result<()> {
                 std::fs::create_dir_all(parent)?;
             }
             lavfwatch::files::write_atomic(&out, &text)
+        }
+        Command::Diff { before, after, out } => {
+            // the test of the after state's kit tree is wired in with the fingerprint
+            let reaches = |file: &str| -> Result<bool> {
+                anyhow::bail!("the loaded file {} changed and nothing moved, and this build has no test of whether its edit reached the simulator", file)
+            };
+            let (diff, out) = lavfwatch::diff::diff_folders(&before, &after, out.as_deref(), reaches)?;
+            let summary = &diff.summary;
+            println!(
+                "diff {} -> {}: {} of {} arcs and {} of {} input pins moved; report in {}",
+                diff.before.state,
+                diff.after.state,
+                summary.arcs.moved,
+                summary.arcs.compared,
+                summary.pins.moved,
+                summary.pins.compared,
+                out.display()
+            );
+            Ok(())
         }
         Command::Paths { state, build } => {
             let state = State::load(&state)?;

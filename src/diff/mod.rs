@@ -1,0 +1,548 @@
+pub mod plot;
+pub mod report;
+pub mod run;
+pub mod states;
+#[cfg(test)]
+mod tests;
+
+use anyhow::{bail, Context, Result};
+use serde::Serialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use crate::estimate::check::{Check, SigmaItem};
+use crate::estimate::KINDS;
+use crate::table::Table;
+use crate::units::PS_IN_NS;
+
+pub use run::{read_run, Fingerprint, FingerprintFile, Run, StateRecord};
+pub use states::{StateDiff, STOP};
+
+/// Share of the before value that a delay or transition entry may move by.
+pub const NOMINAL_SHARE: f64 = 0.01;
+/// Change of a delay or transition entry that is never counted as moved, ps.
+pub const NOMINAL_FLOOR_PS: f64 = 0.5;
+/// Share of the before value that a sigma entry may move by.
+pub const SIGMA_SHARE: f64 = 0.05;
+/// Change of a sigma entry that is never counted as moved, ps.
+pub const SIGMA_FLOOR_PS: f64 = 0.1;
+/// Share of the before value that a pin capacitance may move by.
+pub const CAPACITANCE_SHARE: f64 = 0.01;
+
+/// fF in a pF.
+const FF_IN_PF: f64 = 1e3;
+
+#[derive(Serialize, Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+#[serde(rename_all = "snake_case")]
+pub enum Kind {
+    Delay,
+    Transition,
+    Sigma,
+    Capacitance,
+}
+
+pub const ALL_KINDS: [Kind; 4] = [Kind::Delay, Kind::Transition, Kind::Sigma, Kind::Capacitance];
+
+impl Kind {
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Delay => "delay",
+            Kind::Transition => "transition",
+            Kind::Sigma => "sigma",
+            Kind::Capacitance => "capacitance",
+        }
+    }
+
+    pub fn unit(self) -> &'static str {
+        match self {
+            Kind::Capacitance => "fF",
+            _ => "ps",
+        }
+    }
+
+    /// Share of the before value that an entry may move by.
+    pub fn share(self) -> f64 {
+        match self {
+            Kind::Delay | Kind::Transition => NOMINAL_SHARE,
+            Kind::Sigma => SIGMA_SHARE,
+            Kind::Capacitance => CAPACITANCE_SHARE,
+        }
+    }
+
+    /// Largest change that is not counted as moved, in the kind's unit.
+    pub fn limit(self, before: f64) -> f64 {
+        let floor = match self {
+            Kind::Delay | Kind::Transition => NOMINAL_FLOOR_PS,
+            Kind::Sigma => SIGMA_FLOOR_PS,
+            Kind::Capacitance => 0.0,
+        };
+        (self.share() * before.abs()).max(floor)
+    }
+}
+
+/// The eight tables of a written arc: the nominal tables in KINDS order, then the sigma tables.
+pub fn table_names() -> Vec<(String, Kind)> {
+    let nominal = KINDS.iter().map(|kind| (kind.to_string(), if kind.starts_with("cell_") { Kind::Delay } else { Kind::Transition }));
+    let sigma = KINDS.iter().map(|kind| (format!("ocv_sigma_{}", kind), Kind::Sigma));
+    nominal.chain(sigma).collect()
+}
+
+/// One value compared, in the unit of its kind. The relative change is missing where
+/// the before value is zero.
+#[derive(Serialize, Clone, Debug, PartialEq)]
+pub struct Compared {
+    pub before: f64,
+    pub after: f64,
+    pub change: f64,
+    pub relative_change: Option<f64>,
+    pub limit: f64,
+    pub moved: bool,
+}
+
+impl Compared {
+    pub fn new(kind: Kind, before: f64, after: f64) -> Compared {
+        let change = after - before;
+        let limit = kind.limit(before);
+        Compared { before, after, change, relative_change: (before != 0.0).then(|| change / before), limit, moved: change.abs() > limit }
+    }
+}
+
+/// A table entry both folders hold; slew in ns, load in pF.
+#[derive(Serialize, Clone, Debug, PartialEq)]
+pub struct Entry {
+    pub slew: f64,
+    pub load: f64,
+    #[serde(flatten)]
+    pub value: Compared,
+}
+
+#[derive(Serialize, Clone, Debug)]
+pub struct TableDiff {
+    pub table: String,
+    pub kind: Kind,
+    pub unit: &'static str,
+    pub moved: bool,
+    pub entries: Vec<Entry>,
+    /// (slew ns, load pF) of entries that one folder holds alone
+    pub only_before: Vec<(f64, f64)>,
+    pub only_after: Vec<(f64, f64)>,
+}
+
+#[derive(Serialize, Clone, Debug)]
+pub struct ArcDiff {
+    /// `A->Y`, or `A->Y when B&!C` for a conditional arc
+    pub arc: String,
+    pub moved: bool,
+    pub tables: Vec<TableDiff>,
+}
+
+#[derive(Serialize, Clone, Debug)]
+pub struct PinDiff {
+    pub pin: String,
+    pub unit: &'static str,
+    pub moved: bool,
+    pub rise_capacitance: Compared,
+    pub fall_capacitance: Compared,
+    pub capacitance: Compared,
+}
+
+#[derive(Serialize, Clone, Debug)]
+pub struct CellDiff {
+    pub cell: String,
+    /// an arc or a pin moved
+    pub moved: bool,
+    pub arcs: Vec<ArcDiff>,
+    pub pins: Vec<PinDiff>,
+    pub arcs_only_before: Vec<String>,
+    pub arcs_only_after: Vec<String>,
+    pub pins_only_before: Vec<String>,
+    pub pins_only_after: Vec<String>,
+}
+
+/// A cell that only one folder wrote, with what the other folder says of it.
+#[derive(Serialize, Clone, Debug, PartialEq)]
+pub struct OneSided {
+    pub cell: String,
+    pub other: String,
+}
+
+/// Arcs compared and moved of one table, or pins of the capacitance.
+#[derive(Serialize, Clone, Copy, Debug, Default, PartialEq)]
+pub struct Count {
+    pub compared: usize,
+    pub moved: usize,
+}
+
+#[derive(Serialize, Clone, Debug)]
+pub struct CellSummary {
+    pub cell: String,
+    /// arcs by table name
+    pub arcs: BTreeMap<String, Count>,
+    pub pins: Count,
+}
+
+#[derive(Serialize, Clone, Debug)]
+pub struct Summary {
+    pub cells: Vec<CellSummary>,
+    pub arcs: Count,
+    pub pins: Count,
+    /// entries by kind, pins under capacitance
+    pub entries: BTreeMap<String, Count>,
+    pub entries_only_before: usize,
+    pub entries_only_after: usize,
+}
+
+/// The Monte Carlo sigma of one tested point and kind in both folders, ps.
+#[derive(Serialize, Clone, Debug)]
+pub struct MonteCarloPoint {
+    pub cell: String,
+    pub arc: String,
+    pub kind: String,
+    pub slew: f64,
+    pub load: f64,
+    /// the side state whose Monte Carlo sigma the check took
+    pub state_before: String,
+    pub state_after: String,
+    #[serde(flatten)]
+    pub sigma: Compared,
+    pub liberty_before: f64,
+    pub liberty_after: f64,
+}
+
+/// A tested point and kind that only one folder holds.
+#[derive(Serialize, Clone, Debug, PartialEq)]
+pub struct PointKey {
+    pub cell: String,
+    pub arc: String,
+    pub kind: String,
+    pub slew: f64,
+    pub load: f64,
+}
+
+#[derive(Serialize, Clone, Debug)]
+pub struct MonteCarlo {
+    pub points: Vec<MonteCarloPoint>,
+    pub only_before: Vec<PointKey>,
+    pub only_after: Vec<PointKey>,
+}
+
+#[derive(Serialize, Clone, Debug)]
+pub struct Side {
+    pub folder: PathBuf,
+    pub state: String,
+}
+
+#[derive(Serialize, Clone, Debug)]
+pub struct Limits {
+    pub nominal_share: f64,
+    pub nominal_floor_ps: f64,
+    pub sigma_share: f64,
+    pub sigma_floor_ps: f64,
+    pub capacitance_share: f64,
+}
+
+/// The whole comparison of two run folders, as report.json holds it.
+#[derive(Serialize, Clone, Debug)]
+pub struct Diff {
+    pub before: Side,
+    pub after: Side,
+    pub limits: Limits,
+    pub summary: Summary,
+    pub states: StateDiff,
+    pub cells: Vec<CellDiff>,
+    pub cells_only_before: Vec<OneSided>,
+    pub cells_only_after: Vec<OneSided>,
+    pub monte_carlo: MonteCarlo,
+}
+
+impl Diff {
+    /// An entry, pin capacitance or fingerprint figure moved.
+    pub fn anything_moved(&self) -> bool {
+        self.cells.iter().any(|cell| cell.moved) || self.states.figures_moved()
+    }
+}
+
+/// Default out folder: build/diffs/BEFORE_STATE-AFTER_STATE.
+pub fn default_out(before: &Run, after: &Run) -> PathBuf {
+    Path::new("build").join("diffs").join(format!("{}-{}", before.name(), after.name()))
+}
+
+/// Reasons why two folders cannot be compared entry by entry.
+pub fn refusals(before: &Run, after: &Run) -> Vec<String> {
+    let mut reasons = Vec::new();
+    if before.check.estimator != after.check.estimator {
+        reasons.push(format!(
+            "the Liberty sigma of {} comes from the {} estimator and that of {} from the {} estimator",
+            before.name(),
+            before.check.estimator,
+            after.name(),
+            after.check.estimator
+        ));
+    }
+    for (name, cell) in &before.cells {
+        let Some(other) = after.cells.get(name) else { continue };
+        if cell.slews != other.slews || cell.loads != other.loads {
+            reasons.push(format!(
+                "the nominal grids of {} differ: slews {:?} and loads {:?} in {}, slews {:?} and loads {:?} in {}",
+                name,
+                cell.slews,
+                cell.loads,
+                before.name(),
+                other.slews,
+                other.loads,
+                after.name()
+            ));
+        }
+    }
+    for checked in &before.check.cells {
+        let Some(other) = after.check.cells.iter().find(|other| other.cell == checked.cell) else { continue };
+        if checked.population_hash != other.population_hash {
+            reasons.push(format!(
+                "the Monte Carlo populations of {} differ (hash {} in {}, {} in {}), so the states do not share common random numbers",
+                checked.cell,
+                checked.population_hash,
+                before.name(),
+                other.population_hash,
+                after.name()
+            ));
+        }
+    }
+    reasons
+}
+
+fn compare_tables(name: &str, kind: Kind, before: &Table, after: &Table) -> TableDiff {
+    let ps = |value: f64| value / PS_IN_NS;
+    let mut diff = TableDiff { table: name.to_string(), kind, unit: kind.unit(), moved: false, entries: Vec::new(), only_before: Vec::new(), only_after: Vec::new() };
+    for (i, slew) in before.index_1.iter().enumerate() {
+        for (j, load) in before.index_2.iter().enumerate() {
+            let row = after.index_1.iter().position(|other| other == slew);
+            let column = after.index_2.iter().position(|other| other == load);
+            match (row, column) {
+                (Some(row), Some(column)) => {
+                    let value = Compared::new(kind, ps(before.values[i][j]), ps(after.values[row][column]));
+                    diff.moved |= value.moved;
+                    diff.entries.push(Entry { slew: *slew, load: *load, value });
+                }
+                _ => diff.only_before.push((*slew, *load)),
+            }
+        }
+    }
+    for slew in &after.index_1 {
+        for load in &after.index_2 {
+            if !(before.index_1.contains(slew) && before.index_2.contains(load)) {
+                diff.only_after.push((*slew, *load));
+            }
+        }
+    }
+    diff
+}
+
+fn compare_cell(name: &str, before: &run::WrittenCell, after: &run::WrittenCell) -> CellDiff {
+    let tables = table_names();
+    let mut diff = CellDiff {
+        cell: name.to_string(),
+        moved: false,
+        arcs: Vec::new(),
+        pins: Vec::new(),
+        arcs_only_before: Vec::new(),
+        arcs_only_after: Vec::new(),
+        pins_only_before: Vec::new(),
+        pins_only_after: Vec::new(),
+    };
+    for (label, ours) in &before.arcs {
+        let Some((_, theirs)) = after.arcs.iter().find(|(other, _)| other == label) else {
+            diff.arcs_only_before.push(label.clone());
+            continue;
+        };
+        let pairs = ours.nominal.iter().chain(&ours.sigma).zip(theirs.nominal.iter().chain(&theirs.sigma));
+        let compared: Vec<TableDiff> = tables.iter().zip(pairs).map(|((table, kind), (b, a))| compare_tables(table, *kind, b, a)).collect();
+        diff.arcs.push(ArcDiff { arc: label.clone(), moved: compared.iter().any(|table| table.moved), tables: compared });
+    }
+    diff.arcs_only_after = after.arcs.iter().filter(|(label, _)| !before.arcs.iter().any(|(other, _)| other == label)).map(|(label, _)| label.clone()).collect();
+
+    let ff = |value: f64| value * FF_IN_PF;
+    for pin in &before.pins {
+        let Some(other) = after.pins.iter().find(|other| other.pin == pin.pin) else {
+            diff.pins_only_before.push(pin.pin.clone());
+            continue;
+        };
+        let compared = |b: f64, a: f64| Compared::new(Kind::Capacitance, ff(b), ff(a));
+        let rise = compared(pin.rise, other.rise);
+        let fall = compared(pin.fall, other.fall);
+        let mean = compared(pin.mean, other.mean);
+        diff.pins.push(PinDiff { pin: pin.pin.clone(), unit: Kind::Capacitance.unit(), moved: rise.moved || fall.moved || mean.moved, rise_capacitance: rise, fall_capacitance: fall, capacitance: mean });
+    }
+    diff.pins_only_after = after.pins.iter().filter(|pin| !before.pins.iter().any(|other| other.pin == pin.pin)).map(|pin| pin.pin.clone()).collect();
+    diff.moved = diff.arcs.iter().any(|arc| arc.moved) || diff.pins.iter().any(|pin| pin.moved);
+    diff
+}
+
+/// What the other folder says of a cell that it did not write.
+fn absence(run: &Run, cell: &str) -> String {
+    if run.check.left_out.iter().any(|name| name == cell) {
+        format!("left out of the {} library by its sigma check", run.name())
+    } else {
+        format!("not characterised in {}", run.name())
+    }
+}
+
+fn summarise(cells: &[CellDiff]) -> Summary {
+    let mut summary = Summary { cells: Vec::new(), arcs: Count::default(), pins: Count::default(), entries: BTreeMap::new(), entries_only_before: 0, entries_only_after: 0 };
+    for kind in ALL_KINDS {
+        summary.entries.insert(kind.name().to_string(), Count::default());
+    }
+    for cell in cells {
+        let mut arcs: BTreeMap<String, Count> = table_names().into_iter().map(|(table, _)| (table, Count::default())).collect();
+        for arc in &cell.arcs {
+            summary.arcs.compared += 1;
+            summary.arcs.moved += usize::from(arc.moved);
+            for table in &arc.tables {
+                let count = arcs.get_mut(&table.table).expect("every table name is counted");
+                count.compared += 1;
+                count.moved += usize::from(table.moved);
+                let entries = summary.entries.get_mut(table.kind.name()).expect("every kind is counted");
+                entries.compared += table.entries.len();
+                entries.moved += table.entries.iter().filter(|entry| entry.value.moved).count();
+                summary.entries_only_before += table.only_before.len();
+                summary.entries_only_after += table.only_after.len();
+            }
+        }
+        let pins = Count { compared: cell.pins.len(), moved: cell.pins.iter().filter(|pin| pin.moved).count() };
+        summary.pins.compared += pins.compared;
+        summary.pins.moved += pins.moved;
+        let entries = summary.entries.get_mut(Kind::Capacitance.name()).expect("every kind is counted");
+        for pin in &cell.pins {
+            for value in [&pin.rise_capacitance, &pin.fall_capacitance, &pin.capacitance] {
+                entries.compared += 1;
+                entries.moved += usize::from(value.moved);
+            }
+        }
+        summary.cells.push(CellSummary { cell: cell.cell.clone(), arcs, pins });
+    }
+    summary
+}
+
+fn key(item: &SigmaItem) -> PointKey {
+    PointKey { cell: item.cell.clone(), arc: item.arc.clone(), kind: item.kind.clone(), slew: item.point.0, load: item.point.1 }
+}
+
+/// The Monte Carlo items of a folder by cell, arc, kind and point; a point given twice fails.
+fn monte_carlo_items(run: &Run) -> Result<Vec<(PointKey, &SigmaItem)>> {
+    let mut items: Vec<(PointKey, &SigmaItem)> = Vec::new();
+    for checked in &run.check.cells {
+        for item in checked.items.iter().filter(|item| item.check == Check::MonteCarlo) {
+            let key = key(item);
+            if item.cell != checked.cell || items.iter().any(|(other, _)| *other == key) {
+                bail!(
+                    "{}: the Monte Carlo item of {} {} {} at {} ns, {} pF is given twice or under cell {}",
+                    run.folder.join("check.json").display(),
+                    item.cell,
+                    item.arc,
+                    item.kind,
+                    key.slew,
+                    key.load,
+                    checked.cell
+                );
+            }
+            items.push((key, item));
+        }
+    }
+    Ok(items)
+}
+
+fn compare_monte_carlo(before: &Run, after: &Run) -> Result<MonteCarlo> {
+    let ours = monte_carlo_items(before)?;
+    let theirs = monte_carlo_items(after)?;
+    let mut result = MonteCarlo { points: Vec::new(), only_before: Vec::new(), only_after: Vec::new() };
+    for (key, item) in &ours {
+        match theirs.iter().find(|(other, _)| other == key) {
+            Some((_, other)) => result.points.push(MonteCarloPoint {
+                cell: key.cell.clone(),
+                arc: key.arc.clone(),
+                kind: key.kind.clone(),
+                slew: key.slew,
+                load: key.load,
+                state_before: item.state.clone(),
+                state_after: other.state.clone(),
+                sigma: Compared::new(Kind::Sigma, item.reference_ps, other.reference_ps),
+                liberty_before: item.sigma_ps,
+                liberty_after: other.sigma_ps,
+            }),
+            None => result.only_before.push(key.clone()),
+        }
+    }
+    result.only_after = theirs.iter().filter(|(key, _)| !ours.iter().any(|(other, _)| other == key)).map(|(key, _)| key.clone()).collect();
+    Ok(result)
+}
+
+/// Compares two run folders. `reaches` is asked, for a loaded file that changed when
+/// nothing else moved, whether its edit reached the simulator; the diff stops when it
+/// did not.
+pub fn compare(before: &Run, after: &Run, reaches: impl Fn(&str) -> Result<bool>) -> Result<Diff> {
+    let reasons = refusals(before, after);
+    if !reasons.is_empty() {
+        bail!("cannot diff {} and {}: {}", before.folder.display(), after.folder.display(), reasons.join("; "));
+    }
+
+    let mut cells = Vec::new();
+    let mut cells_only_before = Vec::new();
+    for (name, written) in &before.written {
+        match after.written.get(name) {
+            Some(other) => cells.push(compare_cell(name, written, other)),
+            None => cells_only_before.push(OneSided { cell: name.clone(), other: absence(after, name) }),
+        }
+    }
+    let cells_only_after = after.written.keys().filter(|name| !before.written.contains_key(*name)).map(|name| OneSided { cell: name.clone(), other: absence(before, name) }).collect();
+
+    let mut diff = Diff {
+        before: Side { folder: before.folder.clone(), state: before.name().to_string() },
+        after: Side { folder: after.folder.clone(), state: after.name().to_string() },
+        limits: Limits {
+            nominal_share: NOMINAL_SHARE,
+            nominal_floor_ps: NOMINAL_FLOOR_PS,
+            sigma_share: SIGMA_SHARE,
+            sigma_floor_ps: SIGMA_FLOOR_PS,
+            capacitance_share: CAPACITANCE_SHARE,
+        },
+        summary: summarise(&cells),
+        states: states::compare_states(&before.record, &after.record),
+        cells,
+        cells_only_before,
+        cells_only_after,
+        monte_carlo: compare_monte_carlo(before, after)?,
+    };
+
+    // stop rule
+    let loaded: Vec<String> = diff.states.files.iter().filter(|file| file.content_changed && file.loaded).map(|file| file.path.clone()).collect();
+    if !loaded.is_empty() && !diff.anything_moved() {
+        let mut missed = Vec::new();
+        for file in loaded {
+            let reached = reaches(&file).with_context(|| format!("cannot test whether the edit of {} reached the simulator", file))?;
+            if !reached {
+                missed.push(file.clone());
+            }
+            diff.states.reach.push(states::ReachTest { file, reached });
+        }
+        if !missed.is_empty() {
+            bail!(
+                "{}: {} changed between {} and {} and is loaded by the corner section, no fingerprint figure, table entry or pin capacitance moved, and ngspice does not read the edit in the after state's kit tree",
+                STOP,
+                missed.join(", "),
+                before.name(),
+                after.name()
+            );
+        }
+    }
+    Ok(diff)
+}
+
+/// Reads both folders, compares them and writes report.json, report.md and the
+/// histograms into `out`, by default build/diffs/BEFORE_STATE-AFTER_STATE.
+pub fn diff_folders(before: &Path, after: &Path, out: Option<&Path>, reaches: impl Fn(&str) -> Result<bool>) -> Result<(Diff, PathBuf)> {
+    let before = read_run(before)?;
+    let after = read_run(after)?;
+    let diff = compare(&before, &after, reaches)?;
+    let out = out.map(Path::to_path_buf).unwrap_or_else(|| default_out(&before, &after));
+    report::write_report(&diff, &out, Path::new(plot::FONT))?;
+    Ok((diff, out))
+}
