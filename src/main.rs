@@ -3,6 +3,7 @@ use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 
 use lavfwatch::characterize::{characterize, verdict, Options};
+use lavfwatch::diff;
 use lavfwatch::state::State;
 
 #[derive(Parser)]
@@ -97,16 +98,21 @@ fn run() -> Result<()> {
             lavfwatch::files::write_atomic(&out, &text)
         }
         Command::Diff { before, after, out } => {
+            let before = diff::read_run(&before)?;
+            let after = diff::read_run(&after)?;
+            let out = out.unwrap_or_else(|| diff::default_out(&before, &after));
+
             // the test of the after state's kit tree is wired in with the fingerprint
             let reaches = |file: &str| -> Result<bool> {
                 anyhow::bail!("the loaded file {} changed and nothing moved, and this build has no test of whether its edit reached the simulator", file)
             };
-            let (diff, out) = lavfwatch::diff::diff_folders(&before, &after, out.as_deref(), reaches)?;
-            let summary = &diff.summary;
+            let report = diff::compare(&before, &after, reaches)?;
+            diff::report::write_report(&report, &out, std::path::Path::new(diff::plot::FONT))?;
+            let summary = &report.summary;
             println!(
                 "diff {} -> {}: {} of {} arcs and {} of {} input pins moved; report in {}",
-                diff.before.state,
-                diff.after.state,
+                report.before.state,
+                report.after.state,
                 summary.arcs.moved,
                 summary.arcs.compared,
                 summary.pins.moved,

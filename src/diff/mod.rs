@@ -535,14 +535,3 @@ pub fn compare(before: &Run, after: &Run, reaches: impl Fn(&str) -> Result<bool>
     }
     Ok(diff)
 }
-
-/// Reads both folders, compares them and writes report.json, report.md and the
-/// histograms into `out`, by default build/diffs/BEFORE_STATE-AFTER_STATE.
-pub fn diff_folders(before: &Path, after: &Path, out: Option<&Path>, reaches: impl Fn(&str) -> Result<bool>) -> Result<(Diff, PathBuf)> {
-    let before = read_run(before)?;
-    let after = read_run(after)?;
-    let diff = compare(&before, &after, reaches)?;
-    let out = out.map(Path::to_path_buf).unwrap_or_else(|| default_out(&before, &after));
-    report::write_report(&diff, &out, Path::new(plot::FONT))?;
-    Ok((diff, out))
-}
