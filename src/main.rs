@@ -3,6 +3,7 @@ use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 
 use lavfwatch::characterize::{characterize, verdict, Options};
+use lavfwatch::diff;
 use lavfwatch::state::State;
 
 #[derive(Parser)]
@@ -69,6 +70,14 @@ enum Command {
         #[arg(long, default_value = "report/benchmark.json")]
         out: PathBuf,
     },
+    /// Compare two characterised run folders entry by entry and write the diff report.
+    Diff {
+        before: PathBuf,
+        after: PathBuf,
+        /// report folder (default: build/diffs/BEFORE_STATE-AFTER_STATE)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
     /// Time the chains in OpenSTA against ngspice, and map a design with Yosys, on a characterised state.
     Paths {
         state: PathBuf,
@@ -129,6 +138,30 @@ fn run() -> Result<()> {
                 std::fs::create_dir_all(parent)?;
             }
             lavfwatch::files::write_atomic(&out, &text)
+        }
+        Command::Diff { before, after, out } => {
+            let before = diff::read_run(&before)?;
+            let after = diff::read_run(&after)?;
+            let out = out.unwrap_or_else(|| diff::default_out(&before, &after));
+
+            // the test of the after state's kit tree is wired in with the fingerprint
+            let reaches = |file: &str| -> Result<bool> {
+                anyhow::bail!("the loaded file {} changed and nothing moved, and this build has no test of whether its edit reached the simulator", file)
+            };
+            let report = diff::compare(&before, &after, reaches)?;
+            diff::report::write_report(&report, &out, std::path::Path::new(diff::plot::FONT))?;
+            let summary = &report.summary;
+            println!(
+                "diff {} -> {}: {} of {} arcs and {} of {} input pins moved; report in {}",
+                report.before.state,
+                report.after.state,
+                summary.arcs.moved,
+                summary.arcs.compared,
+                summary.pins.moved,
+                summary.pins.compared,
+                out.display()
+            );
+            Ok(())
         }
         Command::Paths { state, build } => {
             let state = lavfwatch::kit::tree::prepare_kit(&State::load(&state)?, &build)?;
