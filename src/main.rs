@@ -74,9 +74,15 @@ enum Command {
     Diff {
         before: PathBuf,
         after: PathBuf,
-        /// report folder (default: build/diffs/BEFORE_STATE-AFTER_STATE)
+        /// report folder (default: BUILD/diffs/BEFORE_STATE-AFTER_STATE)
         #[arg(long)]
         out: Option<PathBuf>,
+        /// build folder that holds diffs/
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// fail when any entry, pin capacitance or fingerprint figure moved
+        #[arg(long)]
+        expect_unmoved: bool,
     },
     /// Time the chains in OpenSTA against ngspice, and map a design with Yosys, on a characterised state.
     Paths {
@@ -121,7 +127,9 @@ fn run() -> Result<()> {
             options.skip_paths = no_paths;
             options.no_cache = no_cache;
             let (before_dir, after_dir) = lavfwatch::characterize::watch(&before, &after, &options)?;
-            println!("watch: {} and {} characterised on the same sigma grids", before_dir.display(), after_dir.display());
+            let out = options.build.join("diffs").join(format!("{}-{}", before.name, after.name));
+            let report = diff::diff_folders(&before_dir, &after_dir, &out)?;
+            println!("{}", diff::summary_line(&report, &out));
             Ok(())
         }
         Command::Benchmark { runs, out } => {
@@ -139,28 +147,16 @@ fn run() -> Result<()> {
             }
             lavfwatch::files::write_atomic(&out, &text)
         }
-        Command::Diff { before, after, out } => {
-            let before = diff::read_run(&before)?;
-            let after = diff::read_run(&after)?;
-            let out = out.unwrap_or_else(|| diff::default_out(&before, &after));
-
-            // the test of the after state's kit tree is wired in with the fingerprint
-            let reaches = |file: &str| -> Result<bool> {
-                anyhow::bail!("the loaded file {} changed and nothing moved, and this build has no test of whether its edit reached the simulator", file)
+        Command::Diff { before, after, out, build, expect_unmoved } => {
+            let out = match out {
+                Some(out) => out,
+                None => diff::default_out(&build, &diff::read_run(&before)?, &diff::read_run(&after)?),
             };
-            let report = diff::compare(&before, &after, reaches)?;
-            diff::report::write_report(&report, &out, std::path::Path::new(diff::plot::FONT))?;
-            let summary = &report.summary;
-            println!(
-                "diff {} -> {}: {} of {} arcs and {} of {} input pins moved; report in {}",
-                report.before.state,
-                report.after.state,
-                summary.arcs.moved,
-                summary.arcs.compared,
-                summary.pins.moved,
-                summary.pins.compared,
-                out.display()
-            );
+            let report = diff::diff_folders(&before, &after, &out)?;
+            println!("{}", diff::summary_line(&report, &out));
+            if expect_unmoved && report.anything_moved() {
+                anyhow::bail!("{} and {} were expected to agree, and the report in {} lists what moved", before.display(), after.display(), out.display());
+            }
             Ok(())
         }
         Command::Paths { state, build } => {

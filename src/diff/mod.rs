@@ -262,9 +262,41 @@ impl Diff {
     }
 }
 
-/// Default out folder: build/diffs/BEFORE_STATE-AFTER_STATE.
-pub fn default_out(before: &Run, after: &Run) -> PathBuf {
-    Path::new("build").join("diffs").join(format!("{}-{}", before.name(), after.name()))
+/// Default out folder: BUILD/diffs/BEFORE_STATE-AFTER_STATE.
+pub fn default_out(build: &Path, before: &Run, after: &Run) -> PathBuf {
+    build.join("diffs").join(format!("{}-{}", before.name(), after.name()))
+}
+
+/// Reads two run folders, compares them and writes the report. When a loaded model
+/// file changed and nothing moved, the after state's kit tree is probed in
+/// OUT/probe to tell whether the edit reached ngspice.
+pub fn diff_folders(before: &Path, after: &Path, out: &Path) -> Result<Diff> {
+    let before = read_run(before)?;
+    let after = read_run(after)?;
+    let probe = out.join("probe");
+    let reaches = |file: &str| -> Result<bool> {
+        let _ = std::fs::remove_dir_all(&probe);
+        crate::kit::fingerprint::edit_reaches_simulator(&after.record.state, file, &probe)
+            .with_context(|| format!("cannot tell whether the change of {} reached ngspice", file))
+    };
+    let report = compare(&before, &after, reaches)?;
+    report::write_report(&report, out, Path::new(plot::FONT))?;
+    Ok(report)
+}
+
+/// One line for the terminal.
+pub fn summary_line(diff: &Diff, out: &Path) -> String {
+    let summary = &diff.summary;
+    format!(
+        "diff {} -> {}: {} of {} arcs and {} of {} input pins moved; report in {}",
+        diff.before.state,
+        diff.after.state,
+        summary.arcs.moved,
+        summary.arcs.compared,
+        summary.pins.moved,
+        summary.pins.compared,
+        out.display()
+    )
 }
 
 /// Reasons why two folders cannot be compared entry by entry.

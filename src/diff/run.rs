@@ -10,15 +10,10 @@ use crate::estimate::ArcTables;
 use crate::kit::{read_pin_capacitances, LibertyCapacitance, Mismatch};
 use crate::state::State;
 
-/// One hashed file of a state's fingerprint.
-#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
-pub struct FingerprintFile {
-    pub sha256: String,
-    /// whether the corner section loads the file
-    pub loaded: bool,
-}
+pub use crate::kit::fingerprint::FileRecord as FingerprintFile;
 
-/// The fingerprint of a state as state.json holds it.
+/// The fingerprint of a state as state.json holds it, with the reference figures read
+/// by name, so that the diff lists whatever figures the two states hold.
 #[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
 pub struct Fingerprint {
     /// path below the kit root

@@ -155,6 +155,8 @@ fn record(name: &str) -> StateRecord {
             name: name.into(),
             source: PathBuf::from(format!("states/{}.toml", name)),
             pdk_root: PathBuf::from("/opt/pdk"),
+            named_root: PathBuf::from("/opt/pdk"),
+            edits: Vec::new(),
             corner: "mos_tt".into(),
             vdd: 1.2,
             temperature: 25.0,
@@ -167,7 +169,7 @@ fn record(name: &str) -> StateRecord {
         ngspice: "ngspice-45".into(),
         fingerprint: Fingerprint {
             files: BTreeMap::from([(CORNER_LIB.to_string(), file("a", true)), (PARM.to_string(), file("b", true)), (MISMATCH_LIB.to_string(), file("c", false))]),
-            reference: BTreeMap::from([("nmos_drain_current_a".to_string(), 1.0e-4), ("inverter_delay_s".to_string(), 2.5e-11)]),
+            reference: BTreeMap::from([("nmos_drain_current_a".to_string(), 1.0e-4), ("inv_1_rise_delay_s".to_string(), 2.5e-11)]),
             ngspice: "ngspice-45".into(),
         },
     }
