@@ -1326,6 +1326,88 @@ signoff's arcs check must fail on the library written.
      - the verdict unit test
 
 
+Diff report
+-----------
+
+``lavfwatch diff BEFORE AFTER`` compares two run folders, and ``lavfwatch watch
+BEFORE AFTER`` characterises two states and then compares them. The before value
+is the reference of every change.
+
+Two folders are compared only when each cell both hold has the same nominal grid
+(``slews`` and ``loads`` in ``cells.json``) and the same population hash, and when
+both libraries took their sigma from the same estimator (``estimator`` in
+``check.json``). Otherwise the diff stops and names every difference, because a
+change of grid, of Monte Carlo samples or of estimator would be reported as a change
+of the kit. The sigma grids may differ. Tables are compared at the entries whose
+index values both folders hold exactly, so a watch, whose after state takes the
+before state's sigma grids, compares every entry.
+
+Every table of every written arc that both folders hold is compared entry by entry,
+conditional arcs by their ``when``, and so are the rise, fall and mean capacitance
+of every input pin. A capacitance change slows real paths while a bench driven by an
+ideal ramp shows no delay moving, so a pin is judged on its own. An entry moved when
+its change exceeds the limit of its kind. A table is flagged when one of its entries
+moved, and an arc when one of its tables did. A cell, arc, pin or entry held by one
+folder only is listed as such, with whether the other run left the cell out or never
+characterised it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - kind
+     - moved when
+   * - delay, transition
+     - \|after - before\| > max(1% of before, 0.5 ps)
+   * - sigma
+     - \|after - before\| > max(5% of before, 0.1 ps)
+   * - pin capacitance
+     - \|after - before\| > 1% of before
+
+The states' differences come from the two ``state.json`` files: corner, supply,
+temperature, options, header, the mismatch lines and values, the ngspice version,
+every fingerprint file that changed with whether the corner loads it, and every
+reference figure with both values. A reference figure or mismatch coefficient counts
+as moved on any difference, because ngspice prints the same figure for the same
+models.
+
+When a loaded file changed and no entry, pin capacitance, reference figure or
+mismatch coefficient moved, the diff asks whether the change reached ngspice, by the
+probe described under Fingerprint, run on the after state's kit tree in
+``OUT/probe``. It stops with "edit did not reach the simulator" only when the probe
+says it did not. A change such as a comment then gives a normal report in which
+nothing moved. A changed file that the corner does not load is listed as not loaded
+and never stops the diff.
+
+The report folder, by default ``build/diffs/BEFORE-AFTER``, holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - file
+     - contents
+   * - ``report.md``
+     - arcs moved per cell and table kind, the states' differences, the moved
+       entries with both values and the change, and the Monte Carlo sigma at each
+       tested point before and after
+   * - ``report.json``
+     - every compared entry and pin with both values, the change, the relative
+       change and the verdict, and all of the above
+   * - ``histogram_delay.png``, ``histogram_transition.png``,
+       ``histogram_sigma.png``, ``histogram_capacitance.png``
+     - the relative change of every compared entry of the kind, drawn with
+       plotters. The text uses DejaVu Sans from the system (Debian package
+       fonts-dejavu-core), and the diff fails when the font is missing.
+
+``watch`` characterises the before state, checks it as ``characterize`` does,
+characterises the after state on the before state's sigma grids with
+``--sigma-grid``, checks it, requires both ``grid.json`` files to hold the same
+grids, and writes the diff to ``BUILD/diffs/BEFORE-AFTER``. The after state runs its
+own unseen-point gate on the taken grids (Design review, V3). CI watches
+sg13g2_inv_8 from the baseline to ``states/mos_ss.toml``, which takes the mos_ss
+models at the typical header's 1.2 V and 25 C and writes Liberty corner tt.
+
 Budget
 ------
 
@@ -1573,7 +1655,13 @@ Command line
 
    lavfwatch characterize STATE [--cells CELL ...] [--jobs N] [--job-size N]
                                 [--build DIR] [--no-paths] [--sigma-grid FILE]
+                                [--no-cache]
+   lavfwatch watch BEFORE AFTER [--cells CELL ...] [--jobs N] [--job-size N]
+                                [--build DIR] [--no-paths] [--no-cache]
+   lavfwatch diff BEFORE_FOLDER AFTER_FOLDER [--out DIR] [--build DIR]
+                                [--expect-unmoved]
    lavfwatch paths STATE [--build DIR]
+   lavfwatch benchmark NAME=RUN_FOLDER ... [--out FILE]
 
 .. list-table::
    :header-rows: 1
@@ -1602,6 +1690,15 @@ Command line
      - takes the sigma grids of a ``grid.json`` as they are, with no refinement
        round (see Index grids)
      - refined grids
+   * - ``--no-cache``
+     - reads no cached run and simulates every run again (see Result cache)
+     - cache read
+   * - ``--out DIR``
+     - report folder of ``diff``
+     - ``BUILD/diffs/BEFORE-AFTER``
+   * - ``--expect-unmoved``
+     - ``diff`` fails when any entry, pin capacitance or reference figure moved
+     - off
 
 ``characterize`` prints, for each cell and each of the three sigma checks, the
 number of items that passed and the worst error as a share of its limit. A line
@@ -1627,11 +1724,9 @@ Not built in this release
 ``signoff/pending`` lists every part of the design that is not built yet, one row
 each with its reason. The bench has neither the cluster estimator with its
 additivity check and planted fault nor the design of experiments, runs no estimator
-study, and takes no supply, temperature or corner sensitivity. The baseline on the
-installed kit at mos_tt is the only state, and no slow or fast corner is
-characterised. There is no result cache, no diff report, no
-check of common random numbers across states and job splits, and no regression
-state. The commands ``study``, ``diff``, ``watch`` and ``run-job`` and the options
-``--estimator``, ``--no-cache`` and ``--plan-only`` do not exist yet. CI
-characterises sg13g2_inv_8 and sg13g2_nor2_2 only, because the measured cost of
-sg13g2_o21ai_1 alone exceeds CI's 60 minutes on 2 cores (see Budget).
+study, and takes no supply, temperature or corner sensitivity. No slow or fast
+corner is characterised, and the four regression states with the tables each must
+flag are not built. The commands ``study`` and ``run-job`` and the options
+``--estimator`` and ``--plan-only`` do not exist yet. CI characterises
+sg13g2_inv_8 and sg13g2_nor2_2 only, because the measured cost of sg13g2_o21ai_1
+alone exceeds CI's 60 minutes on 2 cores (see Budget).
