@@ -14,7 +14,7 @@ The baseline state holds six cells at mos_tt, 1.2 V and 25 C: sg13g2_inv_8, sg13
 
 ## Set-up
 
-The machine must have ngspice 45, OpenSTA (`sta`), Yosys, a Rust toolchain, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off tool.
+The machine must have ngspice 45, OpenSTA (`sta`), Yosys, a Rust toolchain, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, the DejaVu Sans font (Debian package fonts-dejavu-core) for the diff's histograms, and `signoff`, the project's sign-off tool.
 
 Characterise the default state, which is the release run of all six cells and takes several hours on 8 cores:
 
@@ -30,6 +30,16 @@ CI characterises sg13g2_inv_8 and sg13g2_nor2_2 alone, with `--cells sg13g2_inv_
 
 `lavfwatch characterize STATE --sigma-grid FILE` takes the sigma grids of an earlier run's grid.json as they are, instead of refining its own. `lavfwatch paths STATE` times the paths and the mapping of a finished run, such as one made with `--no-paths`.
 
+Every run that passed its checks is kept in build/cache under a key of its deck and the kit files it reads, so a characterisation that was stopped and started again simulates only what is missing, and an edited model file is simulated again. `--no-cache` reads nothing from the cache.
+
+## Before and after
+
+A state names its kit tree with `pdk_root` and may carry `[[edit]]` tables that change lines of the model files in a copy of the tree under build/kits/STATE. To see what a change of the models, the options or the corner moved, characterise both states and compare them:
+
+    cargo run --release -- watch states/baseline.toml states/mos_ss.toml --cells sg13g2_inv_8 --no-paths
+
+The after state is characterised on the before state's sigma grids and checked with the same gates. The report in build/diffs/baseline-mos_ss/ lists every arc and entry with both values, the change and the verdict, the pin capacitances, the differences of the two states and their fingerprints, and the Monte Carlo sigma at each tested point, with PNG histograms of the relative change. `lavfwatch diff BEFORE_FOLDER AFTER_FOLDER` compares two run folders that already exist.
+
 ## Sign-off
 
 signoff judges the written libraries against fresh ngspice runs, OpenSTA and Yosys. The CI sample is signed off with
@@ -40,7 +50,7 @@ and the release run, before every release, with
 
     signoff run signoff/sg13g2-release.toml
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the CI sample and runs signoff whole with its planted faults.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the CI sample, runs signoff whole with its planted faults, compares the baseline with itself, watches sg13g2_inv_8 from the baseline to mos_ss, and characterises sg13g2_inv_8 again on one worker with 97-run jobs to check that it writes the same library.
 
 ## Documents
 
