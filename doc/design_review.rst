@@ -51,8 +51,14 @@ Findings of the architecture review
      - The diff stops with "edit did not reach the simulator" on a mismatch edit
        or a junction capacitance edit that moves no reference current.
      - high
-     - Not built yet (fingerprint and diff).
-     - pending row ``plan:state:fingerprint``
+     - The fingerprint holds the mismatch coefficients with their lines, gate
+       capacitance at two biases and the sg13g2_inv_1 delays besides the
+       reference currents, and marks the files that the corner loads. The diff
+       stops only when a loaded file changed, nothing moved and a probe line in
+       that file is not refused by ngspice.
+     - ``diff::tests::the_stop_rule_asks_only_when_a_loaded_file_changed_and_nothing_moved``,
+       ``kit_states::edit_reaches_simulator_through_loaded_files_only``,
+       ``kit::fingerprint::tests::kit_files_loaded_at_mos_tt_and_mos_ss``
    * - R4
      - A misspelt option such as ``reltl`` runs without a word and the loose
        options state reports moves against options that never took effect.
@@ -67,11 +73,15 @@ Findings of the architecture review
        states' samples differ, so sampling noise is reported as an edit.
      - high
      - The draw depends only on seed, cell, device and sample, and check.json
-       holds each cell's population hash. The checks across states and job
-       splits are not built yet.
+       holds each cell's population hash, which the diff compares. Runs are
+       cached by their own deck, so another job split finds the same keys, and
+       the split check runs with ``--no-cache``.
      - ``estimate::sample::tests::draw_order_and_job_split_do_not_matter``,
-       ``simulate::plan::tests::job_split_leaves_every_run_unchanged``, pending row
-       ``plan:crn:checks``
+       ``cache::a_rerun_simulates_only_the_runs_without_a_result`` (one worker
+       with 3-run jobs against two workers with 400-run jobs, bit for bit),
+       ``diff::tests::different_estimators_grids_or_populations_are_refused``,
+       CI's second characterisation of sg13g2_inv_8 with ``--jobs 1 --job-size
+       97 --no-cache`` and its byte comparison of the library
    * - R6
      - CI needs 94 minutes of transients on two cores.
      - high
@@ -256,9 +266,9 @@ Cases of the second review
      - The diff never compares pin capacitance, so a 10% rise of every input
        capacitance, which slows real paths, is reported as no change.
      - high
-     - Not built yet. The diff must compare each pin's rise, fall and mean
-       capacitance with a verdict per pin.
-     - pending row ``plan:diff:report``
+     - The diff compares each input pin's rise, fall and mean capacitance with a
+       verdict of its own, and a pin that moved counts as a move of its cell.
+     - ``diff::tests::a_capacitance_change_alone_is_a_move``
    * - C2
      - The job key leaves out cornerMOSlv.lib itself, so an edited corner
        ``.param`` is answered from the cache.
@@ -271,10 +281,12 @@ Cases of the second review
    * - C3
      - The diff stops with an error on a model edit that truly moves nothing.
      - medium
-     - Not built yet. Before stopping, the diff must plant an invalid line in the
-       loaded part of the file in a scratch kit tree and stop only if ngspice
-       still loads the deck.
-     - pending row ``plan:state:fingerprint``
+     - Before stopping, the diff puts an undefined parameter into the loaded part
+       of the file in a copy of the after state's kit tree and stops only if
+       ngspice still loads a deck there.
+     - ``kit_states::edit_reaches_simulator_through_loaded_files_only``,
+       ``kit_states::comment_only_change_leaves_the_reference_bit_identical``,
+       ``diff::tests::the_stop_rule_asks_only_when_a_loaded_file_changed_and_nothing_moved``
    * - C4
      - The Monte Carlo check touches a few table entries only, none at a fast
        slew or a small load.
@@ -290,9 +302,9 @@ Cases of the second review
      - The diff accepts two run folders made with different sigma estimators
        and reports the estimator's error as a kit change.
      - medium
-     - Not built yet. Each run folder must record its estimator and the diff
-       must refuse folders whose estimators differ.
-     - pending row ``plan:diff:report``
+     - check.json records the estimator of the Liberty sigma, and the diff
+       refuses folders whose estimators, nominal grids or populations differ.
+     - ``diff::tests::different_estimators_grids_or_populations_are_refused``
 
 Review of the first release's changes
 -------------------------------------
@@ -422,12 +434,14 @@ found six cases.
      - high
      - Every characterisation writes its sigma grids to grid.json, and
        ``--sigma-grid`` takes the grids of such a file as they are, so a second
-       state can be characterised on the grids of the first. The diff, which
-       must compare sigma at the entries both folders hold and refuse only
-       folders whose nominal grids differ, and the ``watch`` command that passes
-       the grid on are not built.
+       state can be characterised on the grids of the first. ``watch`` passes
+       the before state's grids on and requires both grid.json files to hold the
+       same grids. The diff compares sigma at the entries both folders hold and
+       refuses only folders whose nominal grids differ.
      - ``characterize::tests::grid_file_must_hold_every_input_and_the_nominal_grid``,
-       pending row ``plan:diff:report``
+       ``characterize::tests::watch_states_must_hold_the_same_sigma_grids``,
+       ``diff::tests::a_refined_sigma_grid_is_compared_at_the_common_entries``,
+       CI's watch of sg13g2_inv_8 from the baseline to mos_ss
    * - V4
      - The budget priced every transient at the cheapest cell's cost. One
        transient at the inside point costs 25 ms (inv_8), 48 ms (nor2_2), 72 ms
