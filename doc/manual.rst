@@ -298,10 +298,10 @@ of its finished passes.
        entry, with the arc's ``when`` (empty for a default arc), the nominal value
        and the local sigma in ns
    * - ``check.json``
-     - for each cell its device sigma, population hash and sample count, the
-       tested points of every simulated arc and every check item, then the cells
-       written and left out, every planned chain with its cells and its timed
-       path report, and the mapping report
+     - the estimator of the Liberty sigma, for each cell its device sigma,
+       population hash and sample count, the tested points of every simulated arc
+       and every check item, then the cells written and left out, every planned
+       chain with its cells and its timed path report, and the mapping report
    * - ``report/benchmark.json``
      - the last stage simulated (``done`` once every stage has run), workers,
        cores, wall time and transients, and for each cell its jobs, transients,
@@ -314,6 +314,10 @@ of its finished passes.
      - ``yosys/`` with the design, the script, the techmap when one is used, the
        log, ``stat.json`` and ``mapped.v``, and ``sta/`` with the Tcl script and
        the path report
+
+Beside ``runs/``, the build folder holds ``cache/`` with one file for each run
+simulated (see Result cache), ``kits/STATE/`` with the kit tree of a state that has
+model edits, and ``diffs/BEFORE-AFTER/`` with the reports of ``diff`` and ``watch``.
 
 A run is two transients in ``report/benchmark.json``. The core time of a job is
 its wall time with the deck load included, because ngspice runs on one thread.
