@@ -219,3 +219,60 @@ fn comment_only_change_leaves_the_reference_bit_identical() {
     assert_eq!(moved, [parm]);
     std::fs::remove_dir_all(&dir).ok();
 }
+
+/// A run folder's record of `state` with no cells, so that the diff judges the states'
+/// differences and its stop rule alone.
+fn bare_run(state: &State, dir: &Path) -> lavfwatch::diff::Run {
+    let mismatch = lavfwatch::kit::read_mismatch(&state.models_dir()).unwrap();
+    let print = fingerprint(state, &dir.join(&state.name)).unwrap_or_else(|error| panic!("{:#}", error));
+    let print: lavfwatch::diff::Fingerprint = serde_json::from_value(serde_json::to_value(&print).unwrap()).unwrap();
+    let check = lavfwatch::characterize::CheckReport {
+        state: state.name.clone(),
+        corner: state.liberty_corner.clone(),
+        estimator: "sensitivity".into(),
+        cells: Vec::new(),
+        written: Vec::new(),
+        left_out: Vec::new(),
+        paths: Vec::new(),
+        mapping: None,
+    };
+    let record = lavfwatch::diff::StateRecord { state: state.clone(), mismatch, ngspice: print.ngspice.clone(), fingerprint: print };
+    lavfwatch::diff::Run { folder: dir.join(&state.name), record, cells: BTreeMap::new(), check, written: BTreeMap::new() }
+}
+
+/// The review's case of an edit that moves nothing: a comment changed in a loaded
+/// model file gives a normal diff, because the probe finds that ngspice reads the file
+/// in the after state's tree, and a comment changed in the mismatch file, which mos_tt
+/// does not load, is listed as not loaded and asks no probe.
+#[test]
+fn comment_only_edit_gives_a_normal_diff_through_the_probe() {
+    let _one = one_at_a_time();
+    let dir = scratch("comment-diff");
+    let before = bare_run(&baseline(), &dir);
+    let loaded = edited("comment", DATE, "* Date:                                 10.03.2020, comment changed", 2, &dir.join("build"));
+    let after = bare_run(&loaded, &dir);
+    let probe = dir.join("probe");
+    let reaches = |file: &str| {
+        let _ = std::fs::remove_dir_all(&probe);
+        edit_reaches_simulator(&after.record.state, file, &probe)
+    };
+    let diff = lavfwatch::diff::compare(&before, &after, reaches).unwrap_or_else(|error| panic!("{:#}", error));
+    assert!(!diff.anything_moved());
+    let asked: Vec<(&str, bool)> = diff.states.reach.iter().map(|test| (test.file.as_str(), test.reached)).collect();
+    assert_eq!(asked, [("libs.tech/ngspice/models/sg13g2_moslv_parm.lib", true)]);
+
+    let mut unloaded = baseline();
+    unloaded.name = "mismatch_comment".to_string();
+    let text = std::fs::read_to_string(unloaded.models_dir().join("sg13g2_moslv_mismatch.lib")).unwrap();
+    let first_comment = text.lines().find(|l| l.starts_with('*') && !l.trim_end().is_empty()).unwrap().trim_end().to_string();
+    let matches = text.lines().filter(|l| l.trim_end() == first_comment).count();
+    unloaded.edits = vec![Edit { file: "sg13g2_moslv_mismatch.lib".into(), line: first_comment.clone(), replacement: format!("{} changed", first_comment), matches }];
+    let unloaded = prepare_kit(&unloaded, &dir.join("build")).unwrap_or_else(|error| panic!("{:#}", error));
+    let after = bare_run(&unloaded, &dir);
+    let diff = lavfwatch::diff::compare(&before, &after, |file: &str| -> anyhow::Result<bool> { panic!("{} should not be probed", file) }).unwrap();
+    assert!(!diff.anything_moved());
+    assert!(diff.states.reach.is_empty());
+    let changed: Vec<(&str, bool)> = diff.states.files.iter().filter(|file| file.content_changed).map(|file| (file.path.as_str(), file.loaded)).collect();
+    assert_eq!(changed, [("libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib", false)]);
+    std::fs::remove_dir_all(&dir).ok();
+}
