@@ -5,7 +5,8 @@ The review of the architecture found fifteen failing cases (R1 to R15). Building
 the first release found nine more against the plan (N1 to N9), a second review of
 the plan raised five cases (C1 to C5), a review of the first release's changes to
 the architecture found five more (D1 to D5), and a review of the architecture's
-first revision found six (V1 to V6). Each row gives the failing case, its severity,
+first revision found six (V1 to V6). Reviews of later changes follow, each with
+its own letter. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. A case whose
 part is not built yet has its row in signoff/pending, named in the last column.
 
@@ -669,3 +670,112 @@ done in the same release.
      - ``characterize::tests::paths_are_planned_from_the_cells_and_their_truth_tables``,
        ``paths::chain::tests::every_stage_switches_in_its_own_sense``
 
+
+Review of the kit states, cache and diff
+----------------------------------------
+
+The kit states with model edits, the fingerprint, the result cache, ``watch`` and
+``diff`` were read by one reviewer who had no part in them, against the
+architecture and the code, with short runs of one cell on copies of an inv_8 watch's
+run folders (W1 to W10). Two departures from the architecture were part of the
+change under review. The cache key is the one-run deck of each run and not the job
+deck, so that a rerun with another job split or cell selection finds the runs it
+shares with an earlier one. An ``[[edit]]`` states how many lines it replaces
+(``matches``) instead of having to match exactly one line, because the nmos
+``vfbo`` line is the same in the ``sg13g2_lv_nmos_psp`` and
+``sg13g2_lv_nmos_psp_rf`` cards of sg13g2_moslv_parm.lib, so the review's nmos edit
+cannot be written as one unique line. A count that differs from the file still
+fails, naming the lines found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - W1
+     - A characterisation stopped part way left the check.json and libraries of
+       an earlier run of the same state beside its new state.json, and the diff
+       of an nmos edit against it read "No entry moved".
+     - high
+     - A characterisation removes state.json, cells.json, check.json, grid.json,
+       lib/, report/, results/ and jobs/ of its run folder before anything else
+       (a given sigma grid is read first), so a stopped run has no check.json and
+       the diff refuses it.
+     - ``cache::a_stopped_run_leaves_no_outputs_of_an_earlier_run``
+   * - W2
+     - A .spiceinit or OSDI change that moved nothing made the diff fail,
+       because the stop rule probed a file that only model files can be probed
+       in.
+     - medium
+     - Only files of the models folder are probed. A changed .spiceinit or OSDI
+       binary is listed as changed and loaded, and the report is written.
+     - ``diff::tests::the_stop_rule_asks_only_when_a_loaded_file_changed_and_nothing_moved``
+   * - W3
+     - ``watch`` without ``--cells`` characterised each state's own cell list and
+       failed after both runs when the lists differed.
+     - medium
+     - Both states take ``--cells`` or else the before state's sample.
+     - none beyond CI's watch, which gives ``--cells``
+   * - W4
+     - A cell, arc or pin written in one folder only did not count as a move, so
+       ``--expect-unmoved`` passed a folder that left a cell out.
+     - medium
+     - Cells, arcs and pins of one folder only count as moved and are counted in
+       the summary line. Entries of one folder only do not, because the sigma
+       grids of two folders may differ.
+     - ``diff::tests::cells_and_arcs_of_one_folder_are_listed``
+   * - W5
+     - The bench uses its own threshold mismatch formula and reads only A_n and
+       A_p. An edit of the ``delvto`` expressions in
+       sg13g2_moslv_mod_mismatch.lib is listed as a change of a file that is not
+       loaded and moves nothing, and sg13g2_moslv_mismatch.lib, whose
+       coefficients the bench reads, is also marked not loaded.
+     - medium
+     - None in this release. The coefficients themselves are compared as
+       mismatch lines with their values. Reading the lv ``delvto`` expressions
+       and failing a state whose formula is not the bench's is listed.
+     - pending row ``plan:state:mismatch_formula``
+   * - W6
+     - Run folders do not record the bench build or the hashes of the kit's cell
+       netlist, LEF, Verilog and header Liberty, so a diff across two builds or
+       across a kit upgrade under one ``PDK_ROOT`` reports their effect as moves
+       with no cause listed. A watch, which runs one build, is not affected.
+     - medium
+     - None in this release; listed.
+     - pending row ``plan:state:bench_record``
+   * - W7
+     - Two processes on one state shared the workers' folders and the kit tree,
+       so a deck could be overwritten between its write and its run and its
+       values cached under another run's key.
+     - medium
+     - ``characterize`` and ``paths`` take ``RUN_DIR/lock`` with their process
+       id. A second process is refused while the holder runs, and a lock whose
+       process is gone is taken over.
+     - ``files::tests::a_live_holder_refuses_and_a_dead_one_is_taken_over``
+   * - W8
+     - benchmark.json of a run answered from the cache showed no transients and
+       no cells, and ``lavfwatch benchmark`` accepted it as a cost figure.
+     - low
+     - Each cell's benchmark gives its runs taken from the cache, and
+       ``lavfwatch benchmark`` refuses a run that took any.
+     - ``characterize::tests::benchmarks_gather_only_finished_runs``
+   * - W9
+     - CI's diff of the baseline folder with itself could not fail, and CI's
+       watch passes whether or not mos_ss flags the nominal tables.
+     - low
+     - CI diffs the inv_8 folder of the watch's before state with the second,
+       no-cache characterisation of inv_8 with ``--expect-unmoved``. What a
+       regression state must flag is checked with the regression states.
+     - ``.ci/run``, pending row ``plan:regression:mos_ss``
+   * - W10
+     - CI's watch rewrote build/runs/baseline while the second characterisation
+       read its grid.json.
+     - low
+     - CI copies the baseline's grid.json and inv_8 files aside before the watch
+       starts, and the second characterisation and the byte comparison use the
+       copies.
+     - ``.ci/run``

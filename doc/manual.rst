@@ -729,7 +729,16 @@ Workers and output
 ~~~~~~~~~~~~~~~~~~
 
 The worker count is ``--jobs``, by default the number of cores. Each worker has its
-own run folder ``jobs/workerN`` and runs one ngspice process at a time. After the
+own run folder ``jobs/workerN`` and runs one ngspice process at a time. A
+characterisation first takes ``runs/STATE/lock`` with its process id, and a second
+process on the same state is refused while the first runs, because the two would
+share the workers' folders and the state's kit tree. A lock whose process is gone is
+taken over. It then removes the outputs of any earlier run of the state (state.json,
+cells.json, check.json, grid.json, ``lib/``, ``report/``, ``results/`` and
+``jobs/``), so that a run stopped part way leaves no earlier tables beside its own
+state. ``report/benchmark.json`` gives for each cell the runs taken from the cache,
+and ``lavfwatch benchmark`` refuses a run that took any, because its cost is not
+that of a characterisation. After the
 first failed job no further job is started, and the error names the cell, the arc
 with its side state, the job, the run and the run folder. A progress bar on
 standard error counts finished runs. The bench sets no time limit, and ngspice's
@@ -1239,7 +1248,9 @@ checks hold this.
        ``build/crn`` and compares its library and sensitivity table byte for byte
        with the baseline run's, which ran on two workers with 400-run jobs
    * - a state compared with itself flags nothing
-     - the diff's own test, and CI's diff of the baseline run folder with itself
+     - the diff's own test, and CI's diff, with ``--expect-unmoved``, of the inv_8
+       folder of its watch's before state against the second characterisation
+       above
 
 Sign-off
 ~~~~~~~~
@@ -1404,6 +1415,7 @@ The report folder, by default ``build/diffs/BEFORE-AFTER``, holds:
        plotters. The text uses DejaVu Sans from the system (Debian package
        fonts-dejavu-core), and the diff fails when the font is missing.
 
+Both states of a watch take ``--cells`` or else the before state's sample.
 ``watch`` characterises the before state, checks it as ``characterize`` does,
 characterises the after state on the before state's sigma grids with
 ``--sigma-grid``, checks it, requires both ``grid.json`` files to hold the same

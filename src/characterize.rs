@@ -7,7 +7,7 @@ use crate::cells::{self, Cell};
 use crate::estimate::check::{self, Check, References, SigmaItem};
 use crate::estimate::grid::{centre_miss, inside_point, Grid, GridCell, Refinement, ROUNDS};
 use crate::estimate::{self, arc_label, default_label, sample, ArcTables, CellEstimates, KINDS};
-use crate::files::{remove_if_present, write_atomic};
+use crate::files::{remove_if_present, write_atomic, RunLock};
 use crate::kit::{self, Mismatch};
 use crate::liberty;
 use crate::paths;
@@ -266,8 +266,12 @@ fn centre_ratio(store: &Store, cell: &Cell, input: &str, grid_cell: &GridCell, r
 /// Reads sigma grids written by an earlier characterisation, for the given cells.
 pub fn read_grids(path: &Path, cells: &BTreeMap<String, Cell>) -> Result<Grids> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read sigma grids {}", path.display()))?;
+    grids_from_text(&text, path, cells)
+}
+
+fn grids_from_text(text: &str, path: &Path, cells: &BTreeMap<String, Cell>) -> Result<Grids> {
     let records: BTreeMap<String, BTreeMap<String, GridRecord>> =
-        serde_json::from_str(&text).with_context(|| format!("{} is not a grid file of lavfwatch", path.display()))?;
+        serde_json::from_str(text).with_context(|| format!("{} is not a grid file of lavfwatch", path.display()))?;
     let mut grids = Grids::new();
     for cell in cells.values() {
         let inputs = records.get(&cell.name).with_context(|| format!("{} holds no sigma grid for {}", path.display(), cell.name))?;
@@ -286,11 +290,29 @@ pub fn read_grids(path: &Path, cells: &BTreeMap<String, Cell>) -> Result<Grids> 
     Ok(grids)
 }
 
+/// What a characterisation writes after state.json and cells.json; removed at its
+/// start, so that a run stopped part way never leaves files of an earlier run beside
+/// its own.
+const RUN_OUTPUTS: [&str; 6] = ["check.json", "grid.json", "lib", "report", "results", "jobs"];
+
 pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
+    let run_dir = state.run_dir(&options.build);
+    let _lock = RunLock::take(&run_dir)?;
+    let given_text = match &options.sigma_grid {
+        Some(path) => Some(std::fs::read_to_string(path).with_context(|| format!("cannot read sigma grids {}", path.display()))?),
+        None => None,
+    };
+    for name in ["state.json", "cells.json"].iter().chain(RUN_OUTPUTS.iter()) {
+        let path = run_dir.join(name);
+        if path.is_dir() {
+            std::fs::remove_dir_all(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+        } else {
+            remove_if_present(&path)?;
+        }
+    }
+
     // every later stage runs on the state's own kit tree
     let state = &kit::tree::prepare_kit(state, &options.build)?;
-    let run_dir = state.run_dir(&options.build);
-    std::fs::create_dir_all(&run_dir).with_context(|| format!("cannot create {}", run_dir.display()))?;
 
     // state
     let mismatch = kit::read_mismatch(&state.models_dir())?;
@@ -332,9 +354,9 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
 
     let header = kit::read_liberty_header(&state.header_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
-    let given = match &options.sigma_grid {
-        Some(path) => Some(read_grids(path, &cells)?),
-        None => None,
+    let given = match (&options.sigma_grid, &given_text) {
+        (Some(path), Some(text)) => Some(grids_from_text(text, path, &cells)?),
+        _ => None,
     };
     std::fs::create_dir_all(run_dir.join("jobs"))?;
     let mut bench = Bench::new(
@@ -625,6 +647,13 @@ pub fn watch(before: &State, after: &State, options: &Options) -> Result<(PathBu
     if options.sigma_grid.is_some() {
         bail!("a watch takes its sigma grids from the before state, so --sigma-grid cannot be given");
     }
+
+    // one cell list for both states, so that the after state finds a grid for every cell
+    let mut options = options.clone();
+    if options.cells.is_empty() {
+        options.cells = before.cells.clone();
+    }
+    let options = &options;
     let report = characterize(before, options)?;
     verdict(&report, &options.pending).with_context(|| format!("before state {}", before.name))?;
     let before_dir = before.run_dir(&options.build);
@@ -843,6 +872,8 @@ struct CellBenchmark {
     cell: String,
     jobs: usize,
     transients: usize,
+    /// runs answered by the cache, which cost no transient
+    cached_runs: usize,
     core_seconds: f64,
     core_seconds_per_transient: f64,
     /// time during which at least one job of the cell ran; cells share the workers,
@@ -894,6 +925,17 @@ pub fn gather_benchmarks(runs: &[(String, PathBuf)], command: &str) -> Result<St
         if stage != "done" {
             bail!("{} is the benchmark of a run stopped at stage '{}'", path.display(), stage);
         }
+        let cells = value.get("cells").and_then(|cells| cells.as_array()).with_context(|| format!("{} has no cells", path.display()))?;
+        // a benchmark written before the cache existed has no cached_runs, and simulated every run
+        for cell in cells {
+            let cached = match cell.get("cached_runs") {
+                None => 0,
+                Some(runs) => runs.as_u64().with_context(|| format!("{} gives a cell a cached_runs that is not a count", path.display()))?,
+            };
+            if cached > 0 {
+                bail!("{} took {} runs from the cache, so its cost is not the cost of a characterisation", path.display(), cached);
+            }
+        }
         if gathered.insert(name.clone(), value).is_some() || name == "generated_by" {
             bail!("run name {} is given twice", name);
         }
@@ -905,15 +947,20 @@ pub fn gather_benchmarks(runs: &[(String, PathBuf)], command: &str) -> Result<St
 /// transients, each from its own operating point.
 pub fn write_benchmark(run_dir: &Path, stage: &str, store: &Store, times: &[JobTime], wall: f64, workers: usize) -> Result<()> {
     let mut cells: BTreeMap<String, CellBenchmark> = BTreeMap::new();
-    for time in times {
-        let entry = cells.entry(time.cell.clone()).or_insert(CellBenchmark {
-            cell: time.cell.clone(),
+    let names = times.iter().map(|time| &time.cell).chain(store.cached.keys());
+    for name in names {
+        cells.entry(name.clone()).or_insert(CellBenchmark {
+            cell: name.clone(),
             jobs: 0,
-            transients: store.transients.get(&time.cell).copied().unwrap_or(0),
+            transients: store.transients.get(name).copied().unwrap_or(0),
+            cached_runs: store.cached.get(name).copied().unwrap_or(0),
             core_seconds: 0.0,
             core_seconds_per_transient: 0.0,
             wall_seconds: 0.0,
         });
+    }
+    for time in times {
+        let entry = cells.get_mut(&time.cell).expect("every timed cell has an entry");
         entry.jobs += 1;
         entry.core_seconds += time.seconds;
     }
@@ -938,8 +985,8 @@ pub fn write_benchmark(run_dir: &Path, stage: &str, store: &Store, times: &[JobT
     }
     for cell in &benchmark.cells {
         eprintln!(
-            "lavfwatch: {}: {} transients, {:.1} core-seconds, {:.4} core-seconds a transient, {:.1} s wall",
-            cell.cell, cell.transients, cell.core_seconds, cell.core_seconds_per_transient, cell.wall_seconds
+            "lavfwatch: {}: {} transients, {:.1} core-seconds, {:.4} core-seconds a transient, {:.1} s wall, {} runs from the cache",
+            cell.cell, cell.transients, cell.core_seconds, cell.core_seconds_per_transient, cell.wall_seconds, cell.cached_runs
         );
     }
     eprintln!(
@@ -1030,9 +1077,15 @@ mod tests {
             std::fs::write(folder.join("report/benchmark.json"), text).unwrap();
             folder
         };
-        let done = write("ci", r#"{"stage": "done", "transients": 42}"#);
-        let stopped = write("stopped", r#"{"stage": "unseen points", "transients": 7}"#);
+        let done = write("ci", r#"{"stage": "done", "transients": 42, "cells": [{"cell": "sg13g2_inv_8", "cached_runs": 0}]}"#);
+        let stopped = write("stopped", r#"{"stage": "unseen points", "transients": 7, "cells": []}"#);
         let garbled = write("garbled", "{ stage");
+        let cached = write("cached", r#"{"stage": "done", "transients": 0, "cells": [{"cell": "sg13g2_inv_8", "cached_runs": 1}]}"#);
+        let older = write("older", r#"{"stage": "done", "transients": 42, "cells": [{"cell": "sg13g2_inv_8"}]}"#);
+        let no_cells = write("no_cells", r#"{"stage": "done", "transients": 42}"#);
+        assert!(gather_benchmarks(&[("cached".to_string(), cached)], "").unwrap_err().to_string().contains("from the cache"));
+        gather_benchmarks(&[("older".to_string(), older)], "").unwrap();
+        assert!(gather_benchmarks(&[("no_cells".to_string(), no_cells)], "").is_err());
         let text = gather_benchmarks(&[("ci".to_string(), done.clone())], "lavfwatch benchmark ci=X").unwrap();
         let value: serde_json::Value = serde_json::from_str(&text).unwrap();
         assert_eq!(value["ci"]["transients"], 42);

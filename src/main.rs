@@ -160,8 +160,10 @@ fn run() -> Result<()> {
             Ok(())
         }
         Command::Paths { state, build } => {
-            let state = lavfwatch::kit::tree::prepare_kit(&State::load(&state)?, &build)?;
+            let state = State::load(&state)?;
             let run_dir = state.run_dir(&build);
+            let _lock = lavfwatch::files::RunLock::take(&run_dir)?;
+            let state = lavfwatch::kit::tree::prepare_kit(&state, &build)?;
             let report = lavfwatch::characterize::paths_on_run(&state, &run_dir)?;
             verdict(&report, std::path::Path::new("signoff/pending"))
         }

@@ -181,3 +181,32 @@ fn edited_corner_parameter_is_simulated_again() {
     assert_ne!(fall(&before), fall(&after));
     std::fs::remove_dir_all(&dir).ok();
 }
+
+/// A characterisation that stops early, here on a cell the kit does not hold, leaves
+/// no check.json, library or grid of an earlier run beside its own state.json, so a
+/// diff cannot pair the earlier tables with the new state.
+#[test]
+fn a_stopped_run_leaves_no_outputs_of_an_earlier_run() {
+    let dir = scratch("stale");
+    let state = State::load(Path::new("states/baseline.toml")).unwrap();
+    let run_dir = state.run_dir(&dir);
+    for name in ["check.json", "grid.json", "lib/tt/sg13g2_inv_8.lib", "report/benchmark.json", "results/old.json"] {
+        let path = run_dir.join(name);
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, "from an earlier run").unwrap();
+    }
+    let mut options = lavfwatch::characterize::Options::new(dir.clone());
+    options.cells = vec!["sg13g2_nocell_1".to_string()];
+    options.skip_paths = true;
+    let error = match lavfwatch::characterize::characterize(&state, &options) {
+        Ok(_) => panic!("a cell that the kit does not hold was characterised"),
+        Err(error) => format!("{:#}", error),
+    };
+    assert!(error.contains("sg13g2_nocell_1"), "{}", error);
+    for name in ["check.json", "grid.json", "lib", "report", "results"] {
+        assert!(!run_dir.join(name).exists(), "{} of the earlier run is still there", name);
+    }
+    assert!(run_dir.join("state.json").exists());
+    assert!(!run_dir.join("lock").exists());
+    std::fs::remove_dir_all(&dir).ok();
+}

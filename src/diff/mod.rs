@@ -256,9 +256,24 @@ pub struct Diff {
 }
 
 impl Diff {
-    /// An entry, pin capacitance or fingerprint figure moved.
+    /// An entry, pin capacitance or fingerprint figure moved, or a cell, arc or pin is
+    /// held by one folder only. Entries of one folder only are not a move, because the
+    /// sigma grids of two folders may differ.
     pub fn anything_moved(&self) -> bool {
-        self.cells.iter().any(|cell| cell.moved) || self.states.figures_moved()
+        self.cells.iter().any(|cell| cell.moved)
+            || self.states.figures_moved()
+            || self.one_sided() > 0
+    }
+
+    /// Cells, arcs and pins held by one folder only.
+    pub fn one_sided(&self) -> usize {
+        self.cells_only_before.len()
+            + self.cells_only_after.len()
+            + self
+                .cells
+                .iter()
+                .map(|cell| cell.arcs_only_before.len() + cell.arcs_only_after.len() + cell.pins_only_before.len() + cell.pins_only_after.len())
+                .sum::<usize>()
     }
 }
 
@@ -288,13 +303,14 @@ pub fn diff_folders(before: &Path, after: &Path, out: &Path) -> Result<Diff> {
 pub fn summary_line(diff: &Diff, out: &Path) -> String {
     let summary = &diff.summary;
     format!(
-        "diff {} -> {}: {} of {} arcs and {} of {} input pins moved; report in {}",
+        "diff {} -> {}: {} of {} arcs and {} of {} input pins moved, {} cells, arcs or pins in one folder only; report in {}",
         diff.before.state,
         diff.after.state,
         summary.arcs.moved,
         summary.arcs.compared,
         summary.pins.moved,
         summary.pins.compared,
+        diff.one_sided(),
         out.display()
     )
 }
@@ -545,7 +561,14 @@ pub fn compare(before: &Run, after: &Run, reaches: impl Fn(&str) -> Result<bool>
     };
 
     // stop rule
-    let loaded: Vec<String> = diff.states.files.iter().filter(|file| file.content_changed && file.loaded).map(|file| file.path.clone()).collect();
+    // the .spiceinit and the OSDI binaries are read by every deck, so only model files are probed
+    let loaded: Vec<String> = diff
+        .states
+        .files
+        .iter()
+        .filter(|file| file.content_changed && file.loaded && file.path.starts_with(crate::kit::tree::MODELS_DIR))
+        .map(|file| file.path.clone())
+        .collect();
     if !loaded.is_empty() && !diff.anything_moved() {
         let mut missed = Vec::new();
         for file in loaded {

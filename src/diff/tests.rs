@@ -590,6 +590,20 @@ fn the_stop_rule_asks_only_when_a_loaded_file_changed_and_nothing_moved() {
     assert!(diff.states.reach.is_empty());
     assert!(report::markdown(&diff).unwrap().contains(&format!("| {} | cccccccccccc not loaded | ffffffffffff not loaded | changed |", MISMATCH_LIB)));
 
+    // the .spiceinit or an OSDI binary changed and nothing moved: read by every deck, never probed
+    for file in [".spiceinit", "osdi/psp103.osdi"] {
+        let path = format!("libs.tech/ngspice/{}", file);
+        let mut with = base.clone();
+        with.record.fingerprint.files.insert(path.clone(), FingerprintFile { sha256: "a".repeat(64), loaded: true });
+        let before = read(&with.write(&dir.join(format!("before-{}", file.replace('/', "-")))));
+        let changed = edit(&|folder: &mut Folder| {
+            folder.record.fingerprint.files.insert(path.clone(), FingerprintFile { sha256: "b".repeat(64), loaded: true });
+        }, &format!("after-{}", file.replace('/', "-")));
+        let diff = compare(&before, &changed, not_asked).unwrap();
+        assert!(!diff.anything_moved() && diff.states.reach.is_empty(), "{}", file);
+        assert!(diff.states.files.iter().any(|change| change.path == path && change.content_changed && change.loaded));
+    }
+
     // a loaded file changed and a figure, a mismatch coefficient or an entry moved
     let figure = |folder: &mut Folder| {
         loaded(folder);
@@ -690,8 +704,10 @@ fn cells_and_arcs_of_one_folder_are_listed() {
     let diff = compare(&before, &after, not_asked).unwrap();
     assert_eq!(diff.cells_only_before, [OneSided { cell: "unit_o21ai".into(), other: "left out of the after library by its sigma check".into() }]);
     assert_eq!(diff.cells.len(), 1);
+    assert!(diff.anything_moved() && diff.one_sided() == 1);
     let diff = compare(&after, &before, not_asked).unwrap();
     assert_eq!(diff.cells_only_after, [OneSided { cell: "unit_o21ai".into(), other: "left out of the after library by its sigma check".into() }]);
+    assert!(diff.anything_moved() && diff.one_sided() == 1);
 
     let mut alone = base.clone();
     alone.record.state.name = "after".into();
@@ -713,8 +729,10 @@ fn cells_and_arcs_of_one_folder_are_listed() {
     assert_eq!(gate.arcs.len(), 3);
     let text = report::markdown(&diff).unwrap();
     assert!(text.contains("- unit_o21ai arc B1->Y when A1&A2 is written in before only."), "{}", text);
+    assert!(diff.anything_moved());
     let diff = compare(&after, &before, not_asked).unwrap();
     assert_eq!(cell(&diff, "unit_o21ai").arcs_only_after.len(), 3);
+    assert!(diff.anything_moved());
     std::fs::remove_dir_all(&dir).ok();
 }
 

@@ -51,6 +51,12 @@ impl<'a> Bench<'a> {
             *self.store.transients.entry(time.cell.clone()).or_default() += 2 * time.runs;
         }
         self.cached += count(&jobs) - simulated;
+        for job in &jobs {
+            *self.store.cached.entry(job.cell.clone()).or_default() += job.runs.len();
+        }
+        for time in &times {
+            *self.store.cached.entry(time.cell.clone()).or_default() -= time.runs;
+        }
         self.times.extend(times);
         Ok(())
     }

@@ -67,6 +67,8 @@ pub struct Store {
     runs: BTreeMap<(PointKey, Purpose), Values>,
     /// transients simulated, by cell; runs answered by the cache are not counted
     pub transients: BTreeMap<String, usize>,
+    /// runs answered by the cache, by cell
+    pub cached: BTreeMap<String, usize>,
 }
 
 /// Cells, their populations and the limits a plan works within.
