@@ -49,8 +49,9 @@ struct Small {
     inside: (f64, f64),
 }
 
-fn small(name: &str) -> Small {
-    let dir = scratch(name);
+/// `check` names the check in the scratch folder, because the tests of one cell run at once.
+fn small(name: &str, check: &str) -> Small {
+    let dir = scratch(&format!("{}-{}", name, check));
     let state = State::load(Path::new("states/baseline.toml")).unwrap();
     let header = read_liberty_header(&state.header_liberty()).unwrap();
     let thresholds = Thresholds::from_header(&header).unwrap();
@@ -110,7 +111,7 @@ impl Small {
 /// the arcs of `inputs` alone, and every written arc of those inputs is judged,
 /// conditional arcs against their own side state.
 fn sigma_against_monte_carlo_at_the_inside_point(name: &str, inputs: &[&str]) {
-    let small = small(name);
+    let small = small(name, "monte-carlo");
     let (cell, inside) = (&small.cell, small.inside);
     let populations = populations(cell);
     let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
@@ -136,7 +137,7 @@ fn sigma_against_monte_carlo_at_the_inside_point(name: &str, inputs: &[&str]) {
 /// cell, conditional arcs against their own state and default arcs against the largest.
 /// It needs no Monte Carlo, so the planted faults of the conditional arcs run it.
 fn sigma_against_sensitivity_at_unseen_points(name: &str, inputs: &[&str]) {
-    let small = small(name);
+    let small = small(name, "unseen");
     let cell = &small.cell;
     let populations = populations(cell);
     let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
