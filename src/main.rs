@@ -1,5 +1,5 @@
 use anyhow::Result;
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
 use lavfwatch::characterize::{characterize, verdict, Options};
@@ -13,55 +13,60 @@ struct Cli {
     command: Command,
 }
 
+/// Options of a characterisation, shared by characterize and watch.
+#[derive(Args)]
+struct RunArgs {
+    /// cells to characterise instead of the state's sample (for watch, the before state's)
+    #[arg(long, num_args = 1..)]
+    cells: Vec<String>,
+    /// worker count, one ngspice process each (default: the number of cores)
+    #[arg(long)]
+    jobs: Option<usize>,
+    /// runs a job at most
+    #[arg(long, default_value_t = lavfwatch::simulate::job::MAX_RUNS_PER_JOB)]
+    job_size: usize,
+    /// build folder
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+    /// leave out the timed path and the mapping
+    #[arg(long)]
+    no_paths: bool,
+    /// simulate every run again; old results in BUILD/cache are not read
+    #[arg(long)]
+    no_cache: bool,
+}
+
+impl RunArgs {
+    fn options(self) -> Options {
+        let mut options = Options::new(self.build);
+        options.cells = self.cells;
+        if let Some(jobs) = self.jobs {
+            options.jobs = jobs;
+        }
+        options.max_runs = self.job_size;
+        options.skip_paths = self.no_paths;
+        options.no_cache = self.no_cache;
+        options
+    }
+}
+
 #[derive(Subcommand)]
 enum Command {
     /// Characterise the state's cells, write LVF Liberty and check every sigma against Monte Carlo.
     Characterize {
         state: PathBuf,
-        /// cells to characterise instead of the state's sample
-        #[arg(long, num_args = 1..)]
-        cells: Vec<String>,
-        /// worker count, one ngspice process each (default: the number of cores)
-        #[arg(long)]
-        jobs: Option<usize>,
-        /// runs a job at most
-        #[arg(long, default_value_t = lavfwatch::simulate::job::MAX_RUNS_PER_JOB)]
-        job_size: usize,
-        /// build folder
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-        /// leave out the timed path and the mapping
-        #[arg(long)]
-        no_paths: bool,
+        #[command(flatten)]
+        run: RunArgs,
         /// take the sigma grids of this grid.json as they are instead of refining them
         #[arg(long)]
         sigma_grid: Option<PathBuf>,
-        /// simulate every run again; old results in BUILD/cache are not read
-        #[arg(long)]
-        no_cache: bool,
     },
     /// Characterise two states with common random numbers, the after state on the before state's sigma grids.
     Watch {
         before: PathBuf,
         after: PathBuf,
-        /// cells to characterise instead of the before state's sample
-        #[arg(long, num_args = 1..)]
-        cells: Vec<String>,
-        /// worker count, one ngspice process each (default: the number of cores)
-        #[arg(long)]
-        jobs: Option<usize>,
-        /// runs a job at most
-        #[arg(long, default_value_t = lavfwatch::simulate::job::MAX_RUNS_PER_JOB)]
-        job_size: usize,
-        /// build folder
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-        /// leave out the timed path and the mapping
-        #[arg(long)]
-        no_paths: bool,
-        /// simulate every run again; old results in BUILD/cache are not read
-        #[arg(long)]
-        no_cache: bool,
+        #[command(flatten)]
+        run: RunArgs,
     },
     /// Gather the benchmarks of finished runs, given as NAME=RUN_FOLDER, into one file.
     Benchmark {
@@ -101,31 +106,17 @@ fn main() {
 
 fn run() -> Result<()> {
     match Cli::parse().command {
-        Command::Characterize { state, cells, jobs, job_size, build, no_paths, sigma_grid, no_cache } => {
+        Command::Characterize { state, run, sigma_grid } => {
             let state = State::load(&state)?;
-            let mut options = Options::new(build);
-            options.cells = cells;
-            if let Some(jobs) = jobs {
-                options.jobs = jobs;
-            }
-            options.max_runs = job_size;
-            options.skip_paths = no_paths;
+            let mut options = run.options();
             options.sigma_grid = sigma_grid;
-            options.no_cache = no_cache;
             let report = characterize(&state, &options)?;
             verdict(&report, &options.pending)
         }
-        Command::Watch { before, after, cells, jobs, job_size, build, no_paths, no_cache } => {
+        Command::Watch { before, after, run } => {
             let before = State::load(&before)?;
             let after = State::load(&after)?;
-            let mut options = Options::new(build);
-            options.cells = cells;
-            if let Some(jobs) = jobs {
-                options.jobs = jobs;
-            }
-            options.max_runs = job_size;
-            options.skip_paths = no_paths;
-            options.no_cache = no_cache;
+            let options = run.options();
             let (before_dir, after_dir) = lavfwatch::characterize::watch(&before, &after, &options)?;
             let out = options.build.join("diffs").join(format!("{}-{}", before.name, after.name));
             let report = diff::diff_folders(&before_dir, &after_dir, &out)?;

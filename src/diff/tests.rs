@@ -154,8 +154,8 @@ fn record(name: &str) -> StateRecord {
         state: State {
             name: name.into(),
             source: PathBuf::from(format!("states/{}.toml", name)),
-            pdk_root: PathBuf::from("/opt/pdk"),
-            named_root: PathBuf::from("/opt/pdk"),
+            pdk_root: PathBuf::from("build/kits/before"),
+            named_root: PathBuf::from("build/kits/before"),
             edits: Vec::new(),
             corner: "mos_tt".into(),
             vdd: 1.2,
