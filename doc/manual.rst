@@ -1585,7 +1585,7 @@ smaller groups with the same build and the same gates, each in a run folder of i
 own, to learn each cell's verdict. These are not the release run, and signoff did
 not judge their libraries.
 
-.. list-table:: Runs of the sample cells, build of commit 6c05f6a, 2026-12-20
+.. list-table:: Runs of the sample cells, 2026-12-20
    :header-rows: 1
    :widths: 16 30 14 10 10 10 10
 
@@ -1626,6 +1626,15 @@ not judge their libraries.
      - 3,301
      - 1,779
      - 0.218
+   * - sg13g2_xor2_1
+     - ``--cells sg13g2_xor2_1 --no-paths --jobs 3`` with the build of commit
+       ba9bd91, whose method is that of 6c05f6a, on 3 workers beside the
+       sg13g2_mux2_1 run and a CI run on the same 8 cores
+     - done
+     - 62,108
+     - 19,373
+     - 7,298
+     - 0.312
    * - sg13g2_a22oi_1
      - ``--cells sg13g2_a22oi_1 --no-paths --jobs 6``
      - done
@@ -1641,6 +1650,14 @@ not judge their libraries.
      - 2,067
      - 491
      - 0.220
+   * - sg13g2_mux2_1
+     - ``--cells sg13g2_mux2_1 --no-paths --jobs 4``, the same build and day as the
+       second sg13g2_xor2_1 run
+     - done
+     - 67,572
+     - 27,458
+     - 7,584
+     - 0.406
 
 The sigma grids of sg13g2_o21ai_1 came to 10 by 13 (A1), 16 by 18 (A2) and 19 by 20
 (B1). sg13g2_inv_8 and sg13g2_nor2_2 passed every check, with the figures of the CI
@@ -1655,6 +1672,28 @@ lie in cells whose centres missed in the third round (2.7 and 2.4 times the spli
 threshold) after the B1 grid had used its 12 added values on both axes, so they
 were left unsplit. The cell is left out, the chain ``o21ai`` was not timed, and
 the cell stands in signoff/pending with these figures.
+
+The second runs of sg13g2_xor2_1 and sg13g2_mux2_1 had 9 ngspice processes on 6
+cores for most of their time, so their seconds a transient are high.
+
+sg13g2_xor2_1 passed every check: Monte Carlo 120 of 120 items (worst 0.86 of its
+limit), unseen points 5,316 of 5,316 (0.69) and half step 80 of 80 (0.97), on sigma
+grids of 11 by 13 (A) and 18 by 20 (B). Its library holds a non_unate default arc
+for each input with a positive_unate arc ``when`` the other input is low and a
+negative_unate arc ``when`` it is high. signoff judged it with a configuration of
+this library alone and the locked limits: liberty 7 of 7 items, logic 1 of 1,
+reference 1 of 1 and arcs 50 of 50, ending with ``SIGNOFF PASS``.
+
+sg13g2_mux2_1 passed its unseen-point check (4,248 of 4,248 items, worst 0.52 of
+the limit) and its half-step check (120 of 120, 0.46), on sigma grids of 14 by 13
+(A0 and A1) and 7 by 8 (S, where no centre missed). It missed one Monte Carlo point,
+178 of 180 items passing: at the slowest tested point, 2.5074 ns and 0.001 pF, the
+rise_transition sigma of A0->X when A1&!S reads 0.946 ps in the table, which is a
+grid entry and so the sensitivity estimate itself, against 1.256 ps from Monte
+Carlo, 0.310 ps off against a 0.300 ps limit. The default arc A0->X takes that side
+state there and misses with it. This is an error of the linear sensitivity estimate
+and not of the interpolation, so more grid values would not mend it. The cell is
+left out and stands in signoff/pending with these figures.
 
 sg13g2_a22oi_1 passed every check: Monte Carlo 240 of 240 items (worst 0.50 of its
 limit), unseen points 18,144 of 18,144 (0.53) and half step 160 of 160 (0.28), on
