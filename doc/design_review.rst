@@ -642,13 +642,15 @@ done in the same release.
        several states, and no planted fault touches either.
      - medium
      - CI judges the conditional arcs and the default arc of sg13g2_o21ai_1 B1
-       against Monte Carlo at the inside point on written and read-back tables,
-       and two planted faults must fail it: the tables of an input's first and
-       last side states swapped under their ``when``, and a default that takes
-       the smallest of its states. The whole cell is characterised by the release
-       run alone, because its cost exceeds CI's 120 core-minutes (reference
-       manual, Budget).
-     - ``sigma_checks::o21ai_1_b1_conditional_arcs_against_monte_carlo``, planted
+       against Monte Carlo at the inside point, and against direct sensitivity
+       runs at the unseen points of a small grid, on written and read-back
+       tables. Two planted faults must fail the second: the tables of an input's
+       first and last side states swapped under their ``when``, and a default
+       that takes the smallest of its states. The whole cell is characterised by
+       the release run alone, because its cost exceeds CI's 120 core-minutes
+       (reference manual, Budget).
+     - ``sigma_checks::o21ai_1_b1_conditional_arcs_against_monte_carlo``,
+       ``sigma_checks::o21ai_1_b1_conditional_arcs_at_unseen_points``, planted
        faults ``conditional_tables_swapped`` and
        ``default_takes_the_smallest_state``, pending row
        ``plan:budget:ci_sample``
@@ -779,3 +781,18 @@ fails, naming the lines found.
        starts, and the second characterisation and the byte comparison use the
        copies.
      - ``.ci/run``
+   * - W11
+     - Found by CI's byte comparison of the two inv_8 libraries, after the
+       review. A centre that a refinement round turned into a grid entry kept the
+       runs made on the edges of its cell's corners, while a run given the same
+       grid probes that entry. Two of the 340 entries of the inv_8 tables then
+       differed in the sixth digit between the refined baseline and the run on its
+       grid (cell_rise 0.126375 against 0.126362 ns at the fifth slew and third
+       load), so a watch's before and after states differed there for a reason
+       other than the kit.
+     - medium
+     - A centre that becomes a grid entry is forgotten and probed and simulated
+       again as an entry, so every entry holds the values that a run given the
+       grid computes.
+     - ``simulate::plan::tests::a_forgotten_point_is_probed_and_simulated_again``,
+       CI's byte comparison of the two inv_8 libraries

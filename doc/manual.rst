@@ -673,7 +673,9 @@ transient separately. A point off the grid (a centre, an unseen point or a teste
 point between entries) takes no probe. It takes the shortest step and the latest
 stop of the four corners of its grid cell, edge by edge, because the output
 transition and the settling time grow with slew and load. The level check of every
-run holds a point that settles later than its corners. Probes at every point cost
+run holds a point that settles later than its corners. A centre that a refinement
+round turns into a grid entry is probed and simulated again as an entry, so that a
+refined grid and the same grid given with ``--sigma-grid`` hold the same values. Probes at every point cost
 19% of the integration steps of the nor2_2 run of 2026-12-20, most of them at
 centres and unseen points. In the table below, the ramp is the transient's full input
 ramp, the output transition is the time between the output's slew thresholds in the

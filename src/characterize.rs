@@ -418,12 +418,22 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
             let cell = &cells[name];
             let round = refinement.rounds + 1;
             let looked = centres.entry((name.clone(), input.clone())).or_default();
+            let old = refinement.grid.entries();
             changed |= refinement.round(|grid_cell| {
                 let record = centre_ratio(&bench.store, cell, input, grid_cell, round)?;
                 let ratio = record.ratio;
                 looked.push(record);
                 Ok(ratio)
             })?;
+
+            // A centre that became a grid entry was simulated on the edges of its cell's
+            // corners. It is probed and simulated again as an entry, so that every entry
+            // holds the values that a run given this grid computes.
+            for (slew, load) in refinement.grid.entries().into_iter().filter(|entry| !old.contains(entry)) {
+                for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| &arc.input == input) {
+                    bench.store.forget(&Point::new(name, index, slew, load));
+                }
+            }
         }
         if !changed {
             break;

@@ -184,11 +184,13 @@ fn sigma_against_sensitivity_at_unseen_points(name: &str, inputs: &[&str]) {
 }
 
 #[test]
+#[ignore = "run by signoff's planted faults, once as it is and once with each fault"]
 fn inv_8_sigma_against_monte_carlo() {
     sigma_against_monte_carlo_at_the_inside_point("sg13g2_inv_8", &["A"]);
 }
 
 #[test]
+#[ignore = "run by signoff's planted faults, once as it is and once with each fault"]
 fn nor2_2_sigma_against_monte_carlo() {
     sigma_against_monte_carlo_at_the_inside_point("sg13g2_nor2_2", &["A", "B"]);
 }
@@ -201,6 +203,7 @@ fn o21ai_1_b1_conditional_arcs_against_monte_carlo() {
 }
 
 #[test]
+#[ignore = "run by signoff's planted faults, once as it is and once with each fault"]
 fn o21ai_1_b1_conditional_arcs_at_unseen_points() {
     sigma_against_sensitivity_at_unseen_points("sg13g2_o21ai_1", &["B1"]);
 }

@@ -91,6 +91,14 @@ impl Store {
         self.runs.insert((point.key(), purpose), values);
     }
 
+    /// Drops the edges and every run of a point, so that the next pass probes and
+    /// simulates it afresh.
+    pub fn forget(&mut self, point: &Point) {
+        let key = point.key();
+        self.edges.remove(&key);
+        self.runs.retain(|(held, _), _| *held != key);
+    }
+
     pub fn edges(&self, point: &Point) -> Option<&[Edge; 2]> {
         self.edges.get(&point.key())
     }
@@ -319,6 +327,25 @@ mod tests {
             slew_derate: 1.0,
         };
         (BTreeMap::from([(cell.name.clone(), cell.clone())]), BTreeMap::from([(cell.name.clone(), population)]), thresholds)
+    }
+
+    #[test]
+    fn a_forgotten_point_is_probed_and_simulated_again() {
+        let (cells, populations, thresholds) = setup();
+        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let name = cells.keys().next().unwrap().clone();
+        let (kept, dropped) = (Point::new(&name, 0, 0.01, 0.001), Point::new(&name, 0, 0.02, 0.001));
+        let mut store = Store::default();
+        for point in [&kept, &dropped] {
+            probed(&mut store, point, 1e-12);
+            store.insert(point, Purpose::Nominal { half_step: false }, Values::from([("cell_fall".to_string(), 1e-11)]));
+        }
+        store.forget(&dropped);
+        assert!(store.edges(&dropped).is_none() && store.values(&dropped, Purpose::Nominal { half_step: false }).is_none());
+        assert!(store.edges(&kept).is_some() && store.values(&kept, Purpose::Nominal { half_step: false }).is_some());
+        let needs = [(kept.clone(), What::Sensitivity), (dropped.clone(), What::Sensitivity)];
+        let probes = planner.probe_jobs(&needs, &store, "probe").unwrap();
+        assert_eq!(probes.iter().flat_map(|job| &job.runs).map(|run| (run.slew, run.load)).collect::<Vec<_>>(), [(0.02, 0.001)]);
     }
 
     fn probed(store: &mut Store, point: &Point, step: f64) {
