@@ -1291,16 +1291,32 @@ is a deliberate test bug. signoff applies it to a copy of the project and its
 build, runs the entry's command and expects the named failure.
 
 The estimator and writer faults do not run a whole characterisation. They run
-``cargo test --release --quiet --test sigma_checks inv_8_sigma_against_monte_carlo``
-or the same for ``nor2_2`` or ``o21ai_1_b1_conditional_arcs``. These tests of
-``tests/sigma_checks.rs`` apply the product's Monte Carlo check at the inside point.
-Each simulates a 4 by 3 grid made of the kit values around the inside point, with
-the point added on both axes, writes the tables, reads them back and judges every
-written arc of the chosen inputs against Monte Carlo there. The sg13g2_o21ai_1 test
-takes input B1, whose three conditional arcs and default arc are written, so CI
-judges conditional arcs although its sample has none. It took 248 s on 2 cores on
-2026-12-20, with a CI run sharing those cores. A miss fails the test with "sigma
-check failed on CELL".
+``cargo test --release --quiet --test sigma_checks TEST -- --ignored`` with one of
+the tests of ``tests/sigma_checks.rs`` below, which a plain ``cargo test`` leaves
+out, so that CI runs each under signoff alone, once as it is and once with each
+fault. Each test simulates a 4 by 3 grid made of the kit values around the inside
+point, with the point added on both axes, writes the tables and reads them back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - test
+     - judges
+   * - ``inv_8_sigma_against_monte_carlo``, ``nor2_2_sigma_against_monte_carlo``
+     - every written arc against Monte Carlo at the inside point
+   * - ``o21ai_1_b1_conditional_arcs_at_unseen_points``
+     - the three conditional arcs and the default arc of sg13g2_o21ai_1 B1
+       against direct sensitivity runs of each side state at the six unseen
+       points of the grid, as the unseen-point gate does
+   * - ``o21ai_1_b1_conditional_arcs_against_monte_carlo``
+     - the same arcs against Monte Carlo at the inside point; run by a plain
+       ``cargo test`` and by no fault
+
+sg13g2_o21ai_1 is not in the CI sample, so these tests are how CI judges conditional
+arcs. The unseen-point test needs no Monte Carlo and took about 2 minutes on 2 cores
+under signoff on 2026-12-20, against about 4 for the Monte Carlo test. A miss fails
+a test with "sigma check failed on CELL".
 
 The verdict fault runs the unit test
 ``a_miss_fails_the_run_unless_its_cell_and_corner_are_listed`` of
@@ -1308,8 +1324,10 @@ The verdict fault runs the unit test
 item".
 
 The length fault characterises sg13g2_inv_8 with ``--no-paths`` on the sigma grid
-of the baseline run, given as ``--sigma-grid build/runs/baseline/grid.json``, and
-signoff's arcs check must fail on the library written.
+of the baseline run, given as ``--sigma-grid build/runs/baseline/grid.json``, into
+a build folder of its own, because a characterisation clears its run folder first,
+and copies the inv_8 library into the baseline's folder beside the nor2_2 library.
+signoff's arcs check must fail on it.
 
 .. list-table::
    :header-rows: 1
@@ -1333,10 +1351,10 @@ signoff's arcs check must fail on the library written.
    * - conditional_tables_swapped
      - the writer puts the tables of an input's last side state under the
        ``when`` of its first, and the other way round
-     - the sigma check test of sg13g2_o21ai_1 B1
+     - the unseen-point test of sg13g2_o21ai_1 B1
    * - default_takes_the_smallest_state
      - a default arc takes the smallest of its side states' tables
-     - the sigma check test of sg13g2_o21ai_1 B1
+     - the unseen-point test of sg13g2_o21ai_1 B1
    * - verdict_lets_misses_pass
      - the verdict lets a sigma miss pass unless the pending list names its
        cell, the reverse of the rule
@@ -1558,6 +1576,23 @@ because its own run below took 152 core-minutes, more than the 120 core-minutes
 that CI has in 60 minutes on 2 cores. CI judges the conditional arcs of its input B1
 at the inside point instead (see Sign-off). The CI sample with sg13g2_o21ai_1 and
 the regression states stands in signoff/pending as ``plan:budget:ci_sample``.
+
+The watch and the checks of common random numbers added to CI in this release
+cost about 16 core-minutes: the after state of the mos_ss watch of sg13g2_inv_8
+took 6,580 transients and 697 core-seconds, and the second characterisation of
+sg13g2_inv_8 on one worker took about 474 core-seconds, while the watch's before
+state is answered from the cache in about 2 s. To make room, the crate is built at
+opt-level 1 (its build after a change took 98 core-seconds against 367 at level 3,
+measured on 2026-12-20 with other runs on the machine), the planted faults of the
+conditional arcs run the unseen-point check of sg13g2_o21ai_1 B1 (about 2 minutes)
+instead of its Monte Carlo check (about 4), and the three sigma checks that the
+faults run are run by signoff alone (see Sign-off). The CI run of commit d86a1ca on a fresh clone
+with ``taskset -c 0,1`` characterised the two cells in 1,571 s (7,088 and 22,576
+transients, 510 and 2,322 core-seconds) and spent 1,141 s in signoff's planted
+faults, whose length fault then failed because the characterisation it runs cleared
+the run folder. The watch and the second characterisation, run
+afterwards on the same clone and cores, ended at the byte comparison, which found
+the refinement fault W11 of the design review.
 
 Release run
 ~~~~~~~~~~~
