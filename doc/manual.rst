@@ -1579,9 +1579,13 @@ the regression states stands in signoff/pending as ``plan:budget:ci_sample``.
 
 The watch and the checks of common random numbers added to CI in this release
 cost about 16 core-minutes: the after state of the mos_ss watch of sg13g2_inv_8
-took 6,580 transients and 697 core-seconds, and the second characterisation of
-sg13g2_inv_8 on one worker took about 474 core-seconds, while the watch's before
-state is answered from the cache in about 2 s. To make room, the crate is built at
+took 6,580 transients and 697 core-seconds in the CI run of commit d86a1ca, and
+the second characterisation of sg13g2_inv_8 on one worker took 6,580 transients and
+450 core-seconds (run of commit f68e68b), while the watch's before state is answered
+from the cache in about 2 s. Probing the centres that become grid entries again
+(W11) raised the transients of a refined sg13g2_inv_8 run from 7,088 to 7,384
+(483 core-seconds on one worker, commit f68e68b). report/benchmark.json holds these
+runs beside the runs of the sample cells. To make room, the crate is built at
 opt-level 1 (its build after a change took 98 core-seconds against 367 at level 3,
 measured on 2026-12-20 with other runs on the machine), the planted faults of the
 conditional arcs run the unseen-point check of sg13g2_o21ai_1 B1 (about 2 minutes)
