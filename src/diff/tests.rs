@@ -141,7 +141,7 @@ fn unit_o21ai(pins: &[(&str, Edges)]) -> Written {
 
 fn source_line(line: usize, name: &str, value: f64) -> SourceLine {
     SourceLine {
-        file: PathBuf::from("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"),
+        file: PathBuf::from("build/kits/before/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"),
         line,
         text: format!(".param {}  = {}", name, value),
         value,
