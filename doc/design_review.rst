@@ -81,8 +81,9 @@ Findings of the architecture review
        ``cache::a_rerun_simulates_only_the_runs_without_a_result`` (one worker
        with 3-run jobs against two workers with 400-run jobs, bit for bit),
        ``diff::tests::different_estimators_grids_or_populations_are_refused``,
-       CI's second characterisation of sg13g2_inv_8 with ``--jobs 1 --job-size
-       97 --no-cache`` and its byte comparison of the library
+       the two whole characterisations of sg13g2_inv_8 of 2026-12-20 (reference
+       manual, Common random numbers), which do not fit in CI, pending row
+       ``plan:crn:ci_job_split``
    * - R6
      - CI needs 94 minutes of transients on two cores.
      - high
@@ -769,21 +770,21 @@ fails, naming the lines found.
      - CI's diff of the baseline folder with itself could not fail, and CI's
        watch passes whether or not mos_ss flags the nominal tables.
      - low
-     - CI diffs the inv_8 folder of the watch's before state with the second,
-       no-cache characterisation of inv_8 with ``--expect-unmoved``. What a
-       regression state must flag is checked with the regression states.
-     - ``.ci/run``, pending row ``plan:regression:mos_ss``
+     - CI no longer diffs a folder with itself. The job-split check of two
+       whole characterisations does not fit in CI and is a documented run with
+       a pending row. What a regression state must flag is checked with the
+       regression states.
+     - pending rows ``plan:crn:ci_job_split`` and ``plan:regression:mos_ss``
    * - W10
      - CI's watch rewrote build/runs/baseline while the second characterisation
        read its grid.json.
      - low
-     - CI copies the baseline's grid.json and inv_8 files aside before the watch
-       starts, and the second characterisation and the byte comparison use the
-       copies.
+     - CI copies the baseline's inv_8 library and sensitivity table aside before
+       the watch starts and compares the watch's before state with the copies.
      - ``.ci/run``
    * - W11
-     - Found by CI's byte comparison of the two inv_8 libraries, after the
-       review. A centre that a refinement round turned into a grid entry kept the
+     - Found by the byte comparison of the two inv_8 libraries in a CI run of
+       commit d86a1ca, after the review. A centre that a refinement round turned into a grid entry kept the
        runs made on the edges of its cell's corners, while a run given the same
        grid probes that entry. Two of the 340 entries of the inv_8 tables then
        differed in the sixth digit between the refined baseline and the run on its
@@ -795,4 +796,4 @@ fails, naming the lines found.
        again as an entry, so every entry holds the values that a run given the
        grid computes.
      - ``simulate::plan::tests::a_forgotten_point_is_probed_and_simulated_again``,
-       CI's byte comparison of the two inv_8 libraries
+       the two whole characterisations of sg13g2_inv_8 of 2026-12-20

@@ -1245,14 +1245,17 @@ checks hold this.
    * - a run gives the same values in any job split
      - ``tests/cache.rs`` runs three points of sg13g2_inv_8 on two workers with
        400-run jobs and again on one worker with 3-run jobs, and compares every
-       value bit for bit. CI characterises sg13g2_inv_8 a second time with
-       ``--no-cache --jobs 1 --job-size 97`` on the baseline's sigma grid into
-       ``build/crn`` and compares its library and sensitivity table byte for byte
-       with the baseline run's, which ran on two workers with 400-run jobs
+       value bit for bit. A whole characterisation of sg13g2_inv_8 with
+       ``--no-cache --jobs 1`` (refined, 400-run jobs) and one with ``--no-cache
+       --jobs 1 --job-size 97`` on the first one's sigma grid wrote byte-identical
+       libraries and sensitivity tables, and their diff flagged nothing (runs of
+       commit f68e68b on 2026-12-20, one core each). This whole-characterisation
+       check takes about 8 core-minutes and does not fit in CI's 60 minutes, so it
+       is a documented run and stands in signoff/pending.
    * - a state compared with itself flags nothing
-     - the diff's own test, and CI's diff, with ``--expect-unmoved``, of the inv_8
-       folder of its watch's before state against the second characterisation
-       above
+     - the diff's own test, and the two runs above. In CI, the before state of the
+       watch, answered from the cache, must write the same inv_8 library and
+       sensitivity table, byte for byte, as the baseline run of both cells
 
 Sign-off
 ~~~~~~~~
@@ -1578,11 +1581,13 @@ at the inside point instead (see Sign-off). The CI sample with sg13g2_o21ai_1 an
 the regression states stands in signoff/pending as ``plan:budget:ci_sample``.
 
 The watch and the checks of common random numbers added to CI in this release
-cost about 16 core-minutes: the after state of the mos_ss watch of sg13g2_inv_8
-took 6,580 transients and 697 core-seconds in the CI run of commit d86a1ca, and
-the second characterisation of sg13g2_inv_8 on one worker took 6,580 transients and
-450 core-seconds (run of commit f68e68b), while the watch's before state is answered
-from the cache in about 2 s. Probing the centres that become grid entries again
+cost about 8 core-minutes: the after state of the mos_ss watch of sg13g2_inv_8
+took 6,580 transients and 697 core-seconds in the CI run of commit d86a1ca, while
+the watch's before state is answered from the cache in about 2 s. A second
+characterisation of sg13g2_inv_8 on one worker for the job-split check took 6,580
+transients and 450 core-seconds (run of commit f68e68b). With it, the CI run of
+commit c1dd35a took about 63 minutes on 2 cores, so it was taken out of CI and is a
+documented run (see Common random numbers). Probing the centres that become grid entries again
 (W11) raised the transients of a refined sg13g2_inv_8 run from 7,088 to 7,384
 (483 core-seconds on one worker, commit f68e68b). report/benchmark.json holds these
 runs beside the runs of the sample cells. To make room, the crate is built at

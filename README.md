@@ -52,7 +52,7 @@ and the release run, before every release, with
 
     signoff run signoff/sg13g2-release.toml
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the CI sample, runs signoff whole with its planted faults, compares the baseline with itself, watches sg13g2_inv_8 from the baseline to mos_ss, and characterises sg13g2_inv_8 again on one worker with 97-run jobs to check that it writes the same library.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the CI sample, runs signoff whole with its planted faults, and watches sg13g2_inv_8 from the baseline to mos_ss.
 
 ## Documents
 
