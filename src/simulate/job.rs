@@ -63,6 +63,40 @@ pub struct Job {
 
 pub const MAX_RUNS_PER_JOB: usize = 400;
 
+/// Output edge of a table: rise for cell_rise and rise_transition, fall for cell_fall
+/// and fall_transition.
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum OutputEdge {
+    Rise,
+    Fall,
+}
+
+impl OutputEdge {
+    pub const BOTH: [OutputEdge; 2] = [OutputEdge::Rise, OutputEdge::Fall];
+
+    pub fn index(self) -> usize {
+        match self {
+            OutputEdge::Rise => 0,
+            OutputEdge::Fall => 1,
+        }
+    }
+
+    /// Positions of the edge's delay and transition in KINDS order.
+    pub fn kinds(self) -> [usize; 2] {
+        match self {
+            OutputEdge::Rise => [0, 2],
+            OutputEdge::Fall => [1, 3],
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            OutputEdge::Rise => "rise",
+            OutputEdge::Fall => "fall",
+        }
+    }
+}
+
 /// Measured values of a finished job, by run id, in SI units: cell_rise, cell_fall,
 /// rise_transition and fall_transition in seconds (transitions divided by the slew
 /// derate), rise_charge and fall_charge in coulombs (charge into the switching input
