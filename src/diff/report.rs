@@ -195,7 +195,7 @@ pub fn markdown(diff: &Diff) -> Result<String> {
                 writeln!(out, "|---|---|---|---|---|---|")?;
                 for entry in table.entries.iter().filter(|entry| entry.value.moved) {
                     let value = &entry.value;
-                    writeln!(out, "| {} | {} | {} | {} | {} | {} |", entry.slew, entry.load, number(value.before), number(value.after), signed(value.change), percent(value.relative_change))?;
+                    writeln!(out, "| {} | {} | {} | {} | {} | {} |", number(entry.slew), number(entry.load), number(value.before), number(value.after), signed(value.change), percent(value.relative_change))?;
                 }
                 writeln!(out)?;
             }
@@ -244,8 +244,8 @@ pub fn markdown(diff: &Diff) -> Result<String> {
                 point.cell,
                 point.arc,
                 point.kind,
-                point.slew,
-                point.load,
+                number(point.slew),
+                number(point.load),
                 number(sigma.before),
                 number(sigma.after),
                 signed(sigma.change),
@@ -259,7 +259,7 @@ pub fn markdown(diff: &Diff) -> Result<String> {
     }
     for (side, points) in [(&diff.before.state, &monte_carlo.only_before), (&diff.after.state, &monte_carlo.only_after)] {
         for key in points {
-            writeln!(out, "- {} {} {} at {} ns, {} pF is tested in {} only.", key.cell, key.arc, key.kind, key.slew, key.load, side)?;
+            writeln!(out, "- {} {} {} at {} ns, {} pF is tested in {} only.", key.cell, key.arc, key.kind, number(key.slew), number(key.load), side)?;
         }
     }
     if !(monte_carlo.only_before.is_empty() && monte_carlo.only_after.is_empty()) {

@@ -758,6 +758,13 @@ fn monte_carlo_points_pair_by_arc_kind_and_point() {
     assert_eq!(diff.monte_carlo.only_after.len(), 4);
     assert!(report::markdown(&diff).unwrap().contains("- unit_inv A->Y cell_rise at 0.05 ns, 0.003 pF is tested in after only."));
 
+    // a tested point off the index is printed as the Liberty prints index values
+    let mut inside = other.clone();
+    inside.items.push(monte_carlo("cell_fall", (0.4112032743737405, 0.07682634087), 3.0));
+    let diff = compare(&before, &read(&inside.write(&dir.join("inside"))), not_asked).unwrap();
+    let text = report::markdown(&diff).unwrap();
+    assert!(text.contains("- unit_inv A->Y cell_fall at 0.411203 ns, 0.0768263 pF is tested in after only."), "{}", text);
+
     // a point given twice
     let mut twice = base.clone();
     twice.items.push(monte_carlo("cell_rise", (0.03, 0.003), 4.0));
