@@ -4,9 +4,10 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::cells::{self, Cell};
-use crate::estimate::check::{self, Check, References, SigmaItem};
-use crate::estimate::grid::{centre_miss, inside_point, Grid, GridCell, Refinement, ROUNDS};
-use crate::estimate::{self, arc_label, default_label, sample, ArcTables, CellEstimates, KINDS};
+use crate::estimate::check::{Check, SigmaItem};
+use crate::estimate::refine::{self, Start};
+use crate::estimate::sigma_grid::SigmaGrid;
+use crate::estimate::{self, arc_label, gates, sample, ArcTables, CellEstimates, KINDS};
 use crate::files::{remove_if_present, write_atomic, RunLock};
 use crate::kit::{self, Mismatch};
 use crate::liberty;
@@ -14,7 +15,7 @@ use crate::paths;
 use crate::simulate::job::MAX_RUNS_PER_JOB;
 use crate::simulate::bench::Bench;
 use crate::simulate::cache::Cache;
-use crate::simulate::plan::{Planner, Point, Store, What, SAMPLES};
+use crate::simulate::plan::{Planner, Store, SAMPLES};
 use crate::simulate::pool::{JobTime, Pool};
 use crate::simulate::thresholds::Thresholds;
 use crate::state::State;
@@ -28,8 +29,10 @@ pub struct Options {
     pub max_runs: usize,
     pub pending: PathBuf,
     pub skip_paths: bool,
-    /// sigma grids to take as they are instead of refining them
+    /// sigma grids and tested points to take as they are instead of refining them
     pub sigma_grid: Option<PathBuf>,
+    /// sigma grids and tested points to start from and refine further
+    pub handed_grid: Option<PathBuf>,
     /// simulate every run again instead of taking cached results
     pub no_cache: bool,
 }
@@ -44,6 +47,7 @@ impl Options {
             pending: PathBuf::from("signoff/pending"),
             skip_paths: false,
             sigma_grid: None,
+            handed_grid: None,
             no_cache: false,
         }
     }
@@ -55,37 +59,6 @@ struct StateRecord<'a> {
     mismatch: &'a Mismatch,
     ngspice: String,
     fingerprint: &'a kit::fingerprint::Fingerprint,
-}
-
-/// Sigma grid of every input of every cell, by cell and input.
-pub type Grids = BTreeMap<String, BTreeMap<String, Grid>>;
-
-/// How one input's grid was decided.
-#[derive(Serialize, Deserialize, Clone, Debug)]
-pub struct GridRecord {
-    pub grid: Grid,
-    /// refinement rounds run; zero for a grid taken as it was given
-    pub rounds: usize,
-    pub added_slews: usize,
-    pub added_loads: usize,
-    /// every centre looked at, with its worst arc and kind
-    pub centres: Vec<CentreRecord>,
-    /// centres that missed
-    pub split: usize,
-}
-
-/// One centre of a refinement round: where its sigma missed the bilinear value of
-/// its cell's corners by the largest share of half the bound.
-#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
-pub struct CentreRecord {
-    pub round: usize,
-    pub slew: f64,
-    pub load: f64,
-    pub ratio: f64,
-    pub arc: String,
-    pub kind: String,
-    pub sigma_ps: f64,
-    pub bilinear_ps: f64,
 }
 
 #[derive(Serialize, Deserialize)]
@@ -204,92 +177,6 @@ pub fn listed_cells(pending: &Path) -> Result<Vec<(String, String)>> {
     Ok(cells)
 }
 
-fn needs_on(cell: &Cell, grids: &BTreeMap<String, Grid>, points: impl Fn(&Grid) -> Vec<(f64, f64)>) -> Result<Vec<(Point, What)>> {
-    let mut needs = Vec::new();
-    for (index, arc) in cell.arcs.iter().enumerate() {
-        let grid = grids.get(&arc.input).with_context(|| format!("{}: input {} has no sigma grid", cell.name, arc.input))?;
-        for (slew, load) in points(grid) {
-            needs.push((Point::new(&cell.name, index, slew, load), What::Sensitivity));
-        }
-    }
-    Ok(needs)
-}
-
-/// Gives every needed point off its grid the edges of its grid cell's corners, which
-/// must have been probed, so that only grid entries take a probe run.
-fn edges_inside(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids: &Grids, needs: &[(Point, What)]) -> Result<()> {
-    for (point, _) in needs {
-        let input = &cells[&point.cell].arcs[point.arc].input;
-        let grid = &grids[&point.cell][input];
-        if grid.slews.contains(&point.slew) && grid.loads.contains(&point.load) {
-            continue;
-        }
-        let cell = grid.cell_of(point.slew, point.load).with_context(|| format!("{} input {}", point.cell, input))?;
-        let corners = [(cell.slews[0], cell.loads[0]), (cell.slews[0], cell.loads[1]), (cell.slews[1], cell.loads[0]), (cell.slews[1], cell.loads[1])];
-        if !bench.planner.edges_from_corners(&mut bench.store, point, &corners)? {
-            bail!("{} arc {}: a corner of the cell around {} ns, {} pF has no probe", point.cell, point.arc, point.slew, point.load);
-        }
-    }
-    Ok(())
-}
-
-/// Largest miss ratio of a grid cell's centre over the arcs of one input and every kind.
-fn centre_ratio(store: &Store, cell: &Cell, input: &str, grid_cell: &GridCell, round: usize) -> Result<CentreRecord> {
-    let (slew, load) = grid_cell.centre();
-    let mut worst = CentreRecord { round, slew, load, ratio: -1.0, arc: String::new(), kind: String::new(), sigma_ps: 0.0, bilinear_ps: 0.0 };
-    for (index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
-        let sigma = |(slew, load): (f64, f64)| -> Result<[f64; 4]> {
-            Ok(estimate::sensitivity(store, cell, &Point::new(&cell.name, index, slew, load), false)?.sigma)
-        };
-        let [s0, s1] = grid_cell.slews;
-        let [l0, l1] = grid_cell.loads;
-        let corners = [[sigma((s0, l0))?, sigma((s0, l1))?], [sigma((s1, l0))?, sigma((s1, l1))?]];
-        let centre = sigma(grid_cell.centre())?;
-        for k in 0..KINDS.len() {
-            let at = [[corners[0][0][k], corners[0][1][k]], [corners[1][0][k], corners[1][1][k]]];
-            let ratio = centre_miss(grid_cell, at, centre[k], check::bound_ns);
-            if ratio > worst.ratio {
-                worst = CentreRecord {
-                    ratio,
-                    arc: arc_label(arc),
-                    kind: KINDS[k].to_string(),
-                    sigma_ps: centre[k] / PS_IN_NS,
-                    bilinear_ps: grid_cell.bilinear(at, slew, load) / PS_IN_NS,
-                    ..worst
-                };
-            }
-        }
-    }
-    Ok(worst)
-}
-
-/// Reads sigma grids written by an earlier characterisation, for the given cells.
-pub fn read_grids(path: &Path, cells: &BTreeMap<String, Cell>) -> Result<Grids> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read sigma grids {}", path.display()))?;
-    grids_from_text(&text, path, cells)
-}
-
-fn grids_from_text(text: &str, path: &Path, cells: &BTreeMap<String, Cell>) -> Result<Grids> {
-    let records: BTreeMap<String, BTreeMap<String, GridRecord>> =
-        serde_json::from_str(text).with_context(|| format!("{} is not a grid file of lavfwatch", path.display()))?;
-    let mut grids = Grids::new();
-    for cell in cells.values() {
-        let inputs = records.get(&cell.name).with_context(|| format!("{} holds no sigma grid for {}", path.display(), cell.name))?;
-        let nominal = Grid { slews: cell.slews.clone(), loads: cell.loads.clone() };
-        let mut taken = BTreeMap::new();
-        for input in &cell.inputs {
-            let record = inputs.get(input).with_context(|| format!("{} holds no sigma grid for {} input {}", path.display(), cell.name, input))?;
-            record.grid.validate().with_context(|| format!("{}: grid of {} input {}", path.display(), cell.name, input))?;
-            if !record.grid.holds(&nominal) {
-                bail!("{}: the grid of {} input {} does not hold the cell's nominal grid", path.display(), cell.name, input);
-            }
-            taken.insert(input.clone(), record.grid.clone());
-        }
-        grids.insert(cell.name.clone(), taken);
-    }
-    Ok(grids)
-}
-
 /// What a characterisation writes after state.json and cells.json; removed at its
 /// start, so that a run stopped part way never leaves files of an earlier run beside
 /// its own.
@@ -298,9 +185,11 @@ const RUN_OUTPUTS: [&str; 6] = ["check.json", "grid.json", "lib", "report", "res
 pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     let run_dir = state.run_dir(&options.build);
     let _lock = RunLock::take(&run_dir)?;
-    let given_text = match &options.sigma_grid {
-        Some(path) => Some(std::fs::read_to_string(path).with_context(|| format!("cannot read sigma grids {}", path.display()))?),
-        None => None,
+    // a grid file given may lie in this run folder, which is cleared next
+    let given = match (&options.sigma_grid, &options.handed_grid) {
+        (Some(_), Some(_)) => bail!("a characterisation takes its sigma grids as they are or refines them further, not both"),
+        (Some(path), None) | (None, Some(path)) => Some((path.clone(), refine::read_grid_file(path)?)),
+        (None, None) => None,
     };
     for name in ["state.json", "cells.json"].iter().chain(RUN_OUTPUTS.iter()) {
         let path = run_dir.join(name);
@@ -354,9 +243,16 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
 
     let header = kit::read_liberty_header(&state.header_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
-    let given = match (&options.sigma_grid, &given_text) {
-        (Some(path), Some(text)) => Some(grids_from_text(text, path, &cells)?),
-        _ => None,
+    let start = match given {
+        Some((path, file)) => {
+            let file = refine::grids_for(&file, &path, &cells)?;
+            if options.sigma_grid.is_some() {
+                Start::Given(file)
+            } else {
+                Start::Handed(file)
+            }
+        }
+        None => Start::Nominal,
     };
     std::fs::create_dir_all(run_dir.join("jobs"))?;
     let mut bench = Bench::new(
@@ -370,116 +266,17 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         write_benchmark(&progress_dir, stage, store, times, begun.elapsed().as_secs_f64(), workers)
     }));
 
-    // sigma grids: the nominal grid refined at cell centres, or the grids given
-    let mut refinements: BTreeMap<(String, String), Refinement> = BTreeMap::new();
-    for cell in cells.values() {
-        for input in &cell.inputs {
-            let grid = match &given {
-                Some(grids) => grids[&cell.name][input].clone(),
-                None => Grid { slews: cell.slews.clone(), loads: cell.loads.clone() },
-            };
-            refinements.insert((cell.name.clone(), input.clone()), Refinement::new(grid)?);
-        }
-    }
-    let grids_of = |refinements: &BTreeMap<(String, String), Refinement>| {
-        let mut grids = Grids::new();
-        for ((cell, input), refinement) in refinements {
-            grids.entry(cell.clone()).or_default().insert(input.clone(), refinement.grid.clone());
-        }
-        grids
-    };
-    let mut centres: BTreeMap<(String, String), Vec<CentreRecord>> = BTreeMap::new();
-    let mut stage = "sigma grid".to_string();
-    loop {
-        let grids = grids_of(&refinements);
-        let mut needs = Vec::new();
-        for cell in cells.values() {
-            needs.extend(needs_on(cell, &grids[&cell.name], Grid::entries)?);
-        }
-        bench.ensure(&stage, &needs)?;
-        if given.is_some() || refinements.values().all(|refinement| refinement.rounds >= ROUNDS) {
-            break;
-        }
+    // sigma grids
+    let mut grids = refine::sigma_grids(&mut bench, &cells, &start)?;
+    write_atomic(&run_dir.join("grid.json"), &serde_json::to_string_pretty(&grids)?)?;
 
-        // a direct sensitivity run at every centre not looked at yet
-        let mut needs = Vec::new();
-        for ((name, input), refinement) in &refinements {
-            for grid_cell in refinement.cells_to_check() {
-                let (slew, load) = grid_cell.centre();
-                for (index, _) in cells[name].arcs.iter().enumerate().filter(|(_, arc)| &arc.input == input) {
-                    needs.push((Point::new(name, index, slew, load), What::Sensitivity));
-                }
-            }
-        }
-        edges_inside(&mut bench, &cells, &grids, &needs)?;
-        bench.ensure(&format!("centres of round {}", refinements.values().map(|r| r.rounds).max().unwrap_or(0) + 1), &needs)?;
-        let mut changed = false;
-        for ((name, input), refinement) in refinements.iter_mut() {
-            let cell = &cells[name];
-            let round = refinement.rounds + 1;
-            let looked = centres.entry((name.clone(), input.clone())).or_default();
-            let old = refinement.grid.entries();
-            changed |= refinement.round(|grid_cell| {
-                let record = centre_ratio(&bench.store, cell, input, grid_cell, round)?;
-                let ratio = record.ratio;
-                looked.push(record);
-                Ok(ratio)
-            })?;
-
-            // A centre that became a grid entry was simulated on the edges of its cell's
-            // corners. It is probed and simulated again as an entry, so that every entry
-            // holds the values that a run given this grid computes.
-            for (slew, load) in refinement.grid.entries().into_iter().filter(|entry| !old.contains(entry)) {
-                for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| &arc.input == input) {
-                    bench.store.forget(&Point::new(name, index, slew, load));
-                }
-            }
-        }
-        if !changed {
-            break;
-        }
-        stage = format!("refinement round {}", refinements.values().map(|r| r.rounds).max().unwrap_or(0));
-    }
-    let grids = grids_of(&refinements);
-    let mut records: BTreeMap<String, BTreeMap<String, GridRecord>> = BTreeMap::new();
-    for ((cell, input), refinement) in &refinements {
-        records.entry(cell.clone()).or_default().insert(
-            input.clone(),
-            GridRecord {
-                grid: refinement.grid.clone(),
-                rounds: refinement.rounds,
-                added_slews: refinement.added_slews,
-                added_loads: refinement.added_loads,
-                centres: centres.remove(&(cell.clone(), input.clone())).unwrap_or_default(),
-                split: refinement.centres.iter().filter(|(_, ratio)| *ratio > 1.0).count(),
-            },
-        );
-        eprintln!(
-            "lavfwatch: {} input {}: sigma grid {} by {}, {} slews and {} loads added in {} rounds",
-            cell,
-            input,
-            refinement.grid.slews.len(),
-            refinement.grid.loads.len(),
-            refinement.added_slews,
-            refinement.added_loads,
-            refinement.rounds
-        );
-    }
-    write_atomic(&run_dir.join("grid.json"), &serde_json::to_string_pretty(&records)?)?;
-
-    // unseen points and the inside point
-    let mut insides = BTreeMap::new();
+    // unseen points, and the inside and last-interval points
+    let decide = !start.tested_given();
     let mut needs = Vec::new();
     for cell in cells.values() {
-        let inside = inside_point(&cell.kit_slews, &cell.kit_loads).with_context(|| cell.name.clone())?;
-        needs.extend(needs_on(cell, &grids[&cell.name], |grid| {
-            let mut points = grid.unseen_points();
-            points.push(inside);
-            points
-        })?);
-        insides.insert(cell.name.clone(), inside);
+        needs.extend(gates::unseen_needs(cell, &grids[&cell.name], decide)?);
     }
-    edges_inside(&mut bench, &cells, &grids, &needs)?;
+    gates::edges_inside(&mut bench, &cells, &grids, &needs)?;
     bench.ensure("unseen points", &needs)?;
 
     // tables, written and read back, and the unseen-point gate
@@ -488,81 +285,50 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     std::fs::create_dir_all(&corner_dir)?;
     let mut estimates: BTreeMap<String, CellEstimates> = BTreeMap::new();
     let mut items: BTreeMap<String, Vec<SigmaItem>> = BTreeMap::new();
-    let mut tested: BTreeMap<String, Vec<Vec<(f64, f64)>>> = BTreeMap::new();
     let mut read: BTreeMap<String, Vec<ArcTables>> = BTreeMap::new();
-    let mut needs = Vec::new();
     for cell in cells.values() {
-        let estimate = estimate::estimate_cell(&bench.store, cell, &grids[&cell.name], state.vdd)?;
+        let sigma: BTreeMap<String, SigmaGrid> = grids[&cell.name].inputs.iter().map(|(input, grid)| (input.clone(), grid.sigma.clone())).collect();
+        let estimate = estimate::estimate_cell(&bench.store, cell, &sigma, state.vdd)?;
         let path = corner_dir.join(format!("{}.lib", cell.name));
         let name = liberty::library_name_for_cell(&cell.name, &state.liberty_corner);
         write_atomic(&path, &liberty::write_library(&header, state, &name, &[(cell, &estimate)])?)?;
         let written = read_back(cell, &path)?;
-        let mut cell_items = Vec::new();
-        let mut points = vec![Vec::new(); cell.arcs.len()];
-        let written_arcs = cell.written_arcs();
-        for (arc, tables) in written_arcs.iter().zip(&written) {
-            let unseen: Vec<((f64, f64), References)> = grids[&cell.name][&arc.input]
-                .unseen_points()
-                .into_iter()
-                .map(|point| Ok((point, direct(&bench.store, cell, &arc.arcs, point)?)))
-                .collect::<Result<_>>()?;
-            cell_items.extend(check::table_items(Check::Unseen, cell, &cell.written_label(arc), &arc.arcs, tables, &unseen)?);
-        }
-
-        // tested points: five on the worst side state of each input and the inside point
-        // on the others, and at each of the five the states that set the default's
-        // largest sigma and the state of the worst unseen item
-        let inside = insides[&cell.name];
-        for default in &cell.default_arcs {
-            let worst = check::worst_side_state(default, |arc| {
-                let at = estimate::sensitivity(&bench.store, cell, &Point::new(&cell.name, arc, inside.0, inside.1), false)?;
-                Ok([at.nominal[0], at.nominal[1]])
-            })?;
-            let grid = &grids[&cell.name][&default.input];
-            let last = grid.last_interval().with_context(|| format!("{} input {}", cell.name, default.input))?;
-            let labels: Vec<String> =
-                written_arcs.iter().filter(|arc| arc.input == default.input && arc.output == default.output).map(|arc| cell.written_label(arc)).collect();
-            let worst_item = check::worst_unseen(&cell_items, &labels, &[last])?;
-            let worst_unseen = worst_item.point;
-            let unseen_state = cell
-                .arcs
-                .iter()
-                .position(|arc| arc_label(arc) == worst_item.state)
-                .with_context(|| format!("{}: the worst unseen item names state {}, not an arc", cell.name, worst_item.state))?;
-            let mut add = |arc: usize, point: (f64, f64)| {
-                if !points[arc].contains(&point) {
-                    points[arc].push(point);
-                }
-            };
-            add(worst, inside);
-            for arc in &default.arcs {
-                add(*arc, inside);
-            }
-            for point in [last, (grid.slews[0], grid.loads[0]), (grid.slews[grid.slews.len() - 1], grid.loads[0]), worst_unseen] {
-                add(worst, point);
-                if default.arcs.len() > 1 {
-                    for arc in check::largest_sigma_states(&direct(&bench.store, cell, &default.arcs, point)?)? {
-                        add(arc, point);
-                    }
-                }
-            }
-            add(unseen_state, worst_unseen);
-        }
-        for (arc, at) in points.iter().enumerate() {
-            for point in at {
-                for what in [What::Sensitivity, What::HalfStep, What::MonteCarlo] {
-                    needs.push((Point::new(&cell.name, arc, point.0, point.1), what));
-                }
-            }
-        }
-        items.insert(cell.name.clone(), cell_items);
-        tested.insert(cell.name.clone(), points);
+        items.insert(cell.name.clone(), gates::unseen_items(&bench.store, cell, &grids[&cell.name], &written)?);
         estimates.insert(cell.name.clone(), estimate);
         read.insert(cell.name.clone(), written);
     }
 
+    // tested points: decided here from the worst unseen items, or taken as given
+    let mut tested: BTreeMap<String, Vec<Vec<(f64, f64)>>> = BTreeMap::new();
+    if decide {
+        let mut worst = BTreeMap::new();
+        let mut needs = Vec::new();
+        for cell in cells.values() {
+            let points = gates::worst_unseen_points(cell, &grids[&cell.name], &items[&cell.name])?;
+            needs.extend(gates::worst_unseen_needs(cell, &points));
+            worst.insert(cell.name.clone(), points);
+        }
+        gates::edges_inside(&mut bench, &cells, &grids, &needs)?;
+        bench.ensure("worst unseen points", &needs)?;
+        for cell in cells.values() {
+            let points = gates::decide_tested(&bench.store, cell, &grids[&cell.name], &worst[&cell.name])?;
+            let entry = grids.get_mut(&cell.name).expect("every cell has grids");
+            entry.tested = cell.arcs.iter().map(arc_label).zip(points.iter().cloned()).collect();
+            tested.insert(cell.name.clone(), points);
+        }
+        write_atomic(&run_dir.join("grid.json"), &serde_json::to_string_pretty(&grids)?)?;
+    } else {
+        for cell in cells.values() {
+            tested.insert(cell.name.clone(), gates::tested_by_arc(cell, &grids[&cell.name])?);
+        }
+    }
+
     // Monte Carlo and half-step runs at the tested points
-    edges_inside(&mut bench, &cells, &grids, &needs)?;
+    let mut needs = Vec::new();
+    for cell in cells.values() {
+        needs.extend(gates::tested_needs(cell, &tested[&cell.name]));
+    }
+    gates::edges_inside(&mut bench, &cells, &grids, &needs)?;
     bench.ensure("tested points", &needs)?;
     write_benchmark(&run_dir, "done", &bench.store, &bench.times, begun.elapsed().as_secs_f64(), options.jobs)?;
 
@@ -582,30 +348,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     for cell in cells.values() {
         let points = &tested[&cell.name];
         let mut cell_items = items.remove(&cell.name).unwrap_or_default();
-        for (arc, tables) in cell.written_arcs().iter().zip(&read[&cell.name]) {
-            let mut at: Vec<((f64, f64), References)> = Vec::new();
-            for member in &arc.arcs {
-                for point in &points[*member] {
-                    let sigma = estimate::monte_carlo(&bench.store, cell, &Point::new(&cell.name, *member, point.0, point.1))?;
-                    match at.iter_mut().find(|(p, _)| p == point) {
-                        Some((_, found)) => found.push((*member, sigma)),
-                        None => at.push((*point, vec![(*member, sigma)])),
-                    }
-                }
-            }
-            cell_items.extend(check::table_items(Check::MonteCarlo, cell, &cell.written_label(arc), &arc.arcs, tables, &at)?);
-        }
-        for (index, arc) in cell.arcs.iter().enumerate() {
-            let default = cell.default_arcs.iter().find(|default| default.arcs.contains(&index)).with_context(|| format!("{} arc {} has no default arc", cell.name, index))?;
-            for point in &points[index] {
-                let place = Point::new(&cell.name, index, point.0, point.1);
-                let full = estimate::sensitivity(&bench.store, cell, &place, false)?;
-                let half = estimate::sensitivity(&bench.store, cell, &place, true)?;
-                for (k, kind) in KINDS.iter().enumerate() {
-                    cell_items.push(check::judge(Check::HalfStep, &cell.name, &default_label(default), &arc_label(arc), kind, *point, full.sigma[k], half.sigma[k])?);
-                }
-            }
-        }
+        cell_items.extend(gates::tested_items(&bench.store, cell, points, &read[&cell.name])?);
         let pass = cell_passes(&cell_items);
         if pass {
             report.written.push(cell.name.clone());
@@ -646,15 +389,14 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     Ok(report)
 }
 
-/// Characterises the before state, then the after state on the before state's sigma
-/// grids as they are, so that both folders hold the same sigma entries and the after
-/// state's own unseen-point gate judges its tables on them. Either verdict failing
-/// stops the watch.
+/// Characterises the before state, then the after state from the before state's sigma
+/// grids and tested points, which it refines further where its own centres miss. Either
+/// verdict failing stops the watch.
 pub fn watch(before: &State, after: &State, options: &Options) -> Result<(PathBuf, PathBuf)> {
     if before.name == after.name {
         bail!("the before and after states are both named {}, so they would share one run folder", before.name);
     }
-    if options.sigma_grid.is_some() {
+    if options.sigma_grid.is_some() || options.handed_grid.is_some() {
         bail!("a watch takes its sigma grids from the before state, so --sigma-grid cannot be given");
     }
 
@@ -667,36 +409,12 @@ pub fn watch(before: &State, after: &State, options: &Options) -> Result<(PathBu
     let report = characterize(before, options)?;
     verdict(&report, &options.pending).with_context(|| format!("before state {}", before.name))?;
     let before_dir = before.run_dir(&options.build);
-    let after_options = Options { sigma_grid: Some(before_dir.join("grid.json")), ..options.clone() };
+    let after_options = Options { handed_grid: Some(before_dir.join("grid.json")), ..options.clone() };
     let report = characterize(after, &after_options)?;
     verdict(&report, &options.pending).with_context(|| format!("after state {}", after.name))?;
     let after_dir = after.run_dir(&options.build);
-    same_sigma_grids(&before_dir.join("grid.json"), &after_dir.join("grid.json"))?;
+    refine::holds_handed(&refine::read_grid_file(&before_dir.join("grid.json"))?, &refine::read_grid_file(&after_dir.join("grid.json"))?)?;
     Ok((before_dir, after_dir))
-}
-
-/// The sigma grids of two grid.json files must be the same, cell by cell and input by input.
-pub fn same_sigma_grids(before: &Path, after: &Path) -> Result<()> {
-    let read = |path: &Path| -> Result<BTreeMap<String, BTreeMap<String, GridRecord>>> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read sigma grids {}", path.display()))?;
-        serde_json::from_str(&text).with_context(|| format!("{} is not a grid file of lavfwatch", path.display()))
-    };
-    let (first, second) = (read(before)?, read(after)?);
-    let grids = |records: &BTreeMap<String, BTreeMap<String, GridRecord>>| -> BTreeMap<(String, String), Grid> {
-        records.iter().flat_map(|(cell, inputs)| inputs.iter().map(move |(input, record)| ((cell.clone(), input.clone()), record.grid.clone()))).collect()
-    };
-    let (first, second) = (grids(&first), grids(&second));
-    for (key, grid) in &first {
-        match second.get(key) {
-            Some(other) if other == grid => {}
-            Some(_) => bail!("the sigma grid of {} input {} in {} differs from {}", key.0, key.1, after.display(), before.display()),
-            None => bail!("{} holds no sigma grid for {} input {}", after.display(), key.0, key.1),
-        }
-    }
-    if let Some(key) = second.keys().find(|key| !first.contains_key(*key)) {
-        bail!("{} holds no sigma grid for {} input {}", before.display(), key.0, key.1);
-    }
-    Ok(())
 }
 
 /// Times every planned chain whose cells were all written, and maps the merged library,
@@ -736,13 +454,6 @@ pub fn paths_on_run(state: &State, run_dir: &Path) -> Result<CheckReport> {
         time_paths(state, &mut report, &merged, run_dir)?;
     }
     Ok(report)
-}
-
-/// Direct sensitivity sigma of each side state at a point.
-fn direct(store: &Store, cell: &Cell, arcs: &[usize], point: (f64, f64)) -> Result<References> {
-    arcs.iter()
-        .map(|arc| Ok((*arc, estimate::sensitivity(store, cell, &Point::new(&cell.name, *arc, point.0, point.1), false)?.sigma)))
-        .collect()
 }
 
 /// The tables of every written arc, in Cell::written_arcs order, as read back from
@@ -1036,48 +747,6 @@ mod tests {
     use super::*;
     use crate::table::Table;
 
-    fn grid_file(dir: &Path, name: &str, inputs: &[(&str, Vec<f64>)]) -> PathBuf {
-        let records: BTreeMap<String, BTreeMap<String, GridRecord>> = BTreeMap::from([(
-            "sg13g2_nor2_2".to_string(),
-            inputs
-                .iter()
-                .map(|(input, slews)| {
-                    let grid = Grid { slews: slews.clone(), loads: vec![0.001, 0.01, 0.1] };
-                    (input.to_string(), GridRecord { grid, rounds: 0, added_slews: 0, added_loads: 0, centres: Vec::new(), split: 0 })
-                })
-                .collect(),
-        )]);
-        std::fs::create_dir_all(dir).unwrap();
-        let path = dir.join(name);
-        std::fs::write(&path, serde_json::to_string(&records).unwrap()).unwrap();
-        path
-    }
-
-    #[test]
-    fn watch_states_must_hold_the_same_sigma_grids() {
-        let dir = std::env::temp_dir().join(format!("lavfwatch-same-grids-{}", std::process::id()));
-        let base = vec![0.0186, 0.0966, 0.3294];
-        let before = grid_file(&dir, "before.json", &[("A", base.clone()), ("B", base.clone())]);
-        let same = grid_file(&dir, "same.json", &[("A", base.clone()), ("B", base.clone())]);
-        same_sigma_grids(&before, &same).unwrap();
-
-        // one slew added on B, in either file
-        let finer = grid_file(&dir, "finer.json", &[("A", base.clone()), ("B", vec![0.0186, 0.0424, 0.0966, 0.3294])]);
-        assert!(same_sigma_grids(&before, &finer).unwrap_err().to_string().contains("input B"));
-        assert!(same_sigma_grids(&finer, &before).unwrap_err().to_string().contains("input B"));
-
-        // an input missing from either file
-        let fewer = grid_file(&dir, "fewer.json", &[("A", base.clone())]);
-        assert!(same_sigma_grids(&before, &fewer).unwrap_err().to_string().contains("no sigma grid"));
-        assert!(same_sigma_grids(&fewer, &before).unwrap_err().to_string().contains("no sigma grid"));
-
-        // missing and garbled files
-        assert!(same_sigma_grids(&before, &dir.join("none.json")).is_err());
-        std::fs::write(dir.join("garbled.json"), "{\"sg13g2_nor2_2\": ").unwrap();
-        assert!(same_sigma_grids(&dir.join("garbled.json"), &before).unwrap_err().to_string().contains("not a grid file"));
-        std::fs::remove_dir_all(&dir).ok();
-    }
-
     #[test]
     fn benchmarks_gather_only_finished_runs() {
         let dir = std::env::temp_dir().join(format!("lavfwatch-gather-{}", std::process::id()));
@@ -1318,33 +987,6 @@ mod tests {
         let error = format!("{:#}", verdict(&without_half_step, &listed).unwrap_err());
         assert!(error.contains("at half step judged no item of unit_inv"), "{}", error);
         assert!(verdict(&report(vec![]), &listed).is_err());
-        std::fs::remove_dir_all(&dir).ok();
-    }
-
-    #[test]
-    fn grid_file_must_hold_every_input_and_the_nominal_grid() {
-        let dir = std::env::temp_dir().join(format!("lavfwatch-grids-{}", std::process::id()));
-        std::fs::create_dir_all(&dir).unwrap();
-        let cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
-        let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
-        let record = |slews: Vec<f64>| GridRecord { grid: Grid { slews, loads: vec![0.01, 0.02, 0.04] }, rounds: 1, added_slews: 1, added_loads: 1, centres: vec![], split: 1 };
-        let write = |records: &BTreeMap<String, BTreeMap<String, GridRecord>>| {
-            let path = dir.join("grid.json");
-            std::fs::write(&path, serde_json::to_string(records).unwrap()).unwrap();
-            path
-        };
-        let good = BTreeMap::from([(cell.name.clone(), BTreeMap::from([("A".to_string(), record(vec![0.1, 0.2, 0.4]))]))]);
-        let grids = read_grids(&write(&good), &cells).unwrap();
-        assert_eq!(grids[&cell.name]["A"].slews, [0.1, 0.2, 0.4]);
-
-        let short = BTreeMap::from([(cell.name.clone(), BTreeMap::from([("A".to_string(), record(vec![0.1, 0.2]))]))]);
-        assert!(format!("{:#}", read_grids(&write(&short), &cells).unwrap_err()).contains("nominal grid"));
-        let other = BTreeMap::from([(cell.name.clone(), BTreeMap::from([("B".to_string(), record(vec![0.1, 0.4]))]))]);
-        assert!(format!("{:#}", read_grids(&write(&other), &cells).unwrap_err()).contains("input A"));
-        let path = dir.join("garbled.json");
-        std::fs::write(&path, "{ not json").unwrap();
-        assert!(read_grids(&path, &cells).is_err());
-        assert!(read_grids(&dir.join("missing.json"), &cells).is_err());
         std::fs::remove_dir_all(&dir).ok();
     }
 }

@@ -11,7 +11,10 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::estimate::check::{Check, SigmaItem};
+use crate::estimate::refine::CellGrids;
+use crate::estimate::sigma_grid::Source;
 use crate::estimate::KINDS;
+use crate::simulate::job::OutputEdge;
 use crate::table::Table;
 use crate::units::PS_IN_NS;
 
@@ -126,6 +129,10 @@ pub struct TableDiff {
     /// (slew ns, load pF) of entries that one folder holds alone
     pub only_before: Vec<(f64, f64)>,
     pub only_after: Vec<(f64, f64)>,
+    /// sigma entries both folders hold that either filled from a cell of its grid
+    /// instead of simulating them; they are not compared, because a filled value is an
+    /// interpolation whose error may reach half the sigma bound
+    pub filled: Vec<(f64, f64)>,
 }
 
 #[derive(Serialize, Clone, Debug)]
@@ -190,6 +197,8 @@ pub struct Summary {
     pub entries: BTreeMap<String, Count>,
     pub entries_only_before: usize,
     pub entries_only_after: usize,
+    /// sigma entries that either folder filled, not compared
+    pub entries_filled: usize,
 }
 
 /// The Monte Carlo sigma of one tested point and kind in both folders, ps.
@@ -358,14 +367,26 @@ pub fn refusals(before: &Run, after: &Run) -> Vec<String> {
     reasons
 }
 
-fn compare_tables(name: &str, kind: Kind, before: &Table, after: &Table) -> TableDiff {
+/// Compares two tables entry by entry. `compared` tells whether an entry both hold is
+/// compared; one that is not is listed as filled.
+fn compare_tables(name: &str, kind: Kind, before: &Table, after: &Table, compared: impl Fn(f64, f64) -> bool) -> TableDiff {
     let ps = |value: f64| value / PS_IN_NS;
-    let mut diff = TableDiff { table: name.to_string(), kind, unit: kind.unit(), moved: false, entries: Vec::new(), only_before: Vec::new(), only_after: Vec::new() };
+    let mut diff = TableDiff {
+        table: name.to_string(),
+        kind,
+        unit: kind.unit(),
+        moved: false,
+        entries: Vec::new(),
+        only_before: Vec::new(),
+        only_after: Vec::new(),
+        filled: Vec::new(),
+    };
     for (i, slew) in before.index_1.iter().enumerate() {
         for (j, load) in before.index_2.iter().enumerate() {
             let row = after.index_1.iter().position(|other| other == slew);
             let column = after.index_2.iter().position(|other| other == load);
             match (row, column) {
+                (Some(_), Some(_)) if !compared(*slew, *load) => diff.filled.push((*slew, *load)),
                 (Some(row), Some(column)) => {
                     let value = Compared::new(kind, ps(before.values[i][j]), ps(after.values[row][column]));
                     diff.moved |= value.moved;
@@ -385,7 +406,21 @@ fn compare_tables(name: &str, kind: Kind, before: &Table, after: &Table) -> Tabl
     diff
 }
 
-fn compare_cell(name: &str, before: &run::WrittenCell, after: &run::WrittenCell) -> CellDiff {
+/// The output edge of a sigma table, by its position in KINDS order.
+fn sigma_edge(k: usize) -> OutputEdge {
+    if OutputEdge::Rise.kinds().contains(&k) {
+        OutputEdge::Rise
+    } else {
+        OutputEdge::Fall
+    }
+}
+
+/// Whether a folder simulated the sigma of an input's output edge at an entry.
+fn simulated(grids: &CellGrids, input: &str, edge: OutputEdge, slew: f64, load: f64) -> bool {
+    grids.inputs.get(input).is_some_and(|grid| matches!(grid.sigma.source(edge, slew, load), Some(Source::Simulated)))
+}
+
+fn compare_cell(name: &str, before: &run::WrittenCell, after: &run::WrittenCell, grids: (&CellGrids, &CellGrids)) -> CellDiff {
     let tables = table_names();
     let mut diff = CellDiff {
         cell: name.to_string(),
@@ -402,8 +437,21 @@ fn compare_cell(name: &str, before: &run::WrittenCell, after: &run::WrittenCell)
             diff.arcs_only_before.push(label.clone());
             continue;
         };
+        let input = label.split("->").next().unwrap_or_default();
         let pairs = ours.nominal.iter().chain(&ours.sigma).zip(theirs.nominal.iter().chain(&theirs.sigma));
-        let compared: Vec<TableDiff> = tables.iter().zip(pairs).map(|((table, kind), (b, a))| compare_tables(table, *kind, b, a)).collect();
+        let compared: Vec<TableDiff> = tables
+            .iter()
+            .zip(pairs)
+            .enumerate()
+            .map(|(position, ((table, kind), (b, a)))| {
+                if *kind == Kind::Sigma {
+                    let edge = sigma_edge(position - KINDS.len());
+                    compare_tables(table, *kind, b, a, |slew, load| simulated(grids.0, input, edge, slew, load) && simulated(grids.1, input, edge, slew, load))
+                } else {
+                    compare_tables(table, *kind, b, a, |_, _| true)
+                }
+            })
+            .collect();
         diff.arcs.push(ArcDiff { arc: label.clone(), moved: compared.iter().any(|table| table.moved), tables: compared });
     }
     diff.arcs_only_after = after.arcs.iter().filter(|(label, _)| !before.arcs.iter().any(|(other, _)| other == label)).map(|(label, _)| label.clone()).collect();
@@ -435,7 +483,7 @@ fn absence(run: &Run, cell: &str) -> String {
 }
 
 fn summarise(cells: &[CellDiff]) -> Summary {
-    let mut summary = Summary { cells: Vec::new(), arcs: Count::default(), pins: Count::default(), entries: BTreeMap::new(), entries_only_before: 0, entries_only_after: 0 };
+    let mut summary = Summary { cells: Vec::new(), arcs: Count::default(), pins: Count::default(), entries: BTreeMap::new(), entries_only_before: 0, entries_only_after: 0, entries_filled: 0 };
     for kind in ALL_KINDS {
         summary.entries.insert(kind.name().to_string(), Count::default());
     }
@@ -453,6 +501,7 @@ fn summarise(cells: &[CellDiff]) -> Summary {
                 entries.moved += table.entries.iter().filter(|entry| entry.value.moved).count();
                 summary.entries_only_before += table.only_before.len();
                 summary.entries_only_after += table.only_after.len();
+                summary.entries_filled += table.filled.len();
             }
         }
         let pins = Count { compared: cell.pins.len(), moved: cell.pins.iter().filter(|pin| pin.moved).count() };
@@ -536,7 +585,7 @@ pub fn compare(before: &Run, after: &Run, reaches: impl Fn(&str) -> Result<bool>
     let mut cells_only_before = Vec::new();
     for (name, written) in &before.written {
         match after.written.get(name) {
-            Some(other) => cells.push(compare_cell(name, written, other)),
+            Some(other) => cells.push(compare_cell(name, written, other, (&before.grids[name], &after.grids[name]))),
             None => cells_only_before.push(OneSided { cell: name.clone(), other: absence(after, name) }),
         }
     }

@@ -117,6 +117,9 @@ pub fn markdown(diff: &Diff) -> Result<String> {
         writeln!(out, "| {} | {} | {} | {} |", kind.name(), count.compared, count.moved, rule)?;
     }
     writeln!(out)?;
+    if summary.entries_filled > 0 {
+        writeln!(out, "{} sigma entries that both folders hold were filled from a cell of the grid in at least one of them and are not compared. report.json lists them.\n", summary.entries_filled)?;
+    }
     if summary.entries_only_before + summary.entries_only_after > 0 {
         writeln!(out, "{} table entries are held by {} alone and {} by {} alone, because the sigma grids differ. report.json lists them.\n", summary.entries_only_before, diff.before.state, summary.entries_only_after, diff.after.state)?;
     }

@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 
 use crate::cells::Cell;
 use crate::characterize::{read_back, CheckReport};
+use crate::estimate::refine::{read_grid_file, GridFile};
 use crate::estimate::ArcTables;
 use crate::kit::{read_pin_capacitances, LibertyCapacitance, Mismatch};
 use crate::state::State;
@@ -48,6 +49,8 @@ pub struct Run {
     pub record: StateRecord,
     pub cells: BTreeMap<String, Cell>,
     pub check: CheckReport,
+    /// grid.json: the sigma grids with the source of every entry, and the tested points
+    pub grids: GridFile,
     /// the cells that check.json lists as written
     pub written: BTreeMap<String, WrittenCell>,
 }
@@ -108,9 +111,14 @@ pub fn read_run(folder: &Path) -> Result<Run> {
         }
     }
 
-    let mut run = Run { folder: folder.to_path_buf(), record, cells, check, written: BTreeMap::new() };
+    let grids = read_grid_file(&folder.join("grid.json"))?;
+    let mut run = Run { folder: folder.to_path_buf(), record, cells, check, grids, written: BTreeMap::new() };
     for name in &run.check.written {
         let cell = &run.cells[name];
+        let grids = run.grids.get(name).with_context(|| format!("{} holds no sigma grid for {}", folder.join("grid.json").display(), name))?;
+        if let Some(input) = cell.inputs.iter().find(|input| !grids.inputs.contains_key(*input)) {
+            bail!("{} holds no sigma grid for {} input {}", folder.join("grid.json").display(), name, input);
+        }
         let library = run.library(name);
         let tables = read_back(cell, &library)?;
         let arcs = cell.written_arcs().iter().map(|arc| cell.written_label(arc)).zip(tables).collect();

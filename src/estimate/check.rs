@@ -119,9 +119,10 @@ pub type References = Vec<(usize, [f64; 4])>;
 
 /// Checks the written sigma tables of an arc at each point against the largest
 /// reference sigma, kind by kind, among its side states `members` simulated there:
-/// all side states of a default arc, the one side state of a conditional arc. A
-/// point with no reference fails, as does a reference from another side state.
-pub fn table_items(check: Check, cell: &Cell, label: &str, members: &[usize], written: &ArcTables, points: &[((f64, f64), References)]) -> Result<Vec<SigmaItem>> {
+/// all side states of a default arc, the one side state of a conditional arc. Only the
+/// kinds given, as positions in KINDS, are judged. A point with no reference fails, as
+/// does a reference from another side state.
+pub fn table_items(check: Check, cell: &Cell, label: &str, members: &[usize], written: &ArcTables, points: &[((f64, f64), References)], kinds: &[usize]) -> Result<Vec<SigmaItem>> {
     if written.sigma.len() != KINDS.len() {
         bail!("{} default arc {} has {} sigma tables", cell.name, label, written.sigma.len());
     }
@@ -133,7 +134,8 @@ pub fn table_items(check: Check, cell: &Cell, label: &str, members: &[usize], wr
         if let Some((arc, _)) = found.iter().find(|(arc, _)| !members.contains(arc)) {
             bail!("{} default arc {}: arc {} is not one of its side states", cell.name, label, arc);
         }
-        for (k, kind) in KINDS.iter().enumerate() {
+        for &k in kinds {
+            let kind = KINDS.get(k).with_context(|| format!("no table kind {}", k))?;
             let (arc, sigma) = found
                 .iter()
                 .map(|(arc, sigma)| (*arc, sigma[k]))
@@ -227,7 +229,7 @@ mod tests {
     fn items(check: Check, lib_ps: f64, reference_ps: [f64; 2]) -> Vec<SigmaItem> {
         let cell = testing::cell();
         let points: Vec<_> = POINTS.iter().map(|point| (*point, (0..2).map(|arc| (arc, [reference_ps[arc] * PS_IN_NS; 4])).collect())).collect();
-        table_items(check, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(lib_ps), &points).unwrap()
+        table_items(check, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(lib_ps), &points, &[0, 1, 2, 3]).unwrap()
     }
 
     fn passes(check: Check, lib_ps: f64, reference_ps: f64) -> bool {
@@ -281,15 +283,15 @@ mod tests {
     fn missing_reference_fails() {
         let cell = testing::cell();
         let points: Vec<_> = POINTS.iter().map(|point| (*point, Vec::new())).collect();
-        let error = table_items(Check::Unseen, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(1.0), &points).unwrap_err().to_string();
+        let error = table_items(Check::Unseen, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(1.0), &points, &[0, 1, 2, 3]).unwrap_err().to_string();
         assert!(error.contains("A->Y") && error.contains("direct sensitivity"), "{}", error);
         // a point where one side state has Monte Carlo takes that one
         let points: Vec<_> = POINTS.iter().map(|point| (*point, vec![(1, [1e-3; 4])])).collect();
-        let items = table_items(Check::MonteCarlo, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(1.0), &points).unwrap();
+        let items = table_items(Check::MonteCarlo, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(1.0), &points, &[0, 1, 2, 3]).unwrap();
         assert!(items.iter().all(|item| item.state == "A->Y (B=1)"));
         // a reference from another input's arc is refused
         let points: Vec<_> = POINTS.iter().map(|point| (*point, vec![(2, [1e-3; 4])])).collect();
-        assert!(table_items(Check::MonteCarlo, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(1.0), &points).is_err());
+        assert!(table_items(Check::MonteCarlo, &cell, "A->Y", &cell.default_arcs[0].arcs, &flat(1.0), &points, &[0, 1, 2, 3]).is_err());
         assert!(judge(Check::Unseen, "c", "A->Y", "A->Y", "cell_rise", (0.1, 0.01), 1e-3, f64::NAN).is_err());
     }
 
@@ -325,7 +327,7 @@ mod tests {
         tables.sigma = vec![plane(2e-3, 4e-3, 50e-3); 4];
         let expected = |point: (f64, f64)| 2e-3 + 4e-3 * point.0 + 50e-3 * point.1;
         let points: Vec<_> = POINTS.iter().map(|point| (*point, vec![(2, [expected(*point); 4])])).collect();
-        let items = table_items(Check::MonteCarlo, &cell, "B->Y", &cell.default_arcs[1].arcs, &tables, &points).unwrap();
+        let items = table_items(Check::MonteCarlo, &cell, "B->Y", &cell.default_arcs[1].arcs, &tables, &points, &[0, 1, 2, 3]).unwrap();
         assert_eq!(items.len(), POINTS.len() * 4);
         for item in items {
             assert!((item.sigma_ps - expected(item.point) / PS_IN_NS).abs() < 1e-9, "{:?}", item);

@@ -1,5 +1,7 @@
 pub mod check;
+pub mod gates;
 pub mod grid;
+pub mod refine;
 pub mod sample;
 
 use std::collections::BTreeMap;
@@ -7,9 +9,9 @@ use std::collections::BTreeMap;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::cells::{Arc, Cell, DefaultArc};
-use crate::estimate::grid::Grid;
-use crate::simulate::job::Purpose;
+use crate::cells::{Arc, Cell, DefaultArc, Sense};
+use crate::estimate::sigma_grid::SigmaGrid;
+use crate::simulate::job::{OutputEdge, Purpose};
 use crate::simulate::plan::{ns, Point, Store, SAMPLES};
 use crate::table::Table;
 use crate::units::PF;
@@ -161,18 +163,68 @@ pub fn monte_carlo(store: &Store, cell: &Cell, point: &Point) -> Result<[f64; 4]
     Ok(spread)
 }
 
-/// Nominal and sigma tables of one simulated arc on its input's grid.
-pub fn arc_tables(store: &Store, cell: &Cell, arc: usize, grid: &Grid) -> Result<ArcTables> {
+/// The transient of a run that gives an arc's output edge: 0 while the input rises,
+/// 1 while it falls.
+pub fn transient_of(arc: &Arc, edge: OutputEdge) -> Result<usize> {
+    match arc.sense {
+        Sense::PositiveUnate => Ok(edge.index()),
+        Sense::NegativeUnate => Ok(1 - edge.index()),
+        Sense::NonUnate => bail!("{}: a simulated arc must have one sense", arc_label(arc)),
+    }
+}
+
+fn edge_kinds(store: &Store, cell: &Cell, point: &Point, purpose: Purpose, edge: OutputEdge) -> Result<[f64; 2]> {
+    let arc = cell.arcs.get(point.arc).with_context(|| format!("{} has no arc {}", cell.name, point.arc))?;
+    let transient = transient_of(arc, edge)?;
+    let values = store
+        .transient_values(point, purpose, transient)
+        .with_context(|| format!("{}: no run of the output {} edge", place(cell, point, purpose), edge.name()))?;
+    let mut out = [0.0; 2];
+    for (slot, k) in edge.kinds().iter().enumerate() {
+        out[slot] = ns(values, KINDS[*k]).with_context(|| place(cell, point, purpose))?;
+    }
+    Ok(out)
+}
+
+/// The sensitivity sigma of one output edge at a point, ns, in the order of
+/// `edge.kinds()`, from the runs of that edge alone. A sigma of exactly zero fails.
+pub fn edge_sensitivity(store: &Store, cell: &Cell, point: &Point, edge: OutputEdge, half_step: bool) -> Result<[f64; 2]> {
+    if cell.devices.is_empty() {
+        bail!("{}: the cell has no devices", cell.name);
+    }
+    let nominal = edge_kinds(store, cell, point, Purpose::Nominal { half_step }, edge)?;
+    let mut squares = [0.0; 2];
+    for device in 0..cell.devices.len() {
+        let stepped = edge_kinds(store, cell, point, Purpose::Sensitivity { device, half_step }, edge)?;
+        for slot in 0..2 {
+            squares[slot] += (stepped[slot] - nominal[slot]).powi(2);
+        }
+    }
+    let sigma = squares.map(f64::sqrt);
+    if let Some(slot) = sigma.iter().position(|value| *value == 0.0) {
+        bail!("{}: {} sensitivity sigma is exactly zero", place(cell, point, Purpose::Nominal { half_step }), KINDS[edge.kinds()[slot]]);
+    }
+    Ok(sigma)
+}
+
+/// Nominal and sigma tables of one simulated arc on its input's sigma grid. Every
+/// nominal entry is simulated; a sigma entry is simulated or filled as the grid says.
+pub fn arc_tables(store: &Store, cell: &Cell, arc: usize, sigma_grid: &SigmaGrid) -> Result<ArcTables> {
+    let grid = &sigma_grid.grid;
     grid.validate().with_context(|| format!("{} arc {}", cell.name, arc))?;
     let mut nominal = vec![vec![vec![0.0; grid.loads.len()]; grid.slews.len()]; 4];
-    let mut sigma = nominal.clone();
     for (i, slew) in grid.slews.iter().enumerate() {
         for (j, load) in grid.loads.iter().enumerate() {
-            let at = sensitivity(store, cell, &Point::new(&cell.name, arc, *slew, *load), false)?;
+            let at = kinds(store, cell, &Point::new(&cell.name, arc, *slew, *load), Purpose::Nominal { half_step: false })?;
             for k in 0..4 {
-                nominal[k][i][j] = at.nominal[k];
-                sigma[k][i][j] = at.sigma[k];
+                nominal[k][i][j] = at[k];
             }
+        }
+    }
+    let mut sigma = vec![Vec::new(); 4];
+    for edge in OutputEdge::BOTH {
+        for (slot, k) in edge.kinds().iter().enumerate() {
+            sigma[*k] = sigma_grid.table(edge, |slew, load| Ok(edge_sensitivity(store, cell, &Point::new(&cell.name, arc, slew, load), edge, false)?[slot]))?;
         }
     }
     let table = |values| Table::new(grid.slews.clone(), grid.loads.clone(), values);
@@ -184,7 +236,7 @@ pub fn arc_tables(store: &Store, cell: &Cell, arc: usize, grid: &Grid) -> Result
 
 /// Tables of every simulated and default arc and the pin capacitances of one cell.
 /// `grids` gives each input's grid; `vdd` is the state's supply in volts.
-pub fn estimate_cell(store: &Store, cell: &Cell, grids: &BTreeMap<String, Grid>, vdd: f64) -> Result<CellEstimates> {
+pub fn estimate_cell(store: &Store, cell: &Cell, grids: &BTreeMap<String, SigmaGrid>, vdd: f64) -> Result<CellEstimates> {
     if !(vdd.is_finite() && vdd > 0.0) {
         bail!("{}: supply {} V is not positive", cell.name, vdd);
     }
@@ -221,7 +273,7 @@ pub fn estimate_cell(store: &Store, cell: &Cell, grids: &BTreeMap<String, Grid>,
             .iter()
             .position(|arc| arc.input == *pin)
             .with_context(|| format!("{}: input {} has no arc to take its capacitance from", cell.name, pin))?;
-        let grid = grid(pin)?;
+        let grid = &grid(pin)?.grid;
         if !grid.slews.contains(&middle) {
             bail!("{}: kit slew {} ns is not on the grid of input {}", cell.name, middle, pin);
         }

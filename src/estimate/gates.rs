@@ -1,0 +1,222 @@
+use std::collections::BTreeMap;
+
+use anyhow::{bail, Context, Result};
+
+use crate::cells::Cell;
+use crate::estimate::check::{self, Check, References, SigmaItem};
+use crate::estimate::grid::inside_point;
+use crate::estimate::refine::CellGrids;
+use crate::estimate::{arc_label, default_label, edge_sensitivity, monte_carlo, sensitivity, ArcTables, KINDS};
+use crate::simulate::bench::Bench;
+use crate::simulate::job::OutputEdge;
+use crate::simulate::plan::{Point, Store, What};
+
+/// Gives every needed point off its final grid cell's corners the edges of those
+/// corners, which must have been probed, so that only grid entries and centres take a
+/// probe run.
+pub fn edges_inside(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids: &BTreeMap<String, CellGrids>, needs: &[(Point, What)]) -> Result<()> {
+    for (point, _) in needs {
+        let input = &cells[&point.cell].arcs[point.arc].input;
+        let grid = &grids[&point.cell].inputs[input].sigma.grid;
+        if grid.slews.contains(&point.slew) && grid.loads.contains(&point.load) {
+            continue;
+        }
+        let cell = grid.cell_of(point.slew, point.load).with_context(|| format!("{} input {}", point.cell, input))?;
+        let corners = [(cell.slews[0], cell.loads[0]), (cell.slews[0], cell.loads[1]), (cell.slews[1], cell.loads[0]), (cell.slews[1], cell.loads[1])];
+        if !bench.planner.edges_from_corners(&mut bench.store, point, &corners)? {
+            bail!("{} arc {}: a corner of the cell around {} ns, {} pF has no probe", point.cell, point.arc, point.slew, point.load);
+        }
+    }
+    Ok(())
+}
+
+fn arcs_of<'a>(cell: &'a Cell, input: &'a str) -> impl Iterator<Item = usize> + 'a {
+    cell.arcs.iter().enumerate().filter(move |(_, arc)| arc.input == input).map(|(index, _)| index)
+}
+
+/// Runs of the unseen-point stage: the edge's sensitivity runs at the unseen point of
+/// every piece of each edge, and every arc's full sensitivity runs at the inside and,
+/// where the tested points are decided here, the last-interval point.
+pub fn unseen_needs(cell: &Cell, grids: &CellGrids, decide_tested: bool) -> Result<Vec<(Point, What)>> {
+    let mut needs = Vec::new();
+    let inside = inside_point(&cell.kit_slews, &cell.kit_loads).with_context(|| cell.name.clone())?;
+    for (input, grid) in &grids.inputs {
+        for edge in OutputEdge::BOTH {
+            for (slew, load) in grid.sigma.unseen_points(edge) {
+                needs.extend(arcs_of(cell, input).map(|arc| (Point::new(&cell.name, arc, slew, load), What::EdgeSensitivity(edge))));
+            }
+        }
+        if decide_tested {
+            let last = grid.sigma.grid.last_interval().with_context(|| format!("{} input {}", cell.name, input))?;
+            for point in [inside, last] {
+                needs.extend(arcs_of(cell, input).map(|arc| (Point::new(&cell.name, arc, point.0, point.1), What::Sensitivity)));
+            }
+        }
+    }
+    Ok(needs)
+}
+
+/// The direct sensitivity sigma of one output edge of each side state at a point, in
+/// KINDS order; the other edge's kinds are not a number and never read.
+fn edge_references(store: &Store, cell: &Cell, arcs: &[usize], point: (f64, f64), edge: OutputEdge) -> Result<References> {
+    arcs.iter()
+        .map(|arc| {
+            let sigma = edge_sensitivity(store, cell, &Point::new(&cell.name, *arc, point.0, point.1), edge, false)?;
+            let mut all = [f64::NAN; 4];
+            for (slot, k) in edge.kinds().iter().enumerate() {
+                all[*k] = sigma[slot];
+            }
+            Ok((*arc, all))
+        })
+        .collect()
+}
+
+/// Full sensitivity sigma of each side state at a point.
+pub fn direct(store: &Store, cell: &Cell, arcs: &[usize], point: (f64, f64)) -> Result<References> {
+    arcs.iter()
+        .map(|arc| Ok((*arc, sensitivity(store, cell, &Point::new(&cell.name, *arc, point.0, point.1), false)?.sigma)))
+        .collect()
+}
+
+/// The unseen-point gate: every sigma table of every written arc at the unseen point
+/// of every piece of its edge, against the direct sensitivity sigma there.
+pub fn unseen_items(store: &Store, cell: &Cell, grids: &CellGrids, written: &[ArcTables]) -> Result<Vec<SigmaItem>> {
+    let mut items = Vec::new();
+    for (arc, tables) in cell.written_arcs().iter().zip(written) {
+        let sigma = &grids.inputs.get(&arc.input).with_context(|| format!("{} input {} has no sigma grid", cell.name, arc.input))?.sigma;
+        for edge in OutputEdge::BOTH {
+            let points = sigma
+                .unseen_points(edge)
+                .into_iter()
+                .map(|point| Ok((point, edge_references(store, cell, &arc.arcs, point, edge)?)))
+                .collect::<Result<Vec<_>>>()?;
+            items.extend(check::table_items(Check::Unseen, cell, &cell.written_label(arc), &arc.arcs, tables, &points, &edge.kinds())?);
+        }
+    }
+    Ok(items)
+}
+
+/// The worst unseen point of each default arc, with the side state that gave its
+/// reference: a tested point of that arc.
+pub fn worst_unseen_points(cell: &Cell, grids: &CellGrids, items: &[SigmaItem]) -> Result<Vec<((f64, f64), usize)>> {
+    let mut worst = Vec::new();
+    for default in &cell.default_arcs {
+        let grid = &grids.inputs[&default.input].sigma.grid;
+        let last = grid.last_interval().with_context(|| format!("{} input {}", cell.name, default.input))?;
+        let labels: Vec<String> =
+            cell.written_arcs().iter().filter(|arc| arc.input == default.input && arc.output == default.output).map(|arc| cell.written_label(arc)).collect();
+        let item = check::worst_unseen(items, &labels, &[last])?;
+        let state = cell
+            .arcs
+            .iter()
+            .position(|arc| arc_label(arc) == item.state)
+            .with_context(|| format!("{}: the worst unseen item names state {}, not an arc", cell.name, item.state))?;
+        worst.push((item.point, state));
+    }
+    Ok(worst)
+}
+
+/// Full sensitivity runs of every side state of each default arc at its worst unseen
+/// point, where the tested points are decided.
+pub fn worst_unseen_needs(cell: &Cell, worst: &[((f64, f64), usize)]) -> Vec<(Point, What)> {
+    let mut needs = Vec::new();
+    for (default, (point, _)) in cell.default_arcs.iter().zip(worst) {
+        needs.extend(default.arcs.iter().map(|arc| (Point::new(&cell.name, *arc, point.0, point.1), What::Sensitivity)));
+    }
+    needs
+}
+
+/// Tested points of each simulated arc: five on the worst side state of each input
+/// and the inside point on the others, and at each of the five the states that set
+/// the default's largest sigma and the state of the worst unseen item.
+pub fn decide_tested(store: &Store, cell: &Cell, grids: &CellGrids, worst: &[((f64, f64), usize)]) -> Result<Vec<Vec<(f64, f64)>>> {
+    let inside = inside_point(&cell.kit_slews, &cell.kit_loads).with_context(|| cell.name.clone())?;
+    let mut points = vec![Vec::new(); cell.arcs.len()];
+    for (default, (worst_unseen, unseen_state)) in cell.default_arcs.iter().zip(worst) {
+        let worst_state = check::worst_side_state(default, |arc| {
+            let at = sensitivity(store, cell, &Point::new(&cell.name, arc, inside.0, inside.1), false)?;
+            Ok([at.nominal[0], at.nominal[1]])
+        })?;
+        let grid = &grids.inputs[&default.input].sigma.grid;
+        let last = grid.last_interval().with_context(|| format!("{} input {}", cell.name, default.input))?;
+        let mut add = |arc: usize, point: (f64, f64)| {
+            if !points[arc].contains(&point) {
+                points[arc].push(point);
+            }
+        };
+        add(worst_state, inside);
+        for arc in &default.arcs {
+            add(*arc, inside);
+        }
+        for point in [last, (grid.slews[0], grid.loads[0]), (grid.slews[grid.slews.len() - 1], grid.loads[0]), *worst_unseen] {
+            add(worst_state, point);
+            if default.arcs.len() > 1 {
+                for arc in check::largest_sigma_states(&direct(store, cell, &default.arcs, point)?)? {
+                    add(arc, point);
+                }
+            }
+        }
+        add(*unseen_state, *worst_unseen);
+    }
+    Ok(points)
+}
+
+/// Tested points by arc index from the labelled list of grid.json.
+pub fn tested_by_arc(cell: &Cell, grids: &CellGrids) -> Result<Vec<Vec<(f64, f64)>>> {
+    let mut points = Vec::new();
+    for (arc, (label, at)) in cell.arcs.iter().zip(&grids.tested) {
+        if arc_label(arc) != *label {
+            bail!("{}: tested points are given for {} where arc {} stands", cell.name, label, arc_label(arc));
+        }
+        points.push(at.clone());
+    }
+    if points.len() != cell.arcs.len() || grids.tested.len() != cell.arcs.len() {
+        bail!("{}: tested points are given for {} arcs, the cell has {}", cell.name, grids.tested.len(), cell.arcs.len());
+    }
+    Ok(points)
+}
+
+/// Runs of the tested points: the sensitivity, half-step and Monte Carlo runs of
+/// each arc at each of its points.
+pub fn tested_needs(cell: &Cell, points: &[Vec<(f64, f64)>]) -> Vec<(Point, What)> {
+    let mut needs = Vec::new();
+    for (arc, at) in points.iter().enumerate() {
+        for point in at {
+            for what in [What::Sensitivity, What::HalfStep, What::MonteCarlo] {
+                needs.push((Point::new(&cell.name, arc, point.0, point.1), what));
+            }
+        }
+    }
+    needs
+}
+
+/// The Monte Carlo gate on every written arc at its tested points, and the half-step
+/// check of every simulated arc at its own.
+pub fn tested_items(store: &Store, cell: &Cell, points: &[Vec<(f64, f64)>], written: &[ArcTables]) -> Result<Vec<SigmaItem>> {
+    let mut items = Vec::new();
+    for (arc, tables) in cell.written_arcs().iter().zip(written) {
+        let mut at: Vec<((f64, f64), References)> = Vec::new();
+        for member in &arc.arcs {
+            for point in &points[*member] {
+                let sigma = monte_carlo(store, cell, &Point::new(&cell.name, *member, point.0, point.1))?;
+                match at.iter_mut().find(|(p, _)| p == point) {
+                    Some((_, found)) => found.push((*member, sigma)),
+                    None => at.push((*point, vec![(*member, sigma)])),
+                }
+            }
+        }
+        items.extend(check::table_items(Check::MonteCarlo, cell, &cell.written_label(arc), &arc.arcs, tables, &at, &[0, 1, 2, 3])?);
+    }
+    for (index, arc) in cell.arcs.iter().enumerate() {
+        let default = cell.default_arcs.iter().find(|default| default.arcs.contains(&index)).with_context(|| format!("{} arc {} has no default arc", cell.name, index))?;
+        for point in &points[index] {
+            let place = Point::new(&cell.name, index, point.0, point.1);
+            let full = sensitivity(store, cell, &place, false)?;
+            let half = sensitivity(store, cell, &place, true)?;
+            for (k, kind) in KINDS.iter().enumerate() {
+                items.push(check::judge(Check::HalfStep, &cell.name, &default_label(default), &arc_label(arc), kind, *point, full.sigma[k], half.sigma[k])?);
+            }
+        }
+    }
+    Ok(items)
+}
