@@ -14,6 +14,10 @@ pub const SPLIT_SHARE: f64 = 0.5;
 /// A cell whose centre used more than this share of the split threshold has the cells
 /// that later splits cut out of it looked at again.
 pub const NEAR_SHARE: f64 = 0.5;
+/// Refinement rounds at most of a SigmaGrid, counted for each state on its own.
+pub const ROUNDS_LIMIT: usize = 4;
+/// Values a SigmaGrid adds to each axis at most, counted from the grid the state started from.
+pub const VALUES_LIMIT: usize = 24;
 
 /// Slew (ns) and load (pF) axes of one input's sigma and nominal tables.
 #[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
@@ -45,7 +49,7 @@ fn check_axis(name: &str, values: &[f64]) -> Result<()> {
 }
 
 /// Corners of one grid cell: slews s0 < s1 and loads l0 < l1.
-#[derive(Clone, Copy, Debug, PartialEq)]
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq)]
 pub struct GridCell {
     pub slews: [f64; 2],
     pub loads: [f64; 2],
