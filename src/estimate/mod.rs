@@ -1,6 +1,7 @@
 pub mod check;
 pub mod grid;
 pub mod sample;
+pub mod sigma_grid;
 
 use std::collections::BTreeMap;
 

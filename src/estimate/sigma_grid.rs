@@ -1,0 +1,915 @@
+use std::collections::BTreeSet;
+
+use anyhow::{bail, ensure, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::estimate::grid::{Grid, GridCell, ROUNDS_LIMIT, VALUES_LIMIT};
+use crate::simulate::job::OutputEdge;
+
+/// Where the sigma of one entry of one output edge comes from.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[serde(rename_all = "lowercase")]
+pub enum Source {
+    Simulated,
+    /// the bilinear value of the cell of the grid of `round` that holds the entry
+    Filled { round: usize, cell: GridCell },
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct EntrySource {
+    pub slew: f64,
+    pub load: f64,
+    pub source: Source,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug, Default, PartialEq)]
+pub struct PerEdge<T> {
+    pub rise: T,
+    pub fall: T,
+}
+
+impl<T> PerEdge<T> {
+    pub fn get(&self, edge: OutputEdge) -> &T {
+        match edge {
+            OutputEdge::Rise => &self.rise,
+            OutputEdge::Fall => &self.fall,
+        }
+    }
+
+    fn get_mut(&mut self, edge: OutputEdge) -> &mut T {
+        match edge {
+            OutputEdge::Rise => &mut self.rise,
+            OutputEdge::Fall => &mut self.fall,
+        }
+    }
+}
+
+/// The sigma grid of one input, shared by its arcs and both output edges, with the
+/// grid of every round and the source of every entry for each edge. Read from a file,
+/// it must pass `validate` before any other method is called.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct SigmaGrid {
+    pub grid: Grid,
+    /// grids of the rounds before the present one, the nominal grid first
+    earlier_grids: Vec<Grid>,
+    /// round whose grid this state started from, after the rounds of the state that handed it over
+    start_round: usize,
+    own_rounds: usize,
+    /// in `Grid::entries` order
+    sources: PerEdge<Vec<EntrySource>>,
+    /// pieces whose centres the next round looks at
+    next_round: PerEdge<Vec<GridCell>>,
+}
+
+fn position(axis: &[f64], value: f64) -> Option<usize> {
+    axis.iter().position(|v| v.to_bits() == value.to_bits())
+}
+
+fn key(slew: f64, load: f64) -> (u64, u64) {
+    (slew.to_bits(), load.to_bits())
+}
+
+fn cell_key(cell: &GridCell) -> [u64; 4] {
+    [cell.slews[0].to_bits(), cell.slews[1].to_bits(), cell.loads[0].to_bits(), cell.loads[1].to_bits()]
+}
+
+/// The interval of `positions`, sorted indices into the present axis, that holds
+/// the present interval from `i` to `i + 1`.
+fn bracket(positions: &[usize], i: usize) -> (usize, usize) {
+    let above = positions.partition_point(|p| *p <= i);
+    (positions[above - 1], positions[above])
+}
+
+impl SigmaGrid {
+    pub fn new(nominal: Grid) -> Result<SigmaGrid> {
+        nominal.validate().context("the nominal sigma grid")?;
+        let simulated: Vec<EntrySource> =
+            nominal.entries().into_iter().map(|(slew, load)| EntrySource { slew, load, source: Source::Simulated }).collect();
+        let cells = nominal.cells();
+        Ok(SigmaGrid {
+            grid: nominal,
+            earlier_grids: Vec::new(),
+            start_round: 0,
+            own_rounds: 0,
+            sources: PerEdge { rise: simulated.clone(), fall: simulated },
+            next_round: PerEdge { rise: cells.clone(), fall: cells },
+        })
+    }
+
+    /// The start of the other state of a watch: every entry and source kept, every
+    /// piece of both edges looked at in its first round, and rounds and added values
+    /// counted afresh from here.
+    pub fn handed(&self) -> SigmaGrid {
+        SigmaGrid {
+            start_round: self.present_round(),
+            own_rounds: 0,
+            next_round: PerEdge { rise: self.pieces(OutputEdge::Rise), fall: self.pieces(OutputEdge::Fall) },
+            ..self.clone()
+        }
+    }
+
+    fn present_round(&self) -> usize {
+        self.earlier_grids.len()
+    }
+
+    /// The grid of a round, the nominal grid being round 0's.
+    pub fn grid_of_round(&self, round: usize) -> Option<&Grid> {
+        match round.cmp(&self.present_round()) {
+            std::cmp::Ordering::Less => Some(&self.earlier_grids[round]),
+            std::cmp::Ordering::Equal => Some(&self.grid),
+            std::cmp::Ordering::Greater => None,
+        }
+    }
+
+    /// The first round whose grid holds an entry.
+    fn round_added(&self, slew: f64, load: f64) -> Option<usize> {
+        (0..=self.present_round()).find(|round| {
+            let grid = self.grid_of_round(*round).unwrap();
+            position(&grid.slews, slew).is_some() && position(&grid.loads, load).is_some()
+        })
+    }
+
+    pub fn rounds(&self) -> usize {
+        self.own_rounds
+    }
+
+    /// Slew and load values added since the grid this state started from.
+    pub fn added(&self) -> (usize, usize) {
+        let start = self.grid_of_round(self.start_round).unwrap_or(&self.grid);
+        (self.grid.slews.len().saturating_sub(start.slews.len()), self.grid.loads.len().saturating_sub(start.loads.len()))
+    }
+
+    pub fn validate(&self) -> Result<()> {
+        // grids
+        for round in 0..=self.present_round() {
+            let grid = self.grid_of_round(round).unwrap();
+            grid.validate().with_context(|| format!("the sigma grid of round {}", round))?;
+            if round == 0 {
+                continue;
+            }
+            let earlier = self.grid_of_round(round - 1).unwrap();
+            ensure!(grid.holds(earlier), "the sigma grid of round {} lacks values of round {}", round, round - 1);
+            let ends = |grid: &Grid| [grid.slews[0], grid.slews[grid.slews.len() - 1], grid.loads[0], grid.loads[grid.loads.len() - 1]];
+            ensure!(ends(grid) == ends(earlier), "the sigma grid of round {} ends at other values than round {}", round, round - 1);
+        }
+
+        // counts
+        ensure!(
+            self.start_round <= self.present_round(),
+            "the sigma grid starts from round {} but holds {} rounds",
+            self.start_round,
+            self.present_round()
+        );
+        ensure!(self.own_rounds <= ROUNDS_LIMIT, "the sigma grid ran {} rounds, at most {} are allowed", self.own_rounds, ROUNDS_LIMIT);
+        ensure!(
+            self.present_round() - self.start_round <= self.own_rounds,
+            "the sigma grid holds {} grids after round {} but ran {} rounds",
+            self.present_round() - self.start_round,
+            self.start_round,
+            self.own_rounds
+        );
+        let (slews, loads) = self.added();
+        ensure!(
+            slews <= VALUES_LIMIT && loads <= VALUES_LIMIT,
+            "the sigma grid added {} slews and {} loads, at most {} an axis are allowed",
+            slews,
+            loads,
+            VALUES_LIMIT
+        );
+
+        // sources
+        let entries = self.grid.entries();
+        for edge in OutputEdge::BOTH {
+            let sources = self.sources.get(edge);
+            ensure!(
+                sources.len() == entries.len(),
+                "the {} sources hold {} entries and the sigma grid {}",
+                edge.name(),
+                sources.len(),
+                entries.len()
+            );
+            for (entry, (slew, load)) in sources.iter().zip(&entries) {
+                ensure!(
+                    key(entry.slew, entry.load) == key(*slew, *load),
+                    "the {} source of {} ns, {} pF stands where the sigma grid has {} ns, {} pF",
+                    edge.name(),
+                    entry.slew,
+                    entry.load,
+                    slew,
+                    load
+                );
+                let Source::Filled { round, cell } = &entry.source else {
+                    continue;
+                };
+                let added = self.round_added(*slew, *load).unwrap();
+                let at = format!("the {} entry at {} ns, {} pF", edge.name(), slew, load);
+                ensure!(added > 0, "{} is in the nominal grid and is filled", at);
+                ensure!(*round + 1 == added, "{} was added in round {} and is filled from round {}", at, added, round);
+                let holder = self.grid_of_round(*round).unwrap().cell_of(*slew, *load)?;
+                ensure!(
+                    *cell == holder,
+                    "{} is filled from {:?} ns by {:?} pF, which is not the cell of round {} that holds it",
+                    at,
+                    cell.slews,
+                    cell.loads,
+                    round
+                );
+            }
+        }
+
+        // next round
+        for edge in OutputEdge::BOTH {
+            let pieces: BTreeSet<[u64; 4]> = self.pieces(edge).iter().map(cell_key).collect();
+            if let Some(cell) = self.next_round.get(edge).iter().find(|cell| !pieces.contains(&cell_key(cell))) {
+                bail!("the next round looks at {:?} ns by {:?} pF, which is not a {} piece", cell.slews, cell.loads, edge.name());
+            }
+        }
+        Ok(())
+    }
+
+    /// Pieces whose centres the next round looks at, empty once the round limit is reached.
+    pub fn to_look_at(&self, edge: OutputEdge) -> Vec<GridCell> {
+        if self.own_rounds >= ROUNDS_LIMIT {
+            return Vec::new();
+        }
+        self.next_round.get(edge).clone()
+    }
+
+    /// One round. `miss` gives the miss ratio of a piece's centre for one edge, over
+    /// the input's arcs and that edge's two kinds. Returns whether the grid changed.
+    pub fn round(&mut self, mut miss: impl FnMut(OutputEdge, &GridCell) -> Result<f64>) -> Result<bool> {
+        if self.own_rounds >= ROUNDS_LIMIT || OutputEdge::BOTH.iter().all(|edge| self.next_round.get(*edge).is_empty()) {
+            return Ok(false);
+        }
+        self.own_rounds += 1;
+        let before = PerEdge { rise: self.pieces(OutputEdge::Rise), fall: self.pieces(OutputEdge::Fall) };
+
+        // centres
+        let mut misses = Vec::new();
+        for edge in OutputEdge::BOTH {
+            for piece in self.next_round.get(edge).clone() {
+                let ratio = miss(edge, &piece)
+                    .with_context(|| format!("the centre of the {} piece {:?} ns by {:?} pF", edge.name(), piece.slews, piece.loads))?;
+                if !(ratio.is_finite() && ratio >= 0.0) {
+                    bail!("the centre of the {} piece {:?} ns by {:?} pF gives a miss ratio of {}", edge.name(), piece.slews, piece.loads, ratio);
+                }
+                if ratio > 1.0 {
+                    misses.push((ratio, edge, piece));
+                }
+            }
+        }
+        misses.sort_by(|a, b| b.0.total_cmp(&a.0));
+
+        // values, worst first
+        let previous = self.grid.clone();
+        let (mut added_slews, mut added_loads) = self.added();
+        let inside = |value: f64, ends: [f64; 2]| value > ends[0] && value < ends[1];
+        for (_, _, piece) in &misses {
+            let (slew, load) = piece.centre();
+            if added_slews < VALUES_LIMIT && inside(slew, piece.slews) && position(&self.grid.slews, slew).is_none() {
+                self.grid.slews.push(slew);
+                added_slews += 1;
+            }
+            if added_loads < VALUES_LIMIT && inside(load, piece.loads) && position(&self.grid.loads, load).is_none() {
+                self.grid.loads.push(load);
+                added_loads += 1;
+            }
+        }
+        if self.grid == previous {
+            self.next_round = PerEdge::default();
+            return Ok(false);
+        }
+        self.grid.slews.sort_by(f64::total_cmp);
+        self.grid.loads.sort_by(f64::total_cmp);
+
+        // A miss whose centre slew or load another miss of the round added splits as
+        // well, because the two edges' pieces often are one rectangle and the second
+        // edge would otherwise be filled where its own centre missed.
+        let new_slew = |slew: f64| position(&previous.slews, slew).is_none() && position(&self.grid.slews, slew).is_some();
+        let new_load = |load: f64| position(&previous.loads, load).is_none() && position(&self.grid.loads, load).is_some();
+        let mut split_points: PerEdge<BTreeSet<(u64, u64)>> = PerEdge::default();
+        for (_, edge, piece) in &misses {
+            let (slew, load) = piece.centre();
+            if !(new_slew(slew) || new_load(load)) {
+                continue;
+            }
+            let [s0, s1] = piece.slews;
+            let [l0, l1] = piece.loads;
+            for (s, l) in [(slew, load), (slew, l0), (slew, l1), (s0, load), (s1, load)] {
+                split_points.get_mut(*edge).insert(key(s, l));
+            }
+        }
+
+        // sources of the new entries
+        let fill_round = self.present_round();
+        for edge in OutputEdge::BOTH {
+            let old = self.sources.get(edge);
+            let mut sources = Vec::new();
+            for (slew, load) in self.grid.entries() {
+                let source = match (position(&previous.slews, slew), position(&previous.loads, load)) {
+                    (Some(i), Some(j)) => old[i * previous.loads.len() + j].source.clone(),
+                    _ if split_points.get(edge).contains(&key(slew, load)) => Source::Simulated,
+                    _ => Source::Filled { round: fill_round, cell: previous.cell_of(slew, load)? },
+                };
+                sources.push(EntrySource { slew, load, source });
+            }
+            *self.sources.get_mut(edge) = sources;
+        }
+        self.earlier_grids.push(previous);
+
+        // pieces made or changed
+        for edge in OutputEdge::BOTH {
+            let old: BTreeSet<[u64; 4]> = before.get(edge).iter().map(cell_key).collect();
+            *self.next_round.get_mut(edge) = self.pieces(edge).into_iter().filter(|piece| !old.contains(&cell_key(piece))).collect();
+        }
+        Ok(true)
+    }
+
+    pub fn source(&self, edge: OutputEdge, slew: f64, load: f64) -> Option<&Source> {
+        let i = position(&self.grid.slews, slew)?;
+        let j = position(&self.grid.loads, load)?;
+        self.sources.get(edge).get(i * self.grid.loads.len() + j).map(|entry| &entry.source)
+    }
+
+    /// Entries simulated for an edge, by slew then load.
+    pub fn simulated(&self, edge: OutputEdge) -> Vec<(f64, f64)> {
+        self.sources
+            .get(edge)
+            .iter()
+            .filter(|entry| entry.source == Source::Simulated)
+            .map(|entry| (entry.slew, entry.load))
+            .collect()
+    }
+
+    /// The regions on which an edge's table is one bilinear surface: for each cell of
+    /// the present grid, the coarsest cell of any round's grid that holds it and holds
+    /// no entry simulated for the edge other than its own four corners.
+    pub fn pieces(&self, edge: OutputEdge) -> Vec<GridCell> {
+        let (slews, loads) = (&self.grid.slews, &self.grid.loads);
+        let sources = self.sources.get(edge);
+        let simulated = |i: usize, j: usize| sources[i * loads.len() + j].source == Source::Simulated;
+
+        // simulated entries counted over every rectangle from the first entry
+        let mut count = vec![vec![0usize; loads.len() + 1]; slews.len() + 1];
+        for i in 0..slews.len() {
+            for j in 0..loads.len() {
+                count[i + 1][j + 1] = count[i][j + 1] + count[i + 1][j] - count[i][j] + usize::from(simulated(i, j));
+            }
+        }
+        let only_corners = |i0: usize, i1: usize, j0: usize, j1: usize| {
+            let all = count[i1 + 1][j1 + 1] + count[i0][j0] - count[i0][j1 + 1] - count[i1 + 1][j0];
+            let corners = [(i0, j0), (i0, j1), (i1, j0), (i1, j1)].iter().filter(|(i, j)| simulated(*i, *j)).count();
+            all == corners
+        };
+
+        let positions = |axis: &[f64], present: &[f64]| -> Vec<usize> { axis.iter().map(|v| position(present, *v).unwrap()).collect() };
+        let rounds: Vec<(Vec<usize>, Vec<usize>)> = (0..=self.present_round())
+            .map(|round| {
+                let grid = self.grid_of_round(round).unwrap();
+                (positions(&grid.slews, slews), positions(&grid.loads, loads))
+            })
+            .collect();
+        let mut pieces = BTreeSet::new();
+        for i in 0..slews.len() - 1 {
+            for j in 0..loads.len() - 1 {
+                for (round_slews, round_loads) in &rounds {
+                    let (i0, i1) = bracket(round_slews, i);
+                    let (j0, j1) = bracket(round_loads, j);
+                    if only_corners(i0, i1, j0, j1) {
+                        pieces.insert((i0, i1, j0, j1));
+                        break;
+                    }
+                }
+            }
+        }
+        pieces.into_iter().map(|(i0, i1, j0, j1)| GridCell { slews: [slews[i0], slews[i1]], loads: [loads[j0], loads[j1]] }).collect()
+    }
+
+    /// One point in every piece, a third of it on both axes in log coordinates.
+    pub fn unseen_points(&self, edge: OutputEdge) -> Vec<(f64, f64)> {
+        self.pieces(edge).iter().map(GridCell::unseen).collect()
+    }
+
+    /// The sigma of every entry of an edge, slews by loads. `simulated` is asked once
+    /// at each entry simulated for the edge; a filled entry is the bilinear value of
+    /// its cell's corners, taken round by round so that the corners are known first.
+    pub fn table(&self, edge: OutputEdge, mut simulated: impl FnMut(f64, f64) -> Result<f64>) -> Result<Vec<Vec<f64>>> {
+        let (slews, loads) = (&self.grid.slews, &self.grid.loads);
+        let sources = self.sources.get(edge);
+        let mut values = vec![vec![f64::NAN; loads.len()]; slews.len()];
+        let value_at = |values: &Vec<Vec<f64>>, slew: f64, load: f64| -> Result<f64> {
+            let value = match (position(slews, slew), position(loads, load)) {
+                (Some(i), Some(j)) => values[i][j],
+                _ => f64::NAN,
+            };
+            ensure!(!value.is_nan(), "the {} corner at {} ns, {} pF is not known before the entries filled from it", edge.name(), slew, load);
+            Ok(value)
+        };
+        for round in 0..=self.present_round() {
+            let earlier = if round > 0 { self.grid_of_round(round - 1) } else { None };
+            for (slew, load) in self.grid_of_round(round).unwrap().entries() {
+                if earlier.is_some_and(|grid| position(&grid.slews, slew).is_some() && position(&grid.loads, load).is_some()) {
+                    continue;
+                }
+                let (i, j) = (position(slews, slew).unwrap(), position(loads, load).unwrap());
+                values[i][j] = match &sources[i * loads.len() + j].source {
+                    Source::Simulated => {
+                        let value = simulated(slew, load).with_context(|| format!("the {} sigma at {} ns, {} pF", edge.name(), slew, load))?;
+                        ensure!(value.is_finite(), "the {} sigma at {} ns, {} pF is {}", edge.name(), slew, load, value);
+                        value
+                    }
+                    Source::Filled { cell, .. } => {
+                        let corner = |s: usize, l: usize| value_at(&values, cell.slews[s], cell.loads[l]);
+                        let corners = [[corner(0, 0)?, corner(0, 1)?], [corner(1, 0)?, corner(1, 1)?]];
+                        cell.bilinear(corners, slew, load)
+                    }
+                };
+            }
+        }
+        Ok(values)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::estimate::grid::centre_miss;
+    use OutputEdge::{Fall, Rise};
+
+    fn cell(slews: [f64; 2], loads: [f64; 2]) -> GridCell {
+        GridCell { slews, loads }
+    }
+
+    /// 4 by 4 values a factor of four apart, so the centres of the nominal cells lie at
+    /// 0.04, 0.16 and 0.64 ns and at 0.002, 0.008 and 0.032 pF.
+    fn nominal() -> SigmaGrid {
+        SigmaGrid::new(Grid { slews: vec![0.02, 0.08, 0.32, 1.28], loads: vec![0.001, 0.004, 0.016, 0.064] }).unwrap()
+    }
+
+    fn first() -> GridCell {
+        cell([0.02, 0.08], [0.001, 0.004])
+    }
+
+    /// Ratio 2 at the listed pieces of one edge, 0.5 at every other.
+    fn missing(edge: OutputEdge, pieces: Vec<GridCell>) -> impl FnMut(OutputEdge, &GridCell) -> Result<f64> {
+        move |looked, piece| Ok(if looked == edge && pieces.contains(piece) { 2.0 } else { 0.5 })
+    }
+
+    fn keys(cells: &[GridCell]) -> BTreeSet<[u64; 4]> {
+        cells.iter().map(cell_key).collect()
+    }
+
+    #[test]
+    fn filled_entries_are_the_bilinear_value_of_their_cell() {
+        let mut grid = nominal();
+        assert!(grid.round(missing(Rise, vec![first()])).unwrap());
+        // the half of the cell above in load, cut by the simulated midpoint at 0.04 ns
+        assert!(grid.round(missing(Rise, vec![cell([0.04, 0.08], [0.004, 0.016])])).unwrap());
+        // filled in round 2 from a round 1 cell whose corners at 0.04 ns were filled in round 1
+        assert_eq!(grid.source(Rise, 0.056569, 0.064), Some(&Source::Filled { round: 1, cell: cell([0.04, 0.08], [0.016, 0.064]) }));
+        assert!(matches!(grid.source(Rise, 0.04, 0.064), Some(Source::Filled { round: 0, .. })));
+        assert!(matches!(grid.source(Rise, 0.04, 0.016), Some(Source::Filled { round: 0, .. })));
+
+        // neither linear nor equal at any two entries
+        let sigma = |slew: f64, load: f64| 1e-3 * (1.0 + 3.0 * slew + 50.0 * load + 7.0 * slew * slew + 400.0 * slew * load);
+        let (slews, loads) = (&grid.grid.slews, &grid.grid.loads);
+        for edge in OutputEdge::BOTH {
+            let mut asked = Vec::new();
+            let table = grid
+                .table(edge, |slew, load| {
+                    asked.push((slew, load));
+                    Ok(sigma(slew, load))
+                })
+                .unwrap();
+            asked.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
+            assert_eq!(asked, grid.simulated(edge));
+            let at = |slew: f64, load: f64| table[position(slews, slew).unwrap()][position(loads, load).unwrap()];
+            let mut filled = 0;
+            for (i, slew) in slews.iter().enumerate() {
+                for (j, load) in loads.iter().enumerate() {
+                    match grid.source(edge, *slew, *load).unwrap() {
+                        Source::Simulated => assert_eq!(table[i][j], sigma(*slew, *load)),
+                        Source::Filled { cell, .. } => {
+                            let [s0, s1] = cell.slews;
+                            let [l0, l1] = cell.loads;
+                            let corners = [[at(s0, l0), at(s0, l1)], [at(s1, l0), at(s1, l1)]];
+                            assert_eq!(table[i][j], cell.bilinear(corners, *slew, *load), "{} ns, {} pF", slew, load);
+                            filled += 1;
+                        }
+                    }
+                }
+            }
+            // 6 by 6 entries: rise simulates 16 nominal and 5 + 5 split points, fall the 16 alone
+            assert_eq!(filled, if edge == Rise { 10 } else { 20 });
+        }
+    }
+
+    #[test]
+    fn every_piece_is_one_bilinear_surface() {
+        let mut two_rounds = nominal();
+        two_rounds.round(missing(Rise, vec![first(), cell([0.32, 1.28], [0.016, 0.064])])).unwrap();
+        two_rounds.round(missing(Rise, vec![cell([0.04, 0.08], [0.004, 0.016]), cell([0.32, 0.64], [0.016, 0.032])])).unwrap();
+        let mut handed = two_rounds.handed();
+        handed.round(missing(Fall, vec![cell([0.02, 0.08], [0.016, 0.064])])).unwrap();
+        let sigma = |slew: f64, load: f64| 1e-3 * (1.0 + 3.0 * slew + 50.0 * load + 7.0 * slew * slew + 400.0 * slew * load);
+        for grid in [&two_rounds, &handed] {
+            let (slews, loads) = (&grid.grid.slews, &grid.grid.loads);
+            for edge in OutputEdge::BOTH {
+                let table = grid.table(edge, |slew, load| Ok(sigma(slew, load))).unwrap();
+                let at = |slew: f64, load: f64| table[position(slews, slew).unwrap()][position(loads, load).unwrap()];
+                let pieces = grid.pieces(edge);
+                assert!(pieces.len() < grid.grid.cells().len());
+                for piece in pieces {
+                    let [s0, s1] = piece.slews;
+                    let [l0, l1] = piece.loads;
+                    let corners = [[at(s0, l0), at(s0, l1)], [at(s1, l0), at(s1, l1)]];
+                    for (slew, load) in grid.grid.entries().into_iter().filter(|(s, l)| s0 <= *s && *s <= s1 && l0 <= *l && *l <= l1) {
+                        let surface = piece.bilinear(corners, slew, load);
+                        assert!((at(slew, load) - surface).abs() <= 1e-12 * surface, "{} ns, {} pF off the {} piece {:?}", slew, load, edge.name(), piece);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn one_split_simulates_its_five_new_entries_and_nothing_else() {
+        let mut grid = nominal();
+        grid.round(missing(Rise, vec![first()])).unwrap();
+        // 5 by 5 entries, 9 of them new
+        assert_eq!(grid.grid.entries().len(), 25);
+        assert_eq!(grid.simulated(Rise).len(), 16 + 5);
+        assert_eq!(grid.simulated(Fall).len(), 16);
+        let nominal = nominal().grid;
+        let new: Vec<(f64, f64)> =
+            grid.simulated(Rise).into_iter().filter(|(slew, load)| !(nominal.slews.contains(slew) && nominal.loads.contains(load))).collect();
+        assert_eq!(new, [(0.02, 0.002), (0.04, 0.001), (0.04, 0.002), (0.04, 0.004), (0.08, 0.002)]);
+    }
+
+    #[test]
+    fn a_split_of_one_edge_is_filled_on_the_other() {
+        let mut grid = nominal();
+        grid.round(missing(Fall, vec![first()])).unwrap();
+        for (slew, load) in [(0.04, 0.002), (0.04, 0.001), (0.04, 0.004), (0.02, 0.002), (0.08, 0.002)] {
+            assert_eq!(grid.source(Fall, slew, load), Some(&Source::Simulated));
+            // 0.004 pF is the edge of two nominal cells, and the one with the smaller loads fills it
+            assert_eq!(grid.source(Rise, slew, load), Some(&Source::Filled { round: 0, cell: first() }));
+        }
+        assert_eq!(grid.source(Fall, 0.04, 0.016), Some(&Source::Filled { round: 0, cell: cell([0.02, 0.08], [0.004, 0.016]) }));
+        assert_eq!(grid.simulated(Rise), nominal().simulated(Rise));
+        assert!(grid.to_look_at(Rise).is_empty());
+    }
+
+    #[test]
+    fn a_cell_missing_on_both_edges_simulates_both() {
+        // the rise miss adds both values, and the fall miss, the same rectangle, still splits
+        let mut grid = nominal();
+        grid.round(|_, piece| Ok(if *piece == first() { 2.0 } else { 0.5 })).unwrap();
+        assert_eq!(grid.simulated(Rise).len(), 21);
+        assert_eq!(grid.simulated(Fall), grid.simulated(Rise));
+    }
+
+    fn assert_unseen_points_off(grid: &SigmaGrid, edge: OutputEdge, looked: &[(f64, f64)]) {
+        let near = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs());
+        let pieces = grid.pieces(edge);
+        let unseen = grid.unseen_points(edge);
+        assert_eq!(unseen.len(), pieces.len());
+        for ((slew, load), piece) in unseen.iter().zip(&pieces) {
+            assert!(piece.slews[0] < *slew && *slew < piece.slews[1] && piece.loads[0] < *load && *load < piece.loads[1]);
+            assert!(grid.grid.slews.iter().all(|value| !near(*value, *slew)), "slew {} is a grid value", slew);
+            assert!(grid.grid.loads.iter().all(|value| !near(*value, *load)), "load {} is a grid value", load);
+            for (centre_slew, centre_load) in looked {
+                assert!(!near(*centre_slew, *slew) && !near(*centre_load, *load), "({}, {}) is on a centre's value", slew, load);
+            }
+        }
+    }
+
+    fn looked_in_a_round(grid: &mut SigmaGrid, edge: OutputEdge, pieces: Vec<GridCell>) -> Vec<(f64, f64)> {
+        let mut looked = Vec::new();
+        let mut ratio = missing(edge, pieces);
+        grid.round(|edge, piece| {
+            looked.push(piece.centre());
+            ratio(edge, piece)
+        })
+        .unwrap();
+        for edge in OutputEdge::BOTH {
+            looked.extend(grid.to_look_at(edge).iter().map(GridCell::centre));
+        }
+        looked
+    }
+
+    #[test]
+    fn one_unseen_point_a_piece_with_one_split_and_with_two_adjacent_splits() {
+        // one split: the 4 quarters, the 2 halves of each neighbour whose edge got a
+        // simulated midpoint, the 2 cells crossed by filled entries alone and the 4
+        // untouched cells, 14 pieces
+        let mut grid = nominal();
+        let looked = looked_in_a_round(&mut grid, Rise, vec![first()]);
+        assert_eq!(grid.pieces(Rise).len(), 4 + 2 + 2 + 2 + 4);
+        assert_eq!(grid.pieces(Fall).len(), 9);
+        for edge in OutputEdge::BOTH {
+            assert_unseen_points_off(&grid, edge, &looked);
+        }
+
+        // two adjacent splits along the load axis: 4 + 4 quarters, 2 halves of the cell
+        // above them in load and 2 halves of each of the two beside them in slew, the 2
+        // cells crossed by the filled column at 0.32 to 1.28 ns, and 2 untouched, 18 pieces
+        let mut grid = nominal();
+        let looked = looked_in_a_round(&mut grid, Rise, vec![first(), cell([0.02, 0.08], [0.004, 0.016])]);
+        assert_eq!(grid.grid.slews.len() * grid.grid.loads.len(), 30);
+        assert_eq!(grid.pieces(Rise).len(), 4 + 4 + 2 + 2 + 2 + 2 + 2);
+        assert_eq!(grid.pieces(Fall).len(), 9);
+        for edge in OutputEdge::BOTH {
+            assert_unseen_points_off(&grid, edge, &looked);
+        }
+    }
+
+    /// A cell whose corners read a at 0.1 ns and 2a at 0.4 ns on both loads, with a
+    /// valley at the centre. The centre slew, 0.2 ns, lies a third of the way, so the
+    /// bilinear sigma there is 4a / 3. The bound is max(15%, 0.3 ps).
+    fn valley(a: f64, centre: f64) -> f64 {
+        let cell = cell([0.1, 0.4], [0.01, 0.04]);
+        centre_miss(&cell, [[a, a], [2.0 * a, 2.0 * a]], centre, |sigma| (0.15 * sigma).max(0.3e-3))
+    }
+
+    #[test]
+    fn a_centre_just_past_half_the_bound_splits_and_just_inside_does_not() {
+        let split = |a: f64| {
+            let mut grid = SigmaGrid::new(Grid { slews: vec![0.1, 0.4], loads: vec![0.01, 0.04] }).unwrap();
+            // 4a / 3 - 0.02 ps against half the 0.3 ps floor, 0.15 ps, at a = 0.1275 ps
+            let changed = grid.round(|edge, _| Ok(if edge == Fall { valley(a, 0.02e-3) } else { 0.0 })).unwrap();
+            (changed, grid)
+        };
+        let (changed, grid) = split(0.12752e-3);
+        assert!(changed);
+        assert_eq!(grid.grid, Grid { slews: vec![0.1, 0.2, 0.4], loads: vec![0.01, 0.02, 0.04] });
+        assert_eq!(grid.simulated(Fall).len(), 9);
+        assert_eq!(grid.to_look_at(Fall).len(), 4);
+        let (changed, grid) = split(0.12748e-3);
+        assert!(!changed);
+        assert_eq!(grid.grid, Grid { slews: vec![0.1, 0.4], loads: vec![0.01, 0.04] });
+        assert!(grid.to_look_at(Fall).is_empty() && grid.to_look_at(Rise).is_empty());
+    }
+
+    #[test]
+    fn rounds_and_values_stop_a_table_that_keeps_missing() {
+        let mut grid = SigmaGrid::new(Grid { slews: vec![0.02, 0.08, 0.32], loads: vec![0.001, 0.004, 0.016] }).unwrap();
+        // every split simulates all its new entries, so every cell is a new piece: 4, 16,
+        // 64 and 256 pieces an edge add 2, 4, 8 and then 10 of 16 values an axis
+        let mut looked = Vec::new();
+        let mut added = Vec::new();
+        loop {
+            let mut count = 0;
+            let changed = grid
+                .round(|_, _| {
+                    count += 1;
+                    Ok(2.0)
+                })
+                .unwrap();
+            if !changed {
+                assert_eq!(count, 0);
+                break;
+            }
+            looked.push(count);
+            added.push(grid.added());
+        }
+        assert_eq!(looked, [8, 32, 128, 512]);
+        assert_eq!(added, [(2, 2), (6, 6), (14, 14), (VALUES_LIMIT, VALUES_LIMIT)]);
+        assert_eq!(grid.rounds(), ROUNDS_LIMIT);
+        assert!(grid.to_look_at(Rise).is_empty() && grid.to_look_at(Fall).is_empty());
+        grid.validate().unwrap();
+
+        // the other state of a watch counts its own
+        let handed = grid.handed();
+        assert_eq!((handed.rounds(), handed.added()), (0, (0, 0)));
+        assert_eq!(handed.to_look_at(Rise).len(), handed.pieces(Rise).len());
+        handed.validate().unwrap();
+    }
+
+    #[test]
+    fn the_second_round_looks_only_at_pieces_made_or_changed() {
+        let mut grid = nominal();
+        grid.round(missing(Rise, vec![first()])).unwrap();
+        // the quarters, and the halves of the neighbours whose edges got a simulated
+        // midpoint; the cells crossed by the filled row at 0.04 ns and the filled column
+        // at 0.002 pF alone are not looked at again
+        let expected = [
+            cell([0.02, 0.04], [0.001, 0.002]),
+            cell([0.02, 0.04], [0.002, 0.004]),
+            cell([0.04, 0.08], [0.001, 0.002]),
+            cell([0.04, 0.08], [0.002, 0.004]),
+            cell([0.02, 0.04], [0.004, 0.016]),
+            cell([0.04, 0.08], [0.004, 0.016]),
+            cell([0.08, 0.32], [0.001, 0.002]),
+            cell([0.08, 0.32], [0.002, 0.004]),
+        ];
+        assert_eq!(keys(&grid.to_look_at(Rise)), keys(&expected));
+        assert!(grid.to_look_at(Fall).is_empty());
+        assert!(grid.pieces(Rise).contains(&cell([0.02, 0.08], [0.016, 0.064])));
+        assert!(grid.pieces(Rise).contains(&cell([0.32, 1.28], [0.001, 0.004])));
+
+        let mut looked = Vec::new();
+        assert!(!grid
+            .round(|edge, piece| {
+                looked.push((edge, *piece));
+                Ok(0.5)
+            })
+            .unwrap());
+        assert_eq!(looked.len(), 8);
+        assert!(looked.iter().all(|(edge, _)| *edge == Rise));
+        assert_eq!(grid.rounds(), 2);
+    }
+
+    fn slews_25() -> SigmaGrid {
+        SigmaGrid::new(Grid { slews: (1..=26).map(|k| 0.01 * k as f64).collect(), loads: vec![0.001, 0.004] }).unwrap()
+    }
+
+    #[test]
+    fn worst_first_across_both_edges_when_the_values_run_out() {
+        // 25 slew intervals: rise misses the first 24 at 2.00 to 2.23, fall the last one
+        let centres: Vec<f64> = slews_25().grid.cells().iter().map(|cell| cell.centre().0).collect();
+        let run = |fall: f64| {
+            let mut grid = slews_25();
+            let interval = |piece: &GridCell| centres.iter().position(|centre| *centre == piece.centre().0).unwrap();
+            grid.round(|edge, piece| {
+                let k = interval(piece);
+                Ok(match edge {
+                    Rise if k < 24 => 2.0 + 0.01 * k as f64,
+                    Fall if k == 24 => fall,
+                    _ => 0.0,
+                })
+            })
+            .unwrap();
+            assert_eq!(grid.added(), (VALUES_LIMIT, 1));
+            grid
+        };
+
+        // the fall miss is the worst, so the least rise miss loses its slew
+        let grid = run(3.0);
+        assert!(grid.grid.slews.contains(&centres[24]) && !grid.grid.slews.contains(&centres[0]));
+        assert!(centres[1..24].iter().all(|centre| grid.grid.slews.contains(centre)));
+        assert_eq!(grid.source(Fall, centres[24], 0.001), Some(&Source::Simulated));
+
+        // the fall miss is the least and loses its slew; its load, added by the rise
+        // misses, still makes its two midpoints on that load simulated for fall
+        let grid = run(1.5);
+        assert!(!grid.grid.slews.contains(&centres[24]) && centres[..24].iter().all(|centre| grid.grid.slews.contains(centre)));
+        assert_eq!(grid.source(Fall, 0.25, 0.002), Some(&Source::Simulated));
+        assert_eq!(grid.source(Fall, 0.26, 0.002), Some(&Source::Simulated));
+        assert_eq!(grid.simulated(Fall).len(), 52 + 2);
+    }
+
+    fn one_split_then_settled() -> SigmaGrid {
+        let mut grid = nominal();
+        assert!(grid.round(missing(Rise, vec![first()])).unwrap());
+        assert!(!grid.round(|_, _| Ok(0.5)).unwrap());
+        grid
+    }
+
+    #[test]
+    fn a_handed_grid_keeps_its_entries_and_looks_at_every_piece() {
+        let before = one_split_then_settled();
+        assert!(before.to_look_at(Rise).is_empty());
+        let after = before.handed();
+        assert_eq!(after.grid, before.grid);
+        for edge in OutputEdge::BOTH {
+            for (slew, load) in before.grid.entries() {
+                assert_eq!(after.source(edge, slew, load), before.source(edge, slew, load));
+            }
+            assert_eq!(after.to_look_at(edge), after.pieces(edge));
+        }
+        assert_eq!((after.to_look_at(Rise).len(), after.to_look_at(Fall).len()), (14, 9));
+        assert_eq!((after.rounds(), after.added()), (0, (0, 0)));
+        after.validate().unwrap();
+    }
+
+    #[test]
+    fn a_handed_piece_whose_centre_misses_splits() {
+        let mut after = one_split_then_settled().handed();
+        let last = cell([0.32, 1.28], [0.016, 0.064]);
+        let mut looked = 0;
+        let mut ratio = missing(Fall, vec![last]);
+        assert!(after
+            .round(|edge, piece| {
+                looked += 1;
+                ratio(edge, piece)
+            })
+            .unwrap());
+        assert_eq!(looked, 14 + 9);
+        assert_eq!((after.rounds(), after.added()), (1, (1, 1)));
+        // an entry on the edge of two cells of round 1 is filled from the one with the smaller values
+        let below = cell([0.32, 1.28], [0.004, 0.016]);
+        let beside = cell([0.08, 0.32], [0.016, 0.064]);
+        for (slew, load, from) in [(0.64, 0.032, last), (0.64, 0.016, below), (0.64, 0.064, last), (0.32, 0.032, beside), (1.28, 0.032, last)] {
+            assert_eq!(after.source(Fall, slew, load), Some(&Source::Simulated));
+            assert_eq!(after.source(Rise, slew, load), Some(&Source::Filled { round: 1, cell: from }));
+        }
+        assert_eq!(after.source(Rise, 0.04, 0.002), Some(&Source::Simulated));
+        assert_eq!(after.source(Rise, 0.04, 0.016), Some(&Source::Filled { round: 0, cell: cell([0.02, 0.08], [0.004, 0.016]) }));
+        after.validate().unwrap();
+    }
+
+    #[test]
+    fn a_handed_centre_on_a_filled_line_keeps_two_midpoints_filled() {
+        // the piece 0.02 to 0.08 ns by 0.016 to 0.064 pF is crossed at its centre slew
+        // by the row filled at 0.04 ns, so its split adds the load alone and the
+        // midpoints of its two load edges stay filled, since a source never changes
+        let mut after = one_split_then_settled().handed();
+        let crossed = cell([0.02, 0.08], [0.016, 0.064]);
+        assert!(after.round(missing(Rise, vec![crossed])).unwrap());
+        assert_eq!(after.added(), (0, 1));
+        for (slew, load) in [(0.04, 0.032), (0.02, 0.032), (0.08, 0.032)] {
+            assert_eq!(after.source(Rise, slew, load), Some(&Source::Simulated));
+        }
+        assert!(matches!(after.source(Rise, 0.04, 0.016), Some(Source::Filled { round: 0, .. })));
+        assert!(matches!(after.source(Rise, 0.04, 0.064), Some(Source::Filled { round: 0, .. })));
+    }
+
+    #[test]
+    fn a_handed_piece_centred_on_a_filled_entry_cannot_split() {
+        // splits of the top-left and bottom-right nominal cells fill a row at 0.04 ns and
+        // a column at 0.002 pF through the first cell, whose centre is then a filled entry
+        let mut before = nominal();
+        before.round(missing(Rise, vec![cell([0.02, 0.08], [0.016, 0.064]), cell([0.32, 1.28], [0.001, 0.004])])).unwrap();
+        assert!(before.pieces(Rise).contains(&first()));
+        assert!(matches!(before.source(Rise, 0.04, 0.002), Some(Source::Filled { .. })));
+        let mut after = before.handed();
+        assert!(!after.round(missing(Rise, vec![first()])).unwrap());
+        assert_eq!(after.grid, before.grid);
+    }
+
+    #[test]
+    fn bad_ratios_and_grids_fail() {
+        for ratio in [f64::NAN, f64::INFINITY, -0.5] {
+            let mut grid = nominal();
+            let error = format!("{:#}", grid.round(|_, _| Ok(ratio)).unwrap_err());
+            assert!(error.contains("miss ratio"), "{}", error);
+        }
+        let mut grid = nominal();
+        let error = format!("{:#}", grid.round(|_, _| bail!("no run")).unwrap_err());
+        assert!(error.contains("no run") && error.contains("rise piece"), "{}", error);
+        assert!(SigmaGrid::new(Grid { slews: vec![0.1], loads: vec![0.01, 0.02] }).is_err());
+        assert!(SigmaGrid::new(Grid { slews: vec![0.2, 0.1], loads: vec![0.01, 0.02] }).is_err());
+        let error = format!("{:#}", nominal().table(Fall, |_, _| Ok(f64::NAN)).unwrap_err());
+        assert!(error.contains("fall sigma"), "{}", error);
+    }
+
+    fn refused(grid: &SigmaGrid) -> String {
+        format!("{:#}", grid.validate().unwrap_err())
+    }
+
+    #[test]
+    fn validate_refuses_a_garbled_record() {
+        let mut grid = nominal();
+        grid.round(missing(Rise, vec![first()])).unwrap();
+        grid.round(missing(Rise, vec![cell([0.04, 0.08], [0.004, 0.016])])).unwrap();
+        grid.validate().unwrap();
+
+        let mut garbled = grid.clone();
+        garbled.sources.rise.remove(7);
+        assert!(refused(&garbled).contains("rise sources hold 35 entries"));
+
+        let mut garbled = grid.clone();
+        let entry = garbled.sources.fall.iter_mut().find(|entry| entry.slew == 0.04 && entry.load == 0.064).unwrap();
+        entry.source = Source::Filled { round: 0, cell: cell([0.02, 0.32], [0.016, 0.064]) };
+        assert!(refused(&garbled).contains("not the cell of round 0"));
+
+        let mut garbled = grid.clone();
+        let entry = garbled.sources.fall.iter_mut().find(|entry| entry.slew == 0.04 && entry.load == 0.064).unwrap();
+        entry.source = Source::Filled { round: 1, cell: cell([0.02, 0.04], [0.016, 0.064]) };
+        assert!(refused(&garbled).contains("added in round 1 and is filled from round 1"));
+
+        let mut garbled = grid.clone();
+        garbled.sources.rise[0].source = Source::Filled { round: 0, cell: first() };
+        assert!(refused(&garbled).contains("in the nominal grid and is filled"));
+
+        let mut garbled = grid.clone();
+        garbled.grid.slews.swap(1, 2);
+        assert!(refused(&garbled).contains("not strictly increasing"));
+
+        let mut garbled = grid.clone();
+        garbled.earlier_grids[1].loads.insert(3, 0.005);
+        assert!(refused(&garbled).contains("round 2 lacks values of round 1"));
+
+        let mut garbled = grid.clone();
+        garbled.next_round.rise.push(first());
+        assert!(refused(&garbled).contains("not a rise piece"));
+
+        let mut garbled = grid.clone();
+        garbled.own_rounds = ROUNDS_LIMIT + 1;
+        assert!(refused(&garbled).contains("ran 5 rounds"));
+    }
+
+    #[test]
+    fn the_record_reads_back_equal() {
+        let mut grid = one_split_then_settled().handed();
+        grid.round(missing(Fall, vec![cell([0.32, 1.28], [0.016, 0.064])])).unwrap();
+        let text = serde_json::to_string_pretty(&grid).unwrap();
+        assert!(text.contains("\"simulated\"") && text.contains("\"filled\""));
+        let read: SigmaGrid = serde_json::from_str(&text).unwrap();
+        read.validate().unwrap();
+        assert_eq!(read, grid);
+        let short = text.replacen("\"next_round\"", "\"later\"", 1);
+        assert!(serde_json::from_str::<SigmaGrid>(&short).is_err());
+    }
+}
