@@ -3,6 +3,7 @@ pub mod gates;
 pub mod grid;
 pub mod refine;
 pub mod sample;
+pub mod sigma_grid;
 
 use std::collections::BTreeMap;
 
