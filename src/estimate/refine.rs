@@ -280,7 +280,8 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
 }
 
 /// The after state of a watch must hold every entry of the before state's grids with
-/// the same source, and the same tested points.
+/// the same source, or simulated where the before state filled it, and the same
+/// tested points.
 pub fn holds_handed(before: &GridFile, after: &GridFile) -> Result<()> {
     for (cell, grids) in before {
         let theirs = after.get(cell).with_context(|| format!("the after state holds no sigma grid for {}", cell))?;
@@ -291,8 +292,11 @@ pub fn holds_handed(before: &GridFile, after: &GridFile) -> Result<()> {
             }
             for (slew, load) in grid.sigma.grid.entries() {
                 for edge in OutputEdge::BOTH {
-                    if grid.sigma.source(edge, slew, load) != other.sigma.source(edge, slew, load) {
-                        bail!("{} input {}: the entry at {} ns, {} pF has another {} source in the after state", cell, input, slew, load, edge.name());
+                    let (ours, theirs) = (grid.sigma.source(edge, slew, load), other.sigma.source(edge, slew, load));
+                    // a split of the after state may simulate an entry that the before state filled
+                    let kept = ours == theirs || (matches!(ours, Some(Source::Filled { .. })) && theirs == Some(&Source::Simulated));
+                    if !kept {
+                        bail!("{} input {}: the {} sigma at {} ns, {} pF is {:?} in the before state and {:?} in the after state", cell, input, edge.name(), slew, load, ours, theirs);
                     }
                 }
             }

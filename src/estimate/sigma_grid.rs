@@ -275,29 +275,36 @@ impl SigmaGrid {
                 added_loads += 1;
             }
         }
-        if self.grid == previous {
-            self.next_round = PerEdge::default();
-            return Ok(false);
-        }
         self.grid.slews.sort_by(f64::total_cmp);
         self.grid.loads.sort_by(f64::total_cmp);
 
-        // A miss whose centre slew or load another miss of the round added splits as
-        // well, because the two edges' pieces often are one rectangle and the second
-        // edge would otherwise be filled where its own centre missed.
-        let new_slew = |slew: f64| position(&previous.slews, slew).is_none() && position(&self.grid.slews, slew).is_some();
-        let new_load = |load: f64| position(&previous.loads, load).is_none() && position(&self.grid.loads, load).is_some();
+        // A miss splits when it added its centre slew or load, or another miss of the
+        // round added one, because the two edges' pieces often are one rectangle and the
+        // second edge would otherwise be filled where its own centre missed. A piece
+        // whose centre lies on filled lines, as a handed piece crossed by the rows of
+        // other splits does, splits by simulating those of its five points that were
+        // filled. Either way its five points are simulated for its edge.
+        let entry = |slew: f64, load: f64| position(&self.grid.slews, slew).is_some() && position(&self.grid.loads, load).is_some();
         let mut split_points: PerEdge<BTreeSet<(u64, u64)>> = PerEdge::default();
         for (_, edge, piece) in &misses {
             let (slew, load) = piece.centre();
-            if !(new_slew(slew) || new_load(load)) {
-                continue;
-            }
             let [s0, s1] = piece.slews;
             let [l0, l1] = piece.loads;
-            for (s, l) in [(slew, load), (slew, l0), (slew, l1), (s0, load), (s1, load)] {
+            let points: Vec<(f64, f64)> = [(slew, load), (slew, l0), (slew, l1), (s0, load), (s1, load)].into_iter().filter(|(s, l)| entry(*s, *l)).collect();
+            let changes = points.iter().any(|(s, l)| match (position(&previous.slews, *s), position(&previous.loads, *l)) {
+                (Some(i), Some(j)) => self.sources.get(*edge)[i * previous.loads.len() + j].source != Source::Simulated,
+                _ => true,
+            });
+            if !changes {
+                continue;
+            }
+            for (s, l) in points {
                 split_points.get_mut(*edge).insert(key(s, l));
             }
+        }
+        if self.grid == previous && split_points.rise.is_empty() && split_points.fall.is_empty() {
+            self.next_round = PerEdge::default();
+            return Ok(false);
         }
 
         // sources of the new entries
@@ -307,8 +314,8 @@ impl SigmaGrid {
             let mut sources = Vec::new();
             for (slew, load) in self.grid.entries() {
                 let source = match (position(&previous.slews, slew), position(&previous.loads, load)) {
-                    (Some(i), Some(j)) => old[i * previous.loads.len() + j].source.clone(),
                     _ if split_points.get(edge).contains(&key(slew, load)) => Source::Simulated,
+                    (Some(i), Some(j)) => old[i * previous.loads.len() + j].source.clone(),
                     _ => Source::Filled { round: fill_round, cell: previous.cell_of(slew, load)? },
                 };
                 sources.push(EntrySource { slew, load, source });
@@ -810,23 +817,28 @@ mod tests {
     }
 
     #[test]
-    fn a_handed_centre_on_a_filled_line_keeps_two_midpoints_filled() {
+    fn a_handed_centre_on_a_filled_line_simulates_its_two_midpoints() {
         // the piece 0.02 to 0.08 ns by 0.016 to 0.064 pF is crossed at its centre slew
-        // by the row filled at 0.04 ns, so its split adds the load alone and the
-        // midpoints of its two load edges stay filled, since a source never changes
+        // by the row filled at 0.04 ns, so its split adds the load alone, and the
+        // midpoints of its two load edges, filled before, are simulated now
         let mut after = one_split_then_settled().handed();
         let crossed = cell([0.02, 0.08], [0.016, 0.064]);
         assert!(after.round(missing(Rise, vec![crossed])).unwrap());
         assert_eq!(after.added(), (0, 1));
-        for (slew, load) in [(0.04, 0.032), (0.02, 0.032), (0.08, 0.032)] {
-            assert_eq!(after.source(Rise, slew, load), Some(&Source::Simulated));
+        for (slew, load) in [(0.04, 0.032), (0.02, 0.032), (0.08, 0.032), (0.04, 0.016), (0.04, 0.064)] {
+            assert_eq!(after.source(Rise, slew, load), Some(&Source::Simulated), "{} ns, {} pF", slew, load);
         }
-        assert!(matches!(after.source(Rise, 0.04, 0.016), Some(Source::Filled { round: 0, .. })));
-        assert!(matches!(after.source(Rise, 0.04, 0.064), Some(Source::Filled { round: 0, .. })));
+        assert!(matches!(after.source(Fall, 0.04, 0.016), Some(Source::Filled { round: 0, .. })));
+        after.validate().unwrap();
+        // the four quarters are pieces and the next round looks at them
+        let quarters = [cell([0.02, 0.04], [0.016, 0.032]), cell([0.02, 0.04], [0.032, 0.064]), cell([0.04, 0.08], [0.016, 0.032]), cell([0.04, 0.08], [0.032, 0.064])];
+        for quarter in quarters {
+            assert!(after.pieces(Rise).contains(&quarter) && after.to_look_at(Rise).contains(&quarter), "{:?}", quarter);
+        }
     }
 
     #[test]
-    fn a_handed_piece_centred_on_a_filled_entry_cannot_split() {
+    fn a_handed_piece_centred_on_a_filled_entry_splits_by_simulating_it() {
         // splits of the top-left and bottom-right nominal cells fill a row at 0.04 ns and
         // a column at 0.002 pF through the first cell, whose centre is then a filled entry
         let mut before = nominal();
@@ -834,8 +846,17 @@ mod tests {
         assert!(before.pieces(Rise).contains(&first()));
         assert!(matches!(before.source(Rise, 0.04, 0.002), Some(Source::Filled { .. })));
         let mut after = before.handed();
-        assert!(!after.round(missing(Rise, vec![first()])).unwrap());
+        assert!(after.round(missing(Rise, vec![first()])).unwrap());
         assert_eq!(after.grid, before.grid);
+        for (slew, load) in [(0.04, 0.002), (0.04, 0.001), (0.04, 0.004), (0.02, 0.002), (0.08, 0.002)] {
+            assert_eq!(after.source(Rise, slew, load), Some(&Source::Simulated), "{} ns, {} pF", slew, load);
+            assert!(matches!(after.source(Fall, slew, load), Some(Source::Filled { .. })), "{} ns, {} pF", slew, load);
+        }
+        assert!(!after.pieces(Rise).contains(&first()));
+        // the quarters alone: the neighbours at larger slews and loads were cut at 0.002 pF
+        // and 0.04 ns before, by the midpoints of the two splits of the before state
+        assert_eq!(after.to_look_at(Rise).len(), 4);
+        after.validate().unwrap();
     }
 
     #[test]
