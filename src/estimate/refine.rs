@@ -310,3 +310,111 @@ pub fn holds_handed(before: &GridFile, after: &GridFile) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::simulate::job::OutputEdge::Rise;
+
+    fn nominal() -> Grid {
+        Grid { slews: vec![0.1, 0.4], loads: vec![0.01, 0.04] }
+    }
+
+    fn file(sigma: SigmaGrid, tested: Vec<(String, Vec<(f64, f64)>)>) -> GridFile {
+        let inputs = BTreeMap::from([("A".to_string(), InputGrid { sigma, centres: Vec::new() })]);
+        GridFile::from([("unit_inv".to_string(), CellGrids { inputs, tested })])
+    }
+
+    fn tested(point: (f64, f64)) -> Vec<(String, Vec<(f64, f64)>)> {
+        vec![("A->Y".to_string(), vec![point])]
+    }
+
+    /// The nominal grid split once at its centre for the rise edge.
+    fn split() -> SigmaGrid {
+        let mut grid = SigmaGrid::new(nominal()).unwrap();
+        assert!(grid.round(|edge, _| Ok(if edge == Rise { 2.0 } else { 0.5 })).unwrap());
+        grid
+    }
+
+    #[test]
+    fn the_after_state_holds_the_before_entries_and_tested_points() {
+        let before = file(SigmaGrid::new(nominal()).unwrap(), tested((0.2, 0.02)));
+
+        // the after state refined further: every before entry kept
+        let after = file(split(), tested((0.2, 0.02)));
+        holds_handed(&before, &after).unwrap();
+
+        // but not the other way round: the before state's new entries are missing
+        assert!(format!("{:#}", holds_handed(&after, &before).unwrap_err()).contains("lacks values"));
+
+        // another tested point
+        let moved = file(split(), tested((0.2, 0.03)));
+        assert!(format!("{:#}", holds_handed(&before, &moved).unwrap_err()).contains("tested points"));
+
+        // an entry that the before state simulated and the after state filled
+        let refined = file(split(), tested((0.2, 0.02)));
+        let mut further = split().handed();
+        further.round(|edge, _| Ok(if edge == Rise { 2.0 } else { 0.5 })).unwrap();
+        holds_handed(&refined, &file(further, tested((0.2, 0.02)))).unwrap();
+        assert!(matches!(refined["unit_inv"].inputs["A"].sigma.source(OutputEdge::Fall, 0.2, 0.02), Some(Source::Filled { .. })));
+        let simulated_fall = {
+            let mut grid = SigmaGrid::new(nominal()).unwrap();
+            grid.round(|_, _| Ok(2.0)).unwrap();
+            grid
+        };
+        // the before state simulated the fall sigma at the centre, the after state filled it
+        let error = format!("{:#}", holds_handed(&file(simulated_fall, tested((0.2, 0.02))), &refined).unwrap_err());
+        assert!(error.contains("fall sigma at 0.2 ns, 0.02 pF"), "{}", error);
+
+        // a cell of one side alone
+        let mut more = refined.clone();
+        more.insert("unit_nor".to_string(), CellGrids::default());
+        assert!(holds_handed(&refined, &more).is_err());
+        assert!(holds_handed(&more, &refined).is_err());
+    }
+
+    #[test]
+    fn a_grid_file_must_hold_every_input_the_nominal_grid_and_the_tested_arcs() {
+        let dir = std::env::temp_dir().join(format!("lavfwatch-grid-file-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
+        let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
+        let label = arc_label(&cell.arcs[0]);
+        let write = |file: &GridFile| {
+            let path = dir.join("grid.json");
+            std::fs::write(&path, serde_json::to_string(file).unwrap()).unwrap();
+            path
+        };
+        let good = file(split(), vec![(label.clone(), vec![(0.2, 0.02)])]);
+        let path = write(&good);
+        let taken = grids_for(&read_grid_file(&path).unwrap(), &path, &cells).unwrap();
+        assert_eq!(taken["unit_inv"].inputs["A"].sigma, good["unit_inv"].inputs["A"].sigma);
+
+        // a grid that lacks a nominal value
+        let coarse = file(SigmaGrid::new(Grid { slews: vec![0.1, 0.8], loads: vec![0.01, 0.04] }).unwrap(), vec![(label.clone(), vec![])]);
+        let path = write(&coarse);
+        assert!(format!("{:#}", grids_for(&read_grid_file(&path).unwrap(), &path, &cells).unwrap_err()).contains("nominal grid"));
+
+        // tested points of another arc, and of no arc
+        for tested in [vec![("B->Y".to_string(), vec![])], vec![]] {
+            let path = write(&file(split(), tested));
+            assert!(format!("{:#}", grids_for(&read_grid_file(&path).unwrap(), &path, &cells).unwrap_err()).contains("tested points"));
+        }
+
+        // another cell, another input, a garbled and a missing file
+        let mut other = good.clone();
+        let grids = other.remove("unit_inv").unwrap();
+        other.insert("unit_nor".to_string(), grids);
+        let path = write(&other);
+        assert!(format!("{:#}", grids_for(&read_grid_file(&path).unwrap(), &path, &cells).unwrap_err()).contains("no sigma grid for unit_inv"));
+        let mut renamed = good.clone();
+        let input = renamed.get_mut("unit_inv").unwrap().inputs.remove("A").unwrap();
+        renamed.get_mut("unit_inv").unwrap().inputs.insert("B".to_string(), input);
+        let path = write(&renamed);
+        assert!(format!("{:#}", grids_for(&read_grid_file(&path).unwrap(), &path, &cells).unwrap_err()).contains("input A"));
+        std::fs::write(dir.join("garbled.json"), "{\"unit_inv\": ").unwrap();
+        assert!(format!("{:#}", read_grid_file(&dir.join("garbled.json")).unwrap_err()).contains("not a grid file"));
+        assert!(read_grid_file(&dir.join("missing.json")).is_err());
+        std::fs::remove_dir_all(&dir).ok();
+    }
+}
