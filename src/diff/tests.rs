@@ -9,7 +9,11 @@ use crate::cells::testing::{inverter, o21ai};
 use crate::cells::Cell;
 use crate::characterize::{CellCheck, CheckReport};
 use crate::estimate::check::{Check, SigmaItem};
+use crate::estimate::grid::Grid;
+use crate::estimate::refine::{CellGrids, GridFile, InputGrid};
+use crate::estimate::sigma_grid::SigmaGrid;
 use crate::estimate::{ArcTables, CellEstimates, PinCapacitance, KINDS};
+use crate::simulate::job::OutputEdge;
 use crate::kit::{read_liberty_header, Mismatch, SourceLine};
 use crate::liberty::{library_name_for_cell, write_library};
 use crate::state::State;
@@ -201,6 +205,8 @@ struct Folder {
     estimator: String,
     hashes: BTreeMap<String, String>,
     items: Vec<SigmaItem>,
+    /// sigma grids by cell and input; any other input has its nominal grid, simulated throughout
+    grids: BTreeMap<(String, String), SigmaGrid>,
 }
 
 impl Folder {
@@ -254,6 +260,20 @@ impl Folder {
             mapping: None,
         };
         std::fs::write(dir.join("check.json"), serde_json::to_string_pretty(&report).unwrap()).unwrap();
+        let mut grids = GridFile::new();
+        for written in &self.cells {
+            let cell = &written.cell;
+            let mut entry = CellGrids::default();
+            for input in &cell.inputs {
+                let sigma = match self.grids.get(&(cell.name.clone(), input.clone())) {
+                    Some(sigma) => sigma.clone(),
+                    None => SigmaGrid::new(Grid { slews: cell.slews.clone(), loads: cell.loads.clone() }).unwrap(),
+                };
+                entry.inputs.insert(input.clone(), InputGrid { sigma, centres: vec![] });
+            }
+            grids.insert(cell.name.clone(), entry);
+        }
+        std::fs::write(dir.join("grid.json"), serde_json::to_string_pretty(&grids).unwrap()).unwrap();
         dir.to_path_buf()
     }
 }
@@ -274,6 +294,7 @@ fn folder(case: &Case, pick: Pick, name: &str) -> Folder {
         estimator: "sensitivity".into(),
         hashes: BTreeMap::new(),
         items,
+        grids: BTreeMap::new(),
     }
 }
 
@@ -687,6 +708,47 @@ fn a_refined_sigma_grid_is_compared_at_the_common_entries() {
     // and the other way round
     let diff = compare(&read(&dir.join("after")), &read(&dir.join("before")), not_asked).unwrap();
     assert_eq!((diff.summary.entries_only_before, diff.summary.entries_only_after), (16, 0));
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn sigma_entries_filled_in_either_folder_are_not_compared() {
+    let case = read_case();
+    let dir = scratch("filled");
+    let slews = [0.01, 0.031623, 0.1];
+    let loads = [0.001, 0.0031623, 0.01];
+
+    // one split at the centre that the rise tables called for: the fall sigma of its
+    // five new entries is filled
+    let mut split = SigmaGrid::new(Grid { slews: SLEWS.to_vec(), loads: LOADS.to_vec() }).unwrap();
+    assert!(split.round(|edge, _| Ok(if edge == OutputEdge::Rise { 2.0 } else { 0.5 })).unwrap());
+    assert_eq!((split.grid.slews.clone(), split.grid.loads.clone()), (slews.to_vec(), loads.to_vec()));
+    let side = |name: &str, sigma_ps: f64| {
+        let mut folder = folder(&case, Pick::Before, name);
+        let tables = arc_tables(&slews, &loads, |table| {
+            let value = if table.starts_with("ocv_sigma") { sigma_ps } else if table.starts_with("cell_") { 50.0 } else { 40.0 };
+            vec![vec![value; loads.len()]; slews.len()]
+        });
+        folder.cell("unit_inv").estimates = unit_inv(&SLEWS, &LOADS, tables).estimates;
+        folder.grids.insert(("unit_inv".to_string(), "A".to_string()), split.clone());
+        folder
+    };
+    let before = read(&side("before", 1.5).write(&dir.join("before")));
+    let after = read(&side("after", 3.0).write(&dir.join("after")));
+    for (ours, theirs) in [(&before, &after), (&after, &before)] {
+        let diff = compare(ours, theirs, not_asked).unwrap();
+        let arc = &cell(&diff, "unit_inv").arcs[0];
+        for table in &arc.tables {
+            let (compared, filled) = match table.table.as_str() {
+                "ocv_sigma_cell_fall" | "ocv_sigma_fall_transition" => (4, 5),
+                _ => (9, 0),
+            };
+            assert_eq!((table.entries.len(), table.filled.len()), (compared, filled), "{}", table.table);
+            assert_eq!(table.moved, table.table.starts_with("ocv_sigma"), "{}", table.table);
+        }
+        assert_eq!(diff.summary.entries_filled, 10);
+        assert!(report::markdown(&diff).unwrap().contains("10 sigma entries that both folders hold were filled"));
+    }
     std::fs::remove_dir_all(&dir).ok();
 }
 
