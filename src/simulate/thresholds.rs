@@ -81,10 +81,11 @@ pub fn largest_step(full_ramp: f64) -> f64 {
     (full_ramp / 10.0).clamp(3e-12, 10e-12)
 }
 
-/// Largest step of any arc transient, seconds. At 10 ps the sensitivity sigma of the
-/// inv_8 rise transition at 2.5074 ns and 1 fF read 0.158 ps and at 5 ps 0.055 ps,
-/// against 0.074 ps at 0.6 ps, so the half-step check missed at 10 ps.
-pub const STEP_CAP: f64 = 5e-12;
+/// Largest step of any arc transient, seconds. The bench's cubic crossings hold the
+/// step error of a sensitivity at 10 ps: the inv_8 fall-transition sigma at 2.5074 ns
+/// and 1 fF read 0.038 ps at 10 ps against 0.048 ps at 1 ps, where linear crossings
+/// read 0.203 ps.
+pub const STEP_CAP: f64 = 10e-12;
 /// The step is at most this share of the full input ramp.
 pub const RAMP_PARTS: f64 = 10.0;
 /// The step is at most this share of the output's time between its slew thresholds.
@@ -109,10 +110,10 @@ pub fn clear_stop(full_ramp: f64, stop: f64, step: f64) -> f64 {
 /// Settling time a probe allows at the largest kit load, seconds.
 pub const PROBE_SETTLE: f64 = 15.0 * NS;
 
-/// Step and stop time of a probe run: the step follows the input ramp alone, and the
-/// stop leaves the output time to settle at any load of the kit index. With 6 ns at
-/// the largest load, the rising output of sg13g2_o21ai_1 through its two series pmos
-/// was still 2.05% short of its rail at 0.18 pF.
+/// Step and stop time of a probe run: the step follows the input ramp alone, at most
+/// STEP_CAP, and the stop leaves the output time to settle at any load of the kit
+/// index. With 6 ns at the largest load, the rising output of sg13g2_o21ai_1 through
+/// its two series pmos was still 2.05% short of its rail at 0.18 pF.
 pub fn probe_edge(full_ramp: f64, load_pf: f64, largest_kit_load_pf: f64) -> Edge {
     let step = (full_ramp / RAMP_PARTS).min(STEP_CAP);
     let stop = START + 1.5 * full_ramp + 0.3 * NS + PROBE_SETTLE * load_pf / largest_kit_load_pf;
@@ -121,7 +122,8 @@ pub fn probe_edge(full_ramp: f64, load_pf: f64, largest_kit_load_pf: f64) -> Edg
 
 /// Step and stop time of the table runs at a point, from its probe: the output's time
 /// between its slew thresholds (`output_transition`, before any derate) and the time
-/// at which the output last crossed 98% of its swing.
+/// at which the output last crossed 98% of its swing. The step is the least of a
+/// tenth of the full ramp, a twentieth of the output transition and STEP_CAP.
 pub fn table_edge(full_ramp: f64, output_transition: f64, settled: f64) -> Result<Edge> {
     if !(full_ramp > 0.0 && output_transition > 0.0 && settled > START) || !settled.is_finite() {
         bail!(
@@ -200,12 +202,26 @@ mod tests {
         assert!((table_edge(0.2e-9, 25e-12, 400e-12).unwrap().step - 1.25e-12).abs() < 1e-24);
         // a fast ramp with a slow output
         assert!((table_edge(31e-12, 300e-12, 900e-12).unwrap().step - 3.1e-12).abs() < 1e-24);
-        // both slow: the cap, just past and just inside each share
+        // both slow: the cap
+        assert_eq!(STEP_CAP, 10e-12);
         assert_eq!(table_edge(2e-9, 1e-9, 3e-9).unwrap().step, STEP_CAP);
-        assert!(table_edge(2e-9, 99e-12, 3e-9).unwrap().step < STEP_CAP);
-        assert_eq!(table_edge(2e-9, 101e-12, 3e-9).unwrap().step, STEP_CAP);
-        assert!(table_edge(49e-12, 1e-9, 3e-9).unwrap().step < STEP_CAP);
-        assert_eq!(table_edge(51e-12, 1e-9, 3e-9).unwrap().step, STEP_CAP);
+        // the output share just inside and just past the cap: 199 ps and 201 ps transitions
+        assert!((table_edge(2e-9, 199e-12, 3e-9).unwrap().step - 9.95e-12).abs() < 1e-24);
+        assert_eq!(table_edge(2e-9, 201e-12, 3e-9).unwrap().step, STEP_CAP);
+        // the ramp share just inside and just past the cap: 99 ps and 101 ps ramps
+        assert!((table_edge(99e-12, 1e-9, 3e-9).unwrap().step - 9.9e-12).abs() < 1e-24);
+        assert_eq!(table_edge(101e-12, 1e-9, 3e-9).unwrap().step, STEP_CAP);
+        // ramp against output share, each just below the other
+        assert!((table_edge(60e-12, 121e-12, 3e-9).unwrap().step - 6e-12).abs() < 1e-24);
+        assert!((table_edge(61e-12, 119e-12, 3e-9).unwrap().step - 5.95e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn probe_step_follows_the_ramp_up_to_the_cap() {
+        assert!((probe_edge(99e-12, 0.001, 0.3).step - 9.9e-12).abs() < 1e-24);
+        assert_eq!(probe_edge(101e-12, 0.001, 0.3).step, STEP_CAP);
+        // the output plays no part: the largest kit load takes the same step
+        assert_eq!(probe_edge(99e-12, 0.3, 0.3).step, probe_edge(99e-12, 0.001, 0.3).step);
     }
 
     #[test]
