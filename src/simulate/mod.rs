@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod cache;
+pub mod crossing;
 pub mod deck;
 pub mod job;
 pub mod ngspice;
