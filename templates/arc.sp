@@ -14,6 +14,7 @@ cload {{ output }} 0 1f
 
 .control
 set num_threads=1
+set filetype=binary
 op
 option
 destroy all
@@ -29,36 +30,34 @@ while run < {{ runs }}
   alter v.xdut.vsh_{{ device }} dc = $&shift
 {% endfor %}
   * input rises
-  let ramp = run_rise[run]
-  let tmax = run_step_rise[run]
-  let tstop = run_stop_rise[run]
-  let tend = tstop - tmax
-  let tramp = td + ramp
-  alter @v_{{ input }}[pulse] = [ 0 {{ vdd }} $&td $&ramp $&ramp 1 2 ]
-  tran $&tmax $&tstop 0 $&tmax
-  meas tran {{ first.delay }} trig v({{ input }}) val={{ v_in_rise }} rise=1 targ v({{ output }}) val={{ first.v_out }} {{ first.edge }}=1
-  meas tran {{ first.edge }}_transition trig v({{ output }}) val={{ first.v_from }} {{ first.edge }}=1 targ v({{ output }}) val={{ first.v_to }} {{ first.edge }}=1
-  meas tran rise_current integ i(v_{{ input }}) from=$&td to=$&tramp
-  meas tran {{ first.edge }}_settle when v({{ output }})={{ first.v_settle }} cross=last
-  meas tran {{ first.edge }}_level find v({{ output }}) at=$&tend
-  set first = "{{ first.delay }}=$&{{ first.delay }} {{ first.edge }}_transition=$&{{ first.edge }}_transition rise_current=$&rise_current {{ first.edge }}_settle=$&{{ first.edge }}_settle {{ first.edge }}_level=$&{{ first.edge }}_level"
-  destroy all
+  if run_with_rise[run] > 0.5
+    let ramp = run_rise[run]
+    let tmax = run_step_rise[run]
+    let tstop = run_stop_rise[run]
+    let tramp = td + ramp
+    alter @v_{{ input }}[pulse] = [ 0 {{ vdd }} $&td $&ramp $&ramp 1 2 ]
+    tran $&tmax $&tstop 0 $&tmax
+    set wave = "wave.{$&id}.0"
+    write $wave v({{ output }})
+    meas tran rise_current integ i(v_{{ input }}) from=$&td to=$&tramp
+    echo lavf $&id 0 rise_current=$&rise_current
+    destroy all
+  end
 
   * input falls
-  let ramp = run_fall[run]
-  let tmax = run_step_fall[run]
-  let tstop = run_stop_fall[run]
-  let tend = tstop - tmax
-  let tramp = td + ramp
-  alter @v_{{ input }}[pulse] = [ {{ vdd }} 0 $&td $&ramp $&ramp 1 2 ]
-  tran $&tmax $&tstop 0 $&tmax
-  meas tran {{ second.delay }} trig v({{ input }}) val={{ v_in_fall }} fall=1 targ v({{ output }}) val={{ second.v_out }} {{ second.edge }}=1
-  meas tran {{ second.edge }}_transition trig v({{ output }}) val={{ second.v_from }} {{ second.edge }}=1 targ v({{ output }}) val={{ second.v_to }} {{ second.edge }}=1
-  meas tran fall_current integ i(v_{{ input }}) from=$&td to=$&tramp
-  meas tran {{ second.edge }}_settle when v({{ output }})={{ second.v_settle }} cross=last
-  meas tran {{ second.edge }}_level find v({{ output }}) at=$&tend
-  echo lavf $&id $first {{ second.delay }}=$&{{ second.delay }} {{ second.edge }}_transition=$&{{ second.edge }}_transition fall_current=$&fall_current {{ second.edge }}_settle=$&{{ second.edge }}_settle {{ second.edge }}_level=$&{{ second.edge }}_level
-  destroy all
+  if run_with_fall[run] > 0.5
+    let ramp = run_fall[run]
+    let tmax = run_step_fall[run]
+    let tstop = run_stop_fall[run]
+    let tramp = td + ramp
+    alter @v_{{ input }}[pulse] = [ {{ vdd }} 0 $&td $&ramp $&ramp 1 2 ]
+    tran $&tmax $&tstop 0 $&tmax
+    set wave = "wave.{$&id}.1"
+    write $wave v({{ output }})
+    meas tran fall_current integ i(v_{{ input }}) from=$&td to=$&tramp
+    echo lavf $&id 1 fall_current=$&fall_current
+    destroy all
+  end
   let run = run + 1
 end
 .endc

@@ -7,7 +7,9 @@ use lavfwatch::estimate::sample::population;
 use lavfwatch::kit::read_liberty_header;
 use lavfwatch::simulate::bench::Bench;
 use lavfwatch::simulate::cache::Cache;
-use lavfwatch::simulate::job::Purpose;
+use lavfwatch::simulate::crossing::Interpolation;
+use lavfwatch::simulate::deck::render_arc_deck;
+use lavfwatch::simulate::job::{Edge, Job, OutputEdge, Purpose, Run, BOTH};
 use lavfwatch::simulate::plan::{Planner, Point, What, SAMPLES};
 use lavfwatch::simulate::pool::Pool;
 use lavfwatch::simulate::thresholds::Thresholds;
@@ -60,7 +62,7 @@ fn sensitivity(points: &[Point]) -> Vec<(Point, What)> {
 }
 
 fn simulated(bench: &Bench) -> usize {
-    bench.store.transients.values().sum::<usize>() / 2
+    bench.store.transients.values().sum::<usize>()
 }
 
 fn purposes(devices: usize) -> Vec<Purpose> {
@@ -79,7 +81,7 @@ fn values(bench: &Bench, points: &[Point], devices: usize) -> Vec<(usize, Vec<(S
     all
 }
 
-/// A run answered by the cache is not simulated again, a rerun with more points
+/// A transient answered by the cache is not simulated again, a rerun with more points
 /// simulates only the new ones, and a run split into other jobs on one worker with
 /// the cache ignored gives the same values bit for bit.
 #[test]
@@ -87,7 +89,8 @@ fn a_rerun_simulates_only_the_runs_without_a_result() {
     let dir = scratch("rerun");
     let setup = Setup::new(State::load(Path::new("states/baseline.toml")).unwrap(), &dir);
     let devices = setup.cells[INV].devices.len();
-    let per_point = 1 + devices + 1;
+    // probe, nominal and one run a device, each of two transients
+    let per_point = 2 * (1 + devices + 1);
     let cache = Cache::open(&dir.join("build"), &setup.state, &fingerprint_of(&setup.state, &dir), true).unwrap();
     let two = setup.points(2);
     let three = setup.points(3);
@@ -113,6 +116,107 @@ fn a_rerun_simulates_only_the_runs_without_a_result() {
     split.ensure("split", &sensitivity(&three)).unwrap();
     assert_eq!(simulated(&split), 3 * per_point);
     assert_eq!(values(&split, &three, devices), values(&more, &three, devices));
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+/// A transient has one key whether its run holds the other transient or not, a run
+/// of one transient gives that transient's values bit for bit, and the cache answers
+/// one-transient runs from two-transient runs.
+#[test]
+fn a_transient_alone_matches_it_beside_the_other() {
+    let dir = scratch("alone");
+    let setup = Setup::new(State::load(Path::new("states/baseline.toml")).unwrap(), &dir);
+    let cell = &setup.cells[INV];
+    let point = setup.points(2)[1].clone();
+    let fingerprint = fingerprint_of(&setup.state, &dir);
+
+    // the keys of both transients, from a run of both and from runs of each alone
+    let cache = Cache::open(&dir.join("build"), &setup.state, &fingerprint, true).unwrap();
+    let run = Run {
+        id: 0,
+        purpose: Purpose::Sensitivity { device: 0, half_step: false },
+        slew: point.slew,
+        load: point.load,
+        shifts: vec![cell.devices[0].sigma, 0.0],
+        edges: [Edge { step: 2e-12, stop: 1e-9 }, Edge { step: 3e-12, stop: 1.2e-9 }],
+        transients: BOTH,
+    };
+    let key = |transients: [bool; 2], edges: [Edge; 2]| {
+        let job = Job { id: "one".into(), cell: INV.into(), arc: 0, runs: vec![Run { transients, edges, ..run.clone() }] };
+        cache.key(&render_arc_deck(&setup.state, cell, &job, &setup.thresholds).unwrap(), &setup.thresholds, Interpolation::Cubic)
+    };
+    // the other transient's edge plays no part in the key
+    let other = [Edge { step: 2e-12, stop: 1e-9 }, Edge { step: 4e-12, stop: 2e-9 }];
+    assert_eq!(key([true, false], run.edges), key([true, false], other));
+    assert_ne!(key([false, true], run.edges), key([false, true], other));
+    assert_ne!(key([true, false], run.edges), key([false, true], run.edges));
+    assert_ne!(key([true, false], run.edges), key(BOTH, run.edges));
+
+    // runs of each output edge alone, then both edges, with the cache unread
+    let unread = Cache::open(&dir.join("build"), &setup.state, &fingerprint, false).unwrap();
+    let mut alone = setup.bench(&dir.join("alone"), &unread, 2, 400);
+    alone.ensure("alone", &[(point.clone(), What::EdgeSensitivity(OutputEdge::Rise)), (point.clone(), What::EdgeSensitivity(OutputEdge::Fall))]).unwrap();
+    let mut each = setup.bench(&dir.join("each"), &unread, 2, 400);
+    each.ensure("rise", &[(point.clone(), What::EdgeSensitivity(OutputEdge::Rise))]).unwrap();
+    each.ensure("fall", &[(point.clone(), What::EdgeSensitivity(OutputEdge::Fall))]).unwrap();
+    let devices = cell.devices.len();
+    // probe and nominal of two transients, then one transient a device and edge
+    assert_eq!(simulated(&each), 2 + 2 + 2 * devices);
+    assert_eq!(simulated(&alone), 2 + 2 + 2 * devices);
+    let bits = |bench: &Bench, purpose: Purpose, transient: usize| -> Vec<(String, u64)> {
+        bench.store.transient_values(&point, purpose, transient).unwrap().iter().map(|(name, value)| (name.clone(), value.to_bits())).collect()
+    };
+    for purpose in purposes(devices) {
+        for transient in [0, 1] {
+            assert_eq!(bits(&alone, purpose, transient), bits(&each, purpose, transient), "{:?} transient {}", purpose, transient);
+        }
+    }
+    eprintln!("{} at {} ns, {} pF, device 0 stepped: {:?} in a run of both transients, {:?} and {:?} alone", INV, point.slew, point.load,
+        alone.store.values(&point, purposes(devices)[1]).unwrap(), each.store.transient_values(&point, purposes(devices)[1], 0).unwrap(), each.store.transient_values(&point, purposes(devices)[1], 1).unwrap());
+
+    // a later run of one edge is answered from the cache that the run of both filled
+    let mut again = setup.bench(&dir.join("again"), &cache, 2, 400);
+    again.ensure("again", &[(point.clone(), What::EdgeSensitivity(OutputEdge::Fall))]).unwrap();
+    assert_eq!(simulated(&again), 0);
+    assert_eq!(again.cached, 2 + 2 + devices);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+/// A change of a measurement threshold leaves every deck as it is, so it must change
+/// the key: a rerun with the changed thresholds simulates again.
+#[test]
+fn a_changed_threshold_is_simulated_again() {
+    let dir = scratch("threshold");
+    let setup = Setup::new(State::load(Path::new("states/baseline.toml")).unwrap(), &dir);
+    let point = setup.points(1);
+    let cache = Cache::open(&dir.join("build"), &setup.state, &fingerprint_of(&setup.state, &dir), true).unwrap();
+    let mut before = setup.bench(&dir.join("before"), &cache, 2, 400);
+    before.ensure("before", &sensitivity(&point)).unwrap();
+    assert_eq!(before.cached, 0);
+
+    let mut moved = Setup::new(State::load(Path::new("states/baseline.toml")).unwrap(), &dir.join("moved"));
+    moved.thresholds.output_fall = 0.45;
+    let cell = &setup.cells[INV];
+    let edges = *before.store.edges(&point[0]).unwrap();
+    let job = Job {
+        id: "one".into(),
+        cell: INV.into(),
+        arc: 0,
+        runs: vec![Run { id: 0, purpose: Purpose::Nominal { half_step: false }, slew: point[0].slew, load: point[0].load, shifts: vec![0.0; 2], edges, transients: [true, false] }],
+    };
+    let deck = render_arc_deck(&setup.state, cell, &job, &setup.thresholds).unwrap();
+    assert_eq!(deck, render_arc_deck(&moved.state, &moved.cells[INV], &job, &moved.thresholds).unwrap());
+    assert_ne!(cache.key(&deck, &setup.thresholds, Interpolation::Cubic), cache.key(&deck, &moved.thresholds, Interpolation::Cubic));
+
+    let mut after = moved.bench(&dir.join("after"), &cache, 2, 400);
+    after.ensure("after", &sensitivity(&point)).unwrap();
+    assert_eq!(after.cached, 0, "a transient measured at other thresholds was answered from the cache");
+    let nominal = Purpose::Nominal { half_step: false };
+    let fall = |bench: &Bench| bench.store.values(&point[0], nominal).unwrap()["cell_fall"];
+    let rise = |bench: &Bench| bench.store.values(&point[0], nominal).unwrap()["cell_rise"];
+    eprintln!("cell_fall at a 50% output threshold {:e} s, at 45% {:e} s", fall(&before), fall(&after));
+    assert!(fall(&after) > fall(&before));
+    assert_eq!(rise(&after), rise(&before));
     std::fs::remove_dir_all(&dir).ok();
 }
 

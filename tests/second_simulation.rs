@@ -9,10 +9,10 @@ use lavfwatch::estimate::{monte_carlo, sensitivity};
 use lavfwatch::kit::read_liberty_header;
 use lavfwatch::simulate::bench::Bench;
 use lavfwatch::simulate::deck::render_arc_deck;
-use lavfwatch::simulate::job::{Edge, Job, JobResult, Purpose, Run};
+use lavfwatch::simulate::job::{Edge, Job, JobResult, Purpose, Run, BOTH};
 use lavfwatch::simulate::ngspice;
 use lavfwatch::simulate::plan::{Planner, Point, What, SAMPLES};
-use lavfwatch::simulate::pool::{collect, Pool};
+use lavfwatch::simulate::pool::Pool;
 use lavfwatch::simulate::thresholds::{probe_edge, Thresholds, START};
 use lavfwatch::state::{State, StateFile};
 use lavfwatch::units::PF;
@@ -86,11 +86,11 @@ impl Setup {
     }
 }
 
-/// A nominal run on the probe's generous step and stop.
+/// A probe run, on the probe's generous step and stop.
 fn probe_run(id: usize, cell: &Cell, thresholds: &Thresholds, slew: f64, load: f64) -> Run {
     let largest = *cell.kit_loads.last().unwrap();
     let edge = |rising| probe_edge(thresholds.full_ramp(slew, rising), load, largest);
-    Run { id, purpose: Purpose::Nominal { half_step: false }, slew, load, shifts: vec![0.0; cell.devices.len()], edges: [edge(true), edge(false)] }
+    Run { id, purpose: Purpose::Probe, slew, load, shifts: vec![0.0; cell.devices.len()], edges: [edge(true), edge(false)], transients: BOTH }
 }
 
 fn job(cell: &Cell, tag: &str, runs: Vec<Run>) -> Job {
@@ -390,15 +390,15 @@ fn step_rule_against_a_fine_step() {
                 shifts[id - 1] = inverter.devices[id - 1].sigma;
                 Purpose::Sensitivity { device: id - 1, half_step: false }
             };
-            Run { id, purpose, slew, load, shifts, edges: edges.map(|edge| Edge { step: 0.1 * PS, stop: edge.stop }) }
+            Run { id, purpose, slew, load, shifts, edges: edges.map(|edge| Edge { step: 0.1 * PS, stop: edge.stop }), transients: BOTH }
         })
         .collect();
     let fine = job(inverter, "fine", runs);
     let results = run_pool(&setup.state, inverter, std::slice::from_ref(&fine), &dir.join("fine"), 1).unwrap();
-    let values = &results[&fine.id].runs;
+    let values: Vec<BTreeMap<String, f64>> = (0..=n).map(|id| results[&fine.id].values(id).unwrap()).collect();
     for (k, kind) in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().enumerate() {
-        let sigma_fine = ((1..=n).map(|id| (values[&id][*kind] - values[&0][*kind]).powi(2)).sum::<f64>()).sqrt() / 1e-9;
-        let nominal_fine = values[&0][*kind] / 1e-9;
+        let sigma_fine = ((1..=n).map(|id| (values[id][*kind] - values[0][*kind]).powi(2)).sum::<f64>()).sqrt() / 1e-9;
+        let nominal_fine = values[0][*kind] / 1e-9;
         eprintln!(
             "{} {} at {} ns, {} pF: steps {:.3} and {:.3} ps; nominal {:.4} ps against {:.4} ps at 0.1 ps, sigma {:.4} ps against {:.4} ps",
             INV,
@@ -486,7 +486,7 @@ fn one_copy_of_the_cell_a_deck_and_a_run_alone_matches_it_in_a_job() {
     std::fs::remove_dir_all(&dir).ok();
 }
 
-/// Nominal runs at the first two kit slews. ngspice takes `vector(1)` for a scalar
+/// Probe runs at the first two kit slews. ngspice takes `vector(1)` for a scalar
 /// and cannot index it, so the deck pads every vector to two values.
 fn short_job(cell: &Cell, thresholds: &Thresholds, tag: &str) -> Job {
     job(cell, tag, vec![probe_run(0, cell, thresholds, cell.slews[0], cell.loads[0]), probe_run(1, cell, thresholds, cell.slews[1], cell.loads[0])])
@@ -511,7 +511,9 @@ fn deck_runs_at_the_state_temperature() {
     assert!(parsed.temperatures.iter().all(|t| *t == 40.0), "{:?}", parsed.temperatures);
     ngspice::check_temperature(&parsed, 40.0).unwrap();
     assert!(ngspice::check_temperature(&parsed, 25.0).is_err());
-    collect(&short, &parsed.runs, state.vdd, thresholds.slew_derate).unwrap();
+    assert_eq!(parsed.transients.len(), 4);
+    assert_eq!(parsed.written.len(), 4);
+    run_pool(&state, &cell, std::slice::from_ref(&short), &dir.join("pool"), 1).unwrap();
     std::fs::remove_dir_all(&dir).ok();
 }
 
@@ -556,7 +558,7 @@ fn one_run_job_runs() {
     let inverter = cell(&state, INV, &dir);
     let one = job(&inverter, "one", vec![probe_run(0, &inverter, &thresholds(&state), inverter.slews[0], inverter.loads[0])]);
     let results = run_pool(&state, &inverter, std::slice::from_ref(&one), &dir.join("runs"), 1).unwrap_or_else(|error| panic!("{:#}", error));
-    assert!(results[&one.id].runs[&0]["cell_fall"] > 0.0);
+    assert!(results[&one.id].values(0).unwrap()["cell_fall"] > 0.0);
     std::fs::remove_dir_all(&dir).ok();
 }
 

@@ -4,8 +4,8 @@ use crate::simulate::job::Job;
 use crate::simulate::plan::{Planner, Point, Store, What};
 use crate::simulate::pool::{JobTime, Pool};
 
-fn count(jobs: &[Job]) -> usize {
-    jobs.iter().map(|job| job.runs.len()).sum()
+fn transients(job: &Job) -> usize {
+    job.runs.iter().map(|run| run.transients.iter().filter(|on| **on).count()).sum()
 }
 
 /// The pool and the store of one characterisation: each call simulates what its
@@ -16,7 +16,7 @@ pub struct Bench<'a> {
     pub store: Store,
     pub pass: usize,
     pub times: Vec<JobTime>,
-    /// runs answered by the cache
+    /// transients answered by the cache
     pub cached: usize,
     /// called after every pass, with the stage, the store and the job times
     pub progress: Option<Box<dyn Fn(&str, &Store, &[JobTime]) -> Result<()> + 'a>>,
@@ -46,16 +46,16 @@ impl<'a> Bench<'a> {
         let label = format!("{}: {} {} jobs", stage, jobs.len(), what);
         let (results, times) = self.pool.run(&jobs, &label)?;
         self.store.absorb(&self.planner, &jobs, &results)?;
-        let simulated: usize = times.iter().map(|time| time.runs).sum();
+        let simulated: usize = times.iter().map(|time| time.transients).sum();
         for time in &times {
-            *self.store.transients.entry(time.cell.clone()).or_default() += 2 * time.runs;
+            *self.store.transients.entry(time.cell.clone()).or_default() += time.transients;
         }
-        self.cached += count(&jobs) - simulated;
+        self.cached += jobs.iter().map(transients).sum::<usize>() - simulated;
         for job in &jobs {
-            *self.store.cached.entry(job.cell.clone()).or_default() += job.runs.len();
+            *self.store.cached.entry(job.cell.clone()).or_default() += transients(job);
         }
         for time in &times {
-            *self.store.cached.entry(time.cell.clone()).or_default() -= time.runs;
+            *self.store.cached.entry(time.cell.clone()).or_default() -= time.transients;
         }
         self.times.extend(times);
         Ok(())

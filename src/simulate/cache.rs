@@ -1,17 +1,22 @@
 use anyhow::{bail, Context, Result};
 use sha2::{Digest, Sha256};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::files::write_atomic;
 use crate::kit::fingerprint::Fingerprint;
+use crate::simulate::crossing::{self, Interpolation};
 use crate::simulate::ngspice::RunValues;
+use crate::simulate::thresholds::{Thresholds, SETTLE, START};
 use crate::state::{State, KIT};
 
-/// Raw results of single runs, by key, under BUILD/cache. A run's key is the SHA-256
-/// of the one-run deck that simulates it and of everything outside the deck that can
-/// change its numbers, so a run is answered from here only when a fresh simulation
-/// would read the same files. The values are what ngspice printed for the run, so the
-/// checks and unit conversions of `collect` run on them as on a fresh result.
+/// Raw results of single transients, by key, under BUILD/cache. A transient's key is
+/// the SHA-256 of the one-run deck that simulates that transient alone and of
+/// everything outside the deck that can change its numbers, the bench's own crossing
+/// and measurement code included, so a transient is answered from here only when a
+/// fresh simulation would read the same files and measure the same way. The values are
+/// what the bench measured and ngspice printed for the transient, so the checks and
+/// unit conversions of `collect` run on them as on a fresh result.
 pub struct Cache {
     dir: PathBuf,
     salt: String,
@@ -20,7 +25,7 @@ pub struct Cache {
 }
 
 /// Version of the key; raise it when a cached value's meaning changes outside the deck.
-const KEY_VERSION: &str = "lavfwatch run key 1";
+const KEY_VERSION: &str = "lavfwatch transient key 2";
 
 impl Cache {
     pub fn open(build: &Path, state: &State, fingerprint: &Fingerprint, read: bool) -> Result<Cache> {
@@ -29,13 +34,14 @@ impl Cache {
         Ok(Cache { dir, salt: salt(state, fingerprint)?, read })
     }
 
-    pub fn key(&self, deck: &str) -> String {
+    /// Key of one transient, from the deck that runs it alone and the thresholds and
+    /// interpolation that its waveform is measured with.
+    pub fn key(&self, deck: &str, thresholds: &Thresholds, timing: Interpolation) -> String {
         let mut hasher = Sha256::new();
-        hasher.update(KEY_VERSION.as_bytes());
-        hasher.update(b"\n");
-        hasher.update(self.salt.as_bytes());
-        hasher.update(b"\n");
-        hasher.update(deck.as_bytes());
+        for part in [KEY_VERSION, &self.salt, &measurement(thresholds, timing), deck] {
+            hasher.update(part.as_bytes());
+            hasher.update(b"\n");
+        }
         hex(&hasher.finalize())
     }
 
@@ -43,7 +49,7 @@ impl Cache {
         self.dir.join(&key[..2]).join(format!("{}.json", key))
     }
 
-    /// The run's values, when they are held and reading is allowed. A file that is
+    /// The transient's values, when they are held and reading is allowed. A file that is
     /// there but cannot be read back fails rather than being simulated over.
     pub fn get(&self, key: &str) -> Result<Option<RunValues>> {
         if !self.read {
@@ -53,19 +59,49 @@ impl Cache {
         if !path.exists() {
             return Ok(None);
         }
-        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read cached run {}", path.display()))?;
-        let values: RunValues = serde_json::from_str(&text).with_context(|| format!("cached run {} is garbled", path.display()))?;
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read cached transient {}", path.display()))?;
+        let held: BTreeMap<String, String> = serde_json::from_str(&text).with_context(|| format!("cached transient {} is garbled", path.display()))?;
+        let mut values = RunValues::new();
+        for (name, text) in held {
+            let value: f64 = text.parse().with_context(|| format!("cached transient {} is garbled: {} = '{}'", path.display(), name, text))?;
+            values.insert(name, value);
+        }
         if values.is_empty() || values.values().any(|value| !value.is_finite()) {
-            bail!("cached run {} holds no values or a value that is not finite", path.display());
+            bail!("cached transient {} holds no values or a value that is not finite", path.display());
         }
         Ok(Some(values))
     }
 
+    /// Values are kept as text in Rust's shortest exact form, because serde_json reads
+    /// a number back to within one unit of its last place, and a table step taken
+    /// from a cached probe then differed from a fresh one in its last digit.
     pub fn put(&self, key: &str, values: &RunValues) -> Result<()> {
         let path = self.path(key);
         std::fs::create_dir_all(path.parent().expect("cache path has a folder"))?;
-        write_atomic(&path, &serde_json::to_string(values)?)
+        let held: BTreeMap<&String, String> = values.iter().map(|(name, value)| (name, format!("{:e}", value))).collect();
+        write_atomic(&path, &serde_json::to_string(&held)?)
     }
+}
+
+/// What the bench measures a waveform with, outside the deck: every threshold, the
+/// settle band, the input's start, the interpolation and the text of the crossing code.
+fn measurement(thresholds: &Thresholds, timing: Interpolation) -> String {
+    let t = thresholds;
+    let values = [
+        t.input_rise,
+        t.input_fall,
+        t.output_rise,
+        t.output_fall,
+        t.slew_lower_rise,
+        t.slew_upper_rise,
+        t.slew_lower_fall,
+        t.slew_upper_fall,
+        t.slew_derate,
+        SETTLE,
+        START,
+    ];
+    let values: Vec<String> = values.iter().map(|value| format!("{:e}", value)).collect();
+    format!("thresholds {}\ntiming {:?}\ncrossing code {}", values.join(" "), timing, hex(&Sha256::digest(crossing::SOURCE.as_bytes())))
 }
 
 fn hex(bytes: &[u8]) -> String {
@@ -102,33 +138,101 @@ mod tests {
     }
 
     fn values() -> RunValues {
-        RunValues::from([("cell_fall".to_string(), 3.6e-11), ("cell_rise".to_string(), 4.1e-11)])
+        RunValues::from([("cell_fall".to_string(), 3.6e-11), ("fall_transition".to_string(), 4.1e-11)])
+    }
+
+    fn kit() -> Thresholds {
+        Thresholds {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        }
     }
 
     #[test]
     fn a_run_is_read_back_by_its_key() {
         let cache = cache("read", true);
-        let key = cache.key("deck one");
+        let key = cache.key("deck one", &kit(), Interpolation::Cubic);
         assert_eq!(cache.get(&key).unwrap(), None);
         cache.put(&key, &values()).unwrap();
         assert_eq!(cache.get(&key).unwrap(), Some(values()));
     }
 
     #[test]
+    fn values_are_read_back_bit_for_bit() {
+        let cache = cache("bits", true);
+        let mut state: u64 = 0x2545_f491_4f6c_dd1d;
+        let mut values = RunValues::new();
+        for index in 0..2000 {
+            state = state.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+            let value = (state >> 11) as f64 / (1u64 << 53) as f64 * 1e-9;
+            values.insert(format!("value{}", index), if index % 2 == 0 { value } else { -value });
+        }
+        values.insert("step".to_string(), 4.98850050499907e-12);
+        let key = cache.key("deck", &kit(), Interpolation::Cubic);
+        cache.put(&key, &values).unwrap();
+        let back = cache.get(&key).unwrap().unwrap();
+        for (name, value) in &values {
+            assert_eq!(back[name].to_bits(), value.to_bits(), "{}", name);
+        }
+    }
+
+    #[test]
     fn key_changes_with_the_deck_and_the_salt() {
         let first = cache("keys", true);
-        let key = first.key("deck one");
+        let key = first.key("deck one", &kit(), Interpolation::Cubic);
         assert_eq!(key.len(), 64);
-        assert_eq!(key, first.key("deck one"));
-        assert_ne!(key, first.key("deck one "));
+        assert_eq!(key, first.key("deck one", &kit(), Interpolation::Cubic));
+        assert_ne!(key, first.key("deck one ", &kit(), Interpolation::Cubic));
         let other = Cache { salt: "salt2".to_string(), ..cache("keys2", true) };
-        assert_ne!(key, other.key("deck one"));
+        assert_ne!(key, other.key("deck one", &kit(), Interpolation::Cubic));
+    }
+
+    #[test]
+    fn key_changes_with_every_threshold() {
+        let cache = cache("thresholds", true);
+        let key = cache.key("deck", &kit(), Interpolation::Cubic);
+        let edits: [fn(&mut Thresholds); 9] = [
+            |t| t.input_rise = 0.4,
+            |t| t.input_fall = 0.4,
+            |t| t.output_rise = 0.4,
+            |t| t.output_fall = 0.4,
+            |t| t.slew_lower_rise = 0.1,
+            |t| t.slew_upper_rise = 0.9,
+            |t| t.slew_lower_fall = 0.1,
+            |t| t.slew_upper_fall = 0.9,
+            |t| t.slew_derate = 0.8,
+        ];
+        let mut keys = std::collections::BTreeSet::from([key]);
+        for edit in edits {
+            let mut thresholds = kit();
+            edit(&mut thresholds);
+            assert!(keys.insert(cache.key("deck", &thresholds, Interpolation::Cubic)), "{:?} gives a key already seen", thresholds);
+        }
+    }
+
+    #[test]
+    fn key_changes_with_the_interpolation() {
+        let cache = cache("timing", true);
+        assert_ne!(cache.key("deck", &kit(), Interpolation::Cubic), cache.key("deck", &kit(), Interpolation::Linear));
+    }
+
+    #[test]
+    fn key_holds_the_crossing_code() {
+        assert!(measurement(&kit(), Interpolation::Cubic).contains(&hex(&Sha256::digest(crossing::SOURCE.as_bytes()))));
+        assert!(crossing::SOURCE.contains("pub fn cubic_crossing("));
     }
 
     #[test]
     fn no_cache_reads_nothing_but_still_writes() {
         let cache = cache("write", false);
-        let key = cache.key("deck");
+        let key = cache.key("deck", &kit(), Interpolation::Cubic);
         cache.put(&key, &values()).unwrap();
         assert_eq!(cache.get(&key).unwrap(), None);
         assert!(cache.path(&key).exists());
@@ -137,10 +241,16 @@ mod tests {
     #[test]
     fn garbled_or_empty_cached_run_fails() {
         let cache = cache("garbled", true);
-        let key = cache.key("deck");
+        let key = cache.key("deck", &kit(), Interpolation::Cubic);
         std::fs::create_dir_all(cache.path(&key).parent().unwrap()).unwrap();
         std::fs::write(cache.path(&key), "{\"cell_fall\": ").unwrap();
         assert!(cache.get(&key).unwrap_err().to_string().contains("garbled"));
+        std::fs::write(cache.path(&key), "{\"cell_fall\": \"3.6e-1x1\"}").unwrap();
+        assert!(cache.get(&key).unwrap_err().to_string().contains("garbled"));
+        std::fs::write(cache.path(&key), "{\"cell_fall\": 3.6e-11}").unwrap();
+        assert!(cache.get(&key).unwrap_err().to_string().contains("garbled"));
+        std::fs::write(cache.path(&key), "{\"cell_fall\": \"inf\"}").unwrap();
+        assert!(cache.get(&key).is_err());
         std::fs::write(cache.path(&key), "{}").unwrap();
         assert!(cache.get(&key).is_err());
     }

@@ -1,11 +1,10 @@
 use anyhow::{bail, Context, Result};
 use minijinja::{context, Environment};
-use serde::Serialize;
 
 use crate::cells::{Cell, Sense};
 
-use crate::simulate::job::Job;
-use crate::simulate::thresholds::{Thresholds, SETTLE, START, STEP_CAP};
+use crate::simulate::job::{Job, Run};
+use crate::simulate::thresholds::{Thresholds, START, STEP_CAP};
 use crate::state::State;
 use crate::units::PF;
 
@@ -26,44 +25,24 @@ pub fn node(port: &str) -> String {
     port.to_ascii_lowercase()
 }
 
-#[derive(Serialize)]
-struct EdgeNames {
-    delay: &'static str,
-    edge: &'static str,
-    v_out: f64,
-    v_from: f64,
-    v_to: f64,
-    v_settle: f64,
-}
-
-fn edge_names(rising: bool, thresholds: &Thresholds, vdd: f64) -> EdgeNames {
-    if rising {
-        EdgeNames {
-            delay: "cell_rise",
-            edge: "rise",
-            v_out: thresholds.output_rise * vdd,
-            v_from: thresholds.slew_lower_rise * vdd,
-            v_to: thresholds.slew_upper_rise * vdd,
-            v_settle: (1.0 - SETTLE) * vdd,
-        }
-    } else {
-        EdgeNames {
-            delay: "cell_fall",
-            edge: "fall",
-            v_out: thresholds.output_fall * vdd,
-            v_from: thresholds.slew_upper_fall * vdd,
-            v_to: thresholds.slew_lower_fall * vdd,
-            v_settle: SETTLE * vdd,
-        }
-    }
-}
-
 /// Smallest step a deck takes, seconds; a smaller one means a broken probe.
 pub const SMALLEST_STEP: f64 = 0.1e-12;
+
+/// Whether the output of a simulated arc follows its input (positive_unate) or
+/// opposes it (negative_unate).
+pub fn follows_input(cell: &Cell, arc: usize) -> Result<bool> {
+    let found = cell.arcs.get(arc).with_context(|| format!("{} has no arc {}", cell.name, arc))?;
+    match found.sense {
+        Sense::PositiveUnate => Ok(true),
+        Sense::NegativeUnate => Ok(false),
+        Sense::NonUnate => bail!("{} arc {} has no single sense", cell.name, arc),
+    }
+}
 
 /// Renders the deck and control program of one job.
 pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thresholds) -> Result<String> {
     let arc = cell.arcs.get(job.arc).with_context(|| format!("{} has no arc {}", cell.name, job.arc))?;
+    follows_input(cell, job.arc)?;
     let vdd = state.vdd;
 
     // sources
@@ -83,13 +62,6 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
     }
     let ports: Vec<String> = cell.ports.iter().map(|port| node(port)).collect();
 
-    // output edge of each transient
-    let output_rises_first = match arc.sense {
-        Sense::PositiveUnate => true,
-        Sense::NegativeUnate => false,
-        Sense::NonUnate => bail!("{} arc {} has no single sense", cell.name, job.arc),
-    };
-
     // run vectors
     let runs = &job.runs;
     if runs.is_empty() {
@@ -99,21 +71,30 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
         bail!("job {}: a run does not give one shift per device", job.id);
     }
     for run in runs {
-        for edge in &run.edges {
+        if run.transients == [false, false] {
+            bail!("job {} run {} simulates no transient", job.id, run.id);
+        }
+        for (edge, _) in run.edges.iter().zip(run.transients).filter(|(_, on)| *on) {
             if !(edge.step >= SMALLEST_STEP && edge.step <= STEP_CAP) || !(edge.stop > START + edge.step) {
                 bail!("job {} run {}: step {:e} s or stop {:e} s is out of range", job.id, run.id, edge.step, edge.stop);
             }
         }
     }
+
+    // a transient that a run leaves out reads zeros, so its deck is the same whatever
+    // the other transient's edge
     let mut vectors = String::new();
+    let on = |run: &Run, transient: usize, value: f64| if run.transients[transient] { value } else { 0.0 };
     vector(&mut vectors, "run_id", runs.iter().map(|run| run.id as f64));
     vector(&mut vectors, "run_load", runs.iter().map(|run| run.load * PF));
-    vector(&mut vectors, "run_rise", runs.iter().map(|run| thresholds.full_ramp(run.slew, true)));
-    vector(&mut vectors, "run_fall", runs.iter().map(|run| thresholds.full_ramp(run.slew, false)));
-    vector(&mut vectors, "run_step_rise", runs.iter().map(|run| run.edges[0].step));
-    vector(&mut vectors, "run_stop_rise", runs.iter().map(|run| run.edges[0].stop));
-    vector(&mut vectors, "run_step_fall", runs.iter().map(|run| run.edges[1].step));
-    vector(&mut vectors, "run_stop_fall", runs.iter().map(|run| run.edges[1].stop));
+    vector(&mut vectors, "run_with_rise", runs.iter().map(|run| on(run, 0, 1.0)));
+    vector(&mut vectors, "run_with_fall", runs.iter().map(|run| on(run, 1, 1.0)));
+    vector(&mut vectors, "run_rise", runs.iter().map(|run| on(run, 0, thresholds.full_ramp(run.slew, true))));
+    vector(&mut vectors, "run_fall", runs.iter().map(|run| on(run, 1, thresholds.full_ramp(run.slew, false))));
+    vector(&mut vectors, "run_step_rise", runs.iter().map(|run| on(run, 0, run.edges[0].step)));
+    vector(&mut vectors, "run_stop_rise", runs.iter().map(|run| on(run, 0, run.edges[0].stop)));
+    vector(&mut vectors, "run_step_fall", runs.iter().map(|run| on(run, 1, run.edges[1].step)));
+    vector(&mut vectors, "run_stop_fall", runs.iter().map(|run| on(run, 1, run.edges[1].stop)));
     let devices: Vec<String> = cell.devices.iter().map(|d| d.name.to_ascii_lowercase()).collect();
     for (index, device) in devices.iter().enumerate() {
         vector(&mut vectors, &format!("shift_{}", device), runs.iter().map(|run| run.shifts[index]));
@@ -150,10 +131,6 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
         vectors => vectors.trim_end(),
         devices => devices,
         start => format!("{:e}", START),
-        v_in_rise => thresholds.input_rise * vdd,
-        v_in_fall => thresholds.input_fall * vdd,
-        first => edge_names(output_rises_first, thresholds, vdd),
-        second => edge_names(!output_rises_first, thresholds, vdd),
     })?;
     Ok(text)
 }

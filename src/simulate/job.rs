@@ -35,8 +35,8 @@ pub struct Edge {
     pub stop: f64,
 }
 
-/// Two transients, each from its own operating point: the input rises in the first
-/// and falls in the second.
+/// Up to two transients, each from its own operating point: the input rises in the
+/// first and falls in the second.
 #[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
 pub struct Run {
     pub id: usize,
@@ -49,6 +49,25 @@ pub struct Run {
     pub shifts: Vec<f64>,
     /// input rising, input falling
     pub edges: [Edge; 2],
+    /// the transients that the run simulates, input rising and input falling; at
+    /// least one is set
+    pub transients: [bool; 2],
+}
+
+/// Both transients of a run.
+pub const BOTH: [bool; 2] = [true, true];
+
+/// The transients in which the input rises (0) and falls (1).
+pub const TRANSIENTS: [usize; 2] = [0, 1];
+
+/// Output edge of a transient for an arc of the given sense: a positive_unate output
+/// follows its input.
+pub fn output_edge(positive_unate: bool, transient: usize) -> OutputEdge {
+    if (transient == 0) == positive_unate {
+        OutputEdge::Rise
+    } else {
+        OutputEdge::Fall
+    }
 }
 
 /// One deck and one control program for one simulated arc of one cell.
@@ -95,15 +114,30 @@ impl OutputEdge {
             OutputEdge::Fall => "fall",
         }
     }
+
+    /// The transient that gives this output edge for an arc of the given sense.
+    pub fn transient(self, positive_unate: bool) -> usize {
+        TRANSIENTS.into_iter().find(|&transient| output_edge(positive_unate, transient) == self).expect("one transient gives each edge")
+    }
 }
 
-/// Measured values of a finished job, by run id, in SI units: cell_rise, cell_fall,
-/// rise_transition and fall_transition in seconds (transitions divided by the slew
-/// derate), rise_charge and fall_charge in coulombs (charge into the switching input
-/// over its ramp, negative on the falling ramp), and rise_settle and fall_settle, the
-/// time at which the rising or falling output last crossed 98% or 2% of the supply.
+/// Measured values of a finished job, by run id and transient, in SI units. The
+/// transient of each output edge holds cell_rise or cell_fall and rise_transition or
+/// fall_transition in seconds (transitions divided by the slew derate), and
+/// rise_settle or fall_settle, the time at which the output last crossed 98% or 2% of
+/// the supply. The input-rising transient holds rise_charge and the falling one
+/// fall_charge, in coulombs (charge into the switching input over its ramp, negative
+/// on the falling ramp). A transient that the run did not simulate is None.
 #[derive(Serialize, Deserialize, Clone, Debug, Default, PartialEq)]
 pub struct JobResult {
     pub job: String,
-    pub runs: BTreeMap<usize, BTreeMap<String, f64>>,
+    pub runs: BTreeMap<usize, [Option<BTreeMap<String, f64>>; 2]>,
+}
+
+impl JobResult {
+    /// Every value of a run's transients, in one map.
+    pub fn values(&self, run: usize) -> Option<BTreeMap<String, f64>> {
+        let transients = self.runs.get(&run)?;
+        Some(transients.iter().flatten().flat_map(|values| values.clone()).collect())
+    }
 }

@@ -14,6 +14,11 @@ pub type RunValues = BTreeMap<String, f64>;
 pub struct Parsed {
     /// tagged result lines by run id
     pub runs: BTreeMap<usize, RunValues>,
+    /// tagged result lines of single transients (`lavf ID T name=value ...`), by run
+    /// id and transient
+    pub transients: BTreeMap<(usize, usize), RunValues>,
+    /// waveform files that ngspice reported writing, in order
+    pub written: Vec<String>,
     /// ngspice's option block, option name to printed value
     pub options: BTreeMap<String, String>,
     /// temperature of every analysis, from "Doing analysis at TEMP"
@@ -33,6 +38,15 @@ pub fn prepare_dir(dir: &Path, state: &State) -> Result<()> {
 /// Runs `ngspice -b DECK` in `dir` with the state's environment. `on_tag` is called
 /// for every tagged line as it arrives. Returns standard output and standard error.
 pub fn run_deck(dir: &Path, deck: &str, state: &State, mut on_tag: impl FnMut()) -> Result<(String, String, i32)> {
+    run_deck_with(dir, deck, state, |_| {
+        on_tag();
+        Ok(())
+    })
+}
+
+/// As `run_deck`, with every tagged line handed to `on_tag` as it arrives. An error of
+/// `on_tag` ends the ngspice process and is returned.
+pub fn run_deck_with(dir: &Path, deck: &str, state: &State, mut on_tag: impl FnMut(&str) -> Result<()>) -> Result<(String, String, i32)> {
     let mut child = Command::new("ngspice")
         .arg("-b")
         .arg(deck)
@@ -55,7 +69,13 @@ pub fn run_deck(dir: &Path, deck: &str, state: &State, mut on_tag: impl FnMut())
     for line in reader.lines() {
         let line = line.with_context(|| format!("unreadable ngspice output in {}", dir.display()))?;
         if line.starts_with("lavf ") {
-            on_tag();
+            if let Err(error) = on_tag(&line) {
+                let _ = child.kill();
+                let _ = child.wait();
+                let _ = stderr_thread.join();
+                std::fs::write(dir.join("ngspice.out"), &stdout).ok();
+                return Err(error);
+            }
         }
         stdout.push_str(&line);
         stdout.push('\n');
@@ -173,11 +193,22 @@ pub fn parse(stdout: &str, stderr: &str, status: i32) -> Result<Parsed> {
             }
             bail!("unparsed line {} in the option block: '{}'", number + 1, raw);
         }
-        if let Some(rest) = line.strip_prefix("lavf ") {
-            let (id, values) = parse_tag(rest).with_context(|| format!("garbled result line {}: '{}'", number + 1, raw))?;
-            if parsed.runs.insert(id, values).is_some() {
+        if line.starts_with("lavf ") {
+            let (id, transient, values) = parse_tag(line).with_context(|| format!("garbled result line {}: '{}'", number + 1, raw))?;
+            let twice = match transient {
+                None => parsed.runs.insert(id, values).is_some(),
+                Some(transient) => parsed.transients.insert((id, transient), values).is_some(),
+            };
+            if twice {
                 bail!("run {} is reported twice (line {})", id, number + 1);
             }
+            continue;
+        }
+        if let Some(name) = line.strip_prefix("binary raw file \"").and_then(|rest| rest.strip_suffix('"')) {
+            if wave_name(name).is_none() {
+                bail!("ngspice wrote waveform file '{}' (line {}), which is not named wave.RUN.TRANSIENT", name, number + 1);
+            }
+            parsed.written.push(name.to_string());
             continue;
         }
         if let Some(rest) = line.strip_prefix("Doing analysis at TEMP =") {
@@ -206,9 +237,40 @@ pub fn parse(stdout: &str, stderr: &str, status: i32) -> Result<Parsed> {
     Ok(parsed)
 }
 
-fn parse_tag(rest: &str) -> Result<(usize, RunValues)> {
-    let mut words = rest.split_whitespace();
+/// Name of the waveform file of one transient of a run.
+pub fn wave_file(id: usize, transient: usize) -> String {
+    format!("wave.{}.{}", id, transient)
+}
+
+/// Run id and transient of a waveform file name, when it is one.
+pub fn wave_name(name: &str) -> Option<(usize, usize)> {
+    let rest = name.strip_prefix("wave.")?;
+    let (id, transient) = rest.split_once('.')?;
+    let digits = |text: &str| !text.is_empty() && text.bytes().all(|b| b.is_ascii_digit());
+    if !digits(id) || !matches!(transient, "0" | "1") || (id.len() > 1 && id.starts_with('0')) {
+        return None;
+    }
+    Some((id.parse().ok()?, transient.parse().ok()?))
+}
+
+/// A tagged result line: `lavf ID name=value ...`, or `lavf ID T name=value ...` for
+/// transient T (0 or 1) of run ID.
+pub fn parse_tag(line: &str) -> Result<(usize, Option<usize>, RunValues)> {
+    let rest = line.trim().strip_prefix("lavf ").context("not a tagged line")?;
+    let mut words = rest.split_whitespace().peekable();
     let id: usize = words.next().context("no run id")?.parse().context("run id is not a number")?;
+    let transient = match words.peek() {
+        Some(word) if !word.contains('=') => {
+            let transient = match *word {
+                "0" => 0,
+                "1" => 1,
+                other => bail!("transient '{}' is neither 0 nor 1", other),
+            };
+            words.next();
+            Some(transient)
+        }
+        _ => None,
+    };
     let mut values = RunValues::new();
     for word in words {
         let (name, value) = word.split_once('=').with_context(|| format!("'{}' is not name=value", word))?;
@@ -226,7 +288,7 @@ fn parse_tag(rest: &str) -> Result<(usize, RunValues)> {
     if values.is_empty() {
         bail!("no values");
     }
-    Ok((id, values))
+    Ok((id, transient, values))
 }
 
 /// Every option of the state must be one that ngspice prints in its option block
@@ -325,6 +387,54 @@ mod tests {
         parse(&text, "", 0).unwrap();
         let text = GOOD.replace("No. of Data Rows : 620", " Reference value :  0.00000e+00\r Reference value :  8.9x795e-09\nNo. of Data Rows : 620");
         assert!(parse(&text, "", 0).is_err());
+    }
+
+    #[test]
+    fn transient_tags_and_written_waveforms_parse() {
+        let text = GOOD.replace(
+            "lavf 0 cell_fall",
+            "binary raw file \"wave.0.0\"\nlavf 0 0 rise_current=-2.66403E-14\nbinary raw file \"wave.12.1\"\nlavf 12 1 fall_current=2.1E-14\nlavf 0 cell_fall",
+        );
+        let parsed = parse(&text, "", 0).unwrap();
+        assert_eq!(parsed.transients[&(0, 0)]["rise_current"], -2.66403e-14);
+        assert_eq!(parsed.transients[&(12, 1)]["fall_current"], 2.1e-14);
+        assert_eq!(parsed.written, ["wave.0.0", "wave.12.1"]);
+        assert_eq!(parsed.runs[&0]["cell_fall"], 2.47168e-11);
+    }
+
+    #[test]
+    fn other_forms_of_the_written_line_fail() {
+        for line in [
+            "binary raw file wave.0.0",
+            "binary raw file \"wave.0.2\"",
+            "binary raw file \"wave.x.0\"",
+            "binary raw file \"wave.01.0\"",
+            "binary raw file \"out.raw\"",
+            "binary raw file \"wave.0.0\" written",
+            "ascii raw file \"wave.0.0\"",
+        ] {
+            let text = GOOD.replace("lavf 0 cell_fall", &format!("{}\nlavf 0 cell_fall", line));
+            assert!(parse(&text, "", 0).is_err(), "{}", line);
+        }
+    }
+
+    #[test]
+    fn garbled_transient_tags_fail() {
+        for line in ["lavf 0 2 rise_current=1e-14", "lavf 0 0", "lavf 0 0 0 rise_current=1e-14", "lavf 0 x rise_current=1e-14", "lavf 0 0 rise_current=1e-1x4"] {
+            let text = GOOD.replace("lavf 0 cell_fall", &format!("{}\nlavf 0 cell_fall", line));
+            assert!(parse(&text, "", 0).is_err(), "{}", line);
+        }
+        let text = GOOD.replace("lavf 0 cell_fall", "lavf 3 1 fall_current=1e-14\nlavf 3 1 fall_current=1e-14\nlavf 0 cell_fall");
+        assert!(parse(&text, "", 0).is_err());
+    }
+
+    #[test]
+    fn wave_names() {
+        assert_eq!(wave_name(&wave_file(399, 1)), Some((399, 1)));
+        assert_eq!(wave_name("wave.0.0"), Some((0, 0)));
+        assert_eq!(wave_name("wave.0.2"), None);
+        assert_eq!(wave_name("wave..0"), None);
+        assert_eq!(wave_name("wave.7"), None);
     }
 
     #[test]

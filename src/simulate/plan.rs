@@ -2,7 +2,8 @@ use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
 use crate::cells::{Cell, Sense};
-use crate::simulate::job::{Edge, Job, JobResult, Purpose, Run, MAX_RUNS_PER_JOB};
+use crate::simulate::deck::follows_input;
+use crate::simulate::job::{Edge, Job, JobResult, OutputEdge, Purpose, Run, BOTH, MAX_RUNS_PER_JOB, TRANSIENTS};
 use crate::simulate::thresholds::{clear_stop, probe_edge, table_edge, Thresholds};
 use crate::units::NS;
 
@@ -36,38 +37,63 @@ impl Point {
 /// Runs wanted at a point.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum What {
+    /// one nominal run at the table step
+    Nominal,
     /// nominal and one run a device stepped by its sigma
     Sensitivity,
-    /// the same at half the step
+    /// the nominal run, and one run a device stepped by its sigma with only the
+    /// transient that gives this output edge
+    EdgeSensitivity(OutputEdge),
+    /// the same as Sensitivity at half the step
     HalfStep,
     /// every sample of the population at half the step
     MonteCarlo,
 }
 
 impl What {
-    fn purposes(self, devices: usize) -> Vec<Purpose> {
+    /// The runs wanted, each with its transients, for a cell of `devices` devices on an
+    /// arc whose output follows its input or not.
+    fn runs(self, devices: usize, follows: bool) -> Vec<(Purpose, [bool; 2])> {
         match self {
+            What::Nominal => vec![(Purpose::Nominal { half_step: false }, BOTH)],
             What::Sensitivity | What::HalfStep => {
                 let half_step = self == What::HalfStep;
                 std::iter::once(Purpose::Nominal { half_step })
                     .chain((0..devices).map(|device| Purpose::Sensitivity { device, half_step }))
+                    .map(|purpose| (purpose, BOTH))
                     .collect()
             }
-            What::MonteCarlo => (0..SAMPLES).map(|sample| Purpose::MonteCarlo { sample }).collect(),
+            What::EdgeSensitivity(edge) => {
+                let mut only = [false; 2];
+                only[edge.transient(follows)] = true;
+                std::iter::once((Purpose::Nominal { half_step: false }, BOTH))
+                    .chain((0..devices).map(|device| (Purpose::Sensitivity { device, half_step: false }, only)))
+                    .collect()
+            }
+            What::MonteCarlo => (0..SAMPLES).map(|sample| (Purpose::MonteCarlo { sample }, BOTH)).collect(),
         }
     }
 }
 
 pub type Values = BTreeMap<String, f64>;
 
-/// Every probe and every measured run of one characterisation, by point and purpose.
+/// The values of one run, by transient, and all of them in one map once both
+/// transients are held.
+#[derive(Default)]
+struct Held {
+    transients: [Option<Values>; 2],
+    merged: Option<Values>,
+}
+
+/// Every probe and every measured transient of one characterisation, by point,
+/// purpose and transient.
 #[derive(Default)]
 pub struct Store {
     edges: BTreeMap<PointKey, [Edge; 2]>,
-    runs: BTreeMap<(PointKey, Purpose), Values>,
-    /// transients simulated, by cell; runs answered by the cache are not counted
+    runs: BTreeMap<(PointKey, Purpose), Held>,
+    /// transients simulated, by cell; transients answered by the cache are not counted
     pub transients: BTreeMap<String, usize>,
-    /// runs answered by the cache, by cell
+    /// transients answered by the cache, by cell
     pub cached: BTreeMap<String, usize>,
 }
 
@@ -82,13 +108,42 @@ pub struct Planner<'a> {
 }
 
 impl Store {
+    /// Values of both transients of a run, in one map; None unless both are held.
     pub fn values(&self, point: &Point, purpose: Purpose) -> Option<&Values> {
-        self.runs.get(&(point.key(), purpose))
+        self.runs.get(&(point.key(), purpose))?.merged.as_ref()
     }
 
-    /// Files one run's values, for a bench that measures without ngspice.
+    /// Values of one transient of a run: 0 where the input rises, 1 where it falls.
+    pub fn transient_values(&self, point: &Point, purpose: Purpose, transient: usize) -> Option<&Values> {
+        self.runs.get(&(point.key(), purpose))?.transients.get(transient)?.as_ref()
+    }
+
+    /// Files the values of both transients of one run in one map, for a bench that
+    /// measures without ngspice; each transient reads the whole map.
     pub fn insert(&mut self, point: &Point, purpose: Purpose, values: Values) {
-        self.runs.insert((point.key(), purpose), values);
+        let transients = [Some(values.clone()), Some(values.clone())];
+        self.runs.insert((point.key(), purpose), Held { transients, merged: Some(values) });
+    }
+
+    /// Files the values of one transient. A transient that is held already fails.
+    pub fn insert_transient(&mut self, point: &Point, purpose: Purpose, transient: usize, values: Values) -> Result<()> {
+        if transient > 1 {
+            bail!("a run has transients 0 and 1, not {}", transient);
+        }
+        let held = self.runs.entry((point.key(), purpose)).or_default();
+        if held.transients[transient].replace(values).is_some() {
+            bail!("{} transient {} was simulated twice", purpose.describe(point.slew, point.load), transient);
+        }
+        if let [Some(rising), Some(falling)] = &held.transients {
+            let mut merged = rising.clone();
+            for (name, value) in falling {
+                if merged.insert(name.clone(), *value).is_some() {
+                    bail!("{}: both transients give {}", purpose.describe(point.slew, point.load), name);
+                }
+            }
+            held.merged = Some(merged);
+        }
+        Ok(())
     }
 
     /// Drops the edges and every run of a point, so that the next pass probes and
@@ -103,9 +158,20 @@ impl Store {
         self.edges.get(&point.key())
     }
 
-    fn has(&self, point: &Point, what: What, devices: usize) -> bool {
-        let key = point.key();
-        what.purposes(devices).into_iter().all(|purpose| self.runs.contains_key(&(key.clone(), purpose)))
+    /// The transients of a run that are not held yet, of those asked for.
+    fn missing(&self, point: &Point, purpose: Purpose, wanted: [bool; 2]) -> [bool; 2] {
+        let held = self.runs.get(&(point.key(), purpose));
+        let mut missing = wanted;
+        for transient in TRANSIENTS {
+            if held.is_some_and(|held| held.transients[transient].is_some()) {
+                missing[transient] = false;
+            }
+        }
+        missing
+    }
+
+    fn has(&self, point: &Point, what: What, devices: usize, follows: bool) -> bool {
+        what.runs(devices, follows).into_iter().all(|(purpose, wanted)| self.missing(point, purpose, wanted) == [false, false])
     }
 
     /// Files the results of finished jobs: probes set the edges of their point.
@@ -117,17 +183,25 @@ impl Store {
                 bail!("the result filed for job {} belongs to job {}", job.id, result.job);
             }
             for run in &job.runs {
-                let values = result
-                    .runs
-                    .get(&run.id)
-                    .with_context(|| format!("job {} run {} ({}) has no result", job.id, run.id, run.purpose.describe(run.slew, run.load)))?;
+                let place = || format!("job {} run {} ({})", job.id, run.id, run.purpose.describe(run.slew, run.load));
+                let transients = result.runs.get(&run.id).with_context(|| format!("{} has no result", place()))?;
                 let point = Point::new(&job.cell, job.arc, run.slew, run.load);
                 if run.purpose == Purpose::Probe {
-                    let edges = edges_from_probe(cell, job.arc, run.slew, values, &planner.thresholds)
-                        .with_context(|| format!("job {} run {} ({})", job.id, run.id, run.purpose.describe(run.slew, run.load)))?;
+                    if run.transients != BOTH {
+                        bail!("{}: a probe runs both transients", place());
+                    }
+                    let values = result.values(run.id).expect("the run has a result");
+                    let edges = edges_from_probe(cell, job.arc, run.slew, &values, &planner.thresholds).with_context(place)?;
                     self.edges.insert(point.key(), edges);
-                } else if self.runs.insert((point.key(), run.purpose), values.clone()).is_some() {
-                    bail!("job {} run {}: {} was simulated twice", job.id, run.id, run.purpose.describe(run.slew, run.load));
+                    continue;
+                }
+                for transient in TRANSIENTS {
+                    match (&transients[transient], run.transients[transient]) {
+                        (Some(values), true) => self.insert_transient(&point, run.purpose, transient, values.clone()).with_context(place)?,
+                        (None, false) => {}
+                        (Some(_), false) => bail!("{}: transient {} has a result but was not simulated", place(), transient),
+                        (None, true) => bail!("{}: transient {} has no result", place(), transient),
+                    }
                 }
             }
         }
@@ -209,40 +283,58 @@ impl Planner<'_> {
                 load: point.load,
                 shifts: vec![0.0; cell.devices.len()],
                 edges: [edge(true), edge(false)],
+                transients: BOTH,
             });
         }
         self.chunk(runs, tag)
     }
 
     /// Every run that the needs ask for and the store does not hold, on the edges of
-    /// each point's probe.
+    /// each point's probe. The transients that several needs ask of one run are
+    /// simulated in one run, which holds those still missing.
     pub fn run_jobs(&self, needs: &[(Point, What)], store: &Store, tag: &str) -> Result<Vec<Job>> {
-        let mut seen = BTreeSet::new();
-        let mut runs: BTreeMap<(String, usize), Vec<Run>> = BTreeMap::new();
+        let mut order = Vec::new();
+        let mut wanted: BTreeMap<(PointKey, Purpose), (Point, [bool; 2])> = BTreeMap::new();
         for (point, what) in needs {
             let cell = self.cell(&point.cell)?;
-            if store.has(point, *what, cell.devices.len()) {
+            let follows = follows_input(cell, point.arc)?;
+            if store.has(point, *what, cell.devices.len(), follows) {
                 continue;
             }
+            for (purpose, transients) in what.runs(cell.devices.len(), follows) {
+                let missing = store.missing(point, purpose, transients);
+                if missing == [false, false] {
+                    continue;
+                }
+                let entry = wanted.entry((point.key(), purpose)).or_insert_with(|| {
+                    order.push((point.key(), purpose));
+                    (point.clone(), [false; 2])
+                });
+                for transient in TRANSIENTS {
+                    entry.1[transient] |= missing[transient];
+                }
+            }
+        }
+        let mut runs: BTreeMap<(String, usize), Vec<Run>> = BTreeMap::new();
+        for key in order {
+            let (point, transients) = &wanted[&key];
+            let purpose = key.1;
+            let cell = self.cell(&point.cell)?;
             let edges = store
                 .edges(point)
                 .with_context(|| format!("{} arc {}: no probe at {} ns, {} pF", cell.name, point.arc, point.slew, point.load))?;
-            for purpose in what.purposes(cell.devices.len()) {
-                if store.values(point, purpose).is_some() || !seen.insert((point.key(), purpose)) {
-                    continue;
-                }
-                let (shifts, half_step) = self.shifts(cell, purpose)?;
-                let scale = if half_step { 0.5 } else { 1.0 };
-                let edges = edges.map(|edge| Edge { step: edge.step * scale, stop: edge.stop });
-                runs.entry((point.cell.clone(), point.arc)).or_default().push(Run {
-                    id: 0,
-                    purpose,
-                    slew: point.slew,
-                    load: point.load,
-                    shifts,
-                    edges,
-                });
-            }
+            let (shifts, half_step) = self.shifts(cell, purpose)?;
+            let scale = if half_step { 0.5 } else { 1.0 };
+            let edges = edges.map(|edge| Edge { step: edge.step * scale, stop: edge.stop });
+            runs.entry((point.cell.clone(), point.arc)).or_default().push(Run {
+                id: 0,
+                purpose,
+                slew: point.slew,
+                load: point.load,
+                shifts,
+                edges,
+                transients: *transients,
+            });
         }
         self.chunk(runs, tag)
     }
@@ -474,6 +566,127 @@ mod tests {
             let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs, workers: 1 };
             assert!(planner.probe_jobs(&[(Point::new("unit_inv", 0, 0.02, 0.001), What::Sensitivity)], &store, "p").is_err());
         }
+    }
+
+    /// The unit inverter and a positive_unate copy of it named unit_buf.
+    fn both_senses() -> BTreeMap<String, Cell> {
+        let (mut cells, _, _) = setup();
+        let mut buffer = cells["unit_inv"].clone();
+        buffer.name = "unit_buf".into();
+        buffer.arcs[0].sense = Sense::PositiveUnate;
+        cells.insert(buffer.name.clone(), buffer);
+        cells
+    }
+
+    fn planned(planner: &Planner, store: &Store, needs: &[(Point, What)]) -> Vec<(Purpose, [bool; 2])> {
+        planner.run_jobs(needs, store, "t").unwrap().iter().flat_map(|job| job.runs.iter().map(|run| (run.purpose, run.transients))).collect()
+    }
+
+    const NOMINAL: Purpose = Purpose::Nominal { half_step: false };
+
+    fn stepped(device: usize) -> Purpose {
+        Purpose::Sensitivity { device, half_step: false }
+    }
+
+    #[test]
+    fn nominal_need_plans_one_run_of_both_transients() {
+        let (cells, populations, thresholds) = setup();
+        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let mut store = Store::default();
+        let point = Point::new("unit_inv", 0, 0.02, 0.001);
+        probed(&mut store, &point, 8e-12);
+        assert_eq!(planned(&planner, &store, &[(point, What::Nominal)]), [(NOMINAL, BOTH)]);
+    }
+
+    #[test]
+    fn edge_sensitivity_steps_each_device_in_the_transient_of_that_edge() {
+        let cells = both_senses();
+        let (_, populations, thresholds) = setup();
+        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        // the rising input makes the inverter's output fall and the buffer's rise
+        let cases = [("unit_inv", OutputEdge::Rise, [false, true]), ("unit_inv", OutputEdge::Fall, [true, false]), ("unit_buf", OutputEdge::Rise, [true, false]), ("unit_buf", OutputEdge::Fall, [false, true])];
+        for (cell, edge, only) in cases {
+            let mut store = Store::default();
+            let point = Point::new(cell, 0, 0.02, 0.001);
+            probed(&mut store, &point, 8e-12);
+            assert_eq!(planned(&planner, &store, &[(point, What::EdgeSensitivity(edge))]), [(NOMINAL, BOTH), (stepped(0), only), (stepped(1), only)], "{} {:?}", cell, edge);
+        }
+    }
+
+    #[test]
+    fn needs_of_one_run_are_planned_as_one_run_of_the_missing_transients() {
+        let (cells, populations, thresholds) = setup();
+        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let point = Point::new("unit_inv", 0, 0.02, 0.001);
+        let mut store = Store::default();
+        probed(&mut store, &point, 8e-12);
+
+        // both edges of one point: one nominal run and one run a device, each of both transients
+        let both_edges = [(point.clone(), What::EdgeSensitivity(OutputEdge::Rise)), (point.clone(), What::EdgeSensitivity(OutputEdge::Fall))];
+        assert_eq!(planned(&planner, &store, &both_edges), [(NOMINAL, BOTH), (stepped(0), BOTH), (stepped(1), BOTH)]);
+        let mixed = [(point.clone(), What::EdgeSensitivity(OutputEdge::Fall)), (point.clone(), What::Nominal), (point.clone(), What::Sensitivity)];
+        assert_eq!(planned(&planner, &store, &mixed), [(NOMINAL, BOTH), (stepped(0), BOTH), (stepped(1), BOTH)]);
+
+        // a held transient is not simulated again
+        store.insert_transient(&point, stepped(0), 0, Values::from([("cell_fall".to_string(), 1e-11)])).unwrap();
+        store.insert_transient(&point, NOMINAL, 0, Values::from([("cell_fall".to_string(), 1e-11)])).unwrap();
+        store.insert_transient(&point, NOMINAL, 1, Values::from([("cell_rise".to_string(), 1e-11)])).unwrap();
+        assert_eq!(planned(&planner, &store, &[(point.clone(), What::Sensitivity)]), [(stepped(0), [false, true]), (stepped(1), BOTH)]);
+        assert_eq!(planned(&planner, &store, &[(point.clone(), What::EdgeSensitivity(OutputEdge::Fall))]), [(stepped(1), [true, false])]);
+        store.insert_transient(&point, stepped(1), 0, Values::new()).unwrap();
+        assert!(planned(&planner, &store, &[(point.clone(), What::EdgeSensitivity(OutputEdge::Fall)), (point, What::Nominal)]).is_empty());
+    }
+
+    #[test]
+    fn store_merges_both_transients_of_a_run() {
+        let mut store = Store::default();
+        let point = Point::new("unit_inv", 0, 0.02, 0.001);
+        store.insert_transient(&point, NOMINAL, 1, Values::from([("cell_rise".to_string(), 2e-11)])).unwrap();
+        assert!(store.values(&point, NOMINAL).is_none());
+        assert_eq!(store.transient_values(&point, NOMINAL, 1).unwrap()["cell_rise"], 2e-11);
+        assert!(store.transient_values(&point, NOMINAL, 0).is_none());
+        assert!(store.transient_values(&point, NOMINAL, 2).is_none());
+        store.insert_transient(&point, NOMINAL, 0, Values::from([("cell_fall".to_string(), 1e-11)])).unwrap();
+        assert_eq!(store.values(&point, NOMINAL).unwrap(), &Values::from([("cell_fall".to_string(), 1e-11), ("cell_rise".to_string(), 2e-11)]));
+
+        // a transient simulated twice, one that does not exist, and a name both give
+        assert!(store.insert_transient(&point, NOMINAL, 0, Values::new()).unwrap_err().to_string().contains("twice"));
+        assert!(store.insert_transient(&point, stepped(0), 2, Values::new()).is_err());
+        store.insert_transient(&point, stepped(0), 0, Values::from([("cell_fall".to_string(), 1e-11)])).unwrap();
+        assert!(store.insert_transient(&point, stepped(0), 1, Values::from([("cell_fall".to_string(), 1e-11)])).is_err());
+
+        store.forget(&point);
+        assert!(store.transient_values(&point, NOMINAL, 1).is_none() && store.values(&point, NOMINAL).is_none());
+    }
+
+    fn one_run_job(transients: [bool; 2]) -> Job {
+        Job {
+            id: "unit_inv.arc0.t.0".into(),
+            cell: "unit_inv".into(),
+            arc: 0,
+            runs: vec![Run { id: 0, purpose: stepped(1), slew: 0.02, load: 0.001, shifts: vec![0.0, 0.002], edges: [Edge { step: 1e-12, stop: 1e-9 }; 2], transients }],
+        }
+    }
+
+    #[test]
+    fn absorb_files_the_transients_that_ran() {
+        let (cells, populations, thresholds) = setup();
+        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let point = Point::new("unit_inv", 0, 0.02, 0.001);
+        let rising = Values::from([("cell_fall".to_string(), 1e-11)]);
+        let result = |runs: [Option<Values>; 2]| BTreeMap::from([("unit_inv.arc0.t.0".to_string(), JobResult { job: "unit_inv.arc0.t.0".into(), runs: BTreeMap::from([(0, runs)]) })]);
+
+        let mut store = Store::default();
+        store.absorb(&planner, &[one_run_job([true, false])], &result([Some(rising.clone()), None])).unwrap();
+        assert_eq!(store.transient_values(&point, stepped(1), 0), Some(&rising));
+        assert!(store.values(&point, stepped(1)).is_none());
+        // the same transient again
+        assert!(store.absorb(&planner, &[one_run_job([true, false])], &result([Some(rising.clone()), None])).is_err());
+
+        // a result for a transient that did not run, and none for one that did
+        let mut store = Store::default();
+        assert!(store.absorb(&planner, &[one_run_job([true, false])], &result([Some(rising.clone()), Some(Values::new())])).is_err());
+        assert!(store.absorb(&planner, &[one_run_job(BOTH)], &result([Some(rising), None])).is_err());
     }
 
     #[test]
