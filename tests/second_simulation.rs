@@ -241,6 +241,84 @@ fn nor2_2_rise_delay_from_the_operating_point() {
     std::fs::remove_dir_all(&dir).ok();
 }
 
+/// The bench's cubic crossings at its rule step against `meas` on a 0.1 ps step, on
+/// both edges of sg13g2_nor2_2 A->Y with B low at the fastest kit slew and 1 fF. The
+/// same deck at the rule step, measured by `meas`, shows what linear crossings read.
+#[test]
+fn nor2_2_cubic_crossings_at_the_rule_step_match_a_fine_step() {
+    let _one = one_at_a_time();
+    let dir = scratch("crossings");
+    let state = baseline();
+    let nor = cell(&state, NOR, &dir);
+    let arc = nor.arcs.iter().position(|arc| arc.input == "A").unwrap();
+    assert_eq!(nor.arcs[arc].side, [("B".to_string(), false)]);
+    let setup = Setup::new(state, nor);
+    let thresholds = setup.thresholds;
+    assert_eq!(thresholds.slew_derate, 1.0);
+
+    let (slew, load) = (0.0186, 0.001);
+    let point = Point::new(NOR, arc, slew, load);
+    let mut bench = setup.bench(&dir.join("product"), 1);
+    bench.ensure("crossings", &[(point.clone(), What::Nominal)]).unwrap();
+    let product = bench.store.values(&point, Purpose::Nominal { half_step: false }).unwrap().clone();
+    let edges = *bench.store.edges(&point).unwrap();
+
+    let state = &setup.state;
+    let vdd = state.vdd;
+    let level = |high: bool| (if high { vdd } else { 0.0 }).to_string();
+    let mut misses = Vec::new();
+    for (rising, edge) in [(true, edges[0]), (false, edges[1])] {
+        // the output falls as the input rises
+        let (input_edge, output_edge) = if rising { ("rise", "fall") } else { ("fall", "rise") };
+        let (v_in, v_out) = if rising { (thresholds.input_rise, thresholds.output_fall) } else { (thresholds.input_fall, thresholds.output_rise) };
+        let (v_from, v_to) = if rising { (thresholds.slew_upper_fall, thresholds.slew_lower_fall) } else { (thresholds.slew_lower_rise, thresholds.slew_upper_rise) };
+        let mut direct = Vec::new();
+        for step in [0.1 * PS, edge.step] {
+            let deck = hand_deck(
+                "nor2_2_edge.sp",
+                state,
+                thresholds.full_ramp(slew, rising),
+                load,
+                Edge { step, stop: edge.stop },
+                &[
+                    ("a_from", level(!rising)),
+                    ("a_to", level(rising)),
+                    ("input_edge", input_edge.to_string()),
+                    ("output_edge", output_edge.to_string()),
+                    ("v_in", (v_in * vdd).to_string()),
+                    ("v_out", (v_out * vdd).to_string()),
+                    ("v_from", (v_from * vdd).to_string()),
+                    ("v_to", (v_to * vdd).to_string()),
+                ],
+            );
+            let folder = dir.join(format!("{}-{}", input_edge, direct.len()));
+            direct.push(run_text(state, &folder, &deck).runs[&0].clone());
+        }
+        for (kind, name) in [(format!("cell_{}", output_edge), "delay"), (format!("{}_transition", output_edge), "transition")] {
+            let (bench_value, fine, linear) = (product[&kind], direct[0][name], direct[1][name]);
+            eprintln!(
+                "{} A->Y (B=0) {} at {} ns, {} pF: bench {:.4} ps at its {:.3} ps step, meas {:.4} ps at 0.1 ps and {:.4} ps at {:.3} ps; bench less fine {:+.4} ps, linear less fine {:+.4} ps",
+                NOR,
+                kind,
+                slew,
+                load,
+                bench_value / PS,
+                edge.step / PS,
+                fine / PS,
+                linear / PS,
+                edge.step / PS,
+                (bench_value - fine) / PS,
+                (linear - fine) / PS
+            );
+            if (bench_value - fine).abs() >= 0.05 * PS {
+                misses.push(format!("{}: bench {} s against {} s at 0.1 ps", kind, bench_value, fine));
+            }
+        }
+    }
+    assert!(misses.is_empty(), "{:?}", misses);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
 #[test]
 fn o21ai_1_b1_arc_when_a1_and_not_a2_matches_that_side_state_alone() {
     let _one = one_at_a_time();
