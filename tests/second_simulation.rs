@@ -9,10 +9,10 @@ use lavfwatch::estimate::{monte_carlo, sensitivity};
 use lavfwatch::kit::read_liberty_header;
 use lavfwatch::simulate::bench::Bench;
 use lavfwatch::simulate::deck::render_arc_deck;
-use lavfwatch::simulate::job::{Edge, Job, JobResult, Purpose, Run};
+use lavfwatch::simulate::job::{Edge, Job, JobResult, Purpose, Run, BOTH};
 use lavfwatch::simulate::ngspice;
 use lavfwatch::simulate::plan::{Planner, Point, What, SAMPLES};
-use lavfwatch::simulate::pool::{collect, Pool};
+use lavfwatch::simulate::pool::Pool;
 use lavfwatch::simulate::thresholds::{probe_edge, Thresholds, START};
 use lavfwatch::state::{State, StateFile};
 use lavfwatch::units::PF;
@@ -86,11 +86,11 @@ impl Setup {
     }
 }
 
-/// A nominal run on the probe's generous step and stop.
+/// A probe run, on the probe's generous step and stop.
 fn probe_run(id: usize, cell: &Cell, thresholds: &Thresholds, slew: f64, load: f64) -> Run {
     let largest = *cell.kit_loads.last().unwrap();
     let edge = |rising| probe_edge(thresholds.full_ramp(slew, rising), load, largest);
-    Run { id, purpose: Purpose::Nominal { half_step: false }, slew, load, shifts: vec![0.0; cell.devices.len()], edges: [edge(true), edge(false)] }
+    Run { id, purpose: Purpose::Probe, slew, load, shifts: vec![0.0; cell.devices.len()], edges: [edge(true), edge(false)], transients: BOTH }
 }
 
 fn job(cell: &Cell, tag: &str, runs: Vec<Run>) -> Job {
@@ -238,6 +238,84 @@ fn nor2_2_rise_delay_from_the_operating_point() {
     // a rest of 5 ns before the edge read 34.19 ps, a rest of 0.3 ns 33.57 ps
     assert!((product - direct).abs() < 0.02 * PS, "bench {} s against direct {} s", product, direct);
     assert!((direct - 35.16 * PS).abs() < 0.3 * PS, "direct {} s", direct);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+/// The bench's cubic crossings at its rule step against `meas` on a 0.1 ps step, on
+/// both edges of sg13g2_nor2_2 A->Y with B low at the fastest kit slew and 1 fF. The
+/// same deck at the rule step, measured by `meas`, shows what linear crossings read.
+#[test]
+fn nor2_2_cubic_crossings_at_the_rule_step_match_a_fine_step() {
+    let _one = one_at_a_time();
+    let dir = scratch("crossings");
+    let state = baseline();
+    let nor = cell(&state, NOR, &dir);
+    let arc = nor.arcs.iter().position(|arc| arc.input == "A").unwrap();
+    assert_eq!(nor.arcs[arc].side, [("B".to_string(), false)]);
+    let setup = Setup::new(state, nor);
+    let thresholds = setup.thresholds;
+    assert_eq!(thresholds.slew_derate, 1.0);
+
+    let (slew, load) = (0.0186, 0.001);
+    let point = Point::new(NOR, arc, slew, load);
+    let mut bench = setup.bench(&dir.join("product"), 1);
+    bench.ensure("crossings", &[(point.clone(), What::Nominal)]).unwrap();
+    let product = bench.store.values(&point, Purpose::Nominal { half_step: false }).unwrap().clone();
+    let edges = *bench.store.edges(&point).unwrap();
+
+    let state = &setup.state;
+    let vdd = state.vdd;
+    let level = |high: bool| (if high { vdd } else { 0.0 }).to_string();
+    let mut misses = Vec::new();
+    for (rising, edge) in [(true, edges[0]), (false, edges[1])] {
+        // the output falls as the input rises
+        let (input_edge, output_edge) = if rising { ("rise", "fall") } else { ("fall", "rise") };
+        let (v_in, v_out) = if rising { (thresholds.input_rise, thresholds.output_fall) } else { (thresholds.input_fall, thresholds.output_rise) };
+        let (v_from, v_to) = if rising { (thresholds.slew_upper_fall, thresholds.slew_lower_fall) } else { (thresholds.slew_lower_rise, thresholds.slew_upper_rise) };
+        let mut direct = Vec::new();
+        for step in [0.1 * PS, edge.step] {
+            let deck = hand_deck(
+                "nor2_2_edge.sp",
+                state,
+                thresholds.full_ramp(slew, rising),
+                load,
+                Edge { step, stop: edge.stop },
+                &[
+                    ("a_from", level(!rising)),
+                    ("a_to", level(rising)),
+                    ("input_edge", input_edge.to_string()),
+                    ("output_edge", output_edge.to_string()),
+                    ("v_in", (v_in * vdd).to_string()),
+                    ("v_out", (v_out * vdd).to_string()),
+                    ("v_from", (v_from * vdd).to_string()),
+                    ("v_to", (v_to * vdd).to_string()),
+                ],
+            );
+            let folder = dir.join(format!("{}-{}", input_edge, direct.len()));
+            direct.push(run_text(state, &folder, &deck).runs[&0].clone());
+        }
+        for (kind, name) in [(format!("cell_{}", output_edge), "delay"), (format!("{}_transition", output_edge), "transition")] {
+            let (bench_value, fine, linear) = (product[&kind], direct[0][name], direct[1][name]);
+            eprintln!(
+                "{} A->Y (B=0) {} at {} ns, {} pF: bench {:.4} ps at its {:.3} ps step, meas {:.4} ps at 0.1 ps and {:.4} ps at {:.3} ps; bench less fine {:+.4} ps, linear less fine {:+.4} ps",
+                NOR,
+                kind,
+                slew,
+                load,
+                bench_value / PS,
+                edge.step / PS,
+                fine / PS,
+                linear / PS,
+                edge.step / PS,
+                (bench_value - fine) / PS,
+                (linear - fine) / PS
+            );
+            if (bench_value - fine).abs() >= 0.05 * PS {
+                misses.push(format!("{}: bench {} s against {} s at 0.1 ps", kind, bench_value, fine));
+            }
+        }
+    }
+    assert!(misses.is_empty(), "{:?}", misses);
     std::fs::remove_dir_all(&dir).ok();
 }
 
@@ -390,15 +468,15 @@ fn step_rule_against_a_fine_step() {
                 shifts[id - 1] = inverter.devices[id - 1].sigma;
                 Purpose::Sensitivity { device: id - 1, half_step: false }
             };
-            Run { id, purpose, slew, load, shifts, edges: edges.map(|edge| Edge { step: 0.1 * PS, stop: edge.stop }) }
+            Run { id, purpose, slew, load, shifts, edges: edges.map(|edge| Edge { step: 0.1 * PS, stop: edge.stop }), transients: BOTH }
         })
         .collect();
     let fine = job(inverter, "fine", runs);
     let results = run_pool(&setup.state, inverter, std::slice::from_ref(&fine), &dir.join("fine"), 1).unwrap();
-    let values = &results[&fine.id].runs;
+    let values: Vec<BTreeMap<String, f64>> = (0..=n).map(|id| results[&fine.id].values(id).unwrap()).collect();
     for (k, kind) in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().enumerate() {
-        let sigma_fine = ((1..=n).map(|id| (values[&id][*kind] - values[&0][*kind]).powi(2)).sum::<f64>()).sqrt() / 1e-9;
-        let nominal_fine = values[&0][*kind] / 1e-9;
+        let sigma_fine = ((1..=n).map(|id| (values[id][*kind] - values[0][*kind]).powi(2)).sum::<f64>()).sqrt() / 1e-9;
+        let nominal_fine = values[0][*kind] / 1e-9;
         eprintln!(
             "{} {} at {} ns, {} pF: steps {:.3} and {:.3} ps; nominal {:.4} ps against {:.4} ps at 0.1 ps, sigma {:.4} ps against {:.4} ps",
             INV,
@@ -486,7 +564,7 @@ fn one_copy_of_the_cell_a_deck_and_a_run_alone_matches_it_in_a_job() {
     std::fs::remove_dir_all(&dir).ok();
 }
 
-/// Nominal runs at the first two kit slews. ngspice takes `vector(1)` for a scalar
+/// Probe runs at the first two kit slews. ngspice takes `vector(1)` for a scalar
 /// and cannot index it, so the deck pads every vector to two values.
 fn short_job(cell: &Cell, thresholds: &Thresholds, tag: &str) -> Job {
     job(cell, tag, vec![probe_run(0, cell, thresholds, cell.slews[0], cell.loads[0]), probe_run(1, cell, thresholds, cell.slews[1], cell.loads[0])])
@@ -511,7 +589,9 @@ fn deck_runs_at_the_state_temperature() {
     assert!(parsed.temperatures.iter().all(|t| *t == 40.0), "{:?}", parsed.temperatures);
     ngspice::check_temperature(&parsed, 40.0).unwrap();
     assert!(ngspice::check_temperature(&parsed, 25.0).is_err());
-    collect(&short, &parsed.runs, state.vdd, thresholds.slew_derate).unwrap();
+    assert_eq!(parsed.transients.len(), 4);
+    assert_eq!(parsed.written.len(), 4);
+    run_pool(&state, &cell, std::slice::from_ref(&short), &dir.join("pool"), 1).unwrap();
     std::fs::remove_dir_all(&dir).ok();
 }
 
@@ -556,7 +636,7 @@ fn one_run_job_runs() {
     let inverter = cell(&state, INV, &dir);
     let one = job(&inverter, "one", vec![probe_run(0, &inverter, &thresholds(&state), inverter.slews[0], inverter.loads[0])]);
     let results = run_pool(&state, &inverter, std::slice::from_ref(&one), &dir.join("runs"), 1).unwrap_or_else(|error| panic!("{:#}", error));
-    assert!(results[&one.id].runs[&0]["cell_fall"] > 0.0);
+    assert!(results[&one.id].values(0).unwrap()["cell_fall"] > 0.0);
     std::fs::remove_dir_all(&dir).ok();
 }
 
