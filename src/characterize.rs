@@ -19,7 +19,6 @@ use crate::simulate::plan::{Planner, Store, SAMPLES};
 use crate::simulate::pool::{JobTime, Pool};
 use crate::simulate::thresholds::Thresholds;
 use crate::state::State;
-use crate::units::PS_IN_NS;
 
 #[derive(Clone)]
 pub struct Options {

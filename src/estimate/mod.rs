@@ -370,6 +370,7 @@ pub(crate) mod testing {
 mod tests {
     use super::*;
     use crate::cells::Sense;
+    use crate::estimate::grid::Grid;
     use crate::estimate::sample;
     use crate::simulate::plan::Values;
     use crate::units::NS;
@@ -473,11 +474,11 @@ mod tests {
         sum.sqrt() / NS
     }
 
-    fn grids(cell: &Cell) -> BTreeMap<String, Grid> {
+    fn grids(cell: &Cell) -> BTreeMap<String, SigmaGrid> {
         let a = Grid { slews: vec![0.1, 0.2, 0.4], loads: vec![0.01, 0.09] };
         let b = Grid { slews: vec![0.1, 0.4], loads: vec![0.01, 0.03, 0.09] };
         assert_eq!(cell.inputs, ["A", "B"]);
-        BTreeMap::from([("A".to_string(), a), ("B".to_string(), b)])
+        BTreeMap::from([("A".to_string(), SigmaGrid::new(a).unwrap()), ("B".to_string(), SigmaGrid::new(b).unwrap())])
     }
 
     fn fill(store: &mut Store, cell: &Cell, arc: usize, slew: f64, load: f64, half_step: bool) {
@@ -495,7 +496,7 @@ mod tests {
         let mut store = Store::default();
         let grids = grids(cell);
         for (arc, simulated) in cell.arcs.iter().enumerate() {
-            for (slew, load) in grids[&simulated.input].entries() {
+            for (slew, load) in grids[&simulated.input].grid.entries() {
                 fill(&mut store, cell, arc, slew, load, false);
             }
         }
@@ -513,7 +514,7 @@ mod tests {
 
         // nominal and sigma tables share the grid of their input
         for (a, tables) in estimates.arcs.iter().enumerate() {
-            let grid = &grids[&cell.arcs[a].input];
+            let grid = &grids[&cell.arcs[a].input].grid;
             for k in 0..4 {
                 assert!(tables.nominal[k].index_1 == grid.slews && tables.sigma[k].index_2 == grid.loads);
                 assert!(tables.nominal[k].same_axes(&tables.sigma[k]));
@@ -606,7 +607,7 @@ mod tests {
         let mut store = Store::default();
         let full = bench(&cell);
         for (arc, simulated) in cell.arcs.iter().enumerate() {
-            for (slew, load) in grids(&cell)[&simulated.input].entries() {
+            for (slew, load) in grids(&cell)[&simulated.input].grid.entries() {
                 if !(arc == 2 && slew == 0.4 && load == 0.03) {
                     fill(&mut store, &cell, arc, slew, load, false);
                 }

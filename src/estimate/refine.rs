@@ -364,7 +364,8 @@ mod tests {
         };
         // the before state simulated the fall sigma at the centre, the after state filled it
         let error = format!("{:#}", holds_handed(&file(simulated_fall, tested((0.2, 0.02))), &refined).unwrap_err());
-        assert!(error.contains("fall sigma at 0.2 ns, 0.02 pF"), "{}", error);
+        // the first entry in grid order of the five that the rise split added
+        assert!(error.contains("fall sigma at 0.1 ns, 0.02 pF is Some(Simulated) in the before state"), "{}", error);
 
         // a cell of one side alone
         let mut more = refined.clone();
