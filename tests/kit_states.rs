@@ -237,7 +237,7 @@ fn bare_run(state: &State, dir: &Path) -> lavfwatch::diff::Run {
         mapping: None,
     };
     let record = lavfwatch::diff::StateRecord { state: state.clone(), mismatch, ngspice: print.ngspice.clone(), fingerprint: print };
-    lavfwatch::diff::Run { folder: dir.join(&state.name), record, cells: BTreeMap::new(), check, written: BTreeMap::new() }
+    lavfwatch::diff::Run { folder: dir.join(&state.name), record, cells: BTreeMap::new(), check, grids: BTreeMap::new(), written: BTreeMap::new() }
 }
 
 /// The review's case of an edit that moves nothing: a comment changed in a loaded

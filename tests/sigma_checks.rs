@@ -6,6 +6,7 @@ use lavfwatch::characterize::read_back;
 use lavfwatch::estimate::check::{table_items, Check, References};
 use lavfwatch::estimate::grid::{inside_point, Grid};
 use lavfwatch::estimate::sample::population;
+use lavfwatch::estimate::sigma_grid::SigmaGrid;
 use lavfwatch::estimate::{estimate_cell, monte_carlo, sensitivity};
 use lavfwatch::kit::read_liberty_header;
 use lavfwatch::liberty::write_library;
@@ -14,6 +15,9 @@ use lavfwatch::simulate::plan::{Planner, Point, What, SAMPLES};
 use lavfwatch::simulate::pool::Pool;
 use lavfwatch::simulate::thresholds::Thresholds;
 use lavfwatch::state::State;
+
+/// Positions of the four table kinds, every one judged.
+const ALL_KINDS: [usize; 4] = [0, 1, 2, 3];
 
 /// A bench of one cell with its population, as characterize sets it up.
 fn bench<'a>(state: &'a State, cells: &'a BTreeMap<String, lavfwatch::cells::Cell>, populations: &'a BTreeMap<String, Vec<Vec<f64>>>, thresholds: Thresholds, dir: &Path) -> Bench<'a> {
@@ -85,7 +89,7 @@ impl Small {
         }
         needs.extend(more);
         bench.ensure("small grid", &needs).unwrap();
-        let grids = self.cell.inputs.iter().map(|input| (input.clone(), self.grid.clone())).collect::<BTreeMap<_, _>>();
+        let grids = self.cell.inputs.iter().map(|input| (input.clone(), SigmaGrid::new(self.grid.clone()).unwrap())).collect::<BTreeMap<_, _>>();
         let estimates = estimate_cell(&bench.store, &self.cell, &grids, self.state.vdd).unwrap();
         let path = self.dir.join(format!("{}.lib", name));
         std::fs::write(&path, write_library(&self.header, &self.state, &format!("{}_check", name), &[(&self.cell, &estimates)]).unwrap()).unwrap();
@@ -126,7 +130,7 @@ fn sigma_against_monte_carlo_at_the_inside_point(name: &str, inputs: &[&str]) {
     let mut judged = 0;
     for (arc, tables) in cell.written_arcs().iter().zip(&written).filter(|(arc, _)| inputs.contains(&arc.input.as_str())) {
         let references: References = arc.arcs.iter().map(|member| (*member, monte_carlo(&bench.store, cell, &Point::new(name, *member, inside.0, inside.1)).unwrap())).collect();
-        items.extend(table_items(Check::MonteCarlo, cell, &cell.written_label(arc), &arc.arcs, tables, &[(inside, references)]).unwrap());
+        items.extend(table_items(Check::MonteCarlo, cell, &cell.written_label(arc), &arc.arcs, tables, &[(inside, references)], &ALL_KINDS).unwrap());
         judged += 1;
     }
     small.judge(items, judged);
@@ -177,7 +181,7 @@ fn sigma_against_sensitivity_at_unseen_points(name: &str, inputs: &[&str]) {
                 .collect();
             points.push((*point, references));
         }
-        items.extend(table_items(Check::Unseen, cell, &cell.written_label(arc), &arc.arcs, tables, &points).unwrap());
+        items.extend(table_items(Check::Unseen, cell, &cell.written_label(arc), &arc.arcs, tables, &points, &ALL_KINDS).unwrap());
         judged += unseen.len();
     }
     small.judge(items, judged);
