@@ -119,6 +119,22 @@ fn kinds(store: &Store, cell: &Cell, point: &Point, purpose: Purpose) -> Result<
     Ok(out)
 }
 
+/// One-sigma sensitivities of each device, the difference of its stepped run from the
+/// nominal run kind by kind, and their root sum of squares.
+fn steps<const K: usize>(nominal: [f64; K], stepped: &[[f64; K]]) -> (Vec<[f64; K]>, [f64; K]) {
+    let mut g = Vec::new();
+    let mut squares = [0.0; K];
+    for values in stepped {
+        let mut row = [0.0; K];
+        for k in 0..K {
+            row[k] = values[k] - nominal[k];
+            squares[k] += row[k] * row[k];
+        }
+        g.push(row);
+    }
+    (g, squares.map(f64::sqrt))
+}
+
 /// The sensitivity estimate at a point, from its nominal run and one run a device
 /// stepped by its sigma. A sigma of exactly zero fails: no shift source acted.
 pub fn sensitivity(store: &Store, cell: &Cell, point: &Point, half_step: bool) -> Result<PointSensitivity> {
@@ -126,18 +142,8 @@ pub fn sensitivity(store: &Store, cell: &Cell, point: &Point, half_step: bool) -
         bail!("{}: the cell has no devices", cell.name);
     }
     let nominal = kinds(store, cell, point, Purpose::Nominal { half_step })?;
-    let mut g = Vec::new();
-    let mut squares = [0.0; 4];
-    for device in 0..cell.devices.len() {
-        let stepped = kinds(store, cell, point, Purpose::Sensitivity { device, half_step })?;
-        let mut row = [0.0; 4];
-        for k in 0..4 {
-            row[k] = stepped[k] - nominal[k];
-            squares[k] += row[k] * row[k];
-        }
-        g.push(row);
-    }
-    let sigma = squares.map(f64::sqrt);
+    let stepped = (0..cell.devices.len()).map(|device| kinds(store, cell, point, Purpose::Sensitivity { device, half_step })).collect::<Result<Vec<_>>>()?;
+    let (g, sigma) = steps(nominal, &stepped);
     if let Some(k) = sigma.iter().position(|value| *value == 0.0) {
         bail!("{}: {} sensitivity sigma is exactly zero", place(cell, point, Purpose::Nominal { half_step }), KINDS[k]);
     }
@@ -194,14 +200,8 @@ pub fn edge_sensitivity(store: &Store, cell: &Cell, point: &Point, edge: OutputE
         bail!("{}: the cell has no devices", cell.name);
     }
     let nominal = edge_kinds(store, cell, point, Purpose::Nominal { half_step }, edge)?;
-    let mut squares = [0.0; 2];
-    for device in 0..cell.devices.len() {
-        let stepped = edge_kinds(store, cell, point, Purpose::Sensitivity { device, half_step }, edge)?;
-        for slot in 0..2 {
-            squares[slot] += (stepped[slot] - nominal[slot]).powi(2);
-        }
-    }
-    let sigma = squares.map(f64::sqrt);
+    let stepped = (0..cell.devices.len()).map(|device| edge_kinds(store, cell, point, Purpose::Sensitivity { device, half_step }, edge)).collect::<Result<Vec<_>>>()?;
+    let (_, sigma) = steps(nominal, &stepped);
     if let Some(slot) = sigma.iter().position(|value| *value == 0.0) {
         bail!("{}: {} sensitivity sigma is exactly zero", place(cell, point, Purpose::Nominal { half_step }), KINDS[edge.kinds()[slot]]);
     }
