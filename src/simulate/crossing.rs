@@ -23,7 +23,7 @@ pub fn read_wave(path: &Path, node: &str) -> Result<Wave> {
 }
 
 pub fn parse_wave(bytes: &[u8], node: &str) -> Result<Wave> {
-    const MARK: &[u8] = b"Binary:\n";
+    const MARK: &[u8] = b"\nBinary:\n";
     let at = bytes.windows(MARK.len()).position(|window| window == MARK).context("no 'Binary:' line")?;
     let header = std::str::from_utf8(&bytes[..at]).context("header is not text")?;
     let data = &bytes[at + MARK.len()..];
@@ -343,6 +343,7 @@ mod tests {
             ("Flags: real\n", "Flags real\n"),
             ("Flags: real\n", ""),
             ("Binary:\n", "Values:\n"),
+            ("voltage\nBinary:\n", "voltage Binary:\n"),
         ];
         for (from, to) in edits {
             let good = header(8);
