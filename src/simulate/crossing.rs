@@ -1,6 +1,7 @@
 use anyhow::{bail, Context, Result};
 use std::path::Path;
 
+use crate::simulate::job::Purpose;
 use crate::simulate::ngspice::RunValues;
 use crate::simulate::thresholds::{Thresholds, SETTLE, START};
 
@@ -130,6 +131,18 @@ pub enum Interpolation {
     Cubic,
     /// a straight line between the two samples, as ngspice's `meas` takes it
     Linear,
+}
+
+/// How the delay and transition crossings of a run are taken. A probe's step follows
+/// the input ramp alone, so a fast output edge gets one or two samples and a cubic
+/// can swing out of its interval (sg13g2_inv_8 at 0.0966 ns and 1 fF put its 20%
+/// crossing 10 ps early). Its values only set the step and stop of the table runs, so
+/// it is measured on straight lines, as ngspice's `meas` measured it.
+pub fn timing(purpose: Purpose) -> Interpolation {
+    match purpose {
+        Purpose::Probe => Interpolation::Linear,
+        _ => Interpolation::Cubic,
+    }
 }
 
 /// Time at which the wave crosses `level` inside the interval (i, i + 1) on a straight

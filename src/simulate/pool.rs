@@ -10,9 +10,9 @@ use std::time::Instant;
 use crate::cells::Cell;
 use crate::files::write_atomic;
 use crate::simulate::cache::Cache;
-use crate::simulate::crossing::{measure, read_wave, Interpolation, Transient};
+use crate::simulate::crossing::{measure, read_wave, timing, Transient};
 use crate::simulate::deck::{follows_input, node, render_arc_deck};
-use crate::simulate::job::{output_edge, Job, JobResult, OutputEdge, Purpose, Run, TRANSIENTS};
+use crate::simulate::job::{output_edge, Job, JobResult, OutputEdge, Run, TRANSIENTS};
 use crate::simulate::ngspice;
 use crate::simulate::ngspice::RunValues;
 use crate::simulate::thresholds::{Thresholds, SETTLE};
@@ -306,18 +306,6 @@ fn check_waves(folder: &Path, parsed: &ngspice::Parsed, measured: &Transients) -
     Ok(())
 }
 
-/// How the delay and transition crossings of a run are taken. A probe's step follows
-/// the input ramp alone, so a fast output edge gets one or two samples and a cubic
-/// can swing out of its interval (sg13g2_inv_8 at 0.0966 ns and 1 fF put its 20%
-/// crossing 10 ps early). Its values only set the step and stop of the table runs, so
-/// it is measured on straight lines, as ngspice's `meas` measured it.
-pub fn timing(purpose: Purpose) -> Interpolation {
-    match purpose {
-        Purpose::Probe => Interpolation::Linear,
-        _ => Interpolation::Cubic,
-    }
-}
-
 pub fn side_label(side: &[(String, bool)]) -> String {
     if side.is_empty() {
         return "no side inputs".to_string();
@@ -392,7 +380,7 @@ pub fn collect(job: &Job, raw: &Transients, follows: bool, vdd: f64, slew_derate
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::simulate::job::{Edge, BOTH};
+    use crate::simulate::job::{Edge, Purpose, BOTH};
 
     fn job(transients: [bool; 2]) -> Job {
         Job {
