@@ -592,8 +592,8 @@ struct CellBenchmark {
     cell: String,
     jobs: usize,
     transients: usize,
-    /// runs answered by the cache, which cost no transient
-    cached_runs: usize,
+    /// transients answered by the cache, which cost no simulation
+    cached_transients: usize,
     core_seconds: f64,
     core_seconds_per_transient: f64,
     /// time during which at least one job of the cell ran; cells share the workers,
@@ -646,14 +646,17 @@ pub fn gather_benchmarks(runs: &[(String, PathBuf)], command: &str) -> Result<St
             bail!("{} is the benchmark of a run stopped at stage '{}'", path.display(), stage);
         }
         let cells = value.get("cells").and_then(|cells| cells.as_array()).with_context(|| format!("{} has no cells", path.display()))?;
-        // a benchmark written before the cache existed has no cached_runs, and simulated every run
+        // A benchmark written before the cache existed has no cached count and simulated
+        // every run; one written before runs of one transient counts cached runs.
         for cell in cells {
-            let cached = match cell.get("cached_runs") {
-                None => 0,
-                Some(runs) => runs.as_u64().with_context(|| format!("{} gives a cell a cached_runs that is not a count", path.display()))?,
-            };
-            if cached > 0 {
-                bail!("{} took {} runs from the cache, so its cost is not the cost of a characterisation", path.display(), cached);
+            for name in ["cached_transients", "cached_runs"] {
+                let cached = match cell.get(name) {
+                    None => 0,
+                    Some(count) => count.as_u64().with_context(|| format!("{} gives a cell a {} that is not a count", path.display(), name))?,
+                };
+                if cached > 0 {
+                    bail!("{} took {} transients or runs from the cache, so its cost is not the cost of a characterisation", path.display(), cached);
+                }
             }
         }
         if gathered.insert(name.clone(), value).is_some() || name == "generated_by" {
@@ -673,7 +676,7 @@ pub fn write_benchmark(run_dir: &Path, stage: &str, store: &Store, times: &[JobT
             cell: name.clone(),
             jobs: 0,
             transients: store.transients.get(name).copied().unwrap_or(0),
-            cached_runs: store.cached.get(name).copied().unwrap_or(0),
+            cached_transients: store.cached.get(name).copied().unwrap_or(0),
             core_seconds: 0.0,
             core_seconds_per_transient: 0.0,
             wall_seconds: 0.0,
@@ -705,8 +708,8 @@ pub fn write_benchmark(run_dir: &Path, stage: &str, store: &Store, times: &[JobT
     }
     for cell in &benchmark.cells {
         eprintln!(
-            "lavfwatch: {}: {} transients, {:.1} core-seconds, {:.4} core-seconds a transient, {:.1} s wall, {} runs from the cache",
-            cell.cell, cell.transients, cell.core_seconds, cell.core_seconds_per_transient, cell.wall_seconds, cell.cached_runs
+            "lavfwatch: {}: {} transients, {:.1} core-seconds, {:.4} core-seconds a transient, {:.1} s wall, {} transients from the cache",
+            cell.cell, cell.transients, cell.core_seconds, cell.core_seconds_per_transient, cell.wall_seconds, cell.cached_transients
         );
     }
     eprintln!(
@@ -758,7 +761,9 @@ mod tests {
         let done = write("ci", r#"{"stage": "done", "transients": 42, "cells": [{"cell": "sg13g2_inv_8", "cached_runs": 0}]}"#);
         let stopped = write("stopped", r#"{"stage": "unseen points", "transients": 7, "cells": []}"#);
         let garbled = write("garbled", "{ stage");
-        let cached = write("cached", r#"{"stage": "done", "transients": 0, "cells": [{"cell": "sg13g2_inv_8", "cached_runs": 1}]}"#);
+        let cached = write("cached", r#"{"stage": "done", "transients": 0, "cells": [{"cell": "sg13g2_inv_8", "cached_transients": 1}]}"#);
+        let cached_runs = write("cached_runs", r#"{"stage": "done", "transients": 0, "cells": [{"cell": "sg13g2_inv_8", "cached_runs": 1}]}"#);
+        assert!(gather_benchmarks(&[("cached_runs".to_string(), cached_runs)], "").unwrap_err().to_string().contains("from the cache"));
         let older = write("older", r#"{"stage": "done", "transients": 42, "cells": [{"cell": "sg13g2_inv_8"}]}"#);
         let no_cells = write("no_cells", r#"{"stage": "done", "transients": 42}"#);
         assert!(gather_benchmarks(&[("cached".to_string(), cached)], "").unwrap_err().to_string().contains("from the cache"));

@@ -8,6 +8,7 @@ use lavfwatch::estimate::sample::population;
 use lavfwatch::estimate::{monte_carlo, sensitivity};
 use lavfwatch::kit::read_liberty_header;
 use lavfwatch::simulate::bench::Bench;
+use lavfwatch::simulate::crossing;
 use lavfwatch::simulate::deck::render_arc_deck;
 use lavfwatch::simulate::job::{Edge, Job, JobResult, Purpose, Run, BOTH};
 use lavfwatch::simulate::ngspice;
@@ -109,6 +110,18 @@ fn run_text(state: &State, folder: &Path, deck: &str) -> ngspice::Parsed {
     std::fs::write(folder.join("deck.sp"), deck).unwrap();
     let (stdout, stderr, status) = ngspice::run_deck(folder, "deck.sp", state, || {}).unwrap();
     ngspice::parse(&stdout, &stderr, status).unwrap_or_else(|error| panic!("{:#} in {}", error, folder.display()))
+}
+
+/// The delay of a hand deck's one edge from the output waveform it wrote, by the
+/// bench's own cubic crossing: the input crossing is exact on the straight ramp.
+fn cubic_delay(folder: &Path, thresholds: &Thresholds, vdd: f64, input_rises: bool, ramp: f64) -> f64 {
+    let wave = crossing::read_wave(&folder.join("wave.0.0"), "y").unwrap();
+    let (input, output, direction) = if input_rises {
+        (START + thresholds.input_rise * ramp, thresholds.output_fall, crossing::Direction::Falling)
+    } else {
+        (START + (1.0 - thresholds.input_fall) * ramp, thresholds.output_rise, crossing::Direction::Rising)
+    };
+    crossing::first_crossing(&wave, output * vdd, direction, crossing::Interpolation::Cubic).unwrap() - input
 }
 
 fn fill(template: &str, values: &[(&str, String)]) -> String {
@@ -368,7 +381,10 @@ fn o21ai_1_b1_arc_when_a1_and_not_a2_matches_that_side_state_alone() {
                 ],
             );
             let folder = dir.join(format!("{}-{}{}", delay, u8::from(a1), u8::from(a2)));
-            direct.insert((delay, when), run_text(state, &folder, &deck).runs[&0][delay]);
+            let measured = run_text(state, &folder, &deck).runs[&0][delay];
+            let cubic = cubic_delay(&folder, &thresholds, vdd, rising, thresholds.full_ramp(slew, rising));
+            eprintln!("{} {} {}: meas {:.4} ps, cubic crossing {:.4} ps", O21AI, when, delay, measured / PS, cubic / PS);
+            direct.insert((delay, when), cubic);
         }
         eprintln!(
             "{} B1->Y {} at {} ns, {} pF: bench A1&!A2 {:.4} ps; direct A1&!A2 {:.4} ps, !A1&A2 {:.4} ps, A1&A2 {:.4} ps, bench less direct {:+.6} ps",
@@ -686,7 +702,10 @@ fn mos_ss_change_of_inv_8_delays_matches_direct_runs_of_both_states() {
                 ],
             );
             let folder = dir.join(format!("{}-{}", state.name, delay));
-            direct.insert((state.name.clone(), delay), run_text(state, &folder, &deck).runs[&0][delay]);
+            let measured = run_text(state, &folder, &deck).runs[&0][delay];
+            let cubic = cubic_delay(&folder, &thresholds, vdd, rising, thresholds.full_ramp(slew, rising));
+            eprintln!("{} {} {}: meas {:.4} ps, cubic crossing {:.4} ps", INV, state.name, delay, measured / PS, cubic / PS);
+            direct.insert((state.name.clone(), delay), cubic);
             bench_delays.insert((state.name.clone(), delay), nominal[delay]);
         }
         eprintln!("{} at {} ns, {} pF in {}", INV, slew, load, state.name);

@@ -16,7 +16,9 @@ cload y 0 {load}
 
 .control
 set num_threads=1
+set filetype=binary
 tran {step} {stop} 0 {step}
+write wave.0.0 v(y)
 meas tran {delay} trig v(b1) val={v_in} {input_edge}=1 targ v(y) val={v_out} {output_edge}=1
 echo lavf 0 {delay}=$&{delay}
 .endc
