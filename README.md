@@ -7,7 +7,7 @@ The sigma tables come from per-device sensitivities on a grid that is refined wh
 | check | judged | reference | where |
 |---|---|---|---|
 | Monte Carlo | sigma tables of every written arc | fixed-seed Monte Carlo, 200 samples | up to five tested points of each input |
-| unseen point | sigma tables of every written arc | direct sensitivity simulation | one point inside every cell of the sigma grid |
+| unseen point | sigma tables of every written arc | direct sensitivity simulation | one point inside every piece of the sigma grid on which the table is one bilinear surface |
 | half step | sensitivity sigma | the same at half the time step | every tested point |
 
 The baseline state holds six cells at mos_tt, 1.2 V and 25 C: sg13g2_inv_8, sg13g2_nor2_2, sg13g2_o21ai_1, sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_mux2_1. They are characterised with the sensitivity estimator. An input with two or more side states gets one conditional arc with `when` and `sdf_cond` for each side state, beside its default arc. What is not built yet is listed in signoff/pending.
@@ -16,9 +16,9 @@ The baseline state holds six cells at mos_tt, 1.2 V and 25 C: sg13g2_inv_8, sg13
 
 The machine must have ngspice 45, OpenSTA (`sta`), Yosys, a Rust toolchain, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, the DejaVu Sans font (Debian package fonts-dejavu-core) for the diff's histograms, and `signoff`, the project's sign-off tool.
 
-Characterise the default state, which is the release run of all six cells and takes several hours on 8 cores:
+Watch sg13g2_inv_8 from the baseline state to the slow corner models, which characterises it in both states and writes the diff report to build/diffs/baseline-mos_ss/ (about 10 minutes on 2 cores):
 
-    cargo run --release -- characterize states/baseline.toml
+    cargo run --release -- watch states/baseline.toml states/mos_ss.toml --cells sg13g2_inv_8 --no-paths
 
 Run the tests:
 
@@ -26,21 +26,21 @@ Run the tests:
 
 Three sigma checks of tests/sigma_checks.rs are marked ignored, because signoff's planted faults run each of them, once as it is and once with each fault; `cargo test --release -- --include-ignored` runs them here too.
 
-The run folder is build/runs/baseline/. It holds the libraries lib/tt/CELL.lib and the merged lib/tt.lib, the sensitivity tables lib/tt/CELL.sens.csv, grid.json with the sigma grid of every input, check.json with the three sigma checks, the timed paths and the mapping, and report/benchmark.json with the transients, core-seconds and wall time of every cell.
+The release run characterises the default state, all six cells, and takes hours on 8 cores (reference manual, Release run):
+
+    cargo run --release -- characterize states/baseline.toml
+
+Its run folder is build/runs/baseline/. It holds the libraries lib/tt/CELL.lib and the merged lib/tt.lib, the sensitivity tables lib/tt/CELL.sens.csv, grid.json with the sigma grid of every input, the source of every sigma entry and the tested points, check.json with the three sigma checks, the timed paths and the mapping, and report/benchmark.json with the transients, core-seconds and wall time of every cell.
 
 CI characterises sg13g2_inv_8 and sg13g2_nor2_2 alone, with `--cells sg13g2_inv_8 sg13g2_nor2_2`, because the other four cells cost more than CI's 60 minutes on 2 cores. report/benchmark.json holds the benchmarks of the runs of the sample cells named in the reference manual, gathered from their run folders by `lavfwatch benchmark`.
 
-`lavfwatch characterize STATE --sigma-grid FILE` takes the sigma grids of an earlier run's grid.json as they are, instead of refining its own. `lavfwatch paths STATE` times the paths and the mapping of a finished run, such as one made with `--no-paths`.
+`lavfwatch characterize STATE --sigma-grid FILE` takes the sigma grids and tested points of an earlier run's grid.json as they are, instead of refining its own. `lavfwatch paths STATE` times the paths and the mapping of a finished run, such as one made with `--no-paths`.
 
 Every run that passed its checks is kept in build/cache under a key of its deck and the kit files it reads, so a characterisation that was stopped and started again simulates only what is missing, and an edited model file is simulated again. `--no-cache` reads nothing from the cache.
 
 ## Before and after
 
-A state names its kit tree with `pdk_root` and may carry `[[edit]]` tables that change lines of the model files in a copy of the tree under build/kits/STATE. To see what a change of the models, the options or the corner moved, characterise both states and compare them:
-
-    cargo run --release -- watch states/baseline.toml states/mos_ss.toml --cells sg13g2_inv_8 --no-paths
-
-The after state is characterised on the before state's sigma grids and checked with the same gates. The report in build/diffs/baseline-mos_ss/ lists every arc and entry with both values, the change and the verdict, the pin capacitances, the differences of the two states and their fingerprints, and the Monte Carlo sigma at each tested point, with PNG histograms of the relative change. `lavfwatch diff BEFORE_FOLDER AFTER_FOLDER` compares two run folders that already exist.
+A state names its kit tree with `pdk_root` and may carry `[[edit]]` tables that change lines of the model files in a copy of the tree under build/kits/STATE. The watch of the set-up compares two states. The after state starts from the before state's sigma grids and tested points, refines them further where its own sigma bends, and is checked with the same gates. The report lists every arc and entry with both values, the change and the verdict, the pin capacitances, the differences of the two states and their fingerprints, and the Monte Carlo sigma at each tested point, with PNG histograms of the relative change. Sigma entries are compared where both states simulated them, and nominal entries wherever both hold them. `lavfwatch diff BEFORE_FOLDER AFTER_FOLDER` compares two run folders that already exist.
 
 ## Sign-off
 
