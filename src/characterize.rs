@@ -599,6 +599,29 @@ struct CellBenchmark {
     /// time during which at least one job of the cell ran; cells share the workers,
     /// so these overlap and add up to more than the run's wall time
     wall_seconds: f64,
+    /// transients and core-seconds by stage, the rounds of the refinement taken together
+    stages: BTreeMap<String, StageCost>,
+}
+
+#[derive(Serialize, Default)]
+struct StageCost {
+    transients: usize,
+    core_seconds: f64,
+}
+
+/// A stage's name without its round number, so that the rounds of the refinement add
+/// up: "centres of round 2, table" becomes "centres of round, table".
+fn stage_group(stage: &str) -> String {
+    let (name, what) = stage.split_once(", ").unwrap_or((stage, ""));
+    let name = match name.rsplit_once(' ') {
+        Some((head, tail)) if tail.chars().all(|c| c.is_ascii_digit()) => head,
+        _ => name,
+    };
+    if what.is_empty() {
+        name.to_string()
+    } else {
+        format!("{}, {}", name, what)
+    }
 }
 
 /// Length of the union of the intervals (start, length), seconds.
@@ -680,12 +703,16 @@ pub fn write_benchmark(run_dir: &Path, stage: &str, store: &Store, times: &[JobT
             core_seconds: 0.0,
             core_seconds_per_transient: 0.0,
             wall_seconds: 0.0,
+            stages: BTreeMap::new(),
         });
     }
     for time in times {
         let entry = cells.get_mut(&time.cell).expect("every timed cell has an entry");
         entry.jobs += 1;
         entry.core_seconds += time.seconds;
+        let stage = entry.stages.entry(stage_group(&time.stage)).or_default();
+        stage.transients += time.transients;
+        stage.core_seconds += time.seconds;
     }
     for entry in cells.values_mut() {
         entry.core_seconds_per_transient = entry.core_seconds / entry.transients.max(1) as f64;
@@ -778,6 +805,14 @@ mod tests {
         assert!(gather_benchmarks(&[("ci".to_string(), dir.join("missing"))], "").is_err());
         assert!(gather_benchmarks(&[("ci".to_string(), done.clone()), ("ci".to_string(), done)], "").is_err());
         std::fs::remove_dir_all(&dir).ok();
+    }
+
+    #[test]
+    fn stages_of_every_round_are_counted_together() {
+        assert_eq!(stage_group("centres of round 2, table"), "centres of round, table");
+        assert_eq!(stage_group("refinement round 12, probe"), "refinement round, probe");
+        assert_eq!(stage_group("unseen points, table"), "unseen points, table");
+        assert_eq!(stage_group("sigma grid"), "sigma grid");
     }
 
     #[test]

@@ -44,7 +44,10 @@ impl<'a> Bench<'a> {
             return Ok(());
         }
         let label = format!("{}: {} {} jobs", stage, jobs.len(), what);
-        let (results, times) = self.pool.run(&jobs, &label)?;
+        let (results, mut times) = self.pool.run(&jobs, &label)?;
+        for time in times.iter_mut() {
+            time.stage = format!("{}, {}", stage, what);
+        }
         self.store.absorb(&self.planner, &jobs, &results)?;
         let simulated: usize = times.iter().map(|time| time.transients).sum();
         for time in &times {

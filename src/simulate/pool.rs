@@ -38,6 +38,8 @@ pub struct JobTime {
     /// start, seconds after the first job of the process started
     pub started: f64,
     pub seconds: f64,
+    /// the stage and kind of run, such as "centres of round 2, table"; set by the bench
+    pub stage: String,
 }
 
 /// Start of the first job of this process; job start times count from it.
@@ -133,6 +135,7 @@ impl<'a> Pool<'a> {
                                     transients: simulated_transients,
                                     started,
                                     seconds: begun.elapsed().as_secs_f64(),
+                                    stage: String::new(),
                                 });
                                 results.lock().unwrap().insert(job.id.clone(), result);
                             }
