@@ -29,8 +29,11 @@ impl<'a> Bench<'a> {
 
     pub fn ensure(&mut self, stage: &str, needs: &[(Point, What)]) -> Result<()> {
         self.pass += 1;
-        let probes = self.planner.probe_jobs(needs, &self.store, &format!("probe{}", self.pass))?;
-        self.simulate(stage, "probe", probes)?;
+        // a point off the nominal grid is probed after the corners of its nominal cell
+        for round in 0..2 {
+            let probes = self.planner.probe_jobs(needs, &self.store, &format!("probe{}.{}", self.pass, round))?;
+            self.simulate(stage, "probe", probes)?;
+        }
         let jobs = self.planner.run_jobs(needs, &self.store, &format!("runs{}", self.pass))?;
         self.simulate(stage, "table", jobs)?;
         if let Some(progress) = &self.progress {

@@ -2,9 +2,10 @@ use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
 use crate::cells::{Cell, Sense};
+use crate::estimate::grid::Grid;
 use crate::simulate::deck::follows_input;
 use crate::simulate::job::{Edge, Job, JobResult, OutputEdge, Purpose, Run, BOTH, MAX_RUNS_PER_JOB, TRANSIENTS};
-use crate::simulate::thresholds::{clear_stop, probe_edge, table_edge, Thresholds};
+use crate::simulate::thresholds::{clear_stop, probe_edge, probe_edge_inside, table_edge, Thresholds};
 use crate::units::NS;
 
 /// Monte Carlo samples at each tested point.
@@ -262,27 +263,62 @@ impl Planner<'_> {
         Ok(true)
     }
 
-    /// A probe run at every point that has none yet.
+    /// A probe run at every point that has none yet. A point off the nominal grid takes
+    /// its probe's stop from the probes of the corners of the nominal grid cell that
+    /// holds it, so those corners are probed first: a point whose corners have no probe
+    /// yet gives its corners' probes in this pass and its own in the next.
     pub fn probe_jobs(&self, needs: &[(Point, What)], store: &Store, tag: &str) -> Result<Vec<Job>> {
         let mut seen = BTreeSet::new();
         let mut runs: BTreeMap<(String, usize), Vec<Run>> = BTreeMap::new();
+        let mut wanted: Vec<Point> = Vec::new();
         for (point, _) in needs {
             if store.edges(point).is_some() || !seen.insert(point.key()) {
                 continue;
             }
             let cell = self.cell(&point.cell)?;
+            match nominal_corners(cell, point)? {
+                None => wanted.push(point.clone()),
+                Some(corners) => {
+                    let missing: Vec<Point> = corners.iter().map(|(slew, load)| Point::new(&point.cell, point.arc, *slew, *load)).filter(|corner| store.edges(corner).is_none()).collect();
+                    if missing.is_empty() {
+                        wanted.push(point.clone());
+                    }
+                    for corner in missing {
+                        if seen.insert(corner.key()) {
+                            wanted.push(corner);
+                        }
+                    }
+                }
+            }
+        }
+        for point in wanted {
+            let cell = self.cell(&point.cell)?;
             let largest_kit_load = *cell.kit_loads.last().with_context(|| format!("{} has no kit load index", cell.name))?;
             if !(largest_kit_load > 0.0) {
                 bail!("{} has no positive kit load index", cell.name);
             }
-            let edge = |rising| probe_edge(self.thresholds.full_ramp(point.slew, rising), point.load, largest_kit_load);
+            let mut edges = [Edge { step: 0.0, stop: 0.0 }; 2];
+            for (index, edge) in edges.iter_mut().enumerate() {
+                let ramp = self.thresholds.full_ramp(point.slew, index == 0);
+                *edge = match nominal_corners(cell, &point)? {
+                    None => probe_edge(ramp, point.load, largest_kit_load),
+                    Some(corners) => {
+                        let mut stops = Vec::new();
+                        for (slew, load) in corners {
+                            let corner = store.edges(&Point::new(&point.cell, point.arc, slew, load)).with_context(|| format!("{} arc {}: a nominal corner of {} ns, {} pF has no probe", point.cell, point.arc, point.slew, point.load))?;
+                            stops.push(corner[index].stop);
+                        }
+                        probe_edge_inside(ramp, point.load, largest_kit_load, &stops).with_context(|| format!("{} arc {} at {} ns, {} pF", point.cell, point.arc, point.slew, point.load))?
+                    }
+                };
+            }
             runs.entry((point.cell.clone(), point.arc)).or_default().push(Run {
                 id: 0,
                 purpose: Purpose::Probe,
                 slew: point.slew,
                 load: point.load,
                 shifts: vec![0.0; cell.devices.len()],
-                edges: [edge(true), edge(false)],
+                edges,
                 transients: BOTH,
             });
         }
@@ -390,6 +426,20 @@ impl Planner<'_> {
     }
 }
 
+/// The corners of the nominal grid cell that holds a point off the nominal grid, or
+/// None for a nominal entry. A point on the edge of two cells takes the one with the
+/// smaller values.
+fn nominal_corners(cell: &Cell, point: &Point) -> Result<Option<[(f64, f64); 4]>> {
+    if cell.slews.contains(&point.slew) && cell.loads.contains(&point.load) {
+        return Ok(None);
+    }
+    let nominal = Grid { slews: cell.slews.clone(), loads: cell.loads.clone() };
+    let holder = nominal.cell_of(point.slew, point.load).with_context(|| format!("{} arc {}: the probe of a point outside the nominal grid", cell.name, point.arc))?;
+    let [s0, s1] = holder.slews;
+    let [l0, l1] = holder.loads;
+    Ok(Some([(s0, l0), (s0, l1), (s1, l0), (s1, l1)]))
+}
+
 /// Seconds to ns, for the values of a run.
 pub fn ns(values: &Values, name: &str) -> Result<f64> {
     let value = *values.get(name).with_context(|| format!("no value {}", name))?;
@@ -492,6 +542,50 @@ mod tests {
         assert!(probes[0].runs[0].edges[0].stop > START);
         probed(&mut store, &point, 8e-12);
         assert!(planner.probe_jobs(&needs, &store, "p").unwrap().is_empty());
+    }
+
+    #[test]
+    fn a_probe_off_the_nominal_grid_waits_for_its_corners_and_runs_twice_the_latest() {
+        let (cells, populations, thresholds) = setup();
+        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let point = Point::new("unit_inv", 0, 0.015, 0.0015);
+        let corners = [(0.01, 0.001), (0.01, 0.002), (0.02, 0.001), (0.02, 0.002)];
+        let needs = [(point.clone(), What::Sensitivity)];
+
+        // first the four corners of the nominal cell, then the point
+        let mut store = Store::default();
+        let first = planner.probe_jobs(&needs, &store, "p").unwrap();
+        let mut probed_at: Vec<(f64, f64)> = runs(&first).iter().map(|run| (run.1, run.2)).collect();
+        probed_at.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        assert_eq!(probed_at, corners);
+
+        // corner stops 0.4 to 1.0 ns and 1.0 to 0.4 ns, unequal, the latest on another corner for each edge
+        for order in [false, true] {
+            let mut store = Store::default();
+            for (k, (slew, load)) in corners.iter().enumerate() {
+                let k = if order { 3 - k } else { k } as f64;
+                store.edges.insert(Point::new("unit_inv", 0, *slew, *load).key(), [Edge { step: 1e-12, stop: START + (0.4 + 0.2 * k) * 1e-9 }, Edge { step: 1e-12, stop: START + (1.0 - 0.2 * k) * 1e-9 }]);
+            }
+            let second = planner.probe_jobs(&needs, &store, "p").unwrap();
+            let all = runs(&second);
+            assert_eq!(all.len(), 1);
+            assert_eq!((all[0].1, all[0].2), (0.015, 0.0015));
+            for edge in all[0].4 {
+                // twice the latest corner, 1.0 ns, unless the rule of the nominal probes is shorter
+                let wide = probe_edge(thresholds.full_ramp(0.015, true), 0.0015, 0.002).stop;
+                let bounded = (START + 2.0e-9).min(wide);
+                assert!(edge.stop >= bounded && edge.stop <= bounded + 1.37 * edge.step, "{:?}", edge);
+            }
+        }
+
+        // a nominal entry takes the rule of the nominal probes
+        let entry = [(Point::new("unit_inv", 0, 0.02, 0.002), What::Sensitivity)];
+        let probe = planner.probe_jobs(&entry, &Store::default(), "p").unwrap();
+        assert_eq!(runs(&probe)[0].4[0], probe_edge(thresholds.full_ramp(0.02, true), 0.002, 0.002));
+
+        // a point outside the nominal grid cannot be probed
+        let outside = [(Point::new("unit_inv", 0, 0.05, 0.0015), What::Sensitivity)];
+        assert!(planner.probe_jobs(&outside, &Store::default(), "p").is_err());
     }
 
     #[test]

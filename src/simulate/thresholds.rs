@@ -120,6 +120,28 @@ pub fn probe_edge(full_ramp: f64, load_pf: f64, largest_kit_load_pf: f64) -> Edg
     Edge { step, stop: clear_stop(full_ramp, stop, step) }
 }
 
+/// A probe off the nominal grid runs this many times as long as the latest table stop
+/// of the corners of the nominal grid cell that holds it, counted from the input's start.
+pub const PROBE_CORNER_MARGIN: f64 = 2.0;
+
+/// Step and stop time of a probe off the nominal grid. The output settles later as the
+/// slew and the load grow, so the corners of the nominal grid cell that holds the point
+/// bound its settling time, and their table stops already hold 1.25 times it. The stop
+/// is the shorter of that bound with its margin and the rule of `probe_edge`, because
+/// the allowance of `probe_edge` at the largest load ran two to three times as long as
+/// the output took to settle, and a probe transient cost about 2.7 times a table
+/// transient.
+pub fn probe_edge_inside(full_ramp: f64, load_pf: f64, largest_kit_load_pf: f64, corner_stops: &[f64]) -> Result<Edge> {
+    let latest = corner_stops.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    if corner_stops.is_empty() || !(latest > START && latest.is_finite()) {
+        bail!("the corners of a probe give no stop time after the input starts ({:?} s)", corner_stops);
+    }
+    let wide = probe_edge(full_ramp, load_pf, largest_kit_load_pf);
+    let bounded = START + (1.5 * full_ramp).max(PROBE_CORNER_MARGIN * (latest - START));
+    let stop = if bounded < wide.stop { clear_stop(full_ramp, bounded, wide.step) } else { wide.stop };
+    Ok(Edge { step: wide.step, stop })
+}
+
 /// Step and stop time of the table runs at a point, from its probe: the output's time
 /// between its slew thresholds (`output_transition`, before any derate) and the time
 /// at which the output last crossed 98% of its swing. The step is the least of a
@@ -267,6 +289,30 @@ mod tests {
         assert!(edge.stop >= least && edge.stop <= least + 1.37 * edge.step);
         let edge = probe_edge(31e-12, 0.001, 0.3);
         assert!((edge.step - 3.1e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn probe_inside_a_nominal_cell_runs_twice_its_latest_corner() {
+        // corners stopping 0.5 to 2.02 ns after the start, unequal, in both orders
+        let stops = [START + 0.5e-9, START + 2.02e-9, START + 1.1e-9, START + 0.9e-9];
+        let mut reversed = stops;
+        reversed.reverse();
+        for corners in [stops, reversed] {
+            let edge = probe_edge_inside(0.3e-9, 0.3, 0.3, &corners).unwrap();
+            assert!(edge.stop >= START + 4.04e-9 && edge.stop <= START + 4.04e-9 + 1.37 * edge.step, "{:?}", edge);
+            assert_eq!(edge.step, probe_edge(0.3e-9, 0.3, 0.3).step);
+        }
+        // a slow ramp runs at least one and a half ramps
+        let edge = probe_edge_inside(4e-9, 0.3, 0.3, &[START + 1e-9]).unwrap();
+        assert!(edge.stop >= START + 6e-9 && edge.stop <= START + 6e-9 + 1.37 * edge.step, "{:?}", edge);
+        // never longer than the rule of the nominal grid's probes: 1 fF of 0.3 pF allows 0.35 ns
+        let wide = probe_edge(31e-12, 0.001, 0.3);
+        let edge = probe_edge_inside(31e-12, 0.001, 0.3, &[START + 2e-9]).unwrap();
+        assert_eq!(edge, wide);
+        // corners without a stop after the start fail
+        assert!(probe_edge_inside(0.3e-9, 0.1, 0.3, &[]).is_err());
+        assert!(probe_edge_inside(0.3e-9, 0.1, 0.3, &[START]).is_err());
+        assert!(probe_edge_inside(0.3e-9, 0.1, 0.3, &[f64::NAN]).is_err());
     }
 
     #[test]
