@@ -209,8 +209,8 @@ Stages and run folder
 ``lavfwatch characterize`` runs the stages below in one process. The run folder is
 ``build/runs/STATE/``, where ``build`` is the ``--build`` folder. Nothing under
 ``build/`` is committed. Result, record and library files are written under a
-temporary name and renamed when complete. No result is reused from an earlier
-characterisation, so every characterisation simulates every run it needs.
+temporary name and renamed when complete. A transient that the result cache holds is
+taken from it, and every other transient is simulated (see Result cache).
 
 .. list-table::
    :header-rows: 1
@@ -228,17 +228,34 @@ characterisation, so every characterisation simulates every run it needs.
        paths and the mapping route, and draws its Monte Carlo population
      - ``cells.json``, ``cells/CELL/``
    * - sigma grid
-     - simulates every entry of each input's sigma grid and refines the grid at
-       the centres of its cells, or takes the grids given with ``--sigma-grid``
-     - ``grid.json``
+     - runs a probe and the nominal run at every entry of each input's sigma grid,
+       and the sensitivity runs of each output edge at the entries that the grid
+       simulates for that edge (see Index grids)
+     - ``jobs/``, ``results/``, and ``grid.json`` once the last round has run
+   * - centres of round N
+     - runs a probe, the nominal run and the sensitivity runs of the piece's edge
+       at the centre of every piece that round N looks at, and splits the pieces
+       that missed
+     - ``jobs/``, ``results/``
+   * - refinement round N
+     - simulates the entries that the splits of round N added or turned from
+       filled into simulated
+     - ``jobs/``, ``results/``
    * - unseen points
-     - runs a direct sensitivity simulation at every unseen point and at the
-       inside point
+     - runs the sensitivity runs of one output edge at the unseen point of every
+       piece of that edge and, where the tested points are decided in this state,
+       the full sensitivity runs of every arc at the inside and last-interval
+       points
      - ``jobs/``, ``results/``
    * - write
      - builds the nominal and sigma tables, writes each cell's library, reads it
-       back, judges the unseen-point gate and places the tested points
+       back and judges the unseen-point gate
      - ``lib/CORNER/CELL.lib``
+   * - worst unseen points
+     - where the tested points are decided in this state, runs the full
+       sensitivity runs of every side state at the worst unseen point of each
+       default arc, then places the tested points
+     - ``jobs/``, ``results/``, ``grid.json`` again
    * - tested points
      - runs the full-step and half-step sensitivity simulations and the Monte
        Carlo samples at every tested point
@@ -252,10 +269,17 @@ characterisation, so every characterisation simulates every run it needs.
        merged library, left out with ``--no-paths``
      - ``report/path/``, ``report/map/``, ``check.json`` again
 
-Every stage that simulates does so in one or more passes. A pass writes its jobs
-to ``jobs/`` and their results to ``results/``, and then rewrites
-``report/benchmark.json``, so a characterisation that is stopped leaves the figures
-of its finished passes.
+The centres and refinement stages repeat round by round until no piece is left to
+look at or the round limit is reached. With ``--sigma-grid`` the sigma grid stage
+simulates the given grids and no round follows. A characterisation that takes its
+tested points from a grid file, with ``--sigma-grid`` or as the after state of a
+watch, runs no worst unseen points stage and no full sensitivity runs at the inside
+and last-interval points.
+
+Each stage that simulates does so in a pass, and every round is a pass of its own.
+A pass writes its jobs to ``jobs/`` and their results to ``results/``, and then
+rewrites ``report/benchmark.json``, so a characterisation that is stopped leaves the
+figures of its finished passes.
 
 .. list-table::
    :header-rows: 1
@@ -278,16 +302,16 @@ of its finished passes.
      - the truth-table deck ``truth.sp`` with its ``.spiceinit``, and
        ``ngspice.out`` and ``ngspice.err`` of its session
    * - ``grid.json``
-     - for each cell and input the sigma grid, the refinement rounds run, the
-       number of slews and loads added, every centre looked at and the number of
-       centres that missed (see Index grids)
+     - for each cell the sigma grid record of every input and the tested points of
+       every simulated arc (see below)
    * - ``jobs/JOB/deck.sp``
      - the deck and control program of one job
    * - ``jobs/workerN/``
      - the run folder of worker N, with ``.spiceinit`` and the deck,
-       ``ngspice.out`` and ``ngspice.err`` of its last job
+       ``ngspice.out`` and ``ngspice.err`` of its last job, and during a job the
+       waveform files of the transients not yet measured
    * - ``results/JOB.json``
-     - measured values of every run of one job, in SI units
+     - measured values of every transient of one job, in SI units
    * - ``lib/CORNER/CELL.lib``
      - the library of one cell, written before the checks and removed when the
        cell misses one
@@ -303,9 +327,11 @@ of its finished passes.
        and every check item, then the cells written and left out, every planned
        chain with its cells and its timed path report, and the mapping report
    * - ``report/benchmark.json``
-     - the last stage simulated (``done`` once every stage has run), workers,
-       cores, wall time and transients, and for each cell its jobs, transients,
-       core-seconds, core-seconds a transient and wall time (see Budget)
+     - the last stage simulated (``stage``, ``done`` once every stage has run),
+       workers, cores, wall time and transients simulated, and for each cell its
+       jobs, transients simulated, transients taken from the cache
+       (``cached_transients``), core-seconds, core-seconds a transient, wall time
+       and ``stages`` (see below)
    * - ``report/path/CHAIN/``
      - for each chain timed, ``sta/`` with the chain netlist, the Tcl script, its
        path report and output, and ``spice/`` with the chain deck and its ngspice
@@ -315,14 +341,53 @@ of its finished passes.
        log, ``stat.json`` and ``mapped.v``, and ``sta/`` with the Tcl script and
        the path report
 
-Beside ``runs/``, the build folder holds ``cache/`` with one file for each run
-simulated (see Result cache), ``kits/STATE/`` with the kit tree of a state that has
-model edits, and ``diffs/BEFORE-AFTER/`` with the reports of ``diff`` and ``watch``.
+``grid.json`` holds one record for each cell, with the keys below. Slews are in ns
+and loads in pF.
 
-A run is two transients in ``report/benchmark.json``. The core time of a job is
-its wall time with the deck load included, because ngspice runs on one thread.
-``check.json`` is written before the timed paths and the mapping, again after the
-timed paths and again after the mapping.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - key
+     - holds
+   * - ``inputs``
+     - one record for each input of the cell, with ``sigma`` and ``centres``
+   * - ``sigma``
+     - the sigma grid: ``grid`` with the present ``slews`` and ``loads``,
+       ``earlier_grids`` with the grid of every earlier round (the nominal grid
+       first), ``start_round`` and ``own_rounds`` (the round whose grid this
+       state started from and the rounds it ran), ``sources`` and ``next_round``
+       (the pieces of each edge that a further round would look at)
+   * - ``sources``
+     - for the ``rise`` and the ``fall`` edge, one item for each grid entry, slew
+       by slew, with ``slew``, ``load`` and ``source``. A source is
+       ``"simulated"`` or ``{"filled": {"round": R, "cell": {"slews": [S0, S1],
+       "loads": [L0, L1]}}}``, the cell of the grid of round R whose bilinear
+       value the entry takes (round 0 is the nominal grid).
+   * - ``centres``
+     - every centre looked at in this state, with its ``round``, ``edge``
+       (``Rise`` or ``Fall``), ``slew``, ``load``, miss ratio ``ratio``, the
+       simulated ``arc`` and the ``kind`` that gave the ratio, and the centre's
+       sigma ``sigma_ps`` and the bilinear value ``bilinear_ps`` in ps
+   * - ``tested``
+     - the tested points of every simulated arc in the cell's order, each as the
+       arc's label and its list of (slew, load) points
+
+``stages`` in ``report/benchmark.json`` gives the transients and core-seconds of
+each stage, with the probes and the table runs apart (``sigma grid, probe``,
+``sigma grid, table``) and the rounds of one stage added together (``centres of
+round, table``, ``refinement round, table``).
+
+Beside ``runs/``, the build folder holds ``cache/`` with one file for each
+transient simulated (see Result cache), ``kits/STATE/`` with the kit tree of a state
+that has model edits, and ``diffs/BEFORE-AFTER/`` with the reports of ``diff`` and
+``watch``.
+
+``report/benchmark.json`` counts transients, and a run holds one or two of them
+(see Simulation engine). The core time of a job is its wall time with the deck load
+included, because ngspice runs on one thread. ``check.json`` is written before the
+timed paths and the mapping, again after the timed paths and again after the
+mapping.
 
 The deck templates, the Tcl scripts and the mapping case in ``tests/cases/map/``
 are compiled into the binary, so an edit to one of them takes effect after the
@@ -477,93 +542,94 @@ grid is 7 slews by 8 loads.
 Each input has a sigma grid, which every arc of that input shares. The nominal and
 the sigma tables of those arcs are both written on it, so the default arc takes its
 entry-by-entry largest without interpolation. The sigma grid starts as the nominal
-grid and is refined where the sigma bends. The transition sigma has narrow valleys
-where the sensitivity of one device changes sign, and bilinear interpolation between
-the entries of the nominal grid misses them.
+grid and is refined by pieces where the sigma bends. The transition sigma has narrow
+valleys where the sensitivity of one device changes sign, and bilinear interpolation
+between the entries of the nominal grid misses them.
 
-The first refinement round looks at the centre of every cell of the nominal grid. A
-later round looks only at the cells that the last round's splits made out of cells
-whose centre missed or used more than half of the split threshold. A cell whose
-centre passed with room to spare is not looked at again when a split elsewhere cuts
-it in two. A centre that passed only because a valley and a rise cancelled there is
-therefore held by the unseen-point gate alone (Design review, F3). The centre is the geometric mean of the cell's two
-slews and of its two loads, each rounded to five significant digits in the same
-way. Every arc of the input gets a direct sensitivity run there. A grid cell misses
-when, for any arc of the input and any of the four table kinds, the sigma at the
-centre differs from the bilinear value of the cell's four corners by more than half
-the sigma bound of the centre's sigma (see Checks). Every missing grid cell is split
-on both axes at its centre, worst first, and each axis gains 12 values at most over
-all rounds. The rows and columns added are then simulated at every entry.
-Refinement stops after a round that adds no value, and after three rounds at most.
+Every entry of the nominal tables is simulated, with a probe and one nominal run at
+the table step. The sigma is kept for each output edge apart: the rise edge holds
+the ``cell_rise`` and ``rise_transition`` sigma, and the fall edge the
+``cell_fall`` and ``fall_transition`` sigma. For each edge a sigma entry is either
+simulated or filled. A simulated entry has the sensitivity runs of its edge, which
+are the nominal run and one run for each device with only the transient that gives
+the edge. A filled entry takes the bilinear value of the cell of the previous
+round's grid that holds it, and an entry on the side between two cells takes the
+cell with the smaller values. Entries are filled round by round, so the corners of a
+cell are known before the entries filled from it. Every entry of the nominal grid is
+simulated for both edges.
 
-Each cell of the final grid has one unseen point, one third of the way across the
-cell on both axes in log coordinates. The refinement never simulates there, and the
-unseen-point gate checks every sigma table at these points, so it holds every cell
-of the final grid, including those that no round looked at.
+A piece of an edge is the coarsest cell of any round's grid that holds no entry
+simulated for that edge other than its four corners. The edge's tables are one
+bilinear surface on each piece, and every cell of the present grid lies in exactly
+one piece of each edge.
 
-``grid.json`` lists every centre looked at with its round, slew and load, and its
-miss ratio. The miss ratio is the difference between the centre's sigma and the
-bilinear value as a share of half the bound, the largest over the arcs and kinds of
-the input. The simulated arc and the kind that gave it are listed with it, together
-with that sigma and bilinear value in ps.
+The refinement runs in rounds. Round 1 looks at every cell of the nominal grid, for
+both edges. A later round looks at the pieces that the previous round's splits made
+or changed. The centre of a piece is the geometric mean of its two slews and of its
+two loads, each rounded to five significant digits so that a Liberty file holds it
+exactly. Every arc of the input gets a probe, the nominal run and the sensitivity
+runs of the piece's edge at the centre. The centre takes its own probe's step and
+stop, as an entry does, so its runs are the same whether the point is looked at as a
+centre or simulated as an entry, and a state gives the same values in any run order.
 
-``--sigma-grid FILE`` takes the grid of every input from a ``grid.json`` written by
-an earlier characterisation, as it is, and runs no refinement round. The file must
-hold a grid for every input of every cell characterised, and each grid must hold
-the cell's nominal grid.
+A piece misses when, for any arc of the input and either kind of its edge, the
+direct sensitivity sigma at the centre differs from the bilinear value of the
+piece's four corners by more than half the sigma bound of the centre's sigma (see
+Sigma checks). The miss ratio is that difference as a share of half the bound, the
+largest over the arcs and the two kinds, so a piece misses at a ratio above 1.
 
-sg13g2_inv_8 and sg13g2_nor2_2 were each characterised on an 8-core machine on
-2026-12-20 from a development build, the two runs at once on 3 and 5 workers, with
+The misses of both edges are taken worst first. Each adds its centre slew and its
+centre load to the grid, each only when the value lies strictly inside the piece, is
+not a grid value yet and its axis is below its limit. A split simulates five points
+of the piece for its edge, the centre and the midpoints of its four sides, also
+where they were filled entries before. Points that are not grid entries, because the
+limit kept a centre value out, are left out. A miss counts as a split when at least
+one of its points is a new entry or was filled for its edge. This is so when the miss
+added its centre values, when another miss of the round added them (the pieces of
+the two edges are often one rectangle), and when its centre lies on rows and columns
+that earlier splits filled, as it can in a handed piece. Every other
+entry that the new values add is filled from the previous round's grid, and every
+entry that was there keeps its source unless a split simulates it. The tables
+therefore change only inside the split pieces, and a split of one edge leaves the
+other edge filled at its new entries.
 
-::
+The refinement stops after a round that leaves no piece to look at, as a round that
+changes no entry does, and after four rounds at most. Each axis gains at most 24
+values over all rounds.
 
-   lavfwatch characterize states/baseline.toml --cells CELL --no-paths
+Filling keeps a split local. Simulating every entry of the new slews and loads would
+simulate a whole row and column of the grid for a valley that touches a few pieces.
+The centre alone is not enough, because a valley can cross a piece's sides away from
+its centre, so a split simulates the midpoints of the sides as well.
 
-These runs are called the runs of 2026-12-20 below. They used the earlier
-refinement rule, under which every round looked at every grid cell whose centre had
-not been looked at before, and refined the sigma grids as follows.
+Each piece of each edge has one unseen point, one third of the way across the piece
+on both axes in log coordinates, from its smallest slew and load. The refinement
+looks only at centres and simulates only entries, so it never simulates there. The
+unseen-point gate checks the edge's sigma tables at these points (see Sigma checks),
+so it holds every piece, including those that no round looked at. No value of an
+unseen point enters a table. ``grid.json`` records the sigma grid of every input
+with the source of every entry and every centre looked at (see Stages and run
+folder).
 
-.. list-table::
-   :header-rows: 1
+``--sigma-grid FILE`` takes the sigma grids and the tested points of every cell
+from a ``grid.json`` written by an earlier characterisation, as they are. Their
+entries are simulated as their sources say, no refinement round runs, and the tested
+points are not chosen again. The file must hold a grid for every input of every cell
+characterised and for no other input, each grid must hold the cell's nominal grid,
+and the tested points must be given for every simulated arc of the cell, by its label
+and in the cell's order. Each grid record is checked when the file is read. The grid
+of every round must hold the grid of the round before it and end at the same values,
+the rounds run and the values added must lie within the limits, and every filled
+entry must name the cell of the grid of the round before the one that added it.
 
-   * - cell
-     - input
-     - sigma grid
-     - slews added
-     - loads added
-     - rounds
-   * - sg13g2_inv_8
-     - A
-     - 17 by 20
-     - 10
-     - 12
-     - 3
-   * - sg13g2_nor2_2
-     - A, B
-     - 19 by 20 each
-     - 12 each
-     - 12 each
-     - 3
-
-The two rules were compared on sg13g2_nor2_2 alone on the same machine on
-2026-12-20, one run with a development build of each, with
-
-::
-
-   lavfwatch characterize states/baseline.toml --cells sg13g2_nor2_2 --no-paths --jobs 7
-
-These runs are called the nor2_2 comparison runs below. Both rules gave the same 19
-by 20 grids on both inputs, and the checks gave the same results (see Checks). The
-earlier rule looked at 398 centres of input A and 422 of input B, the present rule
-at 110 and 118. In both runs the same 22 centres of input A and 24 of input B
-missed. Of the 22 in input A, 16 lay on the fall_transition sigma along a diagonal
-valley that runs from about 0.24 ns and 0.05 pF to slews of 1.4 ns to 1.8 ns at
-loads of 0.23 pF to 0.28 pF. At its worst centre (1.78 ns and 0.232 pF) that sigma
-read 0.78 ps against 1.43 ps interpolated from the cell's corners. Five misses lay
-on the rise_transition sigma at 0.90 ns and 1.78 ns, and one on cell_fall. A split
-along a diagonal valley adds a slew and a load at once, so the grid reaches its 12
-added values on both axes. This manual records no run of the present rule on the
-other five cells.
+The after state of a watch starts from the before state's ``grid.json``, with its
+grids, the source of every entry and the tested points. It then runs a refinement of
+its own, with its own four rounds and 24 added values an axis, counted from the
+handed grids. Its round 1 looks at every handed piece of both edges, because a model
+change can move a valley of the transition sigma into a piece that passed in the
+before state. Its splits add entries that the before state lacks and may simulate
+entries that the before state filled. Its tested points stay those of the before
+state. A state characterised alone decides its own grid.
 
 
 Local variation model
@@ -604,10 +670,14 @@ Simulation engine
 -----------------
 
 A job is one deck and one control program for one simulated arc of one cell. A run
-is one slew, load and set of device shifts of that arc. It is simulated as two
+is one slew, load and set of device shifts of that arc. It is simulated as one or two
 transients, each from its own DC operating point. In the first transient the input
 rises and in the second it falls, and each transient has its own largest step and
-stop time.
+stop time. Probes, nominal runs, full sensitivity runs, half-step runs and Monte
+Carlo samples hold both transients. The sensitivity runs of one output edge, at a
+centre, at an unseen point or at an entry simulated for that edge alone, step each
+device in a run of one transient, the one that gives that edge, and their nominal run
+holds both.
 
 The deck is rendered from ``templates/arc.sp``. It contains the title line,
 ``.lib cornerMOSlv.lib CORNER``, the bench copy of the subcircuit, ``.temp`` with
@@ -620,24 +690,36 @@ single-copy run in the fifth digit (Design review, V6), and a run must give the
 same values in any job.
 
 Each job runs in one ngspice session, so its deck is loaded once. The control
-program sets ``num_threads=1``, runs one operating point and then prints the option
-block with ``option``, because the deck's options are in force only once an
-analysis has run. The run values are set up as vectors (``run_id``, ``run_load``,
-``run_rise`` and ``run_fall`` for the two full ramps, ``run_step_rise``,
-``run_stop_rise``, ``run_step_fall`` and ``run_stop_fall``, and one
-``shift_DEVICE`` for each device), one element to a line, because ngspice cuts a
-long ``compose`` line short. Every vector holds at least two elements, because
-ngspice takes a vector of one element for a scalar.
+program sets ``num_threads=1`` and ``filetype=binary``, runs one operating point and
+then prints the option block with ``option``, because the deck's options are in
+force only once an analysis has run. The run values are set up as vectors
+(``run_id``, ``run_load``, ``run_with_rise`` and ``run_with_fall`` for the
+transients that each run holds, ``run_rise`` and ``run_fall`` for the two full
+ramps, ``run_step_rise``, ``run_stop_rise``, ``run_step_fall`` and
+``run_stop_fall``, and one ``shift_DEVICE`` for each device), one element to a
+line, because ngspice cuts a long ``compose`` line short. Every vector holds at
+least two elements, because ngspice takes a vector of one element for a scalar. The
+ramp, step and stop of a transient that a run does not hold read zero, so the deck of
+a run of one transient does not depend on the other transient's edge.
 
 A loop then takes the runs in turn. It sets the load and every shift source with
-``alter``. For each transient it sets the input pulse, which starts its ramp at
-20 ps, runs ``tran`` with the transient's largest step as print step and largest
-step, takes the measurements with ``meas`` and destroys the transient's vectors.
-Every ``tran`` computes its own operating point with the input at its starting
-level. After the second transient the run prints one tagged line with the ten
-measured values, for a negative_unate arc::
+``alter``. For each transient that the run holds it sets the input pulse, which
+starts its ramp at 20 ps, and runs ``tran`` with the transient's largest step as
+print step and largest step. It then writes the output waveform into the worker's
+folder with ``write wave.ID.T v(OUT)``, integrates the input source's current over
+the ramp with ``meas``, prints one tagged line and destroys the transient's vectors.
+ID is the run's number in the job, and T is 0 for the transient in which the input
+rises and 1 for the one in which it falls. Every ``tran`` computes its own operating
+point with the input at its starting level. The tagged lines of one run are::
 
-   lavf RUN_ID cell_fall=V fall_transition=V rise_current=V fall_settle=V fall_level=V cell_rise=V rise_transition=V fall_current=V rise_settle=V rise_level=V
+   lavf RUN_ID 0 rise_current=V
+   lavf RUN_ID 1 fall_current=V
+
+The bench reads each waveform file as the tagged line of its transient arrives,
+takes the transient's delay, transition, settle time and final level from it (see
+Measurements) and deletes it. ngspice's output reaches the bench in blocks, well
+after the transient that it reports, so each transient writes a file of its own. No
+waveform is kept.
 
 A rest between the two edges is no substitute for the second operating point. In
 sg13g2_nor2_2 the pmos stack node settles over nanoseconds, long after the output,
@@ -650,10 +732,13 @@ Passes and jobs
 ~~~~~~~~~~~~~~~
 
 The bench simulates in passes. A pass is given the points it needs and what each
-point needs: the sensitivity runs (the nominal run and one run for each device
-stepped by its sigma), the same at half the step, or the 200 Monte Carlo samples.
-It first runs a probe at every grid entry that has none, and then every run that
-the characterisation does not hold yet, so a point that two stages need is
+point needs. This is one nominal run (an entry whose sigma is filled for both
+edges), the sensitivity runs of one output edge, the sensitivity runs of both edges
+(the nominal run and one run for each device stepped by its sigma), the same at half
+the step, or the 200 Monte Carlo samples. The pass first runs a probe at every point
+that needs one and has none (see Step and stop time), and then every transient that
+the characterisation does not hold yet. The transients that several needs ask of one
+run are simulated in one run, so a point that two stages or both edges need is
 simulated once.
 
 The runs of a pass are cut into jobs of one simulated arc each. The job size is the
@@ -661,25 +746,25 @@ pass's run count divided by twice the worker count, rounded up, and at most
 ``--job-size``, whose default and largest value is 400 runs. Jobs are named
 ``CELL.arcK.probeN.P`` and ``CELL.arcK.runsN.P``, where K indexes the cell's
 simulated arcs in ``cells.json``, N counts the passes and P the jobs of the arc in
-the pass.
+the pass. ``report/benchmark.json`` counts the probes and the table runs of a pass
+under the name of its stage.
 
 Step and stop time
 ~~~~~~~~~~~~~~~~~~
 
-The probe of a grid entry is a nominal run whose step follows the input ramp alone
-and whose stop leaves the output time to settle at any load of the kit index. Its
-output edges set the step and stop time of every other run at that entry, for each
-transient separately. A point off the grid (a centre, an unseen point or a tested
-point between entries) takes no probe. It takes the shortest step and the latest
-stop of the four corners of its grid cell, edge by edge, because the output
-transition and the settling time grow with slew and load. The level check of every
-run holds a point that settles later than its corners. A centre that a refinement
-round turns into a grid entry is probed and simulated again as an entry, so that a
-refined grid and the same grid given with ``--sigma-grid`` hold the same values. Probes at every point cost
-19% of the integration steps of the nor2_2 run of 2026-12-20, most of them at
-centres and unseen points. In the table below, the ramp is the transient's full input
-ramp, the output transition is the time between the output's slew thresholds in the
-probe, and the settle time is the probe's last crossing of 98% or 2% of the supply.
+The probe of a point is a nominal run whose step follows the input ramp alone and
+whose stop leaves the output time to settle at any load of the kit index. Its output
+edges set the step and stop time of every other run at that point, for each
+transient separately. Every grid entry and every centre looked at has a probe. A
+point between the entries of the sigma grid (an unseen point, or a tested point off
+the grid) takes no probe. It takes the shortest step and the latest stop of the four
+corners of the present grid's cell that holds it, edge by edge, because the output
+transition and the settling time grow with slew and load. A point on the side
+between two cells takes the cell with the smaller values. The level check of every
+run holds a point that settles later than its corners. In the table below, the ramp
+is the transient's full input ramp, the output transition is the time between the
+output's slew thresholds in the probe, and the settle time is the probe's last
+crossing of 98% or 2% of the supply.
 
 .. list-table::
    :header-rows: 1
@@ -689,10 +774,10 @@ probe, and the settle time is the probe's last crossing of 98% or 2% of the supp
      - largest step
      - stop time
    * - probe
-     - the smaller of ramp / 10 and 5 ps
+     - the smaller of ramp / 10 and 10 ps
      - 20 ps + 1.5 ramp + 0.3 ns + 15 ns times the load over the largest kit load
    * - nominal and sensitivity
-     - the smallest of ramp / 10, output transition / 20 and 5 ps
+     - the smallest of ramp / 10, output transition / 20 and 10 ps
      - 20 ps + the larger of the ramp and 1.25 (settle time - 20 ps)
    * - half-step and Monte Carlo
      - half the step of the sensitivity runs
@@ -704,20 +789,22 @@ equal steps from the ramp's end, and a stop on that grid left a last step of
 6e-24 s that failed with "Timestep too small" (a probe of sg13g2_inv_8 at 1.263 ns
 and 0.864 pF with a 5 ps step). The fraction of 0.37 stays clear of the grid at half
 and a quarter of the step too. A deck is refused when a step lies outside 0.1 ps to
-5 ps.
+10 ps.
 
 The limits come from the following runs.
 
 * With 6 ns in place of the 15 ns of the probe stop, a probe of sg13g2_o21ai_1 at
   18.6 ps and 0.18 pF ended with its rising output, pulled up through two series
   pmos, still 2.05% short of its rail.
-* The 5 ps cap was set at sg13g2_inv_8 2.5074 ns and 1 fF. With a 10 ps cap, the
-  bench's step there was 9.3 ps and the half-step check missed, with a rise
-  transition sigma of 0.267 ps against 0.038 ps at 4.65 ps. A deck of the same
-  nominal and stepped runs at fixed steps (2026-12-20) read 0.158 ps at 10 ps,
-  0.055 ps at 5 ps, 0.081 ps at 2.5 ps, 0.073 ps at 1.25 ps and 0.074 ps at
-  0.625 ps, so the sigma moves by up to 0.1 ps at 10 ps and by about 0.02 ps at
-  5 ps.
+* The 10 ps cap relies on the cubic crossings (see Measurements). At sg13g2_inv_8
+  2.5074 ns and 1 fF, where the rule gives 9.31 ps, the fall and rise transition
+  sigma read 0.0948 ps and 0.0659 ps, against 0.0943 ps and 0.0750 ps at 0.5 ps
+  and finer steps. Both differences lie well inside a quarter of the 0.3 ps floor.
+  The cap brings a transient to 0.61 to 0.63 of its time at a 5 ps cap with linear
+  crossings. Run side by side on one worker for 21 runs each, a transient of
+  sg13g2_nor2_2 A at 0.4112 ns and 0.07683 pF took 0.030 s at steps of 8.75 ps and
+  10 ps against 0.048 s at 5 ps, and one of sg13g2_inv_8 at 2.5074 ns and 1 fF took
+  0.043 s against 0.071 s.
 * A step of a twelfth of the output transition left 0.08 ps of step error in the
   fall transition sigma of sg13g2_nor2_2 at 0.3294 ns and 8 fF, more than a quarter
   of the 0.3 ps floor, so the step is at most a twentieth.
@@ -725,7 +812,11 @@ The limits come from the following runs.
 A sensitivity is the difference of two runs, so it is more sensitive to the step
 than the value itself. The half-step check of every tested point (see Checks)
 measures what the step leaves, and the Monte Carlo runs take half the step so that
-the Monte Carlo check sees a step error too.
+the Monte Carlo check sees a step error too. The test
+``second_simulation::step_rule_against_a_fine_step`` runs sg13g2_inv_8 at
+0.0186 ns and 1 fF at its rule steps of 0.286 ps and 0.360 ps and again at 0.1 ps.
+Its sensitivity sigma must agree within a quarter of the 0.3 ps floor for every
+kind, and it agreed within 0.0001 ps.
 
 Workers and output
 ~~~~~~~~~~~~~~~~~~
@@ -738,58 +829,89 @@ share the workers' folders and the state's kit tree. A lock whose process is gon
 taken over. It then removes the outputs of any earlier run of the state (state.json,
 cells.json, check.json, grid.json, ``lib/``, ``report/``, ``results/`` and
 ``jobs/``), so that a run stopped part way leaves no earlier tables beside its own
-state. ``report/benchmark.json`` gives for each cell the runs taken from the cache,
-and ``lavfwatch benchmark`` refuses a run that took any, because its cost is not
-that of a characterisation. After the
-first failed job no further job is started, and the error names the cell, the arc
-with its side state, the job, the run and the run folder. A progress bar on
-standard error counts finished runs. The bench sets no time limit, and ngspice's
-iteration limits bound every run.
+state. A grid file given with ``--sigma-grid`` is read before, so it may lie in the
+run folder. ``report/benchmark.json`` gives for each cell the transients taken from
+the cache, and ``lavfwatch benchmark`` refuses a run that took any, because its cost
+is not that of a characterisation. After the first failed job no further job is
+started, and the error names the cell, the arc with its side state, the job, the run
+and the run folder. A progress bar on standard error counts finished transients. The
+bench sets no time limit, and ngspice's iteration limits bound every run.
 
-The output parser is strict. Every line of standard output must be a tagged line, a
-line of the option block, an analysis temperature line or one of a fixed list of
+The output parser is strict. Every line of standard output must be a tagged line of
+one transient, a line ``binary raw file "wave.ID.T"`` that reports a waveform file,
+a line of the option block, an analysis temperature line or one of a fixed list of
 known ngspice messages. Standard error may hold only the two notes of dynamic gmin
-stepping. The job fails on any of the following:
+stepping. Waveform files that a failed job left in a worker's folder are deleted
+before its next job starts. The job fails on any of the following:
 
 * any other line, or a non-zero exit status
-* a tagged line with a missing, non-numeric or non-finite value, or a run printed
-  twice
+* a tagged line that names no transient, with a missing, non-numeric or
+  non-finite value, or a transient printed twice
+* a waveform file without its tagged line, a tagged line without its waveform file,
+  a waveform file written twice or left in the folder after the session
+* a waveform file that is not a real transient plot of time and the output
+  voltage, that holds a value that is not finite or a time that does not increase,
+  or whose measurements fail (see Measurements)
 * a state option that is missing from the printed block or not at its requested
   value, since ngspice ignores a misspelt option without a word
 * an analysis at another temperature than the state's
-* a run of the job that is missing or lacks a measurement, or a printed run that
-  the job does not hold
+* a transient of the job that is missing or lacks a measurement, or a printed
+  transient that the job does not hold
 
 No failed run gets a default value.
 
 Result cache
 ~~~~~~~~~~~~
 
-Every run that passes its job's checks is kept in ``BUILD/cache``, one file a run
-holding the values that ngspice printed for it. The file is named by the run's key,
-the SHA-256 of the deck and control program that would simulate that run alone and
-of everything outside the deck that can change its numbers:
+Every transient that passes its job's checks is kept in ``BUILD/cache``, one file a
+transient, holding what the bench measured and ngspice printed for it. The file is
+named by the transient's key, the SHA-256 of the following:
 
+* the deck and control program that would simulate that transient alone, in a run
+  of one transient
 * the ngspice version, ``PDK_ROOT`` and ``PDK``
 * the fingerprint's hash of every file of the models folder, cornerMOSlv.lib
   included, of the .spiceinit and of every OSDI binary
+* the measurement thresholds and ``slew_derate_from_library`` of the header, the 2%
+  settle band and the 20 ps start of the input ramp
+* the interpolation of the transient's crossings, cubic or linear
+* a hash of the text of the bench's crossing module, which reads the waveform files
+  and takes the measurements
+* a version of the key, raised when a cached value changes its meaning outside the
+  deck
 
-Before a job starts, each of its runs is looked up by key. A job whose runs are all
-held is not simulated, and the rest of a job is simulated as one deck. Cached values
-go through the same checks and unit conversions as fresh ones, and the job's result
-file is written as if every run had been simulated. The step rule is part of the
-deck, so a changed step misses the cache. A model file edited in place under the
-same ``PDK_ROOT`` misses it too (``tests/cache.rs`` edits a ``.param`` of the mos_tt
-section of a copied cornerMOSlv.lib and finds every run simulated again).
+Before a job starts, each of its transients is looked up by key. A job whose
+transients are all held is not simulated, and the rest of a job is simulated as one
+deck, each run with the transients that the cache lacks. Cached values go through
+the same checks and unit conversions as fresh ones, and the job's result file is
+written as if every transient had been simulated. The step rule is part of the deck,
+so a changed step misses the cache. A model file edited in place under the same
+``PDK_ROOT`` misses it too (``tests/cache.rs`` edits a ``.param`` of the mos_tt
+section of a copied cornerMOSlv.lib and finds every transient simulated again).
 
-Keys are per run and not per job, so a rerun with another worker count, job size
-or cell selection finds the runs it shares with an earlier run. This relies on a
-run giving the same values in any job, which CI checks on sg13g2_inv_8 (see Common
-random numbers). A characterisation that was stopped part way and started again
-simulates only the runs without a result, because each job's runs are filed as the
-job ends. ``--no-cache`` reads no cached run and still files the new ones. The
-benchmark counts only the transients simulated, and each pass reports how many of
-its runs came from the cache.
+The crossings are taken by the bench and not in the deck, so a change of a
+threshold or of the crossing code leaves every deck as it is and changes the key
+instead. The test ``cache::a_changed_threshold_is_simulated_again`` moves
+``output_threshold_pct_fall`` from 50% to 45%. The deck stayed the same, the key
+changed, every transient was simulated again, and ``cell_fall`` moved from
+101.629 ps to 107.515 ps.
+
+A transient has one key whether its run holds the other transient or not, so the
+sensitivity runs of one edge are answered by runs of both. The test
+``cache::a_transient_alone_matches_it_beside_the_other`` checks that a run of one
+transient gives the values of that transient in a run of two, bit for bit. Values
+are stored as text in Rust's shortest exact form and not as JSON numbers, because
+serde_json read 933 of 2,000 random doubles back one unit in the last place off,
+and a table step taken from a cached probe then differs from a fresh one.
+
+Keys are per transient and not per job, so a rerun with another worker count, job
+size or cell selection finds the transients it shares with an earlier run. This
+relies on a transient giving the same values in any job, which CI checks on
+sg13g2_inv_8 (see Common random numbers). A characterisation that was stopped part
+way and started again simulates only the transients without a result, because each
+job's transients are filed as the job ends. ``--no-cache`` reads no cached transient
+and still files the new ones. The benchmark counts only the transients simulated,
+and each pass reports how many of its transients came from the cache.
 
 
 Measurements
@@ -807,7 +929,8 @@ between the thresholds, for the rising and the falling ramp separately. The inpu
 rises from 0 to vdd in the first transient and falls in the second, so a
 negative_unate arc sees its output fall in the first.
 
-Each transient gives the measurements of its output edge.
+Each transient gives the measurements of its output edge. The bench takes them from
+the transient's waveform file, except the input current, which ngspice integrates.
 
 .. list-table::
    :header-rows: 1
@@ -816,24 +939,75 @@ Each transient gives the measurements of its output edge.
    * - measurement
      - taken as
    * - ``cell_rise``, ``cell_fall``
-     - from the input crossing its input threshold to the output crossing its
-       output threshold
+     - from the input crossing its input threshold to the output's first crossing
+       of its output threshold in the direction of its edge
    * - ``rise_transition``, ``fall_transition``
-     - the output between its lower and upper slew thresholds, divided by
-       ``slew_derate_from_library`` as the Liberty table holds it
+     - between the output's first crossings of its lower and upper slew thresholds
+       in the direction of its edge, divided by ``slew_derate_from_library`` as the
+       Liberty table holds it
    * - ``rise_current``, ``fall_current``
      - the integral of the input source's current over the rising or the falling
        ramp, which is the charge into the switching input with its sign reversed
    * - ``rise_settle``, ``fall_settle``
-     - the last time the output crosses 98% of vdd when it rises, or 2% of vdd
-       when it falls
+     - the last crossing, in either direction, of 98% of vdd by a rising output or
+       of 2% of vdd by a falling one
    * - ``rise_level``, ``fall_level``
-     - the output level one largest step before the stop time
+     - the output level at the stop time, the last sample of the waveform
 
-A run fails when the output level one step before the stop is not within 2% of vdd
-of its final rail, when a transition is not positive, or when the input charge has
-the wrong sign on either ramp. A failed run is never patched. The settle times of
-the probe set the stop times of the other runs at its point.
+The delay and transition crossings of every table run (nominal, sensitivity,
+half-step and Monte Carlo) are cubic. Time is taken as a cubic of voltage through the
+two samples on each side of the crossing, and the crossing is its value at the
+threshold. The delay and transition crossings of a probe, and every settle crossing,
+are linear, on a straight line between the two samples on either side. The input
+crossing is exact, because the ramp is straight, and it is computed from the ramp. A
+cubic crossing fails its run when it lacks two samples on either side, when its four
+samples are not strictly monotone, or when it falls outside the interval between
+its two middle samples.
+
+A linear crossing moves with the time points that ngspice chooses, and a
+sensitivity, the difference of two runs, sees that movement. On a logistic edge
+sampled at 10 ps, with 83 ps from 20% to 80%, the unit test
+``cubic_crossing_of_a_logistic_edge_beats_linear_interpolation`` finds linear
+crossings off by up to 0.25 ps at 20% and 80% and cubic ones by about 0.02 ps. A
+probe's step follows the input ramp alone and leaves one or two samples on a fast
+output edge, and near the rail the output flattens and bends where the ramp ends.
+A cubic can swing out of its interval in both places, so probes and settle
+crossings are linear. Neither value enters a table, because the probe sets only the
+step and stop of the table runs, and the settle time only the stop.
+
+The test ``second_simulation::nor2_2_cubic_crossings_at_the_rule_step_match_a_fine_step``
+simulates sg13g2_nor2_2 A with B = 0 at 18.6 ps and 1 fF through the bench, at its
+rule steps of 0.531 ps and 1.001 ps, and a hand deck of the same two edges measured
+by ``meas`` at a 0.1 ps step. Every bench value must lie within 0.05 ps of the fine
+step, a tolerance fixed before the run.
+
+.. list-table:: sg13g2_nor2_2 A with B = 0, 18.6 ps, 1 fF, values in ps
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - measurement
+     - bench, cubic, rule step
+     - ``meas``, 0.1 ps
+   * - ``cell_fall``
+     - 19.7705
+     - 19.7717
+   * - ``fall_transition``
+     - 10.3411
+     - 10.3384
+   * - ``cell_rise``
+     - 35.1554
+     - 35.1563
+   * - ``rise_transition``
+     - 19.9299
+     - 19.9294
+
+At the rule step, ``meas`` read 10.3492 ps for the fall transition and 19.9331 ps
+for the rise transition.
+
+A run fails when the output level at the stop time is not within 2% of vdd of its
+final rail, when a crossing cannot be taken, when a transition is not positive, or
+when the input charge has the wrong sign on its ramp. A failed run is never patched.
+The settle times of the probe set the stop times of the other runs at its point.
 
 Input pin capacitance is the charge into the pin over its full ramp divided by
 vdd, for the rising and the falling ramp separately. It is taken from the nominal
@@ -858,8 +1032,9 @@ one output edge, and e_i is the unit vector of device i.
      - runs a point
      - sigma
    * - sensitivity
-     - every entry of the sigma grids, every centre that the refinement looks at,
-       every unseen point and every tested point
+     - every simulated entry of the sigma grids, every centre that the
+       refinement looks at and every unseen point, each for the output edge that
+       needs it, and every tested point for both edges
      - n + 1
      - sqrt of the sum over i of g_i squared, with g_i = D(e_i) - D(0)
    * - Monte Carlo
@@ -889,35 +1064,53 @@ name, its device names and the sample count, so every job split and run order se
 the same samples. Its SHA-256 is written to ``check.json``. The Monte Carlo sigma
 uses the sample count less one as divisor, and a value of exactly zero fails.
 
-Each point costs the following runs, each of two transients.
+Each point costs the following transients, for a cell of n devices. A probe, a
+nominal run, a half-step run and a Monte Carlo sample are two transients each.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 60
 
    * - point
-     - runs
-   * - grid entry, centre looked at, unseen point
-     - a probe and n + 1 sensitivity runs
+     - transients
+   * - grid entry with its sigma filled for both edges
+     - 4, a probe and the nominal run
+   * - grid entry simulated for one edge, centre looked at for one edge
+     - 4 + n, a probe, the nominal run and one transient for each device
+   * - grid entry simulated for both edges, centre looked at for both edges
+     - 4 + 2n
+   * - unseen point of one edge
+     - 2 + n, the nominal run and one transient for each device, with no probe
    * - tested point
-     - a probe and n + 1 sensitivity runs, n + 1 sensitivity runs at half the
-       step and 200 Monte Carlo samples at half the step
+     - 404 + 4n, the nominal run and n runs for the devices at the full step and
+       at half the step, and 200 Monte Carlo samples, with a probe only where the
+       point is a grid entry
 
-A tested point on a grid entry shares the entry's probe and sensitivity runs.
+A point that several needs reach simulates each transient once. A centre that a
+split turns into an entry keeps its probe and runs, and a tested point on a grid
+entry shares the entry's probe and sensitivity runs.
 
 
 Tested points
 -------------
 
-Monte Carlo runs at the tested points of each input. The worst side state of the
-input, the one whose nominal delay (the larger of ``cell_rise`` and ``cell_fall``)
-is largest at the inside point, gets all five points below. Every other side state
-gets the inside point, and also each of the other four points where its direct
-sensitivity sigma is the largest of the input's states for at least one kind,
-because the default table takes its value there from that state (Design review,
-F1). The side state of the worst unseen item gets Monte Carlo at that point as well
-(F2). The points are defined by value. On an axis of the kit
-index with k values v_0 to v_k-1, m is the integer part of k / 2.
+Monte Carlo runs at the tested points of each input. The tested points are decided
+in the state that decides the sigma grid, after its unseen-point gate, and are
+written into ``grid.json``. A characterisation given the grids with ``--sigma-grid``
+and the after state of a watch take them from ``grid.json`` as they are, so both
+states of a watch run Monte Carlo at the same points.
+
+The worst side state of the input, the one whose nominal delay (the larger of
+``cell_rise`` and ``cell_fall``) is largest at the inside point, gets all five
+points below. Every other side state gets the inside point, and also each of the
+other four points where its direct sensitivity sigma is the largest of the input's
+states for at least one kind, because the default table takes its value there from
+that state (Design review, F1). The side state of the worst unseen item gets Monte
+Carlo at that point as well (F2). Every side state has full sensitivity runs at the
+inside, last-interval and worst unseen points before the points are placed, and the
+fastest and slowest points are entries of the nominal grid, which are simulated for
+both edges. The points are defined by value. On an axis of the kit index with k
+values v_0 to v_k-1, m is the integer part of k / 2.
 
 .. list-table::
    :header-rows: 1
@@ -942,22 +1135,25 @@ index with k values v_0 to v_k-1, m is the integer part of k / 2.
      - smallest load
    * - worst unseen
      - the slew of the unseen point with the largest error against its limit,
-       over every written arc of the input and the four kinds
+       over every written arc of the input and output and both edges, the
+       last-interval point left out
      - the load of the same point
 
-The last-interval point is also the unseen point of the sigma grid's last cell. The
-characterisation fails unless it lies inside the last interval on both axes. The
-fastest and slowest points are grid entries at the smallest load, where the output
-edge is shortest for the fastest and the slowest input. A point that appears twice
-in the list, such as a worst unseen point in the last cell, is kept once.
+The last-interval point lies one third into the last cell of the sigma grid. Where
+that cell is a piece of its own, the point is also the piece's unseen point, and the
+worst unseen point is taken among the others. The characterisation fails unless the
+last-interval point lies inside the last interval on both axes. The fastest and
+slowest points are grid entries at the smallest load, where the output edge is
+shortest for the fastest and the slowest input. A point that appears twice in the
+list is kept once.
 
 Every tested point gets a full-step sensitivity simulation, the same at half the
-step, and the 200 samples of the cell's population at half the step. Each run gives
-both output edges, so every sample serves all four kinds.
+step, and the 200 samples of the cell's population at half the step. Each of these
+runs holds both transients, so every sample serves all four kinds.
 
 The inside, fastest and slowest points follow from the kit index alone. The
-last-interval and worst unseen points follow from the sigma grid and the gate, and
-``check.json`` lists every tested point of every simulated arc.
+last-interval and worst unseen points follow from the sigma grid and the gate.
+``grid.json`` and ``check.json`` list every tested point of every simulated arc.
 
 .. list-table::
    :header-rows: 1
@@ -990,9 +1186,8 @@ process, temperature and voltage in the kit's order. After these come
 ``voltage_map`` lines for VDD and VSS, the default ``operating_conditions`` group,
 and every ``lu_table_template`` of the kit. A template is added for each table size
 that the kit lacks, named after the kit's delay template with the size replaced
-(``TIMING_DELAY_17x20ds1`` for the sigma grid of sg13g2_inv_8 in the runs of
-2026-12-20), because ABC stops on an assertion when a table's index length differs
-from that of its template.
+(``TIMING_DELAY_7x8ds1`` for a grid of 7 slews by 8 loads), because ABC stops on
+an assertion when a table's index length differs from that of its template.
 
 Each cell contains the following:
 
@@ -1047,9 +1242,10 @@ sigma bound is taken from the reference::
      - the Monte Carlo sigma of the arc's side states simulated at the point
      - every tested point of the arc's side states
    * - ``unseen``
-     - every sigma table of every written arc
-     - the direct sensitivity sigma of the arc's side states at the point
-     - every unseen point of the input's sigma grid
+     - the two sigma tables of each output edge of every written arc
+     - the direct sensitivity sigma of that edge of the arc's side states at the
+       point
+     - the unseen point of every piece of that edge of the input's sigma grid
    * - ``half_step``
      - the sensitivity sigma of the table runs' step
      - the sensitivity sigma at half that step, within a quarter of the bound
@@ -1058,16 +1254,17 @@ sigma bound is taken from the reference::
 A conditional arc is judged against the reference of its own side state. A default
 arc is judged against the largest reference, kind by kind, among its side states
 simulated at the point. The written tables are read back from the cell's Liberty
-file and interpolated bilinearly at the point, as OpenSTA reads them. Every check
-covers the four kinds ``cell_rise``, ``cell_fall``, ``rise_transition`` and
-``fall_transition``. An item with a sigma of exactly zero on either side fails,
-because it means that no shift source acted. A point without a reference fails the
-characterisation.
+file and interpolated bilinearly at the point, as OpenSTA reads them. The Monte
+Carlo and half-step checks cover the four kinds ``cell_rise``, ``cell_fall``,
+``rise_transition`` and ``fall_transition`` at every point, and the unseen-point
+gate covers the two kinds of the edge whose piece holds the point. An item with a
+sigma of exactly zero on either side fails, because it means that no shift source
+acted. A point without a reference fails the characterisation.
 
 The Monte Carlo check measures the error of the sensitivity estimator and of the
 interpolation at the tested points. The unseen-point gate holds the tables against a
 direct simulation between their entries, where the transition valleys lie, and it
-reaches every grid cell that Monte Carlo does not. The half-step check measures the
+reaches every piece that Monte Carlo does not. The half-step check measures the
 error that the step leaves in a sensitivity.
 
 ``check.json`` holds one list of items for each cell. Each item holds the check,
@@ -1082,30 +1279,6 @@ A cell with a failed item of any check is left out. Its ``CELL.lib`` and
 ``check.json`` lists it under ``left_out``. The characterisation then fails unless
 ``signoff/pending`` holds a row ``NAME:liberty:CELL/CORNER/present`` for the cell.
 
-In the runs of 2026-12-20 and in both nor2_2 comparison runs (see Index grids)
-every item passed. The worst error is given as a share of its limit.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - cell and run
-     - Monte Carlo items
-     - unseen-point items
-     - half-step items
-   * - sg13g2_inv_8, runs of 2026-12-20
-     - 16 of 16, worst 0.60
-     - 1216 of 1216, worst 0.38
-     - 20 of 20, worst 0.35
-   * - sg13g2_nor2_2, runs of 2026-12-20
-     - 40 of 40, worst 0.53
-     - 2736 of 2736, worst 0.64
-     - 40 of 40, worst 0.28
-   * - sg13g2_nor2_2, each nor2_2 comparison run
-     - 40 of 40, worst 0.52
-     - 2736 of 2736, worst 0.64
-     - 40 of 40, worst 0.28
-
 Conditional arcs
 ~~~~~~~~~~~~~~~~
 
@@ -1115,9 +1288,10 @@ state. It builds sg13g2_o21ai_1 and has the bench simulate the B1 arc whose ``wh
 is ``A1&!A2`` at 0.0966 ns and 0.0234 pF. It then runs the hand deck
 ``tests/cases/second_simulation/o21ai_1_b1.sp``, one B1 edge of the kit netlist from
 its operating point with the bench's step and stop time, once for each of the three
-side states of B1. The bench's delays must lie within 0.02 ps of the hand deck of
-their own side state and further than that from both others, so a swapped condition
-fails the test. When the test was added (commit c10c864) it printed the following
+side states of B1. The hand deck writes its output waveform, and its delays are
+taken from it with the bench's cubic crossing. The bench's delays must lie within
+0.02 ps of the hand deck of their own side state and further than that from both
+others, so a swapped condition fails the test. When the test was added (commit c10c864) it printed the following
 delays in ps.
 
 .. list-table::
@@ -1231,8 +1405,8 @@ Common random numbers
 
 A before and an after state are compared with common random numbers: each cell's
 Monte Carlo population depends only on the fixed seed, the cell name, its device
-names and the sample count, and a run's values depend only on its own deck. Three
-checks hold this.
+names and the sample count, and a transient's values depend only on its own deck.
+Three checks hold this.
 
 .. list-table::
    :header-rows: 1
@@ -1326,10 +1500,11 @@ The verdict fault runs the unit test
 ``src/characterize.rs``, which must fail with "verdict passed a cell with a missed
 item".
 
-The length fault characterises sg13g2_inv_8 with ``--no-paths`` on the sigma grid
-of the baseline run, given as ``--sigma-grid build/runs/baseline/grid.json``, into
-a build folder of its own, because a characterisation clears its run folder first,
-and copies the inv_8 library into the baseline's folder beside the nor2_2 library.
+The length fault characterises sg13g2_inv_8 with ``--no-paths`` on the sigma grids
+and tested points of the baseline run, given as ``--sigma-grid
+build/runs/baseline/grid.json``, into a build folder of its own, because a
+characterisation clears its run folder first, and copies the inv_8 library into
+the baseline's folder beside the nor2_2 library.
 signoff's arcs check must fail on it.
 
 .. list-table::
@@ -1376,17 +1551,21 @@ Two folders are compared only when each cell both hold has the same nominal grid
 both libraries took their sigma from the same estimator (``estimator`` in
 ``check.json``). Otherwise the diff stops and names every difference, because a
 change of grid, of Monte Carlo samples or of estimator would be reported as a change
-of the kit. The sigma grids may differ. Tables are compared at the entries whose
-index values both folders hold exactly, so a watch, whose after state takes the
-before state's sigma grids, compares every entry.
+of the kit. The sigma grids may differ. The diff reads ``grid.json`` of both folders
+to learn which sigma entries each simulated.
 
 Every table of every written arc that both folders hold is compared entry by entry,
 conditional arcs by their ``when``, and so are the rise, fall and mean capacitance
 of every input pin. A capacitance change slows real paths while a bench driven by an
-ideal ramp shows no delay moving, so a pin is judged on its own. An entry moved when
-its change exceeds the limit of its kind. A table is flagged when one of its entries
-moved, and an arc when one of its tables did. A cell, arc, pin or entry held by one
-folder only is listed as such, with whether the other run left the cell out or never
+ideal ramp shows no delay moving, so a pin is judged on its own. Nominal delay and
+transition entries are compared at every entry whose index values both folders
+hold. A sigma entry is compared only where both folders simulated it for the output
+edge of its table. A sigma entry that either folder filled is listed as filled and
+not compared, because a filled value is an interpolation whose error may reach half
+the sigma bound, far above the diff's sigma limit. An entry moved when its change
+exceeds the limit of its kind. A table is flagged when one of its entries moved, and
+an arc when one of its tables did. A cell, arc, pin or entry held by one folder only
+is listed as such, with whether the other run left the cell out or never
 characterised it.
 
 .. list-table::
@@ -1426,12 +1605,16 @@ The report folder, by default ``build/diffs/BEFORE-AFTER``, holds:
    * - file
      - contents
    * - ``report.md``
-     - arcs moved per cell and table kind, the states' differences, the moved
-       entries with both values and the change, and the Monte Carlo sigma at each
-       tested point before and after
+     - arcs moved per cell and table kind, the number of sigma entries not compared
+       because they were filled and of entries held by one folder alone, the
+       states' differences, the moved entries with both values and the change, and
+       the Monte Carlo sigma at each tested point before and after
    * - ``report.json``
      - every compared entry and pin with both values, the change, the relative
-       change and the verdict, and all of the above
+       change and the verdict, for each table the entries held by one folder alone
+       (``only_before``, ``only_after``) and the sigma entries filled in either
+       folder (``filled``), in the summary their counts (``entries_only_before``,
+       ``entries_only_after``, ``entries_filled``), and all of the above
    * - ``histogram_delay.png``, ``histogram_transition.png``,
        ``histogram_sigma.png``, ``histogram_capacitance.png``
      - the relative change of every compared entry of the kind, drawn with
@@ -1439,13 +1622,19 @@ The report folder, by default ``build/diffs/BEFORE-AFTER``, holds:
        fonts-dejavu-core), and the diff fails when the font is missing.
 
 Both states of a watch take ``--cells`` or else the before state's sample.
-``watch`` characterises the before state, checks it as ``characterize`` does,
-characterises the after state on the before state's sigma grids with
-``--sigma-grid``, checks it, requires both ``grid.json`` files to hold the same
-grids, and writes the diff to ``BUILD/diffs/BEFORE-AFTER``. The after state runs its
-own unseen-point gate on the taken grids (Design review, V3). CI watches
-sg13g2_inv_8 from the baseline to ``states/mos_ss.toml``, which takes the mos_ss
-models at the typical header's 1.2 V and 25 C and writes Liberty corner tt.
+``watch`` characterises the before state and checks it as ``characterize`` does.
+It then characterises the after state from the before state's ``grid.json``, whose
+grids the after state refines further and whose tested points it takes as they are
+(see Index grids), and checks it. ``--sigma-grid`` cannot be given to a watch. The
+after state runs its own unseen-point gate, at the unseen points of its own pieces.
+The watch then checks that the after state kept every entry of the before state's
+grids with the same source, or simulated where the before state filled it, and the
+before state's tested points. It writes the diff to ``BUILD/diffs/BEFORE-AFTER``.
+Every nominal entry of the before state is therefore compared, and so is every
+sigma entry that both states simulated. CI watches sg13g2_inv_8 from the baseline
+to ``states/mos_ss.toml``, which takes the mos_ss models at the typical header's
+1.2 V and 25 C and writes Liberty corner tt.
+
 
 Budget
 ------
@@ -1453,11 +1642,11 @@ Budget
 The cost of a characterisation is its number of transients times the core time of
 one transient. Every run writes both, cell by cell, to report/benchmark.json, and
 rewrites the file after every pass, so that a stopped run leaves its figures. A run
-is two transients, and one ngspice process runs on one core, so a job's wall time is
-its core time. The file also gives the wall time of the whole run, counted from the
-start of the sigma grid stage, and the wall time of each cell, during which at least
-one job of that cell ran. Cells share the workers, so the wall times of the cells
-overlap and add up to more than that of the run.
+holds one or two transients, and one ngspice process runs on one core, so a job's
+wall time is its core time. The file also gives the wall time of the whole run,
+counted from the start of the sigma grid stage, and the wall time of each cell,
+during which at least one job of that cell ran. Cells share the workers, so the
+wall times of the cells overlap and add up to more than that of the run.
 
 With the earlier refinement rule, the refinement reached its limits on every input
 of the two CI cells, so the grid entries, the centres and the unseen points of a 17
@@ -1752,7 +1941,13 @@ items, logic 1 of 1, reference 1 of 1 and arcs 132 of 132, ending with
 Command line
 ------------
 
-::
+A first use is the watch of sg13g2_inv_8 from the baseline to the mos_ss models,
+which characterises the cell in both states and writes the diff report to
+``build/diffs/baseline-mos_ss/``::
+
+   lavfwatch watch states/baseline.toml states/mos_ss.toml --cells sg13g2_inv_8 --no-paths
+
+The commands and their options are::
 
    lavfwatch characterize STATE [--cells CELL ...] [--jobs N] [--job-size N]
                                 [--build DIR] [--no-paths] [--sigma-grid FILE]
@@ -1788,11 +1983,13 @@ Command line
      - leaves out the timed paths and the mapping, and their planning
      - off
    * - ``--sigma-grid FILE``
-     - takes the sigma grids of a ``grid.json`` as they are, with no refinement
-       round (see Index grids)
+     - takes the sigma grids and the tested points of a ``grid.json`` as they
+       are, with no refinement round (see Index grids), for ``characterize``
+       only
      - refined grids
    * - ``--no-cache``
-     - reads no cached run and simulates every run again (see Result cache)
+     - reads no cached transient and simulates every transient again (see
+       Result cache)
      - cache read
    * - ``--out DIR``
      - report folder of ``diff``
@@ -1805,11 +2002,14 @@ Command line
 number of items that passed and the worst error as a share of its limit. A line
 follows for each miss, then the summary of each planned chain and of the mapping.
 On standard error it reports the mismatch lines, the chains planned, the progress
-of every pass, the size of each sigma grid, and the transients, core-seconds and
-wall time of each cell. It exits with an error when a stage fails, when a cell
+of every pass with its transients taken from the cache, the size of each sigma grid
+with the values added, the rounds run and the entries simulated for each edge, and
+the transients simulated and taken from the cache, core-seconds and wall time of
+each cell. It exits with an error when a stage fails, when a cell
 misses a check and is not on the pending list, when a timed path or the mapping
-fails, or when a written cell lies on no timed chain. The pending list is read from ``signoff/pending`` in the working
-folder, so the command is run from the project root.
+fails, or when a written cell lies on no timed chain. The pending list is read
+from ``signoff/pending`` in the working folder, so the command is run from the
+project root.
 
 ``paths`` times the chains and maps the merged library of a state that has already
 been characterised, such as a run made with ``--no-paths``. It plans the chains
