@@ -1,19 +1,11 @@
 use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
-use std::collections::BTreeSet;
 
 use crate::units::significant;
 
-/// Refinement rounds at most.
-pub const ROUNDS: usize = 3;
-/// Values added to each axis at most, over all rounds.
-pub const ADDED_PER_AXIS: usize = 12;
 /// A centre splits its cell when its sigma differs from the bilinear value of the
 /// cell's corners by more than this share of the sigma bound.
 pub const SPLIT_SHARE: f64 = 0.5;
-/// A cell whose centre used more than this share of the split threshold has the cells
-/// that later splits cut out of it looked at again.
-pub const NEAR_SHARE: f64 = 0.5;
 /// Refinement rounds at most of a SigmaGrid, counted for each state on its own.
 pub const ROUNDS_LIMIT: usize = 4;
 /// Values a SigmaGrid adds to each axis at most, counted from the grid the state started from.
@@ -70,10 +62,6 @@ impl GridCell {
     /// True when `other` lies within this cell, edges included.
     pub fn holds(&self, other: &GridCell) -> bool {
         self.slews[0] <= other.slews[0] && other.slews[1] <= self.slews[1] && self.loads[0] <= other.loads[0] && other.loads[1] <= self.loads[1]
-    }
-
-    fn key(&self) -> [u64; 4] {
-        [self.slews[0].to_bits(), self.slews[1].to_bits(), self.loads[0].to_bits(), self.loads[1].to_bits()]
     }
 
     /// Bilinear interpolation of corner values [[s0l0, s0l1], [s1l0, s1l1]] at (slew, load),
@@ -159,103 +147,12 @@ pub fn centre_miss(cell: &GridCell, corners: [[f64; 2]; 2], centre: f64, bound: 
     (centre - cell.bilinear(corners, slew, load)).abs() / (SPLIT_SHARE * bound(centre))
 }
 
-/// The refinement of one input's sigma grid, round by round.
-#[derive(Clone, Debug)]
-pub struct Refinement {
-    pub grid: Grid,
-    pub rounds: usize,
-    pub added_slews: usize,
-    pub added_loads: usize,
-    /// every centre looked at, with its largest miss ratio
-    pub centres: Vec<((f64, f64), f64)>,
-    checked: BTreeSet<[u64; 4]>,
-    /// cells whose centre missed, or came near, in the last round
-    near: Vec<GridCell>,
-}
-
-impl Refinement {
-    pub fn new(grid: Grid) -> Result<Refinement> {
-        grid.validate()?;
-        Ok(Refinement { grid, rounds: 0, added_slews: 0, added_loads: 0, centres: Vec::new(), checked: BTreeSet::new(), near: Vec::new() })
-    }
-
-    /// The cells a round would look at: every cell in the first round, and after it
-    /// the cells that splits made out of a cell whose centre missed or used more than
-    /// NEAR_SHARE of the split threshold. A cell whose centre passed with room to spare
-    /// is not looked at again when a split elsewhere cuts it in two. A centre that
-    /// passed only because a valley and a rise cancelled there is not caught here,
-    /// and the unseen-point gate, one point in every final cell, is what holds it.
-    pub fn cells_to_check(&self) -> Vec<GridCell> {
-        self.grid
-            .cells()
-            .into_iter()
-            .filter(|cell| !self.checked.contains(&cell.key()))
-            .filter(|cell| self.checked.is_empty() || self.near.iter().any(|parent| parent.holds(cell)))
-            .collect()
-    }
-
-    /// One round. `miss` gives the largest miss ratio of a cell's centre over the arcs
-    /// and kinds of the input. Cells miss above a ratio of one and are split at their
-    /// centre on both axes, worst first, until an axis has its added values. Returns
-    /// whether the grid changed; after ROUNDS rounds it never does.
-    pub fn round(&mut self, mut miss: impl FnMut(&GridCell) -> Result<f64>) -> Result<bool> {
-        if self.rounds >= ROUNDS {
-            return Ok(false);
-        }
-        self.rounds += 1;
-        let mut misses = Vec::new();
-        let mut near = Vec::new();
-        for cell in self.cells_to_check() {
-            let ratio = miss(&cell)?;
-            if !ratio.is_finite() {
-                bail!("the centre of cell {:?} gives a miss ratio of {}", cell, ratio);
-            }
-            self.checked.insert(cell.key());
-            self.centres.push((cell.centre(), ratio));
-            if ratio > NEAR_SHARE {
-                near.push(cell);
-            }
-            if ratio > 1.0 {
-                misses.push((ratio, cell));
-            }
-        }
-        misses.sort_by(|a, b| b.0.total_cmp(&a.0));
-        self.near = near;
-        let mut changed = false;
-        for (_, cell) in misses {
-            let (slew, load) = cell.centre();
-            // a centre rounded onto a corner leaves its interval whole
-            let inside = |value: f64, ends: [f64; 2]| value > ends[0] && value < ends[1];
-            if self.added_slews < ADDED_PER_AXIS && inside(slew, cell.slews) && !self.grid.slews.contains(&slew) {
-                self.grid.slews.push(slew);
-                self.added_slews += 1;
-                changed = true;
-            }
-            if self.added_loads < ADDED_PER_AXIS && inside(load, cell.loads) && !self.grid.loads.contains(&load) {
-                self.grid.loads.push(load);
-                self.added_loads += 1;
-                changed = true;
-            }
-        }
-        self.grid.slews.sort_by(f64::total_cmp);
-        self.grid.loads.sort_by(f64::total_cmp);
-        Ok(changed)
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
 
     fn bound(sigma: f64) -> f64 {
         (0.15 * sigma).max(0.3e-3)
-    }
-
-    fn grid(slews: usize, loads: usize) -> Grid {
-        Grid {
-            slews: (0..slews).map(|k| 0.02 * 2f64.powi(k as i32)).collect(),
-            loads: (0..loads).map(|k| 0.001 * 3f64.powi(k as i32)).collect(),
-        }
     }
 
     #[test]
@@ -309,15 +206,6 @@ mod tests {
         // centre 4 ps: half the bound is 0.3 ps, so 4a / 3 = 4.3 ps at a = 3.225 ps
         assert!(valley(3.2252e-3, 4e-3) > 1.0);
         assert!(valley(3.2248e-3, 4e-3) < 1.0);
-        let split = |a: f64| {
-            let mut refinement = Refinement::new(Grid { slews: vec![0.1, 0.4], loads: vec![0.01, 0.04] }).unwrap();
-            refinement.round(|_| Ok(valley(a, 0.02e-3))).unwrap();
-            refinement.grid
-        };
-        let grid = split(0.12752e-3);
-        assert_eq!(grid.slews, [0.1, 0.2, 0.4]);
-        assert_eq!(grid.loads, [0.01, 0.02, 0.04]);
-        assert_eq!(split(0.12748e-3), Grid { slews: vec![0.1, 0.4], loads: vec![0.01, 0.04] });
     }
 
     #[test]
@@ -326,108 +214,6 @@ mod tests {
         let corners = [[1.0e-3, 1.2e-3], [1.4e-3, 1.9e-3]];
         let (slew, load) = cell.centre();
         assert!(centre_miss(&cell, corners, cell.bilinear(corners, slew, load), bound) < 1e-9);
-    }
-
-    #[test]
-    fn rounds_stop_a_table_that_keeps_missing() {
-        let mut refinement = Refinement::new(grid(3, 3)).unwrap();
-        let mut rounds = 0;
-        while refinement.round(|_| Ok(2.0)).unwrap() {
-            rounds += 1;
-        }
-        assert_eq!(rounds, ROUNDS);
-        assert_eq!(refinement.rounds, ROUNDS);
-        // 2, then 4, then 8 cells an axis: 2 + 4 + 6 added, the last round cut at 12
-        assert_eq!(refinement.added_slews, ADDED_PER_AXIS);
-        assert_eq!(refinement.grid.slews.len(), 3 + ADDED_PER_AXIS);
-        assert!(!refinement.round(|_| Ok(2.0)).unwrap());
-    }
-
-    #[test]
-    fn values_an_axis_stop_at_twelve_worst_first() {
-        // 20 by 2 cells, all missing: only the 12 worst slew intervals are split
-        let mut refinement = Refinement::new(grid(21, 3)).unwrap();
-        let worst: Vec<f64> = refinement.grid.slews.clone();
-        refinement.round(|cell| Ok(1.0 + cell.slews[0])).unwrap();
-        assert_eq!(refinement.added_slews, ADDED_PER_AXIS);
-        assert_eq!(refinement.added_loads, 2);
-        // the added slews are the centres of the 12 highest slew intervals
-        let added: Vec<f64> = refinement.grid.slews.iter().filter(|v| !worst.contains(v)).cloned().collect();
-        let expected: Vec<f64> = worst.windows(2).skip(8).map(|pair| significant(geometric_mean(pair[0], pair[1]), 5)).collect();
-        assert_eq!(added, expected);
-    }
-
-    #[test]
-    fn cells_cut_out_of_a_near_miss_are_looked_at_again() {
-        let mut refinement = Refinement::new(grid(3, 3)).unwrap();
-        // the cell at the smallest slew and load misses; the one above it in slew came
-        // just past half the threshold, the one beside it in load just inside
-        refinement
-            .round(|cell| {
-                Ok(match (cell.slews[0] == 0.02, cell.loads[0] == 0.001) {
-                    (true, true) => 3.0,
-                    (false, true) => 0.5001,
-                    (true, false) => 0.4999,
-                    (false, false) => 0.1,
-                })
-            })
-            .unwrap();
-        // the split at slew 0.028284 and load 0.0017321 cuts the near cell (0.04 to 0.08,
-        // 0.001 to 0.003) in two, and both halves are looked at; the cell just inside the
-        // share is cut in two as well and neither half is looked at
-        let cells = refinement.cells_to_check();
-        assert_eq!(cells.len(), 6);
-        assert_eq!(cells.iter().filter(|cell| cell.slews[0] == 0.04 && cell.loads[1] <= 0.003).count(), 2);
-        assert!(cells.iter().all(|cell| cell.loads[1] <= 0.003));
-    }
-
-    #[test]
-    fn only_the_quarters_of_a_missed_cell_are_looked_at_again() {
-        let mut refinement = Refinement::new(grid(3, 3)).unwrap();
-        // first round: only the cell at the smallest slew and load misses
-        refinement.round(|cell| Ok(if cell.slews[0] == 0.02 && cell.loads[0] == 0.001 { 3.0 } else { 0.5 })).unwrap();
-        assert_eq!(refinement.grid.slews.len(), 4);
-        // the split cuts every cell of the first slew and load intervals into 8 new
-        // cells, of which the missed cell's four quarters are looked at
-        let quarters = refinement.cells_to_check();
-        assert_eq!(quarters.len(), 4);
-        assert!(quarters.iter().all(|cell| cell.slews[1] <= 0.04 && cell.loads[1] <= 0.003));
-        let mut looked = 0;
-        refinement.round(|cell| {
-            looked += 1;
-            // one quarter misses again, at the largest slew and load of the four
-            Ok(if cell.slews[1] == 0.04 && cell.loads[1] == 0.003 { 2.0 } else { 0.5 })
-        })
-        .unwrap();
-        assert_eq!(looked, 4);
-        let again = refinement.cells_to_check();
-        assert_eq!(again.len(), 4);
-        assert!(again.iter().all(|cell| cell.slews[0] >= 0.028284 && cell.loads[0] >= 0.0017320));
-        // a round in which nothing misses leaves nothing to look at
-        refinement.round(|_| Ok(0.5)).unwrap();
-        assert!(refinement.cells_to_check().is_empty());
-    }
-
-    #[test]
-    fn unseen_points_lie_off_every_grid_value_and_every_centre() {
-        let mut refinement = Refinement::new(grid(5, 6)).unwrap();
-        refinement.round(|cell| Ok(if cell.slews[0] > 0.05 { 1.5 } else { 0.2 })).unwrap();
-        refinement.round(|cell| Ok(if cell.loads[0] < 0.01 { 1.5 } else { 0.2 })).unwrap();
-        let grid = &refinement.grid;
-        let unseen = grid.unseen_points();
-        assert_eq!(unseen.len(), (grid.slews.len() - 1) * (grid.loads.len() - 1));
-        let near = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs());
-        for (slew, load) in &unseen {
-            assert!(grid.slews.iter().all(|v| !near(*v, *slew)), "slew {} is a grid value", slew);
-            assert!(grid.loads.iter().all(|v| !near(*v, *load)), "load {} is a grid value", load);
-            let final_cells = grid.cells();
-            let centres = refinement.centres.iter().map(|(centre, _)| *centre).chain(final_cells.iter().map(GridCell::centre));
-            for (centre_slew, centre_load) in centres {
-                assert!(!(near(centre_slew, *slew) && near(centre_load, *load)), "({}, {}) is a centre", slew, load);
-                assert!(!near(centre_slew, *slew), "slew {} is a centre's slew", slew);
-                assert!(!near(centre_load, *load), "load {} is a centre's load", load);
-            }
-        }
     }
 
     #[test]
@@ -440,12 +226,10 @@ mod tests {
     }
 
     #[test]
-    fn bad_grids_and_ratios_fail() {
-        assert!(Refinement::new(Grid { slews: vec![0.1], loads: vec![0.01, 0.02] }).is_err());
-        assert!(Refinement::new(Grid { slews: vec![0.2, 0.1], loads: vec![0.01, 0.02] }).is_err());
-        let mut refinement = Refinement::new(grid(2, 2)).unwrap();
-        assert!(refinement.round(|_| Ok(f64::NAN)).is_err());
-        let mut refinement = Refinement::new(grid(2, 2)).unwrap();
-        assert!(refinement.round(|_| anyhow::bail!("no run")).is_err());
+    fn bad_grids_fail() {
+        assert!(Grid { slews: vec![0.1], loads: vec![0.01, 0.02] }.validate().is_err());
+        assert!(Grid { slews: vec![0.2, 0.1], loads: vec![0.01, 0.02] }.validate().is_err());
+        assert!(Grid { slews: vec![0.1, 0.2], loads: vec![0.0, 0.02] }.validate().is_err());
+        assert!(Grid { slews: vec![0.1, f64::NAN], loads: vec![0.01, 0.02] }.validate().is_err());
     }
 }

@@ -553,7 +553,7 @@ mod tests {
         let needs = [(point.clone(), What::Sensitivity)];
 
         // first the four corners of the nominal cell, then the point
-        let mut store = Store::default();
+        let store = Store::default();
         let first = planner.probe_jobs(&needs, &store, "p").unwrap();
         let mut probed_at: Vec<(f64, f64)> = runs(&first).iter().map(|run| (run.1, run.2)).collect();
         probed_at.sort_by(|a, b| a.partial_cmp(b).unwrap());

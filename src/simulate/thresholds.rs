@@ -83,8 +83,7 @@ pub fn largest_step(full_ramp: f64) -> f64 {
 
 /// Largest step of any arc transient, seconds. The bench's cubic crossings hold the
 /// step error of a sensitivity at 10 ps: the inv_8 fall-transition sigma at 2.5074 ns
-/// and 1 fF read 0.038 ps at 10 ps against 0.048 ps at 1 ps, where linear crossings
-/// read 0.203 ps.
+/// and 1 fF read 0.0948 ps at its 9.31 ps step against 0.0943 ps at 0.5 ps and finer.
 pub const STEP_CAP: f64 = 10e-12;
 /// The step is at most this share of the full input ramp.
 pub const RAMP_PARTS: f64 = 10.0;
