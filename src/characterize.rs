@@ -317,9 +317,22 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         }
         write_atomic(&run_dir.join("grid.json"), &serde_json::to_string_pretty(&grids)?)?;
     } else {
+        let mut added = false;
         for cell in cells.values() {
-            tested.insert(cell.name.clone(), gates::tested_by_arc(cell, &grids[&cell.name])?);
+            let mut points = gates::tested_by_arc(cell, &grids[&cell.name])?;
+            if matches!(start, Start::Handed(_)) && gates::add_own_last_interval(cell, &grids[&cell.name], &mut points)? {
+                let entry = grids.get_mut(&cell.name).expect("every cell has grids");
+                entry.tested = cell.arcs.iter().map(arc_label).zip(points.iter().cloned()).collect();
+                added = true;
+            }
+            tested.insert(cell.name.clone(), points);
         }
+        if added {
+            write_atomic(&run_dir.join("grid.json"), &serde_json::to_string_pretty(&grids)?)?;
+        }
+    }
+    for cell in cells.values() {
+        gates::last_interval_tested(cell, &grids[&cell.name], &tested[&cell.name])?;
     }
 
     // Monte Carlo and half-step runs at the tested points

@@ -176,6 +176,40 @@ pub fn tested_by_arc(cell: &Cell, grids: &CellGrids) -> Result<Vec<Vec<(f64, f64
     Ok(points)
 }
 
+/// The after state of a watch takes the before state's tested points, and where its own
+/// refinement split the last interval of an input's grid, the handed last-interval
+/// point no longer lies in it: the arcs tested there are tested at the point of the
+/// new last interval too. Returns whether a point was added.
+pub fn add_own_last_interval(cell: &Cell, grids: &CellGrids, points: &mut [Vec<(f64, f64)>]) -> Result<bool> {
+    let mut added = false;
+    for (input, grid) in &grids.inputs {
+        let handed = grid.sigma.start_grid().last_interval().with_context(|| format!("{} input {}: the handed grid", cell.name, input))?;
+        let own = grid.sigma.grid.last_interval().with_context(|| format!("{} input {}", cell.name, input))?;
+        if own == handed {
+            continue;
+        }
+        for arc in arcs_of(cell, input) {
+            if points[arc].contains(&handed) && !points[arc].contains(&own) {
+                points[arc].push(own);
+                added = true;
+            }
+        }
+    }
+    Ok(added)
+}
+
+/// Every input's grid must hold its last-interval tested point inside its last
+/// interval on both axes, where some arc of the input is tested there.
+pub fn last_interval_tested(cell: &Cell, grids: &CellGrids, points: &[Vec<(f64, f64)>]) -> Result<()> {
+    for (input, grid) in &grids.inputs {
+        let last = grid.sigma.grid.last_interval().with_context(|| format!("{} input {}", cell.name, input))?;
+        if !arcs_of(cell, input).any(|arc| points[arc].contains(&last)) {
+            bail!("{} input {}: no arc is tested at {} ns, {} pF, the point of the last interval of its sigma grid", cell.name, input, last.0, last.1);
+        }
+    }
+    Ok(())
+}
+
 /// Runs of the tested points: the sensitivity, half-step and Monte Carlo runs of
 /// each arc at each of its points.
 pub fn tested_needs(cell: &Cell, points: &[Vec<(f64, f64)>]) -> Vec<(Point, What)> {
@@ -219,4 +253,48 @@ pub fn tested_items(store: &Store, cell: &Cell, points: &[Vec<(f64, f64)>], writ
         }
     }
     Ok(items)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::estimate::grid::Grid;
+    use crate::estimate::refine::InputGrid;
+    use crate::estimate::sigma_grid::SigmaGrid;
+    use crate::simulate::job::OutputEdge::Rise;
+
+    fn grids(sigma: SigmaGrid) -> CellGrids {
+        CellGrids { inputs: BTreeMap::from([("A".to_string(), InputGrid { sigma, centres: Vec::new() })]), tested: Vec::new() }
+    }
+
+    #[test]
+    fn an_after_state_that_split_its_last_interval_tests_the_new_one_too() {
+        let cell = crate::cells::testing::inverter(vec![0.1, 0.4, 1.6], vec![0.01, 0.04, 0.16]);
+        let before = SigmaGrid::new(Grid { slews: cell.slews.clone(), loads: cell.loads.clone() }).unwrap();
+        let handed_last = before.grid.last_interval().unwrap();
+        let inside = (0.2, 0.02);
+
+        // the after state splits the last cell, so its last interval is a quarter of it
+        let mut after = before.handed();
+        after.round(|edge, piece| Ok(if edge == Rise && piece.slews[0] == 0.4 && piece.loads[0] == 0.04 { 2.0 } else { 0.5 })).unwrap();
+        let own_last = after.grid.last_interval().unwrap();
+        assert_ne!(own_last, handed_last);
+        let mut points = vec![vec![inside, handed_last]];
+        assert!(add_own_last_interval(&cell, &grids(after.clone()), &mut points).unwrap());
+        assert_eq!(points, [vec![inside, handed_last, own_last]]);
+        last_interval_tested(&cell, &grids(after.clone()), &points).unwrap();
+
+        // an arc not tested at the handed last point gets no new one, and the check fails
+        let mut elsewhere = vec![vec![inside]];
+        assert!(!add_own_last_interval(&cell, &grids(after.clone()), &mut elsewhere).unwrap());
+        assert!(format!("{:#}", last_interval_tested(&cell, &grids(after), &elsewhere).unwrap_err()).contains("last interval"));
+
+        // a split elsewhere leaves the last interval and the points as they were
+        let mut other = before.handed();
+        other.round(|edge, piece| Ok(if edge == Rise && piece.slews[0] == 0.1 && piece.loads[0] == 0.01 { 2.0 } else { 0.5 })).unwrap();
+        assert_eq!(other.grid.last_interval().unwrap(), handed_last);
+        let mut same = vec![vec![inside, handed_last]];
+        assert!(!add_own_last_interval(&cell, &grids(other.clone()), &mut same).unwrap());
+        last_interval_tested(&cell, &grids(other), &same).unwrap();
+    }
 }

@@ -254,6 +254,17 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
             }
         }
 
+        for cell in cells.values() {
+            for (input, grid) in &grids[&cell.name].inputs {
+                for dropped in grid.sigma.dropped.iter().filter(|dropped| dropped.round == grid.sigma.rounds()) {
+                    eprintln!(
+                        "lavfwatch: {} input {}: the {} piece {:?} ns by {:?} pF missed at {:.2} of its threshold and could not split, because both axes hold their {} added values",
+                        cell.name, input, dropped.edge.name(), dropped.piece.slews, dropped.piece.loads, dropped.ratio, crate::estimate::grid::VALUES_LIMIT
+                    );
+                }
+            }
+        }
+
         // the next pass simulates the new entries, and the loop ends once a round
         // leaves no piece to look at
         stage = format!("refinement round {}", round);
@@ -280,8 +291,8 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
 }
 
 /// The after state of a watch must hold every entry of the before state's grids with
-/// the same source, or simulated where the before state filled it, and the same
-/// tested points.
+/// the same source, or simulated where the before state filled it, and every tested
+/// point of the before state.
 pub fn holds_handed(before: &GridFile, after: &GridFile) -> Result<()> {
     for (cell, grids) in before {
         let theirs = after.get(cell).with_context(|| format!("the after state holds no sigma grid for {}", cell))?;
@@ -301,8 +312,11 @@ pub fn holds_handed(before: &GridFile, after: &GridFile) -> Result<()> {
                 }
             }
         }
-        if grids.tested != theirs.tested {
-            bail!("the after state's tested points of {} differ from the before state's", cell);
+        // the after state may add the point of its own last interval
+        let kept = grids.tested.len() == theirs.tested.len()
+            && grids.tested.iter().zip(&theirs.tested).all(|((arc, points), (other, more))| arc == other && points.iter().all(|point| more.contains(point)));
+        if !kept {
+            bail!("the after state's tested points of {} do not hold the before state's", cell);
         }
     }
     if let Some(cell) = after.keys().find(|cell| !before.contains_key(*cell)) {
@@ -346,6 +360,10 @@ mod tests {
 
         // but not the other way round: the before state's new entries are missing
         assert!(format!("{:#}", holds_handed(&after, &before).unwrap_err()).contains("lacks values"));
+
+        // a tested point more, as where the after state split its last interval
+        let more = file(split(), vec![("A->Y".to_string(), vec![(0.2, 0.02), (0.3, 0.03)])]);
+        holds_handed(&before, &more).unwrap();
 
         // another tested point
         let moved = file(split(), tested((0.2, 0.03)));

@@ -22,6 +22,18 @@ pub struct EntrySource {
     pub source: Source,
 }
 
+/// A piece whose centre missed and that could not split, because both of its centre
+/// values were left out at the limit of added values and none of its five points
+/// changed its source. Its table stays one bilinear surface that missed.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct Dropped {
+    /// the round of this state, counted from the grid it started from
+    pub round: usize,
+    pub edge: OutputEdge,
+    pub piece: GridCell,
+    pub ratio: f64,
+}
+
 #[derive(Serialize, Deserialize, Clone, Debug, Default, PartialEq)]
 pub struct PerEdge<T> {
     pub rise: T,
@@ -59,6 +71,9 @@ pub struct SigmaGrid {
     sources: PerEdge<Vec<EntrySource>>,
     /// pieces whose centres the next round looks at
     next_round: PerEdge<Vec<GridCell>>,
+    /// misses that could not split, in the order of the rounds
+    #[serde(default)]
+    pub dropped: Vec<Dropped>,
 }
 
 fn position(axis: &[f64], value: f64) -> Option<usize> {
@@ -67,6 +82,12 @@ fn position(axis: &[f64], value: f64) -> Option<usize> {
 
 fn key(slew: f64, load: f64) -> (u64, u64) {
     (slew.to_bits(), load.to_bits())
+}
+
+/// Whether the round added the centre slew or the centre load of a piece.
+fn new_values(previous: &Grid, grid: &Grid, slew: f64, load: f64) -> bool {
+    let added = |before: &[f64], after: &[f64], value: f64| position(before, value).is_none() && position(after, value).is_some();
+    added(&previous.slews, &grid.slews, slew) || added(&previous.loads, &grid.loads, load)
 }
 
 fn cell_key(cell: &GridCell) -> [u64; 4] {
@@ -93,6 +114,7 @@ impl SigmaGrid {
             own_rounds: 0,
             sources: PerEdge { rise: simulated.clone(), fall: simulated },
             next_round: PerEdge { rise: cells.clone(), fall: cells },
+            dropped: Vec::new(),
         })
     }
 
@@ -104,8 +126,14 @@ impl SigmaGrid {
             start_round: self.present_round(),
             own_rounds: 0,
             next_round: PerEdge { rise: self.pieces(OutputEdge::Rise), fall: self.pieces(OutputEdge::Fall) },
+            dropped: Vec::new(),
             ..self.clone()
         }
+    }
+
+    /// The grid this state started from: the nominal grid, or the grid it was handed.
+    pub fn start_grid(&self) -> &Grid {
+        self.grid_of_round(self.start_round).expect("the start round is one of the grid's rounds")
     }
 
     fn present_round(&self) -> usize {
@@ -286,7 +314,7 @@ impl SigmaGrid {
         // filled. Either way its five points are simulated for its edge.
         let entry = |slew: f64, load: f64| position(&self.grid.slews, slew).is_some() && position(&self.grid.loads, load).is_some();
         let mut split_points: PerEdge<BTreeSet<(u64, u64)>> = PerEdge::default();
-        for (_, edge, piece) in &misses {
+        for (ratio, edge, piece) in &misses {
             let (slew, load) = piece.centre();
             let [s0, s1] = piece.slews;
             let [l0, l1] = piece.loads;
@@ -296,6 +324,9 @@ impl SigmaGrid {
                 _ => true,
             });
             if !changes {
+                if !(new_values(&previous, &self.grid, slew, load)) {
+                    self.dropped.push(Dropped { round: self.own_rounds, edge: *edge, piece: *piece, ratio: *ratio });
+                }
                 continue;
             }
             for (s, l) in points {
@@ -324,10 +355,21 @@ impl SigmaGrid {
         }
         self.earlier_grids.push(previous);
 
-        // pieces made or changed
+        // pieces made or changed: new rectangles, and pieces that kept their rectangle
+        // while a corner filled before is simulated now
         for edge in OutputEdge::BOTH {
             let old: BTreeSet<[u64; 4]> = before.get(edge).iter().map(cell_key).collect();
-            *self.next_round.get_mut(edge) = self.pieces(edge).into_iter().filter(|piece| !old.contains(&cell_key(piece))).collect();
+            let turned = |slew: f64, load: f64| {
+                split_points.get(edge).contains(&key(slew, load))
+                    && match (position(&self.earlier_grids[fill_round].slews, slew), position(&self.earlier_grids[fill_round].loads, load)) {
+                        (Some(_), Some(_)) => true,
+                        _ => false,
+                    }
+            };
+            let changed = |piece: &GridCell| {
+                !old.contains(&cell_key(piece)) || [(0, 0), (0, 1), (1, 0), (1, 1)].iter().any(|(i, j)| turned(piece.slews[*i], piece.loads[*j]))
+            };
+            *self.next_round.get_mut(edge) = self.pieces(edge).into_iter().filter(|piece| changed(piece)).collect();
         }
         Ok(true)
     }
@@ -853,10 +895,37 @@ mod tests {
             assert!(matches!(after.source(Fall, slew, load), Some(Source::Filled { .. })), "{} ns, {} pF", slew, load);
         }
         assert!(!after.pieces(Rise).contains(&first()));
-        // the quarters alone: the neighbours at larger slews and loads were cut at 0.002 pF
-        // and 0.04 ns before, by the midpoints of the two splits of the before state
-        assert_eq!(after.to_look_at(Rise).len(), 4);
+        // the quarters, and the halves of the neighbours at larger loads and slews, which
+        // keep their rectangles but have a corner simulated now, at 0.04 ns and 0.004 pF
+        // and at 0.08 ns and 0.002 pF
+        let looked = after.to_look_at(Rise);
+        assert_eq!(looked.len(), 4 + 2 + 2);
+        for neighbour in [cell([0.02, 0.04], [0.004, 0.016]), cell([0.04, 0.08], [0.004, 0.016]), cell([0.08, 0.32], [0.001, 0.002]), cell([0.08, 0.32], [0.002, 0.004])] {
+            assert!(before.pieces(Rise).contains(&neighbour) && looked.contains(&neighbour), "{:?}", neighbour);
+        }
         after.validate().unwrap();
+    }
+
+    #[test]
+    fn a_miss_left_out_at_the_value_limit_is_recorded() {
+        // 25 by 25 cells, of which the 25 on the diagonal miss, the first least: the
+        // other 24 take the 24 values of each axis, and the first shares no row or column
+        // with them, so it adds nothing and stays one surface that missed
+        let axis = |first: f64| -> Vec<f64> { (0..26).map(|k| crate::units::significant(first * 1.2f64.powi(k), 5)).collect() };
+        let (slews, loads) = (axis(0.01), axis(0.001));
+        let mut grid = SigmaGrid::new(Grid { slews: slews.clone(), loads: loads.clone() }).unwrap();
+        let diagonal = |piece: &GridCell| slews.iter().position(|v| *v == piece.slews[0]) == loads.iter().position(|v| *v == piece.loads[0]);
+        grid.round(|edge, piece| Ok(if edge == Rise && diagonal(piece) { 2.0 + piece.slews[0] } else { 0.5 })).unwrap();
+        assert_eq!(grid.added(), (VALUES_LIMIT, VALUES_LIMIT));
+        assert_eq!(grid.dropped.len(), 1);
+        let dropped = &grid.dropped[0];
+        assert_eq!((dropped.round, dropped.edge), (1, Rise));
+        assert_eq!((dropped.piece.slews, dropped.piece.loads), ([slews[0], slews[1]], [loads[0], loads[1]]));
+        assert!((dropped.ratio - 2.01).abs() < 1e-12);
+        assert!(grid.pieces(Rise).contains(&dropped.piece));
+        let text = serde_json::to_string(&grid).unwrap();
+        let back: SigmaGrid = serde_json::from_str(&text).unwrap();
+        assert_eq!(back, grid);
     }
 
     #[test]

@@ -150,6 +150,13 @@ impl<'a> Pool<'a> {
         });
         bar.finish_and_clear();
         if let Some(error) = errors.into_inner().unwrap().into_iter().next() {
+            // a failed job leaves no waveform behind in any worker's folder
+            for worker in 0..self.workers.max(1) {
+                let folder = self.run_dir.join("jobs").join(format!("worker{}", worker));
+                if folder.is_dir() {
+                    clear_waves(&folder).with_context(|| format!("after: {:#}", error))?;
+                }
+            }
             return Err(error);
         }
         Ok((results.into_inner().unwrap(), times.into_inner().unwrap()))
