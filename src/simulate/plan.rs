@@ -147,14 +147,6 @@ impl Store {
         Ok(())
     }
 
-    /// Drops the edges and every run of a point, so that the next pass probes and
-    /// simulates it afresh.
-    pub fn forget(&mut self, point: &Point) {
-        let key = point.key();
-        self.edges.remove(&key);
-        self.runs.retain(|(held, _), _| *held != key);
-    }
-
     pub fn edges(&self, point: &Point) -> Option<&[Edge; 2]> {
         self.edges.get(&point.key())
     }
@@ -471,25 +463,6 @@ mod tests {
         (BTreeMap::from([(cell.name.clone(), cell.clone())]), BTreeMap::from([(cell.name.clone(), population)]), thresholds)
     }
 
-    #[test]
-    fn a_forgotten_point_is_probed_and_simulated_again() {
-        let (cells, populations, thresholds) = setup();
-        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
-        let name = cells.keys().next().unwrap().clone();
-        let (kept, dropped) = (Point::new(&name, 0, 0.01, 0.001), Point::new(&name, 0, 0.02, 0.001));
-        let mut store = Store::default();
-        for point in [&kept, &dropped] {
-            probed(&mut store, point, 1e-12);
-            store.insert(point, Purpose::Nominal { half_step: false }, Values::from([("cell_fall".to_string(), 1e-11)]));
-        }
-        store.forget(&dropped);
-        assert!(store.edges(&dropped).is_none() && store.values(&dropped, Purpose::Nominal { half_step: false }).is_none());
-        assert!(store.edges(&kept).is_some() && store.values(&kept, Purpose::Nominal { half_step: false }).is_some());
-        let needs = [(kept.clone(), What::Sensitivity), (dropped.clone(), What::Sensitivity)];
-        let probes = planner.probe_jobs(&needs, &store, "probe").unwrap();
-        assert_eq!(probes.iter().flat_map(|job| &job.runs).map(|run| (run.slew, run.load)).collect::<Vec<_>>(), [(0.02, 0.001)]);
-    }
-
     fn probed(store: &mut Store, point: &Point, step: f64) {
         store.edges.insert(point.key(), [Edge { step, stop: 1e-9 }, Edge { step: step * 2.0, stop: 2e-9 }]);
     }
@@ -748,9 +721,6 @@ mod tests {
         assert!(store.insert_transient(&point, stepped(0), 2, Values::new()).is_err());
         store.insert_transient(&point, stepped(0), 0, Values::from([("cell_fall".to_string(), 1e-11)])).unwrap();
         assert!(store.insert_transient(&point, stepped(0), 1, Values::from([("cell_fall".to_string(), 1e-11)])).is_err());
-
-        store.forget(&point);
-        assert!(store.transient_values(&point, NOMINAL, 1).is_none() && store.values(&point, NOMINAL).is_none());
     }
 
     fn one_run_job(transients: [bool; 2]) -> Job {
