@@ -795,5 +795,206 @@ fails, naming the lines found.
      - A centre that becomes a grid entry is forgotten and probed and simulated
        again as an entry, so every entry holds the values that a run given the
        grid computes.
-     - ``simulate::plan::tests::a_forgotten_point_is_probed_and_simulated_again``,
-       the two whole characterisations of sg13g2_inv_8 of 2026-12-20
+     - the two whole characterisations of sg13g2_inv_8 of 2026-12-20; the
+       forgetting was replaced by the own probe of every centre (S3)
+
+Review of the second revision
+-----------------------------
+
+The second revision simulates a split cell alone and fills the rest of its new rows
+and columns, places one unseen point in every piece, measures crossings by cubic
+interpolation at a step of up to 10 ps, and hands the before state's entries and
+tested points to the after state of a watch. Its review found four cases (S1 to S4)
+before it was built. Building it found seven more (G1 to G7), and one reviewer
+with no part in the build read the built change against the architecture and the
+code, with watches of sg13g2_nor2_2 to mos_ss of its own (T1 to T6). "The nor2_2
+watch" is ``lavfwatch watch states/baseline.toml states/mos_ss.toml --cells
+sg13g2_nor2_2 --no-paths --no-cache`` from builds of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - S1
+     - The after state of a watch kept the before state's filled entries where
+       its own valley lay: the sg13g2_nor2_2 A fall-transition piece 1.263 to
+       1.7796 ns by 0.18 to 0.2324 pF read 0.730 ps against 0.143 ps at its unseen
+       point in mos_ss.
+     - high
+     - The after state starts from the before state's grid, sources and tested
+       points (``SigmaGrid::handed``), looks in its first round at the centre of
+       every piece it was handed and refines with four rounds and 24 added values
+       of its own. A watch ends with a check that the after state kept every
+       entry of the before state and its tested points. The nor2_2 watch still
+       misses at one point, because the after state's splits reach the value
+       limit (T1).
+     - ``estimate::sigma_grid::tests::a_handed_grid_keeps_its_entries_and_looks_at_every_piece``,
+       ``estimate::sigma_grid::tests::a_handed_piece_whose_centre_misses_splits``,
+       ``estimate::refine::tests::the_after_state_holds_the_before_entries_and_tested_points``,
+       CI's watch of sg13g2_inv_8 to mos_ss; pending row
+       ``plan:regression:mos_ss``
+   * - S2
+     - CI with four regression states on two cells does not fit 60 minutes on 2
+       cores.
+     - high
+     - The engine changes were measured first (reference manual, Budget). An
+       after state costs more than its before state, because it refines the
+       handed grid further (T2), so the regression job does not fit beside the
+       present CI.
+     - report/benchmark.json; pending rows ``plan:budget:ci_sample`` and
+       ``plan:regression:mos_ss``
+   * - S3
+     - A centre's runs depended on whether it was looked at as a centre or
+       simulated as an entry, so one state wrote values that differed with the
+       run order.
+     - medium
+     - A centre is probed before its runs, as an entry is, and a run of one
+       transient has the key of that transient in a run of two. The forgetting of
+       W11 is gone with it.
+     - ``cache::a_transient_alone_matches_it_beside_the_other``,
+       ``.ci/run`` (inv_8 characterised again on the refined run's grid and
+       tested points, every run from the cache, libraries compared byte for byte)
+   * - S4
+     - The result cache did not cover the bench's own crossing measurement.
+     - medium
+     - A transient's key holds its one-transient deck, every threshold,
+       ``SETTLE``, ``START``, the interpolation and a hash of the crossing
+       module's source text.
+     - ``cache::a_changed_threshold_is_simulated_again``,
+       ``simulate::cache::tests``
+   * - G1
+     - Cubic crossings failed on real waveforms in two places: at a probe, whose
+       step follows the ramp alone (sg13g2_inv_8 at 0.0966 ns and 1 fF put its 20%
+       crossing 10 ps before its interval; 18 probe transients of three cells over
+       the kit grid), and at the 98% or 2% settle crossing, where the output
+       flattens near the rail (once in 2,940 table transients, sg13g2_nor2_2 B at
+       0.174 ns and 1 fF).
+     - high
+     - Probe runs and settle crossings are taken linearly, as ``meas`` took them.
+       Neither enters a table: they set the step and stop of the table runs.
+       Delays and transitions of every other run are cubic, and the
+       interpolation is part of the key.
+     - ``simulate::crossing::tests::the_settle_crossing_is_linear_where_a_cubic_swings_out``,
+       ``simulate::crossing::tests::linear_timing_reads_the_straight_line_between_samples``,
+       ``second_simulation::step_rule_against_a_fine_step``
+   * - G2
+     - In round 1 every nominal cell is a piece of both edges. Where a cell
+       missed on both, the worse miss added both centre values and the other
+       found them present, so read literally it added nothing and its edge was
+       filled at its own split.
+     - medium
+     - A miss splits when its centre slew or load was added in the round by any
+       miss, and simulates its five points for its own edge.
+     - ``estimate::sigma_grid::tests::a_cell_missing_on_both_edges_simulates_both``,
+       ``estimate::sigma_grid::tests::worst_first_across_both_edges_when_the_values_run_out``
+   * - G3
+     - A piece whose centre lies on filled lines could not split: the filled row
+       and column of other splits cross every cell of their intervals at its
+       centre, so a handed piece crossed by both had a filled entry at its centre
+       and added no value.
+     - high
+     - A split simulates its five points also where they were filled entries.
+       The pieces and the filled values are derived from the present sources, so
+       the table stays one bilinear surface on every piece.
+     - ``estimate::sigma_grid::tests::a_handed_piece_centred_on_a_filled_entry_splits_by_simulating_it``,
+       ``estimate::sigma_grid::tests::a_handed_centre_on_a_filled_line_simulates_its_two_midpoints``
+   * - G4
+     - The planted half-step fault divided the first device's sensitivity in
+       the sigma of both edges, while the tables came from the sigma of one edge,
+       so the fault would not have reached a table.
+     - high
+     - Both sigmas are taken by one loop of one-sigma steps, which the fault
+       patches.
+     - signoff's fault ``sensitivity_half_step``
+   * - G5
+     - serde_json read back 933 of 2,000 random doubles one unit in the last
+       place off, so a probe answered from the cache gave another step than a
+       fresh one.
+     - medium
+     - Cached values are stored as exact text.
+     - ``cache::a_rerun_simulates_only_the_runs_without_a_result``
+   * - G6
+     - Two second simulations compared the bench's cubic crossing with the
+       hand deck's linear ``meas`` at the same coarse step, which differ by more
+       than their 0.02 ps tolerance (sg13g2_o21ai_1 B1 cell_rise 136.3657 ps
+       against 136.4020 ps, 136.3990 ps at a 0.1 ps step).
+     - low
+     - The hand decks write their waveform and are measured by the bench's own
+       cubic crossing, so the tests hold the deck, side state and edge to 0.02 ps
+       and ``second_simulation::nor2_2_cubic_crossings_at_the_rule_step_match_a_fine_step``
+       holds the crossing against a 0.1 ps step.
+     - ``second_simulation::o21ai_1_b1_arc_when_a1_and_not_a2_matches_that_side_state_alone``,
+       ``second_simulation::mos_ss_change_of_inv_8_delays_matches_direct_runs_of_both_states``
+   * - G7
+     - A probe transient cost about 2.7 times a table transient, because its
+       allowance for settling ran two to four times as long as the output took.
+     - low
+     - A probe off the nominal grid stops at twice the latest table stop of the
+       corners of its nominal cell, which are probed first, or at the nominal
+       rule where that is shorter. It depends on the point and the nominal grid
+       alone, so S3 holds. The refinement probes cost 0.080 core-seconds a
+       transient against 0.104 (sg13g2_nor2_2 alone, 4 workers), which is small
+       beside the cost of the centres and entries.
+     - ``simulate::plan::tests::a_probe_off_the_nominal_grid_waits_for_its_corners_and_runs_twice_the_latest``,
+       ``simulate::thresholds::tests::probe_inside_a_nominal_cell_runs_twice_its_latest_corner``
+   * - T1
+     - The nor2_2 watch fails on a correct build. The after state grows both
+       inputs from 22 by 25 to 46 by 49 and reaches 24 added values on both axes;
+       in round 3 the input A fall piece 1.4992 to 1.5649 ns by 0.20452 to
+       0.20781 pF misses at 1.13 and cannot split, and its unseen point reads
+       0.465 ps against 0.164 ps direct, 0.301 ps against a 0.300 ps limit.
+     - high
+     - Not fixed in this revision. A miss left out at the value limit is
+       recorded in grid.json and printed, so the reason shows before the gate
+       fails. The remedy belongs to the regression job's design: one grid
+       refined where either state misses, or a limit that does not charge a
+       local split with a whole row and column.
+     - ``estimate::sigma_grid::tests::a_miss_left_out_at_the_value_limit_is_recorded``;
+       pending row ``plan:regression:mos_ss``
+   * - T2
+     - An after state costs far more than its before state: the nor2_2 after
+       state took 46,044 transients and 3,405 core-seconds against 17,650 and
+       about 1,000, most of it the probe and nominal runs of filled entries on
+       its 46 by 49 grid. The inv_8 after state took 11,216 transients against
+       6,184.
+     - high
+     - Not fixed in this revision; the figures are in the reference manual's
+       Budget and project the regression job.
+     - pending rows ``plan:budget:ci_sample`` and ``plan:regression:mos_ss``
+   * - T3
+     - The after state's last-interval tested point left the last interval of
+       its refined grid, and nothing checked it (nor2_2 A at 2.2366 ns and
+       0.29368 pF against a last interval of 2.4022 to 2.5074 ns by 0.29762 to
+       0.3 pF).
+     - medium
+     - An after state whose refinement changed an input's last interval tests
+       the arcs tested at the handed point at the new last-interval point too,
+       and every run checks that some arc of each input is tested inside its
+       grid's last interval. The diff lists the new point as tested in the after
+       state only.
+     - ``estimate::gates::tests::an_after_state_that_split_its_last_interval_tests_the_new_one_too``
+   * - T4
+     - A piece that kept its rectangle while a split simulated one of its filled
+       corners was not looked at again; with a narrow dip at that corner its
+       centre ratio went from 0.00 to 1.27 unseen.
+     - low
+     - A round also looks at every piece that has a corner turned from filled to
+       simulated.
+     - ``estimate::sigma_grid::tests::a_handed_piece_centred_on_a_filled_entry_splits_by_simulating_it``
+   * - T5
+     - A probe's linear transition reads up to 17% above the table run's, so the
+       table step is up to 17% shorter than the rule gives (sg13g2_inv_8 at a
+       70.65 ps ramp and 3.7 fF, 0.649 ps against 0.555 ps).
+     - low
+     - None: the step errs on the short side, which costs time and no accuracy.
+     - none
+   * - T6
+     - The waveform files of a failed job stayed in the worker's folder.
+     - low
+     - A failed pass clears the waveform files of every worker's folder.
+     - none (the error path was not provoked by a test)
