@@ -670,13 +670,47 @@ struct Benchmark {
 /// The committed benchmark: the report/benchmark.json of each named run folder, as
 /// the runs wrote it, under the name given, with the command that gathered them.
 /// The name says which run it was, because run folders lie outside the repository.
-pub fn gather_benchmarks(runs: &[(String, PathBuf)], command: &str) -> Result<String> {
+/// `kept` is the text of an earlier gathered file whose runs are kept, for runs whose
+/// folders are gone; its commands are kept in `generated_by` before this one.
+pub fn gather_benchmarks(runs: &[(String, PathBuf)], command: &str, kept: Option<&str>) -> Result<String> {
     let mut gathered = serde_json::Map::new();
-    gathered.insert("generated_by".to_string(), serde_json::Value::String(command.to_string()));
+    let mut commands = Vec::new();
+    if let Some(text) = kept {
+        let earlier: serde_json::Map<String, serde_json::Value> = serde_json::from_str(text).context("the benchmark file to keep is garbled")?;
+        for (name, value) in earlier {
+            match (name.as_str(), value) {
+                ("generated_by", serde_json::Value::String(command)) => commands.push(command),
+                ("generated_by", serde_json::Value::Array(earlier)) => {
+                    for command in earlier {
+                        commands.push(command.as_str().context("the benchmark file to keep gives a command that is not text")?.to_string());
+                    }
+                }
+                ("generated_by", _) => bail!("the benchmark file to keep gives generated_by that is not text"),
+                (_, value) => {
+                    gathered.insert(name, value);
+                }
+            }
+        }
+        if commands.is_empty() {
+            bail!("the benchmark file to keep names no command that made it");
+        }
+    }
+    commands.push(command.to_string());
+    let generated = if commands.len() == 1 {
+        serde_json::Value::String(commands.remove(0))
+    } else {
+        serde_json::Value::Array(commands.into_iter().map(serde_json::Value::String).collect())
+    };
     for (name, run_dir) in runs {
         let path = run_dir.join("report").join("benchmark.json");
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        let value: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{} is garbled", path.display()))?;
+        let mut value: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{} is garbled", path.display()))?;
+        let check = run_dir.join("check.json");
+        if check.exists() {
+            let report: CheckReport = serde_json::from_str(&std::fs::read_to_string(&check).with_context(|| format!("cannot read {}", check.display()))?)
+                .with_context(|| format!("{} is garbled", check.display()))?;
+            value.as_object_mut().with_context(|| format!("{} is not an object", path.display()))?.insert("gates".to_string(), gate_summary(&report));
+        }
         let stage = value.get("stage").and_then(|stage| stage.as_str()).with_context(|| format!("{} has no stage", path.display()))?;
         if stage != "done" {
             bail!("{} is the benchmark of a run stopped at stage '{}'", path.display(), stage);
@@ -699,7 +733,27 @@ pub fn gather_benchmarks(runs: &[(String, PathBuf)], command: &str) -> Result<St
             bail!("run name {} is given twice", name);
         }
     }
+    gathered.insert("generated_by".to_string(), generated);
     Ok(serde_json::to_string_pretty(&serde_json::Value::Object(gathered))? + "\n")
+}
+
+/// Items judged and passed and the worst error against its limit, by cell and check,
+/// with the cells written and left out.
+fn gate_summary(report: &CheckReport) -> serde_json::Value {
+    let mut cells = serde_json::Map::new();
+    for cell in &report.cells {
+        let mut checks = serde_json::Map::new();
+        for (check, name) in CHECKS {
+            let judged: Vec<&SigmaItem> = cell.items.iter().filter(|item| item.check == check).collect();
+            let worst = judged.iter().map(|item| item.ratio()).fold(0.0, f64::max);
+            checks.insert(
+                name.to_string(),
+                serde_json::json!({ "judged": judged.len(), "passed": judged.iter().filter(|item| item.pass).count(), "worst_of_limit": worst }),
+            );
+        }
+        cells.insert(cell.cell.clone(), serde_json::Value::Object(checks));
+    }
+    serde_json::json!({ "cells": cells, "written": report.written, "left_out": report.left_out })
 }
 
 /// Transients and core time per cell, with the simulation's wall time. A run is two
@@ -803,20 +857,36 @@ mod tests {
         let garbled = write("garbled", "{ stage");
         let cached = write("cached", r#"{"stage": "done", "transients": 0, "cells": [{"cell": "sg13g2_inv_8", "cached_transients": 1}]}"#);
         let cached_runs = write("cached_runs", r#"{"stage": "done", "transients": 0, "cells": [{"cell": "sg13g2_inv_8", "cached_runs": 1}]}"#);
-        assert!(gather_benchmarks(&[("cached_runs".to_string(), cached_runs)], "").unwrap_err().to_string().contains("from the cache"));
+        assert!(gather_benchmarks(&[("cached_runs".to_string(), cached_runs)], "", None).unwrap_err().to_string().contains("from the cache"));
         let older = write("older", r#"{"stage": "done", "transients": 42, "cells": [{"cell": "sg13g2_inv_8"}]}"#);
         let no_cells = write("no_cells", r#"{"stage": "done", "transients": 42}"#);
-        assert!(gather_benchmarks(&[("cached".to_string(), cached)], "").unwrap_err().to_string().contains("from the cache"));
-        gather_benchmarks(&[("older".to_string(), older)], "").unwrap();
-        assert!(gather_benchmarks(&[("no_cells".to_string(), no_cells)], "").is_err());
-        let text = gather_benchmarks(&[("ci".to_string(), done.clone())], "lavfwatch benchmark ci=X").unwrap();
+        assert!(gather_benchmarks(&[("cached".to_string(), cached)], "", None).unwrap_err().to_string().contains("from the cache"));
+        gather_benchmarks(&[("older".to_string(), older)], "", None).unwrap();
+        assert!(gather_benchmarks(&[("no_cells".to_string(), no_cells)], "", None).is_err());
+        let text = gather_benchmarks(&[("ci".to_string(), done.clone())], "lavfwatch benchmark ci=X", None).unwrap();
         let value: serde_json::Value = serde_json::from_str(&text).unwrap();
         assert_eq!(value["ci"]["transients"], 42);
         assert_eq!(value["generated_by"], "lavfwatch benchmark ci=X");
-        assert!(gather_benchmarks(&[("ci".to_string(), stopped)], "").is_err());
-        assert!(gather_benchmarks(&[("ci".to_string(), garbled)], "").is_err());
-        assert!(gather_benchmarks(&[("ci".to_string(), dir.join("missing"))], "").is_err());
-        assert!(gather_benchmarks(&[("ci".to_string(), done.clone()), ("ci".to_string(), done)], "").is_err());
+        assert!(gather_benchmarks(&[("ci".to_string(), stopped)], "", None).is_err());
+        assert!(gather_benchmarks(&[("ci".to_string(), garbled)], "", None).is_err());
+        assert!(gather_benchmarks(&[("ci".to_string(), dir.join("missing"))], "", None).is_err());
+        assert!(gather_benchmarks(&[("ci".to_string(), done.clone()), ("ci".to_string(), done.clone())], "", None).is_err());
+
+        // the runs of an earlier file are kept with its command, and a run's gates come from its check.json
+        let checked = write("checked", r#"{"stage": "done", "transients": 42, "cells": [{"cell": "unit_inv", "cached_transients": 0}]}"#);
+        let items = vec![item(Check::MonteCarlo, true), item(Check::Unseen, false), item(Check::HalfStep, true)];
+        std::fs::write(checked.join("check.json"), serde_json::to_string(&report(items)).unwrap()).unwrap();
+        let kept = gather_benchmarks(&[("checked".to_string(), checked)], "lavfwatch benchmark checked=X --keep", Some(&text)).unwrap();
+        let value: serde_json::Value = serde_json::from_str(&kept).unwrap();
+        assert_eq!(value["ci"]["transients"], 42);
+        assert_eq!(value["generated_by"], serde_json::json!(["lavfwatch benchmark ci=X", "lavfwatch benchmark checked=X --keep"]));
+        let unseen = &value["checked"]["gates"]["cells"]["unit_inv"]["at unseen points"];
+        assert_eq!((unseen["judged"].as_u64(), unseen["passed"].as_u64()), (Some(1), Some(0)));
+        assert_eq!(unseen["worst_of_limit"].as_f64(), Some(1.0 / 0.3));
+        assert!(gather_benchmarks(&[("ci".to_string(), done.clone())], "", Some("{ not json")).is_err());
+        assert!(gather_benchmarks(&[("ci".to_string(), done.clone())], "", Some(r#"{"ci": {}}"#)).unwrap_err().to_string().contains("no command"));
+        // a run already kept cannot be gathered again under its name
+        assert!(gather_benchmarks(&[("ci".to_string(), done)], "", Some(&text)).is_err());
         std::fs::remove_dir_all(&dir).ok();
     }
 

@@ -74,6 +74,9 @@ enum Command {
         runs: Vec<String>,
         #[arg(long, default_value = "report/benchmark.json")]
         out: PathBuf,
+        /// keep the runs that OUT already holds, for runs whose folders are gone
+        #[arg(long)]
+        keep: bool,
     },
     /// Compare two characterised run folders entry by entry and write the diff report.
     Diff {
@@ -123,7 +126,7 @@ fn run() -> Result<()> {
             println!("{}", diff::summary_line(&report, &out));
             Ok(())
         }
-        Command::Benchmark { runs, out } => {
+        Command::Benchmark { runs, out, keep } => {
             let mut named = Vec::new();
             for run in &runs {
                 let (name, folder) = run.split_once('=').ok_or_else(|| anyhow::anyhow!("'{}' is not NAME=RUN_FOLDER", run))?;
@@ -131,8 +134,9 @@ fn run() -> Result<()> {
             }
             // run folders lie outside the repository, so the record names the runs only
             let names: Vec<String> = named.iter().map(|(name, _)| format!("{}=RUN_FOLDER", name)).collect();
-            let command = format!("lavfwatch benchmark {} --out {}", names.join(" "), out.display());
-            let text = lavfwatch::characterize::gather_benchmarks(&named, &command)?;
+            let command = format!("lavfwatch benchmark {} --out {}{}", names.join(" "), out.display(), if keep { " --keep" } else { "" });
+            let kept = if keep { Some(std::fs::read_to_string(&out).map_err(|error| anyhow::anyhow!("cannot read {} to keep its runs: {}", out.display(), error))?) } else { None };
+            let text = lavfwatch::characterize::gather_benchmarks(&named, &command, kept.as_deref())?;
             if let Some(parent) = out.parent().filter(|parent| !parent.as_os_str().is_empty()) {
                 std::fs::create_dir_all(parent)?;
             }
