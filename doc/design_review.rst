@@ -81,9 +81,8 @@ Findings of the architecture review
        ``cache::a_rerun_simulates_only_the_runs_without_a_result`` (one worker
        with 3-run jobs against two workers with 400-run jobs, bit for bit),
        ``diff::tests::different_estimators_grids_or_populations_are_refused``,
-       the two whole characterisations of sg13g2_inv_8 of 2026-12-20 (reference
-       manual, Common random numbers), which do not fit in CI, pending row
-       ``plan:crn:ci_job_split``
+       ``.ci/run`` (sg13g2_inv_8 characterised again on one worker with 97-run
+       jobs and no cache, libraries compared byte for byte)
    * - R6
      - CI needs 94 minutes of transients on two cores.
      - high
@@ -770,11 +769,11 @@ fails, naming the lines found.
      - CI's diff of the baseline folder with itself could not fail, and CI's
        watch passes whether or not mos_ss flags the nominal tables.
      - low
-     - CI no longer diffs a folder with itself. The job-split check of two
-       whole characterisations does not fit in CI and is a documented run with
-       a pending row. What a regression state must flag is checked with the
-       regression states.
-     - pending rows ``plan:crn:ci_job_split`` and ``plan:regression:mos_ss``
+     - CI no longer diffs a folder with itself. Since the second revision CI
+       characterises sg13g2_inv_8 again on one worker with 97-run jobs and no
+       cache and compares the libraries byte for byte. What a regression state
+       must flag is checked with the regression states.
+     - ``.ci/run``; pending row ``plan:regression:mos_ss``
    * - W10
      - CI's watch rewrote build/runs/baseline while the second characterisation
        read its grid.json.

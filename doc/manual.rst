@@ -1419,17 +1419,17 @@ Three checks hold this.
    * - a run gives the same values in any job split
      - ``tests/cache.rs`` runs three points of sg13g2_inv_8 on two workers with
        400-run jobs and again on one worker with 3-run jobs, and compares every
-       value bit for bit. A whole characterisation of sg13g2_inv_8 with
-       ``--no-cache --jobs 1`` (refined, 400-run jobs) and one with ``--no-cache
-       --jobs 1 --job-size 97`` on the first one's sigma grid wrote byte-identical
-       libraries and sensitivity tables, and their diff flagged nothing (runs of
-       commit f68e68b on 2026-12-20, one core each). This whole-characterisation
-       check takes about 8 core-minutes and does not fit in CI's 60 minutes, so it
-       is a documented run and stands in signoff/pending.
+       value bit for bit. ``.ci/run`` characterises sg13g2_inv_8 once more from the
+       nominal grid with ``--no-cache --jobs 1 --job-size 97`` and compares its
+       library and sensitivity table byte for byte with those of the baseline run
+       (2 workers, 400-run jobs).
    * - a state compared with itself flags nothing
-     - the diff's own test, and the two runs above. In CI, the before state of the
-       watch, answered from the cache, must write the same inv_8 library and
-       sensitivity table, byte for byte, as the baseline run of both cells
+     - the diff's own test. In CI, the before state of the watch, answered from
+       the cache, must write the same inv_8 library and sensitivity table, byte for
+       byte, as the baseline run of both cells, and so must a characterisation of
+       sg13g2_inv_8 given the baseline run's grid and tested points, whose every
+       transient the cache answers because a centre's runs have the key of the same
+       point as an entry
 
 Sign-off
 ~~~~~~~~
