@@ -753,9 +753,14 @@ Step and stop time
 ~~~~~~~~~~~~~~~~~~
 
 The probe of a point is a nominal run whose step follows the input ramp alone and
-whose stop leaves the output time to settle at any load of the kit index. Its output
-edges set the step and stop time of every other run at that point, for each
-transient separately. Every grid entry and every centre looked at has a probe. A
+whose stop leaves the output time to settle. Its output edges set the step and stop
+time of every other run at that point, for each transient separately. Every grid
+entry and every centre looked at has a probe. The probes of the nominal grid's
+entries come first, and a probe off the nominal grid stops at twice the latest table
+stop of the four corners of the nominal grid cell that holds it, counted from the
+start of the input, or at the probe rule where that is shorter. The settling time
+grows with slew and load, so the corners bound it, and the stop depends on the point
+and the nominal grid alone, whatever the order in which points are looked at. A
 point between the entries of the sigma grid (an unseen point, or a tested point off
 the grid) takes no probe. It takes the shortest step and the latest stop of the four
 corners of the present grid's cell that holds it, edge by edge, because the output
@@ -775,7 +780,9 @@ crossing of 98% or 2% of the supply.
      - stop time
    * - probe
      - the smaller of ramp / 10 and 10 ps
-     - 20 ps + 1.5 ramp + 0.3 ns + 15 ns times the load over the largest kit load
+     - 20 ps + 1.5 ramp + 0.3 ns + 15 ns times the load over the largest kit load,
+       or off the nominal grid, where shorter, 20 ps + the larger of 1.5 ramp and
+       2 (latest corner stop - 20 ps)
    * - nominal and sensitivity
      - the smallest of ramp / 10, output transition / 20 and 10 ps
      - 20 ps + the larger of the ramp and 1.25 (settle time - 20 ps)
@@ -1648,149 +1655,165 @@ counted from the start of the sigma grid stage, and the wall time of each cell,
 during which at least one job of that cell ran. Cells share the workers, so the
 wall times of the cells overlap and add up to more than that of the run.
 
-With the earlier refinement rule, the refinement reached its limits on every input
-of the two CI cells, so the grid entries, the centres and the unseen points of a 17
-by 20 or 19 by 20 grid set the cost, and the Monte Carlo runs added about 10%. A
-full run took 18 to 20 times the transients of its first pass over the nominal
-grid. The present rule looks at fewer centres. In the nor2_2 comparison runs (see
-Index grids) it took 21% fewer transients and 18% fewer core-seconds than the
-earlier rule, and 461 s of simulation wall time against 584 s.
+The runs below were made on 2026-12-21 on one 8-core machine with ``--no-cache
+--no-paths``. In the side-by-side runs the build before the piece refinement (commit
+1ea3191) and this build (commit 4533576) characterised sg13g2_nor2_2 and
+sg13g2_o21ai_1 at the same time, each with ``--jobs 3`` on three cores of its own,
+while a CI run held the other two. Core time a transient varies with the load of the
+machine: sg13g2_nor2_2 took 825 to 1,194 core-seconds for the same 17,650
+transients in six runs of this revision's builds, so only runs made side by side are
+compared.
 
-.. list-table:: Measured runs
+.. list-table:: Side-by-side runs
    :header-rows: 1
-   :widths: 16 40 14 10 10 10
+   :widths: 18 18 14 14 16 20
 
    * - cell
-     - run
-     - stage reached
+     - build
      - transients
      - core-seconds
      - seconds a transient
-   * - sg13g2_inv_8
-     - ``.ci/run`` of commit 9ccdb6d on a fresh clone, 2 cores, 2026-12-20
-     - done
-     - 8,232
-     - 494
-     - 0.060
+     - checks
    * - sg13g2_nor2_2
-     - the same run
-     - done
-     - 26,948
-     - 2,318
-     - 0.086
+     - 1ea3191
+     - 23,740
+     - 2,277
+     - 0.096
+     - all pass
    * - sg13g2_nor2_2
-     - nor2_2 comparison run with the earlier refinement rule, ``--jobs 7`` on 8
-       cores, 2026-12-20
-     - done
-     - 26,948
-     - 2,946
-     - 0.109
-   * - sg13g2_nor2_2
-     - nor2_2 comparison run with the present refinement rule, ``--jobs 7`` on 8
-       cores, 2026-12-20
-     - done
-     - 21,208
-     - 2,412
-     - 0.114
+     - 4533576
+     - 17,650
+     - 1,194
+     - 0.068
+     - all pass
    * - sg13g2_o21ai_1
-     - ``--cells sg13g2_o21ai_1 --no-paths --jobs 2`` with the build of commit
-       3199f94, which probes every point and stops at 1.5 times the settling,
-       2026-12-20
-     - done
-     - 81,614
-     - 10,833
-     - 0.133
-   * - sg13g2_a22oi_1
-     - the same build, ``--jobs 2``, stopped during refinement round 2
-     - centres of round 2
-     - 69,900
-     - 10,999
-     - 0.157
-   * - sg13g2_xor2_1
-     - the same build, ``--jobs 1``, stopped during the centres of round 1
-     - first pass
-     - 5,376
-     - 1,316
-     - 0.245
-   * - sg13g2_mux2_1
-     - the same build, ``--jobs 1``, stopped after the first pass
-     - first pass
-     - 9,408
-     - 2,439
-     - 0.259
+     - 1ea3191
+     - 65,128
+     - 8,795
+     - 0.135
+     - 2 of 6,924 unseen-point items and 1 of 100 Monte Carlo items missed
+   * - sg13g2_o21ai_1
+     - 4533576
+     - 63,050
+     - 5,334
+     - 0.085
+     - all pass
 
-The CI run of commit 9ccdb6d characterised the baseline of sg13g2_inv_8 and
-sg13g2_nor2_2 in 1,533 s of wall time on 2 workers, and its whole ``.ci/run`` took
-2,393 s, of which signoff's five planted faults took 514 s. The same run with
-probes at every point (commit 3199f94) took 2,121 s and 3,217 s. No cell gave an
-error. The runs of the other four cells ran on the other cores of the same 8-core
-machine at the same time, so their figures include the sharing of those cores. The
-sg13g2_o21ai_1 run passed every check: Monte Carlo 60 of 60 items (worst 0.63 of
-its limit), unseen points 2,772 of 2,772 (0.58) and half step 68 of 68 (0.36). Its
-sigma grids came to 9 by 13 (A1), 16 by 18 (A2) and 19 by 20 (B1), in 5,760 s of
-wall time on 2 workers. That build wrote no conditional arc.
+This build needed 0.52 of the earlier build's core-seconds for sg13g2_nor2_2 and
+0.61 for sg13g2_o21ai_1, short of the 0.40 that the revision set out to reach, and
+the shortfall stands in signoff/pending. Nearly all of the gain is the cost of a
+transient. Runs of 21 transients side by side on one worker each (sg13g2_nor2_2 A at
+0.4112 ns and 0.07683 pF, sg13g2_inv_8 at 2.5074 ns and 1 fF) took 0.61 to 0.63 of
+the earlier build's time with the 10 ps cap and cubic crossings. The transients fell
+by a quarter for sg13g2_nor2_2 and by 3% for sg13g2_o21ai_1. Filled entries leave 15%
+to 25% of the sigma entries of sg13g2_nor2_2 simulated, but every entry still takes a
+probe and a nominal run. One unseen point a piece gives sg13g2_nor2_2 560 unseen
+points, where one a cell would give 2,016 (two inputs and two edges of 504 cells
+each). Against that, the refinement now runs
+four rounds with 24 values an axis (sg13g2_o21ai_1 B1 reached 31 by 32 against 19
+by 20), looks at the halves of the neighbours of every split, and probes every
+centre. The shorter stop of the probes off the nominal grid lowered their cost a
+transient from 0.104 to 0.080 core-seconds in two runs of sg13g2_nor2_2 alone (commits
+5471665 and 0d7dfc3), and the two runs took 1,084 and 1,088 core-seconds in all.
 
-The projection below scales the first pass of each unfinished cell by 20, the ratio
-of the two CI cells, at the core time a transient of its own run. A regression
-state takes the baseline's sigma grid and so runs no centres, which is taken as
-three quarters of a baseline run. Every figure of the projection comes from runs
-with the earlier refinement rule.
+report/benchmark.json gives the transients and core-seconds of each stage. In the
+side-by-side run of this build they fell as follows.
 
-.. list-table:: Projection against 60 minutes on 2 cores (120 core-minutes)
+.. list-table:: Core-seconds by stage, side-by-side run of commit 4533576
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - stage
+     - sg13g2_nor2_2
+     - sg13g2_o21ai_1
+   * - nominal grid, probes and runs
+     - 72 (6%)
+     - 338 (6%)
+   * - centres, probes and runs
+     - 251 (21%)
+     - 1,431 (27%)
+   * - new entries of the rounds, probes and runs
+     - 258 (22%)
+     - 1,268 (24%)
+   * - unseen points
+     - 148 (12%)
+     - 1,018 (19%)
+   * - tested points, Monte Carlo and half step
+     - 465 (39%)
+     - 1,279 (24%)
+
+A watch costs more than its two characterisations alone would suggest, because the
+after state refines the grid it is handed with its own four rounds and 24 values.
+
+.. list-table:: Watches to mos_ss, this build
+   :header-rows: 1
+   :widths: 30 20 17 17 16
+
+   * - run
+     - state
+     - transients
+     - core-seconds
+     - sigma grid
+   * - sg13g2_inv_8, ``--jobs 2`` on cores 0 and 1 (commit 6ee488a)
+     - baseline
+     - 6,184
+     - 343
+     - 18 by 22
+   * - the same
+     - mos_ss
+     - 11,216
+     - 447
+     - 31 by 37
+   * - sg13g2_nor2_2, ``--jobs 4`` (commit 0d7dfc3)
+     - baseline
+     - 17,650
+     - 825
+     - 22 by 25 each
+   * - the same
+     - mos_ss
+     - 46,044
+     - 2,680
+     - 46 by 49 each
+
+The sg13g2_inv_8 watch took 7 minutes 24 seconds of wall time on 2 cores. The
+sg13g2_nor2_2 after state missed one unseen-point item and the watch stopped (see
+Index grids and signoff/pending).
+
+CI characterises sg13g2_inv_8 and sg13g2_nor2_2 (``.ci/run`` passes ``--cells
+sg13g2_inv_8 sg13g2_nor2_2``). Its run of commit 4533576 on a fresh clone, restricted
+to 2 cores with ``taskset -c 0,1`` and an empty ``HOME`` on 2026-12-21, took 2,552 s
+in all and ended with ``SIGNOFF PASS``. Building took 323 s and the test build 91 s.
+The characterisation of the two cells took 781 s (6,184 and 17,650 transients, 272
+and 1,167 core-seconds), signoff's seven planted faults 863 s, the characterisation
+of sg13g2_inv_8 on the baseline's grid 3 s, every transient from the cache, and the
+watch's after state 306 s. The job-split characterisation of sg13g2_inv_8 on one
+worker, added to CI afterwards, costs about 280 core-seconds more.
+
+The regression job of the architecture's Regressions section is projected from these
+runs. A state on sg13g2_inv_8 and sg13g2_nor2_2 costs the after states of both
+watches, and a state on sg13g2_inv_8 alone that of the inv_8 watch.
+
+.. list-table:: Projection of CI with the regression job, 2 cores
    :header-rows: 1
    :widths: 60 20
 
    * - part
      - core-minutes
-   * - baseline of sg13g2_inv_8 and sg13g2_nor2_2, measured
-     - 47
-   * - baseline of sg13g2_o21ai_1, measured with probes at every point
-     - 181
-   * - four regression states on sg13g2_inv_8 and sg13g2_nor2_2, projected
-     - 140
-   * - build, unit tests, signoff and its planted faults, measured
-     - 29
-   * - CI as the architecture plans it
-     - 400
-   * - release run of the six cells, projected (sg13g2_a22oi_1 about 700,
-       sg13g2_xor2_1 about 440, sg13g2_mux2_1 about 810)
-     - 2,200
+   * - CI of commit 4533576 with the job-split characterisation, measured
+     - 90
+   * - nmos edit and slow corner on sg13g2_inv_8 and sg13g2_nor2_2, from the
+       after states of the two watches (about 3,130 core-seconds each)
+     - 104
+   * - mismatch edit and loose options on sg13g2_inv_8, from the inv_8 watch
+     - 15
+   * - signoff of each regression state, from CI's signoff run without its faults
+     - 1
+   * - CI with the regression job
+     - 210
 
-CI characterises sg13g2_inv_8 and sg13g2_nor2_2 alone (``.ci/run`` passes
-``--cells sg13g2_inv_8 sg13g2_nor2_2``). Its run of commit b6c5b02 on a fresh clone,
-restricted to 2 cores with ``taskset -c 0,1`` on 2026-12-20, took 3,347 s in all,
-1,633 s of it to characterise the two cells (7,088 and 22,576 transients, 518 and
-2,447 core-seconds) and 1,158 s for signoff's seven planted faults, and ended with
-``SIGNOFF PASS``. The run of commit 85bd0ea took 3,262 s. That leaves about 4
-minutes of the 60, so the regression states of the architecture do not fit beside
-it. sg13g2_o21ai_1 is not in the CI sample,
-because its own run below took 152 core-minutes, more than the 120 core-minutes
-that CI has in 60 minutes on 2 cores. CI judges the conditional arcs of its input B1
-at the inside point instead (see Sign-off). The CI sample with sg13g2_o21ai_1 and
-the regression states stands in signoff/pending as ``plan:budget:ci_sample``.
-
-The watch and the checks of common random numbers added to CI in this release
-cost about 8 core-minutes: the after state of the mos_ss watch of sg13g2_inv_8
-took 6,580 transients and 697 core-seconds in the CI run of commit d86a1ca, while
-the watch's before state is answered from the cache in about 2 s. A second
-characterisation of sg13g2_inv_8 on one worker for the job-split check took 6,580
-transients and 450 core-seconds (run of commit f68e68b). With it, the CI run of
-commit c1dd35a took about 63 minutes on 2 cores, so it was taken out of CI and is a
-documented run (see Common random numbers). Probing the centres that become grid entries again
-(W11) raised the transients of a refined sg13g2_inv_8 run from 7,088 to 7,384
-(483 core-seconds on one worker, commit f68e68b). report/benchmark.json holds these
-runs beside the runs of the sample cells. To make room, the crate is built at
-opt-level 1 (its build after a change took 98 core-seconds against 367 at level 3,
-measured on 2026-12-20 with other runs on the machine), the planted faults of the
-conditional arcs run the unseen-point check of sg13g2_o21ai_1 B1 (about 2 minutes)
-instead of its Monte Carlo check (about 4), and the three sigma checks that the
-faults run are run by signoff alone (see Sign-off). The CI run of commit d86a1ca on a fresh clone
-with ``taskset -c 0,1`` characterised the two cells in 1,571 s (7,088 and 22,576
-transients, 510 and 2,322 core-seconds) and spent 1,141 s in signoff's planted
-faults, whose length fault then failed because the characterisation it runs cleared
-the run folder. The watch and the second characterisation, run
-afterwards on the same clone and cores, ended at the byte comparison, which found
-the refinement fault W11 of the design review.
+CI has 120 core-minutes in 60 minutes on 2 cores, so the regression job does not fit
+beside the present CI, and the sg13g2_nor2_2 after state at mos_ss misses its gate
+besides (signoff/pending, ``plan:budget:ci_sample`` and ``plan:regression:mos_ss``).
 
 Release run
 ~~~~~~~~~~~
@@ -1809,134 +1832,69 @@ chains and the mapping, and ``report/benchmark.json`` with the transients,
 core-seconds and wall time of every cell. ``signoff/sg13g2-release.toml`` names the
 per-cell libraries of all six cells.
 
-The release run has not been completed. Its first attempt, with the build of
-commit 6c05f6a and ``--jobs 6`` on 6 of the 8 cores of this machine on
-2026-12-20, was stopped after its first pass over the nominal grids, which took
-34,496 transients, 6,337 core-seconds and 1,147 s. The full runs of sg13g2_o21ai_1
-and sg13g2_a22oi_1 below took 16 and 15 times the core-seconds of their first
-passes, so the release run comes to about 1,600 core-minutes, some four and a half
-hours on 6 workers. The cells were then run in
-smaller groups with the same build and the same gates, each in a run folder of its
-own, to learn each cell's verdict. These are not the release run, and signoff did
-not judge their libraries.
+The release run has not been made with this build. Three of the six cells have
+runs of it. sg13g2_inv_8 and sg13g2_nor2_2 are characterised by every CI run, and the
+side-by-side run of commit 4533576 (see Budget) characterised sg13g2_nor2_2 and
+sg13g2_o21ai_1.
 
-.. list-table:: Runs of the sample cells, 2026-12-20
+.. list-table:: Runs of this build
    :header-rows: 1
-   :widths: 16 30 14 10 10 10 10
+   :widths: 16 24 18 14 14 14
 
    * - cell
      - run
-     - stage reached
-     - transients
-     - core-seconds
-     - wall seconds of the cell
-     - seconds a transient
+     - sigma grids
+     - Monte Carlo
+     - unseen points
+     - half step
    * - sg13g2_inv_8
-     - ``--cells sg13g2_inv_8 sg13g2_nor2_2 sg13g2_o21ai_1 --jobs 6``,
-       2,399 s of simulation wall time
-     - done
-     - 7,088
-     - 539
-     - 318
-     - 0.076
+     - CI of commit 4533576
+     - 18 by 22
+     - 20 of 20 (0.62)
+     - 510 of 510 (0.48)
+     - 20 of 20 (0.12)
    * - sg13g2_nor2_2
-     - the same run
-     - done
-     - 22,576
-     - 2,408
-     - 738
-     - 0.107
+     - side-by-side run of commit 4533576
+     - 22 by 25 (A and B)
+     - 40 of 40 (0.49)
+     - 1,120 of 1,120 (0.46)
+     - 40 of 40 (0.07)
    * - sg13g2_o21ai_1
      - the same run
-     - done
-     - 61,224
-     - 9,105
-     - 2,143
-     - 0.149
-   * - sg13g2_xor2_1
-     - ``--cells sg13g2_xor2_1 --no-paths --jobs 2``, stopped, because it would
-       not have ended on this day
-     - refinement round 1
-     - 15,120
-     - 3,301
-     - 1,779
-     - 0.218
-   * - sg13g2_xor2_1
-     - ``--cells sg13g2_xor2_1 --no-paths --jobs 3`` with the build of commit
-       ba9bd91, whose method is that of 6c05f6a, on 3 workers beside the
-       sg13g2_mux2_1 run and a CI run on the same 8 cores
-     - done
-     - 62,108
-     - 19,373
-     - 7,298
-     - 0.312
-   * - sg13g2_a22oi_1
-     - ``--cells sg13g2_a22oi_1 --no-paths --jobs 6``
-     - done
-     - 186,436
-     - 37,831
-     - 7,017
-     - 0.203
-   * - sg13g2_mux2_1
-     - not run on its own; the figures are those of its first pass in the
-       release attempt
-     - first pass
-     - 9,408
-     - 2,067
-     - 491
-     - 0.220
-   * - sg13g2_mux2_1
-     - ``--cells sg13g2_mux2_1 --no-paths --jobs 4``, the same build and day as the
-       second sg13g2_xor2_1 run
-     - done
-     - 67,572
-     - 27,458
-     - 7,584
-     - 0.406
+     - 10 by 13 (A1), 17 by 18 (A2), 31 by 32 (B1)
+     - 96 of 96 (0.68)
+     - 4,988 of 4,988 (0.48)
+     - 76 of 76 (0.04)
 
-The sigma grids of sg13g2_o21ai_1 came to 10 by 13 (A1), 16 by 18 (A2) and 19 by 20
-(B1). sg13g2_inv_8 and sg13g2_nor2_2 passed every check, with the figures of the CI
-run, and the chain ``inv_nor`` read +2.79% rising and +0.41% falling.
-sg13g2_o21ai_1 passed its half-step check (80 of 80 items, worst 0.36 of the
-limit) but missed two of its 6,924 unseen-point items and one of its 100 Monte
-Carlo items, all on the fall_transition sigma of B1 when A1&A2. At 1.8843 ns and
-0.14549 pF the table read 2.334 ps against 1.982 ps from a direct sensitivity run
-and 1.934 ps from Monte Carlo, 0.352 ps and 0.399 ps off against a 0.300 ps limit,
-and at 2.2366 ns and 0.16531 pF it was 0.345 ps off against 0.315 ps. Both points
-lie in cells whose centres missed in the third round (2.7 and 2.4 times the split
-threshold) after the B1 grid had used its 12 added values on both axes, so they
-were left unsplit. The cell is left out, the chain ``o21ai`` was not timed, and
-the cell stands in signoff/pending with these figures.
+The items pass of those judged, with the worst error as a share of its limit in
+parentheses. sg13g2_o21ai_1 now passes every check. Under the earlier build its B1
+fall_transition sigma when A1&A2 missed at two unseen points, where the B1 grid had
+used its 12 added values. In the library of this run the table reads 2.103 ps at
+1.8843 ns and 0.14549 pF, where the earlier build's direct sensitivity run gave
+1.982 ps, and 2.248 ps at 2.2366 ns and 0.16531 pF against 2.099 ps, both within
+their limits of 0.300 ps and 0.315 ps.
 
-The second runs of sg13g2_xor2_1 and sg13g2_mux2_1 had 9 ngspice processes on 6
-cores for most of their time, so their seconds a transient are high.
+The point between entries at which the first release's table read 1.062 ps against
+a Monte Carlo 0.625 ps (sg13g2_nor2_2 A to Y fall transition at 1.4159 ns and 0.2755
+pF, design review D2) is kept as a named case. The sg13g2_nor2_2 library of the
+side-by-side run reads 0.744 ps there, and
+``sigma_checks::d2_point_of_nor2_2_against_monte_carlo`` gives 0.664 ps from a
+direct sensitivity run and 0.601 ps from Monte Carlo, so the table is 0.143 ps off
+against a 0.300 ps limit.
 
-sg13g2_xor2_1 passed every check: Monte Carlo 120 of 120 items (worst 0.86 of its
-limit), unseen points 5,316 of 5,316 (0.69) and half step 80 of 80 (0.97), on sigma
-grids of 11 by 13 (A) and 18 by 20 (B). Its library holds a non_unate default arc
-for each input with a positive_unate arc ``when`` the other input is low and a
-negative_unate arc ``when`` it is high. signoff judged it with a configuration of
-this library alone and the locked limits: liberty 7 of 7 items, logic 1 of 1,
-reference 1 of 1 and arcs 50 of 50, ending with ``SIGNOFF PASS``.
-
-sg13g2_mux2_1 passed its unseen-point check (4,248 of 4,248 items, worst 0.52 of
-the limit) and its half-step check (120 of 120, 0.46), on sigma grids of 14 by 13
-(A0 and A1) and 7 by 8 (S, where no centre missed). It missed one Monte Carlo point,
-178 of 180 items passing: at the slowest tested point, 2.5074 ns and 0.001 pF, the
-rise_transition sigma of A0->X when A1&!S reads 0.946 ps in the table, which is a
-grid entry and so the sensitivity estimate itself, against 1.256 ps from Monte
-Carlo, 0.310 ps off against a 0.300 ps limit. The default arc A0->X takes that side
-state there and misses with it. This is an error of the linear sensitivity estimate
-and not of the interpolation, so more grid values would not mend it. The cell is
-left out and stands in signoff/pending with these figures.
-
-sg13g2_a22oi_1 passed every check: Monte Carlo 240 of 240 items (worst 0.50 of its
-limit), unseen points 18,144 of 18,144 (0.53) and half step 160 of 160 (0.28), on
-sigma grids of 18 by 20 (A1), 12 by 16 (A2), 17 by 20 (B1) and 19 by 20 (B2). Its
-library, with 12 conditional arcs and 4 default arcs, was then judged by signoff
-with a configuration of this library alone and the locked limits: liberty 7 of 7
-items, logic 1 of 1, reference 1 of 1 and arcs 132 of 132, ending with
-``SIGNOFF PASS``. No chain through it was timed, because its run held no chain.
+The other three cells were characterised on their own with earlier builds, which
+refined whole rows and columns and took crossings from ``meas`` (commits 6c05f6a and
+ba9bd91, report/benchmark.json). sg13g2_xor2_1 and sg13g2_a22oi_1 passed every
+check there, and signoff passed each library alone with a configuration that was
+not committed. sg13g2_mux2_1 missed one Monte Carlo item: at the slowest tested
+point, 2.5074 ns and 0.001 pF, the rise_transition sigma of A0->X when A1&!S read
+0.946 ps in the table, a grid entry and so the sensitivity estimate itself, against
+1.256 ps from Monte Carlo, 0.310 ps off against a 0.300 ps limit. This is an error of
+the linear sensitivity estimate, so a finer grid would not mend it, and the cell
+stands in signoff/pending with these figures. Those runs took 630, 323 and 458
+core-minutes. At the ratio of the side-by-side runs on sg13g2_o21ai_1, 0.61, the
+three cells project to about 385, 195 and 280 core-minutes with this build, and the
+release run to about 1,000 core-minutes, some three hours on 6 workers.
 
 Command line
 ------------
