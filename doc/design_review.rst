@@ -937,8 +937,9 @@ sg13g2_nor2_2 --no-paths --no-cache`` from builds of this revision.
        corners of its nominal cell, which are probed first, or at the nominal
        rule where that is shorter. It depends on the point and the nominal grid
        alone, so S3 holds. The refinement probes cost 0.080 core-seconds a
-       transient against 0.104 (sg13g2_nor2_2 alone, 4 workers), which is small
-       beside the cost of the centres and entries.
+       transient against 0.104 in two runs of sg13g2_nor2_2 alone on 4 workers,
+       but the two runs took 1,084 and 1,088 core-seconds in all, so no gain of
+       the whole run could be told from the spread of a shared machine.
      - ``simulate::plan::tests::a_probe_off_the_nominal_grid_waits_for_its_corners_and_runs_twice_the_latest``,
        ``simulate::thresholds::tests::probe_inside_a_nominal_cell_runs_twice_its_latest_corner``
    * - T1
