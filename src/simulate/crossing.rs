@@ -265,17 +265,7 @@ mod tests {
     use super::*;
 
     fn thresholds() -> Thresholds {
-        Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        }
+        Thresholds::kit()
     }
 
     /// Header of a binary raw file as ngspice 45 writes it for `write FILE v(y)`.

@@ -449,17 +449,7 @@ mod tests {
     fn setup() -> (BTreeMap<String, Cell>, BTreeMap<String, Vec<Vec<f64>>>, Thresholds) {
         let cell = crate::cells::testing::inverter(vec![0.01, 0.02, 0.04], vec![0.001, 0.002]);
         let population: Vec<Vec<f64>> = (0..SAMPLES).map(|s| vec![1.0 - s as f64 * 0.01, 0.5]).collect();
-        let thresholds = Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        };
+        let thresholds = Thresholds::kit();
         (BTreeMap::from([(cell.name.clone(), cell.clone())]), BTreeMap::from([(cell.name.clone(), population)]), thresholds)
     }
 

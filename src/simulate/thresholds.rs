@@ -66,6 +66,22 @@ impl Thresholds {
         Ok(thresholds)
     }
 
+    /// The kit's thresholds, 50% for delays and 20% to 80% for slews, for unit tests.
+    #[cfg(test)]
+    pub fn kit() -> Thresholds {
+        Thresholds {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        }
+    }
+
     /// Full 0% to 100% time of a straight input ramp, seconds, for a table slew in ns.
     /// The time between the slew thresholds is the table slew times slew_derate_from_library.
     pub fn full_ramp(&self, slew_ns: f64, rising: bool) -> f64 {
