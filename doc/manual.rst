@@ -1780,14 +1780,37 @@ sg13g2_nor2_2 after state missed one unseen-point item and the watch stopped (se
 Index grids and signoff/pending).
 
 CI characterises sg13g2_inv_8 and sg13g2_nor2_2 (``.ci/run`` passes ``--cells
-sg13g2_inv_8 sg13g2_nor2_2``). Its run of commit 4533576 on a fresh clone, restricted
-to 2 cores with ``taskset -c 0,1`` and an empty ``HOME`` on 2026-12-21, took 2,552 s
-in all and ended with ``SIGNOFF PASS``. Building took 323 s and the test build 91 s.
-The characterisation of the two cells took 781 s (6,184 and 17,650 transients, 272
-and 1,167 core-seconds), signoff's seven planted faults 863 s, the characterisation
-of sg13g2_inv_8 on the baseline's grid 3 s, every transient from the cache, and the
-watch's after state 306 s. The job-split characterisation of sg13g2_inv_8 on one
-worker, added to CI afterwards, costs about 280 core-seconds more.
+sg13g2_inv_8 sg13g2_nor2_2``). Its run of commit 44865f2 on a fresh clone, restricted
+to 2 cores with ``taskset -c 0,1`` and an empty ``HOME`` on 2026-12-21, with nothing
+else running on the machine, took 1,965 s in all and ended with ``SIGNOFF PASS``.
+
+.. list-table:: CI run of commit 44865f2, 2 cores
+   :header-rows: 1
+   :widths: 60 20
+
+   * - part
+     - seconds
+   * - build and test build
+     - 289
+   * - tests
+     - 119
+   * - characterisation of sg13g2_inv_8 and sg13g2_nor2_2 (6,184 and 17,650
+       transients, 215 and 905 core-seconds)
+     - 602
+   * - signoff, with its seven planted faults in 549 s
+     - 555
+   * - sg13g2_inv_8 on the baseline's grid and tested points, every transient from
+       the cache
+     - 2
+   * - sg13g2_inv_8 again on one worker with 97-run jobs and no cache (185
+       core-seconds)
+     - 187
+   * - watch of sg13g2_inv_8 to mos_ss, its after state (11,216 transients, 364
+       core-seconds)
+     - 204
+
+The run of commit 4533576, on the same 2 cores while the side-by-side runs held the
+other six, took 2,552 s without the job-split characterisation.
 
 The regression job of the architecture's Regressions section is projected from these
 runs. A state on sg13g2_inv_8 and sg13g2_nor2_2 costs the after states of both
@@ -1799,8 +1822,8 @@ watches, and a state on sg13g2_inv_8 alone that of the inv_8 watch.
 
    * - part
      - core-minutes
-   * - CI of commit 4533576 with the job-split characterisation, measured
-     - 90
+   * - CI of commit 44865f2, measured
+     - 66
    * - nmos edit and slow corner on sg13g2_inv_8 and sg13g2_nor2_2, from the
        after states of the two watches (about 3,130 core-seconds each)
      - 104
@@ -1809,7 +1832,7 @@ watches, and a state on sg13g2_inv_8 alone that of the inv_8 watch.
    * - signoff of each regression state, from CI's signoff run without its faults
      - 1
    * - CI with the regression job
-     - 210
+     - 186
 
 CI has 120 core-minutes in 60 minutes on 2 cores, so the regression job does not fit
 beside the present CI, and the sg13g2_nor2_2 after state at mos_ss misses its gate
