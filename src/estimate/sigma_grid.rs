@@ -84,12 +84,6 @@ fn key(slew: f64, load: f64) -> (u64, u64) {
     (slew.to_bits(), load.to_bits())
 }
 
-/// Whether the round added the centre slew or the centre load of a piece.
-fn new_values(previous: &Grid, grid: &Grid, slew: f64, load: f64) -> bool {
-    let added = |before: &[f64], after: &[f64], value: f64| position(before, value).is_none() && position(after, value).is_some();
-    added(&previous.slews, &grid.slews, slew) || added(&previous.loads, &grid.loads, load)
-}
-
 fn cell_key(cell: &GridCell) -> [u64; 4] {
     [cell.slews[0].to_bits(), cell.slews[1].to_bits(), cell.loads[0].to_bits(), cell.loads[1].to_bits()]
 }
@@ -323,10 +317,10 @@ impl SigmaGrid {
                 (Some(i), Some(j)) => self.sources.get(*edge)[i * previous.loads.len() + j].source != Source::Simulated,
                 _ => true,
             });
+            // a round that added its centre slew or load makes new entries of its points,
+            // so a miss that changes none of them added neither
             if !changes {
-                if !(new_values(&previous, &self.grid, slew, load)) {
-                    self.dropped.push(Dropped { round: self.own_rounds, edge: *edge, piece: *piece, ratio: *ratio });
-                }
+                self.dropped.push(Dropped { round: self.own_rounds, edge: *edge, piece: *piece, ratio: *ratio });
                 continue;
             }
             for (s, l) in points {
@@ -336,6 +330,16 @@ impl SigmaGrid {
         if self.grid == previous && split_points.rise.is_empty() && split_points.fall.is_empty() {
             self.next_round = PerEdge::default();
             return Ok(false);
+        }
+
+        // entries of the previous round that were filled and are simulated now
+        let mut turned: PerEdge<BTreeSet<(u64, u64)>> = PerEdge::default();
+        for edge in OutputEdge::BOTH {
+            for entry in self.sources.get(edge) {
+                if entry.source != Source::Simulated && split_points.get(edge).contains(&key(entry.slew, entry.load)) {
+                    turned.get_mut(edge).insert(key(entry.slew, entry.load));
+                }
+            }
         }
 
         // sources of the new entries
@@ -359,15 +363,9 @@ impl SigmaGrid {
         // while a corner filled before is simulated now
         for edge in OutputEdge::BOTH {
             let old: BTreeSet<[u64; 4]> = before.get(edge).iter().map(cell_key).collect();
-            let turned = |slew: f64, load: f64| {
-                split_points.get(edge).contains(&key(slew, load))
-                    && match (position(&self.earlier_grids[fill_round].slews, slew), position(&self.earlier_grids[fill_round].loads, load)) {
-                        (Some(_), Some(_)) => true,
-                        _ => false,
-                    }
-            };
+            let turned = turned.get(edge);
             let changed = |piece: &GridCell| {
-                !old.contains(&cell_key(piece)) || [(0, 0), (0, 1), (1, 0), (1, 1)].iter().any(|(i, j)| turned(piece.slews[*i], piece.loads[*j]))
+                !old.contains(&cell_key(piece)) || [(0, 0), (0, 1), (1, 0), (1, 1)].iter().any(|(i, j)| turned.contains(&key(piece.slews[*i], piece.loads[*j])))
             };
             *self.next_round.get_mut(edge) = self.pieces(edge).into_iter().filter(|piece| changed(piece)).collect();
         }

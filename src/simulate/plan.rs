@@ -262,28 +262,24 @@ impl Planner<'_> {
     pub fn probe_jobs(&self, needs: &[(Point, What)], store: &Store, tag: &str) -> Result<Vec<Job>> {
         let mut seen = BTreeSet::new();
         let mut runs: BTreeMap<(String, usize), Vec<Run>> = BTreeMap::new();
-        let mut wanted: Vec<Point> = Vec::new();
+        let mut wanted: Vec<(Point, Option<[(f64, f64); 4]>)> = Vec::new();
         for (point, _) in needs {
             if store.edges(point).is_some() || !seen.insert(point.key()) {
                 continue;
             }
             let cell = self.cell(&point.cell)?;
-            match nominal_corners(cell, point)? {
-                None => wanted.push(point.clone()),
-                Some(corners) => {
-                    let missing: Vec<Point> = corners.iter().map(|(slew, load)| Point::new(&point.cell, point.arc, *slew, *load)).filter(|corner| store.edges(corner).is_none()).collect();
-                    if missing.is_empty() {
-                        wanted.push(point.clone());
-                    }
-                    for corner in missing {
-                        if seen.insert(corner.key()) {
-                            wanted.push(corner);
-                        }
-                    }
+            let corners = nominal_corners(cell, point)?;
+            let missing: Vec<Point> = corners.iter().flatten().map(|(slew, load)| Point::new(&point.cell, point.arc, *slew, *load)).filter(|corner| store.edges(corner).is_none()).collect();
+            if missing.is_empty() {
+                wanted.push((point.clone(), corners));
+            }
+            for corner in missing {
+                if seen.insert(corner.key()) {
+                    wanted.push((corner, None));
                 }
             }
         }
-        for point in wanted {
+        for (point, corners) in wanted {
             let cell = self.cell(&point.cell)?;
             let largest_kit_load = *cell.kit_loads.last().with_context(|| format!("{} has no kit load index", cell.name))?;
             if !(largest_kit_load > 0.0) {
@@ -292,7 +288,7 @@ impl Planner<'_> {
             let mut edges = [Edge { step: 0.0, stop: 0.0 }; 2];
             for (index, edge) in edges.iter_mut().enumerate() {
                 let ramp = self.thresholds.full_ramp(point.slew, index == 0);
-                *edge = match nominal_corners(cell, &point)? {
+                *edge = match corners {
                     None => probe_edge(ramp, point.load, largest_kit_load),
                     Some(corners) => {
                         let mut stops = Vec::new();
