@@ -1836,7 +1836,8 @@ watches, and a state on sg13g2_inv_8 alone that of the inv_8 watch.
 
 CI has 120 core-minutes in 60 minutes on 2 cores, so the regression job does not fit
 beside the present CI, and the sg13g2_nor2_2 after state at mos_ss misses its gate
-besides (signoff/pending, ``plan:budget:ci_sample`` and ``plan:regression:mos_ss``).
+besides (signoff/pending, ``plan:budget:ci_sample`` and
+``plan:regression:mos_ss:sg13g2_nor2_2``).
 
 Release run
 ~~~~~~~~~~~
