@@ -1,4 +1,5 @@
 pub mod check;
+pub mod design;
 pub mod gates;
 pub mod grid;
 pub mod refine;
