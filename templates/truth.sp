@@ -25,7 +25,8 @@ option
 alter VIN_{{ level[0] }} dc={{ level[1] }}
 {% endfor -%}
 op
-echo lavf {{ row.id }}{% for output in outputs %} {{ output }}=$&v({{ output }}){% endfor %}
+{# ngspice names a node inside the instance XDUT as xdut.NET -#}
+echo lavf {{ row.id }}{% for output in outputs %} {{ output }}=$&v({{ output }}){% endfor %}{% for net in nets %} {{ net }}=$&v(xdut.{{ net }}){% endfor %}
 {% endfor -%}
 .endc
 

@@ -1,5 +1,5 @@
 use anyhow::{bail, Context, Result};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use super::{Device, DeviceKind};
 use crate::kit::netlist::keyword;
@@ -123,6 +123,17 @@ pub fn parse_devices(subckt: &Subckt, mismatch: &Mismatch) -> Result<Vec<Device>
         bail!("subcircuit {} holds no transistor", subckt.name);
     }
     Ok(devices)
+}
+
+/// Nets of the devices that are not ports of the subcircuit, sorted.
+pub fn internal_nets(ports: &[String], devices: &[Device]) -> Vec<String> {
+    let nets: BTreeSet<&str> = devices
+        .iter()
+        .flat_map(|d| [&d.drain, &d.gate, &d.source, &d.bulk])
+        .filter(|net| !ports.contains(net))
+        .map(String::as_str)
+        .collect();
+    nets.into_iter().map(str::to_string).collect()
 }
 
 /// Name of the internal gate node of a device in the bench netlist.
@@ -298,6 +309,16 @@ mod tests {
         assert!(parse_devices(&twice, &unit_mismatch()).is_err());
         let empty = unit_subckt(&[".subckt unit_1 Y A VDD VSS", ".ends"]);
         assert!(parse_devices(&empty, &unit_mismatch()).is_err());
+    }
+
+    #[test]
+    fn internal_nets_of_mux2_1_and_inv_8() {
+        let subckt = kit_subckt("sg13g2_mux2_1");
+        let devices = parse_devices(&subckt, &kit_mismatch()).unwrap();
+        assert_eq!(internal_nets(&subckt.ports, &devices), ["Sb", "net1", "net3", "net4", "net5", "net6"]);
+        let subckt = kit_subckt("sg13g2_inv_8");
+        let devices = parse_devices(&subckt, &kit_mismatch()).unwrap();
+        assert!(internal_nets(&subckt.ports, &devices).is_empty());
     }
 
     #[test]

@@ -14,7 +14,7 @@ pub mod truth;
 
 pub use logic::truth_table;
 
-use devices::{bench_netlist, parse_devices};
+use devices::{bench_netlist, internal_nets, parse_devices};
 use grids::written_grid;
 use logic::{cell_arcs, minimal_sop};
 use truth::simulate_truth;
@@ -211,7 +211,9 @@ pub fn build_cell(state: &State, name: &str, dir: &Path) -> Result<Cell> {
     let devices = parse_devices(&subckt, &mismatch)?;
     let bench = bench_netlist(&subckt, &devices);
 
-    let truth = simulate_truth(state, &subckt, &inputs, &outputs, dir)?;
+    let nets = internal_nets(&subckt.ports, &devices);
+    let session = simulate_truth(state, &subckt, &inputs, &outputs, &nets, dir)?;
+    let truth = session.tables;
     let mut functions = Vec::new();
     for (output, table) in &truth {
         functions.push((

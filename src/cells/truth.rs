@@ -20,38 +20,53 @@ pub fn logic_level(volts: f64, vdd: f64) -> Option<bool> {
     }
 }
 
-fn vector_text(inputs: &[String], row: usize) -> String {
+/// An input vector as messages name it, such as `A=0 B=1`.
+pub fn vector_text(inputs: &[String], row: usize) -> String {
     if inputs.is_empty() {
         return "no inputs".to_string();
     }
     inputs.iter().enumerate().map(|(k, name)| format!("{}={}", name, (row >> k) & 1)).collect::<Vec<_>>().join(" ")
 }
 
-/// Truth tables from the tagged lines of a truth-table session, one per output.
+/// Results of the truth-table session.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Truth {
+    /// output name and its truth table, bit k of the row index is inputs[k]
+    pub tables: Vec<(String, Vec<bool>)>,
+    /// volts of every output and internal net, one map per input vector
+    pub volts: Vec<ngspice::RunValues>,
+}
+
+/// Truth tables and net voltages from the tagged lines of a truth-table session.
+/// Every input vector must report exactly the outputs and the internal nets.
 pub fn truth_from_runs(
     cell: &str,
     inputs: &[String],
     outputs: &[String],
+    nets: &[String],
     runs: &BTreeMap<usize, ngspice::RunValues>,
     vdd: f64,
-) -> Result<Vec<(String, Vec<bool>)>> {
+) -> Result<Truth> {
     let rows = 1usize << inputs.len();
     if let Some(extra) = runs.keys().find(|&&id| id >= rows) {
         bail!("cell {}: truth-table run {} is beyond the {} input vectors", cell, extra, rows);
     }
     let mut tables: Vec<(String, Vec<bool>)> = outputs.iter().map(|o| (o.clone(), Vec::with_capacity(rows))).collect();
+    let mut volts = Vec::with_capacity(rows);
     for row in 0..rows {
         let values = runs
             .get(&row)
             .with_context(|| format!("cell {}: no result for input vector {}", cell, vector_text(inputs, row)))?;
-        if values.len() != outputs.len() {
+        if let Some(extra) = values.keys().find(|name| !outputs.contains(name) && !nets.contains(name)) {
             bail!(
-                "cell {}: input vector {} reports {} values for {} outputs",
+                "cell {}: input vector {} reports {}, which is neither an output nor an internal net",
                 cell,
                 vector_text(inputs, row),
-                values.len(),
-                outputs.len()
+                extra
             );
+        }
+        if let Some(net) = nets.iter().find(|net| !values.contains_key(net.as_str())) {
+            bail!("cell {}: no voltage of net {} for input vector {}", cell, net, vector_text(inputs, row));
         }
         for (output, table) in &mut tables {
             let volts = *values.get(output.as_str()).with_context(|| {
@@ -69,12 +84,20 @@ pub fn truth_from_runs(
             })?;
             table.push(level);
         }
+        volts.push(values.clone());
     }
-    Ok(tables)
+    Ok(Truth { tables, volts })
 }
 
-/// Renders the truth-table deck: one DC operating point per input vector.
-pub fn truth_deck(state: &State, subckt: &Subckt, inputs: &[String], outputs: &[String]) -> Result<String> {
+/// Renders the truth-table deck: one DC operating point per input vector, reporting
+/// the outputs and the internal nets `nets`.
+pub fn truth_deck(
+    state: &State,
+    subckt: &Subckt,
+    inputs: &[String],
+    outputs: &[String],
+    nets: &[String],
+) -> Result<String> {
     let rows: Vec<minijinja::Value> = (0..1usize << inputs.len())
         .map(|row| {
             let levels: Vec<(String, String)> = inputs
@@ -98,6 +121,7 @@ pub fn truth_deck(state: &State, subckt: &Subckt, inputs: &[String], outputs: &[
         vdd => format_number(state.vdd),
         inputs => inputs,
         outputs => outputs,
+        nets => nets,
         ports => subckt.ports,
         options => state.options,
         rows => rows,
@@ -105,18 +129,20 @@ pub fn truth_deck(state: &State, subckt: &Subckt, inputs: &[String], outputs: &[
     Ok(deck)
 }
 
-/// Simulated truth table of every output, from one ngspice session in `dir`.
+/// Simulated truth table of every output and the voltage of every output and internal
+/// net at each input vector, from one ngspice session in `dir`.
 pub fn simulate_truth(
     state: &State,
     subckt: &Subckt,
     inputs: &[String],
     outputs: &[String],
+    nets: &[String],
     dir: &Path,
-) -> Result<Vec<(String, Vec<bool>)>> {
+) -> Result<Truth> {
     if inputs.len() > MAX_INPUTS {
         bail!("cell {} has {} inputs; the truth table handles at most {}", subckt.name, inputs.len(), MAX_INPUTS);
     }
-    let deck = truth_deck(state, subckt, inputs, outputs)?;
+    let deck = truth_deck(state, subckt, inputs, outputs, nets)?;
     ngspice::prepare_dir(dir, state)?;
     let deck_file = "truth.sp";
     std::fs::write(dir.join(deck_file), &deck)
@@ -136,7 +162,7 @@ pub fn simulate_truth(
             1 << inputs.len()
         );
     }
-    truth_from_runs(&subckt.name, inputs, outputs, &parsed.runs, state.vdd)
+    truth_from_runs(&subckt.name, inputs, outputs, nets, &parsed.runs, state.vdd)
 }
 
 #[cfg(test)]
@@ -158,31 +184,45 @@ mod tests {
     fn truth_from_tagged_lines() {
         let inputs = names(&["A", "B"]);
         let outputs = names(&["Y"]);
-        let run = |y: f64| ngspice::RunValues::from([("Y".to_string(), y)]);
+        let nets = names(&["net1"]);
+        let run = |y: f64, net1: f64| ngspice::RunValues::from([("Y".to_string(), y), ("net1".to_string(), net1)]);
         let mut runs: BTreeMap<usize, ngspice::RunValues> =
-            [(0, run(1.2)), (1, run(4e-8)), (2, run(3e-8)), (3, run(1e-9))].into();
-        assert_eq!(truth_from_runs("unit_nor2", &inputs, &outputs, &runs, 1.2).unwrap(), [("Y".to_string(), nor2())]);
+            [(0, run(1.2, 1.2)), (1, run(4e-8, 2e-8)), (2, run(3e-8, 1.2)), (3, run(1e-9, 0.5))].into();
+        let truth = truth_from_runs("unit_nor2", &inputs, &outputs, &nets, &runs, 1.2).unwrap();
+        assert_eq!(truth.tables, [("Y".to_string(), nor2())]);
+        assert_eq!(truth.volts.len(), 4);
+        assert_eq!(truth.volts[3], run(1e-9, 0.5));
 
-        runs.insert(2, run(0.7));
-        let error = truth_from_runs("unit_nor2", &inputs, &outputs, &runs, 1.2).unwrap_err().to_string();
+        runs.insert(2, run(0.7, 1.2));
+        let error = truth_from_runs("unit_nor2", &inputs, &outputs, &nets, &runs, 1.2).unwrap_err().to_string();
         assert!(error.contains("unit_nor2") && error.contains("output Y") && error.contains("A=0 B=1"), "{}", error);
 
         runs.remove(&2);
-        let error = truth_from_runs("unit_nor2", &inputs, &outputs, &runs, 1.2).unwrap_err().to_string();
+        let error = truth_from_runs("unit_nor2", &inputs, &outputs, &nets, &runs, 1.2).unwrap_err().to_string();
         assert!(error.contains("no result") && error.contains("A=0 B=1"), "{}", error);
 
-        runs.insert(2, ngspice::RunValues::from([("Z".to_string(), 0.0)]));
-        assert!(truth_from_runs("unit_nor2", &inputs, &outputs, &runs, 1.2).is_err());
-        runs.insert(2, run(0.0));
-        runs.insert(4, run(0.0));
-        assert!(truth_from_runs("unit_nor2", &inputs, &outputs, &runs, 1.2).is_err());
+        runs.insert(2, ngspice::RunValues::from([("Y".to_string(), 0.0)]));
+        let error = truth_from_runs("unit_nor2", &inputs, &outputs, &nets, &runs, 1.2).unwrap_err().to_string();
+        assert!(error.contains("net net1") && error.contains("A=0 B=1"), "{}", error);
+
+        let mut extra = run(0.0, 0.0);
+        extra.insert("net2".to_string(), 0.0);
+        runs.insert(2, extra);
+        let error = truth_from_runs("unit_nor2", &inputs, &outputs, &nets, &runs, 1.2).unwrap_err().to_string();
+        assert!(error.contains("net2") && error.contains("A=0 B=1"), "{}", error);
+
+        runs.insert(2, ngspice::RunValues::from([("Z".to_string(), 0.0), ("net1".to_string(), 0.0)]));
+        assert!(truth_from_runs("unit_nor2", &inputs, &outputs, &nets, &runs, 1.2).is_err());
+        runs.insert(2, run(0.0, 0.0));
+        runs.insert(4, run(0.0, 0.0));
+        assert!(truth_from_runs("unit_nor2", &inputs, &outputs, &nets, &runs, 1.2).is_err());
     }
 
     #[test]
     fn truth_deck_holds_the_state() {
         let state = state();
         let subckt = kit_subckt("sg13g2_nor2_2");
-        let deck = truth_deck(&state, &subckt, &names(&["A", "B"]), &names(&["Y"])).unwrap();
+        let deck = truth_deck(&state, &subckt, &names(&["A", "B"]), &names(&["Y"]), &names(&["net1"])).unwrap();
         assert!(deck.starts_with("* lavfwatch truth table sg13g2_nor2_2\n.lib cornerMOSlv.lib mos_tt\n"), "{}", deck);
         for line in [
             ".temp 25",
@@ -193,7 +233,7 @@ mod tests {
             "set num_threads=1",
             "option",
             "alter VIN_A dc=1.2",
-            "echo lavf 3 Y=$&v(Y)",
+            "echo lavf 3 Y=$&v(Y) net1=$&v(xdut.net1)",
             ".endc",
             ".end",
         ] {
@@ -210,9 +250,16 @@ mod tests {
         let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
         let state = state();
         let dir = scratch("truth-nor2");
+        let subckt = kit_subckt("sg13g2_nor2_2");
         let truth =
-            simulate_truth(&state, &kit_subckt("sg13g2_nor2_2"), &names(&["A", "B"]), &names(&["Y"]), &dir).unwrap();
-        assert_eq!(truth, [("Y".to_string(), nor2())]);
+            simulate_truth(&state, &subckt, &names(&["A", "B"]), &names(&["Y"]), &names(&["net1"]), &dir).unwrap();
+        assert_eq!(truth.tables, [("Y".to_string(), nor2())]);
+
+        // net1 lies between the series pmos and is held at vdd by XP0 while A=0
+        for row in [0, 2] {
+            assert_eq!(logic_level(truth.volts[row]["net1"], state.vdd), Some(true), "row {}", row);
+        }
+        assert!(truth.volts.iter().all(|v| v.len() == 2));
         std::fs::remove_dir_all(&dir).ok();
     }
 
@@ -220,10 +267,23 @@ mod tests {
     fn simulated_truth_of_mux2_1() {
         let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
         let dir = scratch("truth-mux2");
-        let truth =
-            simulate_truth(&state(), &kit_subckt("sg13g2_mux2_1"), &names(&["A0", "A1", "S"]), &names(&["X"]), &dir)
-                .unwrap();
-        assert_eq!(truth, [("X".to_string(), mux2())]);
+        let nets = names(&["Sb", "net1", "net3", "net4", "net5", "net6"]);
+        let truth = simulate_truth(
+            &state(),
+            &kit_subckt("sg13g2_mux2_1"),
+            &names(&["A0", "A1", "S"]),
+            &names(&["X"]),
+            &nets,
+            &dir,
+        )
+        .unwrap();
+        assert_eq!(truth.tables, [("X".to_string(), mux2())]);
+
+        // Sb is the inverted select and net6 the inverted output in every row
+        for (row, volts) in truth.volts.iter().enumerate() {
+            assert_eq!(logic_level(volts["Sb"], 1.2), Some(row >> 2 & 1 == 0), "row {}", row);
+            assert_eq!(logic_level(volts["net6"], 1.2), Some(!mux2()[row]), "row {}", row);
+        }
         std::fs::remove_dir_all(&dir).ok();
     }
 }
