@@ -5,6 +5,7 @@ use std::path::Path;
 use crate::kit;
 use crate::state::State;
 
+pub mod clusters;
 pub mod devices;
 pub mod grids;
 pub mod logic;
@@ -14,6 +15,7 @@ pub mod truth;
 
 pub use logic::truth_table;
 
+use clusters::{arc_clusters, literal_clusters, row_levels, Levels};
 use devices::{bench_netlist, internal_nets, parse_devices};
 use grids::written_grid;
 use logic::{cell_arcs, minimal_sop};
@@ -108,6 +110,16 @@ pub struct WrittenArc {
     pub default: usize,
 }
 
+/// Two device clusters of an arc and the sigma of each, volts.
+#[derive(Serialize, Deserialize, Clone, Debug, Default, PartialEq)]
+pub struct Clusters {
+    /// indices into Cell::devices, ascending
+    pub nmos: Vec<usize>,
+    pub pmos: Vec<usize>,
+    pub nmos_sigma: f64,
+    pub pmos_sigma: f64,
+}
+
 #[derive(Serialize, Deserialize, Clone, Debug)]
 pub struct Cell {
     pub name: String,
@@ -134,6 +146,12 @@ pub struct Cell {
     pub netlist: String,
     /// the bench's copy with one gate shift source per device
     pub bench_netlist: String,
+    /// the devices that conduct for each arc, in the order of Cell::arcs
+    #[serde(default)]
+    pub clusters: Vec<Clusters>,
+    /// every nmos and every pmos
+    #[serde(default)]
+    pub literal: Clusters,
 }
 
 impl Cell {
@@ -199,7 +217,7 @@ pub fn check_ports(cell: &str, ports: &[String], inputs: &[String], outputs: &[S
 }
 
 /// The cells stage for one cell: ports, devices, simulated truth table, function,
-/// arcs and grids. `dir` is the folder of its truth-table session.
+/// arcs, device clusters and grids. `dir` is the folder of its truth-table session.
 pub fn build_cell(state: &State, name: &str, dir: &Path) -> Result<Cell> {
     let subckt = kit::read_subckt(&state.netlist(), name)?;
     let (inputs, outputs) = kit::read_ports(&state.verilog(), name)?;
@@ -223,6 +241,14 @@ pub fn build_cell(state: &State, name: &str, dir: &Path) -> Result<Cell> {
     }
     let (arcs, default_arcs) = cell_arcs(&inputs, &truth).with_context(|| format!("cell {}", name))?;
 
+    let levels: Vec<Levels> =
+        session.volts.iter().enumerate().map(|(row, volts)| row_levels(&inputs, row, volts, state.vdd)).collect();
+    let clusters = arcs
+        .iter()
+        .map(|arc| arc_clusters(name, &devices, &inputs, arc, &levels, &mismatch))
+        .collect::<Result<Vec<_>>>()?;
+    let literal = literal_clusters(name, &devices, &mismatch)?;
+
     let index = kit::read_cell_index(&state.header_liberty(), name)?;
     let (slews, loads) = written_grid(&index);
     Ok(Cell {
@@ -242,6 +268,8 @@ pub fn build_cell(state: &State, name: &str, dir: &Path) -> Result<Cell> {
         loads,
         netlist: subckt.lines.join("\n") + "\n",
         bench_netlist: bench,
+        clusters,
+        literal,
     })
 }
 
@@ -267,11 +295,14 @@ mod tests {
         assert_eq!((inverter.slews.len(), inverter.loads.len()), (7, 8));
         assert!(inverter.bench_netlist.contains("VSH_XP0 g_XP0 A dc 0\n"));
         assert!(inverter.netlist.starts_with(".subckt sg13g2_inv_8 Y A VDD VSS\n"));
+        assert_eq!((inverter.clusters.len(), &inverter.clusters[0].nmos, &inverter.clusters[0].pmos), (1, &vec![0], &vec![1]));
+        assert_eq!(inverter.literal, inverter.clusters[0]);
 
         let nor = build_cell(&state, "sg13g2_nor2_2", &dir.join("nor")).unwrap();
         assert_eq!(nor.functions, [("Y".to_string(), "!A&!B".to_string())]);
         assert_eq!((nor.devices.len(), nor.arcs.len(), nor.default_arcs.len()), (4, 2, 2));
         assert_eq!(nor.default_arcs[1].arcs, [1]);
+        assert_eq!(nor.clusters.len(), 2);
         assert_eq!(nor.kit_loads.last(), Some(&0.3));
         std::fs::remove_dir_all(&dir).ok();
     }

@@ -309,7 +309,11 @@ pub fn estimate_cell(store: &Store, cell: &Cell, grids: &BTreeMap<String, SigmaG
 
 #[cfg(test)]
 pub(crate) mod testing {
-    use crate::cells::{Arc, Cell, DefaultArc, Device, DeviceKind, Sense};
+    use crate::cells::{Arc, Cell, Clusters, DefaultArc, Device, DeviceKind, Sense};
+
+    fn clusters() -> Clusters {
+        Clusters { nmos: vec![0], pmos: vec![1], nmos_sigma: 0.012, pmos_sigma: 0.007 }
+    }
 
     fn device(name: &str, kind: DeviceKind, sigma: f64) -> Device {
         Device {
@@ -362,6 +366,8 @@ pub(crate) mod testing {
             loads: vec![0.01, 0.09],
             netlist: String::new(),
             bench_netlist: String::new(),
+            clusters: vec![clusters(); 3],
+            literal: clusters(),
         }
     }
 }

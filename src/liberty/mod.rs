@@ -598,7 +598,7 @@ fn check_tables(cell: &Cell, tables: &ArcTables) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::{Arc, DefaultArc, Sense};
+    use crate::cells::{Arc, Clusters, DefaultArc, Sense};
     use crate::estimate::PinCapacitance;
     use crate::files::write_atomic;
     use crate::kit::parse_liberty_header;
@@ -772,6 +772,8 @@ mod tests {
             loads: loads.to_vec(),
             netlist: String::new(),
             bench_netlist: String::new(),
+            clusters: Vec::new(),
+            literal: Clusters::default(),
         }
     }
 
