@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 
 use crate::cells::{self, Cell};
 use crate::estimate::check::{Check, SigmaItem};
+use crate::estimate::estimators::Estimating;
 use crate::estimate::refine::{self, Start};
 use crate::estimate::sigma_grid::SigmaGrid;
 use crate::estimate::{self, arc_label, gates, sample, ArcTables, CellEstimates, KINDS};
@@ -15,7 +16,7 @@ use crate::paths;
 use crate::simulate::job::MAX_RUNS_PER_JOB;
 use crate::simulate::bench::Bench;
 use crate::simulate::cache::Cache;
-use crate::simulate::plan::{Planner, Store, SAMPLES};
+use crate::simulate::plan::{Estimator, Planner, Store, SAMPLES};
 use crate::simulate::pool::{JobTime, Pool};
 use crate::simulate::thresholds::Thresholds;
 use crate::state::State;
@@ -34,6 +35,8 @@ pub struct Options {
     pub handed_grid: Option<PathBuf>,
     /// simulate every run again instead of taking cached results
     pub no_cache: bool,
+    /// the estimator of the written sigma
+    pub estimator: Estimator,
 }
 
 impl Options {
@@ -48,6 +51,7 @@ impl Options {
             sigma_grid: None,
             handed_grid: None,
             no_cache: false,
+            estimator: Estimator::Sensitivity,
         }
     }
 }
@@ -256,7 +260,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     std::fs::create_dir_all(run_dir.join("jobs"))?;
     let mut bench = Bench::new(
         Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs, cache: Some(&cache) },
-        Planner { cells: &cells, populations: &populations, thresholds, max_runs: options.max_runs, workers: options.jobs },
+        Planner { estimator: options.estimator, ..Planner::new(&cells, &populations, thresholds, options.max_runs, options.jobs) },
     );
     let begun = std::time::Instant::now();
     let progress_dir = run_dir.clone();
@@ -273,7 +277,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     let decide = !start.tested_given();
     let mut needs = Vec::new();
     for cell in cells.values() {
-        needs.extend(gates::unseen_needs(cell, &grids[&cell.name], decide)?);
+        needs.extend(gates::unseen_needs(cell, &grids[&cell.name], decide, options.estimator)?);
     }
     gates::edges_inside(&mut bench, &cells, &grids, &needs)?;
     bench.ensure("unseen points", &needs)?;
@@ -287,12 +291,12 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     let mut read: BTreeMap<String, Vec<ArcTables>> = BTreeMap::new();
     for cell in cells.values() {
         let sigma: BTreeMap<String, SigmaGrid> = grids[&cell.name].inputs.iter().map(|(input, grid)| (input.clone(), grid.sigma.clone())).collect();
-        let estimate = estimate::estimate_cell(&bench.store, cell, &sigma, state.vdd)?;
+        let estimate = estimate::estimate_cell(&bench.store, Estimating::of(&bench.planner), cell, &sigma, state.vdd)?;
         let path = corner_dir.join(format!("{}.lib", cell.name));
         let name = liberty::library_name_for_cell(&cell.name, &state.liberty_corner);
         write_atomic(&path, &liberty::write_library(&header, state, &name, &[(cell, &estimate)])?)?;
         let written = read_back(cell, &path)?;
-        items.insert(cell.name.clone(), gates::unseen_items(&bench.store, cell, &grids[&cell.name], &written)?);
+        items.insert(cell.name.clone(), gates::unseen_items(&bench.store, Estimating::of(&bench.planner), cell, &grids[&cell.name], &written)?);
         estimates.insert(cell.name.clone(), estimate);
         read.insert(cell.name.clone(), written);
     }
@@ -304,13 +308,13 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
         let mut needs = Vec::new();
         for cell in cells.values() {
             let points = gates::worst_unseen_points(cell, &grids[&cell.name], &items[&cell.name])?;
-            needs.extend(gates::worst_unseen_needs(cell, &points));
+            needs.extend(gates::worst_unseen_needs(cell, &points, options.estimator));
             worst.insert(cell.name.clone(), points);
         }
         gates::edges_inside(&mut bench, &cells, &grids, &needs)?;
         bench.ensure("worst unseen points", &needs)?;
         for cell in cells.values() {
-            let points = gates::decide_tested(&bench.store, cell, &grids[&cell.name], &worst[&cell.name])?;
+            let points = gates::decide_tested(&bench.store, Estimating::of(&bench.planner), cell, &grids[&cell.name], &worst[&cell.name])?;
             let entry = grids.get_mut(&cell.name).expect("every cell has grids");
             entry.tested = cell.arcs.iter().map(arc_label).zip(points.iter().cloned()).collect();
             tested.insert(cell.name.clone(), points);
@@ -338,7 +342,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     // Monte Carlo and half-step runs at the tested points
     let mut needs = Vec::new();
     for cell in cells.values() {
-        needs.extend(gates::tested_needs(cell, &tested[&cell.name]));
+        needs.extend(gates::tested_needs(cell, &tested[&cell.name], options.estimator));
     }
     gates::edges_inside(&mut bench, &cells, &grids, &needs)?;
     bench.ensure("tested points", &needs)?;
@@ -347,7 +351,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     let mut report = CheckReport {
         state: state.name.clone(),
         corner: state.liberty_corner.clone(),
-        estimator: "sensitivity".to_string(),
+        estimator: options.estimator.name().to_string(),
         cells: Vec::new(),
         written: Vec::new(),
         left_out: Vec::new(),
@@ -360,7 +364,20 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     for cell in cells.values() {
         let points = &tested[&cell.name];
         let mut cell_items = items.remove(&cell.name).unwrap_or_default();
-        cell_items.extend(gates::tested_items(&bench.store, cell, points, &read[&cell.name])?);
+        cell_items.extend(gates::tested_items(&bench.store, Estimating::of(&bench.planner), cell, points, &read[&cell.name])?);
+        if matches!(options.estimator, Estimator::Cluster | Estimator::ClusterLiteral) {
+            // a cluster step that does not move its whole cluster gives no sigma to write
+            let mut misses = Vec::new();
+            for (arc, at) in points.iter().enumerate() {
+                for point in at {
+                    let items = estimate::study::additivity_items(&bench.store, cell, &crate::simulate::plan::Point::new(&cell.name, arc, point.0, point.1))?;
+                    misses.extend(items.iter().filter(|item| !item.pass).map(|item| item.describe()));
+                }
+            }
+            if !misses.is_empty() {
+                bail!("cluster additivity failed on {}:\n{}", cell.name, misses.join("\n"));
+            }
+        }
         let pass = cell_passes(&cell_items);
         if pass {
             report.written.push(cell.name.clone());

@@ -8,5 +8,6 @@ pub mod liberty;
 pub mod paths;
 pub mod simulate;
 pub mod state;
+pub mod study;
 pub mod table;
 pub mod units;

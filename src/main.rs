@@ -4,6 +4,7 @@ use std::path::PathBuf;
 
 use lavfwatch::characterize::{characterize, verdict, Options};
 use lavfwatch::diff;
+use lavfwatch::simulate::plan::Estimator;
 use lavfwatch::state::State;
 
 #[derive(Parser)]
@@ -34,11 +35,18 @@ struct RunArgs {
     /// simulate every run again; old results in BUILD/cache are not read
     #[arg(long)]
     no_cache: bool,
+    /// estimator of the written sigma: sensitivity, cluster or doe
+    #[arg(long, default_value = "sensitivity")]
+    estimator: String,
 }
 
 impl RunArgs {
-    fn options(self) -> Options {
+    fn options(self) -> Result<Options> {
         let mut options = Options::new(self.build);
+        options.estimator = Estimator::from_name(&self.estimator)?;
+        if options.estimator == Estimator::ClusterLiteral {
+            anyhow::bail!("the literal cluster variant is reported by the study and writes no library; the estimators of the written sigma are sensitivity, cluster and doe");
+        }
         options.cells = self.cells;
         if let Some(jobs) = self.jobs {
             options.jobs = jobs;
@@ -46,7 +54,7 @@ impl RunArgs {
         options.max_runs = self.job_size;
         options.skip_paths = self.no_paths;
         options.no_cache = self.no_cache;
-        options
+        Ok(options)
     }
 }
 
@@ -92,6 +100,21 @@ enum Command {
         #[arg(long)]
         expect_unmoved: bool,
     },
+    /// Run every estimator at every tested point of a characterised state against Monte Carlo, and the 4000-sample tail point.
+    Study {
+        state: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// worker count, one ngspice process each (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// cells of the run folder to study (default: all of them)
+        #[arg(long, num_args = 1..)]
+        cells: Vec<String>,
+        /// leave out the 4000 samples of the tail point
+        #[arg(long)]
+        no_tail_point: bool,
+    },
     /// Time the chains in OpenSTA against ngspice, and map a design with Yosys, on a characterised state.
     Paths {
         state: PathBuf,
@@ -111,7 +134,7 @@ fn run() -> Result<()> {
     match Cli::parse().command {
         Command::Characterize { state, run, sigma_grid } => {
             let state = State::load(&state)?;
-            let mut options = run.options();
+            let mut options = run.options()?;
             options.sigma_grid = sigma_grid;
             let report = characterize(&state, &options)?;
             verdict(&report, &options.pending)
@@ -119,7 +142,7 @@ fn run() -> Result<()> {
         Command::Watch { before, after, run } => {
             let before = State::load(&before)?;
             let after = State::load(&after)?;
-            let options = run.options();
+            let options = run.options()?;
             let (before_dir, after_dir) = lavfwatch::characterize::watch(&before, &after, &options)?;
             let out = options.build.join("diffs").join(format!("{}-{}", before.name, after.name));
             let report = diff::diff_folders(&before_dir, &after_dir, &out)?;
@@ -152,6 +175,20 @@ fn run() -> Result<()> {
             if expect_unmoved && report.anything_moved() {
                 anyhow::bail!("{} and {} were expected to agree, and the report in {} lists what moved", before.display(), after.display(), out.display());
             }
+            Ok(())
+        }
+        Command::Study { state, build, jobs, cells, no_tail_point } => {
+            let state = State::load(&state)?;
+            let defaults = Options::new(build.clone());
+            let options = lavfwatch::study::StudyOptions { build, jobs: jobs.unwrap_or(defaults.jobs), max_runs: defaults.max_runs, cells, tail_point: !no_tail_point };
+            let report = lavfwatch::study::study(&state, &options)?;
+            for summary in &report.summaries {
+                println!(
+                    "{} {}: {} runs a point, {} runs, {} of {} items within the sigma bound, median error {:.3} ps, largest {:.3} ps, largest tail error {:.3} ps",
+                    summary.cell, summary.estimator, summary.runs_a_point, summary.runs, summary.within_gate, summary.items, summary.median_error_ps, summary.largest_error.error_ps, summary.largest_tail.tail_error_ps
+                );
+            }
+            println!("study of {} written to {}", state.name, state.run_dir(&options.build).join("study").display());
             Ok(())
         }
         Command::Paths { state, build } => {

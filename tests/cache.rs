@@ -10,7 +10,7 @@ use lavfwatch::simulate::cache::Cache;
 use lavfwatch::simulate::crossing::Interpolation;
 use lavfwatch::simulate::deck::render_arc_deck;
 use lavfwatch::simulate::job::{Edge, Job, OutputEdge, Purpose, Run, BOTH};
-use lavfwatch::simulate::plan::{Planner, Point, What, SAMPLES};
+use lavfwatch::simulate::plan::{Estimator, Planner, Point, What, SAMPLES};
 use lavfwatch::simulate::pool::Pool;
 use lavfwatch::simulate::thresholds::Thresholds;
 use lavfwatch::state::{State, StateFile};
@@ -43,7 +43,7 @@ impl Setup {
     fn bench<'a>(&'a self, dir: &Path, cache: &'a Cache, workers: usize, max_runs: usize) -> Bench<'a> {
         Bench::new(
             Pool { state: &self.state, cells: &self.cells, thresholds: self.thresholds, run_dir: dir.to_path_buf(), workers, cache: Some(cache) },
-            Planner { cells: &self.cells, populations: &self.populations, thresholds: self.thresholds, max_runs, workers },
+            Planner::new(&self.cells, &self.populations, self.thresholds, max_runs, workers),
         )
     }
 
@@ -58,7 +58,7 @@ fn fingerprint_of(state: &State, dir: &Path) -> Fingerprint {
 }
 
 fn sensitivity(points: &[Point]) -> Vec<(Point, What)> {
-    points.iter().map(|point| (point.clone(), What::Sensitivity)).collect()
+    points.iter().map(|point| (point.clone(), What::Sigma(Estimator::Sensitivity))).collect()
 }
 
 fn simulated(bench: &Bench) -> usize {
@@ -155,10 +155,10 @@ fn a_transient_alone_matches_it_beside_the_other() {
     // runs of each output edge alone, then both edges, with the cache unread
     let unread = Cache::open(&dir.join("build"), &setup.state, &fingerprint, false).unwrap();
     let mut alone = setup.bench(&dir.join("alone"), &unread, 2, 400);
-    alone.ensure("alone", &[(point.clone(), What::EdgeSensitivity(OutputEdge::Rise)), (point.clone(), What::EdgeSensitivity(OutputEdge::Fall))]).unwrap();
+    alone.ensure("alone", &[(point.clone(), What::EdgeSigma(Estimator::Sensitivity, OutputEdge::Rise)), (point.clone(), What::EdgeSigma(Estimator::Sensitivity, OutputEdge::Fall))]).unwrap();
     let mut each = setup.bench(&dir.join("each"), &unread, 2, 400);
-    each.ensure("rise", &[(point.clone(), What::EdgeSensitivity(OutputEdge::Rise))]).unwrap();
-    each.ensure("fall", &[(point.clone(), What::EdgeSensitivity(OutputEdge::Fall))]).unwrap();
+    each.ensure("rise", &[(point.clone(), What::EdgeSigma(Estimator::Sensitivity, OutputEdge::Rise))]).unwrap();
+    each.ensure("fall", &[(point.clone(), What::EdgeSigma(Estimator::Sensitivity, OutputEdge::Fall))]).unwrap();
     let devices = cell.devices.len();
     // probe and nominal of two transients, then one transient a device and edge
     assert_eq!(simulated(&each), 2 + 2 + 2 * devices);
@@ -176,7 +176,7 @@ fn a_transient_alone_matches_it_beside_the_other() {
 
     // a later run of one edge is answered from the cache that the run of both filled
     let mut again = setup.bench(&dir.join("again"), &cache, 2, 400);
-    again.ensure("again", &[(point.clone(), What::EdgeSensitivity(OutputEdge::Fall))]).unwrap();
+    again.ensure("again", &[(point.clone(), What::EdgeSigma(Estimator::Sensitivity, OutputEdge::Fall))]).unwrap();
     assert_eq!(simulated(&again), 0);
     assert_eq!(again.cached, 2 + 2 + devices);
     std::fs::remove_dir_all(&dir).ok();

@@ -12,7 +12,7 @@ use lavfwatch::simulate::crossing;
 use lavfwatch::simulate::deck::render_arc_deck;
 use lavfwatch::simulate::job::{Edge, Job, JobResult, Purpose, Run, BOTH};
 use lavfwatch::simulate::ngspice;
-use lavfwatch::simulate::plan::{Planner, Point, What, SAMPLES};
+use lavfwatch::simulate::plan::{Estimator, Planner, Point, What, SAMPLES};
 use lavfwatch::simulate::pool::Pool;
 use lavfwatch::simulate::thresholds::{probe_edge, Thresholds, START};
 use lavfwatch::state::{State, StateFile};
@@ -82,7 +82,7 @@ impl Setup {
     fn bench(&self, dir: &Path, workers: usize) -> Bench<'_> {
         Bench::new(
             Pool { state: &self.state, cells: &self.cells, thresholds: self.thresholds, run_dir: dir.to_path_buf(), workers, cache: None },
-            Planner { cells: &self.cells, populations: &self.populations, thresholds: self.thresholds, max_runs: 400, workers },
+            Planner::new(&self.cells, &self.populations, self.thresholds, 400, workers),
         )
     }
 }
@@ -172,7 +172,7 @@ fn threshold_shift_through_source_matches_psp_delvto() {
     assert!((ramp - 100.0 * PS).abs() < 1e-6 * PS, "full ramp {} s", ramp);
     let point = Point::new(INV, 0, slew, load);
     let mut bench = setup.bench(&dir.join("product"), 1);
-    bench.ensure("delvto", &[(point.clone(), What::Sensitivity)]).unwrap();
+    bench.ensure("delvto", &[(point.clone(), What::Sigma(Estimator::Sensitivity))]).unwrap();
     let source_nominal = bench.store.values(&point, Purpose::Nominal { half_step: false }).unwrap()["cell_fall"];
     let through_source = bench.store.values(&point, Purpose::Sensitivity { device: xn0, half_step: false }).unwrap()["cell_fall"] - source_nominal;
     let edge = bench.store.edges(&point).unwrap()[0];
@@ -231,7 +231,7 @@ fn nor2_2_rise_delay_from_the_operating_point() {
     let (slew, load) = (0.0186, 0.001);
     let point = Point::new(NOR, arc, slew, load);
     let mut bench = setup.bench(&dir.join("product"), 1);
-    bench.ensure("rise delay", &[(point.clone(), What::Sensitivity)]).unwrap();
+    bench.ensure("rise delay", &[(point.clone(), What::Sigma(Estimator::Sensitivity))]).unwrap();
     let product = bench.store.values(&point, Purpose::Nominal { half_step: false }).unwrap()["cell_rise"];
     let edge = bench.store.edges(&point).unwrap()[1];
 
@@ -348,7 +348,7 @@ fn o21ai_1_b1_arc_when_a1_and_not_a2_matches_that_side_state_alone() {
     let (slew, load) = (0.0966, 0.0234);
     let point = Point::new(O21AI, arc, slew, load);
     let mut bench = setup.bench(&dir.join("product"), 1);
-    bench.ensure("side state", &[(point.clone(), What::Sensitivity)]).unwrap();
+    bench.ensure("side state", &[(point.clone(), What::Sigma(Estimator::Sensitivity))]).unwrap();
     let product = bench.store.values(&point, Purpose::Nominal { half_step: false }).unwrap().clone();
     let edges = *bench.store.edges(&point).unwrap();
 
@@ -427,7 +427,7 @@ fn monte_carlo_sigma_matches_sensitivity_on_inv_8() {
 
     let point = Point::new(INV, 0, slew, load);
     let mut bench = setup.bench(&dir.join("runs"), 2);
-    bench.ensure("monte carlo", &[(point.clone(), What::Sensitivity), (point.clone(), What::MonteCarlo)]).unwrap();
+    bench.ensure("monte carlo", &[(point.clone(), What::Sigma(Estimator::Sensitivity)), (point.clone(), What::MonteCarlo)]).unwrap();
     let by_sensitivity = sensitivity(&bench.store, inverter, &point, false).unwrap();
     let by_monte_carlo = monte_carlo(&bench.store, inverter, &point).unwrap();
 
@@ -469,7 +469,7 @@ fn step_rule_against_a_fine_step() {
     let (slew, load) = (inverter.kit_slews[0], inverter.kit_loads[0]);
     let point = Point::new(INV, 0, slew, load);
     let mut bench = setup.bench(&dir.join("product"), 1);
-    bench.ensure("rule", &[(point.clone(), What::Sensitivity)]).unwrap();
+    bench.ensure("rule", &[(point.clone(), What::Sigma(Estimator::Sensitivity))]).unwrap();
     let edges = *bench.store.edges(&point).unwrap();
     let at_rule = sensitivity(&bench.store, inverter, &point, false).unwrap();
 
@@ -540,7 +540,7 @@ fn dead_shift_sources_fail_the_zero_sigma_rule() {
     for (name, cell, works) in [("live", live, true), ("dead", dead, false)] {
         let setup = Setup::new(state.clone(), cell);
         let mut bench = setup.bench(&dir.join(name), 2);
-        bench.ensure(name, &[(point.clone(), What::Sensitivity)]).unwrap();
+        bench.ensure(name, &[(point.clone(), What::Sigma(Estimator::Sensitivity))]).unwrap();
         let result = sensitivity(&bench.store, &setup.cells[INV], &point, false);
         match (works, result) {
             (true, result) => assert!(result.is_ok(), "{:#}", result.unwrap_err()),
@@ -677,7 +677,7 @@ fn mos_ss_change_of_inv_8_delays_matches_direct_runs_of_both_states() {
         let state = &setup.state;
         let point = Point::new(INV, 0, slew, load);
         let mut bench = setup.bench(&dir.join(format!("{}-bench", state.name)), 1);
-        bench.ensure("watch entry", &[(point.clone(), What::Sensitivity)]).unwrap();
+        bench.ensure("watch entry", &[(point.clone(), What::Sigma(Estimator::Sensitivity))]).unwrap();
         let nominal = bench.store.values(&point, Purpose::Nominal { half_step: false }).unwrap().clone();
         let edges = *bench.store.edges(&point).unwrap();
         let vdd = state.vdd;

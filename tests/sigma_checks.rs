@@ -7,11 +7,13 @@ use lavfwatch::estimate::check::{table_items, Check, References};
 use lavfwatch::estimate::grid::{inside_point, Grid};
 use lavfwatch::estimate::sample::population;
 use lavfwatch::estimate::sigma_grid::SigmaGrid;
+use lavfwatch::estimate::estimators::Estimating;
+use lavfwatch::estimate::study::additivity_items;
 use lavfwatch::estimate::{estimate_cell, monte_carlo, sensitivity};
 use lavfwatch::kit::read_liberty_header;
 use lavfwatch::liberty::write_library;
 use lavfwatch::simulate::bench::Bench;
-use lavfwatch::simulate::plan::{Planner, Point, What, SAMPLES};
+use lavfwatch::simulate::plan::{Estimator, Planner, Point, What, SAMPLES};
 use lavfwatch::simulate::pool::Pool;
 use lavfwatch::simulate::thresholds::Thresholds;
 use lavfwatch::state::State;
@@ -23,7 +25,7 @@ const ALL_KINDS: [usize; 4] = [0, 1, 2, 3];
 fn bench<'a>(state: &'a State, cells: &'a BTreeMap<String, lavfwatch::cells::Cell>, populations: &'a BTreeMap<String, Vec<Vec<f64>>>, thresholds: Thresholds, dir: &Path) -> Bench<'a> {
     Bench::new(
         Pool { state, cells, thresholds, run_dir: dir.join("run"), workers: 2, cache: None },
-        Planner { cells, populations, thresholds, max_runs: 400, workers: 2 },
+        Planner::new(cells, populations, thresholds, 400, 2),
     )
 }
 
@@ -84,13 +86,13 @@ impl Small {
         let mut needs = Vec::new();
         for arc in 0..self.cell.arcs.len() {
             for (slew, load) in self.grid.entries() {
-                needs.push((Point::new(name, arc, slew, load), What::Sensitivity));
+                needs.push((Point::new(name, arc, slew, load), What::Sigma(Estimator::Sensitivity)));
             }
         }
         needs.extend(more);
         bench.ensure("small grid", &needs).unwrap();
         let grids = self.cell.inputs.iter().map(|input| (input.clone(), SigmaGrid::new(self.grid.clone()).unwrap())).collect::<BTreeMap<_, _>>();
-        let estimates = estimate_cell(&bench.store, &self.cell, &grids, self.state.vdd).unwrap();
+        let estimates = estimate_cell(&bench.store, Estimating::of(&bench.planner), &self.cell, &grids, self.state.vdd).unwrap();
         let path = self.dir.join(format!("{}.lib", name));
         std::fs::write(&path, write_library(&self.header, &self.state, &format!("{}_check", name), &[(&self.cell, &estimates)]).unwrap()).unwrap();
         read_back(&self.cell, &path).unwrap()
@@ -164,7 +166,7 @@ fn sigma_against_sensitivity_at_unseen_points(name: &str, inputs: &[&str]) {
                 (grid_cell.slews[1], grid_cell.loads[1]),
             ];
             assert!(bench.planner.edges_from_corners(&mut bench.store, &place, &corners).unwrap());
-            more.push((place, What::Sensitivity));
+            more.push((place, What::Sigma(Estimator::Sensitivity)));
         }
     }
     let written = small.written(&mut bench, more);
@@ -185,6 +187,44 @@ fn sigma_against_sensitivity_at_unseen_points(name: &str, inputs: &[&str]) {
         judged += unseen.len();
     }
     small.judge(items, judged);
+}
+
+/// The cluster additivity check at the inside point of every arc of a cell: the step
+/// of each cluster, traced and literal, against the steps of its devices. The planted
+/// cluster fault runs this test instead of a whole study.
+fn cluster_additivity_at_the_inside_point(name: &str) {
+    let small = small(name, "additivity");
+    let (cell, inside) = (&small.cell, small.inside);
+    let populations = populations(cell);
+    let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
+    let mut bench = bench(&small.state, &cells, &populations, small.thresholds, &small.dir);
+    let mut needs = Vec::new();
+    for arc in 0..cell.arcs.len() {
+        for estimator in [Estimator::Sensitivity, Estimator::Cluster, Estimator::ClusterLiteral] {
+            needs.push((Point::new(name, arc, inside.0, inside.1), What::Sigma(estimator)));
+        }
+    }
+    bench.ensure("additivity", &needs).unwrap();
+    let mut items = Vec::new();
+    for arc in 0..cell.arcs.len() {
+        items.extend(additivity_items(&bench.store, cell, &Point::new(name, arc, inside.0, inside.1)).unwrap());
+    }
+    for item in &items {
+        eprintln!("{}", item.describe());
+    }
+    // two edges, two kinds, two clusters, traced and literal
+    assert_eq!(items.len(), cell.arcs.len() * 16);
+    let misses = items.iter().filter(|item| !item.pass).count();
+    if misses > 0 {
+        panic!("cluster additivity failed on {} ({} of {} items missed)", name, misses, items.len());
+    }
+    std::fs::remove_dir_all(&small.dir).ok();
+}
+
+#[test]
+#[ignore = "run by signoff's planted faults, once as it is and once with each fault"]
+fn nor2_2_cluster_additivity() {
+    cluster_additivity_at_the_inside_point("sg13g2_nor2_2");
 }
 
 #[test]
@@ -228,7 +268,7 @@ fn d2_point_of_nor2_2_against_monte_carlo() {
     let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
     let mut bench = bench(&state, &cells, &populations, thresholds, &dir);
     let point = Point::new(name, arc, 1.4159, 0.2755);
-    bench.ensure("D2", &[(point.clone(), What::Sensitivity), (point.clone(), What::MonteCarlo)]).unwrap();
+    bench.ensure("D2", &[(point.clone(), What::Sigma(Estimator::Sensitivity)), (point.clone(), What::MonteCarlo)]).unwrap();
     let direct = lavfwatch::estimate::sensitivity(&bench.store, &cell, &point, false).unwrap().sigma[3];
     let reference = monte_carlo(&bench.store, &cell, &point).unwrap()[3];
     let item = lavfwatch::estimate::check::judge(Check::MonteCarlo, name, "A->Y", "A->Y (B=0)", "fall_transition", (point.slew, point.load), direct, reference).unwrap();

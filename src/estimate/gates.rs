@@ -6,10 +6,11 @@ use crate::cells::Cell;
 use crate::estimate::check::{self, Check, References, SigmaItem};
 use crate::estimate::grid::inside_point;
 use crate::estimate::refine::CellGrids;
-use crate::estimate::{arc_label, default_label, edge_sensitivity, monte_carlo, sensitivity, ArcTables, KINDS};
+use crate::estimate::estimators::{edge_sigma, point_sigma, Estimating};
+use crate::estimate::{arc_label, default_label, monte_carlo, nominal, ArcTables, KINDS};
 use crate::simulate::bench::Bench;
 use crate::simulate::job::OutputEdge;
-use crate::simulate::plan::{Point, Store, What};
+use crate::simulate::plan::{Estimator, Point, Store, What};
 
 /// Gives every needed point off its final grid cell's corners the edges of those
 /// corners, which must have been probed, so that only grid entries and centres take a
@@ -34,34 +35,34 @@ fn arcs_of<'a>(cell: &'a Cell, input: &'a str) -> impl Iterator<Item = usize> + 
     cell.arcs.iter().enumerate().filter(move |(_, arc)| arc.input == input).map(|(index, _)| index)
 }
 
-/// Runs of the unseen-point stage: the edge's sensitivity runs at the unseen point of
-/// every piece of each edge, and every arc's full sensitivity runs at the inside and,
+/// Runs of the unseen-point stage: the estimator's runs of an edge at the unseen point
+/// of every piece of that edge, and every arc's runs of both edges at the inside and,
 /// where the tested points are decided here, the last-interval point.
-pub fn unseen_needs(cell: &Cell, grids: &CellGrids, decide_tested: bool) -> Result<Vec<(Point, What)>> {
+pub fn unseen_needs(cell: &Cell, grids: &CellGrids, decide_tested: bool, estimator: Estimator) -> Result<Vec<(Point, What)>> {
     let mut needs = Vec::new();
     let inside = inside_point(&cell.kit_slews, &cell.kit_loads).with_context(|| cell.name.clone())?;
     for (input, grid) in &grids.inputs {
         for edge in OutputEdge::BOTH {
             for (slew, load) in grid.sigma.unseen_points(edge) {
-                needs.extend(arcs_of(cell, input).map(|arc| (Point::new(&cell.name, arc, slew, load), What::EdgeSensitivity(edge))));
+                needs.extend(arcs_of(cell, input).map(|arc| (Point::new(&cell.name, arc, slew, load), What::EdgeSigma(estimator, edge))));
             }
         }
         if decide_tested {
             let last = grid.sigma.grid.last_interval().with_context(|| format!("{} input {}", cell.name, input))?;
             for point in [inside, last] {
-                needs.extend(arcs_of(cell, input).map(|arc| (Point::new(&cell.name, arc, point.0, point.1), What::Sensitivity)));
+                needs.extend(arcs_of(cell, input).map(|arc| (Point::new(&cell.name, arc, point.0, point.1), What::Sigma(estimator))));
             }
         }
     }
     Ok(needs)
 }
 
-/// The direct sensitivity sigma of one output edge of each side state at a point, in
-/// KINDS order; the other edge's kinds are not a number and never read.
-fn edge_references(store: &Store, cell: &Cell, arcs: &[usize], point: (f64, f64), edge: OutputEdge) -> Result<References> {
+/// The direct sigma of one output edge of each side state at a point, in KINDS order;
+/// the other edge's kinds are not a number and never read.
+fn edge_references(store: &Store, how: Estimating, cell: &Cell, arcs: &[usize], point: (f64, f64), edge: OutputEdge) -> Result<References> {
     arcs.iter()
         .map(|arc| {
-            let sigma = edge_sensitivity(store, cell, &Point::new(&cell.name, *arc, point.0, point.1), edge, false)?;
+            let sigma = edge_sigma(store, how, cell, &Point::new(&cell.name, *arc, point.0, point.1), edge, false)?;
             let mut all = [f64::NAN; 4];
             for (slot, k) in edge.kinds().iter().enumerate() {
                 all[*k] = sigma[slot];
@@ -71,16 +72,14 @@ fn edge_references(store: &Store, cell: &Cell, arcs: &[usize], point: (f64, f64)
         .collect()
 }
 
-/// Full sensitivity sigma of each side state at a point.
-pub fn direct(store: &Store, cell: &Cell, arcs: &[usize], point: (f64, f64)) -> Result<References> {
-    arcs.iter()
-        .map(|arc| Ok((*arc, sensitivity(store, cell, &Point::new(&cell.name, *arc, point.0, point.1), false)?.sigma)))
-        .collect()
+/// Direct sigma of both edges of each side state at a point.
+pub fn direct(store: &Store, how: Estimating, cell: &Cell, arcs: &[usize], point: (f64, f64)) -> Result<References> {
+    arcs.iter().map(|arc| Ok((*arc, point_sigma(store, how, cell, &Point::new(&cell.name, *arc, point.0, point.1), false)?))).collect()
 }
 
 /// The unseen-point gate: every sigma table of every written arc at the unseen point
-/// of every piece of its edge, against the direct sensitivity sigma there.
-pub fn unseen_items(store: &Store, cell: &Cell, grids: &CellGrids, written: &[ArcTables]) -> Result<Vec<SigmaItem>> {
+/// of every piece of its edge, against the direct sigma there.
+pub fn unseen_items(store: &Store, how: Estimating, cell: &Cell, grids: &CellGrids, written: &[ArcTables]) -> Result<Vec<SigmaItem>> {
     let mut items = Vec::new();
     for (arc, tables) in cell.written_arcs().iter().zip(written) {
         let sigma = &grids.inputs.get(&arc.input).with_context(|| format!("{} input {} has no sigma grid", cell.name, arc.input))?.sigma;
@@ -88,7 +87,7 @@ pub fn unseen_items(store: &Store, cell: &Cell, grids: &CellGrids, written: &[Ar
             let points = sigma
                 .unseen_points(edge)
                 .into_iter()
-                .map(|point| Ok((point, edge_references(store, cell, &arc.arcs, point, edge)?)))
+                .map(|point| Ok((point, edge_references(store, how, cell, &arc.arcs, point, edge)?)))
                 .collect::<Result<Vec<_>>>()?;
             items.extend(check::table_items(Check::Unseen, cell, &cell.written_label(arc), &arc.arcs, tables, &points, &edge.kinds())?);
         }
@@ -116,12 +115,12 @@ pub fn worst_unseen_points(cell: &Cell, grids: &CellGrids, items: &[SigmaItem]) 
     Ok(worst)
 }
 
-/// Full sensitivity runs of every side state of each default arc at its worst unseen
+/// Runs of both edges of every side state of each default arc at its worst unseen
 /// point, where the tested points are decided.
-pub fn worst_unseen_needs(cell: &Cell, worst: &[((f64, f64), usize)]) -> Vec<(Point, What)> {
+pub fn worst_unseen_needs(cell: &Cell, worst: &[((f64, f64), usize)], estimator: Estimator) -> Vec<(Point, What)> {
     let mut needs = Vec::new();
     for (default, (point, _)) in cell.default_arcs.iter().zip(worst) {
-        needs.extend(default.arcs.iter().map(|arc| (Point::new(&cell.name, *arc, point.0, point.1), What::Sensitivity)));
+        needs.extend(default.arcs.iter().map(|arc| (Point::new(&cell.name, *arc, point.0, point.1), What::Sigma(estimator))));
     }
     needs
 }
@@ -129,13 +128,13 @@ pub fn worst_unseen_needs(cell: &Cell, worst: &[((f64, f64), usize)]) -> Vec<(Po
 /// Tested points of each simulated arc: five on the worst side state of each input
 /// and the inside point on the others, and at each of the five the states that set
 /// the default's largest sigma and the state of the worst unseen item.
-pub fn decide_tested(store: &Store, cell: &Cell, grids: &CellGrids, worst: &[((f64, f64), usize)]) -> Result<Vec<Vec<(f64, f64)>>> {
+pub fn decide_tested(store: &Store, how: Estimating, cell: &Cell, grids: &CellGrids, worst: &[((f64, f64), usize)]) -> Result<Vec<Vec<(f64, f64)>>> {
     let inside = inside_point(&cell.kit_slews, &cell.kit_loads).with_context(|| cell.name.clone())?;
     let mut points = vec![Vec::new(); cell.arcs.len()];
     for (default, (worst_unseen, unseen_state)) in cell.default_arcs.iter().zip(worst) {
         let worst_state = check::worst_side_state(default, |arc| {
-            let at = sensitivity(store, cell, &Point::new(&cell.name, arc, inside.0, inside.1), false)?;
-            Ok([at.nominal[0], at.nominal[1]])
+            let at = nominal(store, cell, &Point::new(&cell.name, arc, inside.0, inside.1))?;
+            Ok([at[0], at[1]])
         })?;
         let grid = &grids.inputs[&default.input].sigma.grid;
         let last = grid.last_interval().with_context(|| format!("{} input {}", cell.name, default.input))?;
@@ -151,7 +150,7 @@ pub fn decide_tested(store: &Store, cell: &Cell, grids: &CellGrids, worst: &[((f
         for point in [last, (grid.slews[0], grid.loads[0]), (grid.slews[grid.slews.len() - 1], grid.loads[0]), *worst_unseen] {
             add(worst_state, point);
             if default.arcs.len() > 1 {
-                for arc in check::largest_sigma_states(&direct(store, cell, &default.arcs, point)?)? {
+                for arc in check::largest_sigma_states(&direct(store, how, cell, &default.arcs, point)?)? {
                     add(arc, point);
                 }
             }
@@ -210,13 +209,18 @@ pub fn last_interval_tested(cell: &Cell, grids: &CellGrids, points: &[Vec<(f64, 
     Ok(())
 }
 
-/// Runs of the tested points: the sensitivity, half-step and Monte Carlo runs of
-/// each arc at each of its points.
-pub fn tested_needs(cell: &Cell, points: &[Vec<(f64, f64)>]) -> Vec<(Point, What)> {
+/// Runs of the tested points: the estimator's runs at the table step and at half of
+/// it, and the Monte Carlo runs, of each arc at each of its points. A cluster
+/// estimator adds the sensitivity runs, which its additivity check needs.
+pub fn tested_needs(cell: &Cell, points: &[Vec<(f64, f64)>], estimator: Estimator) -> Vec<(Point, What)> {
+    let mut wanted = vec![What::Sigma(estimator), What::HalfStep(estimator), What::MonteCarlo];
+    if matches!(estimator, Estimator::Cluster | Estimator::ClusterLiteral) {
+        wanted.push(What::Sigma(Estimator::Sensitivity));
+    }
     let mut needs = Vec::new();
     for (arc, at) in points.iter().enumerate() {
         for point in at {
-            for what in [What::Sensitivity, What::HalfStep, What::MonteCarlo] {
+            for what in wanted.iter().copied() {
                 needs.push((Point::new(&cell.name, arc, point.0, point.1), what));
             }
         }
@@ -226,7 +230,7 @@ pub fn tested_needs(cell: &Cell, points: &[Vec<(f64, f64)>]) -> Vec<(Point, What
 
 /// The Monte Carlo gate on every written arc at its tested points, and the half-step
 /// check of every simulated arc at its own.
-pub fn tested_items(store: &Store, cell: &Cell, points: &[Vec<(f64, f64)>], written: &[ArcTables]) -> Result<Vec<SigmaItem>> {
+pub fn tested_items(store: &Store, how: Estimating, cell: &Cell, points: &[Vec<(f64, f64)>], written: &[ArcTables]) -> Result<Vec<SigmaItem>> {
     let mut items = Vec::new();
     for (arc, tables) in cell.written_arcs().iter().zip(written) {
         let mut at: Vec<((f64, f64), References)> = Vec::new();
@@ -245,10 +249,10 @@ pub fn tested_items(store: &Store, cell: &Cell, points: &[Vec<(f64, f64)>], writ
         let default = cell.default_arcs.iter().find(|default| default.arcs.contains(&index)).with_context(|| format!("{} arc {} has no default arc", cell.name, index))?;
         for point in &points[index] {
             let place = Point::new(&cell.name, index, point.0, point.1);
-            let full = sensitivity(store, cell, &place, false)?;
-            let half = sensitivity(store, cell, &place, true)?;
+            let full = point_sigma(store, how, cell, &place, false)?;
+            let half = point_sigma(store, how, cell, &place, true)?;
             for (k, kind) in KINDS.iter().enumerate() {
-                items.push(check::judge(Check::HalfStep, &cell.name, &default_label(default), &arc_label(arc), kind, *point, full.sigma[k], half.sigma[k])?);
+                items.push(check::judge(Check::HalfStep, &cell.name, &default_label(default), &arc_label(arc), kind, *point, full[k], half[k])?);
             }
         }
     }

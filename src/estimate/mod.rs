@@ -1,10 +1,12 @@
 pub mod check;
 pub mod design;
+pub mod estimators;
 pub mod gates;
 pub mod grid;
 pub mod refine;
 pub mod sample;
 pub mod sigma_grid;
+pub mod study;
 
 use std::collections::BTreeMap;
 
@@ -12,6 +14,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::cells::{Arc, Cell, DefaultArc, Sense};
+use crate::estimate::estimators::{edge_sigma, Estimating};
 use crate::estimate::sigma_grid::SigmaGrid;
 use crate::simulate::job::{OutputEdge, Purpose};
 use crate::simulate::plan::{ns, Point, Store, SAMPLES};
@@ -120,9 +123,14 @@ fn kinds(store: &Store, cell: &Cell, point: &Point, purpose: Purpose) -> Result<
     Ok(out)
 }
 
+/// Nominal values of a point at the table step, ns, in KINDS order.
+pub fn nominal(store: &Store, cell: &Cell, point: &Point) -> Result<[f64; 4]> {
+    kinds(store, cell, point, Purpose::Nominal { half_step: false })
+}
+
 /// One-sigma sensitivities of each device, the difference of its stepped run from the
 /// nominal run kind by kind, and their root sum of squares.
-fn steps<const K: usize>(nominal: [f64; K], stepped: &[[f64; K]]) -> (Vec<[f64; K]>, [f64; K]) {
+pub(crate) fn steps<const K: usize>(nominal: [f64; K], stepped: &[[f64; K]]) -> (Vec<[f64; K]>, [f64; K]) {
     let mut g = Vec::new();
     let mut squares = [0.0; K];
     for values in stepped {
@@ -181,37 +189,9 @@ pub fn transient_of(arc: &Arc, edge: OutputEdge) -> Result<usize> {
     }
 }
 
-fn edge_kinds(store: &Store, cell: &Cell, point: &Point, purpose: Purpose, edge: OutputEdge) -> Result<[f64; 2]> {
-    let arc = cell.arcs.get(point.arc).with_context(|| format!("{} has no arc {}", cell.name, point.arc))?;
-    let transient = transient_of(arc, edge)?;
-    let values = store
-        .transient_values(point, purpose, transient)
-        .with_context(|| format!("{}: no run of the output {} edge", place(cell, point, purpose), edge.name()))?;
-    let mut out = [0.0; 2];
-    for (slot, k) in edge.kinds().iter().enumerate() {
-        out[slot] = ns(values, KINDS[*k]).with_context(|| place(cell, point, purpose))?;
-    }
-    Ok(out)
-}
-
-/// The sensitivity sigma of one output edge at a point, ns, in the order of
-/// `edge.kinds()`, from the runs of that edge alone. A sigma of exactly zero fails.
-pub fn edge_sensitivity(store: &Store, cell: &Cell, point: &Point, edge: OutputEdge, half_step: bool) -> Result<[f64; 2]> {
-    if cell.devices.is_empty() {
-        bail!("{}: the cell has no devices", cell.name);
-    }
-    let nominal = edge_kinds(store, cell, point, Purpose::Nominal { half_step }, edge)?;
-    let stepped = (0..cell.devices.len()).map(|device| edge_kinds(store, cell, point, Purpose::Sensitivity { device, half_step }, edge)).collect::<Result<Vec<_>>>()?;
-    let (_, sigma) = steps(nominal, &stepped);
-    if let Some(slot) = sigma.iter().position(|value| *value == 0.0) {
-        bail!("{}: {} sensitivity sigma is exactly zero", place(cell, point, Purpose::Nominal { half_step }), KINDS[edge.kinds()[slot]]);
-    }
-    Ok(sigma)
-}
-
 /// Nominal and sigma tables of one simulated arc on its input's sigma grid. Every
 /// nominal entry is simulated; a sigma entry is simulated or filled as the grid says.
-pub fn arc_tables(store: &Store, cell: &Cell, arc: usize, sigma_grid: &SigmaGrid) -> Result<ArcTables> {
+pub fn arc_tables(store: &Store, how: Estimating, cell: &Cell, arc: usize, sigma_grid: &SigmaGrid) -> Result<ArcTables> {
     let grid = &sigma_grid.grid;
     grid.validate().with_context(|| format!("{} arc {}", cell.name, arc))?;
     let mut nominal = vec![vec![vec![0.0; grid.loads.len()]; grid.slews.len()]; 4];
@@ -226,7 +206,7 @@ pub fn arc_tables(store: &Store, cell: &Cell, arc: usize, sigma_grid: &SigmaGrid
     let mut sigma = vec![Vec::new(); 4];
     for edge in OutputEdge::BOTH {
         for (slot, k) in edge.kinds().iter().enumerate() {
-            sigma[*k] = sigma_grid.table(edge, |slew, load| Ok(edge_sensitivity(store, cell, &Point::new(&cell.name, arc, slew, load), edge, false)?[slot]))?;
+            sigma[*k] = sigma_grid.table(edge, |slew, load| Ok(edge_sigma(store, how, cell, &Point::new(&cell.name, arc, slew, load), edge, false)?[slot]))?;
         }
     }
     let table = |values| Table::new(grid.slews.clone(), grid.loads.clone(), values);
@@ -238,7 +218,7 @@ pub fn arc_tables(store: &Store, cell: &Cell, arc: usize, sigma_grid: &SigmaGrid
 
 /// Tables of every simulated and default arc and the pin capacitances of one cell.
 /// `grids` gives each input's grid; `vdd` is the state's supply in volts.
-pub fn estimate_cell(store: &Store, cell: &Cell, grids: &BTreeMap<String, SigmaGrid>, vdd: f64) -> Result<CellEstimates> {
+pub fn estimate_cell(store: &Store, how: Estimating, cell: &Cell, grids: &BTreeMap<String, SigmaGrid>, vdd: f64) -> Result<CellEstimates> {
     if !(vdd.is_finite() && vdd > 0.0) {
         bail!("{}: supply {} V is not positive", cell.name, vdd);
     }
@@ -248,7 +228,7 @@ pub fn estimate_cell(store: &Store, cell: &Cell, grids: &BTreeMap<String, SigmaG
     let grid = |input: &str| grids.get(input).with_context(|| format!("{}: input {} has no sigma grid", cell.name, input));
     let mut arcs = Vec::new();
     for (index, arc) in cell.arcs.iter().enumerate() {
-        arcs.push(arc_tables(store, cell, index, grid(&arc.input)?)?);
+        arcs.push(arc_tables(store, how, cell, index, grid(&arc.input)?)?);
     }
 
     // default arcs
@@ -380,7 +360,11 @@ mod tests {
     use crate::estimate::grid::Grid;
     use crate::estimate::sample;
     use crate::simulate::plan::Values;
+    use crate::simulate::plan::Estimator;
     use crate::units::NS;
+
+    static NO_POPULATIONS: BTreeMap<String, Vec<Vec<f64>>> = BTreeMap::new();
+    const SENSITIVITY: Estimating = Estimating { estimator: Estimator::Sensitivity, populations: &NO_POPULATIONS };
 
     fn close(a: f64, b: f64, tolerance: f64) -> bool {
         (a - b).abs() <= tolerance * b.abs().max(1e-30)
@@ -514,7 +498,7 @@ mod tests {
     fn estimates_of_a_linear_cell() {
         let cell = testing::cell();
         let grids = grids(&cell);
-        let estimates = estimate_cell(&bench(&cell), &cell, &grids, VDD).unwrap();
+        let estimates = estimate_cell(&bench(&cell), SENSITIVITY, &cell, &grids, VDD).unwrap();
         assert_eq!(estimates.cell, cell.name);
         assert_eq!(estimates.arcs.len(), 3);
         assert_eq!(estimates.defaults.len(), 2);
@@ -564,7 +548,7 @@ mod tests {
     fn default_arc_takes_the_larger_state_in_either_order() {
         let mut cell = testing::cell();
         cell.default_arcs[0].arcs = vec![1, 0];
-        let estimates = estimate_cell(&bench(&cell), &cell, &grids(&cell), VDD).unwrap();
+        let estimates = estimate_cell(&bench(&cell), SENSITIVITY, &cell, &grids(&cell), VDD).unwrap();
         assert_eq!(estimates.defaults[0].nominal, estimates.arcs[1].nominal);
         assert_eq!(estimates.defaults[0].sigma, estimates.arcs[1].sigma);
     }
@@ -598,7 +582,7 @@ mod tests {
     }
 
     fn error_of(cell: &Cell, store: &Store) -> String {
-        format!("{:#}", estimate_cell(store, cell, &grids(cell), VDD).unwrap_err())
+        format!("{:#}", estimate_cell(store, SENSITIVITY, cell, &grids(cell), VDD).unwrap_err())
     }
 
     fn edit(store: &mut Store, cell: &Cell, arc: usize, slew: f64, load: f64, purpose: Purpose, change: impl FnOnce(&mut Values)) {
@@ -622,7 +606,7 @@ mod tests {
         }
         let error = error_of(&cell, &store);
         assert!(error.contains("B->Y (A=0)") && error.contains("0.4 ns") && error.contains("0.03 pF"), "{}", error);
-        assert!(estimate_cell(&full, &cell, &grids(&cell), VDD).is_ok());
+        assert!(estimate_cell(&full, SENSITIVITY, &cell, &grids(&cell), VDD).is_ok());
     }
 
     #[test]
@@ -688,10 +672,10 @@ mod tests {
     fn bad_supply_or_missing_grid_fails() {
         let cell = testing::cell();
         let store = bench(&cell);
-        assert!(estimate_cell(&store, &cell, &grids(&cell), 0.0).is_err());
-        assert!(estimate_cell(&store, &cell, &grids(&cell), f64::NAN).is_err());
+        assert!(estimate_cell(&store, SENSITIVITY, &cell, &grids(&cell), 0.0).is_err());
+        assert!(estimate_cell(&store, SENSITIVITY, &cell, &grids(&cell), f64::NAN).is_err());
         let mut grids = grids(&cell);
         grids.remove("B");
-        assert!(format!("{:#}", estimate_cell(&store, &cell, &grids, VDD).unwrap_err()).contains("input B has no sigma grid"));
+        assert!(format!("{:#}", estimate_cell(&store, SENSITIVITY, &cell, &grids, VDD).unwrap_err()).contains("input B has no sigma grid"));
     }
 }

@@ -8,10 +8,11 @@ use crate::cells::Cell;
 use crate::estimate::check::bound_ns;
 use crate::estimate::grid::{centre_miss, Grid, GridCell};
 use crate::estimate::sigma_grid::{SigmaGrid, Source};
-use crate::estimate::{arc_label, edge_sensitivity, KINDS};
+use crate::estimate::estimators::{edge_sigma, Estimating};
+use crate::estimate::{arc_label, KINDS};
 use crate::simulate::bench::Bench;
 use crate::simulate::job::OutputEdge;
-use crate::simulate::plan::{Point, Store, What};
+use crate::simulate::plan::{Estimator, Point, Store, What};
 use crate::units::PS_IN_NS;
 
 /// One centre looked at: where its sigma missed the bilinear value of its piece's
@@ -107,8 +108,8 @@ pub fn grids_for(file: &GridFile, path: &Path, cells: &BTreeMap<String, Cell>) -
 }
 
 /// Runs at every entry of one input's grid: the probe and the nominal run everywhere,
-/// and the sensitivity runs of each output edge where the grid simulates its sigma.
-pub fn entry_needs(cell: &Cell, input: &str, sigma: &SigmaGrid) -> Result<Vec<(Point, What)>> {
+/// and the estimator's runs of each output edge where the grid simulates its sigma.
+pub fn entry_needs(cell: &Cell, input: &str, sigma: &SigmaGrid, estimator: Estimator) -> Result<Vec<(Point, What)>> {
     let mut needs = Vec::new();
     for (slew, load) in sigma.grid.entries() {
         let mut simulated = Vec::new();
@@ -120,8 +121,8 @@ pub fn entry_needs(cell: &Cell, input: &str, sigma: &SigmaGrid) -> Result<Vec<(P
             }
         }
         let what = match simulated[..] {
-            [_, _] => What::Sensitivity,
-            [edge] => What::EdgeSensitivity(edge),
+            [_, _] => What::Sigma(estimator),
+            [edge] => What::EdgeSigma(estimator, edge),
             _ => What::Nominal,
         };
         for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
@@ -132,8 +133,8 @@ pub fn entry_needs(cell: &Cell, input: &str, sigma: &SigmaGrid) -> Result<Vec<(P
 }
 
 /// Sigma of every entry of one arc and kind, simulated or filled, slews by loads.
-fn kind_table(store: &Store, cell: &Cell, arc: usize, sigma: &SigmaGrid, edge: OutputEdge, slot: usize) -> Result<Vec<Vec<f64>>> {
-    sigma.table(edge, |slew, load| Ok(edge_sensitivity(store, cell, &Point::new(&cell.name, arc, slew, load), edge, false)?[slot]))
+fn kind_table(store: &Store, how: Estimating, cell: &Cell, arc: usize, sigma: &SigmaGrid, edge: OutputEdge, slot: usize) -> Result<Vec<Vec<f64>>> {
+    sigma.table(edge, |slew, load| Ok(edge_sigma(store, how, cell, &Point::new(&cell.name, arc, slew, load), edge, false)?[slot]))
 }
 
 fn value_at(grid: &Grid, table: &[Vec<f64>], slew: f64, load: f64) -> Result<f64> {
@@ -144,11 +145,11 @@ fn value_at(grid: &Grid, table: &[Vec<f64>], slew: f64, load: f64) -> Result<f64
 
 /// The miss of one piece's centre for one output edge: the largest over the input's
 /// arcs and the edge's two kinds.
-fn piece_miss(store: &Store, cell: &Cell, input: &str, sigma: &SigmaGrid, tables: &BTreeMap<(usize, usize), Vec<Vec<f64>>>, edge: OutputEdge, piece: &GridCell, round: usize) -> Result<CentreRecord> {
+fn piece_miss(store: &Store, how: Estimating, cell: &Cell, input: &str, sigma: &SigmaGrid, tables: &BTreeMap<(usize, usize), Vec<Vec<f64>>>, edge: OutputEdge, piece: &GridCell, round: usize) -> Result<CentreRecord> {
     let (slew, load) = piece.centre();
     let mut worst = CentreRecord { round, edge, slew, load, ratio: -1.0, arc: String::new(), kind: String::new(), sigma_ps: 0.0, bilinear_ps: 0.0 };
     for (index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
-        let centre = edge_sensitivity(store, cell, &Point::new(&cell.name, index, slew, load), edge, false)?;
+        let centre = edge_sigma(store, how, cell, &Point::new(&cell.name, index, slew, load), edge, false)?;
         for (slot, k) in edge.kinds().iter().enumerate() {
             let table = &tables[&(index, *k)];
             let at = |s: f64, l: f64| value_at(&sigma.grid, table, s, l);
@@ -202,7 +203,7 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
         let mut needs = Vec::new();
         for cell in cells.values() {
             for (input, grid) in &grids[&cell.name].inputs {
-                needs.extend(entry_needs(cell, input, &grid.sigma)?);
+                needs.extend(entry_needs(cell, input, &grid.sigma, bench.planner.estimator)?);
             }
         }
         bench.ensure(&stage, &needs)?;
@@ -218,7 +219,7 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
                     for piece in grid.sigma.to_look_at(edge) {
                         let (slew, load) = piece.centre();
                         for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| &arc.input == input) {
-                            needs.push((Point::new(&cell.name, index, slew, load), What::EdgeSensitivity(edge)));
+                            needs.push((Point::new(&cell.name, index, slew, load), What::EdgeSigma(bench.planner.estimator, edge)));
                         }
                     }
                 }
@@ -230,6 +231,7 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
         let round = grids.values().flat_map(|cell| cell.inputs.values()).map(|grid| grid.sigma.rounds()).max().unwrap_or(0) + 1;
         bench.ensure(&format!("centres of round {}", round), &needs)?;
 
+        let how = Estimating::of(&bench.planner);
         for cell in cells.values() {
             let entry = grids.get_mut(&cell.name).expect("every cell has grids");
             for (input, grid) in entry.inputs.iter_mut() {
@@ -237,7 +239,7 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
                 for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| &arc.input == input) {
                     for edge in OutputEdge::BOTH {
                         for (slot, k) in edge.kinds().iter().enumerate() {
-                            tables.insert((index, *k), kind_table(&bench.store, cell, index, &grid.sigma, edge, slot)?);
+                            tables.insert((index, *k), kind_table(&bench.store, how, cell, index, &grid.sigma, edge, slot)?);
                         }
                     }
                 }
@@ -246,7 +248,7 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
                 let store = &bench.store;
                 let looked = &mut grid.centres;
                 grid.sigma.round(|edge, piece| {
-                    let record = piece_miss(store, cell, input, &before, &tables, edge, piece, round)?;
+                    let record = piece_miss(store, how, cell, input, &before, &tables, edge, piece, round)?;
                     let ratio = record.ratio;
                     looked.push(record);
                     Ok(ratio)

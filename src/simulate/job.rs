@@ -12,6 +12,16 @@ pub enum Purpose {
     Sensitivity { device: usize, half_step: bool },
     /// sample of the cell's whitened population, always at half the step
     MonteCarlo { sample: usize },
+    /// every device of the arc's nmos or pmos cluster stepped by the cluster's sigma;
+    /// `literal` takes all devices of that type in the cell as the cluster
+    Cluster { pmos: bool, literal: bool, half_step: bool },
+    /// a point of the design of experiments, on the plus or minus side of one axis
+    Design { axis: usize, plus: bool, half_step: bool },
+    /// sample of the cell's whitened tail population, at half the step or, finer, at a
+    /// quarter of it
+    Tail { sample: usize, finer: bool },
+    /// nominal run at the step of the tail samples
+    TailNominal { finer: bool },
 }
 
 impl Purpose {
@@ -24,6 +34,18 @@ impl Purpose {
                 format!("device {} stepped{} at {} ns, {} pF", device, half(*half_step), slew, load)
             }
             Purpose::MonteCarlo { sample } => format!("Monte Carlo sample {} at {} ns, {} pF", sample, slew, load),
+            Purpose::Cluster { pmos, literal, half_step } => {
+                let kind = if *pmos { "pmos" } else { "nmos" };
+                let which = if *literal { "every " } else { "" };
+                format!("{}{} cluster stepped{} at {} ns, {} pF", which, kind, half(*half_step), slew, load)
+            }
+            Purpose::Design { axis, plus, half_step } => {
+                format!("design point {}{}{} at {} ns, {} pF", if *plus { "+" } else { "-" }, axis, half(*half_step), slew, load)
+            }
+            Purpose::TailNominal { finer } => format!("nominal at the {} step of the tail samples at {} ns, {} pF", if *finer { "quarter" } else { "half" }, slew, load),
+            Purpose::Tail { sample, finer } => {
+                format!("tail sample {}{} at {} ns, {} pF", sample, if *finer { " at a quarter step" } else { "" }, slew, load)
+            }
         }
     }
 }

@@ -1,4 +1,5 @@
 use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
 
 use crate::cells::{Cell, Sense};
@@ -35,20 +36,77 @@ impl Point {
     }
 }
 
+/// Monte Carlo samples at the tail point of the estimator study.
+pub const TAIL_SAMPLES: usize = 4000;
+
+/// How the sigma of a point is estimated from its runs.
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Estimator {
+    /// one run a device stepped by its sigma
+    Sensitivity,
+    /// the arc's nmos and pmos clusters, each stepped as one device
+    Cluster,
+    /// all nmos and all pmos devices of the cell as the two clusters
+    ClusterLiteral,
+    /// the statistical design of experiments, 2n points on the principal axes
+    Design,
+}
+
+impl Estimator {
+    pub const ALL: [Estimator; 4] = [Estimator::Sensitivity, Estimator::Cluster, Estimator::ClusterLiteral, Estimator::Design];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Estimator::Sensitivity => "sensitivity",
+            Estimator::Cluster => "cluster",
+            Estimator::ClusterLiteral => "cluster_literal",
+            Estimator::Design => "doe",
+        }
+    }
+
+    pub fn from_name(name: &str) -> Result<Estimator> {
+        Estimator::ALL.into_iter().find(|estimator| estimator.name() == name).with_context(|| {
+            let names: Vec<&str> = Estimator::ALL.iter().map(|estimator| estimator.name()).collect();
+            format!("no estimator '{}'; the estimators are {}", name, names.join(", "))
+        })
+    }
+
+    /// The runs of the estimator besides the nominal run, for a cell of `devices`
+    /// devices.
+    fn stepped(self, devices: usize, half_step: bool) -> Vec<Purpose> {
+        match self {
+            Estimator::Sensitivity => (0..devices).map(|device| Purpose::Sensitivity { device, half_step }).collect(),
+            Estimator::Cluster | Estimator::ClusterLiteral => {
+                let literal = self == Estimator::ClusterLiteral;
+                [false, true].into_iter().map(|pmos| Purpose::Cluster { pmos, literal, half_step }).collect()
+            }
+            Estimator::Design => (0..devices).flat_map(|axis| [true, false].map(|plus| Purpose::Design { axis, plus, half_step })).collect(),
+        }
+    }
+
+    /// Runs a point for both output edges, the nominal run included.
+    pub fn runs_a_point(self, devices: usize) -> usize {
+        1 + self.stepped(devices, false).len()
+    }
+}
+
 /// Runs wanted at a point.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum What {
     /// one nominal run at the table step
     Nominal,
-    /// nominal and one run a device stepped by its sigma
-    Sensitivity,
-    /// the nominal run, and one run a device stepped by its sigma with only the
-    /// transient that gives this output edge
-    EdgeSensitivity(OutputEdge),
-    /// the same as Sensitivity at half the step
-    HalfStep,
+    /// the nominal run and the estimator's runs
+    Sigma(Estimator),
+    /// the nominal run, and the estimator's runs with only the transient that gives
+    /// this output edge
+    EdgeSigma(Estimator, OutputEdge),
+    /// the same as Sigma at half the step
+    HalfStep(Estimator),
     /// every sample of the population at half the step
     MonteCarlo,
+    /// a nominal run and every sample of the tail population, at half the step or,
+    /// finer, a quarter of it
+    Tail { finer: bool },
 }
 
 impl What {
@@ -57,21 +115,19 @@ impl What {
     fn runs(self, devices: usize, follows: bool) -> Vec<(Purpose, [bool; 2])> {
         match self {
             What::Nominal => vec![(Purpose::Nominal { half_step: false }, BOTH)],
-            What::Sensitivity | What::HalfStep => {
-                let half_step = self == What::HalfStep;
-                std::iter::once(Purpose::Nominal { half_step })
-                    .chain((0..devices).map(|device| Purpose::Sensitivity { device, half_step }))
-                    .map(|purpose| (purpose, BOTH))
-                    .collect()
+            What::Sigma(estimator) | What::HalfStep(estimator) => {
+                let half_step = matches!(self, What::HalfStep(_));
+                std::iter::once(Purpose::Nominal { half_step }).chain(estimator.stepped(devices, half_step)).map(|purpose| (purpose, BOTH)).collect()
             }
-            What::EdgeSensitivity(edge) => {
+            What::EdgeSigma(estimator, edge) => {
                 let mut only = [false; 2];
                 only[edge.transient(follows)] = true;
                 std::iter::once((Purpose::Nominal { half_step: false }, BOTH))
-                    .chain((0..devices).map(|device| (Purpose::Sensitivity { device, half_step: false }, only)))
+                    .chain(estimator.stepped(devices, false).into_iter().map(|purpose| (purpose, only)))
                     .collect()
             }
             What::MonteCarlo => (0..SAMPLES).map(|sample| (Purpose::MonteCarlo { sample }, BOTH)).collect(),
+            What::Tail { finer } => std::iter::once(Purpose::TailNominal { finer }).chain((0..TAIL_SAMPLES).map(|sample| Purpose::Tail { sample, finer })).map(|purpose| (purpose, BOTH)).collect(),
         }
     }
 }
@@ -106,6 +162,10 @@ pub struct Planner<'a> {
     pub max_runs: usize,
     /// workers the jobs are shared among
     pub workers: usize,
+    /// the estimator of the written sigma
+    pub estimator: Estimator,
+    /// the tail populations of the estimator study, by cell; empty unless it runs
+    pub tail: BTreeMap<String, Vec<Vec<f64>>>,
 }
 
 impl Store {
@@ -221,7 +281,12 @@ pub fn edges_from_probe(cell: &Cell, arc: usize, slew: f64, values: &Values, thr
     Ok([edges[0], edges[1]])
 }
 
-impl Planner<'_> {
+impl<'a> Planner<'a> {
+    /// A planner for the sensitivity estimator and no tail population.
+    pub fn new(cells: &'a BTreeMap<String, Cell>, populations: &'a BTreeMap<String, Vec<Vec<f64>>>, thresholds: Thresholds, max_runs: usize, workers: usize) -> Planner<'a> {
+        Planner { cells, populations, thresholds, max_runs, workers, estimator: Estimator::Sensitivity, tail: BTreeMap::new() }
+    }
+
     fn cell(&self, name: &str) -> Result<&Cell> {
         self.cells.get(name).with_context(|| format!("no cell {} in the plan", name))
     }
@@ -347,8 +412,7 @@ impl Planner<'_> {
             let edges = store
                 .edges(point)
                 .with_context(|| format!("{} arc {}: no probe at {} ns, {} pF", cell.name, point.arc, point.slew, point.load))?;
-            let (shifts, half_step) = self.shifts(cell, purpose)?;
-            let scale = if half_step { 0.5 } else { 1.0 };
+            let (shifts, scale) = self.shifts(cell, point.arc, purpose)?;
             let edges = edges.map(|edge| Edge { step: edge.step * scale, stop: edge.stop });
             runs.entry((point.cell.clone(), point.arc)).or_default().push(Run {
                 id: 0,
@@ -363,12 +427,24 @@ impl Planner<'_> {
         self.chunk(runs, tag)
     }
 
-    /// Gate shifts of a run, volts, and whether it runs at half the step.
-    fn shifts(&self, cell: &Cell, purpose: Purpose) -> Result<(Vec<f64>, bool)> {
+    /// Gate shifts of a run on an arc, volts, and the share of the table step it runs at.
+    fn shifts(&self, cell: &Cell, arc: usize, purpose: Purpose) -> Result<(Vec<f64>, f64)> {
         let n = cell.devices.len();
+        let share = |half_step: bool| if half_step { 0.5 } else { 1.0 };
+        let sample_shifts = |population: Option<&Vec<Vec<f64>>>, count: usize, sample: usize| -> Result<Vec<f64>> {
+            let population = population.with_context(|| format!("{} has no population of {} samples", cell.name, count))?;
+            if population.len() != count {
+                bail!("{}: population holds {} samples, not {}", cell.name, population.len(), count);
+            }
+            let row = &population[sample];
+            if row.len() != n {
+                bail!("{}: population row {} has {} values for {} devices", cell.name, sample, row.len(), n);
+            }
+            Ok(row.iter().zip(&cell.devices).map(|(z, device)| z * device.sigma).collect())
+        };
         Ok(match purpose {
-            Purpose::Probe => (vec![0.0; n], false),
-            Purpose::Nominal { half_step } => (vec![0.0; n], half_step),
+            Purpose::Probe => (vec![0.0; n], 1.0),
+            Purpose::Nominal { half_step } => (vec![0.0; n], share(half_step)),
             Purpose::Sensitivity { device, half_step } => {
                 let stepped = cell.devices.get(device).with_context(|| format!("{} has no device {}", cell.name, device))?;
                 if !(stepped.sigma > 0.0) {
@@ -376,19 +452,13 @@ impl Planner<'_> {
                 }
                 let mut shifts = vec![0.0; n];
                 shifts[device] = stepped.sigma;
-                (shifts, half_step)
+                (shifts, share(half_step))
             }
-            Purpose::MonteCarlo { sample } => {
-                let population = self.populations.get(&cell.name).with_context(|| format!("{} has no population", cell.name))?;
-                if population.len() != SAMPLES {
-                    bail!("{}: population holds {} samples, not {}", cell.name, population.len(), SAMPLES);
-                }
-                let row = &population[sample];
-                if row.len() != n {
-                    bail!("{}: population row {} has {} values for {} devices", cell.name, sample, row.len(), n);
-                }
-                (row.iter().zip(&cell.devices).map(|(z, device)| z * device.sigma).collect(), true)
-            }
+            Purpose::MonteCarlo { sample } => (sample_shifts(self.populations.get(&cell.name), SAMPLES, sample)?, 0.5),
+            Purpose::Tail { sample, finer } => (sample_shifts(self.tail.get(&cell.name), TAIL_SAMPLES, sample)?, if finer { 0.25 } else { 0.5 }),
+            Purpose::TailNominal { finer } => (vec![0.0; n], if finer { 0.25 } else { 0.5 }),
+            Purpose::Cluster { pmos, literal, half_step } => (cluster_shifts(cell, arc, pmos, literal)?, share(half_step)),
+            Purpose::Design { axis, plus, half_step } => (crate::estimate::estimators::design_point(cell, axis, plus)?, share(half_step)),
         })
     }
 
@@ -412,6 +482,22 @@ impl Planner<'_> {
         }
         Ok(jobs)
     }
+}
+
+/// Gate shifts that step every device of an arc's nmos or pmos cluster by the
+/// cluster's sigma.
+pub fn cluster_shifts(cell: &Cell, arc: usize, pmos: bool, literal: bool) -> Result<Vec<f64>> {
+    let clusters = if literal { &cell.literal } else { cell.clusters.get(arc).with_context(|| format!("{} has no clusters for arc {}", cell.name, arc))? };
+    let (members, sigma) = if pmos { (&clusters.pmos, clusters.pmos_sigma) } else { (&clusters.nmos, clusters.nmos_sigma) };
+    let kind = if pmos { "pmos" } else { "nmos" };
+    if members.is_empty() || !(sigma > 0.0) {
+        bail!("{} arc {}: the {} cluster has {} devices and sigma {} V", cell.name, arc, kind, members.len(), sigma);
+    }
+    let mut shifts = vec![0.0; cell.devices.len()];
+    for member in members {
+        *shifts.get_mut(*member).with_context(|| format!("{} arc {}: the {} cluster names device {}", cell.name, arc, kind, member))? = sigma;
+    }
+    Ok(shifts)
 }
 
 /// The corners of the nominal grid cell that holds a point off the nominal grid, or
@@ -460,12 +546,12 @@ mod tests {
     #[test]
     fn half_step_and_monte_carlo_runs_take_half_the_step() {
         let (cells, populations, thresholds) = setup();
-        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let planner = Planner::new(&cells, &populations, thresholds, 400, 1);
         let mut store = Store::default();
         let point = Point::new("unit_inv", 0, 0.02, 0.001);
         assert_eq!(cells.keys().next().unwrap(), "unit_inv");
         probed(&mut store, &point, 8e-12);
-        let needs = [(point.clone(), What::Sensitivity), (point.clone(), What::HalfStep), (point.clone(), What::MonteCarlo)];
+        let needs = [(point.clone(), What::Sigma(Estimator::Sensitivity)), (point.clone(), What::HalfStep(Estimator::Sensitivity)), (point.clone(), What::MonteCarlo)];
         let jobs = planner.run_jobs(&needs, &store, "t").unwrap();
         let all = runs(&jobs);
         assert_eq!(all.len(), 3 + 3 + SAMPLES);
@@ -488,10 +574,10 @@ mod tests {
     #[test]
     fn runs_without_a_probe_fail_and_probes_are_planned_once() {
         let (cells, populations, thresholds) = setup();
-        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let planner = Planner::new(&cells, &populations, thresholds, 400, 1);
         let mut store = Store::default();
         let point = Point::new("unit_inv", 0, 0.02, 0.001);
-        let needs = [(point.clone(), What::Sensitivity), (point.clone(), What::MonteCarlo)];
+        let needs = [(point.clone(), What::Sigma(Estimator::Sensitivity)), (point.clone(), What::MonteCarlo)];
         assert!(planner.run_jobs(&needs, &store, "t").is_err());
         let probes = planner.probe_jobs(&needs, &store, "p").unwrap();
         assert_eq!(runs(&probes).len(), 1);
@@ -506,10 +592,10 @@ mod tests {
     #[test]
     fn a_probe_off_the_nominal_grid_waits_for_its_corners_and_runs_twice_the_latest() {
         let (cells, populations, thresholds) = setup();
-        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let planner = Planner::new(&cells, &populations, thresholds, 400, 1);
         let point = Point::new("unit_inv", 0, 0.015, 0.0015);
         let corners = [(0.01, 0.001), (0.01, 0.002), (0.02, 0.001), (0.02, 0.002)];
-        let needs = [(point.clone(), What::Sensitivity)];
+        let needs = [(point.clone(), What::Sigma(Estimator::Sensitivity))];
 
         // first the four corners of the nominal cell, then the point
         let store = Store::default();
@@ -538,24 +624,24 @@ mod tests {
         }
 
         // a nominal entry takes the rule of the nominal probes
-        let entry = [(Point::new("unit_inv", 0, 0.02, 0.002), What::Sensitivity)];
+        let entry = [(Point::new("unit_inv", 0, 0.02, 0.002), What::Sigma(Estimator::Sensitivity))];
         let probe = planner.probe_jobs(&entry, &Store::default(), "p").unwrap();
         assert_eq!(runs(&probe)[0].4[0], probe_edge(thresholds.full_ramp(0.02, true), 0.002, 0.002));
 
         // a point outside the nominal grid cannot be probed
-        let outside = [(Point::new("unit_inv", 0, 0.05, 0.0015), What::Sensitivity)];
+        let outside = [(Point::new("unit_inv", 0, 0.05, 0.0015), What::Sigma(Estimator::Sensitivity))];
         assert!(planner.probe_jobs(&outside, &Store::default(), "p").is_err());
     }
 
     #[test]
     fn held_runs_are_not_planned_again() {
         let (cells, populations, thresholds) = setup();
-        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let planner = Planner::new(&cells, &populations, thresholds, 400, 1);
         let mut store = Store::default();
         let point = Point::new("unit_inv", 0, 0.02, 0.001);
         probed(&mut store, &point, 8e-12);
         store.insert(&point, Purpose::Nominal { half_step: false }, Values::new());
-        let jobs = planner.run_jobs(&[(point.clone(), What::Sensitivity), (point.clone(), What::Sensitivity)], &store, "t").unwrap();
+        let jobs = planner.run_jobs(&[(point.clone(), What::Sigma(Estimator::Sensitivity)), (point.clone(), What::Sigma(Estimator::Sensitivity))], &store, "t").unwrap();
         assert_eq!(runs(&jobs).iter().map(|run| run.0).collect::<Vec<_>>(), [Purpose::Sensitivity { device: 0, half_step: false }, Purpose::Sensitivity { device: 1, half_step: false }]);
     }
 
@@ -568,12 +654,12 @@ mod tests {
             for load in [0.001, 0.002] {
                 let point = Point::new("unit_inv", 0, slew, load);
                 probed(&mut store, &point, slew * 1e-9 / 10.0);
-                needs.push((point.clone(), What::Sensitivity));
+                needs.push((point.clone(), What::Sigma(Estimator::Sensitivity)));
                 needs.push((point, What::MonteCarlo));
             }
         }
         let plan = |max_runs: usize, workers: usize| {
-            Planner { cells: &cells, populations: &populations, thresholds, max_runs, workers }.run_jobs(&needs, &store, "t").unwrap()
+            Planner::new(&cells, &populations, thresholds, max_runs, workers).run_jobs(&needs, &store, "t").unwrap()
         };
         let whole = plan(MAX_RUNS_PER_JOB, 1);
         assert_eq!(whole.len(), 4);
@@ -591,7 +677,7 @@ mod tests {
     #[test]
     fn edges_inside_a_cell_take_the_shortest_step_and_latest_stop_of_its_corners() {
         let (cells, populations, thresholds) = setup();
-        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let planner = Planner::new(&cells, &populations, thresholds, 400, 1);
         let mut store = Store::default();
         let corners = [(0.01, 0.001), (0.01, 0.002), (0.02, 0.001), (0.02, 0.002)];
         let inside = Point::new("unit_inv", 0, 0.015, 0.0015);
@@ -616,8 +702,8 @@ mod tests {
         let (cells, populations, thresholds) = setup();
         let store = Store::default();
         for max_runs in [0, MAX_RUNS_PER_JOB + 1] {
-            let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs, workers: 1 };
-            assert!(planner.probe_jobs(&[(Point::new("unit_inv", 0, 0.02, 0.001), What::Sensitivity)], &store, "p").is_err());
+            let planner = Planner::new(&cells, &populations, thresholds, max_runs, 1);
+            assert!(planner.probe_jobs(&[(Point::new("unit_inv", 0, 0.02, 0.001), What::Sigma(Estimator::Sensitivity))], &store, "p").is_err());
         }
     }
 
@@ -644,7 +730,7 @@ mod tests {
     #[test]
     fn nominal_need_plans_one_run_of_both_transients() {
         let (cells, populations, thresholds) = setup();
-        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let planner = Planner::new(&cells, &populations, thresholds, 400, 1);
         let mut store = Store::default();
         let point = Point::new("unit_inv", 0, 0.02, 0.001);
         probed(&mut store, &point, 8e-12);
@@ -655,39 +741,39 @@ mod tests {
     fn edge_sensitivity_steps_each_device_in_the_transient_of_that_edge() {
         let cells = both_senses();
         let (_, populations, thresholds) = setup();
-        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let planner = Planner::new(&cells, &populations, thresholds, 400, 1);
         // the rising input makes the inverter's output fall and the buffer's rise
         let cases = [("unit_inv", OutputEdge::Rise, [false, true]), ("unit_inv", OutputEdge::Fall, [true, false]), ("unit_buf", OutputEdge::Rise, [true, false]), ("unit_buf", OutputEdge::Fall, [false, true])];
         for (cell, edge, only) in cases {
             let mut store = Store::default();
             let point = Point::new(cell, 0, 0.02, 0.001);
             probed(&mut store, &point, 8e-12);
-            assert_eq!(planned(&planner, &store, &[(point, What::EdgeSensitivity(edge))]), [(NOMINAL, BOTH), (stepped(0), only), (stepped(1), only)], "{} {:?}", cell, edge);
+            assert_eq!(planned(&planner, &store, &[(point, What::EdgeSigma(Estimator::Sensitivity, edge))]), [(NOMINAL, BOTH), (stepped(0), only), (stepped(1), only)], "{} {:?}", cell, edge);
         }
     }
 
     #[test]
     fn needs_of_one_run_are_planned_as_one_run_of_the_missing_transients() {
         let (cells, populations, thresholds) = setup();
-        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let planner = Planner::new(&cells, &populations, thresholds, 400, 1);
         let point = Point::new("unit_inv", 0, 0.02, 0.001);
         let mut store = Store::default();
         probed(&mut store, &point, 8e-12);
 
         // both edges of one point: one nominal run and one run a device, each of both transients
-        let both_edges = [(point.clone(), What::EdgeSensitivity(OutputEdge::Rise)), (point.clone(), What::EdgeSensitivity(OutputEdge::Fall))];
+        let both_edges = [(point.clone(), What::EdgeSigma(Estimator::Sensitivity, OutputEdge::Rise)), (point.clone(), What::EdgeSigma(Estimator::Sensitivity, OutputEdge::Fall))];
         assert_eq!(planned(&planner, &store, &both_edges), [(NOMINAL, BOTH), (stepped(0), BOTH), (stepped(1), BOTH)]);
-        let mixed = [(point.clone(), What::EdgeSensitivity(OutputEdge::Fall)), (point.clone(), What::Nominal), (point.clone(), What::Sensitivity)];
+        let mixed = [(point.clone(), What::EdgeSigma(Estimator::Sensitivity, OutputEdge::Fall)), (point.clone(), What::Nominal), (point.clone(), What::Sigma(Estimator::Sensitivity))];
         assert_eq!(planned(&planner, &store, &mixed), [(NOMINAL, BOTH), (stepped(0), BOTH), (stepped(1), BOTH)]);
 
         // a held transient is not simulated again
         store.insert_transient(&point, stepped(0), 0, Values::from([("cell_fall".to_string(), 1e-11)])).unwrap();
         store.insert_transient(&point, NOMINAL, 0, Values::from([("cell_fall".to_string(), 1e-11)])).unwrap();
         store.insert_transient(&point, NOMINAL, 1, Values::from([("cell_rise".to_string(), 1e-11)])).unwrap();
-        assert_eq!(planned(&planner, &store, &[(point.clone(), What::Sensitivity)]), [(stepped(0), [false, true]), (stepped(1), BOTH)]);
-        assert_eq!(planned(&planner, &store, &[(point.clone(), What::EdgeSensitivity(OutputEdge::Fall))]), [(stepped(1), [true, false])]);
+        assert_eq!(planned(&planner, &store, &[(point.clone(), What::Sigma(Estimator::Sensitivity))]), [(stepped(0), [false, true]), (stepped(1), BOTH)]);
+        assert_eq!(planned(&planner, &store, &[(point.clone(), What::EdgeSigma(Estimator::Sensitivity, OutputEdge::Fall))]), [(stepped(1), [true, false])]);
         store.insert_transient(&point, stepped(1), 0, Values::new()).unwrap();
-        assert!(planned(&planner, &store, &[(point.clone(), What::EdgeSensitivity(OutputEdge::Fall)), (point, What::Nominal)]).is_empty());
+        assert!(planned(&planner, &store, &[(point.clone(), What::EdgeSigma(Estimator::Sensitivity, OutputEdge::Fall)), (point, What::Nominal)]).is_empty());
     }
 
     #[test]
@@ -721,7 +807,7 @@ mod tests {
     #[test]
     fn absorb_files_the_transients_that_ran() {
         let (cells, populations, thresholds) = setup();
-        let planner = Planner { cells: &cells, populations: &populations, thresholds, max_runs: 400, workers: 1 };
+        let planner = Planner::new(&cells, &populations, thresholds, 400, 1);
         let point = Point::new("unit_inv", 0, 0.02, 0.001);
         let rising = Values::from([("cell_fall".to_string(), 1e-11)]);
         let result = |runs: [Option<Values>; 2]| BTreeMap::from([("unit_inv.arc0.t.0".to_string(), JobResult { job: "unit_inv.arc0.t.0".into(), runs: BTreeMap::from([(0, runs)]) })]);
