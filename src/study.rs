@@ -17,6 +17,7 @@ use crate::simulate::plan::{Estimator, Planner, Point, What, SAMPLES, TAIL_SAMPL
 use crate::simulate::pool::Pool;
 use crate::simulate::thresholds::Thresholds;
 use crate::state::State;
+use crate::units::significant;
 
 /// The cell and input of the tail point, at the inside point of the input's arc.
 pub const TAIL_CELL: &str = "sg13g2_nor2_2";
@@ -228,7 +229,7 @@ pub fn study(state: &State, options: &StudyOptions) -> Result<StudyReport> {
 }
 
 fn point_text(point: (f64, f64)) -> String {
-    format!("{} ns, {} pF", point.0, point.1)
+    format!("{} ns, {} pF", significant(point.0, 5), significant(point.1, 5))
 }
 
 /// The study report as Markdown.

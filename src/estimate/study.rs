@@ -8,7 +8,7 @@ use crate::estimate::estimators::{edge_responses, sample_shifts, Response};
 use crate::estimate::{arc_label, KINDS};
 use crate::simulate::job::{OutputEdge, Purpose};
 use crate::simulate::plan::{ns, Estimator, Point, Store, SAMPLES, TAIL_SAMPLES};
-use crate::units::PS_IN_NS;
+use crate::units::{significant, PS_IN_NS};
 
 /// A cluster's sensitivity may differ from the sum of its devices' by this share of
 /// the sum, or by the floor below, whichever is larger.
@@ -440,7 +440,7 @@ pub fn claims(summaries: &[Summary], cells: &[String]) -> Result<Vec<Claim>> {
             out.push(Claim {
                 claim: format!("the {} method within {:.0}% of Monte Carlo", if estimator == Estimator::Cluster { "cluster" } else { "literal cluster" }, CLUSTER_CLAIM * 100.0),
                 cell: cell.clone(),
-                measured: format!("largest error {:.1}% ({} {} at {} ns, {} pF)", worst.relative * 100.0, worst.arc, worst.kind, worst.point.0, worst.point.1),
+                measured: format!("largest error {:.1}% ({} {} at {} ns, {} pF)", worst.relative * 100.0, worst.arc, worst.kind, significant(worst.point.0, 5), significant(worst.point.1, 5)),
                 held: Held::of(worst.relative <= CLUSTER_CLAIM),
             });
         }
@@ -547,5 +547,148 @@ mod tests {
         assert!(quantile(&values, 1.5).is_err());
         assert!(quantile(&[], 0.5).is_err());
         assert!(quantile(&[1.0, f64::NAN], 0.5).is_err());
+    }
+
+    // A made-up cell of two nmos in one cluster and one pmos, whose response is linear
+    // in the shifts with a square term on the pmos. Seconds and volts.
+    mod made_up {
+        use super::super::*;
+        use crate::cells::{Clusters, DeviceKind};
+        use crate::estimate::estimators::{cluster_weights, design_point};
+        use crate::estimate::sample;
+        use crate::simulate::plan::{cluster_shifts, Values};
+
+        const GAIN: [[f64; 3]; 4] = [[30e-12, 10e-12, -4e-12], [6e-12, 2e-12, 25e-12], [50e-12, 20e-12, 2e-12], [-3e-12, -1e-12, 40e-12]];
+        const SQUARE: f64 = 2e-9;
+
+        pub fn response(kind: usize, shifts: &[f64]) -> f64 {
+            (20.0 + kind as f64) * 1e-12 + (0..3).map(|d| GAIN[kind][d] * shifts[d]).sum::<f64>() + SQUARE * shifts[1] * shifts[1]
+        }
+
+        fn values(shifts: &[f64]) -> Values {
+            KINDS.iter().enumerate().map(|(k, kind)| (kind.to_string(), response(k, shifts))).collect()
+        }
+
+        pub fn cell() -> Cell {
+            let mut cell = crate::estimate::testing::cell();
+            let mut third = cell.devices[0].clone();
+            third.name = "XN1".to_string();
+            third.sigma = 0.006;
+            cell.devices.push(third);
+            assert_eq!(cell.devices[1].kind, DeviceKind::Pmos);
+            // both nmos of 0.13 square micrometres at A = 0.0039 V um: 0.0039 / sqrt(0.26)
+            let clusters = Clusters { nmos: vec![0, 2], pmos: vec![1], nmos_sigma: 0.0039 / 0.26f64.sqrt(), pmos_sigma: cell.devices[1].sigma };
+            cell.clusters = vec![clusters.clone(); cell.arcs.len()];
+            cell.literal = clusters;
+            cell
+        }
+
+        pub fn population(cell: &Cell) -> Vec<Vec<f64>> {
+            let names: Vec<String> = cell.devices.iter().map(|device| device.name.clone()).collect();
+            sample::population(&cell.name, &names, SAMPLES).unwrap()
+        }
+
+        pub fn store(cell: &Cell, point: &Point) -> Store {
+            let mut store = Store::default();
+            let n = cell.devices.len();
+            for half_step in [false, true] {
+                store.insert(point, Purpose::Nominal { half_step }, values(&vec![0.0; n]));
+            }
+            for device in 0..n {
+                let mut shifts = vec![0.0; n];
+                shifts[device] = cell.devices[device].sigma;
+                store.insert(point, Purpose::Sensitivity { device, half_step: false }, values(&shifts));
+            }
+            for pmos in [false, true] {
+                for literal in [false, true] {
+                    store.insert(point, Purpose::Cluster { pmos, literal, half_step: false }, values(&cluster_shifts(cell, point.arc, pmos, literal).unwrap()));
+                }
+            }
+            for axis in 0..n {
+                for plus in [true, false] {
+                    store.insert(point, Purpose::Design { axis, plus, half_step: false }, values(&design_point(cell, axis, plus).unwrap()));
+                }
+            }
+            for (sample, z) in population(cell).iter().enumerate() {
+                let shifts: Vec<f64> = z.iter().zip(&cell.devices).map(|(z, device)| z * device.sigma).collect();
+                store.insert(point, Purpose::MonteCarlo { sample }, values(&shifts));
+            }
+            // the cluster variable weighs both nmos by area, which are equal here
+            assert_eq!(cluster_weights(cell, &[0, 2], cell.literal.nmos_sigma).unwrap()[0], 0.5 / cell.literal.nmos_sigma);
+            store
+        }
+    }
+
+    #[test]
+    fn the_design_meets_monte_carlo_on_a_quadratic_response() {
+        let cell = made_up::cell();
+        let point = Point::new(&cell.name, 0, 0.1, 0.01);
+        let (items, carlo) = point_items(&made_up::store(&cell, &point), &cell, &point, &made_up::population(&cell)).unwrap();
+        assert_eq!((items.len(), carlo.len()), (16, 4));
+        for item in items.iter().filter(|item| item.estimator == "doe") {
+            // the surface is the response itself, so only rounding is left
+            assert!(item.error_ps < 1e-9 && item.tail_error_ps < 1e-9, "{:?}", item);
+            let reference = carlo.iter().find(|carlo| carlo.kind == item.kind).unwrap();
+            assert!((item.mean_shift_ps - reference.mean_shift_ps).abs() < 1e-9 && (item.skewness - reference.skewness).abs() < 1e-6, "{:?} {:?}", item, reference);
+        }
+        // the square term has a mean of SQUARE sigma^2 = 2e-9 * 0.007^2 s, 0.098 ps, times
+        // 199 / 200, because the population's variance is one with the n - 1 denominator
+        assert!(carlo.iter().all(|item| (item.mean_shift_ps - 0.098 * 0.995).abs() < 1e-9), "{:?}", carlo);
+        let tail = |estimator: &str| items.iter().filter(|item| item.estimator == estimator).map(|item| item.tail_error_ps).fold(0.0, f64::max);
+        assert!(tail("sensitivity") > 0.1 && tail("cluster") > tail("sensitivity"), "{} {}", tail("sensitivity"), tail("cluster"));
+
+        let summaries = summaries(&cell, 1, &items).unwrap();
+        assert_eq!(summaries.iter().map(|summary| summary.runs_a_point).collect::<Vec<_>>(), [4, 3, 3, 7]);
+        let claims = claims(&summaries, &[cell.name.clone()]).unwrap();
+        assert_eq!(claims.len(), 5);
+        // the design's tail error is rounding alone, so the ratio is far above 10^1.5
+        assert_eq!(claims[2].held, Held::Held, "{:?}", claims[2]);
+        // three devices, seven runs a point: 200 / 7 is short of the hundred of a simple cell
+        assert_eq!(claims[4].held, Held::NotHeld, "{:?}", claims[4]);
+    }
+
+    #[test]
+    fn a_point_without_monte_carlo_or_with_a_broken_run_fails() {
+        let cell = made_up::cell();
+        let point = Point::new(&cell.name, 0, 0.1, 0.01);
+        let population = made_up::population(&cell);
+
+        let mut store = made_up::store(&cell, &point);
+        let mut short = store.values(&point, Purpose::MonteCarlo { sample: 7 }).unwrap().clone();
+        short.remove("cell_rise");
+        store.insert(&point, Purpose::MonteCarlo { sample: 7 }, short);
+        let error = format!("{:#}", point_items(&store, &cell, &point, &population).unwrap_err());
+        assert!(error.contains("Monte Carlo sample 7") && error.contains("cell_rise"), "{}", error);
+        assert!(point_items(&Store::default(), &cell, &point, &population).is_err());
+
+        for purpose in [Purpose::Design { axis: 2, plus: true, half_step: false }, Purpose::Cluster { pmos: false, literal: false, half_step: false }, Purpose::Nominal { half_step: true }] {
+            let mut store = made_up::store(&cell, &point);
+            let mut garbled = store.values(&point, purpose).unwrap().clone();
+            garbled.insert("fall_transition".to_string(), f64::INFINITY);
+            store.insert(&point, purpose, garbled);
+            let error = format!("{:#}", point_items(&store, &cell, &point, &population).unwrap_err());
+            assert!(error.contains("fall_transition"), "{:?}: {}", purpose, error);
+        }
+        assert!(point_items(&made_up::store(&cell, &point), &cell, &point, &population[..SAMPLES - 1]).is_err());
+    }
+
+    #[test]
+    fn additivity_of_a_whole_cluster_passes_and_of_half_of_it_fails() {
+        let cell = made_up::cell();
+        let point = Point::new(&cell.name, 0, 0.1, 0.01);
+        let mut store = made_up::store(&cell, &point);
+        let items = additivity_items(&store, &cell, &point).unwrap();
+        assert_eq!(items.len(), 16);
+        assert!(items.iter().all(|item| item.pass), "{:#?}", items);
+
+        // the nmos cluster stepped on its first device alone
+        let n = cell.devices.len();
+        let mut alone = vec![0.0; n];
+        alone[0] = cell.clusters[0].nmos_sigma;
+        let values: crate::simulate::plan::Values = KINDS.iter().enumerate().map(|(k, kind)| (kind.to_string(), made_up::response(k, &alone))).collect();
+        store.insert(&point, Purpose::Cluster { pmos: false, literal: false, half_step: false }, values);
+        let items = additivity_items(&store, &cell, &point).unwrap();
+        let missed: Vec<&AdditivityItem> = items.iter().filter(|item| !item.pass).collect();
+        assert!(!missed.is_empty() && missed.iter().all(|item| item.cluster == "nmos"), "{:#?}", missed);
     }
 }
