@@ -334,7 +334,7 @@ pub fn markdown(report: &StudyReport) -> Result<String> {
         writeln!(out, "| kind | quantile | estimator | value | at half the step | error | floor |")?;
         writeln!(out, "|---|---|---|---|---|---|---|")?;
         for item in &tail.items {
-            writeln!(out, "| {} | {}% | {} | {:.4} | {:.4} | {:.4} | {:.4} |", item.kind, item.quantile * 100.0, item.estimator, item.value_ps, item.finer_ps, item.error_ps, item.floor_ps)?;
+            writeln!(out, "| {} | {:.3}% | {} | {:.4} | {:.4} | {:.4} | {:.4} |", item.kind, item.quantile * 100.0, item.estimator, item.value_ps, item.finer_ps, item.error_ps, item.floor_ps)?;
         }
     }
     Ok(out)

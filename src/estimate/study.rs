@@ -494,7 +494,7 @@ pub fn tail_claims(cell: &str, items: &[TailItem]) -> Result<Vec<Claim>> {
                 Held::of(sensitivity.error_ps >= TAIL_CLAIM_RATIO * design.error_ps)
             };
             out.push(Claim {
-                claim: format!("the statistical DoE about two orders of magnitude better than sensitivity analysis at the {}% quantile", p * 100.0),
+                claim: format!("the statistical DoE about two orders of magnitude better than sensitivity analysis at the {:.3}% quantile", p * 100.0),
                 cell: cell.to_string(),
                 measured: format!("{}: error {:.4} ps against {:.4} ps, floor {:.4} ps", kind, design.error_ps, sensitivity.error_ps, floor),
                 held,
