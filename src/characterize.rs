@@ -370,7 +370,8 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
             let mut misses = Vec::new();
             for (arc, at) in points.iter().enumerate() {
                 for point in at {
-                    let items = estimate::study::additivity_items(&bench.store, cell, &crate::simulate::plan::Point::new(&cell.name, arc, point.0, point.1))?;
+                    let place = crate::simulate::plan::Point::new(&cell.name, arc, point.0, point.1);
+                    let items = estimate::study::additivity_items(&bench.store, cell, &place, &[options.estimator == Estimator::ClusterLiteral])?;
                     misses.extend(items.iter().filter(|item| !item.pass).map(|item| item.describe()));
                 }
             }

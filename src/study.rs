@@ -149,7 +149,12 @@ pub fn study(state: &State, options: &StudyOptions) -> Result<StudyReport> {
                 for estimator in Estimator::ALL {
                     needs.push((place.clone(), What::Sigma(estimator)));
                 }
-                needs.push((place.clone(), What::HalfStep(Estimator::Sensitivity)));
+                for estimator in [Estimator::Sensitivity, Estimator::Design] {
+                    needs.push((place.clone(), What::HalfStep(estimator)));
+                }
+                for literal in [false, true] {
+                    needs.push((place.clone(), What::Members { literal }));
+                }
                 needs.push((place, What::MonteCarlo));
             }
         }
@@ -202,14 +207,15 @@ pub fn study(state: &State, options: &StudyOptions) -> Result<StudyReport> {
                 let (items, carlo) = study::point_items(&bench.store, cell, &place, &populations[&cell.name])?;
                 entry.items.extend(items);
                 entry.monte_carlo.extend(carlo);
-                entry.additivity.extend(study::additivity_items(&bench.store, cell, &place)?);
+                entry.additivity.extend(study::additivity_items(&bench.store, cell, &place, &[false, true])?);
             }
         }
         let count: usize = points.iter().map(Vec::len).sum();
         report.summaries.extend(study::summaries(cell, count, &entry.items)?);
         report.cells.push(entry);
     }
-    report.claims = study::claims(&report.summaries, &names)?;
+    let cell_items: Vec<study::CellItem> = report.cells.iter().flat_map(|cell| cell.items.iter().map(|item| study::CellItem { cell: cell.cell.clone(), item })).collect();
+    report.claims = study::claims(&report.summaries, &cell_items, &names)?;
     if let Some(place) = tail_place {
         let cell = &cells[TAIL_CELL];
         let items = study::tail_items(&bench.store, cell, &place, &bench.planner.tail[TAIL_CELL])?;

@@ -190,8 +190,9 @@ fn sigma_against_sensitivity_at_unseen_points(name: &str, inputs: &[&str]) {
 }
 
 /// The cluster additivity check at the inside point of every arc of a cell: the step
-/// of each cluster, traced and literal, against the steps of its devices. The planted
-/// cluster fault runs this test instead of a whole study.
+/// of each cluster, traced and literal, against each of its devices stepped alone by
+/// the cluster's sigma. The planted cluster fault runs this test instead of a whole
+/// study.
 fn cluster_additivity_at_the_inside_point(name: &str) {
     let small = small(name, "additivity");
     let (cell, inside) = (&small.cell, small.inside);
@@ -200,14 +201,17 @@ fn cluster_additivity_at_the_inside_point(name: &str) {
     let mut bench = bench(&small.state, &cells, &populations, small.thresholds, &small.dir);
     let mut needs = Vec::new();
     for arc in 0..cell.arcs.len() {
-        for estimator in [Estimator::Sensitivity, Estimator::Cluster, Estimator::ClusterLiteral] {
+        for estimator in [Estimator::Cluster, Estimator::ClusterLiteral] {
             needs.push((Point::new(name, arc, inside.0, inside.1), What::Sigma(estimator)));
+        }
+        for literal in [false, true] {
+            needs.push((Point::new(name, arc, inside.0, inside.1), What::Members { literal }));
         }
     }
     bench.ensure("additivity", &needs).unwrap();
     let mut items = Vec::new();
     for arc in 0..cell.arcs.len() {
-        items.extend(additivity_items(&bench.store, cell, &Point::new(name, arc, inside.0, inside.1)).unwrap());
+        items.extend(additivity_items(&bench.store, cell, &Point::new(name, arc, inside.0, inside.1), &[false, true]).unwrap());
     }
     for item in &items {
         eprintln!("{}", item.describe());

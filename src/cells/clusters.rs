@@ -115,15 +115,15 @@ impl<'a> Search<'a> {
     }
 }
 
-/// The nmos and pmos clusters of an arc, as ascending indices into `devices`: every
-/// device on a conducting path from a switching stage output to its rail, at either
-/// of the two operating points. `points` holds each point's input vector and levels.
-pub fn trace(
+/// The devices on conducting paths from every switching stage output to its rail at
+/// each of an arc's two operating points, nmos and pmos, as ascending indices into
+/// `devices`. `points` holds each point's input vector and levels.
+pub fn trace_points(
     cell: &str,
     devices: &[Device],
     output: &str,
     points: [(&str, &Levels); 2],
-) -> Result<(Vec<usize>, Vec<usize>)> {
+) -> Result<[[Vec<usize>; 2]; 2]> {
     // a stage output without a level at either point fails, because whether it switches is then undecided
     let stages = stage_outputs(devices);
     let mut switching = Vec::new();
@@ -144,9 +144,10 @@ pub fn trace(
         );
     }
 
-    let mut nmos = BTreeSet::new();
-    let mut pmos = BTreeSet::new();
-    for (vector, levels) in points {
+    let mut found_at: [[Vec<usize>; 2]; 2] = Default::default();
+    for (index, (vector, levels)) in points.into_iter().enumerate() {
+        let mut nmos = BTreeSet::new();
+        let mut pmos = BTreeSet::new();
         let mut on = Vec::with_capacity(devices.len());
         for device in devices {
             let gate = level_of(cell, levels, &device.gate, vector)?;
@@ -167,8 +168,22 @@ pub fn trace(
                 found.extend(search.found);
             }
         }
+        found_at[index] = [nmos.into_iter().collect(), pmos.into_iter().collect()];
     }
+    Ok(found_at)
+}
 
+/// The devices on conducting paths from the switching stage outputs to their rails at
+/// either of the two points, nmos and pmos.
+pub fn trace(
+    cell: &str,
+    devices: &[Device],
+    output: &str,
+    points: [(&str, &Levels); 2],
+) -> Result<(Vec<usize>, Vec<usize>)> {
+    let found = trace_points(cell, devices, output, points)?;
+    let union = |kind: usize| found[0][kind].iter().chain(&found[1][kind]).copied().collect::<BTreeSet<usize>>();
+    let (nmos, pmos) = (union(0), union(1));
     for (name, found) in [("nmos", &nmos), ("pmos", &pmos)] {
         if found.is_empty() {
             bail!(
@@ -181,6 +196,19 @@ pub fn trace(
         }
     }
     Ok((nmos.into_iter().collect(), pmos.into_iter().collect()))
+}
+
+/// The clusters of the edge that ends at point `after` of a trace: for each device type
+/// the devices that conduct there, which drive the new levels, or, where none of that
+/// type conducts there, those of the point before. In a cell of one stage this is the
+/// union of both points; in a cell of two stages it keeps each stage's devices of the
+/// transition and leaves out those that held the old levels.
+pub fn edge_members(found: &[[Vec<usize>; 2]; 2], after: usize) -> Result<(Vec<usize>, Vec<usize>)> {
+    if after > 1 {
+        bail!("a trace has points 0 and 1, not {}", after);
+    }
+    let pick = |kind: usize| if found[after][kind].is_empty() { found[1 - after][kind].clone() } else { found[after][kind].clone() };
+    Ok((pick(0), pick(1)))
 }
 
 /// Threshold sigma of one device with the gate area of the whole cluster, volts.
@@ -198,8 +226,8 @@ fn clusters(devices: &[Device], nmos: Vec<usize>, pmos: Vec<usize>, mismatch: &M
     }
 }
 
-/// The clusters of an arc, traced at its two operating points. `levels` holds one
-/// entry per input vector.
+/// The clusters of an arc for its input rising and falling, traced at its two
+/// operating points. `levels` holds one entry per input vector.
 pub fn arc_clusters(
     cell: &str,
     devices: &[Device],
@@ -207,7 +235,7 @@ pub fn arc_clusters(
     arc: &Arc,
     levels: &[Levels],
     mismatch: &Mismatch,
-) -> Result<Clusters> {
+) -> Result<[Clusters; 2]> {
     let context = || format!("cell {}: arc {}->{} when {}", cell, arc.input, arc.output, arc.when());
     let (low, high) = arc_rows(inputs, arc).with_context(context)?;
     let point = |row: usize| -> Result<(String, &Levels)> {
@@ -217,8 +245,17 @@ pub fn arc_clusters(
         Ok((vector_text(inputs, row), at))
     };
     let (low, high) = (point(low)?, point(high)?);
-    let (nmos, pmos) = trace(cell, devices, &arc.output, [(&low.0, low.1), (&high.0, high.1)]).with_context(context)?;
-    Ok(clusters(devices, nmos, pmos, mismatch))
+    // the union must hold both types, as a cell of one stage shows
+    trace(cell, devices, &arc.output, [(&low.0, low.1), (&high.0, high.1)]).with_context(context)?;
+    let found = trace_points(cell, devices, &arc.output, [(&low.0, low.1), (&high.0, high.1)]).with_context(context)?;
+
+    // the rising input ends at the high point, the falling one at the low point
+    let mut by_transient = Vec::new();
+    for after in [1, 0] {
+        let (nmos, pmos) = edge_members(&found, after)?;
+        by_transient.push(clusters(devices, nmos, pmos, mismatch));
+    }
+    Ok([by_transient[0].clone(), by_transient[1].clone()])
 }
 
 /// Every nmos and every pmos of the cell as the two clusters.
@@ -448,17 +485,25 @@ mod tests {
         let dir = scratch(&format!("clusters-{}", name));
         let cell = build_cell(&state(), name, &dir).unwrap();
         std::fs::remove_dir_all(&dir).ok();
-        for clusters in cell.clusters.iter().chain([&cell.literal]) {
+        for clusters in cell.clusters.iter().flatten().chain([&cell.literal]) {
             assert!(clusters.nmos.windows(2).all(|w| w[0] < w[1]) && clusters.pmos.windows(2).all(|w| w[0] < w[1]));
         }
         assert_eq!(cell.clusters.len(), cell.arcs.len());
         cell
     }
 
-    fn clusters_of<'a>(cell: &'a Cell, input: &str, side: &[(&str, bool)]) -> &'a Clusters {
+    /// The clusters of an arc while its input rises (transient 0) or falls (1).
+    fn clusters_at<'a>(cell: &'a Cell, input: &str, side: &[(&str, bool)], transient: usize) -> &'a Clusters {
         let side: Vec<(String, bool)> = side.iter().map(|(pin, level)| (pin.to_string(), *level)).collect();
         let index = cell.arcs.iter().position(|arc| arc.input == input && arc.side == side).unwrap();
-        &cell.clusters[index]
+        &cell.clusters[index][transient]
+    }
+
+    /// The clusters of an arc of one stage, which are the same for both edges.
+    fn clusters_of<'a>(cell: &'a Cell, input: &str, side: &[(&str, bool)]) -> &'a Clusters {
+        let rising = clusters_at(cell, input, side, 0);
+        assert_eq!(rising, clusters_at(cell, input, side, 1), "{} {} {:?}", cell.name, input, side);
+        rising
     }
 
     fn named(cell: &Cell, clusters: &Clusters) -> (Vec<String>, Vec<String>) {
@@ -506,8 +551,24 @@ mod tests {
         // A0=0: net6 = 1 through XP2 (A0) and XP1 (S), X = 0 through XN5; XN3 (A1) conducts
         // but XN4 (S) is off.
         // A0=1: net6 = 0 through XN1 (A0) and XN2 (Sb), X = 1 through XP5.
+        // A0 rising ends at A0=1, where both types conduct, so each stage keeps the
+        // devices of its transition; A0 falling ends at A0=0.
         let cell = built("sg13g2_mux2_1");
-        let clusters = clusters_of(&cell, "A0", &[("A1", true), ("S", false)]);
-        assert_eq!(named(&cell, clusters), (names(&["XN1", "XN2", "XN5"]), names(&["XP1", "XP2", "XP5"])));
+        let side = [("A1", true), ("S", false)];
+        assert_eq!(named(&cell, clusters_at(&cell, "A0", &side, 0)), (names(&["XN1", "XN2"]), names(&["XP5"])));
+        assert_eq!(named(&cell, clusters_at(&cell, "A0", &side, 1)), (names(&["XN5"]), names(&["XP1", "XP2"])));
+    }
+
+    #[test]
+    fn an_edge_takes_the_devices_that_conduct_after_it_or_else_before() {
+        // points 0 and 1 as a two-stage cell gives them: both types conduct at each point
+        let two_stages = [[vec![1, 2], vec![5]], [vec![0], vec![3, 4]]];
+        assert_eq!(edge_members(&two_stages, 0).unwrap(), (vec![1, 2], vec![5]));
+        assert_eq!(edge_members(&two_stages, 1).unwrap(), (vec![0], vec![3, 4]));
+        // one stage: each type conducts at one point only, so both edges take the union
+        let one_stage = [[vec![], vec![3, 4]], [vec![0, 1], vec![]]];
+        assert_eq!(edge_members(&one_stage, 0).unwrap(), (vec![0, 1], vec![3, 4]));
+        assert_eq!(edge_members(&one_stage, 1).unwrap(), (vec![0, 1], vec![3, 4]));
+        assert!(edge_members(&one_stage, 2).is_err());
     }
 }

@@ -146,9 +146,10 @@ pub struct Cell {
     pub netlist: String,
     /// the bench's copy with one gate shift source per device
     pub bench_netlist: String,
-    /// the devices that conduct for each arc, in the order of Cell::arcs
+    /// the clusters of each arc, in the order of Cell::arcs, for the input rising and
+    /// falling
     #[serde(default)]
-    pub clusters: Vec<Clusters>,
+    pub clusters: Vec<[Clusters; 2]>,
     /// every nmos and every pmos
     #[serde(default)]
     pub literal: Clusters,
@@ -295,8 +296,9 @@ mod tests {
         assert_eq!((inverter.slews.len(), inverter.loads.len()), (7, 8));
         assert!(inverter.bench_netlist.contains("VSH_XP0 g_XP0 A dc 0\n"));
         assert!(inverter.netlist.starts_with(".subckt sg13g2_inv_8 Y A VDD VSS\n"));
-        assert_eq!((inverter.clusters.len(), &inverter.clusters[0].nmos, &inverter.clusters[0].pmos), (1, &vec![0], &vec![1]));
-        assert_eq!(inverter.literal, inverter.clusters[0]);
+        assert_eq!((inverter.clusters.len(), &inverter.clusters[0][0].nmos, &inverter.clusters[0][0].pmos), (1, &vec![0], &vec![1]));
+        assert_eq!(inverter.literal, inverter.clusters[0][0]);
+        assert_eq!(inverter.clusters[0][0], inverter.clusters[0][1]);
 
         let nor = build_cell(&state, "sg13g2_nor2_2", &dir.join("nor")).unwrap();
         assert_eq!(nor.functions, [("Y".to_string(), "!A&!B".to_string())]);

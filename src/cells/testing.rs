@@ -40,7 +40,7 @@ pub fn inverter(slews: Vec<f64>, loads: Vec<f64>) -> Cell {
         loads,
         netlist: String::new(),
         bench_netlist: String::new(),
-        clusters: vec![Clusters { nmos: vec![0], pmos: vec![1], nmos_sigma: 0.004, pmos_sigma: 0.002 }],
+        clusters: vec![[0, 1].map(|_| Clusters { nmos: vec![0], pmos: vec![1], nmos_sigma: 0.004, pmos_sigma: 0.002 })],
         literal: Clusters { nmos: vec![0], pmos: vec![1], nmos_sigma: 0.004, pmos_sigma: 0.002 },
     }
 }

@@ -3,11 +3,11 @@ use std::collections::BTreeMap;
 use anyhow::{bail, Context, Result};
 use nalgebra::DMatrix;
 
-use crate::cells::{Cell, Clusters, DeviceKind};
+use crate::cells::{Cell, DeviceKind};
 use crate::estimate::design::{Design, Surface};
 use crate::estimate::{arc_label, steps, transient_of, KINDS};
 use crate::simulate::job::{OutputEdge, Purpose};
-use crate::simulate::plan::{ns, Estimator, Planner, Point, Store};
+use crate::simulate::plan::{clusters_of, ns, Estimator, Planner, Point, Store};
 
 /// The estimator of a sigma and the populations, by cell, over which the design of
 /// experiments takes the spread of its surface.
@@ -193,10 +193,12 @@ pub fn edge_responses(store: &Store, estimator: Estimator, cell: &Cell, point: &
         }
         Estimator::Cluster | Estimator::ClusterLiteral => {
             let literal = estimator == Estimator::ClusterLiteral;
-            let clusters: &Clusters = if literal { &cell.literal } else { cell.clusters.get(point.arc).with_context(|| format!("{} has no clusters for arc {}", cell.name, point.arc))? };
+            let arc = cell.arcs.get(point.arc).with_context(|| format!("{} has no arc {}", cell.name, point.arc))?;
+            let transient = transient_of(arc, edge)?;
+            let clusters = clusters_of(cell, point.arc, transient, literal)?;
             let mut runs = Vec::new();
             for (pmos, members, sigma) in [(false, &clusters.nmos, clusters.nmos_sigma), (true, &clusters.pmos, clusters.pmos_sigma)] {
-                runs.push((Purpose::Cluster { pmos, literal, half_step }, cluster_weights(cell, members, sigma)?));
+                runs.push((Purpose::Cluster { transient, pmos, literal, half_step }, cluster_weights(cell, members, sigma)?));
             }
             linear(runs)
         }
@@ -257,6 +259,7 @@ pub fn point_sigma(store: &Store, how: Estimating, cell: &Cell, point: &Point, h
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cells::Clusters;
     use crate::estimate::sample;
     use crate::estimate::testing;
     use crate::simulate::plan::{Values, SAMPLES};
@@ -277,7 +280,7 @@ mod tests {
     fn cell() -> Cell {
         let mut cell = testing::cell();
         let clusters = Clusters { nmos: vec![0], pmos: vec![1], nmos_sigma: cell.devices[0].sigma, pmos_sigma: cell.devices[1].sigma };
-        cell.clusters = vec![clusters.clone(); cell.arcs.len()];
+        cell.clusters = vec![[clusters.clone(), clusters.clone()]; cell.arcs.len()];
         cell.literal = clusters;
         cell
     }
@@ -291,10 +294,12 @@ mod tests {
             shifts[device] = cell.devices[device].sigma;
             store.insert(point, Purpose::Sensitivity { device, half_step: false }, values(&shifts));
         }
-        for pmos in [false, true] {
-            for literal in [false, true] {
-                let shifts = crate::simulate::plan::cluster_shifts(cell, point.arc, pmos, literal).unwrap();
-                store.insert(point, Purpose::Cluster { pmos, literal, half_step: false }, values(&shifts));
+        for transient in [0, 1] {
+            for pmos in [false, true] {
+                for literal in [false, true] {
+                    let shifts = crate::simulate::plan::cluster_shifts(cell, point.arc, transient, pmos, literal).unwrap();
+                    store.insert(point, Purpose::Cluster { transient, pmos, literal, half_step: false }, values(&shifts));
+                }
             }
         }
         for axis in 0..n {
@@ -360,21 +365,23 @@ mod tests {
         let populations = populations(&cell);
         for (estimator, purpose) in [
             (Estimator::Sensitivity, Purpose::Sensitivity { device: 1, half_step: false }),
-            (Estimator::Cluster, Purpose::Cluster { pmos: true, literal: false, half_step: false }),
-            (Estimator::ClusterLiteral, Purpose::Cluster { pmos: false, literal: true, half_step: false }),
+            (Estimator::Cluster, Purpose::Cluster { transient: 0, pmos: true, literal: false, half_step: false }),
+            (Estimator::ClusterLiteral, Purpose::Cluster { transient: 1, pmos: false, literal: true, half_step: false }),
             (Estimator::Design, Purpose::Design { axis: 1, plus: false, half_step: false }),
         ] {
             let how = Estimating { estimator, populations: &populations };
             let mut garbled = store(&cell, &point);
             let mut broken = garbled.values(&point, purpose).unwrap().clone();
             broken.insert("cell_fall".to_string(), f64::NAN);
+            broken.insert("cell_rise".to_string(), f64::NAN);
             garbled.insert(&point, purpose, broken);
             let error = format!("{:#}", point_sigma(&garbled, how, &cell, &point, false).unwrap_err());
-            assert!(error.contains("cell_fall"), "{}: {}", estimator.name(), error);
+            assert!(error.contains("NaN is not finite"), "{}: {}", estimator.name(), error);
 
             let mut missing = store(&cell, &point);
             let mut short = missing.values(&point, purpose).unwrap().clone();
             short.remove("rise_transition");
+            short.remove("fall_transition");
             missing.insert(&point, purpose, short);
             assert!(point_sigma(&missing, how, &cell, &point, false).is_err(), "{}", estimator.name());
             assert!(point_sigma(&Store::default(), how, &cell, &point, false).is_err(), "{}", estimator.name());
@@ -394,8 +401,10 @@ mod tests {
         let populations = populations(&cell);
         let mut store = store(&cell, &point);
         let nominal = store.values(&point, Purpose::Nominal { half_step: false }).unwrap().clone();
-        for pmos in [false, true] {
-            store.insert(&point, Purpose::Cluster { pmos, literal: false, half_step: false }, nominal.clone());
+        for transient in [0, 1] {
+            for pmos in [false, true] {
+                store.insert(&point, Purpose::Cluster { transient, pmos, literal: false, half_step: false }, nominal.clone());
+            }
         }
         let error = format!("{:#}", point_sigma(&store, Estimating { estimator: Estimator::Cluster, populations: &populations }, &cell, &point, false).unwrap_err());
         assert!(error.contains("cluster sigma is exactly zero"), "{}", error);

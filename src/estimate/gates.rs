@@ -211,11 +211,12 @@ pub fn last_interval_tested(cell: &Cell, grids: &CellGrids, points: &[Vec<(f64, 
 
 /// Runs of the tested points: the estimator's runs at the table step and at half of
 /// it, and the Monte Carlo runs, of each arc at each of its points. A cluster
-/// estimator adds the sensitivity runs, which its additivity check needs.
+/// estimator adds each member of its clusters stepped alone, which its additivity
+/// check needs.
 pub fn tested_needs(cell: &Cell, points: &[Vec<(f64, f64)>], estimator: Estimator) -> Vec<(Point, What)> {
     let mut wanted = vec![What::Sigma(estimator), What::HalfStep(estimator), What::MonteCarlo];
     if matches!(estimator, Estimator::Cluster | Estimator::ClusterLiteral) {
-        wanted.push(What::Sigma(Estimator::Sensitivity));
+        wanted.push(What::Members { literal: estimator == Estimator::ClusterLiteral });
     }
     let mut needs = Vec::new();
     for (arc, at) in points.iter().enumerate() {

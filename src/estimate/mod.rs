@@ -347,7 +347,7 @@ pub(crate) mod testing {
             loads: vec![0.01, 0.09],
             netlist: String::new(),
             bench_netlist: String::new(),
-            clusters: vec![clusters(); 3],
+            clusters: vec![[clusters(), clusters()]; 3],
             literal: clusters(),
         }
     }

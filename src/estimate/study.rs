@@ -4,10 +4,10 @@ use serde::{Deserialize, Serialize};
 use crate::cells::Cell;
 use crate::estimate::check::bound_ns;
 use crate::estimate::design::Moments;
-use crate::estimate::estimators::{edge_responses, sample_shifts, Response};
-use crate::estimate::{arc_label, KINDS};
+use crate::estimate::estimators::{edge_responses, edge_values, sample_shifts, Response};
+use crate::estimate::{arc_label, transient_of, KINDS};
 use crate::simulate::job::{OutputEdge, Purpose};
-use crate::simulate::plan::{ns, Estimator, Point, Store, SAMPLES, TAIL_SAMPLES};
+use crate::simulate::plan::{clusters_of, ns, Estimator, Point, Store, SAMPLES, TAIL_SAMPLES};
 use crate::units::{significant, PS_IN_NS};
 
 /// A cluster's sensitivity may differ from the sum of its devices' by this share of
@@ -27,6 +27,26 @@ pub const CLUSTER_CLAIM: f64 = 0.12;
 pub const TAIL_CLAIM_RATIO: f64 = 31.622776601683793;
 /// The survey's simple cells are its four-transistor gates, such as NAND and NOR.
 pub const SIMPLE_DEVICES: usize = 4;
+/// The estimators whose tail errors the survey's tail claim compares, which the study
+/// also runs at half the step for the numerical floor.
+pub const TAIL_JUDGED: [Estimator; 2] = [Estimator::Sensitivity, Estimator::Design];
+
+/// The tail claim from the two errors and the numerical floor: held only when the
+/// sensitivity error is the ratio above the larger of the design's error and the floor,
+/// not held only when the design's error lies above the floor and the ratio is not
+/// reached, and otherwise not resolved.
+pub fn tail_verdict(sensitivity_ps: f64, design_ps: f64, floor_ps: f64) -> Result<Held> {
+    if ![sensitivity_ps, design_ps, floor_ps].iter().all(|value| value.is_finite() && *value >= 0.0) {
+        bail!("tail errors {} and {} ps with a floor of {} ps are not all numbers of zero or more", sensitivity_ps, design_ps, floor_ps);
+    }
+    Ok(if sensitivity_ps >= TAIL_CLAIM_RATIO * design_ps.max(floor_ps) {
+        Held::Held
+    } else if design_ps > floor_ps {
+        Held::NotHeld
+    } else {
+        Held::NotResolved
+    })
+}
 
 /// The allowed difference between a cluster's sensitivity and the sum of its devices',
 /// ps per volt.
@@ -87,22 +107,29 @@ fn linear_steps(response: &Response) -> Result<Vec<f64>> {
     }
 }
 
-/// The additivity check of both clusters, traced and literal, for every kind at one point.
-pub fn additivity_items(store: &Store, cell: &Cell, point: &Point) -> Result<Vec<AdditivityItem>> {
+/// The additivity check of both clusters, for every kind at one point: the traced
+/// clusters, the literal ones or both, as `literal` lists them. Each member is stepped
+/// alone by its cluster's sigma, so that the two sides differ only by the
+/// interaction of the members, not by the bend of each device's response with its step.
+pub fn additivity_items(store: &Store, cell: &Cell, point: &Point, literal: &[bool]) -> Result<Vec<AdditivityItem>> {
     let arc = cell.arcs.get(point.arc).with_context(|| format!("{} has no arc {}", cell.name, point.arc))?;
     let mut items = Vec::new();
     for edge in OutputEdge::BOTH {
-        let devices = edge_responses(store, Estimator::Sensitivity, cell, point, edge, false)?;
-        for literal in [false, true] {
+        let transient = transient_of(arc, edge)?;
+        let nominal = edge_values(store, cell, point, Purpose::Nominal { half_step: false }, edge)?;
+        for literal in literal.iter().copied() {
             let estimator = if literal { Estimator::ClusterLiteral } else { Estimator::Cluster };
-            let clusters = if literal { &cell.literal } else { &cell.clusters[point.arc] };
+            let clusters = clusters_of(cell, point.arc, transient, literal)?;
             let stepped = edge_responses(store, estimator, cell, point, edge, false)?;
             for (slot, k) in edge.kinds().iter().enumerate() {
-                let device_g = linear_steps(&devices[slot])?;
                 let cluster_g = linear_steps(&stepped[slot])?;
                 for (index, (name, members, sigma)) in [("nmos", &clusters.nmos, clusters.nmos_sigma), ("pmos", &clusters.pmos, clusters.pmos_sigma)].into_iter().enumerate() {
+                    let mut devices_ps_per_v = 0.0;
+                    for member in members {
+                        let alone = edge_values(store, cell, point, Purpose::Member { device: *member, transient, literal }, edge)?;
+                        devices_ps_per_v += (alone[slot] - nominal[slot]) / PS_IN_NS / sigma;
+                    }
                     let cluster_ps_per_v = cluster_g[index] / PS_IN_NS / sigma;
-                    let devices_ps_per_v: f64 = members.iter().map(|member| device_g[*member] / PS_IN_NS / cell.devices[*member].sigma).sum();
                     let (limit, pass) = judge_additivity(cluster_ps_per_v, devices_ps_per_v).with_context(|| format!("{} {} {}", cell.name, arc_label(arc), KINDS[*k]))?;
                     items.push(AdditivityItem {
                         cell: cell.name.clone(),
@@ -176,6 +203,9 @@ pub struct EstimateItem {
     /// two sigma, each taken from its own nominal run
     pub tail_error_ps: f64,
     pub tail_samples: usize,
+    /// the change of the tail error when the estimator's runs are repeated at half the
+    /// step, for the estimators whose tail claim is judged; None for the others
+    pub tail_floor_ps: Option<f64>,
     /// mean of the prediction over the samples less its nominal value
     pub mean_shift_ps: f64,
     pub skewness: f64,
@@ -228,6 +258,7 @@ pub fn point_items(store: &Store, cell: &Cell, point: &Point, population: &[Vec<
     let shifts = sample_shifts(cell, population)?;
     let samples = (0..SAMPLES).map(|sample| run_kinds(store, cell, point, Purpose::MonteCarlo { sample })).collect::<Result<Vec<_>>>()?;
     let nominal_half = run_kinds(store, cell, point, Purpose::Nominal { half_step: true })?;
+    let halved = responses(store, cell, point, &TAIL_JUDGED, true)?;
     let responses = responses(store, cell, point, &Estimator::ALL, false)?;
 
     let mut items = Vec::new();
@@ -245,10 +276,19 @@ pub fn point_items(store: &Store, cell: &Cell, point: &Point, population: &[Vec<
             let predicted = shifts.iter().map(|shift| response.at(shift)).collect::<Result<Vec<f64>>>()?;
             let estimate = response.sigma(&shifts)?;
             let spread = Moments::of(&predicted).with_context(|| format!("{} {} {}: the {} prediction", cell.name, arc, kind, estimator.name()))?;
-            let tail_error = tail
-                .iter()
-                .map(|sample| ((predicted[*sample] - response.nominal()) - (simulated[*sample] - nominal_half[k])).abs())
-                .fold(0.0, f64::max);
+            let tail_error_of = |response: &Response| -> Result<f64> {
+                let mut largest = 0.0f64;
+                for sample in &tail {
+                    let predicted = response.at(&shifts[*sample])? - response.nominal();
+                    largest = largest.max((predicted - (simulated[*sample] - nominal_half[k])).abs());
+                }
+                Ok(largest)
+            };
+            let tail_error = tail_error_of(response)?;
+            let tail_floor = match TAIL_JUDGED.iter().position(|judged| judged == estimator) {
+                Some(index) => Some((tail_error_of(&halved[index][k])? - tail_error).abs() / PS_IN_NS),
+                None => None,
+            };
             if !estimate.is_finite() || estimate == 0.0 {
                 bail!("{} {} {}: the {} sigma is {}", cell.name, arc, kind, estimator.name(), estimate);
             }
@@ -265,6 +305,7 @@ pub fn point_items(store: &Store, cell: &Cell, point: &Point, population: &[Vec<
                 within_gate: error <= bound_ns(sigma),
                 tail_error_ps: tail_error / PS_IN_NS,
                 tail_samples: tail.len(),
+                tail_floor_ps: tail_floor,
                 mean_shift_ps: (spread.mean - response.nominal()) / PS_IN_NS,
                 skewness: spread.skewness,
             });
@@ -340,7 +381,8 @@ pub struct TailItem {
     pub finer_ps: f64,
     /// against Monte Carlo at the step; zero for Monte Carlo itself
     pub error_ps: f64,
-    /// the largest change of any value of this kind and quantile when the step is halved
+    /// the largest change of the Monte Carlo, sensitivity or design value of this kind and
+    /// quantile when the step is halved
     pub floor_ps: f64,
 }
 
@@ -373,7 +415,8 @@ pub fn tail_items(store: &Store, cell: &Cell, point: &Point, population: &[Vec<f
                 };
                 rows.push((estimator.name().to_string(), at(&coarse[index][k])?, at(&fine[index][k])?));
             }
-            let floor = rows.iter().map(|(_, value, finer)| (value - finer).abs()).fold(0.0, f64::max);
+            let judged: Vec<&str> = std::iter::once("monte_carlo").chain(TAIL_JUDGED.iter().map(|estimator| estimator.name())).collect();
+            let floor = rows.iter().filter(|(name, _, _)| judged.contains(&name.as_str())).map(|(_, value, finer)| (value - finer).abs()).fold(0.0, f64::max);
             for (estimator, value, finer) in rows {
                 items.push(TailItem {
                     estimator,
@@ -396,8 +439,10 @@ pub fn tail_items(store: &Store, cell: &Cell, point: &Point, population: &[Vec<f
 pub enum Held {
     Held,
     NotHeld,
-    /// both errors compared lie below the numerical floor
+    /// the errors compared lie too near the numerical floor to decide
     NotResolved,
+    /// a figure that the study reports without a verdict
+    Figure,
 }
 
 impl Held {
@@ -406,6 +451,7 @@ impl Held {
             Held::Held => "held",
             Held::NotHeld => "did not hold",
             Held::NotResolved => "not resolved",
+            Held::Figure => "a figure, not judged",
         }
     }
 
@@ -430,8 +476,14 @@ fn summary<'a>(summaries: &'a [Summary], cell: &str, estimator: Estimator) -> Re
     summaries.iter().find(|summary| summary.cell == cell && summary.estimator == estimator.name()).with_context(|| format!("no {} summary of {}", estimator.name(), cell))
 }
 
+/// An estimator item with its cell, as the claims read them.
+pub struct CellItem<'a> {
+    pub cell: String,
+    pub item: &'a EstimateItem,
+}
+
 /// The survey's claims against the figures of each cell.
-pub fn claims(summaries: &[Summary], cells: &[String]) -> Result<Vec<Claim>> {
+pub fn claims(summaries: &[Summary], items: &[CellItem], cells: &[String]) -> Result<Vec<Claim>> {
     let mut out = Vec::new();
     for cell in cells {
         for estimator in [Estimator::Cluster, Estimator::ClusterLiteral] {
@@ -446,29 +498,39 @@ pub fn claims(summaries: &[Summary], cells: &[String]) -> Result<Vec<Claim>> {
         }
         let sensitivity = summary(summaries, cell, Estimator::Sensitivity)?;
         let design = summary(summaries, cell, Estimator::Design)?;
-        let ratio = sensitivity.largest_tail.tail_error_ps / design.largest_tail.tail_error_ps;
+        let floor = items
+            .iter()
+            .filter(|item| item.cell == *cell)
+            .flat_map(|item| item.item.tail_floor_ps)
+            .fold(0.0, f64::max);
+        let (sensitivity_tail, design_tail) = (sensitivity.largest_tail.tail_error_ps, design.largest_tail.tail_error_ps);
         out.push(Claim {
             claim: "the statistical DoE about two orders of magnitude better than sensitivity analysis in the tail".to_string(),
             cell: cell.clone(),
-            measured: format!("largest tail error {:.3} ps against {:.3} ps, a ratio of {:.1}", design.largest_tail.tail_error_ps, sensitivity.largest_tail.tail_error_ps, ratio),
-            held: Held::of(ratio >= TAIL_CLAIM_RATIO),
+            measured: format!("largest tail error {:.3} ps against {:.3} ps, a ratio of {:.1}, floor {:.3} ps", design_tail, sensitivity_tail, sensitivity_tail / design_tail, floor),
+            held: tail_verdict(sensitivity_tail, design_tail, floor)?,
         });
+
+        // (2n + 1) / (n + 1) lies below two for every n, so this is a figure
         let overhead = design.runs_a_point as f64 / sensitivity.runs_a_point as f64;
         out.push(Claim {
             claim: "the statistical DoE takes twice the runs of sensitivity analysis".to_string(),
             cell: cell.clone(),
             measured: format!("{} runs a point against {}, {:.2} times", design.runs_a_point, sensitivity.runs_a_point, overhead),
-            held: Held::of(overhead <= 2.0),
+            held: Held::Figure,
         });
+
+        // judged against the survey's Monte Carlo of 4000 samples, since the bench's 200
+        // are set by its own sigma check
         let simple = design.devices <= SIMPLE_DEVICES;
         let wanted = if simple { 100.0 } else { 10.0 };
         let fewer = SAMPLES as f64 / design.runs_a_point as f64;
         let survey = TAIL_SAMPLES as f64 / design.runs_a_point as f64;
         out.push(Claim {
-            claim: format!("the statistical DoE takes {} times fewer runs than Monte Carlo for a {} cell", wanted, if simple { "simple" } else { "complex" }),
+            claim: format!("the statistical DoE takes {} times fewer runs than a Monte Carlo of {} samples for a {} cell", wanted, TAIL_SAMPLES, if simple { "simple" } else { "complex" }),
             cell: cell.clone(),
-            measured: format!("{} devices, {} runs a point: {:.0} times fewer than the {} Monte Carlo samples here, {:.0} times fewer than {}", design.devices, design.runs_a_point, fewer, SAMPLES, survey, TAIL_SAMPLES),
-            held: Held::of(fewer >= wanted),
+            measured: format!("{} devices, {} runs a point: {:.0} times fewer than {} samples, {:.0} times fewer than the {} of this study", design.devices, design.runs_a_point, survey, TAIL_SAMPLES, fewer, SAMPLES),
+            held: Held::of(survey >= wanted),
         });
     }
     Ok(out)
@@ -488,11 +550,7 @@ pub fn tail_claims(cell: &str, items: &[TailItem]) -> Result<Vec<Claim>> {
             };
             let (sensitivity, design) = (find(Estimator::Sensitivity)?, find(Estimator::Design)?);
             let floor = design.floor_ps;
-            let held = if sensitivity.error_ps < floor && design.error_ps < floor {
-                Held::NotResolved
-            } else {
-                Held::of(sensitivity.error_ps >= TAIL_CLAIM_RATIO * design.error_ps)
-            };
+            let held = tail_verdict(sensitivity.error_ps, design.error_ps, floor)?;
             out.push(Claim {
                 claim: format!("the statistical DoE about two orders of magnitude better than sensitivity analysis at the {:.3}% quantile", p * 100.0),
                 cell: cell.to_string(),
@@ -556,7 +614,7 @@ mod tests {
         use crate::cells::{Clusters, DeviceKind};
         use crate::estimate::estimators::{cluster_weights, design_point};
         use crate::estimate::sample;
-        use crate::simulate::plan::{cluster_shifts, Values};
+        use crate::simulate::plan::{cluster_shifts, member_shifts, Values};
 
         const GAIN: [[f64; 3]; 4] = [[30e-12, 10e-12, -4e-12], [6e-12, 2e-12, 25e-12], [50e-12, 20e-12, 2e-12], [-3e-12, -1e-12, 40e-12]];
         const SQUARE: f64 = 2e-9;
@@ -578,7 +636,7 @@ mod tests {
             assert_eq!(cell.devices[1].kind, DeviceKind::Pmos);
             // both nmos of 0.13 square micrometres at A = 0.0039 V um: 0.0039 / sqrt(0.26)
             let clusters = Clusters { nmos: vec![0, 2], pmos: vec![1], nmos_sigma: 0.0039 / 0.26f64.sqrt(), pmos_sigma: cell.devices[1].sigma };
-            cell.clusters = vec![clusters.clone(); cell.arcs.len()];
+            cell.clusters = vec![[clusters.clone(), clusters.clone()]; cell.arcs.len()];
             cell.literal = clusters;
             cell
         }
@@ -591,22 +649,33 @@ mod tests {
         pub fn store(cell: &Cell, point: &Point) -> Store {
             let mut store = Store::default();
             let n = cell.devices.len();
+            // the made-up response has no step, so a half-step run reads the same
             for half_step in [false, true] {
                 store.insert(point, Purpose::Nominal { half_step }, values(&vec![0.0; n]));
-            }
-            for device in 0..n {
-                let mut shifts = vec![0.0; n];
-                shifts[device] = cell.devices[device].sigma;
-                store.insert(point, Purpose::Sensitivity { device, half_step: false }, values(&shifts));
-            }
-            for pmos in [false, true] {
-                for literal in [false, true] {
-                    store.insert(point, Purpose::Cluster { pmos, literal, half_step: false }, values(&cluster_shifts(cell, point.arc, pmos, literal).unwrap()));
+                for device in 0..n {
+                    let mut shifts = vec![0.0; n];
+                    shifts[device] = cell.devices[device].sigma;
+                    store.insert(point, Purpose::Sensitivity { device, half_step }, values(&shifts));
+                }
+                for axis in 0..n {
+                    for plus in [true, false] {
+                        store.insert(point, Purpose::Design { axis, plus, half_step }, values(&design_point(cell, axis, plus).unwrap()));
+                    }
                 }
             }
-            for axis in 0..n {
-                for plus in [true, false] {
-                    store.insert(point, Purpose::Design { axis, plus, half_step: false }, values(&design_point(cell, axis, plus).unwrap()));
+            for transient in [0, 1] {
+                for pmos in [false, true] {
+                    for literal in [false, true] {
+                        store.insert(point, Purpose::Cluster { transient, pmos, literal, half_step: false }, values(&cluster_shifts(cell, point.arc, transient, pmos, literal).unwrap()));
+                    }
+                }
+            }
+            for transient in [0, 1] {
+                for literal in [false, true] {
+                    let clusters = clusters_of(cell, point.arc, transient, literal).unwrap();
+                    for device in clusters.nmos.iter().chain(&clusters.pmos) {
+                        store.insert(point, Purpose::Member { device: *device, transient, literal }, values(&member_shifts(cell, point.arc, *device, transient, literal).unwrap()));
+                    }
                 }
             }
             for (sample, z) in population(cell).iter().enumerate() {
@@ -639,12 +708,14 @@ mod tests {
 
         let summaries = summaries(&cell, 1, &items).unwrap();
         assert_eq!(summaries.iter().map(|summary| summary.runs_a_point).collect::<Vec<_>>(), [4, 3, 3, 7]);
-        let claims = claims(&summaries, &[cell.name.clone()]).unwrap();
+        let cell_items: Vec<CellItem> = items.iter().map(|item| CellItem { cell: cell.name.clone(), item }).collect();
+        let claims = claims(&summaries, &cell_items, &[cell.name.clone()]).unwrap();
         assert_eq!(claims.len(), 5);
-        // the design's tail error is rounding alone, so the ratio is far above 10^1.5
+        // the design's tail error and the floor are rounding alone, so the ratio is far above 10^1.5
         assert_eq!(claims[2].held, Held::Held, "{:?}", claims[2]);
-        // three devices, seven runs a point: 200 / 7 is short of the hundred of a simple cell
-        assert_eq!(claims[4].held, Held::NotHeld, "{:?}", claims[4]);
+        assert_eq!(claims[3].held, Held::Figure, "{:?}", claims[3]);
+        // three devices, seven runs a point: 4000 / 7 is above the hundred of a simple cell
+        assert_eq!(claims[4].held, Held::Held, "{:?}", claims[4]);
     }
 
     #[test]
@@ -661,7 +732,7 @@ mod tests {
         assert!(error.contains("Monte Carlo sample 7") && error.contains("cell_rise"), "{}", error);
         assert!(point_items(&Store::default(), &cell, &point, &population).is_err());
 
-        for purpose in [Purpose::Design { axis: 2, plus: true, half_step: false }, Purpose::Cluster { pmos: false, literal: false, half_step: false }, Purpose::Nominal { half_step: true }] {
+        for purpose in [Purpose::Design { axis: 2, plus: true, half_step: false }, Purpose::Cluster { transient: 1, pmos: false, literal: false, half_step: false }, Purpose::Nominal { half_step: true }] {
             let mut store = made_up::store(&cell, &point);
             let mut garbled = store.values(&point, purpose).unwrap().clone();
             garbled.insert("fall_transition".to_string(), f64::INFINITY);
@@ -677,18 +748,38 @@ mod tests {
         let cell = made_up::cell();
         let point = Point::new(&cell.name, 0, 0.1, 0.01);
         let mut store = made_up::store(&cell, &point);
-        let items = additivity_items(&store, &cell, &point).unwrap();
+        let items = additivity_items(&store, &cell, &point, &[false, true]).unwrap();
         assert_eq!(items.len(), 16);
         assert!(items.iter().all(|item| item.pass), "{:#?}", items);
 
         // the nmos cluster stepped on its first device alone
         let n = cell.devices.len();
         let mut alone = vec![0.0; n];
-        alone[0] = cell.clusters[0].nmos_sigma;
+        alone[0] = cell.clusters[0][0].nmos_sigma;
         let values: crate::simulate::plan::Values = KINDS.iter().enumerate().map(|(k, kind)| (kind.to_string(), made_up::response(k, &alone))).collect();
-        store.insert(&point, Purpose::Cluster { pmos: false, literal: false, half_step: false }, values);
-        let items = additivity_items(&store, &cell, &point).unwrap();
+        for transient in [0, 1] {
+            store.insert(&point, Purpose::Cluster { transient, pmos: false, literal: false, half_step: false }, values.clone());
+        }
+        let items = additivity_items(&store, &cell, &point, &[false, true]).unwrap();
         let missed: Vec<&AdditivityItem> = items.iter().filter(|item| !item.pass).collect();
         assert!(!missed.is_empty() && missed.iter().all(|item| item.cluster == "nmos"), "{:#?}", missed);
+    }
+
+    #[test]
+    fn tail_verdicts_at_their_limits() {
+        let ratio = TAIL_CLAIM_RATIO;
+        // resolved either way when the design's error is above the floor
+        assert_eq!(tail_verdict(ratio * 0.1 + 1e-9, 0.1, 0.01).unwrap(), Held::Held);
+        assert_eq!(tail_verdict(ratio * 0.1 - 1e-9, 0.1, 0.01).unwrap(), Held::NotHeld);
+        // the design better than the floor: held only against the floor
+        assert_eq!(tail_verdict(ratio * 0.02 + 1e-9, 0.001, 0.02).unwrap(), Held::Held);
+        assert_eq!(tail_verdict(0.05, 0.001, 0.02).unwrap(), Held::NotResolved);
+        // the design at the floor itself is not above it
+        assert_eq!(tail_verdict(0.05, 0.02, 0.02).unwrap(), Held::NotResolved);
+        assert_eq!(tail_verdict(0.05, 0.020001, 0.02).unwrap(), Held::NotHeld);
+        // sensitivity better than the design
+        assert_eq!(tail_verdict(0.01, 0.1, 0.001).unwrap(), Held::NotHeld);
+        assert!(tail_verdict(f64::NAN, 0.1, 0.01).is_err());
+        assert!(tail_verdict(0.1, -0.1, 0.01).is_err());
     }
 }

@@ -12,9 +12,10 @@ pub enum Purpose {
     Sensitivity { device: usize, half_step: bool },
     /// sample of the cell's whitened population, always at half the step
     MonteCarlo { sample: usize },
-    /// every device of the arc's nmos or pmos cluster stepped by the cluster's sigma;
-    /// `literal` takes all devices of that type in the cell as the cluster
-    Cluster { pmos: bool, literal: bool, half_step: bool },
+    /// every device of the arc's nmos or pmos cluster of one transient stepped by the
+    /// cluster's sigma; `literal` takes all devices of that type in the cell as the
+    /// cluster
+    Cluster { transient: usize, pmos: bool, literal: bool, half_step: bool },
     /// a point of the design of experiments, on the plus or minus side of one axis
     Design { axis: usize, plus: bool, half_step: bool },
     /// sample of the cell's whitened tail population, at half the step or, finer, at a
@@ -22,6 +23,9 @@ pub enum Purpose {
     Tail { sample: usize, finer: bool },
     /// nominal run at the step of the tail samples
     TailNominal { finer: bool },
+    /// one device of an arc's cluster of one transient stepped alone by the cluster's
+    /// sigma, for the additivity check at the cluster's own step
+    Member { device: usize, transient: usize, literal: bool },
 }
 
 impl Purpose {
@@ -34,13 +38,19 @@ impl Purpose {
                 format!("device {} stepped{} at {} ns, {} pF", device, half(*half_step), slew, load)
             }
             Purpose::MonteCarlo { sample } => format!("Monte Carlo sample {} at {} ns, {} pF", sample, slew, load),
-            Purpose::Cluster { pmos, literal, half_step } => {
+            Purpose::Cluster { transient, pmos, literal, half_step } => {
                 let kind = if *pmos { "pmos" } else { "nmos" };
                 let which = if *literal { "every " } else { "" };
-                format!("{}{} cluster stepped{} at {} ns, {} pF", which, kind, half(*half_step), slew, load)
+                let input = if *transient == 0 { "rising" } else { "falling" };
+                format!("{}{} cluster of the {} input stepped{} at {} ns, {} pF", which, kind, input, half(*half_step), slew, load)
             }
             Purpose::Design { axis, plus, half_step } => {
                 format!("design point {}{}{} at {} ns, {} pF", if *plus { "+" } else { "-" }, axis, half(*half_step), slew, load)
+            }
+            Purpose::Member { device, transient, literal } => {
+                let which = if *literal { "every-device" } else { "traced" };
+                let input = if *transient == 0 { "rising" } else { "falling" };
+                format!("device {} stepped by its {} cluster's sigma of the {} input at {} ns, {} pF", device, which, input, slew, load)
             }
             Purpose::TailNominal { finer } => format!("nominal at the {} step of the tail samples at {} ns, {} pF", if *finer { "quarter" } else { "half" }, slew, load),
             Purpose::Tail { sample, finer } => {

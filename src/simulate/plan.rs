@@ -2,7 +2,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
 
-use crate::cells::{Cell, Sense};
+use crate::cells::{Cell, Clusters, Sense};
 use crate::estimate::grid::Grid;
 use crate::simulate::deck::follows_input;
 use crate::simulate::job::{Edge, Job, JobResult, OutputEdge, Purpose, Run, BOTH, MAX_RUNS_PER_JOB, TRANSIENTS};
@@ -71,22 +71,31 @@ impl Estimator {
         })
     }
 
-    /// The runs of the estimator besides the nominal run, for a cell of `devices`
-    /// devices.
-    fn stepped(self, devices: usize, half_step: bool) -> Vec<Purpose> {
+    /// The runs of the estimator besides the nominal run, each with its transients, for
+    /// a cell of `devices` devices. A cluster run holds the one transient whose
+    /// clusters it steps.
+    fn stepped(self, devices: usize, half_step: bool) -> Vec<(Purpose, [bool; 2])> {
         match self {
-            Estimator::Sensitivity => (0..devices).map(|device| Purpose::Sensitivity { device, half_step }).collect(),
+            Estimator::Sensitivity => (0..devices).map(|device| (Purpose::Sensitivity { device, half_step }, BOTH)).collect(),
             Estimator::Cluster | Estimator::ClusterLiteral => {
                 let literal = self == Estimator::ClusterLiteral;
-                [false, true].into_iter().map(|pmos| Purpose::Cluster { pmos, literal, half_step }).collect()
+                let mut runs = Vec::new();
+                for transient in TRANSIENTS {
+                    let mut only = [false; 2];
+                    only[transient] = true;
+                    runs.extend([false, true].map(|pmos| (Purpose::Cluster { transient, pmos, literal, half_step }, only)));
+                }
+                runs
             }
-            Estimator::Design => (0..devices).flat_map(|axis| [true, false].map(|plus| Purpose::Design { axis, plus, half_step })).collect(),
+            Estimator::Design => (0..devices).flat_map(|axis| [true, false].map(|plus| (Purpose::Design { axis, plus, half_step }, BOTH))).collect(),
         }
     }
 
-    /// Runs a point for both output edges, the nominal run included.
+    /// Runs a point for both output edges, the nominal run included, counting a run of
+    /// one transient as half a run.
     pub fn runs_a_point(self, devices: usize) -> usize {
-        1 + self.stepped(devices, false).len()
+        let transients: usize = self.stepped(devices, false).iter().map(|(_, transients)| transients.iter().filter(|t| **t).count()).sum();
+        1 + transients / 2
     }
 }
 
@@ -107,28 +116,45 @@ pub enum What {
     /// a nominal run and every sample of the tail population, at half the step or,
     /// finer, a quarter of it
     Tail { finer: bool },
+    /// the nominal run and every member of the arc's clusters, traced or literal, stepped
+    /// alone by its cluster's sigma, each in the transient of its clusters
+    Members { literal: bool },
 }
 
 impl What {
-    /// The runs wanted, each with its transients, for a cell of `devices` devices on an
-    /// arc whose output follows its input or not.
-    fn runs(self, devices: usize, follows: bool) -> Vec<(Purpose, [bool; 2])> {
-        match self {
+    /// The runs wanted on one arc of a cell, each with its transients.
+    fn runs(self, cell: &Cell, arc: usize) -> Result<Vec<(Purpose, [bool; 2])>> {
+        let devices = cell.devices.len();
+        let follows = follows_input(cell, arc)?;
+        Ok(match self {
             What::Nominal => vec![(Purpose::Nominal { half_step: false }, BOTH)],
             What::Sigma(estimator) | What::HalfStep(estimator) => {
                 let half_step = matches!(self, What::HalfStep(_));
-                std::iter::once(Purpose::Nominal { half_step }).chain(estimator.stepped(devices, half_step)).map(|purpose| (purpose, BOTH)).collect()
+                std::iter::once((Purpose::Nominal { half_step }, BOTH)).chain(estimator.stepped(devices, half_step)).collect()
             }
             What::EdgeSigma(estimator, edge) => {
+                let transient = edge.transient(follows);
                 let mut only = [false; 2];
-                only[edge.transient(follows)] = true;
+                only[transient] = true;
                 std::iter::once((Purpose::Nominal { half_step: false }, BOTH))
-                    .chain(estimator.stepped(devices, false).into_iter().map(|purpose| (purpose, only)))
+                    .chain(estimator.stepped(devices, false).into_iter().filter(|(_, transients)| transients[transient]).map(|(purpose, _)| (purpose, only)))
                     .collect()
             }
             What::MonteCarlo => (0..SAMPLES).map(|sample| (Purpose::MonteCarlo { sample }, BOTH)).collect(),
             What::Tail { finer } => std::iter::once(Purpose::TailNominal { finer }).chain((0..TAIL_SAMPLES).map(|sample| Purpose::Tail { sample, finer })).map(|purpose| (purpose, BOTH)).collect(),
-        }
+            What::Members { literal } => {
+                let mut runs = vec![(Purpose::Nominal { half_step: false }, BOTH)];
+                for transient in TRANSIENTS {
+                    let mut only = [false; 2];
+                    only[transient] = true;
+                    let clusters = clusters_of(cell, arc, transient, literal)?;
+                    for device in clusters.nmos.iter().chain(&clusters.pmos) {
+                        runs.push((Purpose::Member { device: *device, transient, literal }, only));
+                    }
+                }
+                runs
+            }
+        })
     }
 }
 
@@ -223,8 +249,8 @@ impl Store {
         missing
     }
 
-    fn has(&self, point: &Point, what: What, devices: usize, follows: bool) -> bool {
-        what.runs(devices, follows).into_iter().all(|(purpose, wanted)| self.missing(point, purpose, wanted) == [false, false])
+    fn has(&self, point: &Point, what: What, cell: &Cell) -> Result<bool> {
+        Ok(what.runs(cell, point.arc)?.into_iter().all(|(purpose, wanted)| self.missing(point, purpose, wanted) == [false, false]))
     }
 
     /// Files the results of finished jobs: probes set the edges of their point.
@@ -386,11 +412,10 @@ impl<'a> Planner<'a> {
         let mut wanted: BTreeMap<(PointKey, Purpose), (Point, [bool; 2])> = BTreeMap::new();
         for (point, what) in needs {
             let cell = self.cell(&point.cell)?;
-            let follows = follows_input(cell, point.arc)?;
-            if store.has(point, *what, cell.devices.len(), follows) {
+            if store.has(point, *what, cell)? {
                 continue;
             }
-            for (purpose, transients) in what.runs(cell.devices.len(), follows) {
+            for (purpose, transients) in what.runs(cell, point.arc)? {
                 let missing = store.missing(point, purpose, transients);
                 if missing == [false, false] {
                     continue;
@@ -457,7 +482,8 @@ impl<'a> Planner<'a> {
             Purpose::MonteCarlo { sample } => (sample_shifts(self.populations.get(&cell.name), SAMPLES, sample)?, 0.5),
             Purpose::Tail { sample, finer } => (sample_shifts(self.tail.get(&cell.name), TAIL_SAMPLES, sample)?, if finer { 0.25 } else { 0.5 }),
             Purpose::TailNominal { finer } => (vec![0.0; n], if finer { 0.25 } else { 0.5 }),
-            Purpose::Cluster { pmos, literal, half_step } => (cluster_shifts(cell, arc, pmos, literal)?, share(half_step)),
+            Purpose::Member { device, transient, literal } => (member_shifts(cell, arc, device, transient, literal)?, 1.0),
+            Purpose::Cluster { transient, pmos, literal, half_step } => (cluster_shifts(cell, arc, transient, pmos, literal)?, share(half_step)),
             Purpose::Design { axis, plus, half_step } => (crate::estimate::estimators::design_point(cell, axis, plus)?, share(half_step)),
         })
     }
@@ -484,10 +510,19 @@ impl<'a> Planner<'a> {
     }
 }
 
+/// The clusters of an arc while its input rises (transient 0) or falls (1), or the
+/// cell's literal clusters.
+pub fn clusters_of(cell: &Cell, arc: usize, transient: usize, literal: bool) -> Result<&Clusters> {
+    if literal {
+        return Ok(&cell.literal);
+    }
+    cell.clusters.get(arc).and_then(|both| both.get(transient)).with_context(|| format!("{} has no clusters for arc {} transient {}", cell.name, arc, transient))
+}
+
 /// Gate shifts that step every device of an arc's nmos or pmos cluster by the
 /// cluster's sigma.
-pub fn cluster_shifts(cell: &Cell, arc: usize, pmos: bool, literal: bool) -> Result<Vec<f64>> {
-    let clusters = if literal { &cell.literal } else { cell.clusters.get(arc).with_context(|| format!("{} has no clusters for arc {}", cell.name, arc))? };
+pub fn cluster_shifts(cell: &Cell, arc: usize, transient: usize, pmos: bool, literal: bool) -> Result<Vec<f64>> {
+    let clusters = clusters_of(cell, arc, transient, literal)?;
     let (members, sigma) = if pmos { (&clusters.pmos, clusters.pmos_sigma) } else { (&clusters.nmos, clusters.nmos_sigma) };
     let kind = if pmos { "pmos" } else { "nmos" };
     if members.is_empty() || !(sigma > 0.0) {
@@ -497,6 +532,24 @@ pub fn cluster_shifts(cell: &Cell, arc: usize, pmos: bool, literal: bool) -> Res
     for member in members {
         *shifts.get_mut(*member).with_context(|| format!("{} arc {}: the {} cluster names device {}", cell.name, arc, kind, member))? = sigma;
     }
+    Ok(shifts)
+}
+
+/// Gate shifts that step one member of an arc's cluster alone by the cluster's sigma.
+pub fn member_shifts(cell: &Cell, arc: usize, device: usize, transient: usize, literal: bool) -> Result<Vec<f64>> {
+    let clusters = clusters_of(cell, arc, transient, literal)?;
+    let sigma = if clusters.nmos.contains(&device) {
+        clusters.nmos_sigma
+    } else if clusters.pmos.contains(&device) {
+        clusters.pmos_sigma
+    } else {
+        bail!("{} arc {}: device {} is in neither cluster of transient {}", cell.name, arc, device, transient);
+    };
+    if !(sigma > 0.0) {
+        bail!("{} arc {}: the cluster of device {} has sigma {} V", cell.name, arc, device, sigma);
+    }
+    let mut shifts = vec![0.0; cell.devices.len()];
+    shifts[device] = sigma;
     Ok(shifts)
 }
 
@@ -725,6 +778,64 @@ mod tests {
 
     fn stepped(device: usize) -> Purpose {
         Purpose::Sensitivity { device, half_step: false }
+    }
+
+    #[test]
+    fn each_estimator_plans_its_runs_and_shifts() {
+        let (mut cells, populations, thresholds) = setup();
+        // give the inverter's falling input its own clusters, as a cell of two stages would
+        let cell = cells.get_mut("unit_inv").unwrap();
+        cell.clusters[0][1] = Clusters { nmos: vec![0], pmos: vec![1], nmos_sigma: 0.003, pmos_sigma: 0.001 };
+        let planner = Planner::new(&cells, &populations, thresholds, 400, 1);
+        let mut store = Store::default();
+        let point = Point::new("unit_inv", 0, 0.02, 0.001);
+        probed(&mut store, &point, 8e-12);
+        let shifts = |what: What| -> Vec<(Purpose, [bool; 2], Vec<f64>)> {
+            planner.run_jobs(&[(point.clone(), what)], &store, "t").unwrap().iter().flat_map(|job| job.runs.iter().map(|run| (run.purpose, run.transients, run.shifts.clone()))).collect()
+        };
+
+        // clusters: one transient a run, each with the clusters of its transient
+        let cluster = |transient, pmos| Purpose::Cluster { transient, pmos, literal: false, half_step: false };
+        assert_eq!(
+            shifts(What::Sigma(Estimator::Cluster)),
+            [
+                (NOMINAL, BOTH, vec![0.0, 0.0]),
+                (cluster(0, false), [true, false], vec![0.004, 0.0]),
+                (cluster(0, true), [true, false], vec![0.0, 0.002]),
+                (cluster(1, false), [false, true], vec![0.003, 0.0]),
+                (cluster(1, true), [false, true], vec![0.0, 0.001]),
+            ]
+        );
+        // the inverter's output falls while its input rises
+        assert_eq!(shifts(What::EdgeSigma(Estimator::Cluster, OutputEdge::Fall)).iter().map(|run| run.0).collect::<Vec<_>>(), [NOMINAL, cluster(0, false), cluster(0, true)]);
+        assert_eq!(Estimator::Cluster.runs_a_point(2), 3);
+
+        // members alone at their cluster's sigma
+        let member = |device, transient| Purpose::Member { device, transient, literal: false };
+        let members = shifts(What::Members { literal: false });
+        assert_eq!(members[1..].iter().map(|run| (run.0, run.2.clone())).collect::<Vec<_>>(), [(member(0, 0), vec![0.004, 0.0]), (member(1, 0), vec![0.0, 0.002]), (member(0, 1), vec![0.003, 0.0]), (member(1, 1), vec![0.0, 0.001])]);
+        assert!(member_shifts(&cells["unit_inv"], 0, 2, 0, false).is_err());
+
+        // the design: 2n points at alpha sigma on one device, alpha = sqrt(2.5)
+        let alpha = 2.5f64.sqrt();
+        let design = shifts(What::Sigma(Estimator::Design));
+        assert_eq!(design.len(), 5);
+        assert_eq!(design[1].0, Purpose::Design { axis: 0, plus: true, half_step: false });
+        assert_eq!(design[1].2, vec![alpha * 0.004, 0.0]);
+        assert_eq!(design[4].2, vec![0.0, -alpha * 0.002]);
+        assert_eq!(Estimator::Design.runs_a_point(2), 5);
+
+        // the tail needs its own population
+        assert!(planner.run_jobs(&[(point.clone(), What::Tail { finer: false })], &store, "t").is_err());
+        let tail: Vec<Vec<f64>> = (0..TAIL_SAMPLES).map(|s| vec![(s as f64 / 2000.0) - 1.0, 0.25]).collect();
+        let with_tail = Planner { tail: BTreeMap::from([("unit_inv".to_string(), tail)]), ..Planner::new(&cells, &populations, thresholds, 400, 1) };
+        for (finer, share) in [(false, 0.5), (true, 0.25)] {
+            let jobs = with_tail.run_jobs(&[(point.clone(), What::Tail { finer })], &store, "t").unwrap();
+            let all = runs(&jobs);
+            assert_eq!(all.len(), TAIL_SAMPLES + 1);
+            assert_eq!((all[0].0, all[0].4[0].step), (Purpose::TailNominal { finer }, 8e-12 * share));
+            assert_eq!((all[1].0, all[1].3.clone()), (Purpose::Tail { sample: 0, finer }, vec![-0.004, 0.0005]));
+        }
     }
 
     #[test]
