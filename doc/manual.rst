@@ -224,16 +224,17 @@ taken from it, and every other transient is simulated (see Result cache).
        mismatch lines and takes the fingerprint
      - ``state.json``, ``fingerprint/``
    * - cells
-     - reads each cell from the kit, simulates its truth table, plans the timed
-       paths and the mapping route, and draws its Monte Carlo population
+     - reads each cell from the kit, simulates its truth table, traces the
+       clusters of every arc, plans the timed paths and the mapping route, and
+       draws its Monte Carlo population
      - ``cells.json``, ``cells/CELL/``
    * - sigma grid
      - runs a probe and the nominal run at every entry of each input's sigma grid,
-       and the sensitivity runs of each output edge at the entries that the grid
+       and the estimator's runs of each output edge at the entries that the grid
        simulates for that edge (see Index grids)
      - ``jobs/``, ``results/``, and ``grid.json`` once the last round has run
    * - centres of round N
-     - runs a probe, the nominal run and the sensitivity runs of the piece's edge
+     - runs a probe, the nominal run and the estimator's runs of the piece's edge
        at the centre of every piece that round N looks at, and splits the pieces
        that missed
      - ``jobs/``, ``results/``
@@ -242,9 +243,9 @@ taken from it, and every other transient is simulated (see Result cache).
        filled into simulated
      - ``jobs/``, ``results/``
    * - unseen points
-     - runs the sensitivity runs of one output edge at the unseen point of every
+     - runs the estimator's runs of one output edge at the unseen point of every
        piece of that edge and, where the tested points are decided in this state,
-       the full sensitivity runs of every arc at the inside and last-interval
+       its runs of both edges for every arc at the inside and last-interval
        points
      - ``jobs/``, ``results/``
    * - write
@@ -252,17 +253,19 @@ taken from it, and every other transient is simulated (see Result cache).
        back and judges the unseen-point gate
      - ``lib/CORNER/CELL.lib``
    * - worst unseen points
-     - where the tested points are decided in this state, runs the full
-       sensitivity runs of every side state at the worst unseen point of each
+     - where the tested points are decided in this state, runs the estimator's
+       runs of both edges for every side state at the worst unseen point of each
        default arc, then places the tested points
      - ``jobs/``, ``results/``, ``grid.json`` again
    * - tested points
-     - runs the full-step and half-step sensitivity simulations and the Monte
-       Carlo samples at every tested point
+     - runs the estimator at the table step and at half of it, and the Monte
+       Carlo samples, at every tested point. With the cluster estimator it also
+       runs the sensitivity runs there, for the additivity check.
      - ``jobs/``, ``results/``
    * - check
-     - judges the Monte Carlo and half-step checks, removes the files of a cell
-       that missed, and writes the merged library and the sensitivity tables
+     - judges the Monte Carlo and half-step checks and, with the cluster
+       estimator, the additivity check, removes the files of a cell that missed,
+       and writes the merged library and the sensitivity tables
      - ``check.json``, ``lib/CORNER.lib``, ``lib/CORNER/CELL.sens.csv``
    * - paths
      - times every planned chain whose cells were all written, then maps the
@@ -296,8 +299,9 @@ figures of its finished passes.
        ``ngspice.out`` and ``ngspice.err`` of its session
    * - ``cells.json``
      - for each cell its pins, area, truth table, function, devices with their
-       sigma, simulated and default arcs, kit index and nominal grid, and the kit
-       and bench netlists
+       sigma, simulated and default arcs, the clusters of every simulated arc
+       (``clusters``) and the literal clusters (``literal``), kit index and
+       nominal grid, and the kit and bench netlists
    * - ``cells/CELL/``
      - the truth-table deck ``truth.sp`` with its ``.spiceinit``, and
        ``ngspice.out`` and ``ngspice.err`` of its session
@@ -422,6 +426,13 @@ The truth table is simulated, not read. One ngspice session, rendered from
 above 90% of vdd reads 1, one below 10% reads 0, and a level between them fails the
 cell. A cell may have at most five inputs.
 
+Each operating point also reports the voltage of every internal net, which is every
+net of a device that is not a port of the subcircuit. ngspice names such a net
+inside the cell's instance, so the deck prints ``v(xdut.NET)``. An input vector that
+lacks a net, or that reports a name which is neither an output nor an internal net,
+fails the cell. The same 10% and 90% rule gives each net its level, and a net
+between the two has none. The levels serve only the tracing of the clusters.
+
 The Liberty function of each output is the minimal sum of products of its table,
 with the fewest terms and then the fewest literals, written in the form ``!A&!B``.
 An input that changes no output fails the cell.
@@ -521,6 +532,80 @@ sg13g2_inv_8 and sg13g2_nor2_2 have one side state for each input, so they have 
 conditional arc. In sg13g2_o21ai_1, B1 has three side states and A1 and A2 one
 each. The default arcs of sg13g2_xor2_1 and the S arc of sg13g2_mux2_1 are
 non_unate, and their conditional arcs are positive_unate and negative_unate.
+
+Clusters
+~~~~~~~~
+
+Every simulated arc has an nmos and a pmos cluster, which the cluster estimator
+steps (see Estimators). They are traced in ``src/cells/clusters.rs`` from the levels
+of the truth-table session at the two DC operating points of the arc, its input at 0
+and at 1 with the other inputs at its side state.
+
+A stage output is a net, other than a supply, on a drain or source of at least one
+nmos and at least one pmos. A stage output switches when its level differs between
+the two points, and the arc's output must be one of the switching stage outputs. At
+each point an nmos conducts when its gate is at 1 and a pmos when its gate is at 0.
+The nmos cluster holds every nmos on a path of conducting nmos from a switching
+stage output to VSS, at either point. The pmos cluster likewise holds the pmos on
+such paths to VDD. A path passes through no supply and no other stage output. A
+conducting device that reaches no rail, such as a pmos of a series stack whose
+other pmos is off, is left out. The union of the two points is the same for the
+input rising and falling, so one pair serves both output edges.
+
+In a cell of more than one stage, such as sg13g2_mux2_1 and sg13g2_xor2_1, the
+clusters hold the conducting devices of every stage whose output switches. The
+architecture speaks of the switching stage's output, and this is the bench's
+reading of it. The literal clusters of a cell, which the study also reports, hold
+every nmos and every pmos of the cell.
+
+Each cluster has one threshold sigma, that of a single device with the cluster's
+whole gate area::
+
+   sigma_c = A / sqrt(sum over the cluster of m * w * l * 1e12)
+
+with A the nmos or pmos mismatch coefficient (see Local variation model). The cells
+stage fails when a gate or a stage output has no level at one of the two points,
+when the arc's output does not switch, or when a cluster is empty.
+
+.. list-table:: Clusters held by unit tests
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - arc
+     - nmos cluster
+     - pmos cluster
+     - sigma_c, nmos and pmos
+   * - sg13g2_inv_8 A->Y
+     - XN0
+     - XP0
+     - each device's own
+   * - sg13g2_nor2_2 A->Y (B=0)
+     - XN0
+     - XP0, XP1
+     - 8.891 mV, 2.883 mV
+   * - sg13g2_nor2_2, literal
+     - XN0, XN1
+     - XP0, XP1
+     - 6.287 mV, 2.883 mV
+   * - sg13g2_o21ai_1 B1->Y (A1=1 A2=0)
+     - XN1, XN2
+     - XP2
+     -
+   * - sg13g2_o21ai_1 B1->Y (A1=0 A2=1)
+     - XN0, XN1
+     - XP2
+     -
+   * - sg13g2_o21ai_1 B1->Y (A1=1 A2=1)
+     - XN0, XN1, XN2
+     - XP2
+     -
+   * - sg13g2_mux2_1 A0->X (A1=1 S=0)
+     - XN1, XN2, XN5
+     - XP1, XP2, XP5
+     -
+
+sg13g2_inv_8 has one device of each type, so its clusters are single devices and
+its cluster steps are its sensitivity runs.
 
 Index grids
 ~~~~~~~~~~~
@@ -1028,34 +1113,110 @@ Estimators
 
 Write z for a vector of standard normal variables, one for each device, so that
 device i is shifted by sigma_i z_i. D(z) is a delay or transition at one point and
-one output edge, and e_i is the unit vector of device i.
+one output edge, and e_i is the unit vector of device i. An estimator takes its runs
+at the point and gives the sigma of D. It also predicts D for any sample of z, and
+the study compares these predictions with the simulated samples.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 26 16 42
+   :widths: 20 14 66
 
    * - estimator
-     - where
      - runs a point
      - sigma
-   * - sensitivity
-     - every simulated entry of the sigma grids, every centre that the
-       refinement looks at and every unseen point, each for the output edge that
-       needs it, and every tested point for both edges
+   * - ``sensitivity``
      - n + 1
      - sqrt of the sum over i of g_i squared, with g_i = D(e_i) - D(0)
+   * - ``cluster``
+     - 3
+     - sqrt(G_N squared + G_P squared), with G_c the change of D when every
+       device of cluster c is shifted by sigma_c
+   * - ``cluster_literal``
+     - 3
+     - the same, with every nmos and every pmos of the cell as the two clusters
+   * - ``doe``
+     - 2n + 1
+     - standard deviation of the fitted quadratic surface over the cell's 200
+       Monte Carlo samples
    * - Monte Carlo
-     - the tested points
      - 200
      - sample standard deviation of D over the cell's population
 
-The Liberty sigma is the sensitivity estimate. Each device is stepped by one sigma
-in a run of its own, and the devices are taken as independent, as in Section III
-(Sensitivity Characterization) of the survey. Section V (Methods to Reduce SA
-Simulations) names the method's weakness, which is a response assumed linear in
-every parameter. The Monte Carlo check measures how much that costs at the tested
-points. A sensitivity sigma of exactly zero fails, because it means that no shift
-source acted.
+n is the number of devices. The runs a point include the nominal run D(0), and
+each run holds both output edges. An estimated sigma of exactly zero fails, because
+it means that no shift source acted, and so does one that is not finite.
+
+Sensitivity
+~~~~~~~~~~~
+
+Each device is stepped by one sigma in a run of its own, and the devices are taken
+as independent, as in Section III (Sensitivity Characterization) of the survey.
+Section V (Methods to Reduce SA Simulations) names the method's weakness, which is
+a response assumed linear in every parameter. The Monte Carlo check measures how
+much that costs at the tested points. The prediction of a sample is D(0) plus the
+sum of g_i z_i.
+
+Cluster
+~~~~~~~
+
+The cluster estimator gives the devices of one cluster a common variable, after
+the clustering approach in Section V of the survey, which maps a cell onto an
+inverter-like pair of one nmos and one pmos. A cluster run shifts every device of
+the arc's nmos or pmos cluster (see Clusters) by the cluster's sigma_c, so the
+estimator takes three runs a point whatever the size of the cell. The prediction of
+a sample is D(0) + G_N z_N + G_P z_P. The variable z_c of a cluster is the mean
+shift of its devices, weighted by gate area, divided by sigma_c. Its variance is
+exactly one, because the shift of each device has the variance A squared over its
+area.
+
+The variant ``cluster_literal`` takes every nmos and every pmos of the cell as the
+two clusters, which is the survey's description read literally. It dilutes the
+switching devices with devices that do not conduct (Design review, R9). The study
+reports it beside the traced clusters, and it writes no library.
+
+The additivity check holds each cluster step against the steps of its devices
+wherever cluster runs are judged (see Cluster additivity).
+
+Design of experiments
+~~~~~~~~~~~~~~~~~~~~~
+
+The design of experiments follows the statistical DoE of Section VI (Statistical
+Design of Experiments) of the survey and is built in ``src/estimate/design.rs``. It
+takes the covariance of the variables, finds its principal axes u_k and variances
+lambda_k, and runs the centre and the 2n points at plus and minus alpha
+sqrt(lambda_k) u_k. With alpha = sqrt(n + 1/2) the centre and the 2n points have
+equal weights. The surface::
+
+   D = c + sum over k of (b_k t_k + q_k t_k^2),   t_k = u_k . x
+
+in the principal coordinates passes exactly through the 2n + 1 values, with
+b_k = (D+ - D-) / (2h) and q_k = (D+ + D- - 2c) / (2h^2) for h = alpha
+sqrt(lambda_k).
+Written in the device shifts x it is a full quadratic, with cross terms wherever
+the axes are rotated.
+
+The threshold shifts of the devices are independent, so their covariance is
+diagonal with sigma_i squared on the diagonal. A covariance whose off-diagonal
+entries are all exactly zero is not decomposed. Its axes are then exactly the unit
+vectors, ordered by falling variance and, where variances are equal, by device, so
+each design point shifts one device by plus or minus alpha sigma_i (3.54 sigma for
+the twelve devices of sg13g2_mux2_1) and the surface has no cross terms. Any other
+covariance is decomposed by a symmetric eigen solver, and each axis is signed so
+that its largest component is positive. The covariance must be positive definite,
+with its smallest variance above n times the machine epsilon times its largest.
+The unit test
+``estimate::design::tests::rotated_quadratic_is_fitted_exactly_and_gives_its_sigma``
+fits a quadratic with cross terms under a rotated covariance and recovers it and
+its sigma exactly.
+
+The sigma is the standard deviation of the surface over the cell's 200 Monte Carlo
+samples, which are the samples that the Monte Carlo check simulates, so that a
+comparison with Monte Carlo measures the surface's error and not sampling noise. The
+same surface gives the mean shift and the skewness that the study reports. The
+prediction of a sample is the surface at its shifts.
+
+Monte Carlo
+~~~~~~~~~~~
 
 Monte Carlo is the reference, as in Section IV (Monte Carlo Simulation) of the
 survey. Each cell has one population, which holds one row of z for each sample. The
@@ -1071,8 +1232,40 @@ name, its device names and the sample count, so every job split and run order se
 the same samples. Its SHA-256 is written to ``check.json``. The Monte Carlo sigma
 uses the sample count less one as divisor, and a value of exactly zero fails.
 
-Each point costs the following transients, for a cell of n devices. A probe, a
-nominal run, a half-step run and a Monte Carlo sample are two transients each.
+Liberty estimator
+~~~~~~~~~~~~~~~~~
+
+``--estimator`` of ``characterize`` and ``watch`` names the estimator of the written
+sigma: ``sensitivity``, which is the default, ``cluster`` or ``doe``.
+``cluster_literal`` is refused there. The chosen estimator gives every simulated
+sigma entry of the grids, every centre that the refinement looks at, every unseen
+point, the direct sigma by which the tested points are placed, and both sides of
+the half-step check. Wherever this manual speaks of the sensitivity runs of a point,
+the nominal run and the runs of the chosen estimator take their place.
+``check.json`` records the estimator as ``estimator``, and the diff refuses two
+folders whose estimators differ (see Diff report).
+
+With the cluster estimator the tested points also get the sensitivity runs, and the
+check stage judges the additivity of both clusters, traced and literal, at every
+tested point. A miss stops the characterisation with "cluster additivity failed on
+CELL" and the items that missed. In this build a characterisation with
+``--estimator cluster`` stops at the check stage before that, because the
+additivity check asks for the runs of the literal clusters, which the tested-points
+stage does not plan. A run of sg13g2_inv_8 on 2026-12-21 ended with "every nmos
+cluster stepped at 0.4112032743737405 ns, 0.6146311630158828 pF: no run of the
+output rise edge".
+
+The baseline state and CI are characterised with the sensitivity estimator. The
+figures of each estimator, and a characterisation of the CI sample with the design
+of experiments, are given under Estimator study.
+
+Transients a point
+~~~~~~~~~~~~~~~~~~
+
+Each point costs the following transients, for an estimator of r runs besides its
+nominal run: n for the sensitivity estimator, 2 for the cluster estimator and 2n for
+the design of experiments. A probe, a nominal run, a half-step run and a Monte Carlo
+sample are two transients each.
 
 .. list-table::
    :header-rows: 1
@@ -1083,19 +1276,21 @@ nominal run, a half-step run and a Monte Carlo sample are two transients each.
    * - grid entry with its sigma filled for both edges
      - 4, a probe and the nominal run
    * - grid entry simulated for one edge, centre looked at for one edge
-     - 4 + n, a probe, the nominal run and one transient for each device
+     - 4 + r, a probe, the nominal run and one transient for each run of the
+       estimator
    * - grid entry simulated for both edges, centre looked at for both edges
-     - 4 + 2n
+     - 4 + 2r
    * - unseen point of one edge
-     - 2 + n, the nominal run and one transient for each device, with no probe
+     - 2 + r, the nominal run and one transient for each run of the estimator,
+       with no probe
    * - tested point
-     - 404 + 4n, the nominal run and n runs for the devices at the full step and
-       at half the step, and 200 Monte Carlo samples, with a probe only where the
-       point is a grid entry
+     - 404 + 4r, the nominal run and the r runs at the table step and at half the
+       step, and 200 Monte Carlo samples, with a probe only where the point is a
+       grid entry. The cluster estimator adds 2n for the sensitivity runs.
 
 A point that several needs reach simulates each transient once. A centre that a
 split turns into an entry keeps its probe and runs, and a tested point on a grid
-entry shares the entry's probe and sensitivity runs.
+entry shares the entry's probe and the estimator's runs.
 
 
 Tested points
@@ -1110,13 +1305,13 @@ states of a watch run Monte Carlo at the same points.
 The worst side state of the input, the one whose nominal delay (the larger of
 ``cell_rise`` and ``cell_fall``) is largest at the inside point, gets all five
 points below. Every other side state gets the inside point, and also each of the
-other four points where its direct sensitivity sigma is the largest of the input's
-states for at least one kind, because the default table takes its value there from
-that state (Design review, F1). The side state of the worst unseen item gets Monte
-Carlo at that point as well (F2). Every side state has full sensitivity runs at the
-inside, last-interval and worst unseen points before the points are placed, and the
-fastest and slowest points are entries of the nominal grid, which are simulated for
-both edges. The points are defined by value. On an axis of the kit index with k
+other four points where its direct sigma is the largest of the input's states for
+at least one kind, because the default table takes its value there from that state
+(Design review, F1). The side state of the worst unseen item gets Monte Carlo at
+that point as well (F2). Every side state has the estimator's runs of both edges at
+the inside, last-interval and worst unseen points before the points are placed, and
+the fastest and slowest points are entries of the nominal grid, which are simulated
+for both edges. The points are defined by value. On an axis of the kit index with k
 values v_0 to v_k-1, m is the integer part of k / 2.
 
 .. list-table::
@@ -1154,9 +1349,11 @@ slowest points are grid entries at the smallest load, where the output edge is
 shortest for the fastest and the slowest input. A point that appears twice in the
 list is kept once.
 
-Every tested point gets a full-step sensitivity simulation, the same at half the
-step, and the 200 samples of the cell's population at half the step. Each of these
-runs holds both transients, so every sample serves all four kinds.
+Every tested point gets the estimator's runs at the table step, the same at half
+the step, and the 200 samples of the cell's population at half the step. Each of
+these runs holds both transients, so every sample serves all four kinds. With the
+cluster estimator every tested point also gets the sensitivity runs at the table
+step.
 
 The inside, fastest and slowest points follow from the kit index alone. The
 last-interval and worst unseen points follow from the sigma grid and the gate.
@@ -1250,12 +1447,12 @@ sigma bound is taken from the reference::
      - every tested point of the arc's side states
    * - ``unseen``
      - the two sigma tables of each output edge of every written arc
-     - the direct sensitivity sigma of that edge of the arc's side states at the
-       point
+     - the direct sigma of that edge of the arc's side states at the point, by
+       the estimator
      - the unseen point of every piece of that edge of the input's sigma grid
    * - ``half_step``
-     - the sensitivity sigma of the table runs' step
-     - the sensitivity sigma at half that step, within a quarter of the bound
+     - the estimator's sigma at the table runs' step
+     - the estimator's sigma at half that step, within a quarter of the bound
      - every tested point of every side state
 
 A conditional arc is judged against the reference of its own side state. A default
@@ -1268,11 +1465,11 @@ gate covers the two kinds of the edge whose piece holds the point. An item with 
 sigma of exactly zero on either side fails, because it means that no shift source
 acted. A point without a reference fails the characterisation.
 
-The Monte Carlo check measures the error of the sensitivity estimator and of the
-interpolation at the tested points. The unseen-point gate holds the tables against a
-direct simulation between their entries, where the transition valleys lie, and it
+The Monte Carlo check measures the error of the estimator and of the interpolation
+at the tested points. The unseen-point gate holds the tables against a direct
+simulation between their entries, where the transition valleys lie, and it
 reaches every piece that Monte Carlo does not. The half-step check measures the
-error that the step leaves in a sensitivity.
+error that the step leaves in the estimate.
 
 ``check.json`` holds one list of items for each cell. Each item holds the check,
 the arc, the side state that gave the reference, the kind, the point, both sigmas
@@ -1285,6 +1482,28 @@ A cell with a failed item of any check is left out. Its ``CELL.lib`` and
 ``CELL.sens.csv`` are removed, it is missing from the merged library, and
 ``check.json`` lists it under ``left_out``. The characterisation then fails unless
 ``signoff/pending`` holds a row ``NAME:liberty:CELL/CORNER/present`` for the cell.
+
+Cluster additivity
+~~~~~~~~~~~~~~~~~~
+
+A cluster run must move every device of its cluster. The additivity check holds the
+sensitivity of a cluster against the sum of the sensitivities of its devices, both
+per volt of gate shift. For cluster c and device i, with G_c and g_i the changes of
+D in the cluster run and in the device's sensitivity run at the table step::
+
+   |G_c / sigma_c - S_c| <= max(0.05 |S_c|, 5 ps/V),   S_c = sum over i in c of g_i / sigma_i
+
+The floor of 5 ps/V is 0.05 ps for a step of 10 mV. The check covers the nmos and
+the pmos cluster, traced and literal, for every kind, at every tested point of
+every simulated arc, so each point gives 16 items. A value that is not a number
+fails (``judge_additivity`` and ``additivity_items`` in
+``src/estimate/study.rs``).
+
+The check runs in a characterisation with the cluster estimator (see Liberty
+estimator), in the study (see Estimator study) and in the test
+``sigma_checks::nor2_2_cluster_additivity`` of the planted cluster fault (see
+Sign-off). No miss leaves a cell out. A miss stops the characterisation, and the
+study writes its report first and then fails, with every item that missed.
 
 Conditional arcs
 ~~~~~~~~~~~~~~~~
@@ -1476,10 +1695,11 @@ build, runs the entry's command and expects the named failure.
 
 The estimator and writer faults do not run a whole characterisation. They run
 ``cargo test --release --quiet --test sigma_checks TEST -- --ignored`` with one of
-the tests of ``tests/sigma_checks.rs`` below, which a plain ``cargo test`` leaves
-out, so that CI runs each under signoff alone, once as it is and once with each
-fault. Each test simulates a 4 by 3 grid made of the kit values around the inside
-point, with the point added on both axes, writes the tables and reads them back.
+the four tests of ``tests/sigma_checks.rs`` that are marked ignored, which a plain
+``cargo test`` leaves out, so that CI runs each under signoff alone, once as it is
+and once with each fault. Each sigma check test simulates a 4 by 3 grid made of the
+kit values around the inside point, with the point added on both axes, writes the
+tables and reads them back. The additivity test simulates the inside point alone.
 
 .. list-table::
    :header-rows: 1
@@ -1496,11 +1716,18 @@ point, with the point added on both axes, writes the tables and reads them back.
    * - ``o21ai_1_b1_conditional_arcs_against_monte_carlo``
      - the same arcs against Monte Carlo at the inside point; run by a plain
        ``cargo test`` and by no fault
+   * - ``nor2_2_cluster_additivity``
+     - the additivity of both clusters, traced and literal, of both arcs of
+       sg13g2_nor2_2 at the inside point, 32 items (see Cluster additivity)
 
 sg13g2_o21ai_1 is not in the CI sample, so these tests are how CI judges conditional
 arcs. The unseen-point test needs no Monte Carlo and took about 2 minutes on 2 cores
 under signoff on 2026-12-20, against about 4 for the Monte Carlo test. A miss fails
-a test with "sigma check failed on CELL".
+a test with "sigma check failed on CELL", and a miss of the additivity test with
+"cluster additivity failed on CELL". Run as it is on 2026-12-21, the additivity test
+passed all 32 items. For A->Y (B=0) ``cell_rise`` the pmos cluster (XP0 XP1) gave
+868.02 ps/V against 868.64 ps/V summed over its devices, with a limit of 43.43
+ps/V.
 
 The verdict fault runs the unit test
 ``a_miss_fails_the_run_unless_its_cell_and_corner_are_listed`` of
@@ -1544,6 +1771,10 @@ signoff's arcs check must fail on it.
      - the verdict lets a sigma miss pass unless the pending list names its
        cell, the reverse of the rule
      - the verdict unit test
+   * - cluster_one_device
+     - a cluster run shifts only the first device of its cluster
+     - the additivity test of sg13g2_nor2_2, whose pmos clusters hold two
+       devices
 
 
 Diff report
