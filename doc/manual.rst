@@ -12,21 +12,27 @@ truth table and the timing arcs with the kit's models, and writes nominal delay 
 transition tables together with their local sigma. These are written for a default
 arc of every input and for a conditional arc of every side state of an input that
 has more than one. Local variation is modelled as a threshold shift on every
-transistor, sized by the kit's mismatch data. The written sigma comes from
-per-device sensitivities on a grid that is refined where the sigma bends. It is
-checked against a fixed-seed Monte Carlo reference at the tested points
-and against direct sensitivity runs between the grid entries. Every table value
-comes from the bench's ngspice runs. Only the header (units, thresholds, slew
-derate, operating conditions and table templates) and the index values of each
-cell's tables are read from the kit's Liberty.
+transistor, sized by the kit's mismatch data. The written sigma comes from one of
+three estimators, chosen with ``--estimator``: per-device sensitivities, which are
+the default, a step of the nmos and the pmos device cluster of each arc, or a
+statistical design of experiments. The estimator runs on a grid that is refined
+where the sigma bends. Its tables are checked against a fixed-seed Monte Carlo
+reference at the tested points and against direct runs of the same estimator
+between the grid entries. Every table value comes from the bench's ngspice runs.
+Only the header (units, thresholds, slew derate, operating conditions and table
+templates) and the index values of each cell's tables are read from the kit's
+Liberty.
 
 The statistical method follows the survey *Statistical Characterization of
-Standard Cells for Variation Aware Delay Modeling*. The baseline state holds six
-cells, which are characterised with the sensitivity estimator: sg13g2_inv_8,
-sg13g2_nor2_2, sg13g2_o21ai_1, sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_mux2_1. CI
-characterises sg13g2_inv_8 and sg13g2_nor2_2, and the release run all six (see
-Budget). The parts of the design that are not built yet are listed at the end of
-this manual.
+Standard Cells for Variation Aware Delay Modeling*. ``lavfwatch study`` runs every
+estimator at the tested points of a characterised state, compares each with Monte
+Carlo there and, at one point, with 4000 samples, and sets the results beside the
+survey's claims (see Estimator study). The baseline state holds six cells, which
+are characterised with the sensitivity estimator: sg13g2_inv_8, sg13g2_nor2_2,
+sg13g2_o21ai_1, sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_mux2_1. CI characterises
+and studies sg13g2_inv_8 and sg13g2_nor2_2, and the release run characterises all
+six (see Budget). The parts of the design that are not built yet are listed at the
+end of this manual.
 
 
 Kit state
@@ -277,7 +283,8 @@ look at or the round limit is reached. With ``--sigma-grid`` the sigma grid stag
 simulates the given grids and no round follows. A characterisation that takes its
 tested points from a grid file, with ``--sigma-grid`` or as the after state of a
 watch, runs no worst unseen points stage and no full sensitivity runs at the inside
-and last-interval points.
+and last-interval points. ``lavfwatch study`` runs later on the finished run
+folder and writes ``study/`` (see Estimator study).
 
 Each stage that simulates does so in a pass, and every round is a pass of its own.
 A pass writes its jobs to ``jobs/`` and their results to ``results/``, and then
@@ -344,6 +351,10 @@ figures of its finished passes.
      - ``yosys/`` with the design, the script, the techmap when one is used, the
        log, ``stat.json`` and ``mapped.v``, and ``sta/`` with the Tcl script and
        the path report
+   * - ``study/``
+     - written by ``lavfwatch study``: the report ``study.json`` and
+       ``study.md``, and the study's own truth-table sessions, fingerprint,
+       ``jobs/`` and ``results/``
 
 ``grid.json`` holds one record for each cell, with the keys below. Slews are in ns
 and loads in pF.
@@ -820,11 +831,11 @@ The bench simulates in passes. A pass is given the points it needs and what each
 point needs. This is one nominal run (an entry whose sigma is filled for both
 edges), the sensitivity runs of one output edge, the sensitivity runs of both edges
 (the nominal run and one run for each device stepped by its sigma), the same at half
-the step, or the 200 Monte Carlo samples. The pass first runs a probe at every point
-that needs one and has none (see Step and stop time), and then every transient that
-the characterisation does not hold yet. The transients that several needs ask of one
-run are simulated in one run, so a point that two stages or both edges need is
-simulated once.
+the step, the 200 Monte Carlo samples or, in the study, the 4000 samples of the tail
+point. The pass first runs a probe at every point that needs one and has none (see
+Step and stop time), and then every transient that the characterisation does not
+hold yet. The transients that several needs ask of one run are simulated in one
+run, so a point that two stages or both edges need is simulated once.
 
 The runs of a pass are cut into jobs of one simulated arc each. The job size is the
 pass's run count divided by twice the worker count, rounded up, and at most
@@ -873,6 +884,9 @@ crossing of 98% or 2% of the supply.
      - 20 ps + the larger of the ramp and 1.25 (settle time - 20 ps)
    * - half-step and Monte Carlo
      - half the step of the sensitivity runs
+     - the stop of the sensitivity runs
+   * - tail point of the study
+     - half and a quarter of the step of the sensitivity runs
      - the stop of the sensitivity runs
 
 Every stop time is then moved forward to 0.37 of a step past a whole number of
@@ -1874,6 +1888,603 @@ to ``states/mos_ss.toml``, which takes the mos_ss models at the typical header's
 1.2 V and 25 C and writes Liberty corner tt.
 
 
+Estimator study
+---------------
+
+``lavfwatch study STATE`` compares every estimator with Monte Carlo on a state that
+has been characterised. It reads ``grid.json`` and ``cells.json`` of the run folder
+``build/runs/STATE/`` and takes the folder's lock, so it cannot run beside a
+characterisation of the same state. It builds each cell again, with truth-table
+sessions of its own, and fails when the devices, their sigma or the arcs differ
+from those of ``cells.json``. It studies every cell of ``grid.json``, or those given
+with ``--cells``.
+
+At every tested point of every simulated arc the study runs all four estimators
+(sensitivity, cluster, cluster_literal and doe) at the table step, the sensitivity
+runs at half the step and the 200 Monte Carlo samples. The characterisation has
+simulated most of these runs, so the cache answers them, and the study simulates
+mainly the cluster and design runs. It removes an earlier ``study/`` folder first,
+writes ``study/study.json`` with every item and ``study/study.md`` with the tables
+below, and prints one line for each cell and estimator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - figure
+     - meaning
+   * - sigma error
+     - \|estimate - Monte Carlo sigma\| at one tested point and kind, in ps
+   * - relative error
+     - the sigma error over the Monte Carlo sigma
+   * - within the sigma bound
+     - a sigma error within max(15%, 0.3 ps) of the Monte Carlo sigma, the bound
+       of the sigma checks
+   * - tail error
+     - the largest \|(predicted - its nominal) - (simulated - nominal at half
+       step)\| over the samples that lie beyond two Monte Carlo sigma of the Monte
+       Carlo mean. The prediction is the estimator's (see Estimators) from its runs
+       at the table step, and each value is taken from its own nominal run.
+   * - mean shift, skewness
+     - of the Monte Carlo samples against the nominal run at half the step, and of
+       the design's surface over the same samples against its nominal run
+   * - runs a point, runs
+     - the estimator's runs at one point, and those times the tested points of
+       every simulated arc
+
+For each cell and estimator the study gives the items within the sigma bound, the
+median and the largest sigma error, the largest relative error and the largest tail
+error. A point at which no Monte Carlo sample lies beyond two sigma fails the study.
+The study also judges the additivity of every cluster at every tested point (see
+Cluster additivity). It writes its report before it fails on a miss.
+
+Tail point
+~~~~~~~~~~
+
+Two hundred samples cannot resolve the survey's tail claim (Design review, R11), so
+the study adds one point with 4000 samples: sg13g2_nor2_2 A->Y (B=0) at its inside
+point, 0.4112 ns and 0.076829 pF. The samples come from a population of their own,
+drawn and whitened as the cell's population of 200 is (see Monte Carlo), and are
+simulated at half the table step and again at a quarter of it, each time with a
+nominal run at the same step. Every estimator, at the table step and at half of it,
+predicts the same 4000 samples from its runs at the point.
+
+The study takes the 0.135% and 99.865% quantiles, three sigma either side of a
+normal distribution, of Monte Carlo and of each estimator's predictions. Each
+quantile is a deviation from its own nominal run and is interpolated linearly
+between the order statistics at (N - 1) p. The error of an estimator is its distance
+from Monte Carlo at the coarser step. The numerical floor of a kind and quantile is
+the largest change of any of the five values when the step is halved. A claim whose
+two errors, of the sensitivity estimator and of the design, both lie below the
+floor is reported as not resolved.
+
+``--no-tail-point`` leaves the tail point out. Without it the study fails on a run
+folder that does not hold sg13g2_nor2_2. CI leaves the tail point out.
+
+The survey's claims
+~~~~~~~~~~~~~~~~~~~
+
+The study sets its figures beside four claims of the survey, with the rules below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - claim
+     - held when
+   * - the cluster method within 12% of Monte Carlo (Section V)
+     - the largest relative error of the cluster estimator, and separately of the
+       literal variant, over every tested point and kind is at most 12%
+   * - the statistical DoE about two orders of magnitude better than sensitivity
+       analysis in the tail response (Section VI)
+     - the largest tail error of the sensitivity estimator is at least 10^1.5
+       (31.6) times that of the design, the ratio nearer 100 than 10 on a log
+       scale. At the tail point the same ratio is taken of the quantile errors,
+       kind by kind and quantile by quantile.
+   * - the statistical DoE twice the overhead of sensitivity analysis (Section VI)
+     - the design's runs a point are at most twice those of the sensitivity
+       estimator. Both counts include the nominal run, 2n + 1 against n + 1,
+       where the survey sets 2n + 1 against n, so the rule always holds.
+   * - the statistical DoE 10 times fewer runs than Monte Carlo for a complex cell
+       and 100 times fewer for a simple one (Section VI)
+     - 200 over the design's runs a point reaches 10, or 100 for a simple cell.
+       A simple cell has at most four devices, as the four-transistor gates of
+       Section IV (Monte Carlo Simulation). The ratio to 4000 samples, the count
+       of the survey's Figure 1, is reported beside it.
+
+Results
+~~~~~~~
+
+The study was run on 2026-12-21 on the three run folders below, on the 8-core
+machine of the Budget section. Each study took every run of its characterisation
+from the cache.
+
+.. list-table:: Studies of 2026-12-21
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - run folder
+     - characterisation, then study
+     - transients the study simulated
+   * - the CI sample
+     - ``characterize states/baseline.toml --cells sg13g2_inv_8 sg13g2_nor2_2``
+       with commit 5b14258, every transient from the cache of the CI run of
+       commit b631002, then ``study states/baseline.toml`` with commit 5b14258
+     - 682, and 16,024 for the tail point in 19.4 minutes on 3 workers
+   * - sg13g2_o21ai_1
+     - its run of commit b631002 (see Release run), then ``study --no-tail-point``
+       with commit 5b14258
+     - 590, with 8,440 from the cache
+   * - sg13g2_mux2_1
+     - its run of commit b631002 (see Release run), then ``study --no-tail-point``
+       with commit 5b14258
+     - 1,680, with 13,992 from the cache
+
+.. list-table:: Estimators against Monte Carlo at every tested point, errors in ps
+   :header-rows: 1
+   :widths: 15 15 8 7 10 9 10 12 14
+
+   * - cell
+     - estimator
+     - runs a point
+     - runs
+     - within the sigma bound
+     - median error
+     - largest error
+     - largest relative error
+     - largest tail error
+   * - sg13g2_inv_8
+     - sensitivity
+     - 3
+     - 15
+     - 20 of 20
+     - 0.003
+     - 0.066
+     - 8.6%
+     - 0.632
+   * - sg13g2_inv_8
+     - cluster
+     - 3
+     - 15
+     - 20 of 20
+     - 0.003
+     - 0.066
+     - 8.6%
+     - 0.632
+   * - sg13g2_inv_8
+     - cluster_literal
+     - 3
+     - 15
+     - 20 of 20
+     - 0.003
+     - 0.066
+     - 8.6%
+     - 0.632
+   * - sg13g2_inv_8
+     - doe
+     - 5
+     - 25
+     - 20 of 20
+     - 0.000
+     - 0.002
+     - 3.1%
+     - 0.065
+   * - sg13g2_nor2_2
+     - sensitivity
+     - 5
+     - 50
+     - 40 of 40
+     - 0.020
+     - 0.065
+     - 13.5%
+     - 0.987
+   * - sg13g2_nor2_2
+     - cluster
+     - 3
+     - 30
+     - 37 of 40
+     - 0.028
+     - 2.347
+     - 19.3%
+     - 20.585
+   * - sg13g2_nor2_2
+     - cluster_literal
+     - 3
+     - 30
+     - 22 of 40
+     - 0.316
+     - 7.827
+     - 42.2%
+     - 63.260
+   * - sg13g2_nor2_2
+     - doe
+     - 9
+     - 90
+     - 40 of 40
+     - 0.001
+     - 0.038
+     - 7.4%
+     - 0.316
+   * - sg13g2_o21ai_1
+     - sensitivity
+     - 7
+     - 133
+     - 76 of 76
+     - 0.059
+     - 0.551
+     - 11.1%
+     - 5.191
+   * - sg13g2_o21ai_1
+     - cluster
+     - 3
+     - 57
+     - 52 of 76
+     - 0.308
+     - 13.153
+     - 95.1%
+     - 71.205
+   * - sg13g2_o21ai_1
+     - cluster_literal
+     - 3
+     - 57
+     - 13 of 76
+     - 1.752
+     - 13.159
+     - 96.3%
+     - 86.097
+   * - sg13g2_o21ai_1
+     - doe
+     - 13
+     - 247
+     - 76 of 76
+     - 0.002
+     - 0.180
+     - 4.0%
+     - 0.544
+   * - sg13g2_mux2_1
+     - sensitivity
+     - 13
+     - 390
+     - 120 of 120
+     - 0.040
+     - 0.358
+     - 22.3%
+     - 5.565
+   * - sg13g2_mux2_1
+     - cluster
+     - 3
+     - 90
+     - 23 of 120
+     - 2.816
+     - 19.321
+     - 70.8%
+     - 97.211
+   * - sg13g2_mux2_1
+     - cluster_literal
+     - 3
+     - 90
+     - 21 of 120
+     - 3.640
+     - 22.378
+     - 79.4%
+     - 110.104
+   * - sg13g2_mux2_1
+     - doe
+     - 25
+     - 750
+     - 120 of 120
+     - 0.009
+     - 0.104
+     - 5.6%
+     - 1.610
+
+The four cells have 5, 10, 19 and 30 tested points, so Monte Carlo took 1,000,
+2,000, 3,800 and 6,000 runs at 200 a point. sg13g2_inv_8 has one device of each
+type, so its clusters, traced and literal, are its two devices, and its cluster
+figures equal its sensitivity figures.
+
+The design of experiments was within the sigma bound at every tested point of the
+four cells studied, at 2n + 1 runs a point against n + 1 for the sensitivity
+estimator. Its largest error was 0.180 ps (sg13g2_o21ai_1 B1->Y (A1=1 A2=0)
+``cell_fall`` at 2.3681 ns and 0.25303 pF). The sensitivity estimator was within the
+bound at every tested point as well, but its relative errors reach 22.3%, which the
+0.3 ps floor of the bound covers. The traced clusters were outside the bound at 3,
+24 and 97 items of the three cells with more than two devices, and the literal
+clusters at 18, 63 and 99.
+
+At the slowest point of sg13g2_mux2_1, 2.5074 ns and 0.001 pF, the
+``rise_transition`` sigma of A0->X when A1&!S came closest to its limit in the
+characterisation of the cell, and so did that of the default arc A0->X, which takes
+this side state there (see Release run). The samples are skewed, and the linear
+estimators fall short of Monte Carlo.
+
+.. list-table:: sg13g2_mux2_1 A0->X (A1=1 S=0) rise_transition at 2.5074 ns and 0.001 pF
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - source
+     - sigma, ps
+     - mean shift, ps
+     - skewness
+   * - Monte Carlo
+     - 1.256
+     - -0.393
+     - -1.18
+   * - sensitivity
+     - 0.976
+     -
+     -
+   * - cluster
+     - 0.780
+     -
+     -
+   * - cluster_literal
+     - 0.760
+     -
+     -
+   * - doe
+     - 1.212
+     - -0.387
+     - -0.56
+
+The survey's claims came out as follows. A figure is the largest relative error for
+the cluster claims, the ratio of the largest tail errors for the tail claim, the
+ratio of runs a point for the overhead claim and 200 over the design's runs a point
+for the last claim.
+
+.. list-table:: The survey's claims, by cell
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - claim
+     - sg13g2_inv_8
+     - sg13g2_nor2_2
+     - sg13g2_o21ai_1
+     - sg13g2_mux2_1
+   * - cluster within 12%
+     - 8.6%, held
+     - 19.3%, did not hold
+     - 95.1%, did not hold
+     - 70.8%, did not hold
+   * - literal clusters within 12%
+     - 8.6%, held
+     - 42.2%, did not hold
+     - 96.3%, did not hold
+     - 79.4%, did not hold
+   * - DoE two orders of magnitude better in the tail
+     - 9.7, did not hold
+     - 3.1, did not hold
+     - 9.6, did not hold
+     - 3.5, did not hold
+   * - DoE twice the runs of sensitivity analysis
+     - 1.67, held
+     - 1.80, held
+     - 1.86, held
+     - 1.92, held
+   * - DoE 100 (simple) or 10 (complex) times fewer runs than Monte Carlo
+     - simple, 40, did not hold
+     - simple, 22, did not hold
+     - complex, 15, held
+     - complex, 8, did not hold
+   * - the same against 4000 samples
+     - 800
+     - 444
+     - 308
+     - 160
+
+The tail point was run on the CI sample's folder. Its values are deviations in ps
+from each one's own nominal run, Monte Carlo at half the table step and the
+estimators at the table step.
+
+.. list-table:: Tail point, sg13g2_nor2_2 A->Y (B=0) at 0.4112 ns and 0.076829 pF, 4000 samples, ps
+   :header-rows: 1
+   :widths: 16 10 12 11 10 12 9 9 11
+
+   * - kind
+     - quantile
+     - Monte Carlo
+     - sensitivity error
+     - cluster error
+     - cluster_literal error
+     - doe error
+     - floor
+     - tail claim
+   * - ``cell_rise``
+     - 0.135%
+     - -7.7376
+     - 0.1414
+     - 0.3192
+     - 0.3135
+     - 0.0088
+     - 0.0011
+     - did not hold
+   * - ``cell_rise``
+     - 99.865%
+     - 7.6288
+     - 0.0326
+     - 0.4097
+     - 0.4434
+     - 0.0085
+     - 0.0006
+     - did not hold
+   * - ``cell_fall``
+     - 0.135%
+     - -14.4922
+     - 0.0430
+     - 0.0427
+     - 4.2868
+     - 0.0052
+     - 0.0003
+     - did not hold
+   * - ``cell_fall``
+     - 99.865%
+     - 14.9557
+     - 0.0244
+     - 0.0254
+     - 4.3871
+     - 0.0049
+     - 0.0003
+     - did not hold
+   * - ``rise_transition``
+     - 0.135%
+     - -4.6705
+     - 0.1742
+     - 0.0047
+     - 0.0034
+     - 0.0047
+     - 0.0015
+     - held
+   * - ``rise_transition``
+     - 99.865%
+     - 4.7052
+     - 0.0726
+     - 0.4850
+     - 0.4803
+     - 0.0136
+     - 0.0013
+     - did not hold
+   * - ``fall_transition``
+     - 0.135%
+     - -0.3254
+     - 0.3029
+     - 0.2952
+     - 0.0830
+     - 0.0390
+     - 0.0093
+     - did not hold
+   * - ``fall_transition``
+     - 99.865%
+     - 0.9041
+     - 0.2780
+     - 0.2637
+     - 0.4762
+     - 0.0347
+     - 0.0096
+     - did not hold
+
+Every error lies above its floor, so every claim at the tail point is resolved. The
+design of experiments came closest to Monte Carlo at seven of the eight quantiles,
+and the literal clusters at the low ``rise_transition`` quantile. The errors of the
+design were 3.8 to 37 times smaller than those of the sensitivity estimator, and the
+claim held only where the ratio was 37.
+
+Additivity
+~~~~~~~~~~
+
+.. list-table:: Cluster additivity in the studies
+   :header-rows: 1
+   :widths: 16 9 9 12 54
+
+   * - cell
+     - items
+     - passed
+     - largest share of its limit
+     - at
+   * - sg13g2_inv_8
+     - 80
+     - 80
+     - 0.00
+     - every item, since each cluster is one device
+   * - sg13g2_nor2_2
+     - 160
+     - 160
+     - 0.92
+     - A->Y (B=0) ``fall_transition``, literal nmos cluster, 1.5427 ns, 0.29368 pF
+   * - sg13g2_o21ai_1
+     - 304
+     - 304
+     - 0.82
+     - A1->Y (A2=0 B1=1) ``fall_transition``, literal nmos cluster, 2.5074 ns,
+       0.001 pF
+   * - sg13g2_mux2_1
+     - 480
+     - 461
+     - 5.76
+     - A1->X (A0=1 S=1) ``cell_fall``, literal nmos cluster, 2.2366 ns, 0.21341 pF
+
+The study of sg13g2_mux2_1 failed its additivity check on 19 of 480 items, every one
+on an nmos cluster. A0->X (A1=1 S=0) ``cell_fall`` at 2.2366 ns and 0.21341 pF, for
+example, gave 107.49 ps/V for the nmos cluster (XN2 XN5 XN1) against 127.97 ps/V
+summed over its devices, with a limit of 6.40 ps/V.
+
+A separate run on the same arc at 2.5074 ns and 0.3 pF stepped each of XN2, XN5 and
+XN1 alone, and the cluster as a whole, at three steps: the cluster's sigma_c of
+7.260 mV, the devices' own sigma of 12.574 mV and 1 mV.
+
+.. list-table:: sg13g2_mux2_1 A0->X (A1=1 S=0) cell_fall at 2.5074 ns and 0.3 pF, ps/V
+   :header-rows: 1
+   :widths: 28 12 12 12 18 18
+
+   * - step
+     - XN2
+     - XN5
+     - XN1
+     - sum of the three
+     - cluster
+   * - sigma_c, 7.260 mV
+     - -10.40
+     - +1666.72
+     - -1304.05
+     - +352.27
+     - +352.55
+   * - own sigma, 12.574 mV
+     - -10.50
+     - +1683.51
+     - -1294.34
+     - +378.67
+     -
+   * - 1 mV
+     - -10.29
+     - +1647.38
+     - -1315.37
+     - +321.72
+     - +321.76
+
+At equal steps the cluster run is additive, within 0.3 ps/V. The miss comes from
+the rule, which takes each device's sensitivity at the device's own sigma while the
+cluster steps by sigma_c. XN5 and XN1, in the two stages, have large sensitivities
+of opposite sign, each of which bends with the step, so their sum moves from 321.7
+ps/V at 1 mV to 378.7 ps/V at the devices' own sigma. The check is not eased. The
+study of sg13g2_mux2_1 fails, and the miss stands in signoff/pending.
+
+Design of experiments as the Liberty estimator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI sample was characterised with ``--estimator doe --no-paths --jobs 2`` and no
+cache on 2026-12-21, with commit 5b14258, and passed every check. The run took 798 s
+of wall time on 2 workers.
+
+.. list-table:: CI sample with the design of experiments
+   :header-rows: 1
+   :widths: 16 14 12 12 16 16 14
+
+   * - cell
+     - sigma grid
+     - transients
+     - core-seconds
+     - Monte Carlo
+     - unseen points
+     - half step
+   * - sg13g2_inv_8
+     - 17 by 22
+     - 7,654
+     - 276
+     - 20 of 20 (0.48)
+     - 506 of 506 (0.48)
+     - 20 of 20 (0.02)
+   * - sg13g2_nor2_2
+     - 20 by 23 (A and B)
+     - 22,976
+     - 1,209
+     - 40 of 40 (0.47)
+     - 1,056 of 1,056 (0.45)
+     - 40 of 40 (0.04)
+
+The transients are 1.24 and 1.30 times those of the sensitivity estimator on the
+same cells (see Budget). Which estimator the release run writes is left to the
+release run.
+
+
 Budget
 ------
 
@@ -2043,6 +2654,11 @@ else running on the machine, took 1,965 s in all and ended with ``SIGNOFF PASS``
 The run of commit 4533576, on the same 2 cores while the side-by-side runs held the
 other six, took 2,552 s without the job-split characterisation.
 
+``.ci/run`` now also runs the estimator study of the CI sample, with
+``--no-tail-point``, right after signoff. The study of the CI sample on 2026-12-21
+gives the transients it simulates (see Estimator study), and no CI run with the
+study has been timed on 2 cores.
+
 The regression job of the architecture's Regressions section is projected from these
 runs. A state on sg13g2_inv_8 and sg13g2_nor2_2 costs the after states of both
 watches, and a state on sg13g2_inv_8 alone that of the inv_8 watch.
@@ -2087,12 +2703,15 @@ chains and the mapping, and ``report/benchmark.json`` with the transients,
 core-seconds and wall time of every cell. ``signoff/sg13g2-release.toml`` names the
 per-cell libraries of all six cells.
 
-The release run has not been made with this build. Three of the six cells have
-runs of it. sg13g2_inv_8 and sg13g2_nor2_2 are characterised by every CI run, and the
-side-by-side run of commit 4533576 (see Budget) characterised sg13g2_nor2_2 and
-sg13g2_o21ai_1.
+The release run has not been made with this build. Four of the six cells have runs
+of its engine, and each passed every check. sg13g2_inv_8 and sg13g2_nor2_2 are
+characterised by every CI run. sg13g2_o21ai_1 and sg13g2_mux2_1 were characterised
+alone on 2026-12-21 with commit b631002, the last commit before the estimators. The
+characterisation of the CI sample with commit 5b14258 took every transient from the
+cache of the CI run of commit b631002 (see Estimator study), so the estimators left
+the decks of the sensitivity estimator as they were.
 
-.. list-table:: Runs of this build
+.. list-table:: Runs of this build's engine
    :header-rows: 1
    :widths: 16 24 18 14 14 14
 
@@ -2115,19 +2734,58 @@ sg13g2_o21ai_1.
      - 1,120 of 1,120 (0.46)
      - 40 of 40 (0.07)
    * - sg13g2_o21ai_1
-     - the same run
+     - alone, commit b631002, ``--no-paths --jobs 2``, with the figures of its
+       side-by-side run of commit 4533576
      - 10 by 13 (A1), 17 by 18 (A2), 31 by 32 (B1)
      - 96 of 96 (0.68)
      - 4,988 of 4,988 (0.48)
      - 76 of 76 (0.04)
+   * - sg13g2_mux2_1
+     - alone, commit b631002, ``--no-paths --jobs 3``
+     - 14 by 13 (A0 and A1), 8 by 9 (S)
+     - 180 of 180 (0.93)
+     - 2,988 of 2,988 (0.50)
+     - 120 of 120 (0.02)
 
 The items pass of those judged, with the worst error as a share of its limit in
-parentheses. sg13g2_o21ai_1 now passes every check. Under the earlier build its B1
+parentheses. The two runs of commit b631002 cost as follows.
+
+.. list-table:: Cost of the runs of commit b631002
+   :header-rows: 1
+   :widths: 20 16 18 18 28
+
+   * - cell
+     - transients
+     - core-seconds
+     - seconds a transient
+     - wall time
+   * - sg13g2_o21ai_1
+     - 63,050
+     - 4,015
+     - 0.0637
+     - 2,166 s on 2 workers
+   * - sg13g2_mux2_1
+     - 57,200
+     - 11,403
+     - 0.199
+     - 4,108 s on 3 workers
+
+sg13g2_o21ai_1 took as many transients as in the side-by-side run, at a lower cost
+a transient (see Budget). Under the build before the piece refinement its B1
 fall_transition sigma when A1&A2 missed at two unseen points, where the B1 grid had
-used its 12 added values. In the library of this run the table reads 2.103 ps at
-1.8843 ns and 0.14549 pF, where the earlier build's direct sensitivity run gave
-1.982 ps, and 2.248 ps at 2.2366 ns and 0.16531 pF against 2.099 ps, both within
-their limits of 0.300 ps and 0.315 ps.
+used its 12 added values. In the library of the side-by-side run the table reads
+2.103 ps at 1.8843 ns and 0.14549 pF, where the earlier build's direct sensitivity
+run gave 1.982 ps, and 2.248 ps at 2.2366 ns and 0.16531 pF against 2.099 ps, both
+within their limits of 0.300 ps and 0.315 ps.
+
+sg13g2_mux2_1 missed one Monte Carlo item under an earlier build, and passes now
+with little margin. At the slowest tested point, 2.5074 ns and 0.001 pF, the
+rise_transition sigma of A0->X when A1&!S reads 0.976 ps in the table, a grid entry
+and so the sensitivity estimate itself, against 1.256 ps from Monte Carlo. It is
+0.280 ps off against a 0.300 ps limit, where the earlier build's 0.946 ps missed by
+0.310 ps. The error is that of the linear sensitivity estimate, so a finer grid
+would not reduce it. What each estimator gives at that point is shown under
+Estimator study.
 
 The point between entries at which the first release's table read 1.062 ps against
 a Monte Carlo 0.625 ps (sg13g2_nor2_2 A to Y fall transition at 1.4159 ns and 0.2755
@@ -2137,19 +2795,19 @@ side-by-side run reads 0.744 ps there, and
 direct sensitivity run and 0.601 ps from Monte Carlo, so the table is 0.143 ps off
 against a 0.300 ps limit.
 
-The other three cells were characterised on their own with earlier builds, which
-refined whole rows and columns and took crossings from ``meas`` (commits 6c05f6a and
-ba9bd91, report/benchmark.json). sg13g2_xor2_1 and sg13g2_a22oi_1 passed every
-check there, and signoff passed each library alone with a configuration that was
-not committed. sg13g2_mux2_1 missed one Monte Carlo item: at the slowest tested
-point, 2.5074 ns and 0.001 pF, the rise_transition sigma of A0->X when A1&!S read
-0.946 ps in the table, a grid entry and so the sensitivity estimate itself, against
-1.256 ps from Monte Carlo, 0.310 ps off against a 0.300 ps limit. This is an error of
-the linear sensitivity estimate, so a finer grid would not mend it, and the cell
-stands in signoff/pending with these figures. Those runs took 630, 323 and 458
-core-minutes. At the ratio of the side-by-side runs on sg13g2_o21ai_1, 0.61, the
-three cells project to about 385, 195 and 280 core-minutes with this build, and the
-release run to about 1,000 core-minutes, some three hours on 6 workers.
+sg13g2_xor2_1 and sg13g2_a22oi_1 have no run of this build's engine. They were
+characterised on their own with earlier builds, which refined whole rows and
+columns and took crossings from ``meas`` (commits 6c05f6a and ba9bd91,
+report/benchmark.json), together with sg13g2_mux2_1. Both passed every check there,
+and signoff passed each library alone with a configuration that was not committed.
+Those runs took 323 core-minutes for sg13g2_xor2_1, 630 for sg13g2_a22oi_1 and 458
+for sg13g2_mux2_1. The run of commit b631002 took 190 core-minutes for
+sg13g2_mux2_1, 0.41 of its earlier run. At the ratio of the side-by-side runs on
+sg13g2_o21ai_1, 0.61, sg13g2_xor2_1 and sg13g2_a22oi_1 project to about 195 and 385
+core-minutes with this build. With the measured runs of the other four cells the
+release run projects to about 860 core-minutes, some two and a half hours on 6
+workers.
+
 
 Command line
 ------------
@@ -2164,9 +2822,12 @@ The commands and their options are::
 
    lavfwatch characterize STATE [--cells CELL ...] [--jobs N] [--job-size N]
                                 [--build DIR] [--no-paths] [--sigma-grid FILE]
-                                [--no-cache]
+                                [--no-cache] [--estimator NAME]
    lavfwatch watch BEFORE AFTER [--cells CELL ...] [--jobs N] [--job-size N]
                                 [--build DIR] [--no-paths] [--no-cache]
+                                [--estimator NAME]
+   lavfwatch study STATE [--build DIR] [--jobs N] [--cells CELL ...]
+                         [--no-tail-point]
    lavfwatch diff BEFORE_FOLDER AFTER_FOLDER [--out DIR] [--build DIR]
                                 [--expect-unmoved]
    lavfwatch paths STATE [--build DIR]
@@ -2181,8 +2842,9 @@ The commands and their options are::
      - default
    * - ``--cells CELL ...``
      - cells to characterise instead of the state's sample. The merged library
-       then holds only these, and only the chains made of them are timed.
-     - the sample
+       then holds only these, and only the chains made of them are timed. For
+       ``study``, the cells of the run folder to study.
+     - the sample, or for ``study`` every cell of the run folder
    * - ``--jobs N``
      - worker count, one ngspice process each
      - the number of cores
@@ -2204,6 +2866,13 @@ The commands and their options are::
      - reads no cached transient and simulates every transient again (see
        Result cache)
      - cache read
+   * - ``--estimator NAME``
+     - estimator of the written sigma, ``sensitivity``, ``cluster`` or ``doe``
+       (see Liberty estimator)
+     - ``sensitivity``
+   * - ``--no-tail-point``
+     - leaves the 4000 samples of the tail point out of ``study``
+     - tail point run
    * - ``--out DIR``
      - report folder of ``diff``
      - ``BUILD/diffs/BEFORE-AFTER``
@@ -2224,6 +2893,14 @@ fails, or when a written cell lies on no timed chain. The pending list is read
 from ``signoff/pending`` in the working folder, so the command is run from the
 project root.
 
+``study`` prints, for each cell and estimator, the runs a point and in all, the
+items within the sigma bound, the median and largest error and the largest tail
+error, and then the folder of its report. It exits with an error when the run
+folder lacks ``grid.json`` or ``cells.json``, when a rebuilt cell differs from the
+run's, when the tail point is asked for and the run holds no sg13g2_nor2_2, when a
+run fails, and after writing its report when a cluster misses its additivity check.
+Its jobs hold at most 400 runs.
+
 ``paths`` times the chains and maps the merged library of a state that has already
 been characterised, such as a run made with ``--no-paths``. It plans the chains
 from the run's ``cells.json`` as ``characterize`` does, times every chain whose
@@ -2236,11 +2913,12 @@ Not built in this release
 -------------------------
 
 ``signoff/pending`` lists every part of the design that is not built yet, one row
-each with its reason. The bench has neither the cluster estimator with its
-additivity check and planted fault nor the design of experiments, runs no estimator
-study, and takes no supply, temperature or corner sensitivity. No slow or fast
-corner is characterised, and the four regression states with the tables each must
-flag are not built. The commands ``study`` and ``run-job`` and the options
-``--estimator`` and ``--plan-only`` do not exist yet. CI characterises
-sg13g2_inv_8 and sg13g2_nor2_2 only, because the measured cost of sg13g2_o21ai_1
-alone exceeds CI's 60 minutes on 2 cores (see Budget).
+each with its reason, and every figure not yet met. The estimators, the additivity
+check with its planted fault and the estimator study are built. The bench takes no
+supply, temperature or corner sensitivity. No slow or fast corner is characterised,
+and the four regression states with the tables each must flag are not built. The
+command ``run-job`` and the option ``--plan-only`` do not exist yet. CI
+characterises and studies sg13g2_inv_8 and sg13g2_nor2_2 only, because the measured
+cost of sg13g2_o21ai_1 (see Release run) exceeds what CI's 60 minutes on 2 cores
+leave beside them (see Budget). The additivity miss of the study of sg13g2_mux2_1
+stands in ``signoff/pending`` (see Estimator study).
