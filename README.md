@@ -2,13 +2,13 @@
 
 lavfwatch is a characterisation bench for the maintainers of the IHP SG13G2 open PDK. It tells them whether a change to the device models, the ngspice options or a corner moved the timing and the local variation of standard cells, and by how much. Each cell of a sample is simulated in ngspice with the kit's own netlist and models, and an LVF Liberty file is written for every cell and corner.
 
-The sigma tables come from per-device sensitivities on a grid that is refined where the sigma bends. Every characterisation checks the sigma three ways, and a cell that misses any check is left out of the written library.
+The sigma tables come from one of three estimators on a grid that is refined where the sigma bends: per-device sensitivities (the default), a step of each arc's nmos and pmos device cluster, or a statistical design of experiments, chosen with `--estimator sensitivity|cluster|doe`. Every characterisation checks the sigma three ways, and a cell that misses any check is left out of the written library.
 
 | check | judged | reference | where |
 |---|---|---|---|
 | Monte Carlo | sigma tables of every written arc | fixed-seed Monte Carlo, 200 samples | up to five tested points of each input |
-| unseen point | sigma tables of every written arc | direct sensitivity simulation | one point inside every piece of the sigma grid on which the table is one bilinear surface |
-| half step | sensitivity sigma | the same at half the time step | every tested point |
+| unseen point | sigma tables of every written arc | direct simulation with the same estimator | one point inside every piece of the sigma grid on which the table is one bilinear surface |
+| half step | estimated sigma | the same at half the time step | every tested point |
 
 The baseline state holds six cells at mos_tt, 1.2 V and 25 C: sg13g2_inv_8, sg13g2_nor2_2, sg13g2_o21ai_1, sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_mux2_1. They are characterised with the sensitivity estimator. An input with two or more side states gets one conditional arc with `when` and `sdf_cond` for each side state, beside its default arc. What is not built yet is listed in signoff/pending.
 
@@ -24,7 +24,7 @@ Run the tests:
 
     cargo test --release
 
-Three sigma checks of tests/sigma_checks.rs are marked ignored, because signoff's planted faults run each of them, once as it is and once with each fault; `cargo test --release -- --include-ignored` runs them here too.
+Four sigma checks of tests/sigma_checks.rs are marked ignored, because signoff's planted faults run each of them, once as it is and once with each fault; `cargo test --release -- --include-ignored` runs them here too.
 
 The release run characterises the default state, all six cells, and takes hours on 8 cores (reference manual, Release run):
 
@@ -33,6 +33,12 @@ The release run characterises the default state, all six cells, and takes hours 
 Its run folder is build/runs/baseline/. It holds the libraries lib/tt/CELL.lib and the merged lib/tt.lib, the sensitivity tables lib/tt/CELL.sens.csv, grid.json with the sigma grid of every input, the source of every sigma entry and the tested points, check.json with the three sigma checks, the timed paths and the mapping, and report/benchmark.json with the transients, core-seconds and wall time of every cell.
 
 CI characterises sg13g2_inv_8 and sg13g2_nor2_2 alone, with `--cells sg13g2_inv_8 sg13g2_nor2_2`, because the other four cells cost more than CI's 60 minutes on 2 cores. report/benchmark.json holds the benchmarks of the runs of the sample cells named in the reference manual, gathered from their run folders by `lavfwatch benchmark`.
+
+The estimator study runs every estimator at the tested points of a characterised state, compares each with Monte Carlo, and sets the results beside the claims of the survey the method follows. It writes build/runs/STATE/study/study.md and study.json, and fails when a cluster step misses the sum of the steps of its devices (the additivity check):
+
+    cargo run --release -- study states/baseline.toml
+
+Most of its runs come from the cache of the characterisation. Its tail point, 4000 Monte Carlo samples of sg13g2_nor2_2 at one point, is simulated afresh, and `--no-tail-point` leaves it out (reference manual, Estimator study).
 
 `lavfwatch characterize STATE --sigma-grid FILE` takes the sigma grids and tested points of an earlier run's grid.json as they are, instead of refining its own. `lavfwatch paths STATE` times the paths and the mapping of a finished run, such as one made with `--no-paths`.
 
@@ -52,7 +58,7 @@ and the release run, before every release, with
 
     signoff run signoff/sg13g2-release.toml
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the CI sample, runs signoff whole with its planted faults, and watches sg13g2_inv_8 from the baseline to mos_ss.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the CI sample, runs signoff whole with its planted faults, runs the estimator study of the CI sample without its tail point, and watches sg13g2_inv_8 from the baseline to mos_ss.
 
 ## Documents
 
