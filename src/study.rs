@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::PathBuf;
 
-use crate::cells::{self, Cell};
+use crate::cells::{self, Arc, Device};
 use crate::estimate::grid::inside_point;
 use crate::estimate::refine;
 use crate::estimate::study::{self, AdditivityItem, Claim, EstimateItem, MonteCarloItem, Summary, TailItem};
@@ -22,6 +22,13 @@ use crate::units::significant;
 /// The cell and input of the tail point, at the inside point of the input's arc.
 pub const TAIL_CELL: &str = "sg13g2_nor2_2";
 pub const TAIL_INPUT: &str = "A";
+
+/// The part of a run's cells.json that the study holds the cells built again against.
+#[derive(Deserialize)]
+struct RecordedCell {
+    devices: Vec<Device>,
+    arcs: Vec<Arc>,
+}
 
 pub struct StudyOptions {
     pub build: PathBuf,
@@ -91,15 +98,15 @@ pub fn study(state: &State, options: &StudyOptions) -> Result<StudyReport> {
     let cache = Cache::open(&options.build, state, &fingerprint, true)?;
 
     // cells, built again, which must have the devices and arcs of the characterisation
-    let recorded: BTreeMap<String, Cell> = serde_json::from_str(&std::fs::read_to_string(run_dir.join("cells.json")).with_context(|| format!("cannot read {}", run_dir.join("cells.json").display()))?)
+    let recorded: BTreeMap<String, RecordedCell> = serde_json::from_str(&std::fs::read_to_string(run_dir.join("cells.json")).with_context(|| format!("cannot read {}", run_dir.join("cells.json").display()))?)
         .with_context(|| format!("cannot parse {}", run_dir.join("cells.json").display()))?;
     let mut cells = BTreeMap::new();
     for name in &names {
         let cell = cells::build_cell(state, name, &study_dir.join("cells").join(name)).with_context(|| format!("cell {} of state {}", name, state.name))?;
         let earlier = recorded.get(name).with_context(|| format!("{} was not characterised in {}", name, run_dir.display()))?;
-        let devices = |cell: &Cell| cell.devices.iter().map(|device| (device.name.clone(), device.sigma)).collect::<Vec<_>>();
-        let arcs = |cell: &Cell| cell.arcs.iter().map(arc_label).collect::<Vec<_>>();
-        if devices(&cell) != devices(earlier) || arcs(&cell) != arcs(earlier) {
+        let devices = |devices: &[Device]| devices.iter().map(|device| (device.name.clone(), device.sigma)).collect::<Vec<_>>();
+        let arcs = |arcs: &[Arc]| arcs.iter().map(arc_label).collect::<Vec<_>>();
+        if devices(&cell.devices) != devices(&earlier.devices) || arcs(&cell.arcs) != arcs(&earlier.arcs) {
             bail!("{}: its devices or arcs differ from those of the characterisation in {}", name, run_dir.display());
         }
         cells.insert(name.clone(), cell);
