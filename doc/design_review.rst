@@ -113,8 +113,12 @@ Findings of the architecture review
      - All-nmos and all-pmos clusters dilute the switching devices, so the
        cluster sigma is low by construction.
      - medium
-     - Not built yet (cluster estimator).
-     - pending row ``plan:estimator:cluster``
+     - The clusters hold the devices on conducting paths from the switching stage
+       outputs, per output edge (see Review of the estimators, E2). The literal
+       variant is kept beside them in the study, and is 21% to 96% low on the
+       sample cells studied.
+     - ``cells::clusters::tests``, the estimator study (reference manual,
+       Estimator study)
    * - R10
      - Tested points defined by index no longer bound the last interval once the
        grid gains a value.
@@ -127,8 +131,11 @@ Findings of the architecture review
    * - R11
      - The survey's tail claim lies below the numerical floor at 200 samples.
      - medium
-     - Not built yet (estimator study).
-     - pending row ``plan:study:estimators``
+     - The tail point runs 4000 samples, and every tail verdict is judged
+       against the numerical floor of the same runs at half the step (see Review
+       of the estimators, E4).
+     - ``estimate::study::tests::tail_verdicts_at_their_limits``, the tail point
+       of the estimator study
    * - R12
      - A deck without ``.temp`` runs at 27 C.
      - medium
@@ -998,3 +1005,93 @@ sg13g2_nor2_2 --no-paths --no-cache`` from builds of this revision.
      - low
      - A failed pass clears the waveform files of every worker's folder.
      - none (the error path was not provoked by a test)
+
+
+Review of the estimators
+------------------------
+
+The estimators revision adds the two-cluster estimator with its literal variant,
+the statistical design of experiments, ``--estimator`` for the written sigma, the
+estimator study with its tail point, and the planted cluster fault. One reviewer
+with no part in the build read the built change (b631002 to 5b14258) against the
+architecture, the survey and the code, and ran characterisations, studies and
+probes of its own on all six sample cells (E1 to E5). The fixes were made in
+bda0a4c and the studies run again on them (reference manual, Estimator study).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - E1
+     - ``characterize --estimator cluster`` always failed at the check stage,
+       because the additivity check there judged the literal clusters, whose runs
+       the tested points never planned ("every nmos cluster stepped ... no run of
+       the output rise edge" on sg13g2_inv_8).
+     - high
+     - A characterisation judges the clusters of its own estimator alone and
+       plans their member runs at the tested points.
+     - ``simulate::plan::tests::each_estimator_plans_its_runs_and_shifts``; a
+       cluster characterisation end to end is not run by any test
+   * - E2
+     - In a cell of two stages the union of both operating points put the first
+       stage's pull-down and the second stage's pull-down into one nmos cluster,
+       although each lies on the transition path of the opposite edge. At
+       sg13g2_xor2_1 A->X (B=0), 0.4112 ns and 0.0768 pF, the cluster sigma read
+       31% to 36% low against Monte Carlo, and per-edge clusters within 4.2%.
+     - high
+     - Each output edge takes, for each device type, the devices that conduct
+       at the operating point after the edge, or those before it where none of
+       that type conducts after. For a cell of one stage this is the union, so
+       sg13g2_inv_8, sg13g2_nor2_2 and sg13g2_o21ai_1 kept their clusters. A
+       cluster run now holds the one transient of its edge, at the same
+       transient count. On sg13g2_mux2_1 the cluster estimator came within the
+       sigma bound at 62 of 120 items, against 23 before. The architecture's
+       "the switching stage's output" is read as every stage whose output
+       switches.
+     - ``cells::clusters::tests::mux2_1_a0_to_x_at_a1_high_s_low``,
+       ``cells::clusters::tests::an_edge_takes_the_devices_that_conduct_after_it_or_else_before``
+   * - E3
+     - The additivity check failed a correct bench: the device sensitivities were
+       one-sided steps at each device's own sigma and the cluster step was at the
+       smaller cluster sigma, so the bend of each device's response entered one
+       side only. sg13g2_mux2_1 missed 19 of 480 items. A run on A0->X (A1=1
+       S=0) at 2.5074 ns and 0.3 pF gave 352.55 ps/V for the cluster and 352.27
+       ps/V for its three devices stepped alone at the cluster sigma, against
+       378.7 ps/V at their own sigma.
+     - medium
+     - Each member is stepped alone by its cluster's sigma at the tested points,
+       and the check compares the cluster with the sum of those steps. The limit
+       is unchanged. sg13g2_mux2_1 now misses 2 of 480 items, both of the
+       literal cluster of all six nmos at the slowest point, where devices of
+       both stages interact; they stand in signoff/pending. The planted fault is
+       caught as before.
+     - ``estimate::study::tests::additivity_of_a_whole_cluster_passes_and_of_half_of_it_fails``,
+       ``sigma_checks::nor2_2_cluster_additivity`` under signoff; pending row
+       ``plan:study:additivity:sg13g2_mux2_1``
+   * - E4
+     - The tail verdicts ignored the floor: the per-cell claim had none, and at
+       the tail point a design error below the floor could still give "held".
+       The floor also took the cluster rows.
+     - medium
+     - Held only when the sensitivity error reaches 10^1.5 times the larger of
+       the design's error and the floor, not held only when the design's error
+       lies above the floor, otherwise not resolved. The study runs the
+       sensitivity and design runs at half the step at every tested point, and
+       each floor comes from the Monte Carlo, sensitivity and design values
+       alone.
+     - ``estimate::study::tests::tail_verdicts_at_their_limits``
+   * - E5
+     - Two run-count claims had verdicts fixed by construction: (2n + 1) / (n + 1)
+       is below two for every n, and the ratio to Monte Carlo followed the
+       bench's 200 samples.
+     - low
+     - The run overhead is reported as a figure without a verdict, and the
+       ratio to Monte Carlo is judged against the survey's 4000 samples, with
+       the ratio to 200 given beside it.
+     - ``estimate::study::tests::the_design_meets_monte_carlo_on_a_quadratic_response``
+

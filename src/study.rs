@@ -343,7 +343,7 @@ pub fn markdown(report: &StudyReport) -> Result<String> {
 
     if let Some(tail) = &report.tail {
         writeln!(out, "\n## Tail point\n")?;
-        writeln!(out, "{} {} at {}, {} samples. Quantiles are deviations from each one's own nominal run, in ps; the floor is the largest change of any of them when every run is repeated at half its step.\n", tail.cell, tail.arc, point_text(tail.point), tail.samples)?;
+        writeln!(out, "{} {} at {}, {} samples. Quantiles are deviations from each one's own nominal run, in ps. The floor is the largest change of the Monte Carlo, sensitivity or design value when its runs are repeated at half their step.\n", tail.cell, tail.arc, point_text(tail.point), tail.samples)?;
         writeln!(out, "| kind | quantile | estimator | value | at half the step | error | floor |")?;
         writeln!(out, "|---|---|---|---|---|---|---|")?;
         for item in &tail.items {
