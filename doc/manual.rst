@@ -14,10 +14,10 @@ arc of every input and for a conditional arc of every side state of an input tha
 has more than one. Local variation is modelled as a threshold shift on every
 transistor, sized by the kit's mismatch data. The written sigma comes from one of
 three estimators, chosen with ``--estimator``: per-device sensitivities, which are
-the default, a step of the nmos and the pmos device cluster of each arc, or a
-statistical design of experiments. The estimator runs on a grid that is refined
-where the sigma bends. Its tables are checked against a fixed-seed Monte Carlo
-reference at the tested points and against direct runs of the same estimator
+the default, a step of the nmos and the pmos device cluster of each arc and output
+edge, or a statistical design of experiments. The estimator runs on a grid that is
+refined where the sigma bends. Its tables are checked against a fixed-seed Monte
+Carlo reference at the tested points and against direct runs of the same estimator
 between the grid entries. Every table value comes from the bench's ngspice runs.
 Only the header (units, thresholds, slew derate, operating conditions and table
 templates) and the index values of each cell's tables are read from the kit's
@@ -266,12 +266,13 @@ taken from it, and every other transient is simulated (see Result cache).
    * - tested points
      - runs the estimator at the table step and at half of it, and the Monte
        Carlo samples, at every tested point. With the cluster estimator it also
-       runs the sensitivity runs there, for the additivity check.
+       steps each member of the estimator's clusters alone there, for the
+       additivity check.
      - ``jobs/``, ``results/``
    * - check
      - judges the Monte Carlo and half-step checks and, with the cluster
-       estimator, the additivity check, removes the files of a cell that missed,
-       and writes the merged library and the sensitivity tables
+       estimator, the additivity check of its clusters, removes the files of a cell
+       that missed, and writes the merged library and the sensitivity tables
      - ``check.json``, ``lib/CORNER.lib``, ``lib/CORNER/CELL.sens.csv``
    * - paths
      - times every planned chain whose cells were all written, then maps the
@@ -307,8 +308,9 @@ figures of its finished passes.
    * - ``cells.json``
      - for each cell its pins, area, truth table, function, devices with their
        sigma, simulated and default arcs, the clusters of every simulated arc
-       (``clusters``) and the literal clusters (``literal``), kit index and
-       nominal grid, and the kit and bench netlists
+       (``clusters``, a pair for the input rising, transient 0, and a pair for the
+       input falling, transient 1) and the literal clusters (``literal``), kit index
+       and nominal grid, and the kit and bench netlists
    * - ``cells/CELL/``
      - the truth-table deck ``truth.sp`` with its ``.spiceinit``, and
        ``ngspice.out`` and ``ngspice.err`` of its session
@@ -547,27 +549,36 @@ non_unate, and their conditional arcs are positive_unate and negative_unate.
 Clusters
 ~~~~~~~~
 
-Every simulated arc has an nmos and a pmos cluster, which the cluster estimator
-steps (see Estimators). They are traced in ``src/cells/clusters.rs`` from the levels
-of the truth-table session at the two DC operating points of the arc, its input at 0
-and at 1 with the other inputs at its side state.
+Every simulated arc has an nmos and a pmos cluster for each output edge, which the
+cluster estimator steps (see Estimators). They are traced in
+``src/cells/clusters.rs`` from the levels of the truth-table session at the two DC
+operating points of the arc, its input at 0 and at 1 with the other inputs at its
+side state. The input rising ends at the point with the input at 1, and the input
+falling at the point with the input at 0.
 
 A stage output is a net, other than a supply, on a drain or source of at least one
 nmos and at least one pmos. A stage output switches when its level differs between
 the two points, and the arc's output must be one of the switching stage outputs. At
 each point an nmos conducts when its gate is at 1 and a pmos when its gate is at 0.
-The nmos cluster holds every nmos on a path of conducting nmos from a switching
-stage output to VSS, at either point. The pmos cluster likewise holds the pmos on
-such paths to VDD. A path passes through no supply and no other stage output. A
-conducting device that reaches no rail, such as a pmos of a series stack whose
-other pmos is off, is left out. The union of the two points is the same for the
-input rising and falling, so one pair serves both output edges.
+The conducting nmos of a point are those on a path of conducting nmos from a
+switching stage output to VSS, and the conducting pmos likewise those on such paths
+to VDD. A path passes through no supply and no other stage output. A conducting
+device that reaches no rail, such as a pmos of a series stack whose other pmos is
+off, is left out.
 
-In a cell of more than one stage, such as sg13g2_mux2_1 and sg13g2_xor2_1, the
-clusters hold the conducting devices of every stage whose output switches. The
-architecture speaks of the switching stage's output, and this is the bench's
-reading of it. The literal clusters of a cell, which the study also reports, hold
-every nmos and every pmos of the cell.
+For each edge and device type the cluster holds the conducting devices at the point
+after the edge or, where no device of that type conducts there, those at the point
+before it. In a cell of one stage only one type conducts at each point, so both
+edges take the union of the two points and have the same clusters. This holds for
+sg13g2_inv_8, sg13g2_nor2_2, sg13g2_o21ai_1 and sg13g2_a22oi_1. In a cell of more
+than one stage, such as sg13g2_mux2_1 and sg13g2_xor2_1, both types conduct at each
+point. Each edge then keeps the devices of every switching stage that drive its new
+levels and leaves out those that held the old ones. A union of the two points would
+put the pull-down of one stage and that of the next into one nmos cluster, although
+each lies on the path of the opposite edge (Design review, E2). The architecture
+speaks of the switching stage's output, and every stage whose output switches is
+the bench's reading of it. The literal clusters of a cell, which the study also
+reports, hold every nmos and every pmos of the cell and serve both edges.
 
 Each cluster has one threshold sigma, that of a single device with the cluster's
 whole gate area::
@@ -576,7 +587,8 @@ whole gate area::
 
 with A the nmos or pmos mismatch coefficient (see Local variation model). The cells
 stage fails when a gate or a stage output has no level at one of the two points,
-when the arc's output does not switch, or when a cluster is empty.
+when the arc's output does not switch, or when no device of one type conducts at
+either point, which would leave a cluster empty.
 
 .. list-table:: Clusters held by unit tests
    :header-rows: 1
@@ -610,13 +622,18 @@ when the arc's output does not switch, or when a cluster is empty.
      - XN0, XN1, XN2
      - XP2
      -
-   * - sg13g2_mux2_1 A0->X (A1=1 S=0)
-     - XN1, XN2, XN5
-     - XP1, XP2, XP5
+   * - sg13g2_mux2_1 A0->X (A1=1 S=0), input rising
+     - XN1, XN2
+     - XP5
+     -
+   * - sg13g2_mux2_1 A0->X (A1=1 S=0), input falling
+     - XN5
+     - XP1, XP2
      -
 
-sg13g2_inv_8 has one device of each type, so its clusters are single devices and
-its cluster steps are its sensitivity runs.
+Each cluster of a cell of one stage in the table serves both edges, which the tests
+assert. sg13g2_inv_8 has one device of each type, so its clusters are single devices
+and its cluster steps simulate the transients of its sensitivity runs.
 
 Index grids
 ~~~~~~~~~~~
@@ -766,14 +783,16 @@ Simulation engine
 -----------------
 
 A job is one deck and one control program for one simulated arc of one cell. A run
-is one slew, load and set of device shifts of that arc. It is simulated as one or two
-transients, each from its own DC operating point. In the first transient the input
-rises and in the second it falls, and each transient has its own largest step and
-stop time. Probes, nominal runs, full sensitivity runs, half-step runs and Monte
-Carlo samples hold both transients. The sensitivity runs of one output edge, at a
-centre, at an unseen point or at an entry simulated for that edge alone, step each
-device in a run of one transient, the one that gives that edge, and their nominal run
-holds both.
+is one slew, load and set of device shifts of that arc. It is simulated as one or
+two transients, each from its own DC operating point. In the first transient the
+input rises and in the second it falls, and each transient has its own largest step
+and stop time. Probes, nominal runs, full sensitivity and design runs at the table
+step and at half of it, and Monte Carlo samples hold both transients. The
+sensitivity runs of one output edge, at a centre, at an unseen point or at an entry
+simulated for that edge alone, step each device in a run of one transient, the one
+that gives that edge, and their nominal run holds both. A cluster run, and a run
+that steps one member of a cluster alone, always holds the one transient whose
+clusters it steps.
 
 The deck is rendered from ``templates/arc.sp``. It contains the title line,
 ``.lib cornerMOSlv.lib CORNER``, the bench copy of the subcircuit, ``.temp`` with
@@ -1144,7 +1163,7 @@ the study compares these predictions with the simulated samples.
    * - ``cluster``
      - 3
      - sqrt(G_N squared + G_P squared), with G_c the change of D when every
-       device of cluster c is shifted by sigma_c
+       device of cluster c of the edge is shifted by sigma_c
    * - ``cluster_literal``
      - 3
      - the same, with every nmos and every pmos of the cell as the two clusters
@@ -1156,9 +1175,11 @@ the study compares these predictions with the simulated samples.
      - 200
      - sample standard deviation of D over the cell's population
 
-n is the number of devices. The runs a point include the nominal run D(0), and
-each run holds both output edges. An estimated sigma of exactly zero fails, because
-it means that no shift source acted, and so does one that is not finite.
+n is the number of devices. The runs a point include the nominal run D(0). Each run
+holds both output edges, except the cluster runs, which hold one transient each. The
+four cluster runs of a point, the nmos and the pmos cluster for the input rising and
+for the input falling, count as two runs. An estimated sigma of exactly zero fails,
+because it means that no shift source acted, and so does one that is not finite.
 
 Sensitivity
 ~~~~~~~~~~~
@@ -1173,23 +1194,24 @@ sum of g_i z_i.
 Cluster
 ~~~~~~~
 
-The cluster estimator gives the devices of one cluster a common variable, after
-the clustering approach in Section V of the survey, which maps a cell onto an
+The cluster estimator gives the devices of one cluster a common variable, after the
+clustering approach in Section V of the survey, which maps a cell onto an
 inverter-like pair of one nmos and one pmos. A cluster run shifts every device of
-the arc's nmos or pmos cluster (see Clusters) by the cluster's sigma_c, so the
-estimator takes three runs a point whatever the size of the cell. The prediction of
-a sample is D(0) + G_N z_N + G_P z_P. The variable z_c of a cluster is the mean
-shift of its devices, weighted by gate area, divided by sigma_c. Its variance is
-exactly one, because the shift of each device has the variance A squared over its
-area.
+the nmos or pmos cluster of one output edge of the arc (see Clusters) by the
+cluster's sigma_c, in a run of the transient that gives that edge. A point takes the
+nominal run and four runs of one transient, counted as three runs whatever the size
+of the cell. The prediction of a sample is D(0) + G_N z_N + G_P z_P. The variable
+z_c of a cluster is the mean shift of its devices, weighted by gate area, divided by
+sigma_c. Its variance is exactly one, because the shift of each device has the
+variance A squared over its area.
 
 The variant ``cluster_literal`` takes every nmos and every pmos of the cell as the
 two clusters, which is the survey's description read literally. It dilutes the
 switching devices with devices that do not conduct (Design review, R9). The study
 reports it beside the traced clusters, and it writes no library.
 
-The additivity check holds each cluster step against the steps of its devices
-wherever cluster runs are judged (see Cluster additivity).
+The additivity check holds each cluster step against its members, each stepped
+alone by sigma_c, wherever cluster runs are judged (see Cluster additivity).
 
 Design of experiments
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1259,15 +1281,12 @@ the nominal run and the runs of the chosen estimator take their place.
 ``check.json`` records the estimator as ``estimator``, and the diff refuses two
 folders whose estimators differ (see Diff report).
 
-With the cluster estimator the tested points also get the sensitivity runs, and the
-check stage judges the additivity of both clusters, traced and literal, at every
-tested point. A miss stops the characterisation with "cluster additivity failed on
-CELL" and the items that missed. In this build a characterisation with
-``--estimator cluster`` stops at the check stage before that, because the
-additivity check asks for the runs of the literal clusters, which the tested-points
-stage does not plan. A run of sg13g2_inv_8 on 2026-12-21 ended with "every nmos
-cluster stepped at 0.4112032743737405 ns, 0.6146311630158828 pF: no run of the
-output rise edge".
+With the cluster estimator the tested points also get a run for each member of the
+arc's clusters, stepped alone by its cluster's sigma, and the check stage judges the
+additivity of the estimator's own clusters, the traced ones, at every tested point
+(see Cluster additivity). A miss stops the characterisation with "cluster additivity
+failed on CELL" and the items that missed. No characterisation with ``--estimator
+cluster`` is reported in this manual.
 
 The baseline state and CI are characterised with the sensitivity estimator. The
 figures of each estimator, and a characterisation of the CI sample with the design
@@ -1278,8 +1297,9 @@ Transients a point
 
 Each point costs the following transients, for an estimator of r runs besides its
 nominal run: n for the sensitivity estimator, 2 for the cluster estimator and 2n for
-the design of experiments. A probe, a nominal run, a half-step run and a Monte Carlo
-sample are two transients each.
+the design of experiments. The r runs of a point are 2r transients, two in each run
+or, for the cluster estimator, four runs of one transient. A probe, a nominal run and
+a Monte Carlo sample are two transients each.
 
 .. list-table::
    :header-rows: 1
@@ -1300,7 +1320,8 @@ sample are two transients each.
    * - tested point
      - 404 + 4r, the nominal run and the r runs at the table step and at half the
        step, and 200 Monte Carlo samples, with a probe only where the point is a
-       grid entry. The cluster estimator adds 2n for the sensitivity runs.
+       grid entry. The cluster estimator adds one transient for each member of
+       the clusters of each edge, 4 for sg13g2_inv_8.
 
 A point that several needs reach simulates each transient once. A centre that a
 split turns into an entry keeps its probe and runs, and a tested point on a grid
@@ -1365,9 +1386,10 @@ list is kept once.
 
 Every tested point gets the estimator's runs at the table step, the same at half
 the step, and the 200 samples of the cell's population at half the step. Each of
-these runs holds both transients, so every sample serves all four kinds. With the
-cluster estimator every tested point also gets the sensitivity runs at the table
-step.
+these runs holds both transients, except the cluster runs, so every sample serves
+all four kinds. With the cluster estimator every tested point also gets a run of one
+transient at the table step for each member of the clusters of each edge, stepped
+alone by its cluster's sigma.
 
 The inside, fastest and slowest points follow from the kit index alone. The
 last-interval and worst unseen points follow from the sigma grid and the gate.
@@ -1501,16 +1523,21 @@ Cluster additivity
 ~~~~~~~~~~~~~~~~~~
 
 A cluster run must move every device of its cluster. The additivity check holds the
-sensitivity of a cluster against the sum of the sensitivities of its devices, both
-per volt of gate shift. For cluster c and device i, with G_c and g_i the changes of
-D in the cluster run and in the device's sensitivity run at the table step::
+sensitivity of a cluster against the sum of the sensitivities of its members, each
+stepped alone by the cluster's sigma, both per volt of gate shift. For cluster c of
+one output edge and its member i, with G_c the change of D in the cluster run and
+h_i the change of D when device i alone is shifted by sigma_c, both at the table
+step and in the transient of that edge::
 
-   |G_c / sigma_c - S_c| <= max(0.05 |S_c|, 5 ps/V),   S_c = sum over i in c of g_i / sigma_i
+   |G_c / sigma_c - S_c| <= max(0.05 |S_c|, 5 ps/V),   S_c = sum over i in c of h_i / sigma_c
 
-The floor of 5 ps/V is 0.05 ps for a step of 10 mV. The check covers the nmos and
-the pmos cluster, traced and literal, for every kind, at every tested point of
-every simulated arc, so each point gives 16 items. A value that is not a number
-fails (``judge_additivity`` and ``additivity_items`` in
+Both sides take the same step on every device. They differ only by the interaction
+of the members, and not by the bend of each device's response with its step. The
+floor of 5 ps/V is 0.05 ps for a step of 10 mV. The check covers the nmos and the
+pmos cluster for every kind at every tested point of every simulated arc. The study
+judges the traced and the literal clusters, 16 items a point, and a
+characterisation the clusters of its estimator, 8 items a point. A value that is
+not a number fails (``judge_additivity`` and ``additivity_items`` in
 ``src/estimate/study.rs``).
 
 The check runs in a characterisation with the cluster estimator (see Liberty
@@ -1738,9 +1765,10 @@ sg13g2_o21ai_1 is not in the CI sample, so these tests are how CI judges conditi
 arcs. The unseen-point test needs no Monte Carlo and took about 2 minutes on 2 cores
 under signoff on 2026-12-20, against about 4 for the Monte Carlo test. A miss fails
 a test with "sigma check failed on CELL", and a miss of the additivity test with
-"cluster additivity failed on CELL". Run as it is on 2026-12-21, the additivity test
-passed all 32 items. For A->Y (B=0) ``cell_rise`` the pmos cluster (XP0 XP1) gave
-868.02 ps/V against 868.64 ps/V summed over its devices, with a limit of 43.43
+"cluster additivity failed on CELL". The study of the CI sample judged the same 32
+items at the inside point of sg13g2_nor2_2, and every one passed (see Estimator
+study). For A->Y (B=0) ``cell_rise`` the pmos cluster (XP0 XP1) gave 868.02 ps/V
+against 867.54 ps/V summed over its devices stepped alone, with a limit of 43.38
 ps/V.
 
 The verdict fault runs the unit test
@@ -2895,11 +2923,11 @@ project root.
 
 ``study`` prints, for each cell and estimator, the runs a point and in all, the
 items within the sigma bound, the median and largest error and the largest tail
-error, and then the folder of its report. It exits with an error when the run
-folder lacks ``grid.json`` or ``cells.json``, when a rebuilt cell differs from the
-run's, when the tail point is asked for and the run holds no sg13g2_nor2_2, when a
-run fails, and after writing its report when a cluster misses its additivity check.
-Its jobs hold at most 400 runs.
+error, and then the folder of its report. It exits with an error when the run folder
+lacks ``grid.json`` or ``cells.json``, when the devices or arcs of a rebuilt cell
+differ from the run's, when the tail point is asked for and the run holds no
+sg13g2_nor2_2, when a run fails, and after writing its report when a cluster misses
+its additivity check. Its jobs hold at most 400 runs.
 
 ``paths`` times the chains and maps the merged library of a state that has already
 been characterised, such as a run made with ``--no-paths``. It plans the chains
