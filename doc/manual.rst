@@ -1920,20 +1920,22 @@ Estimator study
 ---------------
 
 ``lavfwatch study STATE`` compares every estimator with Monte Carlo on a state that
-has been characterised. It reads ``grid.json`` and ``cells.json`` of the run folder
-``build/runs/STATE/`` and takes the folder's lock, so it cannot run beside a
-characterisation of the same state. It builds each cell again, with truth-table
-sessions of its own, and fails when the devices, their sigma or the arcs differ
-from those of ``cells.json``. It studies every cell of ``grid.json``, or those given
-with ``--cells``.
+has been characterised. It reads ``grid.json`` of the run folder
+``build/runs/STATE/``, and of its ``cells.json`` only the devices and arcs, and it
+takes the folder's lock, so it cannot run beside a characterisation of the same
+state. It builds each cell again, with truth-table sessions of its own, and fails
+when the devices, their sigma or the arcs differ from those of ``cells.json``. It
+studies every cell of ``grid.json``, or those given with ``--cells``.
 
 At every tested point of every simulated arc the study runs all four estimators
 (sensitivity, cluster, cluster_literal and doe) at the table step, the sensitivity
-runs at half the step and the 200 Monte Carlo samples. The characterisation has
-simulated most of these runs, so the cache answers them, and the study simulates
-mainly the cluster and design runs. It removes an earlier ``study/`` folder first,
-writes ``study/study.json`` with every item and ``study/study.md`` with the tables
-below, and prints one line for each cell and estimator.
+and design runs at half the step, each member of the traced and the literal clusters
+stepped alone by its cluster's sigma, and the 200 Monte Carlo samples. The
+characterisation has simulated most of these runs, so the cache answers them, and
+the study simulates mainly the cluster, member and design runs. It removes an
+earlier ``study/`` folder first, writes ``study/study.json`` with every item and
+``study/study.md`` with the tables below, and prints one line for each cell and
+estimator.
 
 .. list-table::
    :header-rows: 1
@@ -1953,6 +1955,9 @@ below, and prints one line for each cell and estimator.
        step)\| over the samples that lie beyond two Monte Carlo sigma of the Monte
        Carlo mean. The prediction is the estimator's (see Estimators) from its runs
        at the table step, and each value is taken from its own nominal run.
+   * - tail floor
+     - for the sensitivity and design items, the change of the tail error when
+       the estimator's runs are repeated at half the step (``tail_floor_ps``)
    * - mean shift, skewness
      - of the Monte Carlo samples against the nominal run at half the step, and of
        the design's surface over the same samples against its nominal run
@@ -1982,9 +1987,10 @@ normal distribution, of Monte Carlo and of each estimator's predictions. Each
 quantile is a deviation from its own nominal run and is interpolated linearly
 between the order statistics at (N - 1) p. The error of an estimator is its distance
 from Monte Carlo at the coarser step. The numerical floor of a kind and quantile is
-the largest change of any of the five values when the step is halved. A claim whose
-two errors, of the sensitivity estimator and of the design, both lie below the
-floor is reported as not resolved.
+the largest change of the Monte Carlo, sensitivity or design value when the step is
+halved, which are the values that the tail claim compares. The cluster values are
+reported beside them and take no part in the floor. Each quantile gets a verdict of
+the tail claim by the rule below, with this floor.
 
 ``--no-tail-point`` leaves the tail point out. Without it the study fails on a run
 folder that does not hold sg13g2_nor2_2. CI leaves the tail point out.
@@ -1992,40 +1998,49 @@ folder that does not hold sg13g2_nor2_2. CI leaves the tail point out.
 The survey's claims
 ~~~~~~~~~~~~~~~~~~~
 
-The study sets its figures beside four claims of the survey, with the rules below.
+The study sets its figures beside four claims of the survey. Three are judged by the
+rules below, and the run overhead is reported as a figure.
 
 .. list-table::
    :header-rows: 1
    :widths: 36 64
 
    * - claim
-     - held when
+     - rule
    * - the cluster method within 12% of Monte Carlo (Section V)
-     - the largest relative error of the cluster estimator, and separately of the
-       literal variant, over every tested point and kind is at most 12%
+     - held when the largest relative error of the cluster estimator, and
+       separately of the literal variant, over every tested point and kind is at
+       most 12%
    * - the statistical DoE about two orders of magnitude better than sensitivity
        analysis in the tail response (Section VI)
-     - the largest tail error of the sensitivity estimator is at least 10^1.5
-       (31.6) times that of the design, the ratio nearer 100 than 10 on a log
-       scale. At the tail point the same ratio is taken of the quantile errors,
-       kind by kind and quantile by quantile.
+     - held only when the largest tail error of the sensitivity estimator is at
+       least 10^1.5 (31.6) times the larger of the design's tail error and the
+       floor, the ratio nearer 100 than 10 on a log scale. It does not hold when the
+       design's error lies above the floor and the ratio is not reached, and is
+       otherwise not resolved. The floor of a cell is the largest tail floor of its
+       sensitivity and design items. At the tail point the same rule is applied to
+       the quantile errors, kind by kind and quantile by quantile, with the floor of
+       the kind and quantile.
    * - the statistical DoE twice the overhead of sensitivity analysis (Section VI)
-     - the design's runs a point are at most twice those of the sensitivity
-       estimator. Both counts include the nominal run, 2n + 1 against n + 1,
-       where the survey sets 2n + 1 against n, so the rule always holds.
+     - a figure, not judged: the design's runs a point over those of the
+       sensitivity estimator. Both counts include the nominal run, and (2n + 1) /
+       (n + 1) lies below two for every n, so a verdict would be fixed by
+       construction.
    * - the statistical DoE 10 times fewer runs than Monte Carlo for a complex cell
        and 100 times fewer for a simple one (Section VI)
-     - 200 over the design's runs a point reaches 10, or 100 for a simple cell.
-       A simple cell has at most four devices, as the four-transistor gates of
-       Section IV (Monte Carlo Simulation). The ratio to 4000 samples, the count
-       of the survey's Figure 1, is reported beside it.
+     - held when 4000 over the design's runs a point reaches 10, or 100 for a
+       simple cell. 4000 samples is the Monte Carlo of the survey's Figure 1, and
+       the ratio to this study's 200 samples is given beside it. A simple cell has
+       at most four devices, as the four-transistor gates of Section IV (Monte
+       Carlo Simulation).
 
 Results
 ~~~~~~~
 
 The study was run on 2026-12-21 on the three run folders below, on the 8-core
-machine of the Budget section. Each study took every run of its characterisation
-from the cache.
+machine of the Budget section, with builds of commit bda0a4c or later. The commits
+3933354 and ccc38de change none of its figures. Each study took every run of its
+characterisation from the cache.
 
 .. list-table:: Studies of 2026-12-21
    :header-rows: 1
@@ -2037,16 +2052,15 @@ from the cache.
    * - the CI sample
      - ``characterize states/baseline.toml --cells sg13g2_inv_8 sg13g2_nor2_2``
        with commit 5b14258, every transient from the cache of the CI run of
-       commit b631002, then ``study states/baseline.toml`` with commit 5b14258
-     - 682, and 16,024 for the tail point in 19.4 minutes on 3 workers
+       commit b631002, then ``study states/baseline.toml``
+     - 40 of sg13g2_inv_8 and 264 of sg13g2_nor2_2, with the 16,012 of the tail
+       point and every other transient from the cache
    * - sg13g2_o21ai_1
      - its run of commit b631002 (see Release run), then ``study --no-tail-point``
-       with commit 5b14258
-     - 590, with 8,440 from the cache
+     - 806, with 9,048 from the cache
    * - sg13g2_mux2_1
      - its run of commit b631002 (see Release run), then ``study --no-tail-point``
-       with commit 5b14258
-     - 1,680, with 13,992 from the cache
+     - 2,380, with 15,652 from the cache
 
 .. list-table:: Estimators against Monte Carlo at every tested point, errors in ps
    :header-rows: 1
@@ -2182,11 +2196,11 @@ from the cache.
      - cluster
      - 3
      - 90
-     - 23 of 120
-     - 2.816
-     - 19.321
-     - 70.8%
-     - 97.211
+     - 62 of 120
+     - 0.368
+     - 13.371
+     - 80.6%
+     - 82.271
    * - sg13g2_mux2_1
      - cluster_literal
      - 3
@@ -2217,8 +2231,9 @@ estimator. Its largest error was 0.180 ps (sg13g2_o21ai_1 B1->Y (A1=1 A2=0)
 ``cell_fall`` at 2.3681 ns and 0.25303 pF). The sensitivity estimator was within the
 bound at every tested point as well, but its relative errors reach 22.3%, which the
 0.3 ps floor of the bound covers. The traced clusters were outside the bound at 3,
-24 and 97 items of the three cells with more than two devices, and the literal
-clusters at 18, 63 and 99.
+24 and 58 items of the three cells with more than two devices, and the literal
+clusters at 18, 63 and 99. The largest error of the traced clusters, 13.371 ps, lies
+at sg13g2_mux2_1 S->X (A0=1 A1=0) ``cell_rise`` at 2.5074 ns and 0.001 pF.
 
 At the slowest point of sg13g2_mux2_1, 2.5074 ns and 0.001 pF, the
 ``rise_transition`` sigma of A0->X when A1&!S came closest to its limit in the
@@ -2243,7 +2258,7 @@ estimators fall short of Monte Carlo.
      -
      -
    * - cluster
-     - 0.780
+     - 0.509
      -
      -
    * - cluster_literal
@@ -2256,9 +2271,9 @@ estimators fall short of Monte Carlo.
      - -0.56
 
 The survey's claims came out as follows. A figure is the largest relative error for
-the cluster claims, the ratio of the largest tail errors for the tail claim, the
-ratio of runs a point for the overhead claim and 200 over the design's runs a point
-for the last claim.
+the cluster claims, the ratio of the largest tail errors with the cell's floor for
+the tail claim, the ratio of runs a point for the overhead and 4000 over the
+design's runs a point for the last claim.
 
 .. list-table:: The survey's claims, by cell
    :header-rows: 1
@@ -2273,32 +2288,36 @@ for the last claim.
      - 8.6%, held
      - 19.3%, did not hold
      - 95.1%, did not hold
-     - 70.8%, did not hold
+     - 80.6%, did not hold
    * - literal clusters within 12%
      - 8.6%, held
      - 42.2%, did not hold
      - 96.3%, did not hold
      - 79.4%, did not hold
    * - DoE two orders of magnitude better in the tail
-     - 9.7, did not hold
-     - 3.1, did not hold
-     - 9.6, did not hold
-     - 3.5, did not hold
+     - 9.7, floor 0.035 ps, did not hold
+     - 3.1, floor 0.016 ps, did not hold
+     - 9.6, floor 0.008 ps, did not hold
+     - 3.5, floor 0.017 ps, did not hold
    * - DoE twice the runs of sensitivity analysis
-     - 1.67, held
-     - 1.80, held
-     - 1.86, held
-     - 1.92, held
-   * - DoE 100 (simple) or 10 (complex) times fewer runs than Monte Carlo
-     - simple, 40, did not hold
-     - simple, 22, did not hold
-     - complex, 15, held
-     - complex, 8, did not hold
-   * - the same against 4000 samples
-     - 800
-     - 444
-     - 308
-     - 160
+     - 1.67, a figure, not judged
+     - 1.80, a figure, not judged
+     - 1.86, a figure, not judged
+     - 1.92, a figure, not judged
+   * - DoE 100 (simple) or 10 (complex) times fewer runs than a Monte Carlo of
+       4000 samples
+     - simple, 800, held
+     - simple, 444, held
+     - complex, 308, held
+     - complex, 160, held
+   * - the same against this study's 200 samples
+     - 40
+     - 22
+     - 15
+     - 8
+
+The design's largest tail error lies above the cell's floor in every cell, so
+each tail claim is resolved.
 
 The tail point was run on the CI sample's folder. Its values are deviations in ps
 from each one's own nominal run, Monte Carlo at half the table step and the
@@ -2360,7 +2379,7 @@ estimators at the table step.
      - 0.0047
      - 0.0034
      - 0.0047
-     - 0.0015
+     - 0.0011
      - held
    * - ``rise_transition``
      - 99.865%
@@ -2378,7 +2397,7 @@ estimators at the table step.
      - 0.2952
      - 0.0830
      - 0.0390
-     - 0.0093
+     - 0.0091
      - did not hold
    * - ``fall_transition``
      - 99.865%
@@ -2387,14 +2406,15 @@ estimators at the table step.
      - 0.2637
      - 0.4762
      - 0.0347
-     - 0.0096
+     - 0.0088
      - did not hold
 
-Every error lies above its floor, so every claim at the tail point is resolved. The
-design of experiments came closest to Monte Carlo at seven of the eight quantiles,
-and the literal clusters at the low ``rise_transition`` quantile. The errors of the
-design were 3.8 to 37 times smaller than those of the sensitivity estimator, and the
-claim held only where the ratio was 37.
+The design's error lies above the floor at every quantile, so every claim at the
+tail point is resolved. The design of experiments came closest to Monte Carlo at
+seven of the eight quantiles, and the literal clusters at the low
+``rise_transition`` quantile. The errors of the design were 3.8 to 37 times smaller
+than those of the sensitivity estimator, and the claim held only where the ratio was
+37.
 
 Additivity
 ~~~~~~~~~~
@@ -2416,64 +2436,50 @@ Additivity
    * - sg13g2_nor2_2
      - 160
      - 160
-     - 0.92
-     - A->Y (B=0) ``fall_transition``, literal nmos cluster, 1.5427 ns, 0.29368 pF
+     - 0.10
+     - A->Y (B=0) ``rise_transition``, pmos cluster (XP0 XP1, traced and
+       literal), 2.5074 ns, 0.001 pF
    * - sg13g2_o21ai_1
      - 304
      - 304
-     - 0.82
-     - A1->Y (A2=0 B1=1) ``fall_transition``, literal nmos cluster, 2.5074 ns,
+     - 0.16
+     - B1->Y (A1=1 A2=0) ``rise_transition``, literal pmos cluster, 0.0186 ns,
        0.001 pF
    * - sg13g2_mux2_1
      - 480
-     - 461
-     - 5.76
-     - A1->X (A0=1 S=1) ``cell_fall``, literal nmos cluster, 2.2366 ns, 0.21341 pF
+     - 478
+     - 1.17
+     - A1->X (A0=1 S=1) ``rise_transition``, literal nmos cluster, 2.5074 ns,
+       0.001 pF
 
-The study of sg13g2_mux2_1 failed its additivity check on 19 of 480 items, every one
-on an nmos cluster. A0->X (A1=1 S=0) ``cell_fall`` at 2.2366 ns and 0.21341 pF, for
-example, gave 107.49 ps/V for the nmos cluster (XN2 XN5 XN1) against 127.97 ps/V
-summed over its devices, with a limit of 6.40 ps/V.
+The study of sg13g2_mux2_1 failed its additivity check on 2 of 480 items. Both are
+of the literal nmos cluster, all six nmos of the cell, at the slowest tested point,
+2.5074 ns and 0.001 pF.
 
-A separate run on the same arc at 2.5074 ns and 0.3 pF stepped each of XN2, XN5 and
-XN1 alone, and the cluster as a whole, at three steps: the cluster's sigma_c of
-7.260 mV, the devices' own sigma of 12.574 mV and 1 mV.
-
-.. list-table:: sg13g2_mux2_1 A0->X (A1=1 S=0) cell_fall at 2.5074 ns and 0.3 pF, ps/V
+.. list-table:: Additivity misses of sg13g2_mux2_1, literal nmos cluster at 2.5074 ns and 0.001 pF, ps/V
    :header-rows: 1
-   :widths: 28 12 12 12 18 18
+   :widths: 40 20 20 20
 
-   * - step
-     - XN2
-     - XN5
-     - XN1
-     - sum of the three
+   * - arc and kind
      - cluster
-   * - sigma_c, 7.260 mV
-     - -10.40
-     - +1666.72
-     - -1304.05
-     - +352.27
-     - +352.55
-   * - own sigma, 12.574 mV
-     - -10.50
-     - +1683.51
-     - -1294.34
-     - +378.67
-     -
-   * - 1 mV
-     - -10.29
-     - +1647.38
-     - -1315.37
-     - +321.72
-     - +321.76
+     - sum of its devices stepped alone
+     - limit
+   * - A0->X (A1=1 S=0) ``rise_transition``
+     - 143.91
+     - 152.40
+     - 7.62
+   * - A1->X (A0=1 S=1) ``rise_transition``
+     - 143.01
+     - 151.89
+     - 7.59
 
-At equal steps the cluster run is additive, within 0.3 ps/V. The miss comes from
-the rule, which takes each device's sensitivity at the device's own sigma while the
-cluster steps by sigma_c. XN5 and XN1, in the two stages, have large sensitivities
-of opposite sign, each of which bends with the step, so their sum moves from 321.7
-ps/V at 1 mV to 378.7 ps/V at the devices' own sigma. The check is not eased. The
-study of sg13g2_mux2_1 fails, and the miss stands in signoff/pending.
+At equal steps the two sides differ only by the interaction of the members, here
+devices of both stages stepped together. Every traced cluster of the cell passed,
+the worst at 0.04 of its limit. The equal steps follow a run on A0->X (A1=1 S=0)
+``cell_fall`` at 2.5074 ns and 0.3 pF, in which a step of XN2, XN5 and XN1 together
+was additive within 0.3 ps/V when each device alone was stepped by the same sigma
+(Design review, E3). The check is not eased, and the miss stands in
+``signoff/pending`` as ``plan:study:additivity:sg13g2_mux2_1``.
 
 Design of experiments as the Liberty estimator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
