@@ -2,7 +2,7 @@
 
 lavfwatch is a characterisation bench for the maintainers of the IHP SG13G2 open PDK. It tells them whether a change to the device models, the ngspice options or a corner moved the timing and the local variation of standard cells, and by how much. Each cell of a sample is simulated in ngspice with the kit's own netlist and models, and an LVF Liberty file is written for every cell and corner.
 
-The sigma tables come from one of three estimators on a grid that is refined where the sigma bends: per-device sensitivities (the default), a step of each arc's nmos and pmos device cluster, or a statistical design of experiments, chosen with `--estimator sensitivity|cluster|doe`. Every characterisation checks the sigma three ways, and a cell that misses any check is left out of the written library.
+The sigma tables come from one of three estimators on a grid that is refined where the sigma bends: per-device sensitivities (the default), a step of the nmos and pmos device clusters of each arc and output edge, or a statistical design of experiments, chosen with `--estimator sensitivity|cluster|doe`. Every characterisation checks the sigma three ways, and a cell that misses any check is left out of the written library.
 
 | check | judged | reference | where |
 |---|---|---|---|
@@ -34,11 +34,11 @@ Its run folder is build/runs/baseline/. It holds the libraries lib/tt/CELL.lib a
 
 CI characterises sg13g2_inv_8 and sg13g2_nor2_2 alone, with `--cells sg13g2_inv_8 sg13g2_nor2_2`, because the other four cells cost more than CI's 60 minutes on 2 cores. report/benchmark.json holds the benchmarks of the runs of the sample cells named in the reference manual, gathered from their run folders by `lavfwatch benchmark`.
 
-The estimator study runs every estimator at the tested points of a characterised state, compares each with Monte Carlo, and sets the results beside the claims of the survey the method follows. It writes build/runs/STATE/study/study.md and study.json, and fails when a cluster step misses the sum of the steps of its devices (the additivity check):
+The estimator study runs every estimator at the tested points of a characterised state, compares each with Monte Carlo, and sets the results beside the claims of the survey the method follows. It writes build/runs/STATE/study/study.md and study.json, and fails when a cluster step misses the sum of the steps of its devices, each stepped alone by the cluster's sigma (the additivity check):
 
     cargo run --release -- study states/baseline.toml
 
-Most of its runs come from the cache of the characterisation. Its tail point, 4000 Monte Carlo samples of sg13g2_nor2_2 at one point, is simulated afresh, and `--no-tail-point` leaves it out (reference manual, Estimator study).
+Most of its runs come from the cache of the characterisation. Its tail point, 4000 Monte Carlo samples of sg13g2_nor2_2 at one point, is simulated by the study alone, and `--no-tail-point` leaves it out (reference manual, Estimator study).
 
 `lavfwatch characterize STATE --sigma-grid FILE` takes the sigma grids and tested points of an earlier run's grid.json as they are, instead of refining its own. `lavfwatch paths STATE` times the paths and the mapping of a finished run, such as one made with `--no-paths`.
 
