@@ -14,10 +14,10 @@ arc of every input and for a conditional arc of every side state of an input tha
 has more than one. Local variation is modelled as a threshold shift on every
 transistor, sized by the kit's mismatch data. The written sigma comes from one of
 three estimators, chosen with ``--estimator``: per-device sensitivities, which are
-the default, a step of the nmos and the pmos device cluster of each arc, or a
-statistical design of experiments. The estimator runs on a grid that is refined
-where the sigma bends. Its tables are checked against a fixed-seed Monte Carlo
-reference at the tested points and against direct runs of the same estimator
+the default, a step of the nmos and the pmos device cluster of each arc and output
+edge, or a statistical design of experiments. The estimator runs on a grid that is
+refined where the sigma bends. Its tables are checked against a fixed-seed Monte
+Carlo reference at the tested points and against direct runs of the same estimator
 between the grid entries. Every table value comes from the bench's ngspice runs.
 Only the header (units, thresholds, slew derate, operating conditions and table
 templates) and the index values of each cell's tables are read from the kit's
@@ -266,12 +266,13 @@ taken from it, and every other transient is simulated (see Result cache).
    * - tested points
      - runs the estimator at the table step and at half of it, and the Monte
        Carlo samples, at every tested point. With the cluster estimator it also
-       runs the sensitivity runs there, for the additivity check.
+       steps each member of the estimator's clusters alone there, for the
+       additivity check.
      - ``jobs/``, ``results/``
    * - check
      - judges the Monte Carlo and half-step checks and, with the cluster
-       estimator, the additivity check, removes the files of a cell that missed,
-       and writes the merged library and the sensitivity tables
+       estimator, the additivity check of its clusters, removes the files of a cell
+       that missed, and writes the merged library and the sensitivity tables
      - ``check.json``, ``lib/CORNER.lib``, ``lib/CORNER/CELL.sens.csv``
    * - paths
      - times every planned chain whose cells were all written, then maps the
@@ -307,8 +308,9 @@ figures of its finished passes.
    * - ``cells.json``
      - for each cell its pins, area, truth table, function, devices with their
        sigma, simulated and default arcs, the clusters of every simulated arc
-       (``clusters``) and the literal clusters (``literal``), kit index and
-       nominal grid, and the kit and bench netlists
+       (``clusters``, a pair for the input rising, transient 0, and a pair for the
+       input falling, transient 1) and the literal clusters (``literal``), kit index
+       and nominal grid, and the kit and bench netlists
    * - ``cells/CELL/``
      - the truth-table deck ``truth.sp`` with its ``.spiceinit``, and
        ``ngspice.out`` and ``ngspice.err`` of its session
@@ -547,27 +549,36 @@ non_unate, and their conditional arcs are positive_unate and negative_unate.
 Clusters
 ~~~~~~~~
 
-Every simulated arc has an nmos and a pmos cluster, which the cluster estimator
-steps (see Estimators). They are traced in ``src/cells/clusters.rs`` from the levels
-of the truth-table session at the two DC operating points of the arc, its input at 0
-and at 1 with the other inputs at its side state.
+Every simulated arc has an nmos and a pmos cluster for each output edge, which the
+cluster estimator steps (see Estimators). They are traced in
+``src/cells/clusters.rs`` from the levels of the truth-table session at the two DC
+operating points of the arc, its input at 0 and at 1 with the other inputs at its
+side state. The input rising ends at the point with the input at 1, and the input
+falling at the point with the input at 0.
 
 A stage output is a net, other than a supply, on a drain or source of at least one
 nmos and at least one pmos. A stage output switches when its level differs between
 the two points, and the arc's output must be one of the switching stage outputs. At
 each point an nmos conducts when its gate is at 1 and a pmos when its gate is at 0.
-The nmos cluster holds every nmos on a path of conducting nmos from a switching
-stage output to VSS, at either point. The pmos cluster likewise holds the pmos on
-such paths to VDD. A path passes through no supply and no other stage output. A
-conducting device that reaches no rail, such as a pmos of a series stack whose
-other pmos is off, is left out. The union of the two points is the same for the
-input rising and falling, so one pair serves both output edges.
+The conducting nmos of a point are those on a path of conducting nmos from a
+switching stage output to VSS, and the conducting pmos likewise those on such paths
+to VDD. A path passes through no supply and no other stage output. A conducting
+device that reaches no rail, such as a pmos of a series stack whose other pmos is
+off, is left out.
 
-In a cell of more than one stage, such as sg13g2_mux2_1 and sg13g2_xor2_1, the
-clusters hold the conducting devices of every stage whose output switches. The
-architecture speaks of the switching stage's output, and this is the bench's
-reading of it. The literal clusters of a cell, which the study also reports, hold
-every nmos and every pmos of the cell.
+For each edge and device type the cluster holds the conducting devices at the point
+after the edge or, where no device of that type conducts there, those at the point
+before it. In a cell of one stage only one type conducts at each point, so both
+edges take the union of the two points and have the same clusters. This holds for
+sg13g2_inv_8, sg13g2_nor2_2, sg13g2_o21ai_1 and sg13g2_a22oi_1. In a cell of more
+than one stage, such as sg13g2_mux2_1 and sg13g2_xor2_1, both types conduct at each
+point. Each edge then keeps the devices of every switching stage that drive its new
+levels and leaves out those that held the old ones. A union of the two points would
+put the pull-down of one stage and that of the next into one nmos cluster, although
+each lies on the path of the opposite edge (Design review, E2). The architecture
+speaks of the switching stage's output, and every stage whose output switches is
+the bench's reading of it. The literal clusters of a cell, which the study also
+reports, hold every nmos and every pmos of the cell and serve both edges.
 
 Each cluster has one threshold sigma, that of a single device with the cluster's
 whole gate area::
@@ -576,7 +587,8 @@ whole gate area::
 
 with A the nmos or pmos mismatch coefficient (see Local variation model). The cells
 stage fails when a gate or a stage output has no level at one of the two points,
-when the arc's output does not switch, or when a cluster is empty.
+when the arc's output does not switch, or when no device of one type conducts at
+either point, which would leave a cluster empty.
 
 .. list-table:: Clusters held by unit tests
    :header-rows: 1
@@ -610,13 +622,18 @@ when the arc's output does not switch, or when a cluster is empty.
      - XN0, XN1, XN2
      - XP2
      -
-   * - sg13g2_mux2_1 A0->X (A1=1 S=0)
-     - XN1, XN2, XN5
-     - XP1, XP2, XP5
+   * - sg13g2_mux2_1 A0->X (A1=1 S=0), input rising
+     - XN1, XN2
+     - XP5
+     -
+   * - sg13g2_mux2_1 A0->X (A1=1 S=0), input falling
+     - XN5
+     - XP1, XP2
      -
 
-sg13g2_inv_8 has one device of each type, so its clusters are single devices and
-its cluster steps are its sensitivity runs.
+Each cluster of a cell of one stage in the table serves both edges, which the tests
+assert. sg13g2_inv_8 has one device of each type, so its clusters are single devices
+and its cluster steps simulate the transients of its sensitivity runs.
 
 Index grids
 ~~~~~~~~~~~
@@ -766,14 +783,16 @@ Simulation engine
 -----------------
 
 A job is one deck and one control program for one simulated arc of one cell. A run
-is one slew, load and set of device shifts of that arc. It is simulated as one or two
-transients, each from its own DC operating point. In the first transient the input
-rises and in the second it falls, and each transient has its own largest step and
-stop time. Probes, nominal runs, full sensitivity runs, half-step runs and Monte
-Carlo samples hold both transients. The sensitivity runs of one output edge, at a
-centre, at an unseen point or at an entry simulated for that edge alone, step each
-device in a run of one transient, the one that gives that edge, and their nominal run
-holds both.
+is one slew, load and set of device shifts of that arc. It is simulated as one or
+two transients, each from its own DC operating point. In the first transient the
+input rises and in the second it falls, and each transient has its own largest step
+and stop time. Probes, nominal runs, full sensitivity and design runs at the table
+step and at half of it, and Monte Carlo samples hold both transients. The
+sensitivity runs of one output edge, at a centre, at an unseen point or at an entry
+simulated for that edge alone, step each device in a run of one transient, the one
+that gives that edge, and their nominal run holds both. A cluster run, and a run
+that steps one member of a cluster alone, always holds the one transient whose
+clusters it steps.
 
 The deck is rendered from ``templates/arc.sp``. It contains the title line,
 ``.lib cornerMOSlv.lib CORNER``, the bench copy of the subcircuit, ``.temp`` with
@@ -1144,7 +1163,7 @@ the study compares these predictions with the simulated samples.
    * - ``cluster``
      - 3
      - sqrt(G_N squared + G_P squared), with G_c the change of D when every
-       device of cluster c is shifted by sigma_c
+       device of cluster c of the edge is shifted by sigma_c
    * - ``cluster_literal``
      - 3
      - the same, with every nmos and every pmos of the cell as the two clusters
@@ -1156,9 +1175,11 @@ the study compares these predictions with the simulated samples.
      - 200
      - sample standard deviation of D over the cell's population
 
-n is the number of devices. The runs a point include the nominal run D(0), and
-each run holds both output edges. An estimated sigma of exactly zero fails, because
-it means that no shift source acted, and so does one that is not finite.
+n is the number of devices. The runs a point include the nominal run D(0). Each run
+holds both output edges, except the cluster runs, which hold one transient each. The
+four cluster runs of a point, the nmos and the pmos cluster for the input rising and
+for the input falling, count as two runs. An estimated sigma of exactly zero fails,
+because it means that no shift source acted, and so does one that is not finite.
 
 Sensitivity
 ~~~~~~~~~~~
@@ -1173,23 +1194,24 @@ sum of g_i z_i.
 Cluster
 ~~~~~~~
 
-The cluster estimator gives the devices of one cluster a common variable, after
-the clustering approach in Section V of the survey, which maps a cell onto an
+The cluster estimator gives the devices of one cluster a common variable, after the
+clustering approach in Section V of the survey, which maps a cell onto an
 inverter-like pair of one nmos and one pmos. A cluster run shifts every device of
-the arc's nmos or pmos cluster (see Clusters) by the cluster's sigma_c, so the
-estimator takes three runs a point whatever the size of the cell. The prediction of
-a sample is D(0) + G_N z_N + G_P z_P. The variable z_c of a cluster is the mean
-shift of its devices, weighted by gate area, divided by sigma_c. Its variance is
-exactly one, because the shift of each device has the variance A squared over its
-area.
+the nmos or pmos cluster of one output edge of the arc (see Clusters) by the
+cluster's sigma_c, in a run of the transient that gives that edge. A point takes the
+nominal run and four runs of one transient, counted as three runs whatever the size
+of the cell. The prediction of a sample is D(0) + G_N z_N + G_P z_P. The variable
+z_c of a cluster is the mean shift of its devices, weighted by gate area, divided by
+sigma_c. Its variance is exactly one, because the shift of each device has the
+variance A squared over its area.
 
 The variant ``cluster_literal`` takes every nmos and every pmos of the cell as the
 two clusters, which is the survey's description read literally. It dilutes the
 switching devices with devices that do not conduct (Design review, R9). The study
 reports it beside the traced clusters, and it writes no library.
 
-The additivity check holds each cluster step against the steps of its devices
-wherever cluster runs are judged (see Cluster additivity).
+The additivity check holds each cluster step against its members, each stepped
+alone by sigma_c, wherever cluster runs are judged (see Cluster additivity).
 
 Design of experiments
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1259,15 +1281,12 @@ the nominal run and the runs of the chosen estimator take their place.
 ``check.json`` records the estimator as ``estimator``, and the diff refuses two
 folders whose estimators differ (see Diff report).
 
-With the cluster estimator the tested points also get the sensitivity runs, and the
-check stage judges the additivity of both clusters, traced and literal, at every
-tested point. A miss stops the characterisation with "cluster additivity failed on
-CELL" and the items that missed. In this build a characterisation with
-``--estimator cluster`` stops at the check stage before that, because the
-additivity check asks for the runs of the literal clusters, which the tested-points
-stage does not plan. A run of sg13g2_inv_8 on 2026-12-21 ended with "every nmos
-cluster stepped at 0.4112032743737405 ns, 0.6146311630158828 pF: no run of the
-output rise edge".
+With the cluster estimator the tested points also get a run for each member of the
+arc's clusters, stepped alone by its cluster's sigma, and the check stage judges the
+additivity of the estimator's own clusters, the traced ones, at every tested point
+(see Cluster additivity). A miss stops the characterisation with "cluster additivity
+failed on CELL" and the items that missed. No characterisation with ``--estimator
+cluster`` is reported in this manual.
 
 The baseline state and CI are characterised with the sensitivity estimator. The
 figures of each estimator, and a characterisation of the CI sample with the design
@@ -1278,8 +1297,9 @@ Transients a point
 
 Each point costs the following transients, for an estimator of r runs besides its
 nominal run: n for the sensitivity estimator, 2 for the cluster estimator and 2n for
-the design of experiments. A probe, a nominal run, a half-step run and a Monte Carlo
-sample are two transients each.
+the design of experiments. The r runs of a point are 2r transients, two in each run
+or, for the cluster estimator, four runs of one transient. A probe, a nominal run and
+a Monte Carlo sample are two transients each.
 
 .. list-table::
    :header-rows: 1
@@ -1300,7 +1320,8 @@ sample are two transients each.
    * - tested point
      - 404 + 4r, the nominal run and the r runs at the table step and at half the
        step, and 200 Monte Carlo samples, with a probe only where the point is a
-       grid entry. The cluster estimator adds 2n for the sensitivity runs.
+       grid entry. The cluster estimator adds one transient for each member of
+       the clusters of each edge, 4 for sg13g2_inv_8.
 
 A point that several needs reach simulates each transient once. A centre that a
 split turns into an entry keeps its probe and runs, and a tested point on a grid
@@ -1365,9 +1386,10 @@ list is kept once.
 
 Every tested point gets the estimator's runs at the table step, the same at half
 the step, and the 200 samples of the cell's population at half the step. Each of
-these runs holds both transients, so every sample serves all four kinds. With the
-cluster estimator every tested point also gets the sensitivity runs at the table
-step.
+these runs holds both transients, except the cluster runs, so every sample serves
+all four kinds. With the cluster estimator every tested point also gets a run of one
+transient at the table step for each member of the clusters of each edge, stepped
+alone by its cluster's sigma.
 
 The inside, fastest and slowest points follow from the kit index alone. The
 last-interval and worst unseen points follow from the sigma grid and the gate.
@@ -1501,16 +1523,21 @@ Cluster additivity
 ~~~~~~~~~~~~~~~~~~
 
 A cluster run must move every device of its cluster. The additivity check holds the
-sensitivity of a cluster against the sum of the sensitivities of its devices, both
-per volt of gate shift. For cluster c and device i, with G_c and g_i the changes of
-D in the cluster run and in the device's sensitivity run at the table step::
+sensitivity of a cluster against the sum of the sensitivities of its members, each
+stepped alone by the cluster's sigma, both per volt of gate shift. For cluster c of
+one output edge and its member i, with G_c the change of D in the cluster run and
+h_i the change of D when device i alone is shifted by sigma_c, both at the table
+step and in the transient of that edge::
 
-   |G_c / sigma_c - S_c| <= max(0.05 |S_c|, 5 ps/V),   S_c = sum over i in c of g_i / sigma_i
+   |G_c / sigma_c - S_c| <= max(0.05 |S_c|, 5 ps/V),   S_c = sum over i in c of h_i / sigma_c
 
-The floor of 5 ps/V is 0.05 ps for a step of 10 mV. The check covers the nmos and
-the pmos cluster, traced and literal, for every kind, at every tested point of
-every simulated arc, so each point gives 16 items. A value that is not a number
-fails (``judge_additivity`` and ``additivity_items`` in
+Both sides take the same step on every device. They differ only by the interaction
+of the members, and not by the bend of each device's response with its step. The
+floor of 5 ps/V is 0.05 ps for a step of 10 mV. The check covers the nmos and the
+pmos cluster for every kind at every tested point of every simulated arc. The study
+judges the traced and the literal clusters, 16 items a point, and a
+characterisation the clusters of its estimator, 8 items a point. A value that is
+not a number fails (``judge_additivity`` and ``additivity_items`` in
 ``src/estimate/study.rs``).
 
 The check runs in a characterisation with the cluster estimator (see Liberty
@@ -1738,9 +1765,10 @@ sg13g2_o21ai_1 is not in the CI sample, so these tests are how CI judges conditi
 arcs. The unseen-point test needs no Monte Carlo and took about 2 minutes on 2 cores
 under signoff on 2026-12-20, against about 4 for the Monte Carlo test. A miss fails
 a test with "sigma check failed on CELL", and a miss of the additivity test with
-"cluster additivity failed on CELL". Run as it is on 2026-12-21, the additivity test
-passed all 32 items. For A->Y (B=0) ``cell_rise`` the pmos cluster (XP0 XP1) gave
-868.02 ps/V against 868.64 ps/V summed over its devices, with a limit of 43.43
+"cluster additivity failed on CELL". The study of the CI sample judged the same 32
+items at the inside point of sg13g2_nor2_2, and every one passed (see Estimator
+study). For A->Y (B=0) ``cell_rise`` the pmos cluster (XP0 XP1) gave 868.02 ps/V
+against 867.54 ps/V summed over its devices stepped alone, with a limit of 43.38
 ps/V.
 
 The verdict fault runs the unit test
@@ -1892,20 +1920,22 @@ Estimator study
 ---------------
 
 ``lavfwatch study STATE`` compares every estimator with Monte Carlo on a state that
-has been characterised. It reads ``grid.json`` and ``cells.json`` of the run folder
-``build/runs/STATE/`` and takes the folder's lock, so it cannot run beside a
-characterisation of the same state. It builds each cell again, with truth-table
-sessions of its own, and fails when the devices, their sigma or the arcs differ
-from those of ``cells.json``. It studies every cell of ``grid.json``, or those given
-with ``--cells``.
+has been characterised. It reads ``grid.json`` of the run folder
+``build/runs/STATE/``, and of its ``cells.json`` only the devices and arcs, and it
+takes the folder's lock, so it cannot run beside a characterisation of the same
+state. It builds each cell again, with truth-table sessions of its own, and fails
+when the devices, their sigma or the arcs differ from those of ``cells.json``. It
+studies every cell of ``grid.json``, or those given with ``--cells``.
 
 At every tested point of every simulated arc the study runs all four estimators
 (sensitivity, cluster, cluster_literal and doe) at the table step, the sensitivity
-runs at half the step and the 200 Monte Carlo samples. The characterisation has
-simulated most of these runs, so the cache answers them, and the study simulates
-mainly the cluster and design runs. It removes an earlier ``study/`` folder first,
-writes ``study/study.json`` with every item and ``study/study.md`` with the tables
-below, and prints one line for each cell and estimator.
+and design runs at half the step, each member of the traced and the literal clusters
+stepped alone by its cluster's sigma, and the 200 Monte Carlo samples. The
+characterisation has simulated most of these runs, so the cache answers them, and
+the study simulates mainly the cluster, member and design runs. It removes an
+earlier ``study/`` folder first, writes ``study/study.json`` with every item and
+``study/study.md`` with the tables below, and prints one line for each cell and
+estimator.
 
 .. list-table::
    :header-rows: 1
@@ -1925,6 +1955,9 @@ below, and prints one line for each cell and estimator.
        step)\| over the samples that lie beyond two Monte Carlo sigma of the Monte
        Carlo mean. The prediction is the estimator's (see Estimators) from its runs
        at the table step, and each value is taken from its own nominal run.
+   * - tail floor
+     - for the sensitivity and design items, the change of the tail error when
+       the estimator's runs are repeated at half the step (``tail_floor_ps``)
    * - mean shift, skewness
      - of the Monte Carlo samples against the nominal run at half the step, and of
        the design's surface over the same samples against its nominal run
@@ -1954,9 +1987,10 @@ normal distribution, of Monte Carlo and of each estimator's predictions. Each
 quantile is a deviation from its own nominal run and is interpolated linearly
 between the order statistics at (N - 1) p. The error of an estimator is its distance
 from Monte Carlo at the coarser step. The numerical floor of a kind and quantile is
-the largest change of any of the five values when the step is halved. A claim whose
-two errors, of the sensitivity estimator and of the design, both lie below the
-floor is reported as not resolved.
+the largest change of the Monte Carlo, sensitivity or design value when the step is
+halved, which are the values that the tail claim compares. The cluster values are
+reported beside them and take no part in the floor. Each quantile gets a verdict of
+the tail claim by the rule below, with this floor.
 
 ``--no-tail-point`` leaves the tail point out. Without it the study fails on a run
 folder that does not hold sg13g2_nor2_2. CI leaves the tail point out.
@@ -1964,40 +1998,49 @@ folder that does not hold sg13g2_nor2_2. CI leaves the tail point out.
 The survey's claims
 ~~~~~~~~~~~~~~~~~~~
 
-The study sets its figures beside four claims of the survey, with the rules below.
+The study sets its figures beside four claims of the survey. Three are judged by the
+rules below, and the run overhead is reported as a figure.
 
 .. list-table::
    :header-rows: 1
    :widths: 36 64
 
    * - claim
-     - held when
+     - rule
    * - the cluster method within 12% of Monte Carlo (Section V)
-     - the largest relative error of the cluster estimator, and separately of the
-       literal variant, over every tested point and kind is at most 12%
+     - held when the largest relative error of the cluster estimator, and
+       separately of the literal variant, over every tested point and kind is at
+       most 12%
    * - the statistical DoE about two orders of magnitude better than sensitivity
        analysis in the tail response (Section VI)
-     - the largest tail error of the sensitivity estimator is at least 10^1.5
-       (31.6) times that of the design, the ratio nearer 100 than 10 on a log
-       scale. At the tail point the same ratio is taken of the quantile errors,
-       kind by kind and quantile by quantile.
+     - held only when the largest tail error of the sensitivity estimator is at
+       least 10^1.5 (31.6) times the larger of the design's tail error and the
+       floor, the ratio nearer 100 than 10 on a log scale. It does not hold when the
+       design's error lies above the floor and the ratio is not reached, and is
+       otherwise not resolved. The floor of a cell is the largest tail floor of its
+       sensitivity and design items. At the tail point the same rule is applied to
+       the quantile errors, kind by kind and quantile by quantile, with the floor of
+       the kind and quantile.
    * - the statistical DoE twice the overhead of sensitivity analysis (Section VI)
-     - the design's runs a point are at most twice those of the sensitivity
-       estimator. Both counts include the nominal run, 2n + 1 against n + 1,
-       where the survey sets 2n + 1 against n, so the rule always holds.
+     - a figure, not judged: the design's runs a point over those of the
+       sensitivity estimator. Both counts include the nominal run, and (2n + 1) /
+       (n + 1) lies below two for every n, so a verdict would be fixed by
+       construction.
    * - the statistical DoE 10 times fewer runs than Monte Carlo for a complex cell
        and 100 times fewer for a simple one (Section VI)
-     - 200 over the design's runs a point reaches 10, or 100 for a simple cell.
-       A simple cell has at most four devices, as the four-transistor gates of
-       Section IV (Monte Carlo Simulation). The ratio to 4000 samples, the count
-       of the survey's Figure 1, is reported beside it.
+     - held when 4000 over the design's runs a point reaches 10, or 100 for a
+       simple cell. 4000 samples is the Monte Carlo of the survey's Figure 1, and
+       the ratio to this study's 200 samples is given beside it. A simple cell has
+       at most four devices, as the four-transistor gates of Section IV (Monte
+       Carlo Simulation).
 
 Results
 ~~~~~~~
 
 The study was run on 2026-12-21 on the three run folders below, on the 8-core
-machine of the Budget section. Each study took every run of its characterisation
-from the cache.
+machine of the Budget section, with builds of commit bda0a4c or later. The commits
+3933354 and ccc38de change none of its figures. Each study took every run of its
+characterisation from the cache.
 
 .. list-table:: Studies of 2026-12-21
    :header-rows: 1
@@ -2009,16 +2052,15 @@ from the cache.
    * - the CI sample
      - ``characterize states/baseline.toml --cells sg13g2_inv_8 sg13g2_nor2_2``
        with commit 5b14258, every transient from the cache of the CI run of
-       commit b631002, then ``study states/baseline.toml`` with commit 5b14258
-     - 682, and 16,024 for the tail point in 19.4 minutes on 3 workers
+       commit b631002, then ``study states/baseline.toml``
+     - 40 of sg13g2_inv_8 and 264 of sg13g2_nor2_2, with the 16,012 of the tail
+       point and every other transient from the cache
    * - sg13g2_o21ai_1
      - its run of commit b631002 (see Release run), then ``study --no-tail-point``
-       with commit 5b14258
-     - 590, with 8,440 from the cache
+     - 806, with 9,048 from the cache
    * - sg13g2_mux2_1
      - its run of commit b631002 (see Release run), then ``study --no-tail-point``
-       with commit 5b14258
-     - 1,680, with 13,992 from the cache
+     - 2,380, with 15,652 from the cache
 
 .. list-table:: Estimators against Monte Carlo at every tested point, errors in ps
    :header-rows: 1
@@ -2154,11 +2196,11 @@ from the cache.
      - cluster
      - 3
      - 90
-     - 23 of 120
-     - 2.816
-     - 19.321
-     - 70.8%
-     - 97.211
+     - 62 of 120
+     - 0.368
+     - 13.371
+     - 80.6%
+     - 82.271
    * - sg13g2_mux2_1
      - cluster_literal
      - 3
@@ -2189,8 +2231,9 @@ estimator. Its largest error was 0.180 ps (sg13g2_o21ai_1 B1->Y (A1=1 A2=0)
 ``cell_fall`` at 2.3681 ns and 0.25303 pF). The sensitivity estimator was within the
 bound at every tested point as well, but its relative errors reach 22.3%, which the
 0.3 ps floor of the bound covers. The traced clusters were outside the bound at 3,
-24 and 97 items of the three cells with more than two devices, and the literal
-clusters at 18, 63 and 99.
+24 and 58 items of the three cells with more than two devices, and the literal
+clusters at 18, 63 and 99. The largest error of the traced clusters, 13.371 ps, lies
+at sg13g2_mux2_1 S->X (A0=1 A1=0) ``cell_rise`` at 2.5074 ns and 0.001 pF.
 
 At the slowest point of sg13g2_mux2_1, 2.5074 ns and 0.001 pF, the
 ``rise_transition`` sigma of A0->X when A1&!S came closest to its limit in the
@@ -2215,7 +2258,7 @@ estimators fall short of Monte Carlo.
      -
      -
    * - cluster
-     - 0.780
+     - 0.509
      -
      -
    * - cluster_literal
@@ -2228,9 +2271,9 @@ estimators fall short of Monte Carlo.
      - -0.56
 
 The survey's claims came out as follows. A figure is the largest relative error for
-the cluster claims, the ratio of the largest tail errors for the tail claim, the
-ratio of runs a point for the overhead claim and 200 over the design's runs a point
-for the last claim.
+the cluster claims, the ratio of the largest tail errors with the cell's floor for
+the tail claim, the ratio of runs a point for the overhead and 4000 over the
+design's runs a point for the last claim.
 
 .. list-table:: The survey's claims, by cell
    :header-rows: 1
@@ -2245,32 +2288,36 @@ for the last claim.
      - 8.6%, held
      - 19.3%, did not hold
      - 95.1%, did not hold
-     - 70.8%, did not hold
+     - 80.6%, did not hold
    * - literal clusters within 12%
      - 8.6%, held
      - 42.2%, did not hold
      - 96.3%, did not hold
      - 79.4%, did not hold
    * - DoE two orders of magnitude better in the tail
-     - 9.7, did not hold
-     - 3.1, did not hold
-     - 9.6, did not hold
-     - 3.5, did not hold
+     - 9.7, floor 0.035 ps, did not hold
+     - 3.1, floor 0.016 ps, did not hold
+     - 9.6, floor 0.008 ps, did not hold
+     - 3.5, floor 0.017 ps, did not hold
    * - DoE twice the runs of sensitivity analysis
-     - 1.67, held
-     - 1.80, held
-     - 1.86, held
-     - 1.92, held
-   * - DoE 100 (simple) or 10 (complex) times fewer runs than Monte Carlo
-     - simple, 40, did not hold
-     - simple, 22, did not hold
-     - complex, 15, held
-     - complex, 8, did not hold
-   * - the same against 4000 samples
-     - 800
-     - 444
-     - 308
-     - 160
+     - 1.67, a figure, not judged
+     - 1.80, a figure, not judged
+     - 1.86, a figure, not judged
+     - 1.92, a figure, not judged
+   * - DoE 100 (simple) or 10 (complex) times fewer runs than a Monte Carlo of
+       4000 samples
+     - simple, 800, held
+     - simple, 444, held
+     - complex, 308, held
+     - complex, 160, held
+   * - the same against this study's 200 samples
+     - 40
+     - 22
+     - 15
+     - 8
+
+The design's largest tail error lies above the cell's floor in every cell, so
+each tail claim is resolved.
 
 The tail point was run on the CI sample's folder. Its values are deviations in ps
 from each one's own nominal run, Monte Carlo at half the table step and the
@@ -2332,7 +2379,7 @@ estimators at the table step.
      - 0.0047
      - 0.0034
      - 0.0047
-     - 0.0015
+     - 0.0011
      - held
    * - ``rise_transition``
      - 99.865%
@@ -2350,7 +2397,7 @@ estimators at the table step.
      - 0.2952
      - 0.0830
      - 0.0390
-     - 0.0093
+     - 0.0091
      - did not hold
    * - ``fall_transition``
      - 99.865%
@@ -2359,14 +2406,15 @@ estimators at the table step.
      - 0.2637
      - 0.4762
      - 0.0347
-     - 0.0096
+     - 0.0088
      - did not hold
 
-Every error lies above its floor, so every claim at the tail point is resolved. The
-design of experiments came closest to Monte Carlo at seven of the eight quantiles,
-and the literal clusters at the low ``rise_transition`` quantile. The errors of the
-design were 3.8 to 37 times smaller than those of the sensitivity estimator, and the
-claim held only where the ratio was 37.
+The design's error lies above the floor at every quantile, so every claim at the
+tail point is resolved. The design of experiments came closest to Monte Carlo at
+seven of the eight quantiles, and the literal clusters at the low
+``rise_transition`` quantile. The errors of the design were 3.8 to 37 times smaller
+than those of the sensitivity estimator, and the claim held only where the ratio was
+37.
 
 Additivity
 ~~~~~~~~~~
@@ -2388,64 +2436,50 @@ Additivity
    * - sg13g2_nor2_2
      - 160
      - 160
-     - 0.92
-     - A->Y (B=0) ``fall_transition``, literal nmos cluster, 1.5427 ns, 0.29368 pF
+     - 0.10
+     - A->Y (B=0) ``rise_transition``, pmos cluster (XP0 XP1, traced and
+       literal), 2.5074 ns, 0.001 pF
    * - sg13g2_o21ai_1
      - 304
      - 304
-     - 0.82
-     - A1->Y (A2=0 B1=1) ``fall_transition``, literal nmos cluster, 2.5074 ns,
+     - 0.16
+     - B1->Y (A1=1 A2=0) ``rise_transition``, literal pmos cluster, 0.0186 ns,
        0.001 pF
    * - sg13g2_mux2_1
      - 480
-     - 461
-     - 5.76
-     - A1->X (A0=1 S=1) ``cell_fall``, literal nmos cluster, 2.2366 ns, 0.21341 pF
+     - 478
+     - 1.17
+     - A1->X (A0=1 S=1) ``rise_transition``, literal nmos cluster, 2.5074 ns,
+       0.001 pF
 
-The study of sg13g2_mux2_1 failed its additivity check on 19 of 480 items, every one
-on an nmos cluster. A0->X (A1=1 S=0) ``cell_fall`` at 2.2366 ns and 0.21341 pF, for
-example, gave 107.49 ps/V for the nmos cluster (XN2 XN5 XN1) against 127.97 ps/V
-summed over its devices, with a limit of 6.40 ps/V.
+The study of sg13g2_mux2_1 failed its additivity check on 2 of 480 items. Both are
+of the literal nmos cluster, all six nmos of the cell, at the slowest tested point,
+2.5074 ns and 0.001 pF.
 
-A separate run on the same arc at 2.5074 ns and 0.3 pF stepped each of XN2, XN5 and
-XN1 alone, and the cluster as a whole, at three steps: the cluster's sigma_c of
-7.260 mV, the devices' own sigma of 12.574 mV and 1 mV.
-
-.. list-table:: sg13g2_mux2_1 A0->X (A1=1 S=0) cell_fall at 2.5074 ns and 0.3 pF, ps/V
+.. list-table:: Additivity misses of sg13g2_mux2_1, literal nmos cluster at 2.5074 ns and 0.001 pF, ps/V
    :header-rows: 1
-   :widths: 28 12 12 12 18 18
+   :widths: 40 20 20 20
 
-   * - step
-     - XN2
-     - XN5
-     - XN1
-     - sum of the three
+   * - arc and kind
      - cluster
-   * - sigma_c, 7.260 mV
-     - -10.40
-     - +1666.72
-     - -1304.05
-     - +352.27
-     - +352.55
-   * - own sigma, 12.574 mV
-     - -10.50
-     - +1683.51
-     - -1294.34
-     - +378.67
-     -
-   * - 1 mV
-     - -10.29
-     - +1647.38
-     - -1315.37
-     - +321.72
-     - +321.76
+     - sum of its devices stepped alone
+     - limit
+   * - A0->X (A1=1 S=0) ``rise_transition``
+     - 143.91
+     - 152.40
+     - 7.62
+   * - A1->X (A0=1 S=1) ``rise_transition``
+     - 143.01
+     - 151.89
+     - 7.59
 
-At equal steps the cluster run is additive, within 0.3 ps/V. The miss comes from
-the rule, which takes each device's sensitivity at the device's own sigma while the
-cluster steps by sigma_c. XN5 and XN1, in the two stages, have large sensitivities
-of opposite sign, each of which bends with the step, so their sum moves from 321.7
-ps/V at 1 mV to 378.7 ps/V at the devices' own sigma. The check is not eased. The
-study of sg13g2_mux2_1 fails, and the miss stands in signoff/pending.
+At equal steps the two sides differ only by the interaction of the members, here
+devices of both stages stepped together. Every traced cluster of the cell passed,
+the worst at 0.04 of its limit. The equal steps follow a run on A0->X (A1=1 S=0)
+``cell_fall`` at 2.5074 ns and 0.3 pF, in which a step of XN2, XN5 and XN1 together
+was additive within 0.3 ps/V when each device alone was stepped by the same sigma
+(Design review, E3). The check is not eased, and the miss stands in
+``signoff/pending`` as ``plan:study:additivity:sg13g2_mux2_1``.
 
 Design of experiments as the Liberty estimator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2895,11 +2929,11 @@ project root.
 
 ``study`` prints, for each cell and estimator, the runs a point and in all, the
 items within the sigma bound, the median and largest error and the largest tail
-error, and then the folder of its report. It exits with an error when the run
-folder lacks ``grid.json`` or ``cells.json``, when a rebuilt cell differs from the
-run's, when the tail point is asked for and the run holds no sg13g2_nor2_2, when a
-run fails, and after writing its report when a cluster misses its additivity check.
-Its jobs hold at most 400 runs.
+error, and then the folder of its report. It exits with an error when the run folder
+lacks ``grid.json`` or ``cells.json``, when the devices or arcs of a rebuilt cell
+differ from the run's, when the tail point is asked for and the run holds no
+sg13g2_nor2_2, when a run fails, and after writing its report when a cluster misses
+its additivity check. Its jobs hold at most 400 runs.
 
 ``paths`` times the chains and maps the merged library of a state that has already
 been characterised, such as a run made with ``--no-paths``. It plans the chains
