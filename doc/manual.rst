@@ -1285,8 +1285,13 @@ With the cluster estimator the tested points also get a run for each member of t
 arc's clusters, stepped alone by its cluster's sigma, and the check stage judges the
 additivity of the estimator's own clusters, the traced ones, at every tested point
 (see Cluster additivity). A miss stops the characterisation with "cluster additivity
-failed on CELL" and the items that missed. No characterisation with ``--estimator
-cluster`` is reported in this manual.
+failed on CELL" and the items that missed. The CI sample characterised with
+``--estimator cluster --no-paths`` (build ccc38de, 2026-12-21) passed every
+additivity item. sg13g2_inv_8 passed every gate, and sg13g2_nor2_2 missed the
+Monte Carlo gate at 2 of 40 items, both B->Y (A=0) cell_rise at 2.2366 ns (9.961 ps
+against 12.197 ps at 0.28750 pF, error 2.236 ps against a limit of 1.830 ps), so
+that run left the cell out and failed, as the cluster rows of the study below lead
+one to expect.
 
 The baseline state and CI are characterised with the sensitivity estimator. The
 figures of each estimator, and a characterisation of the CI sample with the design
