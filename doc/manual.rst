@@ -2694,9 +2694,11 @@ The run of commit 4533576, on the same 2 cores while the side-by-side runs held 
 other six, took 2,552 s without the job-split characterisation.
 
 ``.ci/run`` now also runs the estimator study of the CI sample, with
-``--no-tail-point``, right after signoff. The study of the CI sample on 2026-12-21
-gives the transients it simulates (see Estimator study), and no CI run with the
-study has been timed on 2 cores.
+``--no-tail-point``, right after signoff, and signoff plants eight faults. The run of
+commit efbb6bd on a fresh clone, on 2 cores (``taskset -c 5,6``) with an empty
+``HOME`` on 2026-12-21, while studies and builds held most of the other six cores,
+took 3,125 s and ended with ``SIGNOFF PASS``. Its eight planted faults took 1,023 s
+of that, against 549 s for seven on the quiet machine above.
 
 The regression job of the architecture's Regressions section is projected from these
 runs. A state on sg13g2_inv_8 and sg13g2_nor2_2 costs the after states of both
