@@ -2695,10 +2695,12 @@ other six, took 2,552 s without the job-split characterisation.
 
 ``.ci/run`` now also runs the estimator study of the CI sample, with
 ``--no-tail-point``, right after signoff, and signoff plants eight faults. The run of
-commit efbb6bd on a fresh clone, on 2 cores (``taskset -c 5,6``) with an empty
-``HOME`` on 2026-12-21, while studies and builds held most of the other six cores,
-took 3,125 s and ended with ``SIGNOFF PASS``. Its eight planted faults took 1,023 s
-of that, against 549 s for seven on the quiet machine above.
+commit df7c231 on a fresh clone, on 2 cores (``taskset -c 0,1``) with an empty
+``HOME`` on 2026-12-21, with nothing else running on the machine, took 3,237 s and
+ended with ``SIGNOFF PASS``. Its eight planted faults took 1,042 s of that, against
+549 s for seven in the run of 44865f2. The run of commit efbb6bd on cores 5 and 6,
+while studies and builds held most of the other six, took 3,125 s, so the longer
+time is not the load of the machine.
 
 The regression job of the architecture's Regressions section is projected from these
 runs. A state on sg13g2_inv_8 and sg13g2_nor2_2 costs the after states of both
