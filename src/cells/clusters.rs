@@ -182,6 +182,11 @@ pub fn trace(
     points: [(&str, &Levels); 2],
 ) -> Result<(Vec<usize>, Vec<usize>)> {
     let found = trace_points(cell, devices, output, points)?;
+    union_of(cell, &found, points)
+}
+
+/// The union of both points of a trace, which must hold both device types.
+fn union_of(cell: &str, found: &[[Vec<usize>; 2]; 2], points: [(&str, &Levels); 2]) -> Result<(Vec<usize>, Vec<usize>)> {
     let union = |kind: usize| found[0][kind].iter().chain(&found[1][kind]).copied().collect::<BTreeSet<usize>>();
     let (nmos, pmos) = (union(0), union(1));
     for (name, found) in [("nmos", &nmos), ("pmos", &pmos)] {
@@ -245,9 +250,9 @@ pub fn arc_clusters(
         Ok((vector_text(inputs, row), at))
     };
     let (low, high) = (point(low)?, point(high)?);
-    // the union must hold both types, as a cell of one stage shows
-    trace(cell, devices, &arc.output, [(&low.0, low.1), (&high.0, high.1)]).with_context(context)?;
-    let found = trace_points(cell, devices, &arc.output, [(&low.0, low.1), (&high.0, high.1)]).with_context(context)?;
+    let points = [(low.0.as_str(), low.1), (high.0.as_str(), high.1)];
+    let found = trace_points(cell, devices, &arc.output, points).with_context(context)?;
+    union_of(cell, &found, points).with_context(context)?;
 
     // the rising input ends at the high point, the falling one at the low point
     let mut by_transient = Vec::new();

@@ -5,7 +5,7 @@ use nalgebra::DMatrix;
 
 use crate::cells::{Cell, DeviceKind};
 use crate::estimate::design::{Design, Surface};
-use crate::estimate::{arc_label, steps, transient_of, KINDS};
+use crate::estimate::{place, steps, transient_of, KINDS};
 use crate::simulate::job::{OutputEdge, Purpose};
 use crate::simulate::plan::{clusters_of, ns, Estimator, Planner, Point, Store};
 
@@ -128,11 +128,6 @@ pub fn cluster_weights(cell: &Cell, members: &[usize], sigma: f64) -> Result<Vec
 /// The literal clusters of a cell: every nmos and every pmos device.
 pub fn literal_members(cell: &Cell, kind: DeviceKind) -> Vec<usize> {
     (0..cell.devices.len()).filter(|device| cell.devices[*device].kind == kind).collect()
-}
-
-fn place(cell: &Cell, point: &Point, purpose: Purpose) -> String {
-    let arc = cell.arcs.get(point.arc).map(arc_label).unwrap_or_else(|| format!("arc {}", point.arc));
-    format!("{} arc {}, {}", cell.name, arc, purpose.describe(point.slew, point.load))
 }
 
 /// Delay and transition of one output edge from one run, ns, in the order of `edge.kinds()`.

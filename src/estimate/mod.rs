@@ -109,12 +109,12 @@ pub struct PointSensitivity {
     pub sigma: [f64; 4],
 }
 
-fn place(cell: &Cell, point: &Point, purpose: Purpose) -> String {
+pub(crate) fn place(cell: &Cell, point: &Point, purpose: Purpose) -> String {
     let arc = cell.arcs.get(point.arc).map(arc_label).unwrap_or_else(|| format!("arc {}", point.arc));
     format!("{} arc {}, {}", cell.name, arc, purpose.describe(point.slew, point.load))
 }
 
-fn kinds(store: &Store, cell: &Cell, point: &Point, purpose: Purpose) -> Result<[f64; 4]> {
+pub(crate) fn kinds(store: &Store, cell: &Cell, point: &Point, purpose: Purpose) -> Result<[f64; 4]> {
     let values = store.values(point, purpose).with_context(|| format!("{}: no run", place(cell, point, purpose)))?;
     let mut out = [0.0; 4];
     for (k, kind) in KINDS.iter().enumerate() {

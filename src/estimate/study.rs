@@ -5,9 +5,9 @@ use crate::cells::Cell;
 use crate::estimate::check::bound_ns;
 use crate::estimate::design::Moments;
 use crate::estimate::estimators::{edge_responses, edge_values, sample_shifts, Response};
-use crate::estimate::{arc_label, transient_of, KINDS};
+use crate::estimate::{arc_label, kinds, transient_of, KINDS};
 use crate::simulate::job::{OutputEdge, Purpose};
-use crate::simulate::plan::{clusters_of, ns, Estimator, Point, Store, SAMPLES, TAIL_SAMPLES};
+use crate::simulate::plan::{clusters_of, Estimator, Point, Store, SAMPLES, TAIL_SAMPLES};
 use crate::units::{significant, PS_IN_NS};
 
 /// A cluster's sensitivity may differ from the sum of its devices' by this share of
@@ -223,17 +223,6 @@ pub struct MonteCarloItem {
     pub skewness: f64,
 }
 
-fn run_kinds(store: &Store, cell: &Cell, point: &Point, purpose: Purpose) -> Result<[f64; 4]> {
-    let arc = cell.arcs.get(point.arc).map(arc_label).unwrap_or_else(|| format!("arc {}", point.arc));
-    let place = || format!("{} {}, {}", cell.name, arc, purpose.describe(point.slew, point.load));
-    let values = store.values(point, purpose).with_context(|| format!("{}: no run", place()))?;
-    let mut out = [0.0; 4];
-    for (k, kind) in KINDS.iter().enumerate() {
-        out[k] = ns(values, kind).with_context(place)?;
-    }
-    Ok(out)
-}
-
 /// Each estimator's responses at a point, by estimator and KINDS position.
 fn responses(store: &Store, cell: &Cell, point: &Point, estimators: &[Estimator], half_step: bool) -> Result<Vec<[Response; 4]>> {
     let mut all = Vec::new();
@@ -256,8 +245,8 @@ pub fn point_items(store: &Store, cell: &Cell, point: &Point, population: &[Vec<
     }
     let arc = arc_label(cell.arcs.get(point.arc).with_context(|| format!("{} has no arc {}", cell.name, point.arc))?);
     let shifts = sample_shifts(cell, population)?;
-    let samples = (0..SAMPLES).map(|sample| run_kinds(store, cell, point, Purpose::MonteCarlo { sample })).collect::<Result<Vec<_>>>()?;
-    let nominal_half = run_kinds(store, cell, point, Purpose::Nominal { half_step: true })?;
+    let samples = (0..SAMPLES).map(|sample| kinds(store, cell, point, Purpose::MonteCarlo { sample })).collect::<Result<Vec<_>>>()?;
+    let nominal_half = kinds(store, cell, point, Purpose::Nominal { half_step: true })?;
     let halved = responses(store, cell, point, &TAIL_JUDGED, true)?;
     let responses = responses(store, cell, point, &Estimator::ALL, false)?;
 
@@ -397,8 +386,8 @@ pub fn tail_items(store: &Store, cell: &Cell, point: &Point, population: &[Vec<f
     let coarse = responses(store, cell, point, &Estimator::ALL, false)?;
     let fine = responses(store, cell, point, &Estimator::ALL, true)?;
     let carlo = |finer: bool| -> Result<(Vec<[f64; 4]>, [f64; 4])> {
-        let samples = (0..TAIL_SAMPLES).map(|sample| run_kinds(store, cell, point, Purpose::Tail { sample, finer })).collect::<Result<Vec<_>>>()?;
-        Ok((samples, run_kinds(store, cell, point, Purpose::TailNominal { finer })?))
+        let samples = (0..TAIL_SAMPLES).map(|sample| kinds(store, cell, point, Purpose::Tail { sample, finer })).collect::<Result<Vec<_>>>()?;
+        Ok((samples, kinds(store, cell, point, Purpose::TailNominal { finer })?))
     };
     let (samples, nominal) = carlo(false)?;
     let (finer_samples, finer_nominal) = carlo(true)?;
