@@ -1589,7 +1589,7 @@ delays in ps.
 Timed paths
 ~~~~~~~~~~~
 
-A timed path is a chain of sample cells from ``in`` to ``out``. The three chains
+A timed path is a chain of sample cells from ``in`` to ``out``. The four chains
 are defined in ``src/paths/chain.rs``, and the side inputs of every stage are tied
 so that the stage switches.
 
@@ -1609,6 +1609,15 @@ so that the stage switches.
      - sg13g2_a22oi_1 A1 with A2=1, B1=0 and B2=0, sg13g2_mux2_1 A0 with A1=0 and
        S=0, sg13g2_xor2_1 A with B=0, sg13g2_mux2_1 S with A0=0 and A1=1,
        sg13g2_xor2_1 B with A=1
+   * - ``a22oi_xor2``
+     - sg13g2_a22oi_1 B1 with A1=0, A2=1 and B2=1, sg13g2_xor2_1 A with B=1,
+       sg13g2_a22oi_1 A2 with A1=1, B1=1 and B2=0, sg13g2_xor2_1 B with A=0
+
+The fourth chain times sg13g2_a22oi_1 and sg13g2_xor2_1 without sg13g2_mux2_1, so
+that a run that leaves sg13g2_mux2_1 out still times them. It enters both cells in
+side states that ``complex`` does not use, and it inverts, so its output falls on the
+rising input. The test ``side_inputs_of_the_a22oi_xor2_chain_by_hand`` holds its
+levels against those worked out from Y = !(A1&A2 | B1&B2) and X = A^B.
 
 Each chain is driven by a 0.1 ns input transition and loaded with 0.05 pF. The
 bench writes its Verilog netlist from the stages, and a unit test compares it with
@@ -1634,9 +1643,10 @@ cell lies on no timed chain, and when no cell was written or the mapping did not
 run, because then no path was judged.
 
 The ignored test ``timed_path_on_kit_liberty`` in ``src/paths/chain.rs`` times the
-three chains on the kit's own Liberty, as a probe of OpenSTA's handling of
-conditional arcs. It is not run by ``cargo test``. Its run of 2026-12-20 gave the
-following errors of OpenSTA against ngspice, as a share of the ngspice delay.
+chains on the kit's own Liberty, as a probe of OpenSTA's handling of
+conditional arcs. It is not run by ``cargo test``. Its runs of 2026-12-20 and, for
+``a22oi_xor2``, 2026-12-21 gave the following errors of OpenSTA against ngspice, as
+a share of the ngspice delay.
 
 .. list-table::
    :header-rows: 1
@@ -1654,6 +1664,9 @@ following errors of OpenSTA against ngspice, as a share of the ngspice delay.
    * - ``complex``
      - +1.47%
      - +4.15%
+   * - ``a22oi_xor2``
+     - +4.41%
+     - +3.48%
 
 The kit's own tables miss the 10% bound on the falling edge of ``inv_nor``.
 

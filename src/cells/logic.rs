@@ -554,6 +554,43 @@ mod tests {
                 ("!A1&A2&B1".to_string(), "(A1 == 1'b0 && A2 == 1'b1 && B1 == 1'b1)".to_string()),
             ]
         );
+        // A2 switches Y with A1 high and B1 & B2 low
+        assert_eq!(
+            conditions(&["A1", "A2", "B1", "B2"], &a22oi(), "A2"),
+            [
+                ("A1&!B1&!B2".to_string(), "(A1 == 1'b1 && B1 == 1'b0 && B2 == 1'b0)".to_string()),
+                ("A1&B1&!B2".to_string(), "(A1 == 1'b1 && B1 == 1'b1 && B2 == 1'b0)".to_string()),
+                ("A1&!B1&B2".to_string(), "(A1 == 1'b1 && B1 == 1'b0 && B2 == 1'b1)".to_string()),
+            ]
+        );
+        // B1 switches Y with B2 high and A1 & A2 low
+        assert_eq!(
+            conditions(&["A1", "A2", "B1", "B2"], &a22oi(), "B1"),
+            [
+                ("!A1&!A2&B2".to_string(), "(A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1)".to_string()),
+                ("A1&!A2&B2".to_string(), "(A1 == 1'b1 && A2 == 1'b0 && B2 == 1'b1)".to_string()),
+                ("!A1&A2&B2".to_string(), "(A1 == 1'b0 && A2 == 1'b1 && B2 == 1'b1)".to_string()),
+            ]
+        );
+    }
+
+    #[test]
+    fn when_and_sdf_cond_of_xor2_1() {
+        // X = A ^ B: each input switches X in both states of the other, following it
+        // when the other is low and inverting it when the other is high
+        let (arcs, _) = find_arcs(&names(&["A", "B"]), "X", &xor2());
+        let found: Vec<(String, String, String, Sense)> =
+            arcs.iter().map(|arc| (arc.input.clone(), arc.when(), arc.sdf_cond(), arc.sense)).collect();
+        let by_hand = [
+            ("A", "!B", "(B == 1'b0)", Sense::PositiveUnate),
+            ("A", "B", "(B == 1'b1)", Sense::NegativeUnate),
+            ("B", "!A", "(A == 1'b0)", Sense::PositiveUnate),
+            ("B", "A", "(A == 1'b1)", Sense::NegativeUnate),
+        ];
+        assert_eq!(found.len(), by_hand.len());
+        for (arc, (input, when, sdf_cond, sense)) in found.iter().zip(by_hand) {
+            assert_eq!(arc, &(input.to_string(), when.to_string(), sdf_cond.to_string(), sense));
+        }
     }
 
     #[test]

@@ -35,8 +35,11 @@ const fn stage(cell: &'static str, input: &'static str, tied: &'static [(&'stati
 /// The first runs through both inputs of sg13g2_nor2_2 with its other input low. The
 /// second enters sg13g2_o21ai_1 at B1 and at A1, and the third runs through
 /// sg13g2_a22oi_1, both inputs of sg13g2_mux2_1 and both inputs of sg13g2_xor2_1,
-/// whose side inputs are tied so that every stage switches.
-pub const CHAINS: [Chain; 3] = [
+/// whose side inputs are tied so that every stage switches. The fourth runs through
+/// sg13g2_a22oi_1 and sg13g2_xor2_1 alone, so that they are timed when sg13g2_mux2_1
+/// is left out: a22oi_1 at B1 and at A2 in side states other than the third chain's,
+/// and xor2_1 at A with B high, where it inverts, and at B with A low.
+pub const CHAINS: [Chain; 4] = [
     Chain {
         name: "inv_nor",
         stages: &[
@@ -63,6 +66,15 @@ pub const CHAINS: [Chain; 3] = [
             stage("sg13g2_xor2_1", "A", &[("B", false)], "X", false),
             stage("sg13g2_mux2_1", "S", &[("A0", false), ("A1", true)], "X", false),
             stage("sg13g2_xor2_1", "B", &[("A", true)], "X", true),
+        ],
+    },
+    Chain {
+        name: "a22oi_xor2",
+        stages: &[
+            stage("sg13g2_a22oi_1", "B1", &[("A1", false), ("A2", true), ("B2", true)], "Y", true),
+            stage("sg13g2_xor2_1", "A", &[("B", true)], "X", true),
+            stage("sg13g2_a22oi_1", "A2", &[("A1", true), ("B1", true), ("B2", false)], "Y", true),
+            stage("sg13g2_xor2_1", "B", &[("A", false)], "X", false),
         ],
     },
 ];
@@ -403,7 +415,7 @@ mod tests {
     fn unit_ports() -> BTreeMap<String, Vec<String>> {
         let netlist = Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/chain/ports.spice"));
         let mut ports = BTreeMap::new();
-        for cell in ["sg13g2_inv_8", "sg13g2_nor2_2"] {
+        for cell in ["sg13g2_inv_8", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a22oi_1"] {
             ports.insert(cell.to_string(), kit::read_subckt(netlist, cell).unwrap().ports);
         }
         ports
@@ -502,6 +514,45 @@ mod tests {
         assert!(chain_verilog(&CHAINS[1]).contains("sg13g2_o21ai_1 stage2 (.B1(n1), .A1(1'b1), .A2(1'b0), .Y(n2));"));
         // a22oi_1 and the second xor2_1 stage invert
         assert!(!CHAINS[2].inverts());
+        // both a22oi_1 stages and the first xor2_1 stage invert
+        assert!(CHAINS[3].inverts());
+    }
+
+    /// The side inputs of the chain through sg13g2_a22oi_1 and sg13g2_xor2_1, worked out
+    /// from Y = !(A1&A2 | B1&B2) and X = A^B.
+    /// - a22oi_1 at B1: Y = !B1 needs B2 = 1 and A1&A2 = 0; A1 = 0, A2 = 1.
+    /// - xor2_1 at A with B = 1: X = !A.
+    /// - a22oi_1 at A2: Y = !A2 needs A1 = 1 and B1&B2 = 0; B1 = 1, B2 = 0.
+    /// - xor2_1 at B with A = 0: X = B.
+    #[test]
+    fn side_inputs_of_the_a22oi_xor2_chain_by_hand() {
+        let chain = CHAINS.iter().find(|chain| chain.name == "a22oi_xor2").unwrap();
+        let by_hand: [(&str, &str, &[(&str, bool)], bool); 4] = [
+            ("sg13g2_a22oi_1", "B1", &[("A1", false), ("A2", true), ("B2", true)], true),
+            ("sg13g2_xor2_1", "A", &[("B", true)], true),
+            ("sg13g2_a22oi_1", "A2", &[("A1", true), ("B1", true), ("B2", false)], true),
+            ("sg13g2_xor2_1", "B", &[("A", false)], false),
+        ];
+        assert_eq!(chain.stages.len(), by_hand.len());
+        for (stage, (cell, input, tied, inverts)) in chain.stages.iter().zip(by_hand) {
+            assert_eq!((stage.cell, stage.input, stage.inverts), (cell, input, inverts));
+            assert_eq!(stage.tied, tied, "{} {}", cell, input);
+        }
+        assert_eq!(chain.cells(), ["sg13g2_a22oi_1", "sg13g2_xor2_1"]);
+    }
+
+    /// The ngspice deck of the inverting chain wires the kit's port order and measures
+    /// out falling on the rising input and rising on the falling one.
+    #[test]
+    fn deck_of_the_inverting_chain() {
+        let chain = CHAINS.iter().find(|chain| chain.name == "a22oi_xor2").unwrap();
+        let deck = chain_deck(&unit_state(), chain, &unit_ports(), &read_thresholds(Path::new("header.lib"), HEADER).unwrap()).unwrap();
+        assert_eq!(words_after(&deck, "xstage1 "), ["xstage1", "n1", "vss", "vdd", "in", "vdd", "vdd", "vss", "sg13g2_a22oi_1"]);
+        assert_eq!(words_after(&deck, "xstage2 "), ["xstage2", "n2", "n1", "vdd", "vdd", "vss", "sg13g2_xor2_1"]);
+        assert_eq!(words_after(&deck, "xstage3 "), ["xstage3", "n3", "vdd", "n2", "vdd", "vss", "vdd", "vss", "sg13g2_a22oi_1"]);
+        assert_eq!(words_after(&deck, "xstage4 "), ["xstage4", "out", "vss", "n3", "vdd", "vss", "sg13g2_xor2_1"]);
+        assert!(deck.contains("meas tran delay_rise trig v(in) val=0.6 rise=1 targ v(out) val=0.6 fall=1\n"), "{}", deck);
+        assert!(deck.contains("meas tran delay_fall trig v(in) val=0.6 fall=1 targ v(out) val=0.6 rise=1\n"), "{}", deck);
     }
 
     /// Each stage's side inputs sensitise it, and its sense is the truth table's, on
@@ -540,7 +591,9 @@ mod tests {
         let found = |list: &[&str]| chains_of(&names(list)).iter().map(|chain| chain.name).collect::<Vec<_>>();
         assert_eq!(found(&["sg13g2_nor2_2", "sg13g2_inv_8"]), ["inv_nor"]);
         assert_eq!(found(&["sg13g2_inv_8", "sg13g2_nor2_2", "sg13g2_o21ai_1"]), ["inv_nor", "o21ai"]);
-        assert_eq!(found(&["sg13g2_a22oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1"]), ["complex"]);
+        assert_eq!(found(&["sg13g2_a22oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1"]), ["complex", "a22oi_xor2"]);
+        assert_eq!(found(&["sg13g2_xor2_1", "sg13g2_a22oi_1"]), ["a22oi_xor2"]);
+        assert!(found(&["sg13g2_a22oi_1", "sg13g2_mux2_1"]).is_empty());
         assert!(found(&["sg13g2_inv_8", "sg13g2_o21ai_1"]).is_empty());
         assert!(found(&[]).is_empty());
     }
