@@ -956,8 +956,11 @@ cells.json, check.json, grid.json, ``lib/``, ``report/``, ``results/`` and
 ``jobs/``), so that a run stopped part way leaves no earlier tables beside its own
 state. A grid file given with ``--sigma-grid`` is read before, so it may lie in the
 run folder. ``report/benchmark.json`` gives for each cell the transients taken from
-the cache, and ``lavfwatch benchmark`` refuses a run that took any, because its cost
-is not that of a characterisation. After the first failed job no further job is
+the cache. ``lavfwatch benchmark`` refuses a cell that took some of its transients
+from the cache, because its cost is not that of a characterisation. A cell that took
+every transient from the cache, as the cells of the release run that earlier runs had
+simulated, is left out of the run's entry and named under ``cells_from_cache``, and a
+run whose every cell came from the cache is refused. After the first failed job no further job is
 started, and the error names the cell, the arc with its side state, the job, the run
 and the run folder. A progress bar on standard error counts finished transients. The
 bench sets no time limit, and ngspice's iteration limits bound every run.

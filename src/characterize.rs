@@ -735,17 +735,43 @@ pub fn gather_benchmarks(runs: &[(String, PathBuf)], command: &str, kept: Option
         }
         let cells = value.get("cells").and_then(|cells| cells.as_array()).with_context(|| format!("{} has no cells", path.display()))?;
         // A benchmark written before the cache existed has no cached count and simulated
-        // every run; one written before runs of one transient counts cached runs.
+        // every run; one written before runs of one transient counts cached runs. A cell
+        // whose every transient came from the cache, such as a cell of a release run that
+        // an earlier run simulated, has no cost in this run: it is left out and named. A
+        // cell that took only some of its transients from the cache fails the gathering.
+        let mut simulated = Vec::new();
+        let mut from_cache = Vec::new();
         for cell in cells {
-            for name in ["cached_transients", "cached_runs"] {
-                let cached = match cell.get(name) {
+            let name = cell.get("cell").and_then(|name| name.as_str()).with_context(|| format!("{} gives a cell without a name", path.display()))?;
+            let mut cached = 0;
+            for key in ["cached_transients", "cached_runs"] {
+                cached += match cell.get(key) {
                     None => 0,
-                    Some(count) => count.as_u64().with_context(|| format!("{} gives a cell a {} that is not a count", path.display(), name))?,
+                    Some(count) => count.as_u64().with_context(|| format!("{} gives {} a {} that is not a count", path.display(), name, key))?,
                 };
-                if cached > 0 {
-                    bail!("{} took {} transients or runs from the cache, so its cost is not the cost of a characterisation", path.display(), cached);
-                }
             }
+            let transients = match cell.get("transients") {
+                None => None,
+                Some(count) => Some(count.as_u64().with_context(|| format!("{} gives {} transients that are not a count", path.display(), name))?),
+            };
+            match (cached, transients) {
+                (0, _) => simulated.push(cell.clone()),
+                (_, Some(0)) => from_cache.push(serde_json::Value::String(name.to_string())),
+                (cached, _) => bail!(
+                    "{} took {} transients or runs of {} from the cache, so its cost is not the cost of a characterisation",
+                    path.display(),
+                    cached,
+                    name
+                ),
+            }
+        }
+        if !from_cache.is_empty() {
+            if simulated.is_empty() {
+                bail!("{} took every cell from the cache, so it has no cost to gather", path.display());
+            }
+            let object = value.as_object_mut().with_context(|| format!("{} is not an object", path.display()))?;
+            object.insert("cells".to_string(), serde_json::Value::Array(simulated));
+            object.insert("cells_from_cache".to_string(), serde_json::Value::Array(from_cache));
         }
         if gathered.insert(name.clone(), value).is_some() || name == "generated_by" {
             bail!("run name {} is given twice", name);
@@ -873,9 +899,29 @@ mod tests {
         let done = write("ci", r#"{"stage": "done", "transients": 42, "cells": [{"cell": "sg13g2_inv_8", "cached_runs": 0}]}"#);
         let stopped = write("stopped", r#"{"stage": "unseen points", "transients": 7, "cells": []}"#);
         let garbled = write("garbled", "{ stage");
-        let cached = write("cached", r#"{"stage": "done", "transients": 0, "cells": [{"cell": "sg13g2_inv_8", "cached_transients": 1}]}"#);
-        let cached_runs = write("cached_runs", r#"{"stage": "done", "transients": 0, "cells": [{"cell": "sg13g2_inv_8", "cached_runs": 1}]}"#);
+        let cached = write("cached", r#"{"stage": "done", "transients": 1, "cells": [{"cell": "sg13g2_inv_8", "transients": 1, "cached_transients": 1}]}"#);
+        let cached_runs = write("cached_runs", r#"{"stage": "done", "transients": 1, "cells": [{"cell": "sg13g2_inv_8", "transients": 1, "cached_runs": 1}]}"#);
         assert!(gather_benchmarks(&[("cached_runs".to_string(), cached_runs)], "", None).unwrap_err().to_string().contains("from the cache"));
+        // a cell wholly from the cache is left out and named, in either place of the list
+        for cells in [
+            r#"[{"cell": "sg13g2_inv_8", "transients": 0, "cached_transients": 5}, {"cell": "sg13g2_xor2_1", "transients": 9, "cached_transients": 0}]"#,
+            r#"[{"cell": "sg13g2_xor2_1", "transients": 9, "cached_transients": 0}, {"cell": "sg13g2_inv_8", "transients": 0, "cached_transients": 5}]"#,
+        ] {
+            let mixed = write("mixed", &format!(r#"{{"stage": "done", "transients": 9, "cells": {}}}"#, cells));
+            let value: serde_json::Value = serde_json::from_str(&gather_benchmarks(&[("mixed".to_string(), mixed)], "", None).unwrap()).unwrap();
+            assert_eq!(value["mixed"]["cells"].as_array().unwrap().len(), 1);
+            assert_eq!(value["mixed"]["cells"][0]["cell"], "sg13g2_xor2_1");
+            assert_eq!(value["mixed"]["cells_from_cache"], serde_json::json!(["sg13g2_inv_8"]));
+        }
+        // every cell from the cache, one transient short of it, or a garbled count fails
+        let all = write("all", r#"{"stage": "done", "transients": 0, "cells": [{"cell": "sg13g2_inv_8", "transients": 0, "cached_transients": 5}]}"#);
+        assert!(gather_benchmarks(&[("all".to_string(), all)], "", None).unwrap_err().to_string().contains("every cell"));
+        let part = write("part", r#"{"stage": "done", "transients": 1, "cells": [{"cell": "sg13g2_inv_8", "transients": 1, "cached_transients": 4}, {"cell": "sg13g2_xor2_1", "transients": 9, "cached_transients": 0}]}"#);
+        assert!(gather_benchmarks(&[("part".to_string(), part)], "", None).unwrap_err().to_string().contains("sg13g2_inv_8 from the cache"));
+        let garbled_count = write("garbled_count", r#"{"stage": "done", "transients": 0, "cells": [{"cell": "sg13g2_inv_8", "transients": "none", "cached_transients": 5}]}"#);
+        assert!(gather_benchmarks(&[("garbled_count".to_string(), garbled_count)], "", None).is_err());
+        let unnamed = write("unnamed", r#"{"stage": "done", "transients": 0, "cells": [{"transients": 3, "cached_transients": 0}]}"#);
+        assert!(gather_benchmarks(&[("unnamed".to_string(), unnamed)], "", None).is_err());
         let older = write("older", r#"{"stage": "done", "transients": 42, "cells": [{"cell": "sg13g2_inv_8"}]}"#);
         let no_cells = write("no_cells", r#"{"stage": "done", "transients": 42}"#);
         assert!(gather_benchmarks(&[("cached".to_string(), cached)], "", None).unwrap_err().to_string().contains("from the cache"));
