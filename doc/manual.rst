@@ -30,8 +30,8 @@ Carlo there and, at one point, with 4000 samples, and sets the results beside th
 survey's claims (see Estimator study). The baseline state holds six cells, which
 are characterised with the sensitivity estimator: sg13g2_inv_8, sg13g2_nor2_2,
 sg13g2_o21ai_1, sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_mux2_1. CI characterises
-and studies sg13g2_inv_8 and sg13g2_nor2_2, and the release run characterises all
-six (see Budget). The parts of the design that are not built yet are listed at the
+and studies sg13g2_inv_8 and sg13g2_nor2_2, and the release run characterises and
+studies all six (see Release run). The parts of the design that are not built yet are listed at the
 end of this manual.
 
 
@@ -1728,7 +1728,7 @@ configuration ``signoff/sg13g2.toml`` has kind ``models`` and kit ``ihp-sg13g2``
 includes the locked ``signoff/sg13g2.limits.toml``, names the per-cell libraries of
 the CI sample (sg13g2_inv_8 and sg13g2_nor2_2) at corner tt, and holds the planted
 faults. ``signoff/sg13g2-release.toml`` includes the same limits and names the six
-per-cell libraries of the release run (see Budget). It plants no fault.
+per-cell libraries of the release run (see Release run). It plants no fault.
 
 .. list-table::
    :header-rows: 1
@@ -2058,12 +2058,17 @@ rules below, and the run overhead is reported as a figure.
 Results
 ~~~~~~~
 
-The study was run on 2026-12-21 on the three run folders below, on the 8-core
-machine of the Budget section, with builds of commit bda0a4c or later. The commits
-3933354 and ccc38de change none of its figures. Each study took every run of its
-characterisation from the cache.
+The figures below are those of the study of the release run (see Release run),
+``study states/baseline.toml`` with commit 3984473 on its run folder, with the tail
+point, on 2026-12-21 on the 8-core machine of the Budget section. It simulated
+7,110 transients, all of sg13g2_xor2_1 and sg13g2_a22oi_1, and took the other 59,930
+and the 16,012 of the tail point from the cache, where the three studies of the
+table below had filed them. Those studies ran with builds of commit bda0a4c or later
+on the four other cells, and their figures for those cells are the figures below.
+Each took every run of its characterisation from the cache. The commits 3933354 and
+ccc38de change none of the figures.
 
-.. list-table:: Studies of 2026-12-21
+.. list-table:: Earlier studies of 2026-12-21
    :header-rows: 1
    :widths: 22 50 28
 
@@ -2240,21 +2245,94 @@ characterisation from the cache.
      - 0.104
      - 5.6%
      - 1.610
+   * - sg13g2_xor2_1
+     - sensitivity
+     - 11
+     - 220
+     - 80 of 80
+     - 0.085
+     - 0.606
+     - 7.8%
+     - 6.900
+   * - sg13g2_xor2_1
+     - cluster
+     - 3
+     - 60
+     - 59 of 80
+     - 0.399
+     - 14.154
+     - 78.9%
+     - 65.269
+   * - sg13g2_xor2_1
+     - cluster_literal
+     - 3
+     - 60
+     - 11 of 80
+     - 3.798
+     - 22.320
+     - 80.4%
+     - 106.917
+   * - sg13g2_xor2_1
+     - doe
+     - 21
+     - 420
+     - 80 of 80
+     - 0.012
+     - 0.273
+     - 1.1%
+     - 1.058
+   * - sg13g2_a22oi_1
+     - sensitivity
+     - 9
+     - 369
+     - 164 of 164
+     - 0.059
+     - 0.770
+     - 10.7%
+     - 8.282
+   * - sg13g2_a22oi_1
+     - cluster
+     - 3
+     - 123
+     - 101 of 164
+     - 0.368
+     - 8.411
+     - 71.2%
+     - 68.358
+   * - sg13g2_a22oi_1
+     - cluster_literal
+     - 3
+     - 123
+     - 21 of 164
+     - 1.769
+     - 17.547
+     - 80.3%
+     - 106.162
+   * - sg13g2_a22oi_1
+     - doe
+     - 17
+     - 697
+     - 164 of 164
+     - 0.004
+     - 0.126
+     - 1.1%
+     - 1.163
 
-The four cells have 5, 10, 19 and 30 tested points, so Monte Carlo took 1,000,
-2,000, 3,800 and 6,000 runs at 200 a point. sg13g2_inv_8 has one device of each
+The six cells have 5, 10, 19, 30, 20 and 41 tested points, so Monte Carlo took
+1,000, 2,000, 3,800, 6,000, 4,000 and 8,200 runs at 200 a point. sg13g2_inv_8 has one device of each
 type, so its clusters, traced and literal, are its two devices, and its cluster
 figures equal its sensitivity figures.
 
 The design of experiments was within the sigma bound at every tested point of the
-four cells studied, at 2n + 1 runs a point against n + 1 for the sensitivity
-estimator. Its largest error was 0.180 ps (sg13g2_o21ai_1 B1->Y (A1=1 A2=0)
-``cell_fall`` at 2.3681 ns and 0.25303 pF). The sensitivity estimator was within the
-bound at every tested point as well, but its relative errors reach 22.3%, which the
-0.3 ps floor of the bound covers. The traced clusters were outside the bound at 3,
-24 and 58 items of the three cells with more than two devices, and the literal
-clusters at 18, 63 and 99. The largest error of the traced clusters, 13.371 ps, lies
-at sg13g2_mux2_1 S->X (A0=1 A1=0) ``cell_rise`` at 2.5074 ns and 0.001 pF.
+six cells, at 2n + 1 runs a point against n + 1 for the sensitivity estimator. Its
+largest error was 0.273 ps (sg13g2_xor2_1 B->X (A=1) ``cell_fall`` at 1.9951 ns and
+0.21341 pF). The sensitivity estimator was within the bound at every tested point as
+well, but its relative errors reach 22.3%, which the 0.3 ps floor of the bound
+covers. The traced clusters were outside the bound at 3, 24, 58, 21 and 63 items of
+the five cells with more than two devices, in the order of the table, and the
+literal clusters at 18, 63, 99, 69 and 143. The largest error of the traced
+clusters, 14.154 ps, lies at sg13g2_xor2_1 B->X (A=0) ``cell_fall`` at 2.5074 ns and
+0.001 pF.
 
 At the slowest point of sg13g2_mux2_1, 2.5074 ns and 0.001 pF, the
 ``rise_transition`` sigma of A0->X when A1&!S came closest to its limit in the
@@ -2298,49 +2376,64 @@ design's runs a point for the last claim.
 
 .. list-table:: The survey's claims, by cell
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 13 13 13 13 13 13
 
    * - claim
      - sg13g2_inv_8
      - sg13g2_nor2_2
      - sg13g2_o21ai_1
      - sg13g2_mux2_1
+     - sg13g2_xor2_1
+     - sg13g2_a22oi_1
    * - cluster within 12%
      - 8.6%, held
      - 19.3%, did not hold
      - 95.1%, did not hold
      - 80.6%, did not hold
+     - 78.9%, did not hold
+     - 71.2%, did not hold
    * - literal clusters within 12%
      - 8.6%, held
      - 42.2%, did not hold
      - 96.3%, did not hold
      - 79.4%, did not hold
+     - 80.4%, did not hold
+     - 80.3%, did not hold
    * - DoE two orders of magnitude better in the tail
      - 9.7, floor 0.035 ps, did not hold
      - 3.1, floor 0.016 ps, did not hold
      - 9.6, floor 0.008 ps, did not hold
      - 3.5, floor 0.017 ps, did not hold
+     - 6.5, floor 0.008 ps, did not hold
+     - 7.1, floor 0.011 ps, did not hold
    * - DoE twice the runs of sensitivity analysis
      - 1.67, a figure, not judged
      - 1.80, a figure, not judged
      - 1.86, a figure, not judged
      - 1.92, a figure, not judged
+     - 1.91, a figure, not judged
+     - 1.89, a figure, not judged
    * - DoE 100 (simple) or 10 (complex) times fewer runs than a Monte Carlo of
        4000 samples
      - simple, 800, held
      - simple, 444, held
      - complex, 308, held
      - complex, 160, held
+     - complex, 190, held
+     - complex, 235, held
    * - the same against this study's 200 samples
      - 40
      - 22
      - 15
      - 8
+     - 10
+     - 12
 
 The design's largest tail error lies above the cell's floor in every cell, so
 each tail claim is resolved.
 
-The tail point was run on the CI sample's folder. Its values are deviations in ps
+The tail point was run on the CI sample's folder, and the study of the release run
+took its 16,012 transients from the cache with the same values. Its values are deviations in ps
 from each one's own nominal run, Monte Carlo at half the table step and the
 estimators at the table step.
 
@@ -2472,10 +2565,21 @@ Additivity
      - 1.17
      - A1->X (A0=1 S=1) ``rise_transition``, literal nmos cluster, 2.5074 ns,
        0.001 pF
+   * - sg13g2_xor2_1
+     - 320
+     - 320
+     - 0.14
+     - B->X (A=1) ``rise_transition``, traced pmos cluster, 2.5074 ns, 0.001 pF
+   * - sg13g2_a22oi_1
+     - 656
+     - 656
+     - 0.48
+     - B2->Y (A1=0 A2=1 B1=1) ``rise_transition``, traced pmos cluster, 0.80343
+       ns, 0.031523 pF
 
-The study of sg13g2_mux2_1 failed its additivity check on 2 of 480 items. Both are
-of the literal nmos cluster, all six nmos of the cell, at the slowest tested point,
-2.5074 ns and 0.001 pF.
+Both studies of sg13g2_mux2_1, alone and in the release run, failed the additivity
+check on the same 2 of 480 items. Both are of the literal nmos cluster, all six nmos
+of the cell, at the slowest tested point, 2.5074 ns and 0.001 pF.
 
 .. list-table:: Additivity misses of sg13g2_mux2_1, literal nmos cluster at 2.5074 ns and 0.001 pF, ps/V
    :header-rows: 1
@@ -2536,8 +2640,8 @@ of wall time on 2 workers.
      - 40 of 40 (0.04)
 
 The transients are 1.24 and 1.30 times those of the sensitivity estimator on the
-same cells (see Budget). Which estimator the release run writes is left to the
-release run.
+same cells (see Budget). The release run writes the sensitivity estimate, which
+passed every check on all six cells (see Release run).
 
 
 Budget
@@ -2749,102 +2853,218 @@ Release run
 ~~~~~~~~~~~
 
 The release run characterises the whole sample of the baseline state, the six
-cells, with the timed paths and the mapping, and signoff then judges its libraries.
-Both are run before every release, from the project root::
+cells, with the timed paths and the mapping. signoff then judges its libraries, and
+the estimator study compares the estimators on its folder. All three are run before
+every release, from the project root::
 
    lavfwatch characterize states/baseline.toml
    signoff run signoff/sg13g2-release.toml
+   lavfwatch study states/baseline.toml
 
 The run writes ``build/runs/baseline/`` as every characterisation does (see Stages
 and run folder). It holds the per-cell libraries and sensitivity tables of the
-cells that passed, the merged library, ``grid.json``, ``check.json`` with the three
+cells that passed, the merged library, ``grid.json``, ``check.json`` with the four
 chains and the mapping, and ``report/benchmark.json`` with the transients,
 core-seconds and wall time of every cell. ``signoff/sg13g2-release.toml`` names the
-per-cell libraries of all six cells.
+per-cell libraries of all six cells. A cell that misses a check is left out of the
+libraries and stands in ``signoff/pending`` by name with its measured error.
 
-The release run has not been made with this build. Four of the six cells have runs
-of its engine, and each passed every check. sg13g2_inv_8 and sg13g2_nor2_2 are
-characterised by every CI run. sg13g2_o21ai_1 and sg13g2_mux2_1 were characterised
-alone on 2026-12-21 with commit b631002, the last commit before the estimators. The
-characterisation of the CI sample with commit 5b14258 took every transient from the
-cache of the CI run of commit b631002 (see Estimator study), so the estimators left
-the decks of the sensitivity estimator as they were.
+The release run of this build was made on 2026-12-21 on the 8-core machine of the
+Budget section, with commit 0d35693, ``--jobs 6`` and a build folder of its own. Its
+result cache held the transients of the runs of this engine on the other four cells
+(the runs of sg13g2_inv_8 and sg13g2_nor2_2 in CI and the runs of sg13g2_o21ai_1 and
+sg13g2_mux2_1 of commit b631002), so it simulated sg13g2_xor2_1 and sg13g2_a22oi_1
+and took every transient of the other four from the cache. It took 3,699 s of wall
+time. Every cell passed every check and was written. The run was made again on the
+same folder with commit 3984473, which adds the chain ``a22oi_xor2``. It took every
+transient from the cache, wrote the same per-cell libraries, sensitivity tables and
+merged library byte for byte, and timed the four chains. signoff and the study ran
+on that folder.
 
-.. list-table:: Runs of this build's engine
+.. list-table:: Release run of 2026-12-21, checks by cell
    :header-rows: 1
-   :widths: 16 24 18 14 14 14
+   :widths: 16 26 14 16 12 16
 
    * - cell
-     - run
      - sigma grids
      - Monte Carlo
      - unseen points
      - half step
+     - conditional arcs
    * - sg13g2_inv_8
-     - CI of commit 4533576
      - 18 by 22
      - 20 of 20 (0.62)
      - 510 of 510 (0.48)
      - 20 of 20 (0.12)
+     - none, 1 timing group
    * - sg13g2_nor2_2
-     - side-by-side run of commit 4533576
      - 22 by 25 (A and B)
      - 40 of 40 (0.49)
      - 1,120 of 1,120 (0.46)
      - 40 of 40 (0.07)
+     - none, 2 timing groups
    * - sg13g2_o21ai_1
-     - alone, commit b631002, ``--no-paths --jobs 2``, with the figures of its
-       side-by-side run of commit 4533576
      - 10 by 13 (A1), 17 by 18 (A2), 31 by 32 (B1)
      - 96 of 96 (0.68)
      - 4,988 of 4,988 (0.48)
      - 76 of 76 (0.04)
+     - 3 beside 3 default arcs
+   * - sg13g2_xor2_1
+     - 10 by 13 (A), 19 by 22 (B)
+     - 120 of 120 (0.78)
+     - 2,568 of 2,568 (0.62)
+     - 80 of 80 (0.04)
+     - 4 beside 2 default arcs
+   * - sg13g2_a22oi_1
+     - 21 by 23 (A1), 12 by 17 (A2), 17 by 20 (B1), 22 by 23 (B2)
+     - 244 of 244 (0.65)
+     - 9,104 of 9,104 (0.50)
+     - 164 of 164 (0.04)
+     - 12 beside 4 default arcs
    * - sg13g2_mux2_1
-     - alone, commit b631002, ``--no-paths --jobs 3``
      - 14 by 13 (A0 and A1), 8 by 9 (S)
      - 180 of 180 (0.93)
      - 2,988 of 2,988 (0.50)
      - 120 of 120 (0.02)
+     - 6 beside 3 default arcs
 
 The items pass of those judged, with the worst error as a share of its limit in
-parentheses. The two runs of commit b631002 cost as follows.
+parentheses. The conditional groups of the written sg13g2_xor2_1 and
+sg13g2_a22oi_1 libraries carry the ``when`` and ``sdf_cond`` strings that the tests
+``when_and_sdf_cond_of_xor2_1`` and ``when_and_sdf_cond_of_a22oi_1`` work out by
+hand from each cell's function; a script compared the sixteen groups on
+2026-12-21. Only sg13g2_o21ai_1 B1 reached the 24 added values of an axis, and two
+of its fall pieces, at 1.09 and 1.06 of their threshold, could not split. Its
+unseen points there passed.
 
-.. list-table:: Cost of the runs of commit b631002
+Each cell's cost below is that of a run of this engine that simulated every
+transient of the cell. The release run took the transients of the first four from
+the cache, where CI runs and the runs of commit b631002 had filed the same
+transients. The figures of sg13g2_inv_8 and sg13g2_nor2_2 come from the log of the
+CI run of commit 0d35693 on 2 cores, and the others from
+report/benchmark.json, which holds the release run as ``release_build_0d35693`` with
+its four cells from the cache named under ``cells_from_cache``.
+
+.. list-table:: Cost of each cell, by the run that simulated it
    :header-rows: 1
-   :widths: 20 16 18 18 28
+   :widths: 16 12 12 12 22 26
 
    * - cell
      - transients
      - core-seconds
      - seconds a transient
      - wall time
+     - run
+   * - sg13g2_inv_8
+     - 6,184
+     - 226
+     - 0.0365
+     - 165 s, sharing 2 workers
+     - CI of commit 0d35693
+   * - sg13g2_nor2_2
+     - 17,650
+     - 939
+     - 0.0532
+     - 563 s, sharing 2 workers
+     - CI of commit 0d35693
    * - sg13g2_o21ai_1
      - 63,050
      - 4,015
      - 0.0637
      - 2,166 s on 2 workers
+     - ``o21ai_1_build_b631002``, alone
    * - sg13g2_mux2_1
      - 57,200
      - 11,403
      - 0.199
      - 4,108 s on 3 workers
+     - ``mux2_1_build_b631002``, alone
+   * - sg13g2_xor2_1
+     - 42,568
+     - 6,301
+     - 0.148
+     - 1,605 s, sharing 6 workers
+     - ``release_build_0d35693``
+   * - sg13g2_a22oi_1
+     - 131,150
+     - 12,760
+     - 0.0973
+     - 2,438 s, sharing 6 workers
+     - ``release_build_0d35693``
 
-sg13g2_o21ai_1 took as many transients as in the side-by-side run, at a lower cost
-a transient (see Budget). Under the build before the piece refinement its B1
-fall_transition sigma when A1&A2 missed at two unseen points, where the B1 grid had
-used its 12 added values. In the library of the side-by-side run the table reads
+The six cells together take 317,802 transients and 35,644 core-seconds, about 594
+core-minutes, or some 100 minutes on 6 workers kept busy. sg13g2_xor2_1 and
+sg13g2_a22oi_1 took 0.33 and 0.34 of the core-seconds of their runs with the first
+builds (commits ba9bd91 and 6c05f6a, 19,373 and 37,831 core-seconds), below the
+projection of 0.42 to 0.61 made from the other cells.
+
+.. list-table:: Timed paths of the release run, OpenSTA against ngspice, ns
+   :header-rows: 1
+   :widths: 14 21 21 21 21
+
+   * - chain
+     - rising input, OpenSTA
+     - rising input, ngspice
+     - falling input, OpenSTA
+     - falling input, ngspice
+   * - ``inv_nor``
+     - 0.3456 (+2.79%)
+     - 0.3362
+     - 0.1749 (+0.40%)
+     - 0.1742
+   * - ``o21ai``
+     - 0.5231 (-0.65%)
+     - 0.5265
+     - 0.4078 (+1.08%)
+     - 0.4034
+   * - ``complex``
+     - 0.8150 (+1.75%)
+     - 0.8010
+     - 0.6717 (+0.18%)
+     - 0.6705
+   * - ``a22oi_xor2``
+     - 0.4769 (+0.98%)
+     - 0.4723
+     - 0.6655 (+0.48%)
+     - 0.6623
+
+Every chain lies within its 10% limit on both edges. Yosys mapped
+``tests/cases/map/cmp4.v`` onto the six-cell merged library with ``abc -liberty``
+into 11 sg13g2_inv_8, 15 sg13g2_nor2_2, 5 sg13g2_o21ai_1 and 7 sg13g2_xor2_1, and
+OpenSTA timed it with a worst path of 0.6201 ns. Neither printed any line beside
+its result, which the step would have failed.
+
+``signoff run signoff/sg13g2-release.toml`` on the folder of the repeat, run from a
+clone of commit 3984473 beside ``../shared``, ended with ``SIGNOFF PASS
+sg13g2-release``: lock 1 of 1, liberty 22 of 22, logic 6 of 6, arcs 335 of 335 and
+reference 1 of 1 items passed. The median error against the kit's tables was 4.62%
+over 59,936 entries, sg13g2_inv_8 furthest at 7.63%, against a 25% limit. signoff
+notes that it simulates no ``ocv_sigma`` entry and compares pin capacitances only
+roughly; the sigma is held by the project's own checks above.
+
+sg13g2_mux2_1 is judged again in this run. Under an earlier build its slowest
+tested point missed with the sensitivity estimator, 0.946 ps against a Monte Carlo
+1.256 ps. With this engine the rise_transition sigma of A0->X when A1&!S at 2.5074
+ns and 0.001 pF reads 0.976 ps in the table, a grid entry and so the sensitivity
+estimate itself, 0.280 ps off against a 0.300 ps limit. It is the item of the run
+closest to its limit. The error is that of the linear estimate, so a finer grid
+would not reduce it. The study of the release run finds two estimators within the
+bound at every tested point of the cell, the sensitivity estimator and the design
+of experiments (see Estimator study). The design gives 1.212 ps at that point, with
+a largest error of 0.104 ps over the cell, at 25 runs a point against 13. The
+release run writes the sensitivity estimate, the estimator of every cell of the
+state, because it passes every check. A design-of-experiments run of sg13g2_mux2_1
+has not been made, so its cost is not measured; on the CI sample the design took
+1.24 and 1.30 times the transients of the sensitivity estimator (see Design of
+experiments as the Liberty estimator).
+
+sg13g2_o21ai_1 took as many transients as in the side-by-side run of commit
+4533576, at a lower cost a transient (see Budget). Under the build before the piece
+refinement its B1 fall_transition sigma when A1&A2 missed at two unseen points,
+where the B1 grid had used its 12 added values. In the library of the side-by-side run the table reads
 2.103 ps at 1.8843 ns and 0.14549 pF, where the earlier build's direct sensitivity
 run gave 1.982 ps, and 2.248 ps at 2.2366 ns and 0.16531 pF against 2.099 ps, both
 within their limits of 0.300 ps and 0.315 ps.
-
-sg13g2_mux2_1 missed one Monte Carlo item under an earlier build, and passes now
-with little margin. At the slowest tested point, 2.5074 ns and 0.001 pF, the
-rise_transition sigma of A0->X when A1&!S reads 0.976 ps in the table, a grid entry
-and so the sensitivity estimate itself, against 1.256 ps from Monte Carlo. It is
-0.280 ps off against a 0.300 ps limit, where the earlier build's 0.946 ps missed by
-0.310 ps. The error is that of the linear sensitivity estimate, so a finer grid
-would not reduce it. What each estimator gives at that point is shown under
-Estimator study.
 
 The point between entries at which the first release's table read 1.062 ps against
 a Monte Carlo 0.625 ps (sg13g2_nor2_2 A to Y fall transition at 1.4159 ns and 0.2755
@@ -2853,20 +3073,6 @@ side-by-side run reads 0.744 ps there, and
 ``sigma_checks::d2_point_of_nor2_2_against_monte_carlo`` gives 0.664 ps from a
 direct sensitivity run and 0.601 ps from Monte Carlo, so the table is 0.143 ps off
 against a 0.300 ps limit.
-
-sg13g2_xor2_1 and sg13g2_a22oi_1 have no run of this build's engine. They were
-characterised on their own with earlier builds, which refined whole rows and
-columns and took crossings from ``meas`` (commits 6c05f6a and ba9bd91,
-report/benchmark.json), together with sg13g2_mux2_1. Both passed every check there,
-and signoff passed each library alone with a configuration that was not committed.
-Those runs took 323 core-minutes for sg13g2_xor2_1, 630 for sg13g2_a22oi_1 and 458
-for sg13g2_mux2_1. The run of commit b631002 took 190 core-minutes for
-sg13g2_mux2_1, 0.41 of its earlier run. At the ratio of the side-by-side runs on
-sg13g2_o21ai_1, 0.61, sg13g2_xor2_1 and sg13g2_a22oi_1 project to about 195 and 385
-core-minutes with this build. With the measured runs of the other four cells the
-release run projects to about 860 core-minutes, some two and a half hours on 6
-workers.
-
 
 Command line
 ------------

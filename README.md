@@ -26,11 +26,13 @@ Run the tests:
 
 Four sigma checks of tests/sigma_checks.rs are marked ignored, because signoff's planted faults run each of them, once as it is and once with each fault; `cargo test --release -- --include-ignored` runs them here too.
 
-The release run characterises the default state, all six cells, and takes hours on 8 cores (reference manual, Release run):
+The release run characterises the default state, all six cells, with four timed paths and the mapping. Its transients take about 600 core-minutes, some 100 minutes on 6 workers; its run of 2026-12-21 took the transients of four cells from the cache and simulated the other two in 62 minutes on 6 workers. signoff's release configuration and the estimator study then run on its folder (reference manual, Release run):
 
     cargo run --release -- characterize states/baseline.toml
+    signoff run signoff/sg13g2-release.toml
+    cargo run --release -- study states/baseline.toml
 
-Its run folder is build/runs/baseline/. It holds the libraries lib/tt/CELL.lib and the merged lib/tt.lib, the sensitivity tables lib/tt/CELL.sens.csv, grid.json with the sigma grid of every input, the source of every sigma entry and the tested points, check.json with the three sigma checks, the timed paths and the mapping, and report/benchmark.json with the transients, core-seconds and wall time of every cell.
+Its run folder is build/runs/baseline/. It holds the libraries lib/tt/CELL.lib and the merged lib/tt.lib, the sensitivity tables lib/tt/CELL.sens.csv, grid.json with the sigma grid of every input, the source of every sigma entry and the tested points, check.json with the three sigma checks, the four timed paths and the mapping, and report/benchmark.json with the transients, core-seconds and wall time of every cell.
 
 CI characterises sg13g2_inv_8 and sg13g2_nor2_2 alone, with `--cells sg13g2_inv_8 sg13g2_nor2_2`, because the other four cells cost more than CI's 60 minutes on 2 cores. report/benchmark.json holds the benchmarks of the runs of the sample cells named in the reference manual, gathered from their run folders by `lavfwatch benchmark`.
 
@@ -57,6 +59,8 @@ signoff judges the written libraries against fresh ngspice runs, OpenSTA and Yos
 and the release run, before every release, with
 
     signoff run signoff/sg13g2-release.toml
+
+The release run of 2026-12-21 (commit 3984473 on the run of commit 0d35693) ended with `SIGNOFF PASS sg13g2-release`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the CI sample, runs signoff whole with its planted faults, runs the estimator study of the CI sample without its tail point, and watches sg13g2_inv_8 from the baseline to mos_ss.
 
