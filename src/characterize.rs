@@ -1164,6 +1164,37 @@ mod tests {
         assert!(error.contains("no timed path can be built from sg13g2_inv_8") && error.contains("--no-paths"), "{}", error);
     }
 
+    /// The release sample plans all four chains, and without sg13g2_mux2_1 the chain
+    /// through sg13g2_a22oi_1 and sg13g2_xor2_1 alone still times both.
+    #[test]
+    fn release_sample_with_and_without_mux2_1_plans_its_chains() {
+        use crate::cells::testing::{a22oi, inv, mux2, nor2, o21ai, xor2};
+        let with_output = |name: &str, inputs: &[&str], output: &str, truth: Vec<bool>| {
+            let mut cell = sample_cell(name, inputs, truth);
+            cell.outputs = vec![output.to_string()];
+            cell.truth[0].0 = output.to_string();
+            (name.to_string(), cell)
+        };
+        let mut cells = BTreeMap::from([
+            with_output("sg13g2_inv_8", &["A"], "Y", inv()),
+            with_output("sg13g2_nor2_2", &["A", "B"], "Y", nor2()),
+            with_output("sg13g2_o21ai_1", &["A1", "A2", "B1"], "Y", o21ai()),
+            with_output("sg13g2_xor2_1", &["A", "B"], "X", xor2()),
+            with_output("sg13g2_a22oi_1", &["A1", "A2", "B1", "B2"], "Y", a22oi()),
+            with_output("sg13g2_mux2_1", &["A0", "A1", "S"], "X", mux2()),
+        ]);
+        let (chains, route) = plan_paths(&cells).unwrap();
+        assert_eq!(chains.iter().map(|chain| chain.name).collect::<Vec<_>>(), ["inv_nor", "o21ai", "complex", "a22oi_xor2"]);
+        assert_eq!(route, paths::MapRoute::Liberty);
+        cells.remove("sg13g2_mux2_1");
+        let (chains, route) = plan_paths(&cells).unwrap();
+        assert_eq!(chains.iter().map(|chain| chain.name).collect::<Vec<_>>(), ["inv_nor", "o21ai", "a22oi_xor2"]);
+        assert_eq!(route, paths::MapRoute::Liberty);
+        // without sg13g2_xor2_1 no chain passes through sg13g2_a22oi_1
+        cells.remove("sg13g2_xor2_1");
+        assert!(format!("{:#}", plan_paths(&cells).unwrap_err()).contains("sg13g2_a22oi_1 lies on no timed path"));
+    }
+
     #[test]
     fn a_check_that_judged_nothing_fails_even_when_listed() {
         let dir = std::env::temp_dir().join(format!("lavfwatch-verdict-empty-{}", std::process::id()));
