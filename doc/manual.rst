@@ -2998,6 +2998,50 @@ sg13g2_a22oi_1 took 0.33 and 0.34 of the core-seconds of their runs with the fir
 builds (commits ba9bd91 and 6c05f6a, 19,373 and 37,831 core-seconds), below the
 projection of 0.42 to 0.61 made from the other cells.
 
+The study of the release run gives each estimator's runs a point, its largest
+error against Monte Carlo over the cell's tested points in ps, and the items within
+the sigma bound (see Estimator study for the rest of its figures).
+
+.. list-table:: Estimators on the release run: runs a point; largest error, ps; items within the bound
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - cell
+     - sensitivity
+     - cluster
+     - cluster_literal
+     - doe
+   * - sg13g2_inv_8
+     - 3; 0.066; 20 of 20
+     - 3; 0.066; 20 of 20
+     - 3; 0.066; 20 of 20
+     - 5; 0.002; 20 of 20
+   * - sg13g2_nor2_2
+     - 5; 0.065; 40 of 40
+     - 3; 2.347; 37 of 40
+     - 3; 7.827; 22 of 40
+     - 9; 0.038; 40 of 40
+   * - sg13g2_o21ai_1
+     - 7; 0.551; 76 of 76
+     - 3; 13.153; 52 of 76
+     - 3; 13.159; 13 of 76
+     - 13; 0.180; 76 of 76
+   * - sg13g2_xor2_1
+     - 11; 0.606; 80 of 80
+     - 3; 14.154; 59 of 80
+     - 3; 22.320; 11 of 80
+     - 21; 0.273; 80 of 80
+   * - sg13g2_a22oi_1
+     - 9; 0.770; 164 of 164
+     - 3; 8.411; 101 of 164
+     - 3; 17.547; 21 of 164
+     - 17; 0.126; 164 of 164
+   * - sg13g2_mux2_1
+     - 13; 0.358; 120 of 120
+     - 3; 13.371; 62 of 120
+     - 3; 22.378; 21 of 120
+     - 25; 0.104; 120 of 120
+
 .. list-table:: Timed paths of the release run, OpenSTA against ngspice, ns
    :header-rows: 1
    :widths: 14 21 21 21 21
