@@ -3079,8 +3079,8 @@ OpenSTA timed it with a worst path of 0.6201 ns. Neither printed any line beside
 its result, which the step would have failed.
 
 ``signoff run signoff/sg13g2-release.toml`` on the folder of the repeat, run from a
-clone of commit 3984473 beside ``../shared``, ended with ``SIGNOFF PASS
-sg13g2-release``: lock 1 of 1, liberty 22 of 22, logic 6 of 6, arcs 335 of 335 and
+clone of commit 3984473 placed where signoff finds the lock it compares, ended with
+``SIGNOFF PASS sg13g2-release``: lock 1 of 1, liberty 22 of 22, logic 6 of 6, arcs 335 of 335 and
 reference 1 of 1 items passed. The median error against the kit's tables was 4.62%
 over 59,936 entries, sg13g2_inv_8 furthest at 7.63%, against a 25% limit. signoff
 notes that it simulates no ``ocv_sigma`` entry and compares pin capacitances only
