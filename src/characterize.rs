@@ -742,26 +742,26 @@ pub fn gather_benchmarks(runs: &[(String, PathBuf)], command: &str, kept: Option
         let mut simulated = Vec::new();
         let mut from_cache = Vec::new();
         for cell in cells {
-            let name = cell.get("cell").and_then(|name| name.as_str()).with_context(|| format!("{} gives a cell without a name", path.display()))?;
+            let cell_name = cell.get("cell").and_then(|cell_name| cell_name.as_str()).with_context(|| format!("{} gives a cell without a name", path.display()))?;
             let mut cached = 0;
             for key in ["cached_transients", "cached_runs"] {
                 cached += match cell.get(key) {
                     None => 0,
-                    Some(count) => count.as_u64().with_context(|| format!("{} gives {} a {} that is not a count", path.display(), name, key))?,
+                    Some(count) => count.as_u64().with_context(|| format!("{} gives {} a {} that is not a count", path.display(), cell_name, key))?,
                 };
             }
             let transients = match cell.get("transients") {
                 None => None,
-                Some(count) => Some(count.as_u64().with_context(|| format!("{} gives {} transients that are not a count", path.display(), name))?),
+                Some(count) => Some(count.as_u64().with_context(|| format!("{} gives {} transients that are not a count", path.display(), cell_name))?),
             };
             match (cached, transients) {
                 (0, _) => simulated.push(cell.clone()),
-                (_, Some(0)) => from_cache.push(serde_json::Value::String(name.to_string())),
+                (_, Some(0)) => from_cache.push(serde_json::Value::String(cell_name.to_string())),
                 (cached, _) => bail!(
                     "{} took {} transients or runs of {} from the cache, so its cost is not the cost of a characterisation",
                     path.display(),
                     cached,
-                    name
+                    cell_name
                 ),
             }
         }
