@@ -13,10 +13,11 @@ use crate::files::{remove_if_present, write_atomic, RunLock};
 use crate::kit::{self, Mismatch};
 use crate::liberty;
 use crate::paths;
-use crate::simulate::job::MAX_RUNS_PER_JOB;
+use crate::simulate::deck::CORNER_STEP_FILE;
+use crate::simulate::job::{Global, CORNER_STEP, MAX_RUNS_PER_JOB};
 use crate::simulate::bench::Bench;
 use crate::simulate::cache::Cache;
-use crate::simulate::plan::{Estimator, Planner, Store, SAMPLES};
+use crate::simulate::plan::{Estimator, Planner, Point, Store, What, SAMPLES};
 use crate::simulate::pool::{JobTime, Pool};
 use crate::simulate::thresholds::Thresholds;
 use crate::state::State;
@@ -183,7 +184,7 @@ pub fn listed_cells(pending: &Path) -> Result<Vec<(String, String)>> {
 /// What a characterisation writes after state.json and cells.json; removed at its
 /// start, so that a run stopped part way never leaves files of an earlier run beside
 /// its own.
-const RUN_OUTPUTS: [&str; 6] = ["check.json", "grid.json", "lib", "report", "results", "jobs"];
+const RUN_OUTPUTS: [&str; 7] = ["check.json", "grid.json", "lib", "report", "results", "jobs", CORNER_STEP_FILE];
 
 pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     let run_dir = state.run_dir(&options.build);
@@ -246,6 +247,13 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
 
     let header = kit::read_liberty_header(&state.header_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
+
+    // the corner section stepped by the corner sensitivity's step, loading the same
+    // model files from the state's kit tree as the kit's own section
+    let corner_file = state.models_dir().join("cornerMOSlv.lib");
+    let corner_text = std::fs::read_to_string(&corner_file).with_context(|| format!("cannot read {}", corner_file.display()))?;
+    let corner_step = kit::corner_step::stepped_section(&corner_text, &state.corner, CORNER_STEP).with_context(|| format!("in {}", corner_file.display()))?.text;
+    write_atomic(&run_dir.join(CORNER_STEP_FILE), &corner_step)?;
     let start = match given {
         Some((path, file)) => {
             let file = refine::grids_for(&file, &path, &cells)?;
@@ -259,7 +267,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     };
     std::fs::create_dir_all(run_dir.join("jobs"))?;
     let mut bench = Bench::new(
-        Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs, cache: Some(&cache) },
+        Pool { state, cells: &cells, thresholds, run_dir: run_dir.clone(), workers: options.jobs, cache: Some(&cache), corner_step: Some(&corner_step) },
         Planner { estimator: options.estimator, ..Planner::new(&cells, &populations, thresholds, options.max_runs, options.jobs) },
     );
     let begun = std::time::Instant::now();
@@ -272,6 +280,22 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     // sigma grids
     let mut grids = refine::sigma_grids(&mut bench, &cells, &start)?;
     write_atomic(&run_dir.join("grid.json"), &serde_json::to_string_pretty(&grids)?)?;
+
+    // supply, temperature and corner sensitivities at every nominal entry
+    let mut needs = Vec::new();
+    for cell in cells.values() {
+        for (index, arc) in cell.arcs.iter().enumerate() {
+            let input = grids[&cell.name].inputs.get(&arc.input).with_context(|| format!("{}: input {} has no sigma grid", cell.name, arc.input))?;
+            for slew in &input.sigma.grid.slews {
+                for load in &input.sigma.grid.loads {
+                    for global in Global::ALL {
+                        needs.push((Point::new(&cell.name, index, *slew, *load), What::Global(global)));
+                    }
+                }
+            }
+        }
+    }
+    bench.ensure("global sensitivities", &needs)?;
 
     // unseen points, and the inside and last-interval points
     let decide = !start.tested_given();
@@ -513,33 +537,40 @@ pub fn read_back(cell: &Cell, library: &Path) -> Result<Vec<ArcTables>> {
     Ok(written)
 }
 
-/// One row an entry of every written arc, with the nominal value and the local sigma.
-/// The `when` column is empty for a default arc.
+/// One row an entry of every written arc, with the nominal value, the local sigma and
+/// the supply, temperature and corner sensitivities. The `when` column is empty for a
+/// default arc.
 pub fn sens_csv(cell: &Cell, estimate: &CellEstimates) -> Result<String> {
-    let mut text = String::from("related_pin,pin,when,table,slew_ns,load_pf,nominal_ns,local_sigma_ns\n");
+    let mut text = format!("{}\n", SENS_HEADER);
     for arc in cell.written_arcs() {
-        let (tables, when) = match arc.condition {
-            Some(index) => (estimate.arcs.get(index), cell.arcs[index].when()),
-            None => (estimate.defaults.get(arc.default), String::new()),
+        let (tables, global, when) = match arc.condition {
+            Some(index) => (estimate.arcs.get(index), estimate.global.get(index), cell.arcs[index].when()),
+            None => (estimate.defaults.get(arc.default), estimate.global_defaults.get(arc.default), String::new()),
         };
         let tables = tables.with_context(|| format!("{}: no tables for {}", cell.name, cell.written_label(&arc)))?;
+        let global = global.with_context(|| format!("{}: no global sensitivities for {}", cell.name, cell.written_label(&arc)))?;
         for (k, kind) in KINDS.iter().enumerate() {
             let (nominal, sigma) = (&tables.nominal[k], &tables.sigma[k]);
-            if !nominal.same_axes(sigma) {
-                bail!("{} {} {}: the nominal and sigma tables are on different indices", cell.name, cell.written_label(&arc), kind);
+            let [supply, temperature, corner] = Global::ALL.map(|g| global.of(g).get(k));
+            let (Some(supply), Some(temperature), Some(corner)) = (supply, temperature, corner) else {
+                bail!("{} {} {}: a global sensitivity table is missing", cell.name, cell.written_label(&arc), kind);
+            };
+            if [sigma, supply, temperature, corner].iter().any(|table| !nominal.same_axes(table)) {
+                bail!("{} {} {}: the nominal, sigma and sensitivity tables are on different indices", cell.name, cell.written_label(&arc), kind);
             }
             for (i, slew) in nominal.index_1.iter().enumerate() {
                 for (j, load) in nominal.index_2.iter().enumerate() {
-                    text.push_str(&format!(
-                        "{},{},{},{},{},{},{:.6e},{:.6e}\n",
-                        arc.input, arc.output, when, kind, slew, load, nominal.values[i][j], sigma.values[i][j]
-                    ));
+                    let values = [nominal, sigma, supply, temperature, corner].map(|table| format!("{:.6e}", table.values[i][j]));
+                    text.push_str(&format!("{},{},{},{},{},{},{}\n", arc.input, arc.output, when, kind, slew, load, values.join(",")));
                 }
             }
         }
     }
     Ok(text)
 }
+
+/// Header of CELL.sens.csv.
+pub const SENS_HEADER: &str = "related_pin,pin,when,table,slew_ns,load_pf,nominal_ns,local_sigma_ns,supply_ps_per_10mv,temperature_ps_per_k,corner_ps_per_c";
 
 const CHECKS: [(Check, &str); 3] = [(Check::MonteCarlo, "against Monte Carlo"), (Check::Unseen, "at unseen points"), (Check::HalfStep, "at half step")];
 
@@ -977,25 +1008,44 @@ mod tests {
 
     #[test]
     fn sens_csv_pairs_each_entry_with_its_sigma() {
-        let nominal = Table::new(vec![0.1, 0.4], vec![0.01, 0.04], vec![vec![1.0, 2.0], vec![3.0, 4.0]]).unwrap();
-        let sigma = Table::new(vec![0.1, 0.4], vec![0.01, 0.04], vec![vec![0.001, 0.002], vec![0.003, 0.033]]).unwrap();
+        let table = |values: [[f64; 2]; 2]| Table::new(vec![0.1, 0.4], vec![0.01, 0.04], values.iter().map(|row| row.to_vec()).collect()).unwrap();
+        let nominal = table([[1.0, 2.0], [3.0, 4.0]]);
+        let sigma = table([[0.001, 0.002], [0.003, 0.033]]);
+        let global = crate::estimate::GlobalTables {
+            supply: vec![table([[-1.5, -2.5], [-3.5, -4.5]]); 4],
+            temperature: vec![table([[0.25, 0.5], [0.75, 1.25]]); 4],
+            corner: vec![table([[10.0, 20.0], [30.0, 40.0]]); 4],
+        };
         let cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
         let estimate = CellEstimates {
             cell: cell.name.clone(),
             arcs: vec![],
             defaults: vec![ArcTables { nominal: vec![nominal.clone(); 4], sigma: vec![sigma.clone(); 4] }],
             capacitance: vec![],
+            global: vec![],
+            global_defaults: vec![global],
         };
         let text = sens_csv(&cell, &estimate).unwrap();
+        assert_eq!(text.lines().next().unwrap(), SENS_HEADER);
         let first: Vec<&str> = text.lines().nth(1).unwrap().split(',').collect();
         assert_eq!(first[..6], ["A", "Y", "", "cell_rise", "0.1", "0.01"]);
-        assert_eq!(first[7], "1.000000e-3");
+        assert_eq!(first[7..], ["1.000000e-3", "-1.500000e0", "2.500000e-1", "1.000000e1"]);
         let last: Vec<&str> = text.lines().nth(4).unwrap().split(',').collect();
-        assert_eq!(last[4..], ["0.4", "0.04", "4.000000e0", "3.300000e-2"]);
+        assert_eq!(last[4..], ["0.4", "0.04", "4.000000e0", "3.300000e-2", "-4.500000e0", "1.250000e0", "4.000000e1"]);
 
+        // tables off each other's axes, or a missing sensitivity table, fail
         let mut off = estimate.clone();
         off.defaults[0].sigma[0].index_2[1] = 0.05;
         assert!(sens_csv(&cell, &off).is_err());
+        let mut off = estimate.clone();
+        off.global_defaults[0].corner[2].index_1[0] = 0.2;
+        assert!(sens_csv(&cell, &off).is_err());
+        let mut short = estimate.clone();
+        short.global_defaults[0].temperature.pop();
+        assert!(sens_csv(&cell, &short).is_err());
+        let mut none = estimate;
+        none.global_defaults.clear();
+        assert!(sens_csv(&cell, &none).unwrap_err().to_string().contains("no global sensitivities"));
     }
 
     fn item(check: Check, pass: bool) -> SigmaItem {

@@ -129,7 +129,7 @@ pub fn study(state: &State, options: &StudyOptions) -> Result<StudyReport> {
     let header = kit::read_liberty_header(&state.header_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
     let mut bench = Bench::new(
-        Pool { state, cells: &cells, thresholds, run_dir: study_dir.clone(), workers: options.jobs, cache: Some(&cache) },
+        Pool { state, cells: &cells, thresholds, run_dir: study_dir.clone(), workers: options.jobs, cache: Some(&cache), corner_step: None },
         Planner { tail, ..Planner::new(&cells, &populations, thresholds, options.max_runs, options.jobs) },
     );
 

@@ -1,5 +1,5 @@
 * lavfwatch {{ cell }} {{ input }} to {{ output }}{% if side %} with {{ side }}{% endif %}, {{ runs }} runs, each edge from its operating point
-.lib cornerMOSlv.lib {{ corner }}
+{{ corner_line }}
 
 {{ netlist }}
 

@@ -8,7 +8,7 @@ use lavfwatch::kit::read_liberty_header;
 use lavfwatch::simulate::bench::Bench;
 use lavfwatch::simulate::cache::Cache;
 use lavfwatch::simulate::crossing::Interpolation;
-use lavfwatch::simulate::deck::render_arc_deck;
+use lavfwatch::simulate::deck::{render_arc_deck, Conditions};
 use lavfwatch::simulate::job::{Edge, Job, OutputEdge, Purpose, Run, BOTH};
 use lavfwatch::simulate::plan::{Estimator, Planner, Point, What, SAMPLES};
 use lavfwatch::simulate::pool::Pool;
@@ -42,7 +42,7 @@ impl Setup {
 
     fn bench<'a>(&'a self, dir: &Path, cache: &'a Cache, workers: usize, max_runs: usize) -> Bench<'a> {
         Bench::new(
-            Pool { state: &self.state, cells: &self.cells, thresholds: self.thresholds, run_dir: dir.to_path_buf(), workers, cache: Some(cache) },
+            Pool { state: &self.state, cells: &self.cells, thresholds: self.thresholds, run_dir: dir.to_path_buf(), workers, cache: Some(cache), corner_step: None },
             Planner::new(&self.cells, &self.populations, self.thresholds, max_runs, workers),
         )
     }
@@ -143,7 +143,7 @@ fn a_transient_alone_matches_it_beside_the_other() {
     };
     let key = |transients: [bool; 2], edges: [Edge; 2]| {
         let job = Job { id: "one".into(), cell: INV.into(), arc: 0, runs: vec![Run { transients, edges, ..run.clone() }] };
-        cache.key(&render_arc_deck(&setup.state, cell, &job, &setup.thresholds).unwrap(), &setup.thresholds, Interpolation::Cubic)
+        cache.key(&render_arc_deck(&setup.state, &Conditions::of(&setup.state, None, None).unwrap(), cell, &job, &setup.thresholds).unwrap(), &setup.thresholds, Interpolation::Cubic)
     };
     // the other transient's edge plays no part in the key
     let other = [Edge { step: 2e-12, stop: 1e-9 }, Edge { step: 4e-12, stop: 2e-9 }];
@@ -204,8 +204,8 @@ fn a_changed_threshold_is_simulated_again() {
         arc: 0,
         runs: vec![Run { id: 0, purpose: Purpose::Nominal { half_step: false }, slew: point[0].slew, load: point[0].load, shifts: vec![0.0; 2], edges, transients: [true, false] }],
     };
-    let deck = render_arc_deck(&setup.state, cell, &job, &setup.thresholds).unwrap();
-    assert_eq!(deck, render_arc_deck(&moved.state, &moved.cells[INV], &job, &moved.thresholds).unwrap());
+    let deck = render_arc_deck(&setup.state, &Conditions::of(&setup.state, None, None).unwrap(), cell, &job, &setup.thresholds).unwrap();
+    assert_eq!(deck, render_arc_deck(&moved.state, &Conditions::of(&moved.state, None, None).unwrap(), &moved.cells[INV], &job, &moved.thresholds).unwrap());
     assert_ne!(cache.key(&deck, &setup.thresholds, Interpolation::Cubic), cache.key(&deck, &moved.thresholds, Interpolation::Cubic));
 
     let mut after = moved.bench(&dir.join("after"), &cache, 2, 400);

@@ -56,7 +56,7 @@ fn inv_8_fall_delay(state: &State, dir: &Path) -> f64 {
     let run = Run { id: 0, purpose: Purpose::Nominal { half_step: false }, slew, load, shifts: vec![0.0; cell.devices.len()], edges: [edge(true), edge(false)], transients: BOTH };
     let job = Job { id: "sg13g2_inv_8.arc0.one".into(), cell: cell.name.clone(), arc: 0, runs: vec![run] };
     let cells = BTreeMap::from([(cell.name.clone(), cell)]);
-    let pool = Pool { state, cells: &cells, thresholds, run_dir: dir.join("runs"), workers: 1, cache: None };
+    let pool = Pool { state, cells: &cells, thresholds, run_dir: dir.join("runs"), workers: 1, cache: None, corner_step: None };
     let (results, _) = pool.run(std::slice::from_ref(&job), "").unwrap_or_else(|error| panic!("{:#}", error));
     let delay = results[&job.id].values(0).unwrap()["cell_fall"];
     eprintln!("sg13g2_inv_8 cell_fall at {} ns, {} pF under {}: {:.4} ps", slew, load, state.pdk_root.display(), delay / PS);

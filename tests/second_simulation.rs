@@ -9,7 +9,7 @@ use lavfwatch::estimate::{monte_carlo, sensitivity};
 use lavfwatch::kit::read_liberty_header;
 use lavfwatch::simulate::bench::Bench;
 use lavfwatch::simulate::crossing;
-use lavfwatch::simulate::deck::render_arc_deck;
+use lavfwatch::simulate::deck::{render_arc_deck, Conditions};
 use lavfwatch::simulate::job::{Edge, Job, JobResult, Purpose, Run, BOTH};
 use lavfwatch::simulate::ngspice;
 use lavfwatch::simulate::plan::{Estimator, Planner, Point, What, SAMPLES};
@@ -81,7 +81,7 @@ impl Setup {
 
     fn bench(&self, dir: &Path, workers: usize) -> Bench<'_> {
         Bench::new(
-            Pool { state: &self.state, cells: &self.cells, thresholds: self.thresholds, run_dir: dir.to_path_buf(), workers, cache: None },
+            Pool { state: &self.state, cells: &self.cells, thresholds: self.thresholds, run_dir: dir.to_path_buf(), workers, cache: None, corner_step: None },
             Planner::new(&self.cells, &self.populations, self.thresholds, 400, workers),
         )
     }
@@ -100,7 +100,7 @@ fn job(cell: &Cell, tag: &str, runs: Vec<Run>) -> Job {
 
 fn run_pool(state: &State, cell: &Cell, jobs: &[Job], dir: &Path, workers: usize) -> anyhow::Result<BTreeMap<String, JobResult>> {
     let cells = BTreeMap::from([(cell.name.clone(), cell.clone())]);
-    let pool = Pool { state, cells: &cells, thresholds: thresholds(state), run_dir: dir.to_path_buf(), workers, cache: None };
+    let pool = Pool { state, cells: &cells, thresholds: thresholds(state), run_dir: dir.to_path_buf(), workers, cache: None, corner_step: None };
     Ok(pool.run(jobs, "")?.0)
 }
 
@@ -568,7 +568,7 @@ fn one_copy_of_the_cell_a_deck_and_a_run_alone_matches_it_in_a_job() {
         .map(|(id, (slew, load))| probe_run(id, &nor, &thresholds, *slew, *load))
         .collect();
     let together = job(&nor, "together", runs.clone());
-    let deck = render_arc_deck(&state, &nor, &together, &thresholds).unwrap();
+    let deck = render_arc_deck(&state, &Conditions::of(&state, None, None).unwrap(), &nor, &together, &thresholds).unwrap();
     assert_eq!(deck.lines().filter(|line| line.starts_with("xdut ")).count(), 1, "{}", deck);
     assert_eq!(deck.lines().filter(|line| line.to_ascii_lowercase().starts_with(".subckt ")).count(), 1, "{}", deck);
 
@@ -595,7 +595,7 @@ fn deck_runs_at_the_state_temperature() {
     let cell = cell(&state, INV, &dir);
     let short = short_job(&cell, &thresholds, "temperature");
 
-    let deck = render_arc_deck(&state, &cell, &short, &thresholds).unwrap();
+    let deck = render_arc_deck(&state, &Conditions::of(&state, None, None).unwrap(), &cell, &short, &thresholds).unwrap();
     let temp: Vec<&str> = deck.lines().filter(|line| line.starts_with(".temp ")).collect();
     assert_eq!(temp.len(), 1, "{}", deck);
     assert_eq!(temp[0][".temp ".len()..].trim().parse::<f64>().unwrap(), 40.0, "{}", temp[0]);
@@ -623,7 +623,7 @@ fn option_in_force_after_the_first_analysis() {
     let short = short_job(&cell, &thresholds, "options");
 
     // the option block is printed after an op, when the deck's options are in force
-    let deck = render_arc_deck(&tight, &cell, &short, &thresholds).unwrap();
+    let deck = render_arc_deck(&tight, &Conditions::of(&tight, None, None).unwrap(), &cell, &short, &thresholds).unwrap();
     let control: Vec<&str> = deck.lines().skip_while(|line| *line != ".control").collect();
     let at = control.iter().position(|line| *line == "option").expect("the control block prints the options");
     assert!(control[..at].contains(&"op"), "no op before the option block in\n{}", deck);

@@ -24,7 +24,7 @@ const ALL_KINDS: [usize; 4] = [0, 1, 2, 3];
 /// A bench of one cell with its population, as characterize sets it up.
 fn bench<'a>(state: &'a State, cells: &'a BTreeMap<String, lavfwatch::cells::Cell>, populations: &'a BTreeMap<String, Vec<Vec<f64>>>, thresholds: Thresholds, dir: &Path) -> Bench<'a> {
     Bench::new(
-        Pool { state, cells, thresholds, run_dir: dir.join("run"), workers: 2, cache: None },
+        Pool { state, cells, thresholds, run_dir: dir.join("run"), workers: 2, cache: None, corner_step: None },
         Planner::new(cells, populations, thresholds, 400, 2),
     )
 }

@@ -16,10 +16,11 @@ use serde::{Deserialize, Serialize};
 use crate::cells::{Arc, Cell, DefaultArc, Sense};
 use crate::estimate::estimators::{edge_sigma, Estimating};
 use crate::estimate::sigma_grid::SigmaGrid;
-use crate::simulate::job::{OutputEdge, Purpose};
+use crate::estimate::grid::Grid;
+use crate::simulate::job::{Global, OutputEdge, Purpose};
 use crate::simulate::plan::{ns, Point, Store, SAMPLES};
 use crate::table::Table;
-use crate::units::PF;
+use crate::units::{PF, PS_IN_NS};
 
 /// Table kinds in the order used by every per-kind array.
 pub const KINDS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
@@ -48,6 +49,30 @@ pub struct CellEstimates {
     pub defaults: Vec<ArcTables>,
     /// one per input, in Cell::inputs order
     pub capacitance: Vec<PinCapacitance>,
+    /// global sensitivities, one per Cell::arcs and one per Cell::default_arcs
+    #[serde(default)]
+    pub global: Vec<GlobalTables>,
+    #[serde(default)]
+    pub global_defaults: Vec<GlobalTables>,
+}
+
+/// The supply (ps per 10 mV), temperature (ps per K) and corner (ps per unit c)
+/// sensitivities of one arc, each on the axes of its nominal tables, in KINDS order.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct GlobalTables {
+    pub supply: Vec<Table>,
+    pub temperature: Vec<Table>,
+    pub corner: Vec<Table>,
+}
+
+impl GlobalTables {
+    pub fn of(&self, global: Global) -> &Vec<Table> {
+        match global {
+            Global::Supply => &self.supply,
+            Global::Temperature => &self.temperature,
+            Global::Corner => &self.corner,
+        }
+    }
 }
 
 /// A simulated arc as written in messages and reports, e.g. `A->Y (B=1 C=0)`.
@@ -97,6 +122,83 @@ pub fn default_tables(members: &[&ArcTables]) -> Result<ArcTables> {
         tables.sigma.push(largest(&sigma).with_context(|| format!("sigma {}", kind))?);
     }
     Ok(tables)
+}
+
+/// One-sided difference of a run with a global condition stepped from the nominal run
+/// of the same point, in ps per step unit (10 mV, K or unit c), in KINDS order.
+pub fn global_sensitivity(store: &Store, cell: &Cell, point: &Point, global: Global, vdd: f64) -> Result<[f64; 4]> {
+    let nominal = kinds(store, cell, point, Purpose::Nominal { half_step: false })?;
+    let stepped = kinds(store, cell, point, Purpose::Global { global })?;
+    let step = global.step(vdd);
+    if !(step.is_finite() && step > 0.0) {
+        bail!("{}: the {} step {} is not positive", place(cell, point, Purpose::Global { global }), global.name(), step);
+    }
+    let mut out = [0.0; 4];
+    for k in 0..4 {
+        out[k] = (stepped[k] - nominal[k]) / PS_IN_NS / step;
+    }
+    Ok(out)
+}
+
+/// The global sensitivities of one simulated arc at every entry of its nominal tables.
+pub fn global_tables(store: &Store, cell: &Cell, arc: usize, grid: &Grid, vdd: f64) -> Result<GlobalTables> {
+    let mut values = vec![vec![vec![vec![0.0; grid.loads.len()]; grid.slews.len()]; 4]; 3];
+    for (i, slew) in grid.slews.iter().enumerate() {
+        for (j, load) in grid.loads.iter().enumerate() {
+            for (g, global) in Global::ALL.into_iter().enumerate() {
+                let at = global_sensitivity(store, cell, &Point::new(&cell.name, arc, *slew, *load), global, vdd)?;
+                for k in 0..4 {
+                    values[g][k][i][j] = at[k];
+                }
+            }
+        }
+    }
+    let tables = |kinds: Vec<Vec<Vec<f64>>>| kinds.into_iter().map(|rows| Table::new(grid.slews.clone(), grid.loads.clone(), rows)).collect::<Result<Vec<_>>>();
+    let mut values = values.into_iter();
+    Ok(GlobalTables {
+        supply: tables(values.next().expect("three globals"))?,
+        temperature: tables(values.next().expect("three globals"))?,
+        corner: tables(values.next().expect("three globals"))?,
+    })
+}
+
+/// Global sensitivities of a default arc: at each entry and kind, those of the side
+/// state whose nominal value is the largest there, the one the default's nominal table
+/// takes. Of side states with equal nominal values the first is taken.
+pub fn default_global(members: &[(&ArcTables, &GlobalTables)]) -> Result<GlobalTables> {
+    let (first, _) = members.first().context("no side states to take the global sensitivities of")?;
+    let mut out = GlobalTables { supply: Vec::new(), temperature: Vec::new(), corner: Vec::new() };
+    for global in Global::ALL {
+        let mut kinds = Vec::new();
+        for k in 0..4 {
+            let axes = first.nominal.get(k).with_context(|| format!("no {} table", KINDS[k]))?;
+            let mut table = axes.clone();
+            for (i, row) in table.values.iter_mut().enumerate() {
+                for (j, value) in row.iter_mut().enumerate() {
+                    let mut best: Option<(f64, f64)> = None;
+                    for (nominal, sensitivity) in members {
+                        let nominal = nominal.nominal.get(k).with_context(|| format!("no {} table", KINDS[k]))?;
+                        let sensitivity = sensitivity.of(global).get(k).with_context(|| format!("no {} {} table", global.name(), KINDS[k]))?;
+                        if !nominal.same_axes(axes) || !sensitivity.same_axes(axes) {
+                            bail!("the {} tables of a default arc's side states lie on other axes", KINDS[k]);
+                        }
+                        let candidate = (nominal.values[i][j], sensitivity.values[i][j]);
+                        if best.map_or(true, |(largest, _)| candidate.0 > largest) {
+                            best = Some(candidate);
+                        }
+                    }
+                    *value = best.expect("at least one side state").1;
+                }
+            }
+            kinds.push(table);
+        }
+        match global {
+            Global::Supply => out.supply = kinds,
+            Global::Temperature => out.temperature = kinds,
+            Global::Corner => out.corner = kinds,
+        }
+    }
+    Ok(out)
 }
 
 /// Nominal values, signed one-sigma sensitivities and sensitivity sigma of one
@@ -227,12 +329,15 @@ pub fn estimate_cell(store: &Store, how: Estimating, cell: &Cell, grids: &BTreeM
     }
     let grid = |input: &str| grids.get(input).with_context(|| format!("{}: input {} has no sigma grid", cell.name, input));
     let mut arcs = Vec::new();
+    let mut global = Vec::new();
     for (index, arc) in cell.arcs.iter().enumerate() {
         arcs.push(arc_tables(store, how, cell, index, grid(&arc.input)?)?);
+        global.push(global_tables(store, cell, index, &grid(&arc.input)?.grid, vdd)?);
     }
 
     // default arcs
     let mut defaults = Vec::new();
+    let mut global_defaults = Vec::new();
     for default in &cell.default_arcs {
         let label = default_label(default);
         if default.arcs.is_empty() {
@@ -244,6 +349,8 @@ pub fn estimate_cell(store: &Store, how: Estimating, cell: &Cell, grids: &BTreeM
             .map(|index| arcs.get(*index).with_context(|| format!("{} default arc {} names arc {}", cell.name, label, index)))
             .collect::<Result<Vec<_>>>()?;
         defaults.push(default_tables(&members).with_context(|| format!("{} default arc {}", cell.name, label))?);
+        let sides = default.arcs.iter().map(|index| (&arcs[*index], &global[*index])).collect::<Vec<_>>();
+        global_defaults.push(default_global(&sides).with_context(|| format!("{} default arc {}", cell.name, label))?);
     }
 
     // pin capacitance, at the middle kit slew and the smallest load
@@ -285,7 +392,7 @@ pub fn estimate_cell(store: &Store, how: Estimating, cell: &Cell, grids: &BTreeM
         capacitance.push(PinCapacitance { pin: pin.clone(), rise, fall });
     }
 
-    Ok(CellEstimates { cell: cell.name.clone(), arcs, defaults, capacitance })
+    Ok(CellEstimates { cell: cell.name.clone(), arcs, defaults, capacitance, global, global_defaults })
 }
 
 #[cfg(test)]
@@ -372,6 +479,69 @@ mod tests {
 
     fn table(values: Vec<Vec<f64>>) -> Table {
         Table::new(vec![0.1, 0.4], vec![0.01, 0.09], values).unwrap()
+    }
+
+    fn kinds_in_seconds(values: [f64; 4]) -> Values {
+        KINDS.iter().zip(values).map(|(kind, ns)| (kind.to_string(), ns * NS)).collect()
+    }
+
+    /// Supply at 1.2 V is stepped by 24 mV, 2.4 steps of 10 mV: a delay 0.6 ps shorter
+    /// is -0.25 ps per 10 mV. A temperature 0.6 ps slower over 5 K is 0.12 ps per K, and
+    /// a corner 0.6 ps slower over 0.1 is 6 ps per unit c.
+    #[test]
+    fn global_sensitivities_by_hand() {
+        let cell = testing::cell();
+        let point = Point::new(&cell.name, 0, 0.1, 0.01);
+        let mut store = Store::default();
+        store.insert(&point, Purpose::Nominal { half_step: false }, kinds_in_seconds([0.0500, 0.0400, 0.0300, 0.0200]));
+        store.insert(&point, Purpose::Global { global: Global::Supply }, kinds_in_seconds([0.0494, 0.0406, 0.0300, 0.0200]));
+        store.insert(&point, Purpose::Global { global: Global::Temperature }, kinds_in_seconds([0.0506, 0.0394, 0.0300, 0.0200]));
+        store.insert(&point, Purpose::Global { global: Global::Corner }, kinds_in_seconds([0.0506, 0.0400, 0.0294, 0.0200]));
+        let supply = global_sensitivity(&store, &cell, &point, Global::Supply, 1.2).unwrap();
+        assert!(close(supply[0], -0.25, 1e-9) && close(supply[1], 0.25, 1e-9) && supply[2] == 0.0, "{:?}", supply);
+        let temperature = global_sensitivity(&store, &cell, &point, Global::Temperature, 1.2).unwrap();
+        assert!(close(temperature[0], 0.12, 1e-9) && close(temperature[1], -0.12, 1e-9), "{:?}", temperature);
+        let corner = global_sensitivity(&store, &cell, &point, Global::Corner, 1.2).unwrap();
+        assert!(close(corner[0], 6.0, 1e-9) && close(corner[2], -6.0, 1e-9), "{:?}", corner);
+        // at 1.08 V the supply step is 2.16 steps of 10 mV
+        assert!(close(global_sensitivity(&store, &cell, &point, Global::Supply, 1.08).unwrap()[0], -0.6 / 2.16, 1e-9));
+
+        // a missing stepped run, a missing nominal run or a garbled value fails
+        let other = Point::new(&cell.name, 0, 0.4, 0.01);
+        store.insert(&other, Purpose::Nominal { half_step: false }, kinds_in_seconds([0.05, 0.04, 0.03, 0.02]));
+        assert!(global_sensitivity(&store, &cell, &other, Global::Corner, 1.2).is_err());
+        let lone = Point::new(&cell.name, 0, 0.4, 0.09);
+        store.insert(&lone, Purpose::Global { global: Global::Supply }, kinds_in_seconds([0.05, 0.04, 0.03, 0.02]));
+        assert!(global_sensitivity(&store, &cell, &lone, Global::Supply, 1.2).is_err());
+        let mut garbled = kinds_in_seconds([0.05, 0.04, 0.03, 0.02]);
+        garbled.insert("cell_fall".into(), f64::NAN);
+        store.insert(&other, Purpose::Global { global: Global::Corner }, garbled);
+        assert!(global_sensitivity(&store, &cell, &other, Global::Corner, 1.2).is_err());
+    }
+
+    /// A default arc takes, entry by entry, the sensitivities of the side state whose
+    /// nominal value is the largest, in either order of the states, and the first of
+    /// two equal ones.
+    #[test]
+    fn default_global_follows_the_largest_nominal() {
+        let tables = |nominal: Vec<Vec<f64>>| ArcTables { nominal: vec![table(nominal); 4], sigma: vec![table(vec![vec![0.001; 2]; 2]); 4] };
+        let global = |base: f64| GlobalTables {
+            supply: vec![table(vec![vec![base, base + 1.0], vec![base + 2.0, base + 3.0]]); 4],
+            temperature: vec![table(vec![vec![base * 0.1, base * 0.2], vec![base * 0.3, base * 0.4]]); 4],
+            corner: vec![table(vec![vec![-base, -base - 1.0], vec![-base - 2.0, -base - 3.0]]); 4],
+        };
+        let slow = (tables(vec![vec![0.050, 0.081], vec![0.120, 0.163]]), global(10.0));
+        let other = (tables(vec![vec![0.048, 0.085], vec![0.120, 0.170]]), global(20.0));
+        for members in [[(&slow.0, &slow.1), (&other.0, &other.1)], [(&other.0, &other.1), (&slow.0, &slow.1)]] {
+            let default = default_global(&members).unwrap();
+            assert_eq!(default.supply[0].values, [vec![10.0, 21.0], vec![if members[0].1.supply[0].values[0][0] == 10.0 { 12.0 } else { 22.0 }, 23.0]]);
+            assert_eq!(default.corner[3].values[0], [-10.0, -21.0]);
+            assert!(close(default.temperature[1].values[1][1], 8.0, 1e-12));
+        }
+        let mut skewed = other.1.clone();
+        skewed.corner[0].index_2[1] = 0.2;
+        assert!(default_global(&[(&slow.0, &slow.1), (&other.0, &skewed)]).is_err());
+        assert!(default_global(&[]).is_err());
     }
 
     #[test]

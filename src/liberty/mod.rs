@@ -790,6 +790,8 @@ mod tests {
                 .zip(capacitance)
                 .map(|(pin, (rise, fall))| PinCapacitance { pin: pin.clone(), rise: *rise, fall: *fall })
                 .collect(),
+            global: Vec::new(),
+            global_defaults: Vec::new(),
         }
     }
 

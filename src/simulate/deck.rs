@@ -1,14 +1,53 @@
 use anyhow::{bail, Context, Result};
 use minijinja::{context, Environment};
+use sha2::{Digest, Sha256};
 
 use crate::cells::{Cell, Sense};
 
-use crate::simulate::job::{Job, Run};
+use crate::simulate::job::{Global, Job, Run, SUPPLY_STEP, TEMPERATURE_STEP};
 use crate::simulate::thresholds::{Thresholds, START, STEP_CAP};
 use crate::state::State;
 use crate::units::PF;
 
 pub const ARC_TEMPLATE: &str = include_str!("../../templates/arc.sp");
+
+/// File name of the stepped corner section in a worker's folder, and its section.
+pub const CORNER_STEP_FILE: &str = "corner_step.lib";
+pub const CORNER_STEP_SECTION: &str = "corner_step";
+
+/// The supply, temperature and corner line of a deck.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Conditions {
+    pub vdd: f64,
+    pub temperature: f64,
+    pub corner_line: String,
+}
+
+impl Conditions {
+    /// The state's own conditions, or those of a run that steps one of them. The
+    /// corner step loads the section that the bench wrote from the kit's corner file,
+    /// and names the hash of its text in the deck, so that a changed step is a new deck.
+    pub fn of(state: &State, global: Option<Global>, corner_step: Option<&str>) -> Result<Conditions> {
+        let mut conditions = Conditions { vdd: state.vdd, temperature: state.temperature, corner_line: state.corner_line() };
+        match global {
+            None => {}
+            Some(Global::Supply) => conditions.vdd = round_volts(state.vdd * (1.0 + SUPPLY_STEP)),
+            Some(Global::Temperature) => conditions.temperature = state.temperature + TEMPERATURE_STEP,
+            Some(Global::Corner) => {
+                let text = corner_step.context("a corner step run needs the stepped corner section, and none was written")?;
+                let hash = format!("{:x}", Sha256::digest(text.as_bytes()));
+                conditions.corner_line = format!("* {} sha256 {}\n.lib {} {}", CORNER_STEP_FILE, hash, CORNER_STEP_FILE, CORNER_STEP_SECTION);
+            }
+        }
+        Ok(conditions)
+    }
+}
+
+/// Volts to the nanovolt, so that a stepped supply prints as 1.224 and not as a sum's
+/// last bit.
+fn round_volts(volts: f64) -> f64 {
+    (volts * 1e9).round() / 1e9
+}
 
 /// One vector of run values, an element a line: ngspice cuts a long `compose` line
 /// short. A vector of one element is taken for a scalar and cannot be indexed, so
@@ -40,10 +79,10 @@ pub fn follows_input(cell: &Cell, arc: usize) -> Result<bool> {
 }
 
 /// Renders the deck and control program of one job.
-pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thresholds) -> Result<String> {
+pub fn render_arc_deck(state: &State, conditions: &Conditions, cell: &Cell, job: &Job, thresholds: &Thresholds) -> Result<String> {
     let arc = cell.arcs.get(job.arc).with_context(|| format!("{} has no arc {}", cell.name, job.arc))?;
     follows_input(cell, job.arc)?;
-    let vdd = state.vdd;
+    let vdd = conditions.vdd;
 
     // sources
     let mut sources = Vec::new();
@@ -121,9 +160,9 @@ pub fn render_arc_deck(state: &State, cell: &Cell, job: &Job, thresholds: &Thres
         output => node(&arc.output),
         side => side,
         runs => runs.len(),
-        corner => state.corner,
+        corner_line => conditions.corner_line,
         netlist => cell.bench_netlist.trim_end(),
-        temperature => state.temperature,
+        temperature => conditions.temperature,
         options => options,
         vdd => vdd,
         sources => sources,

@@ -1,3 +1,4 @@
+use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
@@ -26,6 +27,45 @@ pub enum Purpose {
     /// one device of an arc's cluster of one transient stepped alone by the cluster's
     /// sigma, for the additivity check at the cluster's own step
     Member { device: usize, transient: usize, literal: bool },
+    /// nominal run at the table step with the supply, the temperature or the corner
+    /// stepped, for a global sensitivity
+    Global { global: Global },
+}
+
+/// A global condition of a run, stepped by a one-sided difference.
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Global {
+    Supply,
+    Temperature,
+    Corner,
+}
+
+/// Share of vdd that the supply is raised by.
+pub const SUPPLY_STEP: f64 = 0.02;
+/// Temperature step, K.
+pub const TEMPERATURE_STEP: f64 = 5.0;
+/// Step of the corner variable c, which runs from mos_tt at 0 to mos_ss at 1.
+pub const CORNER_STEP: f64 = 0.1;
+
+impl Global {
+    pub const ALL: [Global; 3] = [Global::Supply, Global::Temperature, Global::Corner];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Global::Supply => "supply",
+            Global::Temperature => "temperature",
+            Global::Corner => "corner",
+        }
+    }
+
+    /// The step in the unit of the sensitivity: 10 mV, K or unit c.
+    pub fn step(self, vdd: f64) -> f64 {
+        match self {
+            Global::Supply => SUPPLY_STEP * vdd / 0.01,
+            Global::Temperature => TEMPERATURE_STEP,
+            Global::Corner => CORNER_STEP,
+        }
+    }
 }
 
 impl Purpose {
@@ -56,6 +96,15 @@ impl Purpose {
             Purpose::Tail { sample, finer } => {
                 format!("tail sample {}{} at {} ns, {} pF", sample, if *finer { " at a quarter step" } else { "" }, slew, load)
             }
+            Purpose::Global { global } => format!("nominal with the {} stepped at {} ns, {} pF", global.name(), slew, load),
+        }
+    }
+
+    /// The global condition that the run steps, if any.
+    pub fn global(&self) -> Option<Global> {
+        match self {
+            Purpose::Global { global } => Some(*global),
+            _ => None,
         }
     }
 }
@@ -110,6 +159,18 @@ pub struct Job {
     /// index into Cell::arcs
     pub arc: usize,
     pub runs: Vec<Run>,
+}
+
+impl Job {
+    /// The global condition of every run of the job; the supply, temperature and corner
+    /// are set for the whole deck, so a job never mixes them.
+    pub fn global(&self) -> Result<Option<Global>> {
+        let first = self.runs.first().with_context(|| format!("job {} has no runs", self.id))?.purpose.global();
+        if self.runs.iter().any(|run| run.purpose.global() != first) {
+            bail!("job {} mixes runs of different global conditions", self.id);
+        }
+        Ok(first)
+    }
 }
 
 pub const MAX_RUNS_PER_JOB: usize = 400;

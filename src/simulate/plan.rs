@@ -5,7 +5,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use crate::cells::{Cell, Clusters, Sense};
 use crate::estimate::grid::Grid;
 use crate::simulate::deck::follows_input;
-use crate::simulate::job::{Edge, Job, JobResult, OutputEdge, Purpose, Run, BOTH, MAX_RUNS_PER_JOB, TRANSIENTS};
+use crate::simulate::job::{Edge, Global, Job, JobResult, OutputEdge, Purpose, Run, BOTH, MAX_RUNS_PER_JOB, TRANSIENTS};
 use crate::simulate::thresholds::{clear_stop, probe_edge, probe_edge_inside, table_edge, Thresholds};
 use crate::units::NS;
 
@@ -119,6 +119,8 @@ pub enum What {
     /// the nominal run and every member of the arc's clusters, traced or literal, stepped
     /// alone by its cluster's sigma, each in the transient of its clusters
     Members { literal: bool },
+    /// the nominal run and the nominal run with one global condition stepped
+    Global(Global),
 }
 
 impl What {
@@ -140,6 +142,7 @@ impl What {
                     .chain(estimator.stepped(devices, false).into_iter().filter(|(_, transients)| transients[transient]).map(|(purpose, _)| (purpose, only)))
                     .collect()
             }
+            What::Global(global) => vec![(Purpose::Nominal { half_step: false }, BOTH), (Purpose::Global { global }, BOTH)],
             What::MonteCarlo => (0..SAMPLES).map(|sample| (Purpose::MonteCarlo { sample }, BOTH)).collect(),
             What::Tail { finer } => std::iter::once(Purpose::TailNominal { finer }).chain((0..TAIL_SAMPLES).map(|sample| Purpose::Tail { sample, finer })).map(|purpose| (purpose, BOTH)).collect(),
             What::Members { literal } => {
@@ -485,6 +488,7 @@ impl<'a> Planner<'a> {
             Purpose::Member { device, transient, literal } => (member_shifts(cell, arc, device, transient, literal)?, 1.0),
             Purpose::Cluster { transient, pmos, literal, half_step } => (cluster_shifts(cell, arc, transient, pmos, literal)?, share(half_step)),
             Purpose::Design { axis, plus, half_step } => (crate::estimate::estimators::design_point(cell, axis, plus)?, share(half_step)),
+            Purpose::Global { .. } => (vec![0.0; n], 1.0),
         })
     }
 
@@ -497,13 +501,21 @@ impl<'a> Planner<'a> {
         let size = total.div_ceil(2 * self.workers.max(1)).clamp(1, self.max_runs);
         let mut jobs = Vec::new();
         for ((cell, arc), runs) in runs {
-            for (part, block) in runs.chunks(size).enumerate() {
-                jobs.push(Job {
-                    id: format!("{}.arc{}.{}.{}", cell, arc, tag, part),
-                    cell: cell.clone(),
-                    arc,
-                    runs: block.iter().enumerate().map(|(id, run)| Run { id, ..run.clone() }).collect(),
-                });
+            // a deck sets one supply, temperature and corner for all its runs
+            let mut groups: BTreeMap<Option<Global>, Vec<Run>> = BTreeMap::new();
+            for run in runs {
+                groups.entry(run.purpose.global()).or_default().push(run);
+            }
+            for (global, runs) in groups {
+                let group = global.map(|global| format!("{}.", global.name())).unwrap_or_default();
+                for (part, block) in runs.chunks(size).enumerate() {
+                    jobs.push(Job {
+                        id: format!("{}.arc{}.{}.{}{}", cell, arc, tag, group, part),
+                        cell: cell.clone(),
+                        arc,
+                        runs: block.iter().enumerate().map(|(id, run)| Run { id, ..run.clone() }).collect(),
+                    });
+                }
             }
         }
         Ok(jobs)

@@ -11,8 +11,8 @@ use crate::cells::Cell;
 use crate::files::write_atomic;
 use crate::simulate::cache::Cache;
 use crate::simulate::crossing::{measure, read_wave, timing, Transient};
-use crate::simulate::deck::{follows_input, node, render_arc_deck};
-use crate::simulate::job::{output_edge, Job, JobResult, OutputEdge, Run, TRANSIENTS};
+use crate::simulate::deck::{follows_input, node, render_arc_deck, Conditions, CORNER_STEP_FILE};
+use crate::simulate::job::{output_edge, Global, Job, JobResult, OutputEdge, Run, TRANSIENTS};
 use crate::simulate::ngspice;
 use crate::simulate::ngspice::RunValues;
 use crate::simulate::thresholds::{Thresholds, SETTLE};
@@ -53,6 +53,8 @@ pub struct Pool<'a> {
     pub workers: usize,
     /// results of single runs kept between characterisations; None keeps nothing
     pub cache: Option<&'a Cache>,
+    /// text of the stepped corner section, for the corner sensitivity runs
+    pub corner_step: Option<&'a str>,
 }
 
 /// Raw values by run id and transient.
@@ -170,6 +172,7 @@ impl<'a> Pool<'a> {
             return Ok(Lookup { job, keys: BTreeMap::new(), cached: BTreeMap::new(), rest: Some(job.clone()) });
         };
         let cell = self.cells.get(&job.cell).with_context(|| format!("job {} names unknown cell {}", job.id, job.cell))?;
+        let conditions = self.conditions(job)?;
         let mut keys = BTreeMap::new();
         let mut cached = BTreeMap::new();
         let mut rest = Vec::new();
@@ -179,7 +182,7 @@ impl<'a> Pool<'a> {
                 let mut only = [false; 2];
                 only[transient] = true;
                 let alone = Job { id: "one".to_string(), cell: job.cell.clone(), arc: job.arc, runs: vec![Run { id: 0, transients: only, ..run.clone() }] };
-                let key = cache.key(&render_arc_deck(self.state, cell, &alone, &self.thresholds)?, &self.thresholds, timing(run.purpose));
+                let key = cache.key(&render_arc_deck(self.state, &conditions, cell, &alone, &self.thresholds)?, &self.thresholds, timing(run.purpose));
                 match cache.get(&key)? {
                     Some(values) => {
                         cached.insert((run.id, transient), values);
@@ -212,9 +215,14 @@ impl<'a> Pool<'a> {
             }
         }
         let cell = self.cells.get(&lookup.job.cell).with_context(|| format!("job {} names unknown cell {}", lookup.job.id, lookup.job.cell))?;
-        let result = collect(lookup.job, &raw, follows_input(cell, lookup.job.arc)?, self.state.vdd, self.thresholds.slew_derate)?;
+        let result = collect(lookup.job, &raw, follows_input(cell, lookup.job.arc)?, self.conditions(lookup.job)?.vdd, self.thresholds.slew_derate)?;
         write_atomic(&results_dir.join(format!("{}.json", lookup.job.id)), &serde_json::to_string(&result)?)?;
         Ok(result)
+    }
+
+    /// The supply, temperature and corner of a job's deck.
+    fn conditions(&self, job: &Job) -> Result<Conditions> {
+        Conditions::of(self.state, job.global()?, self.corner_step)
     }
 
     fn run_job(&self, lookup: &Lookup, folder: &Path, results_dir: &Path, mut on_transient: impl FnMut()) -> Result<JobResult> {
@@ -224,11 +232,18 @@ impl<'a> Pool<'a> {
         let follows = follows_input(cell, job.arc)?;
         let output = node(&arc.output);
         let label = format!("{} {}->{} ({})", cell.name, arc.input, arc.output, side_label(&arc.side));
-        let deck = render_arc_deck(self.state, cell, job, &self.thresholds)?;
+        let conditions = self.conditions(job)?;
+        let deck = render_arc_deck(self.state, &conditions, cell, job, &self.thresholds)?;
         let job_dir = self.run_dir.join("jobs").join(&job.id);
         std::fs::create_dir_all(&job_dir)?;
         std::fs::write(job_dir.join("deck.sp"), &deck)?;
         ngspice::prepare_dir(folder, self.state)?;
+        let corner_file = folder.join(CORNER_STEP_FILE);
+        match (job.global()?, self.corner_step) {
+            (Some(Global::Corner), Some(text)) => std::fs::write(&corner_file, text).with_context(|| format!("cannot write {}", corner_file.display()))?,
+            (Some(Global::Corner), None) => bail!("job {} steps the corner, and no stepped corner section was written", job.id),
+            _ => crate::files::remove_if_present(&corner_file)?,
+        }
         let context = || format!("job {} of {} failed in run folder {}", job.id, label, folder.display());
         clear_waves(folder).with_context(context)?;
         std::fs::write(folder.join("deck.sp"), &deck)?;
@@ -244,7 +259,7 @@ impl<'a> Pool<'a> {
             let input_rises = transient == 0;
             let shape = Transient { input_rises, output_rises: input_rises == follows, full_ramp: self.thresholds.full_ramp(run.slew, input_rises) };
             let wave = read_wave(&path, &output)?;
-            let mut values = measure(&wave, &shape, &self.thresholds, self.state.vdd, timing(run.purpose)).with_context(|| format!("waveform file {}", path.display()))?;
+            let mut values = measure(&wave, &shape, &self.thresholds, conditions.vdd, timing(run.purpose)).with_context(|| format!("waveform file {}", path.display()))?;
             std::fs::remove_file(&path).with_context(|| format!("cannot delete waveform file {}", path.display()))?;
             for (name, value) in charge {
                 if values.insert(name.clone(), value).is_some() {
@@ -260,11 +275,11 @@ impl<'a> Pool<'a> {
         let (stdout, stderr, status) = ngspice::run_deck_with(folder, "deck.sp", self.state, on_tag).with_context(context)?;
         let parsed = ngspice::parse(&stdout, &stderr, status).with_context(context)?;
         ngspice::check_options(&parsed.options, &self.state.options).with_context(context)?;
-        ngspice::check_temperature(&parsed, self.state.temperature).with_context(context)?;
+        ngspice::check_temperature(&parsed, conditions.temperature).with_context(context)?;
         check_waves(folder, &parsed, &measured).with_context(context)?;
 
         // the transients of this deck pass every check before any of them is cached
-        collect(job, &measured, follows, self.state.vdd, self.thresholds.slew_derate).with_context(context)?;
+        collect(job, &measured, follows, conditions.vdd, self.thresholds.slew_derate).with_context(context)?;
         self.finish(lookup, measured, results_dir).with_context(context)
     }
 }
