@@ -1,3 +1,4 @@
+pub mod corner_step;
 pub mod fingerprint;
 pub mod lef;
 pub mod liberty;
