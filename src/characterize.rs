@@ -13,7 +13,6 @@ use crate::files::{remove_if_present, write_atomic, RunLock};
 use crate::kit::{self, Mismatch};
 use crate::liberty;
 use crate::paths;
-use crate::simulate::deck::CORNER_STEP_FILE;
 use crate::simulate::job::{Global, CORNER_STEP, MAX_RUNS_PER_JOB};
 use crate::simulate::bench::Bench;
 use crate::simulate::cache::Cache;
@@ -184,7 +183,7 @@ pub fn listed_cells(pending: &Path) -> Result<Vec<(String, String)>> {
 /// What a characterisation writes after state.json and cells.json; removed at its
 /// start, so that a run stopped part way never leaves files of an earlier run beside
 /// its own.
-const RUN_OUTPUTS: [&str; 7] = ["check.json", "grid.json", "lib", "report", "results", "jobs", CORNER_STEP_FILE];
+const RUN_OUTPUTS: [&str; 7] = ["check.json", "grid.json", "lib", "report", "results", "jobs", kit::corner_step::STEP_FILE];
 
 pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     let run_dir = state.run_dir(&options.build);
@@ -250,10 +249,7 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
 
     // the corner section stepped by the corner sensitivity's step, loading the same
     // model files from the state's kit tree as the kit's own section
-    let corner_file = state.models_dir().join("cornerMOSlv.lib");
-    let corner_text = std::fs::read_to_string(&corner_file).with_context(|| format!("cannot read {}", corner_file.display()))?;
-    let corner_step = kit::corner_step::stepped_section(&corner_text, &state.corner, CORNER_STEP).with_context(|| format!("in {}", corner_file.display()))?.text;
-    write_atomic(&run_dir.join(CORNER_STEP_FILE), &corner_step)?;
+    let corner_step = kit::corner_step::write_corner_step(state, CORNER_STEP, &run_dir)?.text;
     let start = match given {
         Some((path, file)) => {
             let file = refine::grids_for(&file, &path, &cells)?;

@@ -120,7 +120,7 @@ fn unit_inv(slews: &[f64], loads: &[f64], tables: ArcTables) -> Written {
     let mut cell = inverter(SLEWS.to_vec(), LOADS.to_vec());
     cell.slews = slews.to_vec();
     cell.loads = loads.to_vec();
-    let estimates = CellEstimates { cell: cell.name.clone(), arcs: vec![tables.clone()], defaults: vec![tables], capacitance: vec![capacitance("A", 2.0, 2.0)] };
+    let estimates = CellEstimates { cell: cell.name.clone(), arcs: vec![tables.clone()], defaults: vec![tables], capacitance: vec![capacitance("A", 2.0, 2.0)], global: vec![], global_defaults: vec![] };
     Written { cell, estimates }
 }
 
@@ -139,6 +139,8 @@ fn unit_o21ai(pins: &[(&str, Edges)]) -> Written {
         arcs: vec![tables.clone(); cell.arcs.len()],
         defaults: vec![tables; cell.default_arcs.len()],
         capacitance: pins.iter().map(|(pin, edges)| capacitance(pin, edges.rise, edges.fall)).collect(),
+        global: vec![],
+        global_defaults: vec![],
     };
     Written { cell, estimates }
 }

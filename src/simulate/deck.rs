@@ -3,6 +3,7 @@ use minijinja::{context, Environment};
 use sha2::{Digest, Sha256};
 
 use crate::cells::{Cell, Sense};
+use crate::kit::corner_step::{STEP_FILE, STEP_SECTION};
 
 use crate::simulate::job::{Global, Job, Run, SUPPLY_STEP, TEMPERATURE_STEP};
 use crate::simulate::thresholds::{Thresholds, START, STEP_CAP};
@@ -11,9 +12,6 @@ use crate::units::PF;
 
 pub const ARC_TEMPLATE: &str = include_str!("../../templates/arc.sp");
 
-/// File name of the stepped corner section in a worker's folder, and its section.
-pub const CORNER_STEP_FILE: &str = "corner_step.lib";
-pub const CORNER_STEP_SECTION: &str = "corner_step";
 
 /// The supply, temperature and corner line of a deck.
 #[derive(Clone, Debug, PartialEq)]
@@ -36,7 +34,7 @@ impl Conditions {
             Some(Global::Corner) => {
                 let text = corner_step.context("a corner step run needs the stepped corner section, and none was written")?;
                 let hash = format!("{:x}", Sha256::digest(text.as_bytes()));
-                conditions.corner_line = format!("* {} sha256 {}\n.lib {} {}", CORNER_STEP_FILE, hash, CORNER_STEP_FILE, CORNER_STEP_SECTION);
+                conditions.corner_line = format!("* {} sha256 {}\n.lib {} {}", STEP_FILE, hash, STEP_FILE, STEP_SECTION);
             }
         }
         Ok(conditions)
@@ -172,4 +170,64 @@ pub fn render_arc_deck(state: &State, conditions: &Conditions, cell: &Cell, job:
         start => format!("{:e}", START),
     })?;
     Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::testing::{inverter, state};
+    use crate::simulate::job::{Edge, Purpose, BOTH};
+
+    fn job(purpose: Purpose) -> Job {
+        let edge = Edge { step: 1e-12, stop: 1e-9 };
+        Job {
+            id: "unit".into(),
+            cell: "unit_inv".into(),
+            arc: 0,
+            runs: vec![Run { id: 0, purpose, slew: 0.1, load: 0.01, shifts: vec![0.0, 0.0], edges: [edge, edge], transients: BOTH }],
+        }
+    }
+
+    fn line<'a>(deck: &'a str, start: &str) -> &'a str {
+        deck.lines().find(|line| line.starts_with(start)).unwrap_or_else(|| panic!("no line {} in\n{}", start, deck))
+    }
+
+    #[test]
+    fn stepped_conditions_of_a_state() {
+        let state = state();
+        let own = Conditions::of(&state, None, None).unwrap();
+        assert_eq!(own, Conditions { vdd: 1.2, temperature: 25.0, corner_line: ".lib cornerMOSlv.lib mos_tt".into() });
+        assert_eq!(Conditions::of(&state, Some(Global::Supply), None).unwrap().vdd, 1.224);
+        assert_eq!(Conditions::of(&state, Some(Global::Temperature), None).unwrap().temperature, 30.0);
+        let corner = Conditions::of(&state, Some(Global::Corner), Some(".lib corner_step\n.endl corner_step\n")).unwrap();
+        assert!(corner.corner_line.ends_with("\n.lib corner_step.lib corner_step"), "{}", corner.corner_line);
+        assert_ne!(corner.corner_line, Conditions::of(&state, Some(Global::Corner), Some(".lib corner_step\n\n.endl corner_step\n")).unwrap().corner_line);
+        assert_eq!((corner.vdd, corner.temperature), (1.2, 25.0));
+        assert!(Conditions::of(&state, Some(Global::Corner), None).is_err());
+    }
+
+    #[test]
+    fn a_deck_carries_its_conditions() {
+        let state = state();
+        let cell = inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
+        let thresholds = Thresholds::kit();
+        let nominal = job(Purpose::Nominal { half_step: false });
+        let deck = render_arc_deck(&state, &Conditions::of(&state, None, None).unwrap(), &cell, &nominal, &thresholds).unwrap();
+        assert_eq!(line(&deck, ".lib "), ".lib cornerMOSlv.lib mos_tt");
+        assert_eq!(line(&deck, "vdd "), "vdd vdd 0 1.2");
+        assert_eq!(line(&deck, ".temp "), ".temp 25.0");
+
+        let supply = job(Purpose::Global { global: Global::Supply });
+        let deck = render_arc_deck(&state, &Conditions::of(&state, Some(Global::Supply), None).unwrap(), &cell, &supply, &thresholds).unwrap();
+        assert_eq!(line(&deck, "vdd "), "vdd vdd 0 1.224");
+        assert!(line(&deck, "v_a ").contains(" 1.224 "), "{}", deck);
+        assert!(deck.contains("alter @v_a[pulse] = [ 0 1.224 "), "{}", deck);
+        let temperature = job(Purpose::Global { global: Global::Temperature });
+        let deck = render_arc_deck(&state, &Conditions::of(&state, Some(Global::Temperature), None).unwrap(), &cell, &temperature, &thresholds).unwrap();
+        assert_eq!(line(&deck, ".temp "), ".temp 30.0");
+        let corner = job(Purpose::Global { global: Global::Corner });
+        let deck = render_arc_deck(&state, &Conditions::of(&state, Some(Global::Corner), Some("text")).unwrap(), &cell, &corner, &thresholds).unwrap();
+        assert_eq!(line(&deck, ".lib "), ".lib corner_step.lib corner_step");
+        assert!(line(&deck, "* corner_step.lib sha256 ").len() > 70);
+    }
 }

@@ -608,6 +608,52 @@ mod tests {
         jobs.iter().flat_map(|job| job.runs.iter().map(|run| (run.purpose, run.slew, run.load, run.shifts.clone(), run.edges))).collect()
     }
 
+    /// Each global condition is set for a whole deck, so its runs go into jobs of their
+    /// own, at the table step and with no device shifted; the nominal run of the point
+    /// is planned once.
+    #[test]
+    fn global_runs_get_jobs_of_their_own() {
+        let (cells, populations, thresholds) = setup();
+        let planner = Planner::new(&cells, &populations, thresholds, 400, 1);
+        let mut store = Store::default();
+        let points = [Point::new("unit_inv", 0, 0.02, 0.001), Point::new("unit_inv", 0, 0.04, 0.002)];
+        let mut needs = Vec::new();
+        for point in &points {
+            probed(&mut store, point, 8e-12);
+            for global in Global::ALL {
+                needs.push((point.clone(), What::Global(global)));
+            }
+        }
+        let jobs = planner.run_jobs(&needs, &store, "t").unwrap();
+        let ids: Vec<&str> = jobs.iter().map(|job| job.id.as_str()).collect();
+        assert_eq!(ids, ["unit_inv.arc0.t.0", "unit_inv.arc0.t.supply.0", "unit_inv.arc0.t.temperature.0", "unit_inv.arc0.t.corner.0"]);
+        assert_eq!(jobs[0].global().unwrap(), None);
+        assert_eq!(jobs[0].runs.len(), 2);
+        for (job, global) in jobs[1..].iter().zip(Global::ALL) {
+            assert_eq!(job.global().unwrap(), Some(global));
+            assert_eq!(job.runs.len(), 2);
+            for run in &job.runs {
+                assert_eq!(run.shifts, [0.0, 0.0]);
+                assert_eq!(run.edges[0], Edge { step: 8e-12, stop: 1e-9 });
+            }
+        }
+
+        // a job that mixes conditions is refused
+        let mut mixed = jobs[1].clone();
+        mixed.runs[1].purpose = Purpose::Global { global: Global::Corner };
+        assert!(mixed.global().is_err());
+        mixed.runs[1].purpose = Purpose::Nominal { half_step: false };
+        assert!(mixed.global().is_err());
+
+        // once held, nothing is planned again
+        for job in &jobs {
+            for run in &job.runs {
+                store.insert(&Point::new("unit_inv", 0, run.slew, run.load), run.purpose, Values::new());
+            }
+        }
+        assert!(planner.run_jobs(&needs, &store, "t").unwrap().is_empty());
+    }
+
     #[test]
     fn half_step_and_monte_carlo_runs_take_half_the_step() {
         let (cells, populations, thresholds) = setup();

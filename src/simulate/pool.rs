@@ -11,7 +11,8 @@ use crate::cells::Cell;
 use crate::files::write_atomic;
 use crate::simulate::cache::Cache;
 use crate::simulate::crossing::{measure, read_wave, timing, Transient};
-use crate::simulate::deck::{follows_input, node, render_arc_deck, Conditions, CORNER_STEP_FILE};
+use crate::kit::corner_step::STEP_FILE;
+use crate::simulate::deck::{follows_input, node, render_arc_deck, Conditions};
 use crate::simulate::job::{output_edge, Global, Job, JobResult, OutputEdge, Run, TRANSIENTS};
 use crate::simulate::ngspice;
 use crate::simulate::ngspice::RunValues;
@@ -238,7 +239,7 @@ impl<'a> Pool<'a> {
         std::fs::create_dir_all(&job_dir)?;
         std::fs::write(job_dir.join("deck.sp"), &deck)?;
         ngspice::prepare_dir(folder, self.state)?;
-        let corner_file = folder.join(CORNER_STEP_FILE);
+        let corner_file = folder.join(STEP_FILE);
         match (job.global()?, self.corner_step) {
             (Some(Global::Corner), Some(text)) => std::fs::write(&corner_file, text).with_context(|| format!("cannot write {}", corner_file.display()))?,
             (Some(Global::Corner), None) => bail!("job {} steps the corner, and no stepped corner section was written", job.id),
