@@ -239,6 +239,12 @@ taken from it, and every other transient is simulated (see Result cache).
        and the estimator's runs of each output edge at the entries that the grid
        simulates for that edge (see Index grids)
      - ``jobs/``, ``results/``, and ``grid.json`` once the last round has run
+   * - global sensitivities
+     - runs the nominal run with the supply, the temperature and the corner
+       stepped at every entry of every simulated arc's sigma grid (see Global
+       sensitivities)
+     - ``corner_step.lib`` (written before the first pass), ``jobs/``,
+       ``results/``
    * - centres of round N
      - runs a probe, the nominal run and the estimator's runs of the piece's edge
        at the centre of every piece that round N looks at, and splits the pieces
@@ -333,7 +339,11 @@ figures of its finished passes.
    * - ``lib/CORNER/CELL.sens.csv``
      - for a cell that passed, one row for each written arc, table kind and table
        entry, with the arc's ``when`` (empty for a default arc), the nominal value
-       and the local sigma in ns
+       and the local sigma in ns, and the supply, temperature and corner
+       sensitivities (see Global sensitivities)
+   * - ``corner_step.lib``
+     - the state's corner section stepped by 0.1 towards mos_ss, loaded by the
+       corner sensitivity runs
    * - ``check.json``
      - the estimator of the Liberty sigma, for each cell its device sigma,
        population hash and sample count, the tested points of every simulated arc
@@ -1418,6 +1428,97 @@ last-interval and worst unseen points follow from the sigma grid and the gate.
      - 0.4112 ns, 0.07683 pF
      - 0.0186 ns, 0.001 pF
      - 2.5074 ns, 0.001 pF
+
+
+Global sensitivities
+--------------------
+
+Every entry of every nominal delay and transition table has three global
+sensitivities beside its local sigma. Each is a one-sided difference of a nominal run
+at the table step with one condition stepped, against the entry's own nominal run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 24 24
+
+   * - sensitivity
+     - step
+     - unit
+     - column of ``CELL.sens.csv``
+   * - supply
+     - vdd + 2%, rounded to the nanovolt (1.224 V at 1.2 V)
+     - ps per 10 mV
+     - ``supply_ps_per_10mv``
+   * - temperature
+     - + 5 K
+     - ps per K
+     - ``temperature_ps_per_k``
+   * - corner
+     - c + 0.1
+     - ps per unit c
+     - ``corner_ps_per_c``
+
+The corner variable c moves every ``.param`` of the state's corner section along the
+line from mos_tt (c = 0) to mos_ss (c = 1). Before the first pass the bench reads the
+``.param`` lines of cornerMOSlv.lib in the state's kit tree and writes
+``corner_step.lib`` into the run folder. Its one section, ``corner_step``, sets each
+parameter of the state's section to its own value plus 0.1 times its mos_ss value
+minus its mos_tt value, and then includes the same model files as the state's
+section. A state at mos_ff is therefore stepped by exactly the step of a state at
+mos_tt. A parameter of the state's section that mos_tt or mos_ss lacks, a value
+that is not a number, or any line of a section that is not a ``.param``, an include
+or a comment stops the run. A run of the corner step is a deck of its own, which
+loads the file from its worker's folder with ``.lib corner_step.lib corner_step``
+and names the file's SHA-256 in a comment, so a changed step is a new cache key.
+
+A deck sets one supply, temperature and corner for all of its runs, so the runs of
+each step go into jobs of their own. They use the probe, the table step and stop
+time, the settle check and the strict parsing of the entry's nominal run. The
+supply step moves the supply source, the input levels and the measurement
+thresholds together, and the temperature step is checked against the temperature
+that ngspice reports. A missing or garbled stepped run fails the characterisation.
+A default arc takes, entry by entry and kind by kind, the sensitivities of the side
+state whose nominal value is the largest there, which is the side state that its
+nominal table takes.
+
+The test ``global_sensitivities_of_nor2_2_against_full_runs`` holds each sensitivity
+of sg13g2_nor2_2 A->Y (B=0) at 0.4112 ns and 0.076829 pF against a full nominal run
+at vdd + 0.1 V, at 75 C and at mos_ss. Those runs write no Liberty, because the kit
+ships no header at 1.3 V or 75 C and a state must match its header. The prediction
+is the sensitivity times the move (10 steps of 10 mV, 50 K and c = 1), and it must
+lie within a third of the full run's change. A sensitivity twice too large, half too
+small or of the wrong sign misses that bound. Its run of 2026-12-21 gave the
+following changes in ps, full run first and prediction second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - move
+     - ``cell_rise``
+     - ``cell_fall``
+     - ``rise_transition``
+     - ``fall_transition``
+   * - 1.2 V to 1.3 V
+     - -44.94, -49.77 (+10.8%)
+     - -29.61, -31.56 (+6.6%)
+     - -33.48, -38.33 (+14.5%)
+     - -5.38, -5.63 (+4.7%)
+   * - 25 C to 75 C
+     - -6.17, -4.14 (-33.0%)
+     - -4.30, -5.29 (+22.9%)
+     - +9.60, +11.19 (+16.6%)
+     - +9.18, +8.55 (-6.8%)
+   * - mos_tt to mos_ss
+     - +82.06, +74.76 (-8.9%)
+     - +39.84, +39.27 (-1.4%)
+     - +65.78, +56.33 (-14.4%)
+     - +10.29, +7.24 (-29.7%)
+
+The error is the prediction's miss as a share of the full run's change. Every item
+lies within its bound, the temperature step of ``cell_rise`` with the least margin,
+because the delay bends over 50 K. Note that both delays of this entry fall as the
+temperature rises while both transitions grow.
 
 
 Liberty output
@@ -3223,8 +3324,8 @@ Not built in this release
 
 ``signoff/pending`` lists every part of the design that is not built yet, one row
 each with its reason, and every figure not yet met. The estimators, the additivity
-check with its planted fault and the estimator study are built. The bench takes no
-supply, temperature or corner sensitivity. No slow or fast corner is characterised,
+check with its planted fault, the estimator study and the global sensitivities are
+built. No slow or fast corner is characterised,
 and the four regression states with the tables each must flag are not built. The
 command ``run-job`` and the option ``--plan-only`` do not exist yet. CI
 characterises and studies sg13g2_inv_8 and sg13g2_nor2_2 only, because the measured

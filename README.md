@@ -32,7 +32,7 @@ The release run characterises the default state, all six cells, with four timed 
     signoff run signoff/sg13g2-release.toml
     cargo run --release -- study states/baseline.toml
 
-Its run folder is build/runs/baseline/. It holds the libraries lib/tt/CELL.lib and the merged lib/tt.lib, the sensitivity tables lib/tt/CELL.sens.csv, grid.json with the sigma grid of every input, the source of every sigma entry and the tested points, check.json with the three sigma checks, the four timed paths and the mapping, and report/benchmark.json with the transients, core-seconds and wall time of every cell.
+Its run folder is build/runs/baseline/. It holds the libraries lib/tt/CELL.lib and the merged lib/tt.lib, the sensitivity tables lib/tt/CELL.sens.csv (local sigma and supply, temperature and corner sensitivities at every entry), grid.json with the sigma grid of every input, the source of every sigma entry and the tested points, check.json with the three sigma checks, the four timed paths and the mapping, and report/benchmark.json with the transients, core-seconds and wall time of every cell.
 
 CI characterises sg13g2_inv_8 and sg13g2_nor2_2 alone, with `--cells sg13g2_inv_8 sg13g2_nor2_2`, because the other four cells cost more than CI's 60 minutes on 2 cores. report/benchmark.json holds the benchmarks of the runs of the sample cells named in the reference manual, gathered from their run folders by `lavfwatch benchmark`.
 
