@@ -1,6 +1,7 @@
 pub mod plot;
 pub mod report;
 pub mod run;
+pub mod sensitivities;
 pub mod states;
 #[cfg(test)]
 mod tests;
@@ -31,6 +32,17 @@ pub const SIGMA_SHARE: f64 = 0.05;
 pub const SIGMA_FLOOR_PS: f64 = 0.1;
 /// Share of the before value that a pin capacitance may move by.
 pub const CAPACITANCE_SHARE: f64 = 0.01;
+/// Share of the before value that a global sensitivity may move by.
+pub const SENSITIVITY_SHARE: f64 = 0.01;
+/// Supply step of the supply sensitivity, share of vdd.
+pub const SUPPLY_STEP_SHARE: f64 = 0.02;
+/// Temperature step of the temperature sensitivity, K.
+pub const TEMPERATURE_STEP_K: f64 = 5.0;
+/// Step of the corner parameter, which is 0 at mos_tt and 1 at mos_ss.
+pub const CORNER_STEP: f64 = 0.1;
+
+/// 10 mV steps in a V.
+const TEN_MV_IN_V: f64 = 100.0;
 
 /// fF in a pF.
 const FF_IN_PF: f64 = 1e3;
@@ -42,9 +54,15 @@ pub enum Kind {
     Transition,
     Sigma,
     Capacitance,
+    Supply,
+    Temperature,
+    Corner,
 }
 
-pub const ALL_KINDS: [Kind; 4] = [Kind::Delay, Kind::Transition, Kind::Sigma, Kind::Capacitance];
+pub const ALL_KINDS: [Kind; 7] = [Kind::Delay, Kind::Transition, Kind::Sigma, Kind::Capacitance, Kind::Supply, Kind::Temperature, Kind::Corner];
+
+/// The global sensitivities, in the column order of CELL.sens.csv.
+pub const SENSITIVITY_KINDS: [Kind; 3] = [Kind::Supply, Kind::Temperature, Kind::Corner];
 
 impl Kind {
     pub fn name(self) -> &'static str {
@@ -53,13 +71,34 @@ impl Kind {
             Kind::Transition => "transition",
             Kind::Sigma => "sigma",
             Kind::Capacitance => "capacitance",
+            Kind::Supply => "supply",
+            Kind::Temperature => "temperature",
+            Kind::Corner => "corner",
         }
     }
 
     pub fn unit(self) -> &'static str {
         match self {
             Kind::Capacitance => "fF",
+            Kind::Supply => "ps/10mV",
+            Kind::Temperature => "ps/K",
+            Kind::Corner => "ps/c",
             _ => "ps",
+        }
+    }
+
+    pub fn is_sensitivity(self) -> bool {
+        SENSITIVITY_KINDS.contains(&self)
+    }
+
+    /// Step of the finite difference of a global sensitivity in its own unit, with
+    /// vdd in V.
+    pub fn step(self, vdd: f64) -> Option<f64> {
+        match self {
+            Kind::Supply => Some(SUPPLY_STEP_SHARE * vdd * TEN_MV_IN_V),
+            Kind::Temperature => Some(TEMPERATURE_STEP_K),
+            Kind::Corner => Some(CORNER_STEP),
+            _ => None,
         }
     }
 
@@ -69,25 +108,46 @@ impl Kind {
             Kind::Delay | Kind::Transition => NOMINAL_SHARE,
             Kind::Sigma => SIGMA_SHARE,
             Kind::Capacitance => CAPACITANCE_SHARE,
+            Kind::Supply | Kind::Temperature | Kind::Corner => SENSITIVITY_SHARE,
         }
     }
 
-    /// Largest change that is not counted as moved, in the kind's unit.
-    pub fn limit(self, before: f64) -> f64 {
-        let floor = match self {
+    /// Change that is never counted as moved, in the kind's unit. A global sensitivity
+    /// takes the delay floor over its step, so that its floor is a change of 0.5 ps in
+    /// the difference of the two runs.
+    pub fn floor(self, vdd: f64) -> f64 {
+        match self {
             Kind::Delay | Kind::Transition => NOMINAL_FLOOR_PS,
             Kind::Sigma => SIGMA_FLOOR_PS,
             Kind::Capacitance => 0.0,
-        };
-        (self.share() * before.abs()).max(floor)
+            Kind::Supply | Kind::Temperature | Kind::Corner => NOMINAL_FLOOR_PS / self.step(vdd).expect("a global sensitivity has a step"),
+        }
+    }
+
+    /// Largest change that is not counted as moved, in the kind's unit; vdd in V sets
+    /// the supply step.
+    pub fn limit(self, before: f64, vdd: f64) -> f64 {
+        (self.share() * before.abs()).max(self.floor(vdd))
+    }
+
+    /// Factor from a table value to the kind's unit. Liberty tables are in ns, and the
+    /// sensitivity tables are read in their own unit.
+    fn scale(self) -> f64 {
+        if self.is_sensitivity() {
+            1.0
+        } else {
+            1.0 / PS_IN_NS
+        }
     }
 }
 
-/// The eight tables of a written arc: the nominal tables in KINDS order, then the sigma tables.
+/// The twenty tables of a written arc: the nominal tables in KINDS order, the sigma
+/// tables, then the tables of each global sensitivity, such as supply_cell_rise.
 pub fn table_names() -> Vec<(String, Kind)> {
     let nominal = KINDS.iter().map(|kind| (kind.to_string(), if kind.starts_with("cell_") { Kind::Delay } else { Kind::Transition }));
     let sigma = KINDS.iter().map(|kind| (format!("ocv_sigma_{}", kind), Kind::Sigma));
-    nominal.chain(sigma).collect()
+    let sensitivities = SENSITIVITY_KINDS.iter().flat_map(|sensitivity| KINDS.iter().map(move |kind| (format!("{}_{}", sensitivity.name(), kind), *sensitivity)));
+    nominal.chain(sigma).chain(sensitivities).collect()
 }
 
 /// One value compared, in the unit of its kind. The relative change is missing where
@@ -103,9 +163,10 @@ pub struct Compared {
 }
 
 impl Compared {
-    pub fn new(kind: Kind, before: f64, after: f64) -> Compared {
+    /// vdd in V sets the step of the supply sensitivity.
+    pub fn new(kind: Kind, before: f64, after: f64, vdd: f64) -> Compared {
         let change = after - before;
-        let limit = kind.limit(before);
+        let limit = kind.limit(before, vdd);
         Compared { before, after, change, relative_change: (before != 0.0).then(|| change / before), limit, moved: change.abs() > limit }
     }
 }
@@ -117,6 +178,15 @@ pub struct Entry {
     pub load: f64,
     #[serde(flatten)]
     pub value: Compared,
+    /// of a global sensitivity: one state gives it a positive and the other a negative
+    /// value, moved or not
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub sign_changed: Option<bool>,
+}
+
+/// One value is positive and the other negative.
+pub fn sign_changed(before: f64, after: f64) -> bool {
+    (before > 0.0 && after < 0.0) || (before < 0.0 && after > 0.0)
 }
 
 #[derive(Serialize, Clone, Debug)]
@@ -188,6 +258,27 @@ pub struct CellSummary {
     pub pins: Count,
 }
 
+/// The compared value of a kind with the largest change.
+#[derive(Serialize, Clone, Debug, PartialEq)]
+pub struct Largest {
+    pub cell: String,
+    /// the arc and table of a table entry, or the pin and attribute of a capacitance
+    pub place: String,
+    /// (slew ns, load pF) of a table entry
+    pub point: Option<(f64, f64)>,
+    #[serde(flatten)]
+    pub value: Compared,
+}
+
+/// Keeps the candidate when its change is larger in magnitude than that of `best`; of
+/// equal changes the first is kept.
+fn keep_larger(best: &mut Option<Largest>, cell: &str, place: impl FnOnce() -> String, point: Option<(f64, f64)>, value: &Compared) {
+    if best.as_ref().is_some_and(|best| best.value.change.abs() >= value.change.abs()) {
+        return;
+    }
+    *best = Some(Largest { cell: cell.to_string(), place: place(), point, value: value.clone() });
+}
+
 #[derive(Serialize, Clone, Debug)]
 pub struct Summary {
     pub cells: Vec<CellSummary>,
@@ -195,6 +286,10 @@ pub struct Summary {
     pub pins: Count,
     /// entries by kind, pins under capacitance
     pub entries: BTreeMap<String, Count>,
+    /// the largest change by kind, for every kind with a compared value
+    pub largest: BTreeMap<String, Largest>,
+    /// global sensitivity entries that changed sign, by kind
+    pub sign_changes: BTreeMap<String, usize>,
     pub entries_only_before: usize,
     pub entries_only_after: usize,
     /// sigma entries that either folder filled, not compared
@@ -248,6 +343,36 @@ pub struct Limits {
     pub sigma_share: f64,
     pub sigma_floor_ps: f64,
     pub capacitance_share: f64,
+    pub sensitivity_share: f64,
+    /// steps of the global sensitivities in their own units, the supply step at the
+    /// before folder's vdd
+    pub supply_step_10mv: f64,
+    pub temperature_step_k: f64,
+    pub corner_step: f64,
+    pub supply_floor_ps_per_10mv: f64,
+    pub temperature_floor_ps_per_k: f64,
+    pub corner_floor_ps_per_c: f64,
+}
+
+impl Limits {
+    /// The limits of a diff whose before folder is at `vdd`, V.
+    pub fn new(vdd: f64) -> Limits {
+        let step = |kind: Kind| kind.step(vdd).expect("a global sensitivity has a step");
+        Limits {
+            nominal_share: NOMINAL_SHARE,
+            nominal_floor_ps: NOMINAL_FLOOR_PS,
+            sigma_share: SIGMA_SHARE,
+            sigma_floor_ps: SIGMA_FLOOR_PS,
+            capacitance_share: CAPACITANCE_SHARE,
+            sensitivity_share: SENSITIVITY_SHARE,
+            supply_step_10mv: step(Kind::Supply),
+            temperature_step_k: step(Kind::Temperature),
+            corner_step: step(Kind::Corner),
+            supply_floor_ps_per_10mv: Kind::Supply.floor(vdd),
+            temperature_floor_ps_per_k: Kind::Temperature.floor(vdd),
+            corner_floor_ps_per_c: Kind::Corner.floor(vdd),
+        }
+    }
 }
 
 /// The whole comparison of two run folders, as report.json holds it.
@@ -368,9 +493,9 @@ pub fn refusals(before: &Run, after: &Run) -> Vec<String> {
 }
 
 /// Compares two tables entry by entry. `compared` tells whether an entry both hold is
-/// compared; one that is not is listed as filled.
-fn compare_tables(name: &str, kind: Kind, before: &Table, after: &Table, compared: impl Fn(f64, f64) -> bool) -> TableDiff {
-    let ps = |value: f64| value / PS_IN_NS;
+/// compared; one that is not is listed as filled. vdd in V sets the supply step.
+fn compare_tables(name: &str, kind: Kind, before: &Table, after: &Table, vdd: f64, compared: impl Fn(f64, f64) -> bool) -> TableDiff {
+    let unit = |value: f64| value * kind.scale();
     let mut diff = TableDiff {
         table: name.to_string(),
         kind,
@@ -388,9 +513,10 @@ fn compare_tables(name: &str, kind: Kind, before: &Table, after: &Table, compare
             match (row, column) {
                 (Some(_), Some(_)) if !compared(*slew, *load) => diff.filled.push((*slew, *load)),
                 (Some(row), Some(column)) => {
-                    let value = Compared::new(kind, ps(before.values[i][j]), ps(after.values[row][column]));
+                    let value = Compared::new(kind, unit(before.values[i][j]), unit(after.values[row][column]), vdd);
+                    let sign_changed = kind.is_sensitivity().then(|| sign_changed(value.before, value.after));
                     diff.moved |= value.moved;
-                    diff.entries.push(Entry { slew: *slew, load: *load, value });
+                    diff.entries.push(Entry { slew: *slew, load: *load, value, sign_changed });
                 }
                 _ => diff.only_before.push((*slew, *load)),
             }
@@ -420,7 +546,7 @@ fn simulated(grids: &CellGrids, input: &str, edge: OutputEdge, slew: f64, load: 
     grids.inputs.get(input).is_some_and(|grid| matches!(grid.sigma.source(edge, slew, load), Some(Source::Simulated)))
 }
 
-fn compare_cell(name: &str, before: &run::WrittenCell, after: &run::WrittenCell, grids: (&CellGrids, &CellGrids)) -> CellDiff {
+fn compare_cell(name: &str, before: &run::WrittenCell, after: &run::WrittenCell, grids: (&CellGrids, &CellGrids), vdd: f64) -> CellDiff {
     let tables = table_names();
     let mut diff = CellDiff {
         cell: name.to_string(),
@@ -432,13 +558,16 @@ fn compare_cell(name: &str, before: &run::WrittenCell, after: &run::WrittenCell,
         pins_only_before: Vec::new(),
         pins_only_after: Vec::new(),
     };
-    for (label, ours) in &before.arcs {
-        let Some((_, theirs)) = after.arcs.iter().find(|(other, _)| other == label) else {
+    for (k, (label, ours)) in before.arcs.iter().enumerate() {
+        let Some(position) = after.arcs.iter().position(|(other, _)| other == label) else {
             diff.arcs_only_before.push(label.clone());
             continue;
         };
+        let theirs = &after.arcs[position].1;
         let input = label.split("->").next().unwrap_or_default();
-        let pairs = ours.nominal.iter().chain(&ours.sigma).zip(theirs.nominal.iter().chain(&theirs.sigma));
+        let ours = ours.nominal.iter().chain(&ours.sigma).chain(&before.sensitivities[k]);
+        let theirs = theirs.nominal.iter().chain(&theirs.sigma).chain(&after.sensitivities[position]);
+        let pairs = ours.zip(theirs);
         let compared: Vec<TableDiff> = tables
             .iter()
             .zip(pairs)
@@ -446,9 +575,9 @@ fn compare_cell(name: &str, before: &run::WrittenCell, after: &run::WrittenCell,
             .map(|(position, ((table, kind), (b, a)))| {
                 if *kind == Kind::Sigma {
                     let edge = sigma_edge(position - KINDS.len());
-                    compare_tables(table, *kind, b, a, |slew, load| simulated(grids.0, input, edge, slew, load) && simulated(grids.1, input, edge, slew, load))
+                    compare_tables(table, *kind, b, a, vdd, |slew, load| simulated(grids.0, input, edge, slew, load) && simulated(grids.1, input, edge, slew, load))
                 } else {
-                    compare_tables(table, *kind, b, a, |_, _| true)
+                    compare_tables(table, *kind, b, a, vdd, |_, _| true)
                 }
             })
             .collect();
@@ -462,7 +591,7 @@ fn compare_cell(name: &str, before: &run::WrittenCell, after: &run::WrittenCell,
             diff.pins_only_before.push(pin.pin.clone());
             continue;
         };
-        let compared = |b: f64, a: f64| Compared::new(Kind::Capacitance, ff(b), ff(a));
+        let compared = |b: f64, a: f64| Compared::new(Kind::Capacitance, ff(b), ff(a), vdd);
         let rise = compared(pin.rise, other.rise);
         let fall = compared(pin.fall, other.fall);
         let mean = compared(pin.mean, other.mean);
@@ -483,10 +612,24 @@ fn absence(run: &Run, cell: &str) -> String {
 }
 
 fn summarise(cells: &[CellDiff]) -> Summary {
-    let mut summary = Summary { cells: Vec::new(), arcs: Count::default(), pins: Count::default(), entries: BTreeMap::new(), entries_only_before: 0, entries_only_after: 0, entries_filled: 0 };
+    let mut summary = Summary {
+        cells: Vec::new(),
+        arcs: Count::default(),
+        pins: Count::default(),
+        entries: BTreeMap::new(),
+        largest: BTreeMap::new(),
+        sign_changes: BTreeMap::new(),
+        entries_only_before: 0,
+        entries_only_after: 0,
+        entries_filled: 0,
+    };
     for kind in ALL_KINDS {
         summary.entries.insert(kind.name().to_string(), Count::default());
     }
+    for kind in SENSITIVITY_KINDS {
+        summary.sign_changes.insert(kind.name().to_string(), 0);
+    }
+    let mut largest: BTreeMap<Kind, Option<Largest>> = ALL_KINDS.iter().map(|kind| (*kind, None)).collect();
     for cell in cells {
         let mut arcs: BTreeMap<String, Count> = table_names().into_iter().map(|(table, _)| (table, Count::default())).collect();
         for arc in &cell.arcs {
@@ -499,6 +642,13 @@ fn summarise(cells: &[CellDiff]) -> Summary {
                 let entries = summary.entries.get_mut(table.kind.name()).expect("every kind is counted");
                 entries.compared += table.entries.len();
                 entries.moved += table.entries.iter().filter(|entry| entry.value.moved).count();
+                if let Some(count) = summary.sign_changes.get_mut(table.kind.name()) {
+                    *count += table.entries.iter().filter(|entry| entry.sign_changed == Some(true)).count();
+                }
+                let best = largest.get_mut(&table.kind).expect("every kind is tracked");
+                for entry in &table.entries {
+                    keep_larger(best, &cell.cell, || format!("{} {}", arc.arc, table.table), Some((entry.slew, entry.load)), &entry.value);
+                }
                 summary.entries_only_before += table.only_before.len();
                 summary.entries_only_after += table.only_after.len();
                 summary.entries_filled += table.filled.len();
@@ -508,14 +658,17 @@ fn summarise(cells: &[CellDiff]) -> Summary {
         summary.pins.compared += pins.compared;
         summary.pins.moved += pins.moved;
         let entries = summary.entries.get_mut(Kind::Capacitance.name()).expect("every kind is counted");
+        let best = largest.get_mut(&Kind::Capacitance).expect("every kind is tracked");
         for pin in &cell.pins {
-            for value in [&pin.rise_capacitance, &pin.fall_capacitance, &pin.capacitance] {
+            for (attribute, value) in [("rise_capacitance", &pin.rise_capacitance), ("fall_capacitance", &pin.fall_capacitance), ("capacitance", &pin.capacitance)] {
                 entries.compared += 1;
                 entries.moved += usize::from(value.moved);
+                keep_larger(best, &cell.cell, || format!("pin {} {}", pin.pin, attribute), None, value);
             }
         }
         summary.cells.push(CellSummary { cell: cell.cell.clone(), arcs, pins });
     }
+    summary.largest = largest.into_iter().filter_map(|(kind, best)| best.map(|best| (kind.name().to_string(), best))).collect();
     summary
 }
 
@@ -547,7 +700,7 @@ fn monte_carlo_items(run: &Run) -> Result<Vec<(PointKey, &SigmaItem)>> {
     Ok(items)
 }
 
-fn compare_monte_carlo(before: &Run, after: &Run) -> Result<MonteCarlo> {
+fn compare_monte_carlo(before: &Run, after: &Run, vdd: f64) -> Result<MonteCarlo> {
     let ours = monte_carlo_items(before)?;
     let theirs = monte_carlo_items(after)?;
     let mut result = MonteCarlo { points: Vec::new(), only_before: Vec::new(), only_after: Vec::new() };
@@ -561,7 +714,7 @@ fn compare_monte_carlo(before: &Run, after: &Run) -> Result<MonteCarlo> {
                 load: key.load,
                 state_before: item.state.clone(),
                 state_after: other.state.clone(),
-                sigma: Compared::new(Kind::Sigma, item.reference_ps, other.reference_ps),
+                sigma: Compared::new(Kind::Sigma, item.reference_ps, other.reference_ps, vdd),
                 liberty_before: item.sigma_ps,
                 liberty_after: other.sigma_ps,
             }),
@@ -581,11 +734,17 @@ pub fn compare(before: &Run, after: &Run, reaches: impl Fn(&str) -> Result<bool>
         bail!("cannot diff {} and {}: {}", before.folder.display(), after.folder.display(), reasons.join("; "));
     }
 
+    // the supply limit takes the before folder's step, as every limit takes the before value
+    let vdd = before.record.state.vdd;
+    if !(vdd.is_finite() && vdd > 0.0) {
+        bail!("{}: vdd of {} V gives no supply step", before.folder.join("state.json").display(), vdd);
+    }
+
     let mut cells = Vec::new();
     let mut cells_only_before = Vec::new();
     for (name, written) in &before.written {
         match after.written.get(name) {
-            Some(other) => cells.push(compare_cell(name, written, other, (&before.grids[name], &after.grids[name]))),
+            Some(other) => cells.push(compare_cell(name, written, other, (&before.grids[name], &after.grids[name]), vdd)),
             None => cells_only_before.push(OneSided { cell: name.clone(), other: absence(after, name) }),
         }
     }
@@ -594,19 +753,13 @@ pub fn compare(before: &Run, after: &Run, reaches: impl Fn(&str) -> Result<bool>
     let mut diff = Diff {
         before: Side { folder: before.folder.clone(), state: before.name().to_string() },
         after: Side { folder: after.folder.clone(), state: after.name().to_string() },
-        limits: Limits {
-            nominal_share: NOMINAL_SHARE,
-            nominal_floor_ps: NOMINAL_FLOOR_PS,
-            sigma_share: SIGMA_SHARE,
-            sigma_floor_ps: SIGMA_FLOOR_PS,
-            capacitance_share: CAPACITANCE_SHARE,
-        },
+        limits: Limits::new(vdd),
         summary: summarise(&cells),
         states: states::compare_states(&before.record, &after.record),
         cells,
         cells_only_before,
         cells_only_after,
-        monte_carlo: compare_monte_carlo(before, after)?,
+        monte_carlo: compare_monte_carlo(before, after, vdd)?,
     };
 
     // stop rule

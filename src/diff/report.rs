@@ -2,7 +2,7 @@ use anyhow::{Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
 
-use crate::diff::{plot, table_names, Compared, Diff, Kind, ALL_KINDS};
+use crate::diff::{plot, table_names, Compared, Diff, Kind, Largest, ALL_KINDS};
 use crate::files::write_atomic;
 use crate::kit::SourceLine;
 use crate::liberty::format_value;
@@ -67,6 +67,15 @@ fn figure(value: Option<f64>) -> String {
     value.map_or("absent".to_string(), |value| format!("{:e}", value))
 }
 
+fn largest(kind: Kind, value: Option<&Largest>) -> String {
+    let Some(value) = value else { return "-".to_string() };
+    if value.value.change == 0.0 {
+        return format!("0 {}", kind.unit());
+    }
+    let point = value.point.map_or(String::new(), |(slew, load)| format!(" at {} ns, {} pF", number(slew), number(load)));
+    format!("{} {}, {} {}{}", signed(value.value.change), kind.unit(), value.cell, value.place, point)
+}
+
 fn source(line: &SourceLine) -> String {
     let name = line.file.file_name().map_or(line.file.display().to_string(), |name| name.to_string_lossy().to_string());
     format!("{}:{} `{}`", name, line.line, line.text.trim())
@@ -95,28 +104,44 @@ pub fn markdown(diff: &Diff) -> Result<String> {
     writeln!(out, "{} of {} arcs and {} of {} input pins moved.\n", summary.arcs.moved, summary.arcs.compared, summary.pins.moved, summary.pins.compared)?;
     let tables = table_names();
     if !summary.cells.is_empty() {
+        let (timing, sensitivities): (Vec<&str>, Vec<&str>) = tables.iter().map(|(name, _)| name.as_str()).partition(|name| !tables.iter().any(|(other, kind)| other == name && kind.is_sensitivity()));
+        let counts = |arcs: &std::collections::BTreeMap<String, crate::diff::Count>, names: &[&str]| -> String {
+            names.iter().map(|name| format!("{} of {}", arcs[*name].moved, arcs[*name].compared)).collect::<Vec<String>>().join(" | ")
+        };
         writeln!(out, "Arcs moved of arcs compared, by cell and table, and input pins moved of pins compared:\n")?;
-        let names: Vec<&str> = tables.iter().map(|(name, _)| name.as_str()).collect();
-        writeln!(out, "| cell | {} | pins |", names.join(" | "))?;
-        writeln!(out, "|---|{}---|", "---|".repeat(names.len()))?;
+        writeln!(out, "| cell | {} | pins |", timing.join(" | "))?;
+        writeln!(out, "|---|{}---|", "---|".repeat(timing.len()))?;
         for cell in &summary.cells {
-            let counts: Vec<String> = names.iter().map(|name| format!("{} of {}", cell.arcs[*name].moved, cell.arcs[*name].compared)).collect();
-            writeln!(out, "| {} | {} | {} of {} |", cell.cell, counts.join(" | "), cell.pins.moved, cell.pins.compared)?;
+            writeln!(out, "| {} | {} | {} of {} |", cell.cell, counts(&cell.arcs, &timing), cell.pins.moved, cell.pins.compared)?;
+        }
+        writeln!(out)?;
+        writeln!(out, "Arcs moved of arcs compared, by cell and global sensitivity table:\n")?;
+        writeln!(out, "| cell | {} |", sensitivities.join(" | "))?;
+        writeln!(out, "|---|{}", "---|".repeat(sensitivities.len()))?;
+        for cell in &summary.cells {
+            writeln!(out, "| {} | {} |", cell.cell, counts(&cell.arcs, &sensitivities))?;
         }
         writeln!(out)?;
     }
-    writeln!(out, "| kind | entries compared | entries moved | moved when |")?;
-    writeln!(out, "|---|---|---|---|")?;
+    writeln!(out, "| kind | entries compared | entries moved | sign changes | largest change | moved when |")?;
+    writeln!(out, "|---|---|---|---|---|---|")?;
+    let limits = &diff.limits;
     for kind in ALL_KINDS {
         let count = summary.entries[kind.name()];
+        let sensitivity = |share: f64, step: f64, floor: f64| format!("abs(after - before) > max({}% of before, {} ps / {} = {} {})", 100.0 * share, limits.nominal_floor_ps, number(step), number(floor), kind.unit());
         let rule = match kind {
-            Kind::Delay | Kind::Transition => format!("abs(after - before) > max({}% of before, {} ps)", 100.0 * diff.limits.nominal_share, diff.limits.nominal_floor_ps),
-            Kind::Sigma => format!("abs(after - before) > max({}% of before, {} ps)", 100.0 * diff.limits.sigma_share, diff.limits.sigma_floor_ps),
-            Kind::Capacitance => format!("abs(after - before) > {}% of before", 100.0 * diff.limits.capacitance_share),
+            Kind::Delay | Kind::Transition => format!("abs(after - before) > max({}% of before, {} ps)", 100.0 * limits.nominal_share, limits.nominal_floor_ps),
+            Kind::Sigma => format!("abs(after - before) > max({}% of before, {} ps)", 100.0 * limits.sigma_share, limits.sigma_floor_ps),
+            Kind::Capacitance => format!("abs(after - before) > {}% of before", 100.0 * limits.capacitance_share),
+            Kind::Supply => sensitivity(limits.sensitivity_share, limits.supply_step_10mv, limits.supply_floor_ps_per_10mv),
+            Kind::Temperature => sensitivity(limits.sensitivity_share, limits.temperature_step_k, limits.temperature_floor_ps_per_k),
+            Kind::Corner => sensitivity(limits.sensitivity_share, limits.corner_step, limits.corner_floor_ps_per_c),
         };
-        writeln!(out, "| {} | {} | {} | {} |", kind.name(), count.compared, count.moved, rule)?;
+        let signs = summary.sign_changes.get(kind.name()).map_or("-".to_string(), |count| count.to_string());
+        writeln!(out, "| {} | {} | {} | {} | {} | {} |", kind.name(), count.compared, count.moved, signs, largest(kind, summary.largest.get(kind.name())), rule)?;
     }
     writeln!(out)?;
+    writeln!(out, "The global sensitivities are given per 10 mV of supply, per K and per unit of the corner parameter c, which is 0 at mos_tt and 1 at mos_ss. The floor of each is 0.5 ps over its step, and the supply step is 2% of the before state's vdd.\n")?;
     if summary.entries_filled > 0 {
         writeln!(out, "{} sigma entries that both folders hold were filled from a cell of the grid in at least one of them and are not compared. report.json lists them.\n", summary.entries_filled)?;
     }
@@ -228,6 +253,39 @@ pub fn markdown(diff: &Diff) -> Result<String> {
     }
     if !any {
         writeln!(out, "No entry moved.\n")?;
+    }
+
+    // sign changes
+    writeln!(out, "## Sign changes\n")?;
+    let mut changed = Vec::new();
+    for cell in &diff.cells {
+        for arc in &cell.arcs {
+            for table in &arc.tables {
+                for entry in table.entries.iter().filter(|entry| entry.sign_changed == Some(true)) {
+                    let value = &entry.value;
+                    changed.push(format!(
+                        "| {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+                        cell.cell,
+                        arc.arc,
+                        table.table,
+                        number(entry.slew),
+                        number(entry.load),
+                        table.unit,
+                        number(value.before),
+                        number(value.after),
+                        if value.moved { "yes" } else { "no" }
+                    ));
+                }
+            }
+        }
+    }
+    if changed.is_empty() {
+        writeln!(out, "No global sensitivity changed sign.\n")?;
+    } else {
+        writeln!(out, "Global sensitivity entries that are positive in one state and negative in the other, moved or not:\n")?;
+        writeln!(out, "| cell | arc | table | slew (ns) | load (pF) | unit | before | after | moved |")?;
+        writeln!(out, "|---|---|---|---|---|---|---|---|---|")?;
+        writeln!(out, "{}\n", changed.join("\n"))?;
     }
 
     // Monte Carlo

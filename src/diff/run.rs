@@ -10,6 +10,9 @@ use crate::estimate::refine::{read_grid_file, GridFile};
 use crate::estimate::ArcTables;
 use crate::kit::{read_pin_capacitances, LibertyCapacitance, Mismatch};
 use crate::state::State;
+use crate::table::Table;
+
+use super::sensitivities::read_sensitivities;
 
 pub use crate::kit::fingerprint::FileRecord as FingerprintFile;
 
@@ -39,6 +42,9 @@ pub struct WrittenCell {
     pub library: PathBuf,
     /// label and tables of every written arc, in file order
     pub arcs: Vec<(String, ArcTables)>,
+    /// the global sensitivity tables of every arc of `arcs`, from CELL.sens.csv: for
+    /// each of SENSITIVITY_KINDS the four tables of KINDS order, in their own units
+    pub sensitivities: Vec<Vec<Table>>,
     /// one per input, in the order of the cell's inputs, pF
     pub pins: Vec<LibertyCapacitance>,
 }
@@ -63,6 +69,10 @@ impl Run {
     pub fn library(&self, cell: &str) -> PathBuf {
         self.folder.join("lib").join(&self.record.state.liberty_corner).join(format!("{}.lib", cell))
     }
+
+    pub fn sensitivity_table(&self, cell: &str) -> PathBuf {
+        self.folder.join("lib").join(&self.record.state.liberty_corner).join(format!("{}.sens.csv", cell))
+    }
 }
 
 fn read_json<T: DeserializeOwned>(path: &Path) -> Result<T> {
@@ -70,7 +80,8 @@ fn read_json<T: DeserializeOwned>(path: &Path) -> Result<T> {
     serde_json::from_str(&text).with_context(|| format!("{} is garbled", path.display()))
 }
 
-/// Reads state.json, cells.json, check.json and the Liberty file of every written cell.
+/// Reads state.json, cells.json, check.json, and the Liberty file and CELL.sens.csv of
+/// every written cell.
 pub fn read_run(folder: &Path) -> Result<Run> {
     if !folder.is_dir() {
         bail!("run folder {} does not exist", folder.display());
@@ -121,7 +132,8 @@ pub fn read_run(folder: &Path) -> Result<Run> {
         }
         let library = run.library(name);
         let tables = read_back(cell, &library)?;
-        let arcs = cell.written_arcs().iter().map(|arc| cell.written_label(arc)).zip(tables).collect();
+        let arcs: Vec<(String, ArcTables)> = cell.written_arcs().iter().map(|arc| cell.written_label(arc)).zip(tables).collect();
+        let sensitivities = read_sensitivities(&run.sensitivity_table(name), folder, cell, &arcs)?;
         let found = read_pin_capacitances(&library, name)?;
         let mut pins = Vec::new();
         for input in &cell.inputs {
@@ -135,7 +147,7 @@ pub fn read_run(folder: &Path) -> Result<Run> {
         if let Some(extra) = found.iter().find(|pin| !cell.inputs.contains(&pin.pin)) {
             bail!("{}: cell {} has an input pin {} that cells.json does not hold", library.display(), name, extra.pin);
         }
-        run.written.insert(name.clone(), WrittenCell { library, arcs, pins });
+        run.written.insert(name.clone(), WrittenCell { library, arcs, sensitivities, pins });
     }
     Ok(run)
 }

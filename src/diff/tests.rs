@@ -110,10 +110,41 @@ fn capacitance(pin: &str, rise_ff: f64, fall_ff: f64) -> PinCapacitance {
     PinCapacitance { pin: pin.to_string(), rise: rise_ff * 1e-3, fall: fall_ff * 1e-3 }
 }
 
+/// Global sensitivities of a test cell that gives none of its own: ps/10mV, ps/K, ps/c.
+const SENSITIVITIES: [f64; 3] = [-2.0, 0.15, 8.0];
+
 #[derive(Clone)]
 struct Written {
     cell: Cell,
     estimates: CellEstimates,
+    /// global sensitivity tables of every written arc, laid out as `WrittenCell` holds
+    /// them; none gives SENSITIVITIES at every entry
+    sensitivities: Option<Vec<Table>>,
+}
+
+/// CELL.sens.csv as the bench writes it, with the global sensitivities of `written`.
+fn sensitivity_file(written: &Written) -> String {
+    let (cell, estimates) = (&written.cell, &written.estimates);
+    let mut text = format!("{}\n", sensitivities::HEADER);
+    for arc in cell.written_arcs() {
+        let (tables, when) = match arc.condition {
+            Some(index) => (&estimates.arcs[index], cell.arcs[index].when()),
+            None => (&estimates.defaults[arc.default], String::new()),
+        };
+        for (t, kind) in KINDS.iter().enumerate() {
+            let (nominal, sigma) = (&tables.nominal[t], &tables.sigma[t]);
+            for (i, slew) in nominal.index_1.iter().enumerate() {
+                for (j, load) in nominal.index_2.iter().enumerate() {
+                    let value = |s: usize| written.sensitivities.as_ref().map_or(SENSITIVITIES[s], |tables| tables[s * KINDS.len() + t].values[i][j]);
+                    text.push_str(&format!(
+                        "{},{},{},{},{},{},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e}\n",
+                        arc.input, arc.output, when, kind, slew, load, nominal.values[i][j], sigma.values[i][j], value(0), value(1), value(2)
+                    ));
+                }
+            }
+        }
+    }
+    text
 }
 
 fn unit_inv(slews: &[f64], loads: &[f64], tables: ArcTables) -> Written {
@@ -121,7 +152,7 @@ fn unit_inv(slews: &[f64], loads: &[f64], tables: ArcTables) -> Written {
     cell.slews = slews.to_vec();
     cell.loads = loads.to_vec();
     let estimates = CellEstimates { cell: cell.name.clone(), arcs: vec![tables.clone()], defaults: vec![tables], capacitance: vec![capacitance("A", 2.0, 2.0)] };
-    Written { cell, estimates }
+    Written { cell, estimates, sensitivities: None }
 }
 
 /// An o21ai with the bench's arcs: one side state for A1 and A2, three for B1.
@@ -140,7 +171,7 @@ fn unit_o21ai(pins: &[(&str, Edges)]) -> Written {
         defaults: vec![tables; cell.default_arcs.len()],
         capacitance: pins.iter().map(|(pin, edges)| capacitance(pin, edges.rise, edges.fall)).collect(),
     };
-    Written { cell, estimates }
+    Written { cell, estimates, sensitivities: None }
 }
 
 fn source_line(line: usize, name: &str, value: f64) -> SourceLine {
@@ -214,8 +245,8 @@ impl Folder {
         self.cells.iter_mut().find(|written| written.cell.name == name).unwrap()
     }
 
-    /// Writes state.json, cells.json, check.json and the Liberty file of every cell not
-    /// left out, through the crate's own records and Liberty writer.
+    /// Writes state.json, cells.json, check.json, and the Liberty file and CELL.sens.csv
+    /// of every cell not left out, through the crate's own records and Liberty writer.
     fn write(&self, dir: &Path) -> PathBuf {
         let _ = std::fs::remove_dir_all(dir);
         let corner = dir.join("lib").join("tt");
@@ -234,6 +265,7 @@ impl Folder {
             let name = &cell.cell.name;
             let text = write_library(&header, &conditions, &library_name_for_cell(name, "tt"), &[(&cell.cell, &cell.estimates)]).unwrap();
             std::fs::write(corner.join(format!("{}.lib", name)), text).unwrap();
+            std::fs::write(corner.join(format!("{}.sens.csv", name)), sensitivity_file(cell)).unwrap();
             written.push(name.clone());
         }
 
@@ -325,9 +357,13 @@ fn verdicts_of_the_hand_written_pair_in_both_orders() {
         let arc = &inverter.arcs[0];
         assert_eq!(arc.arc, "A->Y");
         let names: Vec<&str> = arc.tables.iter().map(|table| table.table.as_str()).collect();
-        assert_eq!(names, ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"]);
-        assert_eq!(case.tables.len(), names.len());
-        for table in &arc.tables {
+        assert_eq!(names[..8], ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"]);
+        assert_eq!(names[8..12], ["supply_cell_rise", "supply_cell_fall", "supply_rise_transition", "supply_fall_transition"]);
+        assert_eq!(names.len(), 20);
+        assert_eq!(case.tables.len(), 8);
+        // the sensitivities are the same in both folders
+        assert!(arc.tables[8..].iter().all(|table| !table.moved && table.entries.len() == 4 && table.kind.is_sensitivity()));
+        for table in &arc.tables[..8] {
             let expected = &case.tables[&table.table];
             let verdicts = if swapped { &expected.moved_swapped } else { &expected.moved };
             assert_eq!(table.entries.len(), 4, "{}", table.table);
@@ -362,8 +398,9 @@ fn verdicts_of_the_hand_written_pair_in_both_orders() {
         // summary: unit_inv moves on six of its eight tables, unit_o21ai on its pins alone
         let summary = &diff.summary;
         let counts = &summary.cells.iter().find(|cell| cell.cell == "unit_inv").unwrap().arcs;
-        for (table, count) in counts {
-            assert_eq!(*count, Count { compared: 1, moved: usize::from(!table.starts_with("ocv_sigma_") || table.contains("cell_")) }, "{}", table);
+        for (table, kind) in table_names() {
+            let moved = !kind.is_sensitivity() && (!table.starts_with("ocv_sigma_") || table.contains("cell_"));
+            assert_eq!(counts[&table], Count { compared: 1, moved: usize::from(moved) }, "{}", table);
         }
         let gate_summary = summary.cells.iter().find(|cell| cell.cell == "unit_o21ai").unwrap();
         assert!(gate_summary.arcs.values().all(|count| *count == Count { compared: 6, moved: 0 }));
@@ -702,12 +739,13 @@ fn a_refined_sigma_grid_is_compared_at_the_common_entries() {
         assert_eq!(table.only_after, [(0.03, 0.001), (0.03, 0.01)]);
         assert!(!table.moved);
     }
-    assert_eq!((diff.summary.entries_only_before, diff.summary.entries_only_after), (0, 16));
+    // two entries of each of the twenty tables, the global sensitivities among them
+    assert_eq!((diff.summary.entries_only_before, diff.summary.entries_only_after), (0, 40));
     assert!(!diff.anything_moved());
 
     // and the other way round
     let diff = compare(&read(&dir.join("after")), &read(&dir.join("before")), not_asked).unwrap();
-    assert_eq!((diff.summary.entries_only_before, diff.summary.entries_only_after), (16, 0));
+    assert_eq!((diff.summary.entries_only_before, diff.summary.entries_only_after), (40, 0));
     std::fs::remove_dir_all(&dir).ok();
 }
 
@@ -838,12 +876,12 @@ fn monte_carlo_points_pair_by_arc_kind_and_point() {
 #[test]
 fn a_change_equal_to_its_limit_has_not_moved() {
     // 0.5 ps is the floor of a 10 ps transition and exact in binary
-    assert!(!Compared::new(Kind::Transition, 10.0, 10.5).moved);
-    assert!(Compared::new(Kind::Transition, 10.0, 10.5 + 1e-9).moved);
-    assert!(!Compared::new(Kind::Delay, 10.0, 9.5).moved);
-    assert!(!Compared::new(Kind::Sigma, 1.0, 1.0625).moved);
-    assert_eq!(Compared::new(Kind::Capacitance, 0.0, 0.0), Compared { before: 0.0, after: 0.0, change: 0.0, relative_change: None, limit: 0.0, moved: false });
-    assert!(Compared::new(Kind::Capacitance, 0.0, 1e-6).moved);
+    assert!(!Compared::new(Kind::Transition, 10.0, 10.5, 1.2).moved);
+    assert!(Compared::new(Kind::Transition, 10.0, 10.5 + 1e-9, 1.2).moved);
+    assert!(!Compared::new(Kind::Delay, 10.0, 9.5, 1.2).moved);
+    assert!(!Compared::new(Kind::Sigma, 1.0, 1.0625, 1.2).moved);
+    assert_eq!(Compared::new(Kind::Capacitance, 0.0, 0.0, 1.2), Compared { before: 0.0, after: 0.0, change: 0.0, relative_change: None, limit: 0.0, moved: false });
+    assert!(Compared::new(Kind::Capacitance, 0.0, 1e-6, 1.2).moved);
 }
 
 #[test]
