@@ -892,3 +892,285 @@ fn a_missing_font_fails_naming_its_package() {
     assert!(!dir.join("delay.png").exists());
     std::fs::remove_dir_all(&dir).ok();
 }
+
+#[derive(Deserialize)]
+struct SensitivityTable {
+    before: Vec<Vec<f64>>,
+    after: Vec<Vec<f64>>,
+    moved: Vec<Vec<bool>>,
+    moved_swapped: Vec<Vec<bool>>,
+    sign_changed: Vec<Vec<bool>>,
+}
+
+/// Tables by kind name and table name.
+type SensitivityCase = BTreeMap<String, BTreeMap<String, SensitivityTable>>;
+
+fn read_sensitivity_case() -> SensitivityCase {
+    toml::from_str(&std::fs::read_to_string(cases().join("sensitivities.toml")).unwrap()).unwrap()
+}
+
+/// Twelve global sensitivity tables on SLEWS and LOADS, rows by kind and table name.
+fn sensitivity_tables(rows: impl Fn(Kind, &str) -> Vec<Vec<f64>>) -> Vec<Table> {
+    SENSITIVITY_KINDS.iter().flat_map(|kind| KINDS.iter().map(|table| Table::new(SLEWS.to_vec(), LOADS.to_vec(), rows(*kind, table)).unwrap()).collect::<Vec<Table>>()).collect()
+}
+
+/// The before side of the hand-written pair with the global sensitivities of unit_inv replaced.
+fn with_sensitivities(name: &str, tables: Vec<Table>) -> Folder {
+    let mut folder = folder(&read_case(), Pick::Before, name);
+    folder.cell("unit_inv").sensitivities = Some(tables);
+    folder
+}
+
+fn table<'a>(diff: &'a Diff, cell_name: &str, arc: &str, name: &str) -> &'a TableDiff {
+    let arc = cell(diff, cell_name).arcs.iter().find(|other| other.arc == arc).unwrap();
+    arc.tables.iter().find(|table| table.table == name).unwrap()
+}
+
+#[test]
+fn sensitivity_floors_at_1p2_v() {
+    assert!((Kind::Supply.floor(1.2) - 0.5 / 2.4).abs() < 1e-12);
+    assert!((Kind::Temperature.floor(1.2) - 0.1).abs() < 1e-12);
+    assert!((Kind::Corner.floor(1.2) - 5.0).abs() < 1e-12);
+    assert_eq!([Kind::Supply.unit(), Kind::Temperature.unit(), Kind::Corner.unit()], ["ps/10mV", "ps/K", "ps/c"]);
+}
+
+#[test]
+fn sensitivities_just_inside_and_past_their_limits_in_both_orders() {
+    let case = read_sensitivity_case();
+    let dir = scratch("sensitivities");
+    let side = |pick: Pick| sensitivity_tables(|kind, table| {
+        let rows = &case[kind.name()][table];
+        if pick == Pick::Before { rows.before.clone() } else { rows.after.clone() }
+    });
+    let before = read(&with_sensitivities("before", side(Pick::Before)).write(&dir.join("before")));
+    let after = read(&with_sensitivities("after", side(Pick::After)).write(&dir.join("after")));
+    for swapped in [false, true] {
+        let (ours, theirs) = if swapped { (&after, &before) } else { (&before, &after) };
+        let diff = compare(ours, theirs, not_asked).unwrap();
+        for kind in SENSITIVITY_KINDS {
+            for name in KINDS {
+                let expected = &case[kind.name()][name];
+                let verdicts = if swapped { &expected.moved_swapped } else { &expected.moved };
+                let found = table(&diff, "unit_inv", "A->Y", &format!("{}_{}", kind.name(), name));
+                assert_eq!((found.kind, found.unit), (kind, kind.unit()));
+                assert_eq!(found.entries.len(), 4);
+                for entry in &found.entries {
+                    let i = SLEWS.iter().position(|slew| *slew == entry.slew).unwrap();
+                    let j = LOADS.iter().position(|load| *load == entry.load).unwrap();
+                    let (b, a) = if swapped { (expected.after[i][j], expected.before[i][j]) } else { (expected.before[i][j], expected.after[i][j]) };
+                    let value = &entry.value;
+                    let what = format!("{} {} swapped {} at ({}, {}): {} to {}, limit {}", kind.name(), name, swapped, i, j, b, a, value.limit);
+                    assert!(value.before == b && value.after == a, "{}", what);
+                    assert!((value.limit - (0.01 * b.abs()).max(kind.floor(1.2))).abs() < 1e-12, "{}", what);
+                    assert_eq!(value.moved, verdicts[i][j], "{}", what);
+                    assert_eq!(entry.sign_changed, Some(expected.sign_changed[i][j]), "{}", what);
+                }
+                assert_eq!(found.moved, verdicts.iter().flatten().any(|moved| *moved));
+            }
+        }
+
+        // the sensitivities alone moved
+        assert!(diff.anything_moved());
+        let arc = &cell(&diff, "unit_inv").arcs[0];
+        assert!(arc.moved && arc.tables.iter().filter(|table| !table.kind.is_sensitivity()).all(|table| !table.moved));
+        assert!(cell(&diff, "unit_o21ai").arcs.iter().all(|arc| !arc.moved));
+        let summary = &diff.summary;
+        for kind in SENSITIVITY_KINDS {
+            // 7 arcs of 4 tables of 4 entries; 2 past the limit in each of three tables
+            assert_eq!(summary.entries[kind.name()], Count { compared: 7 * 16, moved: 6 }, "{}", kind.name());
+            assert_eq!(summary.sign_changes[kind.name()], 4);
+            assert!(summary.largest[kind.name()].place.starts_with(&format!("A->Y {}_rise_transition", kind.name())));
+        }
+        assert_eq!(summary.arcs, Count { compared: 7, moved: 1 });
+        assert_eq!(summary.cells[0].arcs["supply_cell_rise"], Count { compared: 1, moved: 1 });
+        assert_eq!(summary.cells[0].arcs["corner_fall_transition"], Count { compared: 1, moved: 0 });
+    }
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn the_supply_limit_takes_the_before_folders_vdd() {
+    let dir = scratch("vdd");
+    let rows = |after: bool| {
+        move |kind: Kind, table: &str| {
+            if after && kind == Kind::Supply && table == "cell_fall" {
+                vec![vec![-10.2325, -9.7675], vec![-10.2305, -9.7695]]
+            } else {
+                vec![vec![-10.0; 2]; 2]
+            }
+        }
+    };
+    let mut low = with_sensitivities("low", sensitivity_tables(rows(false)));
+    low.record.state.vdd = 1.08;
+    let low = read(&low.write(&dir.join("low")));
+    let typical = read(&with_sensitivities("typical", sensitivity_tables(rows(true))).write(&dir.join("typical")));
+
+    // at 1.08 V the floor is 0.5 / 2.16 = 0.231481 ps/10mV
+    let diff = compare(&low, &typical, not_asked).unwrap();
+    assert!((diff.limits.supply_step_10mv - 2.16).abs() < 1e-12 && (diff.limits.supply_floor_ps_per_10mv - 0.5 / 2.16).abs() < 1e-12);
+    let found = table(&diff, "unit_inv", "A->Y", "supply_cell_fall");
+    let moved: Vec<bool> = found.entries.iter().map(|entry| entry.value.moved).collect();
+    assert_eq!(moved, [true, true, false, false]);
+    assert!(found.entries.iter().all(|entry| (entry.value.limit - 0.5 / 2.16).abs() < 1e-12));
+
+    // the other way round the before folder is at 1.2 V and its floor of 0.208333 passes all four
+    let diff = compare(&typical, &low, not_asked).unwrap();
+    assert!((diff.limits.supply_floor_ps_per_10mv - 0.5 / 2.4).abs() < 1e-12);
+    let found = table(&diff, "unit_inv", "A->Y", "supply_cell_fall");
+    assert!(found.entries.iter().all(|entry| entry.value.moved));
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn a_before_folder_without_a_supply_step_fails() {
+    let dir = scratch("no-step");
+    let mut zero = with_sensitivities("zero", sensitivity_tables(|_, _| vec![vec![-10.0; 2]; 2]));
+    zero.record.state.vdd = 0.0;
+    let zero = read(&zero.write(&dir.join("zero")));
+    let typical = read(&with_sensitivities("typical", sensitivity_tables(|_, _| vec![vec![-10.0; 2]; 2])).write(&dir.join("typical")));
+    let error = format!("{:#}", compare(&zero, &typical, not_asked).unwrap_err());
+    assert!(error.contains("state.json: vdd of 0 V gives no supply step"), "{}", error);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn the_largest_change_is_kept_in_both_orders() {
+    let small = Compared::new(Kind::Delay, 10.0, 10.2, 1.2);
+    let large = Compared::new(Kind::Delay, 10.0, 9.0, 1.2);
+    for (first, second) in [(&small, &large), (&large, &small)] {
+        let mut best = None;
+        keep_larger(&mut best, "one", || "first".into(), None, first);
+        keep_larger(&mut best, "two", || "second".into(), Some((0.01, 0.001)), second);
+        assert_eq!(best.unwrap().value, large);
+    }
+
+    // of equal changes the first
+    let mut best = None;
+    keep_larger(&mut best, "one", || "first".into(), None, &Compared::new(Kind::Delay, 10.0, 11.0, 1.2));
+    keep_larger(&mut best, "two", || "second".into(), None, &Compared::new(Kind::Delay, 10.0, 9.0, 1.2));
+    assert_eq!(best.unwrap().place, "first");
+}
+
+#[test]
+fn a_sign_change_is_flagged_both_ways() {
+    assert!(sign_changed(0.3, -0.3) && sign_changed(-0.3, 0.3));
+    assert!(!sign_changed(0.0, 0.1) && !sign_changed(0.1, 0.0) && !sign_changed(-0.1, -0.2) && !sign_changed(0.0, -0.1));
+}
+
+#[test]
+fn the_report_lists_the_sensitivities_and_their_sign_changes() {
+    let case = read_sensitivity_case();
+    let dir = scratch("sensitivity-report");
+    let side = |pick: Pick| sensitivity_tables(|kind, table| {
+        let rows = &case[kind.name()][table];
+        if pick == Pick::Before { rows.before.clone() } else { rows.after.clone() }
+    });
+    let before = read(&with_sensitivities("before", side(Pick::Before)).write(&dir.join("before")));
+    let after = read(&with_sensitivities("after", side(Pick::After)).write(&dir.join("after")));
+    let diff = compare(&before, &after, not_asked).unwrap();
+    let out = dir.join("out");
+    report::write_report(&diff, &out, Path::new(plot::FONT)).unwrap();
+
+    let json: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(out.join("report.json")).unwrap()).unwrap();
+    let tables = &json["cells"][0]["arcs"][0]["tables"];
+    assert_eq!(tables[0]["table"], "cell_rise");
+    assert!(tables[0]["entries"][0].get("sign_changed").is_none());
+    assert_eq!(tables[10]["table"], "supply_rise_transition");
+    assert_eq!(tables[10]["unit"], "ps/10mV");
+    assert_eq!(tables[10]["entries"][0]["sign_changed"], true);
+    assert_eq!(json["summary"]["entries"]["corner"]["moved"], 6);
+    assert_eq!(json["summary"]["sign_changes"]["temperature"], 4);
+    assert_eq!(json["limits"]["corner_floor_ps_per_c"], 5.0);
+
+    let text = std::fs::read_to_string(out.join("report.md")).unwrap();
+    assert!(text.contains("| supply | 112 | 6 | 4 | -0.6 ps/10mV, unit_inv A->Y supply_rise_transition at 0.01 ns, 0.001 pF | abs(after - before) > max(1% of before, 0.5 ps / 2.4 = 0.208333 ps/10mV) |"), "{}", text);
+    assert!(text.contains("| temperature | 112 | 6 | 4 |") && text.contains("0.5 ps / 5 = 0.1 ps/K)"), "{}", text);
+    assert!(text.contains("0.5 ps / 0.1 = 5 ps/c)"), "{}", text);
+    assert!(text.contains("| delay | 56 | 0 | - | 0 ps | "), "{}", text);
+    assert!(text.contains("| unit_inv | 1 of 1 | 1 of 1 | 1 of 1 | 0 of 1 | 1 of 1 | 1 of 1 | 1 of 1 | 0 of 1 | 1 of 1 | 1 of 1 | 1 of 1 | 0 of 1 |"), "{}", text);
+    assert!(text.contains("### unit_inv A->Y corner_cell_fall"));
+    assert!(text.contains("| unit_inv | A->Y | temperature_rise_transition | 0.1 | 0.01 | ps/K | -0.02 | 0.02 | no |"), "{}", text);
+    assert!(text.find("## Moved entries").unwrap() < text.find("## Sign changes").unwrap() && text.find("## Sign changes").unwrap() < text.find("## Monte Carlo points").unwrap());
+    for kind in SENSITIVITY_KINDS {
+        assert!(std::fs::read(out.join(report::histogram_name(kind))).unwrap().starts_with(b"\x89PNG"));
+    }
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+/// The error of reading the before folder after `edit` has changed the text of unit_inv.sens.csv.
+fn sensitivity_error(name: &str, edit: impl Fn(&str) -> Option<String>) -> (String, PathBuf) {
+    let dir = scratch(name);
+    let run = folder(&read_case(), Pick::Before, "before").write(&dir.join("before"));
+    let path = run.join("lib/tt/unit_inv.sens.csv");
+    match edit(&std::fs::read_to_string(&path).unwrap()) {
+        Some(text) => std::fs::write(&path, text).unwrap(),
+        None => std::fs::remove_file(&path).unwrap(),
+    }
+    let error = format!("{:#}", read_run(&run).err().unwrap());
+    std::fs::remove_dir_all(&dir).ok();
+    (error, path)
+}
+
+/// The text with line `number` (1 for the header) replaced.
+fn replace_line(text: &str, number: usize, line: impl Fn(&str) -> String) -> String {
+    text.lines().enumerate().map(|(k, old)| if k + 1 == number { line(old) } else { old.to_string() } + "\n").collect()
+}
+
+#[test]
+fn a_missing_sensitivity_file_fails_naming_it() {
+    let (error, path) = sensitivity_error("sens-missing", |_| None);
+    assert!(error.contains(&format!("cannot read {}", path.display())), "{}", error);
+}
+
+#[test]
+fn an_old_sensitivity_file_says_the_folder_has_no_global_sensitivities() {
+    let written = unit_inv(&SLEWS, &LOADS, arc_tables(&SLEWS, &LOADS, |table| read_case().tables[table].before.clone()));
+    let old = crate::characterize::sens_csv(&written.cell, &written.estimates).unwrap();
+    let (error, path) = sensitivity_error("sens-old", |_| Some(old.clone()));
+    let folder = path.parent().unwrap().parent().unwrap().parent().unwrap();
+    assert!(error.contains(&path.display().to_string()) && error.contains(&format!("run folder {} has no global sensitivities", folder.display())), "{}", error);
+}
+
+#[test]
+fn a_short_row_fails_with_its_line() {
+    let (error, path) = sensitivity_error("sens-short", |text| Some(replace_line(text, 3, |line| line[..line.rfind(',').unwrap()].to_string())));
+    assert!(error.contains(&format!("{}:3: 10 fields where 11 are expected", path.display())), "{}", error);
+
+    // an empty line
+    let (error, path) = sensitivity_error("sens-empty", |text| Some(replace_line(text, 4, |_| String::new())));
+    assert!(error.contains(&format!("{}:4: 1 fields where 11 are expected", path.display())), "{}", error);
+}
+
+#[test]
+fn a_garbled_or_infinite_number_fails_with_its_line() {
+    for (column, value) in [(8, "-2.0e0x"), (9, "inf"), (10, "NaN"), (4, "0.01 "), (6, "")] {
+        let (error, path) = sensitivity_error("sens-garbled", |text| {
+            Some(replace_line(text, 2, |line| {
+                let mut fields: Vec<&str> = line.split(',').collect();
+                fields[column] = value;
+                fields.join(",")
+            }))
+        });
+        let name = sensitivities::HEADER.split(',').nth(column).unwrap();
+        assert!(error.contains(&format!("{}:2: {} `{}` is not a finite number", path.display(), name, value)), "{}", error);
+    }
+}
+
+#[test]
+fn a_sensitivity_file_that_does_not_match_the_written_tables_fails() {
+    // another header
+    let (error, path) = sensitivity_error("sens-header", |text| Some(replace_line(text, 1, |line| line.replace("corner_ps_per_c", "corner_ps"))));
+    assert!(error.contains(&format!("{}:1: the header is `", path.display())), "{}", error);
+
+    // a row of an entry that no written table holds
+    let (error, path) = sensitivity_error("sens-entry", |text| Some(replace_line(text, 2, |line| line.replacen("0.01,", "0.02,", 1))));
+    assert!(error.contains(&format!("{}:2: A->Y cell_rise at 0.02 ns, 0.001 pF is not an entry of a written table of unit_inv", path.display())), "{}", error);
+    let (error, _) = sensitivity_error("sens-arc", |text| Some(replace_line(text, 2, |line| line.replacen("A,Y,,", "A,Y,B,", 1))));
+    assert!(error.contains(":2: A->Y when B cell_rise"), "{}", error);
+
+    // a row given twice, and so a row missing
+    let (error, path) = sensitivity_error("sens-twice", |text| Some(replace_line(text, 3, |_| text.lines().nth(1).unwrap().to_string())));
+    assert!(error.contains(&format!("{}:3: A->Y cell_rise at 0.01 ns, 0.001 pF is given twice", path.display())), "{}", error);
+    let (error, path) = sensitivity_error("sens-row", |text| Some(text.lines().take(16).map(|line| format!("{}\n", line)).collect()));
+    assert!(error.contains(&format!("{}: no row for A->Y fall_transition at 0.1 ns, 0.01 pF", path.display())), "{}", error);
+}
