@@ -1881,6 +1881,34 @@ characterised it.
      - \|after - before\| > max(5% of before, 0.1 ps)
    * - pin capacitance
      - \|after - before\| > 1% of before
+   * - supply sensitivity
+     - \|after - before\| > max(1% of before, 0.5 ps / supply step), where the
+       step is 2% of vdd in 10 mV (0.2083 ps/10mV at 1.2 V)
+   * - temperature sensitivity
+     - \|after - before\| > max(1% of before, 0.1 ps/K), 0.5 ps over the 5 K step
+   * - corner sensitivity
+     - \|after - before\| > max(1% of before, 5 ps/c), 0.5 ps over the step of 0.1
+
+Every entry of a written arc's delay and transition tables has three global
+sensitivities, each a one-sided difference from the entry's nominal run.
+They are the supply sensitivity (vdd + 2%, in ps per 10 mV), the temperature
+sensitivity (+5 K, in ps per K) and the corner sensitivity (c + 0.1, in ps per unit
+of c, where c moves the corner section from mos_tt at 0 to mos_ss at 1). The diff
+reads them from the last three columns of ``lib/CORNER/CELL.sens.csv``
+(``supply_ps_per_10mv``, ``temperature_ps_per_k`` and ``corner_ps_per_c``) and
+compares them as three more kinds at every entry that both folders hold. Their
+limit is the delay limit over the step, so that the floor is a change of 0.5 ps in
+the difference of the two runs. The supply step is taken from the before state, as
+every limit takes the before value. An entry whose sensitivity is positive in one
+state and negative in the other is marked ``sign_changed`` and listed in
+``report.md`` whether it moved or not.
+
+The file is read strictly. It must have the header with all eleven columns, eleven
+fields in every row, finite numbers, and exactly one row for each entry of each
+written table. A missing file, another header, a short row, a garbled number or a
+row that matches no entry stops the diff with the file and the line. A folder
+written before the three columns existed stops it with the message that the folder
+has no global sensitivities, and must be characterised again.
 
 The states' differences come from the two ``state.json`` files: corner, supply,
 temperature, options, header, the mismatch lines and values, the ngspice version,
@@ -1906,18 +1934,24 @@ The report folder, by default ``build/diffs/BEFORE-AFTER``, holds:
    * - file
      - contents
    * - ``report.md``
-     - arcs moved per cell and table kind, the number of sigma entries not compared
+     - arcs moved per cell and table kind, for each kind the entries compared and
+       moved and the largest change, the number of sigma entries not compared
        because they were filled and of entries held by one folder alone, the
-       states' differences, the moved entries with both values and the change, and
-       the Monte Carlo sigma at each tested point before and after
+       states' differences, the moved entries with both values and the change, the
+       global sensitivities that changed sign, and the Monte Carlo sigma at each
+       tested point before and after
    * - ``report.json``
      - every compared entry and pin with both values, the change, the relative
        change and the verdict, for each table the entries held by one folder alone
        (``only_before``, ``only_after``) and the sigma entries filled in either
        folder (``filled``), in the summary their counts (``entries_only_before``,
-       ``entries_only_after``, ``entries_filled``), and all of the above
+       ``entries_only_after``, ``entries_filled``), the largest change of each kind
+       (``largest``) and the sign changes of each sensitivity (``sign_changes``),
+       and all of the above
    * - ``histogram_delay.png``, ``histogram_transition.png``,
-       ``histogram_sigma.png``, ``histogram_capacitance.png``
+       ``histogram_sigma.png``, ``histogram_capacitance.png``,
+       ``histogram_supply.png``, ``histogram_temperature.png``,
+       ``histogram_corner.png``
      - the relative change of every compared entry of the kind, drawn with
        plotters. The text uses DejaVu Sans from the system (Debian package
        fonts-dejavu-core), and the diff fails when the font is missing.
