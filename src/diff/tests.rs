@@ -110,10 +110,41 @@ fn capacitance(pin: &str, rise_ff: f64, fall_ff: f64) -> PinCapacitance {
     PinCapacitance { pin: pin.to_string(), rise: rise_ff * 1e-3, fall: fall_ff * 1e-3 }
 }
 
+/// Global sensitivities of a test cell that gives none of its own: ps/10mV, ps/K, ps/c.
+const SENSITIVITIES: [f64; 3] = [-2.0, 0.15, 8.0];
+
 #[derive(Clone)]
 struct Written {
     cell: Cell,
     estimates: CellEstimates,
+    /// global sensitivity tables of every written arc, laid out as `WrittenCell` holds
+    /// them; none gives SENSITIVITIES at every entry
+    sensitivities: Option<Vec<Table>>,
+}
+
+/// CELL.sens.csv as the bench writes it, with the global sensitivities of `written`.
+fn sensitivity_file(written: &Written) -> String {
+    let (cell, estimates) = (&written.cell, &written.estimates);
+    let mut text = format!("{}\n", sensitivities::HEADER);
+    for arc in cell.written_arcs() {
+        let (tables, when) = match arc.condition {
+            Some(index) => (&estimates.arcs[index], cell.arcs[index].when()),
+            None => (&estimates.defaults[arc.default], String::new()),
+        };
+        for (t, kind) in KINDS.iter().enumerate() {
+            let (nominal, sigma) = (&tables.nominal[t], &tables.sigma[t]);
+            for (i, slew) in nominal.index_1.iter().enumerate() {
+                for (j, load) in nominal.index_2.iter().enumerate() {
+                    let value = |s: usize| written.sensitivities.as_ref().map_or(SENSITIVITIES[s], |tables| tables[s * KINDS.len() + t].values[i][j]);
+                    text.push_str(&format!(
+                        "{},{},{},{},{},{},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e}\n",
+                        arc.input, arc.output, when, kind, slew, load, nominal.values[i][j], sigma.values[i][j], value(0), value(1), value(2)
+                    ));
+                }
+            }
+        }
+    }
+    text
 }
 
 fn unit_inv(slews: &[f64], loads: &[f64], tables: ArcTables) -> Written {
@@ -121,7 +152,7 @@ fn unit_inv(slews: &[f64], loads: &[f64], tables: ArcTables) -> Written {
     cell.slews = slews.to_vec();
     cell.loads = loads.to_vec();
     let estimates = CellEstimates { cell: cell.name.clone(), arcs: vec![tables.clone()], defaults: vec![tables], capacitance: vec![capacitance("A", 2.0, 2.0)], global: vec![], global_defaults: vec![] };
-    Written { cell, estimates }
+    Written { cell, estimates, sensitivities: None }
 }
 
 /// An o21ai with the bench's arcs: one side state for A1 and A2, three for B1.
@@ -142,7 +173,7 @@ fn unit_o21ai(pins: &[(&str, Edges)]) -> Written {
         global: vec![],
         global_defaults: vec![],
     };
-    Written { cell, estimates }
+    Written { cell, estimates, sensitivities: None }
 }
 
 fn source_line(line: usize, name: &str, value: f64) -> SourceLine {
@@ -216,8 +247,8 @@ impl Folder {
         self.cells.iter_mut().find(|written| written.cell.name == name).unwrap()
     }
 
-    /// Writes state.json, cells.json, check.json and the Liberty file of every cell not
-    /// left out, through the crate's own records and Liberty writer.
+    /// Writes state.json, cells.json, check.json, and the Liberty file and CELL.sens.csv
+    /// of every cell not left out, through the crate's own records and Liberty writer.
     fn write(&self, dir: &Path) -> PathBuf {
         let _ = std::fs::remove_dir_all(dir);
         let corner = dir.join("lib").join("tt");
@@ -236,6 +267,7 @@ impl Folder {
             let name = &cell.cell.name;
             let text = write_library(&header, &conditions, &library_name_for_cell(name, "tt"), &[(&cell.cell, &cell.estimates)]).unwrap();
             std::fs::write(corner.join(format!("{}.lib", name)), text).unwrap();
+            std::fs::write(corner.join(format!("{}.sens.csv", name)), sensitivity_file(cell)).unwrap();
             written.push(name.clone());
         }
 
@@ -327,9 +359,13 @@ fn verdicts_of_the_hand_written_pair_in_both_orders() {
         let arc = &inverter.arcs[0];
         assert_eq!(arc.arc, "A->Y");
         let names: Vec<&str> = arc.tables.iter().map(|table| table.table.as_str()).collect();
-        assert_eq!(names, ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"]);
-        assert_eq!(case.tables.len(), names.len());
-        for table in &arc.tables {
+        assert_eq!(names[..8], ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"]);
+        assert_eq!(names[8..12], ["supply_cell_rise", "supply_cell_fall", "supply_rise_transition", "supply_fall_transition"]);
+        assert_eq!(names.len(), 20);
+        assert_eq!(case.tables.len(), 8);
+        // the sensitivities are the same in both folders
+        assert!(arc.tables[8..].iter().all(|table| !table.moved && table.entries.len() == 4 && table.kind.is_sensitivity()));
+        for table in &arc.tables[..8] {
             let expected = &case.tables[&table.table];
             let verdicts = if swapped { &expected.moved_swapped } else { &expected.moved };
             assert_eq!(table.entries.len(), 4, "{}", table.table);
@@ -364,8 +400,9 @@ fn verdicts_of_the_hand_written_pair_in_both_orders() {
         // summary: unit_inv moves on six of its eight tables, unit_o21ai on its pins alone
         let summary = &diff.summary;
         let counts = &summary.cells.iter().find(|cell| cell.cell == "unit_inv").unwrap().arcs;
-        for (table, count) in counts {
-            assert_eq!(*count, Count { compared: 1, moved: usize::from(!table.starts_with("ocv_sigma_") || table.contains("cell_")) }, "{}", table);
+        for (table, kind) in table_names() {
+            let moved = !kind.is_sensitivity() && (!table.starts_with("ocv_sigma_") || table.contains("cell_"));
+            assert_eq!(counts[&table], Count { compared: 1, moved: usize::from(moved) }, "{}", table);
         }
         let gate_summary = summary.cells.iter().find(|cell| cell.cell == "unit_o21ai").unwrap();
         assert!(gate_summary.arcs.values().all(|count| *count == Count { compared: 6, moved: 0 }));
@@ -704,12 +741,13 @@ fn a_refined_sigma_grid_is_compared_at_the_common_entries() {
         assert_eq!(table.only_after, [(0.03, 0.001), (0.03, 0.01)]);
         assert!(!table.moved);
     }
-    assert_eq!((diff.summary.entries_only_before, diff.summary.entries_only_after), (0, 16));
+    // two entries of each of the twenty tables, the global sensitivities among them
+    assert_eq!((diff.summary.entries_only_before, diff.summary.entries_only_after), (0, 40));
     assert!(!diff.anything_moved());
 
     // and the other way round
     let diff = compare(&read(&dir.join("after")), &read(&dir.join("before")), not_asked).unwrap();
-    assert_eq!((diff.summary.entries_only_before, diff.summary.entries_only_after), (16, 0));
+    assert_eq!((diff.summary.entries_only_before, diff.summary.entries_only_after), (40, 0));
     std::fs::remove_dir_all(&dir).ok();
 }
 
@@ -840,12 +878,12 @@ fn monte_carlo_points_pair_by_arc_kind_and_point() {
 #[test]
 fn a_change_equal_to_its_limit_has_not_moved() {
     // 0.5 ps is the floor of a 10 ps transition and exact in binary
-    assert!(!Compared::new(Kind::Transition, 10.0, 10.5).moved);
-    assert!(Compared::new(Kind::Transition, 10.0, 10.5 + 1e-9).moved);
-    assert!(!Compared::new(Kind::Delay, 10.0, 9.5).moved);
-    assert!(!Compared::new(Kind::Sigma, 1.0, 1.0625).moved);
-    assert_eq!(Compared::new(Kind::Capacitance, 0.0, 0.0), Compared { before: 0.0, after: 0.0, change: 0.0, relative_change: None, limit: 0.0, moved: false });
-    assert!(Compared::new(Kind::Capacitance, 0.0, 1e-6).moved);
+    assert!(!Compared::new(Kind::Transition, 10.0, 10.5, 1.2).moved);
+    assert!(Compared::new(Kind::Transition, 10.0, 10.5 + 1e-9, 1.2).moved);
+    assert!(!Compared::new(Kind::Delay, 10.0, 9.5, 1.2).moved);
+    assert!(!Compared::new(Kind::Sigma, 1.0, 1.0625, 1.2).moved);
+    assert_eq!(Compared::new(Kind::Capacitance, 0.0, 0.0, 1.2), Compared { before: 0.0, after: 0.0, change: 0.0, relative_change: None, limit: 0.0, moved: false });
+    assert!(Compared::new(Kind::Capacitance, 0.0, 1e-6, 1.2).moved);
 }
 
 #[test]
@@ -855,4 +893,285 @@ fn a_missing_font_fails_naming_its_package() {
     assert!(error.contains("/nonexistent/DejaVuSans.ttf") && error.contains(plot::FONT_PACKAGE), "{}", error);
     assert!(!dir.join("delay.png").exists());
     std::fs::remove_dir_all(&dir).ok();
+}
+
+#[derive(Deserialize)]
+struct SensitivityTable {
+    before: Vec<Vec<f64>>,
+    after: Vec<Vec<f64>>,
+    moved: Vec<Vec<bool>>,
+    moved_swapped: Vec<Vec<bool>>,
+    sign_changed: Vec<Vec<bool>>,
+}
+
+/// Tables by kind name and table name.
+type SensitivityCase = BTreeMap<String, BTreeMap<String, SensitivityTable>>;
+
+fn read_sensitivity_case() -> SensitivityCase {
+    toml::from_str(&std::fs::read_to_string(cases().join("sensitivities.toml")).unwrap()).unwrap()
+}
+
+/// Twelve global sensitivity tables on SLEWS and LOADS, rows by kind and table name.
+fn sensitivity_tables(rows: impl Fn(Kind, &str) -> Vec<Vec<f64>>) -> Vec<Table> {
+    SENSITIVITY_KINDS.iter().flat_map(|kind| KINDS.iter().map(|table| Table::new(SLEWS.to_vec(), LOADS.to_vec(), rows(*kind, table)).unwrap()).collect::<Vec<Table>>()).collect()
+}
+
+/// The before side of the hand-written pair with the global sensitivities of unit_inv replaced.
+fn with_sensitivities(name: &str, tables: Vec<Table>) -> Folder {
+    let mut folder = folder(&read_case(), Pick::Before, name);
+    folder.cell("unit_inv").sensitivities = Some(tables);
+    folder
+}
+
+fn table<'a>(diff: &'a Diff, cell_name: &str, arc: &str, name: &str) -> &'a TableDiff {
+    let arc = cell(diff, cell_name).arcs.iter().find(|other| other.arc == arc).unwrap();
+    arc.tables.iter().find(|table| table.table == name).unwrap()
+}
+
+#[test]
+fn sensitivity_floors_at_1p2_v() {
+    assert!((Kind::Supply.floor(1.2) - 0.5 / 2.4).abs() < 1e-12);
+    assert!((Kind::Temperature.floor(1.2) - 0.1).abs() < 1e-12);
+    assert!((Kind::Corner.floor(1.2) - 5.0).abs() < 1e-12);
+    assert_eq!([Kind::Supply.unit(), Kind::Temperature.unit(), Kind::Corner.unit()], ["ps/10mV", "ps/K", "ps/c"]);
+}
+
+#[test]
+fn sensitivities_just_inside_and_past_their_limits_in_both_orders() {
+    let case = read_sensitivity_case();
+    let dir = scratch("sensitivities");
+    let side = |pick: Pick| sensitivity_tables(|kind, table| {
+        let rows = &case[kind.name()][table];
+        if pick == Pick::Before { rows.before.clone() } else { rows.after.clone() }
+    });
+    let before = read(&with_sensitivities("before", side(Pick::Before)).write(&dir.join("before")));
+    let after = read(&with_sensitivities("after", side(Pick::After)).write(&dir.join("after")));
+    for swapped in [false, true] {
+        let (ours, theirs) = if swapped { (&after, &before) } else { (&before, &after) };
+        let diff = compare(ours, theirs, not_asked).unwrap();
+        for kind in SENSITIVITY_KINDS {
+            for name in KINDS {
+                let expected = &case[kind.name()][name];
+                let verdicts = if swapped { &expected.moved_swapped } else { &expected.moved };
+                let found = table(&diff, "unit_inv", "A->Y", &format!("{}_{}", kind.name(), name));
+                assert_eq!((found.kind, found.unit), (kind, kind.unit()));
+                assert_eq!(found.entries.len(), 4);
+                for entry in &found.entries {
+                    let i = SLEWS.iter().position(|slew| *slew == entry.slew).unwrap();
+                    let j = LOADS.iter().position(|load| *load == entry.load).unwrap();
+                    let (b, a) = if swapped { (expected.after[i][j], expected.before[i][j]) } else { (expected.before[i][j], expected.after[i][j]) };
+                    let value = &entry.value;
+                    let what = format!("{} {} swapped {} at ({}, {}): {} to {}, limit {}", kind.name(), name, swapped, i, j, b, a, value.limit);
+                    assert!(value.before == b && value.after == a, "{}", what);
+                    assert!((value.limit - (0.01 * b.abs()).max(kind.floor(1.2))).abs() < 1e-12, "{}", what);
+                    assert_eq!(value.moved, verdicts[i][j], "{}", what);
+                    assert_eq!(entry.sign_changed, Some(expected.sign_changed[i][j]), "{}", what);
+                }
+                assert_eq!(found.moved, verdicts.iter().flatten().any(|moved| *moved));
+            }
+        }
+
+        // the sensitivities alone moved
+        assert!(diff.anything_moved());
+        let arc = &cell(&diff, "unit_inv").arcs[0];
+        assert!(arc.moved && arc.tables.iter().filter(|table| !table.kind.is_sensitivity()).all(|table| !table.moved));
+        assert!(cell(&diff, "unit_o21ai").arcs.iter().all(|arc| !arc.moved));
+        let summary = &diff.summary;
+        for kind in SENSITIVITY_KINDS {
+            // 7 arcs of 4 tables of 4 entries; 2 past the limit in each of three tables
+            assert_eq!(summary.entries[kind.name()], Count { compared: 7 * 16, moved: 6 }, "{}", kind.name());
+            assert_eq!(summary.sign_changes[kind.name()], 4);
+            assert!(summary.largest[kind.name()].place.starts_with(&format!("A->Y {}_rise_transition", kind.name())));
+        }
+        assert_eq!(summary.arcs, Count { compared: 7, moved: 1 });
+        assert_eq!(summary.cells[0].arcs["supply_cell_rise"], Count { compared: 1, moved: 1 });
+        assert_eq!(summary.cells[0].arcs["corner_fall_transition"], Count { compared: 1, moved: 0 });
+    }
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn the_supply_limit_takes_the_before_folders_vdd() {
+    let dir = scratch("vdd");
+    let rows = |after: bool| {
+        move |kind: Kind, table: &str| {
+            if after && kind == Kind::Supply && table == "cell_fall" {
+                vec![vec![-10.2325, -9.7675], vec![-10.2305, -9.7695]]
+            } else {
+                vec![vec![-10.0; 2]; 2]
+            }
+        }
+    };
+    let mut low = with_sensitivities("low", sensitivity_tables(rows(false)));
+    low.record.state.vdd = 1.08;
+    let low = read(&low.write(&dir.join("low")));
+    let typical = read(&with_sensitivities("typical", sensitivity_tables(rows(true))).write(&dir.join("typical")));
+
+    // at 1.08 V the floor is 0.5 / 2.16 = 0.231481 ps/10mV
+    let diff = compare(&low, &typical, not_asked).unwrap();
+    assert!((diff.limits.supply_step_10mv - 2.16).abs() < 1e-12 && (diff.limits.supply_floor_ps_per_10mv - 0.5 / 2.16).abs() < 1e-12);
+    let found = table(&diff, "unit_inv", "A->Y", "supply_cell_fall");
+    let moved: Vec<bool> = found.entries.iter().map(|entry| entry.value.moved).collect();
+    assert_eq!(moved, [true, true, false, false]);
+    assert!(found.entries.iter().all(|entry| (entry.value.limit - 0.5 / 2.16).abs() < 1e-12));
+
+    // the other way round the before folder is at 1.2 V and its floor of 0.208333 passes all four
+    let diff = compare(&typical, &low, not_asked).unwrap();
+    assert!((diff.limits.supply_floor_ps_per_10mv - 0.5 / 2.4).abs() < 1e-12);
+    let found = table(&diff, "unit_inv", "A->Y", "supply_cell_fall");
+    assert!(found.entries.iter().all(|entry| entry.value.moved));
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn a_before_folder_without_a_supply_step_fails() {
+    let dir = scratch("no-step");
+    let mut zero = with_sensitivities("zero", sensitivity_tables(|_, _| vec![vec![-10.0; 2]; 2]));
+    zero.record.state.vdd = 0.0;
+    let zero = read(&zero.write(&dir.join("zero")));
+    let typical = read(&with_sensitivities("typical", sensitivity_tables(|_, _| vec![vec![-10.0; 2]; 2])).write(&dir.join("typical")));
+    let error = format!("{:#}", compare(&zero, &typical, not_asked).unwrap_err());
+    assert!(error.contains("state.json: vdd of 0 V gives no supply step"), "{}", error);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn the_largest_change_is_kept_in_both_orders() {
+    let small = Compared::new(Kind::Delay, 10.0, 10.2, 1.2);
+    let large = Compared::new(Kind::Delay, 10.0, 9.0, 1.2);
+    for (first, second) in [(&small, &large), (&large, &small)] {
+        let mut best = None;
+        keep_larger(&mut best, "one", || "first".into(), None, first);
+        keep_larger(&mut best, "two", || "second".into(), Some((0.01, 0.001)), second);
+        assert_eq!(best.unwrap().value, large);
+    }
+
+    // of equal changes the first
+    let mut best = None;
+    keep_larger(&mut best, "one", || "first".into(), None, &Compared::new(Kind::Delay, 10.0, 11.0, 1.2));
+    keep_larger(&mut best, "two", || "second".into(), None, &Compared::new(Kind::Delay, 10.0, 9.0, 1.2));
+    assert_eq!(best.unwrap().place, "first");
+}
+
+#[test]
+fn a_sign_change_is_flagged_both_ways() {
+    assert!(sign_changed(0.3, -0.3) && sign_changed(-0.3, 0.3));
+    assert!(!sign_changed(0.0, 0.1) && !sign_changed(0.1, 0.0) && !sign_changed(-0.1, -0.2) && !sign_changed(0.0, -0.1));
+}
+
+#[test]
+fn the_report_lists_the_sensitivities_and_their_sign_changes() {
+    let case = read_sensitivity_case();
+    let dir = scratch("sensitivity-report");
+    let side = |pick: Pick| sensitivity_tables(|kind, table| {
+        let rows = &case[kind.name()][table];
+        if pick == Pick::Before { rows.before.clone() } else { rows.after.clone() }
+    });
+    let before = read(&with_sensitivities("before", side(Pick::Before)).write(&dir.join("before")));
+    let after = read(&with_sensitivities("after", side(Pick::After)).write(&dir.join("after")));
+    let diff = compare(&before, &after, not_asked).unwrap();
+    let out = dir.join("out");
+    report::write_report(&diff, &out, Path::new(plot::FONT)).unwrap();
+
+    let json: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(out.join("report.json")).unwrap()).unwrap();
+    let tables = &json["cells"][0]["arcs"][0]["tables"];
+    assert_eq!(tables[0]["table"], "cell_rise");
+    assert!(tables[0]["entries"][0].get("sign_changed").is_none());
+    assert_eq!(tables[10]["table"], "supply_rise_transition");
+    assert_eq!(tables[10]["unit"], "ps/10mV");
+    assert_eq!(tables[10]["entries"][0]["sign_changed"], true);
+    assert_eq!(json["summary"]["entries"]["corner"]["moved"], 6);
+    assert_eq!(json["summary"]["sign_changes"]["temperature"], 4);
+    assert_eq!(json["limits"]["corner_floor_ps_per_c"], 5.0);
+
+    let text = std::fs::read_to_string(out.join("report.md")).unwrap();
+    assert!(text.contains("| supply | 112 | 6 | 4 | -0.6 ps/10mV, unit_inv A->Y supply_rise_transition at 0.01 ns, 0.001 pF | abs(after - before) > max(1% of before, 0.5 ps / 2.4 = 0.208333 ps/10mV) |"), "{}", text);
+    assert!(text.contains("| temperature | 112 | 6 | 4 |") && text.contains("0.5 ps / 5 = 0.1 ps/K)"), "{}", text);
+    assert!(text.contains("0.5 ps / 0.1 = 5 ps/c)"), "{}", text);
+    assert!(text.contains("| delay | 56 | 0 | - | 0 ps | "), "{}", text);
+    assert!(text.contains("| unit_inv | 1 of 1 | 1 of 1 | 1 of 1 | 0 of 1 | 1 of 1 | 1 of 1 | 1 of 1 | 0 of 1 | 1 of 1 | 1 of 1 | 1 of 1 | 0 of 1 |"), "{}", text);
+    assert!(text.contains("### unit_inv A->Y corner_cell_fall"));
+    assert!(text.contains("| unit_inv | A->Y | temperature_rise_transition | 0.1 | 0.01 | ps/K | -0.02 | 0.02 | no |"), "{}", text);
+    assert!(text.find("## Moved entries").unwrap() < text.find("## Sign changes").unwrap() && text.find("## Sign changes").unwrap() < text.find("## Monte Carlo points").unwrap());
+    for kind in SENSITIVITY_KINDS {
+        assert!(std::fs::read(out.join(report::histogram_name(kind))).unwrap().starts_with(b"\x89PNG"));
+    }
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+/// The error of reading the before folder after `edit` has changed the text of unit_inv.sens.csv.
+fn sensitivity_error(name: &str, edit: impl Fn(&str) -> Option<String>) -> (String, PathBuf) {
+    let dir = scratch(name);
+    let run = folder(&read_case(), Pick::Before, "before").write(&dir.join("before"));
+    let path = run.join("lib/tt/unit_inv.sens.csv");
+    match edit(&std::fs::read_to_string(&path).unwrap()) {
+        Some(text) => std::fs::write(&path, text).unwrap(),
+        None => std::fs::remove_file(&path).unwrap(),
+    }
+    let error = format!("{:#}", read_run(&run).err().unwrap());
+    std::fs::remove_dir_all(&dir).ok();
+    (error, path)
+}
+
+/// The text with line `number` (1 for the header) replaced.
+fn replace_line(text: &str, number: usize, line: impl Fn(&str) -> String) -> String {
+    text.lines().enumerate().map(|(k, old)| if k + 1 == number { line(old) } else { old.to_string() } + "\n").collect()
+}
+
+#[test]
+fn a_missing_sensitivity_file_fails_naming_it() {
+    let (error, path) = sensitivity_error("sens-missing", |_| None);
+    assert!(error.contains(&format!("cannot read {}", path.display())), "{}", error);
+}
+
+#[test]
+fn an_old_sensitivity_file_says_the_folder_has_no_global_sensitivities() {
+    // the file of an earlier build: the first eight columns of every line
+    let (error, path) = sensitivity_error("sens-old", |text| Some(text.lines().map(|line| line.split(',').take(8).collect::<Vec<_>>().join(",") + "\n").collect()));
+    let folder = path.parent().unwrap().parent().unwrap().parent().unwrap();
+    assert!(error.contains(&path.display().to_string()) && error.contains(&format!("run folder {} has no global sensitivities", folder.display())), "{}", error);
+}
+
+#[test]
+fn a_short_row_fails_with_its_line() {
+    let (error, path) = sensitivity_error("sens-short", |text| Some(replace_line(text, 3, |line| line[..line.rfind(',').unwrap()].to_string())));
+    assert!(error.contains(&format!("{}:3: 10 fields where 11 are expected", path.display())), "{}", error);
+
+    // an empty line
+    let (error, path) = sensitivity_error("sens-empty", |text| Some(replace_line(text, 4, |_| String::new())));
+    assert!(error.contains(&format!("{}:4: 1 fields where 11 are expected", path.display())), "{}", error);
+}
+
+#[test]
+fn a_garbled_or_infinite_number_fails_with_its_line() {
+    for (column, value) in [(8, "-2.0e0x"), (9, "inf"), (10, "NaN"), (4, "0.01 "), (6, "")] {
+        let (error, path) = sensitivity_error("sens-garbled", |text| {
+            Some(replace_line(text, 2, |line| {
+                let mut fields: Vec<&str> = line.split(',').collect();
+                fields[column] = value;
+                fields.join(",")
+            }))
+        });
+        let name = sensitivities::HEADER.split(',').nth(column).unwrap();
+        assert!(error.contains(&format!("{}:2: {} `{}` is not a finite number", path.display(), name, value)), "{}", error);
+    }
+}
+
+#[test]
+fn a_sensitivity_file_that_does_not_match_the_written_tables_fails() {
+    // another header
+    let (error, path) = sensitivity_error("sens-header", |text| Some(replace_line(text, 1, |line| line.replace("corner_ps_per_c", "corner_ps"))));
+    assert!(error.contains(&format!("{}:1: the header is `", path.display())), "{}", error);
+
+    // a row of an entry that no written table holds
+    let (error, path) = sensitivity_error("sens-entry", |text| Some(replace_line(text, 2, |line| line.replacen("0.01,", "0.02,", 1))));
+    assert!(error.contains(&format!("{}:2: A->Y cell_rise at 0.02 ns, 0.001 pF is not an entry of a written table of unit_inv", path.display())), "{}", error);
+    let (error, _) = sensitivity_error("sens-arc", |text| Some(replace_line(text, 2, |line| line.replacen("A,Y,,", "A,Y,B,", 1))));
+    assert!(error.contains(":2: A->Y when B cell_rise"), "{}", error);
+
+    // a row given twice, and so a row missing
+    let (error, path) = sensitivity_error("sens-twice", |text| Some(replace_line(text, 3, |_| text.lines().nth(1).unwrap().to_string())));
+    assert!(error.contains(&format!("{}:3: A->Y cell_rise at 0.01 ns, 0.001 pF is given twice", path.display())), "{}", error);
+    let (error, path) = sensitivity_error("sens-row", |text| Some(text.lines().take(16).map(|line| format!("{}\n", line)).collect()));
+    assert!(error.contains(&format!("{}: no row for A->Y fall_transition at 0.1 ns, 0.01 pF", path.display())), "{}", error);
 }

@@ -651,6 +651,22 @@ mod tests {
             shifts[d] = device.sigma;
             store.insert(&point, Purpose::Sensitivity { device: d, half_step }, measure(cell, arc, slew, load, &shifts));
         }
+        if !half_step {
+            for global in Global::ALL {
+                let mut values = measure(cell, arc, slew, load, &vec![0.0; n]);
+                for kind in KINDS {
+                    *values.get_mut(kind).unwrap() += global_move(global, arc);
+                }
+                store.insert(&point, Purpose::Global { global }, values);
+            }
+        }
+    }
+
+    /// Seconds that a stepped condition moves every kind of an arc: 0.1, 0.2 and 0.3
+    /// ps for the supply, temperature and corner, times one plus the arc's index.
+    fn global_move(global: Global, arc: usize) -> f64 {
+        let index = Global::ALL.iter().position(|g| *g == global).unwrap();
+        (index + 1) as f64 * 0.1e-12 * (1.0 + arc as f64)
     }
 
     fn bench(cell: &Cell) -> Store {
@@ -687,6 +703,20 @@ mod tests {
                 }
             }
         }
+
+        // global sensitivities in ps per step unit, 2.4 steps of 10 mV at 1.2 V
+        assert_eq!(estimates.global.len(), 3);
+        for (a, global) in estimates.global.iter().enumerate() {
+            for (g, step) in [(Global::Supply, 2.4), (Global::Temperature, 5.0), (Global::Corner, 0.1)] {
+                for table in global.of(g) {
+                    assert!(table.same_axes(&estimates.arcs[a].nominal[0]));
+                    for value in table.values.iter().flatten() {
+                        assert!(close(*value, global_move(g, a) * 1e12 / step, 1e-6), "{} arc {}: {}", g.name(), a, value);
+                    }
+                }
+            }
+        }
+        assert_eq!(estimates.global_defaults, [estimates.global[1].clone(), estimates.global[2].clone()]);
 
         // default A->Y takes arc 1, whose values are larger everywhere, and B->Y is arc 2
         assert_eq!(estimates.defaults[0].nominal, estimates.arcs[1].nominal);
