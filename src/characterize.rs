@@ -311,7 +311,8 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
     let mut read: BTreeMap<String, Vec<ArcTables>> = BTreeMap::new();
     for cell in cells.values() {
         let sigma: BTreeMap<String, SigmaGrid> = grids[&cell.name].inputs.iter().map(|(input, grid)| (input.clone(), grid.sigma.clone())).collect();
-        let estimate = estimate::estimate_cell(&bench.store, Estimating::of(&bench.planner), cell, &sigma, state.vdd)?;
+        let mut estimate = estimate::estimate_cell(&bench.store, Estimating::of(&bench.planner), cell, &sigma, state.vdd)?;
+        estimate::add_global(&bench.store, cell, &sigma, state.vdd, &mut estimate)?;
         let path = corner_dir.join(format!("{}.lib", cell.name));
         let name = liberty::library_name_for_cell(&cell.name, &state.liberty_corner);
         write_atomic(&path, &liberty::write_library(&header, state, &name, &[(cell, &estimate)])?)?;

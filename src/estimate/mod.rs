@@ -329,15 +329,12 @@ pub fn estimate_cell(store: &Store, how: Estimating, cell: &Cell, grids: &BTreeM
     }
     let grid = |input: &str| grids.get(input).with_context(|| format!("{}: input {} has no sigma grid", cell.name, input));
     let mut arcs = Vec::new();
-    let mut global = Vec::new();
     for (index, arc) in cell.arcs.iter().enumerate() {
         arcs.push(arc_tables(store, how, cell, index, grid(&arc.input)?)?);
-        global.push(global_tables(store, cell, index, &grid(&arc.input)?.grid, vdd)?);
     }
 
     // default arcs
     let mut defaults = Vec::new();
-    let mut global_defaults = Vec::new();
     for default in &cell.default_arcs {
         let label = default_label(default);
         if default.arcs.is_empty() {
@@ -349,8 +346,6 @@ pub fn estimate_cell(store: &Store, how: Estimating, cell: &Cell, grids: &BTreeM
             .map(|index| arcs.get(*index).with_context(|| format!("{} default arc {} names arc {}", cell.name, label, index)))
             .collect::<Result<Vec<_>>>()?;
         defaults.push(default_tables(&members).with_context(|| format!("{} default arc {}", cell.name, label))?);
-        let sides = default.arcs.iter().map(|index| (&arcs[*index], &global[*index])).collect::<Vec<_>>();
-        global_defaults.push(default_global(&sides).with_context(|| format!("{} default arc {}", cell.name, label))?);
     }
 
     // pin capacitance, at the middle kit slew and the smallest load
@@ -392,7 +387,33 @@ pub fn estimate_cell(store: &Store, how: Estimating, cell: &Cell, grids: &BTreeM
         capacitance.push(PinCapacitance { pin: pin.clone(), rise, fall });
     }
 
-    Ok(CellEstimates { cell: cell.name.clone(), arcs, defaults, capacitance, global, global_defaults })
+    Ok(CellEstimates { cell: cell.name.clone(), arcs, defaults, capacitance, global: Vec::new(), global_defaults: Vec::new() })
+}
+
+/// Adds the global sensitivities of every simulated and default arc to the estimates
+/// of a cell, on the axes of its nominal tables.
+pub fn add_global(store: &Store, cell: &Cell, grids: &BTreeMap<String, SigmaGrid>, vdd: f64, estimates: &mut CellEstimates) -> Result<()> {
+    if estimates.arcs.len() != cell.arcs.len() || estimates.defaults.len() != cell.default_arcs.len() {
+        bail!("{}: the estimates hold {} arcs and {} default arcs, the cell {} and {}", cell.name, estimates.arcs.len(), estimates.defaults.len(), cell.arcs.len(), cell.default_arcs.len());
+    }
+    let mut global = Vec::new();
+    for (index, arc) in cell.arcs.iter().enumerate() {
+        let grid = grids.get(&arc.input).with_context(|| format!("{}: input {} has no sigma grid", cell.name, arc.input))?;
+        global.push(global_tables(store, cell, index, &grid.grid, vdd)?);
+    }
+    let mut global_defaults = Vec::new();
+    for default in &cell.default_arcs {
+        let sides = default
+            .arcs
+            .iter()
+            .map(|index| Ok((estimates.arcs.get(*index).context("no such arc")?, global.get(*index).context("no such arc")?)))
+            .collect::<Result<Vec<_>>>()
+            .with_context(|| format!("{} default arc {}", cell.name, default_label(default)))?;
+        global_defaults.push(default_global(&sides).with_context(|| format!("{} default arc {}", cell.name, default_label(default)))?);
+    }
+    estimates.global = global;
+    estimates.global_defaults = global_defaults;
+    Ok(())
 }
 
 #[cfg(test)]
@@ -684,7 +705,11 @@ mod tests {
     fn estimates_of_a_linear_cell() {
         let cell = testing::cell();
         let grids = grids(&cell);
-        let estimates = estimate_cell(&bench(&cell), SENSITIVITY, &cell, &grids, VDD).unwrap();
+        let store = bench(&cell);
+        let mut estimates = estimate_cell(&store, SENSITIVITY, &cell, &grids, VDD).unwrap();
+        assert!(estimates.global.is_empty() && estimates.global_defaults.is_empty());
+        assert!(add_global(&Store::default(), &cell, &grids, VDD, &mut estimates.clone()).is_err());
+        add_global(&store, &cell, &grids, VDD, &mut estimates).unwrap();
         assert_eq!(estimates.cell, cell.name);
         assert_eq!(estimates.arcs.len(), 3);
         assert_eq!(estimates.defaults.len(), 2);
