@@ -1990,14 +1990,9 @@ characterised it.
    * - corner sensitivity
      - \|after - before\| > max(1% of before, 5 ps/c), 0.5 ps over the step of 0.1
 
-Every entry of a written arc's delay and transition tables has three global
-sensitivities, each a one-sided difference from the entry's nominal run.
-They are the supply sensitivity (vdd + 2%, in ps per 10 mV), the temperature
-sensitivity (+5 K, in ps per K) and the corner sensitivity (c + 0.1, in ps per unit
-of c, where c moves the corner section from mos_tt at 0 to mos_ss at 1). The diff
-reads them from the last three columns of ``lib/CORNER/CELL.sens.csv``
-(``supply_ps_per_10mv``, ``temperature_ps_per_k`` and ``corner_ps_per_c``) and
-compares them as three more kinds at every entry that both folders hold. Their
+The diff reads the global sensitivities (see Global sensitivities) from the last
+three columns of ``lib/CORNER/CELL.sens.csv`` and compares them as three more kinds
+at every entry that both folders hold. Their
 limit is the delay limit over the step, so that the floor is a change of 0.5 ps in
 the difference of the two runs. The supply step is taken from the before state, as
 every limit takes the before value. An entry whose sensitivity is positive in one
