@@ -2979,6 +2979,75 @@ beside the present CI, and the sg13g2_nor2_2 after state at mos_ss misses its ga
 besides (signoff/pending, ``plan:budget:ci_sample`` and
 ``plan:regression:mos_ss:sg13g2_nor2_2``).
 
+The global sensitivities add three nominal runs, six transients, at every entry of
+every simulated arc's sigma grid. Their cost was measured on 2026-12-21 in two runs
+side by side on the 8-core machine, each with ``--cells sg13g2_inv_8 sg13g2_nor2_2
+--no-cache --no-paths --jobs 2`` on two cores of its own, the build before them
+(commit 3984473) and the build that adds them (commit 4f16525).
+report/benchmark.json holds both as ``ci_sample_side_by_side_old_build_3984473`` and
+``ci_sample_side_by_side_new_build_4f16525``.
+
+.. list-table:: The CI sample with and without the global sensitivities
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - build
+     - transients
+     - core-seconds
+     - wall time
+     - ratio of wall times
+   * - 3984473, without
+     - 23,834
+     - 1,164
+     - 629 s
+     - 1
+   * - 4f16525, with
+     - 32,810
+     - 1,490
+     - 808 s
+     - 1.29
+
+The 8,976 transients of the three steps cost 326 core-seconds, 0.036 a transient,
+because a nominal run needs no device shift and settles early. The release run was
+made again with commit d2846a1 on the folder of its run of 2026-12-21 (see Release
+run) with ``--jobs 4``. It took every earlier transient from the cache, simulated
+the 68,850 transients of the three steps in 5,127 core-seconds and 1,539 s of wall
+time, and wrote the same libraries byte for byte. That adds 14% to the 35,644
+core-seconds of the release run's transients.
+
+.. list-table:: The three steps in the release run, by cell
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - cell
+     - transients
+     - core-seconds
+     - share of the cell's other core-seconds
+   * - sg13g2_inv_8
+     - 2,376
+     - 61
+     - 27%
+   * - sg13g2_nor2_2
+     - 6,600
+     - 264
+     - 28%
+   * - sg13g2_o21ai_1
+     - 20,472
+     - 1,058
+     - 26%
+   * - sg13g2_xor2_1
+     - 6,576
+     - 639
+     - 10%
+   * - sg13g2_a22oi_1
+     - 27,594
+     - 2,211
+     - 17%
+   * - sg13g2_mux2_1
+     - 5,232
+     - 895
+     - 8%
+
 Release run
 ~~~~~~~~~~~
 
