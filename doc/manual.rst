@@ -239,12 +239,6 @@ taken from it, and every other transient is simulated (see Result cache).
        and the estimator's runs of each output edge at the entries that the grid
        simulates for that edge (see Index grids)
      - ``jobs/``, ``results/``, and ``grid.json`` once the last round has run
-   * - global sensitivities
-     - runs the nominal run with the supply, the temperature and the corner
-       stepped at every entry of every simulated arc's sigma grid (see Global
-       sensitivities)
-     - ``corner_step.lib`` (written before the first pass), ``jobs/``,
-       ``results/``
    * - centres of round N
      - runs a probe, the nominal run and the estimator's runs of the piece's edge
        at the centre of every piece that round N looks at, and splits the pieces
@@ -254,6 +248,12 @@ taken from it, and every other transient is simulated (see Result cache).
      - simulates the entries that the splits of round N added or turned from
        filled into simulated
      - ``jobs/``, ``results/``
+   * - global sensitivities
+     - runs the nominal run with the supply, the temperature and the corner
+       stepped at every entry of every simulated arc's final sigma grid (see
+       Global sensitivities)
+     - ``corner_step.lib`` (written before the first pass), ``jobs/``,
+       ``results/``
    * - unseen points
      - runs the estimator's runs of one output edge at the unseen point of every
        piece of that edge and, where the tested points are decided in this state,
@@ -1465,9 +1465,11 @@ line from mos_tt (c = 0) to mos_ss (c = 1). Before the first pass the bench read
 parameter of the state's section to its own value plus 0.1 times its mos_ss value
 minus its mos_tt value, and then includes the same model files as the state's
 section. A state at mos_ff is therefore stepped by exactly the step of a state at
-mos_tt. A parameter of the state's section that mos_tt or mos_ss lacks, a value
-that is not a number, or any line of a section that is not a ``.param``, an include
-or a comment stops the run. A run of the corner step is a deck of its own, which
+mos_tt. Every section of the file is read strictly, the mismatch and statistical
+sections too. A parameter that the state's section sets and mos_tt or mos_ss lacks,
+or one that mos_tt or mos_ss sets and the state's section lacks, a value that is not
+a number, or any line of a section that is not a ``.param``, ``.include``, ``.lib``
+or comment line stops the run. A run of the corner step is a deck of its own, which
 loads the file from its worker's folder with ``.lib corner_step.lib corner_step``
 and names the file's SHA-256 in a comment, so a changed step is a new cache key.
 
@@ -1477,9 +1479,11 @@ time, the settle check and the strict parsing of the entry's nominal run. The
 supply step moves the supply source, the input levels and the measurement
 thresholds together, and the temperature step is checked against the temperature
 that ngspice reports. A missing or garbled stepped run fails the characterisation.
-A default arc takes, entry by entry and kind by kind, the sensitivities of the side
-state whose nominal value is the largest there, which is the side state that its
-nominal table takes.
+A default arc's sensitivity is the change of its own table: entry by entry and kind
+by kind, the largest stepped value of its side states less the largest nominal
+value, over the step. Away from a crossing of two side states this is the
+sensitivity of the side state that the nominal table takes. Near one the stepped
+table may take the other state, and the sensitivity follows the table.
 
 The test ``global_sensitivities_of_nor2_2_against_full_runs`` holds each sensitivity
 of sg13g2_nor2_2 A->Y (B=0) at 0.4112 ns and 0.076829 pF against a full nominal run
@@ -1516,9 +1520,16 @@ following changes in ps, full run first and prediction second.
      - +10.29, +7.24 (-29.7%)
 
 The error is the prediction's miss as a share of the full run's change. Every item
-lies within its bound, the temperature step of ``cell_rise`` with the least margin,
-because the delay bends over 50 K. Note that both delays of this entry fall as the
-temperature rises while both transitions grow.
+lies within its bound, the temperature step of ``cell_rise`` with the least margin
+(33.0% against 33.3%), because the delay bends over 50 K. Note that both delays of
+this entry fall as the temperature rises while both transitions grow.
+
+The test ``stepped_runs_match_full_runs_at_the_stepped_conditions`` runs states at
+the stepped conditions themselves, 1.224 V and 30 C, at the same entry. The nominal
+value plus the sensitivity times its step must give the full run's value within 0.01
+ps. In its run of 2026-12-21 the delays and rise transitions agreed within 0.0002
+ps, and the fall transitions within 0.0049 ps (supply) and 0.0025 ps
+(temperature), where the full run's own probe gives it another step and stop time.
 
 
 Liberty output

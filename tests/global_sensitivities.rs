@@ -100,3 +100,36 @@ fn global_sensitivities_of_nor2_2_against_full_runs() {
     std::fs::remove_dir_all(&dir).ok();
     assert!(misses.is_empty(), "{}", misses.join("; "));
 }
+
+/// The supply and temperature steps of the same entry against full runs of a state at
+/// the stepped conditions themselves, 1.224 V and 30 C: the same deck reached two ways.
+/// The nominal value plus the sensitivity times its step must give the full run's value
+/// within 0.01 ps; only the full run's own probe differs.
+#[test]
+fn stepped_runs_match_full_runs_at_the_stepped_conditions() {
+    let dir = scratch("stepped");
+    let base = State::load(Path::new("states/baseline.toml")).unwrap();
+    let cell = build_cell(&base, NOR, &dir.join("cell")).unwrap();
+    let point = Point::new(NOR, 0, 0.4112, 0.076829);
+    let (nominal_ns, sensitivities) = simulate(&base, &cell, &point, &dir.join("base"), true);
+
+    let mut misses = Vec::new();
+    for (index, global) in [(0, Global::Supply), (1, Global::Temperature)] {
+        assert_eq!(Global::ALL[index], global);
+        let full = match global {
+            Global::Supply => state_with(&dir, |file| file.vdd = 1.224),
+            _ => state_with(&dir, |file| file.temperature = 30.0),
+        };
+        let (full_ns, _) = simulate(&full, &cell, &point, &dir.join(global.name()), false);
+        for (k, kind) in KINDS.iter().enumerate() {
+            let stepped = nominal_ns[k] * 1e3 + sensitivities[index][k] * global.step(base.vdd);
+            let error = stepped - full_ns[k] * 1e3;
+            eprintln!("{} {}: stepped {:.4} ps, full run {:.4} ps, error {:+.4} ps", global.name(), kind, stepped, full_ns[k] * 1e3, error);
+            if !(error.abs() <= 0.01) {
+                misses.push(format!("{} {}: {:+.4} ps", global.name(), kind, error));
+            }
+        }
+    }
+    std::fs::remove_dir_all(&dir).ok();
+    assert!(misses.is_empty(), "{}", misses.join("; "));
+}

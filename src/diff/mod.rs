@@ -15,7 +15,7 @@ use crate::estimate::check::{Check, SigmaItem};
 use crate::estimate::refine::CellGrids;
 use crate::estimate::sigma_grid::Source;
 use crate::estimate::KINDS;
-use crate::simulate::job::OutputEdge;
+use crate::simulate::job::{Global, OutputEdge};
 use crate::table::Table;
 use crate::units::PS_IN_NS;
 
@@ -34,15 +34,6 @@ pub const SIGMA_FLOOR_PS: f64 = 0.1;
 pub const CAPACITANCE_SHARE: f64 = 0.01;
 /// Share of the before value that a global sensitivity may move by.
 pub const SENSITIVITY_SHARE: f64 = 0.01;
-/// Supply step of the supply sensitivity, share of vdd.
-pub const SUPPLY_STEP_SHARE: f64 = 0.02;
-/// Temperature step of the temperature sensitivity, K.
-pub const TEMPERATURE_STEP_K: f64 = 5.0;
-/// Step of the corner parameter, which is 0 at mos_tt and 1 at mos_ss.
-pub const CORNER_STEP: f64 = 0.1;
-
-/// 10 mV steps in a V.
-const TEN_MV_IN_V: f64 = 100.0;
 
 /// fF in a pF.
 const FF_IN_PF: f64 = 1e3;
@@ -95,9 +86,9 @@ impl Kind {
     /// vdd in V.
     pub fn step(self, vdd: f64) -> Option<f64> {
         match self {
-            Kind::Supply => Some(SUPPLY_STEP_SHARE * vdd * TEN_MV_IN_V),
-            Kind::Temperature => Some(TEMPERATURE_STEP_K),
-            Kind::Corner => Some(CORNER_STEP),
+            Kind::Supply => Some(Global::Supply.step(vdd)),
+            Kind::Temperature => Some(Global::Temperature.step(vdd)),
+            Kind::Corner => Some(Global::Corner.step(vdd)),
             _ => None,
         }
     }

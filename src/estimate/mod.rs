@@ -162,32 +162,39 @@ pub fn global_tables(store: &Store, cell: &Cell, arc: usize, grid: &Grid, vdd: f
     })
 }
 
-/// Global sensitivities of a default arc: at each entry and kind, those of the side
-/// state whose nominal value is the largest there, the one the default's nominal table
-/// takes. Of side states with equal nominal values the first is taken.
-pub fn default_global(members: &[(&ArcTables, &GlobalTables)]) -> Result<GlobalTables> {
+/// Global sensitivities of a default arc, as the change of its own table: at each
+/// entry and kind, the largest stepped value of its side states less the largest
+/// nominal value, over the step. Away from a crossing of two side states this is the
+/// sensitivity of the side state that the nominal table takes; near one, the stepped
+/// table may take the other state.
+pub fn default_global(members: &[(&ArcTables, &GlobalTables)], vdd: f64) -> Result<GlobalTables> {
     let (first, _) = members.first().context("no side states to take the global sensitivities of")?;
     let mut out = GlobalTables { supply: Vec::new(), temperature: Vec::new(), corner: Vec::new() };
     for global in Global::ALL {
+        // the step in ns of a sensitivity of one ps a step unit
+        let step = global.step(vdd);
+        if !(step.is_finite() && step > 0.0) {
+            bail!("the {} step {} is not positive", global.name(), step);
+        }
         let mut kinds = Vec::new();
         for k in 0..4 {
             let axes = first.nominal.get(k).with_context(|| format!("no {} table", KINDS[k]))?;
             let mut table = axes.clone();
             for (i, row) in table.values.iter_mut().enumerate() {
                 for (j, value) in row.iter_mut().enumerate() {
-                    let mut best: Option<(f64, f64)> = None;
+                    let mut nominal_largest = f64::NEG_INFINITY;
+                    let mut stepped_largest = f64::NEG_INFINITY;
                     for (nominal, sensitivity) in members {
                         let nominal = nominal.nominal.get(k).with_context(|| format!("no {} table", KINDS[k]))?;
                         let sensitivity = sensitivity.of(global).get(k).with_context(|| format!("no {} {} table", global.name(), KINDS[k]))?;
                         if !nominal.same_axes(axes) || !sensitivity.same_axes(axes) {
                             bail!("the {} tables of a default arc's side states lie on other axes", KINDS[k]);
                         }
-                        let candidate = (nominal.values[i][j], sensitivity.values[i][j]);
-                        if best.map_or(true, |(largest, _)| candidate.0 > largest) {
-                            best = Some(candidate);
-                        }
+                        let (at, moved) = (nominal.values[i][j], sensitivity.values[i][j]);
+                        nominal_largest = nominal_largest.max(at);
+                        stepped_largest = stepped_largest.max(at + moved * step * PS_IN_NS);
                     }
-                    *value = best.expect("at least one side state").1;
+                    *value = (stepped_largest - nominal_largest) / PS_IN_NS / step;
                 }
             }
             kinds.push(table);
@@ -409,7 +416,7 @@ pub fn add_global(store: &Store, cell: &Cell, grids: &BTreeMap<String, SigmaGrid
             .map(|index| Ok((estimates.arcs.get(*index).context("no such arc")?, global.get(*index).context("no such arc")?)))
             .collect::<Result<Vec<_>>>()
             .with_context(|| format!("{} default arc {}", cell.name, default_label(default)))?;
-        global_defaults.push(default_global(&sides).with_context(|| format!("{} default arc {}", cell.name, default_label(default)))?);
+        global_defaults.push(default_global(&sides, vdd).with_context(|| format!("{} default arc {}", cell.name, default_label(default)))?);
     }
     estimates.global = global;
     estimates.global_defaults = global_defaults;
@@ -540,29 +547,38 @@ mod tests {
         assert!(global_sensitivity(&store, &cell, &other, Global::Corner, 1.2).is_err());
     }
 
-    /// A default arc takes, entry by entry, the sensitivities of the side state whose
-    /// nominal value is the largest, in either order of the states, and the first of
-    /// two equal ones.
+    /// A default arc's sensitivity is the change of its own table over the step, in
+    /// either order of the side states. Away from a crossing it is the sensitivity of
+    /// the slower state; at 100.0 ps against 99.9 ps with 50 and 80 ps per unit c, the
+    /// table moves from 100.0 to 107.9 ps over c + 0.1, which is 79 ps per unit c.
     #[test]
-    fn default_global_follows_the_largest_nominal() {
-        let tables = |nominal: Vec<Vec<f64>>| ArcTables { nominal: vec![table(nominal); 4], sigma: vec![table(vec![vec![0.001; 2]; 2]); 4] };
-        let global = |base: f64| GlobalTables {
-            supply: vec![table(vec![vec![base, base + 1.0], vec![base + 2.0, base + 3.0]]); 4],
-            temperature: vec![table(vec![vec![base * 0.1, base * 0.2], vec![base * 0.3, base * 0.4]]); 4],
-            corner: vec![table(vec![vec![-base, -base - 1.0], vec![-base - 2.0, -base - 3.0]]); 4],
+    fn default_global_follows_its_own_table() {
+        let tables = |nominal_ps: Vec<Vec<f64>>| ArcTables {
+            nominal: vec![table(nominal_ps.iter().map(|row| row.iter().map(|ps| ps * PS_IN_NS).collect()).collect()); 4],
+            sigma: vec![table(vec![vec![0.001; 2]; 2]); 4],
         };
-        let slow = (tables(vec![vec![0.050, 0.081], vec![0.120, 0.163]]), global(10.0));
-        let other = (tables(vec![vec![0.048, 0.085], vec![0.120, 0.170]]), global(20.0));
-        for members in [[(&slow.0, &slow.1), (&other.0, &other.1)], [(&other.0, &other.1), (&slow.0, &slow.1)]] {
-            let default = default_global(&members).unwrap();
-            assert_eq!(default.supply[0].values, [vec![10.0, 21.0], vec![if members[0].1.supply[0].values[0][0] == 10.0 { 12.0 } else { 22.0 }, 23.0]]);
-            assert_eq!(default.corner[3].values[0], [-10.0, -21.0]);
-            assert!(close(default.temperature[1].values[1][1], 8.0, 1e-12));
+        let global = |corner: Vec<Vec<f64>>| GlobalTables {
+            supply: vec![table(vec![vec![-2.4, -4.8], vec![-1.2, 2.4]]); 4],
+            temperature: vec![table(vec![vec![0.1, 0.2], vec![0.3, 0.4]]); 4],
+            corner: vec![table(corner); 4],
+        };
+        let slow = (tables(vec![vec![100.0, 50.0], vec![120.0, 163.0]]), global(vec![vec![50.0, 10.0], vec![20.0, 30.0]]));
+        let fast = (tables(vec![vec![99.9, 40.0], vec![100.0, 170.0]]), global(vec![vec![80.0, 10.0], vec![-20.0, 40.0]]));
+        for members in [[(&slow.0, &slow.1), (&fast.0, &fast.1)], [(&fast.0, &fast.1), (&slow.0, &slow.1)]] {
+            let default = default_global(&members, 1.2).unwrap();
+            let corner = &default.corner[2].values;
+            assert!(close(corner[0][0], 79.0, 1e-9), "{:?}", corner);
+            assert!(close(corner[0][1], 10.0, 1e-9) && close(corner[1][0], 20.0, 1e-9) && close(corner[1][1], 40.0, 1e-9), "{:?}", corner);
+            // supply: 2.4 steps of 10 mV; at the first entry the slower state rises
+            // from 100.0 to 94.24 ps and the other to 94.14 ps
+            assert!(close(default.supply[0].values[0][0], -2.4, 1e-9), "{:?}", default.supply[0].values);
+            assert!(close(default.temperature[3].values[1][1], 0.4, 1e-9));
         }
-        let mut skewed = other.1.clone();
+        let mut skewed = fast.1.clone();
         skewed.corner[0].index_2[1] = 0.2;
-        assert!(default_global(&[(&slow.0, &slow.1), (&other.0, &skewed)]).is_err());
-        assert!(default_global(&[]).is_err());
+        assert!(default_global(&[(&slow.0, &slow.1), (&fast.0, &skewed)], 1.2).is_err());
+        assert!(default_global(&[], 1.2).is_err());
+        assert!(default_global(&[(&slow.0, &slow.1)], 0.0).is_err());
     }
 
     #[test]

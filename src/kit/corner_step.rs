@@ -1,13 +1,3 @@
-//! The corner section of the state stepped along the line from mos_tt to mos_ss, as a
-//! small library file for the corner sensitivity.
-//!
-//! The corner variable c moves every `.param` of the state's corner section of
-//! cornerMOSlv.lib by c times (mos_ss - mos_tt); c = 0 is the state's own section. The
-//! stepped values are written with the section's `.include` and `.lib` lines, word for
-//! word, into one section `corner_step` of the file `corner_step.lib`, which a deck
-//! loads with `.lib corner_step.lib corner_step`. ngspice finds the file in the deck's
-//! folder and the model files it includes through the kit's sourcepath.
-
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -186,6 +176,15 @@ pub fn stepped_section(text: &str, corner: &str, step: f64) -> Result<CornerStep
         params.push(SteppedParam { name: param.name.clone(), own: value, typical: tt, slow: ss, stepped: value + step * (ss - tt) });
     }
 
+    // a parameter that moves from mos_tt to mos_ss must be one the section sets
+    for (end, values) in [(TYPICAL, &typical), (SLOW, &slow)] {
+        for (key, (_, line)) in values.iter() {
+            if !own.params.iter().any(|param| param.name.to_ascii_lowercase() == *key) {
+                bail!("{} of section {} (line {}) is not set in section {}", line.name, end, line.line, own.name);
+            }
+        }
+    }
+
     let mut lines = vec![
         format!("* {} written by lavfwatch from section {} of {} at c step {}", STEP_FILE, own.name, CORNER_FILE, step),
         format!("* every value is {} + {} * ({} - {})", own.name, step, SLOW, TYPICAL),
@@ -301,6 +300,14 @@ mod tests {
         let text = made_up("").replace("  .PARAM a = 1.5\n", "");
         let error = step_error(&text, "mos_tt");
         assert!(error.contains("a of section mos_tt") && error.contains("not set in section mos_ss"), "{}", error);
+    }
+
+    #[test]
+    fn parameter_of_mos_tt_and_mos_ss_missing_from_the_own_section_fails() {
+        let text = made_up("");
+        assert_eq!(text.matches("  .param b = -3\n").count(), 1);
+        let error = step_error(&text.replace("  .param b = -3\n", ""), "mos_ff");
+        assert!(error.contains("b of section mos_tt") && error.contains("not set in section mos_ff"), "{}", error);
     }
 
     #[test]

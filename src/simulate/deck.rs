@@ -12,7 +12,6 @@ use crate::units::PF;
 
 pub const ARC_TEMPLATE: &str = include_str!("../../templates/arc.sp");
 
-
 /// The supply, temperature and corner line of a deck.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Conditions {

@@ -16,7 +16,7 @@ The baseline state holds six cells at mos_tt, 1.2 V and 25 C: sg13g2_inv_8, sg13
 
 The machine must have ngspice 45, OpenSTA (`sta`), Yosys, a Rust toolchain, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, the DejaVu Sans font (Debian package fonts-dejavu-core) for the diff's histograms, and `signoff`, the project's sign-off tool.
 
-Watch sg13g2_inv_8 from the baseline state to the slow corner models, which characterises it in both states and writes the diff report to build/diffs/baseline-mos_ss/ (7 minutes 24 seconds on 2 cores in the run named in the reference manual, Budget):
+Watch sg13g2_inv_8 from the baseline state to the slow corner models, which characterises it in both states and writes the diff report to build/diffs/baseline-mos_ss/ (7 minutes 24 seconds on 2 cores in the run named in the reference manual, Budget, which was made before the global sensitivities added about a third to the transients of the CI sample):
 
     cargo run --release -- watch states/baseline.toml states/mos_ss.toml --cells sg13g2_inv_8 --no-paths
 
@@ -26,7 +26,7 @@ Run the tests:
 
 Four sigma checks of tests/sigma_checks.rs are marked ignored, because signoff's planted faults run each of them, once as it is and once with each fault; `cargo test --release -- --include-ignored` runs them here too.
 
-The release run characterises the default state, all six cells, with four timed paths and the mapping. Its transients take about 600 core-minutes, some 100 minutes on 6 workers; its run of 2026-12-21 took the transients of four cells from the cache and simulated the other two in 62 minutes on 6 workers. signoff's release configuration and the estimator study then run on its folder (reference manual, Release run):
+The release run characterises the default state, all six cells, with four timed paths and the mapping. Its transients take about 680 core-minutes with the global sensitivities, some 115 minutes on 6 workers; its run of 2026-12-21 took the transients of four cells from the cache and simulated the other two in 62 minutes on 6 workers. signoff's release configuration and the estimator study then run on its folder (reference manual, Release run):
 
     cargo run --release -- characterize states/baseline.toml
     signoff run signoff/sg13g2-release.toml
