@@ -1095,3 +1095,90 @@ bda0a4c and the studies run again on them (reference manual, Estimator study).
        the ratio to 200 given beside it.
      - ``estimate::study::tests::the_design_meets_monte_carlo_on_a_quadratic_response``
 
+
+Review of the global sensitivities
+----------------------------------
+
+The global sensitivities revision adds the supply, temperature and corner
+sensitivities of every nominal entry, the stepped corner section, their columns in
+``CELL.sens.csv`` and their comparison in the diff. One reviewer with no part in the
+build read the change (16cae23 to 4f16525) and the code it calls, and ran the unit
+and integration tests, characterisations of sg13g2_inv_8 and sg13g2_nor2_2 fresh,
+from the cache of 16cae23 and on one worker with 97-run jobs, a watch to mos_ss, the
+diff on fresh, cached and old folders, and full runs of sg13g2_nor2_2 from 20 C to
+75 C and from 1.176 V to 1.3 V (G1 to G8). The reviewer found no defect in what the
+change computes. The reviewer ran no cell with two or more side states. The fixes
+were made in d536afd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - G1
+     - The cost of the three steps was in no document. They add 2,376 transients
+       to the 6,184 of sg13g2_inv_8 and 6,600 to the 17,650 of sg13g2_nor2_2.
+     - medium
+     - The Budget section gives the side-by-side runs of the CI sample and the
+       release run's three steps cell by cell, and the README the release run's
+       new total.
+     - ``ci_sample_side_by_side_old_build_3984473`` and
+       ``ci_sample_side_by_side_new_build_4f16525`` in report/benchmark.json
+   * - G2
+     - The second source passes the temperature step of ``cell_rise`` at 33.0%
+       against its 33.3% bound, because the delay bends over 50 K (secants of
+       -0.073, -0.083, -0.088 and -0.123 ps/K from 25 C to 20, 30, 35 and 75 C),
+       and it would pass a supply sensitivity 1.2 times too large on three of
+       four kinds.
+     - low
+     - The bound is not eased or tightened. A second test runs states at the
+       stepped conditions themselves, 1.224 V and 30 C, and holds the nominal
+       value plus the sensitivity times its step to the full run within 0.01 ps.
+     - ``stepped_runs_match_full_runs_at_the_stepped_conditions``, largest
+       difference 0.0049 ps
+   * - G3
+     - The stage table of the manual put the global sensitivities before the
+       refinement rounds, where the code runs them after the last round on the
+       final grid.
+     - low
+     - The row is moved.
+     - reference manual, Stages and run folder
+   * - G4
+     - A parameter that mos_tt and mos_ss set and the state's section lacks was
+       left out of the stepped section without an error. The kit's five sections
+       all set the same 36 parameters, so no run was affected.
+     - low
+     - Such a parameter stops the run.
+     - ``kit::corner_step::tests::parameter_of_mos_tt_and_mos_ss_missing_from_the_own_section_fails``
+   * - G5
+     - A default arc took the sensitivity of the side state with the largest
+       nominal value, which near a crossing of two side states is not the change
+       of the written table: at 100.0 ps with 50 ps/c against 99.9 ps with 80
+       ps/c the table moves by 79 ps/c and 50 ps/c was written.
+     - low
+     - A default arc's sensitivity is the change of its own table, the largest
+       stepped value less the largest nominal value over the step.
+     - ``estimate::tests::default_global_follows_its_own_table``
+   * - G6
+     - The manual said that only ``.param``, include and comment lines are
+       accepted in a section, while ``.lib`` lines are too, and did not say that
+       every section of the file is read strictly.
+     - low
+     - The manual names the accepted lines and the strict reading of every
+       section.
+     - reference manual, Global sensitivities
+   * - G7
+     - The diff held its own copies of the three steps.
+     - low
+     - The diff takes the steps from the run kinds of the bench.
+     - ``diff`` unit tests of the limits
+   * - G8
+     - The corner step module opened with a summary comment, and the deck module
+       had a double blank line.
+     - low
+     - Both removed.
+     - none
