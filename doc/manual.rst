@@ -2963,6 +2963,16 @@ ended with ``SIGNOFF PASS``. Its eight planted faults took 1,042 s of that, agai
 while studies and builds held most of the other six, took 3,125 s, so the longer
 time is not the load of the machine.
 
+With the global sensitivities the run of commit 9c400f8 on a fresh clone, on 2
+cores with an empty ``HOME`` on 2026-12-21 and nothing else running, took 2,503 s
+and ended with ``SIGNOFF PASS``, its eight faults in 728 s. The characterisation of
+the CI sample took 659 s of wall time for 32,810 transients, the job-split run of
+sg13g2_inv_8 237 s for 8,560, and the after state of the watch 348 s for 18,098.
+Earlier quiet runs of almost the same tree took 2,433 s and 3,237 s, so the spread
+between runs exceeds the 326 core-seconds that the three steps add to the CI sample.
+At the slower of those runs with the three steps added, about 7 of CI's 120
+core-minutes are left.
+
 The regression job of the architecture's Regressions section is projected from these
 runs. A state on sg13g2_inv_8 and sg13g2_nor2_2 costs the after states of both
 watches, and a state on sg13g2_inv_8 alone that of the inv_8 watch.
