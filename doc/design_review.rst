@@ -104,11 +104,14 @@ Findings of the architecture review
      - high
      - Each cell takes the index of its own kit tables, and the nominal grid
        gains the geometric mean of the first two loads. The tables are written on
-       each input's sigma grid, which holds the nominal grid (see N3), and
-       signoff's check between points judges them.
+       each input's sigma grid, which holds the nominal grid (see N3). The nominal
+       refinement then adds values wherever a cell's nominal centre misses half
+       the bound (Q1).
      - ``kit::liberty::tests::index_of_inv_8_scales_with_drive``,
-       ``cells::grids::tests::written_grid_of_inv_8``, signoff (arcs, between
-       points)
+       ``cells::grids::tests::written_grid_of_inv_8``,
+       ``estimate::refine::tests::a_nominal_centre_just_past_half_the_bound_splits_and_just_inside_does_not``,
+       ``nominal_between::inv_8_nominal_tables_between_entries_against_direct_runs``,
+       signoff (arcs, between points)
    * - R9
      - All-nmos and all-pmos clusters dilute the switching devices, so the
        cluster sigma is low by construction.
@@ -1182,3 +1185,22 @@ were made in d536afd.
      - low
      - Both removed.
      - none
+
+Findings of later runs
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - Q1
+     - sg13g2_inv_8 nominal tables missed 5% or 2 ps between entries, up to 1.61
+       of the bound; nothing placed nominal points.
+     - high
+     - A nominal refinement splits cells whose centre misses half the bound.
+     - ``nominal_between::inv_8_nominal_tables_between_entries_against_direct_runs``

@@ -248,6 +248,18 @@ taken from it, and every other transient is simulated (see Result cache).
      - simulates the entries that the splits of round N added or turned from
        filled into simulated
      - ``jobs/``, ``results/``
+   * - nominal centres of round N
+     - runs a probe and the nominal run at the centre of every grid cell that
+       nominal round N looks at
+     - ``jobs/``, ``results/``
+   * - nominal sides of round N
+     - runs a probe and the nominal run at the four side midpoints of every cell
+       whose nominal centre missed, and splits those cells
+     - ``jobs/``, ``results/``
+   * - nominal round N
+     - runs a probe and the nominal run at every entry that the nominal splits of
+       round N added
+     - ``jobs/``, ``results/``
    * - global sensitivities
      - runs the nominal run with the supply, the temperature and the corner
        stepped at every entry of every simulated arc's final sigma grid (see
@@ -286,8 +298,9 @@ taken from it, and every other transient is simulated (see Result cache).
      - ``report/path/``, ``report/map/``, ``check.json`` again
 
 The centres and refinement stages repeat round by round until no piece is left to
-look at or the round limit is reached. With ``--sigma-grid`` the sigma grid stage
-simulates the given grids and no round follows. A characterisation that takes its
+look at or the round limit is reached. The three nominal stages then repeat round by
+round until no nominal centre misses (see Index grids). With ``--sigma-grid`` the
+sigma grid stage simulates the given grids and no round follows. A characterisation that takes its
 tested points from a grid file, with ``--sigma-grid`` or as the after state of a
 watch, runs no worst unseen points stage and no full sensitivity runs at the inside
 and last-interval points. ``lavfwatch study`` runs later on the finished run
@@ -378,13 +391,15 @@ and loads in pF.
    * - key
      - holds
    * - ``inputs``
-     - one record for each input of the cell, with ``sigma`` and ``centres``
+     - one record for each input of the cell, with ``sigma``, ``centres`` and
+       ``nominal_centres``
    * - ``sigma``
      - the sigma grid: ``grid`` with the present ``slews`` and ``loads``,
        ``earlier_grids`` with the grid of every earlier round (the nominal grid
        first), ``start_round`` and ``own_rounds`` (the round whose grid this
-       state started from and the rounds it ran), ``sources`` and ``next_round``
-       (the pieces of each edge that a further round would look at)
+       state started from and the sigma rounds it ran), ``sources``,
+       ``next_round`` (the pieces of each edge that a further round would look at)
+       and ``nominal_rounds`` (the rounds whose grid the nominal refinement made)
    * - ``sources``
      - for the ``rise`` and the ``fall`` edge, one item for each grid entry, slew
        by slew, with ``slew``, ``load`` and ``source``. A source is
@@ -396,6 +411,12 @@ and loads in pF.
        (``Rise`` or ``Fall``), ``slew``, ``load``, miss ratio ``ratio``, the
        simulated ``arc`` and the ``kind`` that gave the ratio, and the centre's
        sigma ``sigma_ps`` and the bilinear value ``bilinear_ps`` in ps
+   * - ``nominal_centres``
+     - every nominal centre looked at in this state, with its nominal ``round``,
+       ``slew``, ``load``, miss ratio ``ratio``, the ``arc`` and ``kind`` that gave
+       it, the centre's nominal value ``nominal_ps`` and the bilinear value
+       ``bilinear_ps`` in ps, and for a centre that missed ``sides``, the miss
+       ratios of its slew sides and of its load sides
    * - ``tested``
      - the tested points of every simulated arc in the cell's order, each as the
        arc's label and its list of (slew, load) points
@@ -657,10 +678,13 @@ The nominal grid holds every kit value and one more load at the geometric mean o
 the first two, rounded to five significant digits so that a Liberty file holds it
 exactly (0.013682 pF for sg13g2_inv_8 and 0.0048374 pF for the other five). The
 added load is needed because the first load interval of the kit index is too wide
-for signoff's between-point bound. In the architecture review's run of
-sg13g2_a22oi_1 at 2.5074 ns and 12.2 fF, the simulated rise delay was 442.8 ps
-against 405.0 ps interpolated from the kit index (Design review, R8). The nominal
-grid is 7 slews by 8 loads.
+for the bound between entries, 5% or 2 ps, whichever is larger. In the architecture
+review's run of sg13g2_a22oi_1 at 2.5074 ns and 12.2 fF, the simulated rise delay
+was 442.8 ps against 405.0 ps interpolated from the kit index (Design review, R8).
+The nominal grid is 7 slews by 8 loads. It is where every grid starts, and the grid
+that the diff requires two folders to share. The points of the written tables are
+placed by the two refinements below: the sigma refinement where the sigma bends,
+then the nominal refinement where the nominal tables bend.
 
 Each input has a sigma grid, which every arc of that input shares. The nominal and
 the sigma tables of those arcs are both written on it, so the default arc takes its
@@ -736,11 +760,11 @@ folder).
 
 ``--sigma-grid FILE`` takes the sigma grids and the tested points of every cell
 from a ``grid.json`` written by an earlier characterisation, as they are. Their
-entries are simulated as their sources say, no refinement round runs, and the tested
-points are not chosen again. The file must hold a grid for every input of every cell
-characterised and for no other input, each grid must hold the cell's nominal grid,
-and the tested points must be given for every simulated arc of the cell, by its label
-and in the cell's order. Each grid record is checked when the file is read. The grid
+entries are simulated as their sources say, no refinement round runs, neither sigma
+nor nominal, and the tested points are not chosen again. The file must hold a grid
+for every input of every cell characterised and for no other input, each grid must
+hold the cell's nominal grid, and the tested points must be given for every
+simulated arc of the cell, by its label and in the cell's order. Each grid record is checked when the file is read. The grid
 of every round must hold the grid of the round before it and end at the same values,
 the rounds run and the values added must lie within the limits, and every filled
 entry must name the cell of the grid of the round before the one that added it.
@@ -748,11 +772,60 @@ entry must name the cell of the grid of the round before the one that added it.
 The after state of a watch starts from the before state's ``grid.json``, with its
 grids, the source of every entry and the tested points. It then runs a refinement of
 its own, with its own four rounds and 24 added values an axis, counted from the
-handed grids. Its round 1 looks at every handed piece of both edges, because a model
-change can move a valley of the transition sigma into a piece that passed in the
-before state. Its splits add entries that the before state lacks and may simulate
+handed grids, and then a nominal refinement of its own on its final grid, because
+its nominal values are its own. Its round 1 looks at every handed piece of both
+edges, because a model change can move a valley of the transition sigma into a piece
+that passed in the before state. Its splits add entries that the before state lacks and may simulate
 entries that the before state filled. Its tested points stay those of the before
 state. A state characterised alone decides its own grid.
+
+The nominal tables are written on the sigma grid, and every nominal entry is
+simulated, but the sigma refinement places values only where the sigma bends. The
+delay of sg13g2_inv_8 is concave in slew over the first slew interval, 0.0186 to
+0.0966 ns, and in load from 0.0506 to 0.1872 pF, and on the grid that the sigma
+refinement left its written tables read up to 10% low there (Design review, Q1). The
+nominal refinement therefore runs after the last sigma round of a state, on the
+grid that round left.
+
+Its round 1 looks at every cell of that grid. Every arc of the input gets a probe
+and a nominal run at the cell's centre, the same centre as a sigma piece's, so a
+centre that the sigma refinement already ran costs nothing. A cell misses when, for
+any arc of the input and any of the four kinds, the centre's nominal value differs
+from the bilinear value of the cell's four corners by more than half the bound
+between entries, 5% of the centre's value or 2 ps, whichever is larger. The miss
+ratio is that difference as a share of half the bound.
+
+A cell that misses gets the same runs at the midpoints of its four sides, at the
+centre slew on its two loads and at the centre load on its two slews. The miss ratio
+of a side is its midpoint's difference from the linear value of the side's two
+corners, as a share of half the bound, and each axis takes the larger ratio of its
+two sides over the arcs and kinds. The cell adds the centre value of the axis whose
+sides miss more (the slew at a tie), and also of the other axis when its sides
+exceed a ratio of 1 themselves. A value is added once, only inside the cell, and
+only while its axis has fewer than 24 values added by the state's nominal rounds;
+the misses are taken worst first. A miss none of whose chosen values is a grid value
+after the round, because the limit kept them out, adds the centre value of its other
+axis instead. A miss that can add neither stops the characterisation with the cell,
+input and centre named, because its tables would be written past the bound.
+
+Adding a value adds a whole row or column to the grid. Every new entry gets its
+probe and nominal run, and its sigma is filled for both edges from the cell of the
+previous grid that holds it, so the sigma tables and their pieces do not change. A
+nominal round is a round of the grid's record, listed in ``nominal_rounds``, and
+does not count against the four sigma rounds or their 24 values an axis. The next
+nominal round looks at every cell of the new grid that the previous grid did not
+hold, and the refinement ends after a round in which no centre misses. Every cell of
+the written grid has then had its centre looked at, and none misses half the bound.
+The side midpoints choose the axis so that a concave load interval adds one load
+rather than one slew for every slew interval it crosses: on the baseline watch of
+sg13g2_inv_8, splitting both axes of every miss grew the grid from 18 by 22 to 36 by
+29, choosing the axis to 21 by 25.
+
+The global sensitivities and the written tables then cover every entry of the final
+grid. ``tests/nominal_between.rs`` reads the two libraries of the README's watch and
+compares them with direct runs between entries: CI runs the rows of
+``tests/cases/nominal_between/inv_8.csv``, and a second test, run by hand, the middle
+and the geometric centre of every cell.
 
 
 Local variation model

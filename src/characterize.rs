@@ -275,6 +275,11 @@ pub fn characterize(state: &State, options: &Options) -> Result<CheckReport> {
 
     // sigma grids
     let mut grids = refine::sigma_grids(&mut bench, &cells, &start)?;
+    // nominal refinement: every cell of the grid whose nominal centre misses is split;
+    // a grid taken as it is was refined by the run that decided it
+    if !matches!(start, Start::Given(_)) {
+        refine::nominal_grids(&mut bench, &cells, &mut grids)?;
+    }
     write_atomic(&run_dir.join("grid.json"), &serde_json::to_string_pretty(&grids)?)?;
 
     // supply, temperature and corner sensitivities at every nominal entry

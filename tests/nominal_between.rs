@@ -1,14 +1,15 @@
 //! The nominal tables of the README's watch between their entries: each point of
 //! tests/cases/nominal_between/inv_8.csv looked up in the written library of its state
 //! as OpenSTA looks it up, against the bench's deck run at that point. The bound is
-//! the specification's, max(5%, 2 ps) of the direct run.
+//! the specification's, max(5%, 2 ps) of the direct run. A point that the nominal
+//! refinement made a grid value on one axis or both is still looked up and compared.
 //!
 //! The tests read the libraries that `lavfwatch watch states/baseline.toml
 //! states/mos_ss.toml --cells sg13g2_inv_8 --no-paths` wrote under the build folder
 //! (build, or LAVFWATCH_BUILD), so they are ignored by a plain cargo test. CI runs the
-//! case file's rows after that watch. The second test runs the middle of every cell of
-//! both libraries' tables and its geometric centre, about 2,900 points; it is run by hand, with
-//! LAVFWATCH_WORKERS ngspice processes (2 unless set).
+//! case file's rows after that watch. The second test runs the middle and the
+//! geometric centre of every cell of both libraries' tables, about 3,500 points; it
+//! is run by hand, with LAVFWATCH_WORKERS ngspice processes (2 unless set).
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -147,7 +148,6 @@ fn inv_8_nominal_tables_between_entries_against_direct_runs() {
         let direct = direct_runs(&state, &points, &scratch.join(name));
         for row in ours {
             let table = &group.tables[&row.table];
-            assert!(!table.index_1.contains(&row.slew) || !table.index_2.contains(&row.load), "{:?} is an entry of the table", row);
             // Liberty tables read in ns; the bench's values are in seconds
             let library_value = table.lookup(row.slew, row.load) * 1e-9;
             let direct_value = direct[&(row.slew.to_bits(), row.load.to_bits())][&row.table];
@@ -186,7 +186,7 @@ fn written_group(state: &State) -> lavfwatch::kit::TimingGroup {
 /// characterisation simulated, and the geometric centre, five significant digits of
 /// the geometric mean on both axes, where the nominal refinement ran.
 #[test]
-#[ignore = "about 2,900 direct runs; run by hand after the README's watch"]
+#[ignore = "about 3,500 points; run by hand after the README's watch"]
 fn inv_8_nominal_tables_at_two_points_of_every_cell() {
     let scratch = std::env::temp_dir().join(format!("lavfwatch-nominal-middles-{}", std::process::id()));
     let mut misses = Vec::new();

@@ -10,6 +10,13 @@ pub const SPLIT_SHARE: f64 = 0.5;
 pub const ROUNDS_LIMIT: usize = 4;
 /// Values a SigmaGrid adds to each axis at most, counted from the grid the state started from.
 pub const VALUES_LIMIT: usize = 24;
+/// Values the nominal rounds of one state add to each axis of a SigmaGrid at most.
+pub const NOMINAL_VALUES_LIMIT: usize = 24;
+/// The bound of a nominal value between entries, in ns: 5% of the value or 2 ps,
+/// whichever is larger.
+pub fn nominal_bound_ns(value_ns: f64) -> f64 {
+    (0.05 * value_ns.abs()).max(2.0e-3)
+}
 
 /// Slew (ns) and load (pF) axes of one input's sigma and nominal tables.
 #[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]

@@ -6,10 +6,10 @@ use serde::{Deserialize, Serialize};
 
 use crate::cells::Cell;
 use crate::estimate::check::bound_ns;
-use crate::estimate::grid::{centre_miss, Grid, GridCell};
-use crate::estimate::sigma_grid::{SigmaGrid, Source};
+use crate::estimate::grid::{centre_miss, nominal_bound_ns, Grid, GridCell, NOMINAL_VALUES_LIMIT, SPLIT_SHARE};
+use crate::estimate::sigma_grid::{NominalMiss, SigmaGrid, Source};
 use crate::estimate::estimators::{edge_sigma, Estimating};
-use crate::estimate::{arc_label, KINDS};
+use crate::estimate::{arc_label, nominal, KINDS};
 use crate::simulate::bench::Bench;
 use crate::simulate::job::OutputEdge;
 use crate::simulate::plan::{Estimator, Point, Store, What};
@@ -31,11 +31,32 @@ pub struct CentreRecord {
     pub bilinear_ps: f64,
 }
 
-/// One input's sigma grid and the centres its refinement looked at in this state.
+/// One centre of a cell of the grid that the nominal refinement looked at: where its
+/// nominal value missed the bilinear value of the cell's corners by the largest share
+/// of half the nominal bound, over the arcs of the input and the four kinds.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct NominalCentre {
+    pub round: usize,
+    pub slew: f64,
+    pub load: f64,
+    pub ratio: f64,
+    pub arc: String,
+    pub kind: String,
+    pub nominal_ps: f64,
+    pub bilinear_ps: f64,
+    /// for a centre that missed, the miss ratios of the midpoints of its slew sides
+    /// and of its load sides, each the larger of the two sides
+    #[serde(default)]
+    pub sides: Option<[f64; 2]>,
+}
+
+/// One input's sigma grid and the centres its refinements looked at in this state.
 #[derive(Serialize, Deserialize, Clone, Debug)]
 pub struct InputGrid {
     pub sigma: SigmaGrid,
     pub centres: Vec<CentreRecord>,
+    #[serde(default)]
+    pub nominal_centres: Vec<NominalCentre>,
 }
 
 /// The sigma grids of one cell by input, and the tested points of each simulated arc
@@ -190,7 +211,7 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
                 (Start::Handed(_), Some(given)) => given.inputs[input].sigma.handed(),
                 _ => bail!("no sigma grid given for {} input {}", cell.name, input),
             };
-            entry.inputs.insert(input.clone(), InputGrid { sigma, centres: Vec::new() });
+            entry.inputs.insert(input.clone(), InputGrid { sigma, centres: Vec::new(), nominal_centres: Vec::new() });
         }
         if let Some(given) = given {
             entry.tested = given.tested.clone();
@@ -292,6 +313,192 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
     Ok(grids)
 }
 
+/// The miss of one cell's nominal centre: the largest over the input's arcs and the
+/// four kinds of |centre - bilinear of the corners| as a share of SPLIT_SHARE times the
+/// nominal bound of the centre's value. Every entry and the centre have nominal runs.
+pub fn nominal_miss(store: &Store, cell: &Cell, input: &str, cell_of_grid: &GridCell, round: usize) -> Result<NominalCentre> {
+    let (slew, load) = cell_of_grid.centre();
+    let mut worst = NominalCentre { round, slew, load, ratio: -1.0, arc: String::new(), kind: String::new(), nominal_ps: 0.0, bilinear_ps: 0.0, sides: None };
+    for (index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
+        let at = |s: f64, l: f64| nominal(store, cell, &Point::new(&cell.name, index, s, l));
+        let [s0, s1] = cell_of_grid.slews;
+        let [l0, l1] = cell_of_grid.loads;
+        let (a, b, c, d, centre) = (at(s0, l0)?, at(s0, l1)?, at(s1, l0)?, at(s1, l1)?, at(slew, load)?);
+        for k in 0..KINDS.len() {
+            let bilinear = cell_of_grid.bilinear([[a[k], b[k]], [c[k], d[k]]], slew, load);
+            let ratio = (centre[k] - bilinear).abs() / (SPLIT_SHARE * nominal_bound_ns(centre[k]));
+            if !ratio.is_finite() {
+                bail!("{} {}: the nominal {} centre of {:?} ns by {:?} pF gives a miss ratio of {}", cell.name, arc_label(arc), KINDS[k], cell_of_grid.slews, cell_of_grid.loads, ratio);
+            }
+            if ratio > worst.ratio {
+                worst = NominalCentre { ratio, arc: arc_label(arc), kind: KINDS[k].to_string(), nominal_ps: centre[k] / PS_IN_NS, bilinear_ps: bilinear / PS_IN_NS, ..worst };
+            }
+        }
+    }
+    Ok(worst)
+}
+
+/// The points between which the sides of a cell are split: the midpoints of its two
+/// slew sides, at the centre slew on each load, then of its two load sides.
+pub fn side_midpoints(cell_of_grid: &GridCell) -> [(f64, f64); 4] {
+    let (slew, load) = cell_of_grid.centre();
+    let [s0, s1] = cell_of_grid.slews;
+    let [l0, l1] = cell_of_grid.loads;
+    [(slew, l0), (slew, l1), (s0, load), (s1, load)]
+}
+
+/// The miss ratios of a cell's side midpoints: the largest over the input's arcs, the
+/// four kinds and the two sides of each axis of |midpoint - linear value of the side's
+/// two corners| as a share of SPLIT_SHARE times the nominal bound, for the slew sides
+/// and for the load sides. The larger one tells along which axis the cell bends most.
+pub fn nominal_side_misses(store: &Store, cell: &Cell, input: &str, cell_of_grid: &GridCell) -> Result<[f64; 2]> {
+    let mut worst = [0.0f64; 2];
+    let [s0, s1] = cell_of_grid.slews;
+    let [l0, l1] = cell_of_grid.loads;
+    let midpoints = side_midpoints(cell_of_grid);
+    for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
+        let at = |s: f64, l: f64| nominal(store, cell, &Point::new(&cell.name, index, s, l));
+        let corners = [[at(s0, l0)?, at(s0, l1)?], [at(s1, l0)?, at(s1, l1)?]];
+        for (m, (slew, load)) in midpoints.iter().enumerate() {
+            let value = at(*slew, *load)?;
+            // each side runs from one corner to the other along one axis
+            let (a, b, x) = match m {
+                0 => (corners[0][0], corners[1][0], (slew - s0) / (s1 - s0)),
+                1 => (corners[0][1], corners[1][1], (slew - s0) / (s1 - s0)),
+                2 => (corners[0][0], corners[0][1], (load - l0) / (l1 - l0)),
+                _ => (corners[1][0], corners[1][1], (load - l0) / (l1 - l0)),
+            };
+            for k in 0..KINDS.len() {
+                let linear = a[k] + (b[k] - a[k]) * x;
+                let ratio = (value[k] - linear).abs() / (SPLIT_SHARE * nominal_bound_ns(value[k]));
+                if !ratio.is_finite() {
+                    bail!("{}: the nominal {} at the side midpoint {} ns, {} pF gives a miss ratio of {}", cell.name, KINDS[k], slew, load, ratio);
+                }
+                worst[m / 2] = worst[m / 2].max(ratio);
+            }
+        }
+    }
+    Ok(worst)
+}
+
+/// The axes a missed centre splits: the axis whose sides miss more, and each axis
+/// whose sides miss on their own.
+pub fn split_axes(sides: [f64; 2]) -> (bool, bool) {
+    let [slew, load] = sides;
+    (slew > 1.0 || slew >= load, load > 1.0 || load > slew)
+}
+
+/// The nominal refinement of every input's grid, after its sigma rounds: the centre
+/// of every cell of the grid gets a probe and a nominal run, and a cell whose centre
+/// misses its corners' bilinear value by more than half the nominal bound for any arc
+/// and kind gets the same runs at the midpoints of its four sides and adds the centre
+/// value of the axis whose sides miss more, and of each axis whose sides miss on their
+/// own. The sigma of the new entries is filled, and each new entry gets its nominal run. The next round looks at the cells that the
+/// split made, until no centre misses. A miss that can add no value, because its
+/// values are at the limit or its cell is too narrow to hold a centre, fails the run.
+pub fn nominal_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids: &mut GridFile) -> Result<()> {
+    let mut looking: BTreeMap<(String, String), Vec<GridCell>> = BTreeMap::new();
+    for cell in cells.values() {
+        for (input, grid) in &grids[&cell.name].inputs {
+            looking.insert((cell.name.clone(), input.clone()), grid.sigma.grid.cells());
+        }
+    }
+    let mut round = 0;
+    while looking.values().any(|cells| !cells.is_empty()) {
+        round += 1;
+        let mut needs = Vec::new();
+        for ((name, input), pieces) in &looking {
+            let cell = &cells[name];
+            for piece in pieces {
+                let (slew, load) = piece.centre();
+                for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| &arc.input == input) {
+                    needs.push((Point::new(name, index, slew, load), What::Nominal));
+                }
+            }
+        }
+        bench.ensure(&format!("nominal centres of round {}", round), &needs)?;
+
+        // the side midpoints of every cell that missed, to choose the axes of its split
+        let mut missed: BTreeMap<(String, String), Vec<usize>> = BTreeMap::new();
+        let mut needs = Vec::new();
+        for ((name, input), pieces) in &looking {
+            let cell = &cells[name];
+            let grid = grids.get_mut(name).expect("every cell has grids").inputs.get_mut(input).expect("every input has a grid");
+            let mut ours = Vec::new();
+            for piece in pieces {
+                let record = nominal_miss(&bench.store, cell, input, piece, round)?;
+                if record.ratio > 1.0 {
+                    ours.push(grid.nominal_centres.len());
+                    for (slew, load) in side_midpoints(piece) {
+                        for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| &arc.input == input) {
+                            needs.push((Point::new(name, index, slew, load), What::Nominal));
+                        }
+                    }
+                }
+                grid.nominal_centres.push(record);
+            }
+            missed.insert((name.clone(), input.clone()), ours);
+        }
+        bench.ensure(&format!("nominal sides of round {}", round), &needs)?;
+
+        let mut next = BTreeMap::new();
+        for ((name, input), records) in &missed {
+            let cell = &cells[name];
+            let grid = grids.get_mut(name).expect("every cell has grids").inputs.get_mut(input).expect("every input has a grid");
+            let mut misses = Vec::new();
+            for index in records {
+                let record = &mut grid.nominal_centres[*index];
+                let piece = looking[&(name.clone(), input.clone())]
+                    .iter()
+                    .find(|piece| piece.centre() == (record.slew, record.load))
+                    .copied()
+                    .expect("a recorded centre is the centre of a cell looked at");
+                let sides = nominal_side_misses(&bench.store, cell, input, &piece)?;
+                record.sides = Some(sides);
+                let (slew, load) = split_axes(sides);
+                misses.push(NominalMiss { ratio: record.ratio, cell: piece, slew, load });
+            }
+            let (new, stuck) = if misses.is_empty() { (Vec::new(), Vec::new()) } else { grid.sigma.nominal_round(&misses)? };
+            if let Some(piece) = stuck.first() {
+                bail!(
+                    "{} input {}: the nominal centre of {:?} ns by {:?} pF missed in round {} and could not split, because its cell holds no centre value apart from its corners or both axes hold their {} values added by nominal rounds",
+                    name, input, piece.slews, piece.loads, round, NOMINAL_VALUES_LIMIT
+                );
+            }
+            next.insert((name.clone(), input.clone()), new);
+        }
+
+        // nominal runs at the new entries, whose sigma is filled
+        let mut needs = Vec::new();
+        for cell in cells.values() {
+            for (input, grid) in &grids[&cell.name].inputs {
+                needs.extend(entry_needs(cell, input, &grid.sigma, bench.planner.estimator)?);
+            }
+        }
+        bench.ensure(&format!("nominal round {}", round), &needs)?;
+        looking = next;
+    }
+    for (cell, entry) in grids.iter() {
+        for (input, grid) in &entry.inputs {
+            let (slews, loads) = grid.sigma.nominal_added();
+            let worst = grid.nominal_centres.iter().map(|record| record.ratio).fold(0.0, f64::max);
+            eprintln!(
+                "lavfwatch: {} input {}: nominal tables {} by {}, {} slews and {} loads added in {} nominal rounds, {} centres looked at, worst centre {:.2} of half the bound",
+                cell,
+                input,
+                grid.sigma.grid.slews.len(),
+                grid.sigma.grid.loads.len(),
+                slews,
+                loads,
+                grid.sigma.own_nominal_rounds(),
+                grid.nominal_centres.len(),
+                worst
+            );
+        }
+    }
+    Ok(())
+}
+
 /// The after state of a watch must hold every entry of the before state's grids with
 /// the same source, or simulated where the before state filled it, and every tested
 /// point of the before state.
@@ -337,7 +544,7 @@ mod tests {
     }
 
     fn file(sigma: SigmaGrid, tested: Vec<(String, Vec<(f64, f64)>)>) -> GridFile {
-        let inputs = BTreeMap::from([("A".to_string(), InputGrid { sigma, centres: Vec::new() })]);
+        let inputs = BTreeMap::from([("A".to_string(), InputGrid { sigma, centres: Vec::new(), nominal_centres: Vec::new() })]);
         GridFile::from([("unit_inv".to_string(), CellGrids { inputs, tested })])
     }
 
@@ -437,5 +644,140 @@ mod tests {
         assert!(format!("{:#}", read_grid_file(&dir.join("garbled.json")).unwrap_err()).contains("not a grid file"));
         assert!(read_grid_file(&dir.join("missing.json")).is_err());
         std::fs::remove_dir_all(&dir).ok();
+    }
+
+    /// A store with the nominal runs of one cell of the grid: the corners of every
+    /// kind read [[a, b], [c, d]] ps, all different, and the centre reads `centre` ps
+    /// for `kind` and the bilinear value for the other kinds.
+    fn nominal_store(cell: &Cell, arcs: &[usize], piece: &GridCell, corners: [[f64; 2]; 2], centres: &[(usize, usize, f64)]) -> Store {
+        use crate::simulate::job::Purpose;
+        let mut store = Store::default();
+        let (slew, load) = piece.centre();
+        for arc in arcs {
+            for (i, s) in piece.slews.iter().enumerate() {
+                for (j, l) in piece.loads.iter().enumerate() {
+                    let values = KINDS.iter().map(|kind| (kind.to_string(), corners[i][j] * 1e-12)).collect();
+                    store.insert(&Point::new(&cell.name, *arc, *s, *l), Purpose::Nominal { half_step: false }, values);
+                }
+            }
+            let bilinear = piece.bilinear(corners, slew, load);
+            let values = KINDS
+                .iter()
+                .enumerate()
+                .map(|(k, kind)| {
+                    let value = centres.iter().find(|(a, kk, _)| a == arc && *kk == k).map_or(bilinear, |(_, _, v)| *v);
+                    (kind.to_string(), value * 1e-12)
+                })
+                .collect();
+            store.insert(&Point::new(&cell.name, *arc, slew, load), Purpose::Nominal { half_step: false }, values);
+        }
+        store
+    }
+
+    /// Corners 10, 12, 16 and 20 ps give 12.8889 ps at the centre, a third of the way
+    /// on both axes, where the bound is the 2 ps floor and half of it 1 ps; corners ten
+    /// times as large give 128.889 ps, where half the bound is 2.5% of the centre's
+    /// value, so the ratio is 1 at 128.889 / 1.025 = 125.745 ps and 128.889 / 0.975 =
+    /// 132.194 ps.
+    #[test]
+    fn a_nominal_centre_just_past_half_the_bound_splits_and_just_inside_does_not() {
+        let cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
+        let piece = GridCell { slews: [0.1, 0.4], loads: [0.01, 0.04] };
+        assert_eq!(piece.centre(), (0.2, 0.02));
+        let ratio = |corners: [[f64; 2]; 2], centre: f64| {
+            let store = nominal_store(&cell, &[0], &piece, corners, &[(0, 1, centre)]);
+            let record = nominal_miss(&store, &cell, "A", &piece, 1).unwrap();
+            assert_eq!((record.kind.as_str(), record.arc.as_str()), ("cell_fall", "A->Y"));
+            record.ratio
+        };
+        let small = [[10.0, 12.0], [16.0, 20.0]];
+        assert!(ratio(small, 12.8889 - 1.001) > 1.0);
+        assert!(ratio(small, 12.8889 - 0.999) < 1.0);
+        assert!(ratio(small, 12.8889 + 1.001) > 1.0);
+        assert!(ratio(small, 12.8889 + 0.999) < 1.0);
+        let large = [[100.0, 120.0], [160.0, 200.0]];
+        assert!(ratio(large, 125.70) > 1.0);
+        assert!(ratio(large, 125.80) < 1.0);
+        assert!(ratio(large, 132.25) > 1.0);
+        assert!(ratio(large, 132.15) < 1.0);
+    }
+
+    #[test]
+    fn the_worst_nominal_miss_over_arcs_and_kinds_in_either_order() {
+        let mut cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
+        cell.arcs.push(cell.arcs[0].clone());
+        let piece = GridCell { slews: [0.1, 0.4], loads: [0.01, 0.04] };
+        let corners = [[10.0, 12.0], [16.0, 20.0]];
+        let worst = |centres: &[(usize, usize, f64)]| {
+            let store = nominal_store(&cell, &[0, 1], &piece, corners, centres);
+            nominal_miss(&store, &cell, "A", &piece, 2).unwrap()
+        };
+        // kinds: cell_rise 1.2 and fall_transition 1.5 of half the bound, then swapped
+        let record = worst(&[(0, 0, 12.8889 + 1.2), (0, 3, 12.8889 - 1.5)]);
+        assert_eq!((record.kind.as_str(), record.round), ("fall_transition", 2));
+        assert!((record.ratio - 1.5).abs() < 1e-3 && (record.nominal_ps - 11.3889).abs() < 1e-9 && (record.bilinear_ps - 12.8889).abs() < 1e-4);
+        assert_eq!(worst(&[(0, 0, 12.8889 + 1.5), (0, 3, 12.8889 - 1.2)]).kind, "cell_rise");
+        // arcs: the second arc's miss is the larger, then the first's
+        let label = |arc: &crate::cells::Arc| arc_label(arc);
+        let record = worst(&[(0, 1, 12.8889 + 1.2), (1, 2, 12.8889 + 1.5)]);
+        assert_eq!((record.arc.clone(), record.kind.as_str()), (label(&cell.arcs[1]), "rise_transition"));
+        let record = worst(&[(0, 1, 12.8889 + 1.5), (1, 2, 12.8889 + 1.2)]);
+        assert_eq!((record.arc.clone(), record.kind.as_str()), (label(&cell.arcs[0]), "cell_fall"));
+    }
+
+    #[test]
+    fn a_nominal_centre_without_its_runs_fails() {
+        let cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
+        let piece = GridCell { slews: [0.1, 0.4], loads: [0.01, 0.04] };
+        let mut store = nominal_store(&cell, &[0], &piece, [[10.0, 12.0], [16.0, 20.0]], &[]);
+        assert!(nominal_miss(&store, &cell, "A", &piece, 1).unwrap().ratio < 1e-6);
+        // a corner without its run
+        let other = GridCell { slews: [0.1, 0.4], loads: [0.01, 0.08] };
+        assert!(nominal_miss(&store, &cell, "A", &other, 1).is_err());
+        // a centre that is not a number
+        let values = KINDS.iter().map(|kind| (kind.to_string(), f64::NAN)).collect();
+        store.insert(&Point::new(&cell.name, 0, 0.2, 0.02), crate::simulate::job::Purpose::Nominal { half_step: false }, values);
+        assert!(nominal_miss(&store, &cell, "A", &piece, 1).is_err());
+    }
+
+    /// Side midpoints on the corners 10, 12, 16 and 20 ps at a third of each side: the
+    /// slew sides read 12 and 14.667 ps, the load sides 10.667 and 17.333 ps.
+    fn side_store(cell: &Cell, piece: &GridCell, sides: [f64; 4]) -> Store {
+        use crate::simulate::job::Purpose;
+        let mut store = nominal_store(cell, &[0], piece, [[10.0, 12.0], [16.0, 20.0]], &[]);
+        for ((slew, load), value) in side_midpoints(piece).into_iter().zip(sides) {
+            let values = KINDS.iter().map(|kind| (kind.to_string(), value * 1e-12)).collect();
+            store.insert(&Point::new(&cell.name, 0, slew, load), Purpose::Nominal { half_step: false }, values);
+        }
+        store
+    }
+
+    #[test]
+    fn side_misses_by_hand_and_the_axes_they_choose() {
+        let cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
+        let piece = GridCell { slews: [0.1, 0.4], loads: [0.01, 0.04] };
+        assert_eq!(side_midpoints(&piece), [(0.2, 0.01), (0.2, 0.04), (0.1, 0.02), (0.4, 0.02)]);
+        let linear = [12.0, 14.0 + 2.0 / 3.0, 10.0 + 2.0 / 3.0, 16.0 + 4.0 / 3.0];
+        // half the bound is the 1 ps floor: the first slew side 1.5 ps off, a load side 0.5 ps
+        let store = side_store(&cell, &piece, [linear[0] - 1.5, linear[1], linear[2] + 0.5, linear[3]]);
+        let [slew, load] = nominal_side_misses(&store, &cell, "A", &piece).unwrap();
+        assert!((slew - 1.5).abs() < 1e-9 && (load - 0.5).abs() < 1e-9, "{} {}", slew, load);
+        assert_eq!(split_axes([slew, load]), (true, false));
+        // the other way round, on the second side of each axis
+        let store = side_store(&cell, &piece, [linear[0], linear[1] + 0.5, linear[2], linear[3] - 1.5]);
+        let [slew, load] = nominal_side_misses(&store, &cell, "A", &piece).unwrap();
+        assert!((slew - 0.5).abs() < 1e-9 && (load - 1.5).abs() < 1e-9, "{} {}", slew, load);
+        assert_eq!(split_axes([slew, load]), (false, true));
+
+        // both axes past 1, just past and just inside, and equal sides
+        assert_eq!(split_axes([1.001, 1.5]), (true, true));
+        assert_eq!(split_axes([0.999, 1.5]), (false, true));
+        assert_eq!(split_axes([1.5, 1.001]), (true, true));
+        assert_eq!(split_axes([1.5, 0.999]), (true, false));
+        assert_eq!(split_axes([0.3, 0.3]), (true, false));
+
+        // a side midpoint without its run
+        let store = nominal_store(&cell, &[0], &piece, [[10.0, 12.0], [16.0, 20.0]], &[]);
+        assert!(nominal_side_misses(&store, &cell, "A", &piece).is_err());
     }
 }

@@ -3,7 +3,7 @@ use std::collections::BTreeSet;
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::estimate::grid::{Grid, GridCell, ROUNDS_LIMIT, VALUES_LIMIT};
+use crate::estimate::grid::{Grid, GridCell, NOMINAL_VALUES_LIMIT, ROUNDS_LIMIT, VALUES_LIMIT};
 use crate::simulate::job::OutputEdge;
 
 /// Where the sigma of one entry of one output edge comes from.
@@ -20,6 +20,16 @@ pub struct EntrySource {
     pub slew: f64,
     pub load: f64,
     pub source: Source,
+}
+
+/// A cell of the grid whose nominal centre missed by `ratio`, a share of half the
+/// nominal bound above 1, and the axes whose centre values it adds.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct NominalMiss {
+    pub ratio: f64,
+    pub cell: GridCell,
+    pub slew: bool,
+    pub load: bool,
 }
 
 /// A piece whose centre missed and that could not split, because both of its centre
@@ -74,6 +84,10 @@ pub struct SigmaGrid {
     /// misses that could not split, in the order of the rounds
     #[serde(default)]
     pub dropped: Vec<Dropped>,
+    /// rounds whose grid the nominal refinement made, in order: their values were added
+    /// where the nominal tables needed them, and the sigma of their new entries was filled
+    #[serde(default)]
+    nominal_rounds: Vec<usize>,
 }
 
 fn position(axis: &[f64], value: f64) -> Option<usize> {
@@ -109,6 +123,7 @@ impl SigmaGrid {
             sources: PerEdge { rise: simulated.clone(), fall: simulated },
             next_round: PerEdge { rise: cells.clone(), fall: cells },
             dropped: Vec::new(),
+            nominal_rounds: Vec::new(),
         })
     }
 
@@ -155,10 +170,32 @@ impl SigmaGrid {
         self.own_rounds
     }
 
-    /// Slew and load values added since the grid this state started from.
+    /// Slew and load values that the sigma rounds of this state added.
     pub fn added(&self) -> (usize, usize) {
-        let start = self.grid_of_round(self.start_round).unwrap_or(&self.grid);
-        (self.grid.slews.len().saturating_sub(start.slews.len()), self.grid.loads.len().saturating_sub(start.loads.len()))
+        self.additions(false)
+    }
+
+    /// Slew and load values that the nominal rounds of this state added.
+    pub fn nominal_added(&self) -> (usize, usize) {
+        self.additions(true)
+    }
+
+    /// Nominal rounds of this state.
+    pub fn own_nominal_rounds(&self) -> usize {
+        self.nominal_rounds.iter().filter(|round| **round > self.start_round).count()
+    }
+
+    fn additions(&self, nominal: bool) -> (usize, usize) {
+        let mut added = (0, 0);
+        for round in self.start_round + 1..=self.present_round() {
+            if self.nominal_rounds.contains(&round) != nominal {
+                continue;
+            }
+            let (grid, earlier) = (self.grid_of_round(round).unwrap(), self.grid_of_round(round - 1).unwrap());
+            added.0 += grid.slews.len().saturating_sub(earlier.slews.len());
+            added.1 += grid.loads.len().saturating_sub(earlier.loads.len());
+        }
+        added
     }
 
     pub fn validate(&self) -> Result<()> {
@@ -184,9 +221,14 @@ impl SigmaGrid {
         );
         ensure!(self.own_rounds <= ROUNDS_LIMIT, "the sigma grid ran {} rounds, at most {} are allowed", self.own_rounds, ROUNDS_LIMIT);
         ensure!(
-            self.present_round() - self.start_round <= self.own_rounds,
-            "the sigma grid holds {} grids after round {} but ran {} rounds",
-            self.present_round() - self.start_round,
+            self.nominal_rounds.windows(2).all(|pair| pair[0] < pair[1]) && self.nominal_rounds.iter().all(|round| (1..=self.present_round()).contains(round)),
+            "the nominal rounds {:?} are not rounds of the sigma grid in order",
+            self.nominal_rounds
+        );
+        ensure!(
+            self.present_round() - self.start_round - self.own_nominal_rounds() <= self.own_rounds,
+            "the sigma grid holds {} grids of sigma rounds after round {} but ran {} rounds",
+            self.present_round() - self.start_round - self.own_nominal_rounds(),
             self.start_round,
             self.own_rounds
         );
@@ -197,6 +239,14 @@ impl SigmaGrid {
             slews,
             loads,
             VALUES_LIMIT
+        );
+        let (slews, loads) = self.nominal_added();
+        ensure!(
+            slews <= NOMINAL_VALUES_LIMIT && loads <= NOMINAL_VALUES_LIMIT,
+            "the nominal rounds added {} slews and {} loads, at most {} an axis are allowed",
+            slews,
+            loads,
+            NOMINAL_VALUES_LIMIT
         );
 
         // sources
@@ -370,6 +420,81 @@ impl SigmaGrid {
             *self.next_round.get_mut(edge) = self.pieces(edge).into_iter().filter(|piece| changed(piece)).collect();
         }
         Ok(true)
+    }
+
+    /// One round of the nominal refinement. Each miss, a cell of the present grid whose
+    /// nominal centre missed, adds the centre values of the axes it names, worst first,
+    /// while the axis has fewer than NOMINAL_VALUES_LIMIT values added by this state's
+    /// nominal rounds. A miss none of whose named values is a grid value then, added by
+    /// itself or by another miss in its row or column, adds the centre value of its
+    /// other axis instead. The sigma of every new entry is filled from the cell of the
+    /// previous grid that holds it, so the sigma tables and their pieces are unchanged.
+    /// Returns the cells of the new grid that the previous grid did not hold, for the
+    /// next round to look at, and the misses of which neither centre value is a grid
+    /// value.
+    pub fn nominal_round(&mut self, misses: &[NominalMiss]) -> Result<(Vec<GridCell>, Vec<GridCell>)> {
+        let mut misses = misses.to_vec();
+        if let Some(miss) = misses.iter().find(|miss| !(miss.ratio.is_finite() && miss.ratio > 1.0)) {
+            bail!("the nominal centre of {:?} ns by {:?} pF gives a miss ratio of {}, not a miss", miss.cell.slews, miss.cell.loads, miss.ratio);
+        }
+        if let Some(miss) = misses.iter().find(|miss| !(miss.slew || miss.load)) {
+            bail!("the nominal miss of {:?} ns by {:?} pF names no axis to split", miss.cell.slews, miss.cell.loads);
+        }
+        misses.sort_by(|a, b| b.ratio.total_cmp(&a.ratio));
+        let previous = self.grid.clone();
+        for miss in &misses {
+            ensure!(previous.cells().contains(&miss.cell), "{:?} ns by {:?} pF is no cell of the present grid", miss.cell.slews, miss.cell.loads);
+        }
+        let mut added = self.nominal_added();
+        let inside = |value: f64, ends: [f64; 2]| value > ends[0] && value < ends[1];
+        let centre_value = |cell: &GridCell, slew: bool| if slew { (cell.centre().0, cell.slews) } else { (cell.centre().1, cell.loads) };
+        let mut add = |grid: &mut Grid, cell: &GridCell, slew: bool| {
+            let (value, ends) = centre_value(cell, slew);
+            let (axis, count) = if slew { (&mut grid.slews, &mut added.0) } else { (&mut grid.loads, &mut added.1) };
+            if inside(value, ends) && position(axis, value).is_none() && *count < NOMINAL_VALUES_LIMIT {
+                axis.push(value);
+                *count += 1;
+            }
+        };
+        let holds = |grid: &Grid, cell: &GridCell, slew: bool| {
+            let (value, ends) = centre_value(cell, slew);
+            inside(value, ends) && position(if slew { &grid.slews } else { &grid.loads }, value).is_some()
+        };
+        for miss in &misses {
+            for slew in [true, false].into_iter().filter(|slew| if *slew { miss.slew } else { miss.load }) {
+                add(&mut self.grid, &miss.cell, slew);
+            }
+        }
+        for miss in &misses {
+            if !(miss.slew && holds(&self.grid, &miss.cell, true)) && !(miss.load && holds(&self.grid, &miss.cell, false)) {
+                add(&mut self.grid, &miss.cell, !miss.slew);
+            }
+        }
+        let stuck: Vec<GridCell> = misses.iter().map(|miss| miss.cell).filter(|cell| !holds(&self.grid, cell, true) && !holds(&self.grid, cell, false)).collect();
+        if self.grid == previous {
+            return Ok((Vec::new(), stuck));
+        }
+        self.grid.slews.sort_by(f64::total_cmp);
+        self.grid.loads.sort_by(f64::total_cmp);
+
+        let fill_round = self.present_round();
+        for edge in OutputEdge::BOTH {
+            let old = self.sources.get(edge);
+            let mut sources = Vec::new();
+            for (slew, load) in self.grid.entries() {
+                let source = match (position(&previous.slews, slew), position(&previous.loads, load)) {
+                    (Some(i), Some(j)) => old[i * previous.loads.len() + j].source.clone(),
+                    _ => Source::Filled { round: fill_round, cell: previous.cell_of(slew, load)? },
+                };
+                sources.push(EntrySource { slew, load, source });
+            }
+            *self.sources.get_mut(edge) = sources;
+        }
+        let old: BTreeSet<[u64; 4]> = previous.cells().iter().map(cell_key).collect();
+        self.earlier_grids.push(previous);
+        self.nominal_rounds.push(self.present_round());
+        let new = self.grid.cells().into_iter().filter(|cell| !old.contains(&cell_key(cell))).collect();
+        Ok((new, stuck))
     }
 
     pub fn source(&self, edge: OutputEdge, slew: f64, load: f64) -> Option<&Source> {
@@ -999,5 +1124,164 @@ mod tests {
         assert_eq!(read, grid);
         let short = text.replacen("\"next_round\"", "\"later\"", 1);
         assert!(serde_json::from_str::<SigmaGrid>(&short).is_err());
+    }
+
+    /// The sigma table of an edge on the grid, from a surface that is neither linear
+    /// nor equal at any two entries.
+    fn surface_table(grid: &SigmaGrid, edge: OutputEdge) -> crate::table::Table {
+        let sigma = |slew: f64, load: f64| 1e-3 * (1.0 + 3.0 * slew + 50.0 * load + 7.0 * slew * slew + 400.0 * slew * load);
+        let values = grid.table(edge, |slew, load| Ok(sigma(slew, load))).unwrap();
+        crate::table::Table::new(grid.grid.slews.clone(), grid.grid.loads.clone(), values).unwrap()
+    }
+
+    fn both(ratio: f64, cell: GridCell) -> NominalMiss {
+        NominalMiss { ratio, cell, slew: true, load: true }
+    }
+
+    #[test]
+    fn a_nominal_miss_adds_the_values_of_its_axes_and_the_other_when_they_are_out() {
+        // slew alone, then load alone
+        let mut grid = nominal();
+        let (new, _) = grid.nominal_round(&[NominalMiss { load: false, ..both(2.0, first()) }]).unwrap();
+        assert_eq!((grid.grid.slews.len(), grid.grid.loads.len(), new.len()), (5, 4, 6));
+        assert!(grid.grid.slews.contains(&0.04));
+        let mut grid = nominal();
+        grid.nominal_round(&[NominalMiss { slew: false, ..both(2.0, first()) }]).unwrap();
+        assert_eq!((grid.grid.slews.len(), grid.grid.loads.len()), (4, 5));
+        assert!(grid.grid.loads.contains(&0.002));
+
+        // a slew miss whose slew is out at the limit adds its load instead
+        let mut grid = slews_25();
+        let cells = grid.grid.cells();
+        let mut misses: Vec<NominalMiss> = cells[..24].iter().map(|piece| NominalMiss { load: false, ..both(2.0, *piece) }).collect();
+        misses.push(NominalMiss { load: false, ..both(1.5, cells[24]) });
+        let (_, stuck) = grid.nominal_round(&misses).unwrap();
+        assert!(stuck.is_empty());
+        assert_eq!(grid.nominal_added(), (NOMINAL_VALUES_LIMIT, 1));
+        assert!(!grid.grid.slews.contains(&cells[24].centre().0) && grid.grid.loads.contains(&0.002));
+        grid.validate().unwrap();
+    }
+
+    #[test]
+    fn a_nominal_round_adds_centre_values_and_leaves_the_sigma_tables_as_they_were() {
+        let mut grid = nominal();
+        grid.round(missing(Rise, vec![first()])).unwrap();
+        let before = grid.clone();
+        let tables = OutputEdge::BOTH.map(|edge| surface_table(&grid, edge));
+        let missed = cell([0.32, 1.28], [0.016, 0.064]);
+        let (new, stuck) = grid.nominal_round(&[both(2.0, missed)]).unwrap();
+        assert!(stuck.is_empty());
+        assert!(grid.grid.slews.contains(&0.64) && grid.grid.loads.contains(&0.032));
+        assert_eq!((grid.added(), grid.nominal_added(), grid.rounds(), grid.own_nominal_rounds()), (before.added(), (1, 1), 1, 1));
+        grid.validate().unwrap();
+
+        // the new entries are filled from the cell of the previous grid that holds them
+        for edge in OutputEdge::BOTH {
+            assert_eq!(grid.source(edge, 0.64, 0.001), Some(&Source::Filled { round: 1, cell: cell([0.32, 1.28], [0.001, 0.002]) }));
+            assert_eq!(grid.source(edge, 0.04, 0.032), Some(&Source::Filled { round: 1, cell: cell([0.02, 0.04], [0.016, 0.064]) }));
+            assert_eq!(grid.pieces(edge), before.pieces(edge));
+            assert_eq!(grid.simulated(edge), before.simulated(edge));
+        }
+        assert_eq!(grid.source(Rise, 0.04, 0.002), Some(&Source::Simulated));
+
+        // so every entry of the new tables reads what the old tables read there
+        for (k, edge) in OutputEdge::BOTH.iter().enumerate() {
+            let table = surface_table(&grid, *edge);
+            for (i, slew) in grid.grid.slews.iter().enumerate() {
+                for (j, load) in grid.grid.loads.iter().enumerate() {
+                    let old = tables[k].lookup(*slew, *load);
+                    assert!((table.values[i][j] - old).abs() <= 1e-12 * old.abs(), "{} at {} ns, {} pF: {} against {}", edge.name(), slew, load, table.values[i][j], old);
+                }
+            }
+        }
+
+        // the cells to look at next are those with a new value on an edge
+        let with_new = |piece: &GridCell| piece.slews.contains(&0.64) || piece.loads.contains(&0.032);
+        assert!(new.iter().all(with_new));
+        assert_eq!(new.len(), grid.grid.cells().iter().filter(|piece| with_new(piece)).count());
+        assert_eq!(new.len(), 2 * (grid.grid.loads.len() - 1) + 2 * (grid.grid.slews.len() - 1) - 4);
+
+        let text = serde_json::to_string(&grid).unwrap();
+        let read: SigmaGrid = serde_json::from_str(&text).unwrap();
+        read.validate().unwrap();
+        assert_eq!(read, grid);
+
+        // the other state of a watch counts its own nominal rounds, and refines on top
+        let mut handed = grid.handed();
+        assert_eq!((handed.own_nominal_rounds(), handed.nominal_added(), handed.added()), (0, (0, 0), (0, 0)));
+        handed.validate().unwrap();
+        assert!(handed.round(missing(Fall, vec![cell([0.32, 1.28], [0.016, 0.064])])).unwrap());
+        handed.validate().unwrap();
+        handed.nominal_round(&[both(1.5, cell([0.02, 0.04], [0.001, 0.002]))]).unwrap();
+        handed.validate().unwrap();
+        assert_eq!((handed.own_nominal_rounds(), handed.nominal_added()), (1, (1, 1)));
+    }
+
+    #[test]
+    fn a_nominal_round_refuses_what_is_no_miss_or_no_cell() {
+        let mut grid = nominal();
+        for ratio in [1.0, 0.5, f64::NAN, f64::INFINITY] {
+            assert!(grid.nominal_round(&[both(ratio, first())]).is_err(), "{}", ratio);
+        }
+        // a rectangle of two cells, and a cell of another grid
+        assert!(grid.nominal_round(&[both(2.0, cell([0.02, 0.32], [0.001, 0.004]))]).is_err());
+        assert!(grid.nominal_round(&[both(2.0, cell([0.02, 0.08], [0.001, 0.005]))]).is_err());
+        assert!(grid.nominal_round(&[NominalMiss { slew: false, load: false, ..both(2.0, first()) }]).is_err());
+        assert_eq!(grid, nominal());
+
+        // a cell too narrow for a five-digit centre adds nothing
+        let mut narrow = SigmaGrid::new(Grid { slews: vec![0.1, 0.100001, 0.2], loads: vec![0.001, 0.0010000001, 0.004] }).unwrap();
+        let (new, stuck) = narrow.nominal_round(&[both(2.0, cell([0.1, 0.100001], [0.001, 0.0010000001]))]).unwrap();
+        assert!(new.is_empty());
+        assert_eq!(stuck, [cell([0.1, 0.100001], [0.001, 0.0010000001])]);
+    }
+
+    #[test]
+    fn a_nominal_miss_whose_values_other_misses_added_splits() {
+        // the least miss's centre, 0.04 ns and 0.008 pF, is added by the miss in its
+        // column and the miss in its row
+        let mut grid = nominal();
+        let misses = [both(3.0, first()), both(2.5, cell([0.08, 0.32], [0.004, 0.016])), both(2.0, cell([0.02, 0.08], [0.004, 0.016]))];
+        let (new, stuck) = grid.nominal_round(&misses).unwrap();
+        assert!(stuck.is_empty(), "{:?}", stuck);
+        assert_eq!((grid.grid.slews.clone(), grid.grid.loads.clone()), (vec![0.02, 0.04, 0.08, 0.16, 0.32, 1.28], vec![0.001, 0.002, 0.004, 0.008, 0.016, 0.064]));
+        assert!(new.contains(&cell([0.04, 0.08], [0.008, 0.016])));
+        grid.validate().unwrap();
+    }
+
+    #[test]
+    fn nominal_values_go_to_the_worst_misses_first_when_they_run_out() {
+        // 25 by 25 intervals, misses on the diagonal: 24 slews and 24 loads can be
+        // added, so the least miss is the one that adds nothing
+        for rising in [true, false] {
+            let mut grid = SigmaGrid::new(Grid { slews: (1..=26).map(|k| 0.01 * k as f64).collect(), loads: (1..=26).map(|k| 0.001 * k as f64).collect() }).unwrap();
+            let cells = grid.grid.cells();
+            let diagonal: Vec<GridCell> = (0..25).map(|k| cells[k * 25 + k]).collect();
+            let misses: Vec<NominalMiss> = diagonal
+                .iter()
+                .enumerate()
+                .map(|(k, piece)| both(if rising { 1.1 + 0.01 * k as f64 } else { 1.5 - 0.01 * k as f64 }, *piece))
+                .collect();
+            let (_, stuck) = grid.nominal_round(&misses).unwrap();
+            let least = if rising { diagonal[0] } else { diagonal[24] };
+            assert_eq!(stuck, [least]);
+            assert!(!grid.grid.slews.contains(&least.centre().0) && !grid.grid.loads.contains(&least.centre().1));
+            assert_eq!(grid.nominal_added(), (NOMINAL_VALUES_LIMIT, NOMINAL_VALUES_LIMIT));
+            grid.validate().unwrap();
+        }
+    }
+
+    #[test]
+    fn nominal_rounds_that_are_no_rounds_of_the_grid_are_refused() {
+        let mut grid = nominal();
+        grid.nominal_round(&[both(2.0, first())]).unwrap();
+        grid.validate().unwrap();
+        let refused = |grid: &SigmaGrid| format!("{:#}", grid.validate().unwrap_err());
+        let mut garbled = grid.clone();
+        garbled.nominal_rounds = vec![2];
+        assert!(refused(&garbled).contains("not rounds of the sigma grid"));
+        let mut garbled = grid.clone();
+        garbled.nominal_rounds = vec![];
+        assert!(refused(&garbled).contains("grids of sigma rounds"));
     }
 }
