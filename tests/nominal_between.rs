@@ -11,23 +11,19 @@
 //! geometric centre of every cell of both libraries' tables, about 3,500 points; it
 //! is run by hand, with LAVFWATCH_WORKERS ngspice processes (2 unless set).
 
+mod common;
+
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use anyhow::{bail, Context, Result};
-use lavfwatch::cells::build_cell;
-use lavfwatch::estimate::sample::population;
-use lavfwatch::kit::{read_liberty_header, read_timing_groups};
-use lavfwatch::simulate::bench::Bench;
+use common::{state, written_group, Setup};
 use lavfwatch::simulate::job::Purpose;
-use lavfwatch::simulate::plan::{Planner, Point, What, SAMPLES};
-use lavfwatch::simulate::pool::Pool;
-use lavfwatch::simulate::thresholds::Thresholds;
+use lavfwatch::simulate::plan::{Point, What};
 use lavfwatch::state::State;
 
-const INV: &str = "sg13g2_inv_8";
-const KINDS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 const PS: f64 = 1e-12;
+const KINDS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
 #[derive(Debug, PartialEq)]
 struct Row {
@@ -74,31 +70,16 @@ fn between_bound(direct: f64) -> f64 {
     (0.05 * direct.abs()).max(2.0 * PS)
 }
 
-fn workers() -> usize {
-    std::env::var("LAVFWATCH_WORKERS").map_or(2, |text| text.parse().expect("LAVFWATCH_WORKERS is a count"))
-}
-
-fn build_folder() -> PathBuf {
-    PathBuf::from(std::env::var("LAVFWATCH_BUILD").unwrap_or_else(|_| "build".to_string()))
-}
-
 /// The nominal values of every kind at each point, from the bench's deck at that
 /// point: its own probe and one nominal run at the table step.
 fn direct_runs(state: &State, points: &[(f64, f64)], dir: &Path) -> BTreeMap<(u64, u64), BTreeMap<String, f64>> {
-    let cell = build_cell(state, INV, &dir.join("cell")).unwrap();
-    let devices: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
-    let populations = BTreeMap::from([(cell.name.clone(), population(&cell.name, &devices, SAMPLES).unwrap())]);
-    let thresholds = Thresholds::from_header(&read_liberty_header(&state.header_liberty()).unwrap()).unwrap();
-    let cells = BTreeMap::from([(cell.name.clone(), cell)]);
-    let mut bench = Bench::new(
-        Pool { state, cells: &cells, thresholds, run_dir: dir.to_path_buf(), workers: workers(), cache: None, corner_step: None },
-        Planner::new(&cells, &populations, thresholds, 400, workers()),
-    );
-    let needs: Vec<(Point, What)> = points.iter().map(|(slew, load)| (Point::new(INV, 0, *slew, *load), What::Nominal)).collect();
+    let setup = Setup::new(state.clone(), dir);
+    let mut bench = setup.bench(dir);
+    let needs: Vec<(Point, What)> = points.iter().map(|(slew, load)| (Point::new(common::INV, 0, *slew, *load), What::Nominal)).collect();
     bench.ensure("points between entries", &needs).unwrap();
     let mut values = BTreeMap::new();
     for (slew, load) in points {
-        let point = Point::new(INV, 0, *slew, *load);
+        let point = Point::new(common::INV, 0, *slew, *load);
         let got = bench.store.values(&point, Purpose::Nominal { half_step: false }).unwrap();
         let kinds: BTreeMap<String, f64> = KINDS.iter().map(|kind| (kind.to_string(), got[*kind])).collect();
         values.insert((slew.to_bits(), load.to_bits()), kinds);
@@ -141,7 +122,7 @@ fn inv_8_nominal_tables_between_entries_against_direct_runs() {
     let mut states: Vec<&str> = rows.iter().map(|row| row.state.as_str()).collect();
     states.dedup();
     for name in states {
-        let state = State::load(Path::new(&format!("states/{}.toml", name))).unwrap();
+        let state = state(name);
         let group = written_group(&state);
         let ours: Vec<&Row> = rows.iter().filter(|row| row.state == name).collect();
         let points: Vec<(f64, f64)> = ours.iter().map(|row| (row.slew, row.load)).collect();
@@ -172,14 +153,6 @@ fn inv_8_nominal_tables_between_entries_against_direct_runs() {
     assert!(misses.is_empty(), "points between entries past the bound:\n{}", misses.join("\n"));
 }
 
-/// The written library of inv_8 in one state of the watch, and its one timing group.
-fn written_group(state: &State) -> lavfwatch::kit::TimingGroup {
-    let library = build_folder().join("runs").join(&state.name).join("lib").join(&state.liberty_corner).join(format!("{}.lib", INV));
-    let groups = read_timing_groups(&library, INV).unwrap_or_else(|error| panic!("{:#}", error));
-    let [group] = &groups[..] else { panic!("{} holds {} timing groups of {}", library.display(), groups.len(), INV) };
-    group.clone()
-}
-
 /// Two points in every cell of the four nominal tables: the middle, halfway between
 /// the two entries on both axes in linear coordinates, where bilinear interpolation of
 /// a concave or convex surface is furthest from it and which no run of the
@@ -191,7 +164,7 @@ fn inv_8_nominal_tables_at_two_points_of_every_cell() {
     let scratch = std::env::temp_dir().join(format!("lavfwatch-nominal-middles-{}", std::process::id()));
     let mut misses = Vec::new();
     for name in ["baseline", "mos_ss"] {
-        let state = State::load(Path::new(&format!("states/{}.toml", name))).unwrap();
+        let state = state(name);
         let group = written_group(&state);
         let first = &group.tables["cell_rise"];
         for kind in KINDS {
