@@ -1204,3 +1204,10 @@ Findings of later runs
      - high
      - A nominal refinement splits cells whose centre misses half the bound.
      - ``nominal_between::inv_8_nominal_tables_between_entries_against_direct_runs``
+   * - Q2
+     - A filled entry at a piece's corner kept a coarse cell's fill: inv_8 mos_ss
+       fall-transition sigma 0.834 ps against 0.263 ps direct.
+     - high
+     - Filled corners are checked against direct runs and simulated past half the
+       bound.
+     - ``sigma_entries::inv_8_sigma_entries_against_direct_runs``

@@ -239,6 +239,11 @@ taken from it, and every other transient is simulated (see Result cache).
        and the estimator's runs of each output edge at the entries that the grid
        simulates for that edge (see Index grids)
      - ``jobs/``, ``results/``, and ``grid.json`` once the last round has run
+   * - filled corners of round N
+     - after the entries of the grid that round N left, runs the estimator's runs
+       of the edge at every filled entry that is a corner of a piece of that edge,
+       and simulates those whose filled sigma missed; repeats until none misses
+     - ``jobs/``, ``results/``
    * - centres of round N
      - runs a probe, the nominal run and the estimator's runs of the piece's edge
        at the centre of every piece that round N looks at, and splits the pieces
@@ -391,8 +396,8 @@ and loads in pF.
    * - key
      - holds
    * - ``inputs``
-     - one record for each input of the cell, with ``sigma``, ``centres`` and
-       ``nominal_centres``
+     - one record for each input of the cell, with ``sigma``, ``centres``,
+       ``corners`` and ``nominal_centres``
    * - ``sigma``
      - the sigma grid: ``grid`` with the present ``slews`` and ``loads``,
        ``earlier_grids`` with the grid of every earlier round (the nominal grid
@@ -411,6 +416,12 @@ and loads in pF.
        (``Rise`` or ``Fall``), ``slew``, ``load``, miss ratio ``ratio``, the
        simulated ``arc`` and the ``kind`` that gave the ratio, and the centre's
        sigma ``sigma_ps`` and the bilinear value ``bilinear_ps`` in ps
+   * - ``corners``
+     - the filled corners of the last check of this state and every corner a check
+       simulated, each with the sigma ``round`` count at the check, ``edge``,
+       ``slew``, ``load``, miss ratio ``ratio``, the ``arc`` and ``kind`` that gave
+       it, the direct sigma ``sigma_ps`` and the filled sigma ``filled_ps`` in ps,
+       and ``simulated``
    * - ``nominal_centres``
      - every nominal centre looked at in this state, with its nominal ``round``,
        ``slew``, ``load``, miss ratio ``ratio``, the ``arc`` and ``kind`` that gave
@@ -734,11 +745,12 @@ limit kept a centre value out, are left out. A miss counts as a split when at le
 one of its points is a new entry or was filled for its edge. This is so when the miss
 added its centre values, when another miss of the round added them (the pieces of
 the two edges are often one rectangle), and when its centre lies on rows and columns
-that earlier splits filled, as it can in a handed piece. Every other
-entry that the new values add is filled from the previous round's grid, and every
-entry that was there keeps its source unless a split simulates it. The tables
-therefore change only inside the split pieces, and a split of one edge leaves the
-other edge filled at its new entries.
+that earlier splits filled, as it can in a handed piece. Every other entry that the
+new values add is filled from the previous round's grid, and every entry that was
+there keeps its source unless a split or the check of filled corners below
+simulates it. The tables therefore change only inside the split pieces and around
+the corners the check simulates, and a split of one edge leaves the other edge
+filled at its new entries.
 
 The refinement stops after a round that leaves no piece to look at, as a round that
 changes no entry does, and after four rounds at most. Each axis gains at most 24
@@ -749,12 +761,32 @@ simulate a whole row and column of the grid for a valley that touches a few piec
 The centre alone is not enough, because a valley can cross a piece's sides away from
 its centre, so a split simulates the midpoints of the sides as well.
 
+A filled entry takes the bilinear value of a cell of an earlier grid. While that
+cell lies within one piece, the entry is a point of the piece's surface. A later
+split that simulates points inside the cell cuts it, and the entry becomes a corner
+of the smaller pieces around it, which STA reads directly and interpolates into every
+lookup around it. Its value is then the coarse cell's interpolation across whatever
+valley the split found: in the mos_ss state of sg13g2_inv_8 one such corner read
+0.834 ps where a direct run gives 0.263 ps (Design review, Q2). Every filled corner
+of a piece of each edge is therefore checked after each pass of entries, before the
+next round's centres: every arc of the input gets the estimator's runs of that edge
+at the entry, the same runs the entry would have if it were simulated. An entry
+whose filled sigma differs from the direct sigma by more than half the sigma bound
+of the direct sigma, for any arc and either kind of the edge, is simulated from then
+on. That changes the filled values around it and may cut further pieces, so the
+check repeats until it simulates nothing, and the pieces that a simulated corner cut
+or bounds are looked at by the next round, if one is left. Simulating every filled
+corner instead would spread along whole rows and columns: on the grids of that
+watch it simulated every entry of the fall edge.
+
 Each piece of each edge has one unseen point, one third of the way across the piece
 on both axes in log coordinates, from its smallest slew and load. The refinement
 looks only at centres and simulates only entries, so it never simulates there. The
 unseen-point gate checks the edge's sigma tables at these points (see Sigma checks),
-so it holds every piece, including those that no round looked at. No value of an
-unseen point enters a table. ``grid.json`` records the sigma grid of every input
+so it holds every piece, including those that no round looked at. Every corner of a
+piece is a simulated entry or a filled corner within half the bound of the direct
+sigma, so the written entries themselves are held too. No value of an unseen point
+enters a table. ``grid.json`` records the sigma grid of every input
 with the source of every entry and every centre looked at (see Stages and run
 folder).
 
@@ -1697,7 +1729,10 @@ acted. A point without a reference fails the characterisation.
 The Monte Carlo check measures the error of the estimator and of the interpolation
 at the tested points. The unseen-point gate holds the tables against a direct
 simulation between their entries, where the transition valleys lie, and it
-reaches every piece that Monte Carlo does not. The half-step check measures the
+reaches every piece that Monte Carlo does not. A written entry is either simulated
+or filled; a filled entry inside a piece lies on the surface that the unseen point
+judges, and a filled entry at a piece's corner has been checked against a direct run
+by the refinement and kept only within half the bound (see Index grids). The half-step check measures the
 error that the step leaves in the estimate.
 
 ``check.json`` holds one list of items for each cell. Each item holds the check,
@@ -2047,8 +2082,9 @@ ideal ramp shows no delay moving, so a pin is judged on its own. Nominal delay a
 transition entries are compared at every entry whose index values both folders
 hold. A sigma entry is compared only where both folders simulated it for the output
 edge of its table. A sigma entry that either folder filled is listed as filled and
-not compared, because a filled value is an interpolation whose error may reach half
-the sigma bound, far above the diff's sigma limit. An entry moved when its change
+not compared, because a filled value is an interpolation: at a piece's corner it may
+differ from a direct run by half the sigma bound and inside a piece by the bound of
+the unseen-point gate, far above the diff's sigma limit. An entry moved when its change
 exceeds the limit of its kind. A table is flagged when one of its entries moved, and
 an arc when one of its tables did. A cell, arc, pin or entry held by one folder only
 is listed as such, with whether the other run left the cell out or never

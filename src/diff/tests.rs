@@ -303,7 +303,7 @@ impl Folder {
                     Some(sigma) => sigma.clone(),
                     None => SigmaGrid::new(Grid { slews: cell.slews.clone(), loads: cell.loads.clone() }).unwrap(),
                 };
-                entry.inputs.insert(input.clone(), InputGrid { sigma, centres: vec![], nominal_centres: vec![] });
+                entry.inputs.insert(input.clone(), InputGrid { sigma, centres: vec![], corners: vec![], nominal_centres: vec![] });
             }
             grids.insert(cell.name.clone(), entry);
         }

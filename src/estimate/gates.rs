@@ -269,7 +269,7 @@ mod tests {
     use crate::simulate::job::OutputEdge::Rise;
 
     fn grids(sigma: SigmaGrid) -> CellGrids {
-        CellGrids { inputs: BTreeMap::from([("A".to_string(), InputGrid { sigma, centres: Vec::new(), nominal_centres: Vec::new() })]), tested: Vec::new() }
+        CellGrids { inputs: BTreeMap::from([("A".to_string(), InputGrid { sigma, centres: Vec::new(), corners: Vec::new(), nominal_centres: Vec::new() })]), tested: Vec::new() }
     }
 
     #[test]

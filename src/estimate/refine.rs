@@ -31,6 +31,25 @@ pub struct CentreRecord {
     pub bilinear_ps: f64,
 }
 
+/// One filled entry at a corner of a piece, checked against the estimator's runs of
+/// its edge there: the largest share of half the bound by which its filled sigma
+/// missed the direct sigma, over the arcs of the input and the two kinds of the edge.
+/// An entry that missed is simulated from then on.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct CornerRecord {
+    /// sigma rounds of this state run before the check
+    pub round: usize,
+    pub edge: OutputEdge,
+    pub slew: f64,
+    pub load: f64,
+    pub ratio: f64,
+    pub arc: String,
+    pub kind: String,
+    pub sigma_ps: f64,
+    pub filled_ps: f64,
+    pub simulated: bool,
+}
+
 /// One centre of a cell of the grid that the nominal refinement looked at: where its
 /// nominal value missed the bilinear value of the cell's corners by the largest share
 /// of half the nominal bound, over the arcs of the input and the four kinds.
@@ -55,6 +74,9 @@ pub struct NominalCentre {
 pub struct InputGrid {
     pub sigma: SigmaGrid,
     pub centres: Vec<CentreRecord>,
+    /// the filled corners of the last check, and every corner a check simulated
+    #[serde(default)]
+    pub corners: Vec<CornerRecord>,
     #[serde(default)]
     pub nominal_centres: Vec<NominalCentre>,
 }
@@ -193,6 +215,92 @@ fn piece_miss(store: &Store, how: Estimating, cell: &Cell, input: &str, sigma: &
     Ok(worst)
 }
 
+/// The tables of every arc of an input and kind, by (arc, kind).
+fn input_tables(store: &Store, how: Estimating, cell: &Cell, input: &str, sigma: &SigmaGrid) -> Result<BTreeMap<(usize, usize), Vec<Vec<f64>>>> {
+    let mut tables = BTreeMap::new();
+    for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
+        for edge in OutputEdge::BOTH {
+            for (slot, k) in edge.kinds().iter().enumerate() {
+                tables.insert((index, *k), kind_table(store, how, cell, index, sigma, edge, slot)?);
+            }
+        }
+    }
+    Ok(tables)
+}
+
+/// The check of one filled corner: the largest over the input's arcs and the edge's
+/// two kinds of |filled - direct| as a share of SPLIT_SHARE times the bound of the
+/// direct sigma.
+fn corner_miss(store: &Store, how: Estimating, cell: &Cell, input: &str, sigma: &SigmaGrid, tables: &BTreeMap<(usize, usize), Vec<Vec<f64>>>, edge: OutputEdge, slew: f64, load: f64, round: usize) -> Result<CornerRecord> {
+    let mut worst = CornerRecord { round, edge, slew, load, ratio: -1.0, arc: String::new(), kind: String::new(), sigma_ps: 0.0, filled_ps: 0.0, simulated: false };
+    for (index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
+        let direct = edge_sigma(store, how, cell, &Point::new(&cell.name, index, slew, load), edge, false)?;
+        for (slot, k) in edge.kinds().iter().enumerate() {
+            let filled = value_at(&sigma.grid, &tables[&(index, *k)], slew, load)?;
+            let ratio = (filled - direct[slot]).abs() / (SPLIT_SHARE * bound_ns(direct[slot]));
+            if !ratio.is_finite() {
+                bail!("{} {}: the filled {} sigma at {} ns, {} pF gives a miss ratio of {}", cell.name, arc_label(arc), KINDS[*k], slew, load, ratio);
+            }
+            if ratio > worst.ratio {
+                worst = CornerRecord { ratio, arc: arc_label(arc), kind: KINDS[*k].to_string(), sigma_ps: direct[slot] / PS_IN_NS, filled_ps: filled / PS_IN_NS, ..worst };
+            }
+        }
+    }
+    Ok(worst)
+}
+
+/// Checks every filled entry at a corner of a piece against the estimator's runs of
+/// its edge there, and simulates those whose filled sigma misses by more than half
+/// the bound. A simulated entry changes the filled values around it and may make
+/// new corners, so the checks repeat until a pass simulates nothing.
+fn check_filled_corners(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids: &mut GridFile) -> Result<()> {
+    loop {
+        let mut needs = Vec::new();
+        for cell in cells.values() {
+            for (input, grid) in &grids[&cell.name].inputs {
+                for edge in OutputEdge::BOTH {
+                    for (slew, load) in grid.sigma.filled_corners(edge) {
+                        for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| &arc.input == input) {
+                            needs.push((Point::new(&cell.name, index, slew, load), What::EdgeSigma(bench.planner.estimator, edge)));
+                        }
+                    }
+                }
+            }
+        }
+        if needs.is_empty() {
+            return Ok(());
+        }
+        let round = grids.values().flat_map(|cell| cell.inputs.values()).map(|grid| grid.sigma.rounds()).max().unwrap_or(0);
+        bench.ensure(&format!("filled corners of round {}", round), &needs)?;
+
+        let how = Estimating::of(&bench.planner);
+        let mut turned = 0;
+        for cell in cells.values() {
+            let entry = grids.get_mut(&cell.name).expect("every cell has grids");
+            for (input, grid) in entry.inputs.iter_mut() {
+                let tables = input_tables(&bench.store, how, cell, input, &grid.sigma)?;
+                grid.corners.retain(|record| record.simulated);
+                for edge in OutputEdge::BOTH {
+                    let mut misses = Vec::new();
+                    for (slew, load) in grid.sigma.filled_corners(edge) {
+                        let mut record = corner_miss(&bench.store, how, cell, input, &grid.sigma, &tables, edge, slew, load, grid.sigma.rounds())?;
+                        if record.ratio > 1.0 {
+                            record.simulated = true;
+                            misses.push((slew, load));
+                        }
+                        grid.corners.push(record);
+                    }
+                    turned += misses.len();
+                    grid.sigma.turn(edge, &misses)?;
+                }
+            }
+        }
+        if turned == 0 {
+            return Ok(());
+        }
+    }
+}
+
 /// The sigma grids of every input of every cell: started as `start` says, simulated
 /// entry by entry, and refined round by round where a piece's centre misses. A grid
 /// given as it is goes through no round.
@@ -211,7 +319,7 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
                 (Start::Handed(_), Some(given)) => given.inputs[input].sigma.handed(),
                 _ => bail!("no sigma grid given for {} input {}", cell.name, input),
             };
-            entry.inputs.insert(input.clone(), InputGrid { sigma, centres: Vec::new(), nominal_centres: Vec::new() });
+            entry.inputs.insert(input.clone(), InputGrid { sigma, centres: Vec::new(), corners: Vec::new(), nominal_centres: Vec::new() });
         }
         if let Some(given) = given {
             entry.tested = given.tested.clone();
@@ -231,6 +339,7 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
         if matches!(start, Start::Given(_)) {
             break;
         }
+        check_filled_corners(bench, cells, &mut grids)?;
 
         // a probe and the runs of its edge at the centre of every piece looked at
         let mut needs = Vec::new();
@@ -256,14 +365,7 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
         for cell in cells.values() {
             let entry = grids.get_mut(&cell.name).expect("every cell has grids");
             for (input, grid) in entry.inputs.iter_mut() {
-                let mut tables = BTreeMap::new();
-                for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| &arc.input == input) {
-                    for edge in OutputEdge::BOTH {
-                        for (slot, k) in edge.kinds().iter().enumerate() {
-                            tables.insert((index, *k), kind_table(&bench.store, how, cell, index, &grid.sigma, edge, slot)?);
-                        }
-                    }
-                }
+                let tables = input_tables(&bench.store, how, cell, input, &grid.sigma)?;
                 let round = grid.sigma.rounds() + 1;
                 let before = grid.sigma.clone();
                 let store = &bench.store;
@@ -544,7 +646,7 @@ mod tests {
     }
 
     fn file(sigma: SigmaGrid, tested: Vec<(String, Vec<(f64, f64)>)>) -> GridFile {
-        let inputs = BTreeMap::from([("A".to_string(), InputGrid { sigma, centres: Vec::new(), nominal_centres: Vec::new() })]);
+        let inputs = BTreeMap::from([("A".to_string(), InputGrid { sigma, centres: Vec::new(), corners: Vec::new(), nominal_centres: Vec::new() })]);
         GridFile::from([("unit_inv".to_string(), CellGrids { inputs, tested })])
     }
 
@@ -779,5 +881,59 @@ mod tests {
         // a side midpoint without its run
         let store = nominal_store(&cell, &[0], &piece, [[10.0, 12.0], [16.0, 20.0]], &[]);
         assert!(nominal_side_misses(&store, &cell, "A", &piece).is_err());
+    }
+
+    /// A store of sensitivity runs whose sigma is `sigma(kind, slew, load)` ps at every
+    /// point: device 0 moves each kind by 0.6 sigma and device 1 by 0.8 sigma.
+    fn sigma_store(cell: &Cell, points: &[(f64, f64)], sigma: impl Fn(usize, f64, f64) -> f64) -> Store {
+        use crate::simulate::job::Purpose;
+        let mut store = Store::default();
+        for (slew, load) in points {
+            let point = Point::new(&cell.name, 0, *slew, *load);
+            let at = |share: f64| KINDS.iter().enumerate().map(|(k, kind)| (kind.to_string(), (30.0 + k as f64 + share * sigma(k, *slew, *load)) * 1e-12)).collect();
+            store.insert(&point, Purpose::Nominal { half_step: false }, at(0.0));
+            store.insert(&point, Purpose::Sensitivity { device: 0, half_step: false }, at(0.6));
+            store.insert(&point, Purpose::Sensitivity { device: 1, half_step: false }, at(0.8));
+        }
+        store
+    }
+
+    /// A rise split of the first of two cells leaves the far corner of the second's
+    /// half, 1.6 ns and 0.02 pF, filled on the line between 1.6 ns, 0.01 and 0.04 pF.
+    /// The sigma is linear in load there, so the filled value is the formula's, 2.8 ps
+    /// for cell_rise; half the bound of a direct sigma d is 0.075 d, so the ratio is 1
+    /// at d = 2.8 / 1.075 = 2.6047 ps and d = 2.8 / 0.925 = 3.0270 ps.
+    #[test]
+    fn a_filled_corner_just_past_half_the_bound_misses_and_just_inside_does_not() {
+        let cell = crate::cells::testing::inverter(vec![0.1, 0.4, 1.6], vec![0.01, 0.04]);
+        let mut sigma = SigmaGrid::new(Grid { slews: vec![0.1, 0.4, 1.6], loads: vec![0.01, 0.04] }).unwrap();
+        sigma.round(|edge, piece| Ok(if edge == Rise && piece.slews == [0.1, 0.4] { 2.0 } else { 0.5 })).unwrap();
+        assert_eq!(sigma.filled_corners(Rise), [(1.6, 0.02)]);
+        let formula = |k: usize, slew: f64, load: f64| (1.0 + k as f64) * (1.0 + slew + 10.0 * load);
+        let how = |populations| Estimating { estimator: Estimator::Sensitivity, populations };
+        let populations = BTreeMap::new();
+        let check = |cell_rise: f64, rise_transition: f64| {
+            let store = sigma_store(&cell, &sigma.grid.entries(), |k, slew, load| match (k, slew == 1.6 && load == 0.02) {
+                (0, true) => cell_rise,
+                (2, true) => rise_transition,
+                _ => formula(k, slew, load),
+            });
+            let tables = input_tables(&store, how(&populations), &cell, "A", &sigma).unwrap();
+            corner_miss(&store, how(&populations), &cell, "A", &sigma, &tables, Rise, 1.6, 0.02, 1).unwrap()
+        };
+        assert!(check(2.6047, 8.4).ratio < 1.0 && check(2.6046, 8.4).ratio > 1.0);
+        assert!(check(3.0270, 8.4).ratio < 1.0 && check(3.0271, 8.4).ratio > 1.0);
+        let record = check(2.6, 8.4);
+        assert_eq!((record.kind.as_str(), record.arc.as_str()), ("cell_rise", "A->Y"));
+        assert!((record.filled_ps - 2.8).abs() < 1e-9 && (record.sigma_ps - 2.6).abs() < 1e-9);
+        // the worst kind in either order: rise_transition reads 8.4 ps filled
+        assert_eq!(check(2.7, 7.0).kind, "rise_transition");
+        assert_eq!(check(2.2, 8.2).kind, "cell_rise");
+
+        // a corner without its runs
+        let entries: Vec<(f64, f64)> = sigma.grid.entries().into_iter().filter(|point| *point != (1.6, 0.02)).collect();
+        let store = sigma_store(&cell, &entries, formula);
+        let tables = input_tables(&store, how(&populations), &cell, "A", &sigma).unwrap();
+        assert!(corner_miss(&store, how(&populations), &cell, "A", &sigma, &tables, Rise, 1.6, 0.02, 1).is_err());
     }
 }

@@ -503,6 +503,53 @@ impl SigmaGrid {
         self.sources.get(edge).get(i * self.grid.loads.len() + j).map(|entry| &entry.source)
     }
 
+    /// Filled entries of an edge that are a corner of one of its pieces, by slew then
+    /// load. Such an entry took the bilinear value of a cell of an earlier grid that
+    /// later splits have cut, so it is not a point of any piece's surface.
+    pub fn filled_corners(&self, edge: OutputEdge) -> Vec<(f64, f64)> {
+        let mut corners = BTreeSet::new();
+        for piece in self.pieces(edge) {
+            for slew in piece.slews {
+                for load in piece.loads {
+                    if matches!(self.source(edge, slew, load), Some(Source::Filled { .. })) {
+                        corners.insert((position(&self.grid.slews, slew).unwrap(), position(&self.grid.loads, load).unwrap()));
+                    }
+                }
+            }
+        }
+        corners.into_iter().map(|(i, j)| (self.grid.slews[i], self.grid.loads[j])).collect()
+    }
+
+    /// Filled entries of an edge simulated from now on, as a split simulates an entry
+    /// that was filled. The pieces that a turned entry cuts or that have it as a corner
+    /// are looked at by the next round, beside those the round already had.
+    pub fn turn(&mut self, edge: OutputEdge, points: &[(f64, f64)]) -> Result<()> {
+        let before: BTreeSet<[u64; 4]> = self.pieces(edge).iter().map(cell_key).collect();
+        let mut turned = BTreeSet::new();
+        for (slew, load) in points {
+            let (i, j) = match (position(&self.grid.slews, *slew), position(&self.grid.loads, *load)) {
+                (Some(i), Some(j)) => (i, j),
+                _ => bail!("{} ns, {} pF is no entry of the sigma grid", slew, load),
+            };
+            let entry = &mut self.sources.get_mut(edge)[i * self.grid.loads.len() + j];
+            ensure!(matches!(entry.source, Source::Filled { .. }), "the {} sigma at {} ns, {} pF is not filled", edge.name(), slew, load);
+            entry.source = Source::Simulated;
+            turned.insert(key(*slew, *load));
+        }
+        let waiting: BTreeSet<[u64; 4]> = self.next_round.get(edge).iter().map(cell_key).collect();
+        let next = self
+            .pieces(edge)
+            .into_iter()
+            .filter(|piece| {
+                waiting.contains(&cell_key(piece))
+                    || !before.contains(&cell_key(piece))
+                    || piece.slews.iter().any(|s| piece.loads.iter().any(|l| turned.contains(&key(*s, *l))))
+            })
+            .collect();
+        *self.next_round.get_mut(edge) = next;
+        Ok(())
+    }
+
     /// Entries simulated for an edge, by slew then load.
     pub fn simulated(&self, edge: OutputEdge) -> Vec<(f64, f64)> {
         self.sources
@@ -1283,5 +1330,38 @@ mod tests {
         let mut garbled = grid.clone();
         garbled.nominal_rounds = vec![];
         assert!(refused(&garbled).contains("grids of sigma rounds"));
+    }
+
+    #[test]
+    fn a_split_leaves_filled_corners_in_its_neighbours_and_a_turn_moves_them() {
+        let mut grid = nominal();
+        grid.round(missing(Rise, vec![first()])).unwrap();
+        // the simulated midpoints at 0.04 ns, 0.004 pF and at 0.08 ns, 0.002 pF cut the
+        // neighbours above and beside, whose halves have a filled far corner
+        assert_eq!(grid.filled_corners(Rise), [(0.04, 0.016), (0.32, 0.002)]);
+        assert!(grid.filled_corners(Fall).is_empty());
+        assert!(grid.pieces(Rise).contains(&cell([0.02, 0.04], [0.004, 0.016])));
+
+        let before = grid.pieces(Rise);
+        grid.turn(Rise, &[(0.04, 0.016)]).unwrap();
+        assert_eq!(grid.source(Rise, 0.04, 0.016), Some(&Source::Simulated));
+        assert_eq!(grid.source(Fall, 0.04, 0.016).map(|source| matches!(source, Source::Filled { .. })), Some(true));
+        // the turned entry cuts the piece above it in turn
+        assert_eq!(grid.filled_corners(Rise), [(0.04, 0.064), (0.32, 0.002)]);
+        let looked = keys(&grid.to_look_at(Rise));
+        for piece in grid.pieces(Rise) {
+            let new = !before.contains(&piece);
+            let cornered = piece.slews.contains(&0.04) && piece.loads.contains(&0.016);
+            if new || cornered {
+                assert!(looked.contains(&cell_key(&piece)), "{:?}", piece);
+            }
+        }
+        assert!(looked.contains(&cell_key(&cell([0.02, 0.04], [0.016, 0.064]))));
+        grid.validate().unwrap();
+
+        // what is no filled entry is refused
+        assert!(grid.turn(Rise, &[(0.04, 0.016)]).is_err());
+        assert!(grid.turn(Rise, &[(0.05, 0.016)]).is_err());
+        assert!(grid.turn(Fall, &[(0.02, 0.001)]).is_err());
     }
 }

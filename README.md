@@ -24,9 +24,9 @@ Run the tests:
 
     cargo test --release
 
-Four sigma checks of tests/sigma_checks.rs are marked ignored, because signoff's planted faults run each of them, once as it is and once with each fault; `cargo test --release -- --include-ignored` runs them here too. The two tests of tests/nominal_between.rs are marked ignored because they read the libraries of the watch above: the first compares the points of tests/cases/nominal_between/inv_8.csv with direct runs and CI runs it after the watch, the second does the same at the middle and the geometric centre of every table cell of both libraries (about 3,500 points, 87 s on 6 workers):
+Four sigma checks of tests/sigma_checks.rs are marked ignored, because signoff's planted faults run each of them, once as it is and once with each fault; `cargo test --release -- --include-ignored` runs them here too. The tests of tests/nominal_between.rs and tests/sigma_entries.rs are marked ignored because they read the libraries of the watch above. The first test of each compares the points of its case file in tests/cases/ with direct runs, and CI runs it after the watch. The second of tests/nominal_between.rs runs the middle and the geometric centre of every table cell of both libraries, and the second of tests/sigma_entries.rs every filled sigma entry; they are run by hand:
 
-    LAVFWATCH_WORKERS=6 cargo test --release --test nominal_between -- --ignored
+    LAVFWATCH_WORKERS=6 cargo test --release --test nominal_between --test sigma_entries -- --ignored
 
 The release run characterises the default state, all six cells, with four timed paths and the mapping. Its transients take about 680 core-minutes with the global sensitivities, some 115 minutes on 6 workers; its run of 2026-12-21 took the transients of four cells from the cache and simulated the other two in 62 minutes on 6 workers. signoff's release configuration and the estimator study then run on its folder (reference manual, Release run):
 
