@@ -2996,7 +2996,7 @@ side-by-side run of this build they fell as follows.
 A watch costs more than its two characterisations alone would suggest, because the
 after state refines the grid it is handed with its own four rounds and 24 values.
 
-.. list-table:: Watches to mos_ss, this build
+.. list-table:: Watches to mos_ss
    :header-rows: 1
    :widths: 30 20 17 17 16
 
@@ -3025,10 +3025,23 @@ after state refines the grid it is handed with its own four rounds and 24 values
      - 46,044
      - 2,680
      - 46 by 49 each
+   * - sg13g2_inv_8, ``--jobs 2 --no-cache`` on cores 0 and 1 (commit 99c7b70)
+     - baseline
+     - 12,186
+     - 184
+     - 21 by 25
+   * - the same
+     - mos_ss
+     - 14,028
+     - 208
+     - 23 by 29
 
-The sg13g2_inv_8 watch took 7 minutes 24 seconds of wall time on 2 cores. The
-sg13g2_nor2_2 after state missed one unseen-point item and the watch stopped (see
-Index grids and signoff/pending).
+The sg13g2_inv_8 watch of commit 6ee488a took 7 minutes 24 seconds of wall time on 2
+cores, and that of commit 99c7b70 3 minutes 38 seconds, while the side-by-side runs
+of the nominal refinement below held the other six cores. The sg13g2_nor2_2 after
+state of commit 0d7dfc3 missed one unseen-point item and the watch stopped (see
+Index grids and signoff/pending); that watch has not been run again since the check
+of filled corners.
 
 CI characterises sg13g2_inv_8 and sg13g2_nor2_2 (``.ci/run`` passes ``--cells
 sg13g2_inv_8 sg13g2_nor2_2``). Its run of commit 44865f2 on a fresh clone, restricted
@@ -3177,6 +3190,57 @@ core-seconds of the release run's transients.
      - 5,232
      - 895
      - 8%
+
+The nominal refinement and the check of filled corners (see Index grids) were
+measured on 2026-12-21 in three runs side by side on the 8-core machine, each with
+``--cells sg13g2_inv_8 sg13g2_nor2_2 --no-cache --no-paths --jobs 2`` on two cores
+of its own: the build before them (commit 2a6da4a), the build with the nominal
+refinement (commit d541136) and the build that adds the check (commit 99c7b70).
+report/benchmark.json holds them as ``ci_sample_side_by_side_build_COMMIT``. All
+three passed every check, and the sigma grids are the same in all three.
+
+.. list-table:: The CI sample with the nominal refinement and the check of filled corners
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - build
+     - transients
+     - core-seconds
+     - wall time
+     - ratio of wall times
+   * - 2a6da4a, before both
+     - 32,810
+     - 686
+     - 363 s
+     - 1
+   * - d541136, nominal refinement
+     - 42,176
+     - 846
+     - 449 s
+     - 1.24
+   * - 99c7b70, and the check of filled corners
+     - 43,056
+     - 866
+     - 461 s
+     - 1.27
+
+The nominal refinement added 2 to 3 slews and 0 to 3 loads an input in two nominal
+rounds (sg13g2_inv_8 21 by 25, sg13g2_nor2_2 24 by 25 and 25 by 26). Its centres,
+side midpoints and new entries took 7,692 transients and 148 core-seconds, and the
+global sensitivities at its new entries 1,674 transients and 16 core-seconds. The
+check of filled corners ran the estimator's runs at the filled corners, 880
+transients and 16 core-seconds, and simulated none of them in these states
+characterised alone. In the after state of a watch it saves more than it costs:
+the mos_ss after state of sg13g2_inv_8 took 24,794 transients in the CI run of
+d541136 and 14,028 in the watch of 99c7b70 above, because corners that no longer
+carry a stale fill give the handed pieces' centres no false misses (3 sigma rounds
+with 2 slews and 4 loads added, against 4 rounds with 13 and 15).
+
+The CI run of commit d541136 on a fresh clone, on 2 cores (``taskset -c 0,1``) with
+an empty ``HOME`` and nothing else running, took 2,179 s and ended with ``SIGNOFF
+PASS``, its eight faults in 680 s. The characterisation of the CI sample took 668 s
+for 42,176 transients, the job-split run of sg13g2_inv_8 210 s for 12,030, and the
+after state of the watch 234 s for 24,794.
 
 Release run
 ~~~~~~~~~~~

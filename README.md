@@ -16,7 +16,7 @@ The baseline state holds six cells at mos_tt, 1.2 V and 25 C: sg13g2_inv_8, sg13
 
 The machine must have ngspice 45, OpenSTA (`sta`), Yosys, a Rust toolchain, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, the DejaVu Sans font (Debian package fonts-dejavu-core) for the diff's histograms, and `signoff`, the project's sign-off tool.
 
-Watch sg13g2_inv_8 from the baseline state to the slow corner models, which characterises it in both states and writes the diff report to build/diffs/baseline-mos_ss/ (7 minutes 24 seconds on 2 cores in the run named in the reference manual, Budget, which was made before the global sensitivities added about a third to the transients of the CI sample):
+Watch sg13g2_inv_8 from the baseline state to the slow corner models, which characterises it in both states and writes the diff report to build/diffs/baseline-mos_ss/ (3 minutes 38 seconds on 2 cores, without the cache, in the run of commit 99c7b70 named in the reference manual, Budget):
 
     cargo run --release -- watch states/baseline.toml states/mos_ss.toml --cells sg13g2_inv_8 --no-paths
 
