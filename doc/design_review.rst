@@ -839,14 +839,13 @@ sg13g2_nor2_2 --no-paths --no-cache`` from builds of this revision.
        points (``SigmaGrid::handed``), looks in its first round at the centre of
        every piece it was handed and refines with four rounds and 24 added values
        of its own. A watch ends with a check that the after state kept every
-       entry of the before state and its tested points. The nor2_2 watch still
-       misses at one point, because the after state's splits reach the value
-       limit (T1).
+       entry of the before state and its tested points. The nor2_2 watch
+       missed at one point until the check of filled corners (T1, Q2).
      - ``estimate::sigma_grid::tests::a_handed_grid_keeps_its_entries_and_looks_at_every_piece``,
        ``estimate::sigma_grid::tests::a_handed_piece_whose_centre_misses_splits``,
        ``estimate::refine::tests::the_after_state_holds_the_before_entries_and_tested_points``,
-       CI's watch of sg13g2_inv_8 to mos_ss; pending row
-       ``plan:regression:mos_ss:sg13g2_nor2_2``
+       CI's watch of sg13g2_inv_8 to mos_ss, the nor2_2 watch of commit
+       99c7b70
    * - S2
      - CI with four regression states on two cells does not fit 60 minutes on 2
        cores.
@@ -963,9 +962,10 @@ sg13g2_nor2_2 --no-paths --no-cache`` from builds of this revision.
        recorded in grid.json and printed, so the reason shows before the gate
        fails. The remedy belongs to the regression job's design: one grid
        refined where either state misses, or a limit that does not charge a
-       local split with a whole row and column.
+       local split with a whole row and column. Since the check of filled
+       corners (Q2) the watch passes.
      - ``estimate::sigma_grid::tests::a_miss_left_out_at_the_value_limit_is_recorded``;
-       pending row ``plan:regression:mos_ss:sg13g2_nor2_2``
+       the nor2_2 watch of commit 99c7b70
    * - T2
      - An after state costs far more than its before state: the nor2_2 after
        state took 46,044 transients and 3,405 core-seconds against 17,650 and

@@ -3039,9 +3039,15 @@ after state refines the grid it is handed with its own four rounds and 24 values
 The sg13g2_inv_8 watch of commit 6ee488a took 7 minutes 24 seconds of wall time on 2
 cores, and that of commit 99c7b70 3 minutes 38 seconds, while the side-by-side runs
 of the nominal refinement below held the other six cores. The sg13g2_nor2_2 after
-state of commit 0d7dfc3 missed one unseen-point item and the watch stopped (see
-Index grids and signoff/pending); that watch has not been run again since the check
-of filled corners.
+state of commit 0d7dfc3 missed one unseen-point item and the watch stopped. With the
+check of filled corners (commit 99c7b70, ``--jobs 2`` on cores 0 and 1, the before
+state from the cache of a CI run) the after state refines to 33 by 39 (A) and 33 by
+38 (B) in three rounds, passes 48 of 48 Monte Carlo items (0.48), 1,708 of 1,708
+unseen points (0.53) and 48 of 48 half-step items (0.03), and took 53,942 transients
+and 1,465 core-seconds, 768 s of wall time. report/benchmark.json holds the runs of
+commit 99c7b70 as ``watch_inv_8_before_build_99c7b70``,
+``watch_inv_8_mos_ss_after_build_99c7b70`` and
+``watch_nor2_2_mos_ss_after_build_99c7b70``.
 
 CI characterises sg13g2_inv_8 and sg13g2_nor2_2 (``.ci/run`` passes ``--cells
 sg13g2_inv_8 sg13g2_nor2_2``). Its run of commit 44865f2 on a fresh clone, restricted
@@ -3118,9 +3124,7 @@ watches, and a state on sg13g2_inv_8 alone that of the inv_8 watch.
      - 186
 
 CI has 120 core-minutes in 60 minutes on 2 cores, so the regression job does not fit
-beside the present CI, and the sg13g2_nor2_2 after state at mos_ss misses its gate
-besides (signoff/pending, ``plan:budget:ci_sample`` and
-``plan:regression:mos_ss:sg13g2_nor2_2``).
+beside the present CI (signoff/pending, ``plan:budget:ci_sample``).
 
 The global sensitivities add three nominal runs, six transients, at every entry of
 every simulated arc's sigma grid. Their cost was measured on 2026-12-21 in two runs
