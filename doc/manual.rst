@@ -3267,137 +3267,129 @@ per-cell libraries of all six cells. A cell that misses a check is left out of t
 libraries and stands in ``signoff/pending`` by name with its measured error.
 
 The release run of this build was made on 2026-12-21 on the 8-core machine of the
-Budget section, with commit 0d35693, ``--jobs 6`` and a build folder of its own. Its
-result cache held the transients of the runs of this engine on the other four cells
-(the runs of sg13g2_inv_8 and sg13g2_nor2_2 in CI and the runs of sg13g2_o21ai_1 and
-sg13g2_mux2_1 of commit b631002), so it simulated sg13g2_xor2_1 and sg13g2_a22oi_1
-and took every transient of the other four from the cache. It took 3,699 s of wall
-time. Every cell passed every check and was written. The run was made again on the
-same folder with commit 3984473, which adds the chain ``a22oi_xor2``. It took every
-transient from the cache, wrote the same per-cell libraries, sensitivity tables and
-merged library byte for byte, and timed the four chains. signoff and the study ran
-on that folder.
+Budget section, with commit 99c7b70, ``--jobs 6`` on six cores of its own, no cache
+and a build folder of its own. It simulated 443,620 transients in 21,112
+core-seconds and 3,782 s of wall time. Every cell passed every check and was
+written, the four chains were timed within their bound and the mapping passed.
+signoff ran on that folder (see below). The estimator study was not run on it; its
+figures below come from the release run of commit 0d35693, made before the nominal
+refinement and the check of filled corners with the same sigma grids.
 
-.. list-table:: Release run of 2026-12-21, checks by cell
+.. list-table:: Release run of commit 99c7b70, checks by cell
    :header-rows: 1
    :widths: 16 26 14 16 12 16
 
    * - cell
-     - sigma grids
+     - sigma grids, and written grids where the nominal refinement added values
      - Monte Carlo
      - unseen points
      - half step
      - conditional arcs
    * - sg13g2_inv_8
-     - 18 by 22
+     - 18 by 22, written 21 by 25
      - 20 of 20 (0.62)
      - 510 of 510 (0.48)
      - 20 of 20 (0.12)
      - none, 1 timing group
    * - sg13g2_nor2_2
-     - 22 by 25 (A and B)
+     - 22 by 25 (A and B), written 24 by 25 (A) and 25 by 26 (B)
      - 40 of 40 (0.49)
      - 1,120 of 1,120 (0.46)
      - 40 of 40 (0.07)
      - none, 2 timing groups
    * - sg13g2_o21ai_1
-     - 10 by 13 (A1), 17 by 18 (A2), 31 by 32 (B1)
+     - 10 by 13 (A1), 17 by 18 (A2), 31 by 32 (B1); written 11 by 13 (A1) and
+       19 by 18 (A2)
      - 96 of 96 (0.68)
      - 4,988 of 4,988 (0.48)
      - 76 of 76 (0.04)
      - 3 beside 3 default arcs
    * - sg13g2_xor2_1
-     - 10 by 13 (A), 19 by 22 (B)
+     - 10 by 13 (A), 19 by 22 (B); written 11 by 13 (A) and 21 by 22 (B)
      - 120 of 120 (0.78)
      - 2,568 of 2,568 (0.62)
      - 80 of 80 (0.04)
      - 4 beside 2 default arcs
    * - sg13g2_a22oi_1
-     - 21 by 23 (A1), 12 by 17 (A2), 17 by 20 (B1), 22 by 23 (B2)
+     - 21 by 23 (A1), 12 by 17 (A2), 17 by 20 (B1), 22 by 23 (B2); written 19
+       by 20 (B1) and 24 by 23 (B2)
      - 244 of 244 (0.65)
-     - 9,104 of 9,104 (0.50)
+     - 8,984 of 8,984 (0.50)
      - 164 of 164 (0.04)
      - 12 beside 4 default arcs
    * - sg13g2_mux2_1
      - 14 by 13 (A0 and A1), 8 by 9 (S)
      - 180 of 180 (0.93)
-     - 2,988 of 2,988 (0.50)
+     - 2,976 of 2,976 (0.50)
      - 120 of 120 (0.02)
      - 6 beside 3 default arcs
 
 The items pass of those judged, with the worst error as a share of its limit in
-parentheses. The conditional groups of the written sg13g2_xor2_1 and
-sg13g2_a22oi_1 libraries carry the ``when`` and ``sdf_cond`` strings that the tests
-``when_and_sdf_cond_of_xor2_1`` and ``when_and_sdf_cond_of_a22oi_1`` work out by
-hand from each cell's function; a script compared the sixteen groups on
-2026-12-21. Only sg13g2_o21ai_1 B1 reached the 24 added values of an axis, and two
-of its fall pieces, at 1.09 and 1.06 of their threshold, could not split. Its
-unseen points there passed.
+parentheses. The nominal refinement added slews to nine of the fifteen inputs and
+loads to two, in one or two nominal rounds, and left the inputs of sg13g2_mux2_1,
+sg13g2_o21ai_1 B1 and sg13g2_a22oi_1 A1 and A2 as the sigma refinement left them
+(largest centre 0.41 to 0.91 of half the bound). The check of filled corners
+simulated five corners in all, one each in sg13g2_a22oi_1 A1, sg13g2_mux2_1 A0 and
+A1, sg13g2_o21ai_1 B1 and sg13g2_xor2_1 A. In the release run of commit 0d35693 a
+script compared the sixteen conditional groups of the sg13g2_xor2_1 and
+sg13g2_a22oi_1 libraries with the ``when`` and ``sdf_cond`` strings that the tests
+``when_and_sdf_cond_of_xor2_1`` and ``when_and_sdf_cond_of_a22oi_1`` work out by hand
+from each cell's function; the writer of those strings has not changed since. Only
+sg13g2_o21ai_1 B1 reached the 24 added values of an axis, and two of its fall
+pieces, at 1.09 and 1.06 of their threshold, could not split. Its unseen points
+there passed.
 
-Each cell's cost below is that of a run of this engine that simulated every
-transient of the cell. The release run took the transients of the first four from
-the cache, where CI runs and the runs of commit b631002 had filed the same
-transients. The figures of sg13g2_inv_8 and sg13g2_nor2_2 come from the log of the
-CI run of commit 0d35693 on 2 cores, and the others from
-report/benchmark.json, which holds the release run as ``release_build_0d35693`` with
-its four cells from the cache named under ``cells_from_cache``.
+report/benchmark.json holds the run as ``release_build_99c7b70``.
 
-.. list-table:: Cost of each cell, by the run that simulated it
+.. list-table:: Cost of each cell in the release run of commit 99c7b70
    :header-rows: 1
-   :widths: 16 12 12 12 22 26
+   :widths: 22 18 18 20 22
 
    * - cell
      - transients
      - core-seconds
      - seconds a transient
-     - wall time
-     - run
+     - wall time, sharing 6 workers
    * - sg13g2_inv_8
-     - 6,184
-     - 226
-     - 0.0365
-     - 165 s, sharing 2 workers
-     - CI of commit 0d35693
+     - 12,186
+     - 178
+     - 0.0146
+     - 133 s
    * - sg13g2_nor2_2
-     - 17,650
-     - 939
-     - 0.0532
-     - 563 s, sharing 2 workers
-     - CI of commit 0d35693
+     - 30,870
+     - 724
+     - 0.0235
+     - 406 s
    * - sg13g2_o21ai_1
-     - 63,050
-     - 4,015
-     - 0.0637
-     - 2,166 s on 2 workers
-     - ``o21ai_1_build_b631002``, alone
-   * - sg13g2_mux2_1
-     - 57,200
-     - 11,403
-     - 0.199
-     - 4,108 s on 3 workers
-     - ``mux2_1_build_b631002``, alone
+     - 98,144
+     - 3,182
+     - 0.0324
+     - 872 s
    * - sg13g2_xor2_1
-     - 42,568
-     - 6,301
-     - 0.148
-     - 1,605 s, sharing 6 workers
-     - ``release_build_0d35693``
+     - 55,616
+     - 3,256
+     - 0.0585
+     - 889 s
    * - sg13g2_a22oi_1
-     - 131,150
-     - 12,760
-     - 0.0973
-     - 2,438 s, sharing 6 workers
-     - ``release_build_0d35693``
+     - 180,620
+     - 7,394
+     - 0.0409
+     - 1,422 s
+   * - sg13g2_mux2_1
+     - 66,184
+     - 6,378
+     - 0.0964
+     - 1,480 s
 
-The six cells together take 317,802 transients and 35,644 core-seconds, about 594
-core-minutes, or some 100 minutes on 6 workers kept busy. sg13g2_xor2_1 and
-sg13g2_a22oi_1 took 0.33 and 0.34 of the core-seconds of their runs with the first
-builds (commits ba9bd91 and 6c05f6a, 19,373 and 37,831 core-seconds), below the
-projection of 0.42 to 0.61 made from the other cells.
+The core time a transient of this run is about half that of the earlier runs on
+the same machine (sg13g2_inv_8 0.0146 core-seconds against 0.0365 in the CI run of
+commit 0d35693). CI shows the same drift: the run of commit 3377066 took 1,585 s
+while this run held the other six cores, against 2,179 s for commit d541136 alone
+earlier that day. Only runs side by side are compared.
 
-The study of the release run gives each estimator's runs a point, its largest
-error against Monte Carlo over the cell's tested points in ps, and the items within
-the sigma bound (see Estimator study for the rest of its figures).
+The study of the release run of commit 0d35693 gives each estimator's runs a point,
+its largest error against Monte Carlo over the cell's tested points in ps, and the
+items within the sigma bound (see Estimator study for the rest of its figures).
 
 .. list-table:: Estimators on the release run: runs a point; largest error, ps; items within the bound
    :header-rows: 1
@@ -3439,7 +3431,7 @@ the sigma bound (see Estimator study for the rest of its figures).
      - 3; 22.378; 21 of 120
      - 25; 0.104; 120 of 120
 
-.. list-table:: Timed paths of the release run, OpenSTA against ngspice, ns
+.. list-table:: Timed paths of the release run of commit 99c7b70, OpenSTA against ngspice, ns
    :header-rows: 1
    :widths: 14 21 21 21 21
 
@@ -3449,24 +3441,24 @@ the sigma bound (see Estimator study for the rest of its figures).
      - falling input, OpenSTA
      - falling input, ngspice
    * - ``inv_nor``
-     - 0.3456 (+2.79%)
+     - 0.3465 (+3.06%)
      - 0.3362
-     - 0.1749 (+0.40%)
+     - 0.1780 (+2.19%)
      - 0.1742
    * - ``o21ai``
-     - 0.5231 (-0.65%)
+     - 0.5253 (-0.23%)
      - 0.5265
-     - 0.4078 (+1.08%)
+     - 0.4096 (+1.53%)
      - 0.4034
    * - ``complex``
-     - 0.8150 (+1.75%)
+     - 0.8162 (+1.90%)
      - 0.8010
-     - 0.6717 (+0.18%)
+     - 0.6717 (+0.17%)
      - 0.6705
    * - ``a22oi_xor2``
-     - 0.4769 (+0.98%)
+     - 0.4770 (+1.00%)
      - 0.4723
-     - 0.6655 (+0.48%)
+     - 0.6658 (+0.52%)
      - 0.6623
 
 Every chain lies within its 10% limit on both edges. Yosys mapped
@@ -3475,11 +3467,12 @@ into 11 sg13g2_inv_8, 15 sg13g2_nor2_2, 5 sg13g2_o21ai_1 and 7 sg13g2_xor2_1, an
 OpenSTA timed it with a worst path of 0.6201 ns. Neither printed any line beside
 its result, which the step would have failed.
 
-``signoff run signoff/sg13g2-release.toml`` on the folder of the repeat, run from a
-clone of commit 3984473 placed where signoff finds the lock it compares, ended with
-``SIGNOFF PASS sg13g2-release``: lock 1 of 1, liberty 22 of 22, logic 6 of 6, arcs 335 of 335 and
-reference 1 of 1 items passed. The median error against the kit's tables was 4.62%
-over 59,936 entries, sg13g2_inv_8 furthest at 7.63%, against a 25% limit. signoff
+``signoff run signoff/sg13g2-release.toml`` on the folder of the run, from a clone
+of commit 917e254 placed where signoff finds the lock it compares, ended with
+``SIGNOFF PASS sg13g2-release``: lock 1 of 1, liberty 22 of 22, logic 6 of 6, arcs
+335 of 335 and reference 1 of 1 items passed. The median error against the kit's
+tables was 4.40% over 63,308 entries, sg13g2_inv_8 furthest at 7.4%, against a 25%
+limit. In the release run of commit 0d35693 it was 4.62% over 59,936 entries. signoff
 notes that it simulates no ``ocv_sigma`` entry and compares pin capacitances only
 roughly; the sigma is held by the project's own checks above.
 
@@ -3488,10 +3481,11 @@ tested point missed with the sensitivity estimator, 0.946 ps against a Monte Car
 1.256 ps. With this engine the rise_transition sigma of A0->X when A1&!S at 2.5074
 ns and 0.001 pF reads 0.976 ps in the table, a grid entry and so the sensitivity
 estimate itself, 0.280 ps off against a 0.300 ps limit. It is the item of the run
-closest to its limit. The error is that of the linear estimate, so a finer grid
-would not reduce it. The study of the release run finds two estimators within the
-bound at every tested point of the cell, the sensitivity estimator and the design
-of experiments (see Estimator study). The design gives 1.212 ps at that point, with
+closest to its limit, in the run of commit 0d35693 as in that of commit 99c7b70.
+The error is that of the linear estimate, so a finer grid would not reduce it. The
+study of the release run of commit 0d35693 finds two estimators within the bound at
+every tested point of the cell, the sensitivity estimator and the design of
+experiments (see Estimator study). The design gives 1.212 ps at that point, with
 a largest error of 0.104 ps over the cell, at 25 runs a point against 13. The
 release run writes the sensitivity estimate, the estimator of every cell of the
 state, because it passes every check. A design-of-experiments run of sg13g2_mux2_1
@@ -3499,8 +3493,8 @@ has not been made, so its cost is not measured; on the CI sample the design took
 1.24 and 1.30 times the transients of the sensitivity estimator (see Design of
 experiments as the Liberty estimator).
 
-sg13g2_o21ai_1 took as many transients as in the side-by-side run of commit
-4533576, at a lower cost a transient (see Budget). Under the build before the piece
+In the release run of commit 0d35693 sg13g2_o21ai_1 took as many transients as in
+the side-by-side run of commit 4533576, at a lower cost a transient (see Budget). Under the build before the piece
 refinement its B1 fall_transition sigma when A1&A2 missed at two unseen points,
 where the B1 grid had used its 12 added values. In the library of the side-by-side run the table reads
 2.103 ps at 1.8843 ns and 0.14549 pF, where the earlier build's direct sensitivity

@@ -28,7 +28,7 @@ Four sigma checks of tests/sigma_checks.rs are marked ignored, because signoff's
 
     LAVFWATCH_WORKERS=6 cargo test --release --test nominal_between --test sigma_entries -- --ignored
 
-The release run characterises the default state, all six cells, with four timed paths and the mapping. Its transients take about 680 core-minutes with the global sensitivities, some 115 minutes on 6 workers; its run of 2026-12-21 took the transients of four cells from the cache and simulated the other two in 62 minutes on 6 workers. signoff's release configuration and the estimator study then run on its folder (reference manual, Release run):
+The release run characterises the default state, all six cells, with four timed paths and the mapping. Its run of 2026-12-21 (commit 99c7b70) simulated 443,620 transients in 352 core-minutes, 63 minutes on 6 workers. signoff's release configuration and the estimator study then run on its folder (reference manual, Release run):
 
     cargo run --release -- characterize states/baseline.toml
     signoff run signoff/sg13g2-release.toml
@@ -62,7 +62,7 @@ and the release run, before every release, with
 
     signoff run signoff/sg13g2-release.toml
 
-The release run of 2026-12-21 (commit 3984473 on the run of commit 0d35693) ended with `SIGNOFF PASS sg13g2-release`.
+The release run of 2026-12-21 (commit 99c7b70) ended with `SIGNOFF PASS sg13g2-release`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the CI sample, runs signoff whole with its planted faults, runs the estimator study of the CI sample without its tail point, watches sg13g2_inv_8 from the baseline to mos_ss, and compares the rows of tests/cases/nominal_between/inv_8.csv and tests/cases/sigma_entries/inv_8.csv with direct runs in both libraries of that watch.
 
