@@ -845,7 +845,7 @@ sg13g2_nor2_2 --no-paths --no-cache`` from builds of this revision.
        ``estimate::sigma_grid::tests::a_handed_piece_whose_centre_misses_splits``,
        ``estimate::refine::tests::the_after_state_holds_the_before_entries_and_tested_points``,
        CI's watch of sg13g2_inv_8 to mos_ss, the nor2_2 watch of commit
-       99c7b70
+       94465be
    * - S2
      - CI with four regression states on two cells does not fit 60 minutes on 2
        cores.
@@ -965,7 +965,7 @@ sg13g2_nor2_2 --no-paths --no-cache`` from builds of this revision.
        local split with a whole row and column. Since the check of filled
        corners (Q2) the watch passes.
      - ``estimate::sigma_grid::tests::a_miss_left_out_at_the_value_limit_is_recorded``;
-       the nor2_2 watch of commit 99c7b70
+       the nor2_2 watch of commit 94465be
    * - T2
      - An after state costs far more than its before state: the nor2_2 after
        state took 46,044 transients and 3,405 core-seconds against 17,650 and

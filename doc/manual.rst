@@ -822,10 +822,13 @@ grid that round left.
 Its round 1 looks at every cell of that grid. Every arc of the input gets a probe
 and a nominal run at the cell's centre, the same centre as a sigma piece's, so a
 centre that the sigma refinement already ran costs nothing. A cell misses when, for
-any arc of the input and any of the four kinds, the centre's nominal value differs
-from the bilinear value of the cell's four corners by more than half the bound
-between entries, 5% of the centre's value or 2 ps, whichever is larger. The miss
-ratio is that difference as a share of half the bound.
+any of the four kinds of any judged arc, the centre's nominal value differs from the
+bilinear value of the cell's four corners by more than half the bound between
+entries, 5% of the centre's value or 2 ps, whichever is larger. The judged arcs are
+the simulated arcs of the input and its default arcs of two or more side states,
+whose tables are the entry-by-entry largest of their states and bend where two
+states cross, at their own values. The miss ratio is that difference as a share of
+half the bound.
 
 A cell that misses gets the same runs at the midpoints of its four sides, at the
 centre slew on its two loads and at the centre load on its two slews. The miss ratio
@@ -1732,7 +1735,9 @@ simulation between their entries, where the transition valleys lie, and it
 reaches every piece that Monte Carlo does not. A written entry is either simulated
 or filled; a filled entry inside a piece lies on the surface that the unseen point
 judges, and a filled entry at a piece's corner has been checked against a direct run
-by the refinement and kept only within half the bound (see Index grids). The half-step check measures the
+by the refinement and kept only within half the bound (see Index grids). A grid taken
+with ``--sigma-grid`` is not checked again; its corners were checked by the run that
+decided it, in that run's state. The half-step check measures the
 error that the step leaves in the estimate.
 
 ``check.json`` holds one list of items for each cell. Each item holds the check,
@@ -2083,8 +2088,9 @@ transition entries are compared at every entry whose index values both folders
 hold. A sigma entry is compared only where both folders simulated it for the output
 edge of its table. A sigma entry that either folder filled is listed as filled and
 not compared, because a filled value is an interpolation: at a piece's corner it may
-differ from a direct run by half the sigma bound and inside a piece by the bound of
-the unseen-point gate, far above the diff's sigma limit. An entry moved when its change
+differ from a direct run by half the sigma bound, and inside a piece it lies on a
+surface that the unseen-point gate judges at one point only, while the diff's sigma
+limit is far below the sigma bound. An entry moved when its change
 exceeds the limit of its kind. A table is flagged when one of its entries moved, and
 an arc when one of its tables did. A cell, arc, pin or entry held by one folder only
 is listed as such, with whether the other run left the cell out or never
@@ -3025,7 +3031,7 @@ after state refines the grid it is handed with its own four rounds and 24 values
      - 46,044
      - 2,680
      - 46 by 49 each
-   * - sg13g2_inv_8, ``--jobs 2 --no-cache`` on cores 0 and 1 (commit 99c7b70)
+   * - sg13g2_inv_8, ``--jobs 2 --no-cache`` on cores 0 and 1 (commit 94465be)
      - baseline
      - 12,186
      - 184
@@ -3037,17 +3043,17 @@ after state refines the grid it is handed with its own four rounds and 24 values
      - 23 by 29
 
 The sg13g2_inv_8 watch of commit 6ee488a took 7 minutes 24 seconds of wall time on 2
-cores, and that of commit 99c7b70 3 minutes 38 seconds, while the side-by-side runs
+cores, and that of commit 94465be 3 minutes 38 seconds, while the side-by-side runs
 of the nominal refinement below held the other six cores. The sg13g2_nor2_2 after
 state of commit 0d7dfc3 missed one unseen-point item and the watch stopped. With the
-check of filled corners (commit 99c7b70, ``--jobs 2`` on cores 0 and 1, the before
+check of filled corners (commit 94465be, ``--jobs 2`` on cores 0 and 1, the before
 state from the cache of a CI run) the after state refines to 33 by 39 (A) and 33 by
 38 (B) in three rounds, passes 48 of 48 Monte Carlo items (0.48), 1,708 of 1,708
 unseen points (0.53) and 48 of 48 half-step items (0.03), and took 53,942 transients
 and 1,465 core-seconds, 768 s of wall time. report/benchmark.json holds the runs of
-commit 99c7b70 as ``watch_inv_8_before_build_99c7b70``,
-``watch_inv_8_mos_ss_after_build_99c7b70`` and
-``watch_nor2_2_mos_ss_after_build_99c7b70``.
+commit 94465be as ``watch_inv_8_before_build_94465be``,
+``watch_inv_8_mos_ss_after_build_94465be`` and
+``watch_nor2_2_mos_ss_after_build_94465be``.
 
 CI characterises sg13g2_inv_8 and sg13g2_nor2_2 (``.ci/run`` passes ``--cells
 sg13g2_inv_8 sg13g2_nor2_2``). Its run of commit 44865f2 on a fresh clone, restricted
@@ -3199,7 +3205,7 @@ The nominal refinement and the check of filled corners (see Index grids) were
 measured on 2026-12-21 in three runs side by side on the 8-core machine, each with
 ``--cells sg13g2_inv_8 sg13g2_nor2_2 --no-cache --no-paths --jobs 2`` on two cores
 of its own: the build before them (commit 2a6da4a), the build with the nominal
-refinement (commit d541136) and the build that adds the check (commit 99c7b70).
+refinement (commit d541136) and the build that adds the check (commit 94465be).
 report/benchmark.json holds them as ``ci_sample_side_by_side_build_COMMIT``. All
 three passed every check, and the sigma grids are the same in all three.
 
@@ -3222,7 +3228,7 @@ three passed every check, and the sigma grids are the same in all three.
      - 846
      - 449 s
      - 1.24
-   * - 99c7b70, and the check of filled corners
+   * - 94465be, and the check of filled corners
      - 43,056
      - 866
      - 461 s
@@ -3236,7 +3242,7 @@ check of filled corners ran the estimator's runs at the filled corners, 880
 transients and 16 core-seconds, and simulated none of them in these states
 characterised alone. In the after state of a watch it saves more than it costs:
 the mos_ss after state of sg13g2_inv_8 took 24,794 transients in the CI run of
-d541136 and 14,028 in the watch of 99c7b70 above, because corners that no longer
+d541136 and 14,028 in the watch of 94465be above, because corners that no longer
 carry a stale fill give the handed pieces' centres no false misses (3 sigma rounds
 with 2 slews and 4 loads added, against 4 rounds with 13 and 15).
 
@@ -3267,7 +3273,7 @@ per-cell libraries of all six cells. A cell that misses a check is left out of t
 libraries and stands in ``signoff/pending`` by name with its measured error.
 
 The release run of this build was made on 2026-12-21 on the 8-core machine of the
-Budget section, with commit 99c7b70, ``--jobs 6`` on six cores of its own, no cache
+Budget section, with commit 94465be, ``--jobs 6`` on six cores of its own, no cache
 and a build folder of its own. It simulated 443,620 transients in 21,112
 core-seconds and 3,782 s of wall time. Every cell passed every check and was
 written, the four chains were timed within their bound and the mapping passed.
@@ -3275,7 +3281,7 @@ signoff ran on that folder (see below). The estimator study was not run on it; i
 figures below come from the release run of commit 0d35693, made before the nominal
 refinement and the check of filled corners with the same sigma grids.
 
-.. list-table:: Release run of commit 99c7b70, checks by cell
+.. list-table:: Release run of commit 94465be, checks by cell
    :header-rows: 1
    :widths: 16 26 14 16 12 16
 
@@ -3339,9 +3345,9 @@ sg13g2_o21ai_1 B1 reached the 24 added values of an axis, and two of its fall
 pieces, at 1.09 and 1.06 of their threshold, could not split. Its unseen points
 there passed.
 
-report/benchmark.json holds the run as ``release_build_99c7b70``.
+report/benchmark.json holds the run as ``release_build_94465be``.
 
-.. list-table:: Cost of each cell in the release run of commit 99c7b70
+.. list-table:: Cost of each cell in the release run of commit 94465be
    :header-rows: 1
    :widths: 22 18 18 20 22
 
@@ -3431,7 +3437,7 @@ items within the sigma bound (see Estimator study for the rest of its figures).
      - 3; 22.378; 21 of 120
      - 25; 0.104; 120 of 120
 
-.. list-table:: Timed paths of the release run of commit 99c7b70, OpenSTA against ngspice, ns
+.. list-table:: Timed paths of the release run of commit 94465be, OpenSTA against ngspice, ns
    :header-rows: 1
    :widths: 14 21 21 21 21
 
@@ -3481,7 +3487,7 @@ tested point missed with the sensitivity estimator, 0.946 ps against a Monte Car
 1.256 ps. With this engine the rise_transition sigma of A0->X when A1&!S at 2.5074
 ns and 0.001 pF reads 0.976 ps in the table, a grid entry and so the sensitivity
 estimate itself, 0.280 ps off against a 0.300 ps limit. It is the item of the run
-closest to its limit, in the run of commit 0d35693 as in that of commit 99c7b70.
+closest to its limit, in the run of commit 0d35693 as in that of commit 94465be.
 The error is that of the linear estimate, so a finer grid would not reduce it. The
 study of the release run of commit 0d35693 finds two estimators within the bound at
 every tested point of the cell, the sensitivity estimator and the design of

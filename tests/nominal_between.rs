@@ -129,16 +129,18 @@ fn inv_8_nominal_tables_between_entries_against_direct_runs() {
         let direct = direct_runs(&state, &points, &scratch.join(name));
         for row in ours {
             let table = &group.tables[&row.table];
+            let inside = !table.index_1.contains(&row.slew) && !table.index_2.contains(&row.load);
             // Liberty tables read in ns; the bench's values are in seconds
             let library_value = table.lookup(row.slew, row.load) * 1e-9;
             let direct_value = direct[&(row.slew.to_bits(), row.load.to_bits())][&row.table];
             let share = (library_value - direct_value).abs() / between_bound(direct_value);
             eprintln!(
-                "{} {} at {} ns, {} pF: library {:.3} ps, direct {:.3} ps, error {:+.2}%, {:.2} of the bound",
+                "{} {} at {} ns, {} pF{}: library {:.3} ps, direct {:.3} ps, error {:+.2}%, {:.2} of the bound",
                 name,
                 row.table,
                 row.slew,
                 row.load,
+                if inside { ", inside a cell" } else { "" },
                 library_value / PS,
                 direct_value / PS,
                 100.0 * (library_value / direct_value - 1.0),

@@ -9,7 +9,7 @@ use crate::estimate::check::bound_ns;
 use crate::estimate::grid::{centre_miss, nominal_bound_ns, Grid, GridCell, NOMINAL_VALUES_LIMIT, SPLIT_SHARE};
 use crate::estimate::sigma_grid::{NominalMiss, SigmaGrid, Source};
 use crate::estimate::estimators::{edge_sigma, Estimating};
-use crate::estimate::{arc_label, nominal, KINDS};
+use crate::estimate::{arc_label, default_label, nominal, KINDS};
 use crate::simulate::bench::Bench;
 use crate::simulate::job::OutputEdge;
 use crate::simulate::plan::{Estimator, Point, Store, What};
@@ -253,7 +253,7 @@ fn corner_miss(store: &Store, how: Estimating, cell: &Cell, input: &str, sigma: 
 /// its edge there, and simulates those whose filled sigma misses by more than half
 /// the bound. A simulated entry changes the filled values around it and may make
 /// new corners, so the checks repeat until a pass simulates nothing.
-fn check_filled_corners(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids: &mut GridFile) -> Result<()> {
+pub fn check_filled_corners(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids: &mut GridFile) -> Result<()> {
     loop {
         let mut needs = Vec::new();
         for cell in cells.values() {
@@ -268,6 +268,10 @@ fn check_filled_corners(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids
             }
         }
         if needs.is_empty() {
+            // no filled corner is left, so no record of an earlier check stands but the simulated ones
+            for grid in grids.values_mut().flat_map(|cell| cell.inputs.values_mut()) {
+                grid.corners.retain(|record| record.simulated);
+            }
             return Ok(());
         }
         let round = grids.values().flat_map(|cell| cell.inputs.values()).map(|grid| grid.sigma.rounds()).max().unwrap_or(0);
@@ -415,14 +419,38 @@ pub fn sigma_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, start: &St
     Ok(grids)
 }
 
-/// The miss of one cell's nominal centre: the largest over the input's arcs and the
-/// four kinds of |centre - bilinear of the corners| as a share of SPLIT_SHARE times the
-/// nominal bound of the centre's value. Every entry and the centre have nominal runs.
+/// The written arcs of an input whose nominal tables the refinement judges, each by
+/// its label and the simulated arcs it takes the largest of: every simulated arc
+/// alone, and every default arc of two or more side states, whose table is the
+/// entry-by-entry largest of its states and bends where they cross.
+fn judged_arcs(cell: &Cell, input: &str) -> Vec<(String, Vec<usize>)> {
+    let mut judged: Vec<(String, Vec<usize>)> = cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input).map(|(index, arc)| (arc_label(arc), vec![index])).collect();
+    judged.extend(cell.default_arcs.iter().filter(|arc| arc.input == input && arc.arcs.len() > 1).map(|arc| (default_label(arc), arc.arcs.clone())));
+    judged
+}
+
+/// Nominal values of a judged arc at a point, ns, in KINDS order: kind by kind the
+/// largest of its simulated arcs.
+fn judged_nominal(store: &Store, cell: &Cell, members: &[usize], slew: f64, load: f64) -> Result<[f64; 4]> {
+    let mut values = [f64::NEG_INFINITY; 4];
+    for index in members {
+        let at = nominal(store, cell, &Point::new(&cell.name, *index, slew, load))?;
+        for k in 0..KINDS.len() {
+            values[k] = values[k].max(at[k]);
+        }
+    }
+    Ok(values)
+}
+
+/// The miss of one cell's nominal centre: the largest over the judged arcs of the
+/// input and the four kinds of |centre - bilinear of the corners| as a share of
+/// SPLIT_SHARE times the nominal bound of the centre's value. Every entry and the
+/// centre have nominal runs.
 pub fn nominal_miss(store: &Store, cell: &Cell, input: &str, cell_of_grid: &GridCell, round: usize) -> Result<NominalCentre> {
     let (slew, load) = cell_of_grid.centre();
     let mut worst = NominalCentre { round, slew, load, ratio: -1.0, arc: String::new(), kind: String::new(), nominal_ps: 0.0, bilinear_ps: 0.0, sides: None };
-    for (index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
-        let at = |s: f64, l: f64| nominal(store, cell, &Point::new(&cell.name, index, s, l));
+    for (label, members) in judged_arcs(cell, input) {
+        let at = |s: f64, l: f64| judged_nominal(store, cell, &members, s, l);
         let [s0, s1] = cell_of_grid.slews;
         let [l0, l1] = cell_of_grid.loads;
         let (a, b, c, d, centre) = (at(s0, l0)?, at(s0, l1)?, at(s1, l0)?, at(s1, l1)?, at(slew, load)?);
@@ -430,10 +458,10 @@ pub fn nominal_miss(store: &Store, cell: &Cell, input: &str, cell_of_grid: &Grid
             let bilinear = cell_of_grid.bilinear([[a[k], b[k]], [c[k], d[k]]], slew, load);
             let ratio = (centre[k] - bilinear).abs() / (SPLIT_SHARE * nominal_bound_ns(centre[k]));
             if !ratio.is_finite() {
-                bail!("{} {}: the nominal {} centre of {:?} ns by {:?} pF gives a miss ratio of {}", cell.name, arc_label(arc), KINDS[k], cell_of_grid.slews, cell_of_grid.loads, ratio);
+                bail!("{} {}: the nominal {} centre of {:?} ns by {:?} pF gives a miss ratio of {}", cell.name, label, KINDS[k], cell_of_grid.slews, cell_of_grid.loads, ratio);
             }
             if ratio > worst.ratio {
-                worst = NominalCentre { ratio, arc: arc_label(arc), kind: KINDS[k].to_string(), nominal_ps: centre[k] / PS_IN_NS, bilinear_ps: bilinear / PS_IN_NS, ..worst };
+                worst = NominalCentre { ratio, arc: label.clone(), kind: KINDS[k].to_string(), nominal_ps: centre[k] / PS_IN_NS, bilinear_ps: bilinear / PS_IN_NS, ..worst };
             }
         }
     }
@@ -449,8 +477,8 @@ pub fn side_midpoints(cell_of_grid: &GridCell) -> [(f64, f64); 4] {
     [(slew, l0), (slew, l1), (s0, load), (s1, load)]
 }
 
-/// The miss ratios of a cell's side midpoints: the largest over the input's arcs, the
-/// four kinds and the two sides of each axis of |midpoint - linear value of the side's
+/// The miss ratios of a cell's side midpoints: the largest over the input's judged
+/// arcs, the four kinds and the two sides of each axis of |midpoint - linear value of the side's
 /// two corners| as a share of SPLIT_SHARE times the nominal bound, for the slew sides
 /// and for the load sides. The larger one tells along which axis the cell bends most.
 pub fn nominal_side_misses(store: &Store, cell: &Cell, input: &str, cell_of_grid: &GridCell) -> Result<[f64; 2]> {
@@ -458,8 +486,8 @@ pub fn nominal_side_misses(store: &Store, cell: &Cell, input: &str, cell_of_grid
     let [s0, s1] = cell_of_grid.slews;
     let [l0, l1] = cell_of_grid.loads;
     let midpoints = side_midpoints(cell_of_grid);
-    for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.input == input) {
-        let at = |s: f64, l: f64| nominal(store, cell, &Point::new(&cell.name, index, s, l));
+    for (_, members) in judged_arcs(cell, input) {
+        let at = |s: f64, l: f64| judged_nominal(store, cell, &members, s, l);
         let corners = [[at(s0, l0)?, at(s0, l1)?], [at(s1, l0)?, at(s1, l1)?]];
         for (m, (slew, load)) in midpoints.iter().enumerate() {
             let value = at(*slew, *load)?;
@@ -521,7 +549,7 @@ pub fn nominal_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids: &
         bench.ensure(&format!("nominal centres of round {}", round), &needs)?;
 
         // the side midpoints of every cell that missed, to choose the axes of its split
-        let mut missed: BTreeMap<(String, String), Vec<usize>> = BTreeMap::new();
+        let mut missed: BTreeMap<(String, String), Vec<(usize, GridCell)>> = BTreeMap::new();
         let mut needs = Vec::new();
         for ((name, input), pieces) in &looking {
             let cell = &cells[name];
@@ -530,7 +558,7 @@ pub fn nominal_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids: &
             for piece in pieces {
                 let record = nominal_miss(&bench.store, cell, input, piece, round)?;
                 if record.ratio > 1.0 {
-                    ours.push(grid.nominal_centres.len());
+                    ours.push((grid.nominal_centres.len(), *piece));
                     for (slew, load) in side_midpoints(piece) {
                         for (index, _) in cell.arcs.iter().enumerate().filter(|(_, arc)| &arc.input == input) {
                             needs.push((Point::new(name, index, slew, load), What::Nominal));
@@ -548,17 +576,12 @@ pub fn nominal_grids(bench: &mut Bench, cells: &BTreeMap<String, Cell>, grids: &
             let cell = &cells[name];
             let grid = grids.get_mut(name).expect("every cell has grids").inputs.get_mut(input).expect("every input has a grid");
             let mut misses = Vec::new();
-            for index in records {
+            for (index, piece) in records {
                 let record = &mut grid.nominal_centres[*index];
-                let piece = looking[&(name.clone(), input.clone())]
-                    .iter()
-                    .find(|piece| piece.centre() == (record.slew, record.load))
-                    .copied()
-                    .expect("a recorded centre is the centre of a cell looked at");
-                let sides = nominal_side_misses(&bench.store, cell, input, &piece)?;
+                let sides = nominal_side_misses(&bench.store, cell, input, piece)?;
                 record.sides = Some(sides);
                 let (slew, load) = split_axes(sides);
-                misses.push(NominalMiss { ratio: record.ratio, cell: piece, slew, load });
+                misses.push(NominalMiss { ratio: record.ratio, cell: *piece, slew, load });
             }
             let (new, stuck) = if misses.is_empty() { (Vec::new(), Vec::new()) } else { grid.sigma.nominal_round(&misses)? };
             if let Some(piece) = stuck.first() {
@@ -935,5 +958,41 @@ mod tests {
         let store = sigma_store(&cell, &entries, formula);
         let tables = input_tables(&store, how(&populations), &cell, "A", &sigma).unwrap();
         assert!(corner_miss(&store, how(&populations), &cell, "A", &sigma, &tables, Rise, 1.6, 0.02, 1).is_err());
+    }
+
+    /// Two side states of one input, each exactly bilinear on the cell, crossing
+    /// inside it: corners [[10, 12], [16, 20]] and [[20, 12], [16, 10]] ps. Neither
+    /// misses at the centre, a third of the way on both axes, but their largest there
+    /// is 16.222 ps (the first) while the default table's corners, [[20, 12], [16,
+    /// 20]], give 17.333 ps: 1.111 ps off, 1.11 of half the 2 ps bound.
+    #[test]
+    fn the_default_arc_of_crossing_side_states_misses_at_the_centre() {
+        use crate::simulate::job::Purpose;
+        let mut cell = crate::cells::testing::inverter(vec![0.1, 0.4], vec![0.01, 0.04]);
+        cell.arcs.push(cell.arcs[0].clone());
+        cell.default_arcs[0].arcs = vec![0, 1];
+        let piece = GridCell { slews: [0.1, 0.4], loads: [0.01, 0.04] };
+        let (slew, load) = piece.centre();
+        let mut store = Store::default();
+        for (arc, corners) in [[[10.0, 12.0], [16.0, 20.0]], [[20.0, 12.0], [16.0, 10.0]]].into_iter().enumerate() {
+            let mut put = |s: f64, l: f64, ps: f64| {
+                let values = KINDS.iter().map(|kind| (kind.to_string(), ps * 1e-12)).collect();
+                store.insert(&Point::new(&cell.name, arc, s, l), Purpose::Nominal { half_step: false }, values);
+            };
+            for (i, s) in piece.slews.iter().enumerate() {
+                for (j, l) in piece.loads.iter().enumerate() {
+                    put(*s, *l, corners[i][j]);
+                }
+            }
+            put(slew, load, piece.bilinear(corners, slew, load));
+        }
+        let record = nominal_miss(&store, &cell, "A", &piece, 1).unwrap();
+        assert_eq!(record.arc, "A->Y");
+        assert!((record.ratio - 1.111).abs() < 1e-3, "{}", record.ratio);
+        assert!((record.nominal_ps - 16.2222).abs() < 1e-3 && (record.bilinear_ps - 17.3333).abs() < 1e-3);
+
+        // the default arc alone of one side state adds nothing
+        cell.default_arcs[0].arcs = vec![0];
+        assert!(nominal_miss(&store, &cell, "A", &piece, 1).unwrap().ratio < 1e-6);
     }
 }

@@ -289,6 +289,34 @@ impl SigmaGrid {
             }
         }
 
+        // a state's nominal rounds follow its sigma rounds and only fill
+        let own_nominal: Vec<usize> = self.nominal_rounds.iter().copied().filter(|round| *round > self.start_round).collect();
+        if let Some(first) = own_nominal.first() {
+            ensure!(
+                (*first..=self.present_round()).all(|round| own_nominal.contains(&round)),
+                "a sigma round of the grid follows its nominal round {}",
+                first
+            );
+        }
+        for round in own_nominal {
+            let earlier = self.grid_of_round(round - 1).unwrap();
+            for (slew, load) in self.grid_of_round(round).unwrap().entries() {
+                if position(&earlier.slews, slew).is_some() && position(&earlier.loads, load).is_some() {
+                    continue;
+                }
+                for edge in OutputEdge::BOTH {
+                    ensure!(
+                        matches!(self.source(edge, slew, load), Some(Source::Filled { .. })),
+                        "the {} entry at {} ns, {} pF was added by nominal round {} and is not filled",
+                        edge.name(),
+                        slew,
+                        load,
+                        round
+                    );
+                }
+            }
+        }
+
         // next round
         for edge in OutputEdge::BOTH {
             let pieces: BTreeSet<[u64; 4]> = self.pieces(edge).iter().map(cell_key).collect();
@@ -1330,6 +1358,23 @@ mod tests {
         let mut garbled = grid.clone();
         garbled.nominal_rounds = vec![];
         assert!(refused(&garbled).contains("grids of sigma rounds"));
+
+        // a sigma round labelled nominal: its split simulated entries
+        let mut split = nominal();
+        split.round(missing(Rise, vec![first()])).unwrap();
+        split.own_rounds = 0;
+        split.nominal_rounds = vec![1];
+        assert!(refused(&split).contains("was added by nominal round 1 and is not filled"));
+
+        // a sigma round after a nominal round of the same state
+        let mut late = nominal();
+        late.nominal_round(&[both(2.0, cell([0.32, 1.28], [0.016, 0.064]))]).unwrap();
+        late.round(missing(Rise, vec![first()])).unwrap();
+        assert!(refused(&late).contains("a sigma round of the grid follows its nominal round 1"));
+        // but a handed grid refines on top of the before state's nominal rounds
+        let mut handed = grid.handed();
+        handed.round(missing(Rise, vec![first()])).unwrap();
+        handed.validate().unwrap();
     }
 
     #[test]

@@ -1,6 +1,8 @@
 //! What the tests of the README's watch share: the build folder the watch wrote, the
 //! written library of sg13g2_inv_8 in one state, and a bench of that cell in that
-//! state for direct runs.
+//! state for direct runs. Each test file uses a part of it.
+
+#![allow(dead_code)]
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -60,7 +62,6 @@ impl Setup {
         Setup { state, cells: BTreeMap::from([(cell.name.clone(), cell)]), populations, thresholds }
     }
 
-    #[allow(dead_code)]
     pub fn cell(&self) -> &Cell {
         &self.cells[INV]
     }

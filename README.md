@@ -16,7 +16,7 @@ The baseline state holds six cells at mos_tt, 1.2 V and 25 C: sg13g2_inv_8, sg13
 
 The machine must have ngspice 45, OpenSTA (`sta`), Yosys, a Rust toolchain, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, the DejaVu Sans font (Debian package fonts-dejavu-core) for the diff's histograms, and `signoff`, the project's sign-off tool.
 
-Watch sg13g2_inv_8 from the baseline state to the slow corner models, which characterises it in both states and writes the diff report to build/diffs/baseline-mos_ss/ (3 minutes 38 seconds on 2 cores, without the cache, in the run of commit 99c7b70 named in the reference manual, Budget):
+Watch sg13g2_inv_8 from the baseline state to the slow corner models, which characterises it in both states and writes the diff report to build/diffs/baseline-mos_ss/ (3 minutes 38 seconds on 2 cores, without the cache, in the run of commit 94465be named in the reference manual, Budget):
 
     cargo run --release -- watch states/baseline.toml states/mos_ss.toml --cells sg13g2_inv_8 --no-paths
 
@@ -28,7 +28,7 @@ Four sigma checks of tests/sigma_checks.rs are marked ignored, because signoff's
 
     LAVFWATCH_WORKERS=6 cargo test --release --test nominal_between --test sigma_entries -- --ignored
 
-The release run characterises the default state, all six cells, with four timed paths and the mapping. Its run of 2026-12-21 (commit 99c7b70) simulated 443,620 transients in 352 core-minutes, 63 minutes on 6 workers. signoff's release configuration and the estimator study then run on its folder (reference manual, Release run):
+The release run characterises the default state, all six cells, with four timed paths and the mapping. Its run of 2026-12-21 (commit 94465be) simulated 443,620 transients in 352 core-minutes, 63 minutes on 6 workers. signoff's release configuration and the estimator study then run on its folder (reference manual, Release run):
 
     cargo run --release -- characterize states/baseline.toml
     signoff run signoff/sg13g2-release.toml
@@ -62,7 +62,7 @@ and the release run, before every release, with
 
     signoff run signoff/sg13g2-release.toml
 
-The release run of 2026-12-21 (commit 99c7b70) ended with `SIGNOFF PASS sg13g2-release`.
+The release run of 2026-12-21 (commit 94465be) ended with `SIGNOFF PASS sg13g2-release`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the CI sample, runs signoff whole with its planted faults, runs the estimator study of the CI sample without its tail point, watches sg13g2_inv_8 from the baseline to mos_ss, and compares the rows of tests/cases/nominal_between/inv_8.csv and tests/cases/sigma_entries/inv_8.csv with direct runs in both libraries of that watch.
 
