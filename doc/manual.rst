@@ -3277,11 +3277,15 @@ Budget section, with commit 94465be, ``--jobs 6`` on six cores of its own, no ca
 and a build folder of its own. It simulated 443,620 transients in 21,112
 core-seconds and 3,782 s of wall time. Every cell passed every check and was
 written, the four chains were timed within their bound and the mapping passed.
-signoff ran on that folder (see below). The estimator study was not run on it; its
+The run was made again on the same folder with commit 429b757, whose nominal
+refinement also judges default arcs of two or more side states. It added one load to
+sg13g2_xor2_1 A, simulated the 524 transients of that load's entries and took every
+other transient from the cache. The tables below are those of the repeat, and
+signoff ran on its folder (see below). The estimator study was not run on it; its
 figures below come from the release run of commit 0d35693, made before the nominal
 refinement and the check of filled corners with the same sigma grids.
 
-.. list-table:: Release run of commit 94465be, checks by cell
+.. list-table:: Release run of commit 94465be and its repeat with commit 429b757, checks by cell
    :header-rows: 1
    :widths: 16 26 14 16 12 16
 
@@ -3311,7 +3315,7 @@ refinement and the check of filled corners with the same sigma grids.
      - 76 of 76 (0.04)
      - 3 beside 3 default arcs
    * - sg13g2_xor2_1
-     - 10 by 13 (A), 19 by 22 (B); written 11 by 13 (A) and 21 by 22 (B)
+     - 10 by 13 (A), 19 by 22 (B); written 11 by 14 (A) and 21 by 22 (B)
      - 120 of 120 (0.78)
      - 2,568 of 2,568 (0.62)
      - 80 of 80 (0.04)
@@ -3332,7 +3336,7 @@ refinement and the check of filled corners with the same sigma grids.
 
 The items pass of those judged, with the worst error as a share of its limit in
 parentheses. The nominal refinement added slews to nine of the fifteen inputs and
-loads to two, in one or two nominal rounds, and left the inputs of sg13g2_mux2_1,
+loads to three, in one or two nominal rounds, and left the inputs of sg13g2_mux2_1,
 sg13g2_o21ai_1 B1 and sg13g2_a22oi_1 A1 and A2 as the sigma refinement left them
 (largest centre 0.41 to 0.91 of half the bound). The check of filled corners
 simulated five corners in all, one each in sg13g2_a22oi_1 A1, sg13g2_mux2_1 A0 and
@@ -3437,7 +3441,7 @@ items within the sigma bound (see Estimator study for the rest of its figures).
      - 3; 22.378; 21 of 120
      - 25; 0.104; 120 of 120
 
-.. list-table:: Timed paths of the release run of commit 94465be, OpenSTA against ngspice, ns
+.. list-table:: Timed paths of the repeat with commit 429b757, OpenSTA against ngspice, ns
    :header-rows: 1
    :widths: 14 21 21 21 21
 
@@ -3462,9 +3466,9 @@ items within the sigma bound (see Estimator study for the rest of its figures).
      - 0.6717 (+0.17%)
      - 0.6705
    * - ``a22oi_xor2``
-     - 0.4770 (+1.00%)
+     - 0.4771 (+1.01%)
      - 0.4723
-     - 0.6658 (+0.52%)
+     - 0.6659 (+0.55%)
      - 0.6623
 
 Every chain lies within its 10% limit on both edges. Yosys mapped
@@ -3473,11 +3477,11 @@ into 11 sg13g2_inv_8, 15 sg13g2_nor2_2, 5 sg13g2_o21ai_1 and 7 sg13g2_xor2_1, an
 OpenSTA timed it with a worst path of 0.6201 ns. Neither printed any line beside
 its result, which the step would have failed.
 
-``signoff run signoff/sg13g2-release.toml`` on the folder of the run, from a clone
-of commit 917e254 placed where signoff finds the lock it compares, ended with
+``signoff run signoff/sg13g2-release.toml`` on the folder of the repeat, from a
+clone of commit 429b757 placed where signoff finds the lock it compares, ended with
 ``SIGNOFF PASS sg13g2-release``: lock 1 of 1, liberty 22 of 22, logic 6 of 6, arcs
 335 of 335 and reference 1 of 1 items passed. The median error against the kit's
-tables was 4.40% over 63,308 entries, sg13g2_inv_8 furthest at 7.4%, against a 25%
+tables was 4.40% over 63,440 entries, sg13g2_inv_8 furthest at 7.4%, against a 25%
 limit. In the release run of commit 0d35693 it was 4.62% over 59,936 entries. signoff
 notes that it simulates no ``ocv_sigma`` entry and compares pin capacitances only
 roughly; the sigma is held by the project's own checks above.

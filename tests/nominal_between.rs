@@ -120,6 +120,7 @@ fn inv_8_nominal_tables_between_entries_against_direct_runs() {
     let scratch = std::env::temp_dir().join(format!("lavfwatch-nominal-between-{}", std::process::id()));
     let mut misses = Vec::new();
     let mut states: Vec<&str> = rows.iter().map(|row| row.state.as_str()).collect();
+    states.sort();
     states.dedup();
     for name in states {
         let state = state(name);

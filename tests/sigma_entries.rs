@@ -127,6 +127,7 @@ fn inv_8_sigma_entries_against_direct_runs() {
     let scratch = std::env::temp_dir().join(format!("lavfwatch-sigma-entries-{}", std::process::id()));
     let mut misses = Vec::new();
     let mut names: Vec<&str> = rows.iter().map(|row| row.state.as_str()).collect();
+    names.sort();
     names.dedup();
     for name in names {
         let setup = Setup::new(state(name), &scratch.join(name));

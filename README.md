@@ -62,7 +62,7 @@ and the release run, before every release, with
 
     signoff run signoff/sg13g2-release.toml
 
-The release run of 2026-12-21 (commit 94465be) ended with `SIGNOFF PASS sg13g2-release`.
+The release run of 2026-12-21 (commit 94465be, repeated from its cache with commit 429b757) ended with `SIGNOFF PASS sg13g2-release`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `.ci/run` builds, tests, characterises the CI sample, runs signoff whole with its planted faults, runs the estimator study of the CI sample without its tail point, watches sg13g2_inv_8 from the baseline to mos_ss, and compares the rows of tests/cases/nominal_between/inv_8.csv and tests/cases/sigma_entries/inv_8.csv with direct runs in both libraries of that watch.
 
