@@ -16,54 +16,13 @@ mod common;
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use anyhow::{bail, Context, Result};
-use common::{state, written_group, Setup};
+use common::{read_rows, state, written_group, Row, Setup};
 use lavfwatch::simulate::job::Purpose;
 use lavfwatch::simulate::plan::{Point, What};
 use lavfwatch::state::State;
 
 const PS: f64 = 1e-12;
 const KINDS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
-
-#[derive(Debug, PartialEq)]
-struct Row {
-    state: String,
-    table: String,
-    slew: f64,
-    load: f64,
-}
-
-/// The case file's rows: a header line, then state, table, slew in ns and load in pF.
-/// Comment lines start with '#'; any other line that does not parse fails.
-fn read_rows(text: &str) -> Result<Vec<Row>> {
-    let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty() && !line.starts_with('#'));
-    match lines.next() {
-        Some((_, header)) if header.trim() == "state,table,slew_ns,load_pf" => {}
-        other => bail!("the case file starts with {:?}, not its header", other.map(|(_, line)| line)),
-    }
-    let mut rows = Vec::new();
-    for (number, line) in lines {
-        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
-        let [state, table, slew, load] = fields[..] else {
-            bail!("line {}: {} fields where 4 are needed", number + 1, fields.len());
-        };
-        if !KINDS.contains(&table) {
-            bail!("line {}: {} is no nominal table", number + 1, table);
-        }
-        let number = |text: &str| -> Result<f64> {
-            let value: f64 = text.parse().with_context(|| format!("line {}: {} is no number", number + 1, text))?;
-            if !(value.is_finite() && value > 0.0) {
-                bail!("line {}: {} is not a positive value", number + 1, text);
-            }
-            Ok(value)
-        };
-        rows.push(Row { state: state.to_string(), table: table.to_string(), slew: number(slew)?, load: number(load)? });
-    }
-    if rows.is_empty() {
-        bail!("the case file holds no row");
-    }
-    Ok(rows)
-}
 
 /// The specification's bound between entries: 5% of the direct value or 2 ps, whichever is larger.
 fn between_bound(direct: f64) -> f64 {
@@ -90,7 +49,7 @@ fn direct_runs(state: &State, points: &[(f64, f64)], dir: &Path) -> BTreeMap<(u6
 #[test]
 fn the_case_file_reader_fails_on_a_garbled_line() {
     let good = "# a comment\nstate,table,slew_ns,load_pf\nbaseline,cell_rise,0.0576,0.026314\n";
-    assert_eq!(read_rows(good).unwrap(), vec![Row { state: "baseline".into(), table: "cell_rise".into(), slew: 0.0576, load: 0.026314 }]);
+    assert_eq!(read_rows(good, &KINDS).unwrap(), vec![Row { state: "baseline".into(), table: "cell_rise".into(), slew: 0.0576, load: 0.026314 }]);
     for bad in [
         "baseline,cell_rise,0.0576,0.026314\n",
         "state,table,slew_ns,load_pf\n",
@@ -99,9 +58,9 @@ fn the_case_file_reader_fails_on_a_garbled_line() {
         "state,table,slew_ns,load_pf\nbaseline,cell_rise,fast,0.026314\n",
         "state,table,slew_ns,load_pf\nbaseline,cell_rise,0.0576,-0.026314\n",
     ] {
-        assert!(read_rows(bad).is_err(), "{:?} was read", bad);
+        assert!(read_rows(bad, &KINDS).is_err(), "{:?} was read", bad);
     }
-    let rows = read_rows(&std::fs::read_to_string("tests/cases/nominal_between/inv_8.csv").unwrap()).unwrap();
+    let rows = read_rows(&std::fs::read_to_string("tests/cases/nominal_between/inv_8.csv").unwrap(), &KINDS).unwrap();
     assert!(rows.iter().any(|row| row.state == "baseline") && rows.iter().any(|row| row.state == "mos_ss"));
 }
 
@@ -116,7 +75,7 @@ fn the_bound_is_five_percent_or_two_picoseconds() {
 #[test]
 #[ignore = "reads the libraries of the README's watch; CI runs it after that watch"]
 fn inv_8_nominal_tables_between_entries_against_direct_runs() {
-    let rows = read_rows(&std::fs::read_to_string("tests/cases/nominal_between/inv_8.csv").unwrap()).unwrap();
+    let rows = read_rows(&std::fs::read_to_string("tests/cases/nominal_between/inv_8.csv").unwrap(), &KINDS).unwrap();
     let scratch = std::env::temp_dir().join(format!("lavfwatch-nominal-between-{}", std::process::id()));
     let mut misses = Vec::new();
     let mut states: Vec<&str> = rows.iter().map(|row| row.state.as_str()).collect();

@@ -12,8 +12,7 @@ mod common;
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use anyhow::{bail, Context, Result};
-use common::{run_folder, state, written_group, Setup, INV};
+use common::{read_rows, run_folder, state, written_group, Row, Setup, INV};
 use lavfwatch::estimate::check::limit_ps;
 use lavfwatch::estimate::estimators::{edge_sigma, Estimating};
 use lavfwatch::estimate::refine::read_grid_file;
@@ -22,46 +21,6 @@ use lavfwatch::simulate::job::OutputEdge;
 use lavfwatch::simulate::plan::{Estimator, Point, What};
 
 const SIGMA_KINDS: [&str; 4] = ["ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"];
-
-#[derive(Debug, PartialEq)]
-struct Row {
-    state: String,
-    table: String,
-    slew: f64,
-    load: f64,
-}
-
-/// The case file's rows: a header line, then state, sigma table, slew in ns and load
-/// in pF. Comment lines start with '#'; any other line that does not parse fails.
-fn read_rows(text: &str) -> Result<Vec<Row>> {
-    let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty() && !line.starts_with('#'));
-    match lines.next() {
-        Some((_, header)) if header.trim() == "state,table,slew_ns,load_pf" => {}
-        other => bail!("the case file starts with {:?}, not its header", other.map(|(_, line)| line)),
-    }
-    let mut rows = Vec::new();
-    for (number, line) in lines {
-        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
-        let [state, table, slew, load] = fields[..] else {
-            bail!("line {}: {} fields where 4 are needed", number + 1, fields.len());
-        };
-        if !SIGMA_KINDS.contains(&table) {
-            bail!("line {}: {} is no sigma table", number + 1, table);
-        }
-        let value = |text: &str| -> Result<f64> {
-            let value: f64 = text.parse().with_context(|| format!("line {}: {} is no number", number + 1, text))?;
-            if !(value.is_finite() && value > 0.0) {
-                bail!("line {}: {} is not a positive value", number + 1, text);
-            }
-            Ok(value)
-        };
-        rows.push(Row { state: state.to_string(), table: table.to_string(), slew: value(slew)?, load: value(load)? });
-    }
-    if rows.is_empty() {
-        bail!("the case file holds no row");
-    }
-    Ok(rows)
-}
 
 /// The output edge and its slot of a sigma table.
 fn edge_of(table: &str) -> (OutputEdge, usize) {
@@ -94,7 +53,7 @@ fn share(library: f64, direct: f64) -> f64 {
 #[test]
 fn the_case_file_reader_fails_on_a_garbled_line() {
     let good = "# a comment\nstate,table,slew_ns,load_pf\nmos_ss,ocv_sigma_fall_transition,2.1124,1.2673\n";
-    assert_eq!(read_rows(good).unwrap(), vec![Row { state: "mos_ss".into(), table: "ocv_sigma_fall_transition".into(), slew: 2.1124, load: 1.2673 }]);
+    assert_eq!(read_rows(good, &SIGMA_KINDS).unwrap(), vec![Row { state: "mos_ss".into(), table: "ocv_sigma_fall_transition".into(), slew: 2.1124, load: 1.2673 }]);
     for bad in [
         "mos_ss,ocv_sigma_fall_transition,2.1124,1.2673\n",
         "state,table,slew_ns,load_pf\n",
@@ -103,9 +62,9 @@ fn the_case_file_reader_fails_on_a_garbled_line() {
         "state,table,slew_ns,load_pf\nmos_ss,ocv_sigma_fall_transition,slow,1.2673\n",
         "state,table,slew_ns,load_pf\nmos_ss,ocv_sigma_fall_transition,2.1124,0\n",
     ] {
-        assert!(read_rows(bad).is_err(), "{:?} was read", bad);
+        assert!(read_rows(bad, &SIGMA_KINDS).is_err(), "{:?} was read", bad);
     }
-    read_rows(&std::fs::read_to_string("tests/cases/sigma_entries/inv_8.csv").unwrap()).unwrap();
+    read_rows(&std::fs::read_to_string("tests/cases/sigma_entries/inv_8.csv").unwrap(), &SIGMA_KINDS).unwrap();
 }
 
 #[test]
@@ -123,7 +82,7 @@ fn each_sigma_table_has_its_edge_and_slot() {
 #[test]
 #[ignore = "reads the libraries of the README's watch; CI runs it after that watch"]
 fn inv_8_sigma_entries_against_direct_runs() {
-    let rows = read_rows(&std::fs::read_to_string("tests/cases/sigma_entries/inv_8.csv").unwrap()).unwrap();
+    let rows = read_rows(&std::fs::read_to_string("tests/cases/sigma_entries/inv_8.csv").unwrap(), &SIGMA_KINDS).unwrap();
     let scratch = std::env::temp_dir().join(format!("lavfwatch-sigma-entries-{}", std::process::id()));
     let mut misses = Vec::new();
     let mut names: Vec<&str> = rows.iter().map(|row| row.state.as_str()).collect();

@@ -232,22 +232,9 @@ impl SigmaGrid {
             self.start_round,
             self.own_rounds
         );
-        let (slews, loads) = self.added();
-        ensure!(
-            slews <= VALUES_LIMIT && loads <= VALUES_LIMIT,
-            "the sigma grid added {} slews and {} loads, at most {} an axis are allowed",
-            slews,
-            loads,
-            VALUES_LIMIT
-        );
-        let (slews, loads) = self.nominal_added();
-        ensure!(
-            slews <= NOMINAL_VALUES_LIMIT && loads <= NOMINAL_VALUES_LIMIT,
-            "the nominal rounds added {} slews and {} loads, at most {} an axis are allowed",
-            slews,
-            loads,
-            NOMINAL_VALUES_LIMIT
-        );
+        for ((slews, loads), limit, what) in [(self.added(), VALUES_LIMIT, "the sigma grid"), (self.nominal_added(), NOMINAL_VALUES_LIMIT, "the nominal rounds")] {
+            ensure!(slews <= limit && loads <= limit, "{} added {} slews and {} loads, at most {} an axis are allowed", what, slews, loads, limit);
+        }
 
         // sources
         let entries = self.grid.entries();

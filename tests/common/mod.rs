@@ -7,6 +7,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+use anyhow::{bail, Context, Result};
 use lavfwatch::cells::{build_cell, Cell};
 use lavfwatch::estimate::sample::population;
 use lavfwatch::kit::{read_liberty_header, read_timing_groups, TimingGroup};
@@ -73,4 +74,47 @@ impl Setup {
             Planner::new(&self.cells, &self.populations, self.thresholds, 400, workers()),
         )
     }
+}
+
+/// One row of a case file: a state, a table of inv_8 and a point, slew in ns and
+/// load in pF.
+#[derive(Debug, PartialEq)]
+pub struct Row {
+    pub state: String,
+    pub table: String,
+    pub slew: f64,
+    pub load: f64,
+}
+
+/// The rows of a case file: the header line, then state, table, slew and load, with
+/// the table one of `tables`. Comment lines start with '#'; any other line that does
+/// not parse fails, and so does a file without rows.
+pub fn read_rows(text: &str, tables: &[&str]) -> Result<Vec<Row>> {
+    let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty() && !line.starts_with('#'));
+    match lines.next() {
+        Some((_, header)) if header.trim() == "state,table,slew_ns,load_pf" => {}
+        other => bail!("the case file starts with {:?}, not its header", other.map(|(_, line)| line)),
+    }
+    let mut rows = Vec::new();
+    for (number, line) in lines {
+        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
+        let [state, table, slew, load] = fields[..] else {
+            bail!("line {}: {} fields where 4 are needed", number + 1, fields.len());
+        };
+        if !tables.contains(&table) {
+            bail!("line {}: {} is none of the tables {:?}", number + 1, table, tables);
+        }
+        let value = |text: &str| -> Result<f64> {
+            let value: f64 = text.parse().with_context(|| format!("line {}: {} is no number", number + 1, text))?;
+            if !(value.is_finite() && value > 0.0) {
+                bail!("line {}: {} is not a positive value", number + 1, text);
+            }
+            Ok(value)
+        };
+        rows.push(Row { state: state.to_string(), table: table.to_string(), slew: value(slew)?, load: value(load)? });
+    }
+    if rows.is_empty() {
+        bail!("the case file holds no row");
+    }
+    Ok(rows)
 }
