@@ -407,22 +407,7 @@ impl SigmaGrid {
             }
         }
 
-        // sources of the new entries
-        let fill_round = self.present_round();
-        for edge in OutputEdge::BOTH {
-            let old = self.sources.get(edge);
-            let mut sources = Vec::new();
-            for (slew, load) in self.grid.entries() {
-                let source = match (position(&previous.slews, slew), position(&previous.loads, load)) {
-                    _ if split_points.get(edge).contains(&key(slew, load)) => Source::Simulated,
-                    (Some(i), Some(j)) => old[i * previous.loads.len() + j].source.clone(),
-                    _ => Source::Filled { round: fill_round, cell: previous.cell_of(slew, load)? },
-                };
-                sources.push(EntrySource { slew, load, source });
-            }
-            *self.sources.get_mut(edge) = sources;
-        }
-        self.earlier_grids.push(previous);
+        self.close_round(previous, &split_points)?;
 
         // pieces made or changed: new rectangles, and pieces that kept their rectangle
         // while a corner filled before is simulated now
@@ -492,12 +477,24 @@ impl SigmaGrid {
         self.grid.slews.sort_by(f64::total_cmp);
         self.grid.loads.sort_by(f64::total_cmp);
 
+        let old: BTreeSet<[u64; 4]> = previous.cells().iter().map(cell_key).collect();
+        self.close_round(previous, &PerEdge::default())?;
+        self.nominal_rounds.push(self.present_round());
+        let new = self.grid.cells().into_iter().filter(|cell| !old.contains(&cell_key(cell))).collect();
+        Ok((new, stuck))
+    }
+
+    /// Ends a round whose grid was `previous`: the entries in `simulated` are simulated
+    /// for their edge, every other entry of the previous grid keeps its source, and every
+    /// new entry is filled from the cell of the previous grid that holds it.
+    fn close_round(&mut self, previous: Grid, simulated: &PerEdge<BTreeSet<(u64, u64)>>) -> Result<()> {
         let fill_round = self.present_round();
         for edge in OutputEdge::BOTH {
             let old = self.sources.get(edge);
             let mut sources = Vec::new();
             for (slew, load) in self.grid.entries() {
                 let source = match (position(&previous.slews, slew), position(&previous.loads, load)) {
+                    _ if simulated.get(edge).contains(&key(slew, load)) => Source::Simulated,
                     (Some(i), Some(j)) => old[i * previous.loads.len() + j].source.clone(),
                     _ => Source::Filled { round: fill_round, cell: previous.cell_of(slew, load)? },
                 };
@@ -505,11 +502,8 @@ impl SigmaGrid {
             }
             *self.sources.get_mut(edge) = sources;
         }
-        let old: BTreeSet<[u64; 4]> = previous.cells().iter().map(cell_key).collect();
         self.earlier_grids.push(previous);
-        self.nominal_rounds.push(self.present_round());
-        let new = self.grid.cells().into_iter().filter(|cell| !old.contains(&cell_key(cell))).collect();
-        Ok((new, stuck))
+        Ok(())
     }
 
     pub fn source(&self, edge: OutputEdge, slew: f64, load: f64) -> Option<&Source> {
